@@ -1,0 +1,79 @@
+Design review
+=============
+
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 32 32 23
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - R1
+     - high
+     - hd a21oi_2 B1 to Y ``cell_fall`` at 1.5 ns and 0.5 fF is -45.6 ps at tt and 25 C, and an ebufn_2 disable entry changes sign between 25 and 100 C. A fit in ln y has no value there.
+     - An entry that is not positive at every fit node is fitted in y, with a natural cubic spline across supply, and judged against 2 ps.
+     - Not built yet (``kiln:fit``). It will be covered by a unit test on a table with a negative entry and a sign change between nodes, and by the fitted-corner check of a21oi_2.
+   * - R2
+     - high
+     - The first load index of ebufn_2 Z is 0.5 fF plus the pin's own 2.75 fF (hd) or 2.96 fF (hdll). OpenSTA adds the pin capacitance to the net, so a load capacitor of the full index counts it twice (+30% on ``cell_rise`` and +85% on ``rise_transition`` at the lightest load).
+     - The simulated load is the index less the pin capacitance written for Z at that corner.
+     - Not built yet (``kiln:cells``). The gate that will cover it is S2 (``kiln:ebufn2-tables``).
+   * - R3
+     - high
+     - A pull resistor large enough to hold the rail (90 kohm) makes the disable time about 0.86 ns at 91 fF, where the kit's disable tables are flat at 37 to 149 ps.
+     - Z is held at half the supply by an ideal source, and the disable delay ends when the driver's current into it falls to 10% of its enabled value. The enable edge starts from an initial condition at the other rail.
+     - Not built yet (``kiln:cells``). The second simulation that checks it is S3 (``kiln:disable-check``).
+   * - R4
+     - high
+     - tt_n20C_1v30 lies between supply nodes 0.25 V apart. Linear interpolation of ln y misses by about 6% median and 9% worst, judging by the kit's ss tables at 1.35, 1.44 and 1.60 V.
+     - Five supply nodes (1.20, 1.35, 1.50, 1.70 and 1.95 V) and the alpha-power form for every entry, with its residual reported.
+     - Not built yet (``kiln:fit`` and ``kiln:fit-check``). It will be covered by the comparison with direct runs at tt_n20C_1v30 in CI.
+   * - R5
+     - high
+     - The first CI sample costs 49 to 67 minutes on 2 cores once model loading, signoff, the faults and the Rust build are counted.
+     - The CI sample is a21oi_2 at six corners in both libraries plus three extracted hdll cells. Decks are grouped per cell, the hd-netlist fault rebuilds one corner, and ``CARGO_TARGET_DIR`` lives under ``build/`` so that fault copies rebuild incrementally.
+     - The time of ``.ci/run`` under ``taskset -c 0,1``, recorded in the README. It has not been measured yet (``kiln:ci-time``).
+   * - R6
+     - medium
+     - The ss_n40C_1v44 kit tables reach 5 ns of slew (hd buf_8 reaches 5 ns and 5 pF even at tt), while the plan kept the tt grid at every corner.
+     - A direct corner takes the kit's grid of that cell at that corner. Fit nodes and fitted corners use the union of the kit's grids.
+     - signoff's arcs check at ss_n40C_1v44 in ``make test``. The grid union is not built yet (``kiln:fit``) and will get a unit test.
+   * - R7
+     - medium
+     - One ngspice process per arc and corner spends 54% to 97% of its time loading models.
+     - One deck per cell, process section and netlist, with every arc as its own instance and the searches inside ``.control``.
+     - The share of core time spent in transient analysis, which every ``kiln run`` prints.
+   * - R8
+     - medium
+     - hd a21oi_2 B1 to Y fall bends between 0.65 and 1.5 ns at 8 fF, so bilinear interpolation is 6% to 7% off at the centre. At a fitted corner the fit error adds to this.
+     - Refinement to 1.5% and 0.7 ps at the header corner and at the (1.20 V, -40 C) fit node. S1 extends it to every direct corner.
+     - signoff's between-point items at both direct corners in ``make test``. The fit node is not built yet (``kiln:fit``).
+   * - R9
+     - medium
+     - At tt_150C_1v80 the quadratic in temperature is extrapolated, no direct run was planned there, and a miss that only signoff sees had no way onto the miss list.
+     - Every fitted corner is compared with direct runs (tt_n20C_1v30 and tt_150C_1v80 in CI), and a miss found by signoff is listed by name with signoff's figure.
+     - Not built yet (``kiln:fit-check``).
+   * - R10
+     - medium
+     - hdll slews and transitions are the 20 to 80% time divided by 0.75 and hd's are not, so a raw comparison makes hdll transitions 1.33 times too large. hd loads also run 50% past hdll's.
+     - Both libraries are converted to physical 20 to 80% times, and only the range that both grids cover is compared.
+     - Not built yet (``kiln:twins``). It will get a unit test of the conversion of one entry against a hand calculation.
+   * - S1
+     - medium
+     - ss_n40C_1v44 has its own kit grid, seven slews from 10 ps to 5 ns about 2.8 times apart, but centres were simulated only at tt_025C_1v80 and at the tt fit node. signoff samples one point between entries, so an ss table can be more than 5% and 2 ps off in another interval and still pass. The extracted cells at ss have the same gap.
+     - The centre check runs at every direct corner, on that corner's own grid and netlist. A centre still outside 5% or 2 ps after the last refinement pass is a miss and stands on the miss list.
+     - Being built with the direct corners. It will be covered by the centre check of ``kiln run`` at ss_n40C_1v44 in ``make test``, with any remaining miss printed by ``kiln misses``.
+   * - S2
+     - high
+     - Kiln takes the pin capacitance of Z (2.8 fF in hd) off the load while signoff loads Z with the full index. At the smallest index (about 3.3 fF) Kiln simulates 0.5 fF and signoff 3.3 fF, so signoff's arcs items could be moved to the pending list with one timed path at one load, held to 10%, in their place. An ebufn_2 table 8% off, or off only at other loads or slews, would then pass.
+     - No accuracy item of ebufn_2 goes on the pending list. A gating check compares the ebufn_2 tables with direct runs built apart from Kiln's decks, on and off the grid, with an external load equal to the index less the pin capacitance, and holds them to 5% or 2 ps.
+     - Not built yet, since ebufn_2 is not built (``kiln:cells`` and ``kiln:ebufn2-tables``).
+   * - S3
+     - high
+     - The planned second simulation of the disable arcs pulls Z through 1 Mohm. With 2.8 fF of pin and 0.5 fF of load in hd ebufn_2 that is an RC of 3.3 ns, and the output needs about 2.3 ns to reach 50%, against a disable delay of about 0.1 ns found by taking the RC term off. A capacitance error of 0.2 fF shifts the result by 0.14 ns, so a table wrong by a factor of 2 cannot be told from a correct one.
+     - Z is pulled to the other rail through about 1 kohm, which makes the RC a few picoseconds, and the delay is timed to the decay of the output to 10% of its enabled offset, for both output states.
+     - Not built yet (``kiln:disable-check``).

@@ -1,0 +1,334 @@
+// Kiln configuration, in the order of the characterisation flow
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct Config {
+    pub library: LibraryConfig,
+    pub operating_conditions: Vec<OperatingCondition>,
+    #[serde(default)]
+    pub fit: BTreeMap<String, FitGrid>,
+    #[serde(default)]
+    pub supply: Vec<Supply>,
+    #[serde(default)]
+    pub pin_supply: Vec<PinSupply>,
+    #[serde(default)]
+    pub template: Vec<Template>,
+    pub cell: Vec<CellConfig>,
+    #[serde(default)]
+    pub arc: Vec<ArcConfig>,
+    #[serde(default)]
+    pub refine: Refine,
+    #[serde(default)]
+    pub simulation: Simulation,
+    #[serde(skip)]
+    pub path: PathBuf,
+}
+
+#[derive(Debug, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LibraryConfig {
+    pub name: String,
+    pub kit: String,
+    pub header_corner: String,
+    #[serde(default = "default_output")]
+    pub output: PathBuf,
+}
+
+fn default_output() -> PathBuf {
+    PathBuf::from("build/liberty")
+}
+
+#[derive(Debug, Deserialize, Clone, Copy, PartialEq, Eq)]
+#[serde(rename_all = "lowercase")]
+pub enum Method {
+    Direct,
+    Fit,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct OperatingCondition {
+    pub name: String,
+    pub process: String,
+    pub voltage: f64,
+    pub temperature: f64,
+    pub method: Method,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct FitGrid {
+    pub voltage: Vec<f64>,
+    pub temperature: Vec<f64>,
+}
+
+#[derive(Debug, Deserialize, Clone, Copy, PartialEq, Eq)]
+#[serde(rename_all = "snake_case")]
+pub enum SupplyType {
+    PrimaryPower,
+    PrimaryGround,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Supply {
+    pub name: String,
+    #[serde(rename = "type")]
+    pub kind: SupplyType,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct PinSupply {
+    pub cell: String,
+    pub pin: String,
+    pub power: String,
+    pub ground: String,
+}
+
+#[derive(Debug, Deserialize, Clone, PartialEq)]
+#[serde(untagged)]
+pub enum Index {
+    Kit(String),
+    Values(Vec<f64>),
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Template {
+    pub name: String,
+    pub index_1: Index,
+    pub index_2: Index,
+}
+
+#[derive(Debug, Deserialize, Clone, Copy, PartialEq, Eq, Default)]
+#[serde(rename_all = "lowercase")]
+pub enum Netlist {
+    #[default]
+    Schematic,
+    Extracted,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct CellConfig {
+    pub name: String,
+    pub inputs: Vec<String>,
+    pub outputs: Vec<String>,
+    pub delay: String,
+    #[serde(default)]
+    pub netlist: Netlist,
+    /// the kit cell whose netlist is simulated, where the cell itself has none
+    #[serde(default)]
+    pub stand_in: Option<String>,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct ArcConfig {
+    pub cell: String,
+    pub vector: String,
+    #[serde(default)]
+    pub when: Option<String>,
+    pub related_pin: String,
+    pub pin: String,
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Refine {
+    pub percent: f64,
+    pub picoseconds: f64,
+    pub passes: usize,
+    /// bound on a centre after the last pass, beyond which it is a miss
+    pub miss_percent: f64,
+    pub miss_picoseconds: f64,
+}
+
+impl Default for Refine {
+    fn default() -> Self {
+        Refine { percent: 1.5, picoseconds: 0.7, passes: 2, miss_percent: 5.0, miss_picoseconds: 2.0 }
+    }
+}
+
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct Simulation {
+    pub max_step_ps: f64,
+    /// number of times a missing measure doubles the window before the table fails
+    pub retries: usize,
+    pub workers: usize,
+}
+
+impl Default for Simulation {
+    fn default() -> Self {
+        Simulation { max_step_ps: 10.0, retries: 2, workers: 0 }
+    }
+}
+
+impl Config {
+    pub fn load(path: &Path) -> Result<Config> {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read configuration {}", path.display()))?;
+        let mut config: Config = toml::from_str(&text).map_err(|error| anyhow::anyhow!("{}: {}", path.display(), error))?;
+        config.path = path.to_path_buf();
+        config.check().map_err(|error| anyhow::anyhow!("{}: {}", path.display(), error))?;
+        Ok(config)
+    }
+
+    fn check(&self) -> Result<()> {
+        if self.operating_conditions.is_empty() {
+            bail!("operating_conditions: at least one corner is needed");
+        }
+        for corner in &self.operating_conditions {
+            if !(corner.voltage > 0.0 && corner.voltage < 5.0) {
+                bail!("operating_conditions {}: voltage {} V is out of range", corner.name, corner.voltage);
+            }
+            if !["tt", "ss", "ff", "sf", "fs"].contains(&corner.process.as_str()) {
+                bail!("operating_conditions {}: process \"{}\" is not one of tt ss ff sf fs", corner.name, corner.process);
+            }
+        }
+        for cell in &self.cell {
+            if !self.template.iter().any(|template| template.name == cell.delay) {
+                bail!("cell {}: delay template \"{}\" is not defined", cell.name, cell.delay);
+            }
+        }
+        for template in &self.template {
+            for (key, index) in [("index_1", &template.index_1), ("index_2", &template.index_2)] {
+                match index {
+                    Index::Kit(word) if word != "kit" => {
+                        bail!("template {}: {key} must be \"kit\" or a list of numbers, not \"{word}\"", template.name)
+                    }
+                    Index::Values(values) if values.is_empty() || values.windows(2).any(|pair| pair[1] <= pair[0]) || values[0] <= 0.0 => {
+                        bail!("template {}: {key} must rise and be positive", template.name)
+                    }
+                    _ => {}
+                }
+            }
+        }
+        for arc in &self.arc {
+            let Some(cell) = self.cell.iter().find(|cell| cell.name == arc.cell) else {
+                bail!("arc on {}: the cell is not defined", arc.cell);
+            };
+            if !cell.inputs.contains(&arc.related_pin) || !cell.outputs.contains(&arc.pin) {
+                bail!("arc on {}: related_pin {} and pin {} must be an input and an output", arc.cell, arc.related_pin, arc.pin);
+            }
+        }
+        if self.simulation.max_step_ps <= 0.0 {
+            bail!("simulation: max_step_ps must be positive");
+        }
+        Ok(())
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&OperatingCondition> {
+        self.operating_conditions
+            .iter()
+            .find(|corner| corner.name == name)
+            .with_context(|| format!("corner {name} is not in {}", self.path.display()))
+    }
+
+    pub fn supplies_of(&self, cell: &str, pin: &str) -> (String, String) {
+        for rule in self.pin_supply.iter().rev() {
+            if glob(&rule.cell, cell) && glob(&rule.pin, pin) {
+                return (rule.power.clone(), rule.ground.clone());
+            }
+        }
+        ("VPWR".to_string(), "VGND".to_string())
+    }
+
+    pub fn workers(&self) -> usize {
+        if self.simulation.workers > 0 {
+            self.simulation.workers
+        } else {
+            std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
+        }
+    }
+}
+
+pub fn glob(pattern: &str, text: &str) -> bool {
+    match pattern.split_once('*') {
+        None => pattern == text,
+        Some((head, tail)) => {
+            text.len() >= head.len() + tail.len() && text.starts_with(head) && {
+                let rest = &text[head.len()..];
+                (0..=rest.len()).any(|start| rest.is_char_boundary(start) && glob(tail, &rest[start..]))
+                    || tail.is_empty()
+            }
+        }
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const GOOD: &str = r#"
+[library]
+name = "kiln_test"
+kit = "sky130_fd_sc_hdll"
+header_corner = "tt_025C_1v80"
+
+[[operating_conditions]]
+name = "tt_025C_1v80"
+process = "tt"
+voltage = 1.80
+temperature = 25
+method = "direct"
+
+[[template]]
+name = "delay"
+index_1 = "kit"
+index_2 = [0.0005, 0.002]
+
+[[cell]]
+name = "sky130_fd_sc_hdll__a21oi_2"
+inputs = ["A1", "A2", "B1"]
+outputs = ["Y"]
+delay = "delay"
+"#;
+
+    fn parse(text: &str) -> Result<Config> {
+        let dir = std::env::temp_dir().join(format!("kiln-config-{}", std::process::id()));
+        std::fs::create_dir_all(&dir).unwrap();
+        let path = dir.join(format!("{:x}.toml", text.len()));
+        std::fs::write(&path, text).unwrap();
+        Config::load(&path)
+    }
+
+    #[test]
+    fn reads_good_file() {
+        let config = parse(GOOD).unwrap();
+        assert_eq!(config.template[0].index_1, Index::Kit("kit".into()));
+        assert_eq!(config.template[0].index_2, Index::Values(vec![0.0005, 0.002]));
+    }
+
+    #[test]
+    fn unknown_key_names_file_line_and_key() {
+        let text = GOOD.replace("method = \"direct\"", "method = \"direct\"\nvoltge = 1.7");
+        let message = format!("{:#}", parse(&text).unwrap_err());
+        assert!(message.contains(".toml"), "{message}");
+        assert!(message.contains("voltge"), "{message}");
+        assert!(message.contains("line 13"), "{message}");
+    }
+
+    #[test]
+    fn bad_values_are_errors() {
+        assert!(parse(&GOOD.replace("voltage = 1.80", "voltage = -1.8")).is_err());
+        assert!(parse(&GOOD.replace("process = \"tt\"", "process = \"typ\"")).is_err());
+        assert!(parse(&GOOD.replace("[0.0005, 0.002]", "[0.002, 0.0005]")).is_err());
+        assert!(parse(&GOOD.replace("index_1 = \"kit\"", "index_1 = \"kat\"")).is_err());
+        assert!(parse(&GOOD.replace("delay = \"delay\"\n", "delay = \"other\"\n")).is_err());
+    }
+
+    #[test]
+    fn globs() {
+        assert!(glob("*", "A1"));
+        assert!(glob("sky130_*__a21oi_2", "sky130_fd_sc_hd__a21oi_2"));
+        assert!(!glob("A*", "B1"));
+        assert!(glob("*1", "B1"));
+    }
+}

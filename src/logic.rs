@@ -1,0 +1,362 @@
+// Boolean functions of Liberty pins, and the arcs that they imply
+
+use anyhow::{Result, bail};
+use std::collections::BTreeMap;
+
+#[derive(Debug, Clone, PartialEq)]
+pub enum Expr {
+    Const(bool),
+    Var(String),
+    Not(Box<Expr>),
+    And(Box<Expr>, Box<Expr>),
+    Or(Box<Expr>, Box<Expr>),
+    Xor(Box<Expr>, Box<Expr>),
+}
+
+impl Expr {
+    pub fn parse(text: &str) -> Result<Expr> {
+        let tokens = tokenize(text)?;
+        let mut parser = Parser { tokens, position: 0 };
+        let expr = parser.or()?;
+        if parser.position != parser.tokens.len() {
+            bail!("unexpected '{}' in function \"{}\"", parser.tokens[parser.position], text);
+        }
+        Ok(expr)
+    }
+
+    pub fn eval(&self, state: &BTreeMap<String, bool>) -> Result<bool> {
+        Ok(match self {
+            Expr::Const(value) => *value,
+            Expr::Var(name) => match state.get(name) {
+                Some(value) => *value,
+                None => bail!("pin {name} has no value in this state"),
+            },
+            Expr::Not(inner) => !inner.eval(state)?,
+            Expr::And(a, b) => a.eval(state)? && b.eval(state)?,
+            Expr::Or(a, b) => a.eval(state)? || b.eval(state)?,
+            Expr::Xor(a, b) => a.eval(state)? ^ b.eval(state)?,
+        })
+    }
+
+    pub fn variables(&self, into: &mut Vec<String>) {
+        match self {
+            Expr::Const(_) => {}
+            Expr::Var(name) => {
+                if !into.contains(name) {
+                    into.push(name.clone());
+                }
+            }
+            Expr::Not(inner) => inner.variables(into),
+            Expr::And(a, b) | Expr::Or(a, b) | Expr::Xor(a, b) => {
+                a.variables(into);
+                b.variables(into);
+            }
+        }
+    }
+}
+
+fn tokenize(text: &str) -> Result<Vec<String>> {
+    let mut tokens = Vec::new();
+    let chars: Vec<char> = text.chars().collect();
+    let mut index = 0;
+    while index < chars.len() {
+        let c = chars[index];
+        if c.is_whitespace() {
+            // Liberty also takes a space as AND; mark it where two operands meet
+            index += 1;
+            continue;
+        }
+        if "()!&|^*+'".contains(c) {
+            tokens.push(c.to_string());
+            index += 1;
+        } else if c.is_alphanumeric() || c == '_' || c == '[' || c == ']' {
+            let start = index;
+            while index < chars.len() && (chars[index].is_alphanumeric() || "_[]".contains(chars[index])) {
+                index += 1;
+            }
+            tokens.push(chars[start..index].iter().collect());
+        } else {
+            bail!("character '{c}' is not allowed in function \"{text}\"");
+        }
+    }
+    Ok(tokens)
+}
+
+struct Parser {
+    tokens: Vec<String>,
+    position: usize,
+}
+
+impl Parser {
+    fn peek(&self) -> Option<&str> {
+        self.tokens.get(self.position).map(|s| s.as_str())
+    }
+
+    fn or(&mut self) -> Result<Expr> {
+        let mut left = self.xor()?;
+        while matches!(self.peek(), Some("|") | Some("+")) {
+            self.position += 1;
+            let right = self.xor()?;
+            left = Expr::Or(Box::new(left), Box::new(right));
+        }
+        Ok(left)
+    }
+
+    fn xor(&mut self) -> Result<Expr> {
+        let mut left = self.and()?;
+        while self.peek() == Some("^") {
+            self.position += 1;
+            let right = self.and()?;
+            left = Expr::Xor(Box::new(left), Box::new(right));
+        }
+        Ok(left)
+    }
+
+    fn and(&mut self) -> Result<Expr> {
+        let mut left = self.unary()?;
+        loop {
+            match self.peek() {
+                Some("&") | Some("*") => {
+                    self.position += 1;
+                    let right = self.unary()?;
+                    left = Expr::And(Box::new(left), Box::new(right));
+                }
+                // juxtaposition is AND in Liberty
+                Some(token) if token == "(" || token == "!" || is_name(token) => {
+                    let right = self.unary()?;
+                    left = Expr::And(Box::new(left), Box::new(right));
+                }
+                _ => return Ok(left),
+            }
+        }
+    }
+
+    fn unary(&mut self) -> Result<Expr> {
+        let mut expr = match self.peek() {
+            Some("!") => {
+                self.position += 1;
+                Expr::Not(Box::new(self.unary()?))
+            }
+            Some("(") => {
+                self.position += 1;
+                let inner = self.or()?;
+                if self.peek() != Some(")") {
+                    bail!("missing ')' in function");
+                }
+                self.position += 1;
+                inner
+            }
+            Some("0") => {
+                self.position += 1;
+                Expr::Const(false)
+            }
+            Some("1") => {
+                self.position += 1;
+                Expr::Const(true)
+            }
+            Some(token) if is_name(token) => {
+                let name = token.to_string();
+                self.position += 1;
+                Expr::Var(name)
+            }
+            Some(token) => bail!("unexpected '{token}' in function"),
+            None => bail!("function ends early"),
+        };
+        while self.peek() == Some("'") {
+            self.position += 1;
+            expr = Expr::Not(Box::new(expr));
+        }
+        Ok(expr)
+    }
+}
+
+fn is_name(token: &str) -> bool {
+    token.chars().next().is_some_and(|c| c.is_alphabetic() || c == '_')
+}
+
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Sense {
+    PositiveUnate,
+    NegativeUnate,
+    NonUnate,
+}
+
+impl Sense {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Sense::PositiveUnate => "positive_unate",
+            Sense::NegativeUnate => "negative_unate",
+            Sense::NonUnate => "non_unate",
+        }
+    }
+}
+
+/// One sensitising state of an input towards an output.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Arc {
+    pub related_pin: String,
+    pub pin: String,
+    /// held levels of the other inputs, in the cell's input order
+    pub side: Vec<(String, bool)>,
+    /// true where the output follows the input
+    pub positive: bool,
+    pub when: Option<String>,
+    pub user: bool,
+}
+
+impl Arc {
+    pub fn sense(&self) -> Sense {
+        if self.positive { Sense::PositiveUnate } else { Sense::NegativeUnate }
+    }
+}
+
+pub fn when_text(side: &[(String, bool)]) -> Option<String> {
+    if side.is_empty() {
+        return None;
+    }
+    let terms: Vec<String> = side
+        .iter()
+        .map(|(pin, level)| if *level { pin.clone() } else { format!("!{pin}") })
+        .collect();
+    Some(terms.join("&"))
+}
+
+/// Every state of the other inputs in which `related` changes `pin`.
+pub fn discover(inputs: &[String], pin: &str, function: &Expr, related: &str) -> Result<Vec<Arc>> {
+    let others: Vec<&String> = inputs.iter().filter(|name| name.as_str() != related).collect();
+    let mut arcs = Vec::new();
+    for code in 0..(1u32 << others.len()) {
+        let mut state = BTreeMap::new();
+        let mut side = Vec::new();
+        // first pin is the most significant bit, so states come out in truth-table order
+        for (index, name) in others.iter().enumerate() {
+            let level = code & (1 << (others.len() - 1 - index)) != 0;
+            state.insert((*name).clone(), level);
+            side.push(((*name).clone(), level));
+        }
+        state.insert(related.to_string(), false);
+        let low = function.eval(&state)?;
+        state.insert(related.to_string(), true);
+        let high = function.eval(&state)?;
+        if low != high {
+            // only pins that the function reads enter the when condition
+            let mut used = Vec::new();
+            function.variables(&mut used);
+            let side: Vec<(String, bool)> = side.into_iter().filter(|(name, _)| used.contains(name)).collect();
+            arcs.push(Arc {
+                related_pin: related.to_string(),
+                pin: pin.to_string(),
+                when: when_text(&side),
+                side,
+                positive: high,
+                user: false,
+            });
+        }
+    }
+    Ok(arcs)
+}
+
+/// The sense of an input over all its states: unate where every state agrees.
+pub fn combined_sense(arcs: &[&Arc]) -> Sense {
+    let positive = arcs.iter().any(|arc| arc.positive);
+    let negative = arcs.iter().any(|arc| !arc.positive);
+    match (positive, negative) {
+        (true, false) => Sense::PositiveUnate,
+        (false, true) => Sense::NegativeUnate,
+        _ => Sense::NonUnate,
+    }
+}
+
+/// A user arc from its vector: one symbol a pin in the cell's pin order.
+pub fn arc_from_vector(pins: &[String], vector: &str, related: &str, pin: &str, when: Option<&str>) -> Result<Arc> {
+    let symbols: Vec<char> = vector.chars().collect();
+    if symbols.len() != pins.len() {
+        bail!("vector \"{vector}\" has {} symbols for {} pins ({})", symbols.len(), pins.len(), pins.join(" "));
+    }
+    let mut side = Vec::new();
+    let mut input_edge = None;
+    let mut output_edge = None;
+    for (name, symbol) in pins.iter().zip(&symbols) {
+        match symbol {
+            'R' | 'F' if name == related => input_edge = Some(*symbol == 'R'),
+            'R' | 'F' if name == pin => output_edge = Some(*symbol == 'R'),
+            'R' | 'F' => bail!("vector \"{vector}\" switches {name}, which is neither the related pin nor the output"),
+            '0' | '1' if name == pin => bail!("vector \"{vector}\" holds the output {name}"),
+            '0' | '1' => side.push((name.clone(), *symbol == '1')),
+            'x' | 'X' => {}
+            _ => bail!("vector \"{vector}\" has the symbol '{symbol}', which is not R, F, 0, 1 or x"),
+        }
+    }
+    let (Some(input_edge), Some(output_edge)) = (input_edge, output_edge) else {
+        bail!("vector \"{vector}\" must switch both {related} and {pin}");
+    };
+    Ok(Arc {
+        related_pin: related.to_string(),
+        pin: pin.to_string(),
+        when: when.map(str::to_string).or_else(|| when_text(&side)),
+        side,
+        positive: input_edge == output_edge,
+        user: true,
+    })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn names(list: &[&str]) -> Vec<String> {
+        list.iter().map(|s| s.to_string()).collect()
+    }
+
+    #[test]
+    fn a21oi_arcs() {
+        let function = Expr::parse("(!A1&!B1) | (!A2&!B1)").unwrap();
+        let inputs = names(&["A1", "A2", "B1"]);
+        let mut all = Vec::new();
+        for related in &inputs {
+            all.extend(discover(&inputs, "Y", &function, related).unwrap());
+        }
+        assert_eq!(all.len(), 5);
+        assert!(all.iter().all(|arc| arc.sense() == Sense::NegativeUnate));
+        let when: Vec<_> = all.iter().map(|arc| (arc.related_pin.as_str(), arc.when.clone().unwrap())).collect();
+        assert_eq!(when[0], ("A1", "A2&!B1".to_string()));
+        assert_eq!(when[1], ("A2", "A1&!B1".to_string()));
+        let b1: Vec<_> = when.iter().filter(|(pin, _)| *pin == "B1").map(|(_, w)| w.as_str()).collect();
+        assert_eq!(b1, ["!A1&!A2", "!A1&A2", "A1&!A2"]);
+    }
+
+    #[test]
+    fn disagreeing_states_are_non_unate() {
+        // made-up cell: Y follows A when S is high and inverts it when S is low
+        let function = Expr::parse("(A&S) | (!A&!S)").unwrap();
+        let inputs = names(&["A", "S"]);
+        let arcs = discover(&inputs, "Y", &function, "A").unwrap();
+        assert_eq!(arcs.len(), 2);
+        let refs: Vec<&Arc> = arcs.iter().collect();
+        assert_eq!(combined_sense(&refs), Sense::NonUnate);
+        assert_eq!(arcs[0].sense(), Sense::NegativeUnate);
+        assert_eq!(arcs[1].sense(), Sense::PositiveUnate);
+    }
+
+    #[test]
+    fn liberty_operators() {
+        let mut state = BTreeMap::new();
+        state.insert("A".to_string(), true);
+        state.insert("B".to_string(), false);
+        for (text, value) in [("A B", false), ("A+B", true), ("A'", false), ("A^B", true), ("!(A*B)", true), ("A&!B", true)] {
+            assert_eq!(Expr::parse(text).unwrap().eval(&state).unwrap(), value, "{text}");
+        }
+        assert!(Expr::parse("A & (B").is_err());
+        assert!(Expr::parse("A % B").is_err());
+    }
+
+    #[test]
+    fn user_vector() {
+        let pins = names(&["A1", "A2", "B1", "Y"]);
+        let arc = arc_from_vector(&pins, "R10F", "A1", "Y", Some("A2&!B1")).unwrap();
+        assert_eq!(arc.side, vec![("A2".to_string(), true), ("B1".to_string(), false)]);
+        assert!(!arc.positive);
+        assert!(arc_from_vector(&pins, "R10", "A1", "Y", None).is_err());
+        assert!(arc_from_vector(&pins, "R1QF", "A1", "Y", None).is_err());
+    }
+}

@@ -1,0 +1,229 @@
+// kiln: re-characterise sky130 standard cells with ngspice and write Liberty
+
+mod characterise;
+mod config;
+mod deck;
+mod kit;
+mod liberty;
+mod logic;
+mod measure;
+mod netlist;
+mod spice;
+mod table;
+
+use anyhow::{Context, Result, bail};
+use characterise::{CellCorner, CellPlan, Context_, Miss};
+use clap::{Parser, Subcommand};
+use config::{Config, Method};
+use rayon::prelude::*;
+use std::path::{Path, PathBuf};
+
+#[derive(Parser)]
+#[command(name = "kiln", about = "Re-characterise sky130 standard cells with ngspice and write Liberty")]
+struct Cli {
+    /// folder for the cache, run folders and written files
+    #[arg(long, default_value = "build")]
+    build: PathBuf,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// every step in order, for every corner of the configuration
+    Run { config: PathBuf },
+    /// characterise only, filling the cache
+    Char {
+        config: PathBuf,
+        #[arg(long)]
+        cell: Option<String>,
+        #[arg(long)]
+        corner: Option<String>,
+    },
+    /// write Liberty from the cache, with no simulation
+    Write { config: PathBuf },
+    /// print the cells, arcs and corners that miss, with their measured error
+    Misses { config: PathBuf },
+}
+
+struct Flow {
+    config: Config,
+    kit: kit::Kit,
+    thresholds: kit::Thresholds,
+    plans: Vec<CellPlan>,
+    build: PathBuf,
+}
+
+fn set_up(path: &Path, build: &Path) -> Result<Flow> {
+    // set parameters
+    let config = Config::load(path)?;
+    let kit = kit::Kit::new(&config.library.kit).with_context(|| format!("{}: library.kit", path.display()))?;
+    let names: Vec<String> = config.cell.iter().map(|c| c.stand_in.clone().unwrap_or_else(|| c.name.clone())).collect();
+    let header = kit.corner(&config.library.header_corner, &names).with_context(|| format!("{}: library.header_corner", path.display()))?;
+
+    // load netlists
+    let mut plans = Vec::new();
+    for cell in &config.cell {
+        let lookup = cell.stand_in.clone().unwrap_or_else(|| cell.name.clone());
+        let kit_cell = &header.cells[&lookup];
+        plans.push(characterise::plan_cell(&config, &kit, cell, kit_cell)?);
+    }
+    Ok(Flow { thresholds: header.thresholds.clone(), config, kit, plans, build: build.to_path_buf() })
+}
+
+fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache_only: bool) -> Result<Vec<CellCorner>> {
+    let runner = spice::Runner::new(&flow.build, flow.kit.models_path());
+    let context = Context_ { config: &flow.config, kit: &flow.kit, thresholds: &flow.thresholds, runner: &runner, cache_only };
+    let mut jobs = Vec::new();
+    for plan in &flow.plans {
+        if cell.is_some_and(|c| c != plan.config.name) {
+            continue;
+        }
+        for condition in &flow.config.operating_conditions {
+            if corner.is_some_and(|c| c != condition.name) {
+                continue;
+            }
+            if condition.method == Method::Fit {
+                bail!("corner {} is fitted, and the fit is not built yet; list it as pending and leave it out of the configuration", condition.name);
+            }
+            jobs.push((plan, condition));
+        }
+    }
+    if jobs.is_empty() {
+        bail!("nothing to characterise: no cell and corner match");
+    }
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(flow.config.workers()).build()?;
+    let progress = indicatif::ProgressBar::new(jobs.len() as u64);
+    progress.set_style(indicatif::ProgressStyle::with_template("{bar:30} {pos}/{len} cell corners {msg}")?);
+    let results: Vec<Result<CellCorner>> = pool.install(|| {
+        jobs.par_iter()
+            .map(|(plan, condition)| {
+                let worker = rayon::current_thread_index().unwrap_or(0);
+                let result = characterise::direct(&context, plan, condition, worker)
+                    .with_context(|| format!("{} at {}", plan.config.name, condition.name));
+                progress.inc(1);
+                result
+            })
+            .collect()
+    });
+    progress.finish_and_clear();
+    results.into_iter().collect()
+}
+
+fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
+    let output = &flow.config.library.output;
+    std::fs::create_dir_all(output).with_context(|| format!("cannot make {}", output.display()))?;
+    let mut misses = Vec::new();
+    for corner in &flow.config.operating_conditions {
+        let cells: Vec<(&CellPlan, &CellCorner)> = flow
+            .plans
+            .iter()
+            .filter_map(|plan| results.iter().find(|r| r.cell == plan.config.name && r.corner.name == corner.name).map(|r| (plan, r)))
+            .collect();
+        if cells.is_empty() {
+            continue;
+        }
+        for (_, result) in &cells {
+            misses.extend(result.misses.iter().cloned());
+        }
+        let mut header_comment = vec![format!("configuration {}, kit {}, corner {}", flow.config.path.display(), flow.config.library.kit, corner.name)];
+        for (plan, _) in &cells {
+            header_comment.extend(plan.notes.iter().cloned());
+        }
+        if corner.temperature < -40.0 || corner.temperature > 125.0 {
+            let line = format!("corner {} at {} C lies outside -40 to 125 C: model extrapolation", corner.name, corner.temperature);
+            eprintln!("{line}");
+            header_comment.push(line);
+        }
+        let library = liberty::Library { config: &flow.config, corner, thresholds: &flow.thresholds, cells, header_comment };
+        let text = liberty::write(&library);
+        let path = output.join(liberty::file_name(&flow.config.library.kit, &corner.name));
+        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        println!("wrote {}", path.display());
+    }
+    write_misses(flow, &misses)?;
+    Ok(misses)
+}
+
+fn misses_path(flow: &Flow) -> PathBuf {
+    let stem = flow.config.path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+    flow.build.join("misses").join(format!("{stem}.txt"))
+}
+
+fn write_misses(flow: &Flow, misses: &[Miss]) -> Result<()> {
+    let path = misses_path(flow);
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    let mut text = String::new();
+    for miss in misses {
+        text.push_str(&format!("{}  {}  {}  {}\n", miss.cell, miss.arc, miss.corner, miss.what));
+    }
+    std::fs::write(&path, text)?;
+    Ok(())
+}
+
+fn report_time(results: &[CellCorner]) {
+    for result in results {
+        for line in &result.refinement {
+            println!("{} {}: {line}", result.cell, result.corner.name);
+        }
+    }
+    let analysis: f64 = results.iter().map(|r| r.analysis_seconds).sum();
+    let elapsed: f64 = results.iter().map(|r| r.elapsed_seconds).sum();
+    let decks: usize = results.iter().map(|r| r.decks.len()).sum();
+    if elapsed > 0.0 {
+        println!("{decks} decks, {:.0} s of ngspice, {:.0}% of it in transient analysis", elapsed, 100.0 * analysis / elapsed);
+    }
+}
+
+fn main() {
+    let cli = Cli::parse();
+    if let Err(error) = run(cli) {
+        eprintln!("kiln: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run(cli: Cli) -> Result<()> {
+    match &cli.command {
+        Command::Run { config } => {
+            let flow = set_up(config, &cli.build)?;
+            let results = characterise_all(&flow, None, None, false)?;
+            report_time(&results);
+            let misses = write_all(&flow, &results)?;
+            print_misses(&misses);
+        }
+        Command::Char { config, cell, corner } => {
+            let flow = set_up(config, &cli.build)?;
+            let results = characterise_all(&flow, cell.as_deref(), corner.as_deref(), false)?;
+            report_time(&results);
+        }
+        Command::Write { config } => {
+            let flow = set_up(config, &cli.build)?;
+            let results = characterise_all(&flow, None, None, true)?;
+            let misses = write_all(&flow, &results)?;
+            print_misses(&misses);
+        }
+        Command::Misses { config } => {
+            let flow = set_up(config, &cli.build)?;
+            let path = misses_path(&flow);
+            let text = std::fs::read_to_string(&path).with_context(|| format!("no miss list at {}; run kiln run first", path.display()))?;
+            if text.trim().is_empty() {
+                println!("no misses");
+            } else {
+                print!("{text}");
+            }
+        }
+    }
+    Ok(())
+}
+
+fn print_misses(misses: &[Miss]) {
+    if misses.is_empty() {
+        println!("no misses");
+        return;
+    }
+    println!("misses, left out of the written libraries:");
+    for miss in misses {
+        println!("  {}  {}  {}  {}", miss.cell, miss.arc, miss.corner, miss.what);
+    }
+}

@@ -1,0 +1,232 @@
+// ngspice runner and the result cache
+
+use anyhow::{Context, Result, bail};
+use serde::{Deserialize, Serialize};
+use sha2::{Digest, Sha256};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
+
+pub const MEASURES: [&str; 8] = ["d1", "t1", "d2", "t2", "s1", "s2", "q1", "q2"];
+
+/// Measures of one arc instance at one point, by name; a measure that ngspice could not make is absent.
+pub type Measures = BTreeMap<String, f64>;
+
+#[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
+pub struct DeckResult {
+    pub deck: String,
+    /// point, then arc instance
+    pub points: Vec<Vec<Measures>>,
+    /// seconds of transient analysis, as ngspice reports them
+    pub analysis_seconds: f64,
+    pub elapsed_seconds: f64,
+}
+
+pub struct Runner {
+    pub cache: PathBuf,
+    pub runs: PathBuf,
+    pub models: PathBuf,
+}
+
+fn ngspice_version() -> Result<String> {
+    static VERSION: OnceLock<String> = OnceLock::new();
+    if let Some(version) = VERSION.get() {
+        return Ok(version.clone());
+    }
+    let output = Command::new("ngspice").arg("-v").output().context("ngspice cannot be started")?;
+    let text = String::from_utf8_lossy(&output.stdout).to_string();
+    let line = text.lines().find(|line| line.contains("ngspice-")).context("ngspice -v printed no version")?;
+    Ok(VERSION.get_or_init(|| line.trim().to_string()).clone())
+}
+
+fn hash_tree(hasher: &mut Sha256, path: &Path) -> Result<()> {
+    let mut entries: Vec<_> = std::fs::read_dir(path)
+        .with_context(|| format!("cannot list {}", path.display()))?
+        .collect::<std::io::Result<Vec<_>>>()?;
+    entries.sort_by_key(|entry| entry.file_name());
+    for entry in entries {
+        let path = entry.path();
+        if path.is_dir() {
+            hash_tree(hasher, &path)?;
+        } else {
+            hasher.update(path.to_string_lossy().as_bytes());
+            hasher.update(std::fs::read(&path).with_context(|| format!("cannot read {}", path.display()))?);
+        }
+    }
+    Ok(())
+}
+
+fn models_hash(models: &Path) -> Result<String> {
+    static HASH: OnceLock<String> = OnceLock::new();
+    if let Some(hash) = HASH.get() {
+        return Ok(hash.clone());
+    }
+    let mut hasher = Sha256::new();
+    let folder = models.parent().context("model file has no folder")?;
+    hash_tree(&mut hasher, folder)?;
+    Ok(HASH.get_or_init(|| hex::encode(hasher.finalize())).clone())
+}
+
+pub fn cache_key(deck: &str, version: &str, models: &str) -> String {
+    let mut hasher = Sha256::new();
+    hasher.update(deck.as_bytes());
+    hasher.update(b"\0");
+    hasher.update(version.as_bytes());
+    hasher.update(b"\0");
+    hasher.update(models.as_bytes());
+    hex::encode(hasher.finalize())
+}
+
+/// Reads `kiln POINT ARC NAME VALUE` lines; a line with no value is a measure that failed.
+pub fn parse_output(text: &str, points: usize, arcs: usize) -> Result<Vec<Vec<Measures>>> {
+    let mut found = vec![vec![Measures::new(); arcs]; points];
+    let mut done = false;
+    for line in text.lines() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        if words.first() != Some(&"kiln") {
+            continue;
+        }
+        if words.get(1) == Some(&"done") {
+            done = true;
+            continue;
+        }
+        if words.len() < 4 || words.len() > 5 {
+            bail!("ngspice printed the unreadable line \"{line}\"");
+        }
+        let point: usize = words[1].parse().with_context(|| format!("bad point in \"{line}\""))?;
+        let arc: usize = words[2].parse().with_context(|| format!("bad arc in \"{line}\""))?;
+        if point >= points || arc >= arcs || !MEASURES.contains(&words[3]) {
+            bail!("ngspice printed \"{line}\", which names no measure of this deck");
+        }
+        if let Some(value) = words.get(4) {
+            let value: f64 = value.parse().with_context(|| format!("measure value in \"{line}\" is not a number"))?;
+            if !value.is_finite() {
+                bail!("measure in \"{line}\" is not finite");
+            }
+            found[point][arc].insert(words[3].to_string(), value);
+        }
+    }
+    if !done {
+        bail!("ngspice stopped before the end of the deck");
+    }
+    Ok(found)
+}
+
+fn seconds(text: &str, label: &str) -> f64 {
+    text.lines()
+        .filter(|line| line.contains(label))
+        .filter_map(|line| line.rsplit('=').next()?.trim().parse::<f64>().ok())
+        .sum()
+}
+
+impl Runner {
+    pub fn new(build: &Path, models: PathBuf) -> Runner {
+        Runner { cache: build.join("cache"), runs: build.join("runs"), models }
+    }
+
+    pub fn key(&self, deck: &str) -> Result<String> {
+        Ok(cache_key(deck, &ngspice_version()?, &models_hash(&self.models)?))
+    }
+
+    /// Reads a cache entry; a missing entry is None, a damaged one is an error.
+    pub fn cached(&self, key: &str) -> Result<Option<DeckResult>> {
+        let path = self.cache.join(format!("{key}.json"));
+        if !path.exists() {
+            return Ok(None);
+        }
+        let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read cache entry {}", path.display()))?;
+        let result: DeckResult = serde_json::from_str(&text)
+            .with_context(|| format!("cache entry {} is damaged; remove it to run the deck again", path.display()))?;
+        Ok(Some(result))
+    }
+
+    /// Runs a deck, or takes its result from the cache.
+    pub fn run(&self, name: &str, deck: &str, points: usize, arcs: usize, worker: usize) -> Result<DeckResult> {
+        let key = self.key(deck)?;
+        if let Some(result) = self.cached(&key)? {
+            if result.points.len() == points && result.points.iter().all(|p| p.len() == arcs) {
+                return Ok(result);
+            }
+            bail!("cache entry {key} for deck {name} holds a different number of points; remove it to run again");
+        }
+        let folder = self.runs.join(format!("worker{worker}"));
+        std::fs::create_dir_all(&folder)?;
+        let deck_path = folder.join(format!("{name}.sp"));
+        std::fs::write(&deck_path, deck)?;
+        let output = Command::new("ngspice")
+            .arg("-b")
+            .arg(format!("{name}.sp"))
+            .current_dir(&folder)
+            .env("OMP_NUM_THREADS", "1")
+            .output()
+            .with_context(|| format!("ngspice cannot be started for deck {}", deck_path.display()))?;
+        let stdout = String::from_utf8_lossy(&output.stdout).to_string();
+        let stderr = String::from_utf8_lossy(&output.stderr).to_string();
+        std::fs::write(folder.join(format!("{name}.log")), format!("{stdout}\n{stderr}"))?;
+        if !output.status.success() {
+            bail!("ngspice failed on deck {} ({}); see {}.log beside it", deck_path.display(), output.status, name);
+        }
+        if let Some(line) = stdout.lines().chain(stderr.lines()).find(|line| {
+            let lower = line.to_lowercase();
+            (lower.contains("error") && !lower.contains("measure") && !lower.contains("no such variable"))
+                || lower.contains("fatal")
+                || lower.contains("singular matrix")
+                || lower.contains("timestep too small")
+        }) {
+            bail!("ngspice reported \"{}\" on deck {}", line.trim(), deck_path.display());
+        }
+        let points = parse_output(&stdout, points, arcs).with_context(|| format!("deck {}", deck_path.display()))?;
+        let result = DeckResult {
+            deck: name.to_string(),
+            points,
+            analysis_seconds: seconds(&stdout, "Total analysis time"),
+            elapsed_seconds: seconds(&stdout, "Total elapsed time"),
+        };
+        std::fs::create_dir_all(&self.cache)?;
+        let temporary = self.cache.join(format!("{key}.tmp{worker}"));
+        std::fs::write(&temporary, serde_json::to_string(&result)?)?;
+        std::fs::rename(&temporary, self.cache.join(format!("{key}.json")))?;
+        Ok(result)
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn key_changes_with_one_character() {
+        let a = cache_key("* deck\nc1 y 0 1f\n", "ngspice-45", "models");
+        let b = cache_key("* deck\nc1 y 0 2f\n", "ngspice-45", "models");
+        let c = cache_key("* deck\nc1 y 0 1f\n", "ngspice-44", "models");
+        assert_ne!(a, b);
+        assert_ne!(a, c);
+        assert_eq!(a, cache_key("* deck\nc1 y 0 1f\n", "ngspice-45", "models"));
+    }
+
+    #[test]
+    fn truncated_cache_entry_is_an_error() {
+        let folder = std::env::temp_dir().join(format!("kiln-cache-{}", std::process::id()));
+        let runner = Runner::new(&folder, PathBuf::from("models.spice"));
+        std::fs::create_dir_all(&runner.cache).unwrap();
+        let result = DeckResult { deck: "d".into(), points: vec![vec![Measures::new()]], analysis_seconds: 1.0, elapsed_seconds: 2.0 };
+        let text = serde_json::to_string(&result).unwrap();
+        std::fs::write(runner.cache.join("whole.json"), &text).unwrap();
+        assert_eq!(runner.cached("whole").unwrap(), Some(result));
+        std::fs::write(runner.cache.join("cut.json"), &text[..text.len() / 2]).unwrap();
+        assert!(runner.cached("cut").is_err());
+        assert_eq!(runner.cached("absent").unwrap(), None);
+    }
+
+    #[test]
+    fn output_lines() {
+        let text = "kiln 0 0 d1 2.5E-11\nkiln 0 0 t1\nnoise\nkiln done\n";
+        let found = parse_output(text, 1, 1).unwrap();
+        assert_eq!(found[0][0].get("d1"), Some(&2.5e-11));
+        assert!(found[0][0].get("t1").is_none());
+        assert!(parse_output("kiln 0 0 d1 2.5E-11\n", 1, 1).is_err());
+        assert!(parse_output("kiln 0 0 d1 x2\nkiln done\n", 1, 1).is_err());
+        assert!(parse_output("kiln 3 0 d1 1\nkiln done\n", 1, 1).is_err());
+    }
+}

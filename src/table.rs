@@ -1,0 +1,226 @@
+// NLDM tables, bilinear lookup and grid refinement
+
+use anyhow::{Result, bail};
+use serde::{Deserialize, Serialize};
+
+#[derive(Debug, Clone, PartialEq, Serialize, Deserialize)]
+pub struct Table {
+    /// input_net_transition, ns
+    pub index_1: Vec<f64>,
+    /// total_output_net_capacitance, pF
+    pub index_2: Vec<f64>,
+    /// row-major, index_1 by index_2
+    pub values: Vec<f64>,
+}
+
+/// Position of x between the two grid points that bracket it, or the last interval outside the grid.
+fn interval(axis: &[f64], x: f64) -> (usize, f64) {
+    if axis.len() == 1 {
+        return (0, 0.0);
+    }
+    let mut low = 0;
+    while low + 2 < axis.len() && x > axis[low + 1] {
+        low += 1;
+    }
+    (low, (x - axis[low]) / (axis[low + 1] - axis[low]))
+}
+
+impl Table {
+    pub fn new(index_1: Vec<f64>, index_2: Vec<f64>, values: Vec<f64>) -> Result<Table> {
+        if values.len() != index_1.len() * index_2.len() {
+            bail!("table has {} values for a {} by {} grid", values.len(), index_1.len(), index_2.len());
+        }
+        Ok(Table { index_1, index_2, values })
+    }
+
+    pub fn at(&self, row: usize, column: usize) -> f64 {
+        self.values[row * self.index_2.len() + column]
+    }
+
+    /// Bilinear lookup, extrapolating from the last interval as OpenSTA does.
+    pub fn lookup(&self, slew: f64, load: f64) -> f64 {
+        let (row, x) = interval(&self.index_1, slew);
+        let (column, y) = interval(&self.index_2, load);
+        let next_row = (row + 1).min(self.index_1.len() - 1);
+        let next_column = (column + 1).min(self.index_2.len() - 1);
+        let low = self.at(row, column) * (1.0 - y) + self.at(row, next_column) * y;
+        let high = self.at(next_row, column) * (1.0 - y) + self.at(next_row, next_column) * y;
+        low * (1.0 - x) + high * x
+    }
+}
+
+/// Points to add where the centre of a grid cell misses bilinear interpolation of its corners.
+#[derive(Debug, Default, Clone, PartialEq)]
+pub struct Refinement {
+    pub slews: Vec<f64>,
+    pub loads: Vec<f64>,
+}
+
+/// The error of an interpolated value against a simulated one, as a share and in ps.
+pub fn error(simulated: f64, interpolated: f64) -> (f64, f64) {
+    let absolute = (interpolated - simulated).abs() * 1000.0;
+    let relative = if simulated.abs() > 0.0 { (interpolated - simulated).abs() / simulated.abs() } else { f64::INFINITY };
+    (relative, absolute)
+}
+
+/// True where an error is outside a bound of `percent` or `picoseconds`, whichever is larger.
+pub fn outside(simulated: f64, interpolated: f64, percent: f64, picoseconds: f64) -> bool {
+    let (relative, absolute) = error(simulated, interpolated);
+    relative * 100.0 > percent && absolute > picoseconds
+}
+
+pub fn midpoint(axis: &[f64], low: usize) -> f64 {
+    0.5 * (axis[low] + axis[low + 1])
+}
+
+/// Estimated error of linear interpolation at the middle of interval `low`, from the second
+/// divided differences of the neighbouring points: h^2/8 times the curvature.
+pub fn curvature_error(axis: &[f64], values: &[f64], low: usize) -> f64 {
+    let second = |i: usize| -> Option<f64> {
+        if i == 0 || i + 1 >= axis.len() {
+            return None;
+        }
+        let left = (values[i] - values[i - 1]) / (axis[i] - axis[i - 1]);
+        let right = (values[i + 1] - values[i]) / (axis[i + 1] - axis[i]);
+        Some(2.0 * (right - left) / (axis[i + 1] - axis[i - 1]))
+    };
+    let estimates: Vec<f64> = [second(low), second(low + 1)].into_iter().flatten().collect();
+    if estimates.is_empty() {
+        return 0.0;
+    }
+    let curvature = estimates.iter().map(|c| c.abs()).fold(0.0, f64::max);
+    let step = axis[low + 1] - axis[low];
+    step * step / 8.0 * curvature
+}
+
+pub fn insert_sorted(axis: &mut Vec<f64>, value: f64) {
+    if axis.iter().any(|x| (x - value).abs() <= 1e-9 * value.abs().max(1e-12)) {
+        return;
+    }
+    let position = axis.iter().position(|x| *x > value).unwrap_or(axis.len());
+    axis.insert(position, value);
+}
+
+/// Entry-wise slowest of several side states: the delay of the state with the largest delay,
+/// and the transition of that same state.
+pub fn slowest(delays: &[&Table], transitions: &[&Table]) -> Result<(Table, Table)> {
+    if delays.is_empty() || delays.len() != transitions.len() {
+        bail!("slowest state needs one transition table for every delay table");
+    }
+    let grid = (&delays[0].index_1, &delays[0].index_2);
+    for table in delays.iter().chain(transitions) {
+        if (&table.index_1, &table.index_2) != grid {
+            bail!("slowest state needs tables on one grid");
+        }
+    }
+    let mut delay = delays[0].clone();
+    let mut transition = transitions[0].clone();
+    for entry in 0..delay.values.len() {
+        let mut best = 0;
+        for state in 1..delays.len() {
+            if delays[state].values[entry] > delays[best].values[entry] {
+                best = state;
+            }
+        }
+        delay.values[entry] = delays[best].values[entry];
+        transition.values[entry] = transitions[best].values[entry];
+    }
+    Ok((delay, transition))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn table() -> Table {
+        // every corner differs: z = 1 + 2 x + 30 y + 5 x y on a 3 by 3 grid that is not evenly spaced
+        let index_1 = vec![0.01, 0.1, 1.0];
+        let index_2 = vec![0.001, 0.01, 0.05];
+        let mut values = Vec::new();
+        for x in &index_1 {
+            for y in &index_2 {
+                values.push(1.0 + 2.0 * x + 30.0 * y + 5.0 * x * y);
+            }
+        }
+        Table::new(index_1, index_2, values).unwrap()
+    }
+
+    #[test]
+    fn lookup_on_grid() {
+        let t = table();
+        assert!((t.lookup(0.1, 0.01) - t.at(1, 1)).abs() < 1e-12);
+    }
+
+    #[test]
+    fn lookup_off_grid_in_both_axes() {
+        // slew 0.055 is halfway from 0.01 to 0.1, load 0.0037 is 0.3 of 0.001 to 0.01
+        let t = table();
+        let corner = |x: f64, y: f64| 1.0 + 2.0 * x + 30.0 * y + 5.0 * x * y;
+        let low = corner(0.01, 0.001) * 0.7 + corner(0.01, 0.01) * 0.3;
+        let high = corner(0.1, 0.001) * 0.7 + corner(0.1, 0.01) * 0.3;
+        let expected = 0.5 * low + 0.5 * high;
+        assert!((t.lookup(0.055, 0.0037) - expected).abs() < 1e-12);
+        // worked out on paper: 1.18415 and 1.29115 give 1.23765
+        assert!((expected - 1.23765).abs() < 1e-9);
+    }
+
+    #[test]
+    fn lookup_in_last_interval_and_beyond() {
+        let t = table();
+        // slew 0.55 and load 0.03 lie in the last interval of both axes
+        let z = |x: f64, y: f64| 1.0 + 2.0 * x + 30.0 * y + 5.0 * x * y;
+        let (x, y) = (0.5, 0.5);
+        let low = z(0.1, 0.01) * (1.0 - y) + z(0.1, 0.05) * y;
+        let high = z(1.0, 0.01) * (1.0 - y) + z(1.0, 0.05) * y;
+        assert!((t.lookup(0.55, 0.03) - (low * (1.0 - x) + high * x)).abs() < 1e-12);
+        // beyond the grid the last interval is extended
+        let beyond = t.lookup(1.9, 0.05);
+        let slope = (t.at(2, 2) - t.at(1, 2)) / 0.9;
+        assert!((beyond - (t.at(2, 2) + slope * 0.9)).abs() < 1e-12);
+    }
+
+    #[test]
+    fn bound_just_past_each_limit() {
+        // 100 ps simulated: 1.5% is 1.5 ps, so 0.7 ps does not bind
+        assert!(!outside(0.100, 0.1015, 1.5, 0.7));
+        assert!(outside(0.100, 0.10151, 1.5, 0.7));
+        // 20 ps simulated: 1.5% is 0.3 ps, so the 0.7 ps floor binds
+        assert!(!outside(0.020, 0.0207, 1.5, 0.7));
+        assert!(outside(0.020, 0.02071, 1.5, 0.7));
+    }
+
+    #[test]
+    fn slowest_picks_larger_in_both_orders() {
+        let grid = (vec![0.1, 0.2], vec![0.001]);
+        let a = Table::new(grid.0.clone(), grid.1.clone(), vec![1.0, 4.0]).unwrap();
+        let b = Table::new(grid.0.clone(), grid.1.clone(), vec![2.0, 3.0]).unwrap();
+        let ta = Table::new(grid.0.clone(), grid.1.clone(), vec![10.0, 40.0]).unwrap();
+        let tb = Table::new(grid.0.clone(), grid.1.clone(), vec![20.0, 30.0]).unwrap();
+        let (delay, transition) = slowest(&[&a, &b], &[&ta, &tb]).unwrap();
+        assert_eq!(delay.values, [2.0, 4.0]);
+        assert_eq!(transition.values, [20.0, 40.0]);
+        let (delay, transition) = slowest(&[&b, &a], &[&tb, &ta]).unwrap();
+        assert_eq!(delay.values, [2.0, 4.0]);
+        assert_eq!(transition.values, [20.0, 40.0]);
+        assert!(slowest(&[&a], &[]).is_err());
+    }
+
+    #[test]
+    fn curvature_of_a_parabola() {
+        // y = x^2 has curvature 2, so the error at the middle of a step of 0.5 is 0.25/8 * 2
+        let axis = [0.0, 0.5, 1.0, 1.5];
+        let values: Vec<f64> = axis.iter().map(|x| x * x).collect();
+        assert!((curvature_error(&axis, &values, 1) - 0.0625).abs() < 1e-12);
+        let line: Vec<f64> = axis.iter().map(|x| 3.0 * x + 1.0).collect();
+        assert!(curvature_error(&axis, &line, 1).abs() < 1e-12);
+    }
+
+    #[test]
+    fn insert_keeps_order_and_skips_repeats() {
+        let mut axis = vec![0.01, 0.1];
+        insert_sorted(&mut axis, midpoint(&[0.01, 0.1], 0));
+        insert_sorted(&mut axis, 0.1);
+        assert_eq!(axis.len(), 3);
+        assert!((axis[1] - 0.055).abs() < 1e-12);
+    }
+}

@@ -1,0 +1,80 @@
+# Kiln
+
+Kiln re-characterises sky130 standard cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. We need it for supply and temperature points that the shipped sky130_fd_sc_hd and sky130_fd_sc_hdll corners do not cover. The cells are taken in twin pairs, each hdll cell beside the hd cell of the same name: a21oi_2, mux2_1, nand3_4, xor2_1, buf_8 and the three-state ebufn_2.
+
+## Design
+
+Kiln follows the characterisation flow of Library Characterization (Divya Akella and Abhishek Roy), slides 8 to 10: set parameters, load templates, load netlists and models, characterise, write library. It is one Rust binary, and every number it writes comes from a `.measure` in an ngspice batch run.
+
+**Set parameters.** A configuration such as `configs/hdll.toml` is TOML whose tables come in the order of the slides. Operating conditions (process, voltage, temperature) come first, then the named supplies and the association of pins with supplies, then templates, cells and user arcs. Thresholds, slew derate, units and index grids are not written in the configuration. They are read from the header of the kit's shipped Liberty, so hdll keeps its `slew_derate_from_library` of 0.75 and hd its 1.0.
+
+**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, the grid is the kit's own grid of that cell at that corner. Kiln then simulates the centre of every grid cell and adds a midpoint wherever bilinear interpolation misses it by more than 1.5% and 0.7 ps.
+
+**Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names. The device models are loaded once per ngspice process through `libs.tech/combined/sky130.lib.spice`, because loading them costs several seconds.
+
+**Characterise.** Arcs are found from each output's Liberty function, with a `when` condition where the state matters and the slowest side state for an arc that has none. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair. Decks are rendered from `templates/` with one deck per cell, process section and netlist, and every arc is its own instance in one transient. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model files. A run or a measure that fails stops its table with an error naming the deck, and no value is ever filled in.
+
+**Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
+
+At present Kiln characterises a21oi_2 in both libraries at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44. The voltage and temperature fit and its four corners (tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30, tt_150C_1v80) are not built yet, and neither are the temperature inversion study, the twin report, the Magic-extracted cells or the other five cells. `signoff/pending` lists each part that is not built, with its reason.
+
+## Getting started
+
+```
+make run     # build Kiln and characterise the hdll sample (configs/hdll.toml)
+make test    # unit tests, both libraries, then signoff on each
+```
+
+Everything generated goes under `build/`, which git ignores. Kiln runs one ngspice a core, counting the cores as `nproc` does, so a run under `taskset -c 0,1` uses two. A `workers` entry under `[simulation]` in the configuration fixes the number instead.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| Rust and cargo | building Kiln |
+| ngspice 45 | every simulation |
+| OpenSTA, Yosys | reading the written Liberty (run by signoff) |
+| Magic | extracting cells from the kit layout (for hdll_rc, not built yet) |
+| signoff | the project's sign-off tool |
+| sky130A PDK | models, netlists and shipped Liberty, found under `$PDK_ROOT` |
+
+`signoff` judges what Kiln has just written. It reads every Liberty file with OpenSTA and Yosys, simulates delays and slews again in ngspice on and between grid points, and compares the tables with the kit's own. It is configured in `signoff/hdll.toml` and `signoff/hd.toml`, and `make test` runs each of them whole. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and lets CI pass, but it only says that everything that failed stands in `signoff/pending`.
+
+Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2), and `signoff run signoff/hdll.toml -D set=full` takes all six cells from `signoff/hdll.full.toml`. The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, so the fitted corners are left out and listed in `signoff/pending`. The committed samples in `liberty/` (a21oi_2 at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
+
+## Commands
+
+| command | does |
+|---|---|
+| `make` | builds `build/target/release/kiln` |
+| `make run` | builds Kiln and runs `kiln run configs/hdll.toml` |
+| `make liberty` | runs Kiln on `configs/hdll.toml` and `configs/hd.toml` |
+| `make test` | `cargo test --release`, `make liberty`, `make signoff`, then prints `signoff/pending` |
+| `make signoff` | `signoff run` on hdll and hd, each of which must end SIGNOFF PASS or SIGNOFF OPEN |
+| `make pending` | prints `signoff/pending` |
+| `make clean` | removes `build/` |
+| `kiln run CONFIG` | every step in order, for every corner of the configuration |
+| `kiln char CONFIG` | characterisation only, filling the cache |
+| `kiln write CONFIG` | writes Liberty from the cache with no simulation |
+| `kiln misses CONFIG` | prints the cells, arcs and corners that miss, with their measured error |
+| `kiln compare CONFIG` | the reports in `reports/` (not built yet) |
+| `kiln inversion CONFIG` | the temperature inversion study (not built yet) |
+
+## Layout
+
+| path | contents |
+|---|---|
+| `src/` | the Kiln crate |
+| `templates/` | SPICE deck templates |
+| `configs/` | Kiln configurations, one a library |
+| `signoff/` | signoff configurations, locked limits, cell lists and `pending` |
+| `liberty/` | committed Liberty samples, rebuilt and compared by signoff |
+| `tests/` | Rust tests, with `cases/` (inputs we wrote), `fixtures/` (files taken from elsewhere) and `faults/` (deliberate bug patches) |
+| `doc/` | design notes and `design_review.rst` |
+| `reports/` | short reports with histograms |
+| `.ci/run` | the CI script, which installs missing tools and runs `make test` |
+| `build/` | the Rust target, cache, run folders, Liberty output and signoff logs |
+
+## CI time
+
+The time of `.ci/run` on two cores has not been measured yet. CI must end within 60 minutes.
