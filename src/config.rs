@@ -35,12 +35,9 @@ pub struct LibraryConfig {
     pub name: String,
     pub kit: String,
     pub header_corner: String,
-    #[serde(default = "default_output")]
-    pub output: PathBuf,
-}
-
-fn default_output() -> PathBuf {
-    PathBuf::from("build/liberty")
+    /// folder for the written Liberty; the build folder's liberty/ when not given
+    #[serde(default)]
+    pub output: Option<PathBuf>,
 }
 
 #[derive(Debug, Deserialize, Clone, Copy, PartialEq, Eq)]

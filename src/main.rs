@@ -111,7 +111,7 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
 }
 
 fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
-    let output = &flow.config.library.output;
+    let output = &flow.config.library.output.clone().unwrap_or_else(|| flow.build.join("liberty"));
     std::fs::create_dir_all(output).with_context(|| format!("cannot make {}", output.display()))?;
     let mut misses = Vec::new();
     for corner in &flow.config.operating_conditions {
