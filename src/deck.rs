@@ -105,7 +105,7 @@ pub fn full_ramp(slew_ns: f64, thresholds: &Thresholds) -> f64 {
 pub fn timing(point: &Point, input: &DeckInput) -> Timing {
     let ramp = full_ramp(point.slew, input.thresholds);
     let supply = (1.8 / point.condition.voltage).powi(2);
-    let settle = (0.3e-9 + 6e-9 * point.load / input.load_scale * supply) * point.stretch;
+    let settle = (0.3e-9 + 6e-9 * point.load / input.load_scale) * supply * point.stretch;
     let first = 0.05e-9;
     let second = first + ramp + settle + ramp;
     let end = second + ramp + settle + ramp;

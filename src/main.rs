@@ -8,6 +8,7 @@ mod liberty;
 mod logic;
 mod measure;
 mod netlist;
+#[cfg(test)] mod ngspice_tests;
 mod spice;
 mod table;
 

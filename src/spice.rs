@@ -152,6 +152,11 @@ impl Runner {
         }
         let folder = self.runs.join(format!("worker{worker}"));
         std::fs::create_dir_all(&folder)?;
+
+        // The kit's start-up file sets ngbehavior=hsa. Without it the sky130 models read the CDL
+        // devices otherwise, and hdll rising arcs at ss_n40C_1v44 came out 9% fast.
+        let spinit = self.models.parent().context("model file has no folder")?.join("spinit");
+        std::fs::copy(&spinit, folder.join(".spiceinit")).with_context(|| format!("cannot copy {}", spinit.display()))?;
         let deck_path = folder.join(format!("{name}.sp"));
         std::fs::write(&deck_path, deck)?;
         let output = Command::new("ngspice")

@@ -1,0 +1,175 @@
+// Tests that run ngspice
+
+use crate::config::Index;
+use crate::deck::{self, Condition, DeckInput, Point};
+use crate::kit::Thresholds;
+use crate::logic::Arc;
+use crate::measure;
+use crate::netlist::{self, CellNetlist};
+use crate::spice::Runner;
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+fn scratch(name: &str) -> PathBuf {
+    let folder = std::env::temp_dir().join(format!("kiln-{name}-{}", std::process::id()));
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+fn close(value: f64, expected: f64, share: f64) -> bool {
+    (value - expected).abs() <= share * expected.abs()
+}
+
+#[test]
+fn transition_on_the_driver_ramp() {
+    let folder = scratch("ramp");
+
+    // The test cell has no transistors, so the deck's .lib line points at an empty tt section
+    // rather than the sky130 models, which would take seconds to load.
+    let models = folder.join("models").join("empty.lib");
+    std::fs::create_dir_all(models.parent().unwrap()).unwrap();
+    std::fs::write(&models, ".lib tt\n.endl tt\n").unwrap();
+
+    let netlist = CellNetlist {
+        name: "buffer_test".into(),
+        ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+        text: ".subckt buffer_test A VGND VNB VPB VPWR Y\nE1 Y 0 A 0 1\n.ends buffer_test\n".into(),
+    };
+    let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false };
+    let thresholds = Thresholds {
+        input_rise: 50.0,
+        input_fall: 50.0,
+        output_rise: 50.0,
+        output_fall: 50.0,
+        slew_lower_rise: 20.0,
+        slew_upper_rise: 80.0,
+        slew_lower_fall: 20.0,
+        slew_upper_fall: 80.0,
+        slew_derate: 0.75,
+    };
+    let input = DeckInput {
+        title: "buffer_test".into(),
+        models: models.display().to_string(),
+        section: "tt".into(),
+        cell: "buffer_test".into(),
+        netlist: &netlist,
+        arcs: std::slice::from_ref(&arc),
+        thresholds: &thresholds,
+        load_scale: 0.01,
+        max_step_ps: 10.0,
+    };
+    let point = Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew: 0.1, load: 0.005, stretch: 1.0 };
+    let text = deck::render(&input, &[point]).unwrap();
+
+    let runner = Runner::new(&folder.join("build"), models.clone());
+    let result = runner.run("buffer_test", &text, 1, 1, 0).unwrap();
+    let measures = &result.points[0][0];
+    let figures = measure::arc_point(measures, true, 1.8, &thresholds).unwrap();
+    println!("measures {measures:?}");
+    println!("figures {figures:?}");
+
+    // Hand calculation: index 0.1 ns times the derate 0.75 is 75 ps from 20 to 80% on the
+    // input ramp (125 ps rail to rail). The output copies the input, so it also takes 75 ps,
+    // and the written transition is 75 ps / 0.75 = 0.1 ns. The derate applied the wrong way
+    // gives 0.1333 ns (100 ps / 0.75) or 0.05625 ns (75 ps * 0.75).
+    for name in ["t1", "t2"] {
+        assert!(close(measures[name], 75e-12, 0.01), "{name} is {:e} s, not 75 ps", measures[name]);
+    }
+    assert!(close(figures.rise_transition, 0.1, 0.01), "rise_transition {}", figures.rise_transition);
+    assert!(close(figures.fall_transition, 0.1, 0.01), "fall_transition {}", figures.fall_transition);
+    assert!(figures.cell_rise.abs() < 1e-4, "cell_rise {} ns", figures.cell_rise);
+    assert!(figures.cell_fall.abs() < 1e-4, "cell_fall {} ns", figures.cell_fall);
+
+    let _ = std::fs::remove_dir_all(&folder);
+}
+
+/// capacitance, rise_capacitance and fall_capacitance of one input pin in written Liberty
+fn pin_capacitance(liberty: &str, pin: &str) -> (f64, f64, f64) {
+    let start = liberty.find(&format!("pin (\"{pin}\")")).unwrap_or_else(|| panic!("pin {pin} is not in the Liberty"));
+    let body = &liberty[start..start + liberty[start..].find('}').unwrap()];
+    let value = |key: &str| -> f64 {
+        let line = body
+            .lines()
+            .find(|line| line.trim_start().starts_with(&format!("{key} :")))
+            .unwrap_or_else(|| panic!("pin {pin} has no {key}"));
+        line.split(':').nth(1).unwrap().trim().trim_end_matches(';').parse().unwrap()
+    };
+    (value("capacitance"), value("rise_capacitance"), value("fall_capacitance"))
+}
+
+#[test]
+fn a21oi_2_input_capacitance_against_ac_sweep() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let cases = root.join("tests/cases/capacitance");
+    let folder = scratch("capacitance");
+    let flow = crate::set_up(&cases.join("a21oi_2.toml"), &folder.join("build")).unwrap();
+    let corner = flow.config.operating_conditions[0].clone();
+
+    // the cell netlist as Kiln converts it from the kit CDL
+    let cdl_path = flow.kit.netlist_path();
+    let cdl = std::fs::read_to_string(&cdl_path).unwrap();
+    let cell = netlist::extract(&cdl, "sky130_fd_sc_hdll__a21oi_2", true, &cdl_path.display().to_string()).unwrap();
+    assert_eq!(cell.ports, ["A1", "A2", "B1", "VGND", "VNB", "VPB", "VPWR", "Y"], "the AC deck's instance line is written for this port order");
+
+    // AC deck, with the output loaded by the middle load of the template
+    let Index::Values(loads) = &flow.config.template[0].index_2 else { panic!("the test template must list its loads") };
+    let load = loads[loads.len() / 2];
+    let steps = 180;
+    let frequency = 1e6;
+    let levels: Vec<String> = (0..=steps).map(|k| format!("{:.6}", corner.voltage * k as f64 / steps as f64)).collect();
+    let deck = std::fs::read_to_string(cases.join("a21oi_2_ac.sp"))
+        .unwrap()
+        .replace("{models}", &flow.kit.models_path().display().to_string())
+        .replace("{section}", &corner.process)
+        .replace("{temperature}", &corner.temperature.to_string())
+        .replace("{netlist}", cell.text.trim_end())
+        .replace("{voltage}", &corner.voltage.to_string())
+        .replace("{load}", &format!("{:e}", load * 1e-12))
+        .replace("{levels}", &levels.join(" "))
+        .replace("{frequency}", &format!("{frequency:e}"));
+    let ac_folder = folder.join("ac");
+    std::fs::create_dir_all(&ac_folder).unwrap();
+    std::fs::write(ac_folder.join("a21oi_2_ac.sp"), &deck).unwrap();
+
+    // the AC sweep runs while Kiln characterises
+    let sweep = Command::new("ngspice")
+        .args(["-b", "a21oi_2_ac.sp"])
+        .current_dir(&ac_folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped())
+        .spawn()
+        .expect("ngspice cannot be started");
+    let results = crate::characterise_all(&flow, None, None, false).unwrap();
+    crate::write_all(&flow, &results).unwrap();
+    let liberty_path = folder.join("build/liberty").join(crate::liberty::file_name(&flow.config.library.kit, &corner.name));
+    let (capacitance, rise, fall) = pin_capacitance(&std::fs::read_to_string(&liberty_path).unwrap(), "A1");
+
+    let output = sweep.wait_with_output().unwrap();
+    let stdout = String::from_utf8_lossy(&output.stdout);
+    assert!(output.status.success() && stdout.contains("cv done"), "AC sweep failed:\n{stdout}\n{}", String::from_utf8_lossy(&output.stderr));
+    let curve: Vec<f64> = stdout
+        .lines()
+        .filter_map(|line| line.strip_prefix("cv "))
+        .filter(|rest| *rest != "done")
+        .map(|rest| rest.split_whitespace().nth(1).unwrap().parse::<f64>().unwrap() * 1e12)
+        .collect();
+    assert_eq!(curve.len(), steps + 1);
+
+    // the mean of C(V) over the swing, by the trapezoid rule, is charge over swing
+    let swept = curve.windows(2).map(|pair| 0.5 * (pair[0] + pair[1])).sum::<f64>() / steps as f64;
+    let low = curve.iter().cloned().fold(f64::INFINITY, f64::min);
+    let high = curve.iter().cloned().fold(0.0, f64::max);
+    println!("AC sweep: C(V) from {low:.5} to {high:.5} pF, mean {swept:.6} pF");
+    println!("Kiln wrote: capacitance {capacitance:.6} pF, rise {rise:.6} pF, fall {fall:.6} pF");
+    println!("ratios to the sweep: {:.4} {:.4} {:.4}", capacitance / swept, rise / swept, fall / swept);
+
+    // Both count the Miller charge of the switching output and start and end at the same DC
+    // states, so they differ only by the time step and the charge conservation of the models.
+    for (name, value) in [("capacitance", capacitance), ("rise_capacitance", rise), ("fall_capacitance", fall)] {
+        assert!(close(value, swept, 0.03), "{name} {value} pF is not within 3% of the AC sweep's {swept} pF");
+    }
+
+    let _ = std::fs::remove_dir_all(&folder);
+}
