@@ -8,6 +8,7 @@ mod liberty;
 mod logic;
 mod measure;
 mod netlist;
+mod report;
 #[cfg(test)] mod ngspice_tests;
 mod spice;
 mod table;
@@ -44,7 +45,21 @@ enum Command {
     /// write Liberty from the cache, with no simulation
     Write { config: PathBuf },
     /// print the cells, arcs and corners that miss, with their measured error
-    Misses { config: PathBuf },
+    Misses {
+        config: PathBuf,
+        /// fail unless every miss stands in this list of unmet figures
+        #[arg(long)]
+        pending: Option<PathBuf>,
+    },
+    /// write the report against the kit's tables from signoff's reference tables
+    Compare {
+        config: PathBuf,
+        /// signoff's output folder of this library
+        #[arg(long)]
+        signoff: PathBuf,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+    },
 }
 
 struct Flow {
@@ -204,7 +219,7 @@ fn run(cli: Cli) -> Result<()> {
             let misses = write_all(&flow, &results)?;
             print_misses(&misses);
         }
-        Command::Misses { config } => {
+        Command::Misses { config, pending } => {
             let flow = set_up(config, &cli.build)?;
             let path = misses_path(&flow);
             let text = std::fs::read_to_string(&path).with_context(|| format!("no miss list at {}; run kiln run first", path.display()))?;
@@ -213,9 +228,59 @@ fn run(cli: Cli) -> Result<()> {
             } else {
                 print!("{text}");
             }
+            if let Some(pending) = pending {
+                let listed = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
+                let unlisted: Vec<&str> = text.lines().filter(|line| !listed.contains(&miss_key(line))).collect();
+                if !unlisted.is_empty() {
+                    bail!("{} misses have no row in {}; the first wants the key {}", unlisted.len(), pending.display(), miss_key(unlisted[0]));
+                }
+            }
+        }
+        Command::Compare { config, signoff, reports } => {
+            let flow = set_up(config, &cli.build)?;
+            let corners: Vec<String> = flow
+                .config
+                .operating_conditions
+                .iter()
+                .filter(|c| c.method == Method::Direct && flow.kit.ships(&c.name))
+                .map(|c| c.name.clone())
+                .collect();
+            let run = run_name(config);
+            let text = report::kit_report(config, &flow.config.library.name, signoff, &corners, &run)?;
+            std::fs::create_dir_all(reports)?;
+            let stem = config.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+            let path = reports.join(format!("kit_{stem}.md"));
+            std::fs::write(&path, text)?;
+            println!("wrote {}", path.display());
         }
     }
     Ok(())
+}
+
+/// The key of a miss in the list of unmet figures: kiln:miss:CELL/CORNER/ARC.
+fn miss_key(line: &str) -> String {
+    let fields: Vec<&str> = line.split("  ").collect();
+    let arc = fields.get(1).map(|arc| arc.split(" when ").collect::<Vec<_>>().join("@")).unwrap_or_default();
+    format!("kiln:miss:{}/{}/{}", fields.first().unwrap_or(&""), fields.get(2).unwrap_or(&""), arc)
+}
+
+/// Configuration, commit and date of this run, for reports.
+fn run_name(config: &Path) -> String {
+    let output = |program: &str, args: &[&str]| {
+        std::process::Command::new(program)
+            .args(args)
+            .output()
+            .ok()
+            .filter(|o| o.status.success())
+            .map(|o| String::from_utf8_lossy(&o.stdout).trim().to_string())
+            .unwrap_or_else(|| "unknown".to_string())
+    };
+    format!(
+        "configuration {}, commit {}, {}",
+        config.display(),
+        output("git", &["rev-parse", "--short", "HEAD"]),
+        output("date", &["-u", "+%Y-%m-%d"])
+    )
 }
 
 fn print_misses(misses: &[Miss]) {

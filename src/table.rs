@@ -160,8 +160,8 @@ mod tests {
         let high = corner(0.1, 0.001) * 0.7 + corner(0.1, 0.01) * 0.3;
         let expected = 0.5 * low + 0.5 * high;
         assert!((t.lookup(0.055, 0.0037) - expected).abs() < 1e-12);
-        // worked out on paper: 1.18415 and 1.29115 give 1.23765
-        assert!((expected - 1.23765).abs() < 1e-9);
+        // the surface is bilinear, so the lookup is exact: 1 + 0.11 + 0.111 + 0.0010175
+        assert!((expected - 1.2220175).abs() < 1e-12);
     }
 
     #[test]
@@ -182,10 +182,12 @@ mod tests {
     #[test]
     fn bound_just_past_each_limit() {
         // 100 ps simulated: 1.5% is 1.5 ps, so 0.7 ps does not bind
-        assert!(!outside(0.100, 0.1015, 1.5, 0.7));
+        assert!(!outside(0.100, 0.10149, 1.5, 0.7));
         assert!(outside(0.100, 0.10151, 1.5, 0.7));
+        assert!(!outside(0.100, 0.09851, 1.5, 0.7));
+        assert!(outside(0.100, 0.09849, 1.5, 0.7));
         // 20 ps simulated: 1.5% is 0.3 ps, so the 0.7 ps floor binds
-        assert!(!outside(0.020, 0.0207, 1.5, 0.7));
+        assert!(!outside(0.020, 0.02069, 1.5, 0.7));
         assert!(outside(0.020, 0.02071, 1.5, 0.7));
     }
 

@@ -1,0 +1,204 @@
+// Reports: Kiln's tables against the kit's, from signoff's reference CSV
+
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::fmt::Write;
+use std::path::Path;
+
+/// One row of signoff's reference.CORNER.csv.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Reference {
+    pub cell: String,
+    pub arc: String,
+    pub table: String,
+    pub own_ps: f64,
+    pub kit_ps: f64,
+}
+
+const HEADER: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps";
+
+pub fn read_reference(text: &str, source: &str) -> Result<Vec<Reference>> {
+    let mut lines = text.lines();
+    let header = lines.next().with_context(|| format!("{source} is empty"))?;
+    if header.trim() != HEADER {
+        bail!("{source}: header \"{header}\" is not \"{HEADER}\"");
+    }
+    let mut rows = Vec::new();
+    for (number, line) in lines.enumerate() {
+        if line.trim().is_empty() {
+            continue;
+        }
+        let fields: Vec<&str> = line.split(',').collect();
+        if fields.len() != 7 {
+            bail!("{source}:{}: {} fields where 7 are expected", number + 2, fields.len());
+        }
+        let parse = |text: &str| -> Result<f64> {
+            let value: f64 = text.trim().parse().with_context(|| format!("{source}:{}: \"{text}\" is not a number", number + 2))?;
+            if !value.is_finite() {
+                bail!("{source}:{}: \"{text}\" is not finite", number + 2);
+            }
+            Ok(value)
+        };
+        rows.push(Reference {
+            cell: fields[0].to_string(),
+            arc: fields[1].to_string(),
+            table: fields[3].to_string(),
+            own_ps: parse(fields[5])?,
+            kit_ps: parse(fields[6])?,
+        });
+    }
+    if rows.is_empty() {
+        bail!("{source} holds no table entry");
+    }
+    Ok(rows)
+}
+
+/// Signed relative error of Kiln against the kit, in percent.
+pub fn error_percent(row: &Reference) -> Result<f64> {
+    if row.kit_ps == 0.0 {
+        bail!("{} {} {}: the kit's entry is 0 ps, so no relative error exists", row.cell, row.arc, row.table);
+    }
+    Ok(100.0 * (row.own_ps - row.kit_ps) / row.kit_ps.abs())
+}
+
+pub fn median(values: &mut [f64]) -> Result<f64> {
+    if values.is_empty() {
+        bail!("median of no values");
+    }
+    values.sort_by(|a, b| a.total_cmp(b));
+    let middle = values.len() / 2;
+    Ok(if values.len() % 2 == 0 { 0.5 * (values[middle - 1] + values[middle]) } else { values[middle] })
+}
+
+/// Counts in 10% bins from -50% to +50%, with the two ends open.
+pub fn histogram(errors: &[f64]) -> Vec<(String, usize)> {
+    let mut bins = vec![("below -50%".to_string(), 0)];
+    for low in (-50..50).step_by(10) {
+        bins.push((format!("{low}% to {}%", low + 10), 0));
+    }
+    bins.push(("above +50%".to_string(), 0));
+    for &error in errors {
+        let index = if error < -50.0 { 0 } else if error >= 50.0 { bins.len() - 1 } else { 1 + ((error + 50.0) / 10.0).floor() as usize };
+        bins[index].1 += 1;
+    }
+    bins
+}
+
+pub struct Summary {
+    pub table: String,
+    pub count: usize,
+    pub median_abs: f64,
+    pub worst: f64,
+    pub bias: f64,
+    pub histogram: Vec<(String, usize)>,
+}
+
+pub fn summarise(rows: &[Reference]) -> Result<Vec<Summary>> {
+    let mut by_table: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
+    for row in rows {
+        by_table.entry(&row.table).or_default().push(error_percent(row)?);
+    }
+    let mut all = Vec::new();
+    for (table, errors) in by_table.iter().chain(std::iter::once((&"all", &rows.iter().map(error_percent).collect::<Result<Vec<_>>>()?))) {
+        let mut absolute: Vec<f64> = errors.iter().map(|e| e.abs()).collect();
+        let worst = errors.iter().cloned().fold(0.0_f64, |worst, e| if e.abs() > worst.abs() { e } else { worst });
+        all.push(Summary {
+            table: table.to_string(),
+            count: errors.len(),
+            median_abs: median(&mut absolute)?,
+            worst,
+            bias: median(&mut errors.clone())?,
+            histogram: histogram(errors),
+        });
+    }
+    Ok(all)
+}
+
+/// The kit report of one library: every corner that signoff wrote a reference CSV for.
+pub fn kit_report(config: &Path, library: &str, signoff: &Path, corners: &[String], run: &str) -> Result<String> {
+    let mut out = String::new();
+    let _ = writeln!(out, "# {library} against the kit's tables\n");
+    let _ = writeln!(out, "Made by `kiln compare {}` from signoff's reference tables in `{}` ({run}).", config.display(), signoff.display());
+    let _ = writeln!(out, "The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares.\n");
+    for corner in corners {
+        let path = signoff.join("models").join(format!("reference.{corner}.csv"));
+        let text = std::fs::read_to_string(&path).with_context(|| format!("signoff wrote no {}; run signoff first", path.display()))?;
+        let rows = read_reference(&text, &path.display().to_string())?;
+        let summaries = summarise(&rows)?;
+        let _ = writeln!(out, "## {corner}\n");
+        let _ = writeln!(out, "| table | entries | median of the error's size | median error | worst error |");
+        let _ = writeln!(out, "|---|---|---|---|---|");
+        for summary in &summaries {
+            let _ = writeln!(
+                out,
+                "| {} | {} | {:.1}% | {:+.1}% | {:+.1}% |",
+                summary.table, summary.count, summary.median_abs, summary.bias, summary.worst
+            );
+        }
+        let _ = writeln!(out, "\nHistogram of the error, all tables:\n");
+        let _ = writeln!(out, "| error | entries |");
+        let _ = writeln!(out, "|---|---|");
+        for (bin, count) in &summaries.last().unwrap().histogram {
+            let _ = writeln!(out, "| {bin} | {count} |");
+        }
+        let _ = writeln!(out);
+    }
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    const CSV: &str = "cell,arc,timing_type,table,index,own_ps,kit_ps
+sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_fall,0 0,33.49,41.9052
+sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_fall,0 1,50,40
+sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_rise,0 0,90,100
+";
+
+    #[test]
+    fn errors_by_hand() {
+        let rows = read_reference(CSV, "t.csv").unwrap();
+        // (33.49 - 41.9052) / 41.9052 = -20.08%, (50 - 40) / 40 = +25%
+        assert!((error_percent(&rows[0]).unwrap() + 20.0817).abs() < 1e-3);
+        assert!((error_percent(&rows[1]).unwrap() - 25.0).abs() < 1e-12);
+        let summaries = summarise(&rows).unwrap();
+        let fall = summaries.iter().find(|s| s.table == "cell_fall").unwrap();
+        assert!((fall.median_abs - 22.5408).abs() < 1e-3);
+        assert!((fall.worst - 25.0).abs() < 1e-12);
+        let all = summaries.iter().find(|s| s.table == "all").unwrap();
+        assert_eq!(all.count, 3);
+        assert!((all.median_abs - 20.0817).abs() < 1e-3);
+    }
+
+    #[test]
+    fn worst_keeps_its_sign_in_both_orders() {
+        let a = Reference { cell: "c".into(), arc: "a".into(), table: "t".into(), own_ps: 70.0, kit_ps: 100.0 };
+        let b = Reference { own_ps: 120.0, ..a.clone() };
+        for rows in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
+            let summaries = summarise(&rows).unwrap();
+            assert!((summaries[0].worst + 30.0).abs() < 1e-12);
+        }
+    }
+
+    #[test]
+    fn histogram_edges() {
+        let bins = histogram(&[-50.1, -50.0, 49.9, 50.0, 0.0]);
+        assert_eq!(bins.first().unwrap().1, 1);
+        assert_eq!(bins[1].1, 1);
+        assert_eq!(bins[6].1, 1);
+        assert_eq!(bins[10].1, 1);
+        assert_eq!(bins.last().unwrap().1, 1);
+    }
+
+    #[test]
+    fn garbled_reference_fails() {
+        assert!(read_reference("", "t").is_err());
+        assert!(read_reference("cell,arc\n", "t").is_err());
+        assert!(read_reference(&CSV.replace("33.49", "3x.49"), "t").is_err());
+        assert!(read_reference(&CSV.replace(",41.9052", ""), "t").is_err());
+        assert!(read_reference(CSV.lines().next().unwrap(), "t").is_err());
+        let zero = read_reference(&CSV.replace("41.9052", "0"), "t").unwrap();
+        assert!(summarise(&zero).is_err());
+    }
+}
