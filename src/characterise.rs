@@ -1,6 +1,6 @@
 // Characterise: plan the decks of each cell and corner, run them, refine the grid, build tables
 
-use crate::config::{CellConfig, Config, Index, Method, OperatingCondition};
+use crate::config::{CellConfig, Config, Index, Method, Netlist, OperatingCondition};
 use crate::deck::{Condition, DeckInput, Point};
 use crate::kit::{Kit, KitCell, Thresholds};
 use crate::logic::{self, Arc, Expr};
@@ -17,7 +17,6 @@ pub struct CellPlan {
     pub config: CellConfig,
     pub netlist: CellNetlist,
     pub function: BTreeMap<String, String>,
-    pub three_state: BTreeMap<String, String>,
     pub arcs: Vec<Arc>,
     pub area: f64,
     pub notes: Vec<String>,
@@ -26,6 +25,7 @@ pub struct CellPlan {
 #[derive(Debug, Clone)]
 pub struct ArcTables {
     pub arc: Arc,
+    pub sense: logic::Sense,
     pub cell_rise: Table,
     pub cell_fall: Table,
     pub rise_transition: Table,
@@ -70,37 +70,36 @@ pub fn arc_label(arc: &Arc) -> String {
 
 pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCell) -> Result<CellPlan> {
     let mut notes = Vec::new();
-    let source_cell = cell.stand_in.clone().unwrap_or_else(|| cell.name.clone());
-    if let Some(stand_in) = &cell.stand_in {
-        notes.push(format!("{} is simulated with the netlist of {stand_in}", cell.name));
+    if cell.netlist == Netlist::Extracted {
+        bail!("cell {}: extracted netlists are not built yet", cell.name);
     }
     let path = kit.netlist_path();
     let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
     let cdl = path.extension().is_some_and(|ext| ext == "cdl");
-    let mut netlist = crate::netlist::extract(&text, &source_cell, cdl, &path.display().to_string())?;
-    if cell.stand_in.is_some() {
-        netlist.text = netlist.text.replace(&source_cell, &cell.name);
-        netlist.name = cell.name.clone();
-    }
-    for pin in cell.inputs.iter().chain(&cell.outputs) {
-        if !netlist.ports.contains(pin) {
-            bail!("cell {}: pin {pin} is not a port of its netlist ({})", cell.name, netlist.ports.join(" "));
-        }
-        if !kit_cell.pins.iter().any(|p| &p.name == pin) {
-            bail!("cell {}: pin {pin} is not in the kit's Liberty", cell.name);
+    let netlist = crate::netlist::extract(&text, &cell.name, cdl, &path.display().to_string())?;
+    for (pins, direction) in [(&cell.inputs, "input"), (&cell.outputs, "output")] {
+        for pin in pins {
+            if !netlist.ports.contains(pin) {
+                bail!("cell {}: pin {pin} is not a port of its netlist ({})", cell.name, netlist.ports.join(" "));
+            }
+            match kit_cell.pins.iter().find(|p| &p.name == pin) {
+                None => bail!("cell {}: pin {pin} is not in the kit's Liberty", cell.name),
+                Some(kit_pin) if kit_pin.direction != direction => {
+                    bail!("cell {}: pin {pin} is an {direction} here and an {} in the kit's Liberty", cell.name, kit_pin.direction)
+                }
+                Some(_) => {}
+            }
         }
     }
 
     let mut function = BTreeMap::new();
-    let mut three_state = BTreeMap::new();
     let mut arcs = Vec::new();
     for output in &cell.outputs {
         let pin = kit_cell.pins.iter().find(|p| &p.name == output).unwrap();
         let text = pin.function.clone().with_context(|| format!("cell {}: output {output} has no function in the kit", cell.name))?;
         let expr = Expr::parse(&text).with_context(|| format!("cell {} pin {output}", cell.name))?;
         function.insert(output.clone(), text);
-        if let Some(enable) = &pin.three_state {
-            three_state.insert(output.clone(), enable.clone());
+        if pin.three_state.is_some() {
             bail!("cell {}: three-state output {output} needs the enable and disable arcs, which are not built yet", cell.name);
         }
         for related in &cell.inputs {
@@ -118,18 +117,28 @@ pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCe
         }
     }
     let area = kit.area(&cell.name)?;
-    Ok(CellPlan { config: cell.clone(), netlist, function, three_state, arcs, area, notes })
+    Ok(CellPlan { config: cell.clone(), netlist, function, arcs, area, notes })
 }
 
 /// The grid of a direct corner: the kit's grid of that cell at that corner, or the template's values.
-pub fn direct_grid(config: &Config, kit: &Kit, cell: &CellConfig, corner: &str) -> Result<(Vec<f64>, Vec<f64>)> {
+pub fn direct_grid(config: &Config, kit: &Kit, cell: &CellConfig, corner: &OperatingCondition) -> Result<(Vec<f64>, Vec<f64>)> {
     let template = config.template.iter().find(|t| t.name == cell.delay).unwrap();
     let needs_kit = matches!(template.index_1, Index::Kit(_)) || matches!(template.index_2, Index::Kit(_));
     let kit_grid = if needs_kit {
-        if !kit.ships(corner) {
-            bail!("template {} takes its grid from the kit, which does not ship {corner}", template.name);
+        if !kit.ships(&corner.name) {
+            bail!("template {} takes its grid from the kit, which does not ship {}", template.name, corner.name);
         }
-        let kit_corner = kit.corner(corner, std::slice::from_ref(&cell.name))?;
+        let kit_corner = kit.corner(&corner.name, std::slice::from_ref(&cell.name))?;
+        if (kit_corner.voltage - corner.voltage).abs() > 1e-6 || (kit_corner.temperature - corner.temperature).abs() > 1e-6 {
+            bail!(
+                "corner {} is {} V and {} C here, and {} V and {} C in the kit",
+                corner.name,
+                corner.voltage,
+                corner.temperature,
+                kit_corner.voltage,
+                kit_corner.temperature
+            );
+        }
         let output = &cell.outputs[0];
         Some(kit_corner.cells[&cell.name].grids.get(output).cloned().with_context(|| format!("kit has no delay table on {} {output}", cell.name))?)
     } else {
@@ -236,6 +245,46 @@ fn input_clone<'a>(input: &DeckInput<'a>) -> DeckInput<'a> {
     }
 }
 
+/// One figure of one arc on the whole grid at one condition.
+fn grid_table(known: &Known, condition: Condition, slews: &[f64], loads: &[f64], index: usize, figure: usize) -> Table {
+    let mut values = Vec::with_capacity(slews.len() * loads.len());
+    for &slew in slews {
+        for &load in loads {
+            values.push(figures(&known[&key(condition, slew, load)][index])[figure].1);
+        }
+    }
+    Table::new(slews.to_vec(), loads.to_vec(), values).expect("one value an entry")
+}
+
+/// One unconditioned arc a related pin and output: the slowest side state at every entry.
+pub fn slowest_states(arcs: &[ArcTables]) -> Result<Vec<ArcTables>> {
+    let mut merged: Vec<ArcTables> = Vec::new();
+    for arc in arcs {
+        if merged.iter().any(|m| m.arc.related_pin == arc.arc.related_pin && m.arc.pin == arc.arc.pin) {
+            continue;
+        }
+        let group: Vec<&ArcTables> = arcs.iter().filter(|a| a.arc.related_pin == arc.arc.related_pin && a.arc.pin == arc.arc.pin).collect();
+        let (cell_rise, rise_transition) = table::slowest(
+            &group.iter().map(|a| &a.cell_rise).collect::<Vec<_>>(),
+            &group.iter().map(|a| &a.rise_transition).collect::<Vec<_>>(),
+        )?;
+        let (cell_fall, fall_transition) = table::slowest(
+            &group.iter().map(|a| &a.cell_fall).collect::<Vec<_>>(),
+            &group.iter().map(|a| &a.fall_transition).collect::<Vec<_>>(),
+        )?;
+        let states: Vec<&Arc> = group.iter().map(|a| &a.arc).collect();
+        merged.push(ArcTables {
+            arc: Arc { when: None, side: Vec::new(), ..arc.arc.clone() },
+            sense: logic::combined_sense(&states),
+            cell_rise,
+            cell_fall,
+            rise_transition,
+            fall_transition,
+        });
+    }
+    Ok(merged)
+}
+
 /// Figures of an arc point, in a fixed order, with their names.
 fn figures(point: &ArcPoint) -> [(&'static str, f64); 4] {
     [
@@ -251,7 +300,7 @@ pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, 
     if corner.method != Method::Direct {
         bail!("corner {} is fitted, and the fit is not built yet", corner.name);
     }
-    let (mut slews, mut loads) = direct_grid(context.config, context.kit, &plan.config, &corner.name)?;
+    let (mut slews, mut loads) = direct_grid(context.config, context.kit, &plan.config, corner)?;
     let kit_grid = (slews.clone(), loads.clone());
     let load_scale = *loads.last().context("empty load index")?;
     let own = Condition { voltage: corner.voltage, temperature: corner.temperature };
@@ -317,58 +366,55 @@ pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, 
         let mut new_loads = Vec::new();
         let mut outside_count = 0;
         let centre_count = centres.len();
+        let mut tables: BTreeMap<(u64, u64, usize, usize), Table> = BTreeMap::new();
         for (condition, row, column) in centres {
             let slew = table::midpoint(&slews, row);
             let load = table::midpoint(&loads, column);
-            let corners = [
-                &known[&key(condition, slews[row], loads[column])],
-                &known[&key(condition, slews[row], loads[column + 1])],
-                &known[&key(condition, slews[row + 1], loads[column])],
-                &known[&key(condition, slews[row + 1], loads[column + 1])],
-            ];
             let centre = &known[&key(condition, slew, load)];
             for (index, arc) in plan.arcs.iter().enumerate() {
                 for figure in 0..4 {
+                    let table = tables
+                        .entry((condition.voltage.to_bits(), condition.temperature.to_bits(), index, figure))
+                        .or_insert_with(|| grid_table(&known, condition, &slews, &loads, index, figure));
                     let simulated = figures(&centre[index])[figure].1;
-                    let interpolated = corners.iter().map(|c| figures(&c[index])[figure].1).sum::<f64>() / 4.0;
+                    let interpolated = table.lookup(slew, load);
                     let (percent, picoseconds) = if last { (refine.miss_percent, refine.miss_picoseconds) } else { (refine.percent, refine.picoseconds) };
-                    if table::outside(simulated, interpolated, percent, picoseconds) {
-                        outside_count += 1;
-                        if last {
-                            let (relative, absolute) = table::error(simulated, interpolated);
-                            record.misses.push(Miss {
-                                cell: plan.config.name.clone(),
-                                arc: arc_label(arc),
-                                corner: corner.name.clone(),
-                                what: format!(
-                                    "{} between grid points at slew {slew:.4} ns, load {load:.5} pF ({} V, {} C): interpolation off by {:.1}% and {:.2} ps",
-                                    figures(&centre[index])[figure].0,
-                                    condition.voltage,
-                                    condition.temperature,
-                                    relative * 100.0,
-                                    absolute
-                                ),
-                            });
-                        } else {
-                            // split the axis that bends most here, or both where they bend alike
-                            let along = |slew_axis: bool, fixed: f64| -> f64 {
-                                let (axis, values): (&Vec<f64>, Vec<f64>) = if slew_axis {
-                                    (&slews, slews.iter().map(|s| figures(&known[&key(condition, *s, fixed)][index])[figure].1).collect())
-                                } else {
-                                    (&loads, loads.iter().map(|l| figures(&known[&key(condition, fixed, *l)][index])[figure].1).collect())
-                                };
-                                table::curvature_error(axis, &values, if slew_axis { row } else { column })
-                            };
-                            let slew_error = along(true, loads[column]).max(along(true, loads[column + 1]));
-                            let load_error = along(false, slews[row]).max(along(false, slews[row + 1]));
-                            let larger = slew_error.max(load_error);
-                            if slew_error >= 0.5 * larger {
-                                new_slews.push(slew);
-                            }
-                            if load_error >= 0.5 * larger {
-                                new_loads.push(load);
-                            }
-                        }
+                    if !table::outside(simulated, interpolated, percent, picoseconds) {
+                        continue;
+                    }
+                    outside_count += 1;
+                    if last {
+                        let (relative, absolute) = table::error(simulated, interpolated);
+                        record.misses.push(Miss {
+                            cell: plan.config.name.clone(),
+                            arc: arc_label(arc),
+                            corner: corner.name.clone(),
+                            what: format!(
+                                "{} between grid points at slew {slew:.4} ns, load {load:.5} pF ({} V, {} C): interpolation off by {:.1}% and {:.2} ps",
+                                figures(&centre[index])[figure].0,
+                                condition.voltage,
+                                condition.temperature,
+                                relative * 100.0,
+                                absolute
+                            ),
+                        });
+                        continue;
+                    }
+
+                    // split the axis that bends most here, or both where they bend alike
+                    let width = loads.len();
+                    let row_values = |r: usize| table.values[r * width..(r + 1) * width].to_vec();
+                    let column_values = |c: usize| table.values.iter().skip(c).step_by(width).copied().collect::<Vec<f64>>();
+                    let slew_error = table::curvature_error(&slews, &column_values(column), row)
+                        .max(table::curvature_error(&slews, &column_values(column + 1), row));
+                    let load_error = table::curvature_error(&loads, &row_values(row), column)
+                        .max(table::curvature_error(&loads, &row_values(row + 1), column));
+                    let larger = slew_error.max(load_error);
+                    if slew_error >= 0.5 * larger {
+                        new_slews.push(slew);
+                    }
+                    if load_error >= 0.5 * larger {
+                        new_loads.push(load);
                     }
                 }
             }
@@ -393,22 +439,15 @@ pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, 
     }
 
     // tables on the final grid at the corner itself
+    let mut written = Vec::new();
     for (index, arc) in plan.arcs.iter().enumerate() {
-        let mut columns: [Vec<f64>; 4] = Default::default();
-        for &slew in &slews {
-            for &load in &loads {
-                let point = known[&key(own, slew, load)][index];
-                for (figure, (_, value)) in figures(&point).iter().enumerate() {
-                    columns[figure].push(*value);
-                }
-            }
+        if record.misses.iter().any(|miss| miss.arc == arc_label(arc)) {
+            continue;
         }
-        let [cell_rise, cell_fall, rise_transition, fall_transition] = columns.map(|values| Table::new(slews.clone(), loads.clone(), values).unwrap());
-        let missed = record.misses.iter().any(|miss| miss.arc == arc_label(arc));
-        if !missed {
-            record.arcs.push(ArcTables { arc: arc.clone(), cell_rise, cell_fall, rise_transition, fall_transition });
-        }
+        let [cell_rise, cell_fall, rise_transition, fall_transition] = [0, 1, 2, 3].map(|figure| grid_table(&known, own, &slews, &loads, index, figure));
+        written.push(ArcTables { arc: arc.clone(), sense: arc.sense(), cell_rise, cell_fall, rise_transition, fall_transition });
     }
+    record.arcs = if plan.config.unconditioned { slowest_states(&written)? } else { written };
 
     // pin capacitance at the middle of the kit grid, averaged over the sensitising states
     let middle = (kit_grid.0[kit_grid.0.len() / 2], kit_grid.1[kit_grid.1.len() / 2]);
@@ -424,4 +463,41 @@ pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, 
         record.capacitance.insert(input.clone(), (rise, fall));
     }
     Ok(record)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn tables(arc: Arc, rise: [f64; 2], fall: [f64; 2]) -> ArcTables {
+        let table = |values: [f64; 2]| Table::new(vec![0.1], vec![0.001, 0.002], values.to_vec()).unwrap();
+        ArcTables {
+            sense: arc.sense(),
+            arc,
+            cell_rise: table(rise),
+            cell_fall: table(fall),
+            rise_transition: table([rise[0] * 2.0, rise[1] * 2.0]),
+            fall_transition: table([fall[0] * 2.0, fall[1] * 2.0]),
+        }
+    }
+
+    fn arc(positive: bool, level: bool) -> Arc {
+        let side = vec![("S".to_string(), level)];
+        Arc { related_pin: "A".into(), pin: "Y".into(), when: logic::when_text(&side), side, positive, user: false }
+    }
+
+    #[test]
+    fn slowest_state_in_both_orders() {
+        let first = tables(arc(true, false), [1.0, 5.0], [3.0, 2.0]);
+        let second = tables(arc(false, true), [2.0, 4.0], [1.0, 6.0]);
+        for order in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
+            let merged = slowest_states(&order).unwrap();
+            assert_eq!(merged.len(), 1);
+            assert_eq!(merged[0].cell_rise.values, [2.0, 5.0]);
+            assert_eq!(merged[0].rise_transition.values, [4.0, 10.0]);
+            assert_eq!(merged[0].cell_fall.values, [3.0, 6.0]);
+            assert_eq!(merged[0].sense, logic::Sense::NonUnate);
+            assert!(merged[0].arc.when.is_none());
+        }
+    }
 }

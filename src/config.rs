@@ -120,9 +120,9 @@ pub struct CellConfig {
     pub delay: String,
     #[serde(default)]
     pub netlist: Netlist,
-    /// the kit cell whose netlist is simulated, where the cell itself has none
+    /// write one arc a related pin, the slowest of its side states, in place of one arc a `when`
     #[serde(default)]
-    pub stand_in: Option<String>,
+    pub unconditioned: bool,
 }
 
 #[derive(Debug, Deserialize, Clone)]
@@ -219,13 +219,6 @@ impl Config {
             bail!("simulation: max_step_ps must be positive");
         }
         Ok(())
-    }
-
-    pub fn corner(&self, name: &str) -> Result<&OperatingCondition> {
-        self.operating_conditions
-            .iter()
-            .find(|corner| corner.name == name)
-            .with_context(|| format!("corner {name} is not in {}", self.path.display()))
     }
 
     pub fn supplies_of(&self, cell: &str, pin: &str) -> (String, String) {

@@ -30,7 +30,6 @@ pub struct KitPin {
 
 #[derive(Debug, Clone)]
 pub struct KitCell {
-    pub name: String,
     pub pins: Vec<KitPin>,
     /// (index_1, index_2) of each output's delay tables
     pub grids: BTreeMap<String, (Vec<f64>, Vec<f64>)>,
@@ -38,7 +37,6 @@ pub struct KitCell {
 
 #[derive(Debug, Clone)]
 pub struct KitCorner {
-    pub name: String,
     pub thresholds: Thresholds,
     pub voltage: f64,
     pub temperature: f64,
@@ -169,10 +167,9 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
                 }
             }
         }
-        found.insert(name.clone(), KitCell { name: name.clone(), pins, grids });
+        found.insert(name.clone(), KitCell { pins, grids });
     }
     Ok(KitCorner {
-        name: corner.to_string(),
         thresholds,
         voltage: condition.voltage,
         temperature: condition.temperature,

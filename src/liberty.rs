@@ -176,7 +176,7 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
                 .unwrap_or_default();
             let _ = writeln!(out, "            timing () {{");
             let _ = writeln!(out, "                related_pin : \"{}\";", arc.arc.related_pin);
-            let _ = writeln!(out, "                timing_sense : \"{}\";", arc.arc.sense().liberty());
+            let _ = writeln!(out, "                timing_sense : \"{}\";", arc.sense.liberty());
             let _ = writeln!(out, "                timing_type : \"combinational\";");
             if let Some(when) = &arc.arc.when {
                 let _ = writeln!(out, "                when : \"{when}\";");

@@ -74,15 +74,13 @@ fn set_up(path: &Path, build: &Path) -> Result<Flow> {
     // set parameters
     let config = Config::load(path)?;
     let kit = kit::Kit::new(&config.library.kit).with_context(|| format!("{}: library.kit", path.display()))?;
-    let names: Vec<String> = config.cell.iter().map(|c| c.stand_in.clone().unwrap_or_else(|| c.name.clone())).collect();
+    let names: Vec<String> = config.cell.iter().map(|c| c.name.clone()).collect();
     let header = kit.corner(&config.library.header_corner, &names).with_context(|| format!("{}: library.header_corner", path.display()))?;
 
     // load netlists
     let mut plans = Vec::new();
     for cell in &config.cell {
-        let lookup = cell.stand_in.clone().unwrap_or_else(|| cell.name.clone());
-        let kit_cell = &header.cells[&lookup];
-        plans.push(characterise::plan_cell(&config, &kit, cell, kit_cell)?);
+        plans.push(characterise::plan_cell(&config, &kit, cell, &header.cells[&cell.name])?);
     }
     Ok(Flow { thresholds: header.thresholds.clone(), config, kit, plans, build: build.to_path_buf() })
 }

@@ -26,10 +26,12 @@ fn transition_on_the_driver_ramp() {
     let folder = scratch("ramp");
 
     // The test cell has no transistors, so the deck's .lib line points at an empty tt section
-    // rather than the sky130 models, which would take seconds to load.
+    // rather than the sky130 models, which would take seconds to load. The runner also wants a
+    // start-up file beside the models.
     let models = folder.join("models").join("empty.lib");
     std::fs::create_dir_all(models.parent().unwrap()).unwrap();
     std::fs::write(&models, ".lib tt\n.endl tt\n").unwrap();
+    std::fs::write(folder.join("models/spinit"), "* empty\n").unwrap();
 
     let netlist = CellNetlist {
         name: "buffer_test".into(),
@@ -130,6 +132,8 @@ fn a21oi_2_input_capacitance_against_ac_sweep() {
         .replace("{frequency}", &format!("{frequency:e}"));
     let ac_folder = folder.join("ac");
     std::fs::create_dir_all(&ac_folder).unwrap();
+    // same start-up file as Kiln's runs (ngbehavior=hsa), so the devices are read alike
+    std::fs::copy(flow.kit.models_path().with_file_name("spinit"), ac_folder.join(".spiceinit")).unwrap();
     std::fs::write(ac_folder.join("a21oi_2_ac.sp"), &deck).unwrap();
 
     // the AC sweep runs while Kiln characterises
@@ -165,8 +169,7 @@ fn a21oi_2_input_capacitance_against_ac_sweep() {
     println!("Kiln wrote: capacitance {capacitance:.6} pF, rise {rise:.6} pF, fall {fall:.6} pF");
     println!("ratios to the sweep: {:.4} {:.4} {:.4}", capacitance / swept, rise / swept, fall / swept);
 
-    // Both count the Miller charge of the switching output and start and end at the same DC
-    // states, so they differ only by the time step and the charge conservation of the models.
+    // Both include the output's Miller charge and share the DC end states, so only the time step and the models' charge conservation separate them
     for (name, value) in [("capacitance", capacitance), ("rise_capacitance", rise), ("fall_capacitance", fall)] {
         assert!(close(value, swept, 0.03), "{name} {value} pF is not within 3% of the AC sweep's {swept} pF");
     }

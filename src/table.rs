@@ -49,13 +49,6 @@ impl Table {
     }
 }
 
-/// Points to add where the centre of a grid cell misses bilinear interpolation of its corners.
-#[derive(Debug, Default, Clone, PartialEq)]
-pub struct Refinement {
-    pub slews: Vec<f64>,
-    pub loads: Vec<f64>,
-}
-
 /// The error of an interpolated value against a simulated one, as a share and in ps.
 pub fn error(simulated: f64, interpolated: f64) -> (f64, f64) {
     let absolute = (interpolated - simulated).abs() * 1000.0;
