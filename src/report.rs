@@ -89,24 +89,31 @@ pub struct Summary {
     pub count: usize,
     pub median_abs: f64,
     pub worst: f64,
+    /// largest difference in ps, with its sign
+    pub worst_ps: f64,
     pub bias: f64,
     pub histogram: Vec<(String, usize)>,
 }
 
 pub fn summarise(rows: &[Reference]) -> Result<Vec<Summary>> {
     let mut by_table: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
+    let mut by_table_ps: BTreeMap<&str, Vec<f64>> = BTreeMap::new();
     for row in rows {
         by_table.entry(&row.table).or_default().push(error_percent(row)?);
+        by_table_ps.entry(&row.table).or_default().push(row.own_ps - row.kit_ps);
     }
+    let all_ps: Vec<f64> = rows.iter().map(|row| row.own_ps - row.kit_ps).collect();
+    let signed_worst = |values: &[f64]| values.iter().cloned().fold(0.0_f64, |worst, e| if e.abs() > worst.abs() { e } else { worst });
     let mut all = Vec::new();
     for (table, errors) in by_table.iter().chain(std::iter::once((&"all", &rows.iter().map(error_percent).collect::<Result<Vec<_>>>()?))) {
         let mut absolute: Vec<f64> = errors.iter().map(|e| e.abs()).collect();
-        let worst = errors.iter().cloned().fold(0.0_f64, |worst, e| if e.abs() > worst.abs() { e } else { worst });
+        let differences = by_table_ps.get(table).unwrap_or(&all_ps);
         all.push(Summary {
             table: table.to_string(),
             count: errors.len(),
             median_abs: median(&mut absolute)?,
-            worst,
+            worst: signed_worst(errors),
+            worst_ps: signed_worst(differences),
             bias: median(&mut errors.clone())?,
             histogram: histogram(errors),
         });
@@ -119,20 +126,20 @@ pub fn kit_report(config: &Path, library: &str, signoff: &Path, corners: &[Strin
     let mut out = String::new();
     let _ = writeln!(out, "# {library} against the kit's tables\n");
     let _ = writeln!(out, "Made by `kiln compare {}` from signoff's reference tables in `{}` ({run}).", config.display(), signoff.display());
-    let _ = writeln!(out, "The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares.\n");
+    let _ = writeln!(out, "The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.\n");
     for corner in corners {
         let path = signoff.join("models").join(format!("reference.{corner}.csv"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("signoff wrote no {}; run signoff first", path.display()))?;
         let rows = read_reference(&text, &path.display().to_string())?;
         let summaries = summarise(&rows)?;
         let _ = writeln!(out, "## {corner}\n");
-        let _ = writeln!(out, "| table | entries | median of the error's size | median error | worst error |");
-        let _ = writeln!(out, "|---|---|---|---|---|");
+        let _ = writeln!(out, "| table | entries | median of the error's size | median error | worst error | worst difference |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|");
         for summary in &summaries {
             let _ = writeln!(
                 out,
-                "| {} | {} | {:.1}% | {:+.1}% | {:+.1}% |",
-                summary.table, summary.count, summary.median_abs, summary.bias, summary.worst
+                "| {} | {} | {:.1}% | {:+.1}% | {:+.1}% | {:+.1} ps |",
+                summary.table, summary.count, summary.median_abs, summary.bias, summary.worst, summary.worst_ps
             );
         }
         let _ = writeln!(out, "\nHistogram of the error, all tables:\n");
@@ -166,6 +173,7 @@ sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_rise,0 0,90,100
         let fall = summaries.iter().find(|s| s.table == "cell_fall").unwrap();
         assert!((fall.median_abs - 22.5408).abs() < 1e-3);
         assert!((fall.worst - 25.0).abs() < 1e-12);
+        assert!((fall.worst_ps - 10.0).abs() < 1e-12);
         let all = summaries.iter().find(|s| s.table == "all").unwrap();
         assert_eq!(all.count, 3);
         assert!((all.median_abs - 20.0817).abs() < 1e-3);
@@ -178,6 +186,7 @@ sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_rise,0 0,90,100
         for rows in [vec![a.clone(), b.clone()], vec![b.clone(), a.clone()]] {
             let summaries = summarise(&rows).unwrap();
             assert!((summaries[0].worst + 30.0).abs() < 1e-12);
+            assert!((summaries[0].worst_ps + 30.0).abs() < 1e-12);
         }
     }
 
