@@ -48,7 +48,9 @@ pub struct CellCorner {
     /// pin, (rise, fall) capacitance in pF
     pub capacitance: BTreeMap<String, (f64, f64)>,
     pub misses: Vec<Miss>,
+    /// decks that ran, and the number taken from the cache
     pub decks: Vec<String>,
+    pub cached_decks: usize,
     pub analysis_seconds: f64,
     pub elapsed_seconds: f64,
     pub kit_grid: (Vec<f64>, Vec<f64>),
@@ -189,18 +191,23 @@ fn simulate(
     while !pending.is_empty() {
         let deck_name = if attempt == 0 { name.to_string() } else { format!("{name}_retry{attempt}") };
         let text = crate::deck::render(&DeckInput { title: deck_name.clone(), ..input_clone(&input) }, &pending)?;
-        let result = if context.cache_only {
+        let (result, cached) = if context.cache_only {
             let key = context.runner.key(&text)?;
-            context
+            let result = context
                 .runner
                 .cached(&key)?
-                .with_context(|| format!("deck {deck_name} is not in the cache; run kiln char first"))?
+                .with_context(|| format!("deck {deck_name} is not in the cache; run kiln char first"))?;
+            (result, true)
         } else {
             context.runner.run(&deck_name, &text, pending.len(), plan.arcs.len(), worker)?
         };
-        record.decks.push(deck_name.clone());
-        record.analysis_seconds += result.analysis_seconds;
-        record.elapsed_seconds += result.elapsed_seconds;
+        if cached {
+            record.cached_decks += 1;
+        } else {
+            record.decks.push(deck_name.clone());
+            record.analysis_seconds += result.analysis_seconds;
+            record.elapsed_seconds += result.elapsed_seconds;
+        }
         let mut failed = Vec::new();
         let mut reasons = Vec::new();
         for (point, measures) in pending.iter().zip(&result.points) {
@@ -321,6 +328,7 @@ pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, 
         capacitance: BTreeMap::new(),
         misses: Vec::new(),
         decks: Vec::new(),
+        cached_decks: 0,
         analysis_seconds: 0.0,
         elapsed_seconds: 0.0,
         kit_grid: kit_grid.clone(),

@@ -184,8 +184,11 @@ fn report_time(results: &[CellCorner]) {
     let analysis: f64 = results.iter().map(|r| r.analysis_seconds).sum();
     let elapsed: f64 = results.iter().map(|r| r.elapsed_seconds).sum();
     let decks: usize = results.iter().map(|r| r.decks.len()).sum();
+    let cached: usize = results.iter().map(|r| r.cached_decks).sum();
     if elapsed > 0.0 {
-        println!("{decks} decks, {:.0} s of ngspice, {:.0}% of it in transient analysis", elapsed, 100.0 * analysis / elapsed);
+        println!("{decks} decks run, {:.0} s of ngspice, {:.0}% of it in transient analysis; {cached} decks from the cache", elapsed, 100.0 * analysis / elapsed);
+    } else {
+        println!("every deck ({cached}) from the cache");
     }
 }
 

@@ -141,12 +141,12 @@ impl Runner {
         Ok(Some(result))
     }
 
-    /// Runs a deck, or takes its result from the cache.
-    pub fn run(&self, name: &str, deck: &str, points: usize, arcs: usize, worker: usize) -> Result<DeckResult> {
+    /// Runs a deck, or takes its result from the cache; true where it came from the cache.
+    pub fn run(&self, name: &str, deck: &str, points: usize, arcs: usize, worker: usize) -> Result<(DeckResult, bool)> {
         let key = self.key(deck)?;
         if let Some(result) = self.cached(&key)? {
             if result.points.len() == points && result.points.iter().all(|p| p.len() == arcs) {
-                return Ok(result);
+                return Ok((result, true));
             }
             bail!("cache entry {key} for deck {name} holds a different number of points; remove it to run again");
         }
@@ -192,7 +192,7 @@ impl Runner {
         let temporary = self.cache.join(format!("{key}.tmp{worker}"));
         std::fs::write(&temporary, serde_json::to_string(&result)?)?;
         std::fs::rename(&temporary, self.cache.join(format!("{key}.json")))?;
-        Ok(result)
+        Ok((result, false))
     }
 }
 
