@@ -7,7 +7,7 @@ KILN := $(CARGO_TARGET_DIR)/release/kiln
 LIBRARIES := hdll hd
 SIGNOFF_RUNS := $(LIBRARIES:%=signoff-%)
 
-.PHONY: all build run liberty test signoff $(SIGNOFF_RUNS) pending clean
+.PHONY: all build run liberty test mapping misses signoff $(SIGNOFF_RUNS) reports pending clean
 
 all: build
 
@@ -24,8 +24,29 @@ liberty: build
 test: build
 	cargo test --release
 	$(MAKE) --no-print-directory liberty
+	$(MAKE) --no-print-directory misses
+	$(MAKE) --no-print-directory mapping
 	$(MAKE) --no-print-directory signoff
+	$(MAKE) --no-print-directory reports
 	$(MAKE) --no-print-directory pending
+
+# every miss of the written libraries must stand in signoff/pending
+misses: build
+	$(KILN) misses configs/hdll.toml --pending signoff/pending
+	$(KILN) misses configs/hd.toml --pending signoff/pending
+
+# A library that abc cannot map is a listed miss while signoff/pending holds kiln:mapping, and the
+# row must go once every library maps.
+mapping:
+	status=0; for lib in build/liberty/*.lib; do yosys/map.sh "$$lib" || status=1; done; \
+	if grep -q '^kiln:mapping ' signoff/pending; then \
+	    if [ $$status -eq 0 ]; then echo "every library maps: remove kiln:mapping from signoff/pending"; exit 1; fi; \
+	    echo "mapping fails, a listed miss (kiln:mapping in signoff/pending)"; \
+	else exit $$status; fi
+
+reports: build
+	$(KILN) compare configs/hdll.toml --signoff build/signoff/hdll
+	$(KILN) compare configs/hd.toml --signoff build/signoff/hd
 
 signoff: $(SIGNOFF_RUNS)
 
