@@ -282,11 +282,16 @@ delay = "delay"
 "#;
 
     fn parse(text: &str) -> Result<Config> {
-        let dir = std::env::temp_dir().join(format!("kiln-config-{}", std::process::id()));
+        // tests run in parallel, so every file gets its own number
+        static COUNT: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+        let number = COUNT.fetch_add(1, std::sync::atomic::Ordering::SeqCst);
+        let dir = std::env::temp_dir().join(format!("kiln-config-{}-{number}", std::process::id()));
         std::fs::create_dir_all(&dir).unwrap();
-        let path = dir.join(format!("{:x}.toml", text.len()));
+        let path = dir.join("kiln.toml");
         std::fs::write(&path, text).unwrap();
-        Config::load(&path)
+        let config = Config::load(&path);
+        std::fs::remove_dir_all(&dir).unwrap();
+        config
     }
 
     #[test]

@@ -65,7 +65,8 @@ fn transition_on_the_driver_ramp() {
     let text = deck::render(&input, &[point]).unwrap();
 
     let runner = Runner::new(&folder.join("build"), models.clone());
-    let result = runner.run("buffer_test", &text, 1, 1, 0).unwrap();
+    let (result, cached) = runner.run("buffer_test", &text, 1, 1, 0).unwrap();
+    assert!(!cached, "a fresh cache folder gave a hit");
     let measures = &result.points[0][0];
     let figures = measure::arc_point(measures, true, 1.8, &thresholds).unwrap();
     println!("measures {measures:?}");

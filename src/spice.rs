@@ -27,6 +27,7 @@ pub struct Runner {
     pub cache: PathBuf,
     pub runs: PathBuf,
     pub models: PathBuf,
+    models_hash: OnceLock<String>,
 }
 
 fn ngspice_version() -> Result<String> {
@@ -58,14 +59,10 @@ fn hash_tree(hasher: &mut Sha256, path: &Path) -> Result<()> {
 }
 
 fn models_hash(models: &Path) -> Result<String> {
-    static HASH: OnceLock<String> = OnceLock::new();
-    if let Some(hash) = HASH.get() {
-        return Ok(hash.clone());
-    }
     let mut hasher = Sha256::new();
     let folder = models.parent().context("model file has no folder")?;
     hash_tree(&mut hasher, folder)?;
-    Ok(HASH.get_or_init(|| hex::encode(hasher.finalize())).clone())
+    Ok(hex::encode(hasher.finalize()))
 }
 
 pub fn cache_key(deck: &str, version: &str, models: &str) -> String {
@@ -122,11 +119,15 @@ fn seconds(text: &str, label: &str) -> f64 {
 
 impl Runner {
     pub fn new(build: &Path, models: PathBuf) -> Runner {
-        Runner { cache: build.join("cache"), runs: build.join("runs"), models }
+        Runner { cache: build.join("cache"), runs: build.join("runs"), models, models_hash: OnceLock::new() }
     }
 
     pub fn key(&self, deck: &str) -> Result<String> {
-        Ok(cache_key(deck, &ngspice_version()?, &models_hash(&self.models)?))
+        if self.models_hash.get().is_none() {
+            let hash = models_hash(&self.models)?;
+            let _ = self.models_hash.set(hash);
+        }
+        Ok(cache_key(deck, &ngspice_version()?, &self.models_hash.get().expect("set above")))
     }
 
     /// Reads a cache entry; a missing entry is None, a damaged one is an error.
@@ -170,7 +171,8 @@ impl Runner {
         let stderr = String::from_utf8_lossy(&output.stderr).to_string();
         std::fs::write(folder.join(format!("{name}.log")), format!("{stdout}\n{stderr}"))?;
         if !output.status.success() {
-            bail!("ngspice failed on deck {} ({}); see {}.log beside it", deck_path.display(), output.status, name);
+            let reason = stdout.lines().chain(stderr.lines()).find(|line| line.to_lowercase().contains("error")).unwrap_or("no error line");
+            bail!("ngspice failed on deck {} ({}): \"{}\"; see {}.log beside it", deck_path.display(), output.status, reason.trim(), name);
         }
         if let Some(line) = stdout.lines().chain(stderr.lines()).find(|line| {
             let lower = line.to_lowercase();
@@ -213,6 +215,7 @@ mod tests {
     #[test]
     fn truncated_cache_entry_is_an_error() {
         let folder = std::env::temp_dir().join(format!("kiln-cache-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
         let runner = Runner::new(&folder, PathBuf::from("models.spice"));
         std::fs::create_dir_all(&runner.cache).unwrap();
         let result = DeckResult { deck: "d".into(), points: vec![vec![Measures::new()]], analysis_seconds: 1.0, elapsed_seconds: 2.0 };
@@ -222,6 +225,7 @@ mod tests {
         std::fs::write(runner.cache.join("cut.json"), &text[..text.len() / 2]).unwrap();
         assert!(runner.cached("cut").is_err());
         assert_eq!(runner.cached("absent").unwrap(), None);
+        std::fs::remove_dir_all(&folder).unwrap();
     }
 
     #[test]
