@@ -7,7 +7,7 @@ KILN := $(CARGO_TARGET_DIR)/release/kiln
 LIBRARIES := hdll hd
 SIGNOFF_RUNS := $(LIBRARIES:%=signoff-%)
 
-.PHONY: all build run liberty test mapping misses signoff $(SIGNOFF_RUNS) reports pending clean
+.PHONY: all build run liberty liberty-hdll liberty-hd test mapping misses signoff $(SIGNOFF_RUNS) reports pending clean
 
 all: build
 
@@ -17,9 +17,12 @@ build:
 run: build
 	$(KILN) run configs/hdll.toml
 
+# the two libraries run side by side, so that the long tt chain of one overlaps the other
 liberty: build
-	$(KILN) run configs/hdll.toml
-	$(KILN) run configs/hd.toml
+	$(MAKE) --no-print-directory -j2 liberty-hdll liberty-hd
+
+liberty-%:
+	$(KILN) run configs/$*.toml
 
 test: build
 	cargo test --release

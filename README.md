@@ -8,11 +8,21 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Set parameters.** A configuration such as `configs/hdll.toml` is TOML whose tables come in the order of the slides. Operating conditions (process, voltage, temperature) come first, then the named supplies and the association of pins with supplies, then templates, cells and user arcs. Thresholds, slew derate, units and index grids are not written in the configuration. They are read from the header of the kit's shipped Liberty, so hdll keeps its `slew_derate_from_library` of 0.75 and hd its 1.0.
 
-**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, the grid is the kit's own grid of that cell at that corner. Kiln then simulates the centre of every grid cell and adds a midpoint wherever bilinear interpolation misses it by more than 1.5% and 0.7 ps.
+**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, the grid is the kit's own grid of that cell at that corner. Kiln then simulates the centre of every grid cell and compares it with bilinear interpolation of the table, as OpenSTA looks it up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to the index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike. This runs at every direct corner on that corner's own grid, and the tt grid is also checked at the slowest fit node (1.20 V, -40 C) so that fitted corners keep their margin. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. For hdll a21oi_2 the kit's 7 by 7 grid grows to 19 by 19 at tt_025C_1v80 and to 18 by 17 at ss_n40C_1v44 (`kiln run configs/hdll.toml`, the run recorded in `reports/kit_hdll.md`).
 
-**Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names. The device models are loaded once per ngspice process through `libs.tech/combined/sky130.lib.spice`, because loading them costs several seconds.
+**Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names, keeping `m`, `w`, `l`, `mult`, `sa`, `sb` and `sd` and dropping the CDL-only `topography`, `area` and `perim`. The device models are loaded once per ngspice process through `libs.tech/combined/sky130.lib.spice`, because loading them costs several seconds. Every run folder gets the kit's start-up file (`libs.tech/combined/spinit`) as `.spiceinit`, which sets `ngbehavior=hsa`. Without it the same decks gave hdll rising arcs at ss_n40C_1v44 about 9% faster than signoff's ngspice runs.
 
-**Characterise.** Arcs are found from each output's Liberty function, with a `when` condition where the state matters and the slowest side state for an arc that has none. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair. Decks are rendered from `templates/` with one deck per cell, process section and netlist, and every arc is its own instance in one transient. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model files. A run or a measure that fails stops its table with an error naming the deck, and no value is ever filled in.
+**Characterise.** Arcs are found from each output's Liberty function, with a `when` condition for every side state in which the input changes the output. A cell marked `unconditioned` gets one arc a related pin instead, whose entries are those of the slowest side state. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair. Decks are rendered from `templates/cell.sp` with one deck per cell, corner and refinement pass. Every arc is its own instance with its own driver and load, and one transient measures both edges of every arc at one grid point. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model folder. A point whose output has not settled to within 1% of its rail before the next edge is run again with a settle window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in.
+
+The figures are measured as follows.
+
+| figure | measured |
+|---|---|
+| `cell_rise`, `cell_fall` | input at `input_threshold_pct` to output at `output_threshold_pct` |
+| `rise_transition`, `fall_transition` | output time between the slew thresholds, divided by `slew_derate_from_library` |
+| input ramp | a straight ramp whose time between the slew thresholds is the index times `slew_derate_from_library` |
+| `rise_capacitance`, `fall_capacitance` | charge delivered by the input's source over each edge, over the supply, at the middle slew and load of the kit grid, averaged over the side states |
+| time step | at most a tenth of the input ramp and at most 10 ps |
 
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
@@ -49,15 +59,18 @@ Each signoff configuration includes the specification's locked limits (`signoff/
 | `make` | builds `build/target/release/kiln` |
 | `make run` | builds Kiln and runs `kiln run configs/hdll.toml` |
 | `make liberty` | runs Kiln on `configs/hdll.toml` and `configs/hd.toml` |
-| `make test` | `cargo test --release`, `make liberty`, `make signoff`, then prints `signoff/pending` |
+| `make test` | `cargo test --release`, `make liberty`, `make misses`, `make mapping`, `make signoff`, `make reports`, then prints `signoff/pending` |
+| `make misses` | `kiln misses` on both libraries, which fails when a miss has no row in `signoff/pending` |
+| `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`) |
+| `make reports` | `kiln compare` on both libraries |
 | `make signoff` | `signoff run` on hdll and hd, each of which must end SIGNOFF PASS or SIGNOFF OPEN |
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/` |
 | `kiln run CONFIG` | every step in order, for every corner of the configuration |
 | `kiln char CONFIG` | characterisation only, filling the cache |
 | `kiln write CONFIG` | writes Liberty from the cache with no simulation |
-| `kiln misses CONFIG` | prints the cells, arcs and corners that miss, with their measured error |
-| `kiln compare CONFIG` | the reports in `reports/` (not built yet) |
+| `kiln misses CONFIG [--pending FILE]` | prints the cells, arcs and corners that miss, with their measured error, and checks that each stands in FILE as `kiln:miss:CELL/CORNER/ARC` |
+| `kiln compare CONFIG --signoff DIR` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables |
 | `kiln inversion CONFIG` | the temperature inversion study (not built yet) |
 
 ## Layout
