@@ -22,7 +22,7 @@ The figures are measured as follows.
 | `rise_transition`, `fall_transition` | output time between the slew thresholds, divided by `slew_derate_from_library` |
 | input ramp | a straight ramp whose time between the slew thresholds is the index times `slew_derate_from_library` |
 | `rise_capacitance`, `fall_capacitance` | charge delivered by the input's source over each edge, over the supply, at the middle slew and load of the kit grid, averaged over the side states |
-| time step | at most a tenth of the input ramp and at most 10 ps |
+| time step | a tenth of the input ramp or a thousandth of the settle window, whichever is larger, and at most 10 ps |
 
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
