@@ -236,25 +236,11 @@ pub fn render(input: &DeckInput, points: &[Point]) -> Result<String> {
 mod tests {
     use super::*;
 
-    pub fn thresholds(derate: f64) -> Thresholds {
-        Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 20.0,
-            slew_upper_rise: 80.0,
-            slew_lower_fall: 20.0,
-            slew_upper_fall: 80.0,
-            slew_derate: derate,
-        }
-    }
-
     #[test]
     fn ramp_follows_the_derate() {
         // index 0.1 ns at derate 0.75: 75 ps between 20 and 80%, so 125 ps from rail to rail
-        let ramp = full_ramp(0.1, &thresholds(0.75));
+        let ramp = full_ramp(0.1, &Thresholds::common(0.75));
         assert!((ramp - 125e-12).abs() < 1e-18);
-        assert!((full_ramp(0.1, &thresholds(1.0)) - 166.6666667e-12).abs() < 1e-18);
+        assert!((full_ramp(0.1, &Thresholds::common(1.0)) - 166.6666667e-12).abs() < 1e-18);
     }
 }

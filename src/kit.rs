@@ -20,6 +20,24 @@ pub struct Thresholds {
     pub slew_derate: f64,
 }
 
+#[cfg(test)]
+impl Thresholds {
+    /// 50% delay thresholds and 20 to 80% slew thresholds, as both kit libraries have them
+    pub fn common(derate: f64) -> Thresholds {
+        Thresholds {
+            input_rise: 50.0,
+            input_fall: 50.0,
+            output_rise: 50.0,
+            output_fall: 50.0,
+            slew_lower_rise: 20.0,
+            slew_upper_rise: 80.0,
+            slew_lower_fall: 20.0,
+            slew_upper_fall: 80.0,
+            slew_derate: derate,
+        }
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct KitPin {
     pub name: String,

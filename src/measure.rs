@@ -58,20 +58,6 @@ pub fn arc_point(measures: &Measures, positive: bool, voltage: f64, thresholds: 
 mod tests {
     use super::*;
 
-    fn thresholds() -> Thresholds {
-        Thresholds {
-            input_rise: 50.0,
-            input_fall: 50.0,
-            output_rise: 50.0,
-            output_fall: 50.0,
-            slew_lower_rise: 20.0,
-            slew_upper_rise: 80.0,
-            slew_lower_fall: 20.0,
-            slew_upper_fall: 80.0,
-            slew_derate: 0.75,
-        }
-    }
-
     fn measures(pairs: &[(&str, f64)]) -> Measures {
         pairs.iter().map(|(k, v)| (k.to_string(), *v)).collect()
     }
@@ -79,7 +65,7 @@ mod tests {
     #[test]
     fn negative_arc_swaps_edges_and_derates() {
         let m = measures(&[("d1", 30e-12), ("t1", 45e-12), ("d2", 60e-12), ("t2", 75e-12), ("s1", 0.001), ("s2", 1.799), ("q1", -9e-15), ("q2", 7.2e-15)]);
-        let point = arc_point(&m, false, 1.8, &thresholds()).unwrap();
+        let point = arc_point(&m, false, 1.8, &Thresholds::common(0.75)).unwrap();
         assert!((point.cell_fall - 0.030).abs() < 1e-12);
         assert!((point.cell_rise - 0.060).abs() < 1e-12);
         // 75 ps between 20 and 80% at derate 0.75 is a written transition of 0.1 ns
@@ -92,15 +78,15 @@ mod tests {
     #[test]
     fn unsettled_or_missing_is_an_error() {
         let good = [("d1", 30e-12), ("t1", 45e-12), ("d2", 60e-12), ("t2", 75e-12), ("s1", 0.001), ("s2", 1.799), ("q1", -9e-15), ("q2", 7.2e-15)];
-        assert!(arc_point(&measures(&good), false, 1.8, &thresholds()).is_ok());
+        assert!(arc_point(&measures(&good), false, 1.8, &Thresholds::common(0.75)).is_ok());
         // 1% of 1.8 V is 18 mV: just inside and just past
         let mut edge = good;
         edge[4] = ("s1", 0.0179);
-        assert!(arc_point(&measures(&edge), false, 1.8, &thresholds()).is_ok());
+        assert!(arc_point(&measures(&edge), false, 1.8, &Thresholds::common(0.75)).is_ok());
         edge[4] = ("s1", 0.0181);
-        assert!(arc_point(&measures(&edge), false, 1.8, &thresholds()).is_err());
-        assert!(arc_point(&measures(&good[1..]), false, 1.8, &thresholds()).is_err());
+        assert!(arc_point(&measures(&edge), false, 1.8, &Thresholds::common(0.75)).is_err());
+        assert!(arc_point(&measures(&good[1..]), false, 1.8, &Thresholds::common(0.75)).is_err());
         // a positive arc expects the other rails
-        assert!(arc_point(&measures(&good), true, 1.8, &thresholds()).is_err());
+        assert!(arc_point(&measures(&good), true, 1.8, &Thresholds::common(0.75)).is_err());
     }
 }

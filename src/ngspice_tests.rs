@@ -39,17 +39,7 @@ fn transition_on_the_driver_ramp() {
         text: ".subckt buffer_test A VGND VNB VPB VPWR Y\nE1 Y 0 A 0 1\n.ends buffer_test\n".into(),
     };
     let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false };
-    let thresholds = Thresholds {
-        input_rise: 50.0,
-        input_fall: 50.0,
-        output_rise: 50.0,
-        output_fall: 50.0,
-        slew_lower_rise: 20.0,
-        slew_upper_rise: 80.0,
-        slew_lower_fall: 20.0,
-        slew_upper_fall: 80.0,
-        slew_derate: 0.75,
-    };
+    let thresholds = Thresholds::common(0.75);
     let input = DeckInput {
         title: "buffer_test".into(),
         models: models.display().to_string(),
