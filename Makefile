@@ -21,7 +21,7 @@ run: build
 liberty: build
 	$(MAKE) --no-print-directory -j2 liberty-hdll liberty-hd
 
-liberty-%:
+liberty-hdll liberty-hd: liberty-%:
 	$(KILN) run configs/$*.toml
 
 test: build
