@@ -294,3 +294,15 @@ fn print_misses(misses: &[Miss]) {
         println!("  {}  {}  {}  {}", miss.cell, miss.arc, miss.corner, miss.what);
     }
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn miss_keys() {
+        let line = "sky130_fd_sc_hdll__a21oi_2  B1->Y when !A1&A2  ss_n40C_1v44  rise_transition between grid points";
+        assert_eq!(miss_key(line), "kiln:miss:sky130_fd_sc_hdll__a21oi_2/ss_n40C_1v44/B1->Y@!A1&A2");
+        assert_eq!(miss_key("cell  A->Y  tt  what"), "kiln:miss:cell/tt/A->Y");
+    }
+}
