@@ -28,6 +28,17 @@ The figures are measured as follows.
 
 At present Kiln characterises a21oi_2 in both libraries at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44. The voltage and temperature fit and its four corners (tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30, tt_150C_1v80) are not built yet, and neither are the temperature inversion study, the twin report, the Magic-extracted cells or the other five cells. `signoff/pending` lists each part that is not built, with its reason.
 
+## Results
+
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists). The figures come from the runs named in `reports/kit_hdll.md` and `reports/kit_hd.md`, which also give each table kind, the worst entries and histograms.
+
+| library | tt_025C_1v80 | ss_n40C_1v44 |
+|---|---|---|
+| sky130_fd_sc_hdll a21oi_2 | 15.6% | 19.0% |
+| sky130_fd_sc_hd a21oi_2 | 8.5% | 17.7% |
+
+Kiln's entries are mostly faster than the kit's, rising outputs most (the hdll `cell_rise` median is -22% at tt_025C_1v80 and -32% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). Against signoff's own ngspice runs every delay and slew item that it simulates (86 in each library, one grid point and one point between points for every table) passes at 5% or 2 ps.
+
 ## Getting started
 
 ```
