@@ -54,7 +54,7 @@ Everything generated goes under `build/`, which git ignores. Kiln runs one ngspi
 |---|---|
 | Rust and cargo | building Kiln |
 | ngspice 45 | every simulation |
-| OpenSTA, Yosys | reading the written Liberty (run by signoff) |
+| OpenSTA, Yosys | reading the written Liberty (run by signoff); Yosys and abc also map a small design onto every written library (`make mapping`) |
 | Magic | extracting cells from the kit layout (for hdll_rc, not built yet) |
 | signoff | the project's sign-off tool |
 | sky130A PDK | models, netlists and shipped Liberty, found under `$PDK_ROOT` |
