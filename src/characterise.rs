@@ -252,6 +252,16 @@ fn input_clone<'a>(input: &DeckInput<'a>) -> DeckInput<'a> {
     }
 }
 
+/// A fit node named as the kit names its corners, for example tt_n40C_1v20.
+pub fn node_name(process: &str, condition: Condition) -> String {
+    let temperature = if condition.temperature < 0.0 {
+        format!("n{:02}C", -condition.temperature.round() as i64)
+    } else {
+        format!("{:03}C", condition.temperature.round() as i64)
+    };
+    format!("{process}_{temperature}_{}", format!("{:.2}", condition.voltage).replace('.', "v"))
+}
+
 /// One figure of one arc on the whole grid at one condition.
 fn grid_table(known: &Known, condition: Condition, slews: &[f64], loads: &[f64], index: usize, figure: usize) -> Table {
     let mut values = Vec::with_capacity(slews.len() * loads.len());
@@ -393,10 +403,12 @@ pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, 
                     outside_count += 1;
                     if last {
                         let (relative, absolute) = table::error(simulated, interpolated);
+                        // a miss at the fit node belongs to the fitted corners, not to this file
+                        let place = if condition == own { corner.name.clone() } else { node_name(&corner.process, condition) };
                         record.misses.push(Miss {
                             cell: plan.config.name.clone(),
                             arc: arc_label(arc),
-                            corner: corner.name.clone(),
+                            corner: place,
                             what: format!(
                                 "{} between grid points at slew {slew:.4} ns, load {load:.5} pF ({} V, {} C): interpolation off by {:.1}% and {:.2} ps",
                                 figures(&centre[index])[figure].0,
@@ -449,7 +461,7 @@ pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, 
     // tables on the final grid at the corner itself
     let mut written = Vec::new();
     for (index, arc) in plan.arcs.iter().enumerate() {
-        if record.misses.iter().any(|miss| miss.arc == arc_label(arc)) {
+        if record.misses.iter().any(|miss| miss.arc == arc_label(arc) && miss.corner == corner.name) {
             continue;
         }
         let [cell_rise, cell_fall, rise_transition, fall_transition] = [0, 1, 2, 3].map(|figure| grid_table(&known, own, &slews, &loads, index, figure));
@@ -492,6 +504,12 @@ mod tests {
     fn arc(positive: bool, level: bool) -> Arc {
         let side = vec![("S".to_string(), level)];
         Arc { related_pin: "A".into(), pin: "Y".into(), when: logic::when_text(&side), side, positive, user: false }
+    }
+
+    #[test]
+    fn fit_node_names() {
+        assert_eq!(node_name("tt", Condition { voltage: 1.2, temperature: -40.0 }), "tt_n40C_1v20");
+        assert_eq!(node_name("tt", Condition { voltage: 1.8, temperature: 25.0 }), "tt_025C_1v80");
     }
 
     #[test]

@@ -16,7 +16,7 @@ pub struct ArcPoint {
     pub fall_capacitance: f64,
 }
 
-/// Settled output must lie this close to its rail, as a share of the supply, before the next edge.
+/// Settled output must lie this close to its rail, as a share of the supply, at the end of the window.
 pub const SETTLED: f64 = 0.01;
 
 pub fn arc_point(measures: &Measures, positive: bool, voltage: f64, thresholds: &Thresholds) -> Result<ArcPoint> {
@@ -29,13 +29,13 @@ pub fn arc_point(measures: &Measures, positive: bool, voltage: f64, thresholds: 
     let (d1, t1, d2, t2) = (get("d1")?, get("t1")?, get("d2")?, get("t2")?);
     let (s1, s2, q1, q2) = (get("s1")?, get("s2")?, get("q1")?, get("q2")?);
 
-    // the output must reach its rail before the input turns back, and again before the end
+    // each instance's output must reach its rail within the window
     let (rail1, rail2) = if positive { (voltage, 0.0) } else { (0.0, voltage) };
     if (s1 - rail1).abs() > SETTLED * voltage {
-        bail!("output is at {s1:.4} V, not settled to {rail1} V, when the input turns back");
+        bail!("output after the rising input is at {s1:.4} V, not settled to {rail1} V, at the end");
     }
     if (s2 - rail2).abs() > SETTLED * voltage {
-        bail!("output is at {s2:.4} V, not settled to {rail2} V, at the end");
+        bail!("output after the falling input is at {s2:.4} V, not settled to {rail2} V, at the end");
     }
     if t1 <= 0.0 || t2 <= 0.0 {
         bail!("a transition is not positive ({t1:e} s, {t2:e} s)");

@@ -160,7 +160,8 @@ fn a21oi_2_input_capacitance_against_ac_sweep() {
     println!("Kiln wrote: capacitance {capacitance:.6} pF, rise {rise:.6} pF, fall {fall:.6} pF");
     println!("ratios to the sweep: {:.4} {:.4} {:.4}", capacitance / swept, rise / swept, fall / swept);
 
-    // Both include the output's Miller charge and share the DC end states, so only the time step and the models' charge conservation separate them
+    // Kiln counts the charge while the input ramps. At a slow ramp and a light load the output follows
+    // the input, so that charge holds the whole Miller charge and should equal the quasi-static one.
     for (name, value) in [("capacitance", capacitance), ("rise_capacitance", rise), ("fall_capacitance", fall)] {
         assert!(close(value, swept, 0.03), "{name} {value} pF is not within 3% of the AC sweep's {swept} pF");
     }

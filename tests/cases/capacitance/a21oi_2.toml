@@ -1,4 +1,4 @@
-# hdll a21oi_2 at tt on a 3 by 3 grid of kit index values; capacitance is taken at the middle point
+# hdll a21oi_2 at tt on a 3 by 3 grid; capacitance is taken at the middle point, a slow ramp and a light load
 
 [library]
 name = "kiln_capacitance_test"
@@ -14,8 +14,8 @@ method = "direct"
 
 [[template]]
 name = "delay_a21oi_2"
-index_1 = [0.0230506, 0.122474, 0.650743]
-index_2 = [0.001177179, 0.006525105, 0.03616867]
+index_1 = [0.650743, 1.5, 3.0]
+index_2 = [0.0005, 0.001177179, 0.0027715]
 
 [[cell]]
 name = "sky130_fd_sc_hdll__a21oi_2"
