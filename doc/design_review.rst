@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,23 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - The planned second simulation of the disable arcs pulls Z through 1 Mohm. With 2.8 fF of pin and 0.5 fF of load in hd ebufn_2 that is an RC of 3.3 ns, and the output needs about 2.3 ns to reach 50%, against a disable delay of about 0.1 ns found by taking the RC term off. A capacitance error of 0.2 fF shifts the result by 0.14 ns, so a table wrong by a factor of 2 cannot be told from a correct one.
      - Z is pulled to the other rail through about 1 kohm, which makes the RC a few picoseconds, and the delay is timed to the decay of the output to 10% of its enabled offset, for both output states.
      - Not built yet (``kiln:disable-check``).
+   * - T1
+     - high
+     - Both edges of an arc were measured in one instance, the second edge after a settle window. The window only checked the output, so the pull-up node of a21oi_2 (hdll ``pndA``) was still 0.96 V, against 0.63 V at DC, when the input turned back at ss_n40C_1v44. hdll A1 ``cell_rise`` at slew 0.01 ns and 0.5 fF read 108.5 ps against 117.8 ps from a DC start (-7.9%), and hd A1 at ss read -8.1%. The error changed with the window length, and signoff's samples happened to land inside the bound.
+     - Every arc has two instances in the transient, one whose input rises from 0 V and one whose input falls from the supply, so each edge starts from its own DC state.
+     - The unit test ``each_edge_starts_from_its_own_dc_state`` in ``src/deck.rs``, and signoff's arcs items at both direct corners in ``make test``.
+   * - T2
+     - medium
+     - Refinement splits a whole row or column of the grid for one figure of one arc at either condition, so the grids reach 19 by 19 (hdll tt_025C_1v80) and 20 by 20 (hd tt_025C_1v80), against the plan's 80 to 105 entries. The two direct corners took 547 s (hdll) and 1143 s (hd) of ngspice, 73% of the plan's budget for all 19 table sets, and fifteen fit nodes on such grids would come to about 2,400 s a library.
+     - None yet, because the fit that would pay the cost is not built. Its issue must refine each table on its own indices or cap the grid and list what still misses.
+     - ``kiln:fit`` in ``signoff/pending`` names the cost. The refinement lines of ``kiln run`` print the grid sizes.
+   * - T3
+     - medium
+     - The pin charge was integrated over the whole cycle of one instance, so by charge conservation rise equalled fall and the figure did not depend on slew or load. At the middle point of hdll a21oi_2 B1 it was 4.51 fF where the charge during the input ramp is 3.45 to 3.64 fF.
+     - The charge is counted while the input ramps, from each instance's own DC state.
+     - ``a21oi_2_input_capacitance_against_ac_sweep`` in ``src/ngspice_tests.rs``, at a slow ramp and a light load where the ramp holds the whole Miller charge (agreement 0.4%).
+   * - T4
+     - low
+     - A centre that missed only at the (1.20 V, -40 C) fit node removed the arc from the tt_025C_1v80 file and was listed under tt_025C_1v80. hdll A1 ``fall_transition`` at slew 0.2024 ns and 0.84 fF missed there by 6.0% and 2.71 ps while every tt centre passed.
+     - A miss at the fit node is listed under the node's own name (for example ``tt_n40C_1v20``) and leaves the direct corner's file alone.
+     - The miss list of ``kiln run``, which ``make misses`` holds against ``signoff/pending``.
