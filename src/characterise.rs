@@ -9,6 +9,7 @@ use crate::netlist::CellNetlist;
 use crate::spice::Runner;
 use crate::table::{self, Table};
 use anyhow::{Context, Result, bail};
+use rayon::prelude::*;
 use std::collections::BTreeMap;
 
 /// One cell ready to simulate: its netlist, pins and arcs.
@@ -163,17 +164,19 @@ fn key(condition: Condition, slew: f64, load: f64) -> (u64, u64, u64, u64) {
 type Known = BTreeMap<(u64, u64, u64, u64), Vec<ArcPoint>>;
 
 /// Runs the points in decks, doubling the settle window of the points that fail, a limited number of times.
-fn simulate(
-    context: &Context_,
-    plan: &CellPlan,
-    section: &str,
-    name: &str,
-    points: &[Point],
-    load_scale: f64,
-    worker: usize,
-    known: &mut Known,
-    record: &mut CellCorner,
-) -> Result<()> {
+/// What one group of points gave: the figures, and the decks that ran or came from the cache.
+#[derive(Default)]
+struct Simulated {
+    known: Known,
+    decks: Vec<String>,
+    cached_decks: usize,
+    analysis_seconds: f64,
+    elapsed_seconds: f64,
+}
+
+fn simulate(context: &Context_, plan: &CellPlan, section: &str, name: &str, points: &[Point], load_scale: f64) -> Result<Simulated> {
+    let worker = rayon::current_thread_index().unwrap_or(0);
+    let mut record = Simulated::default();
     let models = context.kit.models_path();
     let input = DeckInput {
         title: name.to_string(),
@@ -221,7 +224,7 @@ fn simulate(
                 .collect();
             match values {
                 Ok(values) => {
-                    known.insert(key(point.condition, point.slew, point.load), values);
+                    record.known.insert(key(point.condition, point.slew, point.load), values);
                 }
                 Err(error) => {
                     reasons.push(format!("slew {} ns, load {} pF: {error:#}", point.slew, point.load));
@@ -235,7 +238,7 @@ fn simulate(
         pending = failed;
         attempt += 1;
     }
-    Ok(())
+    Ok(record)
 }
 
 fn input_clone<'a>(input: &DeckInput<'a>) -> DeckInput<'a> {
@@ -313,7 +316,7 @@ fn figures(point: &ArcPoint) -> [(&'static str, f64); 4] {
 }
 
 /// Characterises one cell at one direct corner, refining the grid between points.
-pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, worker: usize) -> Result<CellCorner> {
+pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition) -> Result<CellCorner> {
     if corner.method != Method::Direct {
         bail!("corner {} is fitted, and the fit is not built yet", corner.name);
     }
@@ -373,9 +376,31 @@ pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition, 
                 }
             }
         }
-        if !wanted.is_empty() {
-            let name = format!("{}__{}__pass{pass}", plan.config.name, corner.name);
-            simulate(context, plan, &corner.process, &name, &wanted, load_scale, worker, &mut known, &mut record)?;
+        // one deck a condition, run side by side, so the fit node does not lengthen the chain of passes
+        let groups: Vec<(usize, Vec<Point>)> = conditions
+            .iter()
+            .enumerate()
+            .map(|(index, condition)| (index, wanted.iter().filter(|p| p.condition == *condition).copied().collect::<Vec<_>>()))
+            .filter(|(_, points)| !points.is_empty())
+            .collect();
+        let results: Vec<Result<Simulated>> = groups
+            .par_iter()
+            .map(|(index, points)| {
+                let name = if *index == 0 {
+                    format!("{}__{}__pass{pass}", plan.config.name, corner.name)
+                } else {
+                    format!("{}__{}__pass{pass}__{}", plan.config.name, corner.name, node_name(&corner.process, conditions[*index]))
+                };
+                simulate(context, plan, &corner.process, &name, points, load_scale)
+            })
+            .collect();
+        for result in results {
+            let result = result?;
+            known.extend(result.known);
+            record.decks.extend(result.decks);
+            record.cached_decks += result.cached_decks;
+            record.analysis_seconds += result.analysis_seconds;
+            record.elapsed_seconds += result.elapsed_seconds;
         }
 
         // centres against bilinear interpolation of their four corners

@@ -112,8 +112,7 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
     let results: Vec<Result<CellCorner>> = pool.install(|| {
         jobs.par_iter()
             .map(|(plan, condition)| {
-                let worker = rayon::current_thread_index().unwrap_or(0);
-                let result = characterise::direct(&context, plan, condition, worker)
+                let result = characterise::direct(&context, plan, condition)
                     .with_context(|| format!("{} at {}", plan.config.name, condition.name));
                 progress.inc(1);
                 result
