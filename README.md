@@ -12,7 +12,7 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names, keeping `m`, `w`, `l`, `mult`, `sa`, `sb` and `sd` and dropping the CDL-only `topography`, `area` and `perim`. The device models are loaded once per ngspice process through `libs.tech/combined/sky130.lib.spice`, because loading them costs several seconds. Every run folder gets the kit's start-up file (`libs.tech/combined/spinit`) as `.spiceinit`, which sets `ngbehavior=hsa`. Without it the same decks gave hdll rising arcs at ss_n40C_1v44 about 9% faster than signoff's ngspice runs.
 
-**Characterise.** Arcs are found from each output's Liberty function, with a `when` condition for every side state in which the input changes the output. A cell marked `unconditioned` gets one arc a related pin instead, whose entries are those of the slowest side state. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair. Decks are rendered from `templates/cell.sp` with one deck per cell, corner and refinement pass. Every arc has two instances with their own drivers and loads, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state, and one transient measures both edges of every arc at one grid point. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model folder. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in.
+**Characterise.** Arcs are found from each output's Liberty function, with a `when` condition for every side state in which the input changes the output. A cell marked `unconditioned` gets one arc a related pin instead, whose entries are those of the slowest side state. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair. Decks are rendered from `templates/cell.sp` with one deck per cell, corner, refinement pass and condition. The tt corner and its fit node run as two decks side by side, so the fit node does not lengthen the chain of passes. Every arc has two instances with their own drivers and loads, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state, and one transient measures both edges of every arc at one grid point. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model folder. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in.
 
 The figures are measured as follows.
 
