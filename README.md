@@ -34,8 +34,8 @@ Median error of every delay and slew entry against the kit's own tables, as sign
 
 | library | tt_025C_1v80 | ss_n40C_1v44 |
 |---|---|---|
-| sky130_fd_sc_hdll a21oi_2 | 15.6% | 19.0% |
-| sky130_fd_sc_hd a21oi_2 | 8.5% | 17.7% |
+| sky130_fd_sc_hdll a21oi_2 | 15.7% | 19.1% |
+| sky130_fd_sc_hd a21oi_2 | 8.6% | 17.7% |
 
 Kiln's entries are mostly faster than the kit's, rising outputs most (the hdll `cell_rise` median is -22% at tt_025C_1v80 and -32% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). Against signoff's own ngspice runs every delay and slew item that it simulates (86 in each library, one grid point and one point between points for every table) passes at 5% or 2 ps.
 
