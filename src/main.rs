@@ -86,7 +86,8 @@ fn set_up(path: &Path, build: &Path) -> Result<Flow> {
 }
 
 fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache_only: bool) -> Result<Vec<CellCorner>> {
-    let runner = spice::Runner::new(&flow.build, flow.kit.models_path());
+    let stem = flow.config.path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+    let runner = spice::Runner::new(&flow.build, &stem, flow.kit.models_path());
     let context = Context_ { config: &flow.config, kit: &flow.kit, thresholds: &flow.thresholds, runner: &runner, cache_only };
     let mut jobs = Vec::new();
     for plan in &flow.plans {

@@ -54,7 +54,7 @@ fn transition_on_the_driver_ramp() {
     let point = Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew: 0.1, load: 0.005, stretch: 1.0 };
     let text = deck::render(&input, &[point]).unwrap();
 
-    let runner = Runner::new(&folder.join("build"), models.clone());
+    let runner = Runner::new(&folder.join("build"), "buffer_test", models.clone());
     let (result, cached) = runner.run("buffer_test", &text, 1, 1, 0).unwrap();
     assert!(!cached, "a fresh cache folder gave a hit");
     let measures = &result.points[0][0];
@@ -124,7 +124,8 @@ fn a21oi_2_input_capacitance_against_ac_sweep() {
     let ac_folder = folder.join("ac");
     std::fs::create_dir_all(&ac_folder).unwrap();
     // same start-up file as Kiln's runs (ngbehavior=hsa), so the devices are read alike
-    std::fs::copy(flow.kit.models_path().with_file_name("spinit"), ac_folder.join(".spiceinit")).unwrap();
+    let spinit = std::fs::read_to_string(flow.kit.models_path().with_file_name("spinit")).unwrap();
+    std::fs::write(ac_folder.join(".spiceinit"), format!("{spinit}\nset num_threads=1\n")).unwrap();
     std::fs::write(ac_folder.join("a21oi_2_ac.sp"), &deck).unwrap();
 
     // the AC sweep runs while Kiln characterises

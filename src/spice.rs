@@ -118,8 +118,9 @@ fn seconds(text: &str, label: &str) -> f64 {
 }
 
 impl Runner {
-    pub fn new(build: &Path, models: PathBuf) -> Runner {
-        Runner { cache: build.join("cache"), runs: build.join("runs"), models, models_hash: OnceLock::new() }
+    /// `name` keeps the run folders of two Kiln processes apart, as for two configurations run side by side.
+    pub fn new(build: &Path, name: &str, models: PathBuf) -> Runner {
+        Runner { cache: build.join("cache"), runs: build.join("runs").join(name), models, models_hash: OnceLock::new() }
     }
 
     pub fn key(&self, deck: &str) -> Result<String> {
@@ -155,9 +156,12 @@ impl Runner {
         std::fs::create_dir_all(&folder)?;
 
         // The kit's start-up file sets ngbehavior=hsa. Without it the sky130 models read the CDL
-        // devices otherwise, and hdll rising arcs at ss_n40C_1v44 came out 9% fast.
+        // devices otherwise, and hdll rising arcs at ss_n40C_1v44 came out 9% fast. ngspice ignores
+        // OMP_NUM_THREADS and starts a thread a core unless num_threads is set, and two such runs
+        // sharing two cores took eight times as long as one.
         let spinit = self.models.parent().context("model file has no folder")?.join("spinit");
-        std::fs::copy(&spinit, folder.join(".spiceinit")).with_context(|| format!("cannot copy {}", spinit.display()))?;
+        let text = std::fs::read_to_string(&spinit).with_context(|| format!("cannot read {}", spinit.display()))?;
+        std::fs::write(folder.join(".spiceinit"), format!("{text}\nset num_threads=1\n"))?;
         let deck_path = folder.join(format!("{name}.sp"));
         std::fs::write(&deck_path, deck)?;
         let output = Command::new("ngspice")
@@ -216,7 +220,7 @@ mod tests {
     fn truncated_cache_entry_is_an_error() {
         let folder = std::env::temp_dir().join(format!("kiln-cache-{}", std::process::id()));
         let _ = std::fs::remove_dir_all(&folder);
-        let runner = Runner::new(&folder, PathBuf::from("models.spice"));
+        let runner = Runner::new(&folder, "test", PathBuf::from("models.spice"));
         std::fs::create_dir_all(&runner.cache).unwrap();
         let result = DeckResult { deck: "d".into(), points: vec![vec![Measures::new()]], analysis_seconds: 1.0, elapsed_seconds: 2.0 };
         let text = serde_json::to_string(&result).unwrap();
