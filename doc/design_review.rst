@@ -36,7 +36,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - high
      - The first CI sample costs 49 to 67 minutes on 2 cores once model loading, signoff, the faults and the Rust build are counted.
      - The CI sample is a21oi_2 at six corners in both libraries plus three extracted hdll cells. Decks are grouped per cell, the hd-netlist fault rebuilds one corner, and ``CARGO_TARGET_DIR`` lives under ``build/`` so that fault copies rebuild incrementally.
-     - The time of ``.ci/run`` under ``taskset -c 0,1``, recorded in the README. It has not been measured yet (``kiln:ci-time``).
+     - The time of ``.ci/run`` under ``taskset -c 0,1``, recorded in the README: 28 min 31 s for a21oi_2 in both libraries at the two direct corners. The fitted and extracted corners are not built yet (``kiln:fit``, ``hdll_rc:*``).
    * - R6
      - medium
      - The ss_n40C_1v44 kit tables reach 5 ns of slew (hd buf_8 reaches 5 ns and 5 pF even at tt), while the plan kept the tt grid at every corner.
@@ -84,7 +84,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - The unit test ``each_edge_starts_from_its_own_dc_state`` in ``src/deck.rs``, and signoff's arcs items at both direct corners in ``make test``.
    * - T2
      - medium
-     - Refinement splits a whole row or column of the grid for one figure of one arc at either condition, so the grids reach 19 by 19 (hdll tt_025C_1v80) and 20 by 20 (hd tt_025C_1v80), against the plan's 80 to 105 entries. The two direct corners took 547 s (hdll) and 1143 s (hd) of ngspice, 73% of the plan's budget for all 19 table sets, and fifteen fit nodes on such grids would come to about 2,400 s a library.
+     - Refinement splits a whole row or column of the grid for one figure of one arc at either condition, so the grids reach 19 by 19 (hdll tt_025C_1v80) and 20 by 20 (hd tt_025C_1v80), against the plan's 80 to 105 entries. The two direct corners took 677 s (hdll) and 1,445 s (hd) of single-threaded ngspice in ``make liberty``, 92% of the plan's budget for all 19 table sets, and fifteen fit nodes on such grids would come to several thousand seconds a library.
      - None yet, because the fit that would pay the cost is not built. Its issue must refine each table on its own indices or cap the grid and list what still misses.
      - ``kiln:fit`` in ``signoff/pending`` names the cost. The refinement lines of ``kiln run`` print the grid sizes.
    * - T3
