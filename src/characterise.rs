@@ -163,7 +163,6 @@ fn key(condition: Condition, slew: f64, load: f64) -> (u64, u64, u64, u64) {
 
 type Known = BTreeMap<(u64, u64, u64, u64), Vec<ArcPoint>>;
 
-/// Runs the points in decks, doubling the settle window of the points that fail, a limited number of times.
 /// What one group of points gave: the figures, and the decks that ran or came from the cache.
 #[derive(Default)]
 struct Simulated {
@@ -174,26 +173,27 @@ struct Simulated {
     elapsed_seconds: f64,
 }
 
+/// Runs the points in decks, doubling the settle window of the points that fail, a limited number of times.
 fn simulate(context: &Context_, plan: &CellPlan, section: &str, name: &str, points: &[Point], load_scale: f64) -> Result<Simulated> {
     let worker = rayon::current_thread_index().unwrap_or(0);
     let mut record = Simulated::default();
-    let models = context.kit.models_path();
-    let input = DeckInput {
-        title: name.to_string(),
-        models: models.display().to_string(),
-        section: section.to_string(),
-        cell: plan.config.name.clone(),
-        netlist: &plan.netlist,
-        arcs: &plan.arcs,
-        thresholds: context.thresholds,
-        load_scale,
-        max_step_ps: context.config.simulation.max_step_ps,
-    };
+    let models = context.kit.models_path().display().to_string();
     let mut pending: Vec<Point> = points.to_vec();
     let mut attempt = 0;
     while !pending.is_empty() {
         let deck_name = if attempt == 0 { name.to_string() } else { format!("{name}_retry{attempt}") };
-        let text = crate::deck::render(&DeckInput { title: deck_name.clone(), ..input_clone(&input) }, &pending)?;
+        let input = DeckInput {
+            title: deck_name.clone(),
+            models: models.clone(),
+            section: section.to_string(),
+            cell: plan.config.name.clone(),
+            netlist: &plan.netlist,
+            arcs: &plan.arcs,
+            thresholds: context.thresholds,
+            load_scale,
+            max_step_ps: context.config.simulation.max_step_ps,
+        };
+        let text = crate::deck::render(&input, &pending)?;
         let (result, cached) = if context.cache_only {
             let key = context.runner.key(&text)?;
             let result = context
@@ -239,20 +239,6 @@ fn simulate(context: &Context_, plan: &CellPlan, section: &str, name: &str, poin
         attempt += 1;
     }
     Ok(record)
-}
-
-fn input_clone<'a>(input: &DeckInput<'a>) -> DeckInput<'a> {
-    DeckInput {
-        title: input.title.clone(),
-        models: input.models.clone(),
-        section: input.section.clone(),
-        cell: input.cell.clone(),
-        netlist: input.netlist,
-        arcs: input.arcs,
-        thresholds: input.thresholds,
-        load_scale: input.load_scale,
-        max_step_ps: input.max_step_ps,
-    }
 }
 
 /// A fit node named as the kit names its corners, for example tt_n40C_1v20.
