@@ -41,6 +41,13 @@ pub struct Miss {
     pub what: String,
 }
 
+impl Miss {
+    /// One line of the miss list, fields two spaces apart.
+    pub fn line(&self) -> String {
+        format!("{}  {}  {}  {}", self.cell, self.arc, self.corner, self.what)
+    }
+}
+
 #[derive(Debug, Clone)]
 pub struct CellCorner {
     pub cell: String,
@@ -59,7 +66,7 @@ pub struct CellCorner {
     pub refinement: Vec<String>,
 }
 
-pub struct Context_<'a> {
+pub struct RunContext<'a> {
     pub config: &'a Config,
     pub kit: &'a Kit,
     pub thresholds: &'a Thresholds,
@@ -174,7 +181,7 @@ struct Simulated {
 }
 
 /// Runs the points in decks, doubling the settle window of the points that fail, a limited number of times.
-fn simulate(context: &Context_, plan: &CellPlan, section: &str, name: &str, points: &[Point], load_scale: f64) -> Result<Simulated> {
+fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, points: &[Point], load_scale: f64) -> Result<Simulated> {
     let worker = rayon::current_thread_index().unwrap_or(0);
     let mut record = Simulated::default();
     let models = context.kit.models_path().display().to_string();
@@ -302,7 +309,7 @@ fn figures(point: &ArcPoint) -> [(&'static str, f64); 4] {
 }
 
 /// Characterises one cell at one direct corner, refining the grid between points.
-pub fn direct(context: &Context_, plan: &CellPlan, corner: &OperatingCondition) -> Result<CellCorner> {
+pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition) -> Result<CellCorner> {
     if corner.method != Method::Direct {
         bail!("corner {} is fitted, and the fit is not built yet", corner.name);
     }

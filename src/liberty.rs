@@ -30,6 +30,10 @@ fn template_name(cell: &str, table: &Table) -> String {
     format!("kiln_{short}_{}x{}", table.index_1.len(), table.index_2.len())
 }
 
+fn same_grid(a: &Table, b: &Table) -> bool {
+    a.index_1 == b.index_1 && a.index_2 == b.index_2
+}
+
 fn write_table(out: &mut String, kind: &str, template: &str, table: &Table) {
     let _ = writeln!(out, "                {kind} (\"{template}\") {{");
     let _ = writeln!(out, "                    index_1 (\"{}\");", list(&table.index_1));
@@ -99,11 +103,12 @@ pub fn write(library: &Library) -> String {
     let mut templates: Vec<(String, &Table)> = Vec::new();
     for (plan, tables) in &library.cells {
         for arc in &tables.arcs {
-            let name = template_name(&plan.config.name, &arc.cell_rise);
-            if !templates.iter().any(|(n, t)| *n == name && t.index_1 == arc.cell_rise.index_1 && t.index_2 == arc.cell_rise.index_2) {
-                let unique = if templates.iter().any(|(n, _)| *n == name) { format!("{name}_{}", templates.len()) } else { name };
-                templates.push((unique, &arc.cell_rise));
+            if templates.iter().any(|(_, t)| same_grid(t, &arc.cell_rise)) {
+                continue;
             }
+            let name = template_name(&plan.config.name, &arc.cell_rise);
+            let unique = if templates.iter().any(|(n, _)| *n == name) { format!("{name}_{}", templates.len()) } else { name };
+            templates.push((unique, &arc.cell_rise));
         }
     }
     for (name, table) in &templates {
@@ -171,7 +176,7 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
         for arc in tables.arcs.iter().filter(|a| &a.arc.pin == output) {
             let template = templates
                 .iter()
-                .find(|(_, t)| t.index_1 == arc.cell_rise.index_1 && t.index_2 == arc.cell_rise.index_2)
+                .find(|(_, t)| same_grid(t, &arc.cell_rise))
                 .map(|(n, _)| n.clone())
                 .unwrap_or_default();
             let _ = writeln!(out, "            timing () {{");

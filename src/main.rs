@@ -14,7 +14,7 @@ mod spice;
 mod table;
 
 use anyhow::{Context, Result, bail};
-use characterise::{CellCorner, CellPlan, Context_, Miss};
+use characterise::{CellCorner, CellPlan, RunContext, Miss};
 use clap::{Parser, Subcommand};
 use config::{Config, Method};
 use rayon::prelude::*;
@@ -70,6 +70,13 @@ struct Flow {
     build: PathBuf,
 }
 
+impl Flow {
+    /// the configuration's file name without its extension, which names its run folders and miss list
+    fn stem(&self) -> String {
+        self.config.path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default()
+    }
+}
+
 fn set_up(path: &Path, build: &Path) -> Result<Flow> {
     // set parameters
     let config = Config::load(path)?;
@@ -86,9 +93,8 @@ fn set_up(path: &Path, build: &Path) -> Result<Flow> {
 }
 
 fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache_only: bool) -> Result<Vec<CellCorner>> {
-    let stem = flow.config.path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
-    let runner = spice::Runner::new(&flow.build, &stem, flow.kit.models_path());
-    let context = Context_ { config: &flow.config, kit: &flow.kit, thresholds: &flow.thresholds, runner: &runner, cache_only };
+    let runner = spice::Runner::new(&flow.build, &flow.stem(), flow.kit.models_path());
+    let context = RunContext { config: &flow.config, kit: &flow.kit, thresholds: &flow.thresholds, runner: &runner, cache_only };
     let mut jobs = Vec::new();
     for plan in &flow.plans {
         if cell.is_some_and(|c| c != plan.config.name) {
@@ -160,8 +166,7 @@ fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
 }
 
 fn misses_path(flow: &Flow) -> PathBuf {
-    let stem = flow.config.path.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
-    flow.build.join("misses").join(format!("{stem}.txt"))
+    flow.build.join("misses").join(format!("{}.txt", flow.stem()))
 }
 
 fn write_misses(flow: &Flow, misses: &[Miss]) -> Result<()> {
@@ -169,7 +174,8 @@ fn write_misses(flow: &Flow, misses: &[Miss]) -> Result<()> {
     std::fs::create_dir_all(path.parent().unwrap())?;
     let mut text = String::new();
     for miss in misses {
-        text.push_str(&format!("{}  {}  {}  {}\n", miss.cell, miss.arc, miss.corner, miss.what));
+        text.push_str(&miss.line());
+        text.push('\n');
     }
     std::fs::write(&path, text)?;
     Ok(())
@@ -249,8 +255,7 @@ fn run(cli: Cli) -> Result<()> {
             let run = run_name(config);
             let text = report::kit_report(config, &flow.config.library.name, signoff, &corners, &run)?;
             std::fs::create_dir_all(reports)?;
-            let stem = config.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
-            let path = reports.join(format!("kit_{stem}.md"));
+            let path = reports.join(format!("kit_{}.md", flow.stem()));
             std::fs::write(&path, text)?;
             println!("wrote {}", path.display());
         }
@@ -258,7 +263,7 @@ fn run(cli: Cli) -> Result<()> {
     Ok(())
 }
 
-/// The key of a miss in the list of unmet figures: kiln:miss:CELL/CORNER/ARC.
+/// The key of a miss line in the list of unmet figures: kiln:miss:CELL/CORNER/ARC.
 fn miss_key(line: &str) -> String {
     let fields: Vec<&str> = line.split("  ").collect();
     let arc = fields.get(1).map(|arc| arc.split(" when ").collect::<Vec<_>>().join("@")).unwrap_or_default();
@@ -289,9 +294,9 @@ fn print_misses(misses: &[Miss]) {
         println!("no misses");
         return;
     }
-    println!("misses, left out of the written libraries:");
+    println!("misses (an arc that misses at its own corner is left out of that file):");
     for miss in misses {
-        println!("  {}  {}  {}  {}", miss.cell, miss.arc, miss.corner, miss.what);
+        println!("  {}", miss.line());
     }
 }
 
@@ -301,7 +306,13 @@ mod tests {
 
     #[test]
     fn miss_keys() {
-        let line = "sky130_fd_sc_hdll__a21oi_2  B1->Y when !A1&A2  ss_n40C_1v44  rise_transition between grid points";
+        let miss = Miss {
+            cell: "sky130_fd_sc_hdll__a21oi_2".into(),
+            arc: "B1->Y when !A1&A2".into(),
+            corner: "ss_n40C_1v44".into(),
+            what: "rise_transition between grid points".into(),
+        };
+        let line = &miss.line();
         assert_eq!(miss_key(line), "kiln:miss:sky130_fd_sc_hdll__a21oi_2/ss_n40C_1v44/B1->Y@!A1&A2");
         assert_eq!(miss_key("cell  A->Y  tt  what"), "kiln:miss:cell/tt/A->Y");
     }
