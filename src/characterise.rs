@@ -1,16 +1,17 @@
-// Characterise: plan the decks of each cell and corner, run them, refine the grid, build tables
+// Characterise: plan the decks of each cell and corner, run them, refine each table pair, build tables
 
 use crate::config::{CellConfig, Config, Index, Method, Netlist, OperatingCondition};
-use crate::deck::{Condition, DeckInput, Point};
+use crate::deck::{Condition, DeckInput, Instance, Job, Point};
 use crate::kit::{Kit, KitCell, Thresholds};
 use crate::logic::{self, Arc, Expr};
-use crate::measure::{ArcPoint, arc_point};
+use crate::measure::{EdgePoint, edge_point};
 use crate::netlist::CellNetlist;
 use crate::spice::Runner;
+use crate::refine;
 use crate::table::{self, Table};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
-use std::collections::BTreeMap;
+use std::collections::{BTreeMap, BTreeSet};
 
 /// One cell ready to simulate: its netlist, pins and arcs.
 #[derive(Debug, Clone)]
@@ -21,6 +22,8 @@ pub struct CellPlan {
     pub arcs: Vec<Arc>,
     pub area: f64,
     pub notes: Vec<String>,
+    /// pin pairs for which the kit ships a timing group with no `when`
+    pub kit_unconditioned: Vec<(String, String)>,
 }
 
 #[derive(Debug, Clone)]
@@ -62,8 +65,10 @@ pub struct CellCorner {
     pub analysis_seconds: f64,
     pub elapsed_seconds: f64,
     pub kit_grid: (Vec<f64>, Vec<f64>),
-    /// one line a pass of grid refinement
+    /// one line a pass of grid refinement, and the final grids
     pub refinement: Vec<String>,
+    /// instance jobs simulated, one edge of one arc at one point each
+    pub simulated_points: usize,
 }
 
 pub struct RunContext<'a> {
@@ -127,7 +132,7 @@ pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCe
         }
     }
     let area = kit.area(&cell.name)?;
-    Ok(CellPlan { config: cell.clone(), netlist, function, arcs, area, notes })
+    Ok(CellPlan { config: cell.clone(), netlist, function, arcs, area, notes, kit_unconditioned: Vec::new() })
 }
 
 /// The grid of a direct corner: the kit's grid of that cell at that corner, or the template's values.
@@ -164,13 +169,20 @@ pub fn direct_grid(config: &Config, kit: &Kit, cell: &CellConfig, corner: &Opera
     ))
 }
 
-fn key(condition: Condition, slew: f64, load: f64) -> (u64, u64, u64, u64) {
+fn key(condition: Condition, slew: f64, load: f64) -> PointKey {
     (condition.voltage.to_bits(), condition.temperature.to_bits(), slew.to_bits(), load.to_bits())
 }
 
-type Known = BTreeMap<(u64, u64, u64, u64), Vec<ArcPoint>>;
+/// Loading the models costs about as much as this many instance-slots of transient analysis (6 s of
+/// loading against 0.02 s an instance and point for a21oi_2 at tt_025C_1v80).
+const LOAD_COST: usize = 300;
 
-/// What one group of points gave: the figures, and the decks that ran or came from the cache.
+/// A point of one condition, as exact bits: supply, temperature, slew and load.
+type PointKey = (u64, u64, u64, u64);
+
+type Known = BTreeMap<(Instance, PointKey), EdgePoint>;
+
+/// What one group of jobs gave: the figures, and the decks that ran or came from the cache.
 #[derive(Default)]
 struct Simulated {
     known: Known,
@@ -180,12 +192,12 @@ struct Simulated {
     elapsed_seconds: f64,
 }
 
-/// Runs the points in decks, doubling the settle window of the points that fail, a limited number of times.
-fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, points: &[Point], load_scale: f64) -> Result<Simulated> {
+/// Runs jobs of one condition in one deck, doubling the settle window of the jobs that fail, a limited number of times.
+fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, jobs: &[Job], load_scale: f64) -> Result<Simulated> {
     let worker = rayon::current_thread_index().unwrap_or(0);
     let mut record = Simulated::default();
     let models = context.kit.models_path().display().to_string();
-    let mut pending: Vec<Point> = points.to_vec();
+    let mut pending: Vec<Job> = jobs.to_vec();
     let mut attempt = 0;
     while !pending.is_empty() {
         let deck_name = if attempt == 0 { name.to_string() } else { format!("{name}_retry{attempt}") };
@@ -200,17 +212,20 @@ fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, po
             load_scale,
             max_step_ps: context.config.simulation.max_step_ps,
         };
-        let text = crate::deck::render(&input, &pending)?;
+        let deck = crate::deck::render(&input, &pending)?;
         let (result, cached) = if context.cache_only {
-            let key = context.runner.key(&text)?;
+            let key = context.runner.key(&deck.text)?;
             let result = context
                 .runner
                 .cached(&key)?
                 .with_context(|| format!("deck {deck_name} is not in the cache; run kiln char first"))?;
             (result, true)
         } else {
-            context.runner.run(&deck_name, &text, pending.len(), plan.arcs.len(), worker)?
+            context.runner.run(&deck_name, &deck.text, deck.slots.len(), deck.instances.len(), worker)?
         };
+        if result.points.len() != deck.slots.len() || result.points.iter().any(|slot| slot.len() != deck.instances.len()) {
+            bail!("deck {deck_name}: the result does not have the deck's slots and instances");
+        }
         if cached {
             record.cached_decks += 1;
         } else {
@@ -220,27 +235,28 @@ fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, po
         }
         let mut failed = Vec::new();
         let mut reasons = Vec::new();
-        for (point, measures) in pending.iter().zip(&result.points) {
-            let values: Result<Vec<ArcPoint>> = plan
-                .arcs
-                .iter()
-                .zip(measures)
-                .map(|(arc, m)| {
-                    arc_point(m, arc.positive, point.condition.voltage, context.thresholds).with_context(|| arc_label(arc))
-                })
-                .collect();
-            match values {
-                Ok(values) => {
-                    record.known.insert(key(point.condition, point.slew, point.load), values);
-                }
-                Err(error) => {
-                    reasons.push(format!("slew {} ns, load {} pF: {error:#}", point.slew, point.load));
-                    failed.push(Point { stretch: point.stretch * 2.0, ..*point });
+        for (slot, measures) in deck.slots.iter().zip(&result.points) {
+            for (index, measures) in slot.iter().zip(measures) {
+                let Some(index) = index else { continue };
+                let job = pending[*index];
+                let arc = &plan.arcs[job.instance.arc];
+                let output_rises = job.instance.input_rises == arc.positive;
+                match edge_point(measures, output_rises, job.point.condition.voltage, context.thresholds) {
+                    Ok(value) => {
+                        record.known.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load)), value);
+                    }
+                    Err(error) => {
+                        let edge = if job.instance.input_rises { "rising" } else { "falling" };
+                        reasons.push(format!("{} input {edge}, slew {} ns, load {} pF: {error:#}", arc_label(arc), job.point.slew, job.point.load));
+                        let first = crate::deck::timing(&job.point, &input).first;
+                        let end = job.end.map(|end| first + 2.0 * (end - first));
+                        failed.push(Job { point: Point { stretch: job.point.stretch * 2.0, ..job.point }, end, ..job });
+                    }
                 }
             }
         }
         if !failed.is_empty() && attempt >= context.config.simulation.retries {
-            bail!("deck {deck_name}: {} points still fail after {attempt} retries, first {}", failed.len(), reasons[0]);
+            bail!("deck {deck_name}: {} jobs still fail after {attempt} retries, first {}", failed.len(), reasons[0]);
         }
         pending = failed;
         attempt += 1;
@@ -258,64 +274,132 @@ pub fn node_name(process: &str, condition: Condition) -> String {
     format!("{process}_{temperature}_{}", format!("{:.2}", condition.voltage).replace('.', "v"))
 }
 
-/// One figure of one arc on the whole grid at one condition.
-fn grid_table(known: &Known, condition: Condition, slews: &[f64], loads: &[f64], index: usize, figure: usize) -> Table {
-    let mut values = Vec::with_capacity(slews.len() * loads.len());
-    for &slew in slews {
-        for &load in loads {
-            values.push(figures(&known[&key(condition, slew, load)][index])[figure].1);
-        }
-    }
-    Table::new(slews.to_vec(), loads.to_vec(), values).expect("one value an entry")
+/// One timing group to write: a side state, or the slowest of several where no `when` is written.
+#[derive(Debug, Clone)]
+pub struct WrittenArc {
+    pub arc: Arc,
+    pub sense: logic::Sense,
+    pub states: Vec<usize>,
 }
 
-/// One unconditioned arc a related pin and output: the slowest side state at every entry.
-pub fn slowest_states(arcs: &[ArcTables]) -> Result<Vec<ArcTables>> {
-    let mut merged: Vec<ArcTables> = Vec::new();
-    for arc in arcs {
-        if merged.iter().any(|m| m.arc.related_pin == arc.arc.related_pin && m.arc.pin == arc.arc.pin) {
+/// The timing groups of a cell: one a side state, and one a pin pair with the slowest of its states
+/// where the configuration asks for unconditioned arcs or the kit ships one for that pair.
+pub fn written_arcs(plan: &CellPlan) -> Vec<WrittenArc> {
+    let mut written = Vec::new();
+    if !plan.config.unconditioned {
+        for (index, arc) in plan.arcs.iter().enumerate() {
+            written.push(WrittenArc { arc: arc.clone(), sense: arc.sense(), states: vec![index] });
+        }
+    }
+    let mut pairs: Vec<(&str, &str)> = Vec::new();
+    for arc in &plan.arcs {
+        let pair = (arc.related_pin.as_str(), arc.pin.as_str());
+        if !pairs.contains(&pair) {
+            pairs.push(pair);
+        }
+    }
+    for (related, pin) in pairs {
+        let states: Vec<usize> = (0..plan.arcs.len()).filter(|&i| plan.arcs[i].related_pin == related && plan.arcs[i].pin == pin).collect();
+        let kit_ships = plan.kit_unconditioned.iter().any(|(r, p)| r == related && p == pin);
+        let merged = plan.config.unconditioned || (kit_ships && states.len() > 1);
+        if !merged {
             continue;
         }
-        let group: Vec<&ArcTables> = arcs.iter().filter(|a| a.arc.related_pin == arc.arc.related_pin && a.arc.pin == arc.arc.pin).collect();
-        let (cell_rise, rise_transition) = table::slowest(
-            &group.iter().map(|a| &a.cell_rise).collect::<Vec<_>>(),
-            &group.iter().map(|a| &a.rise_transition).collect::<Vec<_>>(),
-        )?;
-        let (cell_fall, fall_transition) = table::slowest(
-            &group.iter().map(|a| &a.cell_fall).collect::<Vec<_>>(),
-            &group.iter().map(|a| &a.fall_transition).collect::<Vec<_>>(),
-        )?;
-        let states: Vec<&Arc> = group.iter().map(|a| &a.arc).collect();
-        merged.push(ArcTables {
-            arc: Arc { when: None, side: Vec::new(), ..arc.arc.clone() },
-            sense: logic::combined_sense(&states),
-            cell_rise,
-            cell_fall,
-            rise_transition,
-            fall_transition,
+        let arcs: Vec<&Arc> = states.iter().map(|&i| &plan.arcs[i]).collect();
+        let first = arcs[0];
+        written.push(WrittenArc {
+            arc: Arc { when: None, side: Vec::new(), ..first.clone() },
+            sense: logic::combined_sense(&arcs),
+            states,
         });
     }
-    Ok(merged)
+    written
 }
 
-/// Figures of an arc point, in a fixed order, with their names.
-fn figures(point: &ArcPoint) -> [(&'static str, f64); 4] {
-    [
-        ("cell_rise", point.cell_rise),
-        ("cell_fall", point.cell_fall),
-        ("rise_transition", point.rise_transition),
-        ("fall_transition", point.fall_transition),
-    ]
+/// The delay and transition tables of one output edge, refined on their own grid.
+#[derive(Debug, Clone)]
+struct Unit {
+    written: usize,
+    output_rises: bool,
+    instances: Vec<Instance>,
+    slews: Vec<f64>,
+    loads: Vec<f64>,
+    checked: BTreeSet<PointKey>,
+    /// the grid as simulated in the pass before, whose cells hold every point added since
+    previous: Option<(Vec<f64>, Vec<f64>)>,
 }
 
-/// Characterises one cell at one direct corner, refining the grid between points.
+/// The end of the settle window of a point inside a simulated grid cell, from its four corners: the
+/// latest output crossing plus five of the slowest 20 to 80% times and 50 ps. An exponential edge is
+/// within 1% of its rail 2.8 of its 20 to 80% times after the crossing.
+fn settle_end(known: &Known, instance: Instance, condition: Condition, grid: &(Vec<f64>, Vec<f64>), slew: f64, load: f64, thresholds: &Thresholds) -> Option<f64> {
+    let bracket = |axis: &[f64], x: f64| -> Option<(f64, f64)> {
+        let upper = axis.iter().position(|&v| v >= x)?;
+        let lower = axis.iter().rposition(|&v| v <= x)?;
+        Some((axis[lower], axis[upper]))
+    };
+    let (slews, loads) = (bracket(&grid.0, slew)?, bracket(&grid.1, load)?);
+    let mut latest: f64 = 0.0;
+    let mut slowest: f64 = 0.0;
+    for s in [slews.0, slews.1] {
+        for l in [loads.0, loads.1] {
+            let value = known.get(&(instance, key(condition, s, l)))?;
+            latest = latest.max(value.delay);
+            slowest = slowest.max(value.transition * thresholds.slew_derate);
+        }
+    }
+    let first = 0.05e-9;
+    let ramp = crate::deck::full_ramp(slew, thresholds);
+    Some(first + 0.5 * ramp + (latest + 5.0 * slowest) * 1e-9 + 0.05e-9)
+}
+
+impl Unit {
+    fn figures(&self) -> [&'static str; 2] {
+        if self.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] }
+    }
+
+    /// Delay and transition on this unit's grid at one condition, the slowest state at every entry.
+    fn tables(&self, known: &Known, condition: Condition) -> Result<[Table; 2]> {
+        let mut delays = Vec::new();
+        let mut transitions = Vec::new();
+        for instance in &self.instances {
+            let mut delay = Vec::with_capacity(self.slews.len() * self.loads.len());
+            let mut transition = Vec::with_capacity(delay.capacity());
+            for &slew in &self.slews {
+                for &load in &self.loads {
+                    let value = known.get(&(*instance, key(condition, slew, load))).context("a grid point was not simulated")?;
+                    delay.push(value.delay);
+                    transition.push(value.transition);
+                }
+            }
+            delays.push(Table::new(self.slews.clone(), self.loads.clone(), delay)?);
+            transitions.push(Table::new(self.slews.clone(), self.loads.clone(), transition)?);
+        }
+        let (delay, transition) = table::slowest(&delays.iter().collect::<Vec<_>>(), &transitions.iter().collect::<Vec<_>>())?;
+        Ok([delay, transition])
+    }
+
+    /// The slowest state at one point: its delay and its transition.
+    fn at(&self, known: &Known, point: PointKey) -> Result<[f64; 2]> {
+        let mut best: Option<EdgePoint> = None;
+        for instance in &self.instances {
+            let value = *known.get(&(*instance, point)).context("a centre was not simulated")?;
+            if best.is_none_or(|b| value.delay > b.delay) {
+                best = Some(value);
+            }
+        }
+        let best = best.context("a table with no state")?;
+        Ok([best.delay, best.transition])
+    }
+}
+
+/// Characterises one cell at one direct corner, refining each table pair on its own grid.
 pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition) -> Result<CellCorner> {
     if corner.method != Method::Direct {
         bail!("corner {} is fitted, and the fit is not built yet", corner.name);
     }
-    let (mut slews, mut loads) = direct_grid(context.config, context.kit, &plan.config, corner)?;
-    let kit_grid = (slews.clone(), loads.clone());
-    let load_scale = *loads.last().context("empty load index")?;
+    let kit_grid = direct_grid(context.config, context.kit, &plan.config, corner)?;
+    let load_scale = *kit_grid.1.last().context("empty load index")?;
     let own = Condition { voltage: corner.voltage, temperature: corner.temperature };
     let mut conditions = vec![own];
     // refine the tt grid at the slowest fit node as well, so fitted corners keep the same margin
@@ -339,54 +423,84 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
         elapsed_seconds: 0.0,
         kit_grid: kit_grid.clone(),
         refinement: Vec::new(),
+        simulated_points: 0,
     };
+    let written = written_arcs(plan);
+    let mut units = Vec::new();
+    for (index, arc) in written.iter().enumerate() {
+        for output_rises in [true, false] {
+            let instances = arc.states.iter().map(|&s| Instance { arc: s, input_rises: output_rises == plan.arcs[s].positive }).collect();
+            units.push(Unit {
+                written: index,
+                output_rises,
+                instances,
+                slews: kit_grid.0.clone(),
+                loads: kit_grid.1.clone(),
+                checked: BTreeSet::new(),
+                previous: None,
+            });
+        }
+    }
     let refine = &context.config.refine;
     let mut known = Known::new();
-    let mut checked: Vec<(u64, u64, u64, u64)> = Vec::new();
     for pass in 0..=refine.passes {
-        // grid points and new centres, at every condition
-        let mut wanted = Vec::new();
-        let mut centres = Vec::new();
-        for condition in &conditions {
-            for &slew in &slews {
-                for &load in &loads {
-                    if !known.contains_key(&key(*condition, slew, load)) {
-                        wanted.push(Point { condition: *condition, slew, load, stretch: 1.0 });
+        // grid points and new centres of every table pair, at every condition
+        let mut wanted: BTreeSet<(Instance, PointKey)> = BTreeSet::new();
+        let mut jobs = Vec::new();
+        let mut centres: Vec<Vec<(Condition, usize, usize)>> = vec![Vec::new(); units.len()];
+        for (number, unit) in units.iter_mut().enumerate() {
+            let mut points = Vec::new();
+            for condition in &conditions {
+                for &slew in &unit.slews {
+                    for &load in &unit.loads {
+                        points.push(Point { condition: *condition, slew, load, stretch: 1.0 });
                     }
                 }
-            }
-            for row in 0..slews.len() - 1 {
-                for column in 0..loads.len() - 1 {
-                    let (slew, load) = (table::midpoint(&slews, row), table::midpoint(&loads, column));
-                    let k = key(*condition, slew, load);
-                    if !checked.contains(&k) {
-                        centres.push((*condition, row, column));
-                        checked.push(k);
-                        if !known.contains_key(&k) {
-                            wanted.push(Point { condition: *condition, slew, load, stretch: 1.0 });
+                for row in 0..unit.slews.len() - 1 {
+                    for column in 0..unit.loads.len() - 1 {
+                        let (slew, load) = (table::midpoint(&unit.slews, row), table::midpoint(&unit.loads, column));
+                        if unit.checked.insert(key(*condition, slew, load)) {
+                            centres[number].push((*condition, row, column));
+                            points.push(Point { condition: *condition, slew, load, stretch: 1.0 });
                         }
                     }
                 }
             }
+            for point in points {
+                for instance in &unit.instances {
+                    let entry = (*instance, key(point.condition, point.slew, point.load));
+                    if !known.contains_key(&entry) && wanted.insert(entry) {
+                        let end = unit
+                            .previous
+                            .as_ref()
+                            .and_then(|grid| settle_end(&known, *instance, point.condition, grid, point.slew, point.load, context.thresholds));
+                        jobs.push(Job { instance: *instance, point, end });
+                    }
+                }
+            }
         }
-        // one deck a condition, run side by side, so the fit node does not lengthen the chain of passes
-        let groups: Vec<(usize, Vec<Point>)> = conditions
-            .iter()
-            .enumerate()
-            .map(|(index, condition)| (index, wanted.iter().filter(|p| p.condition == *condition).copied().collect::<Vec<_>>()))
-            .filter(|(_, points)| !points.is_empty())
-            .collect();
-        let results: Vec<Result<Simulated>> = groups
-            .par_iter()
-            .map(|(index, points)| {
-                let name = if *index == 0 {
-                    format!("{}__{}__pass{pass}", plan.config.name, corner.name)
-                } else {
-                    format!("{}__{}__pass{pass}__{}", plan.config.name, corner.name, node_name(&corner.process, conditions[*index]))
-                };
-                simulate(context, plan, &corner.process, &name, points, load_scale)
-            })
-            .collect();
+
+        // decks of each condition run side by side, so the fit node does not lengthen the chain of passes
+        let mut decks: Vec<(String, Vec<Job>)> = Vec::new();
+        for (index, condition) in conditions.iter().enumerate() {
+            let here: Vec<Job> = jobs.iter().filter(|j| j.point.condition == *condition).copied().collect();
+            if here.is_empty() {
+                continue;
+            }
+            let groups = crate::deck::groups(&here, LOAD_COST);
+            let count = groups.len();
+            for (number, group) in groups.into_iter().enumerate() {
+                let mut name = format!("{}__{}__pass{pass}", plan.config.name, corner.name);
+                if count > 1 {
+                    name.push_str(&format!("_{number}"));
+                }
+                if index > 0 {
+                    name.push_str(&format!("__{}", node_name(&corner.process, *condition)));
+                }
+                decks.push((name, group));
+            }
+        }
+        let results: Vec<Result<Simulated>> = decks.par_iter().map(|(name, jobs)| simulate(context, plan, &corner.process, name, jobs, load_scale)).collect();
         for result in results {
             let result = result?;
             known.extend(result.known);
@@ -395,110 +509,112 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
             record.analysis_seconds += result.analysis_seconds;
             record.elapsed_seconds += result.elapsed_seconds;
         }
+        record.simulated_points += jobs.len();
 
         // centres against bilinear interpolation of their four corners
         let last = pass == refine.passes;
-        let mut new_slews = Vec::new();
-        let mut new_loads = Vec::new();
+        let (percent, picoseconds) = if last { (refine.miss_percent, refine.miss_picoseconds) } else { (refine.percent, refine.picoseconds) };
         let mut outside_count = 0;
-        let centre_count = centres.len();
-        let mut tables: BTreeMap<(u64, u64, usize, usize), Table> = BTreeMap::new();
-        for (condition, row, column) in centres {
-            let slew = table::midpoint(&slews, row);
-            let load = table::midpoint(&loads, column);
-            let centre = &known[&key(condition, slew, load)];
-            for (index, arc) in plan.arcs.iter().enumerate() {
-                for figure in 0..4 {
-                    let table = tables
-                        .entry((condition.voltage.to_bits(), condition.temperature.to_bits(), index, figure))
-                        .or_insert_with(|| grid_table(&known, condition, &slews, &loads, index, figure));
-                    let simulated = figures(&centre[index])[figure].1;
-                    let interpolated = table.lookup(slew, load);
-                    let (percent, picoseconds) = if last { (refine.miss_percent, refine.miss_picoseconds) } else { (refine.percent, refine.picoseconds) };
-                    if !table::outside(simulated, interpolated, percent, picoseconds) {
-                        continue;
-                    }
-                    outside_count += 1;
-                    if last {
-                        let (relative, absolute) = table::error(simulated, interpolated);
+        let centre_count: usize = centres.iter().map(Vec::len).sum();
+        let mut grown = 0;
+        for (unit, centres) in units.iter_mut().zip(&centres) {
+            let mut added: (Vec<f64>, Vec<f64>) = (Vec::new(), Vec::new());
+            for condition in &conditions {
+                let here: Vec<&(Condition, usize, usize)> = centres.iter().filter(|c| c.0 == *condition).collect();
+                if here.is_empty() {
+                    continue;
+                }
+                let tables = unit.tables(&known, *condition).with_context(|| format!("{} at {}", arc_label(&written[unit.written].arc), corner.name))?;
+                let mut list = Vec::new();
+                for &&(_, row, column) in &here {
+                    let point = key(*condition, table::midpoint(&unit.slews, row), table::midpoint(&unit.loads, column));
+                    list.push(refine::Centre { row, column, simulated: unit.at(&known, point)?.to_vec() });
+                }
+                let split = refine::split(&tables, &list, percent, picoseconds);
+                outside_count += split.outside.len();
+                if last {
+                    for outside in &split.outside {
+                        let centre = &list[outside.centre];
+                        let (slew, load) = (table::midpoint(&unit.slews, centre.row), table::midpoint(&unit.loads, centre.column));
+                        let (relative, absolute) = table::error(outside.simulated, outside.interpolated);
                         // a miss at the fit node belongs to the fitted corners, not to this file
-                        let place = if condition == own { corner.name.clone() } else { node_name(&corner.process, condition) };
+                        let place = if *condition == own { corner.name.clone() } else { node_name(&corner.process, *condition) };
                         record.misses.push(Miss {
                             cell: plan.config.name.clone(),
-                            arc: arc_label(arc),
+                            arc: arc_label(&written[unit.written].arc),
                             corner: place,
                             what: format!(
                                 "{} between grid points at slew {slew:.4} ns, load {load:.5} pF ({} V, {} C): interpolation off by {:.1}% and {:.2} ps",
-                                figures(&centre[index])[figure].0,
+                                unit.figures()[outside.table],
                                 condition.voltage,
                                 condition.temperature,
                                 relative * 100.0,
                                 absolute
                             ),
                         });
-                        continue;
                     }
-
-                    // split the axis that bends most here, or both where they bend alike
-                    let width = loads.len();
-                    let row_values = |r: usize| table.values[r * width..(r + 1) * width].to_vec();
-                    let column_values = |c: usize| table.values.iter().skip(c).step_by(width).copied().collect::<Vec<f64>>();
-                    let slew_error = table::curvature_error(&slews, &column_values(column), row)
-                        .max(table::curvature_error(&slews, &column_values(column + 1), row));
-                    let load_error = table::curvature_error(&loads, &row_values(row), column)
-                        .max(table::curvature_error(&loads, &row_values(row + 1), column));
-                    let larger = slew_error.max(load_error);
-                    if slew_error >= 0.5 * larger {
-                        new_slews.push(slew);
-                    }
-                    if load_error >= 0.5 * larger {
-                        new_loads.push(load);
-                    }
+                } else {
+                    added.0.extend(split.slews);
+                    added.1.extend(split.loads);
                 }
             }
+            let size = unit.slews.len() * unit.loads.len();
+            unit.previous = Some((unit.slews.clone(), unit.loads.clone()));
+            for slew in added.0 {
+                table::insert_sorted(&mut unit.slews, slew);
+            }
+            for load in added.1 {
+                table::insert_sorted(&mut unit.loads, load);
+            }
+            if unit.slews.len() * unit.loads.len() != size {
+                grown += 1;
+            }
         }
-        let (size_slews, size_loads) = (slews.len(), loads.len());
-        for slew in new_slews {
-            table::insert_sorted(&mut slews, slew);
-        }
-        for load in new_loads {
-            table::insert_sorted(&mut loads, load);
-        }
-        let bound = if last { (refine.miss_percent, refine.miss_picoseconds) } else { (refine.percent, refine.picoseconds) };
+        let entries: usize = units.iter().map(|u| u.slews.len() * u.loads.len()).sum();
         record.refinement.push(format!(
-            "pass {pass}: {size_slews} by {size_loads} grid, {centre_count} centres, {outside_count} figures outside {}% and {} ps{}",
-            bound.0,
-            bound.1,
-            if last { String::new() } else { format!(", {} slews and {} loads added", slews.len() - size_slews, loads.len() - size_loads) }
+            "pass {pass}: {} jobs run, {centre_count} centres, {outside_count} figures outside {percent}% and {picoseconds} ps{}",
+            jobs.len(),
+            if last { String::new() } else { format!(", {grown} of {} tables grown, {entries} entries in all", units.len()) }
         ));
-        if last || (slews.len() == size_slews && loads.len() == size_loads) {
+        if last || grown == 0 {
             break;
         }
     }
+    let grids: Vec<String> = units
+        .iter()
+        .map(|u| format!("{} {}: {} by {}", arc_label(&written[u.written].arc), if u.output_rises { "rise" } else { "fall" }, u.slews.len(), u.loads.len()))
+        .collect();
+    record.refinement.push(format!("grids {}", grids.join(", ")));
 
-    // tables on the final grid at the corner itself
-    let mut written = Vec::new();
-    for (index, arc) in plan.arcs.iter().enumerate() {
-        if record.misses.iter().any(|miss| miss.arc == arc_label(arc) && miss.corner == corner.name) {
+    // tables on each pair's own grid at the corner itself
+    for (index, arc) in written.iter().enumerate() {
+        let label = arc_label(&arc.arc);
+        if record.misses.iter().any(|miss| miss.arc == label && miss.corner == corner.name) {
             continue;
         }
-        let [cell_rise, cell_fall, rise_transition, fall_transition] = [0, 1, 2, 3].map(|figure| grid_table(&known, own, &slews, &loads, index, figure));
-        written.push(ArcTables { arc: arc.clone(), sense: arc.sense(), cell_rise, cell_fall, rise_transition, fall_transition });
+        let pair: Vec<&Unit> = units.iter().filter(|u| u.written == index).collect();
+        let rise = pair.iter().find(|u| u.output_rises).context("no rise tables")?.tables(&known, own)?;
+        let fall = pair.iter().find(|u| !u.output_rises).context("no fall tables")?.tables(&known, own)?;
+        let [cell_rise, rise_transition] = rise;
+        let [cell_fall, fall_transition] = fall;
+        record.arcs.push(ArcTables { arc: arc.arc.clone(), sense: arc.sense, cell_rise, cell_fall, rise_transition, fall_transition });
     }
-    record.arcs = if plan.config.unconditioned { slowest_states(&written)? } else { written };
 
     // pin capacitance at the middle of the kit grid, averaged over the sensitising states
-    let middle = (kit_grid.0[kit_grid.0.len() / 2], kit_grid.1[kit_grid.1.len() / 2]);
-    let values = &known[&key(own, middle.0, middle.1)];
+    let middle = key(own, kit_grid.0[kit_grid.0.len() / 2], kit_grid.1[kit_grid.1.len() / 2]);
     for input in &plan.config.inputs {
-        let states: Vec<&ArcPoint> = plan.arcs.iter().zip(values).filter(|(arc, _)| &arc.related_pin == input).map(|(_, v)| v).collect();
+        let states: Vec<usize> = (0..plan.arcs.len()).filter(|&i| &plan.arcs[i].related_pin == input).collect();
         if states.is_empty() {
             bail!("cell {}: input {input} has no arc, so its capacitance is not measured", plan.config.name);
         }
+        let mut sums = [0.0, 0.0];
+        for &state in &states {
+            for (sum, input_rises) in sums.iter_mut().zip([true, false]) {
+                *sum += known.get(&(Instance { arc: state, input_rises }, middle)).context("the middle of the kit grid was not simulated")?.capacitance;
+            }
+        }
         let count = states.len() as f64;
-        let rise = states.iter().map(|v| v.rise_capacitance).sum::<f64>() / count;
-        let fall = states.iter().map(|v| v.fall_capacitance).sum::<f64>() / count;
-        record.capacitance.insert(input.clone(), (rise, fall));
+        record.capacitance.insert(input.clone(), (sums[0] / count, sums[1] / count));
     }
     Ok(record)
 }
@@ -507,21 +623,28 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
 mod tests {
     use super::*;
 
-    fn tables(arc: Arc, rise: [f64; 2], fall: [f64; 2]) -> ArcTables {
-        let table = |values: [f64; 2]| Table::new(vec![0.1], vec![0.001, 0.002], values.to_vec()).unwrap();
-        ArcTables {
-            sense: arc.sense(),
-            arc,
-            cell_rise: table(rise),
-            cell_fall: table(fall),
-            rise_transition: table([rise[0] * 2.0, rise[1] * 2.0]),
-            fall_transition: table([fall[0] * 2.0, fall[1] * 2.0]),
-        }
-    }
-
     fn arc(positive: bool, level: bool) -> Arc {
         let side = vec![("S".to_string(), level)];
         Arc { related_pin: "A".into(), pin: "Y".into(), when: logic::when_text(&side), side, positive, user: false }
+    }
+
+    fn plan(unconditioned: bool, kit_unconditioned: bool) -> CellPlan {
+        CellPlan {
+            config: CellConfig {
+                name: "cell".into(),
+                inputs: vec!["A".into(), "S".into()],
+                outputs: vec!["Y".into()],
+                delay: "delay".into(),
+                netlist: Netlist::Schematic,
+                unconditioned,
+            },
+            netlist: CellNetlist { name: "cell".into(), ports: Vec::new(), text: String::new() },
+            function: BTreeMap::new(),
+            arcs: vec![arc(false, false), arc(true, true)],
+            area: 1.0,
+            notes: Vec::new(),
+            kit_unconditioned: if kit_unconditioned { vec![("A".into(), "Y".into())] } else { Vec::new() },
+        }
     }
 
     #[test]
@@ -531,17 +654,43 @@ mod tests {
     }
 
     #[test]
+    fn unconditioned_arc_where_the_kit_ships_one() {
+        let written = written_arcs(&plan(false, false));
+        assert_eq!(written.len(), 2);
+        assert!(written.iter().all(|w| w.arc.when.is_some() && w.states.len() == 1));
+
+        let written = written_arcs(&plan(false, true));
+        assert_eq!(written.len(), 3);
+        assert!(written[2].arc.when.is_none());
+        assert_eq!(written[2].states, [0, 1]);
+        assert_eq!(written[2].sense, logic::Sense::NonUnate);
+
+        let written = written_arcs(&plan(true, false));
+        assert_eq!(written.len(), 1);
+        assert_eq!(written[0].states, [0, 1]);
+    }
+
+    #[test]
     fn slowest_state_in_both_orders() {
-        let first = tables(arc(true, false), [1.0, 5.0], [3.0, 2.0]);
-        let second = tables(arc(false, true), [2.0, 4.0], [1.0, 6.0]);
-        for order in [vec![first.clone(), second.clone()], vec![second.clone(), first.clone()]] {
-            let merged = slowest_states(&order).unwrap();
-            assert_eq!(merged.len(), 1);
-            assert_eq!(merged[0].cell_rise.values, [2.0, 5.0]);
-            assert_eq!(merged[0].rise_transition.values, [4.0, 10.0]);
-            assert_eq!(merged[0].cell_fall.values, [3.0, 6.0]);
-            assert_eq!(merged[0].sense, logic::Sense::NonUnate);
-            assert!(merged[0].arc.when.is_none());
+        // two states on a 1 by 2 grid: the first is slower at the first load, the second at the second
+        let condition = Condition { voltage: 1.8, temperature: 25.0 };
+        let (slews, loads) = (vec![0.1], vec![0.001, 0.002]);
+        let first = Instance { arc: 0, input_rises: true };
+        let second = Instance { arc: 1, input_rises: false };
+        let mut known = Known::new();
+        for (instance, delays) in [(first, [0.05, 0.07]), (second, [0.04, 0.09])] {
+            for (load, delay) in loads.iter().zip(delays) {
+                known.insert((instance, key(condition, 0.1, *load)), EdgePoint { delay, transition: 10.0 * delay, capacitance: 0.002 });
+            }
+        }
+        for instances in [vec![first, second], vec![second, first]] {
+            let unit = Unit { written: 0, output_rises: true, instances, slews: slews.clone(), loads: loads.clone(), checked: BTreeSet::new(), previous: None };
+            let [delay, transition] = unit.tables(&known, condition).unwrap();
+            assert_eq!(delay.values, [0.05, 0.09]);
+            assert_eq!(transition.values, [10.0 * 0.05, 10.0 * 0.09]);
+            assert_eq!(unit.at(&known, key(condition, 0.1, 0.002)).unwrap(), [0.09, 10.0 * 0.09]);
+            assert_eq!(unit.at(&known, key(condition, 0.1, 0.001)).unwrap(), [0.05, 10.0 * 0.05]);
+            assert!(unit.at(&known, key(condition, 0.2, 0.001)).is_err());
         }
     }
 }

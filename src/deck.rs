@@ -1,4 +1,4 @@
-// SPICE decks for one cell: every arc its own instance, both edges in one transient
+// SPICE decks for one cell: every arc edge its own instance, packed into transient slots
 
 use crate::kit::Thresholds;
 use crate::logic::Arc;
@@ -26,6 +26,28 @@ pub struct Point {
     pub stretch: f64,
 }
 
+/// One cell instance of a deck: an arc driven by one input edge from its own DC state.
+#[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
+pub struct Instance {
+    pub arc: usize,
+    pub input_rises: bool,
+}
+
+impl Instance {
+    fn tag(&self) -> String {
+        format!("{}{}", self.arc, if self.input_rises { "r" } else { "f" })
+    }
+}
+
+/// One instance at one point.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Job {
+    pub instance: Instance,
+    pub point: Point,
+    /// end of the settle window where simulated neighbours give one, in seconds
+    pub end: Option<f64>,
+}
+
 /// Stimulus timing of one point, in seconds.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Timing {
@@ -51,44 +73,50 @@ pub struct DeckInput<'a> {
     pub max_step_ps: f64,
 }
 
+/// A rendered deck, and which job each instance runs in each transient slot.
+pub struct Deck {
+    pub text: String,
+    pub instances: Vec<Instance>,
+    /// slot, then instance: the index of the job, or None where the instance idles
+    pub slots: Vec<Vec<Option<usize>>>,
+}
+
 #[derive(Serialize)]
-struct ArcContext {
-    id: usize,
+struct InstanceContext {
+    tag: String,
     label: String,
     ports: String,
     floating: Vec<String>,
+    rest: String,
 }
 
 #[derive(Serialize)]
-struct MeasureContext {
-    in1: String,
-    out1: String,
-    out1_edge: &'static str,
-    out1_from: String,
-    out1_to: String,
-    in2: String,
-    out2: String,
-    out2_edge: &'static str,
-    out2_from: String,
-    out2_to: String,
+struct JobContext {
+    instance: usize,
+    tag: String,
+    active: bool,
+    load: String,
+    pwl: String,
+    input: String,
+    input_edge: &'static str,
+    output: String,
+    output_edge: &'static str,
+    from: String,
+    to: String,
+    first: String,
+    swung: String,
+    end: String,
 }
 
 #[derive(Serialize)]
-struct PointContext {
+struct SlotContext {
     id: usize,
     first_of_condition: bool,
     voltage: String,
     temperature: String,
-    load: String,
-    rise: String,
-    fall: String,
     step: String,
     stop: String,
-    max_step: String,
-    first: String,
-    swung: String,
-    end: String,
-    measures: Vec<MeasureContext>,
+    jobs: Vec<JobContext>,
 }
 
 fn number(value: f64) -> String {
@@ -116,22 +144,32 @@ pub fn timing(point: &Point, input: &DeckInput) -> Timing {
     Timing { first, end, stop, ramp, max_step }
 }
 
-/// Node of each cell port for one arc, with @ where the template puts r or f for its two
-/// instances; held pins go to the rails.
-fn ports(input: &DeckInput, arc: &Arc, id: usize) -> Result<(String, Vec<String>)> {
+/// Timing of one job: the point's, with the settle window ended where the job's estimate puts it. The
+/// time step stays that of the point, so the estimate changes how long a run lasts and not how finely.
+pub fn job_timing(job: &Job, input: &DeckInput) -> Timing {
+    let mut timing = timing(&job.point, input);
+    if let Some(end) = job.end {
+        timing.end = end.max(timing.first + timing.ramp + 0.02e-9);
+        timing.stop = timing.end + 4.37 * timing.max_step;
+    }
+    timing
+}
+
+/// Node of each cell port for one instance; held pins go to the rails.
+fn ports(input: &DeckInput, arc: &Arc, tag: &str) -> (String, Vec<String>) {
     let mut nodes = Vec::new();
     let mut floating = Vec::new();
     for port in &input.netlist.ports {
         let node = match port.as_str() {
             "VPWR" | "VPB" => "vpwr".to_string(),
             "VGND" | "VNB" => "vgnd".to_string(),
-            name if name == arc.related_pin => format!("in{id}@"),
-            name if name == arc.pin => format!("out{id}@"),
+            name if name == arc.related_pin => format!("in{tag}"),
+            name if name == arc.pin => format!("out{tag}"),
             name => match arc.side.iter().find(|(pin, _)| pin == name) {
                 Some((_, true)) => "vpwr".to_string(),
                 Some((_, false)) => "vgnd".to_string(),
                 None => {
-                    let node = format!("float{id}@_{}", name.to_lowercase());
+                    let node = format!("float{tag}_{}", name.to_lowercase());
                     floating.push(node.clone());
                     node
                 }
@@ -139,70 +177,174 @@ fn ports(input: &DeckInput, arc: &Arc, id: usize) -> Result<(String, Vec<String>
         };
         nodes.push(node);
     }
-    Ok((nodes.join(" "), floating))
+    (nodes.join(" "), floating)
 }
 
-fn measures(arc: &Arc, voltage: f64, t: &Thresholds) -> MeasureContext {
+/// Packs jobs into transient slots, one point a slot, in order of time step and window; an instance
+/// that does not need a slot's point idles there.
+fn pack(input: &DeckInput, jobs: &[Job]) -> (Vec<Instance>, Vec<Vec<Option<usize>>>) {
+    let mut instances: Vec<Instance> = jobs.iter().map(|job| job.instance).collect();
+    instances.sort();
+    instances.dedup();
+    let mut points: Vec<Point> = Vec::new();
+    for job in jobs {
+        if !points.contains(&job.point) {
+            points.push(job.point);
+        }
+    }
+    points.sort_by(|a, b| {
+        let (ta, tb) = (timing(a, input), timing(b, input));
+        ta.max_step.total_cmp(&tb.max_step).then(ta.stop.total_cmp(&tb.stop))
+    });
+    let slots = points
+        .iter()
+        .map(|point| instances.iter().map(|instance| jobs.iter().position(|j| j.instance == *instance && j.point == *point)).collect())
+        .collect();
+    (instances, slots)
+}
+
+/// Splits the jobs of one condition into decks. Every instance of a deck runs in every slot, needed or
+/// not, so instances whose points differ go to decks of their own where that saves more transient
+/// work than loading the models again costs. `load_cost` is the model load in instance-slots.
+pub fn groups(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
+    let mut instances: Vec<(Instance, Vec<Point>)> = Vec::new();
+    for job in jobs {
+        match instances.iter_mut().find(|(instance, _)| *instance == job.instance) {
+            Some((_, points)) => points.push(job.point),
+            None => instances.push((job.instance, vec![job.point])),
+        }
+    }
+    instances.sort_by(|a, b| b.1.len().cmp(&a.1.len()).then(a.0.cmp(&b.0)));
+    let union = |members: &[usize], extra: Option<usize>| -> usize {
+        let mut points: Vec<Point> = Vec::new();
+        for &m in members.iter().chain(extra.iter()) {
+            for point in &instances[m].1 {
+                if !points.contains(point) {
+                    points.push(*point);
+                }
+            }
+        }
+        points.len()
+    };
+    let mut decks: Vec<Vec<usize>> = Vec::new();
+    for index in 0..instances.len() {
+        let alone = load_cost + instances[index].1.len();
+        let best = decks
+            .iter()
+            .enumerate()
+            .map(|(d, members)| (d, union(members, Some(index)) * (members.len() + 1) - union(members, None) * members.len()))
+            .min_by_key(|&(_, added)| added);
+        match best {
+            Some((d, added)) if added <= alone => decks[d].push(index),
+            _ => decks.push(vec![index]),
+        }
+    }
+    decks
+        .iter()
+        .map(|members| jobs.iter().filter(|job| members.iter().any(|&m| instances[m].0 == job.instance)).copied().collect())
+        .collect()
+}
+
+pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
+    let Some(first_job) = jobs.first() else {
+        bail!("deck {} has no jobs", input.title);
+    };
+    let condition = first_job.point.condition;
+    if jobs.iter().any(|job| job.point.condition != condition) {
+        bail!("deck {} mixes supplies or temperatures", input.title);
+    }
+    let voltage = condition.voltage;
+    let t = input.thresholds;
     let v = |pct: f64| number(voltage * pct / 100.0);
-    // the r instance's input rises and the f instance's falls; a positive arc's output follows
-    let (out1_edge, out2_edge) = if arc.positive { ("rise", "fall") } else { ("fall", "rise") };
-    let rise = (v(t.output_rise), v(t.slew_lower_rise), v(t.slew_upper_rise));
-    let fall = (v(t.output_fall), v(t.slew_upper_fall), v(t.slew_lower_fall));
-    let (first, second) = if arc.positive { (rise, fall) } else { (fall, rise) };
-    MeasureContext {
-        in1: v(t.input_rise),
-        out1: first.0,
-        out1_edge,
-        out1_from: first.1,
-        out1_to: first.2,
-        in2: v(t.input_fall),
-        out2: second.0,
-        out2_edge,
-        out2_from: second.1,
-        out2_to: second.2,
-    }
-}
+    let (instances, slots) = pack(input, jobs);
 
-pub fn render(input: &DeckInput, points: &[Point]) -> Result<String> {
-    if points.is_empty() {
-        bail!("deck {} has no points", input.title);
+    let mut instance_contexts = Vec::new();
+    for instance in &instances {
+        let arc = input.arcs.get(instance.arc).with_context(|| format!("deck {} names arc {}, which the cell lacks", input.title, instance.arc))?;
+        let tag = instance.tag();
+        let (ports, floating) = ports(input, arc, &tag);
+        let label = format!(
+            "{} to {} when {}, input {}",
+            arc.related_pin,
+            arc.pin,
+            arc.when.as_deref().unwrap_or("always"),
+            if instance.input_rises { "rising" } else { "falling" }
+        );
+        let rest = if instance.input_rises { "0".to_string() } else { format!("{voltage}") };
+        instance_contexts.push(InstanceContext { tag, label, ports, floating, rest });
     }
-    let mut arcs = Vec::new();
-    for (id, arc) in input.arcs.iter().enumerate() {
-        let (ports, floating) = ports(input, arc, id)?;
-        let label = format!("{} to {} when {}", arc.related_pin, arc.pin, arc.when.as_deref().unwrap_or("always"));
-        arcs.push(ArcContext { id, label, ports, floating });
-    }
-    let mut contexts = Vec::new();
-    let mut last_condition = None;
-    for (id, point) in points.iter().enumerate() {
-        let t = timing(point, input);
-        let voltage = point.condition.voltage;
-        let swung = t.first + t.ramp;
-        let rise = format!("0 0 {} 0 {} {}", number(t.first), number(swung), number(voltage));
-        let fall = format!("0 {} {} {} {} 0", number(voltage), number(t.first), number(voltage), number(swung));
-        contexts.push(PointContext {
+
+    let mut slot_contexts = Vec::new();
+    for (id, slot) in slots.iter().enumerate() {
+        let timings: Vec<Timing> = slot.iter().flatten().map(|&j| job_timing(&jobs[j], input)).collect();
+        let step = timings.iter().map(|t| t.max_step).fold(f64::INFINITY, f64::min);
+        let stop = timings.iter().map(|t| t.stop).fold(0.0, f64::max);
+        let mut contexts = Vec::new();
+        for (position, (instance, job)) in instances.iter().zip(slot).enumerate() {
+            let tag = instance.tag();
+            let rest = if instance.input_rises { 0.0 } else { voltage };
+            let Some(&index) = job.as_ref() else {
+                // an idle instance holds its input at its starting rail
+                contexts.push(JobContext {
+                    instance: position,
+                    tag,
+                    active: false,
+                    load: number(1e-15),
+                    pwl: format!("0 {} 1 {}", number(rest), number(rest)),
+                    input: String::new(),
+                    input_edge: "rise",
+                    output: String::new(),
+                    output_edge: "rise",
+                    from: String::new(),
+                    to: String::new(),
+                    first: String::new(),
+                    swung: String::new(),
+                    end: String::new(),
+                });
+                continue;
+            };
+            let point = &jobs[index].point;
+            let timing = job_timing(&jobs[index], input);
+            let swung = timing.first + timing.ramp;
+            let other = voltage - rest;
+            let arc = &input.arcs[instance.arc];
+            let output_rises = instance.input_rises == arc.positive;
+            let (output, from, to) = if output_rises {
+                (v(t.output_rise), v(t.slew_lower_rise), v(t.slew_upper_rise))
+            } else {
+                (v(t.output_fall), v(t.slew_upper_fall), v(t.slew_lower_fall))
+            };
+            contexts.push(JobContext {
+                instance: position,
+                tag,
+                active: true,
+                load: number(point.load * 1e-12),
+                pwl: format!("0 {} {} {} {} {}", number(rest), number(timing.first), number(rest), number(swung), number(other)),
+                input: if instance.input_rises { v(t.input_rise) } else { v(t.input_fall) },
+                input_edge: if instance.input_rises { "rise" } else { "fall" },
+                output,
+                output_edge: if output_rises { "rise" } else { "fall" },
+                from,
+                to,
+                first: number(timing.first),
+                swung: number(swung),
+                end: number(timing.end),
+            });
+        }
+        slot_contexts.push(SlotContext {
             id,
-            first_of_condition: last_condition != Some(point.condition),
+            first_of_condition: id == 0,
             voltage: format!("{voltage}"),
-            temperature: format!("{}", point.condition.temperature),
-            load: number(point.load * 1e-12),
-            rise,
-            fall,
-            step: number(t.max_step),
-            stop: number(t.stop),
-            max_step: number(t.max_step),
-            first: number(t.first),
-            swung: number(swung),
-            end: number(t.end),
-            measures: input.arcs.iter().map(|arc| measures(arc, voltage, input.thresholds)).collect(),
+            temperature: format!("{}", condition.temperature),
+            step: number(step),
+            stop: number(stop),
+            jobs: contexts,
         });
-        last_condition = Some(point.condition);
     }
+
     let mut environment = minijinja::Environment::new();
     environment.set_syntax(minijinja::syntax::SyntaxConfig::builder().trim_blocks(true).build()?);
     environment.add_template("cell", TEMPLATE).context("deck template does not parse")?;
-    let conditions: Vec<Condition> = points.iter().map(|p| p.condition).collect();
     let text = environment
         .get_template("cell")?
         .render(minijinja::context! {
@@ -211,48 +353,129 @@ pub fn render(input: &DeckInput, points: &[Point]) -> Result<String> {
             section => input.section.clone(),
             netlist => input.netlist.text.clone(),
             cell => input.cell.clone(),
-            arcs => minijinja::Value::from(minijinja::value::Serde(&arcs)),
-            conditions => minijinja::Value::from(minijinja::value::Serde(&conditions)),
-            points => minijinja::Value::from(minijinja::value::Serde(&contexts)),
+            voltage => format!("{voltage}"),
+            instances => minijinja::Value::from(minijinja::value::Serde(&instance_contexts)),
+            slots => minijinja::Value::from(minijinja::value::Serde(&slot_contexts)),
         })
         .with_context(|| format!("deck {} does not render", input.title))?;
-    Ok(text)
+    Ok(Deck { text, instances, slots })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
 
-    #[test]
-    fn each_edge_starts_from_its_own_dc_state() {
-        // the output must not carry charge from an earlier edge, so one instance rises from 0 V
-        // and the other falls from the supply, each switching once
-        let netlist = crate::netlist::CellNetlist {
+    fn netlist() -> crate::netlist::CellNetlist {
+        crate::netlist::CellNetlist {
             name: "cell".into(),
             ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
             text: ".subckt cell A VGND VNB VPB VPWR Y\n.ends cell\n".into(),
-        };
-        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false }];
-        let thresholds = Thresholds::common(0.75);
-        let input = DeckInput {
+        }
+    }
+
+    fn input<'a>(netlist: &'a crate::netlist::CellNetlist, arcs: &'a [Arc], thresholds: &'a Thresholds) -> DeckInput<'a> {
+        DeckInput {
             title: "t".into(),
             models: "models".into(),
             section: "tt".into(),
             cell: "cell".into(),
-            netlist: &netlist,
-            arcs: &arcs,
-            thresholds: &thresholds,
+            netlist,
+            arcs,
+            thresholds,
             load_scale: 0.01,
             max_step_ps: 10.0,
+        }
+    }
+
+    fn point(slew: f64, load: f64) -> Point {
+        Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew, load, stretch: 1.0 }
+    }
+
+    #[test]
+    fn each_edge_starts_from_its_own_dc_state() {
+        // the output must not carry charge from an earlier edge, so one instance rises from 0 V
+        // and the other falls from the supply, each switching once
+        let netlist = netlist();
+        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false }];
+        let thresholds = Thresholds::common(0.75);
+        let input = input(&netlist, &arcs, &thresholds);
+        let jobs = [true, false].map(|input_rises| Job { instance: Instance { arc: 0, input_rises }, point: point(0.1, 0.001), end: None });
+        let deck = render(&input, &jobs).unwrap();
+        let rise = deck.text.lines().find(|l| l.starts_with("alter @v0r[pwl]")).unwrap();
+        let fall = deck.text.lines().find(|l| l.starts_with("alter @v0f[pwl]")).unwrap();
+        assert!(rise.starts_with("alter @v0r[pwl] = [ 0 0.000000000e0 5.000000000e-11 0.000000000e0 1.750000000e-10 1.800000000e0 ]"), "{rise}");
+        assert!(fall.starts_with("alter @v0f[pwl] = [ 0 1.800000000e0 5.000000000e-11 1.800000000e0 1.750000000e-10 0.000000000e0 ]"), "{fall}");
+        assert!(deck.text.contains("x0r in0r vgnd vgnd vpwr vpwr out0r cell"));
+        assert!(deck.text.contains("x0f in0f vgnd vgnd vpwr vpwr out0f cell"));
+        // a negative arc: the rising input's output falls, measured from the upper to the lower slew threshold
+        assert!(deck.text.contains("meas tran t_0r trig v(out0r) val=1.440000000e0 fall=1 targ v(out0r) val=3.600000000e-1 fall=1"), "{}", deck.text);
+    }
+
+    #[test]
+    fn jobs_of_unequal_counts_share_slots() {
+        // instance 0r has three points and 1f one: three slots, 1f idles in two of them with its input held high
+        let netlist = netlist();
+        let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false };
+        let arcs = [arc.clone(), arc];
+        let thresholds = Thresholds::common(1.0);
+        let input = input(&netlist, &arcs, &thresholds);
+        let rising = Instance { arc: 0, input_rises: true };
+        let falling = Instance { arc: 1, input_rises: false };
+        let jobs = [
+            Job { instance: rising, point: point(1.0, 0.01), end: None },
+            Job { instance: falling, point: point(0.5, 0.002), end: None },
+            Job { instance: rising, point: point(0.01, 0.001), end: None },
+            Job { instance: rising, point: point(0.5, 0.002), end: None },
+        ];
+        let deck = render(&input, &jobs).unwrap();
+        assert_eq!(deck.instances, [rising, falling]);
+        assert_eq!(deck.slots.len(), 3);
+        // one point a slot, the shortest step first
+        assert_eq!(deck.slots[0], [Some(2), None]);
+        assert_eq!(deck.slots[1], [Some(3), Some(1)]);
+        assert_eq!(deck.slots[2], [Some(0), None]);
+        assert_eq!(deck.text.matches("alter @v1f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]").count(), 2);
+        assert_eq!(deck.text.matches("meas tran d_1f").count(), 1);
+        assert_eq!(deck.text.matches("meas tran d_0r").count(), 3);
+        let mixed = [jobs[0], Job { point: Point { condition: Condition { voltage: 1.2, temperature: 25.0 }, ..jobs[1].point }, ..jobs[1] }];
+        assert!(render(&input, &mixed).is_err());
+
+        // an estimated window ends the slot early, with the point's own time step
+        let short = Job { end: Some(0.4e-9), ..jobs[2] };
+        let deck = render(&input, &[short]).unwrap();
+        let full = timing(&short.point, &input);
+        let tran = deck.text.lines().find(|l| l.starts_with("tran ")).unwrap();
+        assert_eq!(tran, format!("tran {} {} 0 {}", number(full.max_step), number(0.4e-9 + 4.37 * full.max_step), number(full.max_step)));
+        assert!(deck.text.contains("find v(out0r) at=4.000000000e-10"), "{}", deck.text);
+        assert!(render(&input, &[]).is_err());
+    }
+
+    #[test]
+    fn instances_with_other_points_get_decks_of_their_own() {
+        let instance = |arc: usize| Instance { arc, input_rises: true };
+        let job = |arc: usize, load: f64| Job { instance: instance(arc), point: point(0.1, load), end: None };
+        // 0 and 1 share their ten points; 2 has ten others
+        let mut jobs = Vec::new();
+        for k in 0..10 {
+            let load = 0.001 * (k + 1) as f64;
+            jobs.push(job(0, load));
+            jobs.push(job(1, load));
+            jobs.push(job(2, load + 0.0005));
+        }
+        let decks = groups(&jobs, 5);
+        assert_eq!(decks.len(), 2);
+        let members = |deck: &Vec<Job>| {
+            let mut arcs: Vec<usize> = deck.iter().map(|j| j.instance.arc).collect();
+            arcs.dedup();
+            arcs.sort();
+            arcs.dedup();
+            arcs
         };
-        let point = Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew: 0.1, load: 0.001, stretch: 1.0 };
-        let deck = render(&input, &[point]).unwrap();
-        let rise = deck.lines().find(|l| l.starts_with("alter @v0r[pwl]")).unwrap();
-        let fall = deck.lines().find(|l| l.starts_with("alter @v0f[pwl]")).unwrap();
-        assert!(rise.starts_with("alter @v0r[pwl] = [ 0 0 5.000000000e-11 0 1.750000000e-10 1.800000000e0 ]"), "{rise}");
-        assert!(fall.starts_with("alter @v0f[pwl] = [ 0 1.800000000e0 5.000000000e-11 1.800000000e0 1.750000000e-10 0 ]"), "{fall}");
-        assert!(deck.contains("x0r in0r vgnd vgnd vpwr vpwr out0r cell"));
-        assert!(deck.contains("x0f in0f vgnd vgnd vpwr vpwr out0f cell"));
+        assert_eq!(members(&decks[0]), [0, 1]);
+        assert_eq!(members(&decks[1]), [2]);
+        // where loading the models costs more than idling, one deck takes all
+        assert_eq!(groups(&jobs, 50).len(), 1);
+        assert_eq!(groups(&jobs, 5).iter().map(Vec::len).sum::<usize>(), jobs.len());
     }
 
     #[test]

@@ -8,6 +8,7 @@ mod liberty;
 mod logic;
 mod measure;
 mod netlist;
+mod refine;
 mod report;
 #[cfg(test)] mod ngspice_tests;
 mod spice;
@@ -181,11 +182,32 @@ fn write_misses(flow: &Flow, misses: &[Miss]) -> Result<()> {
     Ok(())
 }
 
-fn report_time(results: &[CellCorner]) {
+fn report_time(flow: &Flow, results: &[CellCorner]) -> Result<()> {
+    let mut table = String::from("cell\tcorner\tdecks\tcached\tjobs\tngspice_s\ttransient_s\n");
     for result in results {
         for line in &result.refinement {
             println!("{} {}: {line}", result.cell, result.corner.name);
         }
+        let share = if result.elapsed_seconds > 0.0 { 100.0 * result.analysis_seconds / result.elapsed_seconds } else { 0.0 };
+        println!(
+            "{} {}: {} decks run, {:.0} s of ngspice, {share:.0}% of it in transient analysis, {} jobs; {} decks from the cache",
+            result.cell,
+            result.corner.name,
+            result.decks.len(),
+            result.elapsed_seconds,
+            result.simulated_points,
+            result.cached_decks
+        );
+        table.push_str(&format!(
+            "{}\t{}\t{}\t{}\t{}\t{:.1}\t{:.1}\n",
+            result.cell,
+            result.corner.name,
+            result.decks.len(),
+            result.cached_decks,
+            result.simulated_points,
+            result.elapsed_seconds,
+            result.analysis_seconds
+        ));
     }
     let analysis: f64 = results.iter().map(|r| r.analysis_seconds).sum();
     let elapsed: f64 = results.iter().map(|r| r.elapsed_seconds).sum();
@@ -196,6 +218,17 @@ fn report_time(results: &[CellCorner]) {
     } else {
         println!("every deck ({cached}) from the cache");
     }
+    // kept for the report, but only where something ran, so that a run from the cache keeps the figures
+    if elapsed > 0.0 {
+        let path = times_path(flow);
+        std::fs::create_dir_all(path.parent().unwrap())?;
+        std::fs::write(&path, table).with_context(|| format!("cannot write {}", path.display()))?;
+    }
+    Ok(())
+}
+
+fn times_path(flow: &Flow) -> PathBuf {
+    flow.build.join("times").join(format!("{}.tsv", flow.stem()))
 }
 
 fn main() {
@@ -211,14 +244,14 @@ fn run(cli: Cli) -> Result<()> {
         Command::Run { config } => {
             let flow = set_up(config, &cli.build)?;
             let results = characterise_all(&flow, None, None, false)?;
-            report_time(&results);
+            report_time(&flow, &results)?;
             let misses = write_all(&flow, &results)?;
             print_misses(&misses);
         }
         Command::Char { config, cell, corner } => {
             let flow = set_up(config, &cli.build)?;
             let results = characterise_all(&flow, cell.as_deref(), corner.as_deref(), false)?;
-            report_time(&results);
+            report_time(&flow, &results)?;
         }
         Command::Write { config } => {
             let flow = set_up(config, &cli.build)?;

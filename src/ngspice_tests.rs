@@ -1,7 +1,7 @@
 // Tests that run ngspice
 
 use crate::config::Index;
-use crate::deck::{self, Condition, DeckInput, Point};
+use crate::deck::{self, Condition, DeckInput, Instance, Job, Point};
 use crate::kit::Thresholds;
 use crate::logic::Arc;
 use crate::measure;
@@ -52,27 +52,30 @@ fn transition_on_the_driver_ramp() {
         max_step_ps: 10.0,
     };
     let point = Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew: 0.1, load: 0.005, stretch: 1.0 };
-    let text = deck::render(&input, &[point]).unwrap();
+    let jobs = [true, false].map(|input_rises| Job { instance: Instance { arc: 0, input_rises }, point, end: None });
+    let deck = deck::render(&input, &jobs).unwrap();
+    assert_eq!(deck.slots, [[Some(1), Some(0)]]);
 
     let runner = Runner::new(&folder.join("build"), "buffer_test", models.clone());
-    let (result, cached) = runner.run("buffer_test", &text, 1, 1, 0).unwrap();
+    let (result, cached) = runner.run("buffer_test", &deck.text, 1, 2, 0).unwrap();
     assert!(!cached, "a fresh cache folder gave a hit");
-    let measures = &result.points[0][0];
-    let figures = measure::arc_point(measures, true, 1.8, &thresholds).unwrap();
-    println!("measures {measures:?}");
-    println!("figures {figures:?}");
+    let [falling, rising] = [&result.points[0][0], &result.points[0][1]];
+    let rise = measure::edge_point(rising, true, 1.8, &thresholds).unwrap();
+    let fall = measure::edge_point(falling, false, 1.8, &thresholds).unwrap();
+    println!("measures {rising:?} {falling:?}");
+    println!("figures {rise:?} {fall:?}");
 
     // Hand calculation: index 0.1 ns times the derate 0.75 is 75 ps from 20 to 80% on the
     // input ramp (125 ps rail to rail). The output copies the input, so it also takes 75 ps,
     // and the written transition is 75 ps / 0.75 = 0.1 ns. The derate applied the wrong way
     // gives 0.1333 ns (100 ps / 0.75) or 0.05625 ns (75 ps * 0.75).
-    for name in ["t1", "t2"] {
-        assert!(close(measures[name], 75e-12, 0.01), "{name} is {:e} s, not 75 ps", measures[name]);
+    for measures in [rising, falling] {
+        assert!(close(measures["t"], 75e-12, 0.01), "t is {:e} s, not 75 ps", measures["t"]);
     }
-    assert!(close(figures.rise_transition, 0.1, 0.01), "rise_transition {}", figures.rise_transition);
-    assert!(close(figures.fall_transition, 0.1, 0.01), "fall_transition {}", figures.fall_transition);
-    assert!(figures.cell_rise.abs() < 1e-4, "cell_rise {} ns", figures.cell_rise);
-    assert!(figures.cell_fall.abs() < 1e-4, "cell_fall {} ns", figures.cell_fall);
+    assert!(close(rise.transition, 0.1, 0.01), "rise_transition {}", rise.transition);
+    assert!(close(fall.transition, 0.1, 0.01), "fall_transition {}", fall.transition);
+    assert!(rise.delay.abs() < 1e-4, "cell_rise {} ns", rise.delay);
+    assert!(fall.delay.abs() < 1e-4, "cell_fall {} ns", fall.delay);
 
     let _ = std::fs::remove_dir_all(&folder);
 }

@@ -8,15 +8,15 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-pub const MEASURES: [&str; 8] = ["d1", "t1", "d2", "t2", "s1", "s2", "q1", "q2"];
+pub const MEASURES: [&str; 4] = ["d", "t", "s", "q"];
 
-/// Measures of one arc instance at one point, by name; a measure that ngspice could not make is absent.
+/// Measures of one instance in one transient slot, by name; a measure that ngspice could not make is absent.
 pub type Measures = BTreeMap<String, f64>;
 
 #[derive(Debug, Clone, Serialize, Deserialize, PartialEq)]
 pub struct DeckResult {
     pub deck: String,
-    /// point, then arc instance
+    /// transient slot, then instance
     pub points: Vec<Vec<Measures>>,
     /// seconds of transient analysis, as ngspice reports them
     pub analysis_seconds: f64,
@@ -75,9 +75,9 @@ pub fn cache_key(deck: &str, version: &str, models: &str) -> String {
     hex::encode(hasher.finalize())
 }
 
-/// Reads `kiln POINT ARC NAME VALUE` lines; a line with no value is a measure that failed.
-pub fn parse_output(text: &str, points: usize, arcs: usize) -> Result<Vec<Vec<Measures>>> {
-    let mut found = vec![vec![Measures::new(); arcs]; points];
+/// Reads `kiln SLOT INSTANCE NAME VALUE` lines; a line with no value is a measure that failed.
+pub fn parse_output(text: &str, slots: usize, instances: usize) -> Result<Vec<Vec<Measures>>> {
+    let mut found = vec![vec![Measures::new(); instances]; slots];
     let mut done = false;
     for line in text.lines() {
         let words: Vec<&str> = line.split_whitespace().collect();
@@ -91,9 +91,9 @@ pub fn parse_output(text: &str, points: usize, arcs: usize) -> Result<Vec<Vec<Me
         if words.len() < 4 || words.len() > 5 {
             bail!("ngspice printed the unreadable line \"{line}\"");
         }
-        let point: usize = words[1].parse().with_context(|| format!("bad point in \"{line}\""))?;
-        let arc: usize = words[2].parse().with_context(|| format!("bad arc in \"{line}\""))?;
-        if point >= points || arc >= arcs || !MEASURES.contains(&words[3]) {
+        let slot: usize = words[1].parse().with_context(|| format!("bad slot in \"{line}\""))?;
+        let instance: usize = words[2].parse().with_context(|| format!("bad instance in \"{line}\""))?;
+        if slot >= slots || instance >= instances || !MEASURES.contains(&words[3]) {
             bail!("ngspice printed \"{line}\", which names no measure of this deck");
         }
         if let Some(value) = words.get(4) {
@@ -101,7 +101,7 @@ pub fn parse_output(text: &str, points: usize, arcs: usize) -> Result<Vec<Vec<Me
             if !value.is_finite() {
                 bail!("measure in \"{line}\" is not finite");
             }
-            found[point][arc].insert(words[3].to_string(), value);
+            found[slot][instance].insert(words[3].to_string(), value);
         }
     }
     if !done {
@@ -144,10 +144,10 @@ impl Runner {
     }
 
     /// Runs a deck, or takes its result from the cache; true where it came from the cache.
-    pub fn run(&self, name: &str, deck: &str, points: usize, arcs: usize, worker: usize) -> Result<(DeckResult, bool)> {
+    pub fn run(&self, name: &str, deck: &str, slots: usize, instances: usize, worker: usize) -> Result<(DeckResult, bool)> {
         let key = self.key(deck)?;
         if let Some(result) = self.cached(&key)? {
-            if result.points.len() == points && result.points.iter().all(|p| p.len() == arcs) {
+            if result.points.len() == slots && result.points.iter().all(|p| p.len() == instances) {
                 return Ok((result, true));
             }
             bail!("cache entry {key} for deck {name} holds a different number of points; remove it to run again");
@@ -187,7 +187,7 @@ impl Runner {
         }) {
             bail!("ngspice reported \"{}\" on deck {}", line.trim(), deck_path.display());
         }
-        let points = parse_output(&stdout, points, arcs).with_context(|| format!("deck {}", deck_path.display()))?;
+        let points = parse_output(&stdout, slots, instances).with_context(|| format!("deck {}", deck_path.display()))?;
         let result = DeckResult {
             deck: name.to_string(),
             points,
@@ -234,12 +234,15 @@ mod tests {
 
     #[test]
     fn output_lines() {
-        let text = "kiln 0 0 d1 2.5E-11\nkiln 0 0 t1\nnoise\nkiln done\n";
-        let found = parse_output(text, 1, 1).unwrap();
-        assert_eq!(found[0][0].get("d1"), Some(&2.5e-11));
-        assert!(found[0][0].get("t1").is_none());
-        assert!(parse_output("kiln 0 0 d1 2.5E-11\n", 1, 1).is_err());
-        assert!(parse_output("kiln 0 0 d1 x2\nkiln done\n", 1, 1).is_err());
-        assert!(parse_output("kiln 3 0 d1 1\nkiln done\n", 1, 1).is_err());
+        let text = "kiln 0 1 d 2.5E-11\nkiln 0 1 t\nnoise\nkiln done\n";
+        let found = parse_output(text, 1, 2).unwrap();
+        assert_eq!(found[0][1].get("d"), Some(&2.5e-11));
+        assert!(found[0][1].get("t").is_none());
+        assert!(found[0][0].is_empty());
+        assert!(parse_output("kiln 0 0 d 2.5E-11\n", 1, 1).is_err());
+        assert!(parse_output("kiln 0 0 d x2\nkiln done\n", 1, 1).is_err());
+        assert!(parse_output("kiln 3 0 d 1\nkiln done\n", 1, 1).is_err());
+        assert!(parse_output("kiln 0 2 d 1\nkiln done\n", 1, 2).is_err());
+        assert!(parse_output("kiln 0 0 d1 1\nkiln done\n", 1, 1).is_err());
     }
 }

@@ -1,45 +1,36 @@
 * kiln {{ title }}
 .lib "{{ models }}" {{ section }}
 {{ netlist }}
-vvpwr vpwr 0 {{ conditions[0].voltage }}
+vvpwr vpwr 0 {{ voltage }}
 vvgnd vgnd 0 0
-{% for arc in arcs %}
-{% for edge in ["r", "f"] %}
-* {{ arc.label }}, input {{ "rising" if edge == "r" else "falling" }}
-v{{ arc.id }}{{ edge }} in{{ arc.id }}{{ edge }} 0 pwl(0 0 1 0)
-x{{ arc.id }}{{ edge }} {{ arc.ports | replace("@", edge) }} {{ cell }}
-c{{ arc.id }}{{ edge }} out{{ arc.id }}{{ edge }} 0 1f
-{% for node in arc.floating %}
-r{{ arc.id }}{{ edge }}_{{ loop.index }} {{ node | replace("@", edge) }} 0 1g
-{% endfor %}
+{% for instance in instances %}
+* {{ instance.label }}
+v{{ instance.tag }} in{{ instance.tag }} 0 pwl(0 {{ instance.rest }} 1 {{ instance.rest }})
+x{{ instance.tag }} {{ instance.ports }} {{ cell }}
+c{{ instance.tag }} out{{ instance.tag }} 0 1f
+{% for node in instance.floating %}
+r{{ instance.tag }}_{{ loop.index }} {{ node }} 0 1g
 {% endfor %}
 {% endfor %}
 .control
 set noaskquit
-{% for point in points %}
-{% if point.first_of_condition %}
-option temp={{ point.temperature }}
-alter vvpwr dc={{ point.voltage }}
+{% for slot in slots %}
+{% if slot.first_of_condition %}
+option temp={{ slot.temperature }}
+alter vvpwr dc={{ slot.voltage }}
 {% endif %}
-{% for arc in arcs %}
-alter c{{ arc.id }}r = {{ point.load }}
-alter c{{ arc.id }}f = {{ point.load }}
-alter @v{{ arc.id }}r[pwl] = [ {{ point.rise }} ]
-alter @v{{ arc.id }}f[pwl] = [ {{ point.fall }} ]
+{% for job in slot.jobs %}
+alter c{{ job.tag }} = {{ job.load }}
+alter @v{{ job.tag }}[pwl] = [ {{ job.pwl }} ]
 {% endfor %}
-tran {{ point.step }} {{ point.stop }} 0 {{ point.max_step }}
-{% for arc in arcs %}
-{% set m = point.measures[loop.index0] %}
-meas tran d1_{{ arc.id }} trig v(in{{ arc.id }}r) val={{ m.in1 }} rise=1 targ v(out{{ arc.id }}r) val={{ m.out1 }} {{ m.out1_edge }}=1
-meas tran t1_{{ arc.id }} trig v(out{{ arc.id }}r) val={{ m.out1_from }} {{ m.out1_edge }}=1 targ v(out{{ arc.id }}r) val={{ m.out1_to }} {{ m.out1_edge }}=1
-meas tran d2_{{ arc.id }} trig v(in{{ arc.id }}f) val={{ m.in2 }} fall=1 targ v(out{{ arc.id }}f) val={{ m.out2 }} {{ m.out2_edge }}=1
-meas tran t2_{{ arc.id }} trig v(out{{ arc.id }}f) val={{ m.out2_from }} {{ m.out2_edge }}=1 targ v(out{{ arc.id }}f) val={{ m.out2_to }} {{ m.out2_edge }}=1
-meas tran s1_{{ arc.id }} find v(out{{ arc.id }}r) at={{ point.end }}
-meas tran s2_{{ arc.id }} find v(out{{ arc.id }}f) at={{ point.end }}
-meas tran q1_{{ arc.id }} integ i(v{{ arc.id }}r) from={{ point.first }} to={{ point.swung }}
-meas tran q2_{{ arc.id }} integ i(v{{ arc.id }}f) from={{ point.first }} to={{ point.swung }}
-{% for name in ["d1", "t1", "d2", "t2", "s1", "s2", "q1", "q2"] %}
-echo kiln {{ point.id }} {{ arc.id }} {{ name }} $&{{ name }}_{{ arc.id }}
+tran {{ slot.step }} {{ slot.stop }} 0 {{ slot.step }}
+{% for job in slot.jobs if job.active %}
+meas tran d_{{ job.tag }} trig v(in{{ job.tag }}) val={{ job.input }} {{ job.input_edge }}=1 targ v(out{{ job.tag }}) val={{ job.output }} {{ job.output_edge }}=1
+meas tran t_{{ job.tag }} trig v(out{{ job.tag }}) val={{ job.from }} {{ job.output_edge }}=1 targ v(out{{ job.tag }}) val={{ job.to }} {{ job.output_edge }}=1
+meas tran s_{{ job.tag }} find v(out{{ job.tag }}) at={{ job.end }}
+meas tran q_{{ job.tag }} integ i(v{{ job.tag }}) from={{ job.first }} to={{ job.swung }}
+{% for name in ["d", "t", "s", "q"] %}
+echo kiln {{ slot.id }} {{ job.instance }} {{ name }} $&{{ name }}_{{ job.tag }}
 {% endfor %}
 {% endfor %}
 destroy all
