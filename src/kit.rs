@@ -216,6 +216,38 @@ pub fn lef_area(text: &str, cell: &str) -> Result<f64> {
 mod tests {
     use super::*;
 
+    const TWO_AXES: &str = include_str!("../tests/cases/kit/two_axes.lib");
+
+    fn two_axes(text: &str) -> Result<KitCorner> {
+        read_corner(text, "tt_025C_1v80", &["test_inv".to_string()])
+    }
+
+    #[test]
+    fn grid_takes_each_index_from_its_own_axis() {
+        let corner = two_axes(TWO_AXES).unwrap();
+        let (slews, loads) = &corner.cells["test_inv"].grids["Y"];
+        assert_eq!(slews, &[0.01, 0.2, 1.5]);
+        assert_eq!(loads, &[0.0005, 0.003, 0.02, 0.13]);
+    }
+
+    #[test]
+    fn garbled_table_number_is_an_error() {
+        for (number, garbled) in [("0.003,", "0.0o3,"), ("0.2,", "0.2x,"), ("0.035,", "0.0.35,")] {
+            let text = TWO_AXES.replace(number, garbled);
+            assert_ne!(text, TWO_AXES, "{number} is not in the case");
+            assert!(two_axes(&text).is_err(), "{garbled} was read");
+        }
+    }
+
+    #[test]
+    #[ignore = "liberty-db stores a simple attribute whose number does not parse as an undefined attribute and \
+                leaves the field at its default (1.0 here), and read_corner does not check for that"]
+    fn garbled_header_number_is_an_error() {
+        let text = TWO_AXES.replace("slew_derate_from_library : 0.75;", "slew_derate_from_library : 0.7.5;");
+        assert_ne!(text, TWO_AXES);
+        assert!(two_axes(&text).is_err(), "a garbled slew_derate_from_library was read");
+    }
+
     #[test]
     fn unknown_kit_is_an_error() {
         let message = Kit::new("nokit").unwrap_err().to_string();

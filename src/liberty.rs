@@ -1,6 +1,6 @@
 // Liberty writer
 
-use crate::characterise::{CellCorner, CellPlan};
+use crate::characterise::{ArcTables, CellCorner, CellPlan};
 use crate::config::{Config, OperatingCondition, SupplyType};
 use crate::kit::Thresholds;
 use crate::table::Table;
@@ -32,6 +32,24 @@ fn template_name(cell: &str, table: &Table) -> String {
 
 fn same_grid(a: &Table, b: &Table) -> bool {
     a.index_1 == b.index_1 && a.index_2 == b.index_2
+}
+
+/// The four tables of an arc, in the order they are written.
+fn kinds(arc: &ArcTables) -> [(&'static str, &Table); 4] {
+    [
+        ("cell_rise", &arc.cell_rise),
+        ("rise_transition", &arc.rise_transition),
+        ("cell_fall", &arc.cell_fall),
+        ("fall_transition", &arc.fall_transition),
+    ]
+}
+
+fn template_of<'t>(templates: &'t [(String, &Table)], table: &Table) -> &'t str {
+    templates
+        .iter()
+        .find(|(_, t)| same_grid(t, table))
+        .map(|(name, _)| name.as_str())
+        .expect("every table's grid is collected as a template")
 }
 
 fn write_table(out: &mut String, kind: &str, template: &str, table: &Table) {
@@ -99,16 +117,18 @@ pub fn write(library: &Library) -> String {
     let _ = writeln!(out, "    default_fanout_load : 1.0;");
     let _ = writeln!(out, "    default_max_transition : 1.5;");
 
-    // templates
+    // one template a distinct grid, over every table in the file
     let mut templates: Vec<(String, &Table)> = Vec::new();
     for (plan, tables) in &library.cells {
         for arc in &tables.arcs {
-            if templates.iter().any(|(_, t)| same_grid(t, &arc.cell_rise)) {
-                continue;
+            for (_, table) in kinds(arc) {
+                if templates.iter().any(|(_, t)| same_grid(t, table)) {
+                    continue;
+                }
+                let name = template_name(&plan.config.name, table);
+                let unique = if templates.iter().any(|(n, _)| *n == name) { format!("{name}_{}", templates.len()) } else { name };
+                templates.push((unique, table));
             }
-            let name = template_name(&plan.config.name, &arc.cell_rise);
-            let unique = if templates.iter().any(|(n, _)| *n == name) { format!("{name}_{}", templates.len()) } else { name };
-            templates.push((unique, &arc.cell_rise));
         }
     }
     for (name, table) in &templates {
@@ -150,8 +170,17 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
         let _ = writeln!(out, "            voltage_name : \"{name}\";");
         let _ = writeln!(out, "        }}");
     }
-    let last_slew = tables.arcs.first().map(|a| *a.cell_rise.index_1.last().unwrap()).unwrap_or(*tables.kit_grid.0.last().unwrap());
-    let last_load = tables.arcs.first().map(|a| *a.cell_rise.index_2.last().unwrap()).unwrap_or(*tables.kit_grid.1.last().unwrap());
+
+    // pin limits at the far ends of the cell's tables, or of the kit grid when no arc is written
+    let cell_tables: Vec<&Table> = tables.arcs.iter().flat_map(|arc| kinds(arc).map(|(_, table)| table)).collect();
+    let (slews, loads): (Vec<&Vec<f64>>, Vec<&Vec<f64>>) = if cell_tables.is_empty() {
+        (vec![&tables.kit_grid.0], vec![&tables.kit_grid.1])
+    } else {
+        cell_tables.iter().map(|table| (&table.index_1, &table.index_2)).unzip()
+    };
+    let greatest = |axes: &[&Vec<f64>]| axes.iter().flat_map(|axis| axis.iter()).copied().fold(f64::NEG_INFINITY, f64::max);
+    let last_slew = greatest(&slews);
+    let last_load = greatest(&loads);
     for input in &plan.config.inputs {
         let (power, ground) = config.supplies_of(cell, input);
         let (rise, fall) = tables.capacitance[input];
@@ -174,11 +203,6 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
         let _ = writeln!(out, "            related_ground_pin : \"{ground}\";");
         let _ = writeln!(out, "            max_capacitance : {last_load};");
         for arc in tables.arcs.iter().filter(|a| &a.arc.pin == output) {
-            let template = templates
-                .iter()
-                .find(|(_, t)| same_grid(t, &arc.cell_rise))
-                .map(|(n, _)| n.clone())
-                .unwrap_or_default();
             let _ = writeln!(out, "            timing () {{");
             let _ = writeln!(out, "                related_pin : \"{}\";", arc.arc.related_pin);
             let _ = writeln!(out, "                timing_sense : \"{}\";", arc.sense.liberty());
@@ -187,10 +211,9 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
                 let _ = writeln!(out, "                when : \"{when}\";");
                 let _ = writeln!(out, "                sdf_cond : \"{}\";", sdf_condition(when));
             }
-            write_table(out, "cell_rise", &template, &arc.cell_rise);
-            write_table(out, "rise_transition", &template, &arc.rise_transition);
-            write_table(out, "cell_fall", &template, &arc.cell_fall);
-            write_table(out, "fall_transition", &template, &arc.fall_transition);
+            for (kind, table) in kinds(arc) {
+                write_table(out, kind, template_of(templates, table), table);
+            }
             let _ = writeln!(out, "            }}");
         }
         let _ = writeln!(out, "        }}");
@@ -212,9 +235,208 @@ pub fn sdf_condition(when: &str) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::logic::{Arc, Sense};
+    use crate::netlist::CellNetlist;
+    use std::collections::BTreeMap;
+
+    const CONFIG: &str = r#"
+[library]
+name = "kiln_test"
+kit = "sky130_fd_sc_hd"
+header_corner = "tt_025C_1v80"
+
+[[operating_conditions]]
+name = "tt_025C_1v80"
+process = "tt"
+voltage = 1.8
+temperature = 25
+method = "direct"
+
+[[supply]]
+name = "VPWR"
+type = "primary_power"
+
+[[supply]]
+name = "VGND"
+type = "primary_ground"
+
+[[template]]
+name = "delay"
+index_1 = "kit"
+index_2 = "kit"
+
+[[cell]]
+name = "test_nand2"
+inputs = ["A", "B"]
+outputs = ["Y"]
+delay = "delay"
+"#;
+
+    /// Distinct values on a grid: base + 0.1 a row + 0.01 a column.
+    fn table(index_1: &[f64], index_2: &[f64], base: f64) -> Table {
+        let values = (0..index_1.len())
+            .flat_map(|row| (0..index_2.len()).map(move |column| base + 0.1 * row as f64 + 0.01 * column as f64))
+            .collect();
+        Table::new(index_1.to_vec(), index_2.to_vec(), values).unwrap()
+    }
+
+    fn arc(related_pin: &str, rise: [Table; 2], fall: [Table; 2]) -> ArcTables {
+        let [cell_rise, rise_transition] = rise;
+        let [cell_fall, fall_transition] = fall;
+        let arc = Arc { related_pin: related_pin.into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false };
+        ArcTables { arc, sense: Sense::NegativeUnate, cell_rise, cell_fall, rise_transition, fall_transition }
+    }
+
+    /// The Liberty text of a made-up nand2 with the given arcs.
+    fn write_nand2(arcs: Vec<ArcTables>, thresholds: &Thresholds) -> String {
+        let config: Config = toml::from_str(CONFIG).unwrap();
+        let corner = config.operating_conditions[0].clone();
+        let plan = CellPlan {
+            config: config.cell[0].clone(),
+            netlist: CellNetlist {
+                name: "test_nand2".into(),
+                ports: ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
+                text: ".subckt test_nand2 A B VGND VNB VPB VPWR Y\n.ends test_nand2\n".into(),
+            },
+            function: BTreeMap::from([("Y".to_string(), "!(A&B)".to_string())]),
+            arcs: arcs.iter().map(|a| a.arc.clone()).collect(),
+            area: 3.75,
+            notes: Vec::new(),
+        };
+        let cell = CellCorner {
+            cell: "test_nand2".into(),
+            corner: corner.clone(),
+            arcs,
+            capacitance: BTreeMap::from([("A".to_string(), (0.0021, 0.0019)), ("B".to_string(), (0.0023, 0.0022))]),
+            misses: Vec::new(),
+            decks: Vec::new(),
+            cached_decks: 0,
+            analysis_seconds: 0.0,
+            elapsed_seconds: 0.0,
+            kit_grid: (vec![0.01, 1.5], vec![0.0005, 0.13]),
+            refinement: Vec::new(),
+        };
+        write(&Library { config: &config, corner: &corner, thresholds, cells: vec![(&plan, &cell)], header_comment: Vec::new() })
+    }
+
+    struct Group {
+        name: String,
+        index_1: Vec<f64>,
+        index_2: Vec<f64>,
+        values: Vec<f64>,
+    }
+
+    /// Every group that opens with `head ("name") {`, read up to the first closing brace.
+    fn groups(text: &str, head: &str) -> Vec<Group> {
+        let numbers = |body: &str, key: &str| -> Vec<f64> {
+            let Some(start) = body.find(&format!("{key} (")) else { return Vec::new() };
+            let inside = &body[start + key.len() + 2..];
+            inside[..inside.find(");").unwrap()]
+                .split(|c: char| c == ',' || c == '"' || c == '\\' || c.is_whitespace())
+                .filter(|word| !word.is_empty())
+                .map(|word| word.parse().unwrap())
+                .collect()
+        };
+        let lines: Vec<&str> = text.lines().collect();
+        let mut found = Vec::new();
+        for (number, line) in lines.iter().enumerate() {
+            let Some(rest) = line.trim().strip_prefix(&format!("{head} (\"")) else { continue };
+            let name = rest[..rest.find('"').unwrap()].to_string();
+            let body = lines[number + 1..].iter().take_while(|l| l.trim() != "}").copied().collect::<Vec<_>>().join(" ");
+            found.push(Group { name, index_1: numbers(&body, "index_1"), index_2: numbers(&body, "index_2"), values: numbers(&body, "values") });
+        }
+        found
+    }
+
+    fn close(a: &[f64], b: &[f64]) -> bool {
+        a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-9)
+    }
 
     #[test]
     fn sdf_conditions() {
         assert_eq!(sdf_condition("A2&!B1"), "A2 == 1'b1 && B1 == 1'b0");
+    }
+
+    #[test]
+    fn each_table_under_the_template_of_its_own_grid() {
+        // two 3 by 2 grids, so their template names collide, and one 2 by 3
+        let wide_slew = (vec![0.01, 0.2, 1.5], vec![0.0005, 0.004]);
+        let wide_load = (vec![0.01, 0.3, 1.2], vec![0.0005, 0.009]);
+        let small = (vec![0.02, 0.5], vec![0.0005, 0.003, 0.006]);
+
+        // the largest slew and load come from different arcs and kinds, in both orders
+        for (first, second) in [(&wide_slew, &wide_load), (&wide_load, &wide_slew)] {
+            let on = |grid: &(Vec<f64>, Vec<f64>), base: f64| table(&grid.0, &grid.1, base);
+            let arcs = vec![
+                arc("A", [on(first, 1.0), on(first, 2.0)], [on(second, 3.0), on(second, 4.0)]),
+                arc("B", [on(second, 5.0), on(second, 6.0)], [on(&small, 7.0), on(&small, 8.0)]),
+            ];
+            let text = write_nand2(arcs, &Thresholds::common(1.0));
+
+            let templates = groups(&text, "lu_table_template");
+            assert_eq!(templates.len(), 3, "{text}");
+            for (index, template) in templates.iter().enumerate() {
+                assert!(templates[..index].iter().all(|t| t.name != template.name), "template {} twice", template.name);
+            }
+            let (rise, fall) = ([first, second], [second, &small]);
+            for (kind, grids) in [("cell_rise", rise), ("rise_transition", rise), ("cell_fall", fall), ("fall_transition", fall)] {
+                let written = groups(&text, kind);
+                assert_eq!(written.len(), 2, "{kind}");
+                for (group, (slews, loads)) in written.iter().zip(grids) {
+                    let template = templates.iter().find(|t| t.name == group.name).expect("table names a template");
+                    assert!(close(&group.index_1, slews) && close(&group.index_2, loads), "{kind} indices");
+                    assert!(close(&template.index_1, slews) && close(&template.index_2, loads), "{kind} under {}", group.name);
+                }
+            }
+            let pins = |line: &str| text.lines().filter(|l| l.trim() == line).count();
+            assert_eq!(pins("max_transition : 1.5;"), 2, "{text}");
+            assert_eq!(pins("max_capacitance : 0.009;"), 1, "{text}");
+        }
+    }
+
+    #[test]
+    fn each_table_holds_its_own_values() {
+        let (slews, loads) = ([0.01, 0.2, 1.5], [0.0005, 0.004]);
+        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
+        let text = write_nand2(arcs, &Thresholds::common(1.0));
+        for (kind, base) in [("cell_rise", 1.0), ("rise_transition", 2.0), ("cell_fall", 3.0), ("fall_transition", 4.0)] {
+            let own = table(&slews, &loads, base).values;
+            let written = groups(&text, kind);
+            assert_eq!(written.len(), 1, "{kind}");
+            assert!(close(&written[0].values, &own), "{kind} holds {:?}, not {:?}", written[0].values, own);
+        }
+    }
+
+    #[test]
+    fn each_threshold_on_its_own_line() {
+        let thresholds = Thresholds {
+            input_rise: 41.0,
+            input_fall: 42.0,
+            output_rise: 43.0,
+            output_fall: 44.0,
+            slew_lower_rise: 11.0,
+            slew_upper_rise: 81.0,
+            slew_lower_fall: 12.0,
+            slew_upper_fall: 82.0,
+            slew_derate: 0.6,
+        };
+        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
+        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
+        let text = write_nand2(arcs, &thresholds);
+        for (attribute, value) in [
+            ("input_threshold_pct_rise", "41"),
+            ("input_threshold_pct_fall", "42"),
+            ("output_threshold_pct_rise", "43"),
+            ("output_threshold_pct_fall", "44"),
+            ("slew_lower_threshold_pct_rise", "11"),
+            ("slew_upper_threshold_pct_rise", "81"),
+            ("slew_lower_threshold_pct_fall", "12"),
+            ("slew_upper_threshold_pct_fall", "82"),
+            ("slew_derate_from_library", "0.6"),
+        ] {
+            let lines: Vec<&str> = text.lines().filter(|line| line.trim().starts_with(&format!("{attribute} :"))).collect();
+            assert_eq!(lines.len(), 1, "{attribute}");
+            assert_eq!(lines[0].trim(), format!("{attribute} : {value};"));
+        }
     }
 }

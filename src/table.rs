@@ -218,4 +218,29 @@ mod tests {
         assert_eq!(axis.len(), 3);
         assert!((axis[1] - 0.055).abs() < 1e-12);
     }
+
+    #[test]
+    fn repeat_only_within_a_part_in_a_billion() {
+        let mut axis = vec![0.01, 0.1];
+        insert_sorted(&mut axis, 0.1 * (1.0 + 1e-12));
+        assert_eq!(axis, [0.01, 0.1]);
+        insert_sorted(&mut axis, 0.1 * (1.0 + 1e-6));
+        insert_sorted(&mut axis, 0.1 * (1.0 - 1e-6));
+        assert_eq!(axis, [0.01, 0.1 * (1.0 - 1e-6), 0.1, 0.1 * (1.0 + 1e-6)]);
+
+        // loads of 1e-4 pF kept apart at 1e-9 pF
+        let mut loads = vec![1e-4];
+        insert_sorted(&mut loads, 1e-4 + 1e-9);
+        insert_sorted(&mut loads, 1e-4 - 1e-9);
+        assert_eq!(loads, [1e-4 - 1e-9, 1e-4, 1e-4 + 1e-9]);
+
+        // just inside and just past the tolerance, at a slew and at a small load
+        for value in [0.1, 1e-4] {
+            let mut axis = vec![value];
+            insert_sorted(&mut axis, value * (1.0 + 5e-10));
+            assert_eq!(axis.len(), 1, "{value}");
+            insert_sorted(&mut axis, value * (1.0 + 2e-9));
+            assert_eq!(axis.len(), 2, "{value}");
+        }
+    }
 }
