@@ -480,26 +480,17 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
             }
         }
 
-        // decks of each condition run side by side, so the fit node does not lengthen the chain of passes
-        let mut decks: Vec<(String, Vec<Job>)> = Vec::new();
-        for (index, condition) in conditions.iter().enumerate() {
-            let here: Vec<Job> = jobs.iter().filter(|j| j.point.condition == *condition).copied().collect();
-            if here.is_empty() {
-                continue;
-            }
-            let groups = crate::deck::groups(&here, LOAD_COST);
-            let count = groups.len();
-            for (number, group) in groups.into_iter().enumerate() {
-                let mut name = format!("{}__{}__pass{pass}", plan.config.name, corner.name);
-                if count > 1 {
-                    name.push_str(&format!("_{number}"));
-                }
-                if index > 0 {
-                    name.push_str(&format!("__{}", node_name(&corner.process, *condition)));
-                }
-                decks.push((name, group));
-            }
-        }
+        // decks run side by side; a condition with few points shares a deck rather than load the models again
+        let groups = crate::deck::groups(&jobs, LOAD_COST);
+        let count = groups.len();
+        let decks: Vec<(String, Vec<Job>)> = groups
+            .into_iter()
+            .enumerate()
+            .map(|(number, group)| {
+                let suffix = if count > 1 { format!("_{number}") } else { String::new() };
+                (format!("{}__{}__pass{pass}{suffix}", plan.config.name, corner.name), group)
+            })
+            .collect();
         let results: Vec<Result<Simulated>> = decks.par_iter().map(|(name, jobs)| simulate(context, plan, &corner.process, name, jobs, load_scale)).collect();
         for result in results {
             let result = result?;

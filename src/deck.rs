@@ -192,9 +192,17 @@ fn pack(input: &DeckInput, jobs: &[Job]) -> (Vec<Instance>, Vec<Vec<Option<usize
             points.push(job.point);
         }
     }
+    // conditions in the order they come, each set once
+    let mut conditions: Vec<Condition> = Vec::new();
+    for point in &points {
+        if !conditions.contains(&point.condition) {
+            conditions.push(point.condition);
+        }
+    }
+    let order = |point: &Point| conditions.iter().position(|c| *c == point.condition).unwrap_or(0);
     points.sort_by(|a, b| {
         let (ta, tb) = (timing(a, input), timing(b, input));
-        ta.max_step.total_cmp(&tb.max_step).then(ta.stop.total_cmp(&tb.stop))
+        order(a).cmp(&order(b)).then(ta.max_step.total_cmp(&tb.max_step)).then(ta.stop.total_cmp(&tb.stop))
     });
     let slots = points
         .iter()
@@ -203,7 +211,7 @@ fn pack(input: &DeckInput, jobs: &[Job]) -> (Vec<Instance>, Vec<Vec<Option<usize
     (instances, slots)
 }
 
-/// Splits the jobs of one condition into decks. Every instance of a deck runs in every slot, needed or
+/// Splits jobs into decks. Every instance of a deck runs in every slot, needed or
 /// not, so instances whose points differ go to decks of their own where that saves more transient
 /// work than loading the models again costs. `load_cost` is the model load in instance-slots.
 pub fn groups(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
@@ -249,14 +257,9 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
     let Some(first_job) = jobs.first() else {
         bail!("deck {} has no jobs", input.title);
     };
-    let condition = first_job.point.condition;
-    if jobs.iter().any(|job| job.point.condition != condition) {
-        bail!("deck {} mixes supplies or temperatures", input.title);
-    }
-    let voltage = condition.voltage;
     let t = input.thresholds;
-    let v = |pct: f64| number(voltage * pct / 100.0);
     let (instances, slots) = pack(input, jobs);
+    let start_voltage = first_job.point.condition.voltage;
 
     let mut instance_contexts = Vec::new();
     for instance in &instances {
@@ -270,12 +273,16 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
             arc.when.as_deref().unwrap_or("always"),
             if instance.input_rises { "rising" } else { "falling" }
         );
-        let rest = if instance.input_rises { "0".to_string() } else { format!("{voltage}") };
+        let rest = if instance.input_rises { "0".to_string() } else { format!("{start_voltage}") };
         instance_contexts.push(InstanceContext { tag, label, ports, floating, rest });
     }
 
     let mut slot_contexts = Vec::new();
+    let mut last_condition = None;
     for (id, slot) in slots.iter().enumerate() {
+        let condition = slot.iter().flatten().map(|&j| jobs[j].point.condition).next().context("a slot with no job")?;
+        let voltage = condition.voltage;
+        let v = |pct: f64| number(voltage * pct / 100.0);
         let timings: Vec<Timing> = slot.iter().flatten().map(|&j| job_timing(&jobs[j], input)).collect();
         let step = timings.iter().map(|t| t.max_step).fold(f64::INFINITY, f64::min);
         let stop = timings.iter().map(|t| t.stop).fold(0.0, f64::max);
@@ -333,13 +340,14 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
         }
         slot_contexts.push(SlotContext {
             id,
-            first_of_condition: id == 0,
+            first_of_condition: last_condition != Some(condition),
             voltage: format!("{voltage}"),
             temperature: format!("{}", condition.temperature),
             step: number(step),
             stop: number(stop),
             jobs: contexts,
         });
+        last_condition = Some(condition);
     }
 
     let mut environment = minijinja::Environment::new();
@@ -353,7 +361,7 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
             section => input.section.clone(),
             netlist => input.netlist.text.clone(),
             cell => input.cell.clone(),
-            voltage => format!("{voltage}"),
+            voltage => format!("{start_voltage}"),
             instances => minijinja::Value::from(minijinja::value::Serde(&instance_contexts)),
             slots => minijinja::Value::from(minijinja::value::Serde(&slot_contexts)),
         })
@@ -437,8 +445,14 @@ mod tests {
         assert_eq!(deck.text.matches("alter @v1f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]").count(), 2);
         assert_eq!(deck.text.matches("meas tran d_1f").count(), 1);
         assert_eq!(deck.text.matches("meas tran d_0r").count(), 3);
-        let mixed = [jobs[0], Job { point: Point { condition: Condition { voltage: 1.2, temperature: 25.0 }, ..jobs[1].point }, ..jobs[1] }];
-        assert!(render(&input, &mixed).is_err());
+        // a second condition gets slots of its own, after the first, with its supply and temperature set once
+        let cold = Condition { voltage: 1.2, temperature: -40.0 };
+        let mixed = [jobs[0], Job { point: Point { condition: cold, ..jobs[1].point }, ..jobs[1] }, Job { point: Point { condition: cold, ..jobs[0].point }, ..jobs[0] }];
+        let deck = render(&input, &mixed).unwrap();
+        assert_eq!(deck.slots, [vec![Some(0), None], vec![None, Some(1)], vec![Some(2), None]]);
+        assert_eq!(deck.text.matches("alter vvpwr dc=").count(), 2);
+        assert!(deck.text.contains("option temp=-40\nalter vvpwr dc=1.2"));
+        assert!(deck.text.contains("alter @v1f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]"));
 
         // an estimated window ends the slot early, with the point's own time step
         let short = Job { end: Some(0.4e-9), ..jobs[2] };

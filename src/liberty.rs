@@ -302,6 +302,7 @@ delay = "delay"
             arcs: arcs.iter().map(|a| a.arc.clone()).collect(),
             area: 3.75,
             notes: Vec::new(),
+            kit_unconditioned: Vec::new(),
         };
         let cell = CellCorner {
             cell: "test_nand2".into(),
@@ -315,6 +316,7 @@ delay = "delay"
             elapsed_seconds: 0.0,
             kit_grid: (vec![0.01, 1.5], vec![0.0005, 0.13]),
             refinement: Vec::new(),
+            simulated_points: 0,
         };
         write(&Library { config: &config, corner: &corner, thresholds, cells: vec![(&plan, &cell)], header_comment: Vec::new() })
     }
