@@ -155,6 +155,23 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
         slew_upper_fall: library.slew_upper_threshold_pct_fall,
         slew_derate: library.slew_derate_from_library,
     };
+    // liberty-db leaves a field at its default where the number does not parse, so each is read again from the text
+    for (name, value) in [
+        ("input_threshold_pct_rise", thresholds.input_rise),
+        ("input_threshold_pct_fall", thresholds.input_fall),
+        ("output_threshold_pct_rise", thresholds.output_rise),
+        ("output_threshold_pct_fall", thresholds.output_fall),
+        ("slew_lower_threshold_pct_rise", thresholds.slew_lower_rise),
+        ("slew_upper_threshold_pct_rise", thresholds.slew_upper_rise),
+        ("slew_lower_threshold_pct_fall", thresholds.slew_lower_fall),
+        ("slew_upper_threshold_pct_fall", thresholds.slew_upper_fall),
+        ("slew_derate_from_library", thresholds.slew_derate),
+    ] {
+        let written = header_number(text, name)?;
+        if (written - value).abs() > 1e-9 * written.abs().max(1.0) {
+            bail!("{name} is {written} in the text and {value} as parsed");
+        }
+    }
     let condition = library
         .operating_conditions
         .iter()
@@ -193,6 +210,19 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
         temperature: condition.temperature,
         cells: found,
     })
+}
+
+/// A library-level number attribute as written, `name : value ;`; a missing or unreadable one is an error.
+fn header_number(text: &str, name: &str) -> Result<f64> {
+    for line in text.lines() {
+        let Some((key, value)) = line.split_once(':') else { continue };
+        if key.trim() != name {
+            continue;
+        }
+        let value = value.trim().trim_end_matches(';').trim();
+        return value.parse().with_context(|| format!("{name} : \"{value}\" is not a number"));
+    }
+    bail!("the library has no {name}")
 }
 
 pub fn lef_area(text: &str, cell: &str) -> Result<f64> {
@@ -240,12 +270,13 @@ mod tests {
     }
 
     #[test]
-    #[ignore = "liberty-db stores a simple attribute whose number does not parse as an undefined attribute and \
-                leaves the field at its default (1.0 here), and read_corner does not check for that"]
-    fn garbled_header_number_is_an_error() {
+    fn garbled_or_missing_header_number_is_an_error() {
         let text = TWO_AXES.replace("slew_derate_from_library : 0.75;", "slew_derate_from_library : 0.7.5;");
         assert_ne!(text, TWO_AXES);
         assert!(two_axes(&text).is_err(), "a garbled slew_derate_from_library was read");
+        let text = TWO_AXES.replace("slew_derate_from_library : 0.75;", "");
+        assert_ne!(text, TWO_AXES);
+        assert!(two_axes(&text).is_err(), "a missing slew_derate_from_library was read as its default");
     }
 
     #[test]
