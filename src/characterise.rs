@@ -21,6 +21,8 @@ pub struct CellPlan {
     pub arcs: Vec<Arc>,
     pub area: f64,
     pub notes: Vec<String>,
+    /// (related pin, pin) with several discovered arcs, which the kit writes as one arc with no `when`
+    pub kit_unconditioned: Vec<(String, String)>,
 }
 
 #[derive(Debug, Clone)]
@@ -101,6 +103,16 @@ pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCe
             }
         }
     }
+    for pin in &kit_cell.pins {
+        let listed = match pin.direction.as_str() {
+            "input" => &cell.inputs,
+            "output" => &cell.outputs,
+            _ => continue,
+        };
+        if !listed.contains(&pin.name) {
+            bail!("cell {}: the kit's {} {} is not in the configuration", cell.name, pin.direction, pin.name);
+        }
+    }
 
     let mut function = BTreeMap::new();
     let mut arcs = Vec::new();
@@ -126,8 +138,15 @@ pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCe
             }
         }
     }
+
+    let kit_unconditioned = kit_cell
+        .unconditioned
+        .iter()
+        .filter(|(related, pin)| arcs.iter().filter(|arc| !arc.user && &arc.related_pin == related && &arc.pin == pin).count() > 1)
+        .cloned()
+        .collect();
     let area = kit.area(&cell.name)?;
-    Ok(CellPlan { config: cell.clone(), netlist, function, arcs, area, notes })
+    Ok(CellPlan { config: cell.clone(), netlist, function, arcs, area, notes, kit_unconditioned })
 }
 
 /// The grid of a direct corner: the kit's grid of that cell at that corner, or the template's values.

@@ -1,7 +1,10 @@
 // The shipped kit: Liberty headers, grids, functions, LEF areas and netlists
 
+use crate::logic::{self, Expr};
 use anyhow::{Context, Result, bail};
-use std::collections::BTreeMap;
+use liberty_db::timing::{ArcCombinational, TimingType};
+use std::cmp::Ordering;
+use std::collections::{BTreeMap, BTreeSet};
 use std::io::Read;
 use std::path::PathBuf;
 
@@ -51,6 +54,8 @@ pub struct KitCell {
     pub pins: Vec<KitPin>,
     /// (index_1, index_2) of each output's delay tables
     pub grids: BTreeMap<String, (Vec<f64>, Vec<f64>)>,
+    /// (related pin, pin) of combinational arcs that the kit gives no `when` although the input has several sensitising states
+    pub unconditioned: BTreeSet<(String, String)>,
 }
 
 #[derive(Debug, Clone)]
@@ -114,6 +119,46 @@ impl Kit {
         read_corner(&text, corner, cells).with_context(|| format!("in {}", path.display()))
     }
 
+    /// Every cell name in the kit's Liberty of a corner.
+    pub fn cell_names(&self, corner: &str) -> Result<Vec<String>> {
+        let path = self.liberty_path(corner);
+        let library = parse(&read_text(&path)?).with_context(|| format!("in {}", path.display()))?;
+        Ok(library.cell.iter().map(|cell| cell.name.clone()).collect())
+    }
+
+    /// The other library of the pair, whose cells have the same names after the library prefix.
+    pub fn twin(&self) -> Kit {
+        let library = if self.library == "sky130_fd_sc_hd" { "sky130_fd_sc_hdll" } else { "sky130_fd_sc_hd" };
+        Kit { library: library.to_string(), pdk_root: self.pdk_root.clone() }
+    }
+
+    /// The sibling that stands in for a cell which this library lacks, and a note that says so.
+    pub fn stand_in(&self, corner: &str, cell: &str, listed: &[String]) -> Result<(String, String)> {
+        let prefix = format!("{}__", self.library);
+        let Some(short) = cell.strip_prefix(&prefix) else {
+            bail!("cell {cell} is not a {} cell", self.library);
+        };
+        let family = short.rsplit_once('_').map_or(short, |(family, _)| family);
+        let Some(sibling) = nearest_sibling(cell, listed) else {
+            bail!("cell {cell} is not in the kit's Liberty of {corner}, and no other drive strength of {family} is");
+        };
+
+        // the twin library's own cell of that name, where it has one, fixes the function
+        let twin = self.twin();
+        let twin_cell = format!("{}__{short}", twin.library);
+        if !twin.ships(corner) {
+            bail!("cell {cell}: {sibling} cannot be checked against {twin_cell}, because {} does not ship {corner}", twin.library);
+        }
+        if twin.cell_names(corner)?.contains(&twin_cell) {
+            let wanted = twin.corner(corner, std::slice::from_ref(&twin_cell))?;
+            let found = self.corner(corner, std::slice::from_ref(&sibling))?;
+            same_outputs(&wanted.cells[&twin_cell].pins, &found.cells[&sibling].pins)
+                .with_context(|| format!("cell {cell}: {sibling} cannot stand in for it, as its function differs from {twin_cell}"))?;
+        }
+        let note = format!("{sibling} stands in for {cell}, which the kit lacks (nearest drive strength of {family})");
+        Ok((sibling, note))
+    }
+
     pub fn area(&self, cell: &str) -> Result<f64> {
         let path = self.lef_path();
         let text = std::fs::read_to_string(&path).with_context(|| format!("cannot read {}", path.display()))?;
@@ -133,8 +178,12 @@ pub fn read_text(path: &std::path::Path) -> Result<String> {
     Ok(text)
 }
 
+fn parse(text: &str) -> Result<Library> {
+    Library::parse_lib(text, None).map_err(|error| anyhow::anyhow!("Liberty does not parse: {error:?}"))
+}
+
 pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorner> {
-    let library = Library::parse_lib(text, None).map_err(|error| anyhow::anyhow!("Liberty does not parse: {error:?}"))?;
+    let library = parse(text)?;
     let time = library.time_unit.to_string();
     if !time.contains("1ns") {
         bail!("time_unit is {time}, where Kiln expects 1ns");
@@ -167,14 +216,26 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
             .iter()
             .find(|cell| &cell.name == name)
             .with_context(|| format!("cell {name} is not in the kit's Liberty of {corner}"))?;
+        let inputs: Vec<String> = cell
+            .pin
+            .iter()
+            .filter(|pin| pin.direction.as_ref().is_some_and(|d| d.to_string() == "input"))
+            .map(|pin| pin.name.clone())
+            .collect();
         let mut pins = Vec::new();
         let mut grids = BTreeMap::new();
+        let mut unconditioned = BTreeSet::new();
         for pin in cell.pin.iter() {
             let direction = pin.direction.as_ref().map(|d| d.to_string()).unwrap_or_default();
+            let function = pin.function.as_ref().map(|f| f.to_string());
+            let expr = match &function {
+                Some(text) => Some(Expr::parse(text).with_context(|| format!("cell {name} pin {}", pin.name))?),
+                None => None,
+            };
             pins.push(KitPin {
                 name: pin.name.clone(),
                 direction: direction.clone(),
-                function: pin.function.as_ref().map(|f| f.to_string()),
+                function,
                 three_state: pin.three_state.as_ref().map(|f| f.to_string()),
             });
             for timing in pin.timing.iter() {
@@ -183,9 +244,18 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
                         grids.entry(pin.name.clone()).or_insert((table.index_1.clone(), table.index_2.clone()));
                     }
                 }
+
+                // no timing_type means combinational in Liberty
+                let combinational = matches!(timing.timing_type, None | Some(TimingType::Combinational(ArcCombinational::Combinational(_))));
+                let Some(expr) = expr.as_ref().filter(|_| combinational && timing.when.is_none()) else { continue };
+                for related in timing.related_pin.inner.iter().filter(|related| inputs.contains(related)) {
+                    if logic::discover(&inputs, &pin.name, expr, related)?.len() > 1 {
+                        unconditioned.insert((related.clone(), pin.name.clone()));
+                    }
+                }
             }
         }
-        found.insert(name.clone(), KitCell { pins, grids });
+        found.insert(name.clone(), KitCell { pins, grids, unconditioned });
     }
     Ok(KitCorner {
         thresholds,
@@ -193,6 +263,70 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
         temperature: condition.temperature,
         cells: found,
     })
+}
+
+/// The cell of the same family (the name up to its last `_`) whose drive strength is nearest to
+/// that of `cell`, judged as |ln(drive / requested drive)|.
+pub fn nearest_sibling(cell: &str, cells: &[String]) -> Option<String> {
+    let (family, requested) = split_drive(cell)?;
+    let mut best: Option<(&String, u64)> = None;
+    for name in cells {
+        let Some((other_family, drive)) = split_drive(name) else { continue };
+        if other_family != family {
+            continue;
+        }
+        let nearer = match best {
+            None => true,
+            // equally near: the lower drive strength
+            Some((_, held)) => match distance_order(requested, drive, held) {
+                Ordering::Less => true,
+                Ordering::Equal => drive < held,
+                Ordering::Greater => false,
+            },
+        };
+        if nearer {
+            best = Some((name, drive));
+        }
+    }
+    best.map(|(name, _)| name.clone())
+}
+
+fn split_drive(cell: &str) -> Option<(&str, u64)> {
+    let (family, drive) = cell.rsplit_once('_')?;
+    let drive: u32 = drive.parse().ok().filter(|drive| *drive > 0)?;
+    Some((family, drive as u64))
+}
+
+/// |ln(first / requested)| against |ln(second / requested)|, compared as whole-number ratios so that ties are exact.
+fn distance_order(requested: u64, first: u64, second: u64) -> Ordering {
+    let ratio = |drive: u64| (drive.max(requested), drive.min(requested));
+    let (first_high, first_low) = ratio(first);
+    let (second_high, second_low) = ratio(second);
+    (first_high * second_low).cmp(&(second_high * first_low))
+}
+
+/// Checks that a stand-in has the outputs and output functions of the cell that it replaces.
+pub fn same_outputs(wanted: &[KitPin], found: &[KitPin]) -> Result<()> {
+    let outputs = |pins: &[KitPin]| -> BTreeMap<String, Option<String>> {
+        pins.iter().filter(|pin| pin.direction == "output").map(|pin| (pin.name.clone(), pin.function.clone())).collect()
+    };
+    let (wanted, found) = (outputs(wanted), outputs(found));
+    let names = |pins: &BTreeMap<String, Option<String>>| pins.keys().cloned().collect::<Vec<_>>().join(" ");
+    if wanted.keys().ne(found.keys()) {
+        bail!("outputs {} where {} are wanted", names(&found), names(&wanted));
+    }
+    for (pin, function) in &wanted {
+        match (function, &found[pin]) {
+            (Some(first), Some(second)) => {
+                if !logic::equivalent(&Expr::parse(first)?, &Expr::parse(second)?)? {
+                    bail!("output {pin} is \"{second}\" where \"{first}\" is wanted");
+                }
+            }
+            (None, None) => {}
+            _ => bail!("output {pin} has a function in only one of the two cells"),
+        }
+    }
+    Ok(())
 }
 
 pub fn lef_area(text: &str, cell: &str) -> Result<f64> {
@@ -220,6 +354,108 @@ mod tests {
     fn unknown_kit_is_an_error() {
         let message = Kit::new("nokit").unwrap_err().to_string();
         assert!(message.contains("nokit"));
+    }
+
+    fn hd(drives: &[u32]) -> Vec<String> {
+        drives.iter().map(|drive| format!("sky130_fd_sc_hd__nand2_{drive}")).collect()
+    }
+
+    #[test]
+    fn nearest_drive_strength() {
+        let cells = hd(&[1, 2, 4, 8]);
+        assert_eq!(nearest_sibling("sky130_fd_sc_hd__nand2_6", &cells).unwrap(), "sky130_fd_sc_hd__nand2_8");
+        assert_eq!(nearest_sibling("sky130_fd_sc_hd__nand2_3", &cells).unwrap(), "sky130_fd_sc_hd__nand2_4");
+        assert_eq!(nearest_sibling("sky130_fd_sc_hd__nand2_16", &cells).unwrap(), "sky130_fd_sc_hd__nand2_8");
+    }
+
+    #[test]
+    fn nearer_wins_in_both_orders() {
+        // 8 is 1.33 times 6 where 4 is 1.5 times smaller, and 4 and 2 stand to 3 alike, so a linear distance would tie
+        for (requested, near, far) in [(6, 8, 4), (3, 4, 2)] {
+            let wanted = format!("sky130_fd_sc_hd__nand2_{near}");
+            let cell = format!("sky130_fd_sc_hd__nand2_{requested}");
+            assert_eq!(nearest_sibling(&cell, &hd(&[near, far])).unwrap(), wanted);
+            assert_eq!(nearest_sibling(&cell, &hd(&[far, near])).unwrap(), wanted);
+        }
+    }
+
+    #[test]
+    fn tie_takes_the_lower_drive() {
+        for (requested, low, high) in [(4, 2, 8), (6, 3, 12)] {
+            let wanted = format!("sky130_fd_sc_hd__nand2_{low}");
+            let cell = format!("sky130_fd_sc_hd__nand2_{requested}");
+            assert_eq!(nearest_sibling(&cell, &hd(&[low, high])).unwrap(), wanted);
+            assert_eq!(nearest_sibling(&cell, &hd(&[high, low])).unwrap(), wanted);
+        }
+    }
+
+    #[test]
+    fn no_sibling() {
+        let others: Vec<String> =
+            ["sky130_fd_sc_hd__nand2b_4", "sky130_fd_sc_hd__nand3_4", "sky130_fd_sc_hd__a21oi_2", "sky130_fd_sc_hd__nand2_x"]
+                .iter()
+                .map(|name| name.to_string())
+                .collect();
+        assert!(nearest_sibling("sky130_fd_sc_hd__nand2_6", &others).is_none());
+        assert!(nearest_sibling("sky130_fd_sc_hd__nand2", &hd(&[1, 2])).is_none());
+    }
+
+    #[test]
+    fn empty_list() {
+        assert!(nearest_sibling("sky130_fd_sc_hd__nand2_6", &[]).is_none());
+    }
+
+    fn pins(list: &[(&str, &str, Option<&str>)]) -> Vec<KitPin> {
+        list.iter()
+            .map(|(name, direction, function)| KitPin {
+                name: name.to_string(),
+                direction: direction.to_string(),
+                function: function.map(str::to_string),
+                three_state: None,
+            })
+            .collect()
+    }
+
+    #[test]
+    fn stand_in_outputs() {
+        let nand = pins(&[("A", "input", None), ("B", "input", None), ("Y", "output", Some("(!A) | (!B)"))]);
+        let written_otherwise = pins(&[("A", "input", None), ("B", "input", None), ("Y", "output", Some("!(A&B)"))]);
+        let nor = pins(&[("A", "input", None), ("B", "input", None), ("Y", "output", Some("(!A&!B)"))]);
+        let other_output = pins(&[("A", "input", None), ("B", "input", None), ("X", "output", Some("(!A) | (!B)"))]);
+        assert!(same_outputs(&nand, &written_otherwise).is_ok());
+        assert!(same_outputs(&nand, &nor).is_err());
+        assert!(same_outputs(&nor, &nand).is_err());
+        assert!(same_outputs(&nand, &other_output).is_err());
+        assert!(same_outputs(&nand, &pins(&[("A", "input", None)])).is_err());
+    }
+
+    #[test]
+    fn kit_unconditioned_pairs() {
+        // a made-up library: B1 has three states and no when, A1 one state and no when, and A2 has its when
+        let text = r#"library (test) {
+    time_unit : "1ns";
+    capacitive_load_unit (1.0, "pf");
+    operating_conditions ("tt") { voltage : 1.8; temperature : 25; process : 1; }
+    cell ("test__a21oi_1") {
+        pin ("A1") { direction : "input"; }
+        pin ("A2") { direction : "input"; }
+        pin ("B1") { direction : "input"; }
+        pin ("Y") {
+            direction : "output";
+            function : "(!A1&!B1) | (!A2&!B1)";
+            timing () { related_pin : "A1"; timing_sense : "negative_unate"; timing_type : "combinational"; }
+            timing () { related_pin : "A2"; timing_sense : "negative_unate"; timing_type : "combinational"; when : "(A1&!B1)"; }
+            timing () { related_pin : "B1"; timing_sense : "negative_unate"; timing_type : "combinational"; }
+        }
+    }
+}
+"#;
+        let corner = read_corner(text, "tt", &["test__a21oi_1".to_string()]).unwrap();
+        let pairs: Vec<(String, String)> = corner.cells["test__a21oi_1"].unconditioned.iter().cloned().collect();
+        assert_eq!(pairs, [("B1".to_string(), "Y".to_string())]);
+
+        let conditioned = text.replace(r#"related_pin : "B1"; timing_sense : "negative_unate"; timing_type : "combinational";"#, r#"related_pin : "B1"; timing_sense : "negative_unate"; timing_type : "combinational"; when : "(!A1&!A2)";"#);
+        assert!(read_corner(&conditioned, "tt", &["test__a21oi_1".to_string()]).unwrap().cells["test__a21oi_1"].unconditioned.is_empty());
     }
 
     #[test]

@@ -243,6 +243,10 @@ pub fn discover(inputs: &[String], pin: &str, function: &Expr, related: &str) ->
             let mut used = Vec::new();
             function.variables(&mut used);
             let side: Vec<(String, bool)> = side.into_iter().filter(|(name, _)| used.contains(name)).collect();
+            // states that differ only in pins the function does not read are one arc
+            if arcs.iter().any(|arc: &Arc| arc.side == side) {
+                continue;
+            }
             arcs.push(Arc {
                 related_pin: related.to_string(),
                 pin: pin.to_string(),
@@ -254,6 +258,23 @@ pub fn discover(inputs: &[String], pin: &str, function: &Expr, related: &str) ->
         }
     }
     Ok(arcs)
+}
+
+/// True where two functions agree in every state of the pins that either reads.
+pub fn equivalent(first: &Expr, second: &Expr) -> Result<bool> {
+    let mut pins = Vec::new();
+    first.variables(&mut pins);
+    second.variables(&mut pins);
+    if pins.len() > 16 {
+        bail!("{} pins are too many to compare functions by truth table", pins.len());
+    }
+    for code in 0..(1u32 << pins.len()) {
+        let state: BTreeMap<String, bool> = pins.iter().enumerate().map(|(index, pin)| (pin.clone(), code & (1 << index) != 0)).collect();
+        if first.eval(&state)? != second.eval(&state)? {
+            return Ok(false);
+        }
+    }
+    Ok(true)
 }
 
 /// The sense of an input over all its states: unate where every state agrees.
@@ -336,6 +357,64 @@ mod tests {
         assert_eq!(combined_sense(&refs), Sense::NonUnate);
         assert_eq!(arcs[0].sense(), Sense::NegativeUnate);
         assert_eq!(arcs[1].sense(), Sense::PositiveUnate);
+    }
+
+    /// (when, sense) of every state of one input, in discovery order
+    fn states(arcs: &[Arc]) -> Vec<(String, Sense)> {
+        arcs.iter().map(|arc| (arc.when.clone().unwrap_or_default(), arc.sense())).collect()
+    }
+
+    fn state(when: &str, sense: Sense) -> (String, Sense) {
+        (when.to_string(), sense)
+    }
+
+    #[test]
+    fn mux2_arcs() {
+        // function of X in the hd and hdll Liberty of mux2_1
+        let function = Expr::parse("(A0&!S) | (A1&S)").unwrap();
+        let inputs = names(&["A0", "A1", "S"]);
+        let a0 = discover(&inputs, "X", &function, "A0").unwrap();
+        let a1 = discover(&inputs, "X", &function, "A1").unwrap();
+        let s = discover(&inputs, "X", &function, "S").unwrap();
+        assert_eq!(states(&a0), [state("!A1&!S", Sense::PositiveUnate), state("A1&!S", Sense::PositiveUnate)]);
+        assert_eq!(states(&a1), [state("!A0&S", Sense::PositiveUnate), state("A0&S", Sense::PositiveUnate)]);
+        assert_eq!(states(&s), [state("!A0&A1", Sense::PositiveUnate), state("A0&!A1", Sense::NegativeUnate)]);
+        assert_eq!(combined_sense(&a0.iter().collect::<Vec<_>>()), Sense::PositiveUnate);
+        assert_eq!(combined_sense(&a1.iter().collect::<Vec<_>>()), Sense::PositiveUnate);
+        assert_eq!(combined_sense(&s.iter().collect::<Vec<_>>()), Sense::NonUnate);
+    }
+
+    #[test]
+    fn xor2_arcs() {
+        // function of X in the hd and hdll Liberty of xor2_1
+        let function = Expr::parse("(A&!B) | (!A&B)").unwrap();
+        let inputs = names(&["A", "B"]);
+        let a = discover(&inputs, "X", &function, "A").unwrap();
+        let b = discover(&inputs, "X", &function, "B").unwrap();
+        assert_eq!(states(&a), [state("!B", Sense::PositiveUnate), state("B", Sense::NegativeUnate)]);
+        assert_eq!(states(&b), [state("!A", Sense::PositiveUnate), state("A", Sense::NegativeUnate)]);
+        assert_eq!(combined_sense(&a.iter().collect::<Vec<_>>()), Sense::NonUnate);
+        assert_eq!(combined_sense(&b.iter().collect::<Vec<_>>()), Sense::NonUnate);
+    }
+
+    #[test]
+    fn unread_pin_gives_one_arc() {
+        // the function of Z in ebufn_2 does not read the enable TE_B
+        let function = Expr::parse("(A)").unwrap();
+        let arcs = discover(&names(&["A", "TE_B"]), "Z", &function, "A").unwrap();
+        assert_eq!(arcs.len(), 1);
+        assert!(arcs[0].when.is_none());
+        assert!(discover(&names(&["A", "TE_B"]), "Z", &function, "TE_B").unwrap().is_empty());
+    }
+
+    #[test]
+    fn equivalent_functions() {
+        let parse = |text: &str| Expr::parse(text).unwrap();
+        assert!(equivalent(&parse("(!A) | (!B)"), &parse("!(A&B)")).unwrap());
+        assert!(equivalent(&parse("!(A&B)"), &parse("(!A) | (!B)")).unwrap());
+        assert!(!equivalent(&parse("(!A) | (!B)"), &parse("!(A|B)")).unwrap());
+        assert!(!equivalent(&parse("!(A|B)"), &parse("(!A) | (!B)")).unwrap());
+        assert!(!equivalent(&parse("A"), &parse("A&C")).unwrap());
     }
 
     #[test]

@@ -18,6 +18,8 @@ use characterise::{CellCorner, CellPlan, RunContext, Miss};
 use clap::{Parser, Subcommand};
 use config::{Config, Method};
 use rayon::prelude::*;
+use std::collections::{BTreeMap, BTreeSet};
+use std::fmt::Write;
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -34,6 +36,8 @@ struct Cli {
 enum Command {
     /// every step in order, for every corner of the configuration
     Run { config: PathBuf },
+    /// print every cell's notes and arcs as planned, with no simulation
+    Plan { config: PathBuf },
     /// characterise only, filling the cache
     Char {
         config: PathBuf,
@@ -79,17 +83,82 @@ impl Flow {
 
 fn set_up(path: &Path, build: &Path) -> Result<Flow> {
     // set parameters
-    let config = Config::load(path)?;
+    let mut config = Config::load(path)?;
     let kit = kit::Kit::new(&config.library.kit).with_context(|| format!("{}: library.kit", path.display()))?;
+    let stand_ins = stand_in_cells(&mut config, &kit).with_context(|| format!("{}: cell", path.display()))?;
     let names: Vec<String> = config.cell.iter().map(|c| c.name.clone()).collect();
     let header = kit.corner(&config.library.header_corner, &names).with_context(|| format!("{}: library.header_corner", path.display()))?;
 
     // load netlists
     let mut plans = Vec::new();
     for cell in &config.cell {
-        plans.push(characterise::plan_cell(&config, &kit, cell, &header.cells[&cell.name])?);
+        let plan = characterise::plan_cell(&config, &kit, cell, &header.cells[&cell.name]);
+        let plan = match stand_ins.get(&cell.name) {
+            Some(note) => {
+                let mut plan = plan.context(note.clone())?;
+                plan.notes.insert(0, note.clone());
+                plan
+            }
+            None => plan?,
+        };
+        plans.push(plan);
     }
     Ok(Flow { thresholds: header.thresholds.clone(), config, kit, plans, build: build.to_path_buf() })
+}
+
+/// Puts the nearest sibling in place of every cell that the kit lacks, and returns the notes by the sibling's name.
+fn stand_in_cells(config: &mut Config, kit: &kit::Kit) -> Result<BTreeMap<String, String>> {
+    let corner = config.library.header_corner.clone();
+    let listed = kit.cell_names(&corner)?;
+    let mut notes = BTreeMap::new();
+    for index in 0..config.cell.len() {
+        let requested = config.cell[index].name.clone();
+        if listed.contains(&requested) {
+            continue;
+        }
+        let (sibling, note) = kit.stand_in(&corner, &requested, &listed)?;
+
+        // user arcs and supply rules of the requested cell follow it to the sibling
+        config.cell[index].name = sibling.clone();
+        for arc in config.arc.iter_mut().filter(|arc| arc.cell == requested) {
+            arc.cell = sibling.clone();
+        }
+        for rule in config.pin_supply.iter_mut().filter(|rule| rule.cell == requested) {
+            rule.cell = sibling.clone();
+        }
+        notes.insert(sibling, note);
+    }
+
+    let mut seen = BTreeSet::new();
+    for cell in &config.cell {
+        if !seen.insert(&cell.name) {
+            match notes.get(&cell.name) {
+                Some(note) => bail!("cell {} is configured twice: {note}, and it is named as well", cell.name),
+                None => bail!("cell {} is configured twice", cell.name),
+            }
+        }
+    }
+    Ok(notes)
+}
+
+/// Every cell's notes, arcs and kit unconditioned pairs, one item a line and fields two spaces apart.
+fn plan_text(flow: &Flow) -> String {
+    let mut out = String::new();
+    for plan in &flow.plans {
+        let _ = writeln!(out, "cell  {}", plan.config.name);
+        for note in &plan.notes {
+            let _ = writeln!(out, "  note  {note}");
+        }
+        for arc in &plan.arcs {
+            let origin = if arc.user { "user" } else { "discovered" };
+            let when = arc.when.as_deref().unwrap_or("always");
+            let _ = writeln!(out, "  arc  {}  {}  {when}  {}  {origin}", arc.related_pin, arc.pin, arc.sense().liberty());
+        }
+        for (related, pin) in &plan.kit_unconditioned {
+            let _ = writeln!(out, "  kit unconditioned  {related}  {pin}");
+        }
+    }
+    out
 }
 
 fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache_only: bool) -> Result<Vec<CellCorner>> {
@@ -215,6 +284,10 @@ fn run(cli: Cli) -> Result<()> {
             let misses = write_all(&flow, &results)?;
             print_misses(&misses);
         }
+        Command::Plan { config } => {
+            let flow = set_up(config, &cli.build)?;
+            print!("{}", plan_text(&flow));
+        }
         Command::Char { config, cell, corner } => {
             let flow = set_up(config, &cli.build)?;
             let results = characterise_all(&flow, cell.as_deref(), corner.as_deref(), false)?;
@@ -253,7 +326,8 @@ fn run(cli: Cli) -> Result<()> {
                 .map(|c| c.name.clone())
                 .collect();
             let run = run_name(config);
-            let text = report::kit_report(config, &flow.config.library.name, signoff, &corners, &run)?;
+            let notes: Vec<String> = flow.plans.iter().flat_map(|plan| plan.notes.iter().cloned()).collect();
+            let text = report::kit_report(config, &flow.config.library.name, signoff, &corners, &run, &notes)?;
             std::fs::create_dir_all(reports)?;
             let path = reports.join(format!("kit_{}.md", flow.stem()));
             std::fs::write(&path, text)?;

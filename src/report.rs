@@ -122,11 +122,18 @@ pub fn summarise(rows: &[Reference]) -> Result<Vec<Summary>> {
 }
 
 /// The kit report of one library: every corner that signoff wrote a reference CSV for.
-pub fn kit_report(config: &Path, library: &str, signoff: &Path, corners: &[String], run: &str) -> Result<String> {
+pub fn kit_report(config: &Path, library: &str, signoff: &Path, corners: &[String], run: &str, notes: &[String]) -> Result<String> {
     let mut out = String::new();
     let _ = writeln!(out, "# {library} against the kit's tables\n");
     let _ = writeln!(out, "Made by `kiln compare {}` from signoff's reference tables in `{}` ({run}).", config.display(), signoff.display());
     let _ = writeln!(out, "The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.\n");
+    if !notes.is_empty() {
+        let _ = writeln!(out, "## Notes\n");
+        for note in notes {
+            let _ = writeln!(out, "- {note}");
+        }
+        let _ = writeln!(out);
+    }
     for corner in corners {
         let path = signoff.join("models").join(format!("reference.{corner}.csv"));
         let text = std::fs::read_to_string(&path).with_context(|| format!("signoff wrote no {}; run signoff first", path.display()))?;
@@ -198,6 +205,24 @@ sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_rise,0 0,90,100
         assert_eq!(bins[6].1, 1);
         assert_eq!(bins[10].1, 1);
         assert_eq!(bins.last().unwrap().1, 1);
+    }
+
+    #[test]
+    fn notes_near_the_top() {
+        let signoff = std::env::temp_dir().join(format!("kiln-report-{}", std::process::id()));
+        std::fs::create_dir_all(signoff.join("models")).unwrap();
+        std::fs::write(signoff.join("models/reference.tt_025C_1v80.csv"), CSV).unwrap();
+        let corners = ["tt_025C_1v80".to_string()];
+        let note = "sky130_fd_sc_hd__nand2_8 stands in for sky130_fd_sc_hd__nand2_6, which the kit lacks (nearest drive strength of nand2)";
+        let report = |notes: &[String]| kit_report(Path::new("hd.toml"), "kiln_hd", &signoff, &corners, "run", notes).unwrap();
+        let with_note = report(&[note.to_string()]);
+        let without = report(&[]);
+        std::fs::remove_dir_all(&signoff).unwrap();
+
+        let notes_at = with_note.find("## Notes\n\n").expect("no Notes section");
+        assert!(notes_at < with_note.find("## tt_025C_1v80").unwrap());
+        assert!(with_note.contains(&format!("- {note}\n")));
+        assert!(!without.contains("## Notes"));
     }
 
     #[test]

@@ -78,6 +78,7 @@ Each signoff configuration includes the specification's locked limits (`signoff/
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/` |
 | `kiln run CONFIG` | every step in order, for every corner of the configuration |
+| `kiln plan CONFIG` | prints every cell as set up, with its notes, its arcs and the pin pairs that the kit leaves unconditioned, and runs no simulation |
 | `kiln char CONFIG` | characterisation only, filling the cache |
 | `kiln write CONFIG` | writes Liberty from the cache with no simulation |
 | `kiln misses CONFIG [--pending FILE]` | prints the cells, arcs and corners that miss, with their measured error, and checks that each stands in FILE as `kiln:miss:CELL/CORNER/ARC` |
