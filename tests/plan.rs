@@ -150,3 +150,10 @@ fn kit_unconditioned_pairs_of_the_release_set() {
     assert_eq!(pairs("configs/full/hd.toml"), ["a21oi_2 B1 Y", "mux2_1 A0 X", "mux2_1 A1 X", "xor2_1 A X", "xor2_1 B X"]);
     assert!(pairs("configs/full/hdll.toml").is_empty());
 }
+
+#[test]
+fn stand_in_pins_must_match_the_configuration() {
+    let message = failure(&standin_case("hd_nand2_6_one_input.toml"), &pdk_root());
+    assert!(message.contains("sky130_fd_sc_hd__nand2_8 stands in for sky130_fd_sc_hd__nand2_6"), "{message}");
+    assert!(message.contains("the kit's input B is not in the configuration"), "{message}");
+}
