@@ -77,7 +77,7 @@ fn hd_nand2_6_has_a_stand_in() {
 #[test]
 fn no_sibling_is_an_error() {
     let message = failure(&standin_case("hd_nand7_6.toml"), &pdk_root());
-    assert!(message.contains("cell sky130_fd_sc_hd__nand7_6 is not in the kit's Liberty"), "{message}");
+    assert!(message.contains("cell sky130_fd_sc_hd__nand7_6 is not in the kit's Liberty of tt_025C_1v80, and no other drive strength of nand7 is"), "{message}");
 }
 
 #[test]
