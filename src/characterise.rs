@@ -22,7 +22,7 @@ pub struct CellPlan {
     pub arcs: Vec<Arc>,
     pub area: f64,
     pub notes: Vec<String>,
-    /// pin pairs for which the kit ships a timing group with no `when`
+    /// (related pin, pin) with several arcs, which the kit writes as one arc with no `when`
     pub kit_unconditioned: Vec<(String, String)>,
 }
 
@@ -106,6 +106,16 @@ pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCe
             }
         }
     }
+    for pin in &kit_cell.pins {
+        let listed = match pin.direction.as_str() {
+            "input" => &cell.inputs,
+            "output" => &cell.outputs,
+            _ => continue,
+        };
+        if !listed.contains(&pin.name) {
+            bail!("cell {}: the kit's {} {} is not in the configuration", cell.name, pin.direction, pin.name);
+        }
+    }
 
     let mut function = BTreeMap::new();
     let mut arcs = Vec::new();
@@ -131,8 +141,15 @@ pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCe
             }
         }
     }
+
+    let kit_unconditioned = kit_cell
+        .unconditioned
+        .iter()
+        .filter(|(related, pin)| arcs.iter().filter(|arc| &arc.related_pin == related && &arc.pin == pin).count() > 1)
+        .cloned()
+        .collect();
     let area = kit.area(&cell.name)?;
-    Ok(CellPlan { config: cell.clone(), netlist, function, arcs, area, notes, kit_unconditioned: Vec::new() })
+    Ok(CellPlan { config: cell.clone(), netlist, function, arcs, area, notes, kit_unconditioned })
 }
 
 /// The grid of a direct corner: the kit's grid of that cell at that corner, or the template's values.
