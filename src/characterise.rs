@@ -243,13 +243,14 @@ fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, jo
         if result.points.len() != deck.slots.len() || result.points.iter().any(|slot| slot.len() != deck.instances.len()) {
             bail!("deck {deck_name}: the result does not have the deck's slots and instances");
         }
+        // the seconds are those of the run that made the entry, so a cell costs the same from the cache
         if cached {
             record.cached_decks += 1;
         } else {
             record.decks.push(deck_name.clone());
-            record.analysis_seconds += result.analysis_seconds;
-            record.elapsed_seconds += result.elapsed_seconds;
         }
+        record.analysis_seconds += result.analysis_seconds;
+        record.elapsed_seconds += result.elapsed_seconds;
         let mut failed = Vec::new();
         let mut reasons = Vec::new();
         for (slot, measures) in deck.slots.iter().zip(&result.points) {

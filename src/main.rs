@@ -252,27 +252,26 @@ fn write_misses(flow: &Flow, misses: &[Miss]) -> Result<()> {
 }
 
 fn report_time(flow: &Flow, results: &[CellCorner]) -> Result<()> {
-    let mut table = String::from("cell\tcorner\tdecks\tcached\tjobs\tngspice_s\ttransient_s\n");
+    let mut table = String::from("cell\tcorner\tdecks\tjobs\tngspice_s\ttransient_s\n");
     for result in results {
         for line in &result.refinement {
             println!("{} {}: {line}", result.cell, result.corner.name);
         }
         let share = if result.elapsed_seconds > 0.0 { 100.0 * result.analysis_seconds / result.elapsed_seconds } else { 0.0 };
         println!(
-            "{} {}: {} decks run, {:.0} s of ngspice, {share:.0}% of it in transient analysis, {} jobs; {} decks from the cache",
+            "{} {}: {} decks ({} from the cache), {} jobs, {:.0} s of ngspice, {share:.0}% of it in transient analysis",
             result.cell,
             result.corner.name,
-            result.decks.len(),
-            result.elapsed_seconds,
+            result.decks.len() + result.cached_decks,
+            result.cached_decks,
             result.simulated_points,
-            result.cached_decks
+            result.elapsed_seconds
         );
         table.push_str(&format!(
-            "{}\t{}\t{}\t{}\t{}\t{:.1}\t{:.1}\n",
+            "{}\t{}\t{}\t{}\t{:.1}\t{:.1}\n",
             result.cell,
             result.corner.name,
-            result.decks.len(),
-            result.cached_decks,
+            result.decks.len() + result.cached_decks,
             result.simulated_points,
             result.elapsed_seconds,
             result.analysis_seconds
@@ -282,17 +281,13 @@ fn report_time(flow: &Flow, results: &[CellCorner]) -> Result<()> {
     let elapsed: f64 = results.iter().map(|r| r.elapsed_seconds).sum();
     let decks: usize = results.iter().map(|r| r.decks.len()).sum();
     let cached: usize = results.iter().map(|r| r.cached_decks).sum();
-    if elapsed > 0.0 {
-        println!("{decks} decks run, {:.0} s of ngspice, {:.0}% of it in transient analysis; {cached} decks from the cache", elapsed, 100.0 * analysis / elapsed);
-    } else {
-        println!("every deck ({cached}) from the cache");
-    }
-    // kept for the report, but only where something ran, so that a run from the cache keeps the figures
-    if elapsed > 0.0 {
-        let path = times_path(flow);
-        std::fs::create_dir_all(path.parent().unwrap())?;
-        std::fs::write(&path, table).with_context(|| format!("cannot write {}", path.display()))?;
-    }
+    println!(
+        "{decks} decks run and {cached} from the cache; {elapsed:.0} s of ngspice in all, {:.0}% of it in transient analysis, as recorded when each deck ran",
+        if elapsed > 0.0 { 100.0 * analysis / elapsed } else { 0.0 }
+    );
+    let path = times_path(flow);
+    std::fs::create_dir_all(path.parent().unwrap())?;
+    std::fs::write(&path, table).with_context(|| format!("cannot write {}", path.display()))?;
     Ok(())
 }
 
