@@ -164,7 +164,7 @@ pub struct Simulation {
 
 impl Default for Simulation {
     fn default() -> Self {
-        Simulation { max_step_ps: 10.0, retries: 2, workers: 0 }
+        Simulation { max_step_ps: 50.0, retries: 2, workers: 0 }
     }
 }
 

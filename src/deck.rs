@@ -115,6 +115,7 @@ struct SlotContext {
     voltage: String,
     temperature: String,
     step: String,
+    max_step: String,
     stop: String,
     jobs: Vec<JobContext>,
 }
@@ -135,22 +136,25 @@ pub fn timing(point: &Point, input: &DeckInput) -> Timing {
     let settle = (0.3e-9 + 6e-9 * point.load / input.load_scale) * supply * point.stretch;
     let first = 0.05e-9;
     let end = first + ramp + settle + ramp;
-    // A tenth of the ramp is needed while the input moves. Over a long settle window a thousandth of
-    // the window is as exact (0.02% on hd a21oi_2 at 1.20 V) and takes far fewer steps.
-    let max_step = (ramp / 10.0).max(settle / 1000.0).min(input.max_step_ps * 1e-12);
-    // A find at the very last time point is out of the interval, so we run a little past it. A stop
-    // time that is a whole number of maximum steps once ended a run with "timestep too small".
-    let stop = end + 4.37 * max_step;
+    let (max_step, stop) = step_and_stop(end, input);
     Timing { first, end, stop, ramp, max_step }
 }
 
-/// Timing of one job: the point's, with the settle window ended where the job's estimate puts it. The
-/// time step stays that of the point, so the estimate changes how long a run lasts and not how finely.
+/// ngspice's truncation-error control sets the time step (gear, trtol 0.15, chgtol 1e-17 in the
+/// deck), so the largest step only keeps it from striding over a whole edge. A find at the very last
+/// time point is out of the interval, so we run a little past the end; a stop time that is a whole
+/// number of maximum steps once ended a run with "timestep too small".
+fn step_and_stop(end: f64, input: &DeckInput) -> (f64, f64) {
+    let max_step = (end / 20.0).min(input.max_step_ps * 1e-12);
+    (max_step, end + 0.437 * max_step)
+}
+
+/// Timing of one job: the point's, with the settle window ended where the job's estimate puts it.
 pub fn job_timing(job: &Job, input: &DeckInput) -> Timing {
     let mut timing = timing(&job.point, input);
     if let Some(end) = job.end {
         timing.end = end.max(timing.first + timing.ramp + 0.02e-9);
-        timing.stop = timing.end + 4.37 * timing.max_step;
+        (timing.max_step, timing.stop) = step_and_stop(timing.end, input);
     }
     timing
 }
@@ -343,7 +347,8 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
             first_of_condition: last_condition != Some(condition),
             voltage: format!("{voltage}"),
             temperature: format!("{}", condition.temperature),
-            step: number(step),
+            step: number(step / 10.0),
+            max_step: number(step),
             stop: number(stop),
             jobs: contexts,
         });
@@ -454,12 +459,15 @@ mod tests {
         assert!(deck.text.contains("option temp=-40\nalter vvpwr dc=1.2"));
         assert!(deck.text.contains("alter @v1f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]"));
 
-        // an estimated window ends the slot early, with the point's own time step
+        // an estimated window ends the slot early, and the largest step follows the window
         let short = Job { end: Some(0.4e-9), ..jobs[2] };
         let deck = render(&input, &[short]).unwrap();
-        let full = timing(&short.point, &input);
         let tran = deck.text.lines().find(|l| l.starts_with("tran ")).unwrap();
-        assert_eq!(tran, format!("tran {} {} 0 {}", number(full.max_step), number(0.4e-9 + 4.37 * full.max_step), number(full.max_step)));
+        assert_eq!(tran, format!("tran {} {} 0 {}", number(1e-12), number(0.4e-9 + 0.437 * 1e-11), number(1e-11)));
+        let wide = DeckInput { max_step_ps: 100.0, title: input.title.clone(), models: input.models.clone(), section: input.section.clone(), cell: input.cell.clone(), ..input };
+        let deck = render(&wide, &[short]).unwrap();
+        let tran = deck.text.lines().find(|l| l.starts_with("tran ")).unwrap();
+        assert_eq!(tran, format!("tran {} {} 0 {}", number(2e-12), number(0.4e-9 + 0.437 * 2e-11), number(2e-11)));
         assert!(deck.text.contains("find v(out0r) at=4.000000000e-10"), "{}", deck.text);
         assert!(render(&input, &[]).is_err());
     }

@@ -3,6 +3,7 @@
 {{ netlist }}
 vvpwr vpwr 0 {{ voltage }}
 vvgnd vgnd 0 0
+.option method=gear trtol=0.15 chgtol=1e-17
 {% for instance in instances %}
 * {{ instance.label }}
 v{{ instance.tag }} in{{ instance.tag }} 0 pwl(0 {{ instance.rest }} 1 {{ instance.rest }})
@@ -23,7 +24,7 @@ alter vvpwr dc={{ slot.voltage }}
 alter c{{ job.tag }} = {{ job.load }}
 alter @v{{ job.tag }}[pwl] = [ {{ job.pwl }} ]
 {% endfor %}
-tran {{ slot.step }} {{ slot.stop }} 0 {{ slot.step }}
+tran {{ slot.step }} {{ slot.stop }} 0 {{ slot.max_step }}
 {% for job in slot.jobs if job.active %}
 meas tran d_{{ job.tag }} trig v(in{{ job.tag }}) val={{ job.input }} {{ job.input_edge }}=1 targ v(out{{ job.tag }}) val={{ job.output }} {{ job.output_edge }}=1
 meas tran t_{{ job.tag }} trig v(out{{ job.tag }}) val={{ job.from }} {{ job.output_edge }}=1 targ v(out{{ job.tag }}) val={{ job.to }} {{ job.output_edge }}=1
