@@ -7,7 +7,7 @@ KILN := $(CARGO_TARGET_DIR)/release/kiln
 LIBRARIES := hdll hd
 SIGNOFF_RUNS := $(LIBRARIES:%=signoff-%)
 
-.PHONY: all build run liberty liberty-hdll liberty-hd test mapping misses signoff $(SIGNOFF_RUNS) reports pending clean
+.PHONY: all build run liberty liberty-hdll liberty-hd test mapping misses signoff $(SIGNOFF_RUNS) reports pending full full-hdll full-hd clean
 
 all: build
 
@@ -58,6 +58,22 @@ $(SIGNOFF_RUNS): signoff-%:
 	mkdir -p build/logs
 	signoff run signoff/$*.toml | tee build/logs/signoff-$*.log
 	tail -n 1 build/logs/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
+
+# The release set outside CI: every cell of configs/full at both direct corners, judged by signoff
+# with -D set=full, and its kit reports in reports/full.
+full: build
+	$(MAKE) --no-print-directory -j2 full-hdll full-hd
+	status=0; for lib in build/liberty/*.lib; do yosys/map.sh "$$lib" || status=1; done; exit $$status
+	for library in $(LIBRARIES); do \
+	    mkdir -p build/logs; \
+	    signoff run signoff/$$library.toml -D set=full | tee build/logs/signoff-$$library-full.log; \
+	    tail -n 1 build/logs/signoff-$$library-full.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
+	    $(KILN) compare configs/full/$$library.toml --signoff build/signoff/$$library --reports reports/full; \
+	done
+
+full-hdll full-hd: full-%:
+	$(KILN) run configs/full/$*.toml
+	$(KILN) misses configs/full/$*.toml --pending signoff/pending
 
 pending:
 	@echo

@@ -498,8 +498,8 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
             }
         }
 
-        // decks run side by side; a condition with few points shares a deck rather than load the models again
-        let groups = crate::deck::groups(&jobs, LOAD_COST);
+        // decks run side by side; conditions with few points share a deck rather than load the models again
+        let groups = crate::deck::decks(&jobs, LOAD_COST);
         let count = groups.len();
         let decks: Vec<(String, Vec<Job>)> = groups
             .into_iter()
@@ -701,5 +701,29 @@ mod tests {
             assert_eq!(unit.at(&known, key(condition, 0.1, 0.001)).unwrap(), [0.05, 10.0 * 0.05]);
             assert!(unit.at(&known, key(condition, 0.2, 0.001)).is_err());
         }
+    }
+
+    #[test]
+    fn settle_window_from_the_cell_around_a_point() {
+        // corners of the cell 0.1..0.3 ns by 1..3 fF; the latest crossing is 60 ps, the slowest transition
+        // 40 ps written at derate 0.75, so 30 ps between 20 and 80%
+        let condition = Condition { voltage: 1.8, temperature: 25.0 };
+        let instance = Instance { arc: 0, input_rises: true };
+        let grid = (vec![0.1, 0.3], vec![0.001, 0.003]);
+        let mut known = Known::new();
+        for (slew, load, delay, transition) in [(0.1, 0.001, 0.02, 0.01), (0.1, 0.003, 0.06, 0.04), (0.3, 0.001, 0.03, 0.02), (0.3, 0.003, 0.05, 0.03)] {
+            known.insert((instance, key(condition, slew, load)), EdgePoint { delay, transition, capacitance: 0.002 });
+        }
+        let thresholds = Thresholds::common(0.75);
+        let end = settle_end(&known, instance, condition, &grid, 0.2, 0.002, &thresholds).unwrap();
+        // 50 ps start, half of the 0.2 ns ramp (0.25 ns rail to rail), 60 ps, 5 times 30 ps, 50 ps
+        let expected = 0.05e-9 + 0.125e-9 + 0.06e-9 + 0.15e-9 + 0.05e-9;
+        assert!((end - expected).abs() < 1e-15, "{end:e} against {expected:e}");
+        // a point on the grid's edge takes that edge's values, and one outside or next to a missing corner has none
+        assert!(settle_end(&known, instance, condition, &grid, 0.3, 0.003, &thresholds).is_some());
+        assert!(settle_end(&known, instance, condition, &grid, 0.31, 0.002, &thresholds).is_none());
+        known.remove(&(instance, key(condition, 0.3, 0.003)));
+        assert!(settle_end(&known, instance, condition, &grid, 0.2, 0.002, &thresholds).is_none());
+        assert!(settle_end(&known, Instance { arc: 1, input_rises: true }, condition, &grid, 0.2, 0.002, &thresholds).is_none());
     }
 }

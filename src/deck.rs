@@ -257,6 +257,48 @@ pub fn groups(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
         .collect()
 }
 
+/// Transient work of a deck: its slots times its instances.
+fn work(jobs: &[Job]) -> usize {
+    let mut points: Vec<Point> = Vec::new();
+    let mut instances: Vec<Instance> = Vec::new();
+    for job in jobs {
+        if !points.contains(&job.point) {
+            points.push(job.point);
+        }
+        if !instances.contains(&job.instance) {
+            instances.push(job.instance);
+        }
+    }
+    points.len() * instances.len()
+}
+
+/// Decks of one pass: each condition's jobs grouped apart, so that conditions run side by side, and
+/// the decks whose work is less than a model load put together into one.
+pub fn decks(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
+    let mut conditions: Vec<Condition> = Vec::new();
+    for job in jobs {
+        if !conditions.contains(&job.point.condition) {
+            conditions.push(job.point.condition);
+        }
+    }
+    let mut large = Vec::new();
+    let mut small: Vec<Job> = Vec::new();
+    for condition in conditions {
+        let here: Vec<Job> = jobs.iter().filter(|j| j.point.condition == condition).copied().collect();
+        for group in groups(&here, load_cost) {
+            if work(&group) < load_cost {
+                small.extend(group);
+            } else {
+                large.push(group);
+            }
+        }
+    }
+    if !small.is_empty() {
+        large.push(small);
+    }
+    large
+}
+
 pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
     let Some(first_job) = jobs.first() else {
         bail!("deck {} has no jobs", input.title);
@@ -498,6 +540,28 @@ mod tests {
         // where loading the models costs more than idling, one deck takes all
         assert_eq!(groups(&jobs, 50).len(), 1);
         assert_eq!(groups(&jobs, 5).iter().map(Vec::len).sum::<usize>(), jobs.len());
+    }
+
+    #[test]
+    fn conditions_apart_unless_small() {
+        let cold = Condition { voltage: 1.2, temperature: -40.0 };
+        let jobs_at = |condition: Condition, count: usize| -> Vec<Job> {
+            (0..count)
+                .map(|k| Job { instance: Instance { arc: 0, input_rises: true }, point: Point { condition, ..point(0.1, 0.001 * (k + 1) as f64) }, end: None })
+                .collect()
+        };
+        let warm = Condition { voltage: 1.8, temperature: 25.0 };
+        let large: Vec<Job> = jobs_at(warm, 40).into_iter().chain(jobs_at(cold, 40)).collect();
+        let split = decks(&large, 30);
+        assert_eq!(split.len(), 2);
+        assert!(split.iter().all(|deck| deck.iter().all(|j| j.point.condition == deck[0].point.condition)));
+        // 10 slots each, below a load of 30: one deck for both
+        let small: Vec<Job> = jobs_at(warm, 10).into_iter().chain(jobs_at(cold, 10)).collect();
+        assert_eq!(decks(&small, 30).len(), 1);
+        assert_eq!(decks(&small, 30)[0].len(), 20);
+        // one large and one small: each its own
+        let mixed: Vec<Job> = jobs_at(warm, 40).into_iter().chain(jobs_at(cold, 10)).collect();
+        assert_eq!(decks(&mixed, 30).len(), 2);
     }
 
     #[test]

@@ -252,7 +252,7 @@ fn write_misses(flow: &Flow, misses: &[Miss]) -> Result<()> {
 }
 
 fn report_time(flow: &Flow, results: &[CellCorner]) -> Result<()> {
-    let mut table = String::from("cell\tcorner\tdecks\tjobs\tngspice_s\ttransient_s\n");
+    let mut table = format!("{}\n", report::TIMES_HEADER);
     for result in results {
         for line in &result.refinement {
             println!("{} {}: {line}", result.cell, result.corner.name);
@@ -355,7 +355,10 @@ fn run(cli: Cli) -> Result<()> {
                 .collect();
             let run = run_name(config);
             let notes: Vec<String> = flow.plans.iter().flat_map(|plan| plan.notes.iter().cloned()).collect();
-            let text = report::kit_report(config, &flow.config.library.name, signoff, &corners, &run, &notes)?;
+            let times_file = times_path(&flow);
+            let times_text = std::fs::read_to_string(&times_file).with_context(|| format!("no ngspice times at {}; run kiln run first", times_file.display()))?;
+            let times = report::read_times(&times_text, &times_file.display().to_string())?;
+            let text = report::kit_report(config, &flow.config.library.name, signoff, &corners, &run, &notes, &times)?;
             std::fs::create_dir_all(reports)?;
             let path = reports.join(format!("kit_{}.md", flow.stem()));
             std::fs::write(&path, text)?;

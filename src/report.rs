@@ -122,7 +122,7 @@ pub fn summarise(rows: &[Reference]) -> Result<Vec<Summary>> {
 }
 
 /// The kit report of one library: every corner that signoff wrote a reference CSV for.
-pub fn kit_report(config: &Path, library: &str, signoff: &Path, corners: &[String], run: &str, notes: &[String]) -> Result<String> {
+pub fn kit_report(config: &Path, library: &str, signoff: &Path, corners: &[String], run: &str, notes: &[String], times: &[Time]) -> Result<String> {
     let mut out = String::new();
     let _ = writeln!(out, "# {library} against the kit's tables\n");
     let _ = writeln!(out, "Made by `kiln compare {}` from signoff's reference tables in `{}` ({run}).", config.display(), signoff.display());
@@ -156,8 +156,92 @@ pub fn kit_report(config: &Path, library: &str, signoff: &Path, corners: &[Strin
             let _ = writeln!(out, "| {bin} | {count} |");
         }
         let _ = writeln!(out);
+
+        // each cell apart, with the arcs that signoff compared
+        let mut cells: Vec<&str> = rows.iter().map(|row| row.cell.as_str()).collect();
+        cells.dedup();
+        cells.sort();
+        cells.dedup();
+        let _ = writeln!(out, "By cell:\n");
+        let _ = writeln!(out, "| cell | table | entries | median of the error's size | median error | worst error | worst difference |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|");
+        let mut compared = Vec::new();
+        for cell in &cells {
+            let own: Vec<Reference> = rows.iter().filter(|row| row.cell == *cell).cloned().collect();
+            for summary in summarise(&own)? {
+                let _ = writeln!(
+                    out,
+                    "| {cell} | {} | {} | {:.1}% | {:+.1}% | {:+.1}% | {:+.1} ps |",
+                    summary.table, summary.count, summary.median_abs, summary.bias, summary.worst, summary.worst_ps
+                );
+            }
+            let mut arcs: Vec<String> = Vec::new();
+            for row in &own {
+                let arc = if row.arc.contains('@') { row.arc.clone() } else { format!("{} (no when: the slowest side state)", row.arc) };
+                if !arcs.contains(&arc) {
+                    arcs.push(arc);
+                }
+            }
+            compared.push(format!("- {cell}: {}", arcs.join(", ")));
+        }
+        let _ = writeln!(out, "\nArcs compared with the kit's tables:\n");
+        for line in compared {
+            let _ = writeln!(out, "{line}");
+        }
+        let _ = writeln!(out);
     }
+
+    let _ = writeln!(out, "## ngspice seconds\n");
+    let _ = writeln!(out, "Seconds of ngspice of each cell and corner as recorded when each deck ran, the fit node included, read from the run's `build/times`.\n");
+    let _ = writeln!(out, "| cell | corner | decks | jobs | ngspice | transient analysis |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|");
+    for time in times {
+        let share = if time.ngspice > 0.0 { 100.0 * time.transient / time.ngspice } else { 0.0 };
+        let _ = writeln!(out, "| {} | {} | {} | {} | {:.0} s | {share:.0}% |", time.cell, time.corner, time.decks, time.jobs, time.ngspice);
+    }
+    let total: f64 = times.iter().map(|t| t.ngspice).sum();
+    let _ = writeln!(out, "| all | | {} | {} | {total:.0} s | |", times.iter().map(|t| t.decks).sum::<usize>(), times.iter().map(|t| t.jobs).sum::<usize>());
     Ok(out)
+}
+
+/// ngspice cost of one cell at one corner, one row of the times table that `kiln run` writes.
+#[derive(Debug, Clone, PartialEq)]
+pub struct Time {
+    pub cell: String,
+    pub corner: String,
+    pub decks: usize,
+    pub jobs: usize,
+    pub ngspice: f64,
+    pub transient: f64,
+}
+
+pub const TIMES_HEADER: &str = "cell\tcorner\tdecks\tjobs\tngspice_s\ttransient_s";
+
+pub fn read_times(text: &str, source: &str) -> Result<Vec<Time>> {
+    let mut lines = text.lines();
+    if lines.next().map(str::trim) != Some(TIMES_HEADER) {
+        bail!("{source}: the first line is not \"{TIMES_HEADER}\"");
+    }
+    let mut times = Vec::new();
+    for (number, line) in lines.enumerate() {
+        let fields: Vec<&str> = line.split('\t').collect();
+        let context = || format!("{source}:{}: \"{line}\"", number + 2);
+        if fields.len() != 6 {
+            bail!("{} has {} fields where 6 are expected", context(), fields.len());
+        }
+        times.push(Time {
+            cell: fields[0].to_string(),
+            corner: fields[1].to_string(),
+            decks: fields[2].parse().with_context(context)?,
+            jobs: fields[3].parse().with_context(context)?,
+            ngspice: fields[4].parse().with_context(context)?,
+            transient: fields[5].parse().with_context(context)?,
+        });
+    }
+    if times.is_empty() {
+        bail!("{source} holds no cell");
+    }
+    Ok(times)
 }
 
 #[cfg(test)]
@@ -214,7 +298,8 @@ sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_rise,0 0,90,100
         std::fs::write(signoff.join("models/reference.tt_025C_1v80.csv"), CSV).unwrap();
         let corners = ["tt_025C_1v80".to_string()];
         let note = "sky130_fd_sc_hd__nand2_8 stands in for sky130_fd_sc_hd__nand2_6, which the kit lacks (nearest drive strength of nand2)";
-        let report = |notes: &[String]| kit_report(Path::new("hd.toml"), "kiln_hd", &signoff, &corners, "run", notes).unwrap();
+        let times = read_times(TIMES, "times").unwrap();
+        let report = |notes: &[String]| kit_report(Path::new("hd.toml"), "kiln_hd", &signoff, &corners, "run", notes, &times).unwrap();
         let with_note = report(&[note.to_string()]);
         let without = report(&[]);
         std::fs::remove_dir_all(&signoff).unwrap();
@@ -223,6 +308,32 @@ sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_rise,0 0,90,100
         assert!(notes_at < with_note.find("## tt_025C_1v80").unwrap());
         assert!(with_note.contains(&format!("- {note}\n")));
         assert!(!without.contains("## Notes"));
+    }
+
+    const TIMES: &str = "cell\tcorner\tdecks\tjobs\tngspice_s\ttransient_s\nsky130_fd_sc_hd__a21oi_2\ttt_025C_1v80\t7\t8568\t233.0\t175.0\n";
+
+    #[test]
+    fn cells_arcs_and_seconds() {
+        let signoff = std::env::temp_dir().join(format!("kiln-report-cells-{}", std::process::id()));
+        std::fs::create_dir_all(signoff.join("models")).unwrap();
+        let unconditioned = CSV.lines().nth(1).unwrap().replacen("A1-Y@A2&!B1", "A1-Y", 1);
+        std::fs::write(signoff.join("models/reference.tt_025C_1v80.csv"), format!("{CSV}{unconditioned}\n")).unwrap();
+        let times = read_times(TIMES, "times").unwrap();
+        let text = kit_report(Path::new("hd.toml"), "kiln_hd", &signoff, &["tt_025C_1v80".to_string()], "run", &[], &times).unwrap();
+        std::fs::remove_dir_all(&signoff).unwrap();
+        assert!(text.contains("By cell:"), "{text}");
+        assert!(text.contains("(no when: the slowest side state)"), "{text}");
+        // 233 s at 75% in transient analysis
+        assert!(text.contains("| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 7 | 8568 | 233 s | 75% |"), "{text}");
+    }
+
+    #[test]
+    fn garbled_times_fail() {
+        assert!(read_times("", "t").is_err());
+        assert!(read_times(TIMES_HEADER, "t").is_err());
+        assert!(read_times(&TIMES.replace("233.0", "23x"), "t").is_err());
+        assert!(read_times(&TIMES.replace("\t175.0", ""), "t").is_err());
+        assert_eq!(read_times(TIMES, "t").unwrap()[0].jobs, 8568);
     }
 
     #[test]

@@ -1,0 +1,78 @@
+# The CI sample of sky130_fd_sc_hdll at tt_025C_1v80 alone, which the hd-netlist fault rebuilds
+
+[library]
+name = "kiln_sky130_fd_sc_hdll"
+kit = "sky130_fd_sc_hdll"
+header_corner = "tt_025C_1v80"
+
+[[operating_conditions]]
+name = "tt_025C_1v80"
+process = "tt"
+voltage = 1.80
+temperature = 25
+method = "direct"
+
+# No [fit.tt] here: the check of the tt grid at the slowest fit node runs in the release set (configs/full),
+# because it doubled the cost of the tt corner in CI.
+
+[[supply]]
+name = "VPWR"
+type = "primary_power"
+
+[[supply]]
+name = "VGND"
+type = "primary_ground"
+
+[[pin_supply]]
+cell = "*"
+pin = "*"
+power = "VPWR"
+ground = "VGND"
+
+[[template]]
+name = "delay_a21oi_2"
+index_1 = "kit"
+index_2 = "kit"
+
+[[template]]
+name = "delay_inv_1"
+index_1 = "kit"
+index_2 = "kit"
+
+[[template]]
+name = "delay_nand2_1"
+index_1 = "kit"
+index_2 = "kit"
+
+[[template]]
+name = "delay_buf_8"
+index_1 = "kit"
+index_2 = "kit"
+
+[[cell]]
+name = "sky130_fd_sc_hdll__a21oi_2"
+inputs = ["A1", "A2", "B1"]
+outputs = ["Y"]
+delay = "delay_a21oi_2"
+netlist = "schematic"
+
+[[cell]]
+name = "sky130_fd_sc_hdll__inv_1"
+inputs = ["A"]
+outputs = ["Y"]
+delay = "delay_inv_1"
+netlist = "schematic"
+
+[[cell]]
+name = "sky130_fd_sc_hdll__nand2_1"
+inputs = ["A", "B"]
+outputs = ["Y"]
+delay = "delay_nand2_1"
+netlist = "schematic"
+
+[[cell]]
+name = "sky130_fd_sc_hdll__buf_8"
+inputs = ["A"]
+outputs = ["X"]
+delay = "delay_buf_8"
+netlist = "schematic"
