@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -36,7 +36,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - high
      - The first CI sample costs 49 to 67 minutes on 2 cores once model loading, signoff, the faults and the Rust build are counted.
      - The CI sample is a21oi_2 at six corners in both libraries plus three extracted hdll cells. Decks are grouped per cell, the hd-netlist fault rebuilds one corner, and ``CARGO_TARGET_DIR`` lives under ``build/`` so that fault copies rebuild incrementally.
-     - The time of ``.ci/run`` under ``taskset -c 0,1``, recorded in the README: 28 min 31 s for a21oi_2 in both libraries at the two direct corners. The fitted and extracted corners are not built yet (``kiln:fit``, ``hdll_rc:*``).
+     - The time of ``.ci/run`` under ``taskset -c 0,1``, recorded in the README with its date. The CI sample is now a21oi_2, inv_1, nand2_1 and buf_8 in both libraries at the two direct corners (D2, D4). The fitted and extracted corners are not built yet (``kiln:fit``, ``hdll_rc:*``).
    * - R6
      - medium
      - The ss_n40C_1v44 kit tables reach 5 ns of slew (hd buf_8 reaches 5 ns and 5 pF even at tt), while the plan kept the tt grid at every corner.
@@ -85,8 +85,8 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - T2
      - medium
      - Refinement splits a whole row or column of the grid for one figure of one arc at either condition, so the grids reach 19 by 19 (hdll tt_025C_1v80) and 20 by 20 (hd tt_025C_1v80), against the plan's 80 to 105 entries. The two direct corners took 677 s (hdll) and 1,445 s (hd) of single-threaded ngspice in ``make liberty``, 92% of the plan's budget for all 19 table sets, and fifteen fit nodes on such grids would come to several thousand seconds a library.
-     - None yet, because the fit that would pay the cost is not built. Its issue must refine each table on its own indices or cap the grid and list what still misses.
-     - ``kiln:fit`` in ``signoff/pending`` names the cost. The refinement lines of ``kiln run`` print the grid sizes.
+     - Each output edge of each arc is a table pair refined on its own grid, and only that pair's instances are simulated at its new points (D3).
+     - ``refine::tests`` (points only where a made-up table bends, none on a bilinear one), and the grid of every pair that ``kiln run`` prints.
    * - T3
      - medium
      - The pin charge was integrated over the whole cycle of one instance, so by charge conservation rise equalled fall and the figure did not depend on slew or load. At the middle point of hdll a21oi_2 B1 it was 4.51 fF where the charge during the input ramp is 3.45 to 3.64 fF.
@@ -97,3 +97,28 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - A centre that missed only at the (1.20 V, -40 C) fit node removed the arc from the tt_025C_1v80 file and was listed under tt_025C_1v80. hdll A1 ``fall_transition`` at slew 0.2024 ns and 0.84 fF missed there by 6.0% and 2.71 ps while every tt centre passed.
      - A miss at the fit node is listed under the node's own name (for example ``tt_n40C_1v20``) and leaves the direct corner's file alone.
      - The miss list of ``kiln run``, which ``make misses`` holds against ``signoff/pending``.
+   * - D1
+     - high
+     - The plan's time step (a tenth of the input ramp, at most 10 ps) is too coarse for a fast output. hdll buf_8 ``rise_transition`` at 0.1225 ns and 1.079 fF was written as 18.88 ps where signoff's ngspice gave 15.81 ps (+19.4%). On the pass-0 decks, 102 of 170 transitions of hdll buf_8 at tt_025C_1v80 and 126 of 850 of hdll a21oi_2 at ss_n40C_1v44 lay more than 0.5% and 0.2 ps from a run with a tenth of the step (worst 20% and 6.9%). ngspice's default ``chgtol`` of 1e-14 C is 5.5 fF at 1.8 V, so its truncation-error control never acted on these nodes.
+     - The step is set by ngspice's truncation-error control with gear integration, ``trtol=0.15`` and ``chgtol=1e-17``, and the largest step is a twentieth of the window. On the same decks every delay and transition of a21oi_2 then lay within 0.5% or 0.2 ps of the fine run, and buf_8 all but 3 of 340 figures, in 57% and 92% of the old time.
+     - signoff's arcs check in ``make test`` (158 of 158 hdll items pass where the buf_8 item failed before), and ``deck::tests`` for the step and stop time.
+   * - D2
+     - medium
+     - abc maps onto no library of a21oi_2, inv_1 and buf_8 alone. Its ``&nf`` mapper stops on an assertion (``giaNf.c:1330``) and its ``map`` command reports that it could not match both phases of an AIG node and needs the equivalent of AND2 or NAND2. The specified six cells have no such gate either.
+     - nand2_1 joins inv_1 in the CI sample and the release set of both libraries.
+     - ``make mapping`` in CI on every written library, and ``make full``.
+   * - D3
+     - medium
+     - With one grid a cell, a centre that missed for one figure of one arc added a whole row or column to every arc (T2). hdll a21oi_2 at tt_025C_1v80 ran 14,920 arc-edge points for its two conditions.
+     - Refinement by table pair (T2). The same cell ran 8,344 arc-edge points, with pair grids from 10 by 10 to 18 by 19. Because an idle instance costs as much as a busy one, decks are split where the pairs' points differ (``deck::groups``), and conditions keep decks of their own unless they are small (``deck::decks``).
+     - ``deck::tests`` (slots of one point, idle instances at their starting rail, grouping by cost), ``characterise::tests`` (the slowest state in both orders, the unconditioned arc beside the conditioned ones) and the times that ``kiln run`` prints.
+   * - D4
+     - medium
+     - With the fit node checked at tt_025C_1v80, the CI sample (four cells in each library) came near the 45-minute budget on two cores, because the node at 1.20 V and -40 C costs about twice the corner itself and the fit that uses it is not built yet.
+     - The CI configurations leave out ``[fit.tt]``, so CI refines the tt grids at tt_025C_1v80 alone. The release set keeps the node check. The sample shrank, the method did not.
+     - ``kiln:ci-sample`` in ``signoff/pending``, and the CI time in the README.
+   * - D5
+     - low
+     - liberty-db keeps a library attribute whose number does not parse at its default, so ``slew_derate_from_library : 0.7.5;`` was read as 1.0 with no error.
+     - The nine threshold and derate numbers are read again from the text, and a missing or unreadable one is an error.
+     - ``garbled_or_missing_header_number_is_an_error`` in ``src/kit.rs``.

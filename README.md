@@ -1,6 +1,6 @@
 # Kiln
 
-Kiln re-characterises sky130 standard cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. We need it for supply and temperature points that the shipped sky130_fd_sc_hd and sky130_fd_sc_hdll corners do not cover. The cells are taken in twin pairs, each hdll cell beside the hd cell of the same name: a21oi_2, mux2_1, nand3_4, xor2_1, buf_8 and the three-state ebufn_2.
+Kiln re-characterises sky130 standard cells with ngspice 45 and writes Liberty that OpenSTA and Yosys read. We need it for supply and temperature points that the shipped sky130_fd_sc_hd and sky130_fd_sc_hdll corners do not cover. The cells are taken in twin pairs, each hdll cell beside the hd cell of the same name: a21oi_2, mux2_1, nand3_4, xor2_1, buf_8 and the three-state ebufn_2. inv_1 and nand2_1 are added to both libraries, because abc maps a design onto a library only when it holds an inverter and a two-input NAND (or AND, OR, NOR).
 
 ## Design
 
@@ -8,11 +8,13 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Set parameters.** A configuration such as `configs/hdll.toml` is TOML whose tables come in the order of the slides. Operating conditions (process, voltage, temperature) come first, then the named supplies and the association of pins with supplies, then templates, cells and user arcs. Thresholds, slew derate, units and index grids are not written in the configuration. They are read from the header of the kit's shipped Liberty, so hdll keeps its `slew_derate_from_library` of 0.75 and hd its 1.0.
 
-**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, the grid is the kit's own grid of that cell at that corner. Kiln then simulates the centre of every grid cell and compares it with bilinear interpolation of the table, as OpenSTA looks it up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to the index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike. This runs at every direct corner on that corner's own grid, and the tt grid is also checked at the slowest fit node (1.20 V, -40 C) so that fitted corners keep their margin. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. For hdll a21oi_2 the kit's 7 by 7 grid grows to 19 by 19 at tt_025C_1v80 and to 18 by 17 at ss_n40C_1v44 (`kiln run configs/hdll.toml`, the run recorded in `reports/kit_hdll.md`).
+**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, every table starts on the kit's own grid of that cell at that corner. Each output edge of each arc is a table pair (`cell_rise` with `rise_transition`, `cell_fall` with `fall_transition`) that is refined on its own grid. Kiln simulates the centre of every grid cell of a pair and compares it with bilinear interpolation of the pair's tables, as OpenSTA looks them up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to that pair's index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike, and only that pair's instances are simulated at the new points. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. The check runs at every direct corner on that corner's own grid. In the release set (`configs/full`) the tt grids are also checked at the slowest fit node (1.20 V, -40 C), so that fitted corners keep their margin. The written grids are what each pair needed: hdll a21oi_2 at tt_025C_1v80 ends with pairs from 10 by 10 to 18 by 18 where one grid for the cell grew to 19 by 19, and inv_1 at 19 by 18 for its falling output (the refinement lines that `kiln run` prints).
 
 **Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names, keeping `m`, `w`, `l`, `mult`, `sa`, `sb` and `sd` and dropping the CDL-only `topography`, `area` and `perim`. The device models are loaded once per ngspice process through `libs.tech/combined/sky130.lib.spice`, because loading them costs several seconds. Every run folder gets the kit's start-up file (`libs.tech/combined/spinit`) as `.spiceinit`, which sets `ngbehavior=hsa`, with `set num_threads=1` added. Without the start-up file the same decks gave hdll rising arcs at ss_n40C_1v44 about 9% faster than signoff's ngspice runs. ngspice ignores `OMP_NUM_THREADS`, and without `num_threads` two runs sharing two cores each took eight times as long as one alone.
 
-**Characterise.** Arcs are found from each output's Liberty function, with a `when` condition for every side state in which the input changes the output. A cell marked `unconditioned` gets one arc a related pin instead, whose entries are those of the slowest side state. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair. Decks are rendered from `templates/cell.sp` with one deck per cell, corner, refinement pass and condition. The tt corner and its fit node run as two decks side by side, so the fit node does not lengthen the chain of passes. Every arc has two instances with their own drivers and loads, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state, and one transient measures both edges of every arc at one grid point. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model folder. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in.
+**Characterise.** Arcs are found from each output's Liberty function, with a `when` condition for every side state in which the input changes the output. Where the kit ships a timing group with no `when` for a pin pair that has several side states (hd a21oi_2 B1 to Y, hd mux2_1 and xor2_1 for every input), Kiln writes the unconditioned arc of that pair beside the conditioned ones, so that the kit comparison has a like table. Its entries are those of the slowest side state, with that state's transition. A cell marked `unconditioned` gets only those. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair and no other, as mux2_1 S to X in `configs/full`. A cell that the kit lacks is replaced by the kit cell of the same family and the nearest drive strength, judged by the ratio (hd has no nand2_6, so nand2_8 stands in), and the written library and the report say so.
+
+Every arc edge is its own cell instance with its own driver and load, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state. A deck is rendered from `templates/cell.sp` for one cell, corner and refinement pass. Its transient runs are slots of one grid point each, and an instance that does not need a slot's point holds its input at its starting rail. Because an idle instance costs as much as a busy one, the instances whose points differ most go to decks of their own where that saves more than loading the models again (about 300 instance-slots at tt_025C_1v80), and each condition (the corner, and the fit node where it is checked) gets its own decks unless it has only a few points. ngspice's own truncation-error control sets the time step (gear integration, `trtol=0.15`, `chgtol=1e-17`), with the largest step a twentieth of the window. The plan's fixed step (a tenth of the input ramp, at most 10 ps) put hdll buf_8 `rise_transition` 19% off signoff's ngspice run at 0.1225 ns and 1.1 fF, and 126 of 850 transitions of hdll a21oi_2 at ss_n40C_1v44 more than 0.5% off a run with a tenth of that step. A point added by refinement takes its settle window from the four simulated corners of its grid cell: the latest output crossing plus five of the slowest 20 to 80% times and 50 ps. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model folder. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in. `kiln run` prints the decks, jobs and ngspice seconds of each cell and corner, and keeps them in `build/times/` for the report.
 
 The figures are measured as follows.
 
@@ -22,11 +24,11 @@ The figures are measured as follows.
 | `rise_transition`, `fall_transition` | output time between the slew thresholds, divided by `slew_derate_from_library` |
 | input ramp | a straight ramp whose time between the slew thresholds is the index times `slew_derate_from_library` |
 | `rise_capacitance`, `fall_capacitance` | charge delivered by the input's source while it ramps, over the supply, at the middle slew and load of the kit grid, averaged over the side states |
-| time step | a tenth of the input ramp or a thousandth of the settle window, whichever is larger, and at most 10 ps |
+| time step | ngspice's truncation-error control (gear, `trtol=0.15`, `chgtol=1e-17`), at most a twentieth of the window and at most 50 ps |
 
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
-At present Kiln characterises a21oi_2 in both libraries at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44. The voltage and temperature fit and its four corners (tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30, tt_150C_1v80) are not built yet, and neither are the temperature inversion study, the twin report, the Magic-extracted cells or the other five cells. `signoff/pending` lists each part that is not built, with its reason.
+At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, inv_1 and nand2_1 in both libraries at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44. CI builds a21oi_2, inv_1, nand2_1 and buf_8, and `make full` builds the release set. The voltage and temperature fit and its four corners (tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30, tt_150C_1v80) are not built yet, and neither are ebufn_2, the temperature inversion study, the twin report or the Magic-extracted cells. `signoff/pending` lists each part that is not built, with its reason.
 
 ## Results
 
@@ -44,6 +46,7 @@ Kiln's entries are mostly faster than the kit's, rising outputs most (the hdll `
 ```
 make run     # build Kiln and characterise the hdll sample (configs/hdll.toml)
 make test    # unit tests, both libraries, then signoff on each
+make full    # the release set of both libraries, judged by signoff with -D set=full (outside CI)
 ```
 
 Everything generated goes under `build/`, which git ignores. Kiln runs one ngspice a core, counting the cores as `nproc` does, so a run under `taskset -c 0,1` uses two. A `workers` entry under `[simulation]` in the configuration fixes the number instead.
@@ -61,7 +64,15 @@ Everything generated goes under `build/`, which git ignores. Kiln runs one ngspi
 
 `signoff` judges what Kiln has just written. It reads every Liberty file with OpenSTA and Yosys, simulates delays and slews again in ngspice on and between grid points, and compares the tables with the kit's own. It is configured in `signoff/hdll.toml` and `signoff/hd.toml`, and `make test` runs each of them whole. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and lets CI pass, but it only says that everything that failed stands in `signoff/pending`.
 
-Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2), and `signoff run signoff/hdll.toml -D set=full` takes all six cells from `signoff/hdll.full.toml`. The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, so the fitted corners are left out and listed in `signoff/pending`. The committed samples in `liberty/` (a21oi_2 at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
+Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1 and buf_8), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1). The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, so the fitted corners are left out and listed in `signoff/pending`. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
+
+The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a copy of the project.
+
+| fault | planted in | fails |
+|---|---|---|
+| `previous_corner_supply` | Liberty writer | `liberty:ss_n40C_1v44/conditions` (1.8 V written for 1.44 V) |
+| `kelvin_temperature` | Liberty writer | `liberty:tt_025C_1v80/conditions` (298.15 written for 25) |
+| `hd_netlist_for_hdll` | netlist loading: hd a21oi_2 simulated for hdll a21oi_2, rebuilt at tt_025C_1v80 alone (`tests/cases/faults/hdll_tt.toml`) | `arcs`, on the tables of hdll a21oi_2 against signoff's runs of the hdll netlist |
 
 ## Commands
 
@@ -75,6 +86,7 @@ Each signoff configuration includes the specification's locked limits (`signoff/
 | `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`) |
 | `make reports` | `kiln compare` on both libraries |
 | `make signoff` | `signoff run` on hdll and hd, each of which must end SIGNOFF PASS or SIGNOFF OPEN |
+| `make full` | runs Kiln on `configs/full/hdll.toml` and `configs/full/hd.toml`, maps the test design onto every written library, runs signoff with `-D set=full` and writes the kit reports to `reports/full/` |
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/` |
 | `kiln run CONFIG` | every step in order, for every corner of the configuration |
@@ -82,7 +94,7 @@ Each signoff configuration includes the specification's locked limits (`signoff/
 | `kiln char CONFIG` | characterisation only, filling the cache |
 | `kiln write CONFIG` | writes Liberty from the cache with no simulation |
 | `kiln misses CONFIG [--pending FILE]` | prints the cells, arcs and corners that miss, with their measured error, and checks that each stands in FILE as `kiln:miss:CELL/CORNER/ARC` |
-| `kiln compare CONFIG --signoff DIR` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables |
+| `kiln compare CONFIG --signoff DIR [--reports DIR]` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables, by table kind and by cell, with the arcs compared and the ngspice seconds of each cell and corner |
 | `kiln inversion CONFIG` | the temperature inversion study (not built yet) |
 
 ## Layout
@@ -91,7 +103,7 @@ Each signoff configuration includes the specification's locked limits (`signoff/
 |---|---|
 | `src/` | the Kiln crate |
 | `templates/` | SPICE deck templates |
-| `configs/` | Kiln configurations, one a library |
+| `configs/` | Kiln configurations, one a library: the CI sample, and the release set in `configs/full/` |
 | `signoff/` | signoff configurations, locked limits, cell lists and `pending` |
 | `liberty/` | committed Liberty samples, rebuilt and compared by signoff |
 | `tests/` | Rust tests, with `cases/` (inputs we wrote), `fixtures/` (files taken from elsewhere) and `faults/` (deliberate bug patches) |
