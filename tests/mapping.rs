@@ -81,8 +81,9 @@ fn leftover_latch_fails() {
     assert!(run.messages.contains("Assertion failed"), "{}", run.messages);
 }
 
-// abc refuses a library with fewer than three cell classes, and the libraries
-// written in CI hold a21oi_2 alone. The case stays in as a listed miss.
+// abc maps onto no library without an inverter and a two-input NAND, AND, OR or NOR, so a
+// library of a21oi_2 alone cannot be mapped. Every library that Kiln writes now holds inv_1
+// and nand2_1; the case stays in as a listed miss (kiln:mapping-one-cell).
 #[test]
 #[ignore = "listed miss: abc refuses a one-cell library"]
 fn one_cell_library_maps() {
