@@ -38,18 +38,13 @@ misses: build
 	$(KILN) misses configs/hdll.toml --pending signoff/pending
 	$(KILN) misses configs/hd.toml --pending signoff/pending
 
-# A library that abc cannot map is a listed miss while signoff/pending holds kiln:mapping, and the
-# row must go once every library maps.
+# every written library must map with abc
 mapping:
-	status=0; for lib in build/liberty/*.lib; do yosys/map.sh "$$lib" || status=1; done; \
-	if grep -q '^kiln:mapping ' signoff/pending; then \
-	    if [ $$status -eq 0 ]; then echo "every library maps: remove kiln:mapping from signoff/pending"; exit 1; fi; \
-	    echo "mapping fails, a listed miss (kiln:mapping in signoff/pending)"; \
-	else exit $$status; fi
+	status=0; for lib in build/liberty/*.lib; do yosys/map.sh "$$lib" || status=1; done; exit $$status
 
 reports: build
-	$(KILN) compare configs/hdll.toml --signoff build/signoff/hdll
-	$(KILN) compare configs/hd.toml --signoff build/signoff/hd
+	$(KILN) compare configs/hdll.toml --signoff build/signoff/hdll-ci
+	$(KILN) compare configs/hd.toml --signoff build/signoff/hd-ci
 
 signoff: $(SIGNOFF_RUNS)
 
@@ -63,12 +58,12 @@ $(SIGNOFF_RUNS): signoff-%:
 # with -D set=full, and its kit reports in reports/full.
 full: build
 	$(MAKE) --no-print-directory -j2 full-hdll full-hd
-	status=0; for lib in build/liberty/*.lib; do yosys/map.sh "$$lib" || status=1; done; exit $$status
+	$(MAKE) --no-print-directory mapping
 	for library in $(LIBRARIES); do \
 	    mkdir -p build/logs; \
 	    signoff run signoff/$$library.toml -D set=full | tee build/logs/signoff-$$library-full.log; \
 	    tail -n 1 build/logs/signoff-$$library-full.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
-	    $(KILN) compare configs/full/$$library.toml --signoff build/signoff/$$library --reports reports/full; \
+	    $(KILN) compare configs/full/$$library.toml --signoff build/signoff/$$library-full --reports reports/full; \
 	done
 
 full-hdll full-hd: full-%:

@@ -300,8 +300,11 @@ pub struct WrittenArc {
     pub states: Vec<usize>,
 }
 
-/// The timing groups of a cell: one a side state, and one a pin pair with the slowest of its states
-/// where the configuration asks for unconditioned arcs or the kit ships one for that pair.
+/// The timing groups of a cell: one a side state, and, where the configuration asks for unconditioned
+/// arcs or the kit ships one for a pin pair, one with no `when` for each timing sense of that pair,
+/// whose entries are those of its slowest state. Senses are kept apart, as the kit keeps them, because
+/// the states of the two senses of xor2_1 cross in delay where their transitions differ by 76%, and a
+/// table that jumps there cannot be interpolated.
 pub fn written_arcs(plan: &CellPlan) -> Vec<WrittenArc> {
     let mut written = Vec::new();
     if !plan.config.unconditioned {
@@ -319,17 +322,14 @@ pub fn written_arcs(plan: &CellPlan) -> Vec<WrittenArc> {
     for (related, pin) in pairs {
         let states: Vec<usize> = (0..plan.arcs.len()).filter(|&i| plan.arcs[i].related_pin == related && plan.arcs[i].pin == pin).collect();
         let kit_ships = plan.kit_unconditioned.iter().any(|(r, p)| r == related && p == pin);
-        let merged = plan.config.unconditioned || (kit_ships && states.len() > 1);
-        if !merged {
+        if !(plan.config.unconditioned || (kit_ships && states.len() > 1)) {
             continue;
         }
-        let arcs: Vec<&Arc> = states.iter().map(|&i| &plan.arcs[i]).collect();
-        let first = arcs[0];
-        written.push(WrittenArc {
-            arc: Arc { when: None, side: Vec::new(), ..first.clone() },
-            sense: logic::combined_sense(&arcs),
-            states,
-        });
+        for positive in [true, false] {
+            let same: Vec<usize> = states.iter().copied().filter(|&i| plan.arcs[i].positive == positive).collect();
+            let Some(&first) = same.first() else { continue };
+            written.push(WrittenArc { arc: Arc { when: None, side: Vec::new(), ..plan.arcs[first].clone() }, sense: plan.arcs[first].sense(), states: same });
+        }
     }
     written
 }
@@ -668,15 +668,23 @@ mod tests {
         assert_eq!(written.len(), 2);
         assert!(written.iter().all(|w| w.arc.when.is_some() && w.states.len() == 1));
 
+        // one arc with no when for each sense: the S=1 state follows A, the S=0 state inverts it
         let written = written_arcs(&plan(false, true));
-        assert_eq!(written.len(), 3);
-        assert!(written[2].arc.when.is_none());
-        assert_eq!(written[2].states, [0, 1]);
-        assert_eq!(written[2].sense, logic::Sense::NonUnate);
+        assert_eq!(written.len(), 4);
+        assert!(written[2..].iter().all(|w| w.arc.when.is_none()));
+        assert_eq!((written[2].sense, written[2].states.clone()), (logic::Sense::PositiveUnate, vec![1]));
+        assert_eq!((written[3].sense, written[3].states.clone()), (logic::Sense::NegativeUnate, vec![0]));
 
         let written = written_arcs(&plan(true, false));
-        assert_eq!(written.len(), 1);
-        assert_eq!(written[0].states, [0, 1]);
+        assert_eq!(written.len(), 2);
+
+        // two states of one sense give one arc with both
+        let mut same = plan(false, true);
+        same.arcs[1].positive = false;
+        let written = written_arcs(&same);
+        assert_eq!(written.len(), 3);
+        assert_eq!(written[2].states, [0, 1]);
+        assert_eq!(written[2].sense, logic::Sense::NegativeUnate);
     }
 
     #[test]

@@ -537,8 +537,11 @@ mod tests {
         };
         assert_eq!(members(&decks[0]), [0, 1]);
         assert_eq!(members(&decks[1]), [2]);
-        // where loading the models costs more than idling, one deck takes all
+        // where loading the models costs more than idling, one deck takes all: adding instance 2 to the
+        // deck of 0 and 1 adds 20 slots times 3 instances less 10 times 2, 40, against 10 slots and a load
         assert_eq!(groups(&jobs, 50).len(), 1);
+        assert_eq!(groups(&jobs, 30).len(), 1);
+        assert_eq!(groups(&jobs, 29).len(), 2);
         assert_eq!(groups(&jobs, 5).iter().map(Vec::len).sum::<usize>(), jobs.len());
     }
 

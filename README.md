@@ -64,7 +64,7 @@ Everything generated goes under `build/`, which git ignores. Kiln runs one ngspi
 
 `signoff` judges what Kiln has just written. It reads every Liberty file with OpenSTA and Yosys, simulates delays and slews again in ngspice on and between grid points, and compares the tables with the kit's own. It is configured in `signoff/hdll.toml` and `signoff/hd.toml`, and `make test` runs each of them whole. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and lets CI pass, but it only says that everything that failed stands in `signoff/pending`.
 
-Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1 and buf_8), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1). The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, so the fitted corners are left out and listed in `signoff/pending`. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
+Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1 and buf_8, run under the name `hdll-ci`), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1) under the name `hdll-full`, so that a pending row can name either (`hdll-full:liberty:...` for ebufn_2, which is not built). The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, so the fitted corners are left out and listed in `signoff/pending`. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
 
 The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a copy of the project.
 
