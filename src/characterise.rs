@@ -300,6 +300,16 @@ pub struct WrittenArc {
     pub states: Vec<usize>,
 }
 
+impl WrittenArc {
+    /// The arc's label, with the sense where no `when` tells two arcs of one pin pair apart.
+    pub fn label(&self) -> String {
+        match self.arc.when {
+            Some(_) => arc_label(&self.arc),
+            None => format!("{}->{}:{}", self.arc.related_pin, self.arc.pin, self.sense.liberty()),
+        }
+    }
+}
+
 /// The timing groups of a cell: one a side state, and, where the configuration asks for unconditioned
 /// arcs or the kit ships one for a pin pair, one with no `when` for each timing sense of that pair,
 /// whose entries are those of its slowest state. Senses are kept apart, as the kit keeps them, because
@@ -533,7 +543,7 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
                 if here.is_empty() {
                     continue;
                 }
-                let tables = unit.tables(&known, *condition).with_context(|| format!("{} at {}", arc_label(&written[unit.written].arc), corner.name))?;
+                let tables = unit.tables(&known, *condition).with_context(|| format!("{} at {}", written[unit.written].label(), corner.name))?;
                 let mut list = Vec::new();
                 for &&(_, row, column) in &here {
                     let point = key(*condition, table::midpoint(&unit.slews, row), table::midpoint(&unit.loads, column));
@@ -550,7 +560,7 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
                         let place = if *condition == own { corner.name.clone() } else { node_name(&corner.process, *condition) };
                         record.misses.push(Miss {
                             cell: plan.config.name.clone(),
-                            arc: arc_label(&written[unit.written].arc),
+                            arc: written[unit.written].label(),
                             corner: place,
                             what: format!(
                                 "{} between grid points at slew {slew:.4} ns, load {load:.5} pF ({} V, {} C): interpolation off by {:.1}% and {:.2} ps",
@@ -591,13 +601,13 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
     }
     let grids: Vec<String> = units
         .iter()
-        .map(|u| format!("{} {}: {} by {}", arc_label(&written[u.written].arc), if u.output_rises { "rise" } else { "fall" }, u.slews.len(), u.loads.len()))
+        .map(|u| format!("{} {}: {} by {}", written[u.written].label(), if u.output_rises { "rise" } else { "fall" }, u.slews.len(), u.loads.len()))
         .collect();
     record.refinement.push(format!("grids {}", grids.join(", ")));
 
     // tables on each pair's own grid at the corner itself
     for (index, arc) in written.iter().enumerate() {
-        let label = arc_label(&arc.arc);
+        let label = arc.label();
         if record.misses.iter().any(|miss| miss.arc == label && miss.corner == corner.name) {
             continue;
         }
@@ -677,6 +687,9 @@ mod tests {
 
         let written = written_arcs(&plan(true, false));
         assert_eq!(written.len(), 2);
+        assert_eq!(written[0].label(), "A->Y:positive_unate");
+        assert_eq!(written[1].label(), "A->Y:negative_unate");
+        assert_eq!(written_arcs(&plan(false, false))[0].label(), "A->Y when !S");
 
         // two states of one sense give one arc with both
         let mut same = plan(false, true);

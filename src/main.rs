@@ -158,6 +158,20 @@ fn plan_text(flow: &Flow) -> String {
         for (related, pin) in &plan.kit_unconditioned {
             let _ = writeln!(out, "  kit unconditioned  {related}  {pin}");
         }
+        let mut pairs: Vec<(&str, &str)> = Vec::new();
+        for arc in &plan.arcs {
+            if !pairs.contains(&(arc.related_pin.as_str(), arc.pin.as_str())) {
+                pairs.push((arc.related_pin.as_str(), arc.pin.as_str()));
+            }
+        }
+        for (related, pin) in pairs {
+            let states: Vec<&logic::Arc> = plan.arcs.iter().filter(|a| a.related_pin == related && a.pin == pin).collect();
+            let _ = writeln!(out, "  pin sense  {related}  {pin}  {}", logic::combined_sense(&states).liberty());
+        }
+        for written in characterise::written_arcs(plan) {
+            let when = written.arc.when.as_deref().unwrap_or("always");
+            let _ = writeln!(out, "  written  {}  {}  {when}  {}  {} states", written.arc.related_pin, written.arc.pin, written.sense.liberty(), written.states.len());
+        }
     }
     out
 }
@@ -420,5 +434,6 @@ mod tests {
         let line = &miss.line();
         assert_eq!(miss_key(line), "kiln:miss:sky130_fd_sc_hdll__a21oi_2/ss_n40C_1v44/B1->Y@!A1&A2");
         assert_eq!(miss_key("cell  A->Y  tt  what"), "kiln:miss:cell/tt/A->Y");
+        assert_eq!(miss_key("cell  A->X:negative_unate  tt  what"), "kiln:miss:cell/tt/A->X:negative_unate");
     }
 }

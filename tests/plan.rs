@@ -146,7 +146,15 @@ fn kit_unconditioned_pairs_of_the_release_set() {
         found
     };
 
-    // hd writes no when at all; the slowest of the two user arcs of mux2_1 S to X is written beside them
+    // xor2_1 A is non_unate over its states, and gets one timing group with no when for each sense
+    let text = plan(&root().join("configs/full/hd.toml"));
+    let xor = &text[text.find("cell  sky130_fd_sc_hd__xor2_1").unwrap()..];
+    let xor = &xor[..xor.find("cell  sky130_fd_sc_hd__buf_8").unwrap()];
+    assert!(xor.contains("  pin sense  A  X  non_unate\n"), "{xor}");
+    assert!(xor.contains("  written  A  X  always  positive_unate  1 states\n"), "{xor}");
+    assert!(xor.contains("  written  A  X  always  negative_unate  1 states\n"), "{xor}");
+
+    // hd writes no when at all; the user arcs of mux2_1 S to X get their unconditioned arcs beside them
     assert_eq!(pairs("configs/full/hd.toml"), ["a21oi_2 B1 Y", "mux2_1 A0 X", "mux2_1 A1 X", "mux2_1 S X", "xor2_1 A X", "xor2_1 B X"]);
     assert!(pairs("configs/full/hdll.toml").is_empty());
 }
