@@ -122,3 +122,23 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - liberty-db keeps a library attribute whose number does not parse at its default, so ``slew_derate_from_library : 0.7.5;`` was read as 1.0 with no error.
      - The nine threshold and derate numbers are read again from the text, and a missing or unreadable one is an error.
      - ``garbled_or_missing_header_number_is_an_error`` in ``src/kit.rs``.
+   * - U1
+     - high
+     - hd xor2_1 at ss_n40C_1v44. The kit ships A to X (and B to X) as two groups with no ``when``, one positive_unate and one negative_unate, while Kiln wrote one non_unate arc from the slower state with that state's transition. The two states cross in delay near 72 fF (697.6 ps and 696.2 ps at 0.0666 ns and 71.59 fF) where their transitions are 473.6 ps and 833.9 ps, so the merged ``fall_transition`` jumps inside a grid cell. ``kiln char`` ended with 16 misses (up to 41.0% and 194 ps), and both arcs were left out of the ss file.
+     - One arc with no ``when`` for each timing sense, as the kit writes them. Within one sense (hd a21oi_2 B1, mux2_1 A0 and A1) the entries stay those of the slowest state, delay and transition alike, because signoff judges an arc with no ``when`` by its slowest state. The entry-wise maximum of each table, which the reviewer also suggested, was not taken.
+     - ``unconditioned_arc_where_the_kit_ships_one`` in ``src/characterise.rs``, ``kit_unconditioned_pairs_of_the_release_set`` in ``tests/plan.rs``, and the release run of hd xor2_1 (``make full``).
+   * - U2
+     - low
+     - ``LOAD_COST`` is fixed at 300 instance-slots, measured on a21oi_2, while a model load is worth about 1,300 instance-slots of hdll inv_1 and about 100 of hd a21oi_2 at ss_n40C_1v44. For hdll inv_1 at tt_025C_1v80 with the fit node, the split of pass 2 into two decks took 26.8 s of CPU (median of five) against 23.3 s for one deck.
+     - None yet. A wrong split costs at most one model load a deck. Costing each cell from its own pass-0 deck is the fix to make when the cost of the release set matters.
+     - ``instances_with_other_points_get_decks_of_their_own`` in ``src/deck.rs``, at the limit and one past it.
+   * - U3
+     - low
+     - The README still described one deck per condition with both edges of an arc in one transient, and the time step as a share of the settle window.
+     - The README describes instances, slots, idle instances, the cost rule, the estimated window and the step that ngspice's truncation-error control sets. The architecture's section on decks is not ours to edit and still gives the plan.
+     - Reading of the README against ``src/deck.rs``.
+   * - U4
+     - low
+     - ``settle_end``, the retry of an estimated window and ``groups`` at its limit had no test.
+     - Tests added.
+     - ``settle_window_from_the_cell_around_a_point`` in ``src/characterise.rs``, ``a_retry_doubles_the_window`` and the limit cases of ``instances_with_other_points_get_decks_of_their_own`` in ``src/deck.rs``.

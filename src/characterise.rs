@@ -266,9 +266,7 @@ fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, jo
                     Err(error) => {
                         let edge = if job.instance.input_rises { "rising" } else { "falling" };
                         reasons.push(format!("{} input {edge}, slew {} ns, load {} pF: {error:#}", arc_label(arc), job.point.slew, job.point.load));
-                        let first = crate::deck::timing(&job.point, &input).first;
-                        let end = job.end.map(|end| first + 2.0 * (end - first));
-                        failed.push(Job { point: Point { stretch: job.point.stretch * 2.0, ..job.point }, end, ..job });
+                        failed.push(crate::deck::retry(&job, &input));
                     }
                 }
             }

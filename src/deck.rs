@@ -159,6 +159,12 @@ pub fn job_timing(job: &Job, input: &DeckInput) -> Timing {
     timing
 }
 
+/// The same job with its settle window twice as long, for an output that had not settled.
+pub fn retry(job: &Job, input: &DeckInput) -> Job {
+    let first = timing(&job.point, input).first;
+    Job { point: Point { stretch: job.point.stretch * 2.0, ..job.point }, end: job.end.map(|end| first + 2.0 * (end - first)), ..*job }
+}
+
 /// Node of each cell port for one instance; held pins go to the rails.
 fn ports(input: &DeckInput, arc: &Arc, tag: &str) -> (String, Vec<String>) {
     let mut nodes = Vec::new();
@@ -543,6 +549,24 @@ mod tests {
         assert_eq!(groups(&jobs, 30).len(), 1);
         assert_eq!(groups(&jobs, 29).len(), 2);
         assert_eq!(groups(&jobs, 5).iter().map(Vec::len).sum::<usize>(), jobs.len());
+    }
+
+    #[test]
+    fn a_retry_doubles_the_window() {
+        let netlist = netlist();
+        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false }];
+        let thresholds = Thresholds::common(1.0);
+        let input = input(&netlist, &arcs, &thresholds);
+        let job = Job { instance: Instance { arc: 0, input_rises: true }, point: point(0.01, 0.002), end: None };
+        // the formula's settle window doubles: 0.3 ns + 1.2 ns at a fifth of the last load, twice
+        let (once, twice) = (timing(&job.point, &input), timing(&retry(&job, &input).point, &input));
+        assert!(((twice.end - twice.first - 2.0 * twice.ramp) - 2.0 * (once.end - once.first - 2.0 * once.ramp)).abs() < 1e-18);
+        assert!((once.end - once.first - 2.0 * once.ramp - 1.5e-9).abs() < 1e-18);
+        // an estimated window doubles from the start of the ramps
+        let estimated = Job { end: Some(0.45e-9), ..job };
+        let end = retry(&estimated, &input).end.unwrap();
+        assert!((end - (0.05e-9 + 0.8e-9)).abs() < 1e-18, "{end:e}");
+        assert_eq!(retry(&estimated, &input).point.stretch, 2.0);
     }
 
     #[test]
