@@ -125,7 +125,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - U1
      - high
      - hd xor2_1 at ss_n40C_1v44. The kit ships A to X (and B to X) as two groups with no ``when``, one positive_unate and one negative_unate, while Kiln wrote one non_unate arc from the slower state with that state's transition. The two states cross in delay near 72 fF (697.6 ps and 696.2 ps at 0.0666 ns and 71.59 fF) where their transitions are 473.6 ps and 833.9 ps, so the merged ``fall_transition`` jumps inside a grid cell. ``kiln char`` ended with 16 misses (up to 41.0% and 194 ps), and both arcs were left out of the ss file.
-     - One arc with no ``when`` for each timing sense, as the kit writes them. Within one sense (hd a21oi_2 B1, mux2_1 A0 and A1) the entries stay those of the slowest state, delay and transition alike, because signoff judges an arc with no ``when`` by its slowest state. The entry-wise maximum of each table, which the reviewer also suggested, was not taken.
+     - One arc with no ``when`` for each timing sense, as the kit writes them. Within one sense (hd a21oi_2 B1, mux2_1 A0 and A1) the entries stay those of the slowest state, delay and transition alike, because signoff takes the delay of an arc with no ``when`` from its slowest state, and the transition is kept from the same state. The entry-wise maximum of each table, which the reviewer also suggested, was not taken and was not run against signoff.
      - ``unconditioned_arc_where_the_kit_ships_one`` in ``src/characterise.rs``, ``kit_unconditioned_pairs_of_the_release_set`` in ``tests/plan.rs``, and the release run of hd xor2_1 (``make full``).
    * - U2
      - low
