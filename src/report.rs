@@ -180,7 +180,7 @@ pub fn kit_report(config: &Path, library: &str, signoff: &Path, corners: &[Strin
                 let states = own.iter().any(|other| other.arc.starts_with(&format!("{}@", row.arc)));
                 let arc = match (row.arc.contains('@'), states) {
                     (true, _) => row.arc.clone(),
-                    (false, true) => format!("{} (no when: the slowest of the states beside it)", row.arc),
+                    (false, true) => format!("{} (no when: the slowest state of each sense)", row.arc),
                     (false, false) => row.arc.clone(),
                 };
                 if !arcs.contains(&arc) {
@@ -327,7 +327,7 @@ sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_rise,0 0,90,100
         let text = kit_report(Path::new("hd.toml"), "kiln_hd", &signoff, &["tt_025C_1v80".to_string()], "run", &[], &times).unwrap();
         std::fs::remove_dir_all(&signoff).unwrap();
         assert!(text.contains("By cell:"), "{text}");
-        assert!(text.contains("- sky130_fd_sc_hdll__a21oi_2: A1-Y@A2&!B1, A1-Y (no when: the slowest of the states beside it)\n"), "{text}");
+        assert!(text.contains("- sky130_fd_sc_hdll__a21oi_2: A1-Y@A2&!B1, A1-Y (no when: the slowest state of each sense)\n"), "{text}");
         // 233 s at 75% in transient analysis
         assert!(text.contains("| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 7 | 8568 | 233 s | 75% |"), "{text}");
     }
