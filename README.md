@@ -32,14 +32,18 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, inv_1 and
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists). The figures come from the runs named in `reports/kit_hdll.md` and `reports/kit_hd.md`, which also give each table kind, the worst entries and histograms.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists). The CI sample figures come from `make test` on 2026-12-20 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from `make full` on the same day (`reports/full/`), whose `kiln run` was made at commit 94df01d and whose libraries were written again from its cache at commit ab4dbf7 after a change of miss labels. Each report gives every table kind of every cell, the arcs that were compared, histograms and the ngspice seconds of each cell and corner.
 
-| library | tt_025C_1v80 | ss_n40C_1v44 |
-|---|---|---|
-| sky130_fd_sc_hdll a21oi_2 | 15.7% | 19.1% |
-| sky130_fd_sc_hd a21oi_2 | 8.6% | 17.7% |
+| library | cells | tt_025C_1v80 | ss_n40C_1v44 |
+|---|---|---|---|
+| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8 | 10.0% | 14.2% |
+| sky130_fd_sc_hd | CI sample | 7.5% | 17.1% |
+| sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 13.5% | 19.0% |
+| sky130_fd_sc_hd | release set | 10.2% | 19.0% |
 
-Kiln's entries are mostly faster than the kit's, rising outputs most (the hdll `cell_rise` median is -22% at tt_025C_1v80 and -32% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). Against signoff's own ngspice runs every delay and slew item that it simulates (86 in each library, one grid point and one point between points for every table) passes at 5% or 2 ps.
+Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps: 158 items of the hdll CI sample and 174 of hd, 382 of the hdll release set and 510 of hd, one grid point and one point between points for every table. Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, whose rise transition still misses between grid points by 5.4% and 4.84 ps after two passes. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
+
+The release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920.
 
 ## Getting started
 

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `/work/fullroot/build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 3ccfbb0, 2026-12-20).
+Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit ab4dbf7, 2026-12-20).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## Notes
