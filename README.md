@@ -43,7 +43,7 @@ Median error of every delay and slew entry against the kit's own tables, as sign
 
 Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps: 158 items of the hdll CI sample and 174 of hd, 382 of the hdll release set and 510 of hd, one grid point and one point between points for every table. Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, whose rise transition still misses between grid points by 5.4% and 4.84 ps after two passes. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
-The release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920.
+The release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920. Timed as whole processes in one sitting on two cores, with a fresh cache for each of two runs, hdll a21oi_2 at ss_n40C_1v44 alone took a median of 95 s of CPU against 193 s for commit 1fd3d45, a ratio of 0.50 (0.43 to 0.57), and 83 s of wall time against 192 s.
 
 ## Getting started
 
