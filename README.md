@@ -118,4 +118,4 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 
 ## CI time
 
-On 2026-12-19, `.ci/run` on a clean clone of commit 644fa0a, with an empty HOME and under `taskset -c 0,1`, took 28 min 31 s and passed. Within it, the two Kiln runs printed 1,519 s (hdll) and 2,254 s (hd) of ngspice time while sharing the two cores, and signoff's two fault copies took 180 s. The budget is 45 minutes on two cores, and CI must end within 60.
+On 2026-12-20, `.ci/run` on a clean clone of commit ab4dbf7, with an empty HOME and under `taskset -c 0,1`, took 20 min 51 s and passed. Within it, the two Kiln runs printed 810 s (hdll) and 1,179 s (hd) of ngspice time while sharing the two cores, and signoff's three fault copies took 376 s. The commits after it change the README and the release reports only. The budget is 45 minutes on two cores, and CI must end within 60.
