@@ -209,7 +209,7 @@ struct Simulated {
     elapsed_seconds: f64,
 }
 
-/// Runs jobs of one condition in one deck, doubling the settle window of the jobs that fail, a limited number of times.
+/// Runs jobs in one deck, doubling the settle window of the jobs that fail, a limited number of times.
 fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, jobs: &[Job], load_scale: f64) -> Result<Simulated> {
     let worker = rayon::current_thread_index().unwrap_or(0);
     let mut record = Simulated::default();
@@ -266,7 +266,7 @@ fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, jo
                     Err(error) => {
                         let edge = if job.instance.input_rises { "rising" } else { "falling" };
                         reasons.push(format!("{} input {edge}, slew {} ns, load {} pF: {error:#}", arc_label(arc), job.point.slew, job.point.load));
-                        failed.push(crate::deck::retry(&job, &input));
+                        failed.push(crate::deck::retry(&job));
                     }
                 }
             }
@@ -320,14 +320,7 @@ pub fn written_arcs(plan: &CellPlan) -> Vec<WrittenArc> {
             written.push(WrittenArc { arc: arc.clone(), sense: arc.sense(), states: vec![index] });
         }
     }
-    let mut pairs: Vec<(&str, &str)> = Vec::new();
-    for arc in &plan.arcs {
-        let pair = (arc.related_pin.as_str(), arc.pin.as_str());
-        if !pairs.contains(&pair) {
-            pairs.push(pair);
-        }
-    }
-    for (related, pin) in pairs {
+    for (related, pin) in logic::pin_pairs(&plan.arcs) {
         let states: Vec<usize> = (0..plan.arcs.len()).filter(|&i| plan.arcs[i].related_pin == related && plan.arcs[i].pin == pin).collect();
         let kit_ships = plan.kit_unconditioned.iter().any(|(r, p)| r == related && p == pin);
         if !(plan.config.unconditioned || (kit_ships && states.len() > 1)) {
@@ -374,9 +367,8 @@ fn settle_end(known: &Known, instance: Instance, condition: Condition, grid: &(V
             slowest = slowest.max(value.transition * thresholds.slew_derate);
         }
     }
-    let first = 0.05e-9;
     let ramp = crate::deck::full_ramp(slew, thresholds);
-    Some(first + 0.5 * ramp + (latest + 5.0 * slowest) * 1e-9 + 0.05e-9)
+    Some(crate::deck::FIRST + 0.5 * ramp + (latest + 5.0 * slowest) * 1e-9 + 0.05e-9)
 }
 
 impl Unit {
@@ -407,15 +399,13 @@ impl Unit {
 
     /// The slowest state at one point: its delay and its transition.
     fn at(&self, known: &Known, point: PointKey) -> Result<[f64; 2]> {
-        let mut best: Option<EdgePoint> = None;
-        for instance in &self.instances {
-            let value = *known.get(&(*instance, point)).context("a centre was not simulated")?;
-            if best.is_none_or(|b| value.delay > b.delay) {
-                best = Some(value);
-            }
-        }
-        let best = best.context("a table with no state")?;
-        Ok([best.delay, best.transition])
+        let values = self
+            .instances
+            .iter()
+            .map(|instance| known.get(&(*instance, point)).copied().context("a centre was not simulated"))
+            .collect::<Result<Vec<EdgePoint>>>()?;
+        let best = table::slowest_state(&values.iter().map(|v| v.delay).collect::<Vec<_>>()).context("a table with no state")?;
+        Ok([values[best].delay, values[best].transition])
     }
 }
 

@@ -120,6 +120,20 @@ struct SlotContext {
     jobs: Vec<JobContext>,
 }
 
+/// Start of the input ramps, in seconds.
+pub const FIRST: f64 = 0.05e-9;
+
+/// The items in the order they first come, each once.
+fn distinct<T: PartialEq>(items: impl IntoIterator<Item = T>) -> Vec<T> {
+    let mut found = Vec::new();
+    for item in items {
+        if !found.contains(&item) {
+            found.push(item);
+        }
+    }
+    found
+}
+
 fn number(value: f64) -> String {
     format!("{value:.9e}")
 }
@@ -134,7 +148,7 @@ pub fn timing(point: &Point, input: &DeckInput) -> Timing {
     let ramp = full_ramp(point.slew, input.thresholds);
     let supply = (1.8 / point.condition.voltage).powi(3);
     let settle = (0.3e-9 + 6e-9 * point.load / input.load_scale) * supply * point.stretch;
-    let first = 0.05e-9;
+    let first = FIRST;
     let end = first + ramp + settle + ramp;
     let (max_step, stop) = step_and_stop(end, input);
     Timing { first, end, stop, ramp, max_step }
@@ -160,9 +174,8 @@ pub fn job_timing(job: &Job, input: &DeckInput) -> Timing {
 }
 
 /// The same job with its settle window twice as long, for an output that had not settled.
-pub fn retry(job: &Job, input: &DeckInput) -> Job {
-    let first = timing(&job.point, input).first;
-    Job { point: Point { stretch: job.point.stretch * 2.0, ..job.point }, end: job.end.map(|end| first + 2.0 * (end - first)), ..*job }
+pub fn retry(job: &Job) -> Job {
+    Job { point: Point { stretch: job.point.stretch * 2.0, ..job.point }, end: job.end.map(|end| FIRST + 2.0 * (end - FIRST)), ..*job }
 }
 
 /// Node of each cell port for one instance; held pins go to the rails.
@@ -193,22 +206,11 @@ fn ports(input: &DeckInput, arc: &Arc, tag: &str) -> (String, Vec<String>) {
 /// Packs jobs into transient slots, one point a slot, in order of time step and window; an instance
 /// that does not need a slot's point idles there.
 fn pack(input: &DeckInput, jobs: &[Job]) -> (Vec<Instance>, Vec<Vec<Option<usize>>>) {
-    let mut instances: Vec<Instance> = jobs.iter().map(|job| job.instance).collect();
+    let mut instances = distinct(jobs.iter().map(|job| job.instance));
     instances.sort();
-    instances.dedup();
-    let mut points: Vec<Point> = Vec::new();
-    for job in jobs {
-        if !points.contains(&job.point) {
-            points.push(job.point);
-        }
-    }
+    let mut points = distinct(jobs.iter().map(|job| job.point));
     // conditions in the order they come, each set once
-    let mut conditions: Vec<Condition> = Vec::new();
-    for point in &points {
-        if !conditions.contains(&point.condition) {
-            conditions.push(point.condition);
-        }
-    }
+    let conditions = distinct(points.iter().map(|point| point.condition));
     let order = |point: &Point| conditions.iter().position(|c| *c == point.condition).unwrap_or(0);
     points.sort_by(|a, b| {
         let (ta, tb) = (timing(a, input), timing(b, input));
@@ -234,15 +236,7 @@ pub fn groups(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
     }
     instances.sort_by(|a, b| b.1.len().cmp(&a.1.len()).then(a.0.cmp(&b.0)));
     let union = |members: &[usize], extra: Option<usize>| -> usize {
-        let mut points: Vec<Point> = Vec::new();
-        for &m in members.iter().chain(extra.iter()) {
-            for point in &instances[m].1 {
-                if !points.contains(point) {
-                    points.push(*point);
-                }
-            }
-        }
-        points.len()
+        distinct(members.iter().chain(extra.iter()).flat_map(|&m| instances[m].1.iter())).len()
     };
     let mut decks: Vec<Vec<usize>> = Vec::new();
     for index in 0..instances.len() {
@@ -265,28 +259,13 @@ pub fn groups(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
 
 /// Transient work of a deck: its slots times its instances.
 fn work(jobs: &[Job]) -> usize {
-    let mut points: Vec<Point> = Vec::new();
-    let mut instances: Vec<Instance> = Vec::new();
-    for job in jobs {
-        if !points.contains(&job.point) {
-            points.push(job.point);
-        }
-        if !instances.contains(&job.instance) {
-            instances.push(job.instance);
-        }
-    }
-    points.len() * instances.len()
+    distinct(jobs.iter().map(|job| job.point)).len() * distinct(jobs.iter().map(|job| job.instance)).len()
 }
 
 /// Decks of one pass: each condition's jobs grouped apart, so that conditions run side by side, and
 /// the decks whose work is less than a model load put together into one.
 pub fn decks(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
-    let mut conditions: Vec<Condition> = Vec::new();
-    for job in jobs {
-        if !conditions.contains(&job.point.condition) {
-            conditions.push(job.point.condition);
-        }
-    }
+    let conditions = distinct(jobs.iter().map(|job| job.point.condition));
     let mut large = Vec::new();
     let mut small: Vec<Job> = Vec::new();
     for condition in conditions {
@@ -559,14 +538,14 @@ mod tests {
         let input = input(&netlist, &arcs, &thresholds);
         let job = Job { instance: Instance { arc: 0, input_rises: true }, point: point(0.01, 0.002), end: None };
         // the formula's settle window doubles: 0.3 ns + 1.2 ns at a fifth of the last load, twice
-        let (once, twice) = (timing(&job.point, &input), timing(&retry(&job, &input).point, &input));
+        let (once, twice) = (timing(&job.point, &input), timing(&retry(&job).point, &input));
         assert!(((twice.end - twice.first - 2.0 * twice.ramp) - 2.0 * (once.end - once.first - 2.0 * once.ramp)).abs() < 1e-18);
         assert!((once.end - once.first - 2.0 * once.ramp - 1.5e-9).abs() < 1e-18);
         // an estimated window doubles from the start of the ramps
         let estimated = Job { end: Some(0.45e-9), ..job };
-        let end = retry(&estimated, &input).end.unwrap();
+        let end = retry(&estimated).end.unwrap();
         assert!((end - (0.05e-9 + 0.8e-9)).abs() < 1e-18, "{end:e}");
-        assert_eq!(retry(&estimated, &input).point.stretch, 2.0);
+        assert_eq!(retry(&estimated).point.stretch, 2.0);
     }
 
     #[test]

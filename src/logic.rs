@@ -277,6 +277,18 @@ pub fn equivalent(first: &Expr, second: &Expr) -> Result<bool> {
     Ok(true)
 }
 
+/// The (related pin, pin) pairs of some arcs, in the order they first come.
+pub fn pin_pairs(arcs: &[Arc]) -> Vec<(&str, &str)> {
+    let mut pairs = Vec::new();
+    for arc in arcs {
+        let pair = (arc.related_pin.as_str(), arc.pin.as_str());
+        if !pairs.contains(&pair) {
+            pairs.push(pair);
+        }
+    }
+    pairs
+}
+
 /// The sense of an input over all its states: unate where every state agrees.
 pub fn combined_sense(arcs: &[&Arc]) -> Sense {
     let positive = arcs.iter().any(|arc| arc.positive);

@@ -158,13 +158,7 @@ fn plan_text(flow: &Flow) -> String {
         for (related, pin) in &plan.kit_unconditioned {
             let _ = writeln!(out, "  kit unconditioned  {related}  {pin}");
         }
-        let mut pairs: Vec<(&str, &str)> = Vec::new();
-        for arc in &plan.arcs {
-            if !pairs.contains(&(arc.related_pin.as_str(), arc.pin.as_str())) {
-                pairs.push((arc.related_pin.as_str(), arc.pin.as_str()));
-            }
-        }
-        for (related, pin) in pairs {
+        for (related, pin) in logic::pin_pairs(&plan.arcs) {
             let states: Vec<&logic::Arc> = plan.arcs.iter().filter(|a| a.related_pin == related && a.pin == pin).collect();
             let _ = writeln!(out, "  pin sense  {related}  {pin}  {}", logic::combined_sense(&states).liberty());
         }

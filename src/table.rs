@@ -94,6 +94,17 @@ pub fn insert_sorted(axis: &mut Vec<f64>, value: f64) {
     axis.insert(position, value);
 }
 
+/// The state with the largest delay, the first of equals; none where there is no state.
+pub fn slowest_state(delays: &[f64]) -> Option<usize> {
+    let mut best = None;
+    for (state, &delay) in delays.iter().enumerate() {
+        if best.is_none_or(|b: usize| delay > delays[b]) {
+            best = Some(state);
+        }
+    }
+    best
+}
+
 /// Entry-wise slowest of several side states: the delay of the state with the largest delay,
 /// and the transition of that same state.
 pub fn slowest(delays: &[&Table], transitions: &[&Table]) -> Result<(Table, Table)> {
@@ -109,12 +120,7 @@ pub fn slowest(delays: &[&Table], transitions: &[&Table]) -> Result<(Table, Tabl
     let mut delay = delays[0].clone();
     let mut transition = transitions[0].clone();
     for entry in 0..delay.values.len() {
-        let mut best = 0;
-        for state in 1..delays.len() {
-            if delays[state].values[entry] > delays[best].values[entry] {
-                best = state;
-            }
-        }
+        let best = slowest_state(&delays.iter().map(|table| table.values[entry]).collect::<Vec<_>>()).expect("one state at least");
         delay.values[entry] = delays[best].values[entry];
         transition.values[entry] = transitions[best].values[entry];
     }
@@ -182,6 +188,14 @@ mod tests {
         // 20 ps simulated: 1.5% is 0.3 ps, so the 0.7 ps floor binds
         assert!(!outside(0.020, 0.02069, 1.5, 0.7));
         assert!(outside(0.020, 0.02071, 1.5, 0.7));
+    }
+
+    #[test]
+    fn slowest_state_is_the_first_largest() {
+        assert_eq!(slowest_state(&[0.02, 0.05]), Some(1));
+        assert_eq!(slowest_state(&[0.05, 0.02]), Some(0));
+        assert_eq!(slowest_state(&[-0.03, -0.01, -0.01]), Some(1));
+        assert_eq!(slowest_state(&[]), None);
     }
 
     #[test]
