@@ -118,4 +118,4 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 
 ## CI time
 
-On 2026-12-20, `.ci/run` on a clean clone of commit ab4dbf7, with an empty HOME and under `taskset -c 0,1`, took 20 min 51 s and passed. Within it, the two Kiln runs printed 810 s (hdll) and 1,179 s (hd) of ngspice time while sharing the two cores, and signoff's three fault copies took 376 s. The commits after it change the README and the release reports only. The budget is 45 minutes on two cores, and CI must end within 60.
+On 2026-12-20, `.ci/run` on a clean clone of commit 630c802, with an empty HOME and under `taskset -c 0,1`, took 20 min 41 s and passed. Within it, the two Kiln runs printed 725 s (hdll) and 1,118 s (hd) of ngspice time while sharing the two cores, and signoff's three fault copies took 358 s. That clone lay outside the project's folder, so signoff's lock check had nothing to compare; an earlier clean run beside the shared folder (commit ab4dbf7, 20 min 51 s) passed it. The budget is 45 minutes on two cores, and CI must end within 60.
