@@ -3,8 +3,8 @@
 use crate::config::{CellConfig, Config, Index, Method, Netlist, OperatingCondition};
 use crate::deck::{Condition, DeckInput, Instance, Job, Point};
 use crate::kit::{Kit, KitCell, Thresholds};
-use crate::logic::{self, Arc, Expr};
-use crate::measure::{EdgePoint, edge_point};
+use crate::logic::{self, Arc, Expr, Kind};
+use crate::measure::{EdgePoint, disable_point, edge_point};
 use crate::netlist::CellNetlist;
 use crate::spice::Runner;
 use crate::refine;
@@ -19,6 +19,8 @@ pub struct CellPlan {
     pub config: CellConfig,
     pub netlist: CellNetlist,
     pub function: BTreeMap<String, String>,
+    /// the kit's `three_state` of each three-state output (true where the driver is off)
+    pub three_state: BTreeMap<String, String>,
     pub arcs: Vec<Arc>,
     pub area: f64,
     pub notes: Vec<String>,
@@ -26,14 +28,43 @@ pub struct CellPlan {
     pub kit_unconditioned: Vec<(String, String)>,
 }
 
+/// Liberty's `timing_type` of a written arc.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Timing {
+    Combinational,
+    ThreeStateEnable,
+    ThreeStateDisable,
+}
+
+impl Timing {
+    pub fn liberty(self) -> &'static str {
+        match self {
+            Timing::Combinational => "combinational",
+            Timing::ThreeStateEnable => "three_state_enable",
+            Timing::ThreeStateDisable => "three_state_disable",
+        }
+    }
+
+    fn of(kind: Kind) -> Timing {
+        match kind {
+            Kind::Combinational => Timing::Combinational,
+            Kind::Enable { .. } => Timing::ThreeStateEnable,
+            Kind::Disable { .. } => Timing::ThreeStateDisable,
+        }
+    }
+}
+
+/// The tables of one written arc. A disable arc has no transitions: its output goes to the off
+/// state, whose edge the net's other drivers and keepers set.
 #[derive(Debug, Clone)]
 pub struct ArcTables {
     pub arc: Arc,
     pub sense: logic::Sense,
+    pub timing: Timing,
     pub cell_rise: Table,
     pub cell_fall: Table,
-    pub rise_transition: Table,
-    pub fall_transition: Table,
+    pub rise_transition: Option<Table>,
+    pub fall_transition: Option<Table>,
 }
 
 #[derive(Debug, Clone, PartialEq)]
@@ -118,19 +149,27 @@ pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCe
     }
 
     let mut function = BTreeMap::new();
+    let mut three_state = BTreeMap::new();
     let mut arcs = Vec::new();
     for output in &cell.outputs {
         let pin = kit_cell.pins.iter().find(|p| &p.name == output).unwrap();
         let text = pin.function.clone().with_context(|| format!("cell {}: output {output} has no function in the kit", cell.name))?;
         let expr = Expr::parse(&text).with_context(|| format!("cell {} pin {output}", cell.name))?;
         function.insert(output.clone(), text);
-        if pin.three_state.is_some() {
-            bail!("cell {}: three-state output {output} needs the enable and disable arcs, which are not built yet", cell.name);
-        }
+        let off = match &pin.three_state {
+            Some(text) => {
+                three_state.insert(output.clone(), text.clone());
+                Some(Expr::parse(text).with_context(|| format!("cell {} pin {output} three_state", cell.name))?)
+            }
+            None => None,
+        };
         for related in &cell.inputs {
             let users: Vec<_> = config.arc.iter().filter(|a| a.cell == cell.name && &a.related_pin == related && &a.pin == output).collect();
+            if !users.is_empty() && off.is_some() {
+                bail!("cell {}: user arcs on the three-state output {output} are not supported", cell.name);
+            }
             if users.is_empty() {
-                arcs.extend(logic::discover(&cell.inputs, output, &expr, related)?);
+                arcs.extend(logic::discover(&cell.inputs, output, &expr, off.as_ref(), related)?);
             } else {
                 let mut pins = netlist.ports.clone();
                 pins.retain(|p| cell.inputs.contains(p) || cell.outputs.contains(p));
@@ -149,7 +188,7 @@ pub fn plan_cell(config: &Config, kit: &Kit, cell: &CellConfig, kit_cell: &KitCe
         .cloned()
         .collect();
     let area = kit.area(&cell.name)?;
-    Ok(CellPlan { config: cell.clone(), netlist, function, arcs, area, notes, kit_unconditioned })
+    Ok(CellPlan { config: cell.clone(), netlist, function, three_state, arcs, area, notes, kit_unconditioned })
 }
 
 /// The grid of a direct corner: the kit's grid of that cell at that corner, or the template's values.
@@ -210,7 +249,7 @@ struct Simulated {
 }
 
 /// Runs jobs in one deck, doubling the settle window of the jobs that fail, a limited number of times.
-fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, jobs: &[Job], load_scale: f64) -> Result<Simulated> {
+fn simulate(context: &RunContext, plan: &CellPlan, corner: &str, section: &str, name: &str, jobs: &[Job], load_scale: f64, output_capacitance: &[(String, Condition, f64)]) -> Result<Simulated> {
     let worker = rayon::current_thread_index().unwrap_or(0);
     let mut record = Simulated::default();
     let models = context.kit.models_path().display().to_string();
@@ -228,6 +267,8 @@ fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, jo
             thresholds: context.thresholds,
             load_scale,
             max_step_ps: context.config.simulation.max_step_ps,
+            corner: corner.to_string(),
+            output_capacitance,
         };
         let deck = crate::deck::render(&input, &pending)?;
         let (result, cached) = if context.cache_only {
@@ -258,8 +299,12 @@ fn simulate(context: &RunContext, plan: &CellPlan, section: &str, name: &str, jo
                 let Some(index) = index else { continue };
                 let job = pending[*index];
                 let arc = &plan.arcs[job.instance.arc];
-                let output_rises = job.instance.input_rises == arc.positive;
-                match edge_point(measures, output_rises, job.point.condition.voltage, context.thresholds) {
+                let output_rises = arc.output_rises(job.instance.input_rises).context("an input edge that does not exercise its arc")?;
+                let value = match arc.kind {
+                    Kind::Disable { .. } => disable_point(measures, job.point.condition.voltage),
+                    _ => edge_point(measures, output_rises, job.point.condition.voltage, context.thresholds),
+                };
+                match value {
                     Ok(value) => {
                         record.known.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load)), value);
                     }
@@ -295,15 +340,18 @@ pub fn node_name(process: &str, condition: Condition) -> String {
 pub struct WrittenArc {
     pub arc: Arc,
     pub sense: logic::Sense,
+    pub timing: Timing,
     pub states: Vec<usize>,
 }
 
 impl WrittenArc {
-    /// The arc's label, with the sense where no `when` tells two arcs of one pin pair apart.
+    /// The arc's label, with the sense or the timing type where no `when` tells two arcs of one
+    /// pin pair apart.
     pub fn label(&self) -> String {
-        match self.arc.when {
-            Some(_) => arc_label(&self.arc),
-            None => format!("{}->{}:{}", self.arc.related_pin, self.arc.pin, self.sense.liberty()),
+        match (self.timing, &self.arc.when) {
+            (Timing::Combinational, Some(_)) => arc_label(&self.arc),
+            (Timing::Combinational, None) => format!("{}->{}:{}", self.arc.related_pin, self.arc.pin, self.sense.liberty()),
+            (timing, _) => format!("{}->{}:{}", self.arc.related_pin, self.arc.pin, timing.liberty()),
         }
     }
 }
@@ -313,15 +361,30 @@ impl WrittenArc {
 /// whose entries are those of its slowest state. Senses are kept apart, as the kit keeps them, because
 /// the states of the two senses of xor2_1 cross in delay where their transitions differ by 76%, and a
 /// table that jumps there cannot be interpolated.
+///
+/// The enable arcs of a three-state output are written as one `three_state_enable` group, whose
+/// cell_rise comes from the state that drives 1 and cell_fall from the one that drives 0, and the
+/// disable arcs as one `three_state_disable` group, as the hd kit writes them.
 pub fn written_arcs(plan: &CellPlan) -> Vec<WrittenArc> {
     let mut written = Vec::new();
+    let combinational = |index: &usize| plan.arcs[*index].kind == Kind::Combinational;
     if !plan.config.unconditioned {
-        for (index, arc) in plan.arcs.iter().enumerate() {
-            written.push(WrittenArc { arc: arc.clone(), sense: arc.sense(), states: vec![index] });
+        for (index, arc) in plan.arcs.iter().enumerate().filter(|(index, _)| combinational(index)) {
+            written.push(WrittenArc { arc: arc.clone(), sense: arc.sense(), timing: Timing::Combinational, states: vec![index] });
         }
     }
     for (related, pin) in logic::pin_pairs(&plan.arcs) {
-        let states: Vec<usize> = (0..plan.arcs.len()).filter(|&i| plan.arcs[i].related_pin == related && plan.arcs[i].pin == pin).collect();
+        let pair: Vec<usize> = (0..plan.arcs.len()).filter(|&i| plan.arcs[i].related_pin == related && plan.arcs[i].pin == pin).collect();
+        for timing in [Timing::ThreeStateEnable, Timing::ThreeStateDisable] {
+            let same: Vec<usize> = pair.iter().copied().filter(|&i| Timing::of(plan.arcs[i].kind) == timing).collect();
+            let Some(&first) = same.first() else { continue };
+            let arc = Arc { when: None, side: Vec::new(), ..plan.arcs[first].clone() };
+            written.push(WrittenArc { arc, sense: plan.arcs[first].sense(), timing, states: same });
+        }
+        let states: Vec<usize> = pair.into_iter().filter(combinational).collect();
+        if states.is_empty() {
+            continue;
+        }
         let kit_ships = plan.kit_unconditioned.iter().any(|(r, p)| r == related && p == pin);
         if !(plan.config.unconditioned || (kit_ships && states.len() > 1)) {
             continue;
@@ -329,7 +392,8 @@ pub fn written_arcs(plan: &CellPlan) -> Vec<WrittenArc> {
         for positive in [true, false] {
             let same: Vec<usize> = states.iter().copied().filter(|&i| plan.arcs[i].positive == positive).collect();
             let Some(&first) = same.first() else { continue };
-            written.push(WrittenArc { arc: Arc { when: None, side: Vec::new(), ..plan.arcs[first].clone() }, sense: plan.arcs[first].sense(), states: same });
+            let arc = Arc { when: None, side: Vec::new(), ..plan.arcs[first].clone() };
+            written.push(WrittenArc { arc, sense: plan.arcs[first].sense(), timing: Timing::Combinational, states: same });
         }
     }
     written
@@ -442,16 +506,32 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
         simulated_points: 0,
     };
     let written = written_arcs(plan);
+    let output_capacitance = disabled_capacitance(context, plan, corner, &conditions, &kit_grid, &mut record)?;
     let mut units = Vec::new();
     for (index, arc) in written.iter().enumerate() {
         for output_rises in [true, false] {
-            let instances = arc.states.iter().map(|&s| Instance { arc: s, input_rises: output_rises == plan.arcs[s].positive }).collect();
+            let mut instances = Vec::new();
+            for &state in &arc.states {
+                for input_rises in [true, false] {
+                    if plan.arcs[state].output_rises(input_rises) == Some(output_rises) {
+                        instances.push(Instance { arc: state, input_rises });
+                    }
+                }
+            }
+            if instances.is_empty() {
+                bail!("cell {}: {} has no state that gives a {} output", plan.config.name, arc.label(), if output_rises { "rising" } else { "falling" });
+            }
+            // the output of a disable arc is held by an ideal source, so the load cannot enter
+            let loads = match arc.timing {
+                Timing::ThreeStateDisable => vec![kit_grid.1[0], kit_grid.1[kit_grid.1.len() - 1]],
+                _ => kit_grid.1.clone(),
+            };
             units.push(Unit {
                 written: index,
                 output_rises,
                 instances,
                 slews: kit_grid.0.clone(),
-                loads: kit_grid.1.clone(),
+                loads,
                 checked: BTreeSet::new(),
                 previous: None,
             });
@@ -507,7 +587,10 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
                 (format!("{}__{}__pass{pass}{suffix}", plan.config.name, corner.name), group)
             })
             .collect();
-        let results: Vec<Result<Simulated>> = decks.par_iter().map(|(name, jobs)| simulate(context, plan, &corner.process, name, jobs, load_scale)).collect();
+        let results: Vec<Result<Simulated>> = decks
+            .par_iter()
+            .map(|(name, jobs)| simulate(context, plan, &corner.name, &corner.process, name, jobs, load_scale, &output_capacitance))
+            .collect();
         for result in results {
             let result = result?;
             known.extend(result.known);
@@ -531,11 +614,14 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
                 if here.is_empty() {
                     continue;
                 }
-                let tables = unit.tables(&known, *condition).with_context(|| format!("{} at {}", written[unit.written].label(), corner.name))?;
+                let mut tables = unit.tables(&known, *condition).with_context(|| format!("{} at {}", written[unit.written].label(), corner.name))?.to_vec();
+                // a disable arc writes its delay only; the current's fall time just sizes the window
+                let judged = if written[unit.written].timing == Timing::ThreeStateDisable { 1 } else { 2 };
+                tables.truncate(judged);
                 let mut list = Vec::new();
                 for &&(_, row, column) in &here {
                     let point = key(*condition, table::midpoint(&unit.slews, row), table::midpoint(&unit.loads, column));
-                    list.push(refine::Centre { row, column, simulated: unit.at(&known, point)?.to_vec() });
+                    list.push(refine::Centre { row, column, simulated: unit.at(&known, point)?[..judged].to_vec() });
                 }
                 let split = refine::split(&tables, &list, percent, picoseconds);
                 outside_count += split.outside.len();
@@ -604,26 +690,115 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
         let fall = pair.iter().find(|u| !u.output_rises).context("no fall tables")?.tables(&known, own)?;
         let [cell_rise, rise_transition] = rise;
         let [cell_fall, fall_transition] = fall;
-        record.arcs.push(ArcTables { arc: arc.arc.clone(), sense: arc.sense, cell_rise, cell_fall, rise_transition, fall_transition });
+        let (rise_transition, fall_transition) = match arc.timing {
+            Timing::ThreeStateDisable => (None, None),
+            _ => (Some(rise_transition), Some(fall_transition)),
+        };
+        record.arcs.push(ArcTables { arc: arc.arc.clone(), sense: arc.sense, timing: arc.timing, cell_rise, cell_fall, rise_transition, fall_transition });
     }
 
-    // pin capacitance at the middle of the kit grid, averaged over the sensitising states
-    let middle = key(own, kit_grid.0[kit_grid.0.len() / 2], kit_grid.1[kit_grid.1.len() / 2]);
+    // pin capacitance at the middle of the kit grid, averaged over the sensitising states of each edge
+    let slew = kit_grid.0[kit_grid.0.len() / 2];
     for input in &plan.config.inputs {
-        let states: Vec<usize> = (0..plan.arcs.len()).filter(|&i| &plan.arcs[i].related_pin == input).collect();
-        if states.is_empty() {
-            bail!("cell {}: input {input} has no arc, so its capacitance is not measured", plan.config.name);
-        }
-        let mut sums = [0.0, 0.0];
-        for &state in &states {
-            for (sum, input_rises) in sums.iter_mut().zip([true, false]) {
-                *sum += known.get(&(Instance { arc: state, input_rises }, middle)).context("the middle of the kit grid was not simulated")?.capacitance;
+        let mut means = [0.0, 0.0];
+        for (mean, input_rises) in means.iter_mut().zip([true, false]) {
+            let mut values = Vec::new();
+            for (state, arc) in plan.arcs.iter().enumerate().filter(|(_, arc)| &arc.related_pin == input) {
+                if arc.output_rises(input_rises).is_none() {
+                    continue;
+                }
+                // a disable arc ran at its first load only, which does not enter
+                let load = match arc.kind {
+                    Kind::Disable { .. } => kit_grid.1[0],
+                    _ => kit_grid.1[kit_grid.1.len() / 2],
+                };
+                let point = known.get(&(Instance { arc: state, input_rises }, key(own, slew, load))).context("the middle of the kit grid was not simulated")?;
+                values.push(point.capacitance);
             }
+            if values.is_empty() {
+                bail!("cell {}: input {input} has no arc for a {} edge, so its capacitance is not measured", plan.config.name, if input_rises { "rising" } else { "falling" });
+            }
+            *mean = values.iter().sum::<f64>() / values.len() as f64;
         }
-        let count = states.len() as f64;
-        record.capacitance.insert(input.clone(), (sums[0] / count, sums[1] / count));
+        record.capacitance.insert(input.clone(), (means[0], means[1]));
+    }
+    for (pin, condition, capacitance) in &output_capacitance {
+        if *condition == own {
+            record.capacitance.insert(pin.clone(), (*capacitance, *capacitance));
+        }
     }
     Ok(record)
+}
+
+/// The states of a three-state output in which its driver is off: every level of the inputs that
+/// the function or the enable reads, each as an arc with no related pin, whose side holds them.
+fn disabled_states(plan: &CellPlan, output: &str) -> Result<Vec<Arc>> {
+    let off = Expr::parse(&plan.three_state[output])?;
+    let mut read = Vec::new();
+    Expr::parse(&plan.function[output])?.variables(&mut read);
+    off.variables(&mut read);
+    let inputs: Vec<&String> = plan.config.inputs.iter().filter(|pin| read.contains(pin)).collect();
+    let mut states = Vec::new();
+    for code in 0..(1u32 << inputs.len()) {
+        let side: Vec<(String, bool)> = inputs.iter().enumerate().map(|(index, pin)| ((*pin).clone(), code & (1 << (inputs.len() - 1 - index)) != 0)).collect();
+        if off.eval(&side.iter().cloned().collect())? {
+            states.push(Arc { related_pin: String::new(), pin: output.to_string(), when: logic::when_text(&side), side, positive: true, user: false, kind: Kind::Combinational });
+        }
+    }
+    if states.is_empty() {
+        bail!("cell {}: the driver of {output} is never off", plan.config.name);
+    }
+    Ok(states)
+}
+
+/// The capacitance of each three-state output with its driver off, at every condition: charge over
+/// swing of a ramp at the middle slew of the kit grid, averaged over rise and fall and over the off
+/// states. It is written as the pin's capacitance and taken off the load index in every deck.
+fn disabled_capacitance(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition, conditions: &[Condition], kit_grid: &(Vec<f64>, Vec<f64>), record: &mut CellCorner) -> Result<Vec<(String, Condition, f64)>> {
+    let mut found = Vec::new();
+    for output in plan.three_state.keys() {
+        let states = disabled_states(plan, output)?;
+        let name = format!("{}__{}__{output}_off", plan.config.name, corner.name);
+        let input = DeckInput {
+            title: name.clone(),
+            models: context.kit.models_path().display().to_string(),
+            section: corner.process.clone(),
+            cell: plan.config.name.clone(),
+            netlist: &plan.netlist,
+            arcs: &states,
+            thresholds: context.thresholds,
+            load_scale: *kit_grid.1.last().context("empty load index")?,
+            max_step_ps: context.config.simulation.max_step_ps,
+            corner: corner.name.clone(),
+            output_capacitance: &[],
+        };
+        let text = crate::deck::render_disabled(&input, &states, conditions, kit_grid.0[kit_grid.0.len() / 2])?;
+        let worker = rayon::current_thread_index().unwrap_or(0);
+        let (result, cached) = if context.cache_only {
+            let key = context.runner.key(&text)?;
+            let result = context.runner.cached(&key)?.with_context(|| format!("deck {name} is not in the cache; run kiln char first"))?;
+            (result, true)
+        } else {
+            context.runner.run(&name, &text, conditions.len(), states.len(), worker)?
+        };
+        if cached {
+            record.cached_decks += 1;
+        } else {
+            record.decks.push(name.clone());
+        }
+        record.analysis_seconds += result.analysis_seconds;
+        record.elapsed_seconds += result.elapsed_seconds;
+        for (condition, measures) in conditions.iter().zip(&result.points) {
+            let mut sum = 0.0;
+            for (state, measures) in states.iter().zip(measures) {
+                let (rise, fall) = crate::measure::disabled_capacitance(measures, condition.voltage)
+                    .with_context(|| format!("deck {name}: {output} off when {}", state.when.as_deref().unwrap_or("always")))?;
+                sum += 0.5 * (rise + fall);
+            }
+            found.push((output.clone(), *condition, sum / states.len() as f64));
+        }
+    }
+    Ok(found)
 }
 
 #[cfg(test)]
@@ -632,7 +807,7 @@ mod tests {
 
     fn arc(positive: bool, level: bool) -> Arc {
         let side = vec![("S".to_string(), level)];
-        Arc { related_pin: "A".into(), pin: "Y".into(), when: logic::when_text(&side), side, positive, user: false }
+        Arc { related_pin: "A".into(), pin: "Y".into(), when: logic::when_text(&side), side, positive, user: false, kind: logic::Kind::Combinational }
     }
 
     fn plan(unconditioned: bool, kit_unconditioned: bool) -> CellPlan {
@@ -647,6 +822,7 @@ mod tests {
             },
             netlist: CellNetlist { name: "cell".into(), ports: Vec::new(), text: String::new() },
             function: BTreeMap::new(),
+            three_state: BTreeMap::new(),
             arcs: vec![arc(false, false), arc(true, true)],
             area: 1.0,
             notes: Vec::new(),

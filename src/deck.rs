@@ -1,7 +1,7 @@
 // SPICE decks for one cell: every arc edge its own instance, packed into transient slots
 
 use crate::kit::Thresholds;
-use crate::logic::Arc;
+use crate::logic::{Arc, Kind};
 use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
@@ -71,6 +71,10 @@ pub struct DeckInput<'a> {
     /// last load of the cell's grid, which sizes the settle window
     pub load_scale: f64,
     pub max_step_ps: f64,
+    pub corner: String,
+    /// written capacitance of each three-state output at each condition, in pF, which the load
+    /// index counts and the external capacitor does not
+    pub output_capacitance: &'a [(String, Condition, f64)],
 }
 
 /// A rendered deck, and which job each instance runs in each transient slot.
@@ -88,6 +92,9 @@ struct InstanceContext {
     ports: String,
     floating: Vec<String>,
     rest: String,
+    kind: &'static str,
+    hold: String,
+    half: String,
 }
 
 #[derive(Serialize)]
@@ -106,6 +113,7 @@ struct JobContext {
     first: String,
     swung: String,
     end: String,
+    disable: bool,
 }
 
 #[derive(Serialize)]
@@ -117,11 +125,22 @@ struct SlotContext {
     step: String,
     max_step: String,
     stop: String,
+    half: String,
     jobs: Vec<JobContext>,
 }
 
 /// Start of the input ramps, in seconds.
 pub const FIRST: f64 = 0.05e-9;
+
+/// The external capacitor of an output whose load index counts the pin's own capacitance, in pF.
+pub fn external_load(index: f64, pin_capacitance: f64, cell: &str, pin: &str, corner: &str) -> Result<f64> {
+    if index <= pin_capacitance {
+        bail!(
+            "cell {cell} at {corner}: load index {index} pF of {pin} is not above the pin's own capacitance {pin_capacitance} pF, so no external load is left"
+        );
+    }
+    Ok(index - pin_capacitance)
+}
 
 /// The items in the order they first come, each once.
 fn distinct<T: PartialEq>(items: impl IntoIterator<Item = T>) -> Vec<T> {
@@ -293,10 +312,15 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
     let start_voltage = first_job.point.condition.voltage;
 
     let mut instance_contexts = Vec::new();
+    let mut halves = Vec::new();
+    let mut release = String::new();
     for instance in &instances {
         let arc = input.arcs.get(instance.arc).with_context(|| format!("deck {} names arc {}, which the cell lacks", input.title, instance.arc))?;
         let tag = instance.tag();
         let (ports, floating) = ports(input, arc, &tag);
+        let Some(output_rises) = arc.output_rises(instance.input_rises) else {
+            bail!("deck {}: the {} input does not exercise {} to {}", input.title, if instance.input_rises { "rising" } else { "falling" }, arc.related_pin, arc.pin);
+        };
         let label = format!(
             "{} to {} when {}, input {}",
             arc.related_pin,
@@ -305,7 +329,20 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
             if instance.input_rises { "rising" } else { "falling" }
         );
         let rest = if instance.input_rises { "0".to_string() } else { format!("{start_voltage}") };
-        instance_contexts.push(InstanceContext { tag, label, ports, floating, rest });
+        let kind = match arc.kind {
+            Kind::Combinational => "combinational",
+            Kind::Enable { .. } => {
+                release = format!("0 1 {} 1 {} 0", number(0.4 * FIRST), number(0.5 * FIRST));
+                "enable"
+            }
+            Kind::Disable { .. } => {
+                halves.push(tag.clone());
+                "disable"
+            }
+        };
+        let hold = if output_rises { "vgnd" } else { "vpwr" }.to_string();
+        let half = format!("{}", 0.5 * start_voltage);
+        instance_contexts.push(InstanceContext { tag, label, ports, floating, rest, kind, hold, half });
     }
 
     let mut slot_contexts = Vec::new();
@@ -338,6 +375,7 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
                     first: String::new(),
                     swung: String::new(),
                     end: String::new(),
+                    disable: false,
                 });
                 continue;
             };
@@ -346,7 +384,13 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
             let swung = timing.first + timing.ramp;
             let other = voltage - rest;
             let arc = &input.arcs[instance.arc];
-            let output_rises = instance.input_rises == arc.positive;
+            let output_rises = arc.output_rises(instance.input_rises).context("an input edge that does not exercise its arc")?;
+            let mut load = point.load;
+            if let Some((_, _, capacitance)) = input.output_capacitance.iter().find(|(pin, at, _)| *pin == arc.pin && *at == condition) {
+                load = external_load(point.load, *capacitance, &input.cell, &arc.pin, &input.corner)?;
+            } else if input.output_capacitance.iter().any(|(pin, _, _)| *pin == arc.pin) {
+                bail!("deck {}: {} has no written capacitance at {} V and {} C", input.title, arc.pin, condition.voltage, condition.temperature);
+            }
             let (output, from, to) = if output_rises {
                 (v(t.output_rise), v(t.slew_lower_rise), v(t.slew_upper_rise))
             } else {
@@ -356,7 +400,7 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
                 instance: position,
                 tag,
                 active: true,
-                load: number(point.load * 1e-12),
+                load: number(load * 1e-12),
                 pwl: format!("0 {} {} {} {} {}", number(rest), number(timing.first), number(rest), number(swung), number(other)),
                 input: if instance.input_rises { v(t.input_rise) } else { v(t.input_fall) },
                 input_edge: if instance.input_rises { "rise" } else { "fall" },
@@ -367,6 +411,7 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
                 first: number(timing.first),
                 swung: number(swung),
                 end: number(timing.end),
+                disable: matches!(arc.kind, Kind::Disable { .. }),
             });
         }
         slot_contexts.push(SlotContext {
@@ -377,6 +422,7 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
             step: number(step / 10.0),
             max_step: number(step),
             stop: number(stop),
+            half: format!("{}", 0.5 * voltage),
             jobs: contexts,
         });
         last_condition = Some(condition);
@@ -396,9 +442,79 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
             voltage => format!("{start_voltage}"),
             instances => minijinja::Value::from(minijinja::value::Serde(&instance_contexts)),
             slots => minijinja::Value::from(minijinja::value::Serde(&slot_contexts)),
+            halves => halves,
+            release => release,
         })
         .with_context(|| format!("deck {} does not render", input.title))?;
     Ok(Deck { text, instances, slots })
+}
+
+const DISABLED_TEMPLATE: &str = include_str!("../templates/disabled.sp");
+
+/// Time that a disabled output is given to take its charge after each ramp, in seconds. The
+/// charge of the nodes behind the off driver comes in slowly, and was 5% of the whole in hd
+/// ebufn_2 at tt_025C_1v80 after a 200 ps ramp.
+pub const DISABLED_SETTLE: f64 = 2e-9;
+
+/// A deck that ramps each disabled output of `states` (every input held) up and back down at
+/// each condition, one transient slot a condition.
+pub fn render_disabled(input: &DeckInput, states: &[Arc], conditions: &[Condition], slew: f64) -> Result<String> {
+    if states.is_empty() || conditions.is_empty() {
+        bail!("deck {} has no disabled state or no condition", input.title);
+    }
+    let mut instance_contexts = Vec::new();
+    for (index, state) in states.iter().enumerate() {
+        let tag = format!("{index}z");
+        let (ports, floating) = ports(input, state, &tag);
+        let label = format!("{} off when {}", state.pin, state.when.as_deref().unwrap_or("always"));
+        instance_contexts.push(InstanceContext { tag, label, ports, floating, rest: String::new(), kind: "disabled", hold: String::new(), half: String::new() });
+    }
+    let ramp = full_ramp(slew, input.thresholds);
+    let turn = FIRST + ramp + DISABLED_SETTLE;
+    let end = turn + ramp + DISABLED_SETTLE;
+    let (max_step, stop) = step_and_stop(end, input);
+    let slots: Vec<minijinja::Value> = conditions
+        .iter()
+        .enumerate()
+        .map(|(id, condition)| {
+            let voltage = condition.voltage;
+            let pwl = [(0.0, 0.0), (FIRST, 0.0), (FIRST + ramp, voltage), (turn, voltage), (turn + ramp, 0.0)]
+                .iter()
+                .map(|(time, level)| format!("{} {}", number(*time), number(*level)))
+                .collect::<Vec<_>>()
+                .join(" ");
+            minijinja::context! {
+                id => id,
+                voltage => format!("{voltage}"),
+                temperature => format!("{}", condition.temperature),
+                pwl => pwl,
+                step => number(max_step / 10.0),
+                max_step => number(max_step),
+                stop => number(stop),
+                first => number(FIRST),
+                turn => number(turn),
+                end => number(end),
+            }
+        })
+        .collect();
+
+    let mut environment = minijinja::Environment::new();
+    environment.set_syntax(minijinja::syntax::SyntaxConfig::builder().trim_blocks(true).build()?);
+    environment.add_template("disabled", DISABLED_TEMPLATE).context("disabled-output template does not parse")?;
+    let text = environment
+        .get_template("disabled")?
+        .render(minijinja::context! {
+            title => input.title.clone(),
+            models => input.models.clone(),
+            section => input.section.clone(),
+            netlist => input.netlist.text.clone(),
+            cell => input.cell.clone(),
+            voltage => format!("{}", conditions[0].voltage),
+            instances => minijinja::Value::from(minijinja::value::Serde(&instance_contexts)),
+            slots => slots,
+        })
+        .with_context(|| format!("deck {} does not render", input.title))?;
+    Ok(text)
 }
 
 #[cfg(test)]
@@ -424,6 +540,8 @@ mod tests {
             thresholds,
             load_scale: 0.01,
             max_step_ps: 10.0,
+            corner: "tt_025C_1v80".into(),
+            output_capacitance: &[],
         }
     }
 
@@ -436,7 +554,7 @@ mod tests {
         // the output must not carry charge from an earlier edge, so one instance rises from 0 V
         // and the other falls from the supply, each switching once
         let netlist = netlist();
-        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false }];
+        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false, kind: crate::logic::Kind::Combinational }];
         let thresholds = Thresholds::common(0.75);
         let input = input(&netlist, &arcs, &thresholds);
         let jobs = [true, false].map(|input_rises| Job { instance: Instance { arc: 0, input_rises }, point: point(0.1, 0.001), end: None });
@@ -455,7 +573,7 @@ mod tests {
     fn jobs_of_unequal_counts_share_slots() {
         // instance 0r has three points and 1f one: three slots, 1f idles in two of them with its input held high
         let netlist = netlist();
-        let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false };
+        let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: crate::logic::Kind::Combinational };
         let arcs = [arc.clone(), arc];
         let thresholds = Thresholds::common(1.0);
         let input = input(&netlist, &arcs, &thresholds);
@@ -491,7 +609,7 @@ mod tests {
         let deck = render(&input, &[short]).unwrap();
         let tran = deck.text.lines().find(|l| l.starts_with("tran ")).unwrap();
         assert_eq!(tran, format!("tran {} {} 0 {}", number(1e-12), number(0.4e-9 + 0.437 * 1e-11), number(1e-11)));
-        let wide = DeckInput { max_step_ps: 100.0, title: input.title.clone(), models: input.models.clone(), section: input.section.clone(), cell: input.cell.clone(), ..input };
+        let wide = DeckInput { max_step_ps: 100.0, title: input.title.clone(), models: input.models.clone(), section: input.section.clone(), cell: input.cell.clone(), corner: input.corner.clone(), ..input };
         let deck = render(&wide, &[short]).unwrap();
         let tran = deck.text.lines().find(|l| l.starts_with("tran ")).unwrap();
         assert_eq!(tran, format!("tran {} {} 0 {}", number(2e-12), number(0.4e-9 + 0.437 * 2e-11), number(2e-11)));
@@ -533,7 +651,7 @@ mod tests {
     #[test]
     fn a_retry_doubles_the_window() {
         let netlist = netlist();
-        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false }];
+        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: crate::logic::Kind::Combinational }];
         let thresholds = Thresholds::common(1.0);
         let input = input(&netlist, &arcs, &thresholds);
         let job = Job { instance: Instance { arc: 0, input_rises: true }, point: point(0.01, 0.002), end: None };

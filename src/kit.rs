@@ -265,8 +265,12 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
                 // no timing_type means combinational in Liberty
                 let combinational = matches!(timing.timing_type, None | Some(TimingType::Combinational(ArcCombinational::Combinational(_))));
                 let Some(expr) = expr.as_ref().filter(|_| combinational && timing.when.is_none()) else { continue };
+                let off = match &pin.three_state {
+                    Some(text) => Some(Expr::parse(&text.to_string()).with_context(|| format!("cell {name} pin {} three_state", pin.name))?),
+                    None => None,
+                };
                 for related in timing.related_pin.inner.iter().filter(|related| inputs.contains(related)) {
-                    if logic::discover(&inputs, &pin.name, expr, related)?.len() > 1 {
+                    if logic::discover(&inputs, &pin.name, expr, off.as_ref(), related)?.len() > 1 {
                         unconditioned.insert((related.clone(), pin.name.clone()));
                     }
                 }

@@ -35,13 +35,15 @@ fn same_grid(a: &Table, b: &Table) -> bool {
 }
 
 /// The four tables of an arc, in the order they are written.
-fn kinds(arc: &ArcTables) -> [(&'static str, &Table); 4] {
+fn kinds(arc: &ArcTables) -> impl Iterator<Item = (&'static str, &Table)> {
     [
-        ("cell_rise", &arc.cell_rise),
-        ("rise_transition", &arc.rise_transition),
-        ("cell_fall", &arc.cell_fall),
-        ("fall_transition", &arc.fall_transition),
+        ("cell_rise", Some(&arc.cell_rise)),
+        ("rise_transition", arc.rise_transition.as_ref()),
+        ("cell_fall", Some(&arc.cell_fall)),
+        ("fall_transition", arc.fall_transition.as_ref()),
     ]
+    .into_iter()
+    .filter_map(|(kind, table)| table.map(|table| (kind, table)))
 }
 
 fn template_of<'t>(templates: &'t [(String, &Table)], table: &Table) -> &'t str {
@@ -199,6 +201,12 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
         let _ = writeln!(out, "        pin (\"{output}\") {{");
         let _ = writeln!(out, "            direction : \"output\";");
         let _ = writeln!(out, "            function : \"{}\";", plan.function[output]);
+        if let Some(off) = plan.three_state.get(output) {
+            // the capacitance of the disabled driver, which OpenSTA adds to the net it drives
+            let (rise, fall) = tables.capacitance[output];
+            let _ = writeln!(out, "            three_state : \"{off}\";");
+            let _ = writeln!(out, "            capacitance : {:.7};", 0.5 * (rise + fall));
+        }
         let _ = writeln!(out, "            related_power_pin : \"{power}\";");
         let _ = writeln!(out, "            related_ground_pin : \"{ground}\";");
         let _ = writeln!(out, "            max_capacitance : {last_load};");
@@ -206,7 +214,7 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
             let _ = writeln!(out, "            timing () {{");
             let _ = writeln!(out, "                related_pin : \"{}\";", arc.arc.related_pin);
             let _ = writeln!(out, "                timing_sense : \"{}\";", arc.sense.liberty());
-            let _ = writeln!(out, "                timing_type : \"combinational\";");
+            let _ = writeln!(out, "                timing_type : \"{}\";", arc.timing.liberty());
             if let Some(when) = &arc.arc.when {
                 let _ = writeln!(out, "                when : \"{when}\";");
                 let _ = writeln!(out, "                sdf_cond : \"{}\";", sdf_condition(when));
@@ -283,8 +291,16 @@ delay = "delay"
     fn arc(related_pin: &str, rise: [Table; 2], fall: [Table; 2]) -> ArcTables {
         let [cell_rise, rise_transition] = rise;
         let [cell_fall, fall_transition] = fall;
-        let arc = Arc { related_pin: related_pin.into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false };
-        ArcTables { arc, sense: Sense::NegativeUnate, cell_rise, cell_fall, rise_transition, fall_transition }
+        let arc = Arc { related_pin: related_pin.into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false, kind: crate::logic::Kind::Combinational };
+        ArcTables {
+            arc,
+            sense: Sense::NegativeUnate,
+            timing: crate::characterise::Timing::Combinational,
+            cell_rise,
+            cell_fall,
+            rise_transition: Some(rise_transition),
+            fall_transition: Some(fall_transition),
+        }
     }
 
     /// The Liberty text of a made-up nand2 with the given arcs.
@@ -299,6 +315,7 @@ delay = "delay"
                 text: ".subckt test_nand2 A B VGND VNB VPB VPWR Y\n.ends test_nand2\n".into(),
             },
             function: BTreeMap::from([("Y".to_string(), "!(A&B)".to_string())]),
+            three_state: BTreeMap::new(),
             arcs: arcs.iter().map(|a| a.arc.clone()).collect(),
             area: 3.75,
             notes: Vec::new(),

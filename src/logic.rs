@@ -191,6 +191,16 @@ impl Sense {
     }
 }
 
+/// What an input does to an output: switch it, or turn a three-state driver on or off.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum Kind {
+    Combinational,
+    /// the output leaves the off state towards 1 (`output_rises`) or 0
+    Enable { output_rises: bool },
+    /// the output leaves 0 (Liberty's rise, `output_rises`) or 1 for the off state
+    Disable { output_rises: bool },
+}
+
 /// One sensitising state of an input towards an output.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Arc {
@@ -198,15 +208,26 @@ pub struct Arc {
     pub pin: String,
     /// held levels of the other inputs, in the cell's input order
     pub side: Vec<(String, bool)>,
-    /// true where the output follows the input
+    /// true where the output follows the input; for an enable or disable arc, true where a
+    /// rising input does it
     pub positive: bool,
     pub when: Option<String>,
     pub user: bool,
+    pub kind: Kind,
 }
 
 impl Arc {
     pub fn sense(&self) -> Sense {
         if self.positive { Sense::PositiveUnate } else { Sense::NegativeUnate }
+    }
+
+    /// The output edge that an input edge gives, in Liberty's terms; None where that input edge
+    /// does not exercise the arc (an enable or disable arc has one input edge).
+    pub fn output_rises(&self, input_rises: bool) -> Option<bool> {
+        match self.kind {
+            Kind::Combinational => Some(input_rises == self.positive),
+            Kind::Enable { output_rises } | Kind::Disable { output_rises } => (input_rises == self.positive).then_some(output_rises),
+        }
     }
 }
 
@@ -221,10 +242,19 @@ pub fn when_text(side: &[(String, bool)]) -> Option<String> {
     Some(terms.join("&"))
 }
 
-/// Every state of the other inputs in which `related` changes `pin`.
-pub fn discover(inputs: &[String], pin: &str, function: &Expr, related: &str) -> Result<Vec<Arc>> {
+/// Every state of the other inputs in which `related` changes `pin`. For a three-state output,
+/// `off` is the kit's `three_state` expression (true where the driver is off): states in which
+/// the driver is off give no arc, and an input that turns the driver on or off gives an enable
+/// and a disable arc for each level that the output takes.
+pub fn discover(inputs: &[String], pin: &str, function: &Expr, off: Option<&Expr>, related: &str) -> Result<Vec<Arc>> {
     let others: Vec<&String> = inputs.iter().filter(|name| name.as_str() != related).collect();
-    let mut arcs = Vec::new();
+    // only pins that the function or the enable reads enter the when condition
+    let mut used = Vec::new();
+    function.variables(&mut used);
+    if let Some(off) = off {
+        off.variables(&mut used);
+    }
+    let mut arcs: Vec<Arc> = Vec::new();
     for code in 0..(1u32 << others.len()) {
         let mut state = BTreeMap::new();
         let mut side = Vec::new();
@@ -234,27 +264,31 @@ pub fn discover(inputs: &[String], pin: &str, function: &Expr, related: &str) ->
             state.insert((*name).clone(), level);
             side.push(((*name).clone(), level));
         }
-        state.insert(related.to_string(), false);
-        let low = function.eval(&state)?;
-        state.insert(related.to_string(), true);
-        let high = function.eval(&state)?;
-        if low != high {
-            // only pins that the function reads enter the when condition
-            let mut used = Vec::new();
-            function.variables(&mut used);
-            let side: Vec<(String, bool)> = side.into_iter().filter(|(name, _)| used.contains(name)).collect();
-            // states that differ only in pins the function does not read are one arc
-            if arcs.iter().any(|arc: &Arc| arc.side == side) {
+        let side: Vec<(String, bool)> = side.into_iter().filter(|(name, _)| used.contains(name)).collect();
+        let mut levels = [false; 2];
+        let mut driven = [true; 2];
+        for (index, level) in [false, true].into_iter().enumerate() {
+            state.insert(related.to_string(), level);
+            levels[index] = function.eval(&state)?;
+            if let Some(off) = off {
+                driven[index] = !off.eval(&state)?;
+            }
+        }
+        let found = match driven {
+            [true, true] if levels[0] != levels[1] => {
+                vec![(Kind::Combinational, levels[1])]
+            }
+            // the driver turns on as the input rises (positive) or falls
+            [false, true] => vec![(Kind::Enable { output_rises: levels[1] }, true), (Kind::Disable { output_rises: !levels[1] }, false)],
+            [true, false] => vec![(Kind::Enable { output_rises: levels[0] }, false), (Kind::Disable { output_rises: !levels[0] }, true)],
+            _ => Vec::new(),
+        };
+        for (kind, positive) in found {
+            // states that differ only in pins the function and enable do not read are one arc
+            if arcs.iter().any(|arc| arc.side == side && arc.kind == kind) {
                 continue;
             }
-            arcs.push(Arc {
-                related_pin: related.to_string(),
-                pin: pin.to_string(),
-                when: when_text(&side),
-                side,
-                positive: high,
-                user: false,
-            });
+            arcs.push(Arc { related_pin: related.to_string(), pin: pin.to_string(), when: when_text(&side), side: side.clone(), positive, user: false, kind });
         }
     }
     Ok(arcs)
@@ -330,6 +364,7 @@ pub fn arc_from_vector(pins: &[String], vector: &str, related: &str, pin: &str, 
         side,
         positive: input_edge == output_edge,
         user: true,
+        kind: Kind::Combinational,
     })
 }
 
@@ -347,7 +382,7 @@ mod tests {
         let inputs = names(&["A1", "A2", "B1"]);
         let mut all = Vec::new();
         for related in &inputs {
-            all.extend(discover(&inputs, "Y", &function, related).unwrap());
+            all.extend(discover(&inputs, "Y", &function, None, related).unwrap());
         }
         assert_eq!(all.len(), 5);
         assert!(all.iter().all(|arc| arc.sense() == Sense::NegativeUnate));
@@ -363,7 +398,7 @@ mod tests {
         // made-up cell: Y follows A when S is high and inverts it when S is low
         let function = Expr::parse("(A&S) | (!A&!S)").unwrap();
         let inputs = names(&["A", "S"]);
-        let arcs = discover(&inputs, "Y", &function, "A").unwrap();
+        let arcs = discover(&inputs, "Y", &function, None, "A").unwrap();
         assert_eq!(arcs.len(), 2);
         let refs: Vec<&Arc> = arcs.iter().collect();
         assert_eq!(combined_sense(&refs), Sense::NonUnate);
@@ -385,9 +420,9 @@ mod tests {
         // function of X in the hd and hdll Liberty of mux2_1
         let function = Expr::parse("(A0&!S) | (A1&S)").unwrap();
         let inputs = names(&["A0", "A1", "S"]);
-        let a0 = discover(&inputs, "X", &function, "A0").unwrap();
-        let a1 = discover(&inputs, "X", &function, "A1").unwrap();
-        let s = discover(&inputs, "X", &function, "S").unwrap();
+        let a0 = discover(&inputs, "X", &function, None, "A0").unwrap();
+        let a1 = discover(&inputs, "X", &function, None, "A1").unwrap();
+        let s = discover(&inputs, "X", &function, None, "S").unwrap();
         assert_eq!(states(&a0), [state("!A1&!S", Sense::PositiveUnate), state("A1&!S", Sense::PositiveUnate)]);
         assert_eq!(states(&a1), [state("!A0&S", Sense::PositiveUnate), state("A0&S", Sense::PositiveUnate)]);
         assert_eq!(states(&s), [state("!A0&A1", Sense::PositiveUnate), state("A0&!A1", Sense::NegativeUnate)]);
@@ -401,8 +436,8 @@ mod tests {
         // function of X in the hd and hdll Liberty of xor2_1
         let function = Expr::parse("(A&!B) | (!A&B)").unwrap();
         let inputs = names(&["A", "B"]);
-        let a = discover(&inputs, "X", &function, "A").unwrap();
-        let b = discover(&inputs, "X", &function, "B").unwrap();
+        let a = discover(&inputs, "X", &function, None, "A").unwrap();
+        let b = discover(&inputs, "X", &function, None, "B").unwrap();
         assert_eq!(states(&a), [state("!B", Sense::PositiveUnate), state("B", Sense::NegativeUnate)]);
         assert_eq!(states(&b), [state("!A", Sense::PositiveUnate), state("A", Sense::NegativeUnate)]);
         assert_eq!(combined_sense(&a.iter().collect::<Vec<_>>()), Sense::NonUnate);
@@ -411,12 +446,49 @@ mod tests {
 
     #[test]
     fn unread_pin_gives_one_arc() {
-        // the function of Z in ebufn_2 does not read the enable TE_B
+        // without its enable, the function of Z in ebufn_2 does not read TE_B
         let function = Expr::parse("(A)").unwrap();
-        let arcs = discover(&names(&["A", "TE_B"]), "Z", &function, "A").unwrap();
+        let arcs = discover(&names(&["A", "TE_B"]), "Z", &function, None, "A").unwrap();
         assert_eq!(arcs.len(), 1);
         assert!(arcs[0].when.is_none());
-        assert!(discover(&names(&["A", "TE_B"]), "Z", &function, "TE_B").unwrap().is_empty());
+        assert!(discover(&names(&["A", "TE_B"]), "Z", &function, None, "TE_B").unwrap().is_empty());
+    }
+
+    #[test]
+    fn ebufn_arcs_from_function_and_three_state() {
+        // function and three_state of Z in the hd and hdll Liberty of ebufn_2
+        let function = Expr::parse("(A)").unwrap();
+        let off = Expr::parse("(TE_B)").unwrap();
+        let inputs = names(&["A", "TE_B"]);
+        let a = discover(&inputs, "Z", &function, Some(&off), "A").unwrap();
+        assert_eq!(a.len(), 1);
+        assert_eq!((a[0].kind, a[0].sense(), a[0].when.as_deref()), (Kind::Combinational, Sense::PositiveUnate, Some("!TE_B")));
+        assert_eq!(a[0].output_rises(true), Some(true));
+        assert_eq!(a[0].output_rises(false), Some(false));
+
+        // TE_B falling turns the driver on (negative_unate), rising turns it off (positive_unate)
+        let te_b = discover(&inputs, "Z", &function, Some(&off), "TE_B").unwrap();
+        let found: Vec<_> = te_b.iter().map(|arc| (arc.kind, arc.sense(), arc.when.clone().unwrap())).collect();
+        assert_eq!(
+            found,
+            [
+                (Kind::Enable { output_rises: false }, Sense::NegativeUnate, "!A".to_string()),
+                (Kind::Disable { output_rises: true }, Sense::PositiveUnate, "!A".to_string()),
+                (Kind::Enable { output_rises: true }, Sense::NegativeUnate, "A".to_string()),
+                (Kind::Disable { output_rises: false }, Sense::PositiveUnate, "A".to_string()),
+            ]
+        );
+        // each is exercised by one input edge only
+        assert_eq!(te_b[0].output_rises(false), Some(false));
+        assert_eq!(te_b[0].output_rises(true), None);
+        assert_eq!(te_b[1].output_rises(true), Some(true));
+        assert_eq!(te_b[1].output_rises(false), None);
+
+        // an enable active high turns the senses round
+        let on_high = Expr::parse("!EN").unwrap();
+        let en = discover(&names(&["A", "EN"]), "Z", &function, Some(&on_high), "EN").unwrap();
+        assert_eq!((en[0].kind, en[0].sense()), (Kind::Enable { output_rises: false }, Sense::PositiveUnate));
+        assert_eq!((en[1].kind, en[1].sense()), (Kind::Disable { output_rises: true }, Sense::NegativeUnate));
     }
 
     #[test]

@@ -153,18 +153,30 @@ fn plan_text(flow: &Flow) -> String {
         for arc in &plan.arcs {
             let origin = if arc.user { "user" } else { "discovered" };
             let when = arc.when.as_deref().unwrap_or("always");
-            let _ = writeln!(out, "  arc  {}  {}  {when}  {}  {origin}", arc.related_pin, arc.pin, arc.sense().liberty());
+            let kind = match arc.kind {
+                logic::Kind::Combinational => String::new(),
+                logic::Kind::Enable { output_rises } => format!("  enable to {}", if output_rises { 1 } else { 0 }),
+                logic::Kind::Disable { output_rises } => format!("  disable from {}", if output_rises { 0 } else { 1 }),
+            };
+            let _ = writeln!(out, "  arc  {}  {}  {when}  {}  {origin}{kind}", arc.related_pin, arc.pin, arc.sense().liberty());
         }
         for (related, pin) in &plan.kit_unconditioned {
             let _ = writeln!(out, "  kit unconditioned  {related}  {pin}");
         }
         for (related, pin) in logic::pin_pairs(&plan.arcs) {
-            let states: Vec<&logic::Arc> = plan.arcs.iter().filter(|a| a.related_pin == related && a.pin == pin).collect();
+            let states: Vec<&logic::Arc> = plan.arcs.iter().filter(|a| a.related_pin == related && a.pin == pin && a.kind == logic::Kind::Combinational).collect();
+            if states.is_empty() {
+                continue;
+            }
             let _ = writeln!(out, "  pin sense  {related}  {pin}  {}", logic::combined_sense(&states).liberty());
         }
         for written in characterise::written_arcs(plan) {
             let when = written.arc.when.as_deref().unwrap_or("always");
-            let _ = writeln!(out, "  written  {}  {}  {when}  {}  {} states", written.arc.related_pin, written.arc.pin, written.sense.liberty(), written.states.len());
+            let timing = match written.timing {
+                characterise::Timing::Combinational => String::new(),
+                timing => format!("  {}", timing.liberty()),
+            };
+            let _ = writeln!(out, "  written  {}  {}  {when}  {}  {} states{timing}", written.arc.related_pin, written.arc.pin, written.sense.liberty(), written.states.len());
         }
     }
     out

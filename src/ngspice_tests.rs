@@ -38,7 +38,7 @@ fn transition_on_the_driver_ramp() {
         ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(),
         text: ".subckt buffer_test A VGND VNB VPB VPWR Y\nE1 Y 0 A 0 1\n.ends buffer_test\n".into(),
     };
-    let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false };
+    let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: crate::logic::Kind::Combinational };
     let thresholds = Thresholds::common(0.75);
     let input = DeckInput {
         title: "buffer_test".into(),
@@ -50,6 +50,8 @@ fn transition_on_the_driver_ramp() {
         thresholds: &thresholds,
         load_scale: 0.01,
         max_step_ps: 10.0,
+        corner: "tt_025C_1v80".into(),
+        output_capacitance: &[],
     };
     let point = Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew: 0.1, load: 0.005, stretch: 1.0 };
     let jobs = [true, false].map(|input_rises| Job { instance: Instance { arc: 0, input_rises }, point, end: None });
@@ -77,6 +79,77 @@ fn transition_on_the_driver_ramp() {
     assert!(rise.delay.abs() < 1e-4, "cell_rise {} ns", rise.delay);
     assert!(fall.delay.abs() < 1e-4, "cell_fall {} ns", fall.delay);
 
+    let _ = std::fs::remove_dir_all(&folder);
+}
+
+#[test]
+fn disable_delay_on_made_up_currents() {
+    let folder = scratch("disable");
+    let models = folder.join("models").join("empty.lib");
+    std::fs::create_dir_all(models.parent().unwrap()).unwrap();
+    std::fs::write(&models, ".lib tt\n.endl tt\n").unwrap();
+    std::fs::write(folder.join("models/spinit"), "* empty\n").unwrap();
+
+    // Made-up three-state cells whose drivers push a current waveform into Z, whatever TE_B does.
+    // TE_B rises from 50 ps over 166.7 ps (index 0.1 ns at derate 1), so it crosses 50% at 133.3 ps.
+    // A current of 200 uA that falls linearly to 0 from 150 to 250 ps passes 10% at 240 ps, for
+    // a delay of 106.7 ps; the same current negative gives the same delay. The third swings past
+    // zero to -50 uA at 250 ps and comes back to 0 at 300 ps, so it passes 20 uA once, at 222 ps
+    // (88.7 ps). The fourth falls as the first and comes back to 40 uA at 300 ps, as the charge of
+    // a node behind the off transistor can; the delay ends at the first fall, 106.7 ps. The last
+    // never falls.
+    let waveforms = [
+        "0 200u 150p 200u 250p 0",
+        "0 -200u 150p -200u 250p 0",
+        "0 200u 150p 200u 250p -50u 300p 0",
+        "0 200u 150p 200u 250p 0 300p 40u 350p 0",
+        "0 200u 1 200u",
+    ];
+    let thresholds = Thresholds::common(1.0);
+    let arc = Arc {
+        related_pin: "TE_B".into(),
+        pin: "Z".into(),
+        side: Vec::new(),
+        positive: true,
+        when: None,
+        user: false,
+        kind: crate::logic::Kind::Disable { output_rises: true },
+    };
+    let mut delays = Vec::new();
+    for (number, waveform) in waveforms.iter().enumerate() {
+        let name = format!("fake_ebuf{number}");
+        let netlist = CellNetlist {
+            name: name.clone(),
+            ports: ["A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"].map(String::from).to_vec(),
+            text: format!(".subckt {name} A TE_B VGND VNB VPB VPWR Z\niz VGND Z pwl({waveform})\n.ends {name}\n"),
+        };
+        let input = DeckInput {
+            title: name.clone(),
+            models: models.display().to_string(),
+            section: "tt".into(),
+            cell: name.clone(),
+            netlist: &netlist,
+            arcs: std::slice::from_ref(&arc),
+            thresholds: &thresholds,
+            load_scale: 0.01,
+            max_step_ps: 10.0,
+            corner: "tt_025C_1v80".into(),
+            output_capacitance: &[],
+        };
+        let point = Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew: 0.1, load: 0.001, stretch: 1.0 };
+        let job = Job { instance: Instance { arc: 0, input_rises: true }, point, end: None };
+        let deck = deck::render(&input, &[job]).unwrap();
+        assert!(deck.text.contains("vz0r out0r 0 0.9"), "{}", deck.text);
+        let runner = Runner::new(&folder.join("build"), &name, models.clone());
+        let (result, _) = runner.run(&name, &deck.text, 1, 1, 0).unwrap();
+        delays.push(measure::disable_point(&result.points[0][0], 1.8).map(|point| point.delay));
+    }
+    println!("delays {delays:?}");
+    for (delay, expected) in delays.iter().zip([0.10667, 0.10667, 0.08867, 0.10667]) {
+        let delay = delay.as_ref().expect("a falling current gives a delay");
+        assert!(close(*delay, expected, 0.01), "disable delay {delay} ns, expected {expected} ns");
+    }
+    assert!(delays[4].is_err(), "a current that never falls gave {:?}", delays[4]);
     let _ = std::fs::remove_dir_all(&folder);
 }
 

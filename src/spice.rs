@@ -8,7 +8,7 @@ use std::path::{Path, PathBuf};
 use std::process::Command;
 use std::sync::OnceLock;
 
-pub const MEASURES: [&str; 4] = ["d", "t", "s", "q"];
+pub const MEASURES: [&str; 7] = ["d", "t", "s", "q", "e", "r", "f"];
 
 /// Measures of one instance in one transient slot, by name; a measure that ngspice could not make is absent.
 pub type Measures = BTreeMap<String, f64>;
