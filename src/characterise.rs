@@ -54,8 +54,8 @@ impl Timing {
     }
 }
 
-/// The tables of one written arc. A disable arc has no transitions: its output goes to the off
-/// state, whose edge the net's other drivers and keepers set.
+/// The tables of one written arc. A disable arc has no transition tables: its output is held by an
+/// ideal source in the bench, and the writer gives it a scalar zero.
 #[derive(Debug, Clone)]
 pub struct ArcTables {
     pub arc: Arc,

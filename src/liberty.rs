@@ -1,6 +1,6 @@
 // Liberty writer
 
-use crate::characterise::{ArcTables, CellCorner, CellPlan};
+use crate::characterise::{Timing, ArcTables, CellCorner, CellPlan};
 use crate::config::{Config, OperatingCondition, SupplyType};
 use crate::kit::Thresholds;
 use crate::table::Table;
@@ -222,6 +222,15 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
             for (kind, table) in kinds(arc) {
                 write_table(out, kind, template_of(templates, table), table);
             }
+            if arc.timing == Timing::ThreeStateDisable {
+                // In the disable bench the output is held by an ideal source and does not move, so
+                // its transition is zero, which OpenSTA needs written.
+                for kind in ["rise_transition", "fall_transition"] {
+                    let _ = writeln!(out, "                {kind} (\"scalar\") {{");
+                    let _ = writeln!(out, "                    values (\"0.0\");");
+                    let _ = writeln!(out, "                }}");
+                }
+            }
             let _ = writeln!(out, "            }}");
         }
         let _ = writeln!(out, "        }}");
@@ -305,6 +314,11 @@ delay = "delay"
 
     /// The Liberty text of a made-up nand2 with the given arcs.
     fn write_nand2(arcs: Vec<ArcTables>, thresholds: &Thresholds) -> String {
+        write_test_cell(arcs, BTreeMap::new(), thresholds)
+    }
+
+    /// The same cell with Y made three-state by `three_state`, whose driver is off at 2.8 fF.
+    fn write_test_cell(arcs: Vec<ArcTables>, three_state: BTreeMap<String, String>, thresholds: &Thresholds) -> String {
         let config: Config = toml::from_str(CONFIG).unwrap();
         let corner = config.operating_conditions[0].clone();
         let plan = CellPlan {
@@ -315,7 +329,7 @@ delay = "delay"
                 text: ".subckt test_nand2 A B VGND VNB VPB VPWR Y\n.ends test_nand2\n".into(),
             },
             function: BTreeMap::from([("Y".to_string(), "!(A&B)".to_string())]),
-            three_state: BTreeMap::new(),
+            three_state,
             arcs: arcs.iter().map(|a| a.arc.clone()).collect(),
             area: 3.75,
             notes: Vec::new(),
@@ -325,7 +339,7 @@ delay = "delay"
             cell: "test_nand2".into(),
             corner: corner.clone(),
             arcs,
-            capacitance: BTreeMap::from([("A".to_string(), (0.0021, 0.0019)), ("B".to_string(), (0.0023, 0.0022))]),
+            capacitance: BTreeMap::from([("A".to_string(), (0.0021, 0.0019)), ("B".to_string(), (0.0023, 0.0022)), ("Y".to_string(), (0.0028, 0.0028))]),
             misses: Vec::new(),
             decks: Vec::new(),
             cached_decks: 0,
@@ -369,6 +383,32 @@ delay = "delay"
 
     fn close(a: &[f64], b: &[f64]) -> bool {
         a.len() == b.len() && a.iter().zip(b).all(|(x, y)| (x - y).abs() < 1e-9)
+    }
+
+    #[test]
+    fn three_state_output_and_its_arcs() {
+        let grid = (vec![0.01, 0.2, 1.5], vec![0.0033, 0.05, 0.13]);
+        let on = |base: f64| table(&grid.0, &grid.1, base);
+        let mut enable = arc("B", [on(1.0), on(2.0)], [on(3.0), on(4.0)]);
+        enable.timing = crate::characterise::Timing::ThreeStateEnable;
+        let mut disable = arc("B", [on(5.0), on(6.0)], [on(7.0), on(8.0)]);
+        disable.timing = crate::characterise::Timing::ThreeStateDisable;
+        disable.sense = Sense::PositiveUnate;
+        (disable.rise_transition, disable.fall_transition) = (None, None);
+        let arcs = vec![arc("A", [on(0.1), on(0.2)], [on(0.3), on(0.4)]), enable, disable];
+        let text = write_test_cell(arcs, BTreeMap::from([("Y".to_string(), "B".to_string())]), &Thresholds::common(1.0));
+        let pin = &text[text.find("pin (\"Y\")").unwrap()..];
+        assert!(pin.contains("three_state : \"B\";\n            capacitance : 0.0028000;"), "{pin}");
+        let types: Vec<&str> = pin.lines().filter_map(|line| line.trim().strip_prefix("timing_type : ")).collect();
+        assert_eq!(types, ["\"combinational\";", "\"three_state_enable\";", "\"three_state_disable\";"]);
+        // the disable group has its delays and a scalar zero for each transition
+        let last = &pin[pin.find("three_state_disable").unwrap()..];
+        assert_eq!(groups(last, "cell_rise")[0].values[0], 5.0);
+        assert_eq!(last.matches("(\"scalar\")").count(), 2);
+        assert_eq!(groups(last, "rise_transition")[0].values, [0.0]);
+        // a cell with no three-state output has neither
+        let plain = write_nand2(vec![arc("A", [on(0.1), on(0.2)], [on(0.3), on(0.4)])], &Thresholds::common(1.0));
+        assert!(!plain.contains("three_state"));
     }
 
     #[test]

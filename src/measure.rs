@@ -43,12 +43,13 @@ pub fn edge_point(measures: &Measures, output_rises: bool, voltage: f64, thresho
 /// by the end of the window.
 pub const OFF: f64 = 0.01;
 
-/// A disable edge from its measures: the delay from the enable pin's threshold to the first time the
-/// driver's current into the source that holds the output at half the supply falls to 10% of its
-/// enabled value (`e`), of either sign. The first crossing is taken because the charge of the node
-/// behind the off transistor keeps a tail of 1 to 10% that rises and falls again (hd ebufn_2 at
-/// ss_n40C_1v44), and the last crossing of such a tail jumped by 15 ps between neighbouring slews.
-/// The current's 90 to 10% time (`t`) sizes the settle window and is not written.
+/// A disable edge from its measures: the delay from the enable pin's threshold to the last time the
+/// driver's current into the source that holds the output at half the supply falls through 10% of
+/// its enabled value (`e`), of either sign, so that the driver gives less than 10% from then on.
+/// The charge of the node behind the off transistor keeps a tail near 10% that rises again where
+/// the input ramp ends, so the figure can step between neighbouring slews whichever crossing is
+/// taken; the refinement then lists the arc as a miss. The current's 90 to 10% time (`t`) sizes
+/// the settle window and is not written.
 pub fn disable_point(measures: &Measures, voltage: f64) -> Result<EdgePoint> {
     let get = |name: &str| -> Result<f64> {
         match measures.get(name) {

@@ -96,8 +96,8 @@ fn disable_delay_on_made_up_currents() {
     // a delay of 106.7 ps; the same current negative gives the same delay. The third swings past
     // zero to -50 uA at 250 ps and comes back to 0 at 300 ps, so it passes 20 uA once, at 222 ps
     // (88.7 ps). The fourth falls as the first and comes back to 40 uA at 300 ps, as the charge of
-    // a node behind the off transistor can; the delay ends at the first fall, 106.7 ps. The last
-    // never falls.
+    // a node behind the off transistor can; the delay ends where it falls through 20 uA for the last
+    // time, at 325 ps (191.7 ps). The last never falls.
     let waveforms = [
         "0 200u 150p 200u 250p 0",
         "0 -200u 150p -200u 250p 0",
@@ -145,7 +145,7 @@ fn disable_delay_on_made_up_currents() {
         delays.push(measure::disable_point(&result.points[0][0], 1.8).map(|point| point.delay));
     }
     println!("delays {delays:?}");
-    for (delay, expected) in delays.iter().zip([0.10667, 0.10667, 0.08867, 0.10667]) {
+    for (delay, expected) in delays.iter().zip([0.10667, 0.10667, 0.08867, 0.19167]) {
         let delay = delay.as_ref().expect("a falling current gives a delay");
         assert!(close(*delay, expected, 0.01), "disable delay {delay} ns, expected {expected} ns");
     }

@@ -43,8 +43,8 @@ tran {{ slot.step }} {{ slot.stop }} 0 {{ slot.max_step }}
 meas tran e_{{ job.tag }} find i(vz{{ job.tag }}) at={{ job.first }}
 let n_{{ job.tag }} = 0.9*e_{{ job.tag }}
 let h_{{ job.tag }} = 0.1*e_{{ job.tag }}
-meas tran d_{{ job.tag }} trig v(in{{ job.tag }}) val={{ job.input }} {{ job.input_edge }}=1 targ i(vz{{ job.tag }}) val=$&h_{{ job.tag }} cross=1
-meas tran t_{{ job.tag }} trig i(vz{{ job.tag }}) val=$&n_{{ job.tag }} cross=1 targ i(vz{{ job.tag }}) val=$&h_{{ job.tag }} cross=1
+meas tran d_{{ job.tag }} trig v(in{{ job.tag }}) val={{ job.input }} {{ job.input_edge }}=1 targ i(vz{{ job.tag }}) val=$&h_{{ job.tag }} cross=last
+meas tran t_{{ job.tag }} trig i(vz{{ job.tag }}) val=$&n_{{ job.tag }} cross=1 targ i(vz{{ job.tag }}) val=$&h_{{ job.tag }} cross=last
 meas tran s_{{ job.tag }} find i(vz{{ job.tag }}) at={{ job.end }}
 meas tran q_{{ job.tag }} integ i(v{{ job.tag }}) from={{ job.first }} to={{ job.swung }}
 {% for name in ["d", "t", "s", "q", "e"] %}
