@@ -33,7 +33,10 @@ pub struct CellPlan {
 pub enum Timing {
     Combinational,
     ThreeStateEnable,
-    ThreeStateDisable,
+    /// from 0 to off
+    ThreeStateDisableRise,
+    /// from 1 to off
+    ThreeStateDisableFall,
 }
 
 impl Timing {
@@ -41,7 +44,8 @@ impl Timing {
         match self {
             Timing::Combinational => "combinational",
             Timing::ThreeStateEnable => "three_state_enable",
-            Timing::ThreeStateDisable => "three_state_disable",
+            Timing::ThreeStateDisableRise => "three_state_disable_rise",
+            Timing::ThreeStateDisableFall => "three_state_disable_fall",
         }
     }
 
@@ -49,20 +53,25 @@ impl Timing {
         match kind {
             Kind::Combinational => Timing::Combinational,
             Kind::Enable { .. } => Timing::ThreeStateEnable,
-            Kind::Disable { .. } => Timing::ThreeStateDisable,
+            Kind::Disable { output_rises: true } => Timing::ThreeStateDisableRise,
+            Kind::Disable { output_rises: false } => Timing::ThreeStateDisableFall,
         }
+    }
+
+    pub fn disable(self) -> bool {
+        matches!(self, Timing::ThreeStateDisableRise | Timing::ThreeStateDisableFall)
     }
 }
 
-/// The tables of one written arc. A disable arc has no transition tables: its output is held by an
-/// ideal source in the bench, and the writer gives it a scalar zero.
+/// The tables of one written arc. A disable arc has the delay of its one edge and no transition
+/// table: its output is held by an ideal source in the bench, and the writer gives it a scalar zero.
 #[derive(Debug, Clone)]
 pub struct ArcTables {
     pub arc: Arc,
     pub sense: logic::Sense,
     pub timing: Timing,
-    pub cell_rise: Table,
-    pub cell_fall: Table,
+    pub cell_rise: Option<Table>,
+    pub cell_fall: Option<Table>,
     pub rise_transition: Option<Table>,
     pub fall_transition: Option<Table>,
 }
@@ -363,8 +372,11 @@ impl WrittenArc {
 /// table that jumps there cannot be interpolated.
 ///
 /// The enable arcs of a three-state output are written as one `three_state_enable` group, whose
-/// cell_rise comes from the state that drives 1 and cell_fall from the one that drives 0, and the
-/// disable arcs as one `three_state_disable` group, as the hd kit writes them.
+/// cell_rise comes from the state that drives 1 and cell_fall from the one that drives 0, as the hd
+/// kit writes them. The disable arcs are written as a `three_state_disable_rise` group (0 to off)
+/// and a `three_state_disable_fall` group (1 to off), as the hdll kit writes them, so that one edge
+/// that misses leaves the other in the file. The 1 to off delay of ebufn_2 steps with slew where the
+/// driver's current hovers near 10% as the input ramp ends, and is left out at every direct corner.
 pub fn written_arcs(plan: &CellPlan) -> Vec<WrittenArc> {
     let mut written = Vec::new();
     let combinational = |index: &usize| plan.arcs[*index].kind == Kind::Combinational;
@@ -375,10 +387,14 @@ pub fn written_arcs(plan: &CellPlan) -> Vec<WrittenArc> {
     }
     for (related, pin) in logic::pin_pairs(&plan.arcs) {
         let pair: Vec<usize> = (0..plan.arcs.len()).filter(|&i| plan.arcs[i].related_pin == related && plan.arcs[i].pin == pin).collect();
-        for timing in [Timing::ThreeStateEnable, Timing::ThreeStateDisable] {
+        for timing in [Timing::ThreeStateEnable, Timing::ThreeStateDisableRise, Timing::ThreeStateDisableFall] {
             let same: Vec<usize> = pair.iter().copied().filter(|&i| Timing::of(plan.arcs[i].kind) == timing).collect();
             let Some(&first) = same.first() else { continue };
-            let arc = Arc { when: None, side: Vec::new(), ..plan.arcs[first].clone() };
+            // a disable group of one state keeps that state's when, as the hdll kit writes it
+            let arc = match (timing.disable(), same.len()) {
+                (true, 1) => plan.arcs[first].clone(),
+                _ => Arc { when: None, side: Vec::new(), ..plan.arcs[first].clone() },
+            };
             written.push(WrittenArc { arc, sense: plan.arcs[first].sense(), timing, states: same });
         }
         let states: Vec<usize> = pair.into_iter().filter(combinational).collect();
@@ -519,13 +535,14 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
                 }
             }
             if instances.is_empty() {
+                // a disable group times one edge only
+                if arc.timing.disable() {
+                    continue;
+                }
                 bail!("cell {}: {} has no state that gives a {} output", plan.config.name, arc.label(), if output_rises { "rising" } else { "falling" });
             }
             // the output of a disable arc is held by an ideal source, so the load cannot enter
-            let loads = match arc.timing {
-                Timing::ThreeStateDisable => vec![kit_grid.1[0], kit_grid.1[kit_grid.1.len() - 1]],
-                _ => kit_grid.1.clone(),
-            };
+            let loads = if arc.timing.disable() { vec![kit_grid.1[0], kit_grid.1[kit_grid.1.len() - 1]] } else { kit_grid.1.clone() };
             units.push(Unit {
                 written: index,
                 output_rises,
@@ -616,7 +633,7 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
                 }
                 let mut tables = unit.tables(&known, *condition).with_context(|| format!("{} at {}", written[unit.written].label(), corner.name))?.to_vec();
                 // a disable arc writes its delay only; the current's fall time just sizes the window
-                let judged = if written[unit.written].timing == Timing::ThreeStateDisable { 1 } else { 2 };
+                let judged = if written[unit.written].timing.disable() { 1 } else { 2 };
                 tables.truncate(judged);
                 let mut list = Vec::new();
                 for &&(_, row, column) in &here {
@@ -686,14 +703,14 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
             continue;
         }
         let pair: Vec<&Unit> = units.iter().filter(|u| u.written == index).collect();
-        let rise = pair.iter().find(|u| u.output_rises).context("no rise tables")?.tables(&known, own)?;
-        let fall = pair.iter().find(|u| !u.output_rises).context("no fall tables")?.tables(&known, own)?;
-        let [cell_rise, rise_transition] = rise;
-        let [cell_fall, fall_transition] = fall;
-        let (rise_transition, fall_transition) = match arc.timing {
-            Timing::ThreeStateDisable => (None, None),
-            _ => (Some(rise_transition), Some(fall_transition)),
-        };
+        let edge = |rises: bool| -> Result<Option<[Table; 2]>> { pair.iter().find(|u| u.output_rises == rises).map(|u| u.tables(&known, own)).transpose() };
+        let (rise, fall) = (edge(true)?, edge(false)?);
+        if rise.is_none() && fall.is_none() {
+            bail!("cell {}: {} has no tables", plan.config.name, label);
+        }
+        let (cell_rise, rise_transition) = rise.map(|[delay, transition]| (delay, transition)).unzip();
+        let (cell_fall, fall_transition) = fall.map(|[delay, transition]| (delay, transition)).unzip();
+        let (rise_transition, fall_transition) = if arc.timing.disable() { (None, None) } else { (rise_transition, fall_transition) };
         record.arcs.push(ArcTables { arc: arc.arc.clone(), sense: arc.sense, timing: arc.timing, cell_rise, cell_fall, rise_transition, fall_transition });
     }
 
@@ -862,6 +879,38 @@ mod tests {
         assert_eq!(written.len(), 3);
         assert_eq!(written[2].states, [0, 1]);
         assert_eq!(written[2].sense, logic::Sense::NegativeUnate);
+    }
+
+    #[test]
+    fn three_state_groups() {
+        // the arcs of ebufn_2 from its function and three_state, on a plan of the made-up cell
+        let function = Expr::parse("A").unwrap();
+        let off = Expr::parse("TE_B").unwrap();
+        let inputs = vec!["A".to_string(), "TE_B".to_string()];
+        let mut three = plan(false, false);
+        three.config.inputs = inputs.clone();
+        three.arcs = Vec::new();
+        for related in &inputs {
+            three.arcs.extend(logic::discover(&inputs, "Y", &function, Some(&off), related).unwrap());
+        }
+        let written = written_arcs(&three);
+        let found: Vec<(String, Timing, usize)> = written.iter().map(|w| (w.label(), w.timing, w.states.len())).collect();
+        assert_eq!(
+            found,
+            [
+                ("A->Y when !TE_B".to_string(), Timing::Combinational, 1),
+                ("TE_B->Y:three_state_enable".to_string(), Timing::ThreeStateEnable, 2),
+                ("TE_B->Y:three_state_disable_rise".to_string(), Timing::ThreeStateDisableRise, 1),
+                ("TE_B->Y:three_state_disable_fall".to_string(), Timing::ThreeStateDisableFall, 1),
+            ]
+        );
+        // the enable group has no when; each disable group keeps its state's
+        assert_eq!(written[1].arc.when, None);
+        assert_eq!(written[2].arc.when.as_deref(), Some("!A"));
+        assert_eq!(written[3].arc.when.as_deref(), Some("A"));
+        // even where the kit writes its pin pairs with no when, no combinational TE_B arc appears
+        three.kit_unconditioned = vec![("TE_B".into(), "Y".into())];
+        assert_eq!(written_arcs(&three).len(), 4);
     }
 
     #[test]

@@ -1,6 +1,6 @@
 // Liberty writer
 
-use crate::characterise::{Timing, ArcTables, CellCorner, CellPlan};
+use crate::characterise::{ArcTables, CellCorner, CellPlan};
 use crate::config::{Config, OperatingCondition, SupplyType};
 use crate::kit::Thresholds;
 use crate::table::Table;
@@ -37,9 +37,9 @@ fn same_grid(a: &Table, b: &Table) -> bool {
 /// The four tables of an arc, in the order they are written.
 fn kinds(arc: &ArcTables) -> impl Iterator<Item = (&'static str, &Table)> {
     [
-        ("cell_rise", Some(&arc.cell_rise)),
+        ("cell_rise", arc.cell_rise.as_ref()),
         ("rise_transition", arc.rise_transition.as_ref()),
-        ("cell_fall", Some(&arc.cell_fall)),
+        ("cell_fall", arc.cell_fall.as_ref()),
         ("fall_transition", arc.fall_transition.as_ref()),
     ]
     .into_iter()
@@ -222,10 +222,11 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
             for (kind, table) in kinds(arc) {
                 write_table(out, kind, template_of(templates, table), table);
             }
-            if arc.timing == Timing::ThreeStateDisable {
+            if arc.timing.disable() {
                 // In the disable bench the output is held by an ideal source and does not move, so
                 // its transition is zero, which OpenSTA needs written.
-                for kind in ["rise_transition", "fall_transition"] {
+                let kinds = [(arc.cell_rise.is_some(), "rise_transition"), (arc.cell_fall.is_some(), "fall_transition")];
+                for (_, kind) in kinds.iter().filter(|(present, _)| *present) {
                     let _ = writeln!(out, "                {kind} (\"scalar\") {{");
                     let _ = writeln!(out, "                    values (\"0.0\");");
                     let _ = writeln!(out, "                }}");
@@ -305,8 +306,8 @@ delay = "delay"
             arc,
             sense: Sense::NegativeUnate,
             timing: crate::characterise::Timing::Combinational,
-            cell_rise,
-            cell_fall,
+            cell_rise: Some(cell_rise),
+            cell_fall: Some(cell_fall),
             rise_transition: Some(rise_transition),
             fall_transition: Some(fall_transition),
         }
@@ -392,19 +393,20 @@ delay = "delay"
         let mut enable = arc("B", [on(1.0), on(2.0)], [on(3.0), on(4.0)]);
         enable.timing = crate::characterise::Timing::ThreeStateEnable;
         let mut disable = arc("B", [on(5.0), on(6.0)], [on(7.0), on(8.0)]);
-        disable.timing = crate::characterise::Timing::ThreeStateDisable;
+        disable.timing = crate::characterise::Timing::ThreeStateDisableRise;
         disable.sense = Sense::PositiveUnate;
-        (disable.rise_transition, disable.fall_transition) = (None, None);
+        (disable.cell_fall, disable.rise_transition, disable.fall_transition) = (None, None, None);
         let arcs = vec![arc("A", [on(0.1), on(0.2)], [on(0.3), on(0.4)]), enable, disable];
         let text = write_test_cell(arcs, BTreeMap::from([("Y".to_string(), "B".to_string())]), &Thresholds::common(1.0));
         let pin = &text[text.find("pin (\"Y\")").unwrap()..];
         assert!(pin.contains("three_state : \"B\";\n            capacitance : 0.0028000;"), "{pin}");
         let types: Vec<&str> = pin.lines().filter_map(|line| line.trim().strip_prefix("timing_type : ")).collect();
-        assert_eq!(types, ["\"combinational\";", "\"three_state_enable\";", "\"three_state_disable\";"]);
-        // the disable group has its delays and a scalar zero for each transition
-        let last = &pin[pin.find("three_state_disable").unwrap()..];
+        assert_eq!(types, ["\"combinational\";", "\"three_state_enable\";", "\"three_state_disable_rise\";"]);
+        // the disable group has the delay of its edge and a scalar zero for its transition
+        let last = &pin[pin.find("three_state_disable_rise").unwrap()..];
         assert_eq!(groups(last, "cell_rise")[0].values[0], 5.0);
-        assert_eq!(last.matches("(\"scalar\")").count(), 2);
+        assert!(groups(last, "cell_fall").is_empty());
+        assert_eq!(last.matches("(\"scalar\")").count(), 1);
         assert_eq!(groups(last, "rise_transition")[0].values, [0.0]);
         // a cell with no three-state output has neither
         let plain = write_nand2(vec![arc("A", [on(0.1), on(0.2)], [on(0.3), on(0.4)])], &Thresholds::common(1.0));
