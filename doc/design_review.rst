@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. V rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - high
      - The first load index of ebufn_2 Z is 0.5 fF plus the pin's own 2.75 fF (hd) or 2.96 fF (hdll). OpenSTA adds the pin capacitance to the net, so a load capacitor of the full index counts it twice (+30% on ``cell_rise`` and +85% on ``rise_transition`` at the lightest load).
      - The simulated load is the index less the pin capacitance written for Z at that corner.
-     - Not built yet (``kiln:cells``). The gate that will cover it is S2 (``kiln:ebufn2-tables``).
+     - ``deck::external_load`` and its test, and the gating check of ebufn_2 (``kiln three-state``, S2) in ``make test``. signoff's arcs items of ebufn_2 load Z with the full index and stand in a 'tool:' row. For every one of them that fails, Kiln's table looked up at signoff's load plus Z's written capacitance lies within 3.5% (hd) and 5.5% (hdll) of signoff's ngspice figure (``make test`` on 2026-12-20).
    * - R3
      - high
      - A pull resistor large enough to hold the rail (90 kohm) makes the disable time about 0.86 ns at 91 fF, where the kit's disable tables are flat at 37 to 149 ps.
      - Z is held at half the supply by an ideal source, and the disable delay ends when the driver's current into it falls to 10% of its enabled value. The enable edge starts from an initial condition at the other rail.
-     - Not built yet (``kiln:cells``). The second simulation that checks it is S3 (``kiln:disable-check``).
+     - ``measure::disable_point`` and ``disable_delay_on_made_up_currents`` in ``src/ngspice_tests.rs``, and the disable check (S3) in ``make test``. The edge from 1 to off steps with slew (V1) and is left out.
    * - R4
      - high
      - tt_n20C_1v30 lies between supply nodes 0.25 V apart. Linear interpolation of ln y misses by about 6% median and 9% worst, judging by the kit's ss tables at 1.35, 1.44 and 1.60 V.
@@ -71,12 +71,12 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - high
      - Kiln takes the pin capacitance of Z (2.8 fF in hd) off the load while signoff loads Z with the full index. At the smallest index (about 3.3 fF) Kiln simulates 0.5 fF and signoff 3.3 fF, so signoff's arcs items could be moved to the pending list with one timed path at one load, held to 10%, in their place. An ebufn_2 table 8% off, or off only at other loads or slews, would then pass.
      - No accuracy item of ebufn_2 goes on the pending list. A gating check compares the ebufn_2 tables with direct runs built apart from Kiln's decks, on and off the grid, with an external load equal to the index less the pin capacitance, and holds them to 5% or 2 ps.
-     - Not built yet, since ebufn_2 is not built (``kiln:cells`` and ``kiln:ebufn2-tables``).
+     - The gating check of ebufn_2 in ``make test`` on both libraries at both direct corners, and the deliberate bug ``ebufn2_table_off`` (an interior grid cell of one table 8% high) that it must catch.
    * - S3
      - high
      - The planned second simulation of the disable arcs pulls Z through 1 Mohm. With 2.8 fF of pin and 0.5 fF of load in hd ebufn_2 that is an RC of 3.3 ns, and the output needs about 2.3 ns to reach 50%, against a disable delay of about 0.1 ns found by taking the RC term off. A capacitance error of 0.2 fF shifts the result by 0.14 ns, so a table wrong by a factor of 2 cannot be told from a correct one.
      - Z is pulled to the other rail through about 1 kohm, which makes the RC a few picoseconds, and the delay is timed to the decay of the output to 10% of its enabled offset, for both output states.
-     - Not built yet (``kiln:disable-check``).
+     - The disable check in ``make test`` for the edge from 0 to off. The edge from 1 to off is not written (V1), so it has no table to compare.
    * - T1
      - high
      - Both edges of an arc were measured in one instance, the second edge after a settle window. The window only checked the output, so the pull-up node of a21oi_2 (hdll ``pndA``) was still 0.96 V, against 0.63 V at DC, when the input turned back at ss_n40C_1v44. hdll A1 ``cell_rise`` at slew 0.01 ns and 0.5 fF read 108.5 ps against 117.8 ps from a DC start (-7.9%), and hd A1 at ss read -8.1%. The error changed with the window length, and signoff's samples happened to land inside the bound.
@@ -142,3 +142,28 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - ``settle_end``, the retry of an estimated window and ``groups`` at its limit had no test.
      - Tests added.
      - ``settle_window_from_the_cell_around_a_point`` in ``src/characterise.rs``, ``a_retry_doubles_the_window`` and the limit cases of ``instances_with_other_points_get_decks_of_their_own`` in ``src/deck.rs``.
+   * - V1
+     - high
+     - The 10% level of the disable current lies where the end of the TE_B ramp puts a bump into the current of the state that drives 1 (A high), so the delay steps between neighbouring slews. hd ss_n40C_1v44: 78.1 ps at slew 0.0602 ns and 54.4 ps at 0.0794 ns with the first crossing. hdll tt_025C_1v80: 39.05 ps at 0.050 ns and 34.26 ps at 0.051 ns with the last crossing. Probe decks show the same step with Z held at the other rail and with a 1 kohm pull (hd ss, 78.1 ps at 0.073 ns and 48.6 ps at 0.077 ns); the crossing of 50% has kinks but no step.
+     - None in the definition, which belongs to the architecture's measurement section. The disable arcs are written as ``three_state_disable_rise`` and ``three_state_disable_fall`` groups, as the hdll kit writes them, so the edge from 0 to off, which is continuous, stays in the file. The edge from 1 to off misses its between-point check in both libraries at both corners and is left out. The last crossing is kept, because it does not call the driver off while it still gives more than 10%.
+     - ``kiln:miss`` rows and ``kiln:disable-steps`` in ``signoff/pending``, and the miss list of ``kiln run``.
+   * - V2
+     - medium
+     - With the first crossing, the hdll tt_025C_1v80 1 to off table was written with no miss, although it lay 5.4% and 2.1 ps off at slew 0.049 ns, because the midpoint of that interval landed just inside.
+     - With the last crossing the refinement finds that interval (5.5% and 2.11 ps at 0.0494 ns) and the group is left out (V1). A step that lies between a midpoint and a grid point can still pass the midpoint check.
+     - The miss list of ``kiln run`` and the off-grid points of the gating check.
+   * - V3
+     - medium
+     - The disable group had no transition tables, and OpenSTA warned on every read (``Warning 1210 ... missing rise_transition``).
+     - Each disable group gets a scalar zero transition for its edge, as the kit writes it. In the bench the output is held by an ideal source and does not move.
+     - ``three_state_output_and_its_arcs`` in ``src/liberty.rs``, and signoff's liberty check (OpenSTA reads each written library with no warning) in ``make test``.
+   * - V4
+     - low
+     - The disabled capacitance of Z still creeps at the end of the 2 ns window, because the node behind the A-side transistor keeps charging. With 16 ns windows the figure rises by 2.2% (hd tt) to 3.0% (hd and hdll ss). At the first load index this moves the external load by about 0.07 fF, about 1% of the hd tt cell_rise there.
+     - None. The window is stated with the measure, and the charge that comes in after it is slower than any edge in the tables.
+     - The comparison of the written capacitance with the small-signal admittance of Z, averaged over bias, in the gating check.
+   * - V5
+     - low
+     - ``signoff/pending``, the README and rows R2 and R3 still said that ebufn_2 was not built, and the left-out disable groups had no pending row.
+     - Brought up to date with the change.
+     - ``make misses`` (every miss stands in ``signoff/pending``) and signoff's pending check in ``make test``.

@@ -25,10 +25,16 @@ The figures are measured as follows.
 | input ramp | a straight ramp whose time between the slew thresholds is the index times `slew_derate_from_library` |
 | `rise_capacitance`, `fall_capacitance` | charge delivered by the input's source while it ramps, over the supply, at the middle slew and load of the kit grid, averaged over the side states |
 | time step | ngspice's truncation-error control (gear, `trtol=0.15`, `chgtol=1e-17`), at most a twentieth of the window and at most 50 ps |
+| load of a three-state output | the index less the written capacitance of the pin, because OpenSTA adds that capacitance to the net it drives |
+| `three_state_enable` | enable pin at its threshold to the output at its threshold, the output held at the other rail by a switch that opens before the edge |
+| `three_state_disable_rise`, `_fall` | the output held at half the supply by an ideal source, from the enable pin's threshold to the last time the driver's current into it falls through 10% of its enabled value; the table is flat across load and its transition a scalar zero |
+| `capacitance` of a three-state output | charge over swing of a ramp of the output with the driver off, over the ramp and 2 ns after it, averaged over rise and fall and over the off states |
+
+The three-state ebufn_2 takes its arcs from the kit's `function` and `three_state` of Z: A to Z when the driver is on (`!TE_B`), and from TE_B one `three_state_enable` group (cell_rise from A high, cell_fall from A low), a `three_state_disable_rise` group (0 to off, when `!A`) and a `three_state_disable_fall` group (1 to off, when `A`). The disabled capacitance of Z is measured first at each condition, written as the pin's `capacitance` and taken off every load index of Z, so the first index of the kit grid (0.5 fF plus the kit's pin capacitance) leaves 0.43 fF (hd) and 0.47 fF (hdll) outside the cell at tt_025C_1v80. The disable delay from 1 to off steps with slew wherever the driver's current hovers near 10% as the TE_B ramp ends, so that group misses its between-point check and is left out of every library (design review V1).
 
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
-At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, inv_1 and nand2_1 in both libraries at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44. CI builds a21oi_2, inv_1, nand2_1 and buf_8, and `make full` builds the release set. The voltage and temperature fit and its four corners (tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30, tt_150C_1v80) are not built yet, and neither are ebufn_2, the temperature inversion study, the twin report or the Magic-extracted cells. `signoff/pending` lists each part that is not built, with its reason.
+At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, inv_1 and nand2_1 in both libraries at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44. CI builds a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2, and `make full` builds the release set. The voltage and temperature fit and its four corners (tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30, tt_150C_1v80) are not built yet, and neither are the temperature inversion study, the twin report or the Magic-extracted cells. `signoff/pending` lists each part that is not built, with its reason.
 
 ## Results
 
