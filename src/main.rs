@@ -378,7 +378,29 @@ fn run(cli: Cli) -> Result<()> {
             let times_file = times_path(&flow);
             let times_text = std::fs::read_to_string(&times_file).with_context(|| format!("no ngspice times at {}; run kiln run first", times_file.display()))?;
             let times = report::read_times(&times_text, &times_file.display().to_string())?;
-            let text = report::kit_report(config, &flow.config.library.name, signoff, &corners, &run, &notes, &times)?;
+
+            // disable tables against the kit, which signoff leaves out
+            let three_state: Vec<(&str, &str)> = flow
+                .plans
+                .iter()
+                .flat_map(|plan| plan.three_state.keys().map(|pin| (plan.config.name.as_str(), pin.as_str())))
+                .collect();
+            let mut disable = Vec::new();
+            if !three_state.is_empty() {
+                let misses_file = misses_path(&flow);
+                let misses = std::fs::read_to_string(&misses_file).with_context(|| format!("no miss list at {}; run kiln run first", misses_file.display()))?;
+                let output = flow.config.library.output.clone().unwrap_or_else(|| flow.build.join("liberty"));
+                for (cell, pin) in &three_state {
+                    for corner in &corners {
+                        let own = output.join(liberty::file_name(&flow.config.library.kit, corner));
+                        disable.push(report::compare_disable_files(cell, pin, corner, &own, &flow.kit.liberty_path(corner), &misses)?);
+                    }
+                }
+            }
+            let mut three_state_cells: Vec<String> = three_state.iter().map(|(cell, _)| cell.to_string()).collect();
+            three_state_cells.dedup();
+
+            let text = report::kit_report(config, &flow.config.library.name, signoff, &corners, &run, &notes, &times, &three_state_cells, &disable)?;
             std::fs::create_dir_all(reports)?;
             let path = reports.join(format!("kit_{}.md", flow.stem()));
             std::fs::write(&path, text)?;
