@@ -318,13 +318,26 @@ fn disable_section(disable: &[Disable]) -> String {
         let _ = writeln!(out, "| cell | corner | arc | edge | entries | median of the error's size | median error | worst error | worst difference |");
         let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
         for item in compared {
-            if let Outcome::Compared { arc, summaries } = &item.outcome {
+            if let Outcome::Compared { arc, summaries, .. } = &item.outcome {
                 for summary in summaries {
                     let _ = writeln!(out, "| {} | {} | {arc} | {} | {} |", item.cell, item.corner, summary.table, summary_cells(summary));
                 }
             }
         }
         let _ = writeln!(out);
+    }
+    for item in disable {
+        if let Outcome::Compared { left_out, .. } = &item.outcome {
+            for (table, reasons) in left_out {
+                let _ = writeln!(
+                    out,
+                    "Kiln left the disable {table} of {} out of its {} file, so it is not compared. It stands on the miss list: {}.\n",
+                    item.cell,
+                    item.corner,
+                    reasons.join("; ")
+                );
+            }
+        }
     }
     for item in disable {
         if let Outcome::LeftOut(reasons) = &item.outcome {
@@ -344,8 +357,9 @@ fn disable_section(disable: &[Disable]) -> String {
 #[derive(Debug, Clone)]
 pub struct DisableTables {
     pub related_pin: String,
-    pub rise: Table,
-    pub fall: Table,
+    /// 0 to off, and 1 to off; Kiln leaves out an edge that misses
+    pub rise: Option<Table>,
+    pub fall: Option<Table>,
 }
 
 fn liberty_table(table: Option<&liberty_db::timing::TimingTableLookUp<liberty_db::DefaultCtx>>, name: &str, group: &str) -> Result<Table> {
@@ -388,11 +402,11 @@ pub fn disable_tables(text: &str, cell: &str, pin: &str) -> Result<Option<Disabl
         return Ok(None);
     }
     let context = format!("cell {cell} pin {pin}");
-    let one = |mut tables: Vec<Table>, name: &str| -> Result<Table> {
-        if tables.len() != 1 {
-            bail!("{context}: {} {name} tables of three_state_disable, where one is expected", tables.len());
+    let one = |mut tables: Vec<Table>, name: &str| -> Result<Option<Table>> {
+        if tables.len() > 1 {
+            bail!("{context}: {} {name} tables of three_state_disable, where at most one is expected", tables.len());
         }
-        Ok(tables.remove(0))
+        Ok(tables.pop())
     };
     let (rise, fall) = (one(rise, "cell_rise")?, one(fall, "cell_fall")?);
     if related.len() != 1 {
@@ -428,19 +442,22 @@ pub struct Disable {
 
 #[derive(Debug)]
 pub enum Outcome {
-    Compared { arc: String, summaries: Vec<Summary> },
-    /// the misses that kept the arc out of Kiln's file
+    /// the edges compared, and the misses that kept the other edge out of Kiln's file
+    Compared { arc: String, summaries: Vec<Summary>, left_out: Vec<(String, Vec<String>)> },
+    /// the misses that kept both edges out of Kiln's file
     LeftOut(Vec<String>),
 }
 
-/// The misses of a cell's disable arc at a corner, from the miss list (cell, arc, corner and what, two spaces apart).
-fn disable_misses(misses: &str, cell: &str, pin: &str, corner: &str) -> Vec<String> {
+/// The misses of one edge of a cell's disable arc at a corner (`rise` or `fall`), from the miss list
+/// (cell, arc, corner and what, two spaces apart): those of its own group, or of one group for both.
+fn disable_misses(misses: &str, cell: &str, pin: &str, corner: &str, edge: &str) -> Vec<String> {
+    let (own, both) = (format!("->{pin}:three_state_disable_{edge}"), format!("->{pin}:three_state_disable"));
     misses
         .lines()
         .filter_map(|line| {
             let fields: Vec<&str> = line.splitn(4, "  ").collect();
             match fields.as_slice() {
-                [c, arc, k, what] if *c == cell && *k == corner && arc.ends_with(&format!("->{pin}:three_state_disable")) => Some(what.to_string()),
+                [c, arc, k, what] if *c == cell && *k == corner && (arc.ends_with(&own) || arc.ends_with(&both)) => Some(what.to_string()),
                 _ => None,
             }
         })
@@ -451,25 +468,43 @@ pub fn compare_disable(cell: &str, pin: &str, corner: &str, own_text: &str, kit_
     let kit = disable_tables(kit_text, cell, pin)
         .context("in the kit's Liberty")?
         .with_context(|| format!("the kit's Liberty has no three_state_disable on {cell} pin {pin}"))?;
-    let own = disable_tables(own_text, cell, pin).context("in Kiln's Liberty")?;
-    let Some(own) = own else {
-        let reasons = disable_misses(misses, cell, pin, corner);
-        if reasons.is_empty() {
-            bail!("Kiln's Liberty of {corner} has no three_state_disable on {cell} pin {pin}, and the miss list gives no reason");
-        }
-        return Ok(Disable { cell: cell.to_string(), corner: corner.to_string(), outcome: Outcome::LeftOut(reasons) });
+    let (Some(kit_rise), Some(kit_fall)) = (&kit.rise, &kit.fall) else {
+        bail!("in the kit's Liberty: {cell} pin {pin} has no three_state_disable of one edge");
     };
-    if own.related_pin != kit.related_pin {
-        bail!("{cell}: Kiln's disable arc is related to {} and the kit's to {}", own.related_pin, kit.related_pin);
+    let own = disable_tables(own_text, cell, pin).context("in Kiln's Liberty")?;
+    if let Some(own) = &own {
+        if own.related_pin != kit.related_pin {
+            bail!("{cell}: Kiln's disable arc is related to {} and the kit's to {}", own.related_pin, kit.related_pin);
+        }
     }
 
-    let arc = format!("{}-{pin}", own.related_pin);
+    let arc = format!("{}-{pin}", kit.related_pin);
     let mut summaries = Vec::new();
-    for (name, own_table, kit_table) in [("cell_rise", &own.rise, &kit.rise), ("cell_fall", &own.fall, &kit.fall)] {
-        let rows = disable_entries(cell, &arc, name, own_table, kit_table);
-        summaries.push(summarise(&rows).with_context(|| format!("{cell} {name} at {corner}"))?.remove(0));
+    let mut left_out = Vec::new();
+    let (own_rise, own_fall) = own.map(|own| (own.rise, own.fall)).unwrap_or((None, None));
+    for (name, edge, own_table, kit_table) in [("cell_rise", "rise", own_rise, kit_rise), ("cell_fall", "fall", own_fall, kit_fall)] {
+        match own_table {
+            Some(own_table) => {
+                let rows = disable_entries(cell, &arc, name, &own_table, kit_table);
+                summaries.push(summarise(&rows).with_context(|| format!("{cell} {name} at {corner}"))?.remove(0));
+            }
+            None => {
+                let reasons = disable_misses(misses, cell, pin, corner, edge);
+                if reasons.is_empty() {
+                    bail!("Kiln's Liberty of {corner} has no three_state_disable {name} on {cell} pin {pin}, and the miss list gives no reason");
+                }
+                left_out.push((name.to_string(), reasons));
+            }
+        }
     }
-    Ok(Disable { cell: cell.to_string(), corner: corner.to_string(), outcome: Outcome::Compared { arc, summaries } })
+    let outcome = if summaries.is_empty() {
+        let mut reasons: Vec<String> = left_out.into_iter().flat_map(|(_, reasons)| reasons).collect();
+        reasons.dedup();
+        Outcome::LeftOut(reasons)
+    } else {
+        Outcome::Compared { arc, summaries, left_out }
+    };
+    Ok(Disable { cell: cell.to_string(), corner: corner.to_string(), outcome })
 }
 
 /// As compare_disable, from Kiln's written Liberty and the kit's shipped one.
@@ -686,7 +721,7 @@ test_inv,A-Y,combinational,cell_fall,1 0,104,100
 
     fn compared(disable: &Disable) -> (&str, &[Summary]) {
         match &disable.outcome {
-            Outcome::Compared { arc, summaries } => (arc, summaries),
+            Outcome::Compared { arc, summaries, .. } => (arc, summaries),
             Outcome::LeftOut(reasons) => panic!("left out: {reasons:?}"),
         }
     }
@@ -697,13 +732,13 @@ test_inv,A-Y,combinational,cell_fall,1 0,104,100
         // load interval; slew 0.11 is halfway through the first interval and 0.65 three quarters of the last.
         let own = disable_tables(DISABLE_OWN, "test_ebufn", "Z").unwrap().unwrap();
         let kit = disable_tables(DISABLE_KIT, "test_ebufn", "Z").unwrap().unwrap();
-        let rise = disable_entries("test_ebufn", "TE_B-Z", "cell_rise", &own.rise, &kit.rise);
+        let rise = disable_entries("test_ebufn", "TE_B-Z", "cell_rise", own.rise.as_ref().unwrap(), kit.rise.as_ref().unwrap());
         // 0.5 (30 0.95 + 31 0.05) + 0.5 (50 0.95 + 53 0.05) = 40.10; 0.25 (50.15) + 0.75 (90 0.95 + 96 0.05) = 80.2625
         assert!((rise[0].own_ps - 40.10).abs() < 1e-9, "{rise:?}");
         assert!((rise[1].own_ps - 80.2625).abs() < 1e-9, "{rise:?}");
         // the kit's entries at its first load, not at its second
         assert_eq!((rise[0].kit_ps, rise[1].kit_ps), (50.0, 80.0));
-        let fall = disable_entries("test_ebufn", "TE_B-Z", "cell_fall", &own.fall, &kit.fall);
+        let fall = disable_entries("test_ebufn", "TE_B-Z", "cell_fall", own.fall.as_ref().unwrap(), kit.fall.as_ref().unwrap());
         // 0.5 (40.1 + 35.95) = 38.025; 0.25 (35.95) + 0.75 (20 0.95 + 17 0.05) = 23.875
         assert!((fall[0].own_ps - 38.025).abs() < 1e-9, "{fall:?}");
         assert!((fall[1].own_ps - 23.875).abs() < 1e-9, "{fall:?}");
@@ -756,6 +791,26 @@ test_inv,A-Y,combinational,cell_fall,1 0,104,100
         for misses in ["", &miss.replace("tt_025C_1v80", "ss_n40C_1v44"), &miss.replace("three_state_disable", "three_state_enable")] {
             assert!(compare_disable("test_ebufn", "Z", "tt_025C_1v80", &own, DISABLE_KIT, misses).is_err(), "{misses}");
         }
+    }
+
+    #[test]
+    fn one_edge_left_out() {
+        // Kiln's form: a three_state_disable_rise group alone, its 1 to off edge on the miss list
+        let start = DISABLE_OWN.find("cell_fall (").unwrap();
+        let end = start + DISABLE_OWN[start..].find("}").unwrap() + 1;
+        let own = format!("{}{}", &DISABLE_OWN[..start], &DISABLE_OWN[end..]).replace("\"three_state_disable\"", "\"three_state_disable_rise\"");
+        assert!(!own.contains("cell_fall (") && own.contains("three_state_disable_rise"), "{own}");
+        let miss = "test_ebufn  TE_B->Z:three_state_disable_fall  tt_025C_1v80  cell_fall between grid points: interpolation off by 13.8% and 7.70 ps\n";
+        let result = compare_disable("test_ebufn", "Z", "tt_025C_1v80", &own, DISABLE_KIT, miss).unwrap();
+        let Outcome::Compared { summaries, left_out, .. } = &result.outcome else { panic!("{result:?}") };
+        assert_eq!(summaries.len(), 1);
+        assert_eq!(summaries[0].table, "cell_rise");
+        assert_eq!(left_out, &[("cell_fall".to_string(), vec!["cell_fall between grid points: interpolation off by 13.8% and 7.70 ps".to_string()])]);
+        let text = report_of(THREE_STATE_CSV, &["test_ebufn".to_string()], &[result]);
+        assert!(text.contains("Kiln left the disable cell_fall of test_ebufn out of its tt_025C_1v80 file"), "{text}");
+        // a miss of the rise edge does not explain the fall
+        let other = miss.replace("disable_fall", "disable_rise");
+        assert!(compare_disable("test_ebufn", "Z", "tt_025C_1v80", &own, DISABLE_KIT, &other).is_err());
     }
 
     #[test]
