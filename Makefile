@@ -70,6 +70,11 @@ full-hdll full-hd: full-%:
 	$(KILN) run configs/full/$*.toml
 	$(KILN) misses configs/full/$*.toml --pending signoff/pending
 
+# ebufn_2 in every written library against direct runs: its tables, its disable arcs and the capacitance of Z
+.PHONY: three-state
+three-state: build
+	$(KILN) three-state configs/hdll.toml configs/hd.toml
+
 pending:
 	@echo
 	@echo "Pending (signoff/pending)"

@@ -3,6 +3,7 @@
 mod characterise;
 mod config;
 mod deck;
+mod gate;
 mod kit;
 mod liberty;
 mod logic;
@@ -64,6 +65,14 @@ enum Command {
         signoff: PathBuf,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
+    },
+    /// check ebufn_2 in the written Liberty against direct runs: its tables, its disable arcs and the capacitance of Z
+    ThreeState {
+        #[arg(required = true)]
+        configs: Vec<PathBuf>,
+        /// folder for the reports, one a library and corner
+        #[arg(long)]
+        reports: Option<PathBuf>,
     },
 }
 
@@ -371,6 +380,10 @@ fn run(cli: Cli) -> Result<()> {
             let path = reports.join(format!("kit_{}.md", flow.stem()));
             std::fs::write(&path, text)?;
             println!("wrote {}", path.display());
+        }
+        Command::ThreeState { configs, reports } => {
+            let reports = reports.clone().unwrap_or_else(|| cli.build.join("three_state"));
+            gate::run(configs, &cli.build, &reports)?;
         }
     }
     Ok(())
