@@ -29,6 +29,7 @@ test: build
 	$(MAKE) --no-print-directory liberty
 	$(MAKE) --no-print-directory misses
 	$(MAKE) --no-print-directory mapping
+	$(MAKE) --no-print-directory three-state
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory reports
 	$(MAKE) --no-print-directory pending

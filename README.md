@@ -74,7 +74,9 @@ Everything generated goes under `build/`, which git ignores. Kiln runs one ngspi
 
 `signoff` judges what Kiln has just written. It reads every Liberty file with OpenSTA and Yosys, simulates delays and slews again in ngspice on and between grid points, and compares the tables with the kit's own. It is configured in `signoff/hdll.toml` and `signoff/hd.toml`, and `make test` runs each of them whole. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and lets CI pass, but it only says that everything that failed stands in `signoff/pending`.
 
-Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1 and buf_8, run under the name `hdll-ci`), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1) under the name `hdll-full`, so that a pending row can name either (`hdll-full:liberty:...` for ebufn_2, which is not built). The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, so the fitted corners are left out and listed in `signoff/pending`. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
+Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2, run under the name `hdll-ci`), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1) under the name `hdll-full`, so that a pending row can name either. The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, so the fitted corners are left out and listed in `signoff/pending`. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
+
+signoff loads an output with the full load index. For the three-state Z of ebufn_2, whose index counts the pin's own capacitance as OpenSTA does (design review R2), its delay and slew items therefore run on a load 2.4 to 3.0 fF heavier than Kiln's, and many fail, with Kiln's entries 5% to 55% below. They stand in `signoff/pending` under a row whose reason starts with 'tool:'. For each failing item, Kiln's table looked up at signoff's load plus Z's capacitance lies within 3.5% (hd) and 5.5% (hdll) of signoff's figure. In their place, `kiln three-state` (`make three-state`, run by `make test` before signoff) holds every delay and transition table of ebufn_2 to 5% or 2 ps against direct runs from its own template (`templates/gate.sp`) at every grid point and every grid-cell centre, with the external load equal to the index less Z's written capacitance. It also times each written disable edge again with Z pulled to the other rail through 1 kohm, at the last slew and first load of its table, within 25%, and compares Z's capacitance with the small-signal admittance of Z with TE_B high, averaged over 37 biases and both levels of A, within 25%. Both bounds catch a factor of 2. A group that Kiln did not write passes the gate only where Kiln's own miss list names it. Its report goes to `build/three_state/`.
 
 The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a copy of the project.
 
@@ -83,6 +85,7 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `previous_corner_supply` | Liberty writer | `liberty:ss_n40C_1v44/conditions` (1.8 V written for 1.44 V) |
 | `kelvin_temperature` | Liberty writer | `liberty:tt_025C_1v80/conditions` (298.15 written for 25) |
 | `hd_netlist_for_hdll` | netlist loading: hd a21oi_2 simulated for hdll a21oi_2, rebuilt at tt_025C_1v80 alone (`tests/cases/faults/hdll_tt.toml`) | `arcs`, on the tables of hdll a21oi_2 against signoff's runs of the hdll netlist |
+| `ebufn2_table_off` | Liberty writer: the four entries around one interior grid cell of the A to Z `cell_rise` of ebufn_2 written 8% high | `kiln three-state configs/hdll.toml`, which must print `A->Z cell_rise misses` |
 
 ## Commands
 
@@ -91,7 +94,8 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `make` | builds `build/target/release/kiln` |
 | `make run` | builds Kiln and runs `kiln run configs/hdll.toml` |
 | `make liberty` | runs Kiln on `configs/hdll.toml` and `configs/hd.toml` |
-| `make test` | `cargo test --release`, `make liberty`, `make misses`, `make mapping`, `make signoff`, `make reports`, then prints `signoff/pending` |
+| `make test` | `cargo test --release`, `make liberty`, `make misses`, `make mapping`, `make three-state`, `make signoff`, `make reports`, then prints `signoff/pending` |
+| `make three-state` | `kiln three-state` on both libraries |
 | `make misses` | `kiln misses` on both libraries, which fails when a miss has no row in `signoff/pending` |
 | `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`) |
 | `make reports` | `kiln compare` on both libraries |
@@ -104,7 +108,8 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `kiln char CONFIG` | characterisation only, filling the cache |
 | `kiln write CONFIG` | writes Liberty from the cache with no simulation |
 | `kiln misses CONFIG [--pending FILE]` | prints the cells, arcs and corners that miss, with their measured error, and checks that each stands in FILE as `kiln:miss:CELL/CORNER/ARC` |
-| `kiln compare CONFIG --signoff DIR [--reports DIR]` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables, by table kind and by cell, with the arcs compared and the ngspice seconds of each cell and corner |
+| `kiln compare CONFIG --signoff DIR [--reports DIR]` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables, by table kind and by cell (each timing type of a three-state cell apart, and the median with and without it), with the arcs compared, Kiln's disable tables against the kit's, and the ngspice seconds of each cell and corner |
+| `kiln three-state CONFIG...` | the gating check of every three-state cell in the written libraries, its disable check and its capacitance check, against direct runs; fails on any miss and on anything that cannot run |
 | `kiln inversion CONFIG` | the temperature inversion study (not built yet) |
 
 ## Layout
