@@ -257,6 +257,26 @@ struct Simulated {
     elapsed_seconds: f64,
 }
 
+/// Runs one deck, or takes it from the cache where the run may not simulate, and counts it. The
+/// seconds are those of the run that made the entry, so a cell costs the same from the cache.
+fn run_deck(context: &RunContext, name: &str, text: &str, slots: usize, instances: usize, worker: usize, record: &mut Simulated) -> Result<crate::spice::DeckResult> {
+    let (result, cached) = if context.cache_only {
+        let key = context.runner.key(text)?;
+        let result = context.runner.cached(&key)?.with_context(|| format!("deck {name} is not in the cache; run kiln char first"))?;
+        (result, true)
+    } else {
+        context.runner.run(name, text, slots, instances, worker)?
+    };
+    if cached {
+        record.cached_decks += 1;
+    } else {
+        record.decks.push(name.to_string());
+    }
+    record.analysis_seconds += result.analysis_seconds;
+    record.elapsed_seconds += result.elapsed_seconds;
+    Ok(result)
+}
+
 /// Runs jobs in one deck, doubling the settle window of the jobs that fail, a limited number of times.
 fn simulate(context: &RunContext, plan: &CellPlan, corner: &str, section: &str, name: &str, jobs: &[Job], load_scale: f64, output_capacitance: &[(String, Condition, f64)]) -> Result<Simulated> {
     let worker = rayon::current_thread_index().unwrap_or(0);
@@ -280,27 +300,10 @@ fn simulate(context: &RunContext, plan: &CellPlan, corner: &str, section: &str, 
             output_capacitance,
         };
         let deck = crate::deck::render(&input, &pending)?;
-        let (result, cached) = if context.cache_only {
-            let key = context.runner.key(&deck.text)?;
-            let result = context
-                .runner
-                .cached(&key)?
-                .with_context(|| format!("deck {deck_name} is not in the cache; run kiln char first"))?;
-            (result, true)
-        } else {
-            context.runner.run(&deck_name, &deck.text, deck.slots.len(), deck.instances.len(), worker)?
-        };
+        let result = run_deck(context, &deck_name, &deck.text, deck.slots.len(), deck.instances.len(), worker, &mut record)?;
         if result.points.len() != deck.slots.len() || result.points.iter().any(|slot| slot.len() != deck.instances.len()) {
             bail!("deck {deck_name}: the result does not have the deck's slots and instances");
         }
-        // the seconds are those of the run that made the entry, so a cell costs the same from the cache
-        if cached {
-            record.cached_decks += 1;
-        } else {
-            record.decks.push(deck_name.clone());
-        }
-        record.analysis_seconds += result.analysis_seconds;
-        record.elapsed_seconds += result.elapsed_seconds;
         let mut failed = Vec::new();
         let mut reasons = Vec::new();
         for (slot, measures) in deck.slots.iter().zip(&result.points) {
@@ -791,20 +794,15 @@ fn disabled_capacitance(context: &RunContext, plan: &CellPlan, corner: &Operatin
         };
         let text = crate::deck::render_disabled(&input, &states, conditions, kit_grid.0[kit_grid.0.len() / 2])?;
         let worker = rayon::current_thread_index().unwrap_or(0);
-        let (result, cached) = if context.cache_only {
-            let key = context.runner.key(&text)?;
-            let result = context.runner.cached(&key)?.with_context(|| format!("deck {name} is not in the cache; run kiln char first"))?;
-            (result, true)
-        } else {
-            context.runner.run(&name, &text, conditions.len(), states.len(), worker)?
-        };
-        if cached {
-            record.cached_decks += 1;
-        } else {
-            record.decks.push(name.clone());
+        let mut simulated = Simulated::default();
+        let result = run_deck(context, &name, &text, conditions.len(), states.len(), worker, &mut simulated)?;
+        record.decks.extend(simulated.decks);
+        record.cached_decks += simulated.cached_decks;
+        record.analysis_seconds += simulated.analysis_seconds;
+        record.elapsed_seconds += simulated.elapsed_seconds;
+        if result.points.len() != conditions.len() {
+            bail!("deck {name}: the result does not have one slot a condition");
         }
-        record.analysis_seconds += result.analysis_seconds;
-        record.elapsed_seconds += result.elapsed_seconds;
         for (condition, measures) in conditions.iter().zip(&result.points) {
             let mut sum = 0.0;
             for (state, measures) in states.iter().zip(measures) {

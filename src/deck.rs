@@ -428,12 +428,9 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
         last_condition = Some(condition);
     }
 
-    let mut environment = minijinja::Environment::new();
-    environment.set_syntax(minijinja::syntax::SyntaxConfig::builder().trim_blocks(true).build()?);
-    environment.add_template("cell", TEMPLATE).context("deck template does not parse")?;
-    let text = environment
-        .get_template("cell")?
-        .render(minijinja::context! {
+    let text = fill(
+        TEMPLATE,
+        minijinja::context! {
             title => input.title.clone(),
             models => input.models.clone(),
             section => input.section.clone(),
@@ -444,8 +441,9 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
             slots => minijinja::Value::from(minijinja::value::Serde(&slot_contexts)),
             halves => halves,
             release => release,
-        })
-        .with_context(|| format!("deck {} does not render", input.title))?;
+        },
+    )
+    .with_context(|| format!("deck {} does not render", input.title))?;
     Ok(Deck { text, instances, slots })
 }
 
@@ -498,12 +496,9 @@ pub fn render_disabled(input: &DeckInput, states: &[Arc], conditions: &[Conditio
         })
         .collect();
 
-    let mut environment = minijinja::Environment::new();
-    environment.set_syntax(minijinja::syntax::SyntaxConfig::builder().trim_blocks(true).build()?);
-    environment.add_template("disabled", DISABLED_TEMPLATE).context("disabled-output template does not parse")?;
-    let text = environment
-        .get_template("disabled")?
-        .render(minijinja::context! {
+    let text = fill(
+        DISABLED_TEMPLATE,
+        minijinja::context! {
             title => input.title.clone(),
             models => input.models.clone(),
             section => input.section.clone(),
@@ -512,9 +507,18 @@ pub fn render_disabled(input: &DeckInput, states: &[Arc], conditions: &[Conditio
             voltage => format!("{}", conditions[0].voltage),
             instances => minijinja::Value::from(minijinja::value::Serde(&instance_contexts)),
             slots => slots,
-        })
-        .with_context(|| format!("deck {} does not render", input.title))?;
+        },
+    )
+    .with_context(|| format!("deck {} does not render", input.title))?;
     Ok(text)
+}
+
+/// A deck template filled in, with block tags trimmed as the templates are written.
+fn fill(template: &str, context: minijinja::Value) -> Result<String> {
+    let mut environment = minijinja::Environment::new();
+    environment.set_syntax(minijinja::syntax::SyntaxConfig::builder().trim_blocks(true).build()?);
+    environment.add_template("deck", template).context("deck template does not parse")?;
+    Ok(environment.get_template("deck")?.render(context)?)
 }
 
 #[cfg(test)]

@@ -17,6 +17,17 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
+/// A models file with an empty tt section, for test cells that have no transistors, so that the
+/// deck's .lib line does not load the sky130 models, which would take seconds. The runner also
+/// wants a start-up file beside the models.
+fn empty_models(folder: &Path) -> PathBuf {
+    let models = folder.join("models").join("empty.lib");
+    std::fs::create_dir_all(models.parent().unwrap()).unwrap();
+    std::fs::write(&models, ".lib tt\n.endl tt\n").unwrap();
+    std::fs::write(folder.join("models/spinit"), "* empty\n").unwrap();
+    models
+}
+
 fn close(value: f64, expected: f64, share: f64) -> bool {
     (value - expected).abs() <= share * expected.abs()
 }
@@ -25,13 +36,7 @@ fn close(value: f64, expected: f64, share: f64) -> bool {
 fn transition_on_the_driver_ramp() {
     let folder = scratch("ramp");
 
-    // The test cell has no transistors, so the deck's .lib line points at an empty tt section
-    // rather than the sky130 models, which would take seconds to load. The runner also wants a
-    // start-up file beside the models.
-    let models = folder.join("models").join("empty.lib");
-    std::fs::create_dir_all(models.parent().unwrap()).unwrap();
-    std::fs::write(&models, ".lib tt\n.endl tt\n").unwrap();
-    std::fs::write(folder.join("models/spinit"), "* empty\n").unwrap();
+    let models = empty_models(&folder);
 
     let netlist = CellNetlist {
         name: "buffer_test".into(),
@@ -85,10 +90,7 @@ fn transition_on_the_driver_ramp() {
 #[test]
 fn disable_delay_on_made_up_currents() {
     let folder = scratch("disable");
-    let models = folder.join("models").join("empty.lib");
-    std::fs::create_dir_all(models.parent().unwrap()).unwrap();
-    std::fs::write(&models, ".lib tt\n.endl tt\n").unwrap();
-    std::fs::write(folder.join("models/spinit"), "* empty\n").unwrap();
+    let models = empty_models(&folder);
 
     // Made-up three-state cells whose drivers push a current waveform into Z, whatever TE_B does.
     // TE_B rises from 50 ps over 166.7 ps (index 0.1 ns at derate 1), so it crosses 50% at 133.3 ps.
