@@ -693,6 +693,38 @@ mod tests {
     }
 
     #[test]
+    fn load_less_the_pin_capacitance() {
+        // hd ebufn_2 at tt_025C_1v80: first index 3.2537 fF, Z written at 2.8267 fF
+        let load = external_load(0.0032537, 0.0028267, "sky130_fd_sc_hd__ebufn_2", "Z", "tt_025C_1v80").unwrap();
+        assert!((load - 0.000427).abs() < 1e-12, "{load}");
+        // just above the pin's own capacitance leaves a small positive load, at or below it none
+        let small = external_load(0.0028268, 0.0028267, "sky130_fd_sc_hd__ebufn_2", "Z", "tt_025C_1v80").unwrap();
+        assert!(small > 0.0 && small < 2e-7, "{small}");
+        for index in [0.0028267, 0.0028266] {
+            let error = external_load(index, 0.0028267, "sky130_fd_sc_hd__ebufn_2", "Z", "ss_n40C_1v44").unwrap_err().to_string();
+            assert!(error.contains("sky130_fd_sc_hd__ebufn_2") && error.contains("ss_n40C_1v44"), "{error}");
+        }
+    }
+
+    #[test]
+    fn three_state_loads_in_the_deck() {
+        // a three-state output's capacitor is the index less the pin's capacitance at that condition
+        let netlist = netlist();
+        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: Kind::Combinational }];
+        let thresholds = Thresholds::common(1.0);
+        let warm = Condition { voltage: 1.8, temperature: 25.0 };
+        let pins = [("Y".to_string(), warm, 0.0028)];
+        let input = DeckInput { output_capacitance: &pins, ..input(&netlist, &arcs, &thresholds) };
+        let job = Job { instance: Instance { arc: 0, input_rises: true }, point: point(0.1, 0.0033), end: None };
+        let deck = render(&input, &[job]).unwrap();
+        assert!(deck.text.contains(&format!("alter c0r = {}", number(0.0005e-12))), "{}", deck.text);
+        // an index below it, or a condition with no written capacitance, stops the deck
+        assert!(render(&input, &[Job { point: point(0.1, 0.0027), ..job }]).is_err());
+        let cold = Condition { voltage: 1.2, temperature: -40.0 };
+        assert!(render(&input, &[Job { point: Point { condition: cold, ..job.point }, ..job }]).is_err());
+    }
+
+    #[test]
     fn ramp_follows_the_derate() {
         // index 0.1 ns at derate 0.75: 75 ps between 20 and 80%, so 125 ps from rail to rail
         let ramp = full_ramp(0.1, &Thresholds::common(0.75));

@@ -109,7 +109,7 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `kiln write CONFIG` | writes Liberty from the cache with no simulation |
 | `kiln misses CONFIG [--pending FILE]` | prints the cells, arcs and corners that miss, with their measured error, and checks that each stands in FILE as `kiln:miss:CELL/CORNER/ARC` |
 | `kiln compare CONFIG --signoff DIR [--reports DIR]` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables, by table kind and by cell (each timing type of a three-state cell apart, and the median with and without it), with the arcs compared, Kiln's disable tables against the kit's, and the ngspice seconds of each cell and corner |
-| `kiln three-state CONFIG...` | the gating check of every three-state cell in the written libraries, its disable check and its capacitance check, against direct runs; fails on any miss and on anything that cannot run |
+| `kiln three-state CONFIG...` | the gating check of ebufn_2 in the written libraries of each configuration, its disable check and its capacitance check, against direct runs; fails on any miss and on anything that cannot run |
 | `kiln inversion CONFIG` | the temperature inversion study (not built yet) |
 
 ## Layout
