@@ -38,16 +38,16 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, 
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists). The CI sample figures come from `make test` on 2026-12-20 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from `make full` on the same day (`reports/full/`), whose `kiln run` was made at commit 94df01d and whose libraries were written again from its cache at commit ab4dbf7 after a change of miss labels. Each report gives every table kind of every cell, the arcs that were compared, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` in the clean CI run of commit 8b2a278 on 2026-12-20 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from `make full` on the same day (`reports/full/`), whose Kiln runs were made at commit aa95106 and whose signoff runs and reports at commit 9cd072a. Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
 | library | cells | tt_025C_1v80 | ss_n40C_1v44 |
 |---|---|---|---|
-| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8 | 10.0% | 14.2% |
-| sky130_fd_sc_hd | CI sample | 7.5% | 17.1% |
-| sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 13.5% | 19.0% |
-| sky130_fd_sc_hd | release set | 10.2% | 19.0% |
+| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 10.9% (10.0%) | 15.0% (14.2%) |
+| sky130_fd_sc_hd | CI sample | 8.1% (7.5%) | 17.5% (17.1%) |
+| sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 14.0% (13.5%) | 19.6% (19.0%) |
+| sky130_fd_sc_hd | release set | 10.4% (10.2%) | 19.1% (19.0%) |
 
-Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps: 158 items of the hdll CI sample and 174 of hd, 382 of the hdll release set and 510 of hd, one grid point and one point between points for every table. Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, whose rise transition still misses between grid points by 5.4% and 4.84 ps after two passes. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
+Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review V1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, whose rise transition still misses between grid points by 5.4% and 4.84 ps after two passes. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
 The release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920. Timed as whole processes in one sitting on two cores, with a fresh cache for each of two runs, hdll a21oi_2 at ss_n40C_1v44 alone took a median of 95 s of CPU against 193 s for commit 1fd3d45, a ratio of 0.50 (0.43 to 0.57), and 83 s of wall time against 192 s.
 
@@ -129,4 +129,4 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 
 ## CI time
 
-On 2026-12-20, `.ci/run` on a clean clone of commit 630c802, with an empty HOME and under `taskset -c 0,1`, took 20 min 41 s and passed. Within it, the two Kiln runs printed 725 s (hdll) and 1,118 s (hd) of ngspice time while sharing the two cores, and signoff's three fault copies took 358 s. That clone lay outside the project's folder, so signoff's lock check had nothing to compare; an earlier clean run beside the shared folder (commit ab4dbf7, 20 min 51 s) passed it. The budget is 45 minutes on two cores, and CI must end within 60.
+On 2026-12-20, `.ci/run` on a clean clone of commit 8b2a278 beside the shared folder, with an empty HOME and under `taskset -c 0,1`, took 26 min 8 s and passed, lock check included. Within it, the two Kiln runs printed 986 s (hdll) and 1,438 s (hd) of ngspice time while sharing the two cores, `kiln three-state` ran 2,469 jobs in 20 decks, and signoff's four fault copies took 407 s. Other builds shared the machine during the first minutes of that run, so the figure is an upper bound. ebufn_2, its gating check and its fault added about 5 minutes to the run of the four other cells (20 min 41 s at commit 630c802). The budget is 45 minutes on two cores, and CI must end within 60.
