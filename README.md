@@ -129,4 +129,4 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 
 ## CI time
 
-On 2026-12-20, `.ci/run` on a clean clone of commit 8b2a278 beside the shared folder, with an empty HOME and under `taskset -c 0,1`, took 26 min 8 s and passed, lock check included. Within it, the two Kiln runs printed 986 s (hdll) and 1,438 s (hd) of ngspice time while sharing the two cores, `kiln three-state` ran 2,469 jobs in 20 decks, and signoff's four fault copies took 407 s. Other builds shared the machine during the first minutes of that run, so the figure is an upper bound. ebufn_2, its gating check and its fault added about 5 minutes to the run of the four other cells (20 min 41 s at commit 630c802). The budget is 45 minutes on two cores, and CI must end within 60.
+On 2026-12-20, `.ci/run` on a clean clone of commit 8b2a278 beside the shared folder, with an empty HOME and under `taskset -c 0,1`, took 26 min 8 s and passed, lock check included. Within it, the two Kiln runs printed 986 s (hdll) and 1,438 s (hd) of ngspice time while sharing the two cores, `kiln three-state` ran 2,469 jobs in 20 decks, and signoff's four fault copies took 407 s. Other builds shared the machine during the first minutes of that run, so the figure is an upper bound. ebufn_2, its gating check and its fault added about 5 minutes to the run of the four other cells (20 min 41 s at commit 630c802). The same run on a clean clone of commit f7e4648, whose changes after 8b2a278 are a refactoring, tests and this file, took 28 min 15 s and passed, with 985 s and 1,539 s of Kiln's ngspice and 525 s of fault copies. The budget is 45 minutes on two cores, and CI must end within 60.
