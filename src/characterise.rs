@@ -89,6 +89,19 @@ impl Miss {
     pub fn line(&self) -> String {
         format!("{}  {}  {}  {}", self.cell, self.arc, self.corner, self.what)
     }
+
+    /// A miss list as `line` writes it; a line without its four fields is an error.
+    pub fn parse_list(text: &str, source: &str) -> Result<Vec<Miss>> {
+        let mut misses = Vec::new();
+        for (number, line) in text.lines().enumerate().filter(|(_, line)| !line.trim().is_empty()) {
+            let fields: Vec<&str> = line.splitn(4, "  ").collect();
+            let [cell, arc, corner, what] = fields.as_slice() else {
+                bail!("{source}:{}: \"{line}\" is not a miss (cell, arc, corner and what, two spaces apart)", number + 1);
+            };
+            misses.push(Miss { cell: cell.to_string(), arc: arc.to_string(), corner: corner.to_string(), what: what.to_string() });
+        }
+        Ok(misses)
+    }
 }
 
 #[derive(Debug, Clone)]
@@ -843,6 +856,18 @@ mod tests {
             notes: Vec::new(),
             kit_unconditioned: if kit_unconditioned { vec![("A".into(), "Y".into())] } else { Vec::new() },
         }
+    }
+
+    #[test]
+    fn miss_list_read_back() {
+        let miss = Miss { cell: "cell".into(), arc: "A->Y when !S".into(), corner: "tt_025C_1v80".into(), what: "cell_fall off by 7.1% and 2.19 ps".into() };
+        let text = format!("{}\n\n{}\n", miss.line(), miss.line());
+        assert_eq!(Miss::parse_list(&text, "list").unwrap(), [miss.clone(), miss.clone()]);
+        assert!(Miss::parse_list("", "list").unwrap().is_empty());
+        // a line with a field missing, or single spaces, is not a miss
+        let error = Miss::parse_list(&format!("{}\ncell  A->Y  tt_025C_1v80\n", miss.line()), "list").unwrap_err().to_string();
+        assert!(error.contains("list:2"), "{error}");
+        assert!(Miss::parse_list("cell A->Y tt_025C_1v80 off", "list").is_err());
     }
 
     #[test]

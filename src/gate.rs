@@ -1,5 +1,6 @@
 // Own checks of ebufn_2 in a written Liberty against direct ngspice runs
 
+use crate::characterise::Miss;
 use crate::config::{Config, OperatingCondition};
 use crate::kit::{Kit, Thresholds};
 use crate::netlist::CellNetlist;
@@ -617,13 +618,12 @@ fn scalar_zero(group: &Group, source: &str) -> Result<bool> {
 /// Checks that every timing group that is not written stands in Kiln's miss list for this cell and
 /// corner, whose lines are the cell, the arc, the corner and the error, two spaces apart.
 pub fn left_out(absent: &[Arc], misses: Option<&str>, cell: &str, corner: &str) -> Result<()> {
+    let misses = match misses {
+        Some(text) => Miss::parse_list(text, "Kiln's miss list")?,
+        None => Vec::new(),
+    };
     for arc in absent {
-        let listed = misses.is_some_and(|text| {
-            text.lines().any(|line| {
-                let fields: Vec<&str> = line.split("  ").collect();
-                fields.len() >= 3 && fields[0] == cell && fields[2] == corner && fields[1].starts_with(arc.miss_label())
-            })
-        });
+        let listed = misses.iter().any(|miss| miss.cell == cell && miss.corner == corner && miss.arc.starts_with(arc.miss_label()));
         if !listed {
             bail!("{cell} at {corner}: no {} group is written, and Kiln's miss list does not name it", arc.miss_label());
         }

@@ -365,9 +365,10 @@ fn run(cli: Cli) -> Result<()> {
             } else {
                 print!("{text}");
             }
+            let misses = Miss::parse_list(&text, &path.display().to_string())?;
             if let Some(pending) = pending {
                 let listed = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
-                let unlisted: Vec<&str> = text.lines().filter(|line| !listed.contains(&miss_key(line))).collect();
+                let unlisted: Vec<&Miss> = misses.iter().filter(|miss| !listed.contains(&miss_key(miss))).collect();
                 if !unlisted.is_empty() {
                     bail!("{} misses have no row in {}; the first wants the key {}", unlisted.len(), pending.display(), miss_key(unlisted[0]));
                 }
@@ -423,11 +424,9 @@ fn run(cli: Cli) -> Result<()> {
     Ok(())
 }
 
-/// The key of a miss line in the list of unmet figures: kiln:miss:CELL/CORNER/ARC.
-fn miss_key(line: &str) -> String {
-    let fields: Vec<&str> = line.split("  ").collect();
-    let arc = fields.get(1).map(|arc| arc.split(" when ").collect::<Vec<_>>().join("@")).unwrap_or_default();
-    format!("kiln:miss:{}/{}/{}", fields.first().unwrap_or(&""), fields.get(2).unwrap_or(&""), arc)
+/// The key of a miss in the list of unmet figures: kiln:miss:CELL/CORNER/ARC.
+fn miss_key(miss: &Miss) -> String {
+    format!("kiln:miss:{}/{}/{}", miss.cell, miss.corner, miss.arc.split(" when ").collect::<Vec<_>>().join("@"))
 }
 
 /// Configuration, commit and date of this run, for reports.
@@ -472,9 +471,10 @@ mod tests {
             corner: "ss_n40C_1v44".into(),
             what: "rise_transition between grid points".into(),
         };
-        let line = &miss.line();
-        assert_eq!(miss_key(line), "kiln:miss:sky130_fd_sc_hdll__a21oi_2/ss_n40C_1v44/B1->Y@!A1&A2");
-        assert_eq!(miss_key("cell  A->Y  tt  what"), "kiln:miss:cell/tt/A->Y");
-        assert_eq!(miss_key("cell  A->X:negative_unate  tt  what"), "kiln:miss:cell/tt/A->X:negative_unate");
+        assert_eq!(miss_key(&miss), "kiln:miss:sky130_fd_sc_hdll__a21oi_2/ss_n40C_1v44/B1->Y@!A1&A2");
+        let read = |line: &str| Miss::parse_list(line, "list").unwrap().remove(0);
+        assert_eq!(miss_key(&read(&miss.line())), "kiln:miss:sky130_fd_sc_hdll__a21oi_2/ss_n40C_1v44/B1->Y@!A1&A2");
+        assert_eq!(miss_key(&read("cell  A->Y  tt  what")), "kiln:miss:cell/tt/A->Y");
+        assert_eq!(miss_key(&read("cell  A->X:negative_unate  tt  what")), "kiln:miss:cell/tt/A->X:negative_unate");
     }
 }

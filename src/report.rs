@@ -1,5 +1,6 @@
 // Reports: Kiln's tables against the kit's, from signoff's reference CSV and both Liberty files
 
+use crate::characterise::Miss;
 use crate::kit;
 use crate::table::Table;
 use anyhow::{Context, Result, bail};
@@ -450,18 +451,13 @@ pub enum Outcome {
 
 /// The misses of one edge of a cell's disable arc at a corner (`rise` or `fall`), from the miss list
 /// (cell, arc, corner and what, two spaces apart): those of its own group, or of one group for both.
-fn disable_misses(misses: &str, cell: &str, pin: &str, corner: &str, edge: &str) -> Vec<String> {
+fn disable_misses(misses: &str, cell: &str, pin: &str, corner: &str, edge: &str) -> Result<Vec<String>> {
     let (own, both) = (format!("->{pin}:three_state_disable_{edge}"), format!("->{pin}:three_state_disable"));
-    misses
-        .lines()
-        .filter_map(|line| {
-            let fields: Vec<&str> = line.splitn(4, "  ").collect();
-            match fields.as_slice() {
-                [c, arc, k, what] if *c == cell && *k == corner && (arc.ends_with(&own) || arc.ends_with(&both)) => Some(what.to_string()),
-                _ => None,
-            }
-        })
-        .collect()
+    Ok(Miss::parse_list(misses, "the miss list")?
+        .into_iter()
+        .filter(|miss| miss.cell == cell && miss.corner == corner && (miss.arc.ends_with(&own) || miss.arc.ends_with(&both)))
+        .map(|miss| miss.what)
+        .collect())
 }
 
 pub fn compare_disable(cell: &str, pin: &str, corner: &str, own_text: &str, kit_text: &str, misses: &str) -> Result<Disable> {
@@ -489,7 +485,7 @@ pub fn compare_disable(cell: &str, pin: &str, corner: &str, own_text: &str, kit_
                 summaries.push(summarise(&rows).with_context(|| format!("{cell} {name} at {corner}"))?.remove(0));
             }
             None => {
-                let reasons = disable_misses(misses, cell, pin, corner, edge);
+                let reasons = disable_misses(misses, cell, pin, corner, edge)?;
                 if reasons.is_empty() {
                     bail!("Kiln's Liberty of {corner} has no three_state_disable {name} on {cell} pin {pin}, and the miss list gives no reason");
                 }
