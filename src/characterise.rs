@@ -1,6 +1,7 @@
 // Characterise: plan the decks of each cell and corner, run them, refine each table pair, build tables
 
-use crate::config::{CellConfig, Config, Index, Method, Netlist, OperatingCondition};
+use crate::config::{CellConfig, Config, FitGrid, Index, Method, Netlist, OperatingCondition};
+use crate::fit;
 use crate::deck::{Condition, DeckInput, Instance, Job, Point};
 use crate::kit::{Kit, KitCell, Thresholds};
 use crate::logic::{self, Arc, Expr, Kind};
@@ -122,6 +123,10 @@ pub struct CellCorner {
     pub refinement: Vec<String>,
     /// instance jobs simulated, one edge of one arc at one point each
     pub simulated_points: usize,
+    /// the tables of every written arc's output edges, for the fit
+    pub units: Vec<UnitRecord>,
+    /// a fitted corner whose pin capacitance misses leaves the cell out of its file
+    pub left_out: bool,
 }
 
 pub struct RunContext<'a> {
@@ -493,52 +498,96 @@ impl Unit {
         Ok([delay, transition])
     }
 
-    /// The slowest state at one point: its delay and its transition.
     fn at(&self, known: &Known, point: PointKey) -> Result<[f64; 2]> {
-        let values = self
-            .instances
-            .iter()
-            .map(|instance| known.get(&(*instance, point)).copied().context("a centre was not simulated"))
-            .collect::<Result<Vec<EdgePoint>>>()?;
-        let best = table::slowest_state(&values.iter().map(|v| v.delay).collect::<Vec<_>>()).context("a table with no state")?;
-        Ok([values[best].delay, values[best].transition])
+        slowest_at(&self.instances, known, point)
     }
 }
 
-/// Characterises one cell at one direct corner, refining each table pair on its own grid.
-pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition) -> Result<CellCorner> {
-    if corner.method != Method::Direct {
-        bail!("corner {} is fitted, and the fit is not built yet", corner.name);
+/// The slowest state at one point: its delay and its transition.
+fn slowest_at(instances: &[Instance], known: &Known, point: PointKey) -> Result<[f64; 2]> {
+    let values = instances
+        .iter()
+        .map(|instance| known.get(&(*instance, point)).copied().context("a centre was not simulated"))
+        .collect::<Result<Vec<EdgePoint>>>()?;
+    let best = table::slowest_state(&values.iter().map(|v| v.delay).collect::<Vec<_>>()).context("a table with no state")?;
+    Ok([values[best].delay, values[best].transition])
+}
+
+/// The refined tables of one output edge of a written arc, kept for the fit and its held-out check.
+#[derive(Debug, Clone)]
+pub struct UnitRecord {
+    pub written: usize,
+    pub label: String,
+    pub output_rises: bool,
+    pub disable: bool,
+    pub instances: Vec<Instance>,
+    /// delay and transition at the corner
+    pub own: [Table; 2],
+    /// the same at the slowest fit node, where the corner is the header corner of a fit
+    pub node: Option<[Table; 2]>,
+    /// the centres that refinement simulated at the corner, slew and load
+    pub centres: Vec<(f64, f64)>,
+}
+
+pub fn condition_of(corner: &OperatingCondition) -> Condition {
+    Condition { voltage: corner.voltage, temperature: corner.temperature }
+}
+
+/// The lowest supply and temperature of a fit, its slowest node.
+pub fn slowest_node(fit: &FitGrid) -> Result<Condition> {
+    let voltage = fit.voltage.iter().cloned().fold(f64::INFINITY, f64::min);
+    let temperature = fit.temperature.iter().cloned().fold(f64::INFINITY, f64::min);
+    if !voltage.is_finite() || !temperature.is_finite() {
+        bail!("the fit has no supply or no temperature");
     }
-    let kit_grid = direct_grid(context.config, context.kit, &plan.config, corner)?;
-    let load_scale = *kit_grid.1.last().context("empty load index")?;
-    let own = Condition { voltage: corner.voltage, temperature: corner.temperature };
-    let mut conditions = vec![own];
-    // refine the tt grid at the slowest fit node as well, so fitted corners keep the same margin
-    if let Some(fit) = context.config.fit.get(&corner.process) {
-        let voltage = fit.voltage.iter().cloned().fold(f64::INFINITY, f64::min);
-        let temperature = fit.temperature.iter().cloned().fold(f64::INFINITY, f64::min);
-        if voltage.is_finite() && temperature.is_finite() {
-            conditions.push(Condition { voltage, temperature });
+    Ok(Condition { voltage, temperature })
+}
+
+/// The header corner, where it anchors a fit of its process.
+pub fn fit_header<'a>(config: &'a Config) -> Option<(&'a OperatingCondition, &'a FitGrid)> {
+    let header = config.operating_conditions.iter().find(|c| c.name == config.library.header_corner && c.method == Method::Direct)?;
+    Some((header, config.fit.get(&header.process)?))
+}
+
+/// The node grid of a cell: the kit's grid at the header corner, extended in slew by the slews of
+/// the kit's grid at the fit's slew corner above its last, which the low-supply nodes need.
+pub fn node_grid(config: &Config, kit: &Kit, cell: &CellConfig) -> Result<(Vec<f64>, Vec<f64>)> {
+    let (header, fit) = fit_header(config).context("the header corner is not a direct corner with a fit of its process")?;
+    let (mut slews, loads) = direct_grid(config, kit, cell, header)?;
+    let last = *slews.last().context("empty slew index")?;
+    let corner = kit.corner(&fit.slew_corner, std::slice::from_ref(&cell.name)).with_context(|| format!("fit.{}.slew_corner", header.process))?;
+    let output = &cell.outputs[0];
+    let (other, _) = corner.cells[&cell.name].grids.get(output).with_context(|| format!("kit has no delay table on {} {output} at {}", cell.name, fit.slew_corner))?;
+    for &slew in other.iter().filter(|&&slew| slew > last * (1.0 + 1e-9)) {
+        table::insert_sorted(&mut slews, slew);
+    }
+    Ok((slews, loads))
+}
+
+impl CellCorner {
+    fn empty(plan: &CellPlan, corner: &OperatingCondition, kit_grid: (Vec<f64>, Vec<f64>)) -> CellCorner {
+        CellCorner {
+            cell: plan.config.name.clone(),
+            corner: corner.clone(),
+            arcs: Vec::new(),
+            capacitance: BTreeMap::new(),
+            misses: Vec::new(),
+            decks: Vec::new(),
+            cached_decks: 0,
+            analysis_seconds: 0.0,
+            elapsed_seconds: 0.0,
+            kit_grid,
+            refinement: Vec::new(),
+            simulated_points: 0,
+            units: Vec::new(),
+            left_out: false,
         }
     }
+}
 
-    let mut record = CellCorner {
-        cell: plan.config.name.clone(),
-        corner: corner.clone(),
-        arcs: Vec::new(),
-        capacitance: BTreeMap::new(),
-        misses: Vec::new(),
-        decks: Vec::new(),
-        cached_decks: 0,
-        analysis_seconds: 0.0,
-        elapsed_seconds: 0.0,
-        kit_grid: kit_grid.clone(),
-        refinement: Vec::new(),
-        simulated_points: 0,
-    };
-    let written = written_arcs(plan);
-    let output_capacitance = disabled_capacitance(context, plan, corner, &conditions, &kit_grid, &mut record)?;
+/// One unit a written arc and output edge, on a grid; a disable arc times one edge, at the first
+/// and last load only, because its output is held by an ideal source and the load cannot enter.
+fn build_units(plan: &CellPlan, written: &[WrittenArc], grid: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Unit>> {
     let mut units = Vec::new();
     for (index, arc) in written.iter().enumerate() {
         for output_rises in [true, false] {
@@ -551,25 +600,136 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
                 }
             }
             if instances.is_empty() {
-                // a disable group times one edge only
                 if arc.timing.disable() {
                     continue;
                 }
                 bail!("cell {}: {} has no state that gives a {} output", plan.config.name, arc.label(), if output_rises { "rising" } else { "falling" });
             }
-            // the output of a disable arc is held by an ideal source, so the load cannot enter
-            let loads = if arc.timing.disable() { vec![kit_grid.1[0], kit_grid.1[kit_grid.1.len() - 1]] } else { kit_grid.1.clone() };
-            units.push(Unit {
-                written: index,
-                output_rises,
-                instances,
-                slews: kit_grid.0.clone(),
-                loads,
-                checked: BTreeSet::new(),
-                previous: None,
-            });
+            let loads = if arc.timing.disable() { vec![grid.1[0], grid.1[grid.1.len() - 1]] } else { grid.1.clone() };
+            units.push(Unit { written: index, output_rises, instances, slews: grid.0.clone(), loads, checked: BTreeSet::new(), previous: None });
         }
     }
+    Ok(units)
+}
+
+/// Runs the decks of one step side by side and adds their cost to the record.
+#[allow(clippy::too_many_arguments)]
+fn run_groups(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition, name: &str, groups: Vec<Vec<Job>>, load_scale: f64, output_capacitance: &[(String, Condition, f64)], record: &mut CellCorner) -> Result<Known> {
+    let count = groups.len();
+    let decks: Vec<(String, Vec<Job>)> = groups
+        .into_iter()
+        .enumerate()
+        .map(|(number, group)| (if count > 1 { format!("{name}_{number}") } else { name.to_string() }, group))
+        .collect();
+    let results: Vec<Result<Simulated>> = decks
+        .par_iter()
+        .map(|(name, jobs)| simulate(context, plan, &corner.name, &corner.process, name, jobs, load_scale, output_capacitance))
+        .collect();
+    let mut known = Known::new();
+    for result in results {
+        let result = result?;
+        known.extend(result.known);
+        record.decks.extend(result.decks);
+        record.cached_decks += result.cached_decks;
+        record.analysis_seconds += result.analysis_seconds;
+        record.elapsed_seconds += result.elapsed_seconds;
+    }
+    record.simulated_points += decks.iter().map(|(_, jobs)| jobs.len()).sum::<usize>();
+    Ok(known)
+}
+
+/// The written arcs from the tables of their units, leaving out the labels given.
+fn arc_tables(plan: &CellPlan, written: &[WrittenArc], units: &[(usize, bool, [Table; 2])], left_out: &[String]) -> Result<Vec<ArcTables>> {
+    let mut arcs = Vec::new();
+    for (index, arc) in written.iter().enumerate() {
+        let label = arc.label();
+        if left_out.contains(&label) {
+            continue;
+        }
+        let edge = |rises: bool| units.iter().find(|(written, output_rises, _)| *written == index && *output_rises == rises).map(|(_, _, tables)| tables.clone());
+        let (rise, fall) = (edge(true), edge(false));
+        if rise.is_none() && fall.is_none() {
+            bail!("cell {}: {} has no tables", plan.config.name, label);
+        }
+        let (cell_rise, rise_transition) = rise.map(|[delay, transition]| (delay, transition)).unzip();
+        let (cell_fall, fall_transition) = fall.map(|[delay, transition]| (delay, transition)).unzip();
+        let (rise_transition, fall_transition) = if arc.timing.disable() { (None, None) } else { (rise_transition, fall_transition) };
+        arcs.push(ArcTables { arc: arc.arc.clone(), sense: arc.sense, timing: arc.timing, cell_rise, cell_fall, rise_transition, fall_transition });
+    }
+    Ok(arcs)
+}
+
+/// The point at which pin capacitance is measured: the middle slew and load of the kit grid; a
+/// disable arc runs at its first load, which does not enter.
+fn capacitance_point(kit_grid: &(Vec<f64>, Vec<f64>), arc: &Arc) -> (f64, f64) {
+    let slew = kit_grid.0[kit_grid.0.len() / 2];
+    match arc.kind {
+        Kind::Disable { .. } => (slew, kit_grid.1[0]),
+        _ => (slew, kit_grid.1[kit_grid.1.len() / 2]),
+    }
+}
+
+/// Jobs at the capacitance point for every instance of the cell.
+fn capacitance_jobs(plan: &CellPlan, kit_grid: &(Vec<f64>, Vec<f64>), condition: Condition) -> Vec<Job> {
+    let mut jobs = Vec::new();
+    for (state, arc) in plan.arcs.iter().enumerate() {
+        for input_rises in [true, false] {
+            if arc.output_rises(input_rises).is_some() {
+                let (slew, load) = capacitance_point(kit_grid, arc);
+                jobs.push(Job { instance: Instance { arc: state, input_rises }, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
+            }
+        }
+    }
+    jobs
+}
+
+/// Pin capacitance at the capacitance point, averaged over the sensitising states of each edge.
+fn pin_capacitance(plan: &CellPlan, known: &Known, condition: Condition, kit_grid: &(Vec<f64>, Vec<f64>)) -> Result<BTreeMap<String, (f64, f64)>> {
+    let mut found = BTreeMap::new();
+    for input in &plan.config.inputs {
+        let mut means = [0.0, 0.0];
+        for (mean, input_rises) in means.iter_mut().zip([true, false]) {
+            let mut values = Vec::new();
+            for (state, arc) in plan.arcs.iter().enumerate().filter(|(_, arc)| &arc.related_pin == input) {
+                if arc.output_rises(input_rises).is_none() {
+                    continue;
+                }
+                let (slew, load) = capacitance_point(kit_grid, arc);
+                let point = known.get(&(Instance { arc: state, input_rises }, key(condition, slew, load))).context("the capacitance point was not simulated")?;
+                values.push(point.capacitance);
+            }
+            if values.is_empty() {
+                bail!("cell {}: input {input} has no arc for a {} edge, so its capacitance is not measured", plan.config.name, if input_rises { "rising" } else { "falling" });
+            }
+            *mean = values.iter().sum::<f64>() / values.len() as f64;
+        }
+        found.insert(input.clone(), (means[0], means[1]));
+    }
+    Ok(found)
+}
+
+/// Characterises one cell at one direct corner, refining each table pair on its own grid. The
+/// header corner of a fit starts from the node grid, and is refined at the slowest node as well.
+pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition) -> Result<CellCorner> {
+    if corner.method != Method::Direct {
+        bail!("corner {} is fitted, not simulated", corner.name);
+    }
+    let kit_grid = direct_grid(context.config, context.kit, &plan.config, corner)?;
+    let own = condition_of(corner);
+    let mut conditions = vec![own];
+    let grid = match fit_header(context.config) {
+        Some((header, fit)) if header.name == corner.name => {
+            conditions.push(slowest_node(fit)?);
+            node_grid(context.config, context.kit, &plan.config)?
+        }
+        _ => kit_grid.clone(),
+    };
+    let load_scale = *grid.1.last().context("empty load index")?;
+
+    let mut record = CellCorner::empty(plan, corner, kit_grid.clone());
+    let written = written_arcs(plan);
+    let output_capacitance = disabled_capacitance(context, plan, corner, &format!("{}__{}", plan.config.name, corner.name), &conditions, &kit_grid, &mut record)?;
+    let mut units = build_units(plan, &written, &grid)?;
     let refine = &context.config.refine;
     let mut known = Known::new();
     for pass in 0..=refine.passes {
@@ -611,28 +771,9 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
 
         // decks run side by side; conditions with few points share a deck rather than load the models again
         let groups = crate::deck::decks(&jobs, LOAD_COST);
-        let count = groups.len();
-        let decks: Vec<(String, Vec<Job>)> = groups
-            .into_iter()
-            .enumerate()
-            .map(|(number, group)| {
-                let suffix = if count > 1 { format!("_{number}") } else { String::new() };
-                (format!("{}__{}__pass{pass}{suffix}", plan.config.name, corner.name), group)
-            })
-            .collect();
-        let results: Vec<Result<Simulated>> = decks
-            .par_iter()
-            .map(|(name, jobs)| simulate(context, plan, &corner.name, &corner.process, name, jobs, load_scale, &output_capacitance))
-            .collect();
-        for result in results {
-            let result = result?;
-            known.extend(result.known);
-            record.decks.extend(result.decks);
-            record.cached_decks += result.cached_decks;
-            record.analysis_seconds += result.analysis_seconds;
-            record.elapsed_seconds += result.elapsed_seconds;
-        }
-        record.simulated_points += jobs.len();
+        let name = format!("{}__{}__pass{pass}", plan.config.name, corner.name);
+        let found = run_groups(context, plan, corner, &name, groups, load_scale, &output_capacitance, &mut record)?;
+        known.extend(found);
 
         // centres against bilinear interpolation of their four corners
         let last = pass == refine.passes;
@@ -712,55 +853,363 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
         .collect();
     record.refinement.push(format!("grids {}", grids.join(", ")));
 
-    // tables on each pair's own grid at the corner itself
-    for (index, arc) in written.iter().enumerate() {
-        let label = arc.label();
-        if record.misses.iter().any(|miss| miss.arc == label && miss.corner == corner.name) {
-            continue;
-        }
-        let pair: Vec<&Unit> = units.iter().filter(|u| u.written == index).collect();
-        let edge = |rises: bool| -> Result<Option<[Table; 2]>> { pair.iter().find(|u| u.output_rises == rises).map(|u| u.tables(&known, own)).transpose() };
-        let (rise, fall) = (edge(true)?, edge(false)?);
-        if rise.is_none() && fall.is_none() {
-            bail!("cell {}: {} has no tables", plan.config.name, label);
-        }
-        let (cell_rise, rise_transition) = rise.map(|[delay, transition]| (delay, transition)).unzip();
-        let (cell_fall, fall_transition) = fall.map(|[delay, transition]| (delay, transition)).unzip();
-        let (rise_transition, fall_transition) = if arc.timing.disable() { (None, None) } else { (rise_transition, fall_transition) };
-        record.arcs.push(ArcTables { arc: arc.arc.clone(), sense: arc.sense, timing: arc.timing, cell_rise, cell_fall, rise_transition, fall_transition });
+    // tables on each pair's own grid, at the corner and at the slowest node
+    for unit in &units {
+        let centres = unit
+            .checked
+            .iter()
+            .filter(|point| point.0 == own.voltage.to_bits() && point.1 == own.temperature.to_bits())
+            .map(|point| (f64::from_bits(point.2), f64::from_bits(point.3)))
+            .collect();
+        record.units.push(UnitRecord {
+            written: unit.written,
+            label: written[unit.written].label(),
+            output_rises: unit.output_rises,
+            disable: written[unit.written].timing.disable(),
+            instances: unit.instances.clone(),
+            own: unit.tables(&known, own)?,
+            node: conditions.get(1).map(|node| unit.tables(&known, *node)).transpose()?,
+            centres,
+        });
     }
+    let left_out: Vec<String> = record.misses.iter().filter(|miss| miss.corner == corner.name).map(|miss| miss.arc.clone()).collect();
+    let tables: Vec<(usize, bool, [Table; 2])> = record.units.iter().map(|u| (u.written, u.output_rises, u.own.clone())).collect();
+    record.arcs = arc_tables(plan, &written, &tables, &left_out)?;
 
-    // pin capacitance at the middle of the kit grid, averaged over the sensitising states of each edge
-    let slew = kit_grid.0[kit_grid.0.len() / 2];
-    for input in &plan.config.inputs {
-        let mut means = [0.0, 0.0];
-        for (mean, input_rises) in means.iter_mut().zip([true, false]) {
-            let mut values = Vec::new();
-            for (state, arc) in plan.arcs.iter().enumerate().filter(|(_, arc)| &arc.related_pin == input) {
-                if arc.output_rises(input_rises).is_none() {
-                    continue;
-                }
-                // a disable arc ran at its first load only, which does not enter
-                let load = match arc.kind {
-                    Kind::Disable { .. } => kit_grid.1[0],
-                    _ => kit_grid.1[kit_grid.1.len() / 2],
-                };
-                let point = known.get(&(Instance { arc: state, input_rises }, key(own, slew, load))).context("the middle of the kit grid was not simulated")?;
-                values.push(point.capacitance);
-            }
-            if values.is_empty() {
-                bail!("cell {}: input {input} has no arc for a {} edge, so its capacitance is not measured", plan.config.name, if input_rises { "rising" } else { "falling" });
-            }
-            *mean = values.iter().sum::<f64>() / values.len() as f64;
-        }
-        record.capacitance.insert(input.clone(), (means[0], means[1]));
-    }
+    record.capacitance = pin_capacitance(plan, &known, own, &kit_grid)?;
     for (pin, condition, capacitance) in &output_capacitance {
         if *condition == own {
             record.capacitance.insert(pin.clone(), (*capacitance, *capacitance));
         }
     }
     Ok(record)
+}
+
+/// The fit nodes of one cell, each on the node grid with no refinement, and the pin capacitance
+/// at the header corner's capacitance point.
+#[derive(Debug, Clone)]
+pub struct NodeSet {
+    pub fit: FitGrid,
+    /// every supply in turn, with every temperature at each
+    pub conditions: Vec<Condition>,
+    /// delay and transition of each unit, in the order of the header corner's units, at each condition
+    pub tables: Vec<Vec<[Table; 2]>>,
+    /// pin, rise and fall capacitance, at each condition
+    pub capacitance: Vec<BTreeMap<String, (f64, f64)>>,
+    pub cost: CellCorner,
+}
+
+pub fn nodes(context: &RunContext, plan: &CellPlan) -> Result<NodeSet> {
+    let (header, fit) = fit_header(context.config).context("the configuration has no fit of its header corner's process")?;
+    let grid = node_grid(context.config, context.kit, &plan.config)?;
+    let kit_grid = direct_grid(context.config, context.kit, &plan.config, header)?;
+    let load_scale = *grid.1.last().context("empty load index")?;
+    let mut conditions = Vec::new();
+    for &voltage in &fit.voltage {
+        for &temperature in &fit.temperature {
+            conditions.push(Condition { voltage, temperature });
+        }
+    }
+    let place = OperatingCondition { name: format!("{}_fit_nodes", header.process), ..header.clone() };
+    let mut cost = CellCorner::empty(plan, &place, kit_grid.clone());
+    let stem = format!("{}__{}", plan.config.name, place.name);
+    let output_capacitance = disabled_capacitance(context, plan, header, &stem, &conditions, &kit_grid, &mut cost)?;
+
+    // one deck group a supply, so that its three temperatures share a model load
+    let written = written_arcs(plan);
+    let units = build_units(plan, &written, &grid)?;
+    let mut known = Known::new();
+    for (number, &voltage) in fit.voltage.iter().enumerate() {
+        let mut jobs = Vec::new();
+        for condition in conditions.iter().filter(|c| c.voltage == voltage) {
+            for unit in &units {
+                for &slew in &unit.slews {
+                    for &load in &unit.loads {
+                        for instance in &unit.instances {
+                            jobs.push(Job { instance: *instance, point: Point { condition: *condition, slew, load, stretch: 1.0 }, end: None });
+                        }
+                    }
+                }
+            }
+            jobs.extend(capacitance_jobs(plan, &kit_grid, *condition));
+        }
+        let mut seen = BTreeSet::new();
+        jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
+        let name = format!("{stem}_{number}");
+        let found = run_groups(context, plan, header, &name, crate::deck::groups(&jobs, LOAD_COST), load_scale, &output_capacitance, &mut cost)?;
+        known.extend(found);
+    }
+
+    let mut tables = Vec::new();
+    for unit in &units {
+        tables.push(conditions.iter().map(|condition| unit.tables(&known, *condition)).collect::<Result<Vec<_>>>()?);
+    }
+    let mut capacitance = Vec::new();
+    for condition in &conditions {
+        let mut pins = pin_capacitance(plan, &known, *condition, &kit_grid)?;
+        for (pin, at, value) in &output_capacitance {
+            if at == condition {
+                pins.insert(pin.clone(), (*value, *value));
+            }
+        }
+        capacitance.push(pins);
+    }
+    Ok(NodeSet { fit: fit.clone(), conditions, tables, capacitance, cost })
+}
+
+/// What the fit of one cell at one corner gave besides its tables.
+#[derive(Debug, Clone, Default)]
+pub struct FitSummary {
+    /// largest |residual| of the supply fit over the entries fitted in ln y
+    pub residual: f64,
+    pub entries: usize,
+    /// entries fitted in y, because they are not positive at every node
+    pub linear: usize,
+}
+
+/// The values of a table that lie on a coarser grid, whose every point is one of its own.
+fn on_grid(table: &Table, slews: &[f64], loads: &[f64]) -> Result<Table> {
+    let find = |axis: &[f64], value: f64| axis.iter().position(|&x| (x - value).abs() <= 1e-9 * value.abs().max(1e-12)).context("a node-grid point is not on the refined grid");
+    let mut values = Vec::with_capacity(slews.len() * loads.len());
+    for &slew in slews {
+        let row = find(&table.index_1, slew)?;
+        for &load in loads {
+            values.push(table.at(row, find(&table.index_2, load)?));
+        }
+    }
+    Table::new(slews.to_vec(), loads.to_vec(), values)
+}
+
+/// The table written at a fitted corner on the refined grid: the fitted node-grid table carried
+/// there by a cubic spline along each index, plus the spline's own error, known exactly at both
+/// anchors and blended between them. No entry is ever divided by another.
+pub fn refined_table(fitted: &Table, header: &Table, node: &Table, weight: f64) -> Result<Table> {
+    let header_coarse = on_grid(header, &fitted.index_1, &fitted.index_2)?;
+    let node_coarse = on_grid(node, &fitted.index_1, &fitted.index_2)?;
+    if header.index_1 != node.index_1 || header.index_2 != node.index_2 {
+        bail!("the two anchors are not on one grid");
+    }
+    let mut values = Vec::with_capacity(header.values.len());
+    for (row, &slew) in header.index_1.iter().enumerate() {
+        for (column, &load) in header.index_2.iter().enumerate() {
+            let header_error = header.at(row, column) - header_coarse.spline_lookup(slew, load);
+            let node_error = node.at(row, column) - node_coarse.spline_lookup(slew, load);
+            values.push(fit::blend(fitted.spline_lookup(slew, load), header_error, node_error, weight));
+        }
+    }
+    Table::new(header.index_1.clone(), header.index_2.clone(), values)
+}
+
+/// A fitted corner of one cell from its header corner and its fit nodes, with no simulation.
+pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &OperatingCondition, supply: fit::Supply) -> Result<(CellCorner, FitSummary)> {
+    let grid = fit::Nodes { voltages: nodes.fit.voltage.clone(), temperatures: nodes.fit.temperature.clone() };
+    let count = grid.temperatures.len();
+    let series = |at: &dyn Fn(usize) -> f64| -> Vec<Vec<f64>> { (0..grid.voltages.len()).map(|v| (0..count).map(|t| at(v * count + t)).collect()).collect() };
+    let mut summary = FitSummary::default();
+    let mut record = CellCorner::empty(plan, target, header.kit_grid.clone());
+    if nodes.conditions.len() != grid.voltages.len() * count || nodes.capacitance.len() != nodes.conditions.len() {
+        bail!("cell {}: {} node conditions for {} supplies and {count} temperatures", plan.config.name, nodes.conditions.len(), grid.voltages.len());
+    }
+    if header.units.len() != nodes.tables.len() {
+        bail!("cell {}: {} units at the header corner and {} at the nodes", plan.config.name, header.units.len(), nodes.tables.len());
+    }
+
+    // every entry of the node grid, then the refined grid of the header corner
+    for (unit, at_nodes) in header.units.iter().zip(&nodes.tables) {
+        let mut coarse = Vec::new();
+        for figure in 0..2 {
+            let first = &at_nodes[0][figure];
+            let mut values = Vec::with_capacity(first.values.len());
+            for entry in 0..first.values.len() {
+                let fitted = fit::entry(&grid, &series(&|node| at_nodes[node][figure].values[entry]), target.voltage, target.temperature, supply)
+                    .with_context(|| format!("{} {} entry {entry}", unit.label, if figure == 0 { "delay" } else { "transition" }))?;
+                summary.entries += 1;
+                match fitted.form {
+                    fit::Form::Log => summary.residual = summary.residual.max(fitted.residual),
+                    fit::Form::Linear => summary.linear += 1,
+                }
+                values.push(fitted.value);
+            }
+            coarse.push(Table::new(first.index_1.clone(), first.index_2.clone(), values)?);
+        }
+        let node = unit.node.as_ref().context("the header corner was not refined at the slowest node")?;
+
+        // the weight of the slowest node's error, from the transition at the middle of the node grid
+        let (row, column) = (coarse[1].index_1.len() / 2, coarse[1].index_2.len() / 2);
+        let (slew, load) = (coarse[1].index_1[row], coarse[1].index_2[column]);
+        let weight = fit::weight(coarse[1].at(row, column), unit.own[1].lookup(slew, load), node[1].lookup(slew, load))
+            .with_context(|| format!("{} at {}", unit.label, target.name))?;
+        let own = [refined_table(&coarse[0], &unit.own[0], &node[0], weight)?, refined_table(&coarse[1], &unit.own[1], &node[1], weight)?];
+        record.units.push(UnitRecord { own, node: None, ..unit.clone() });
+    }
+
+    // an arc that misses at either anchor is left out here too
+    let node_place = node_name(&target.process, slowest_node(&nodes.fit)?);
+    let mut left_out: Vec<String> = Vec::new();
+    for miss in header.misses.iter().filter(|miss| miss.corner == header.corner.name || miss.corner == node_place) {
+        if left_out.contains(&miss.arc) {
+            continue;
+        }
+        left_out.push(miss.arc.clone());
+        record.misses.push(Miss {
+            cell: plan.config.name.clone(),
+            arc: miss.arc.clone(),
+            corner: target.name.clone(),
+            what: format!("left out of the fitted corner, because the arc misses at {}, which anchors the fit", miss.corner),
+        });
+    }
+    let written = written_arcs(plan);
+    let tables: Vec<(usize, bool, [Table; 2])> = record.units.iter().map(|u| (u.written, u.output_rises, u.own.clone())).collect();
+    record.arcs = arc_tables(plan, &written, &tables, &left_out)?;
+
+    // pin capacitance, fitted in y
+    for pin in nodes.capacitance[0].keys() {
+        let mut edges = [0.0, 0.0];
+        for (edge, value) in edges.iter_mut().enumerate() {
+            let at = |node: usize| {
+                let pair = nodes.capacitance[node][pin];
+                if edge == 0 { pair.0 } else { pair.1 }
+            };
+            *value = fit::entry_in_y(&grid, &series(&at), target.voltage, target.temperature).with_context(|| format!("capacitance of {pin}"))?.value;
+        }
+        record.capacitance.insert(pin.clone(), (edges[0], edges[1]));
+    }
+    Ok((record, summary))
+}
+
+/// Direct runs at a fitted corner at the refinement centres of the header corner, and at the
+/// capacitance point.
+#[derive(Debug, Clone)]
+pub struct HeldOut {
+    /// delay and transition of the slowest state, for each unit at each of its centres
+    pub values: Vec<Vec<[f64; 2]>>,
+    pub capacitance: BTreeMap<String, (f64, f64)>,
+    pub cost: CellCorner,
+}
+
+pub fn held_out(context: &RunContext, plan: &CellPlan, header: &CellCorner, target: &OperatingCondition) -> Result<HeldOut> {
+    let kit_grid = header.kit_grid.clone();
+    let load_scale = *kit_grid.1.last().context("empty load index")?;
+    let condition = condition_of(target);
+    let place = OperatingCondition { name: format!("{}_held_out", target.name), ..target.clone() };
+    let mut cost = CellCorner::empty(plan, &place, kit_grid.clone());
+    let stem = format!("{}__{}", plan.config.name, place.name);
+    let output_capacitance = disabled_capacitance(context, plan, target, &stem, &[condition], &kit_grid, &mut cost)?;
+
+    let mut jobs = Vec::new();
+    for unit in &header.units {
+        for &(slew, load) in &unit.centres {
+            for instance in &unit.instances {
+                jobs.push(Job { instance: *instance, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
+            }
+        }
+    }
+    jobs.extend(capacitance_jobs(plan, &kit_grid, condition));
+    let mut seen = BTreeSet::new();
+    jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
+    let known = run_groups(context, plan, target, &stem, crate::deck::decks(&jobs, LOAD_COST), load_scale, &output_capacitance, &mut cost)?;
+
+    let mut values = Vec::new();
+    for unit in &header.units {
+        let mut at_centres = Vec::new();
+        for &(slew, load) in &unit.centres {
+            at_centres.push(slowest_at(&unit.instances, &known, key(condition, slew, load))?);
+        }
+        values.push(at_centres);
+    }
+    let mut capacitance = pin_capacitance(plan, &known, condition, &kit_grid)?;
+    for (pin, _, value) in &output_capacitance {
+        capacitance.insert(pin.clone(), (*value, *value));
+    }
+    Ok(HeldOut { values, capacitance, cost })
+}
+
+/// One figure of a fitted corner against its held-out run.
+#[derive(Debug, Clone)]
+pub struct HeldOutPoint {
+    pub label: String,
+    pub figure: &'static str,
+    pub slew: f64,
+    pub load: f64,
+    /// ns, or pF for capacitance
+    pub simulated: f64,
+    pub written: f64,
+    pub outside: bool,
+}
+
+/// The bounds of the held-out check: 5% or 2 ps, whichever is larger, and 0.2 fF.
+pub const HELD_OUT_PERCENT: f64 = 5.0;
+pub const HELD_OUT_PICOSECONDS: f64 = 2.0;
+pub const HELD_OUT_CAPACITANCE: f64 = 0.2e-3;
+
+/// Every written figure of a fitted corner against the held-out runs. Arcs already left out are
+/// not compared.
+pub fn compare_held_out(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldOutPoint>> {
+    let left_out: Vec<&str> = fitted.misses.iter().map(|miss| miss.arc.as_str()).collect();
+    if fitted.units.len() != held.values.len() {
+        bail!("cell {}: {} fitted units and {} held out", fitted.cell, fitted.units.len(), held.values.len());
+    }
+    let mut points = Vec::new();
+    for (unit, values) in fitted.units.iter().zip(&held.values) {
+        if left_out.contains(&unit.label.as_str()) {
+            continue;
+        }
+        let figures = if unit.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+        let judged = if unit.disable { 1 } else { 2 };
+        for (&(slew, load), simulated) in unit.centres.iter().zip(values) {
+            for figure in 0..judged {
+                let written = unit.own[figure].lookup(slew, load);
+                let outside = table::outside(simulated[figure], written, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS);
+                points.push(HeldOutPoint { label: unit.label.clone(), figure: figures[figure], slew, load, simulated: simulated[figure], written, outside });
+            }
+        }
+    }
+    for (pin, &(rise, fall)) in &held.capacitance {
+        let &(fitted_rise, fitted_fall) = fitted.capacitance.get(pin).with_context(|| format!("cell {}: pin {pin} has no fitted capacitance", fitted.cell))?;
+        for (figure, simulated, written) in [("rise_capacitance", rise, fitted_rise), ("fall_capacitance", fall, fitted_fall)] {
+            let outside = !((written - simulated).abs() <= HELD_OUT_CAPACITANCE);
+            points.push(HeldOutPoint { label: pin.clone(), figure, slew: 0.0, load: 0.0, simulated, written, outside });
+        }
+    }
+    Ok(points)
+}
+
+/// Leaves out of a fitted corner every arc with a held-out figure outside its bound, and the whole
+/// cell where a pin capacitance is, each with a miss that gives the worst figure.
+pub fn apply_held_out(fitted: &mut CellCorner, points: &[HeldOutPoint]) {
+    let mut worst: BTreeMap<&str, &HeldOutPoint> = BTreeMap::new();
+    for point in points.iter().filter(|p| p.outside) {
+        let error = |p: &HeldOutPoint| (p.written - p.simulated).abs();
+        match worst.get(point.label.as_str()) {
+            Some(before) if error(before) >= error(point) => {}
+            _ => {
+                worst.insert(&point.label, point);
+            }
+        }
+    }
+    for (label, point) in worst {
+        let (relative, absolute) = table::error(point.simulated, point.written);
+        let what = if point.figure.ends_with("capacitance") {
+            fitted.left_out = true;
+            format!("cell left out: fitted {} {:.2} fF against {:.2} fF held out", point.figure, point.written * 1e3, point.simulated * 1e3)
+        } else {
+            format!(
+                "{} at slew {:.4} ns, load {:.5} pF off the held-out run by {:.1}% and {:.2} ps",
+                point.figure,
+                point.slew,
+                point.load,
+                relative * 100.0,
+                absolute
+            )
+        };
+        fitted.arcs.retain(|arc| written_label(arc) != label);
+        fitted.misses.push(Miss { cell: fitted.cell.clone(), arc: label.to_string(), corner: fitted.corner.name.clone(), what });
+    }
+}
+
+/// The label of a written arc from its tables, as `WrittenArc::label` gives it.
+fn written_label(arc: &ArcTables) -> String {
+    WrittenArc { arc: arc.arc.clone(), sense: arc.sense, timing: arc.timing, states: Vec::new() }.label()
 }
 
 /// The states of a three-state output in which its driver is off: every level of the inputs that
@@ -787,11 +1236,11 @@ fn disabled_states(plan: &CellPlan, output: &str) -> Result<Vec<Arc>> {
 /// The capacitance of each three-state output with its driver off, at every condition: charge over
 /// swing of a ramp at the middle slew of the kit grid, averaged over rise and fall and over the off
 /// states. It is written as the pin's capacitance and taken off the load index in every deck.
-fn disabled_capacitance(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition, conditions: &[Condition], kit_grid: &(Vec<f64>, Vec<f64>), record: &mut CellCorner) -> Result<Vec<(String, Condition, f64)>> {
+fn disabled_capacitance(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition, stem: &str, conditions: &[Condition], kit_grid: &(Vec<f64>, Vec<f64>), record: &mut CellCorner) -> Result<Vec<(String, Condition, f64)>> {
     let mut found = Vec::new();
     for output in plan.three_state.keys() {
         let states = disabled_states(plan, output)?;
-        let name = format!("{}__{}__{output}_off", plan.config.name, corner.name);
+        let name = format!("{stem}__{output}_off");
         let input = DeckInput {
             title: name.clone(),
             models: context.kit.models_path().display().to_string(),
@@ -983,4 +1432,123 @@ mod tests {
         assert!(settle_end(&known, instance, condition, &grid, 0.2, 0.002, &thresholds).is_none());
         assert!(settle_end(&known, Instance { arc: 1, input_rises: true }, condition, &grid, 0.2, 0.002, &thresholds).is_none());
     }
+    fn unit_record(own: [Table; 2], disable: bool) -> UnitRecord {
+        UnitRecord {
+            written: 0,
+            label: "A->Y".into(),
+            output_rises: true,
+            disable,
+            instances: vec![Instance { arc: 0, input_rises: false }],
+            own,
+            node: None,
+            centres: vec![(0.2, 0.002)],
+        }
+    }
+
+    #[test]
+    fn refined_table_blends_the_anchor_errors() {
+        // node grid 0.1, 0.3 by 1, 3 fF; the refined grid adds 0.2 ns and 2 fF, where the header
+        // corner's entry lies 3 ps above its node-grid lookup and the slowest node's 4 ps below
+        let refined = |corners: [f64; 4], error: f64| {
+            let coarse = Table::new(vec![0.1, 0.3], vec![0.001, 0.003], corners.to_vec()).unwrap();
+            let mut values = Vec::new();
+            for slew in [0.1, 0.2, 0.3] {
+                for load in [0.001, 0.002, 0.003] {
+                    let on_node = (slew == 0.1 || slew == 0.3) && (load == 0.001 || load == 0.003);
+                    values.push(coarse.lookup(slew, load) + if on_node { 0.0 } else { error });
+                }
+            }
+            Table::new(vec![0.1, 0.2, 0.3], vec![0.001, 0.002, 0.003], values).unwrap()
+        };
+        let header = refined([0.02, 0.05, 0.04, 0.09], 0.003);
+        let node = refined([0.06, 0.15, 0.11, 0.26], -0.004);
+        let fitted = Table::new(vec![0.1, 0.3], vec![0.001, 0.003], vec![0.03, 0.07, 0.05, 0.12]).unwrap();
+        let written = refined_table(&fitted, &header, &node, 0.25).unwrap();
+        // on the node grid the written entry is the fitted one
+        assert!((written.at(0, 0) - 0.03).abs() < 1e-15);
+        assert!((written.at(2, 2) - 0.12).abs() < 1e-15);
+        // between, the fitted lookup plus 0.75 of +3 ps and 0.25 of -4 ps
+        let expected = fitted.lookup(0.2, 0.002) + 0.75 * 0.003 - 0.25 * 0.004;
+        assert!((written.at(1, 1) - expected).abs() < 1e-15, "{} against {expected}", written.at(1, 1));
+        // a weight past either end is clamped to that anchor's error
+        assert!((refined_table(&fitted, &header, &node, 1.7).unwrap().at(1, 1) - (fitted.lookup(0.2, 0.002) - 0.004)).abs() < 1e-15);
+        assert!((refined_table(&fitted, &header, &node, -0.3).unwrap().at(1, 1) - (fitted.lookup(0.2, 0.002) + 0.003)).abs() < 1e-15);
+        // a node-grid point missing from the refined grid is an error
+        let other = Table::new(vec![0.1, 0.35], vec![0.001, 0.003], vec![0.03, 0.07, 0.05, 0.12]).unwrap();
+        assert!(refined_table(&other, &header, &node, 0.5).is_err());
+    }
+
+    #[test]
+    fn reference_entry_just_above_zero_gives_no_blow_up() {
+        // the header corner's entry at the refined point is 0.01 ps; an additive correction moves
+        // the written entry by the errors only, where a ratio to it would multiply by thousands
+        let slews = vec![0.5, 1.0, 1.5];
+        let loads = vec![0.0005, 0.001, 0.0015];
+        let header = Table::new(slews.clone(), loads.clone(), vec![0.004, 0.003, 0.006, 0.002, 0.00001, 0.004, 0.001, 0.002, 0.003]).unwrap();
+        let node = Table::new(slews.clone(), loads.clone(), vec![0.30, 0.35, 0.40, 0.40, 0.46, 0.50, 0.50, 0.55, 0.60]).unwrap();
+        let fitted = Table::new(vec![0.5, 1.5], vec![0.0005, 0.0015], vec![0.12, 0.16, 0.20, 0.24]).unwrap();
+        let written = refined_table(&fitted, &header, &node, 0.6).unwrap();
+        let header_error = 0.00001 - 0.0035;
+        let node_error = 0.46 - 0.45;
+        let expected = 0.18 + 0.4 * header_error + 0.6 * node_error;
+        assert!((written.at(1, 1) - expected).abs() < 1e-12, "{} against {expected}", written.at(1, 1));
+        assert!(written.values.iter().all(|v| v.abs() < 0.3));
+    }
+
+    #[test]
+    fn held_out_bounds_just_past_each_limit() {
+        let table = |value: f64| Table::new(vec![0.1, 0.3], vec![0.001, 0.003], vec![value; 4]).unwrap();
+        let mut fitted = CellCorner::empty(&plan(false, false), &OperatingCondition {
+            name: "tt_n20C_1v30".into(), process: "tt".into(), voltage: 1.3, temperature: -20.0, method: Method::Fit, held_out: true,
+        }, (vec![0.1], vec![0.001]));
+        fitted.units.push(unit_record([table(0.100), table(0.050)], false));
+        fitted.capacitance.insert("A".into(), (0.0020, 0.0021));
+        let cost = fitted.clone();
+        let held = |delay: f64, transition: f64, rise: f64| HeldOut {
+            values: vec![vec![[delay, transition]]],
+            capacitance: BTreeMap::from([("A".to_string(), (rise, 0.0021))]),
+            cost: cost.clone(),
+        };
+        let outside = |fitted: &CellCorner, held: &HeldOut| -> Vec<&'static str> { compare_held_out(fitted, held).unwrap().into_iter().filter(|p| p.outside).map(|p| p.figure).collect() };
+        // 100 ps against 95.2 ps is 5.04% off; 50 ps against 48.1 ps is 1.9 ps off, under the 2 ps floor
+        assert!(outside(&fitted, &held(0.0953, 0.0481, 0.0020)).is_empty());
+        assert_eq!(outside(&fitted, &held(0.0951, 0.0481, 0.0020)), ["cell_rise"]);
+        assert_eq!(outside(&fitted, &held(0.1054, 0.0470, 0.0020)), ["cell_rise", "rise_transition"]);
+        // capacitance: 0.19 fF inside, 0.21 fF outside, in both directions
+        assert!(outside(&fitted, &held(0.1, 0.05, 0.00219)).is_empty());
+        assert_eq!(outside(&fitted, &held(0.1, 0.05, 0.00221)), ["rise_capacitance"]);
+        assert_eq!(outside(&fitted, &held(0.1, 0.05, 0.00179)), ["rise_capacitance"]);
+        // a disable arc is judged on its delay only
+        fitted.units[0].disable = true;
+        assert!(outside(&fitted, &held(0.1, 0.01, 0.0020)).is_empty());
+        // a held-out run whose units do not match fails
+        let mut short = held(0.1, 0.05, 0.002);
+        short.values.clear();
+        assert!(compare_held_out(&fitted, &short).is_err());
+        // a pin with no fitted capacitance fails
+        let mut extra = held(0.1, 0.05, 0.002);
+        extra.capacitance.insert("B".into(), (0.001, 0.001));
+        assert!(compare_held_out(&fitted, &extra).is_err());
+    }
+
+    #[test]
+    fn held_out_miss_names_the_worst_figure_in_both_orders() {
+        let point = |written: f64| HeldOutPoint { label: "A->Y when !S".into(), figure: "cell_fall", slew: 0.2, load: 0.002, simulated: 0.1, written, outside: true };
+        for points in [vec![point(0.107), point(0.112)], vec![point(0.112), point(0.107)]] {
+            let mut fitted = CellCorner::empty(&plan(false, false), &OperatingCondition {
+                name: "tt_150C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 150.0, method: Method::Fit, held_out: true,
+            }, (vec![0.1], vec![0.001]));
+            apply_held_out(&mut fitted, &points);
+            assert_eq!(fitted.misses.len(), 1);
+            assert!(fitted.misses[0].what.contains("12.0%"), "{}", fitted.misses[0].what);
+            assert!(!fitted.left_out);
+        }
+        // a capacitance miss leaves the whole cell out
+        let mut fitted = CellCorner::empty(&plan(false, false), &OperatingCondition {
+            name: "tt_150C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 150.0, method: Method::Fit, held_out: true,
+        }, (vec![0.1], vec![0.001]));
+        apply_held_out(&mut fitted, &[HeldOutPoint { label: "A".into(), figure: "fall_capacitance", slew: 0.0, load: 0.0, simulated: 0.002, written: 0.0023, outside: true }]);
+        assert!(fitted.left_out);
+    }
+
 }

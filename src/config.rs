@@ -55,6 +55,9 @@ pub struct OperatingCondition {
     pub voltage: f64,
     pub temperature: f64,
     pub method: Method,
+    /// a fitted corner checked against direct runs at points the fit never used
+    #[serde(default)]
+    pub held_out: bool,
 }
 
 #[derive(Debug, Deserialize, Clone)]
@@ -62,6 +65,8 @@ pub struct OperatingCondition {
 pub struct FitGrid {
     pub voltage: Vec<f64>,
     pub temperature: Vec<f64>,
+    /// the shipped corner whose kit grid extends the node grid in slew
+    pub slew_corner: String,
 }
 
 #[derive(Debug, Deserialize, Clone, Copy, PartialEq, Eq)]
@@ -187,6 +192,25 @@ impl Config {
             }
             if !["tt", "ss", "ff", "sf", "fs"].contains(&corner.process.as_str()) {
                 bail!("operating_conditions {}: process \"{}\" is not one of tt ss ff sf fs", corner.name, corner.process);
+            }
+        }
+        let header = self.operating_conditions.iter().find(|c| c.name == self.library.header_corner);
+        for corner in &self.operating_conditions {
+            if corner.held_out && corner.method != Method::Fit {
+                bail!("operating_conditions {}: only a fitted corner can be held out", corner.name);
+            }
+            if corner.method == Method::Fit {
+                if !self.fit.contains_key(&corner.process) {
+                    bail!("operating_conditions {}: a fitted corner needs [fit.{}]", corner.name, corner.process);
+                }
+                if !header.is_some_and(|h| h.method == Method::Direct && h.process == corner.process) {
+                    bail!("operating_conditions {}: a fitted corner needs the header corner {} as a direct corner of process {}", corner.name, self.library.header_corner, corner.process);
+                }
+            }
+        }
+        for (process, fit) in &self.fit {
+            if fit.voltage.len() < 4 || fit.temperature.len() < 3 {
+                bail!("fit.{process}: at least four supplies and three temperatures are needed");
             }
         }
         for cell in &self.cell {
@@ -317,6 +341,21 @@ delay = "delay"
         assert!(parse(&GOOD.replace("[0.0005, 0.002]", "[0.002, 0.0005]")).is_err());
         assert!(parse(&GOOD.replace("index_1 = \"kit\"", "index_1 = \"kat\"")).is_err());
         assert!(parse(&GOOD.replace("delay = \"delay\"\n", "delay = \"other\"\n")).is_err());
+    }
+
+    #[test]
+    fn fitted_corner_needs_its_fit_and_header() {
+        let fitted = "\n[[operating_conditions]]\nname = \"tt_085C_1v60\"\nprocess = \"tt\"\nvoltage = 1.60\ntemperature = 85\nmethod = \"fit\"\nheld_out = true\n";
+        let fit = "\n[fit.tt]\nvoltage = [1.20, 1.35, 1.50, 1.70, 1.95]\ntemperature = [-40, 25, 125]\nslew_corner = \"ss_n40C_1v44\"\n";
+        let with = |extra: &str| GOOD.replace("\n[[template]]", &format!("{extra}\n[[template]]"));
+        let config = parse(&with(&format!("{fitted}{fit}"))).unwrap();
+        assert!(config.operating_conditions[1].held_out);
+        let message = format!("{:#}", parse(&with(fitted)).unwrap_err());
+        assert!(message.contains("[fit.tt]"), "{message}");
+        assert!(parse(&with(&format!("{}{fit}", fitted.replace("process = \"tt\"", "process = \"ss\"")))).is_err());
+        assert!(parse(&with(&format!("{}{fit}", fitted.replace("method = \"fit\"", "method = \"direct\"")))).is_err());
+        assert!(parse(&with(&format!("{fitted}{}", fit.replace("1.70, ", "")))).is_ok());
+        assert!(parse(&with(&format!("{fitted}{}", fit.replace("1.50, 1.70, ", "")))).is_err());
     }
 
     #[test]

@@ -1652,7 +1652,7 @@ mod tests {
         assert!(made_up(&MADE_UP.replace("three_state : \"(TE_B)\";", "")).is_err());
 
         let corner =
-            OperatingCondition { name: "tt_025C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 25.0, method: crate::config::Method::Direct };
+            OperatingCondition { name: "tt_025C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 25.0, held_out: false, method: crate::config::Method::Direct };
         let message = read(Path::new("tests/cases/gate/absent.lib"), CELL, &corner).unwrap_err().to_string();
         assert!(message.contains("absent.lib"), "{message}");
     }

@@ -337,6 +337,8 @@ delay = "delay"
             kit_unconditioned: Vec::new(),
         };
         let cell = CellCorner {
+            units: Vec::new(),
+            left_out: false,
             cell: "test_nand2".into(),
             corner: corner.clone(),
             arcs,

@@ -3,6 +3,8 @@
 mod characterise;
 mod config;
 mod deck;
+mod fit;
+mod fit_report;
 mod gate;
 mod kit;
 mod liberty;
@@ -65,6 +67,15 @@ enum Command {
         signoff: PathBuf,
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
+    },
+    /// the held-out check: every fitted corner that the configuration holds out against its direct runs
+    FitCheck {
+        config: PathBuf,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+        /// the list of unmet figures, where an arc left out of a fitted corner must stand by name
+        #[arg(long)]
+        pending: PathBuf,
     },
     /// check ebufn_2 in the written Liberty against direct runs: its tables, its disable arcs and the capacitance of Z
     ThreeState {
@@ -191,35 +202,50 @@ fn plan_text(flow: &Flow) -> String {
     out
 }
 
-fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache_only: bool) -> Result<Vec<CellCorner>> {
-    let runner = spice::Runner::new(&flow.build, &flow.stem(), flow.kit.models_path());
-    let context = RunContext { config: &flow.config, kit: &flow.kit, thresholds: &flow.thresholds, runner: &runner, cache_only };
-    let mut jobs = Vec::new();
-    for plan in &flow.plans {
-        if cell.is_some_and(|c| c != plan.config.name) {
-            continue;
-        }
-        for condition in &flow.config.operating_conditions {
-            if corner.is_some_and(|c| c != condition.name) {
-                continue;
-            }
-            if condition.method == Method::Fit {
-                bail!("corner {} is fitted, and the fit is not built yet; list it as pending and leave it out of the configuration", condition.name);
-            }
-            jobs.push((plan, condition));
-        }
-    }
-    if jobs.is_empty() {
-        bail!("nothing to characterise: no cell and corner match");
-    }
+/// What characterisation gave: the tables of every direct and fitted corner, the cost of the fit
+/// nodes and held-out runs, and the fit of each cell and fitted corner.
+struct Characterised {
+    corners: Vec<CellCorner>,
+    costs: Vec<CellCorner>,
+    fits: Vec<FitOutcome>,
+}
+
+struct FitOutcome {
+    cell: String,
+    corner: String,
+    summary: characterise::FitSummary,
+    held_out: Option<Vec<characterise::HeldOutPoint>>,
+    /// the same figures from the alpha-power form across supply, which is not written
+    alpha_power: Option<Vec<characterise::HeldOutPoint>>,
+}
+
+enum Task<'a> {
+    Direct(&'a CellPlan, &'a config::OperatingCondition),
+    Nodes(&'a CellPlan),
+    HeldOut(&'a CellPlan, &'a CellCorner, &'a config::OperatingCondition),
+}
+
+enum Done {
+    Direct(CellCorner),
+    Nodes(Box<characterise::NodeSet>),
+    HeldOut(characterise::HeldOut),
+}
+
+fn run_tasks(flow: &Flow, context: &RunContext, tasks: Vec<Task>, what: &str) -> Result<Vec<Done>> {
     let pool = rayon::ThreadPoolBuilder::new().num_threads(flow.config.workers()).build()?;
-    let progress = indicatif::ProgressBar::new(jobs.len() as u64);
-    progress.set_style(indicatif::ProgressStyle::with_template("{bar:30} {pos}/{len} cell corners {msg}")?);
-    let results: Vec<Result<CellCorner>> = pool.install(|| {
-        jobs.par_iter()
-            .map(|(plan, condition)| {
-                let result = characterise::direct(&context, plan, condition)
-                    .with_context(|| format!("{} at {}", plan.config.name, condition.name));
+    let progress = indicatif::ProgressBar::new(tasks.len() as u64);
+    progress.set_style(indicatif::ProgressStyle::with_template(&format!("{{bar:30}} {{pos}}/{{len}} {what} {{msg}}"))?);
+    let results: Vec<Result<Done>> = pool.install(|| {
+        tasks
+            .par_iter()
+            .map(|task| {
+                let result = match task {
+                    Task::Direct(plan, corner) => characterise::direct(context, plan, corner).map(Done::Direct).with_context(|| format!("{} at {}", plan.config.name, corner.name)),
+                    Task::Nodes(plan) => characterise::nodes(context, plan).map(|set| Done::Nodes(Box::new(set))).with_context(|| format!("{} at the fit nodes", plan.config.name)),
+                    Task::HeldOut(plan, header, corner) => {
+                        characterise::held_out(context, plan, header, corner).map(Done::HeldOut).with_context(|| format!("{} held out at {}", plan.config.name, corner.name))
+                    }
+                };
                 progress.inc(1);
                 result
             })
@@ -229,28 +255,117 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
     results.into_iter().collect()
 }
 
+fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache_only: bool) -> Result<Characterised> {
+    let runner = spice::Runner::new(&flow.build, &flow.stem(), flow.kit.models_path());
+    let context = RunContext { config: &flow.config, kit: &flow.kit, thresholds: &flow.thresholds, runner: &runner, cache_only };
+    let fitted: Vec<&config::OperatingCondition> = flow.config.operating_conditions.iter().filter(|c| c.method == Method::Fit).collect();
+    let plans: Vec<&CellPlan> = flow.plans.iter().filter(|plan| cell.is_none_or(|c| c == plan.config.name)).collect();
+    let mut tasks = Vec::new();
+    for plan in &plans {
+        for condition in flow.config.operating_conditions.iter().filter(|c| c.method == Method::Direct) {
+            if corner.is_none_or(|c| c == condition.name) {
+                tasks.push(Task::Direct(plan, condition));
+            }
+        }
+    }
+    // fitted corners need the header corner and the nodes, so they come only with no corner named
+    let fitting = !fitted.is_empty() && corner.is_none();
+    if fitting {
+        tasks.extend(plans.iter().map(|plan| Task::Nodes(plan)));
+    }
+    if let Some(name) = corner
+        && fitted.iter().any(|c| c.name == name)
+    {
+        bail!("corner {name} is fitted: run its cells with no corner named, which simulates the fit nodes");
+    }
+    if tasks.is_empty() {
+        bail!("nothing to characterise: no cell and corner match");
+    }
+
+    let mut corners = Vec::new();
+    let mut node_sets = BTreeMap::new();
+    for done in run_tasks(flow, &context, tasks, "cell corners and fit nodes")? {
+        match done {
+            Done::Direct(record) => corners.push(record),
+            Done::Nodes(set) => {
+                node_sets.insert(set.cost.cell.clone(), *set);
+            }
+            Done::HeldOut(_) => bail!("a held-out run before the fit"),
+        }
+    }
+    let mut costs: Vec<CellCorner> = node_sets.values().map(|set| set.cost.clone()).collect();
+    let mut fits = Vec::new();
+    if fitting {
+        let header = &flow.config.library.header_corner;
+        let mut records = Vec::new();
+        for plan in &plans {
+            let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).context("the header corner was not characterised")?;
+            let nodes = &node_sets[&plan.config.name];
+            for target in &fitted {
+                let (record, summary) = characterise::fitted(plan, anchor, nodes, target, fit::Supply::Spline).with_context(|| format!("{} fitted at {}", plan.config.name, target.name))?;
+                records.push(record);
+                fits.push(FitOutcome { cell: plan.config.name.clone(), corner: target.name.clone(), summary, held_out: None, alpha_power: None });
+            }
+        }
+
+        // direct runs at the held-out corners, at points the fit never used
+        let mut tasks = Vec::new();
+        for plan in &plans {
+            let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).unwrap();
+            for target in fitted.iter().filter(|c| c.held_out) {
+                tasks.push(Task::HeldOut(plan, anchor, target));
+            }
+        }
+        let count = tasks.len();
+        let held: Vec<Done> = if count > 0 { run_tasks(flow, &context, tasks, "held-out cell corners")? } else { Vec::new() };
+        let mut held = held.into_iter();
+        for plan in &plans {
+            for target in fitted.iter().filter(|c| c.held_out) {
+                let Some(Done::HeldOut(result)) = held.next() else { bail!("a held-out run is missing") };
+                let record = records.iter_mut().find(|r| r.cell == plan.config.name && r.corner.name == target.name).unwrap();
+                let points = characterise::compare_held_out(record, &result)?;
+                characterise::apply_held_out(record, &points);
+                let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).unwrap();
+                let (alternative, _) = characterise::fitted(plan, anchor, &node_sets[&plan.config.name], target, fit::Supply::AlphaPower)?;
+                let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == target.name).unwrap();
+                outcome.alpha_power = Some(characterise::compare_held_out(&alternative, &result)?);
+                outcome.held_out = Some(points);
+                costs.push(result.cost);
+            }
+        }
+        corners.extend(records);
+    }
+    Ok(Characterised { corners, costs, fits })
+}
+
 fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
     let output = &flow.config.library.output.clone().unwrap_or_else(|| flow.build.join("liberty"));
     std::fs::create_dir_all(output).with_context(|| format!("cannot make {}", output.display()))?;
     let mut misses = Vec::new();
     for corner in &flow.config.operating_conditions {
-        let cells: Vec<(&CellPlan, &CellCorner)> = flow
+        let found: Vec<(&CellPlan, &CellCorner)> = flow
             .plans
             .iter()
             .filter_map(|plan| results.iter().find(|r| r.cell == plan.config.name && r.corner.name == corner.name).map(|r| (plan, r)))
             .collect();
+        for (_, result) in &found {
+            misses.extend(result.misses.iter().cloned());
+        }
+        let cells: Vec<(&CellPlan, &CellCorner)> = found.into_iter().filter(|(_, result)| !result.left_out).collect();
         if cells.is_empty() {
             continue;
         }
-        for (_, result) in &cells {
-            misses.extend(result.misses.iter().cloned());
-        }
-        let mut header_comment = vec![format!("configuration {}, kit {}, corner {}", flow.config.path.display(), flow.config.library.kit, corner.name)];
+        let mut header_comment = vec![format!(
+            "configuration {}, kit {}, corner {}{}",
+            flow.config.path.display(),
+            flow.config.library.kit,
+            corner.name,
+            if corner.method == Method::Fit { ", fitted from the fit nodes and the header corner with no simulation" } else { "" }
+        )];
         for (plan, _) in &cells {
             header_comment.extend(plan.notes.iter().cloned());
         }
-        if corner.temperature < -40.0 || corner.temperature > 125.0 {
-            let line = format!("corner {} at {} C lies outside -40 to 125 C: model extrapolation", corner.name, corner.temperature);
+        if let Some(line) = extrapolation(&flow.config, corner) {
             eprintln!("{line}");
             header_comment.push(line);
         }
@@ -262,6 +377,17 @@ fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
     }
     write_misses(flow, &misses)?;
     Ok(misses)
+}
+
+/// The line that marks a corner as model extrapolation: outside -40 to 125 C, or for a fitted
+/// corner outside the supplies of its fit.
+fn extrapolation(config: &Config, corner: &config::OperatingCondition) -> Option<String> {
+    let reason = match (corner.method, config.fit.get(&corner.process)) {
+        (Method::Fit, Some(grid)) => fit::extrapolation(&fit::Nodes { voltages: grid.voltage.clone(), temperatures: grid.temperature.clone() }, corner.voltage, corner.temperature),
+        _ if corner.temperature < -40.0 || corner.temperature > 125.0 => Some(format!("model extrapolation: temperature {} C is outside -40 to 125 C", corner.temperature)),
+        _ => None,
+    }?;
+    Some(format!("corner {} ({} V, {} C): {reason}", corner.name, corner.voltage, corner.temperature))
 }
 
 fn misses_path(flow: &Flow) -> PathBuf {
@@ -280,9 +406,10 @@ fn write_misses(flow: &Flow, misses: &[Miss]) -> Result<()> {
     Ok(())
 }
 
-fn report_time(flow: &Flow, results: &[CellCorner]) -> Result<()> {
+fn report_time(flow: &Flow, characterised: &Characterised) -> Result<()> {
+    let results: Vec<&CellCorner> = characterised.corners.iter().filter(|r| r.corner.method == Method::Direct).chain(&characterised.costs).collect();
     let mut table = format!("{}\n", report::TIMES_HEADER);
-    for result in results {
+    for result in &results {
         for line in &result.refinement {
             println!("{} {}: {line}", result.cell, result.corner.name);
         }
@@ -338,7 +465,7 @@ fn run(cli: Cli) -> Result<()> {
             let flow = set_up(config, &cli.build)?;
             let results = characterise_all(&flow, None, None, false)?;
             report_time(&flow, &results)?;
-            let misses = write_all(&flow, &results)?;
+            let misses = write_all(&flow, &results.corners)?;
             print_misses(&misses);
         }
         Command::Plan { config } => {
@@ -353,7 +480,7 @@ fn run(cli: Cli) -> Result<()> {
         Command::Write { config } => {
             let flow = set_up(config, &cli.build)?;
             let results = characterise_all(&flow, None, None, true)?;
-            let misses = write_all(&flow, &results)?;
+            let misses = write_all(&flow, &results.corners)?;
             print_misses(&misses);
         }
         Command::Misses { config, pending } => {
@@ -380,7 +507,7 @@ fn run(cli: Cli) -> Result<()> {
                 .config
                 .operating_conditions
                 .iter()
-                .filter(|c| c.method == Method::Direct && flow.kit.ships(&c.name))
+                .filter(|c| flow.kit.ships(&c.name))
                 .map(|c| c.name.clone())
                 .collect();
             let run = run_name(config);
@@ -416,11 +543,83 @@ fn run(cli: Cli) -> Result<()> {
             std::fs::write(&path, text)?;
             println!("wrote {}", path.display());
         }
+        Command::FitCheck { config, reports, pending } => {
+            let flow = set_up(config, &cli.build)?;
+            let results = characterise_all(&flow, None, None, true)?;
+            let listed = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
+            fit_check(&flow, config, &results, reports, &listed)?;
+        }
         Command::ThreeState { configs, reports } => {
             let reports = reports.clone().unwrap_or_else(|| cli.build.join("three_state"));
             gate::run(configs, &cli.build, &reports)?;
         }
     }
+    Ok(())
+}
+
+/// Writes the fit report and fails on a held-out figure outside its bound, or where no corner is held out.
+fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path, listed: &str) -> Result<()> {
+    let mut corners = Vec::new();
+    for corner in flow.config.operating_conditions.iter().filter(|c| c.method == Method::Fit) {
+        let mut cells = Vec::new();
+        for outcome in results.fits.iter().filter(|f| f.corner == corner.name) {
+            let record = results.corners.iter().find(|r| r.cell == outcome.cell && r.corner.name == corner.name);
+            let middle_delay = record.and_then(|r| r.units.first()).map(|unit| {
+                let table = &unit.own[0];
+                table.at(table.index_1.len() / 2, table.index_2.len() / 2)
+            });
+            cells.push(fit_report::FitCell { cell: &outcome.cell, summary: &outcome.summary, held_out: outcome.held_out.as_deref(), alpha_power: outcome.alpha_power.as_deref(), middle_delay });
+        }
+        corners.push(fit_report::FitCorner { corner: &corner.name, extrapolation: extrapolation(&flow.config, corner), cells });
+    }
+    let costs: Vec<fit_report::Cost> = results
+        .costs
+        .iter()
+        .map(|c| fit_report::Cost { cell: c.cell.clone(), what: c.corner.name.replace('_', " "), jobs: c.simulated_points, seconds: c.elapsed_seconds })
+        .collect();
+    let text = fit_report::fit_report(&run_name(config), &flow.config.library.name, &corners, &costs)?;
+    std::fs::create_dir_all(reports)?;
+    let path = reports.join(format!("fit_{}.md", flow.stem()));
+    std::fs::write(&path, text)?;
+    println!("wrote {}", path.display());
+
+    let held: Vec<&FitOutcome> = results.fits.iter().filter(|f| f.held_out.is_some()).collect();
+    if held.is_empty() {
+        bail!("no fitted corner is held out in {}, so the held-out check has nothing to judge", config.display());
+    }
+    let mut outside = Vec::new();
+    let mut left_out = 0;
+    for outcome in &held {
+        let points = outcome.held_out.as_deref().unwrap_or_default();
+        if points.is_empty() {
+            bail!("{} at {}: the held-out run gave no figure", outcome.cell, outcome.corner);
+        }
+        let worst = fit_report::worst(&points.iter().collect::<Vec<_>>()).map(fit_report::share_of_bound).unwrap_or(0.0);
+        println!("{} {}: {} held-out figures, worst at {:.0}% of its bound", outcome.cell, outcome.corner, points.len(), 100.0 * worst);
+        for point in points.iter().filter(|p| p.outside) {
+            // an arc left out and listed by name is no longer in the written library
+            let miss = Miss { cell: outcome.cell.clone(), arc: point.label.clone(), corner: outcome.corner.clone(), what: String::new() };
+            let key = if point.figure.ends_with("capacitance") { format!("kiln:miss:{}/{}", outcome.cell, outcome.corner) } else { miss_key(&miss) };
+            if listed.lines().any(|line| line.split_whitespace().next() == Some(key.as_str())) {
+                left_out += 1;
+            } else {
+                outside.push((outcome, point, key));
+            }
+        }
+    }
+    if left_out > 0 {
+        println!("{left_out} held-out figures outside their bound belong to arcs left out of the written library and listed by name");
+    }
+    if !outside.is_empty() {
+        for (outcome, point, key) in outside.iter().take(20) {
+            eprintln!(
+                "  {} {} {} {} at {:.4} ns, {:.5} pF: fitted {:.5}, direct {:.5}, not listed as {key}",
+                outcome.cell, outcome.corner, point.label, point.figure, point.slew, point.load, point.written, point.simulated
+            );
+        }
+        bail!("held-out check: {} figures outside 5% or 2 ps (capacitance 0.2 fF) on arcs that are not listed", outside.len());
+    }
+    println!("held-out check passed");
     Ok(())
 }
 

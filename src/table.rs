@@ -49,6 +49,21 @@ impl Table {
     }
 }
 
+impl Table {
+    /// A natural cubic spline along each index in turn, carried on linearly past the last point.
+    /// The fit uses it to carry a node-grid table to the refined grid, where bilinear lookup of the
+    /// coarse grid errs by several percent.
+    pub fn spline_lookup(&self, slew: f64, load: f64) -> f64 {
+        if self.index_1.len() < 3 || self.index_2.len() < 3 {
+            return self.lookup(slew, load);
+        }
+        let column: Vec<f64> = (0..self.index_1.len())
+            .map(|row| crate::fit::spline(&self.index_2, &self.values[row * self.index_2.len()..(row + 1) * self.index_2.len()], load))
+            .collect();
+        crate::fit::spline(&self.index_1, &column, slew)
+    }
+}
+
 /// The error of an interpolated value against a simulated one, as a share and in ps.
 pub fn error(simulated: f64, interpolated: f64) -> (f64, f64) {
     let absolute = (interpolated - simulated).abs() * 1000.0;
@@ -176,6 +191,26 @@ mod tests {
         let beyond = t.lookup(1.9, 0.05);
         let slope = (t.at(2, 2) - t.at(1, 2)) / 0.9;
         assert!((beyond - (t.at(2, 2) + slope * 0.9)).abs() < 1e-12);
+    }
+
+    #[test]
+    fn spline_lookup_off_the_grid() {
+        // a bilinear surface whose four corners all differ is reproduced exactly, off the grid in
+        // both axes, in the last interval and past it
+        let surface = |s: f64, l: f64| 0.02 + 0.3 * s + 4.0 * l + 25.0 * s * l;
+        let (slews, loads) = (vec![0.01, 0.05, 0.2, 0.8], vec![0.0005, 0.002, 0.008, 0.03]);
+        let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| surface(s, l))).collect();
+        let table = Table::new(slews, loads, values).unwrap();
+        for (s, l) in [(0.03, 0.001), (0.5, 0.02), (0.9, 0.04), (0.005, 0.0004)] {
+            assert!((table.spline_lookup(s, l) - surface(s, l)).abs() < 1e-12, "{s} {l}");
+        }
+        // where the surface bends, the spline lies nearer than bilinear lookup
+        let bend = |s: f64, l: f64| (1.0 + 10.0 * s).sqrt() * (0.01 + l);
+        let (slews, loads) = (vec![0.01, 0.05, 0.2, 0.5, 1.0], vec![0.0005, 0.002, 0.008, 0.03]);
+        let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| bend(s, l))).collect();
+        let table = Table::new(slews, loads, values).unwrap();
+        let (s, l) = (0.12, 0.004);
+        assert!((table.spline_lookup(s, l) - bend(s, l)).abs() < 0.5 * (table.lookup(s, l) - bend(s, l)).abs());
     }
 
     #[test]

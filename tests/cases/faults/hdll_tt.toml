@@ -12,8 +12,12 @@ voltage = 1.80
 temperature = 25
 method = "direct"
 
-# No [fit.tt] here: the check of the tt grid at the slowest fit node runs in the release set (configs/full),
-# because it doubled the cost of the tt corner in CI.
+# the fit of configs/hdll.toml, so that tt_025C_1v80 is refined on the same grid and at the same
+# slowest node, and every cell but a21oi_2 comes from the cache
+[fit.tt]
+voltage = [1.20, 1.35, 1.50, 1.70, 1.95]
+temperature = [-40, 25, 125]
+slew_corner = "ss_n40C_1v44"
 
 [[supply]]
 name = "VPWR"

@@ -1,0 +1,200 @@
+// The fit report: each fitted corner against its held-out runs, the supply-fit residual and the cost
+
+use crate::characterise::{FitSummary, HeldOutPoint, HELD_OUT_CAPACITANCE, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS};
+use crate::fit;
+use crate::table;
+use anyhow::{Result, bail};
+use std::fmt::Write;
+
+pub struct FitCell<'a> {
+    pub cell: &'a str,
+    pub summary: &'a FitSummary,
+    pub held_out: Option<&'a [HeldOutPoint]>,
+    /// the held-out figures of the alpha-power form across supply, which is not written
+    pub alpha_power: Option<&'a [HeldOutPoint]>,
+    /// delay at the middle of the first written delay table, ns
+    pub middle_delay: Option<f64>,
+}
+
+pub struct FitCorner<'a> {
+    pub corner: &'a str,
+    pub extrapolation: Option<String>,
+    pub cells: Vec<FitCell<'a>>,
+}
+
+/// ngspice seconds of one cell's fit nodes or held-out runs.
+pub struct Cost {
+    pub cell: String,
+    pub what: String,
+    pub jobs: usize,
+    pub seconds: f64,
+}
+
+/// The share of its bound that a figure's error takes: above 1 it is outside.
+pub fn share_of_bound(point: &HeldOutPoint) -> f64 {
+    let difference = (point.written - point.simulated).abs();
+    if point.figure.ends_with("capacitance") {
+        return difference / HELD_OUT_CAPACITANCE;
+    }
+    let allowed = (HELD_OUT_PERCENT / 100.0 * point.simulated.abs()).max(HELD_OUT_PICOSECONDS * 1e-3);
+    difference / allowed
+}
+
+/// Counts of the signed relative error in 1% bins from -5% to +5%, with the two ends open.
+pub fn histogram(points: &[&HeldOutPoint]) -> Vec<(String, usize)> {
+    let mut bins = vec![("below -5%".to_string(), 0)];
+    for low in -5..5 {
+        bins.push((format!("{low}% to {}%", low + 1), 0));
+    }
+    bins.push(("above +5%".to_string(), 0));
+    for point in points {
+        let error = 100.0 * (point.written - point.simulated) / point.simulated.abs();
+        let index = if error < -5.0 { 0 } else if error >= 5.0 { bins.len() - 1 } else { 1 + (error + 5.0).floor() as usize };
+        let last = bins.len() - 1;
+        bins[index.min(last)].1 += 1;
+    }
+    bins
+}
+
+/// The worst figure of a list by the share of its bound; the first of equal ones.
+pub fn worst<'a>(points: &[&'a HeldOutPoint]) -> Option<&'a HeldOutPoint> {
+    let mut found: Option<&HeldOutPoint> = None;
+    for point in points {
+        if found.is_none_or(|best| share_of_bound(point) > share_of_bound(best)) {
+            found = Some(point);
+        }
+    }
+    found
+}
+
+pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost]) -> Result<String> {
+    if corners.is_empty() {
+        bail!("the configuration has no fitted corner");
+    }
+    let mut out = String::new();
+    let _ = writeln!(out, "# {library} at its fitted corners\n");
+    let _ = writeln!(out, "Made by `kiln fit-check` ({run}). Each fitted corner is written from the fit nodes and the header corner with no simulation. A held-out corner is simulated directly at the refinement centres of the header corner's grid, which are off the node grid, and at the capacitance point; every delay and transition is held to {HELD_OUT_PERCENT}% or {HELD_OUT_PICOSECONDS} ps, whichever is larger, and pin capacitance to {:.1} fF.\n", HELD_OUT_CAPACITANCE * 1e3);
+    let _ = writeln!(out, "Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.\n");
+
+    for corner in corners {
+        let _ = writeln!(out, "## {}\n", corner.corner);
+        if let Some(line) = &corner.extrapolation {
+            let _ = writeln!(out, "{line}.\n");
+        }
+        let _ = writeln!(out, "| cell | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
+        let mut all = Vec::new();
+        for cell in &corner.cells {
+            let residual = format!("{:.2}%", 100.0 * (cell.summary.residual.exp() - 1.0));
+            let alternative = match cell.alpha_power {
+                None => String::new(),
+                Some(points) => {
+                    let all: Vec<&HeldOutPoint> = points.iter().collect();
+                    format!("{}, {:.0}%", points.iter().filter(|p| p.outside).count(), 100.0 * worst(&all).map(share_of_bound).unwrap_or(0.0))
+                }
+            };
+            let held = match cell.held_out {
+                None => "not held out | | | | ".to_string(),
+                Some(points) => {
+                    let timing: Vec<&HeldOutPoint> = points.iter().filter(|p| !p.figure.ends_with("capacitance")).collect();
+                    let capacitance: Vec<&HeldOutPoint> = points.iter().filter(|p| p.figure.ends_with("capacitance")).collect();
+                    all.extend(timing.iter().copied());
+                    let outside = points.iter().filter(|p| p.outside).count();
+                    let figure = match worst(&timing) {
+                        Some(p) => {
+                            let (relative, absolute) = table::error(p.simulated, p.written);
+                            format!("{} {} at {:.4} ns, {:.5} pF | {:+.2}% and {:.2} ps", p.label, p.figure, p.slew, p.load, 100.0 * relative * (p.written - p.simulated).signum(), absolute)
+                        }
+                        None => "none | ".to_string(),
+                    };
+                    let capacitance = match worst(&capacitance) {
+                        Some(p) => format!("{} {:+.3} fF", p.label, (p.written - p.simulated) * 1e3),
+                        None => "none".to_string(),
+                    };
+                    format!("{} | {outside} | {figure} | {capacitance}", timing.len())
+                }
+            };
+            let _ = writeln!(out, "| {} | {} | {} | {residual} | {held} | {alternative} |", cell.cell, cell.summary.entries, cell.summary.linear);
+        }
+        if !all.is_empty() {
+            let _ = writeln!(out, "\nHistogram of the error of every held-out delay and transition (fitted less direct, over direct):\n");
+            let _ = writeln!(out, "| error | figures |");
+            let _ = writeln!(out, "|---|---|");
+            for (bin, count) in histogram(&all) {
+                let _ = writeln!(out, "| {bin} | {count} |");
+            }
+        }
+        let _ = writeln!(out);
+    }
+
+    // the slowest and fastest fitted corner of each cell
+    let _ = writeln!(out, "## Slowest and fastest fitted corner\n");
+    let _ = writeln!(out, "By the delay at the middle of each cell's first written delay table.\n");
+    let _ = writeln!(out, "| cell | largest delay | smallest delay |");
+    let _ = writeln!(out, "|---|---|---|");
+    for cell in corners[0].cells.iter().map(|c| c.cell) {
+        let delays: Vec<(&str, f64)> = corners
+            .iter()
+            .filter_map(|corner| corner.cells.iter().find(|c| c.cell == cell).and_then(|c| c.middle_delay).map(|delay| (corner.corner, delay)))
+            .collect();
+        if delays.is_empty() {
+            continue;
+        }
+        let (largest, smallest) = fit::extremes(&delays)?;
+        let _ = writeln!(out, "| {cell} | {largest} | {smallest} |");
+    }
+
+    let _ = writeln!(out, "\n## Cost\n");
+    let _ = writeln!(out, "ngspice seconds as recorded when each deck ran (a deck taken from the cache counts the run that made it).\n");
+    let _ = writeln!(out, "| cell | runs | jobs | ngspice seconds |");
+    let _ = writeln!(out, "|---|---|---|---|");
+    for cost in costs {
+        let _ = writeln!(out, "| {} | {} | {} | {:.0} |", cost.cell, cost.what, cost.jobs, cost.seconds);
+    }
+    let total: f64 = costs.iter().map(|c| c.seconds).sum();
+    let _ = writeln!(out, "| all | | {} | {total:.0} |", costs.iter().map(|c| c.jobs).sum::<usize>());
+    Ok(out)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn point(figure: &'static str, simulated: f64, written: f64) -> HeldOutPoint {
+        HeldOutPoint { label: "A->Y".into(), figure, slew: 0.1, load: 0.002, simulated, written, outside: false }
+    }
+
+    #[test]
+    fn share_of_each_bound() {
+        // 5% of 100 ps is 5 ps; at 10 ps the 2 ps floor holds
+        assert!((share_of_bound(&point("cell_rise", 0.100, 0.105)) - 1.0).abs() < 1e-9);
+        assert!((share_of_bound(&point("cell_rise", 0.010, 0.011)) - 0.5).abs() < 1e-9);
+        assert!((share_of_bound(&point("fall_capacitance", 0.002, 0.0021)) - 0.5).abs() < 1e-9);
+    }
+
+    #[test]
+    fn worst_in_both_orders() {
+        let small = point("cell_rise", 0.100, 0.101);
+        let large = point("cell_rise", 0.100, 0.097);
+        assert_eq!(worst(&[&small, &large]).unwrap().written, 0.097);
+        assert_eq!(worst(&[&large, &small]).unwrap().written, 0.097);
+        assert!(worst(&[]).is_none());
+    }
+
+    #[test]
+    fn histogram_bins_and_open_ends() {
+        let points = [point("cell_rise", 0.1, 0.1049), point("cell_rise", 0.1, 0.0949), point("cell_rise", 0.1, 0.1051), point("cell_rise", 0.1, 0.1)];
+        let refs: Vec<&HeldOutPoint> = points.iter().collect();
+        let bins = histogram(&refs);
+        assert_eq!(bins.len(), 12);
+        assert_eq!(bins[0].1, 1);
+        assert_eq!(bins[10].1, 1);
+        assert_eq!(bins[11].1, 1);
+        assert_eq!(bins[6].1, 1);
+    }
+
+    #[test]
+    fn no_fitted_corner_fails() {
+        assert!(fit_report("run", "library", &[], &[]).is_err());
+    }
+}
