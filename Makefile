@@ -30,6 +30,7 @@ test: build
 	$(MAKE) --no-print-directory misses
 	$(MAKE) --no-print-directory mapping
 	$(MAKE) --no-print-directory three-state
+	$(MAKE) --no-print-directory fit-check
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory reports
 	$(MAKE) --no-print-directory pending
@@ -71,10 +72,17 @@ full-hdll full-hd: full-%:
 	$(KILN) run configs/full/$*.toml
 	$(KILN) misses configs/full/$*.toml --pending signoff/pending
 
-# ebufn_2 in every written library against direct runs: its tables, its disable arcs and the capacitance of Z
+# ebufn_2 in every written library of the CI sample (hdll) against direct runs: its tables, its
+# disable arcs and the capacitance of Z
 .PHONY: three-state
 three-state: build
-	$(KILN) three-state configs/hdll.toml configs/hd.toml
+	$(KILN) three-state configs/hdll.toml
+
+# every fitted corner that a configuration holds out against direct runs at points the fit never used
+.PHONY: fit-check
+fit-check: build
+	$(KILN) fit-check configs/hdll.toml --pending signoff/pending
+	$(KILN) fit-check configs/hd.toml --pending signoff/pending
 
 pending:
 	@echo

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. V rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, made by one reviewer with no part in it, who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - high
      - hd a21oi_2 B1 to Y ``cell_fall`` at 1.5 ns and 0.5 fF is -45.6 ps at tt and 25 C, and an ebufn_2 disable entry changes sign between 25 and 100 C. A fit in ln y has no value there.
      - An entry that is not positive at every fit node is fitted in y, with a natural cubic spline across supply, and judged against 2 ps.
-     - Not built yet (``kiln:fit``). It will be covered by a unit test on a table with a negative entry and a sign change between nodes, and by the fitted-corner check of a21oi_2.
+     - ``sign_change_is_linear`` and the other form tests in ``src/fit.rs``, and the held-out check of the CI sample (``make fit-check``).
    * - R2
      - high
      - The first load index of ebufn_2 Z is 0.5 fF plus the pin's own 2.75 fF (hd) or 2.96 fF (hdll). OpenSTA adds the pin capacitance to the net, so a load capacitor of the full index counts it twice (+30% on ``cell_rise`` and +85% on ``rise_transition`` at the lightest load).
@@ -26,12 +26,12 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - high
      - A pull resistor large enough to hold the rail (90 kohm) makes the disable time about 0.86 ns at 91 fF, where the kit's disable tables are flat at 37 to 149 ps.
      - Z is held at half the supply by an ideal source, and the disable delay ends when the driver's current into it falls to 10% of its enabled value. The enable edge starts from an initial condition at the other rail.
-     - ``measure::disable_point`` and ``disable_delay_on_made_up_currents`` in ``src/ngspice_tests.rs``, and the disable check (S3) in ``make test``. The edge from 1 to off steps with slew (V1) and is left out.
+     - ``measure::disable_point`` and ``disable_delay_on_made_up_currents`` in ``src/ngspice_tests.rs``, and the disable check (S3) in ``make test``. The edge from 1 to off steps with slew (E1) and is left out.
    * - R4
      - high
      - tt_n20C_1v30 lies between supply nodes 0.25 V apart. Linear interpolation of ln y misses by about 6% median and 9% worst, judging by the kit's ss tables at 1.35, 1.44 and 1.60 V.
-     - Five supply nodes (1.20, 1.35, 1.50, 1.70 and 1.95 V) and the alpha-power form for every entry, with its residual reported.
-     - Not built yet (``kiln:fit`` and ``kiln:fit-check``). It will be covered by the comparison with direct runs at tt_n20C_1v30 in CI.
+     - Five supply nodes (1.20, 1.35, 1.50, 1.70 and 1.95 V). The alpha-power form is fitted for every entry and its residual and held-out error are reported, but the entry is written from a natural cubic spline in ln y across the supply nodes, which the held-out runs showed to be nearer (W rows).
+     - The held-out check at tt_n20C_1v30 in CI (``make fit-check``), with the alpha-power form's own held-out error beside it in ``reports/fit_hdll.md``.
    * - R5
      - high
      - The first CI sample costs 49 to 67 minutes on 2 cores once model loading, signoff, the faults and the Rust build are counted.
@@ -41,7 +41,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - medium
      - The ss_n40C_1v44 kit tables reach 5 ns of slew (hd buf_8 reaches 5 ns and 5 pF even at tt), while the plan kept the tt grid at every corner.
      - A direct corner takes the kit's grid of that cell at that corner. Fit nodes and fitted corners use the union of the kit's grids.
-     - signoff's arcs check at ss_n40C_1v44 in ``make test``. The grid union is not built yet (``kiln:fit``) and will get a unit test.
+     - signoff's arcs check at ss_n40C_1v44 in ``make test``. The node grid is the header corner's kit grid extended in slew by the kit grid of the fit's ``slew_corner`` (ss_n40C_1v44), written by ``node_grid`` and used by every fit run in CI.
    * - R7
      - medium
      - One ngspice process per arc and corner spends 54% to 97% of its time loading models.
@@ -56,7 +56,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - medium
      - At tt_150C_1v80 the quadratic in temperature is extrapolated, no direct run was planned there, and a miss that only signoff sees had no way onto the miss list.
      - Every fitted corner is compared with direct runs (tt_n20C_1v30 and tt_150C_1v80 in CI), and a miss found by signoff is listed by name with signoff's figure.
-     - Not built yet (``kiln:fit-check``).
+     - The held-out check at tt_150C_1v80 in CI, which writes the corner as model extrapolation in the Liberty header, the report and on the terminal, and the ``[[miss]]`` entries of a configuration, through which an arc that only signoff finds is left out and listed with signoff's figure.
    * - R10
      - medium
      - hdll slews and transitions are the 20 to 80% time divided by 0.75 and hd's are not, so a raw comparison makes hdll transitions 1.33 times too large. hd loads also run 50% past hdll's.
@@ -76,7 +76,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - high
      - The planned second simulation of the disable arcs pulls Z through 1 Mohm. With 2.8 fF of pin and 0.5 fF of load in hd ebufn_2 that is an RC of 3.3 ns, and the output needs about 2.3 ns to reach 50%, against a disable delay of about 0.1 ns found by taking the RC term off. A capacitance error of 0.2 fF shifts the result by 0.14 ns, so a table wrong by a factor of 2 cannot be told from a correct one.
      - Z is pulled to the other rail through about 1 kohm, which makes the RC a few picoseconds, and the delay is timed to the decay of the output to 10% of its enabled offset, for both output states.
-     - The disable check in ``make test`` for the edge from 0 to off. The edge from 1 to off is not written (V1), so it has no table to compare.
+     - The disable check in ``make test`` for the edge from 0 to off. The edge from 1 to off is not written (E1), so it has no table to compare.
    * - T1
      - high
      - Both edges of an arc were measured in one instance, the second edge after a settle window. The window only checked the output, so the pull-up node of a21oi_2 (hdll ``pndA``) was still 0.96 V, against 0.63 V at DC, when the input turned back at ss_n40C_1v44. hdll A1 ``cell_rise`` at slew 0.01 ns and 0.5 fF read 108.5 ps against 117.8 ps from a DC start (-7.9%), and hd A1 at ss read -8.1%. The error changed with the window length, and signoff's samples happened to land inside the bound.
@@ -142,28 +142,53 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - ``settle_end``, the retry of an estimated window and ``groups`` at its limit had no test.
      - Tests added.
      - ``settle_window_from_the_cell_around_a_point`` in ``src/characterise.rs``, ``a_retry_doubles_the_window`` and the limit cases of ``instances_with_other_points_get_decks_of_their_own`` in ``src/deck.rs``.
-   * - V1
+   * - E1
      - high
      - The 10% level of the disable current lies where the end of the TE_B ramp puts a bump into the current of the state that drives 1 (A high), so the delay steps between neighbouring slews. hd ss_n40C_1v44: 78.1 ps at slew 0.0602 ns and 54.4 ps at 0.0794 ns with the first crossing. hdll tt_025C_1v80: 39.05 ps at 0.050 ns and 34.26 ps at 0.051 ns with the last crossing. Probe decks show the same step with Z held at the other rail and with a 1 kohm pull (hd ss, 78.1 ps at 0.073 ns and 48.6 ps at 0.077 ns); the crossing of 50% has kinks but no step.
      - None in the definition, which belongs to the architecture's measurement section. The disable arcs are written as ``three_state_disable_rise`` and ``three_state_disable_fall`` groups, as the hdll kit writes them, so the edge from 0 to off, which is continuous, stays in the file. The edge from 1 to off misses its between-point check in both libraries at both corners and is left out. The last crossing is kept, because it does not call the driver off while it still gives more than 10%.
      - ``kiln:miss`` rows and ``kiln:disable-steps`` in ``signoff/pending``, and the miss list of ``kiln run``.
-   * - V2
+   * - E2
      - medium
      - With the first crossing, the hdll tt_025C_1v80 1 to off table was written with no miss, although it lay 5.4% and 2.1 ps off at slew 0.049 ns, because the midpoint of that interval landed just inside.
-     - With the last crossing the refinement finds that interval (5.5% and 2.11 ps at 0.0494 ns) and the group is left out (V1). A step that lies between a midpoint and a grid point can still pass the midpoint check.
+     - With the last crossing the refinement finds that interval (5.5% and 2.11 ps at 0.0494 ns) and the group is left out (E1). A step that lies between a midpoint and a grid point can still pass the midpoint check.
      - The miss list of ``kiln run`` and the off-grid points of the gating check.
-   * - V3
+   * - E3
      - medium
      - The disable group had no transition tables, and OpenSTA warned on every read (``Warning 1210 ... missing rise_transition``).
      - Each disable group gets a scalar zero transition for its edge, as the kit writes it. In the bench the output is held by an ideal source and does not move.
      - ``three_state_output_and_its_arcs`` in ``src/liberty.rs``, and signoff's liberty check (OpenSTA reads each written library with no warning) in ``make test``.
-   * - V4
+   * - E4
      - low
      - The disabled capacitance of Z still creeps at the end of the 2 ns window, because the node behind the A-side transistor keeps charging. With 16 ns windows the figure rises by 2.2% (hd tt) to 3.0% (hd and hdll ss). At the first load index this moves the external load by about 0.07 fF, about 1% of the hd tt cell_rise there.
      - None. The window is stated with the measure, and the charge that comes in after it is slower than any edge in the tables.
      - The comparison of the written capacitance with the small-signal admittance of Z, averaged over bias, in the gating check.
-   * - V5
+   * - E5
      - low
      - ``signoff/pending``, the README and rows R2 and R3 still said that ebufn_2 was not built, and the left-out disable groups had no pending row.
      - Brought up to date with the change.
      - ``make misses`` (every miss stands in ``signoff/pending``) and signoff's pending check in ``make test``.
+   * - V1
+     - high
+     - Scaling the refined header-corner table by the ratio of the fitted to the reference node-grid lookup blows up where the reference is small but positive. hd B1 to Y ``cell_fall`` (!A1&A2) at 1.18 ns and 2.7 fF is 4.16 ps at the reference and 0.45 ps on the node grid, and the ratio writes 4,207 ps where the node's true value is 462 ps.
+     - No entry is ever divided. The written entry is the fitted node-grid table carried to the refined point plus an additive correction.
+     - ``reference_entry_just_above_zero_gives_no_blow_up`` and ``refined_table_blends_the_anchor_errors`` in ``src/characterise.rs``, and the held-out check (``make fit-check``).
+   * - V2
+     - high
+     - The node grid's interpolation error changes sign between the anchors (hd B1 ``fall_transition`` at 0.97 ns and 79.9 fF: +3.6% at the reference, -4.9% at the node), so carrying one anchor's error over doubles it.
+     - The correction blends the two anchors' known errors with a weight per arc and edge from ln of the middle transition, clamped to 0 to 1. The node-grid table is carried to the refined grid by a cubic spline along each index rather than bilinear lookup, which leaves smaller errors to blend (W rows).
+     - ``weight`` and ``blend`` tests in ``src/fit.rs``, ``refined_table_blends_the_anchor_errors``, and the held-out check at tt_n20C_1v30 and tt_150C_1v80 in CI and at all four fitted corners in the release run.
+   * - V3
+     - high
+     - At every node-grid point the written entry equals the fitted node value whatever the correction does, so a held-out check on the node grid cannot see V1 or V2.
+     - The held-out runs are taken at the refinement centres of the header corner's grid, which are off the node grid, with every state of each arc, and at the capacitance point.
+     - ``kiln fit-check`` in ``make test``, and the planted fault ``correction_sign_flipped`` (the header corner's error with its sign flipped), which the held-out check must catch.
+   * - V4
+     - high
+     - Costed from measured runs, a21oi_2 alone in both libraries with its fit nodes and held-out tables comes to 43.5 minutes of CI on two cores.
+     - Measured with the fit built: the CI sample of both libraries with a21oi_2, buf_8 and ebufn_2 in hd came to about 12,700 s of ngspice as each run records it while sharing the cores. The sample shrinks before the method: the hd CI sample is inv_1, nand2_1 and buf_1, and hd a21oi_2, buf_8 and ebufn_2 are judged in the release set.
+     - The two-core CI time in the README, the cost table of ``reports/fit_hdll.md`` and ``reports/fit_hd.md``, and ``kiln:ci-sample`` in ``signoff/pending``.
+   * - V5
+     - medium
+     - Pin capacitance depends on the slew at which it is measured (A1 of hd a21oi_2 at 8 fF: 3.65 fF at 0.1225 ns, 3.91 fF at 0.2823 ns), and the node grid's middle slew differs from the direct corners'.
+     - Capacitance is measured at the header corner's kit-grid middle slew and load at the header corner, at every node and in every held-out run; a disable arc at its first load.
+     - The capacitance rows of the held-out check, among them a21oi_2 A1 of hdll at tt_n20C_1v30, fitted against direct at the same slew and load within 0.2 fF.

@@ -915,30 +915,25 @@ pub fn nodes(context: &RunContext, plan: &CellPlan) -> Result<NodeSet> {
     let stem = format!("{}__{}", plan.config.name, place.name);
     let output_capacitance = disabled_capacitance(context, plan, header, &stem, &conditions, &kit_grid, &mut cost)?;
 
-    // one deck group a supply, so that its three temperatures share a model load
+    // every node in one set of decks, so that the nodes share their model loads
     let written = written_arcs(plan);
     let units = build_units(plan, &written, &grid)?;
-    let mut known = Known::new();
-    for (number, &voltage) in fit.voltage.iter().enumerate() {
-        let mut jobs = Vec::new();
-        for condition in conditions.iter().filter(|c| c.voltage == voltage) {
-            for unit in &units {
-                for &slew in &unit.slews {
-                    for &load in &unit.loads {
-                        for instance in &unit.instances {
-                            jobs.push(Job { instance: *instance, point: Point { condition: *condition, slew, load, stretch: 1.0 }, end: None });
-                        }
+    let mut jobs = Vec::new();
+    for condition in &conditions {
+        for unit in &units {
+            for &slew in &unit.slews {
+                for &load in &unit.loads {
+                    for instance in &unit.instances {
+                        jobs.push(Job { instance: *instance, point: Point { condition: *condition, slew, load, stretch: 1.0 }, end: None });
                     }
                 }
             }
-            jobs.extend(capacitance_jobs(plan, &kit_grid, *condition));
         }
-        let mut seen = BTreeSet::new();
-        jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
-        let name = format!("{stem}_{number}");
-        let found = run_groups(context, plan, header, &name, crate::deck::groups(&jobs, LOAD_COST), load_scale, &output_capacitance, &mut cost)?;
-        known.extend(found);
+        jobs.extend(capacitance_jobs(plan, &kit_grid, *condition));
     }
+    let mut seen = BTreeSet::new();
+    jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
+    let known = run_groups(context, plan, header, &stem, crate::deck::groups(&jobs, LOAD_COST), load_scale, &output_capacitance, &mut cost)?;
 
     let mut tables = Vec::new();
     for unit in &units {
@@ -1081,47 +1076,58 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
 /// capacitance point.
 #[derive(Debug, Clone)]
 pub struct HeldOut {
+    pub corner: String,
     /// delay and transition of the slowest state, for each unit at each of its centres
     pub values: Vec<Vec<[f64; 2]>>,
     pub capacitance: BTreeMap<String, (f64, f64)>,
-    pub cost: CellCorner,
 }
 
-pub fn held_out(context: &RunContext, plan: &CellPlan, header: &CellCorner, target: &OperatingCondition) -> Result<HeldOut> {
+/// The held-out runs of one cell at every corner given, in one set of decks so that the corners
+/// share their model loads, and their cost.
+pub fn held_out(context: &RunContext, plan: &CellPlan, header: &CellCorner, targets: &[&OperatingCondition]) -> Result<(Vec<HeldOut>, CellCorner)> {
+    let first = targets.first().context("no corner to hold out")?;
     let kit_grid = header.kit_grid.clone();
     let load_scale = *kit_grid.1.last().context("empty load index")?;
-    let condition = condition_of(target);
-    let place = OperatingCondition { name: format!("{}_held_out", target.name), ..target.clone() };
+    let conditions: Vec<Condition> = targets.iter().map(|target| condition_of(target)).collect();
+    let place = OperatingCondition { name: format!("{}_held_out", first.process), ..(*first).clone() };
     let mut cost = CellCorner::empty(plan, &place, kit_grid.clone());
     let stem = format!("{}__{}", plan.config.name, place.name);
-    let output_capacitance = disabled_capacitance(context, plan, target, &stem, &[condition], &kit_grid, &mut cost)?;
+    let output_capacitance = disabled_capacitance(context, plan, &place, &stem, &conditions, &kit_grid, &mut cost)?;
 
     let mut jobs = Vec::new();
-    for unit in &header.units {
-        for &(slew, load) in &unit.centres {
-            for instance in &unit.instances {
-                jobs.push(Job { instance: *instance, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
+    for &condition in &conditions {
+        for unit in &header.units {
+            for &(slew, load) in &unit.centres {
+                for instance in &unit.instances {
+                    jobs.push(Job { instance: *instance, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
+                }
             }
         }
+        jobs.extend(capacitance_jobs(plan, &kit_grid, condition));
     }
-    jobs.extend(capacitance_jobs(plan, &kit_grid, condition));
     let mut seen = BTreeSet::new();
     jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
-    let known = run_groups(context, plan, target, &stem, crate::deck::decks(&jobs, LOAD_COST), load_scale, &output_capacitance, &mut cost)?;
+    let known = run_groups(context, plan, &place, &stem, crate::deck::groups(&jobs, LOAD_COST), load_scale, &output_capacitance, &mut cost)?;
 
-    let mut values = Vec::new();
-    for unit in &header.units {
-        let mut at_centres = Vec::new();
-        for &(slew, load) in &unit.centres {
-            at_centres.push(slowest_at(&unit.instances, &known, key(condition, slew, load))?);
+    let mut found = Vec::new();
+    for (target, &condition) in targets.iter().zip(&conditions) {
+        let mut values = Vec::new();
+        for unit in &header.units {
+            let mut at_centres = Vec::new();
+            for &(slew, load) in &unit.centres {
+                at_centres.push(slowest_at(&unit.instances, &known, key(condition, slew, load))?);
+            }
+            values.push(at_centres);
         }
-        values.push(at_centres);
+        let mut capacitance = pin_capacitance(plan, &known, condition, &kit_grid)?;
+        for (pin, at, value) in &output_capacitance {
+            if *at == condition {
+                capacitance.insert(pin.clone(), (*value, *value));
+            }
+        }
+        found.push(HeldOut { corner: target.name.clone(), values, capacitance });
     }
-    let mut capacitance = pin_capacitance(plan, &known, condition, &kit_grid)?;
-    for (pin, _, value) in &output_capacitance {
-        capacitance.insert(pin.clone(), (*value, *value));
-    }
-    Ok(HeldOut { values, capacitance, cost })
+    Ok((found, cost))
 }
 
 /// One figure of a fitted corner against its held-out run.
@@ -1205,6 +1211,18 @@ pub fn apply_held_out(fitted: &mut CellCorner, points: &[HeldOutPoint]) {
         fitted.arcs.retain(|arc| written_label(arc) != label);
         fitted.misses.push(Miss { cell: fitted.cell.clone(), arc: label.to_string(), corner: fitted.corner.name.clone(), what });
     }
+}
+
+/// Leaves out an arc that signoff found outside its bound, with a miss that gives signoff's figure.
+/// An entry that names no written arc is an error, so that a stale one cannot linger.
+pub fn apply_listed(record: &mut CellCorner, listed: &crate::config::MissConfig) -> Result<()> {
+    let before = record.arcs.len();
+    record.arcs.retain(|arc| written_label(arc) != listed.arc);
+    if record.arcs.len() == before {
+        bail!("miss entry for {} {} at {}: no such written arc", listed.cell, listed.arc, listed.corner);
+    }
+    record.misses.push(Miss { cell: listed.cell.clone(), arc: listed.arc.clone(), corner: listed.corner.clone(), what: format!("signoff: {}", listed.what) });
+    Ok(())
 }
 
 /// The label of a written arc from its tables, as `WrittenArc::label` gives it.
@@ -1503,11 +1521,10 @@ mod tests {
         }, (vec![0.1], vec![0.001]));
         fitted.units.push(unit_record([table(0.100), table(0.050)], false));
         fitted.capacitance.insert("A".into(), (0.0020, 0.0021));
-        let cost = fitted.clone();
         let held = |delay: f64, transition: f64, rise: f64| HeldOut {
+            corner: "tt_n20C_1v30".into(),
             values: vec![vec![[delay, transition]]],
             capacitance: BTreeMap::from([("A".to_string(), (rise, 0.0021))]),
-            cost: cost.clone(),
         };
         let outside = |fitted: &CellCorner, held: &HeldOut| -> Vec<&'static str> { compare_held_out(fitted, held).unwrap().into_iter().filter(|p| p.outside).map(|p| p.figure).collect() };
         // 100 ps against 95.2 ps is 5.04% off; 50 ps against 48.1 ps is 1.9 ps off, under the 2 ps floor
@@ -1549,6 +1566,25 @@ mod tests {
         }, (vec![0.1], vec![0.001]));
         apply_held_out(&mut fitted, &[HeldOutPoint { label: "A".into(), figure: "fall_capacitance", slew: 0.0, load: 0.0, simulated: 0.002, written: 0.0023, outside: true }]);
         assert!(fitted.left_out);
+    }
+
+    #[test]
+    fn arc_listed_from_signoff_is_left_out() {
+        let plan = plan(false, false);
+        let corner = OperatingCondition { name: "tt_100C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 100.0, method: Method::Fit, held_out: false };
+        let mut record = CellCorner::empty(&plan, &corner, (vec![0.1], vec![0.001]));
+        let table = Table::new(vec![0.1], vec![0.001], vec![0.05]).unwrap();
+        let written = written_arcs(&plan);
+        let units: Vec<(usize, bool, [Table; 2])> = (0..written.len()).flat_map(|w| [true, false].map(|rises| (w, rises, [table.clone(), table.clone()]))).collect();
+        record.arcs = arc_tables(&plan, &written, &units, &[]).unwrap();
+        assert_eq!(record.arcs.len(), 2);
+        let listed = crate::config::MissConfig { cell: "cell".into(), corner: "tt_100C_1v80".into(), arc: "A->Y when S".into(), what: "cell_fall 38.1% off".into() };
+        apply_listed(&mut record, &listed).unwrap();
+        assert_eq!(record.arcs.len(), 1);
+        assert_eq!(written_label(&record.arcs[0]), "A->Y when !S");
+        assert_eq!(record.misses[0].what, "signoff: cell_fall 38.1% off");
+        // the same entry again names no written arc, and fails
+        assert!(apply_listed(&mut record, &listed).is_err());
     }
 
 }

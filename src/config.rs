@@ -22,6 +22,8 @@ pub struct Config {
     #[serde(default)]
     pub arc: Vec<ArcConfig>,
     #[serde(default)]
+    pub miss: Vec<MissConfig>,
+    #[serde(default)]
     pub refine: Refine,
     #[serde(default)]
     pub simulation: Simulation,
@@ -139,6 +141,18 @@ pub struct ArcConfig {
     pub when: Option<String>,
     pub related_pin: String,
     pub pin: String,
+}
+
+/// An arc that signoff found outside its bound, left out of that corner's file.
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct MissConfig {
+    pub cell: String,
+    pub corner: String,
+    /// the arc's label, as the miss list writes it
+    pub arc: String,
+    /// signoff's figure
+    pub what: String,
 }
 
 #[derive(Debug, Deserialize, Clone)]

@@ -1470,7 +1470,8 @@ pub fn run(configs: &[PathBuf], build: &Path, reports: &Path) -> Result<()> {
         workers = workers.min(config.workers());
         let misses_path = build.join("misses").join(format!("{stem}.txt"));
         let misses = std::fs::read_to_string(&misses_path).ok();
-        for corner in &config.operating_conditions {
+        // a fitted corner's tables are judged by the held-out check, at points off the node grid
+        for corner in config.operating_conditions.iter().filter(|c| c.method == crate::config::Method::Direct) {
             let liberty = folder.join(crate::liberty::file_name(&kit.library, &corner.name));
             let (header, cell) = read(&liberty, &cell, corner)?;
             left_out(&cell.absent, misses.as_deref(), &cell.cell, &corner.name)

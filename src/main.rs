@@ -222,13 +222,13 @@ struct FitOutcome {
 enum Task<'a> {
     Direct(&'a CellPlan, &'a config::OperatingCondition),
     Nodes(&'a CellPlan),
-    HeldOut(&'a CellPlan, &'a CellCorner, &'a config::OperatingCondition),
+    HeldOut(&'a CellPlan, &'a CellCorner, &'a [&'a config::OperatingCondition]),
 }
 
 enum Done {
     Direct(CellCorner),
     Nodes(Box<characterise::NodeSet>),
-    HeldOut(characterise::HeldOut),
+    HeldOut(Vec<characterise::HeldOut>, CellCorner),
 }
 
 fn run_tasks(flow: &Flow, context: &RunContext, tasks: Vec<Task>, what: &str) -> Result<Vec<Done>> {
@@ -242,9 +242,9 @@ fn run_tasks(flow: &Flow, context: &RunContext, tasks: Vec<Task>, what: &str) ->
                 let result = match task {
                     Task::Direct(plan, corner) => characterise::direct(context, plan, corner).map(Done::Direct).with_context(|| format!("{} at {}", plan.config.name, corner.name)),
                     Task::Nodes(plan) => characterise::nodes(context, plan).map(|set| Done::Nodes(Box::new(set))).with_context(|| format!("{} at the fit nodes", plan.config.name)),
-                    Task::HeldOut(plan, header, corner) => {
-                        characterise::held_out(context, plan, header, corner).map(Done::HeldOut).with_context(|| format!("{} held out at {}", plan.config.name, corner.name))
-                    }
+                    Task::HeldOut(plan, header, corners) => characterise::held_out(context, plan, header, corners)
+                        .map(|(results, cost)| Done::HeldOut(results, cost))
+                        .with_context(|| format!("{} held out", plan.config.name)),
                 };
                 progress.inc(1);
                 result
@@ -290,7 +290,7 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
             Done::Nodes(set) => {
                 node_sets.insert(set.cost.cell.clone(), *set);
             }
-            Done::HeldOut(_) => bail!("a held-out run before the fit"),
+            Done::HeldOut(..) => bail!("a held-out run before the fit"),
         }
     }
     let mut costs: Vec<CellCorner> = node_sets.values().map(|set| set.cost.clone()).collect();
@@ -309,31 +309,36 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
         }
 
         // direct runs at the held-out corners, at points the fit never used
+        let targets: Vec<&config::OperatingCondition> = fitted.iter().copied().filter(|c| c.held_out).collect();
         let mut tasks = Vec::new();
-        for plan in &plans {
-            let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).unwrap();
-            for target in fitted.iter().filter(|c| c.held_out) {
-                tasks.push(Task::HeldOut(plan, anchor, target));
+        if !targets.is_empty() {
+            for plan in &plans {
+                let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).unwrap();
+                tasks.push(Task::HeldOut(plan, anchor, &targets));
             }
         }
-        let count = tasks.len();
-        let held: Vec<Done> = if count > 0 { run_tasks(flow, &context, tasks, "held-out cell corners")? } else { Vec::new() };
-        let mut held = held.into_iter();
-        for plan in &plans {
-            for target in fitted.iter().filter(|c| c.held_out) {
-                let Some(Done::HeldOut(result)) = held.next() else { bail!("a held-out run is missing") };
-                let record = records.iter_mut().find(|r| r.cell == plan.config.name && r.corner.name == target.name).unwrap();
-                let points = characterise::compare_held_out(record, &result)?;
+        let held: Vec<Done> = if tasks.is_empty() { Vec::new() } else { run_tasks(flow, &context, tasks, "held-out cells")? };
+        for (plan, done) in plans.iter().zip(held) {
+            let Done::HeldOut(results, cost) = done else { bail!("a held-out run is missing") };
+            for result in &results {
+                let record = records.iter_mut().find(|r| r.cell == plan.config.name && r.corner.name == result.corner).unwrap();
+                let points = characterise::compare_held_out(record, result)?;
                 characterise::apply_held_out(record, &points);
+                let target = targets.iter().find(|t| t.name == result.corner).unwrap();
                 let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).unwrap();
                 let (alternative, _) = characterise::fitted(plan, anchor, &node_sets[&plan.config.name], target, fit::Supply::AlphaPower)?;
-                let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == target.name).unwrap();
-                outcome.alpha_power = Some(characterise::compare_held_out(&alternative, &result)?);
+                let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == result.corner).unwrap();
+                outcome.alpha_power = Some(characterise::compare_held_out(&alternative, result)?);
                 outcome.held_out = Some(points);
-                costs.push(result.cost);
             }
+            costs.push(cost);
         }
         corners.extend(records);
+    }
+    for listed in &flow.config.miss {
+        if let Some(record) = corners.iter_mut().find(|r| r.cell == listed.cell && r.corner.name == listed.corner) {
+            characterise::apply_listed(record, listed).with_context(|| format!("{}: miss", flow.config.path.display()))?;
+        }
     }
     Ok(Characterised { corners, costs, fits })
 }

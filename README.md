@@ -30,7 +30,7 @@ The figures are measured as follows.
 | `three_state_disable_rise`, `_fall` | the output held at half the supply by an ideal source, from the enable pin's threshold to the last time the driver's current into it falls through 10% of its enabled value; the table is flat across load and its transition a scalar zero |
 | `capacitance` of a three-state output | charge over swing of a ramp of the output with the driver off, over the ramp and 2 ns after it, averaged over rise and fall and over the off states |
 
-The three-state ebufn_2 takes its arcs from the kit's `function` and `three_state` of Z: A to Z when the driver is on (`!TE_B`), and from TE_B one `three_state_enable` group (cell_rise from A high, cell_fall from A low), a `three_state_disable_rise` group (0 to off, when `!A`) and a `three_state_disable_fall` group (1 to off, when `A`). The disabled capacitance of Z is measured first at each condition, written as the pin's `capacitance` and taken off every load index of Z, so the first index of the kit grid (0.5 fF plus the kit's pin capacitance) leaves 0.43 fF (hd) and 0.47 fF (hdll) outside the cell at tt_025C_1v80. The disable delay from 1 to off steps with slew wherever the driver's current hovers near 10% as the TE_B ramp ends, so that group misses its between-point check and is left out of every library (design review V1).
+The three-state ebufn_2 takes its arcs from the kit's `function` and `three_state` of Z: A to Z when the driver is on (`!TE_B`), and from TE_B one `three_state_enable` group (cell_rise from A high, cell_fall from A low), a `three_state_disable_rise` group (0 to off, when `!A`) and a `three_state_disable_fall` group (1 to off, when `A`). The disabled capacitance of Z is measured first at each condition, written as the pin's `capacitance` and taken off every load index of Z, so the first index of the kit grid (0.5 fF plus the kit's pin capacitance) leaves 0.43 fF (hd) and 0.47 fF (hdll) outside the cell at tt_025C_1v80. The disable delay from 1 to off steps with slew wherever the driver's current hovers near 10% as the TE_B ramp ends, so that group misses its between-point check and is left out of every library (design review E1).
 
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
@@ -47,7 +47,7 @@ Median error of every delay and slew entry against the kit's own tables, as sign
 | sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 14.0% (13.5%) | 19.6% (19.0%) |
 | sky130_fd_sc_hd | release set | 10.4% (10.2%) | 19.1% (19.0%) |
 
-Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review V1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, whose rise transition still misses between grid points by 5.4% and 4.84 ps after two passes. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
+Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, whose rise transition still misses between grid points by 5.4% and 4.84 ps after two passes. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
 The release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920. Timed as whole processes in one sitting on two cores, with a fresh cache for each of two runs, hdll a21oi_2 at ss_n40C_1v44 alone took a median of 95 s of CPU against 193 s for commit 1fd3d45, a ratio of 0.50 (0.43 to 0.57), and 83 s of wall time against 192 s.
 
