@@ -56,8 +56,9 @@ $(SIGNOFF_RUNS): signoff-%:
 	signoff run signoff/$*.toml | tee build/logs/signoff-$*.log
 	tail -n 1 build/logs/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
-# The release set outside CI: every cell of configs/full at both direct corners, judged by signoff
-# with -D set=full, and its kit reports in reports/full.
+# The release set outside CI: every cell of configs/full at both direct corners and the four fitted
+# ones, each fitted corner held out, judged by signoff with -D set=full, with its kit and fit reports
+# in reports/full.
 full: build
 	$(MAKE) --no-print-directory -j2 full-hdll full-hd
 	$(MAKE) --no-print-directory mapping
@@ -66,6 +67,7 @@ full: build
 	    signoff run signoff/$$library.toml -D set=full | tee build/logs/signoff-$$library-full.log; \
 	    tail -n 1 build/logs/signoff-$$library-full.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	    $(KILN) compare configs/full/$$library.toml --signoff build/signoff/$$library-full --reports reports/full; \
+	    $(KILN) fit-check configs/full/$$library.toml --pending signoff/pending --reports reports/full; \
 	done
 
 full-hdll full-hd: full-%:

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, made by one reviewer with no part in it, who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -192,3 +192,38 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - Pin capacitance depends on the slew at which it is measured (A1 of hd a21oi_2 at 8 fF: 3.65 fF at 0.1225 ns, 3.91 fF at 0.2823 ns), and the node grid's middle slew differs from the direct corners'.
      - Capacitance is measured at the header corner's kit-grid middle slew and load at the header corner, at every node and in every held-out run; a disable arc at its first load.
      - The capacitance rows of the held-out check, among them a21oi_2 A1 of hdll at tt_n20C_1v30, fitted against direct at the same slew and load within 0.2 fF.
+   * - W1
+     - high
+     - tt_100C_1v80 and tt_085C_1v60, which CI does not hold out, missed at 264 and 125 of 6,676 a21oi_2 figures. Long-ramp delays such as hdll a21oi_2 B1 to Y ``cell_fall`` (!A1&A2) at 1.5 ns and 2.77 fF are positive at every node but only 4 to 10 ps at 1.95 V, so the spline in ln y gave 31.2 ps where the direct run gives 46.1 ps.
+     - For each positive entry the spline is drawn in y where a spline in y predicts each inner supply node from the other nodes better than one in ln y does. Held out at all four corners on the hdll CI cells, the figures outside fell from 404, 142, 7 and 316 to 117, 46, 7 and 326 at tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30 and tt_150C_1v80. The rest stand as listed misses, and the release run holds out all four corners.
+     - ``spline_form_chosen_by_the_inner_nodes`` in ``src/fit.rs`` (among its cases, an entry falling from 80 ps at 1.70 V to 4 ps at 1.95 V within 2 ps at 1.80 V), the held-out check, and ``reports/full/fit_*.md``.
+   * - W2
+     - high
+     - The CI sample with the fit would not fit 45 minutes on two cores (12,666 s of ngspice as the runs recorded it).
+     - The hd CI sample was cut to inv_1, nand2_1 and buf_1, and the nodes and held-out corners of a cell share their decks (design review V4).
+     - The two-core CI time in the README and ``kiln:ci-sample`` in ``signoff/pending``.
+   * - W3
+     - medium
+     - At tt_150C_1v80, a21oi_2, inv_1 and nand2_1 of hdll have every arc left out by held-out misses and stay in the file with their function only, so abc maps onto them and STA finds no arc through them.
+     - None. Leaving the cells out would leave that library with no inverter or NAND, and the mapping of every written library would fail. Every left-out arc stands in ``signoff/pending`` by name with its measured error.
+     - The miss list of ``kiln run`` and ``make misses``.
+   * - W4
+     - medium
+     - The node slews end at 1.5, 1.77 and 5.0 ns, so fit errors of -7.0 and +3.6 ps at 1.5 and 1.77 ns become +30.8 ps at 2.98 ns at tt_150C_1v80.
+     - None yet. Slews in the gap would add about 22% to the cost of the nodes, which CI has no room for. The held-out check catches these points and their arcs are left out and listed.
+     - The held-out check at tt_150C_1v80.
+   * - W5
+     - low
+     - The blend weight is ill-conditioned where the middle transition hardly moves between the anchors (68.5 against 68.9 ps). Forcing it to 0 or 1 changed the figures outside from 335 to 327 or 376.
+     - None, for the small effect measured.
+     - The held-out check.
+   * - W6
+     - low
+     - ``kiln misses`` matched a key as a substring, so a row for an arc stood for a capacitance miss on its pin, and ``kiln fit-check`` wanted another key for the same miss.
+     - Both match the whole first field of a row, and a capacitance miss has the key of its pin.
+     - ``miss_keys`` in ``src/main.rs``.
+   * - W7
+     - low
+     - ``spline_lookup`` fell back to bilinear lookup for the disable tables, whose load index has two points.
+     - A spline along an index of three points or more, straight along the other.
+     - ``spline_lookup_off_the_grid`` in ``src/table.rs``.

@@ -304,15 +304,40 @@ fn fit_linear(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64
     Ok(Fitted { value: spline_across(&nodes.voltages, &at_nodes, voltage), form: Form::Linear, residual: 0.0 })
 }
 
-/// Fits one entry: Log if every node value is positive, with the given form across supply, else
-/// Linear.
+/// Fits one entry. An entry that is not positive at every node is Linear. With the spline across
+/// supply, a positive entry is Linear where a spline in y predicts each inner supply node from the
+/// others better than one in ln y, and Log otherwise; with the alpha-power form it is Log.
 pub fn entry(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64, supply: Supply) -> Result<Fitted> {
     check(nodes, values, voltage, temperature)?;
-    if values.iter().flatten().all(|&y| y > 0.0) {
-        fit_log(nodes, values, voltage, temperature, supply)
-    } else {
-        fit_linear(nodes, values, voltage, temperature)
+    if !values.iter().flatten().all(|&y| y > 0.0) {
+        return fit_linear(nodes, values, voltage, temperature);
     }
+    // A delay at a long ramp can be positive at every node yet only a few ps at the highest
+    // supply, where ln y bends far more than y does; the spline is then drawn in y.
+    if supply == Supply::Spline && linear_predicts_better(nodes, values, temperature)? {
+        let residual = fit_log(nodes, values, voltage, temperature, Supply::AlphaPower).map(|fitted| fitted.residual).unwrap_or(0.0);
+        return Ok(Fitted { residual, ..fit_linear(nodes, values, voltage, temperature)? });
+    }
+    fit_log(nodes, values, voltage, temperature, supply)
+}
+
+/// Whether a spline in y predicts each inner supply node from the other nodes better than a spline
+/// in ln y does, summed over the inner nodes, at the target temperature.
+fn linear_predicts_better(nodes: &Nodes, values: &[Vec<f64>], temperature: f64) -> Result<bool> {
+    let logs = at_temperature(nodes, values, temperature, f64::ln)?;
+    let linear = at_temperature(nodes, values, temperature, |y| y)?;
+    let mut order: Vec<usize> = (0..nodes.voltages.len()).collect();
+    order.sort_by(|&a, &b| nodes.voltages[a].total_cmp(&nodes.voltages[b]));
+    let (mut log_error, mut linear_error) = (0.0, 0.0);
+    for &left_out in &order[1..order.len() - 1] {
+        let kept: Vec<usize> = order.iter().copied().filter(|&i| i != left_out).collect();
+        let supplies: Vec<f64> = kept.iter().map(|&i| nodes.voltages[i]).collect();
+        let at = nodes.voltages[left_out];
+        let truth = linear[left_out];
+        log_error += (spline(&supplies, &kept.iter().map(|&i| logs[i]).collect::<Vec<_>>(), at).exp() - truth).abs();
+        linear_error += (spline(&supplies, &kept.iter().map(|&i| linear[i]).collect::<Vec<_>>(), at) - truth).abs();
+    }
+    Ok(linear_error < log_error)
 }
 
 /// Fits one entry in y whatever its sign (pin capacitance).
@@ -504,6 +529,27 @@ mod tests {
         let fitted = entry_in_y(&n, &values, 1.60, 85.0).unwrap();
         assert_eq!(fitted.form, Form::Linear);
         assert_eq!(fitted.residual, 0.0);
+    }
+
+    #[test]
+    fn spline_form_chosen_by_the_inner_nodes() {
+        // an alpha-power entry is predicted better in ln y, one linear in supply better in y,
+        // though it is positive at every node
+        let n = nodes();
+        let curved = table(&n, alpha_power);
+        assert_eq!(entry(&n, &curved, 1.60, 85.0, Supply::Spline).unwrap().form, Form::Log);
+        let straight = table(&n, |v, t| 0.2 - 0.1 * v + 1e-5 * (t - 25.0));
+        let fitted = entry(&n, &straight, 1.80, 100.0, Supply::Spline).unwrap();
+        assert_eq!(fitted.form, Form::Linear);
+        assert!((fitted.value - (0.2 - 0.18 + 75e-5)).abs() < 1e-12, "{}", fitted.value);
+        // the alpha-power form keeps ln y
+        assert_eq!(entry(&n, &straight, 1.80, 100.0, Supply::AlphaPower).unwrap().form, Form::Log);
+
+        // a delay at a long ramp falling from 80 ps at 1.70 V to 4 ps at 1.95 V, positive at every
+        // node, is within 2 ps at 1.80 V
+        let falling = table(&n, |v, _| 0.080 - 0.304 * (v - 1.70));
+        let fitted = entry(&n, &falling, 1.80, 25.0, Supply::Spline).unwrap();
+        assert!((fitted.value - 0.0496).abs() < 0.002, "{}", fitted.value);
     }
 
     #[test]

@@ -500,7 +500,7 @@ fn run(cli: Cli) -> Result<()> {
             let misses = Miss::parse_list(&text, &path.display().to_string())?;
             if let Some(pending) = pending {
                 let listed = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
-                let unlisted: Vec<&Miss> = misses.iter().filter(|miss| !listed.contains(&miss_key(miss))).collect();
+                let unlisted: Vec<&Miss> = misses.iter().filter(|miss| !listed_key(&listed, &miss_key(miss))).collect();
                 if !unlisted.is_empty() {
                     bail!("{} misses have no row in {}; the first wants the key {}", unlisted.len(), pending.display(), miss_key(unlisted[0]));
                 }
@@ -604,8 +604,8 @@ fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path
         for point in points.iter().filter(|p| p.outside) {
             // an arc left out and listed by name is no longer in the written library
             let miss = Miss { cell: outcome.cell.clone(), arc: point.label.clone(), corner: outcome.corner.clone(), what: String::new() };
-            let key = if point.figure.ends_with("capacitance") { format!("kiln:miss:{}/{}", outcome.cell, outcome.corner) } else { miss_key(&miss) };
-            if listed.lines().any(|line| line.split_whitespace().next() == Some(key.as_str())) {
+            let key = miss_key(&miss);
+            if listed_key(listed, &key) {
                 left_out += 1;
             } else {
                 outside.push((outcome, point, key));
@@ -631,6 +631,11 @@ fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path
 /// The key of a miss in the list of unmet figures: kiln:miss:CELL/CORNER/ARC.
 fn miss_key(miss: &Miss) -> String {
     format!("kiln:miss:{}/{}/{}", miss.cell, miss.corner, miss.arc.split(" when ").collect::<Vec<_>>().join("@"))
+}
+
+/// Whether a list of unmet figures has a row whose key is exactly this one.
+fn listed_key(listed: &str, key: &str) -> bool {
+    listed.lines().any(|line| line.split_whitespace().next() == Some(key))
 }
 
 /// Configuration, commit and date of this run, for reports.
@@ -680,5 +685,11 @@ mod tests {
         assert_eq!(miss_key(&read(&miss.line())), "kiln:miss:sky130_fd_sc_hdll__a21oi_2/ss_n40C_1v44/B1->Y@!A1&A2");
         assert_eq!(miss_key(&read("cell  A->Y  tt  what")), "kiln:miss:cell/tt/A->Y");
         assert_eq!(miss_key(&read("cell  A->X:negative_unate  tt  what")), "kiln:miss:cell/tt/A->X:negative_unate");
+
+        // a row matches its whole key only, so the row of an arc does not stand for its pin
+        let listed = "kiln:miss:cell/tt/A->Y  reason\nother  row\n";
+        assert!(listed_key(listed, "kiln:miss:cell/tt/A->Y"));
+        assert!(!listed_key(listed, "kiln:miss:cell/tt/A"));
+        assert!(!listed_key(listed, "kiln:miss:cell/tt/A->Y when B"));
     }
 }

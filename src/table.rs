@@ -54,13 +54,17 @@ impl Table {
     /// The fit uses it to carry a node-grid table to the refined grid, where bilinear lookup of the
     /// coarse grid errs by several percent.
     pub fn spline_lookup(&self, slew: f64, load: f64) -> f64 {
-        if self.index_1.len() < 3 || self.index_2.len() < 3 {
-            return self.lookup(slew, load);
-        }
-        let column: Vec<f64> = (0..self.index_1.len())
-            .map(|row| crate::fit::spline(&self.index_2, &self.values[row * self.index_2.len()..(row + 1) * self.index_2.len()], load))
-            .collect();
-        crate::fit::spline(&self.index_1, &column, slew)
+        // an index of one or two points (the loads of a disable table) is interpolated linearly
+        let along = |axis: &[f64], values: &[f64], x: f64| -> f64 {
+            if axis.len() >= 3 {
+                return crate::fit::spline(axis, values, x);
+            }
+            let (low, t) = interval(axis, x);
+            let high = (low + 1).min(axis.len() - 1);
+            values[low] * (1.0 - t) + values[high] * t
+        };
+        let column: Vec<f64> = (0..self.index_1.len()).map(|row| along(&self.index_2, &self.values[row * self.index_2.len()..(row + 1) * self.index_2.len()], load)).collect();
+        along(&self.index_1, &column, slew)
     }
 }
 
@@ -211,6 +215,13 @@ mod tests {
         let table = Table::new(slews, loads, values).unwrap();
         let (s, l) = (0.12, 0.004);
         assert!((table.spline_lookup(s, l) - bend(s, l)).abs() < 0.5 * (table.lookup(s, l) - bend(s, l)).abs());
+
+        // two loads, as a disable table has: a spline along slew, straight along load
+        let values: Vec<f64> = [0.01, 0.05, 0.2, 0.5, 1.0].iter().flat_map(|&s| [0.0005, 0.03].map(move |l| bend(s, l))).collect();
+        let table = Table::new(vec![0.01, 0.05, 0.2, 0.5, 1.0], vec![0.0005, 0.03], values).unwrap();
+        let straight = |s: f64| table.spline_lookup(s, 0.0005) + (table.spline_lookup(s, 0.03) - table.spline_lookup(s, 0.0005)) * 0.5;
+        assert!((table.spline_lookup(0.12, 0.01525) - straight(0.12)).abs() < 1e-12);
+        assert!((table.spline_lookup(0.12, 0.0005) - bend(0.12, 0.0005)).abs() < 0.5 * (table.lookup(0.12, 0.0005) - bend(0.12, 0.0005)).abs());
     }
 
     #[test]

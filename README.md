@@ -8,7 +8,7 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Set parameters.** A configuration such as `configs/hdll.toml` is TOML whose tables come in the order of the slides. Operating conditions (process, voltage, temperature) come first, then the named supplies and the association of pins with supplies, then templates, cells and user arcs. Thresholds, slew derate, units and index grids are not written in the configuration. They are read from the header of the kit's shipped Liberty, so hdll keeps its `slew_derate_from_library` of 0.75 and hd its 1.0.
 
-**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, every table starts on the kit's own grid of that cell at that corner. Each output edge of each arc is a table pair (`cell_rise` with `rise_transition`, `cell_fall` with `fall_transition`) that is refined on its own grid. Kiln simulates the centre of every grid cell of a pair and compares it with bilinear interpolation of the pair's tables, as OpenSTA looks them up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to that pair's index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike, and only that pair's instances are simulated at the new points. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. The check runs at every direct corner on that corner's own grid. In the release set (`configs/full`) the tt grids are also checked at the slowest fit node (1.20 V, -40 C), so that fitted corners keep their margin. The written grids are what each pair needed: hdll a21oi_2 at tt_025C_1v80 ends with pairs from 10 by 10 to 18 by 18 where one grid for the cell grew to 19 by 19, and inv_1 at 19 by 18 for its falling output (the refinement lines that `kiln run` prints).
+**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, every table starts on the kit's own grid of that cell at that corner. Each output edge of each arc is a table pair (`cell_rise` with `rise_transition`, `cell_fall` with `fall_transition`) that is refined on its own grid. Kiln simulates the centre of every grid cell of a pair and compares it with bilinear interpolation of the pair's tables, as OpenSTA looks them up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to that pair's index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike, and only that pair's instances are simulated at the new points. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. The check runs at every direct corner on that corner's own grid. The header corner (tt_025C_1v80) anchors the fit, so its grid is the kit's tt grid extended in slew by the ss_n40C_1v44 kit slews above 1.5 ns (up to 5 ns), and it is refined at the slowest fit node (1.20 V, -40 C) as well, so that both anchors of the fit keep the same margin on one grid. The written grids are what each pair needed: hdll a21oi_2 at tt_025C_1v80 ends with pairs from 10 by 10 to 18 by 18 where one grid for the cell grew to 19 by 19, and inv_1 at 19 by 18 for its falling output (the refinement lines that `kiln run` prints).
 
 **Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names, keeping `m`, `w`, `l`, `mult`, `sa`, `sb` and `sd` and dropping the CDL-only `topography`, `area` and `perim`. The device models are loaded once per ngspice process through `libs.tech/combined/sky130.lib.spice`, because loading them costs several seconds. Every run folder gets the kit's start-up file (`libs.tech/combined/spinit`) as `.spiceinit`, which sets `ngbehavior=hsa`, with `set num_threads=1` added. Without the start-up file the same decks gave hdll rising arcs at ss_n40C_1v44 about 9% faster than signoff's ngspice runs. ngspice ignores `OMP_NUM_THREADS`, and without `num_threads` two runs sharing two cores each took eight times as long as one alone.
 
@@ -32,9 +32,15 @@ The figures are measured as follows.
 
 The three-state ebufn_2 takes its arcs from the kit's `function` and `three_state` of Z: A to Z when the driver is on (`!TE_B`), and from TE_B one `three_state_enable` group (cell_rise from A high, cell_fall from A low), a `three_state_disable_rise` group (0 to off, when `!A`) and a `three_state_disable_fall` group (1 to off, when `A`). The disabled capacitance of Z is measured first at each condition, written as the pin's `capacitance` and taken off every load index of Z, so the first index of the kit grid (0.5 fF plus the kit's pin capacitance) leaves 0.43 fF (hd) and 0.47 fF (hdll) outside the cell at tt_025C_1v80. The disable delay from 1 to off steps with slew wherever the driver's current hovers near 10% as the TE_B ramp ends, so that group misses its between-point check and is left out of every library (design review E1).
 
+**Fit.** Supply and temperature corners that the kit does not ship are fitted from fifteen direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25 and 125 C. Each node is simulated on the node grid, the header corner's kit grid with the ss slews added above its last (9 slews by 7 loads for a21oi_2), with no refinement and all nodes of a cell in one set of decks. For each table entry, a quadratic in ln y against temperature is fitted at every supply node and evaluated at the target temperature, and a natural cubic spline in ln y through the five supply nodes gives the target supply. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way. The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error. On hdll inv_1, whose fitted node-grid tables were compared with direct runs at the four fitted corners on the same points, the alpha-power form left 14, 23, 6 and 7 of 252 entries outside 5% or 2 ps at tt_n20C_1v30, tt_085C_1v60, tt_100C_1v80 and tt_150C_1v80, and the spline 0, 2, 3 and 7, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
+
+A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along each index, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. `kiln fit CONFIG` is not a command of its own: `kiln write` writes every fitted corner from the cache in a few seconds with no simulation. A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner.
+
+A corner with `held_out = true` is simulated directly at the refinement centres of the header corner's grid, every pass of them, which lie off the node grid, with every state of each arc, and at the capacitance point. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of every fitted corner. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, and the ngspice seconds of the nodes and held-out runs) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
+
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
-At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, inv_1 and nand2_1 in both libraries at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44. CI builds a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2, and `make full` builds the release set. The voltage and temperature fit and its four corners (tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30, tt_150C_1v80) are not built yet, and neither are the temperature inversion study, the twin report or the Magic-extracted cells. `signoff/pending` lists each part that is not built, with its reason.
+At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, inv_1 and nand2_1 in both libraries (and buf_1 in hd) at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44, and writes the four fitted corners tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30 and tt_150C_1v80 from the fit. CI builds a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2 of hdll and inv_1, nand2_1 and buf_1 of hd, with held-out runs at tt_n20C_1v30 and tt_150C_1v80, and `make full` builds the release set with held-out runs at all four fitted corners. hd a21oi_2, buf_8 and ebufn_2 were cut from the CI sample, because with the fit the sample of both libraries came to about 12,700 s of ngspice as each run recorded it while sharing the cores, past the 45-minute budget on two cores. The temperature inversion study, the twin report and the Magic-extracted cells are not built yet. `signoff/pending` lists each part that is not built, with its reason.
 
 ## Results
 
@@ -74,9 +80,9 @@ Everything generated goes under `build/`, which git ignores. Kiln runs one ngspi
 
 `signoff` judges what Kiln has just written. It reads every Liberty file with OpenSTA and Yosys, simulates delays and slews again in ngspice on and between grid points, and compares the tables with the kit's own. It is configured in `signoff/hdll.toml` and `signoff/hd.toml`, and `make test` runs each of them whole. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and lets CI pass, but it only says that everything that failed stands in `signoff/pending`.
 
-Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2, run under the name `hdll-ci`), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1) under the name `hdll-full`, so that a pending row can name either. The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, so the fitted corners are left out and listed in `signoff/pending`. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
+Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2, run under the name `hdll-ci`; hd's is inv_1, nand2_1 and buf_1), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1) under the name `hdll-full`, so that a pending row can name either. The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, and all six corners have one. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
 
-signoff loads an output with the full load index. For the three-state Z of ebufn_2, whose index counts the pin's own capacitance as OpenSTA does (design review R2), its delay and slew items therefore run on a load 2.4 to 3.0 fF heavier than Kiln's, and many fail, with Kiln's entries 5% to 55% below. They stand in `signoff/pending` under a row whose reason starts with 'tool:'. For each failing item, Kiln's table looked up at signoff's load plus Z's capacitance lies within 3.5% (hd) and 5.5% (hdll) of signoff's figure. In their place, `kiln three-state` (`make three-state`, run by `make test` before signoff) holds every delay and transition table of ebufn_2 to 5% or 2 ps against direct runs from its own template (`templates/gate.sp`) at every grid point and every grid-cell centre, with the external load equal to the index less Z's written capacitance. It also times each written disable edge again with Z pulled to the other rail through 1 kohm, at the last slew and first load of its table, within 25%, and compares Z's capacitance with the small-signal admittance of Z with TE_B high, averaged over 37 biases and both levels of A, within 25%. Both bounds catch a factor of 2. A group that Kiln did not write passes the gate only where Kiln's own miss list names it. Its report goes to `build/three_state/`.
+signoff loads an output with the full load index. For the three-state Z of ebufn_2, whose index counts the pin's own capacitance as OpenSTA does (design review R2), its delay and slew items therefore run on a load 2.4 to 3.0 fF heavier than Kiln's, and many fail, with Kiln's entries 5% to 55% below. They stand in `signoff/pending` under a row whose reason starts with 'tool:'. For each failing item, Kiln's table looked up at signoff's load plus Z's capacitance lies within 3.5% (hd) and 5.5% (hdll) of signoff's figure. The same items fail alike at the fitted corners. In their place, `kiln three-state` (`make three-state`, run by `make test` before signoff) holds, at the direct corners of hdll, every delay and transition table of ebufn_2 to 5% or 2 ps against direct runs from its own template (`templates/gate.sp`) at every grid point and every grid-cell centre, with the external load equal to the index less Z's written capacitance. It also times each written disable edge again with Z pulled to the other rail through 1 kohm, at the last slew and first load of its table, within 25%, and compares Z's capacitance with the small-signal admittance of Z with TE_B high, averaged over 37 biases and both levels of A, within 25%. Both bounds catch a factor of 2. A group that Kiln did not write passes the gate only where Kiln's own miss list names it. Its report goes to `build/three_state/`.
 
 The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a copy of the project.
 
@@ -86,6 +92,9 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `kelvin_temperature` | Liberty writer | `liberty:tt_025C_1v80/conditions` (298.15 written for 25) |
 | `hd_netlist_for_hdll` | netlist loading: hd a21oi_2 simulated for hdll a21oi_2, rebuilt at tt_025C_1v80 alone (`tests/cases/faults/hdll_tt.toml`) | `arcs`, on the tables of hdll a21oi_2 against signoff's runs of the hdll netlist |
 | `ebufn2_table_off` | Liberty writer: the four entries around one interior grid cell of the A to Z `cell_rise` of ebufn_2 written 8% high | `kiln three-state configs/hdll.toml`, which must print `A->Z cell_rise misses` |
+| `tempco_sign_flipped` | fit: the temperature coefficient q enters the quadratic with its sign flipped, written again from the cache | `arcs`, at the fitted corners |
+| `tempco_sign_flipped_held_out` | the same patch | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
+| `correction_sign_flipped` | fit: the header corner's interpolation error enters the correction with its sign flipped, which changes no entry on the node grid | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
 
 ## Commands
 
@@ -94,8 +103,9 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `make` | builds `build/target/release/kiln` |
 | `make run` | builds Kiln and runs `kiln run configs/hdll.toml` |
 | `make liberty` | runs Kiln on `configs/hdll.toml` and `configs/hd.toml` |
-| `make test` | `cargo test --release`, `make liberty`, `make misses`, `make mapping`, `make three-state`, `make signoff`, `make reports`, then prints `signoff/pending` |
-| `make three-state` | `kiln three-state` on both libraries |
+| `make test` | `cargo test --release`, `make liberty`, `make misses`, `make mapping`, `make three-state`, `make fit-check`, `make signoff`, `make reports`, then prints `signoff/pending` |
+| `make three-state` | `kiln three-state` on hdll, whose CI sample holds ebufn_2 |
+| `make fit-check` | `kiln fit-check` on both libraries |
 | `make misses` | `kiln misses` on both libraries, which fails when a miss has no row in `signoff/pending` |
 | `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`) |
 | `make reports` | `kiln compare` on both libraries |
@@ -109,6 +119,7 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `kiln write CONFIG` | writes Liberty from the cache with no simulation |
 | `kiln misses CONFIG [--pending FILE]` | prints the cells, arcs and corners that miss, with their measured error, and checks that each stands in FILE as `kiln:miss:CELL/CORNER/ARC` |
 | `kiln compare CONFIG --signoff DIR [--reports DIR]` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables, by table kind and by cell (each timing type of a three-state cell apart, and the median with and without it), with the arcs compared, Kiln's disable tables against the kit's, and the ngspice seconds of each cell and corner |
+| `kiln fit-check CONFIG --pending FILE [--reports DIR]` | the held-out check of every fitted corner with `held_out = true`, from the cache, and the fit report `reports/fit_<configuration>.md`; fails on a figure outside its bound whose arc is not listed in FILE, and where no corner is held out |
 | `kiln three-state CONFIG...` | the gating check of ebufn_2 in the written libraries of each configuration, its disable check and its capacitance check, against direct runs; fails on any miss and on anything that cannot run |
 | `kiln inversion CONFIG` | the temperature inversion study (not built yet) |
 
