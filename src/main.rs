@@ -297,6 +297,7 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
     let mut fits = Vec::new();
     if fitting {
         let header = &flow.config.library.header_corner;
+        let started = std::time::Instant::now();
         let mut records = Vec::new();
         for plan in &plans {
             let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).context("the header corner was not characterised")?;
@@ -307,6 +308,8 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
                 fits.push(FitOutcome { cell: plan.config.name.clone(), corner: target.name.clone(), summary, held_out: None, alpha_power: None });
             }
         }
+
+        println!("fitted {} corners of {} cells in {:.2} s, with no simulation", fitted.len(), plans.len(), started.elapsed().as_secs_f64());
 
         // direct runs at the held-out corners, at points the fit never used
         let targets: Vec<&config::OperatingCondition> = fitted.iter().copied().filter(|c| c.held_out).collect();
@@ -508,15 +511,19 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Compare { config, signoff, reports } => {
             let flow = set_up(config, &cli.build)?;
-            let corners: Vec<String> = flow
-                .config
-                .operating_conditions
-                .iter()
-                .filter(|c| flow.kit.ships(&c.name))
-                .map(|c| c.name.clone())
-                .collect();
+            // a fitted corner that the kit ships is compared where signoff compared it
+            let mut notes: Vec<String> = flow.plans.iter().flat_map(|plan| plan.notes.iter().cloned()).collect();
+            let mut corners: Vec<String> = Vec::new();
+            for corner in flow.config.operating_conditions.iter().filter(|c| flow.kit.ships(&c.name)) {
+                let reference = signoff.join("models").join(format!("reference.{}.csv", corner.name));
+                let entries = std::fs::read_to_string(&reference).map(|text| text.lines().skip(1).any(|line| !line.trim().is_empty())).unwrap_or(false);
+                if corner.method == Method::Fit && !entries {
+                    notes.push(format!("signoff compared no table at the fitted corner {}, so it has no section here; signoff's log gives its reason", corner.name));
+                    continue;
+                }
+                corners.push(corner.name.clone());
+            }
             let run = run_name(config);
-            let notes: Vec<String> = flow.plans.iter().flat_map(|plan| plan.notes.iter().cloned()).collect();
             let times_file = times_path(&flow);
             let times_text = std::fs::read_to_string(&times_file).with_context(|| format!("no ngspice times at {}; run kiln run first", times_file.display()))?;
             let times = report::read_times(&times_text, &times_file.display().to_string())?;

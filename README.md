@@ -34,7 +34,7 @@ The three-state ebufn_2 takes its arcs from the kit's `function` and `three_stat
 
 **Fit.** Supply and temperature corners that the kit does not ship are fitted from fifteen direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25 and 125 C. Each node is simulated on the node grid, the header corner's kit grid with the ss slews added above its last (9 slews by 7 loads for a21oi_2), with no refinement and all nodes of a cell in one set of decks. For each table entry, a quadratic in ln y against temperature is fitted at every supply node and evaluated at the target temperature, and a natural cubic spline in ln y through the five supply nodes gives the target supply. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way. The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error. On hdll inv_1, whose fitted node-grid tables were compared with direct runs at the four fitted corners on the same points, the alpha-power form left 14, 23, 6 and 7 of 252 entries outside 5% or 2 ps at tt_n20C_1v30, tt_085C_1v60, tt_100C_1v80 and tt_150C_1v80, and the spline 0, 2, 3 and 7, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
 
-A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along each index, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. `kiln fit CONFIG` is not a command of its own: `kiln write` writes every fitted corner from the cache in a few seconds with no simulation. A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner.
+A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along each index, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner.
 
 A corner with `held_out = true` is simulated directly at the refinement centres of the header corner's grid, every pass of them, which lie off the node grid, with every state of each arc, and at the capacitance point. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of every fitted corner. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, and the ngspice seconds of the nodes and held-out runs) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
 
@@ -44,18 +44,29 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, 
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` in the clean CI run of commit 8b2a278 on 2026-12-20 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from `make full` on the same day (`reports/full/`), whose Kiln runs were made at commit aa95106 and whose signoff runs and reports at commit 9cd072a. Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit 9fb31de on 2026-12-20 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the steps of `make full` on the same day (`reports/full/`), whose Kiln runs were made at commit 3cf167d and whose libraries, signoff runs and reports at commit 9fb31de with the change that followed it. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it (the hd CI sample; in the release set signoff compared no table there and said so in its notes). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
-| library | cells | tt_025C_1v80 | ss_n40C_1v44 |
-|---|---|---|---|
-| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 10.9% (10.0%) | 15.0% (14.2%) |
-| sky130_fd_sc_hd | CI sample | 8.1% (7.5%) | 17.5% (17.1%) |
-| sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 14.0% (13.5%) | 19.6% (19.0%) |
-| sky130_fd_sc_hd | release set | 10.4% (10.2%) | 19.1% (19.0%) |
+| library | cells | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 (fitted) |
+|---|---|---|---|---|
+| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 11.1% | 15.0% | not shipped |
+| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 6.3% | 18.3% | 6.5% |
+| sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 14.0% (13.4%) | 19.6% (19.0%) | not shipped |
+| sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.6% (10.4%) | 19.1% (19.0%) | not compared |
 
-Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, whose rise transition still misses between grid points by 5.4% and 4.84 ps after two passes. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
+Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out twelve arcs of mux2_1 at tt_025C_1v80, which miss between grid points after two passes now that the header grid reaches 5 ns of slew (before the extension two did). They stand in `signoff/pending`, and the other arcs of the same pins are written.
 
-The release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920. Timed as whole processes in one sitting on two cores, with a fresh cache for each of two runs, hdll a21oi_2 at ss_n40C_1v44 alone took a median of 95 s of CPU against 193 s for commit 1fd3d45, a ratio of 0.50 (0.43 to 0.57), and 83 s of wall time against 192 s.
+The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, commit 9fb31de on 2026-12-20), compare with direct runs as follows. At tt_n20C_1v30, 9 of 14,688 hdll figures and 78 of 4,924 hd figures lie outside 5% or 2 ps, the worst hdll one 6.6% and 2.6 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8, and their arcs are left out of that corner and listed: in hdll a21oi_2 B1 to Y when A1&!A2, inv_1, buf_8 and ebufn_2 A to Z, in hd both arcs of nand2_1. At tt_150C_1v80, which is model extrapolation, 352 hdll and 231 hd figures lie outside, nearly all delays at input ramps of 3 to 4.6 ns, where the delay is a few ps against a ramp of several ns and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Every arc of hdll a21oi_2, inv_1 and nand2_1 is left out there, so those cells stand in that file with their function and no timing groups, and the library still maps. hd inv_1 misses between grid points at tt_025C_1v80 (`cell_fall` at 2.18 ns, 6.0% and 2.21 ps after two passes), so its arc is left out there and at every fitted corner. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover and one, hdll nand2_1 B to Y when A `cell_fall` at tt_100C_1v80 (-9.6%), which is left out through a `[[miss]]` entry. The kit ships hd tt_100C_1v80, against which the fitted corner of the hd CI sample has a median error of 6.5% (signoff's reference check). In the CI run of that commit the fit nodes cost 415 s (hdll) and 251 s (hd) of ngspice and the held-out runs 315 s and 243 s, as the runs recorded them while sharing two cores.
+
+The release run held out all four fitted corners for the whole release set (`reports/full/fit_hdll.md` and `reports/full/fit_hd.md`; Kiln runs with the binary of commit 3cf167d on six cores, fits and reports at commit 9fb31de with the change that followed it). Figures outside 5% or 2 ps, of 26,184 in hdll and 36,676 in hd at each corner:
+
+| library | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 (extrapolation) |
+|---|---|---|---|---|
+| sky130_fd_sc_hdll | 158 | 49 | 7 | 469 |
+| sky130_fd_sc_hd | 989 | 292 | 469 | 1,751 |
+
+Every arc with a figure outside is left out of that corner and stands in `signoff/pending`, 170 rows for both sets. The release run's fit nodes and held-out runs cost 6,718 s (hdll) and 10,713 s (hd) of ngspice as the runs recorded them, with the two libraries sharing six cores; the node decks of mux2_1 and xor2_1 ran 1,300 to 2,300 s each as one deck, which set the length of the run.
+
+Before the fit, the release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920. Timed as whole processes in one sitting on two cores, with a fresh cache for each of two runs, hdll a21oi_2 at ss_n40C_1v44 alone took a median of 95 s of CPU against 193 s for commit 1fd3d45, a ratio of 0.50 (0.43 to 0.57), and 83 s of wall time against 192 s.
 
 ## Getting started
 
@@ -140,4 +151,4 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 
 ## CI time
 
-On 2026-12-20, `.ci/run` on a clean clone of commit 8b2a278 beside the shared folder, with an empty HOME and under `taskset -c 0,1`, took 26 min 8 s and passed, lock check included. Within it, the two Kiln runs printed 986 s (hdll) and 1,438 s (hd) of ngspice time while sharing the two cores, `kiln three-state` ran 2,469 jobs in 20 decks, and signoff's four fault copies took 407 s. Other builds shared the machine during the first minutes of that run, so the figure is an upper bound. ebufn_2, its gating check and its fault added about 5 minutes to the run of the four other cells (20 min 41 s at commit 630c802). The same run on a clean clone of commit f7e4648, whose changes after 8b2a278 are a refactoring, tests and this file, took 28 min 15 s and passed, with 985 s and 1,539 s of Kiln's ngspice and 525 s of fault copies. The budget is 45 minutes on two cores, and CI must end within 60.
+On 2026-12-20, `.ci/run` on a clean clone of commit 9fb31de beside the shared folder, with an empty HOME and under `taskset -c 0,1`, took 44 min 13 s and passed, lock check included. Within it, the two Kiln runs printed 2,557 s (hdll) and 1,368 s (hd) of ngspice time while sharing the two cores (fit nodes and held-out runs included), `kiln three-state` ran 1,743 jobs in 11 decks, and signoff's seven fault copies took 913 s, most of it the hd-netlist fault, which simulates hdll a21oi_2 again at tt_025C_1v80 with its refinement at the slowest node. Other runs used cores 2 to 7 during its first half. The budget is 45 minutes on two cores, and CI must end within 60. Before the fit, the same run took 26 min 33 s at commit 20637d0 with hd a21oi_2, buf_8 and ebufn_2 in the sample.

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hd at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hd.toml, commit 3cf167d, 2026-12-20). Each fitted corner is written from the fit nodes and the header corner with no simulation. A held-out corner is simulated directly at the refinement centres of the header corner's grid, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF.
+Made by `kiln fit-check` (configuration configs/hd.toml, commit 9fb31de, 2026-12-20). Each fitted corner is written from the fit nodes and the header corner with no simulation. A held-out corner is simulated directly at the refinement centres of the header corner's grid, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF.
 
 Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -88,10 +88,10 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hd__buf_1 | tt fit nodes | 1890 | 129 |
-| sky130_fd_sc_hd__inv_1 | tt fit nodes | 1890 | 107 |
-| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 3780 | 177 |
-| sky130_fd_sc_hd__inv_1 | tt held out | 2428 | 111 |
-| sky130_fd_sc_hd__nand2_1 | tt held out | 3920 | 183 |
-| sky130_fd_sc_hd__buf_1 | tt held out | 1016 | 102 |
-| all | | 14924 | 809 |
+| sky130_fd_sc_hd__buf_1 | tt fit nodes | 1890 | 75 |
+| sky130_fd_sc_hd__inv_1 | tt fit nodes | 1890 | 55 |
+| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 3780 | 121 |
+| sky130_fd_sc_hd__inv_1 | tt held out | 2428 | 54 |
+| sky130_fd_sc_hd__nand2_1 | tt held out | 3920 | 135 |
+| sky130_fd_sc_hd__buf_1 | tt held out | 1016 | 54 |
+| all | | 14924 | 494 |

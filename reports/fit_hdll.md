@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hdll.toml, commit 3cf167d, 2026-12-20). Each fitted corner is written from the fit nodes and the header corner with no simulation. A held-out corner is simulated directly at the refinement centres of the header corner's grid, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF.
+Made by `kiln fit-check` (configuration configs/hdll.toml, commit 9fb31de, 2026-12-20). Each fitted corner is written from the fit nodes and the header corner with no simulation. A held-out corner is simulated directly at the refinement centres of the header corner's grid, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF.
 
 Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -98,14 +98,14 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 9450 | 398 |
-| sky130_fd_sc_hdll__buf_8 | tt fit nodes | 1890 | 133 |
-| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 4320 | 398 |
-| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 1890 | 44 |
-| sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 3780 | 161 |
-| sky130_fd_sc_hdll__a21oi_2 | tt held out | 6696 | 169 |
-| sky130_fd_sc_hdll__inv_1 | tt held out | 2164 | 50 |
-| sky130_fd_sc_hdll__nand2_1 | tt held out | 3384 | 79 |
-| sky130_fd_sc_hdll__buf_8 | tt held out | 916 | 35 |
-| sky130_fd_sc_hdll__ebufn_2 | tt held out | 1636 | 109 |
-| all | | 36126 | 1576 |
+| sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 9450 | 201 |
+| sky130_fd_sc_hdll__buf_8 | tt fit nodes | 1890 | 28 |
+| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 4320 | 131 |
+| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 1890 | 16 |
+| sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 3780 | 39 |
+| sky130_fd_sc_hdll__a21oi_2 | tt held out | 6696 | 136 |
+| sky130_fd_sc_hdll__inv_1 | tt held out | 2164 | 30 |
+| sky130_fd_sc_hdll__nand2_1 | tt held out | 3384 | 51 |
+| sky130_fd_sc_hdll__buf_8 | tt held out | 916 | 20 |
+| sky130_fd_sc_hdll__ebufn_2 | tt held out | 1636 | 78 |
+| all | | 36126 | 730 |

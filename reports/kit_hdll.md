@@ -1,77 +1,77 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/hdll.toml` from signoff's reference tables in `build/signoff/hdll-ci` (configuration configs/hdll.toml, commit 8b2a278, 2026-12-20).
+Made by `kiln compare configs/hdll.toml` from signoff's reference tables in `build/signoff/hdll-ci` (configuration configs/hdll.toml, commit 9fb31de, 2026-12-20).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## tt_025C_1v80
 
 | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|
-| cell_fall | 2117 | 10.1% | +5.6% | +8612.1% | -128.8 ps |
-| cell_rise | 1501 | 17.4% | -17.4% | -44.2% | -235.0 ps |
-| fall_transition | 2117 | 6.2% | -3.0% | -44.0% | +145.4 ps |
-| rise_transition | 1501 | 17.8% | -17.8% | -48.5% | -423.5 ps |
-| all | 7236 | 10.9% | -5.3% | +8612.1% | -423.5 ps |
+| cell_fall | 2345 | 9.9% | +5.2% | +8614.0% | -128.8 ps |
+| cell_rise | 1856 | 16.9% | -16.9% | -44.2% | -235.0 ps |
+| fall_transition | 2345 | 6.3% | -2.9% | -44.0% | +145.4 ps |
+| rise_transition | 1856 | 17.5% | -17.5% | -48.5% | -423.5 ps |
+| all | 8402 | 11.1% | -5.9% | +8614.0% | -423.5 ps |
 
 Median of the error's size with and without the three-state cells:
 
 | cells | entries | median of the error's size |
 |---|---|---|
-| every cell | 7236 | 10.9% |
-| without sky130_fd_sc_hdll__ebufn_2 | 6524 | 10.0% |
+| every cell | 8402 | 11.1% |
+| without sky130_fd_sc_hdll__ebufn_2 | 7498 | 10.0% |
 
 Histogram of the error, all tables:
 
 | error | entries |
 |---|---|
-| below -50% | 2 |
-| -50% to -40% | 62 |
-| -40% to -30% | 300 |
-| -30% to -20% | 1145 |
-| -20% to -10% | 1448 |
-| -10% to 0% | 1723 |
-| 0% to 10% | 1662 |
-| 10% to 20% | 631 |
-| 20% to 30% | 123 |
-| 30% to 40% | 36 |
-| 40% to 50% | 19 |
-| above +50% | 85 |
+| below -50% | 3 |
+| -50% to -40% | 65 |
+| -40% to -30% | 330 |
+| -30% to -20% | 1382 |
+| -20% to -10% | 1766 |
+| -10% to 0% | 2002 |
+| 0% to 10% | 1884 |
+| 10% to 20% | 709 |
+| 20% to 30% | 107 |
+| 30% to 40% | 45 |
+| 40% to 50% | 23 |
+| above +50% | 86 |
 
 By cell, each timing type apart:
 
 | cell | timing type | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 1104 | 11.3% | +10.1% | +8612.1% | +96.0 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 619 | 21.1% | -21.1% | -42.2% | -227.0 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 1104 | 5.1% | -1.9% | -33.5% | +62.5 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 619 | 21.3% | -21.3% | -45.0% | -321.9 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3446 | 13.4% | -4.7% | +8612.1% | -321.9 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 100 | 17.3% | -17.3% | -29.7% | -128.8 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 100 | 18.2% | -18.2% | -29.6% | -235.0 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 100 | 22.5% | -22.5% | -41.4% | -75.7 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 100 | 29.4% | -29.4% | -48.5% | -423.5 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | all | 400 | 22.6% | -22.6% | -48.5% | -423.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 72 | 8.4% | -8.4% | -20.3% | -41.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 70 | 21.4% | -21.4% | -34.6% | -207.4 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 72 | 18.9% | -18.9% | -33.9% | -18.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 70 | 27.4% | -27.4% | -43.6% | -291.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 284 | 20.3% | -20.3% | -43.6% | -291.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 70 | 19.2% | -19.2% | -38.2% | -83.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 144 | 23.6% | -23.6% | -44.2% | -196.2 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 70 | 16.4% | -16.4% | -39.9% | -17.3 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 144 | 20.2% | -20.2% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 428 | 21.0% | -21.0% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__ebufn_2 | every | all | 712 | 20.5% | -20.5% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 306 | 4.3% | -0.1% | -76.7% | +37.7 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 240 | 6.3% | +3.2% | -26.8% | +93.3 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 306 | 4.0% | -4.0% | -44.0% | -29.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 240 | 6.8% | +0.4% | -36.9% | +153.4 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | all | 1092 | 5.3% | -1.0% | -76.7% | +153.4 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 465 | 9.3% | +7.6% | -19.7% | +98.8 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 328 | 4.6% | -4.6% | -30.6% | -64.2 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 465 | 7.6% | +0.5% | -29.9% | +145.4 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 328 | 4.1% | -4.1% | -37.8% | -34.0 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1586 | 7.0% | -0.9% | -37.8% | +145.4 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 1180 | 10.8% | +9.8% | +8614.0% | +96.0 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 752 | 20.6% | -20.6% | -42.2% | -227.0 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 1180 | 4.9% | -1.6% | -33.5% | +62.5 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 752 | 21.1% | -21.1% | -45.0% | -321.9 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3864 | 13.6% | -5.8% | +8614.0% | -321.9 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 120 | 17.2% | -17.2% | -29.7% | -128.8 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 130 | 18.2% | -18.2% | -29.6% | -235.0 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 120 | 22.0% | -22.0% | -41.4% | -75.7 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 130 | 29.8% | -29.8% | -48.5% | -423.5 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | all | 500 | 22.4% | -22.4% | -48.5% | -423.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 90 | 8.4% | -8.4% | -20.3% | -41.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 90 | 21.4% | -21.4% | -34.6% | -207.4 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 90 | 18.2% | -18.2% | -33.9% | -18.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 90 | 27.2% | -27.2% | -43.6% | -291.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 360 | 20.3% | -20.3% | -43.6% | -291.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 80 | 19.0% | -19.0% | -38.2% | -83.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 192 | 22.9% | -22.9% | -44.2% | -196.2 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 80 | 15.2% | -15.2% | -39.9% | -17.3 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 192 | 20.0% | -20.0% | -44.8% | -295.1 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 544 | 20.7% | -20.7% | -44.8% | -295.1 ps |
+| sky130_fd_sc_hdll__ebufn_2 | every | all | 904 | 20.5% | -20.5% | -44.8% | -295.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 357 | 4.8% | -1.2% | -76.7% | +37.7 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 272 | 6.5% | +3.7% | -26.8% | +93.3 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 357 | 4.7% | -4.7% | -44.0% | -29.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 272 | 7.1% | +1.0% | -36.9% | +153.4 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | all | 1258 | 5.8% | -1.5% | -76.7% | +153.4 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 518 | 9.2% | +8.0% | -19.7% | +98.8 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 420 | 3.2% | -3.2% | -30.6% | -64.2 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 518 | 7.9% | +1.3% | -29.9% | +145.4 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 420 | 3.0% | -3.0% | -37.8% | -34.0 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1876 | 6.3% | -0.7% | -37.8% | +145.4 ps |
 
 Arcs compared with the kit's tables:
 
@@ -168,7 +168,7 @@ signoff does not compare `three_state_disable` tables, so Kiln compares its own 
 | sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | TE_B-Z | cell_rise | 7 | 31.1% | -31.1% | -36.3% | -53.9 ps |
 | sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | TE_B-Z | cell_rise | 7 | 25.9% | -25.9% | -37.3% | -264.0 ps |
 
-Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its tt_025C_1v80 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0494 ns, load 0.04579 pF (1.8 V, 25 C): interpolation off by 5.5% and 2.11 ps.
+Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its tt_025C_1v80 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0494 ns, load 0.04579 pF (1.8 V, 25 C): interpolation off by 5.5% and 2.13 ps.
 
 Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its ss_n40C_1v44 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0974 ns, load 0.04878 pF (1.44 V, -40 C): interpolation off by 13.8% and 7.70 ps.
 
@@ -178,14 +178,24 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 4 | 3562 | 166 s | 68% |
-| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 4 | 3429 | 246 s | 73% |
-| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 3 | 1152 | 43 s | 20% |
-| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 4 | 1156 | 60 s | 16% |
-| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 3 | 1656 | 64 s | 34% |
-| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 3 | 1655 | 68 s | 44% |
-| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 2 | 398 | 29 s | 25% |
-| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 3 | 347 | 43 s | 16% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 4 | 789 | 137 s | 61% |
-| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 4 | 660 | 130 s | 52% |
-| all | | 34 | 14804 | 986 s | |
+| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 8 | 11114 | 679 s | 77% |
+| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 4 | 3429 | 134 s | 67% |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 7 | 3482 | 59 s | 26% |
+| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 4 | 1156 | 32 s | 15% |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 8 | 5524 | 99 s | 44% |
+| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 3 | 1655 | 33 s | 45% |
+| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 5 | 1568 | 48 s | 38% |
+| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 3 | 347 | 60 s | 19% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 8 | 2884 | 568 s | 74% |
+| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 4 | 660 | 116 s | 53% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 1 | 9450 | 201 s | 89% |
+| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 1 | 1890 | 28 s | 71% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 3 | 4320 | 131 s | 83% |
+| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 1 | 1890 | 16 s | 54% |
+| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 1 | 3780 | 39 s | 77% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 4 | 6696 | 136 s | 75% |
+| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 2164 | 30 s | 42% |
+| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 3384 | 51 s | 50% |
+| sky130_fd_sc_hdll__buf_8 | tt_held_out | 1 | 916 | 20 s | 65% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 4 | 1636 | 78 s | 64% |
+| all | | 76 | 67945 | 2557 s | |

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 9cd072a, 2026-12-20).
+Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 9fb31de, 2026-12-20).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## Notes
@@ -11,86 +11,86 @@ The error is Kiln's entry less the kit's, over the kit's, at the grid points tha
 
 | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|
-| cell_fall | 3617 | 12.1% | -1.1% | +8612.1% | -203.0 ps |
-| cell_rise | 2956 | 17.4% | -17.4% | -46.1% | -235.0 ps |
-| fall_transition | 3617 | 10.4% | -8.3% | -51.0% | -188.2 ps |
-| rise_transition | 2956 | 18.1% | -18.1% | -54.4% | -423.5 ps |
-| all | 13146 | 14.0% | -12.2% | +8612.1% | -423.5 ps |
+| cell_fall | 4022 | 12.0% | -2.1% | +8614.0% | -203.0 ps |
+| cell_rise | 3434 | 17.1% | -17.1% | -46.1% | -235.0 ps |
+| fall_transition | 4022 | 11.1% | -9.1% | -51.0% | -188.2 ps |
+| rise_transition | 3434 | 18.0% | -18.0% | -54.4% | -423.5 ps |
+| all | 14912 | 14.0% | -12.4% | +8614.0% | -423.5 ps |
 
 Median of the error's size with and without the three-state cells:
 
 | cells | entries | median of the error's size |
 |---|---|---|
-| every cell | 13146 | 14.0% |
-| without sky130_fd_sc_hdll__ebufn_2 | 12434 | 13.5% |
+| every cell | 14912 | 14.0% |
+| without sky130_fd_sc_hdll__ebufn_2 | 14008 | 13.4% |
 
 Histogram of the error, all tables:
 
 | error | entries |
 |---|---|
-| below -50% | 35 |
-| -50% to -40% | 210 |
-| -40% to -30% | 905 |
-| -30% to -20% | 2694 |
-| -20% to -10% | 3401 |
-| -10% to 0% | 2650 |
-| 0% to 10% | 2163 |
-| 10% to 20% | 817 |
-| 20% to 30% | 131 |
-| 30% to 40% | 36 |
-| 40% to 50% | 19 |
-| above +50% | 85 |
+| below -50% | 36 |
+| -50% to -40% | 219 |
+| -40% to -30% | 970 |
+| -30% to -20% | 3148 |
+| -20% to -10% | 3960 |
+| -10% to 0% | 3029 |
+| 0% to 10% | 2397 |
+| 10% to 20% | 882 |
+| 20% to 30% | 117 |
+| 30% to 40% | 45 |
+| 40% to 50% | 23 |
+| above +50% | 86 |
 
 By cell, each timing type apart:
 
 | cell | timing type | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 1130 | 11.5% | +10.6% | +8612.1% | +96.0 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 653 | 21.0% | -21.0% | -42.2% | -227.0 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 1130 | 5.1% | -1.9% | -33.5% | +62.5 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 653 | 21.1% | -21.1% | -45.0% | -321.9 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3566 | 13.5% | -4.9% | +8612.1% | -321.9 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 100 | 17.3% | -17.3% | -29.7% | -128.8 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 100 | 18.2% | -18.2% | -29.6% | -235.0 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 100 | 22.5% | -22.5% | -41.4% | -75.7 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 100 | 29.4% | -29.4% | -48.5% | -423.5 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | all | 400 | 22.6% | -22.6% | -48.5% | -423.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 72 | 8.4% | -8.4% | -20.3% | -41.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 70 | 21.4% | -21.4% | -34.6% | -207.4 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 72 | 18.9% | -18.9% | -33.9% | -18.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 70 | 27.4% | -27.4% | -43.6% | -291.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 284 | 20.3% | -20.3% | -43.6% | -291.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 70 | 19.2% | -19.2% | -38.2% | -83.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 144 | 23.6% | -23.6% | -44.2% | -196.2 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 70 | 16.4% | -16.4% | -39.9% | -17.3 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 144 | 20.2% | -20.2% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 428 | 21.0% | -21.0% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__ebufn_2 | every | all | 712 | 20.5% | -20.5% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 306 | 4.3% | -0.1% | -76.7% | +37.7 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 256 | 6.2% | +3.2% | -26.8% | +93.3 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 306 | 4.0% | -4.0% | -44.0% | -29.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 256 | 6.6% | +0.4% | -36.9% | +153.4 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | all | 1124 | 5.3% | -1.0% | -76.7% | +153.4 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | cell_fall | 481 | 23.7% | -23.7% | -38.2% | -203.0 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | cell_rise | 459 | 13.5% | -13.5% | -32.8% | -131.6 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | fall_transition | 481 | 19.0% | -19.0% | -42.9% | -32.6 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | rise_transition | 459 | 9.9% | -9.9% | -37.2% | +60.8 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | all | 1880 | 17.3% | -17.3% | -42.9% | -203.0 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 482 | 9.2% | +7.5% | -19.7% | +98.8 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 354 | 4.4% | -4.4% | -30.6% | -64.2 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 482 | 7.7% | +0.5% | -29.9% | +145.4 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 354 | 4.0% | -4.0% | -37.8% | -34.0 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1672 | 6.9% | -0.9% | -37.8% | +145.4 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | cell_fall | 556 | 9.7% | -9.7% | -37.4% | -79.3 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | cell_rise | 590 | 21.7% | -21.7% | -46.1% | -207.7 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | fall_transition | 556 | 17.1% | -17.1% | -51.0% | -188.2 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | rise_transition | 590 | 24.0% | -24.0% | -54.4% | -375.1 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | all | 2292 | 18.8% | -18.8% | -54.4% | -375.1 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | cell_fall | 420 | 12.7% | -1.3% | -33.6% | -136.2 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | cell_rise | 330 | 17.6% | -17.6% | -42.5% | -155.3 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | fall_transition | 420 | 11.8% | -7.7% | -45.0% | +71.5 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | rise_transition | 330 | 17.5% | -17.5% | -51.4% | -114.5 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | all | 1500 | 14.5% | -12.8% | -51.4% | -155.3 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 1180 | 10.8% | +9.8% | +8614.0% | +96.0 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 752 | 20.6% | -20.6% | -42.2% | -227.0 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 1180 | 4.9% | -1.6% | -33.5% | +62.5 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 752 | 21.1% | -21.1% | -45.0% | -321.9 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3864 | 13.6% | -5.8% | +8614.0% | -321.9 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 120 | 17.2% | -17.2% | -29.7% | -128.8 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 130 | 18.2% | -18.2% | -29.6% | -235.0 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 120 | 22.0% | -22.0% | -41.4% | -75.7 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 130 | 29.8% | -29.8% | -48.5% | -423.5 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | all | 500 | 22.4% | -22.4% | -48.5% | -423.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 90 | 8.4% | -8.4% | -20.3% | -41.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 90 | 21.4% | -21.4% | -34.6% | -207.4 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 90 | 18.2% | -18.2% | -33.9% | -18.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 90 | 27.2% | -27.2% | -43.6% | -291.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 360 | 20.3% | -20.3% | -43.6% | -291.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 80 | 19.0% | -19.0% | -38.2% | -83.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 192 | 22.9% | -22.9% | -44.2% | -196.2 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 80 | 15.2% | -15.2% | -39.9% | -17.3 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 192 | 20.0% | -20.0% | -44.8% | -295.1 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 544 | 20.7% | -20.7% | -44.8% | -295.1 ps |
+| sky130_fd_sc_hdll__ebufn_2 | every | all | 904 | 20.5% | -20.5% | -44.8% | -295.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 357 | 4.8% | -1.2% | -76.7% | +37.7 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 272 | 6.5% | +3.7% | -26.8% | +93.3 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 357 | 4.7% | -4.7% | -44.0% | -29.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 272 | 7.1% | +1.0% | -36.9% | +153.4 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | all | 1258 | 5.8% | -1.5% | -76.7% | +153.4 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | cell_fall | 542 | 23.9% | -23.9% | -38.2% | -203.0 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | cell_rise | 566 | 12.7% | -12.7% | -32.8% | -131.6 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | fall_transition | 542 | 19.5% | -19.5% | -42.9% | -32.6 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | rise_transition | 566 | 7.4% | -7.4% | -37.2% | +60.8 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | all | 2216 | 17.2% | -17.2% | -42.9% | -203.0 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 518 | 9.2% | +8.0% | -19.7% | +98.8 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 420 | 3.2% | -3.2% | -30.6% | -64.2 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 518 | 7.9% | +1.3% | -29.9% | +145.4 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 420 | 3.0% | -3.0% | -37.8% | -34.0 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1876 | 6.3% | -0.7% | -37.8% | +145.4 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | cell_fall | 651 | 9.6% | -9.4% | -37.4% | -79.3 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | cell_rise | 632 | 21.4% | -21.4% | -46.1% | -207.7 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | fall_transition | 651 | 16.5% | -16.5% | -51.0% | -188.2 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | rise_transition | 632 | 24.0% | -24.0% | -54.4% | -374.8 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | all | 2566 | 18.1% | -18.1% | -54.4% | -374.8 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | cell_fall | 484 | 13.1% | -2.5% | -33.6% | -136.2 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | cell_rise | 380 | 17.5% | -17.5% | -42.5% | -155.3 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | fall_transition | 484 | 12.8% | -8.8% | -45.0% | +71.5 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | rise_transition | 380 | 18.2% | -18.2% | -51.4% | -114.5 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | all | 1728 | 15.0% | -13.1% | -51.4% | -155.3 ps |
 
 Arcs compared with the kit's tables:
 
@@ -208,7 +208,7 @@ signoff does not compare `three_state_disable` tables, so Kiln compares its own 
 | sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | TE_B-Z | cell_rise | 7 | 31.1% | -31.1% | -36.3% | -53.9 ps |
 | sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | TE_B-Z | cell_rise | 7 | 25.9% | -25.9% | -37.3% | -264.0 ps |
 
-Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its tt_025C_1v80 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0494 ns, load 0.04579 pF (1.8 V, 25 C): interpolation off by 5.5% and 2.11 ps.
+Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its tt_025C_1v80 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0494 ns, load 0.04579 pF (1.8 V, 25 C): interpolation off by 5.5% and 2.13 ps.
 
 Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its ss_n40C_1v44 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0974 ns, load 0.04878 pF (1.44 V, -40 C): interpolation off by 13.8% and 7.70 ps.
 
@@ -218,20 +218,24 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 8 | 7440 | 697 s | 70% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 8 | 11114 | 730 s | 78% |
 | sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 4 | 3429 | 225 s | 68% |
-| sky130_fd_sc_hdll__mux2_1 | tt_025C_1v80 | 4 | 3712 | 738 s | 86% |
-| sky130_fd_sc_hdll__mux2_1 | ss_n40C_1v44 | 3 | 1606 | 370 s | 81% |
-| sky130_fd_sc_hdll__nand3_4 | tt_025C_1v80 | 7 | 4894 | 497 s | 57% |
-| sky130_fd_sc_hdll__nand3_4 | ss_n40C_1v44 | 3 | 2355 | 197 s | 61% |
-| sky130_fd_sc_hdll__xor2_1 | tt_025C_1v80 | 5 | 3020 | 611 s | 81% |
-| sky130_fd_sc_hdll__xor2_1 | ss_n40C_1v44 | 3 | 1506 | 228 s | 77% |
-| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 2 | 796 | 97 s | 35% |
-| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 3 | 347 | 54 s | 17% |
-| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 5 | 2372 | 188 s | 20% |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 7 | 3482 | 70 s | 27% |
 | sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 4 | 1156 | 90 s | 16% |
-| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 7 | 3516 | 300 s | 35% |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 8 | 5524 | 201 s | 49% |
 | sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 3 | 1655 | 95 s | 44% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 8 | 1594 | 518 s | 58% |
+| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 5 | 1568 | 62 s | 38% |
+| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 3 | 347 | 54 s | 17% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 8 | 2884 | 512 s | 76% |
 | sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 4 | 660 | 68 s | 55% |
-| all | | 73 | 40058 | 4970 s | |
+| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 1 | 9450 | 398 s | 90% |
+| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 1 | 1890 | 133 s | 84% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 3 | 4320 | 398 s | 83% |
+| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 1 | 1890 | 44 s | 59% |
+| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 1 | 3780 | 161 s | 83% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 4 | 6696 | 169 s | 67% |
+| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 2164 | 50 s | 34% |
+| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 3384 | 79 s | 35% |
+| sky130_fd_sc_hdll__buf_8 | tt_held_out | 1 | 916 | 34 s | 47% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 4 | 1636 | 109 s | 53% |
+| all | | 76 | 67945 | 3682 s | |
