@@ -1143,6 +1143,28 @@ pub struct HeldOutPoint {
     pub outside: bool,
 }
 
+impl HeldOutPoint {
+    /// The share of its bound that the figure's error takes: above 1 it is outside.
+    pub fn share_of_bound(&self) -> f64 {
+        let difference = (self.written - self.simulated).abs();
+        if self.figure.ends_with("capacitance") {
+            return difference / HELD_OUT_CAPACITANCE;
+        }
+        difference / (HELD_OUT_PERCENT / 100.0 * self.simulated.abs()).max(HELD_OUT_PICOSECONDS * 1e-3)
+    }
+}
+
+/// The figure whose error takes the largest share of its bound; the first of equal ones.
+pub fn worst_point<'a>(points: impl IntoIterator<Item = &'a HeldOutPoint>) -> Option<&'a HeldOutPoint> {
+    let mut found: Option<&HeldOutPoint> = None;
+    for point in points {
+        if found.is_none_or(|best| point.share_of_bound() > best.share_of_bound()) {
+            found = Some(point);
+        }
+    }
+    found
+}
+
 /// The bounds of the held-out check: 5% or 2 ps, whichever is larger, and 0.2 fF.
 pub const HELD_OUT_PERCENT: f64 = 5.0;
 pub const HELD_OUT_PICOSECONDS: f64 = 2.0;
@@ -1183,17 +1205,11 @@ pub fn compare_held_out(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldO
 /// Leaves out of a fitted corner every arc with a held-out figure outside its bound, and the whole
 /// cell where a pin capacitance is, each with a miss that gives the worst figure.
 pub fn apply_held_out(fitted: &mut CellCorner, points: &[HeldOutPoint]) {
-    let mut worst: BTreeMap<&str, &HeldOutPoint> = BTreeMap::new();
-    for point in points.iter().filter(|p| p.outside) {
-        let error = |p: &HeldOutPoint| (p.written - p.simulated).abs();
-        match worst.get(point.label.as_str()) {
-            Some(before) if error(before) >= error(point) => {}
-            _ => {
-                worst.insert(&point.label, point);
-            }
-        }
-    }
-    for (label, point) in worst {
+    let mut labels: Vec<&str> = points.iter().filter(|p| p.outside).map(|p| p.label.as_str()).collect();
+    labels.sort();
+    labels.dedup();
+    for label in labels {
+        let Some(point) = worst_point(points.iter().filter(|p| p.outside && p.label == label)) else { continue };
         let (relative, absolute) = table::error(point.simulated, point.written);
         let what = if point.figure.ends_with("capacitance") {
             fitted.left_out = true;

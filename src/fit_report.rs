@@ -30,16 +30,6 @@ pub struct Cost {
     pub seconds: f64,
 }
 
-/// The share of its bound that a figure's error takes: above 1 it is outside.
-pub fn share_of_bound(point: &HeldOutPoint) -> f64 {
-    let difference = (point.written - point.simulated).abs();
-    if point.figure.ends_with("capacitance") {
-        return difference / HELD_OUT_CAPACITANCE;
-    }
-    let allowed = (HELD_OUT_PERCENT / 100.0 * point.simulated.abs()).max(HELD_OUT_PICOSECONDS * 1e-3);
-    difference / allowed
-}
-
 /// Counts of the signed relative error in 1% bins from -5% to +5%, with the two ends open.
 pub fn histogram(points: &[&HeldOutPoint]) -> Vec<(String, usize)> {
     let mut bins = vec![("below -5%".to_string(), 0)];
@@ -56,15 +46,9 @@ pub fn histogram(points: &[&HeldOutPoint]) -> Vec<(String, usize)> {
     bins
 }
 
-/// The worst figure of a list by the share of its bound; the first of equal ones.
+/// The worst figure of a list by the share of its bound.
 pub fn worst<'a>(points: &[&'a HeldOutPoint]) -> Option<&'a HeldOutPoint> {
-    let mut found: Option<&HeldOutPoint> = None;
-    for point in points {
-        if found.is_none_or(|best| share_of_bound(point) > share_of_bound(best)) {
-            found = Some(point);
-        }
-    }
-    found
+    crate::characterise::worst_point(points.iter().copied())
 }
 
 pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost]) -> Result<String> {
@@ -90,7 +74,7 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
                 None => String::new(),
                 Some(points) => {
                     let all: Vec<&HeldOutPoint> = points.iter().collect();
-                    format!("{}, {:.0}%", points.iter().filter(|p| p.outside).count(), 100.0 * worst(&all).map(share_of_bound).unwrap_or(0.0))
+                    format!("{}, {:.0}%", points.iter().filter(|p| p.outside).count(), 100.0 * worst(&all).map(HeldOutPoint::share_of_bound).unwrap_or(0.0))
                 }
             };
             let held = match cell.held_out {
@@ -167,9 +151,9 @@ mod tests {
     #[test]
     fn share_of_each_bound() {
         // 5% of 100 ps is 5 ps; at 10 ps the 2 ps floor holds
-        assert!((share_of_bound(&point("cell_rise", 0.100, 0.105)) - 1.0).abs() < 1e-9);
-        assert!((share_of_bound(&point("cell_rise", 0.010, 0.011)) - 0.5).abs() < 1e-9);
-        assert!((share_of_bound(&point("fall_capacitance", 0.002, 0.0021)) - 0.5).abs() < 1e-9);
+        assert!((point("cell_rise", 0.100, 0.105).share_of_bound() - 1.0).abs() < 1e-9);
+        assert!((point("cell_rise", 0.010, 0.011).share_of_bound() - 0.5).abs() < 1e-9);
+        assert!((point("fall_capacitance", 0.002, 0.0021).share_of_bound() - 0.5).abs() < 1e-9);
     }
 
     #[test]

@@ -606,7 +606,7 @@ fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path
         if points.is_empty() {
             bail!("{} at {}: the held-out run gave no figure", outcome.cell, outcome.corner);
         }
-        let worst = fit_report::worst(&points.iter().collect::<Vec<_>>()).map(fit_report::share_of_bound).unwrap_or(0.0);
+        let worst = fit_report::worst(&points.iter().collect::<Vec<_>>()).map(characterise::HeldOutPoint::share_of_bound).unwrap_or(0.0);
         println!("{} {}: {} held-out figures, worst at {:.0}% of its bound", outcome.cell, outcome.corner, points.len(), 100.0 * worst);
         for point in points.iter().filter(|p| p.outside) {
             // an arc left out and listed by name is no longer in the written library
