@@ -1517,6 +1517,7 @@ pub fn run(configs: &[PathBuf], build: &Path, reports: &Path) -> Result<()> {
         by_case[number].push(result?);
     }
 
+    crate::spice::check_interrupt()?;
     std::fs::create_dir_all(reports).with_context(|| format!("cannot make {}", reports.display()))?;
     let mut misses = Vec::new();
     for (case, simulated) in cases.iter().zip(by_case) {

@@ -347,8 +347,15 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
 }
 
 fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
+    let (files, misses) = library_files(flow, results)?;
+    write_files(&files)?;
+    Ok(misses)
+}
+
+/// The Liberty file of every corner and the miss list, as written text, and the misses.
+fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, String)>, Vec<Miss>)> {
     let output = &flow.config.library.output.clone().unwrap_or_else(|| flow.build.join("liberty"));
-    std::fs::create_dir_all(output).with_context(|| format!("cannot make {}", output.display()))?;
+    let mut files = Vec::new();
     let mut misses = Vec::new();
     for corner in &flow.config.operating_conditions {
         let found: Vec<(&CellPlan, &CellCorner)> = flow
@@ -378,13 +385,26 @@ fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
             header_comment.push(line);
         }
         let library = liberty::Library { config: &flow.config, corner, thresholds: &flow.thresholds, cells, header_comment };
-        let text = liberty::write(&library);
-        let path = output.join(liberty::file_name(&flow.config.library.kit, &corner.name));
-        std::fs::write(&path, text).with_context(|| format!("cannot write {}", path.display()))?;
-        println!("wrote {}", path.display());
+        files.push((output.join(liberty::file_name(&flow.config.library.kit, &corner.name)), liberty::write(&library)));
     }
-    write_misses(flow, &misses)?;
-    Ok(misses)
+    files.push(misses_file(flow, &misses));
+    Ok((files, misses))
+}
+
+/// Writes the files of a command unless an interrupt has come, so that an interrupted run leaves
+/// the files of the last run that finished. Liberty files are announced.
+fn write_files(files: &[(PathBuf, String)]) -> Result<()> {
+    spice::check_interrupt()?;
+    for (path, text) in files {
+        if let Some(folder) = path.parent() {
+            std::fs::create_dir_all(folder).with_context(|| format!("cannot make {}", folder.display()))?;
+        }
+        std::fs::write(path, text).with_context(|| format!("cannot write {}", path.display()))?;
+        if path.extension().is_some_and(|extension| extension == "lib") {
+            println!("wrote {}", path.display());
+        }
+    }
+    Ok(())
 }
 
 /// The line that marks a corner as model extrapolation: outside -40 to 125 C, or for a fitted
@@ -402,19 +422,17 @@ fn misses_path(flow: &Flow) -> PathBuf {
     flow.build.join("misses").join(format!("{}.txt", flow.stem()))
 }
 
-fn write_misses(flow: &Flow, misses: &[Miss]) -> Result<()> {
-    let path = misses_path(flow);
-    std::fs::create_dir_all(path.parent().unwrap())?;
+fn misses_file(flow: &Flow, misses: &[Miss]) -> (PathBuf, String) {
     let mut text = String::new();
     for miss in misses {
         text.push_str(&miss.line());
         text.push('\n');
     }
-    std::fs::write(&path, text)?;
-    Ok(())
+    (misses_path(flow), text)
 }
 
-fn report_time(flow: &Flow, characterised: &Characterised) -> Result<()> {
+/// Prints the decks, jobs and ngspice seconds of each cell and corner, and returns the times file.
+fn report_time(flow: &Flow, characterised: &Characterised) -> (PathBuf, String) {
     let results: Vec<&CellCorner> = characterised.corners.iter().filter(|r| r.corner.method == Method::Direct).chain(&characterised.costs).collect();
     let mut table = format!("{}\n", report::TIMES_HEADER);
     for result in &results {
@@ -449,10 +467,7 @@ fn report_time(flow: &Flow, characterised: &Characterised) -> Result<()> {
         "{decks} decks run and {cached} from the cache; {elapsed:.0} s of ngspice in all, {:.0}% of it in transient analysis, as recorded when each deck ran",
         if elapsed > 0.0 { 100.0 * analysis / elapsed } else { 0.0 }
     );
-    let path = times_path(flow);
-    std::fs::create_dir_all(path.parent().unwrap())?;
-    std::fs::write(&path, table).with_context(|| format!("cannot write {}", path.display()))?;
-    Ok(())
+    (times_path(flow), table)
 }
 
 fn times_path(flow: &Flow) -> PathBuf {
@@ -462,7 +477,12 @@ fn times_path(flow: &Flow) -> PathBuf {
 fn main() {
     let cli = Cli::parse();
     if let Err(error) = run(cli) {
-        eprintln!("kiln: {error:#}");
+        // an interrupt also fails the decks it stopped, and only the interrupt is reported
+        if spice::interrupted() {
+            eprintln!("kiln: {}", spice::Interrupted);
+        } else {
+            eprintln!("kiln: {error:#}");
+        }
         std::process::exit(1);
     }
 }
@@ -471,9 +491,12 @@ fn run(cli: Cli) -> Result<()> {
     match &cli.command {
         Command::Run { config } => {
             let flow = set_up(config, &cli.build)?;
+            spice::stop_on_interrupt()?;
             let results = characterise_all(&flow, None, None, false)?;
-            report_time(&flow, &results)?;
-            let misses = write_all(&flow, &results.corners)?;
+            let times = report_time(&flow, &results);
+            let (mut files, misses) = library_files(&flow, &results.corners)?;
+            files.push(times);
+            write_files(&files)?;
             print_misses(&misses);
         }
         Command::Plan { config } => {
@@ -482,11 +505,13 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::Char { config, cell, corner } => {
             let flow = set_up(config, &cli.build)?;
+            spice::stop_on_interrupt()?;
             let results = characterise_all(&flow, cell.as_deref(), corner.as_deref(), false)?;
-            report_time(&flow, &results)?;
+            write_files(&[report_time(&flow, &results)])?;
         }
         Command::Write { config } => {
             let flow = set_up(config, &cli.build)?;
+            spice::stop_on_interrupt()?;
             let results = characterise_all(&flow, None, None, true)?;
             let misses = write_all(&flow, &results.corners)?;
             print_misses(&misses);
@@ -563,6 +588,7 @@ fn run(cli: Cli) -> Result<()> {
         }
         Command::ThreeState { configs, reports } => {
             let reports = reports.clone().unwrap_or_else(|| cli.build.join("three_state"));
+            spice::stop_on_interrupt()?;
             gate::run(configs, &cli.build, &reports)?;
         }
     }

@@ -5,8 +5,10 @@ use serde::{Deserialize, Serialize};
 use sha2::{Digest, Sha256};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
-use std::process::Command;
-use std::sync::OnceLock;
+use std::os::unix::process::CommandExt;
+use std::process::{Child, Command, Output, Stdio};
+use std::sync::atomic::{AtomicBool, Ordering};
+use std::sync::{Mutex, MutexGuard, OnceLock, PoisonError};
 
 pub const MEASURES: [&str; 7] = ["d", "t", "s", "q", "e", "r", "f"];
 
@@ -110,6 +112,77 @@ pub fn parse_output(text: &str, slots: usize, instances: usize) -> Result<Vec<Ve
     Ok(found)
 }
 
+// interrupts
+
+static INTERRUPTED: AtomicBool = AtomicBool::new(false);
+
+/// Process groups of the ngspice runs in progress, one a run, each named by its leader's id.
+static RUNNING: Mutex<Vec<u32>> = Mutex::new(Vec::new());
+
+#[derive(Debug, thiserror::Error)]
+#[error("interrupted: ngspice was stopped and the decks that finished are in the cache; nothing else was written")]
+pub struct Interrupted;
+
+/// Stops every ngspice run on SIGINT, SIGTERM or SIGHUP, and lets no new one start.
+pub fn stop_on_interrupt() -> Result<()> {
+    ctrlc::set_handler(interrupt).context("cannot install the interrupt handler")
+}
+
+pub fn interrupted() -> bool {
+    INTERRUPTED.load(Ordering::SeqCst)
+}
+
+/// Fails once an interrupt has come, as every step that writes files must before it writes.
+pub fn check_interrupt() -> Result<()> {
+    if interrupted() {
+        bail!(Interrupted);
+    }
+    Ok(())
+}
+
+fn running() -> MutexGuard<'static, Vec<u32>> {
+    RUNNING.lock().unwrap_or_else(PoisonError::into_inner)
+}
+
+/// Runs on ctrlc's own thread. The flag is set before the list is locked, so a run that starts
+/// after the list is released sees the flag and does not start.
+fn interrupt() {
+    INTERRUPTED.store(true, Ordering::SeqCst);
+    for group in running().iter() {
+        unsafe {
+            libc::kill(-(*group as libc::pid_t), libc::SIGKILL);
+        }
+    }
+}
+
+/// Starts ngspice in a process group of its own and registers it, unless an interrupt has come.
+fn start(command: &mut Command, deck: &Path) -> Result<Child> {
+    let mut running = running();
+    check_interrupt()?;
+    let child = command
+        .stdin(Stdio::null())
+        .stdout(Stdio::piped())
+        .stderr(Stdio::piped())
+        .process_group(0)
+        .spawn()
+        .with_context(|| format!("ngspice cannot be started for deck {}", deck.display()))?;
+    running.push(child.id());
+    Ok(child)
+}
+
+/// Waits for a run and deregisters it. A run that ends unsuccessfully after an interrupt was
+/// stopped by it, and gives the interrupt as its error rather than an ngspice failure.
+fn finish(child: Child) -> Result<Output> {
+    let group = child.id();
+    let output = child.wait_with_output();
+    running().retain(|&running| running != group);
+    let output = output.context("cannot wait for ngspice")?;
+    if !output.status.success() {
+        check_interrupt()?;
+    }
+    Ok(output)
+}
+
 fn seconds(text: &str, label: &str) -> f64 {
     text.lines()
         .filter(|line| line.contains(label))
@@ -164,13 +237,10 @@ impl Runner {
         std::fs::write(folder.join(".spiceinit"), format!("{text}\nset num_threads=1\n"))?;
         let deck_path = folder.join(format!("{name}.sp"));
         std::fs::write(&deck_path, deck)?;
-        let output = Command::new("ngspice")
-            .arg("-b")
-            .arg(format!("{name}.sp"))
-            .current_dir(&folder)
-            .env("OMP_NUM_THREADS", "1")
-            .output()
-            .with_context(|| format!("ngspice cannot be started for deck {}", deck_path.display()))?;
+        let mut command = Command::new("ngspice");
+        command.arg("-b").arg(format!("{name}.sp")).current_dir(&folder).env("OMP_NUM_THREADS", "1");
+        let child = start(&mut command, &deck_path)?;
+        let output = finish(child)?;
         let stdout = String::from_utf8_lossy(&output.stdout).to_string();
         let stderr = String::from_utf8_lossy(&output.stderr).to_string();
         std::fs::write(folder.join(format!("{name}.log")), format!("{stdout}\n{stderr}"))?;

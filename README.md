@@ -14,7 +14,7 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Characterise.** Arcs are found from each output's Liberty function, with a `when` condition for every side state in which the input changes the output. Where the kit ships a timing group with no `when` for a pin pair that has several side states (hd a21oi_2 B1 to Y, hd mux2_1 and xor2_1 for every input), Kiln writes the unconditioned arc of that pair beside the conditioned ones, so that the kit comparison has a like table. Its entries are those of the slowest side state, with that state's transition. A cell marked `unconditioned` gets only those. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair and no other, as mux2_1 S to X in `configs/full`. A cell that the kit lacks is replaced by the kit cell of the same family and the nearest drive strength, judged by the ratio (hd has no nand2_6, so nand2_8 stands in), and the written library and the report say so.
 
-Every arc edge is its own cell instance with its own driver and load, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state. A deck is rendered from `templates/cell.sp` for one cell, corner and refinement pass. Its transient runs are slots of one grid point each, and an instance that does not need a slot's point holds its input at its starting rail. Because an idle instance costs as much as a busy one, the instances whose points differ most go to decks of their own where that saves more than loading the models again (about 300 instance-slots at tt_025C_1v80), and each condition (the corner, and the fit node where it is checked) gets its own decks unless it has only a few points. ngspice's own truncation-error control sets the time step (gear integration, `trtol=0.15`, `chgtol=1e-17`), with the largest step a twentieth of the window. The plan's fixed step (a tenth of the input ramp, at most 10 ps) put hdll buf_8 `rise_transition` 19% off signoff's ngspice run at 0.1225 ns and 1.1 fF, and 126 of 850 transitions of hdll a21oi_2 at ss_n40C_1v44 more than 0.5% off a run with a tenth of that step. A point added by refinement takes its settle window from the four simulated corners of its grid cell: the latest output crossing plus five of the slowest 20 to 80% times and 50 ps. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model folder. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in. `kiln run` prints the decks, jobs and ngspice seconds of each cell and corner, and keeps them in `build/times/` for the report.
+Every arc edge is its own cell instance with its own driver and load, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state. A deck is rendered from `templates/cell.sp` for one cell, corner and refinement pass. Its transient runs are slots of one grid point each, and an instance that does not need a slot's point holds its input at its starting rail. Because an idle instance costs as much as a busy one, the instances whose points differ most go to decks of their own where that saves more than loading the models again (about 300 instance-slots at tt_025C_1v80), and each condition (the corner, and the fit node where it is checked) gets its own decks unless it has only a few points. ngspice's own truncation-error control sets the time step (gear integration, `trtol=0.15`, `chgtol=1e-17`), with the largest step a twentieth of the window. The plan's fixed step (a tenth of the input ramp, at most 10 ps) put hdll buf_8 `rise_transition` 19% off signoff's ngspice run at 0.1225 ns and 1.1 fF, and 126 of 850 transitions of hdll a21oi_2 at ss_n40C_1v44 more than 0.5% off a run with a tenth of that step. A point added by refinement takes its settle window from the four simulated corners of its grid cell: the latest output crossing plus five of the slowest 20 to 80% times and 50 ps. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model folder. An entry is written only after its run has finished and every measure has been read. A run interrupted by SIGINT or SIGTERM kills the ngspice runs in progress (each has a process group of its own), starts no new deck and exits with a one-line message, keeping the finished decks in the cache and writing no Liberty, miss list or times file, so the next run takes those decks from the cache. A signal that comes once the files are being written lets them finish. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in. `kiln run` prints the decks, jobs and ngspice seconds of each cell and corner, and keeps them in `build/times/` for the report.
 
 The figures are measured as follows.
 
