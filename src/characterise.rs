@@ -7,7 +7,7 @@ use crate::kit::{Kit, KitCell, Thresholds};
 use crate::logic::{self, Arc, Expr, Kind};
 use crate::measure::{EdgePoint, disable_point, edge_point};
 use crate::netlist::CellNetlist;
-use crate::spice::Runner;
+use crate::spice::{Runner, Session};
 use crate::refine;
 use crate::table::{self, Table};
 use anyhow::{Context, Result, bail};
@@ -116,8 +116,12 @@ pub struct CellCorner {
     /// decks that ran, and the number taken from the cache
     pub decks: Vec<String>,
     pub cached_decks: usize,
+    /// ngspice processes started, each a model load
+    pub processes: usize,
     pub analysis_seconds: f64,
     pub elapsed_seconds: f64,
+    /// the share of elapsed_seconds spent loading the netlist and models
+    pub load_seconds: f64,
     pub kit_grid: (Vec<f64>, Vec<f64>),
     /// one line a pass of grid refinement, and the final grids
     pub refinement: Vec<String>,
@@ -256,27 +260,67 @@ fn key(condition: Condition, slew: f64, load: f64) -> PointKey {
     (condition.voltage.to_bits(), condition.temperature.to_bits(), slew.to_bits(), load.to_bits())
 }
 
-/// Loading the models costs about as much as this many instance-slots of transient analysis (6 s of
-/// loading against 0.02 s an instance and point for a21oi_2 at tt_025C_1v80).
-const LOAD_COST: usize = 300;
+/// Loading the models costs as much transient analysis as this many device-slots (one device line
+/// of a cell in one transient slot): 11 s of loading against about 4.5 ms a device and slot, from
+/// decks of hd inv_1 and hdll ebufn_2 run alone on an idle core.
+const LOAD_COST: usize = 2400;
+
+/// The most work of one deck that several cells share, in device-slots, so that its model load is
+/// a twentieth of it or less.
+const SHARED_WORK: usize = 20 * LOAD_COST;
 
 /// A point of one condition, as exact bits: supply, temperature, slew and load.
 type PointKey = (u64, u64, u64, u64);
 
 type Known = BTreeMap<(Instance, PointKey), EdgePoint>;
 
+/// Device lines of a cell's netlist, which set the cost of each of its instances in a slot.
+pub fn devices(netlist: &CellNetlist) -> usize {
+    netlist.text.lines().filter(|line| line.trim_start().starts_with(['X', 'x', 'M', 'm'])).count().max(1)
+}
+
 /// What one group of jobs gave: the figures, and the decks that ran or came from the cache.
 #[derive(Default)]
 struct Simulated {
     known: Known,
+    /// jobs that still failed, with the reason of the first
+    failed: Vec<Job>,
+    reason: Option<String>,
     decks: Vec<String>,
     cached_decks: usize,
+    /// ngspice processes started, each a model load
+    processes: usize,
     analysis_seconds: f64,
     elapsed_seconds: f64,
+    load_seconds: f64,
 }
 
-/// Runs one deck, or takes it from the cache where the run may not simulate, and counts it. The
-/// seconds are those of the run that made the entry, so a cell costs the same from the cache.
+impl Simulated {
+    fn count(&mut self, name: &str, result: &crate::spice::DeckResult, cached: bool) {
+        if cached {
+            self.cached_decks += 1;
+        } else {
+            self.decks.push(name.to_string());
+        }
+        if result.load_seconds > 0.0 {
+            self.processes += 1;
+        }
+        self.analysis_seconds += result.analysis_seconds;
+        self.elapsed_seconds += result.elapsed_seconds;
+        self.load_seconds += result.load_seconds;
+    }
+
+    /// Adds the cost of another record, scaled by a share, to this one.
+    fn add_cost(&mut self, other: &Simulated, share: f64) {
+        self.analysis_seconds += share * other.analysis_seconds;
+        self.elapsed_seconds += share * other.elapsed_seconds;
+        self.load_seconds += share * other.load_seconds;
+    }
+}
+
+/// Runs one deck in a process of its own, or takes it from the cache where the run may not
+/// simulate, and counts it. The seconds are those of the run that made the entry, so a cell costs
+/// the same from the cache.
 fn run_deck(context: &RunContext, name: &str, text: &str, slots: usize, instances: usize, worker: usize, record: &mut Simulated) -> Result<crate::spice::DeckResult> {
     let (result, cached) = if context.cache_only {
         let key = context.runner.key(text)?;
@@ -285,74 +329,93 @@ fn run_deck(context: &RunContext, name: &str, text: &str, slots: usize, instance
     } else {
         context.runner.run(name, text, slots, instances, worker)?
     };
-    if cached {
-        record.cached_decks += 1;
-    } else {
-        record.decks.push(name.to_string());
-    }
-    record.analysis_seconds += result.analysis_seconds;
-    record.elapsed_seconds += result.elapsed_seconds;
+    record.count(name, &result, cached);
     Ok(result)
 }
 
-/// Runs jobs in one deck, doubling the settle window of the jobs that fail, a limited number of times.
-fn simulate(context: &RunContext, plan: &CellPlan, corner: &str, section: &str, name: &str, jobs: &[Job], load_scale: f64, output_capacitance: &[(String, Condition, f64)]) -> Result<Simulated> {
+/// Runs one batch of a session, or takes it from the cache where the run may not simulate, and counts it.
+fn run_batch(context: &RunContext, session: &mut Session, name: &str, deck: &crate::deck::Deck, worker: usize, record: &mut Simulated) -> Result<crate::spice::DeckResult> {
+    let (slots, instances) = (deck.slots.len(), deck.instances.len());
+    let (result, cached) = if context.cache_only {
+        (context.runner.cached_batch(session, name, &deck.control, slots, instances)?, true)
+    } else {
+        context.runner.run_batch(session, name, &deck.control, slots, instances, worker)?
+    };
+    record.count(name, &result, cached);
+    if result.points.len() != slots || result.points.iter().any(|slot| slot.len() != instances) {
+        bail!("deck {name}: the result does not have the deck's slots and instances");
+    }
+    Ok(result)
+}
+
+/// The figures of one job from its measures.
+fn measured(input: &DeckInput, job: &Job, measures: &crate::spice::Measures) -> Result<EdgePoint> {
+    let cell = &input.cells[job.instance.cell];
+    let arc = &cell.arcs[job.instance.arc];
+    let output_rises = arc.output_rises(job.instance.input_rises).context("an input edge that does not exercise its arc")?;
+    match arc.kind {
+        Kind::Disable { .. } => disable_point(measures, job.point.condition.voltage),
+        _ => edge_point(measures, output_rises, job.point.condition.voltage, input.thresholds),
+    }
+}
+
+/// One failed job, as the error names it.
+fn failed_job(input: &DeckInput, job: &Job, error: &anyhow::Error) -> String {
+    let cell = &input.cells[job.instance.cell];
+    let edge = if job.instance.input_rises { "rising" } else { "falling" };
+    format!("{} {} input {edge}, slew {} ns, load {} pF: {error:#}", cell.name, arc_label(&cell.arcs[job.instance.arc]), job.point.slew, job.point.load)
+}
+
+/// Runs jobs as batches of one session, each job that fails again with its settle window doubled,
+/// a limited number of times. The jobs that still fail are returned, not raised, so that the caller
+/// can tell whose table stops.
+fn simulate(context: &RunContext, input: &DeckInput, session: &mut Session, instances: &[Instance], voltage: f64, name: &str, jobs: &[Job], retries: usize) -> Result<Simulated> {
     let worker = rayon::current_thread_index().unwrap_or(0);
+    let input = DeckInput { title: session.name.clone(), ..input.clone() };
     let mut record = Simulated::default();
-    let models = context.kit.models_path().display().to_string();
     let mut pending: Vec<Job> = jobs.to_vec();
     let mut attempt = 0;
     while !pending.is_empty() {
         let deck_name = if attempt == 0 { name.to_string() } else { format!("{name}_retry{attempt}") };
-        let input = DeckInput {
-            title: deck_name.clone(),
-            models: models.clone(),
-            section: section.to_string(),
-            cell: plan.config.name.clone(),
-            netlist: &plan.netlist,
-            arcs: &plan.arcs,
-            thresholds: context.thresholds,
-            load_scale,
-            max_step_ps: context.config.simulation.max_step_ps,
-            corner: corner.to_string(),
-            output_capacitance,
-        };
-        let deck = crate::deck::render(&input, &pending)?;
-        let result = run_deck(context, &deck_name, &deck.text, deck.slots.len(), deck.instances.len(), worker, &mut record)?;
-        if result.points.len() != deck.slots.len() || result.points.iter().any(|slot| slot.len() != deck.instances.len()) {
-            bail!("deck {deck_name}: the result does not have the deck's slots and instances");
+        let deck = crate::deck::render(&input, instances, voltage, &pending)?;
+        if deck.circuit != session.circuit() {
+            bail!("deck {deck_name}: its circuit is not the one its session loaded");
         }
+        let result = run_batch(context, session, &deck_name, &deck, worker, &mut record)?;
         let mut failed = Vec::new();
         let mut reasons = Vec::new();
         for (slot, measures) in deck.slots.iter().zip(&result.points) {
             for (index, measures) in slot.iter().zip(measures) {
                 let Some(index) = index else { continue };
                 let job = pending[*index];
-                let arc = &plan.arcs[job.instance.arc];
-                let output_rises = arc.output_rises(job.instance.input_rises).context("an input edge that does not exercise its arc")?;
-                let value = match arc.kind {
-                    Kind::Disable { .. } => disable_point(measures, job.point.condition.voltage),
-                    _ => edge_point(measures, output_rises, job.point.condition.voltage, context.thresholds),
-                };
-                match value {
+                match measured(&input, &job, measures) {
                     Ok(value) => {
                         record.known.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load)), value);
                     }
                     Err(error) => {
-                        let edge = if job.instance.input_rises { "rising" } else { "falling" };
-                        reasons.push(format!("{} input {edge}, slew {} ns, load {} pF: {error:#}", arc_label(arc), job.point.slew, job.point.load));
+                        reasons.push(format!("deck {deck_name}: {}", failed_job(&input, &job, &error)));
                         failed.push(crate::deck::retry(&job));
                     }
                 }
             }
         }
-        if !failed.is_empty() && attempt >= context.config.simulation.retries {
-            bail!("deck {deck_name}: {} jobs still fail after {attempt} retries, first {}", failed.len(), reasons[0]);
+        if !failed.is_empty() && attempt >= retries {
+            record.failed = failed;
+            record.reason = reasons.into_iter().next();
+            break;
         }
         pending = failed;
         attempt += 1;
     }
     Ok(record)
+}
+
+/// The jobs of one cell that failed after every retry stop its table.
+fn fail_on(record: &Simulated) -> Result<()> {
+    if !record.failed.is_empty() {
+        bail!("{} jobs still fail after every retry, last {}", record.failed.len(), record.reason.as_deref().unwrap_or("with no reason"));
+    }
+    Ok(())
 }
 
 /// A fit node named as the kit names its corners, for example tt_n40C_1v20.
@@ -574,8 +637,10 @@ impl CellCorner {
             misses: Vec::new(),
             decks: Vec::new(),
             cached_decks: 0,
+            processes: 0,
             analysis_seconds: 0.0,
             elapsed_seconds: 0.0,
+            load_seconds: 0.0,
             kit_grid,
             refinement: Vec::new(),
             simulated_points: 0,
@@ -595,7 +660,7 @@ fn build_units(plan: &CellPlan, written: &[WrittenArc], grid: &(Vec<f64>, Vec<f6
             for &state in &arc.states {
                 for input_rises in [true, false] {
                     if plan.arcs[state].output_rises(input_rises) == Some(output_rises) {
-                        instances.push(Instance { arc: state, input_rises });
+                        instances.push(Instance { cell: 0, arc: state, input_rises });
                     }
                 }
             }
@@ -612,29 +677,104 @@ fn build_units(plan: &CellPlan, written: &[WrittenArc], grid: &(Vec<f64>, Vec<f6
     Ok(units)
 }
 
-/// Runs the decks of one step side by side and adds their cost to the record.
-#[allow(clippy::too_many_arguments)]
-fn run_groups(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition, name: &str, groups: Vec<Vec<Job>>, load_scale: f64, output_capacitance: &[(String, Condition, f64)], record: &mut CellCorner) -> Result<Known> {
-    let count = groups.len();
-    let decks: Vec<(String, Vec<Job>)> = groups
-        .into_iter()
-        .enumerate()
-        .map(|(number, group)| (if count > 1 { format!("{name}_{number}") } else { name.to_string() }, group))
-        .collect();
-    let results: Vec<Result<Simulated>> = decks
-        .par_iter()
-        .map(|(name, jobs)| simulate(context, plan, &corner.name, &corner.process, name, jobs, load_scale, output_capacitance))
+/// The sessions of one cell and corner: for each condition, the live ones with the instances of
+/// their circuits.
+#[derive(Default)]
+struct Sessions {
+    live: Vec<(Condition, Vec<Instance>, Session)>,
+    started: usize,
+}
+
+impl Sessions {
+    fn close(self) -> Result<()> {
+        for (_, _, session) in self.live {
+            session.close()?;
+        }
+        Ok(())
+    }
+}
+
+/// The deck input of one cell.
+fn cell_input<'a>(context: &'a RunContext, plan: &'a CellPlan, corner: &OperatingCondition, load_scale: f64, output_capacitance: &'a [(String, Condition, f64)]) -> DeckInput<'a> {
+    DeckInput {
+        title: String::new(),
+        models: context.kit.models_path().display().to_string(),
+        section: corner.process.clone(),
+        thresholds: context.thresholds,
+        max_step_ps: context.config.simulation.max_step_ps,
+        corner: corner.name.clone(),
+        cells: vec![crate::deck::DeckCell { name: plan.config.name.clone(), netlist: &plan.netlist, arcs: &plan.arcs, load_scale, output_capacitance }],
+    }
+}
+
+/// Adds what a group of jobs cost to a cell's record.
+fn add_record(record: &mut CellCorner, simulated: &Simulated, share: f64) {
+    record.decks.extend(simulated.decks.iter().cloned());
+    record.cached_decks += simulated.cached_decks;
+    record.processes += simulated.processes;
+    record.analysis_seconds += share * simulated.analysis_seconds;
+    record.elapsed_seconds += share * simulated.elapsed_seconds;
+    record.load_seconds += share * simulated.load_seconds;
+}
+
+/// Runs the jobs of one pass of one cell. Each condition's jobs are split into groups (see
+/// `deck::groups`), and each group runs in a session of that condition whose circuit holds its
+/// instances where idling the rest costs no more than a model load, or else in a new session of
+/// its instances alone. The groups run side by side, and the sessions are kept for the next pass.
+fn run_pass(context: &RunContext, input: &DeckInput, sessions: &mut Sessions, stem: &str, name: &str, jobs: &[Job], record: &mut CellCorner) -> Result<Known> {
+    let sizes: Vec<usize> = input.cells.iter().map(|cell| devices(cell.netlist)).collect();
+    let size = |instance: &Instance| sizes[instance.cell];
+    let mut items: Vec<(Condition, Vec<Instance>, Session, String, Vec<Job>)> = Vec::new();
+    let mut unused = Vec::new();
+    for condition in crate::deck::distinct(jobs.iter().map(|job| job.point.condition)) {
+        let here: Vec<Job> = jobs.iter().filter(|job| job.point.condition == condition).copied().collect();
+        let (mut pool, rest): (Vec<_>, Vec<_>) = std::mem::take(&mut sessions.live).into_iter().partition(|(at, _, _)| *at == condition);
+        sessions.live = rest;
+        let place = node_name(&input.section, condition);
+        for (number, group) in crate::deck::groups(&here, &size, LOAD_COST).into_iter().enumerate() {
+            let mut members = crate::deck::distinct(group.iter().map(|job| job.instance));
+            members.sort();
+            let slots = members.iter().map(|m| group.iter().filter(|job| job.instance == *m).count()).max().unwrap_or(0);
+            let weight = |held: &[Instance]| held.iter().map(|i| size(i)).sum::<usize>();
+            let choice = pool
+                .iter()
+                .enumerate()
+                .filter(|(_, (_, held, _))| members.iter().all(|m| held.contains(m)))
+                .map(|(index, (_, held, _))| (index, slots * (weight(held) - weight(&members))))
+                .min_by_key(|&(_, idle)| idle);
+            let (held, session) = match choice {
+                Some((index, idle)) if idle <= LOAD_COST => {
+                    let (_, held, session) = pool.remove(index);
+                    (held, session)
+                }
+                _ => {
+                    let title = format!("{stem}__{place}_s{}", sessions.started);
+                    sessions.started += 1;
+                    let circuit = crate::deck::circuit(&DeckInput { title: title.clone(), ..input.clone() }, &members, condition.voltage)?;
+                    (members.clone(), Session::new(&title, circuit))
+                }
+            };
+            items.push((condition, held, session, format!("{name}_{place}_{number}"), group));
+        }
+        unused.extend(pool);
+    }
+    for (_, _, session) in unused {
+        session.close()?;
+    }
+
+    let results: Vec<Result<Simulated>> = items
+        .par_iter_mut()
+        .map(|(condition, held, session, name, group)| simulate(context, input, session, held, condition.voltage, name, group, context.config.simulation.retries))
         .collect();
     let mut known = Known::new();
-    for result in results {
+    for ((condition, held, session, _, group), result) in items.into_iter().zip(results) {
+        sessions.live.push((condition, held, session));
         let result = result?;
+        fail_on(&result)?;
+        add_record(record, &result, 1.0);
+        record.simulated_points += group.len();
         known.extend(result.known);
-        record.decks.extend(result.decks);
-        record.cached_decks += result.cached_decks;
-        record.analysis_seconds += result.analysis_seconds;
-        record.elapsed_seconds += result.elapsed_seconds;
     }
-    record.simulated_points += decks.iter().map(|(_, jobs)| jobs.len()).sum::<usize>();
     Ok(known)
 }
 
@@ -676,7 +816,7 @@ fn capacitance_jobs(plan: &CellPlan, kit_grid: &(Vec<f64>, Vec<f64>), condition:
         for input_rises in [true, false] {
             if arc.output_rises(input_rises).is_some() {
                 let (slew, load) = capacitance_point(kit_grid, arc);
-                jobs.push(Job { instance: Instance { arc: state, input_rises }, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
+                jobs.push(Job { instance: Instance { cell: 0, arc: state, input_rises }, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
             }
         }
     }
@@ -695,7 +835,7 @@ fn pin_capacitance(plan: &CellPlan, known: &Known, condition: Condition, kit_gri
                     continue;
                 }
                 let (slew, load) = capacitance_point(kit_grid, arc);
-                let point = known.get(&(Instance { arc: state, input_rises }, key(condition, slew, load))).context("the capacitance point was not simulated")?;
+                let point = known.get(&(Instance { cell: 0, arc: state, input_rises }, key(condition, slew, load))).context("the capacitance point was not simulated")?;
                 values.push(point.capacitance);
             }
             if values.is_empty() {
@@ -731,6 +871,9 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
     let output_capacitance = disabled_capacitance(context, plan, corner, &format!("{}__{}", plan.config.name, corner.name), &conditions, &kit_grid, &mut record)?;
     let mut units = build_units(plan, &written, &grid)?;
     let refine = &context.config.refine;
+    let stem = format!("{}__{}", plan.config.name, corner.name);
+    let input = cell_input(context, plan, corner, load_scale, &output_capacitance);
+    let mut sessions = Sessions::default();
     let mut known = Known::new();
     for pass in 0..=refine.passes {
         // grid points and new centres of every table pair, at every condition
@@ -769,10 +912,9 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
             }
         }
 
-        // decks run side by side; conditions with few points share a deck rather than load the models again
-        let groups = crate::deck::decks(&jobs, LOAD_COST);
-        let name = format!("{}__{}__pass{pass}", plan.config.name, corner.name);
-        let found = run_groups(context, plan, corner, &name, groups, load_scale, &output_capacitance, &mut record)?;
+        // every condition in sessions of its own, kept from pass to pass
+        let name = format!("{stem}__pass{pass}");
+        let found = run_pass(context, &input, &mut sessions, &stem, &name, &jobs, &mut record)?;
         known.extend(found);
 
         // centres against bilinear interpolation of their four corners
@@ -847,6 +989,7 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
             break;
         }
     }
+    sessions.close()?;
     let grids: Vec<String> = units
         .iter()
         .map(|u| format!("{} {}: {} by {}", written[u.written].label(), if u.output_rises { "rise" } else { "fall" }, u.slews.len(), u.loads.len()))
@@ -885,6 +1028,138 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
     Ok(record)
 }
 
+/// One cell's part of decks that several cells share.
+struct SharedCell<'a> {
+    plan: &'a CellPlan,
+    /// its jobs, as instances of a deck of its own
+    jobs: Vec<Job>,
+    load_scale: f64,
+    output_capacitance: Vec<(String, Condition, f64)>,
+}
+
+/// Runs the jobs of several cells in decks that they share, split by `deck::shared`. The jobs of a
+/// cell that fail there, or every job of a deck whose run fails as a whole, run again in a session
+/// of that cell alone, with the configuration's retries, before its table stops, so that one cell
+/// never stops another. Each cell gets its figures or its error, and its records the decks it was
+/// in with their cost shared by the work of each cell's jobs.
+fn run_shared(context: &RunContext, corner: &OperatingCondition, stem: &str, cells: &[SharedCell], records: &mut [CellCorner]) -> Result<Vec<Result<Known>>> {
+    let input = DeckInput {
+        title: String::new(),
+        models: context.kit.models_path().display().to_string(),
+        section: corner.process.clone(),
+        thresholds: context.thresholds,
+        max_step_ps: context.config.simulation.max_step_ps,
+        corner: corner.name.clone(),
+        cells: cells
+            .iter()
+            .map(|cell| crate::deck::DeckCell {
+                name: cell.plan.config.name.clone(),
+                netlist: &cell.plan.netlist,
+                arcs: &cell.plan.arcs,
+                load_scale: cell.load_scale,
+                output_capacitance: &cell.output_capacitance,
+            })
+            .collect(),
+    };
+    let sizes: Vec<usize> = cells.iter().map(|cell| devices(&cell.plan.netlist)).collect();
+    let size = |instance: &Instance| sizes[instance.cell];
+    let mut jobs = Vec::new();
+    for (index, cell) in cells.iter().enumerate() {
+        jobs.extend(cell.jobs.iter().map(|job| Job { instance: Instance { cell: index, ..job.instance }, ..*job }));
+    }
+    let decks = crate::deck::shared(&jobs, &size, SHARED_WORK);
+
+    // one session a deck, and no retry there
+    let session_of = |title: &str, members: &[Instance], group: &[Job], retries: usize| -> Result<Simulated> {
+        let voltage = group[0].point.condition.voltage;
+        let circuit = crate::deck::circuit(&DeckInput { title: title.to_string(), ..input.clone() }, members, voltage)?;
+        let mut session = Session::new(title, circuit);
+        let simulated = simulate(context, &input, &mut session, members, voltage, title, group, retries)?;
+        session.close()?;
+        Ok(simulated)
+    };
+    let results: Vec<Result<Simulated>> = decks
+        .par_iter()
+        .enumerate()
+        .map(|(number, group)| {
+            let mut members = crate::deck::distinct(group.iter().map(|job| job.instance));
+            members.sort();
+            session_of(&format!("{stem}_{number}"), &members, group, 0)
+        })
+        .collect();
+
+    let mut known: Vec<Known> = vec![Known::new(); cells.len()];
+    let mut again: Vec<Vec<Job>> = vec![Vec::new(); cells.len()];
+    let into_cell = |instance: Instance| Instance { cell: 0, ..instance };
+    for (number, (group, result)) in decks.iter().zip(results).enumerate() {
+        let simulated = match result {
+            Ok(simulated) => simulated,
+            Err(error) => {
+                crate::spice::check_interrupt()?;
+                eprintln!("deck {stem}_{number} failed as a whole ({error:#}); its cells run again alone");
+                for job in group {
+                    again[job.instance.cell].push(*job);
+                }
+                continue;
+            }
+        };
+        for ((instance, point), value) in simulated.known.iter() {
+            known[instance.cell].insert((into_cell(*instance), *point), *value);
+        }
+        for job in &simulated.failed {
+            again[job.instance.cell].push(*job);
+        }
+        let total: usize = group.iter().map(|job| size(&job.instance)).sum();
+        for (index, record) in records.iter_mut().enumerate() {
+            let mine: usize = group.iter().filter(|job| job.instance.cell == index).map(|job| size(&job.instance)).sum();
+            if mine == 0 {
+                continue;
+            }
+            // the deck itself is counted once, with its first cell
+            if group[0].instance.cell == index {
+                record.decks.extend(simulated.decks.iter().cloned());
+                record.cached_decks += simulated.cached_decks;
+                record.processes += simulated.processes;
+            }
+            let mut share = Simulated::default();
+            share.add_cost(&simulated, mine as f64 / total as f64);
+            add_record(record, &share, 1.0);
+            record.simulated_points += group.iter().filter(|job| job.instance.cell == index).count();
+        }
+    }
+
+    // the jobs that failed, each cell alone
+    let reruns: Vec<(usize, Result<Simulated>)> = again
+        .par_iter()
+        .enumerate()
+        .filter(|(_, jobs)| !jobs.is_empty())
+        .map(|(index, jobs)| {
+            let mut members = crate::deck::distinct(jobs.iter().map(|job| job.instance));
+            members.sort();
+            (index, session_of(&format!("{stem}_{}_alone", cells[index].plan.config.name), &members, jobs, context.config.simulation.retries))
+        })
+        .collect();
+    let mut stopped: Vec<Option<anyhow::Error>> = (0..cells.len()).map(|_| None).collect();
+    for (index, result) in reruns {
+        match result.and_then(|simulated| fail_on(&simulated).map(|()| simulated)) {
+            Ok(simulated) => {
+                for ((instance, point), value) in simulated.known.iter() {
+                    known[index].insert((into_cell(*instance), *point), *value);
+                }
+                add_record(&mut records[index], &simulated, 1.0);
+            }
+            Err(error) => {
+                crate::spice::check_interrupt()?;
+                stopped[index] = Some(error);
+            }
+        }
+    }
+    Ok(known.into_iter().zip(stopped).map(|(known, stopped)| match stopped {
+        Some(error) => Err(error),
+        None => Ok(known),
+    }).collect())
+}
+
 /// The fit nodes of one cell, each on the node grid with no refinement, and the pin capacitance
 /// at the header corner's capacitance point.
 #[derive(Debug, Clone)]
@@ -899,11 +1174,10 @@ pub struct NodeSet {
     pub cost: CellCorner,
 }
 
-pub fn nodes(context: &RunContext, plan: &CellPlan) -> Result<NodeSet> {
+/// The fit nodes of every cell given, in decks that the cells share. A cell whose table stops gives
+/// its error in its place.
+pub fn nodes(context: &RunContext, plans: &[&CellPlan]) -> Result<Vec<Result<NodeSet>>> {
     let (header, fit) = fit_header(context.config).context("the configuration has no fit of its header corner's process")?;
-    let grid = node_grid(context.config, context.kit, &plan.config)?;
-    let kit_grid = direct_grid(context.config, context.kit, &plan.config, header)?;
-    let load_scale = *grid.1.last().context("empty load index")?;
     let mut conditions = Vec::new();
     for &voltage in &fit.voltage {
         for &temperature in &fit.temperature {
@@ -911,45 +1185,86 @@ pub fn nodes(context: &RunContext, plan: &CellPlan) -> Result<NodeSet> {
         }
     }
     let place = OperatingCondition { name: format!("{}_fit_nodes", header.process), ..header.clone() };
-    let mut cost = CellCorner::empty(plan, &place, kit_grid.clone());
-    let stem = format!("{}__{}", plan.config.name, place.name);
-    let output_capacitance = disabled_capacitance(context, plan, header, &stem, &conditions, &kit_grid, &mut cost)?;
 
-    // every node in one set of decks, so that the nodes share their model loads
-    let written = written_arcs(plan);
-    let units = build_units(plan, &written, &grid)?;
-    let mut jobs = Vec::new();
-    for condition in &conditions {
-        for unit in &units {
-            for &slew in &unit.slews {
-                for &load in &unit.loads {
-                    for instance in &unit.instances {
-                        jobs.push(Job { instance: *instance, point: Point { condition: *condition, slew, load, stretch: 1.0 }, end: None });
+    // each cell's jobs, after the disabled capacitance of its three-state outputs
+    struct Prepared<'a> {
+        cell: SharedCell<'a>,
+        record: CellCorner,
+        units: Vec<Unit>,
+        kit_grid: (Vec<f64>, Vec<f64>),
+    }
+    let prepared: Vec<Result<Prepared>> = plans
+        .par_iter()
+        .map(|plan| {
+            let grid = node_grid(context.config, context.kit, &plan.config)?;
+            let kit_grid = direct_grid(context.config, context.kit, &plan.config, header)?;
+            let load_scale = *grid.1.last().context("empty load index")?;
+            let mut record = CellCorner::empty(plan, &place, kit_grid.clone());
+            let stem = format!("{}__{}", plan.config.name, place.name);
+            let output_capacitance = disabled_capacitance(context, plan, header, &stem, &conditions, &kit_grid, &mut record)?;
+            let units = build_units(plan, &written_arcs(plan), &grid)?;
+            let mut jobs = Vec::new();
+            for condition in &conditions {
+                for unit in &units {
+                    for &slew in &unit.slews {
+                        for &load in &unit.loads {
+                            for instance in &unit.instances {
+                                jobs.push(Job { instance: *instance, point: Point { condition: *condition, slew, load, stretch: 1.0 }, end: None });
+                            }
+                        }
                     }
                 }
+                jobs.extend(capacitance_jobs(plan, &kit_grid, *condition));
             }
-        }
-        jobs.extend(capacitance_jobs(plan, &kit_grid, *condition));
-    }
-    let mut seen = BTreeSet::new();
-    jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
-    let known = run_groups(context, plan, header, &stem, crate::deck::groups(&jobs, LOAD_COST), load_scale, &output_capacitance, &mut cost)?;
+            let mut seen = BTreeSet::new();
+            jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
+            Ok(Prepared { cell: SharedCell { plan, jobs, load_scale, output_capacitance }, record, units, kit_grid })
+        })
+        .collect();
+    crate::spice::check_interrupt()?;
 
-    let mut tables = Vec::new();
-    for unit in &units {
-        tables.push(conditions.iter().map(|condition| unit.tables(&known, *condition)).collect::<Result<Vec<_>>>()?);
-    }
-    let mut capacitance = Vec::new();
-    for condition in &conditions {
-        let mut pins = pin_capacitance(plan, &known, *condition, &kit_grid)?;
-        for (pin, at, value) in &output_capacitance {
-            if at == condition {
-                pins.insert(pin.clone(), (*value, *value));
+    let (ready, mut found) = split_prepared(prepared);
+    let cells: Vec<SharedCell> = ready.iter().map(|(_, p)| SharedCell { plan: p.cell.plan, jobs: p.cell.jobs.clone(), load_scale: p.cell.load_scale, output_capacitance: p.cell.output_capacitance.clone() }).collect();
+    let mut records: Vec<CellCorner> = ready.iter().map(|(_, p)| p.record.clone()).collect();
+    let known = run_shared(context, header, &format!("{}__{}", context.config.library.name, place.name), &cells, &mut records)?;
+    for (((position, prepared), known), record) in ready.into_iter().zip(known).zip(records) {
+        found[position] = Some(known.and_then(|known| {
+            let plan = prepared.cell.plan;
+            let mut tables = Vec::new();
+            for unit in &prepared.units {
+                tables.push(conditions.iter().map(|condition| unit.tables(&known, *condition)).collect::<Result<Vec<_>>>()?);
             }
-        }
-        capacitance.push(pins);
+            let mut capacitance = Vec::new();
+            for condition in &conditions {
+                let mut pins = pin_capacitance(plan, &known, *condition, &prepared.kit_grid)?;
+                for (pin, at, value) in &prepared.cell.output_capacitance {
+                    if at == condition {
+                        pins.insert(pin.clone(), (*value, *value));
+                    }
+                }
+                capacitance.push(pins);
+            }
+            Ok(NodeSet { fit: fit.clone(), conditions: conditions.clone(), tables, capacitance, cost: record })
+        }));
     }
-    Ok(NodeSet { fit: fit.clone(), conditions, tables, capacitance, cost })
+    Ok(found.into_iter().map(|result| result.expect("every cell has a result")).collect())
+}
+
+/// The cells whose preparation succeeded, by position, and a result list that holds the errors of
+/// the rest.
+fn split_prepared<T, U>(prepared: Vec<Result<T>>) -> (Vec<(usize, T)>, Vec<Option<Result<U>>>) {
+    let mut ready = Vec::new();
+    let mut found = Vec::new();
+    for (position, result) in prepared.into_iter().enumerate() {
+        match result {
+            Ok(item) => {
+                ready.push((position, item));
+                found.push(None);
+            }
+            Err(error) => found.push(Some(Err(error))),
+        }
+    }
+    (ready, found)
 }
 
 /// What the fit of one cell at one corner gave besides its tables.
@@ -1082,52 +1397,69 @@ pub struct HeldOut {
     pub capacitance: BTreeMap<String, (f64, f64)>,
 }
 
-/// The held-out runs of one cell at every corner given, in one set of decks so that the corners
-/// share their model loads, and their cost.
-pub fn held_out(context: &RunContext, plan: &CellPlan, header: &CellCorner, targets: &[&OperatingCondition]) -> Result<(Vec<HeldOut>, CellCorner)> {
+/// The held-out runs of every cell given at every corner given, at the refinement centres of each
+/// cell's header corner, in decks that the cells share, and each cell's cost. A cell whose table
+/// stops gives its error in its place.
+pub fn held_out(context: &RunContext, cells: &[(&CellPlan, &CellCorner)], targets: &[&OperatingCondition]) -> Result<Vec<Result<(Vec<HeldOut>, CellCorner)>>> {
     let first = targets.first().context("no corner to hold out")?;
-    let kit_grid = header.kit_grid.clone();
-    let load_scale = *kit_grid.1.last().context("empty load index")?;
     let conditions: Vec<Condition> = targets.iter().map(|target| condition_of(target)).collect();
     let place = OperatingCondition { name: format!("{}_held_out", first.process), ..(*first).clone() };
-    let mut cost = CellCorner::empty(plan, &place, kit_grid.clone());
-    let stem = format!("{}__{}", plan.config.name, place.name);
-    let output_capacitance = disabled_capacitance(context, plan, &place, &stem, &conditions, &kit_grid, &mut cost)?;
 
-    let mut jobs = Vec::new();
-    for &condition in &conditions {
-        for unit in &header.units {
-            for &(slew, load) in &unit.centres {
-                for instance in &unit.instances {
-                    jobs.push(Job { instance: *instance, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
+    let prepared: Vec<Result<(SharedCell, CellCorner)>> = cells
+        .par_iter()
+        .map(|&(plan, header)| {
+            let kit_grid = header.kit_grid.clone();
+            let load_scale = *kit_grid.1.last().context("empty load index")?;
+            let mut record = CellCorner::empty(plan, &place, kit_grid.clone());
+            let stem = format!("{}__{}", plan.config.name, place.name);
+            let output_capacitance = disabled_capacitance(context, plan, &place, &stem, &conditions, &kit_grid, &mut record)?;
+            let mut jobs = Vec::new();
+            for &condition in &conditions {
+                for unit in &header.units {
+                    for &(slew, load) in &unit.centres {
+                        for instance in &unit.instances {
+                            jobs.push(Job { instance: *instance, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
+                        }
+                    }
                 }
+                jobs.extend(capacitance_jobs(plan, &kit_grid, condition));
             }
-        }
-        jobs.extend(capacitance_jobs(plan, &kit_grid, condition));
-    }
-    let mut seen = BTreeSet::new();
-    jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
-    let known = run_groups(context, plan, &place, &stem, crate::deck::groups(&jobs, LOAD_COST), load_scale, &output_capacitance, &mut cost)?;
+            let mut seen = BTreeSet::new();
+            jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
+            Ok((SharedCell { plan, jobs, load_scale, output_capacitance }, record))
+        })
+        .collect();
+    crate::spice::check_interrupt()?;
 
-    let mut found = Vec::new();
-    for (target, &condition) in targets.iter().zip(&conditions) {
-        let mut values = Vec::new();
-        for unit in &header.units {
-            let mut at_centres = Vec::new();
-            for &(slew, load) in &unit.centres {
-                at_centres.push(slowest_at(&unit.instances, &known, key(condition, slew, load))?);
+    let (ready, mut found) = split_prepared(prepared);
+    let shared: Vec<SharedCell> = ready.iter().map(|(_, (cell, _))| SharedCell { plan: cell.plan, jobs: cell.jobs.clone(), load_scale: cell.load_scale, output_capacitance: cell.output_capacitance.clone() }).collect();
+    let mut records: Vec<CellCorner> = ready.iter().map(|(_, (_, record))| record.clone()).collect();
+    let known = run_shared(context, &place, &format!("{}__{}", context.config.library.name, place.name), &shared, &mut records)?;
+    for (((position, (cell, _)), known), record) in ready.into_iter().zip(known).zip(records) {
+        let (plan, header) = cells[position];
+        found[position] = Some(known.and_then(|known| {
+            let mut results = Vec::new();
+            for (target, &condition) in targets.iter().zip(&conditions) {
+                let mut values = Vec::new();
+                for unit in &header.units {
+                    let mut at_centres = Vec::new();
+                    for &(slew, load) in &unit.centres {
+                        at_centres.push(slowest_at(&unit.instances, &known, key(condition, slew, load))?);
+                    }
+                    values.push(at_centres);
+                }
+                let mut capacitance = pin_capacitance(plan, &known, condition, &header.kit_grid)?;
+                for (pin, at, value) in &cell.output_capacitance {
+                    if *at == condition {
+                        capacitance.insert(pin.clone(), (*value, *value));
+                    }
+                }
+                results.push(HeldOut { corner: target.name.clone(), values, capacitance });
             }
-            values.push(at_centres);
-        }
-        let mut capacitance = pin_capacitance(plan, &known, condition, &kit_grid)?;
-        for (pin, at, value) in &output_capacitance {
-            if *at == condition {
-                capacitance.insert(pin.clone(), (*value, *value));
-            }
-        }
-        found.push(HeldOut { corner: target.name.clone(), values, capacitance });
+            Ok((results, record))
+        }));
     }
-    Ok((found, cost))
+    Ok(found.into_iter().map(|result| result.expect("every cell has a result")).collect())
 }
 
 /// One figure of a fitted corner against its held-out run.
@@ -1279,23 +1611,16 @@ fn disabled_capacitance(context: &RunContext, plan: &CellPlan, corner: &Operatin
             title: name.clone(),
             models: context.kit.models_path().display().to_string(),
             section: corner.process.clone(),
-            cell: plan.config.name.clone(),
-            netlist: &plan.netlist,
-            arcs: &states,
             thresholds: context.thresholds,
-            load_scale: *kit_grid.1.last().context("empty load index")?,
             max_step_ps: context.config.simulation.max_step_ps,
             corner: corner.name.clone(),
-            output_capacitance: &[],
+            cells: vec![crate::deck::DeckCell { name: plan.config.name.clone(), netlist: &plan.netlist, arcs: &states, load_scale: *kit_grid.1.last().context("empty load index")?, output_capacitance: &[] }],
         };
         let text = crate::deck::render_disabled(&input, &states, conditions, kit_grid.0[kit_grid.0.len() / 2])?;
         let worker = rayon::current_thread_index().unwrap_or(0);
         let mut simulated = Simulated::default();
         let result = run_deck(context, &name, &text, conditions.len(), states.len(), worker, &mut simulated)?;
-        record.decks.extend(simulated.decks);
-        record.cached_decks += simulated.cached_decks;
-        record.analysis_seconds += simulated.analysis_seconds;
-        record.elapsed_seconds += simulated.elapsed_seconds;
+        add_record(record, &simulated, 1.0);
         if result.points.len() != conditions.len() {
             bail!("deck {name}: the result does not have one slot a condition");
         }
@@ -1424,8 +1749,8 @@ mod tests {
         // two states on a 1 by 2 grid: the first is slower at the first load, the second at the second
         let condition = Condition { voltage: 1.8, temperature: 25.0 };
         let (slews, loads) = (vec![0.1], vec![0.001, 0.002]);
-        let first = Instance { arc: 0, input_rises: true };
-        let second = Instance { arc: 1, input_rises: false };
+        let first = Instance { cell: 0, arc: 0, input_rises: true };
+        let second = Instance { cell: 0, arc: 1, input_rises: false };
         let mut known = Known::new();
         for (instance, delays) in [(first, [0.05, 0.07]), (second, [0.04, 0.09])] {
             for (load, delay) in loads.iter().zip(delays) {
@@ -1448,7 +1773,7 @@ mod tests {
         // corners of the cell 0.1..0.3 ns by 1..3 fF; the latest crossing is 60 ps, the slowest transition
         // 40 ps written at derate 0.75, so 30 ps between 20 and 80%
         let condition = Condition { voltage: 1.8, temperature: 25.0 };
-        let instance = Instance { arc: 0, input_rises: true };
+        let instance = Instance { cell: 0, arc: 0, input_rises: true };
         let grid = (vec![0.1, 0.3], vec![0.001, 0.003]);
         let mut known = Known::new();
         for (slew, load, delay, transition) in [(0.1, 0.001, 0.02, 0.01), (0.1, 0.003, 0.06, 0.04), (0.3, 0.001, 0.03, 0.02), (0.3, 0.003, 0.05, 0.03)] {
@@ -1464,7 +1789,7 @@ mod tests {
         assert!(settle_end(&known, instance, condition, &grid, 0.31, 0.002, &thresholds).is_none());
         known.remove(&(instance, key(condition, 0.3, 0.003)));
         assert!(settle_end(&known, instance, condition, &grid, 0.2, 0.002, &thresholds).is_none());
-        assert!(settle_end(&known, Instance { arc: 1, input_rises: true }, condition, &grid, 0.2, 0.002, &thresholds).is_none());
+        assert!(settle_end(&known, Instance { cell: 0, arc: 1, input_rises: true }, condition, &grid, 0.2, 0.002, &thresholds).is_none());
     }
     fn unit_record(own: [Table; 2], disable: bool) -> UnitRecord {
         UnitRecord {
@@ -1472,7 +1797,7 @@ mod tests {
             label: "A->Y".into(),
             output_rises: true,
             disable,
-            instances: vec![Instance { arc: 0, input_rises: false }],
+            instances: vec![Instance { cell: 0, arc: 0, input_rises: false }],
             own,
             node: None,
             centres: vec![(0.2, 0.002)],

@@ -1,11 +1,12 @@
-// SPICE decks for one cell: every arc edge its own instance, packed into transient slots
+// SPICE decks: every arc edge its own instance, its jobs packed into transient slots
 
 use crate::kit::Thresholds;
 use crate::logic::{Arc, Kind};
 use anyhow::{Context, Result, bail};
 use serde::Serialize;
 
-const TEMPLATE: &str = include_str!("../templates/cell.sp");
+const CIRCUIT_TEMPLATE: &str = include_str!("../templates/cell.sp");
+const SLOTS_TEMPLATE: &str = include_str!("../templates/slots.sp");
 
 /// A supply and temperature at which a deck runs its points.
 #[derive(Debug, Clone, Copy, PartialEq, Serialize)]
@@ -26,16 +27,18 @@ pub struct Point {
     pub stretch: f64,
 }
 
-/// One cell instance of a deck: an arc driven by one input edge from its own DC state.
+/// One cell instance of a deck: an arc of one of the deck's cells, driven by one input edge from
+/// its own DC state.
 #[derive(Debug, Clone, Copy, PartialEq, Eq, PartialOrd, Ord, Hash)]
 pub struct Instance {
+    pub cell: usize,
     pub arc: usize,
     pub input_rises: bool,
 }
 
 impl Instance {
     fn tag(&self) -> String {
-        format!("{}{}", self.arc, if self.input_rises { "r" } else { "f" })
+        format!("{}_{}{}", self.cell, self.arc, if self.input_rises { "r" } else { "f" })
     }
 }
 
@@ -60,35 +63,69 @@ pub struct Timing {
     pub max_step: f64,
 }
 
-pub struct DeckInput<'a> {
-    pub title: String,
-    pub models: String,
-    pub section: String,
-    pub cell: String,
+/// One cell of a deck, with what its instances need.
+#[derive(Clone)]
+pub struct DeckCell<'a> {
+    pub name: String,
     pub netlist: &'a crate::netlist::CellNetlist,
     pub arcs: &'a [Arc],
-    pub thresholds: &'a Thresholds,
     /// last load of the cell's grid, which sizes the settle window
     pub load_scale: f64,
-    pub max_step_ps: f64,
-    pub corner: String,
     /// written capacitance of each three-state output at each condition, in pF, which the load
     /// index counts and the external capacitor does not
     pub output_capacitance: &'a [(String, Condition, f64)],
 }
 
-/// A rendered deck, and which job each instance runs in each transient slot.
+#[derive(Clone)]
+pub struct DeckInput<'a> {
+    pub title: String,
+    pub models: String,
+    pub section: String,
+    pub thresholds: &'a Thresholds,
+    pub max_step_ps: f64,
+    pub corner: String,
+    pub cells: Vec<DeckCell<'a>>,
+}
+
+impl DeckInput<'_> {
+    fn cell(&self, instance: &Instance) -> Result<&DeckCell<'_>> {
+        self.cells.get(instance.cell).with_context(|| format!("deck {} names cell {}, which it lacks", self.title, instance.cell))
+    }
+
+    fn arc(&self, instance: &Instance) -> Result<&Arc> {
+        let cell = self.cell(instance)?;
+        cell.arcs.get(instance.arc).with_context(|| format!("deck {} names arc {} of {}, which the cell lacks", self.title, instance.arc, cell.name))
+    }
+}
+
+/// A rendered deck: the circuit, which an ngspice process loads once, and the control commands of
+/// its transient slots, with which job each instance runs in each slot.
 pub struct Deck {
-    pub text: String,
+    pub circuit: String,
+    pub control: String,
     pub instances: Vec<Instance>,
     /// slot, then instance: the index of the job, or None where the instance idles
     pub slots: Vec<Vec<Option<usize>>>,
+}
+
+impl Deck {
+    /// The deck as one batch file, which is also what the cache keys.
+    #[cfg(test)]
+    pub fn text(&self) -> String {
+        standalone(&self.circuit, &self.control)
+    }
+}
+
+/// A circuit and its control commands as one batch deck.
+pub fn standalone(circuit: &str, control: &str) -> String {
+    format!("{circuit}.control\nset noaskquit\n{control}{}quit\n.endc\n.end\n", crate::spice::BATCH_END)
 }
 
 #[derive(Serialize)]
 struct InstanceContext {
     tag: String,
     label: String,
+    cell: String,
     ports: String,
     floating: Vec<String>,
     rest: String,
@@ -143,7 +180,7 @@ pub fn external_load(index: f64, pin_capacitance: f64, cell: &str, pin: &str, co
 }
 
 /// The items in the order they first come, each once.
-fn distinct<T: PartialEq>(items: impl IntoIterator<Item = T>) -> Vec<T> {
+pub fn distinct<T: PartialEq>(items: impl IntoIterator<Item = T>) -> Vec<T> {
     let mut found = Vec::new();
     for item in items {
         if !found.contains(&item) {
@@ -163,10 +200,11 @@ pub fn full_ramp(slew_ns: f64, thresholds: &Thresholds) -> f64 {
     slew_ns * 1e-9 * thresholds.slew_derate / span
 }
 
-pub fn timing(point: &Point, input: &DeckInput) -> Timing {
+/// Timing of a point of a cell whose grid ends at `load_scale`.
+pub fn timing(point: &Point, load_scale: f64, input: &DeckInput) -> Timing {
     let ramp = full_ramp(point.slew, input.thresholds);
     let supply = (1.8 / point.condition.voltage).powi(3);
-    let settle = (0.3e-9 + 6e-9 * point.load / input.load_scale) * supply * point.stretch;
+    let settle = (0.3e-9 + 6e-9 * point.load / load_scale) * supply * point.stretch;
     let first = FIRST;
     let end = first + ramp + settle + ramp;
     let (max_step, stop) = step_and_stop(end, input);
@@ -183,13 +221,13 @@ fn step_and_stop(end: f64, input: &DeckInput) -> (f64, f64) {
 }
 
 /// Timing of one job: the point's, with the settle window ended where the job's estimate puts it.
-pub fn job_timing(job: &Job, input: &DeckInput) -> Timing {
-    let mut timing = timing(&job.point, input);
+pub fn job_timing(job: &Job, input: &DeckInput) -> Result<Timing> {
+    let mut timing = timing(&job.point, input.cell(&job.instance)?.load_scale, input);
     if let Some(end) = job.end {
         timing.end = end.max(timing.first + timing.ramp + 0.02e-9);
         (timing.max_step, timing.stop) = step_and_stop(timing.end, input);
     }
-    timing
+    Ok(timing)
 }
 
 /// The same job with its settle window twice as long, for an output that had not settled.
@@ -198,10 +236,10 @@ pub fn retry(job: &Job) -> Job {
 }
 
 /// Node of each cell port for one instance; held pins go to the rails.
-fn ports(input: &DeckInput, arc: &Arc, tag: &str) -> (String, Vec<String>) {
+fn ports(netlist: &crate::netlist::CellNetlist, arc: &Arc, tag: &str) -> (String, Vec<String>) {
     let mut nodes = Vec::new();
     let mut floating = Vec::new();
-    for port in &input.netlist.ports {
+    for port in &netlist.ports {
         let node = match port.as_str() {
             "VPWR" | "VPB" => "vpwr".to_string(),
             "VGND" | "VNB" => "vgnd".to_string(),
@@ -222,128 +260,207 @@ fn ports(input: &DeckInput, arc: &Arc, tag: &str) -> (String, Vec<String>) {
     (nodes.join(" "), floating)
 }
 
-/// Packs jobs into transient slots, one point a slot, in order of time step and window; an instance
-/// that does not need a slot's point idles there.
-fn pack(input: &DeckInput, jobs: &[Job]) -> (Vec<Instance>, Vec<Vec<Option<usize>>>) {
-    let mut instances = distinct(jobs.iter().map(|job| job.instance));
-    instances.sort();
-    let mut points = distinct(jobs.iter().map(|job| job.point));
-    // conditions in the order they come, each set once
-    let conditions = distinct(points.iter().map(|point| point.condition));
-    let order = |point: &Point| conditions.iter().position(|c| *c == point.condition).unwrap_or(0);
-    points.sort_by(|a, b| {
-        let (ta, tb) = (timing(a, input), timing(b, input));
-        order(a).cmp(&order(b)).then(ta.max_step.total_cmp(&tb.max_step)).then(ta.stop.total_cmp(&tb.stop))
-    });
-    let slots = points
-        .iter()
-        .map(|point| instances.iter().map(|instance| jobs.iter().position(|j| j.instance == *instance && j.point == *point)).collect())
-        .collect();
-    (instances, slots)
+/// Packs jobs into transient slots, at most one job an instance a slot. The slots of each condition
+/// come together, in the order the conditions first come. Within a condition the instance with the
+/// most jobs sets the slots, its jobs in order of window, and every other instance's jobs, in the
+/// same order, go to the first slot whose window already holds theirs, as long as the rest still
+/// fit, so that a slot's window and time step follow its longest job. An instance with fewer jobs
+/// than slots idles in the others.
+fn pack(jobs: &[Job], instances: &[Instance], timings: &[Timing]) -> Vec<Vec<Option<usize>>> {
+    let conditions = distinct(jobs.iter().map(|job| job.point.condition));
+    let mut slots: Vec<Vec<Option<usize>>> = Vec::new();
+    for condition in conditions {
+        let mut lists: Vec<Vec<usize>> = instances
+            .iter()
+            .map(|instance| (0..jobs.len()).filter(|&j| jobs[j].instance == *instance && jobs[j].point.condition == condition).collect())
+            .collect();
+        for list in &mut lists {
+            list.sort_by(|&a, &b| timings[a].stop.total_cmp(&timings[b].stop).then(timings[a].max_step.total_cmp(&timings[b].max_step)).then(a.cmp(&b)));
+        }
+        let count = lists.iter().map(Vec::len).max().unwrap_or(0);
+        if count == 0 {
+            continue;
+        }
+        let lead = lists.iter().position(|list| list.len() == count).expect("a longest list");
+        let mut stops: Vec<f64> = lists[lead].iter().map(|&j| timings[j].stop).collect();
+        let mut here = vec![vec![None; instances.len()]; count];
+        for (slot, &job) in lists[lead].iter().enumerate() {
+            here[slot][lead] = Some(job);
+        }
+        for (position, list) in lists.iter().enumerate() {
+            if position == lead {
+                continue;
+            }
+            let mut next = 0;
+            for (rank, &job) in list.iter().enumerate() {
+                let latest = count - (list.len() - rank);
+                let mut slot = next;
+                while slot < latest && stops[slot] < timings[job].stop {
+                    slot += 1;
+                }
+                here[slot][position] = Some(job);
+                stops[slot] = stops[slot].max(timings[job].stop);
+                next = slot + 1;
+            }
+        }
+        slots.extend(here);
+    }
+    slots
 }
 
-/// Splits jobs into decks. Every instance of a deck runs in every slot, needed or
-/// not, so instances whose points differ go to decks of their own where that saves more transient
-/// work than loading the models again costs. `load_cost` is the model load in instance-slots.
-pub fn groups(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
-    let mut instances: Vec<(Instance, Vec<Point>)> = Vec::new();
-    for job in jobs {
-        match instances.iter_mut().find(|(instance, _)| *instance == job.instance) {
-            Some((_, points)) => points.push(job.point),
-            None => instances.push((job.instance, vec![job.point])),
-        }
-    }
-    instances.sort_by(|a, b| b.1.len().cmp(&a.1.len()).then(a.0.cmp(&b.0)));
-    let union = |members: &[usize], extra: Option<usize>| -> usize {
-        distinct(members.iter().chain(extra.iter()).flat_map(|&m| instances[m].1.iter())).len()
-    };
-    let mut decks: Vec<Vec<usize>> = Vec::new();
-    for index in 0..instances.len() {
-        let alone = load_cost + instances[index].1.len();
-        let best = decks
-            .iter()
-            .enumerate()
-            .map(|(d, members)| (d, union(members, Some(index)) * (members.len() + 1) - union(members, None) * members.len()))
-            .min_by_key(|&(_, added)| added);
-        match best {
-            Some((d, added)) if added <= alone => decks[d].push(index),
-            _ => decks.push(vec![index]),
-        }
-    }
-    decks
+/// Transient work in device-slots: slots times the devices of every instance in the circuit, each
+/// slot holding at most one job an instance.
+pub fn work(jobs: &[Job], devices: &dyn Fn(&Instance) -> usize) -> usize {
+    let instances = distinct(jobs.iter().map(|job| job.instance));
+    let conditions = distinct(jobs.iter().map(|job| job.point.condition));
+    let slots: usize = conditions
         .iter()
-        .map(|members| jobs.iter().filter(|job| members.iter().any(|&m| instances[m].0 == job.instance)).copied().collect())
+        .map(|condition| instances.iter().map(|instance| jobs.iter().filter(|j| j.instance == *instance && j.point.condition == *condition).count()).max().unwrap_or(0))
+        .sum();
+    slots * instances.iter().map(|instance| devices(instance)).sum::<usize>()
+}
+
+/// Splits the jobs of one condition into groups, each for a circuit of its own. A group runs as
+/// many slots as its busiest instance has jobs, and every instance of its circuit runs in each, so
+/// an instance with few jobs goes to a group of its own where idling would cost more than loading
+/// the models again (`load_cost`, in device-slots).
+pub fn groups(jobs: &[Job], devices: &dyn Fn(&Instance) -> usize, load_cost: usize) -> Vec<Vec<Job>> {
+    let mut counts: Vec<(Instance, usize)> = Vec::new();
+    for job in jobs {
+        match counts.iter_mut().find(|(instance, _)| *instance == job.instance) {
+            Some((_, count)) => *count += 1,
+            None => counts.push((job.instance, 1)),
+        }
+    }
+    counts.sort_by(|a, b| b.1.cmp(&a.1).then(a.0.cmp(&b.0)));
+
+    // each group: its members, its slots (the first member's count) and its devices
+    let mut found: Vec<(Vec<Instance>, usize, usize)> = Vec::new();
+    for &(instance, count) in &counts {
+        let size = devices(&instance);
+        let alone = load_cost + count * size;
+        let best = found.iter().enumerate().map(|(g, group)| (g, group.1 * size)).min_by_key(|&(_, added)| added);
+        match best {
+            Some((g, added)) if added <= alone => {
+                found[g].0.push(instance);
+                found[g].2 += size;
+            }
+            _ => found.push((vec![instance], count, size)),
+        }
+    }
+    found
+        .iter()
+        .map(|(members, _, _)| jobs.iter().filter(|job| members.contains(&job.instance)).copied().collect())
         .collect()
 }
 
-/// Transient work of a deck: its slots times its instances.
-fn work(jobs: &[Job]) -> usize {
-    distinct(jobs.iter().map(|job| job.point)).len() * distinct(jobs.iter().map(|job| job.instance)).len()
-}
-
-/// Decks of one pass: each condition's jobs grouped apart, so that conditions run side by side, and
-/// the decks whose work is less than a model load put together into one.
-pub fn decks(jobs: &[Job], load_cost: usize) -> Vec<Vec<Job>> {
+/// Splits jobs of several cells and conditions into decks of at most `most` device-slots of
+/// work each, by a rule of the jobs alone: conditions in the order they come, whole conditions
+/// together while they fit, and a condition too large for one deck split by cells in order.
+pub fn shared(jobs: &[Job], devices: &dyn Fn(&Instance) -> usize, most: usize) -> Vec<Vec<Job>> {
     let conditions = distinct(jobs.iter().map(|job| job.point.condition));
-    let mut large = Vec::new();
-    let mut small: Vec<Job> = Vec::new();
+    let mut decks: Vec<Vec<Job>> = Vec::new();
+    let mut open: Vec<Job> = Vec::new();
     for condition in conditions {
-        let here: Vec<Job> = jobs.iter().filter(|j| j.point.condition == condition).copied().collect();
-        for group in groups(&here, load_cost) {
-            if work(&group) < load_cost {
-                small.extend(group);
+        let here: Vec<Job> = jobs.iter().filter(|job| job.point.condition == condition).copied().collect();
+        let mut joined = open.clone();
+        joined.extend(&here);
+        if work(&joined, devices) <= most {
+            open = joined;
+            continue;
+        }
+        if !open.is_empty() {
+            decks.push(std::mem::take(&mut open));
+        }
+        if work(&here, devices) <= most {
+            open = here;
+            continue;
+        }
+        for cell in distinct(here.iter().map(|job| job.instance.cell)) {
+            let mine: Vec<Job> = here.iter().filter(|job| job.instance.cell == cell).copied().collect();
+            let mut joined = open.clone();
+            joined.extend(&mine);
+            if open.is_empty() || work(&joined, devices) <= most {
+                open = joined;
             } else {
-                large.push(group);
+                decks.push(std::mem::replace(&mut open, mine));
             }
         }
+        decks.push(std::mem::take(&mut open));
     }
-    if !small.is_empty() {
-        large.push(small);
+    if !open.is_empty() {
+        decks.push(open);
     }
-    large
+    decks
 }
 
-pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
-    let Some(first_job) = jobs.first() else {
-        bail!("deck {} has no jobs", input.title);
-    };
-    let t = input.thresholds;
-    let (instances, slots) = pack(input, jobs);
-    let start_voltage = first_job.point.condition.voltage;
-
-    let mut instance_contexts = Vec::new();
-    let mut halves = Vec::new();
+/// The circuit of a deck: the cells' netlists and every instance, with the supply at `voltage`.
+pub fn circuit(input: &DeckInput, instances: &[Instance], voltage: f64) -> Result<String> {
+    if instances.is_empty() {
+        bail!("deck {} has no instance", input.title);
+    }
+    let mut contexts = Vec::new();
     let mut release = String::new();
-    for instance in &instances {
-        let arc = input.arcs.get(instance.arc).with_context(|| format!("deck {} names arc {}, which the cell lacks", input.title, instance.arc))?;
+    for instance in instances {
+        let cell = input.cell(instance)?;
+        let arc = input.arc(instance)?;
         let tag = instance.tag();
-        let (ports, floating) = ports(input, arc, &tag);
+        let (ports, floating) = ports(cell.netlist, arc, &tag);
         let Some(output_rises) = arc.output_rises(instance.input_rises) else {
             bail!("deck {}: the {} input does not exercise {} to {}", input.title, if instance.input_rises { "rising" } else { "falling" }, arc.related_pin, arc.pin);
         };
         let label = format!(
-            "{} to {} when {}, input {}",
+            "{} {} to {} when {}, input {}",
+            cell.name,
             arc.related_pin,
             arc.pin,
             arc.when.as_deref().unwrap_or("always"),
             if instance.input_rises { "rising" } else { "falling" }
         );
-        let rest = if instance.input_rises { "0".to_string() } else { format!("{start_voltage}") };
+        let rest = if instance.input_rises { "0".to_string() } else { format!("{voltage}") };
         let kind = match arc.kind {
             Kind::Combinational => "combinational",
             Kind::Enable { .. } => {
                 release = format!("0 1 {} 1 {} 0", number(0.4 * FIRST), number(0.5 * FIRST));
                 "enable"
             }
-            Kind::Disable { .. } => {
-                halves.push(tag.clone());
-                "disable"
-            }
+            Kind::Disable { .. } => "disable",
         };
         let hold = if output_rises { "vgnd" } else { "vpwr" }.to_string();
-        let half = format!("{}", 0.5 * start_voltage);
-        instance_contexts.push(InstanceContext { tag, label, ports, floating, rest, kind, hold, half });
+        let half = format!("{}", 0.5 * voltage);
+        contexts.push(InstanceContext { tag, label, cell: cell.name.clone(), ports, floating, rest, kind, hold, half });
     }
+    let cells = distinct(instances.iter().map(|instance| instance.cell));
+    let netlists: Vec<String> = cells.iter().map(|&c| input.cells[c].netlist.text.clone()).collect();
+    fill(
+        CIRCUIT_TEMPLATE,
+        minijinja::context! {
+            title => input.title.clone(),
+            models => input.models.clone(),
+            section => input.section.clone(),
+            netlists => netlists,
+            voltage => format!("{voltage}"),
+            instances => minijinja::Value::from(minijinja::value::Serde(&contexts)),
+            release => release,
+        },
+    )
+    .with_context(|| format!("deck {} does not render", input.title))
+}
+
+/// Renders jobs for a circuit of `instances` loaded at `voltage`: the circuit, and the control
+/// commands of the slots, in which every instance of the circuit has its input set, busy or idle.
+pub fn render(input: &DeckInput, instances: &[Instance], voltage: f64, jobs: &[Job]) -> Result<Deck> {
+    if jobs.is_empty() {
+        bail!("deck {} has no jobs", input.title);
+    }
+    if let Some(job) = jobs.iter().find(|job| !instances.contains(&job.instance)) {
+        bail!("deck {}: a job of instance {} is not in the circuit", input.title, job.instance.tag());
+    }
+    let t = input.thresholds;
+    let timings = jobs.iter().map(|job| job_timing(job, input)).collect::<Result<Vec<Timing>>>()?;
+    let slots = pack(jobs, instances, &timings);
+    let circuit = circuit(input, instances, voltage)?;
+    let halves: Vec<String> = instances.iter().filter(|i| input.arc(i).is_ok_and(|arc| matches!(arc.kind, Kind::Disable { .. }))).map(Instance::tag).collect();
 
     let mut slot_contexts = Vec::new();
     let mut last_condition = None;
@@ -351,9 +468,8 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
         let condition = slot.iter().flatten().map(|&j| jobs[j].point.condition).next().context("a slot with no job")?;
         let voltage = condition.voltage;
         let v = |pct: f64| number(voltage * pct / 100.0);
-        let timings: Vec<Timing> = slot.iter().flatten().map(|&j| job_timing(&jobs[j], input)).collect();
-        let step = timings.iter().map(|t| t.max_step).fold(f64::INFINITY, f64::min);
-        let stop = timings.iter().map(|t| t.stop).fold(0.0, f64::max);
+        let step = slot.iter().flatten().map(|&j| timings[j].max_step).fold(f64::INFINITY, f64::min);
+        let stop = slot.iter().flatten().map(|&j| timings[j].stop).fold(0.0, f64::max);
         let mut contexts = Vec::new();
         for (position, (instance, job)) in instances.iter().zip(slot).enumerate() {
             let tag = instance.tag();
@@ -380,16 +496,17 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
                 continue;
             };
             let point = &jobs[index].point;
-            let timing = job_timing(&jobs[index], input);
+            let timing = timings[index];
             let swung = timing.first + timing.ramp;
             let other = voltage - rest;
-            let arc = &input.arcs[instance.arc];
+            let cell = input.cell(instance)?;
+            let arc = input.arc(instance)?;
             let output_rises = arc.output_rises(instance.input_rises).context("an input edge that does not exercise its arc")?;
             let mut load = point.load;
-            if let Some((_, _, capacitance)) = input.output_capacitance.iter().find(|(pin, at, _)| *pin == arc.pin && *at == condition) {
-                load = external_load(point.load, *capacitance, &input.cell, &arc.pin, &input.corner)?;
-            } else if input.output_capacitance.iter().any(|(pin, _, _)| *pin == arc.pin) {
-                bail!("deck {}: {} has no written capacitance at {} V and {} C", input.title, arc.pin, condition.voltage, condition.temperature);
+            if let Some((_, _, capacitance)) = cell.output_capacitance.iter().find(|(pin, at, _)| *pin == arc.pin && *at == condition) {
+                load = external_load(point.load, *capacitance, &cell.name, &arc.pin, &input.corner)?;
+            } else if cell.output_capacitance.iter().any(|(pin, _, _)| *pin == arc.pin) {
+                bail!("deck {}: {} of {} has no written capacitance at {} V and {} C", input.title, arc.pin, cell.name, condition.voltage, condition.temperature);
             }
             let (output, from, to) = if output_rises {
                 (v(t.output_rise), v(t.slew_lower_rise), v(t.slew_upper_rise))
@@ -428,23 +545,15 @@ pub fn render(input: &DeckInput, jobs: &[Job]) -> Result<Deck> {
         last_condition = Some(condition);
     }
 
-    let text = fill(
-        TEMPLATE,
+    let control = fill(
+        SLOTS_TEMPLATE,
         minijinja::context! {
-            title => input.title.clone(),
-            models => input.models.clone(),
-            section => input.section.clone(),
-            netlist => input.netlist.text.clone(),
-            cell => input.cell.clone(),
-            voltage => format!("{start_voltage}"),
-            instances => minijinja::Value::from(minijinja::value::Serde(&instance_contexts)),
             slots => minijinja::Value::from(minijinja::value::Serde(&slot_contexts)),
             halves => halves,
-            release => release,
         },
     )
     .with_context(|| format!("deck {} does not render", input.title))?;
-    Ok(Deck { text, instances, slots })
+    Ok(Deck { circuit, control, instances: instances.to_vec(), slots })
 }
 
 const DISABLED_TEMPLATE: &str = include_str!("../templates/disabled.sp");
@@ -460,12 +569,15 @@ pub fn render_disabled(input: &DeckInput, states: &[Arc], conditions: &[Conditio
     if states.is_empty() || conditions.is_empty() {
         bail!("deck {} has no disabled state or no condition", input.title);
     }
+    let [cell] = input.cells.as_slice() else {
+        bail!("deck {} of disabled outputs wants one cell", input.title);
+    };
     let mut instance_contexts = Vec::new();
     for (index, state) in states.iter().enumerate() {
         let tag = format!("{index}z");
-        let (ports, floating) = ports(input, state, &tag);
+        let (ports, floating) = ports(cell.netlist, state, &tag);
         let label = format!("{} off when {}", state.pin, state.when.as_deref().unwrap_or("always"));
-        instance_contexts.push(InstanceContext { tag, label, ports, floating, rest: String::new(), kind: "disabled", hold: String::new(), half: String::new() });
+        instance_contexts.push(InstanceContext { tag, label, cell: cell.name.clone(), ports, floating, rest: String::new(), kind: "disabled", hold: String::new(), half: String::new() });
     }
     let ramp = full_ramp(slew, input.thresholds);
     let turn = FIRST + ramp + DISABLED_SETTLE;
@@ -502,8 +614,8 @@ pub fn render_disabled(input: &DeckInput, states: &[Arc], conditions: &[Conditio
             title => input.title.clone(),
             models => input.models.clone(),
             section => input.section.clone(),
-            netlist => input.netlist.text.clone(),
-            cell => input.cell.clone(),
+            netlist => cell.netlist.text.clone(),
+            cell => cell.name.clone(),
             voltage => format!("{}", conditions[0].voltage),
             instances => minijinja::Value::from(minijinja::value::Serde(&instance_contexts)),
             slots => slots,
@@ -538,14 +650,10 @@ mod tests {
             title: "t".into(),
             models: "models".into(),
             section: "tt".into(),
-            cell: "cell".into(),
-            netlist,
-            arcs,
             thresholds,
-            load_scale: 0.01,
             max_step_ps: 10.0,
             corner: "tt_025C_1v80".into(),
-            output_capacitance: &[],
+            cells: vec![DeckCell { name: "cell".into(), netlist, arcs, load_scale: 0.01, output_capacitance: &[] }],
         }
     }
 
@@ -553,114 +661,197 @@ mod tests {
         Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew, load, stretch: 1.0 }
     }
 
+    fn instance(arc: usize, input_rises: bool) -> Instance {
+        Instance { cell: 0, arc, input_rises }
+    }
+
+    fn combinational(positive: bool) -> Arc {
+        Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive, when: None, user: false, kind: Kind::Combinational }
+    }
+
+    fn instances_of(jobs: &[Job]) -> Vec<Instance> {
+        let mut found = distinct(jobs.iter().map(|job| job.instance));
+        found.sort();
+        found
+    }
+
     #[test]
     fn each_edge_starts_from_its_own_dc_state() {
         // the output must not carry charge from an earlier edge, so one instance rises from 0 V
         // and the other falls from the supply, each switching once
         let netlist = netlist();
-        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false, kind: crate::logic::Kind::Combinational }];
+        let arcs = [combinational(false)];
         let thresholds = Thresholds::common(0.75);
         let input = input(&netlist, &arcs, &thresholds);
-        let jobs = [true, false].map(|input_rises| Job { instance: Instance { arc: 0, input_rises }, point: point(0.1, 0.001), end: None });
-        let deck = render(&input, &jobs).unwrap();
-        let rise = deck.text.lines().find(|l| l.starts_with("alter @v0r[pwl]")).unwrap();
-        let fall = deck.text.lines().find(|l| l.starts_with("alter @v0f[pwl]")).unwrap();
-        assert!(rise.starts_with("alter @v0r[pwl] = [ 0 0.000000000e0 5.000000000e-11 0.000000000e0 1.750000000e-10 1.800000000e0 ]"), "{rise}");
-        assert!(fall.starts_with("alter @v0f[pwl] = [ 0 1.800000000e0 5.000000000e-11 1.800000000e0 1.750000000e-10 0.000000000e0 ]"), "{fall}");
-        assert!(deck.text.contains("x0r in0r vgnd vgnd vpwr vpwr out0r cell"));
-        assert!(deck.text.contains("x0f in0f vgnd vgnd vpwr vpwr out0f cell"));
+        let jobs = [true, false].map(|input_rises| Job { instance: instance(0, input_rises), point: point(0.1, 0.001), end: None });
+        let deck = render(&input, &instances_of(&jobs), 1.8, &jobs).unwrap();
+        let text = deck.text();
+        let rise = text.lines().find(|l| l.starts_with("alter @v0_0r[pwl]")).unwrap();
+        let fall = text.lines().find(|l| l.starts_with("alter @v0_0f[pwl]")).unwrap();
+        assert!(rise.starts_with("alter @v0_0r[pwl] = [ 0 0.000000000e0 5.000000000e-11 0.000000000e0 1.750000000e-10 1.800000000e0 ]"), "{rise}");
+        assert!(fall.starts_with("alter @v0_0f[pwl] = [ 0 1.800000000e0 5.000000000e-11 1.800000000e0 1.750000000e-10 0.000000000e0 ]"), "{fall}");
+        assert!(deck.circuit.contains("x0_0r in0_0r vgnd vgnd vpwr vpwr out0_0r cell"));
+        assert!(deck.circuit.contains("x0_0f in0_0f vgnd vgnd vpwr vpwr out0_0f cell"));
         // a negative arc: the rising input's output falls, measured from the upper to the lower slew threshold
-        assert!(deck.text.contains("meas tran t_0r trig v(out0r) val=1.440000000e0 fall=1 targ v(out0r) val=3.600000000e-1 fall=1"), "{}", deck.text);
+        assert!(deck.control.contains("meas tran t_0_0r trig v(out0_0r) val=1.440000000e0 fall=1 targ v(out0_0r) val=3.600000000e-1 fall=1"), "{}", deck.control);
+        // the batch deck is the circuit, then the control commands
+        assert!(text.starts_with(&deck.circuit) && text.contains(&format!(".control\nset noaskquit\n{}", deck.control)) && text.ends_with(".endc\n.end\n"));
     }
 
     #[test]
     fn jobs_of_unequal_counts_share_slots() {
-        // instance 0r has three points and 1f one: three slots, 1f idles in two of them with its input held high
+        // instance 0r has three points and 1f one: three slots, and 1f runs in the first whose window holds its own
         let netlist = netlist();
-        let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: crate::logic::Kind::Combinational };
-        let arcs = [arc.clone(), arc];
+        let arcs = [combinational(true), combinational(true)];
         let thresholds = Thresholds::common(1.0);
         let input = input(&netlist, &arcs, &thresholds);
-        let rising = Instance { arc: 0, input_rises: true };
-        let falling = Instance { arc: 1, input_rises: false };
+        let rising = instance(0, true);
+        let falling = instance(1, false);
         let jobs = [
             Job { instance: rising, point: point(1.0, 0.01), end: None },
             Job { instance: falling, point: point(0.5, 0.002), end: None },
             Job { instance: rising, point: point(0.01, 0.001), end: None },
             Job { instance: rising, point: point(0.5, 0.002), end: None },
         ];
-        let deck = render(&input, &jobs).unwrap();
+        let deck = render(&input, &instances_of(&jobs), 1.8, &jobs).unwrap();
         assert_eq!(deck.instances, [rising, falling]);
-        assert_eq!(deck.slots.len(), 3);
-        // one point a slot, the shortest step first
-        assert_eq!(deck.slots[0], [Some(2), None]);
-        assert_eq!(deck.slots[1], [Some(3), Some(1)]);
-        assert_eq!(deck.slots[2], [Some(0), None]);
-        assert_eq!(deck.text.matches("alter @v1f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]").count(), 2);
-        assert_eq!(deck.text.matches("meas tran d_1f").count(), 1);
-        assert_eq!(deck.text.matches("meas tran d_0r").count(), 3);
+        assert_eq!(deck.slots, [vec![Some(2), None], vec![Some(3), Some(1)], vec![Some(0), None]]);
+        assert_eq!(deck.control.matches("alter @v0_1f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]").count(), 2);
+        assert_eq!(deck.control.matches("meas tran d_0_1f").count(), 1);
+        assert_eq!(deck.control.matches("meas tran d_0_0r").count(), 3);
+
+        // a job of another point fills a slot beside the busiest instance's rather than idle: the
+        // falling job at 0.3 ns runs in the second slot, whose window (1 ns ramp) holds its own
+        let other = [jobs[0], jobs[2], jobs[3], Job { instance: falling, point: point(0.3, 0.001), end: None }];
+        let deck = render(&input, &instances_of(&other), 1.8, &other).unwrap();
+        assert_eq!(deck.slots, [vec![Some(1), None], vec![Some(2), Some(3)], vec![Some(0), None]]);
+
+        // with as many jobs as slots, each instance takes every slot in order of window
+        let even = [jobs[0], jobs[2], jobs[3], Job { instance: falling, point: point(0.01, 0.001), end: None }, Job { instance: falling, point: point(1.0, 0.01), end: None }, jobs[1]];
+        let deck = render(&input, &instances_of(&even), 1.8, &even).unwrap();
+        assert_eq!(deck.slots, [vec![Some(1), Some(3)], vec![Some(2), Some(5)], vec![Some(0), Some(4)]]);
+
         // a second condition gets slots of its own, after the first, with its supply and temperature set once
         let cold = Condition { voltage: 1.2, temperature: -40.0 };
         let mixed = [jobs[0], Job { point: Point { condition: cold, ..jobs[1].point }, ..jobs[1] }, Job { point: Point { condition: cold, ..jobs[0].point }, ..jobs[0] }];
-        let deck = render(&input, &mixed).unwrap();
-        assert_eq!(deck.slots, [vec![Some(0), None], vec![None, Some(1)], vec![Some(2), None]]);
-        assert_eq!(deck.text.matches("alter vvpwr dc=").count(), 2);
-        assert!(deck.text.contains("option temp=-40\nalter vvpwr dc=1.2"));
-        assert!(deck.text.contains("alter @v1f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]"));
+        let deck = render(&input, &instances_of(&mixed), 1.8, &mixed).unwrap();
+        assert_eq!(deck.slots, [vec![Some(0), None], vec![Some(2), Some(1)]]);
+        assert_eq!(deck.control.matches("alter vvpwr dc=").count(), 2);
+        assert!(deck.control.contains("option temp=-40\nalter vvpwr dc=1.2"));
+        assert!(deck.control.contains("alter @v0_1f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]"));
 
         // an estimated window ends the slot early, and the largest step follows the window
         let short = Job { end: Some(0.4e-9), ..jobs[2] };
-        let deck = render(&input, &[short]).unwrap();
-        let tran = deck.text.lines().find(|l| l.starts_with("tran ")).unwrap();
+        let deck = render(&input, &[rising], 1.8, &[short]).unwrap();
+        let tran = deck.control.lines().find(|l| l.starts_with("tran ")).unwrap();
         assert_eq!(tran, format!("tran {} {} 0 {}", number(1e-12), number(0.4e-9 + 0.437 * 1e-11), number(1e-11)));
-        let wide = DeckInput { max_step_ps: 100.0, title: input.title.clone(), models: input.models.clone(), section: input.section.clone(), cell: input.cell.clone(), corner: input.corner.clone(), ..input };
-        let deck = render(&wide, &[short]).unwrap();
-        let tran = deck.text.lines().find(|l| l.starts_with("tran ")).unwrap();
+        let wide = DeckInput { max_step_ps: 100.0, ..input.clone() };
+        let deck = render(&wide, &[rising], 1.8, &[short]).unwrap();
+        let tran = deck.control.lines().find(|l| l.starts_with("tran ")).unwrap();
         assert_eq!(tran, format!("tran {} {} 0 {}", number(2e-12), number(0.4e-9 + 0.437 * 2e-11), number(2e-11)));
-        assert!(deck.text.contains("find v(out0r) at=4.000000000e-10"), "{}", deck.text);
-        assert!(render(&input, &[]).is_err());
+        assert!(deck.control.contains("find v(out0_0r) at=4.000000000e-10"), "{}", deck.control);
+
+        // no job, or a job of an instance that the circuit lacks, does not render
+        assert!(render(&input, &[rising], 1.8, &[]).is_err());
+        assert!(render(&input, &[falling], 1.8, &[short]).is_err());
     }
 
     #[test]
-    fn instances_with_other_points_get_decks_of_their_own() {
-        let instance = |arc: usize| Instance { arc, input_rises: true };
-        let job = |arc: usize, load: f64| Job { instance: instance(arc), point: point(0.1, load), end: None };
-        // 0 and 1 share their ten points; 2 has ten others
+    fn the_circuit_does_not_follow_the_jobs() {
+        // two batches of one circuit differ only in their control commands
+        let netlist = netlist();
+        let arcs = [combinational(true)];
+        let thresholds = Thresholds::common(1.0);
+        let input = input(&netlist, &arcs, &thresholds);
+        let both = [instance(0, true), instance(0, false)];
+        let first = render(&input, &both, 1.8, &[Job { instance: both[0], point: point(0.1, 0.001), end: None }]).unwrap();
+        let second = render(&input, &both, 1.8, &[Job { instance: both[1], point: point(0.5, 0.004), end: None }]).unwrap();
+        assert_eq!(first.circuit, second.circuit);
+        assert_ne!(first.control, second.control);
+        // an idle instance is held at its starting rail
+        assert!(first.control.contains("alter @v0_0f[pwl] = [ 0 1.800000000e0 1 1.800000000e0 ]"));
+    }
+
+    #[test]
+    fn instances_with_few_jobs_get_circuits_of_their_own() {
+        // instance 0 has 100 jobs, 1 has 90 and 2 has 10, each of 4 devices
+        let job = |arc: usize, k: usize| Job { instance: instance(arc, true), point: point(0.1, 0.001 * (k + 1) as f64), end: None };
         let mut jobs = Vec::new();
-        for k in 0..10 {
-            let load = 0.001 * (k + 1) as f64;
-            jobs.push(job(0, load));
-            jobs.push(job(1, load));
-            jobs.push(job(2, load + 0.0005));
+        for (arc, count) in [(0, 100), (1, 90), (2, 10)] {
+            jobs.extend((0..count).map(|k| job(arc, k)));
         }
-        let decks = groups(&jobs, 5);
-        assert_eq!(decks.len(), 2);
-        let members = |deck: &Vec<Job>| {
-            let mut arcs: Vec<usize> = deck.iter().map(|j| j.instance.arc).collect();
-            arcs.dedup();
-            arcs.sort();
-            arcs.dedup();
-            arcs
+        let devices = |_: &Instance| 4;
+        // 2 in the deck of 0 runs 100 slots of 4 devices, 400; alone it costs a load and 40
+        let members = |groups: &Vec<Vec<Job>>| -> Vec<Vec<usize>> {
+            groups
+                .iter()
+                .map(|g| {
+                    let mut arcs = distinct(g.iter().map(|j| j.instance.arc));
+                    arcs.sort();
+                    arcs
+                })
+                .collect()
         };
-        assert_eq!(members(&decks[0]), [0, 1]);
-        assert_eq!(members(&decks[1]), [2]);
-        // where loading the models costs more than idling, one deck takes all: adding instance 2 to the
-        // deck of 0 and 1 adds 20 slots times 3 instances less 10 times 2, 40, against 10 slots and a load
-        assert_eq!(groups(&jobs, 50).len(), 1);
-        assert_eq!(groups(&jobs, 30).len(), 1);
-        assert_eq!(groups(&jobs, 29).len(), 2);
-        assert_eq!(groups(&jobs, 5).iter().map(Vec::len).sum::<usize>(), jobs.len());
+        assert_eq!(members(&groups(&jobs, &devices, 300)), [vec![0, 1], vec![2]]);
+        assert_eq!(members(&groups(&jobs, &devices, 360)), [vec![0, 1, 2]]);
+        assert_eq!(members(&groups(&jobs, &devices, 359)), [vec![0, 1], vec![2]]);
+        // 1 joins 0 only while its 10 idle slots cost no more than a load: 40 against 30 is too much
+        assert_eq!(members(&groups(&jobs, &devices, 40)), [vec![0, 1], vec![2]]);
+        assert_eq!(members(&groups(&jobs, &devices, 39)), [vec![0], vec![1], vec![2]]);
+        assert_eq!(groups(&jobs, &devices, 300).iter().map(Vec::len).sum::<usize>(), jobs.len());
+        // the same split whatever order the jobs come in
+        let mut reversed = jobs.clone();
+        reversed.reverse();
+        assert_eq!(members(&groups(&reversed, &devices, 300)), [vec![0, 1], vec![2]]);
+    }
+
+    #[test]
+    fn work_counts_the_busiest_instance() {
+        let cold = Condition { voltage: 1.2, temperature: -40.0 };
+        let mut jobs: Vec<Job> = (0..5).map(|k| Job { instance: instance(0, true), point: point(0.1, 0.001 * (k + 1) as f64), end: None }).collect();
+        jobs.extend((0..2).map(|k| Job { instance: Instance { cell: 1, arc: 0, input_rises: false }, point: point(0.1, 0.001 * (k + 1) as f64), end: None }));
+        jobs.push(Job { instance: instance(0, true), point: Point { condition: cold, ..point(0.1, 0.001) }, end: None });
+        // 5 slots at 25 C and 1 at -40 C, each running both instances, of 2 and 6 devices
+        let devices = |i: &Instance| if i.cell == 0 { 2 } else { 6 };
+        assert_eq!(work(&jobs, &devices), 6 * 8);
+    }
+
+    #[test]
+    fn shared_decks_by_a_rule_of_the_jobs() {
+        // three cells of 2, 4 and 6 devices, ten points each at four conditions: 120 device-slots a condition
+        let conditions: Vec<Condition> = [(1.2, -40.0), (1.2, 25.0), (1.95, 125.0), (1.5, 25.0)].iter().map(|&(voltage, temperature)| Condition { voltage, temperature }).collect();
+        let mut jobs = Vec::new();
+        for condition in &conditions {
+            for cell in 0..3 {
+                for k in 0..10 {
+                    jobs.push(Job { instance: Instance { cell, arc: 0, input_rises: true }, point: Point { condition: *condition, ..point(0.1, 0.001 * (k + 1) as f64) }, end: None });
+                }
+            }
+        }
+        let devices = |i: &Instance| 2 * (i.cell + 1);
+        let condition_counts = |decks: &Vec<Vec<Job>>| -> Vec<usize> { decks.iter().map(|d| distinct(d.iter().map(|j| j.point.condition)).len()).collect() };
+        assert_eq!(condition_counts(&shared(&jobs, &devices, 240)), [2, 2]);
+        assert_eq!(condition_counts(&shared(&jobs, &devices, 359)), [2, 2]);
+        assert_eq!(condition_counts(&shared(&jobs, &devices, 360)), [3, 1]);
+        assert_eq!(shared(&jobs, &devices, 10_000).len(), 1);
+        // a condition larger than a deck is split by cells: 20 and 40 device-slots fit in 60, 60 alone
+        let split = shared(&jobs, &devices, 60);
+        assert_eq!(split.len(), 8);
+        assert!(split.iter().all(|deck| work(deck, &devices) <= 60));
+        assert_eq!(split.iter().map(Vec::len).sum::<usize>(), jobs.len());
+        // the rule reads the jobs only, so the same jobs always give the same decks
+        assert_eq!(shared(&jobs, &devices, 240).iter().map(Vec::len).collect::<Vec<_>>(), [60, 60]);
     }
 
     #[test]
     fn a_retry_doubles_the_window() {
         let netlist = netlist();
-        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: crate::logic::Kind::Combinational }];
+        let arcs = [combinational(true)];
         let thresholds = Thresholds::common(1.0);
         let input = input(&netlist, &arcs, &thresholds);
-        let job = Job { instance: Instance { arc: 0, input_rises: true }, point: point(0.01, 0.002), end: None };
+        let job = Job { instance: instance(0, true), point: point(0.01, 0.002), end: None };
         // the formula's settle window doubles: 0.3 ns + 1.2 ns at a fifth of the last load, twice
-        let (once, twice) = (timing(&job.point, &input), timing(&retry(&job).point, &input));
+        let (once, twice) = (timing(&job.point, 0.01, &input), timing(&retry(&job).point, 0.01, &input));
         assert!(((twice.end - twice.first - 2.0 * twice.ramp) - 2.0 * (once.end - once.first - 2.0 * once.ramp)).abs() < 1e-18);
         assert!((once.end - once.first - 2.0 * once.ramp - 1.5e-9).abs() < 1e-18);
         // an estimated window doubles from the start of the ramps
@@ -668,28 +859,6 @@ mod tests {
         let end = retry(&estimated).end.unwrap();
         assert!((end - (0.05e-9 + 0.8e-9)).abs() < 1e-18, "{end:e}");
         assert_eq!(retry(&estimated).point.stretch, 2.0);
-    }
-
-    #[test]
-    fn conditions_apart_unless_small() {
-        let cold = Condition { voltage: 1.2, temperature: -40.0 };
-        let jobs_at = |condition: Condition, count: usize| -> Vec<Job> {
-            (0..count)
-                .map(|k| Job { instance: Instance { arc: 0, input_rises: true }, point: Point { condition, ..point(0.1, 0.001 * (k + 1) as f64) }, end: None })
-                .collect()
-        };
-        let warm = Condition { voltage: 1.8, temperature: 25.0 };
-        let large: Vec<Job> = jobs_at(warm, 40).into_iter().chain(jobs_at(cold, 40)).collect();
-        let split = decks(&large, 30);
-        assert_eq!(split.len(), 2);
-        assert!(split.iter().all(|deck| deck.iter().all(|j| j.point.condition == deck[0].point.condition)));
-        // 10 slots each, below a load of 30: one deck for both
-        let small: Vec<Job> = jobs_at(warm, 10).into_iter().chain(jobs_at(cold, 10)).collect();
-        assert_eq!(decks(&small, 30).len(), 1);
-        assert_eq!(decks(&small, 30)[0].len(), 20);
-        // one large and one small: each its own
-        let mixed: Vec<Job> = jobs_at(warm, 40).into_iter().chain(jobs_at(cold, 10)).collect();
-        assert_eq!(decks(&mixed, 30).len(), 2);
     }
 
     #[test]
@@ -710,18 +879,19 @@ mod tests {
     fn three_state_loads_in_the_deck() {
         // a three-state output's capacitor is the index less the pin's capacitance at that condition
         let netlist = netlist();
-        let arcs = [Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: Kind::Combinational }];
+        let arcs = [combinational(true)];
         let thresholds = Thresholds::common(1.0);
         let warm = Condition { voltage: 1.8, temperature: 25.0 };
         let pins = [("Y".to_string(), warm, 0.0028)];
-        let input = DeckInput { output_capacitance: &pins, ..input(&netlist, &arcs, &thresholds) };
-        let job = Job { instance: Instance { arc: 0, input_rises: true }, point: point(0.1, 0.0033), end: None };
-        let deck = render(&input, &[job]).unwrap();
-        assert!(deck.text.contains(&format!("alter c0r = {}", number(0.0005e-12))), "{}", deck.text);
+        let mut input = input(&netlist, &arcs, &thresholds);
+        input.cells[0].output_capacitance = &pins;
+        let job = Job { instance: instance(0, true), point: point(0.1, 0.0033), end: None };
+        let deck = render(&input, &[job.instance], 1.8, &[job]).unwrap();
+        assert!(deck.control.contains(&format!("alter c0_0r = {}", number(0.0005e-12))), "{}", deck.control);
         // an index below it, or a condition with no written capacitance, stops the deck
-        assert!(render(&input, &[Job { point: point(0.1, 0.0027), ..job }]).is_err());
+        assert!(render(&input, &[job.instance], 1.8, &[Job { point: point(0.1, 0.0027), ..job }]).is_err());
         let cold = Condition { voltage: 1.2, temperature: -40.0 };
-        assert!(render(&input, &[Job { point: Point { condition: cold, ..job.point }, ..job }]).is_err());
+        assert!(render(&input, &[job.instance], 1.8, &[Job { point: Point { condition: cold, ..job.point }, ..job }]).is_err());
     }
 
     #[test]

@@ -21,7 +21,6 @@ use anyhow::{Context, Result, bail};
 use characterise::{CellCorner, CellPlan, RunContext, Miss};
 use clap::{Parser, Subcommand};
 use config::{Config, Method};
-use rayon::prelude::*;
 use std::collections::{BTreeMap, BTreeSet};
 use std::fmt::Write;
 use std::path::{Path, PathBuf};
@@ -221,38 +220,72 @@ struct FitOutcome {
 
 enum Task<'a> {
     Direct(&'a CellPlan, &'a config::OperatingCondition),
-    Nodes(&'a CellPlan),
-    HeldOut(&'a CellPlan, &'a CellCorner, &'a [&'a config::OperatingCondition]),
+    Nodes(Vec<&'a CellPlan>),
+    HeldOut(Vec<(&'a CellPlan, &'a CellCorner)>, &'a [&'a config::OperatingCondition]),
 }
 
 enum Done {
     Direct(CellCorner),
-    Nodes(Box<characterise::NodeSet>),
-    HeldOut(Vec<characterise::HeldOut>, CellCorner),
+    Nodes(Vec<Result<characterise::NodeSet>>),
+    HeldOut(Vec<Result<(Vec<characterise::HeldOut>, CellCorner)>>),
 }
 
-fn run_tasks(flow: &Flow, context: &RunContext, tasks: Vec<Task>, what: &str) -> Result<Vec<Done>> {
-    let pool = rayon::ThreadPoolBuilder::new().num_threads(flow.config.workers()).build()?;
+/// Runs tasks on the configuration's workers, started in the order given, so that the longest go
+/// first. Every task runs to its end, whatever another gave.
+fn run_tasks(flow: &Flow, context: &RunContext, tasks: Vec<Task>, what: &str) -> Vec<Result<Done>> {
     let progress = indicatif::ProgressBar::new(tasks.len() as u64);
-    progress.set_style(indicatif::ProgressStyle::with_template(&format!("{{bar:30}} {{pos}}/{{len}} {what} {{msg}}"))?);
-    let results: Vec<Result<Done>> = pool.install(|| {
-        tasks
-            .par_iter()
-            .map(|task| {
-                let result = match task {
-                    Task::Direct(plan, corner) => characterise::direct(context, plan, corner).map(Done::Direct).with_context(|| format!("{} at {}", plan.config.name, corner.name)),
-                    Task::Nodes(plan) => characterise::nodes(context, plan).map(|set| Done::Nodes(Box::new(set))).with_context(|| format!("{} at the fit nodes", plan.config.name)),
-                    Task::HeldOut(plan, header, corners) => characterise::held_out(context, plan, header, corners)
-                        .map(|(results, cost)| Done::HeldOut(results, cost))
-                        .with_context(|| format!("{} held out", plan.config.name)),
-                };
-                progress.inc(1);
-                result
-            })
-            .collect()
+    if let Ok(style) = indicatif::ProgressStyle::with_template(&format!("{{bar:30}} {{pos}}/{{len}} {what} {{msg}}")) {
+        progress.set_style(style);
+    }
+    let results: Vec<std::sync::Mutex<Option<Result<Done>>>> = tasks.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    let pool = match rayon::ThreadPoolBuilder::new().num_threads(flow.config.workers()).build() {
+        Ok(pool) => pool,
+        Err(error) => return vec![Err(error.into())],
+    };
+    pool.install(|| {
+        rayon::scope_fifo(|scope| {
+            for (task, slot) in tasks.iter().zip(&results) {
+                let progress = &progress;
+                scope.spawn_fifo(move |_| {
+                    let result = match task {
+                        Task::Direct(plan, corner) => characterise::direct(context, plan, corner).map(Done::Direct).with_context(|| format!("{} at {}", plan.config.name, corner.name)),
+                        Task::Nodes(plans) => characterise::nodes(context, plans).map(Done::Nodes).context("at the fit nodes"),
+                        Task::HeldOut(cells, corners) => characterise::held_out(context, cells, corners).map(Done::HeldOut).context("held out"),
+                    };
+                    *slot.lock().unwrap_or_else(std::sync::PoisonError::into_inner) = Some(result);
+                    progress.inc(1);
+                });
+            }
+        })
     });
     progress.finish_and_clear();
-    results.into_iter().collect()
+    results
+        .into_iter()
+        .map(|slot| slot.into_inner().unwrap_or_else(std::sync::PoisonError::into_inner).unwrap_or_else(|| Err(anyhow::anyhow!("a task gave no result"))))
+        .collect()
+}
+
+/// Fails with every error given, each printed, the interrupt first where there was one.
+fn all_or_fail<T>(results: Vec<Result<T>>) -> Result<Vec<T>> {
+    spice::check_interrupt()?;
+    let (done, failed): (Vec<_>, Vec<_>) = results.into_iter().partition(Result::is_ok);
+    let mut failed: Vec<anyhow::Error> = failed.into_iter().filter_map(Result::err).collect();
+    match failed.len() {
+        0 => Ok(done.into_iter().filter_map(Result::ok).collect()),
+        1 => Err(failed.remove(0)),
+        count => {
+            for error in &failed {
+                eprintln!("kiln: {error:#}");
+            }
+            bail!("{count} tables stopped, each named above")
+        }
+    }
+}
+
+/// The transient work of a cell a slot: its instances times its devices, to start the largest first.
+fn size_of(plan: &CellPlan) -> usize {
+    let instances: usize = plan.arcs.iter().map(|arc| [true, false].iter().filter(|&&rises| arc.output_rises(rises).is_some()).count()).sum();
+    instances * characterise::devices(&plan.netlist)
 }
 
 fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache_only: bool) -> Result<Characterised> {
@@ -260,18 +293,23 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
     let context = RunContext { config: &flow.config, kit: &flow.kit, thresholds: &flow.thresholds, runner: &runner, cache_only };
     let fitted: Vec<&config::OperatingCondition> = flow.config.operating_conditions.iter().filter(|c| c.method == Method::Fit).collect();
     let plans: Vec<&CellPlan> = flow.plans.iter().filter(|plan| cell.is_none_or(|c| c == plan.config.name)).collect();
+    let header = &flow.config.library.header_corner;
+
+    // the header corner of the largest cells first, then the fit nodes, then the other corners
+    let mut order: Vec<&CellPlan> = plans.clone();
+    order.sort_by_key(|plan| std::cmp::Reverse(size_of(plan)));
+    let direct: Vec<&config::OperatingCondition> = flow.config.operating_conditions.iter().filter(|c| c.method == Method::Direct && corner.is_none_or(|name| name == c.name)).collect();
     let mut tasks = Vec::new();
-    for plan in &plans {
-        for condition in flow.config.operating_conditions.iter().filter(|c| c.method == Method::Direct) {
-            if corner.is_none_or(|c| c == condition.name) {
-                tasks.push(Task::Direct(plan, condition));
-            }
-        }
+    for plan in &order {
+        tasks.extend(direct.iter().filter(|c| &c.name == header).map(|c| Task::Direct(plan, c)));
     }
     // fitted corners need the header corner and the nodes, so they come only with no corner named
     let fitting = !fitted.is_empty() && corner.is_none();
     if fitting {
-        tasks.extend(plans.iter().map(|plan| Task::Nodes(plan)));
+        tasks.push(Task::Nodes(plans.clone()));
+    }
+    for plan in &order {
+        tasks.extend(direct.iter().filter(|c| &c.name != header).map(|c| Task::Direct(plan, c)));
     }
     if let Some(name) = corner
         && fitted.iter().any(|c| c.name == name)
@@ -284,19 +322,28 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
 
     let mut corners = Vec::new();
     let mut node_sets = BTreeMap::new();
-    for done in run_tasks(flow, &context, tasks, "cell corners and fit nodes")? {
+    let mut outcomes = Vec::new();
+    for done in run_tasks(flow, &context, tasks, "cell corners and fit nodes") {
         match done {
-            Done::Direct(record) => corners.push(record),
-            Done::Nodes(set) => {
-                node_sets.insert(set.cost.cell.clone(), *set);
+            Ok(Done::Direct(record)) => outcomes.push(Ok(Some(record))),
+            Ok(Done::Nodes(sets)) => {
+                for (plan, set) in plans.iter().zip(sets) {
+                    match set.with_context(|| format!("{} at the fit nodes", plan.config.name)) {
+                        Ok(set) => {
+                            node_sets.insert(plan.config.name.clone(), set);
+                        }
+                        Err(error) => outcomes.push(Err(error)),
+                    }
+                }
             }
-            Done::HeldOut(..) => bail!("a held-out run before the fit"),
+            Ok(Done::HeldOut(_)) => bail!("a held-out run before the fit"),
+            Err(error) => outcomes.push(Err(error)),
         }
     }
-    let mut costs: Vec<CellCorner> = node_sets.values().map(|set| set.cost.clone()).collect();
+    corners.extend(all_or_fail(outcomes)?.into_iter().flatten());
+    let mut costs: Vec<CellCorner> = plans.iter().filter_map(|plan| node_sets.get(&plan.config.name)).map(|set| set.cost.clone()).collect();
     let mut fits = Vec::new();
     if fitting {
-        let header = &flow.config.library.header_corner;
         let started = std::time::Instant::now();
         let mut records = Vec::new();
         for plan in &plans {
@@ -313,28 +360,29 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
 
         // direct runs at the held-out corners, at points the fit never used
         let targets: Vec<&config::OperatingCondition> = fitted.iter().copied().filter(|c| c.held_out).collect();
-        let mut tasks = Vec::new();
         if !targets.is_empty() {
+            let mut cells = Vec::new();
             for plan in &plans {
-                let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).unwrap();
-                tasks.push(Task::HeldOut(plan, anchor, &targets));
+                let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).context("the header corner was not characterised")?;
+                cells.push((*plan, anchor));
             }
-        }
-        let held: Vec<Done> = if tasks.is_empty() { Vec::new() } else { run_tasks(flow, &context, tasks, "held-out cells")? };
-        for (plan, done) in plans.iter().zip(held) {
-            let Done::HeldOut(results, cost) = done else { bail!("a held-out run is missing") };
-            for result in &results {
-                let record = records.iter_mut().find(|r| r.cell == plan.config.name && r.corner.name == result.corner).unwrap();
-                let points = characterise::compare_held_out(record, result)?;
-                characterise::apply_held_out(record, &points);
-                let target = targets.iter().find(|t| t.name == result.corner).unwrap();
-                let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).unwrap();
-                let (alternative, _) = characterise::fitted(plan, anchor, &node_sets[&plan.config.name], target, fit::Supply::AlphaPower)?;
-                let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == result.corner).unwrap();
-                outcome.alpha_power = Some(characterise::compare_held_out(&alternative, result)?);
-                outcome.held_out = Some(points);
+            let done = run_tasks(flow, &context, vec![Task::HeldOut(cells, &targets)], "held-out runs").remove(0)?;
+            let Done::HeldOut(held) = done else { bail!("the held-out runs are missing") };
+            let held = all_or_fail(plans.iter().zip(held).map(|(plan, result)| result.with_context(|| format!("{} held out", plan.config.name))).collect())?;
+            for (plan, (results, cost)) in plans.iter().zip(held) {
+                for result in &results {
+                    let record = records.iter_mut().find(|r| r.cell == plan.config.name && r.corner.name == result.corner).context("a held-out corner was not fitted")?;
+                    let points = characterise::compare_held_out(record, result)?;
+                    characterise::apply_held_out(record, &points);
+                    let target = targets.iter().find(|t| t.name == result.corner).context("a held-out corner is not a target")?;
+                    let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).context("the header corner was not characterised")?;
+                    let (alternative, _) = characterise::fitted(plan, anchor, &node_sets[&plan.config.name], target, fit::Supply::AlphaPower)?;
+                    let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == result.corner).context("a held-out corner has no fit")?;
+                    outcome.alpha_power = Some(characterise::compare_held_out(&alternative, result)?);
+                    outcome.held_out = Some(points);
+                }
+                costs.push(cost);
             }
-            costs.push(cost);
         }
         corners.extend(records);
     }
@@ -434,38 +482,45 @@ fn misses_file(flow: &Flow, misses: &[Miss]) -> (PathBuf, String) {
 /// Prints the decks, jobs and ngspice seconds of each cell and corner, and returns the times file.
 fn report_time(flow: &Flow, characterised: &Characterised) -> (PathBuf, String) {
     let results: Vec<&CellCorner> = characterised.corners.iter().filter(|r| r.corner.method == Method::Direct).chain(&characterised.costs).collect();
+    let share = |part: f64, whole: f64| if whole > 0.0 { 100.0 * part / whole } else { 0.0 };
     let mut table = format!("{}\n", report::TIMES_HEADER);
     for result in &results {
         for line in &result.refinement {
             println!("{} {}: {line}", result.cell, result.corner.name);
         }
-        let share = if result.elapsed_seconds > 0.0 { 100.0 * result.analysis_seconds / result.elapsed_seconds } else { 0.0 };
         println!(
-            "{} {}: {} decks ({} from the cache), {} jobs, {:.0} s of ngspice, {share:.0}% of it in transient analysis",
+            "{} {}: {} decks ({} from the cache), {} ngspice processes, {} jobs, {:.0} s of ngspice, {:.0}% of it in transient analysis and {:.0}% in model loading",
             result.cell,
             result.corner.name,
             result.decks.len() + result.cached_decks,
             result.cached_decks,
+            result.processes,
             result.simulated_points,
-            result.elapsed_seconds
+            result.elapsed_seconds,
+            share(result.analysis_seconds, result.elapsed_seconds),
+            share(result.load_seconds, result.elapsed_seconds)
         );
         table.push_str(&format!(
-            "{}\t{}\t{}\t{}\t{:.1}\t{:.1}\n",
+            "{}\t{}\t{}\t{}\t{:.1}\t{:.1}\t{:.1}\n",
             result.cell,
             result.corner.name,
             result.decks.len() + result.cached_decks,
             result.simulated_points,
             result.elapsed_seconds,
-            result.analysis_seconds
+            result.analysis_seconds,
+            result.load_seconds
         ));
     }
     let analysis: f64 = results.iter().map(|r| r.analysis_seconds).sum();
     let elapsed: f64 = results.iter().map(|r| r.elapsed_seconds).sum();
+    let load: f64 = results.iter().map(|r| r.load_seconds).sum();
     let decks: usize = results.iter().map(|r| r.decks.len()).sum();
     let cached: usize = results.iter().map(|r| r.cached_decks).sum();
+    let processes: usize = results.iter().map(|r| r.processes).sum();
     println!(
-        "{decks} decks run and {cached} from the cache; {elapsed:.0} s of ngspice in all, {:.0}% of it in transient analysis, as recorded when each deck ran",
-        if elapsed > 0.0 { 100.0 * analysis / elapsed } else { 0.0 }
+        "{decks} decks run and {cached} from the cache, in {processes} ngspice processes; {elapsed:.0} s of ngspice in all, {:.0}% of it in transient analysis and {:.0}% in model loading, as recorded when each deck ran",
+        share(analysis, elapsed),
+        share(load, elapsed)
     );
     (times_path(flow), table)
 }

@@ -1,7 +1,7 @@
 // Tests that run ngspice
 
 use crate::config::Index;
-use crate::deck::{self, Condition, DeckInput, Instance, Job, Point};
+use crate::deck::{self, Condition, DeckCell, DeckInput, Instance, Job, Point};
 use crate::kit::Thresholds;
 use crate::logic::Arc;
 use crate::measure;
@@ -49,22 +49,19 @@ fn transition_on_the_driver_ramp() {
         title: "buffer_test".into(),
         models: models.display().to_string(),
         section: "tt".into(),
-        cell: "buffer_test".into(),
-        netlist: &netlist,
-        arcs: std::slice::from_ref(&arc),
         thresholds: &thresholds,
-        load_scale: 0.01,
         max_step_ps: 10.0,
         corner: "tt_025C_1v80".into(),
-        output_capacitance: &[],
+        cells: vec![DeckCell { name: "buffer_test".into(), netlist: &netlist, arcs: std::slice::from_ref(&arc), load_scale: 0.01, output_capacitance: &[] }],
     };
     let point = Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew: 0.1, load: 0.005, stretch: 1.0 };
-    let jobs = [true, false].map(|input_rises| Job { instance: Instance { arc: 0, input_rises }, point, end: None });
-    let deck = deck::render(&input, &jobs).unwrap();
+    let jobs = [true, false].map(|input_rises| Job { instance: Instance { cell: 0, arc: 0, input_rises }, point, end: None });
+    let instances = [jobs[1].instance, jobs[0].instance];
+    let deck = deck::render(&input, &instances, 1.8, &jobs).unwrap();
     assert_eq!(deck.slots, [[Some(1), Some(0)]]);
 
     let runner = Runner::new(&folder.join("build"), "buffer_test", models.clone());
-    let (result, cached) = runner.run("buffer_test", &deck.text, 1, 2, 0).unwrap();
+    let (result, cached) = runner.run("buffer_test", &deck.text(), 1, 2, 0).unwrap();
     assert!(!cached, "a fresh cache folder gave a hit");
     let [falling, rising] = [&result.points[0][0], &result.points[0][1]];
     let rise = measure::edge_point(rising, true, 1.8, &thresholds).unwrap();
@@ -129,21 +126,17 @@ fn disable_delay_on_made_up_currents() {
             title: name.clone(),
             models: models.display().to_string(),
             section: "tt".into(),
-            cell: name.clone(),
-            netlist: &netlist,
-            arcs: std::slice::from_ref(&arc),
             thresholds: &thresholds,
-            load_scale: 0.01,
             max_step_ps: 10.0,
             corner: "tt_025C_1v80".into(),
-            output_capacitance: &[],
+            cells: vec![DeckCell { name: name.clone(), netlist: &netlist, arcs: std::slice::from_ref(&arc), load_scale: 0.01, output_capacitance: &[] }],
         };
         let point = Point { condition: Condition { voltage: 1.8, temperature: 25.0 }, slew: 0.1, load: 0.001, stretch: 1.0 };
-        let job = Job { instance: Instance { arc: 0, input_rises: true }, point, end: None };
-        let deck = deck::render(&input, &[job]).unwrap();
-        assert!(deck.text.contains("vz0r out0r 0 0.9"), "{}", deck.text);
+        let job = Job { instance: Instance { cell: 0, arc: 0, input_rises: true }, point, end: None };
+        let deck = deck::render(&input, &[job.instance], 1.8, &[job]).unwrap();
+        assert!(deck.circuit.contains("vz0_0r out0_0r 0 0.9"), "{}", deck.circuit);
         let runner = Runner::new(&folder.join("build"), &name, models.clone());
-        let (result, _) = runner.run(&name, &deck.text, 1, 1, 0).unwrap();
+        let (result, _) = runner.run(&name, &deck.text(), 1, 1, 0).unwrap();
         delays.push(measure::disable_point(&result.points[0][0], 1.8).map(|point| point.delay));
     }
     println!("delays {delays:?}");

@@ -293,15 +293,24 @@ pub fn kit_report(
     }
 
     let _ = writeln!(out, "## ngspice seconds\n");
-    let _ = writeln!(out, "Seconds of ngspice of each cell and corner as recorded when each deck ran, with the fit node where the configuration checks it, read from the run's `build/times`.\n");
-    let _ = writeln!(out, "| cell | corner | decks | jobs | ngspice | transient analysis |");
-    let _ = writeln!(out, "|---|---|---|---|---|---|");
+    let _ = writeln!(out, "Seconds of ngspice of each cell and corner as recorded when each deck ran, with the fit node where the configuration checks it, read from the run's `build/times`. The fit nodes and held-out runs of a library share their decks, whose seconds are split among the cells by the work of each cell's jobs.\n");
+    let _ = writeln!(out, "| cell | corner | decks | jobs | ngspice | transient analysis | model loading |");
+    let _ = writeln!(out, "|---|---|---|---|---|---|---|");
+    let share = |part: f64, whole: f64| if whole > 0.0 { 100.0 * part / whole } else { 0.0 };
     for time in times {
-        let share = if time.ngspice > 0.0 { 100.0 * time.transient / time.ngspice } else { 0.0 };
-        let _ = writeln!(out, "| {} | {} | {} | {} | {:.0} s | {share:.0}% |", time.cell, time.corner, time.decks, time.jobs, time.ngspice);
+        let _ = writeln!(out, "| {} | {} | {} | {} | {:.0} s | {:.0}% | {:.0}% |", time.cell, time.corner, time.decks, time.jobs, time.ngspice, share(time.transient, time.ngspice), share(time.load, time.ngspice));
     }
     let total: f64 = times.iter().map(|t| t.ngspice).sum();
-    let _ = writeln!(out, "| all | | {} | {} | {total:.0} s | |", times.iter().map(|t| t.decks).sum::<usize>(), times.iter().map(|t| t.jobs).sum::<usize>());
+    let transient: f64 = times.iter().map(|t| t.transient).sum();
+    let load: f64 = times.iter().map(|t| t.load).sum();
+    let _ = writeln!(
+        out,
+        "| all | | {} | {} | {total:.0} s | {:.0}% | {:.0}% |",
+        times.iter().map(|t| t.decks).sum::<usize>(),
+        times.iter().map(|t| t.jobs).sum::<usize>(),
+        share(transient, total),
+        share(load, total)
+    );
     Ok(out)
 }
 
@@ -520,9 +529,10 @@ pub struct Time {
     pub jobs: usize,
     pub ngspice: f64,
     pub transient: f64,
+    pub load: f64,
 }
 
-pub const TIMES_HEADER: &str = "cell\tcorner\tdecks\tjobs\tngspice_s\ttransient_s";
+pub const TIMES_HEADER: &str = "cell\tcorner\tdecks\tjobs\tngspice_s\ttransient_s\tload_s";
 
 pub fn read_times(text: &str, source: &str) -> Result<Vec<Time>> {
     let mut lines = text.lines();
@@ -533,8 +543,8 @@ pub fn read_times(text: &str, source: &str) -> Result<Vec<Time>> {
     for (number, line) in lines.enumerate() {
         let fields: Vec<&str> = line.split('\t').collect();
         let context = || format!("{source}:{}: \"{line}\"", number + 2);
-        if fields.len() != 6 {
-            bail!("{} has {} fields where 6 are expected", context(), fields.len());
+        if fields.len() != 7 {
+            bail!("{} has {} fields where 7 are expected", context(), fields.len());
         }
         times.push(Time {
             cell: fields[0].to_string(),
@@ -543,6 +553,7 @@ pub fn read_times(text: &str, source: &str) -> Result<Vec<Time>> {
             jobs: fields[3].parse().with_context(context)?,
             ngspice: fields[4].parse().with_context(context)?,
             transient: fields[5].parse().with_context(context)?,
+            load: fields[6].parse().with_context(context)?,
         });
     }
     if times.is_empty() {
@@ -617,7 +628,7 @@ sky130_fd_sc_hdll__a21oi_2,A1-Y@A2&!B1,combinational,cell_rise,0 0,90,100
         assert!(!without.contains("## Notes"));
     }
 
-    const TIMES: &str = "cell\tcorner\tdecks\tjobs\tngspice_s\ttransient_s\nsky130_fd_sc_hd__a21oi_2\ttt_025C_1v80\t7\t8568\t233.0\t175.0\n";
+    const TIMES: &str = "cell\tcorner\tdecks\tjobs\tngspice_s\ttransient_s\tload_s\nsky130_fd_sc_hd__a21oi_2\ttt_025C_1v80\t7\t8568\t233.0\t175.0\t21.4\n";
 
     #[test]
     fn cells_arcs_and_seconds() {

@@ -22,8 +22,17 @@ pub struct DeckResult {
     pub points: Vec<Vec<Measures>>,
     /// seconds of transient analysis, as ngspice reports them
     pub analysis_seconds: f64,
+    /// the whole run's seconds, model loading included
     pub elapsed_seconds: f64,
+    /// seconds of loading the netlist and models, where this deck started its ngspice process
+    pub load_seconds: f64,
 }
+
+/// What ends the control commands of every batch: the run's figures, then the line that marks its end.
+pub const BATCH_END: &str = "rusage all\necho kiln done\n";
+
+/// The version of the cache entries, part of every key, so that an entry of another form is never read.
+const CACHE_FORM: &str = "kiln cache 2";
 
 pub struct Runner {
     pub cache: PathBuf,
@@ -74,6 +83,8 @@ pub fn cache_key(deck: &str, version: &str, models: &str) -> String {
     hasher.update(version.as_bytes());
     hasher.update(b"\0");
     hasher.update(models.as_bytes());
+    hasher.update(b"\0");
+    hasher.update(CACHE_FORM.as_bytes());
     hex::encode(hasher.finalize())
 }
 
@@ -160,9 +171,6 @@ fn start(command: &mut Command, deck: &Path) -> Result<Child> {
     let mut running = running();
     check_interrupt()?;
     let child = command
-        .stdin(Stdio::null())
-        .stdout(Stdio::piped())
-        .stderr(Stdio::piped())
         .process_group(0)
         .spawn()
         .with_context(|| format!("ngspice cannot be started for deck {}", deck.display()))?;
@@ -216,15 +224,25 @@ impl Runner {
         Ok(Some(result))
     }
 
-    /// Runs a deck, or takes its result from the cache; true where it came from the cache.
-    pub fn run(&self, name: &str, deck: &str, slots: usize, instances: usize, worker: usize) -> Result<(DeckResult, bool)> {
-        let key = self.key(deck)?;
-        if let Some(result) = self.cached(&key)? {
-            if result.points.len() == slots && result.points.iter().all(|p| p.len() == instances) {
-                return Ok((result, true));
-            }
-            bail!("cache entry {key} for deck {name} holds a different number of points; remove it to run again");
+    /// A cached result with the deck's slots and instances; a missing entry is None.
+    fn lookup(&self, key: &str, name: &str, slots: usize, instances: usize) -> Result<Option<DeckResult>> {
+        let Some(result) = self.cached(key)? else { return Ok(None) };
+        if result.points.len() == slots && result.points.iter().all(|p| p.len() == instances) {
+            return Ok(Some(result));
         }
+        bail!("cache entry {key} for deck {name} holds a different number of points; remove it to run again");
+    }
+
+    fn store(&self, key: &str, result: &DeckResult, worker: usize) -> Result<()> {
+        std::fs::create_dir_all(&self.cache)?;
+        let temporary = self.cache.join(format!("{key}.tmp{worker}"));
+        std::fs::write(&temporary, serde_json::to_string(result)?)?;
+        std::fs::rename(&temporary, self.cache.join(format!("{key}.json")))?;
+        Ok(())
+    }
+
+    /// The run folder of a worker, with the kit's start-up file.
+    fn folder(&self, worker: usize) -> Result<PathBuf> {
         let folder = self.runs.join(format!("worker{worker}"));
         std::fs::create_dir_all(&folder)?;
 
@@ -235,10 +253,21 @@ impl Runner {
         let spinit = self.models.parent().context("model file has no folder")?.join("spinit");
         let text = std::fs::read_to_string(&spinit).with_context(|| format!("cannot read {}", spinit.display()))?;
         std::fs::write(folder.join(".spiceinit"), format!("{text}\nset num_threads=1\n"))?;
+        Ok(folder)
+    }
+
+    /// Runs a deck in a process of its own, or takes its result from the cache; true where it came from the cache.
+    pub fn run(&self, name: &str, deck: &str, slots: usize, instances: usize, worker: usize) -> Result<(DeckResult, bool)> {
+        let key = self.key(deck)?;
+        if let Some(result) = self.lookup(&key, name, slots, instances)? {
+            return Ok((result, true));
+        }
+        let folder = self.folder(worker)?;
         let deck_path = folder.join(format!("{name}.sp"));
         std::fs::write(&deck_path, deck)?;
         let mut command = Command::new("ngspice");
         command.arg("-b").arg(format!("{name}.sp")).current_dir(&folder).env("OMP_NUM_THREADS", "1");
+        command.stdin(Stdio::null()).stdout(Stdio::piped()).stderr(Stdio::piped());
         let child = start(&mut command, &deck_path)?;
         let output = finish(child)?;
         let stdout = String::from_utf8_lossy(&output.stdout).to_string();
@@ -248,13 +277,7 @@ impl Runner {
             let reason = stdout.lines().chain(stderr.lines()).find(|line| line.to_lowercase().contains("error")).unwrap_or("no error line");
             bail!("ngspice failed on deck {} ({}): \"{}\"; see {}.log beside it", deck_path.display(), output.status, reason.trim(), name);
         }
-        if let Some(line) = stdout.lines().chain(stderr.lines()).find(|line| {
-            let lower = line.to_lowercase();
-            (lower.contains("error") && !lower.contains("measure") && !lower.contains("no such variable"))
-                || lower.contains("fatal")
-                || lower.contains("singular matrix")
-                || lower.contains("timestep too small")
-        }) {
+        if let Some(line) = failure(stdout.lines().chain(stderr.lines())) {
             bail!("ngspice reported \"{}\" on deck {}", line.trim(), deck_path.display());
         }
         let points = parse_output(&stdout, slots, instances).with_context(|| format!("deck {}", deck_path.display()))?;
@@ -263,12 +286,249 @@ impl Runner {
             points,
             analysis_seconds: seconds(&stdout, "Total analysis time"),
             elapsed_seconds: seconds(&stdout, "Total elapsed time"),
+            load_seconds: seconds(&stdout, "Netlist loading time"),
         };
-        std::fs::create_dir_all(&self.cache)?;
-        let temporary = self.cache.join(format!("{key}.tmp{worker}"));
-        std::fs::write(&temporary, serde_json::to_string(&result)?)?;
-        std::fs::rename(&temporary, self.cache.join(format!("{key}.json")))?;
+        self.store(&key, &result, worker)?;
         Ok((result, false))
+    }
+
+    /// Runs the control commands of one batch on a session's circuit, or takes the batch from the
+    /// cache, which keys it as the batch deck of that circuit and those commands; true where it came
+    /// from the cache. The session's ngspice process starts at the first batch that is not cached.
+    pub fn run_batch(&self, session: &mut Session, name: &str, control: &str, slots: usize, instances: usize, worker: usize) -> Result<(DeckResult, bool)> {
+        let deck = crate::deck::standalone(&session.circuit, control);
+        let key = self.key(&deck)?;
+        if let Some(result) = self.lookup(&key, name, slots, instances)? {
+            return Ok((result, true));
+        }
+        if session.process.is_none() {
+            session.process = Some(Process::start(self.folder(worker)?, &session.name, &session.circuit)?);
+        }
+        let process = session.process.as_mut().expect("started above");
+        let deck_path = process.folder.join(format!("{name}.sp"));
+        std::fs::write(&deck_path, &deck)?;
+        let outcome = process.batch(control, &deck_path).and_then(|(text, analysis, elapsed)| {
+            let points = parse_output(&text, slots, instances).with_context(|| format!("deck {}", deck_path.display()))?;
+            Ok((points, analysis, elapsed))
+        });
+        let (points, analysis, elapsed) = match outcome {
+            Ok(found) => found,
+            Err(error) => {
+                // a process that failed a batch is not trusted with the next one
+                session.process = None;
+                return Err(error);
+            }
+        };
+        let load = process.load.take().unwrap_or(0.0);
+        let result = DeckResult { deck: name.to_string(), points, analysis_seconds: analysis, elapsed_seconds: elapsed + load, load_seconds: load };
+        self.store(&key, &result, worker)?;
+        Ok((result, false))
+    }
+
+    /// A batch taken from the cache only, for a run that may not simulate.
+    pub fn cached_batch(&self, session: &Session, name: &str, control: &str, slots: usize, instances: usize) -> Result<DeckResult> {
+        let key = self.key(&crate::deck::standalone(&session.circuit, control))?;
+        self.lookup(&key, name, slots, instances)?.with_context(|| format!("deck {name} is not in the cache; run kiln char first"))
+    }
+}
+
+/// The first line of ngspice's output that says a run went wrong; a measure that could not be made
+/// is not one, because its missing value fails that job alone.
+fn failure<'a>(lines: impl IntoIterator<Item = &'a str>) -> Option<&'a str> {
+    lines.into_iter().find(|line| {
+        let lower = line.to_lowercase();
+        (lower.contains("error") && !lower.contains("measure") && !lower.contains("no such variable"))
+            || lower.contains("fatal")
+            || lower.contains("singular matrix")
+            || lower.contains("timestep too small")
+    })
+}
+
+/// One circuit loaded once by an ngspice process, which runs batch after batch of control commands
+/// on it. The process starts at the first batch that the cache does not hold.
+pub struct Session {
+    pub name: String,
+    circuit: String,
+    process: Option<Process>,
+}
+
+impl Session {
+    pub fn new(name: &str, circuit: String) -> Session {
+        Session { name: name.to_string(), circuit, process: None }
+    }
+
+    pub fn circuit(&self) -> &str {
+        &self.circuit
+    }
+
+    /// Ends the process, if one was started.
+    pub fn close(mut self) -> Result<()> {
+        match self.process.take() {
+            Some(process) => process.quit(),
+            None => Ok(()),
+        }
+    }
+}
+
+/// The ngspice process of a session. It reads its commands from a pipe and writes to a
+/// pseudo-terminal, because ngspice buffers its output to a pipe until it ends, and a batch must be
+/// read as soon as it is done.
+struct Process {
+    child: Child,
+    input: std::process::ChildStdin,
+    lines: std::sync::mpsc::Receiver<String>,
+    folder: PathBuf,
+    log: std::fs::File,
+    /// ngspice's seconds of analysis after the last batch
+    analysis: f64,
+    /// loading seconds not yet charged to a batch
+    load: Option<f64>,
+}
+
+/// A pseudo-terminal whose output is passed as it is, and whose ends are closed in child processes.
+fn terminal() -> Result<(std::fs::File, std::fs::File)> {
+    use std::os::fd::FromRawFd;
+    let (mut master, mut slave) = (0, 0);
+    // SAFETY: openpty writes the two descriptors, which are then owned by the files below.
+    unsafe {
+        if libc::openpty(&mut master, &mut slave, std::ptr::null_mut(), std::ptr::null(), std::ptr::null()) != 0 {
+            bail!("cannot open a pseudo-terminal for ngspice: {}", std::io::Error::last_os_error());
+        }
+        for fd in [master, slave] {
+            libc::fcntl(fd, libc::F_SETFD, libc::FD_CLOEXEC);
+        }
+        let mut attributes: libc::termios = std::mem::zeroed();
+        if libc::tcgetattr(slave, &mut attributes) == 0 {
+            libc::cfmakeraw(&mut attributes);
+            libc::tcsetattr(slave, libc::TCSANOW, &attributes);
+        }
+        Ok((std::fs::File::from_raw_fd(master), std::fs::File::from_raw_fd(slave)))
+    }
+}
+
+impl Process {
+    fn start(folder: PathBuf, name: &str, circuit: &str) -> Result<Process> {
+        use std::io::BufRead;
+        let circuit_path = folder.join(format!("{name}.cir"));
+        std::fs::write(&circuit_path, format!("{circuit}.end\n"))?;
+        let (master, slave) = terminal()?;
+        let mut command = Command::new("ngspice");
+        command.arg("-p").arg(format!("{name}.cir")).current_dir(&folder).env("OMP_NUM_THREADS", "1");
+        command.stdin(Stdio::piped()).stdout(slave.try_clone()?).stderr(slave);
+        let mut child = start(&mut command, &circuit_path)?;
+        drop(command);
+        let input = child.stdin.take().context("ngspice has no input pipe")?;
+        let (sender, lines) = std::sync::mpsc::channel();
+        std::thread::spawn(move || {
+            for line in std::io::BufReader::new(master).split(b'\n') {
+                let Ok(line) = line else { break };
+                let text = String::from_utf8_lossy(&line).trim_end_matches('\r').to_string();
+                if sender.send(text).is_err() {
+                    break;
+                }
+            }
+        });
+        let log = std::fs::File::create(folder.join(format!("{name}.log")))?;
+        let mut process = Process { child, input, lines, folder, log, analysis: 0.0, load: None };
+        let ready = process.exchange("set prompt=\"\"\nset noaskquit\nset nomoremode\nrusage all\necho kiln ready\n", "kiln ready", &circuit_path)?;
+        if let Some(line) = failure(ready.lines()) {
+            bail!("ngspice reported \"{}\" on loading {}", line.trim(), circuit_path.display());
+        }
+        process.analysis = seconds(&ready, "Total analysis time");
+        process.load = Some(seconds(&ready, "Total elapsed time"));
+        Ok(process)
+    }
+
+    /// Sends commands and returns what ngspice printed up to the line `end`.
+    fn exchange(&mut self, commands: &str, end: &str, deck: &Path) -> Result<String> {
+        use std::io::Write;
+        let sent = self.input.write_all(commands.as_bytes()).and_then(|()| self.input.flush());
+        let mut text = String::new();
+        let mut done = false;
+        while let Ok(line) = self.lines.recv() {
+            text.push_str(&line);
+            text.push('\n');
+            if line == end {
+                done = true;
+                break;
+            }
+        }
+        let _ = self.log.write_all(text.as_bytes());
+        if !done {
+            check_interrupt()?;
+            let reason = text.lines().rev().find(|line| line.to_lowercase().contains("error")).unwrap_or("no error line");
+            bail!("ngspice stopped on deck {}: \"{}\"; see the session's log beside it", deck.display(), reason.trim());
+        }
+        sent.with_context(|| format!("cannot send deck {} to ngspice", deck.display()))?;
+        Ok(text)
+    }
+
+    /// One batch: what ngspice printed, and its seconds of analysis and in all. ngspice reads a
+    /// command typed at its input through readline, which keeps a history and reads a character a
+    /// call, so that a batch of thousands of commands took half as long again as the same deck run
+    /// alone. The commands go to files instead, which ngspice runs as commands rather than loading
+    /// them as a circuit because their names hold .spiceinit. Such a file does not set the circuit's
+    /// temperature with `option temp`, so that line is typed before each file.
+    fn batch(&mut self, control: &str, deck: &Path) -> Result<(String, f64, f64)> {
+        let mut typed = String::new();
+        let mut part: Vec<&str> = Vec::new();
+        let mut parts = 0;
+        let stem = deck.file_stem().map(|s| s.to_string_lossy().to_string()).unwrap_or_default();
+        let mut flush = |part: &mut Vec<&str>, typed: &mut String| -> Result<()> {
+            if part.is_empty() {
+                return Ok(());
+            }
+            let file = format!("{stem}_{parts}.spiceinit");
+            parts += 1;
+            std::fs::write(self.folder.join(&file), format!("* kiln commands\n{}\n", part.join("\n")))?;
+            typed.push_str(&format!("source {file}\n"));
+            part.clear();
+            Ok(())
+        };
+        for line in control.lines() {
+            if line.starts_with("option temp=") {
+                flush(&mut part, &mut typed)?;
+                typed.push_str(line);
+                typed.push('\n');
+            } else {
+                part.push(line);
+            }
+        }
+        flush(&mut part, &mut typed)?;
+
+        // the batch's own time, not the time the process waited for it
+        let started = std::time::Instant::now();
+        let text = self.exchange(&format!("{typed}{BATCH_END}"), "kiln done", deck)?;
+        let elapsed = started.elapsed().as_secs_f64();
+        if let Some(line) = failure(text.lines()) {
+            bail!("ngspice reported \"{}\" on deck {}", line.trim(), deck.display());
+        }
+        let analysis = seconds(&text, "Total analysis time");
+        let spent = analysis - self.analysis;
+        self.analysis = analysis;
+        Ok((text, spent, elapsed))
+    }
+
+    fn quit(mut self) -> Result<()> {
+        use std::io::Write;
+        let _ = self.input.write_all(b"quit\n").and_then(|()| self.input.flush());
+        let status = self.child.wait().context("cannot wait for ngspice");
+        running().retain(|&running| running != self.child.id());
+        status?;
+        Ok(())
+    }
+}
+
+impl Drop for Process {
+    fn drop(&mut self) {
+        if let Ok(None) = self.child.try_wait() {
+            // SAFETY: the group is this session's own ngspice, started in a group of its own.
+            unsafe {
+                libc::kill(-(self.child.id() as libc::pid_t), libc::SIGKILL);
+            }
+            let _ = self.child.wait();
+        }
+        running().retain(|&running| running != self.child.id());
     }
 }
 
@@ -292,7 +552,7 @@ mod tests {
         let _ = std::fs::remove_dir_all(&folder);
         let runner = Runner::new(&folder, "test", PathBuf::from("models.spice"));
         std::fs::create_dir_all(&runner.cache).unwrap();
-        let result = DeckResult { deck: "d".into(), points: vec![vec![Measures::new()]], analysis_seconds: 1.0, elapsed_seconds: 2.0 };
+        let result = DeckResult { deck: "d".into(), points: vec![vec![Measures::new()]], analysis_seconds: 1.0, elapsed_seconds: 2.0, load_seconds: 0.5 };
         let text = serde_json::to_string(&result).unwrap();
         std::fs::write(runner.cache.join("whole.json"), &text).unwrap();
         assert_eq!(runner.cached("whole").unwrap(), Some(result));

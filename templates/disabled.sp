@@ -29,7 +29,7 @@ echo kiln {{ slot.id }} {{ loop.index0 }} f $&f_{{ instance.tag }}
 {% endfor %}
 destroy all
 {% endfor %}
-rusage
+rusage all
 echo kiln done
 quit
 .endc

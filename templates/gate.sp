@@ -75,7 +75,7 @@ echo kiln {{ bias.slot }} {{ instance.index }} q $&c_{{ instance.tag }}
 {% endfor %}
 destroy all
 {% endfor %}
-rusage
+rusage all
 echo kiln done
 quit
 .endc
