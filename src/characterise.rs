@@ -627,15 +627,19 @@ fn run_groups(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
         .collect();
     let mut known = Known::new();
     for result in results {
-        let result = result?;
-        known.extend(result.known);
-        record.decks.extend(result.decks);
-        record.cached_decks += result.cached_decks;
-        record.analysis_seconds += result.analysis_seconds;
-        record.elapsed_seconds += result.elapsed_seconds;
+        known.extend(add_cost(record, result?));
     }
     record.simulated_points += decks.iter().map(|(_, jobs)| jobs.len()).sum::<usize>();
     Ok(known)
+}
+
+/// Adds the decks and seconds of one group's run to the record, and gives back its figures.
+fn add_cost(record: &mut CellCorner, simulated: Simulated) -> Known {
+    record.decks.extend(simulated.decks);
+    record.cached_decks += simulated.cached_decks;
+    record.analysis_seconds += simulated.analysis_seconds;
+    record.elapsed_seconds += simulated.elapsed_seconds;
+    simulated.known
 }
 
 /// The written arcs from the tables of their units, leaving out the labels given.
@@ -784,7 +788,7 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
         for (unit, centres) in units.iter_mut().zip(&centres) {
             let mut added: (Vec<f64>, Vec<f64>) = (Vec::new(), Vec::new());
             for condition in &conditions {
-                let here: Vec<&(Condition, usize, usize)> = centres.iter().filter(|c| c.0 == *condition).collect();
+                let here = centres_of(centres, *condition);
                 if here.is_empty() {
                     continue;
                 }
@@ -855,12 +859,7 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
 
     // tables on each pair's own grid, at the corner and at the slowest node
     for unit in &units {
-        let centres = unit
-            .checked
-            .iter()
-            .filter(|point| point.0 == own.voltage.to_bits() && point.1 == own.temperature.to_bits())
-            .map(|point| (f64::from_bits(point.2), f64::from_bits(point.3)))
-            .collect();
+        let centres = checked_at(&unit.checked, own);
         record.units.push(UnitRecord {
             written: unit.written,
             label: written[unit.written].label(),
@@ -877,12 +876,29 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
     record.arcs = arc_tables(plan, &written, &tables, &left_out)?;
 
     record.capacitance = pin_capacitance(plan, &known, own, &kit_grid)?;
-    for (pin, condition, capacitance) in &output_capacitance {
-        if *condition == own {
-            record.capacitance.insert(pin.clone(), (*capacitance, *capacitance));
-        }
+    for (pin, capacitance) in output_capacitance_at(&output_capacitance, own) {
+        record.capacitance.insert(pin, (capacitance, capacitance));
     }
     Ok(record)
+}
+
+/// The new centres of one pass that lie at one condition, as (condition, row, column).
+fn centres_of(centres: &[(Condition, usize, usize)], condition: Condition) -> Vec<&(Condition, usize, usize)> {
+    centres.iter().filter(|c| c.0 == condition).collect()
+}
+
+/// The slews and loads of the checked centres that lie at one condition.
+fn checked_at(checked: &BTreeSet<PointKey>, condition: Condition) -> Vec<(f64, f64)> {
+    checked
+        .iter()
+        .filter(|point| point.0 == condition.voltage.to_bits() && point.1 == condition.temperature.to_bits())
+        .map(|point| (f64::from_bits(point.2), f64::from_bits(point.3)))
+        .collect()
+}
+
+/// The disabled capacitance of each three-state output at one condition, of those measured at several.
+fn output_capacitance_at(found: &[(String, Condition, f64)], condition: Condition) -> Vec<(String, f64)> {
+    found.iter().filter(|(_, at, _)| *at == condition).map(|(pin, _, capacitance)| (pin.clone(), *capacitance)).collect()
 }
 
 /// The fit nodes of one cell, each on the node grid with no refinement, and the pin capacitance
@@ -1603,4 +1619,120 @@ mod tests {
         assert!(apply_listed(&mut record, &listed).is_err());
     }
 
+    #[test]
+    fn cost_of_every_deck_is_added() {
+        let corner = OperatingCondition { name: "tt_025C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 25.0, method: Method::Direct, held_out: false };
+        let mut record = CellCorner::empty(&plan(false, false), &corner, (vec![0.1], vec![0.001]));
+        let point = EdgePoint { delay: 0.05, transition: 0.04, capacitance: 0.002 };
+        let deck = |name: &str, slew: f64, cached: usize, analysis: f64, elapsed: f64| Simulated {
+            known: Known::from([((Instance { arc: 0, input_rises: true }, key(condition_of(&corner), slew, 0.001)), point)]),
+            decks: vec![name.to_string()],
+            cached_decks: cached,
+            analysis_seconds: analysis,
+            elapsed_seconds: elapsed,
+        };
+        let mut known = add_cost(&mut record, deck("first", 0.1, 1, 3.0, 4.5));
+        known.extend(add_cost(&mut record, deck("second", 0.2, 0, 5.0, 7.5)));
+        assert_eq!(record.decks, ["first", "second"]);
+        assert_eq!(record.cached_decks, 1);
+        assert_eq!((record.analysis_seconds, record.elapsed_seconds), (8.0, 12.0));
+        assert_eq!(known.len(), 2);
+    }
+
+    #[test]
+    fn output_capacitance_of_the_corner_itself() {
+        // Z measured at the header corner and at the slowest node; the corner writes its own figure
+        let (own, node) = (Condition { voltage: 1.8, temperature: 25.0 }, Condition { voltage: 1.2, temperature: -40.0 });
+        let found = vec![("Z".to_string(), own, 0.0028), ("Z".to_string(), node, 0.0031)];
+        assert_eq!(output_capacitance_at(&found, own), [("Z".to_string(), 0.0028)]);
+        assert_eq!(output_capacitance_at(&found, node), [("Z".to_string(), 0.0031)]);
+        // a corner with no fit node measures at itself alone
+        assert_eq!(output_capacitance_at(&found[..1], own), [("Z".to_string(), 0.0028)]);
+        assert!(output_capacitance_at(&found, Condition { voltage: 1.8, temperature: -40.0 }).is_empty());
+    }
+
+    #[test]
+    fn centres_of_one_condition() {
+        let (own, node) = (Condition { voltage: 1.8, temperature: 25.0 }, Condition { voltage: 1.2, temperature: -40.0 });
+        // the new centres of a pass, judged condition by condition
+        let centres = vec![(own, 0, 0), (node, 0, 0), (own, 1, 2), (node, 2, 1)];
+        assert_eq!(centres_of(&centres, own), [&(own, 0, 0), &(own, 1, 2)]);
+        assert_eq!(centres_of(&centres, node), [&(node, 0, 0), &(node, 2, 1)]);
+        // a corner with no fit node still judges its own centres
+        assert_eq!(centres_of(&centres[..1], own), [&(own, 0, 0)]);
+        // the centres kept for the held-out runs are the corner's own, matched on supply and temperature
+        let same_supply = Condition { voltage: 1.8, temperature: -40.0 };
+        let checked = BTreeSet::from([key(own, 0.25, 0.0035), key(node, 0.15, 0.0015), key(own, 0.15, 0.0015), key(same_supply, 0.35, 0.001), key(node, 0.3, 0.0025)]);
+        assert_eq!(checked_at(&checked, own), [(0.15, 0.0015), (0.25, 0.0035)]);
+        assert_eq!(checked_at(&checked, node), [(0.15, 0.0015), (0.3, 0.0025)]);
+    }
+
+    #[test]
+    fn fit_node_name_at_zero_celsius() {
+        assert_eq!(node_name("tt", Condition { voltage: 1.8, temperature: 0.0 }), "tt_000C_1v80");
+        assert_eq!(node_name("tt", Condition { voltage: 1.8, temperature: 0.4 }), "tt_000C_1v80");
+        // below zero the sign is kept, even where the temperature rounds to 0
+        assert_eq!(node_name("tt", Condition { voltage: 1.8, temperature: -0.4 }), "tt_n00C_1v80");
+    }
+
+    #[test]
+    fn fitted_corner_weight_from_the_middle_of_the_node_grid() {
+        // node grid 3 by 3; the header corner's refined grid adds a slew of 0.15 ns and a load of 3 fF
+        let (slews, loads) = (vec![0.1, 0.2, 0.4], vec![0.001, 0.002, 0.004]);
+        let (fine_slews, fine_loads) = (vec![0.1, 0.15, 0.2, 0.4], vec![0.001, 0.002, 0.003, 0.004]);
+        let table = |slews: &[f64], loads: &[f64], value: &dyn Fn(f64, f64) -> f64| {
+            let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).map(|(s, l)| value(s, l)).collect();
+            Table::new(slews.to_vec(), loads.to_vec(), values).unwrap()
+        };
+        // transition = base exp((1.8 - V) + b (25 - T) / 65), the delay twice that; b is 0 at the
+        // middle of the node grid and 0.6 at its first point, so at the node 1.5 V, 25 C the weight
+        // ln(target/header) / ln(node/header) = 0.3 / (0.6 + b) is 0.5 at the middle and 0.25 at the first
+        let b = |s: f64, l: f64| 0.3 * ((s - 0.2) / 0.1).powi(2) + 0.3 * ((l - 0.002) / 0.001).powi(2);
+        let law = |c: Condition, s: f64, l: f64| (0.02 + 0.1 * s + 20.0 * l) * ((1.8 - c.voltage) + b(s, l) * (25.0 - c.temperature) / 65.0).exp();
+        let figures = |c: Condition| [table(&slews, &loads, &|s, l| 2.0 * law(c, s, l)), table(&slews, &loads, &|s, l| law(c, s, l))];
+        // the anchors on the refined grid: the law on the node grid, and between its points the node-grid
+        // spline off by +3 ps at the header corner and -4 ps at the slowest node
+        let anchor = |c: Condition, error: f64| {
+            figures(c).map(|coarse| {
+                table(&fine_slews, &fine_loads, &|s, l| if slews.contains(&s) && loads.contains(&l) { coarse.spline_lookup(s, l) } else { coarse.spline_lookup(s, l) + error })
+            })
+        };
+        let (voltages, temperatures) = (vec![1.2, 1.35, 1.5, 1.7, 1.95], vec![-40.0, 25.0, 125.0]);
+        let conditions: Vec<Condition> = voltages.iter().flat_map(|&voltage| temperatures.iter().map(move |&temperature| Condition { voltage, temperature })).collect();
+        // capacitance linear in supply and temperature, rise and fall apart
+        let capacitance = |c: Condition| {
+            let (dv, dt) = (c.voltage - 1.5, c.temperature - 25.0);
+            BTreeMap::from([("A".to_string(), (0.0020 + 0.001 * dv + 1e-6 * dt, 0.0017 + 0.0005 * dv - 2e-6 * dt))])
+        };
+
+        let mut cell = plan(false, false);
+        cell.arcs.truncate(1);
+        let header_corner = OperatingCondition { name: "tt_025C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 25.0, method: Method::Direct, held_out: false };
+        let mut header = CellCorner::empty(&cell, &header_corner, (slews.clone(), loads.clone()));
+        let (own, slowest) = (condition_of(&header_corner), Condition { voltage: 1.2, temperature: -40.0 });
+        header.units.push(UnitRecord { node: Some(anchor(slowest, -0.004)), ..unit_record(anchor(own, 0.003), false) });
+        let nodes = NodeSet {
+            fit: FitGrid { voltage: voltages.clone(), temperature: temperatures.clone(), slew_corner: "ss_n40C_1v44".into() },
+            tables: vec![conditions.iter().map(|&c| figures(c)).collect()],
+            capacitance: conditions.iter().map(|&c| capacitance(c)).collect(),
+            conditions,
+            cost: header.clone(),
+        };
+        let target = OperatingCondition { name: "tt_025C_1v50".into(), process: "tt".into(), voltage: 1.5, temperature: 25.0, method: Method::Fit, held_out: false };
+        let (record, _) = fitted(&cell, &header, &nodes, &target, fit::Supply::Spline).unwrap();
+
+        // the target is a node, so the fit gives its tables; between their points the weight 0.5
+        // blends +3 and -4 ps to -0.5 ps (the first point's weight 0.25 would give +1.25 ps)
+        let at_target = figures(condition_of(&target));
+        for figure in 0..2 {
+            let written = &record.units[0].own[figure];
+            assert_eq!((written.index_1.clone(), written.index_2.clone()), (fine_slews.clone(), fine_loads.clone()));
+            let on_node = written.at(2, 3);
+            assert!((on_node - at_target[figure].at(1, 2)).abs() < 1e-12, "{figure}: {on_node} on the node grid");
+            let expected = at_target[figure].spline_lookup(0.15, 0.003) + 0.5 * 0.003 - 0.5 * 0.004;
+            assert!((written.at(1, 2) - expected).abs() < 1e-9, "{figure}: {} against {expected}", written.at(1, 2));
+        }
+        let (rise, fall) = record.capacitance["A"];
+        assert!((rise - 0.0020).abs() < 1e-12 && (fall - 0.0017).abs() < 1e-12, "rise {rise}, fall {fall}");
+    }
 }

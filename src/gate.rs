@@ -1987,4 +1987,40 @@ Cz Z 0 2f
         }
         std::fs::remove_dir_all(&folder).unwrap();
     }
+
+    #[test]
+    fn pulled_rail_bound_at_one_percent() {
+        let t = Thresholds::common(0.75);
+        // 1.5625 V is 100/64 V, so 1% of it is 2^-6 V exactly, and so is 1.5625 - 1.546875
+        let voltage = 1.5625;
+        assert_eq!(0.01 * voltage, 0.015625);
+        let pulled = |edge: Edge, level: f64| measured(edge, &measures(&[("d", 31e-12), ("q", level)]), voltage, &t).is_ok();
+        // exactly 1% from the rail is clear of it; just inside is not, just outside is
+        assert!(pulled(Edge::PullFall, 0.015625));
+        assert!(!pulled(Edge::PullFall, 0.0156));
+        assert!(pulled(Edge::PullFall, 0.0157));
+        assert!(pulled(Edge::PullRise, 1.546875));
+        assert!(!pulled(Edge::PullRise, 1.547));
+        assert!(pulled(Edge::PullRise, 1.5468));
+    }
+
+    #[test]
+    fn capacitance_bound_exactly_at_a_quarter() {
+        // 2^-8 pF against 1.25 and 0.75 of it: the differences and the bound are 2^-10 pF exactly
+        let ac = 0.00390625;
+        assert!(capacitance_within(0.0048828125, ac));
+        assert!(capacitance_within(0.0029296875, ac));
+        assert!(capacitance_within(0.00488281, ac) && !capacitance_within(0.00488282, ac));
+        assert!(capacitance_within(0.00292969, ac) && !capacitance_within(0.00292968, ac));
+    }
+
+    #[test]
+    fn line_after_a_comment_over_several_lines() {
+        let cell = "    cell (\"made_up__ebufn_2\") {";
+        let text = MADE_UP.replacen(cell, &format!("    /* a comment\n       over three\n       lines */\n{cell}"), 1).replacen("0.9810", "0.98l0", 1);
+        let line = text.lines().position(|line| line.contains("0.98l0")).unwrap() + 1;
+        assert_eq!(line, MADE_UP.lines().position(|line| line.contains("0.9810")).unwrap() + 4);
+        let message = made_up(&text).unwrap_err().to_string();
+        assert!(message.contains(&format!("made_up.lib:{line}:")), "{message}, where line {line} is garbled");
+    }
 }
