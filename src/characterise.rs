@@ -261,18 +261,20 @@ fn key(condition: Condition, slew: f64, load: f64) -> PointKey {
 }
 
 /// Loading the models costs as much transient analysis as this many device-slots (one device line
-/// of a cell in one transient slot): 11 s of loading against about 4.5 ms a device and slot, from
-/// decks of hd inv_1 and hdll ebufn_2 run alone on an idle core.
-const LOAD_COST: usize = 2400;
+/// of an instance in one transient slot of a circuit of that instance alone): 7.8 s of loading
+/// against 2.5 ms a device and slot, from sixteen decks of one instance of hdll a21oi_2 and ebufn_2
+/// at five fit nodes run one after another on one core.
+const LOAD_COST: usize = 3200;
 
-/// The most work of one deck that several cells share, in device-slots, so that its model load is
-/// a twentieth of it or less.
-const SHARED_WORK: usize = 20 * LOAD_COST;
+/// The first pass of a direct corner splits its instances at a fifth of a model load, because the
+/// passes after it run about four times as many jobs again in the same sessions (hdll a21oi_2 at
+/// tt_025C_1v80 ran 2,220 of its 11,054 jobs in the first pass).
+const FIRST_PASS_COST: usize = LOAD_COST / 5;
 
 /// A point of one condition, as exact bits: supply, temperature, slew and load.
-type PointKey = (u64, u64, u64, u64);
+pub(crate) type PointKey = (u64, u64, u64, u64);
 
-type Known = BTreeMap<(Instance, PointKey), EdgePoint>;
+pub(crate) type Known = BTreeMap<(Instance, PointKey), EdgePoint>;
 
 /// Device lines of a cell's netlist, which set the cost of each of its instances in a slot.
 pub fn devices(netlist: &CellNetlist) -> usize {
@@ -308,13 +310,6 @@ impl Simulated {
         self.analysis_seconds += result.analysis_seconds;
         self.elapsed_seconds += result.elapsed_seconds;
         self.load_seconds += result.load_seconds;
-    }
-
-    /// Adds the cost of another record, scaled by a share, to this one.
-    fn add_cost(&mut self, other: &Simulated, share: f64) {
-        self.analysis_seconds += share * other.analysis_seconds;
-        self.elapsed_seconds += share * other.elapsed_seconds;
-        self.load_seconds += share * other.load_seconds;
     }
 }
 
@@ -628,7 +623,7 @@ pub fn node_grid(config: &Config, kit: &Kit, cell: &CellConfig) -> Result<(Vec<f
 }
 
 impl CellCorner {
-    fn empty(plan: &CellPlan, corner: &OperatingCondition, kit_grid: (Vec<f64>, Vec<f64>)) -> CellCorner {
+    pub(crate) fn empty(plan: &CellPlan, corner: &OperatingCondition, kit_grid: (Vec<f64>, Vec<f64>)) -> CellCorner {
         CellCorner {
             cell: plan.config.name.clone(),
             corner: corner.clone(),
@@ -677,17 +672,21 @@ fn build_units(plan: &CellPlan, written: &[WrittenArc], grid: &(Vec<f64>, Vec<f6
     Ok(units)
 }
 
-/// The sessions of one cell and corner: for each condition, the live ones with the instances of
-/// their circuits.
-#[derive(Default)]
-struct Sessions {
-    live: Vec<(Condition, Vec<Instance>, Session)>,
+/// The live sessions of one cell and corner, with the instances of their circuits, each named by
+/// the stem and a number.
+pub(crate) struct Sessions {
+    stem: String,
+    live: Vec<(Vec<Instance>, Session)>,
     started: usize,
 }
 
 impl Sessions {
-    fn close(self) -> Result<()> {
-        for (_, _, session) in self.live {
+    pub(crate) fn new(plan: &CellPlan, corner: &OperatingCondition) -> Sessions {
+        Sessions { stem: format!("{}__{}", plan.config.name, corner.name), live: Vec::new(), started: 0 }
+    }
+
+    pub(crate) fn close(self) -> Result<()> {
+        for (_, session) in self.live {
             session.close()?;
         }
         Ok(())
@@ -695,10 +694,10 @@ impl Sessions {
 }
 
 /// The deck input of one cell.
-fn cell_input<'a>(context: &'a RunContext, plan: &'a CellPlan, corner: &OperatingCondition, load_scale: f64, output_capacitance: &'a [(String, Condition, f64)]) -> DeckInput<'a> {
+pub(crate) fn cell_input<'a>(context: &'a RunContext, plan: &'a CellPlan, corner: &OperatingCondition, load_scale: f64, output_capacitance: &'a [(String, Condition, f64)]) -> DeckInput<'a> {
     DeckInput {
         title: String::new(),
-        models: context.kit.models_path().display().to_string(),
+        models: context.runner.models.display().to_string(),
         section: corner.process.clone(),
         thresholds: context.thresholds,
         max_step_ps: context.config.simulation.max_step_ps,
@@ -708,74 +707,93 @@ fn cell_input<'a>(context: &'a RunContext, plan: &'a CellPlan, corner: &Operatin
 }
 
 /// Adds what a group of jobs cost to a cell's record.
-fn add_record(record: &mut CellCorner, simulated: &Simulated, share: f64) {
+fn add_record(record: &mut CellCorner, simulated: &Simulated) {
     record.decks.extend(simulated.decks.iter().cloned());
     record.cached_decks += simulated.cached_decks;
     record.processes += simulated.processes;
-    record.analysis_seconds += share * simulated.analysis_seconds;
-    record.elapsed_seconds += share * simulated.elapsed_seconds;
-    record.load_seconds += share * simulated.load_seconds;
+    record.analysis_seconds += simulated.analysis_seconds;
+    record.elapsed_seconds += simulated.elapsed_seconds;
+    record.load_seconds += simulated.load_seconds;
 }
 
-/// Runs the jobs of one pass of one cell. Each condition's jobs are split into groups (see
-/// `deck::groups`), and each group runs in a session of that condition whose circuit holds its
-/// instances where idling the rest costs no more than a model load, or else in a new session of
-/// its instances alone. The groups run side by side, and the sessions are kept for the next pass.
-fn run_pass(context: &RunContext, input: &DeckInput, sessions: &mut Sessions, stem: &str, name: &str, jobs: &[Job], record: &mut CellCorner) -> Result<Known> {
+/// Runs the jobs of one pass of one cell. The jobs are split into groups (see `deck::groups`, with
+/// `split` as the model load). A group runs in a live session whose circuit holds all its instances
+/// where idling the rest costs no more than a model load, or else, where every instance of the group
+/// has a live session, each instance in the smallest of those, or else in a new session of its
+/// instances alone, which may start at any of the pass's conditions. Sessions run side by side, one
+/// batch each, and are all kept for the next pass of the cell.
+pub(crate) fn run_pass(context: &RunContext, input: &DeckInput, sessions: &mut Sessions, name: &str, jobs: &[Job], split: usize, record: &mut CellCorner) -> Result<Known> {
     let sizes: Vec<usize> = input.cells.iter().map(|cell| devices(cell.netlist)).collect();
     let size = |instance: &Instance| sizes[instance.cell];
-    let mut items: Vec<(Condition, Vec<Instance>, Session, String, Vec<Job>)> = Vec::new();
-    let mut unused = Vec::new();
-    for condition in crate::deck::distinct(jobs.iter().map(|job| job.point.condition)) {
-        let here: Vec<Job> = jobs.iter().filter(|job| job.point.condition == condition).copied().collect();
-        let (mut pool, rest): (Vec<_>, Vec<_>) = std::mem::take(&mut sessions.live).into_iter().partition(|(at, _, _)| *at == condition);
-        sessions.live = rest;
-        let place = node_name(&input.section, condition);
-        for (number, group) in crate::deck::groups(&here, &size, LOAD_COST).into_iter().enumerate() {
-            let mut members = crate::deck::distinct(group.iter().map(|job| job.instance));
-            members.sort();
-            let slots = members.iter().map(|m| group.iter().filter(|job| job.instance == *m).count()).max().unwrap_or(0);
-            let weight = |held: &[Instance]| held.iter().map(|i| size(i)).sum::<usize>();
-            let choice = pool
-                .iter()
-                .enumerate()
-                .filter(|(_, (_, held, _))| members.iter().all(|m| held.contains(m)))
-                .map(|(index, (_, held, _))| (index, slots * (weight(held) - weight(&members))))
-                .min_by_key(|&(_, idle)| idle);
-            let (held, session) = match choice {
-                Some((index, idle)) if idle <= LOAD_COST => {
-                    let (_, held, session) = pool.remove(index);
-                    (held, session)
-                }
-                _ => {
-                    let title = format!("{stem}__{place}_s{}", sessions.started);
-                    sessions.started += 1;
-                    let circuit = crate::deck::circuit(&DeckInput { title: title.clone(), ..input.clone() }, &members, condition.voltage)?;
-                    (members.clone(), Session::new(&title, circuit))
-                }
-            };
-            items.push((condition, held, session, format!("{name}_{place}_{number}"), group));
+    let weight = |held: &[Instance]| held.iter().map(|i| size(i)).sum::<usize>();
+    let mut pool: Vec<(Vec<Instance>, Session, Vec<Job>)> = std::mem::take(&mut sessions.live).into_iter().map(|(held, session)| (held, session, Vec::new())).collect();
+    for group in crate::deck::groups(jobs, &size, split) {
+        let mut members = crate::deck::distinct(group.iter().map(|job| job.instance));
+        members.sort();
+        let slots: usize = crate::deck::distinct(group.iter().map(|job| job.point.condition))
+            .iter()
+            .map(|condition| members.iter().map(|m| group.iter().filter(|job| job.instance == *m && job.point.condition == *condition).count()).max().unwrap_or(0))
+            .sum();
+        let whole = pool
+            .iter()
+            .enumerate()
+            .filter(|(_, (held, _, _))| members.iter().all(|m| held.contains(m)))
+            .map(|(index, (held, _, _))| (index, slots * (weight(held) - weight(&members))))
+            .min_by_key(|&(_, idle)| idle);
+        if let Some((index, idle)) = whole
+            && idle <= LOAD_COST
+        {
+            pool[index].2.extend(&group);
+            continue;
         }
-        unused.extend(pool);
-    }
-    for (_, _, session) in unused {
-        session.close()?;
+        let smallest = |member: &Instance| pool.iter().enumerate().filter(|(_, (held, _, _))| held.contains(member)).min_by_key(|(_, (held, _, _))| weight(held)).map(|(index, _)| index);
+        let places: Vec<Option<usize>> = members.iter().map(smallest).collect();
+        if places.iter().all(Option::is_some) {
+            for (member, place) in members.iter().zip(places) {
+                let index = place.expect("every member has a place");
+                pool[index].2.extend(group.iter().filter(|job| job.instance == *member));
+            }
+            continue;
+        }
+        let title = format!("{}_s{}", sessions.stem, sessions.started);
+        sessions.started += 1;
+        let voltage = group[0].point.condition.voltage;
+        let circuit = crate::deck::circuit(&DeckInput { title: title.clone(), ..input.clone() }, &members, voltage)?;
+        pool.push((members.clone(), Session::new(&title, circuit, voltage), group));
     }
 
-    let results: Vec<Result<Simulated>> = items
+    let names: Vec<String> = (0..pool.len()).map(|index| format!("{name}_{}", pool[..index].iter().filter(|(_, _, jobs)| !jobs.is_empty()).count())).collect();
+    let results: Vec<Option<Result<Simulated>>> = pool
         .par_iter_mut()
-        .map(|(condition, held, session, name, group)| simulate(context, input, session, held, condition.voltage, name, group, context.config.simulation.retries))
+        .zip(names.par_iter())
+        .map(|((held, session, group), name)| {
+            if group.is_empty() {
+                return None;
+            }
+            let voltage = session.voltage;
+            Some(simulate(context, input, session, held, voltage, name, group, context.config.simulation.retries))
+        })
         .collect();
     let mut known = Known::new();
-    for ((condition, held, session, _, group), result) in items.into_iter().zip(results) {
-        sessions.live.push((condition, held, session));
-        let result = result?;
-        fail_on(&result)?;
-        add_record(record, &result, 1.0);
-        record.simulated_points += group.len();
-        known.extend(result.known);
+    let mut first_error = None;
+    for ((held, session, group), result) in pool.into_iter().zip(results) {
+        sessions.live.push((held, session));
+        let Some(result) = result else { continue };
+        match result.and_then(|simulated| fail_on(&simulated).map(|()| simulated)) {
+            Ok(simulated) => {
+                add_record(record, &simulated);
+                record.simulated_points += group.len();
+                known.extend(simulated.known);
+            }
+            Err(error) => {
+                first_error.get_or_insert(error);
+            }
+        }
     }
-    Ok(known)
+    match first_error {
+        Some(error) => Err(error),
+        None => Ok(known),
+    }
 }
 
 /// The written arcs from the tables of their units, leaving out the labels given.
@@ -851,6 +869,14 @@ fn pin_capacitance(plan: &CellPlan, known: &Known, condition: Condition, kit_gri
 /// Characterises one cell at one direct corner, refining each table pair on its own grid. The
 /// header corner of a fit starts from the node grid, and is refined at the slowest node as well.
 pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition) -> Result<CellCorner> {
+    let mut sessions = Sessions::new(plan, corner);
+    let record = direct_in(context, plan, corner, &mut sessions);
+    sessions.close()?;
+    record
+}
+
+/// `direct`, with the sessions kept for the next step of the same cell.
+fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition, sessions: &mut Sessions) -> Result<CellCorner> {
     if corner.method != Method::Direct {
         bail!("corner {} is fitted, not simulated", corner.name);
     }
@@ -873,7 +899,6 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
     let refine = &context.config.refine;
     let stem = format!("{}__{}", plan.config.name, corner.name);
     let input = cell_input(context, plan, corner, load_scale, &output_capacitance);
-    let mut sessions = Sessions::default();
     let mut known = Known::new();
     for pass in 0..=refine.passes {
         // grid points and new centres of every table pair, at every condition
@@ -914,7 +939,8 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
 
         // every condition in sessions of its own, kept from pass to pass
         let name = format!("{stem}__pass{pass}");
-        let found = run_pass(context, &input, &mut sessions, &stem, &name, &jobs, &mut record)?;
+        let split = if pass == 0 { FIRST_PASS_COST } else { LOAD_COST };
+        let found = run_pass(context, &input, sessions, &name, &jobs, split, &mut record)?;
         known.extend(found);
 
         // centres against bilinear interpolation of their four corners
@@ -989,7 +1015,6 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
             break;
         }
     }
-    sessions.close()?;
     let grids: Vec<String> = units
         .iter()
         .map(|u| format!("{} {}: {} by {}", written[u.written].label(), if u.output_rises { "rise" } else { "fall" }, u.slews.len(), u.loads.len()))
@@ -1019,138 +1044,6 @@ pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition
         record.capacitance.insert(pin, (capacitance, capacitance));
     }
     Ok(record)
-}
-
-/// One cell's part of decks that several cells share.
-struct SharedCell<'a> {
-    plan: &'a CellPlan,
-    /// its jobs, as instances of a deck of its own
-    jobs: Vec<Job>,
-    load_scale: f64,
-    output_capacitance: Vec<(String, Condition, f64)>,
-}
-
-/// Runs the jobs of several cells in decks that they share, split by `deck::shared`. The jobs of a
-/// cell that fail there, or every job of a deck whose run fails as a whole, run again in a session
-/// of that cell alone, with the configuration's retries, before its table stops, so that one cell
-/// never stops another. Each cell gets its figures or its error, and its records the decks it was
-/// in with their cost shared by the work of each cell's jobs.
-fn run_shared(context: &RunContext, corner: &OperatingCondition, stem: &str, cells: &[SharedCell], records: &mut [CellCorner]) -> Result<Vec<Result<Known>>> {
-    let input = DeckInput {
-        title: String::new(),
-        models: context.kit.models_path().display().to_string(),
-        section: corner.process.clone(),
-        thresholds: context.thresholds,
-        max_step_ps: context.config.simulation.max_step_ps,
-        corner: corner.name.clone(),
-        cells: cells
-            .iter()
-            .map(|cell| crate::deck::DeckCell {
-                name: cell.plan.config.name.clone(),
-                netlist: &cell.plan.netlist,
-                arcs: &cell.plan.arcs,
-                load_scale: cell.load_scale,
-                output_capacitance: &cell.output_capacitance,
-            })
-            .collect(),
-    };
-    let sizes: Vec<usize> = cells.iter().map(|cell| devices(&cell.plan.netlist)).collect();
-    let size = |instance: &Instance| sizes[instance.cell];
-    let mut jobs = Vec::new();
-    for (index, cell) in cells.iter().enumerate() {
-        jobs.extend(cell.jobs.iter().map(|job| Job { instance: Instance { cell: index, ..job.instance }, ..*job }));
-    }
-    let decks = crate::deck::shared(&jobs, &size, SHARED_WORK);
-
-    // one session a deck, and no retry there
-    let session_of = |title: &str, members: &[Instance], group: &[Job], retries: usize| -> Result<Simulated> {
-        let voltage = group[0].point.condition.voltage;
-        let circuit = crate::deck::circuit(&DeckInput { title: title.to_string(), ..input.clone() }, members, voltage)?;
-        let mut session = Session::new(title, circuit);
-        let simulated = simulate(context, &input, &mut session, members, voltage, title, group, retries)?;
-        session.close()?;
-        Ok(simulated)
-    };
-    let results: Vec<Result<Simulated>> = decks
-        .par_iter()
-        .enumerate()
-        .map(|(number, group)| {
-            let mut members = crate::deck::distinct(group.iter().map(|job| job.instance));
-            members.sort();
-            session_of(&format!("{stem}_{number}"), &members, group, 0)
-        })
-        .collect();
-
-    let mut known: Vec<Known> = vec![Known::new(); cells.len()];
-    let mut again: Vec<Vec<Job>> = vec![Vec::new(); cells.len()];
-    let into_cell = |instance: Instance| Instance { cell: 0, ..instance };
-    for (number, (group, result)) in decks.iter().zip(results).enumerate() {
-        let simulated = match result {
-            Ok(simulated) => simulated,
-            Err(error) => {
-                crate::spice::check_interrupt()?;
-                eprintln!("deck {stem}_{number} failed as a whole ({error:#}); its cells run again alone");
-                for job in group {
-                    again[job.instance.cell].push(*job);
-                }
-                continue;
-            }
-        };
-        for ((instance, point), value) in simulated.known.iter() {
-            known[instance.cell].insert((into_cell(*instance), *point), *value);
-        }
-        for job in &simulated.failed {
-            again[job.instance.cell].push(*job);
-        }
-        let total: usize = group.iter().map(|job| size(&job.instance)).sum();
-        for (index, record) in records.iter_mut().enumerate() {
-            let mine: usize = group.iter().filter(|job| job.instance.cell == index).map(|job| size(&job.instance)).sum();
-            if mine == 0 {
-                continue;
-            }
-            // the deck itself is counted once, with its first cell
-            if group[0].instance.cell == index {
-                record.decks.extend(simulated.decks.iter().cloned());
-                record.cached_decks += simulated.cached_decks;
-                record.processes += simulated.processes;
-            }
-            let mut share = Simulated::default();
-            share.add_cost(&simulated, mine as f64 / total as f64);
-            add_record(record, &share, 1.0);
-            record.simulated_points += group.iter().filter(|job| job.instance.cell == index).count();
-        }
-    }
-
-    // the jobs that failed, each cell alone
-    let reruns: Vec<(usize, Result<Simulated>)> = again
-        .par_iter()
-        .enumerate()
-        .filter(|(_, jobs)| !jobs.is_empty())
-        .map(|(index, jobs)| {
-            let mut members = crate::deck::distinct(jobs.iter().map(|job| job.instance));
-            members.sort();
-            (index, session_of(&format!("{stem}_{}_alone", cells[index].plan.config.name), &members, jobs, context.config.simulation.retries))
-        })
-        .collect();
-    let mut stopped: Vec<Option<anyhow::Error>> = (0..cells.len()).map(|_| None).collect();
-    for (index, result) in reruns {
-        match result.and_then(|simulated| fail_on(&simulated).map(|()| simulated)) {
-            Ok(simulated) => {
-                for ((instance, point), value) in simulated.known.iter() {
-                    known[index].insert((into_cell(*instance), *point), *value);
-                }
-                add_record(&mut records[index], &simulated, 1.0);
-            }
-            Err(error) => {
-                crate::spice::check_interrupt()?;
-                stopped[index] = Some(error);
-            }
-        }
-    }
-    Ok(known.into_iter().zip(stopped).map(|(known, stopped)| match stopped {
-        Some(error) => Err(error),
-        None => Ok(known),
-    }).collect())
 }
 
 /// The new centres of one pass that lie at one condition, as (condition, row, column).
@@ -1186,9 +1079,9 @@ pub struct NodeSet {
     pub cost: CellCorner,
 }
 
-/// The fit nodes of every cell given, in decks that the cells share. A cell whose table stops gives
-/// its error in its place.
-pub fn nodes(context: &RunContext, plans: &[&CellPlan]) -> Result<Vec<Result<NodeSet>>> {
+/// The fit nodes of one cell, run in the sessions of its header corner where they hold the node
+/// jobs' instances.
+fn nodes_in(context: &RunContext, plan: &CellPlan, sessions: &mut Sessions) -> Result<NodeSet> {
     let (header, fit) = fit_header(context.config).context("the configuration has no fit of its header corner's process")?;
     let mut conditions = Vec::new();
     for &voltage in &fit.voltage {
@@ -1197,86 +1090,66 @@ pub fn nodes(context: &RunContext, plans: &[&CellPlan]) -> Result<Vec<Result<Nod
         }
     }
     let place = OperatingCondition { name: format!("{}_fit_nodes", header.process), ..header.clone() };
-
-    // each cell's jobs, after the disabled capacitance of its three-state outputs
-    struct Prepared<'a> {
-        cell: SharedCell<'a>,
-        record: CellCorner,
-        units: Vec<Unit>,
-        kit_grid: (Vec<f64>, Vec<f64>),
-    }
-    let prepared: Vec<Result<Prepared>> = plans
-        .par_iter()
-        .map(|plan| {
-            let grid = node_grid(context.config, context.kit, &plan.config)?;
-            let kit_grid = direct_grid(context.config, context.kit, &plan.config, header)?;
-            let load_scale = *grid.1.last().context("empty load index")?;
-            let mut record = CellCorner::empty(plan, &place, kit_grid.clone());
-            let stem = format!("{}__{}", plan.config.name, place.name);
-            let output_capacitance = disabled_capacitance(context, plan, header, &stem, &conditions, &kit_grid, &mut record)?;
-            let units = build_units(plan, &written_arcs(plan), &grid)?;
-            let mut jobs = Vec::new();
-            for condition in &conditions {
-                for unit in &units {
-                    for &slew in &unit.slews {
-                        for &load in &unit.loads {
-                            for instance in &unit.instances {
-                                jobs.push(Job { instance: *instance, point: Point { condition: *condition, slew, load, stretch: 1.0 }, end: None });
-                            }
-                        }
+    let grid = node_grid(context.config, context.kit, &plan.config)?;
+    let kit_grid = direct_grid(context.config, context.kit, &plan.config, header)?;
+    let load_scale = *grid.1.last().context("empty load index")?;
+    let mut record = CellCorner::empty(plan, &place, kit_grid.clone());
+    let stem = format!("{}__{}", plan.config.name, place.name);
+    let output_capacitance = disabled_capacitance(context, plan, header, &stem, &conditions, &kit_grid, &mut record)?;
+    let units = build_units(plan, &written_arcs(plan), &grid)?;
+    let mut jobs = Vec::new();
+    for condition in &conditions {
+        for unit in &units {
+            for &slew in &unit.slews {
+                for &load in &unit.loads {
+                    for instance in &unit.instances {
+                        jobs.push(Job { instance: *instance, point: Point { condition: *condition, slew, load, stretch: 1.0 }, end: None });
                     }
                 }
-                jobs.extend(capacitance_jobs(plan, &kit_grid, *condition));
             }
-            let mut seen = BTreeSet::new();
-            jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
-            Ok(Prepared { cell: SharedCell { plan, jobs, load_scale, output_capacitance }, record, units, kit_grid })
-        })
-        .collect();
-    crate::spice::check_interrupt()?;
-
-    let (ready, mut found) = split_prepared(prepared);
-    let cells: Vec<SharedCell> = ready.iter().map(|(_, p)| SharedCell { plan: p.cell.plan, jobs: p.cell.jobs.clone(), load_scale: p.cell.load_scale, output_capacitance: p.cell.output_capacitance.clone() }).collect();
-    let mut records: Vec<CellCorner> = ready.iter().map(|(_, p)| p.record.clone()).collect();
-    let known = run_shared(context, header, &format!("{}__{}", context.config.library.name, place.name), &cells, &mut records)?;
-    for (((position, prepared), known), record) in ready.into_iter().zip(known).zip(records) {
-        found[position] = Some(known.and_then(|known| {
-            let plan = prepared.cell.plan;
-            let mut tables = Vec::new();
-            for unit in &prepared.units {
-                tables.push(conditions.iter().map(|condition| unit.tables(&known, *condition)).collect::<Result<Vec<_>>>()?);
-            }
-            let mut capacitance = Vec::new();
-            for condition in &conditions {
-                let mut pins = pin_capacitance(plan, &known, *condition, &prepared.kit_grid)?;
-                for (pin, at, value) in &prepared.cell.output_capacitance {
-                    if at == condition {
-                        pins.insert(pin.clone(), (*value, *value));
-                    }
-                }
-                capacitance.push(pins);
-            }
-            Ok(NodeSet { fit: fit.clone(), conditions: conditions.clone(), tables, capacitance, cost: record })
-        }));
+        }
+        jobs.extend(capacitance_jobs(plan, &kit_grid, *condition));
     }
-    Ok(found.into_iter().map(|result| result.expect("every cell has a result")).collect())
+    let mut seen = BTreeSet::new();
+    jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
+    let input = cell_input(context, plan, header, load_scale, &output_capacitance);
+    let known = run_pass(context, &input, sessions, &stem, &jobs, LOAD_COST, &mut record)?;
+
+    let mut tables = Vec::new();
+    for unit in &units {
+        tables.push(conditions.iter().map(|condition| unit.tables(&known, *condition)).collect::<Result<Vec<_>>>()?);
+    }
+    let mut capacitance = Vec::new();
+    for condition in &conditions {
+        let mut pins = pin_capacitance(plan, &known, *condition, &kit_grid)?;
+        for (pin, capacitance) in output_capacitance_at(&output_capacitance, *condition) {
+            pins.insert(pin, (capacitance, capacitance));
+        }
+        capacitance.push(pins);
+    }
+    Ok(NodeSet { fit: fit.clone(), conditions, tables, capacitance, cost: record })
 }
 
-/// The cells whose preparation succeeded, by position, and a result list that holds the errors of
-/// the rest.
-fn split_prepared<T, U>(prepared: Vec<Result<T>>) -> (Vec<(usize, T)>, Vec<Option<Result<U>>>) {
-    let mut ready = Vec::new();
-    let mut found = Vec::new();
-    for (position, result) in prepared.into_iter().enumerate() {
-        match result {
-            Ok(item) => {
-                ready.push((position, item));
-                found.push(None);
-            }
-            Err(error) => found.push(Some(Err(error))),
-        }
-    }
-    (ready, found)
+/// What the header corner of one cell gave with the steps that run in its sessions: the fit nodes,
+/// and the held-out runs where the configuration holds corners out.
+pub struct Anchor {
+    pub header: CellCorner,
+    pub nodes: Option<NodeSet>,
+    pub held_out: Option<(Vec<HeldOut>, CellCorner)>,
+}
+
+/// The header corner of one cell, then its held-out runs at the corners given and its fit nodes, all
+/// in one set of sessions, so that each circuit of the cell loads the models once for all three.
+pub fn anchor(context: &RunContext, plan: &CellPlan, header: &OperatingCondition, targets: &[&OperatingCondition], fitting: bool) -> Result<Anchor> {
+    let mut sessions = Sessions::new(plan, header);
+    let outcome = (|| {
+        let record = direct_in(context, plan, header, &mut sessions)?;
+        let held_out = if targets.is_empty() { None } else { Some(held_out_in(context, plan, &record, targets, &mut sessions).context("held out")?) };
+        let nodes = if fitting { Some(nodes_in(context, plan, &mut sessions).context("at the fit nodes")?) } else { None };
+        Ok(Anchor { header: record, nodes, held_out })
+    })();
+    sessions.close()?;
+    outcome
 }
 
 /// What the fit of one cell at one corner gave besides its tables.
@@ -1409,69 +1282,50 @@ pub struct HeldOut {
     pub capacitance: BTreeMap<String, (f64, f64)>,
 }
 
-/// The held-out runs of every cell given at every corner given, at the refinement centres of each
-/// cell's header corner, in decks that the cells share, and each cell's cost. A cell whose table
-/// stops gives its error in its place.
-pub fn held_out(context: &RunContext, cells: &[(&CellPlan, &CellCorner)], targets: &[&OperatingCondition]) -> Result<Vec<Result<(Vec<HeldOut>, CellCorner)>>> {
+/// The held-out runs of one cell at every corner given, at the refinement centres of its header
+/// corner, in that corner's sessions, and their cost.
+fn held_out_in(context: &RunContext, plan: &CellPlan, header: &CellCorner, targets: &[&OperatingCondition], sessions: &mut Sessions) -> Result<(Vec<HeldOut>, CellCorner)> {
     let first = targets.first().context("no corner to hold out")?;
     let conditions: Vec<Condition> = targets.iter().map(|target| condition_of(target)).collect();
     let place = OperatingCondition { name: format!("{}_held_out", first.process), ..(*first).clone() };
-
-    let prepared: Vec<Result<(SharedCell, CellCorner)>> = cells
-        .par_iter()
-        .map(|&(plan, header)| {
-            let kit_grid = header.kit_grid.clone();
-            let load_scale = *kit_grid.1.last().context("empty load index")?;
-            let mut record = CellCorner::empty(plan, &place, kit_grid.clone());
-            let stem = format!("{}__{}", plan.config.name, place.name);
-            let output_capacitance = disabled_capacitance(context, plan, &place, &stem, &conditions, &kit_grid, &mut record)?;
-            let mut jobs = Vec::new();
-            for &condition in &conditions {
-                for unit in &header.units {
-                    for &(slew, load) in &unit.centres {
-                        for instance in &unit.instances {
-                            jobs.push(Job { instance: *instance, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
-                        }
-                    }
+    let kit_grid = header.kit_grid.clone();
+    let load_scale = *kit_grid.1.last().context("empty load index")?;
+    let mut record = CellCorner::empty(plan, &place, kit_grid.clone());
+    let stem = format!("{}__{}", plan.config.name, place.name);
+    let output_capacitance = disabled_capacitance(context, plan, &place, &stem, &conditions, &kit_grid, &mut record)?;
+    let mut jobs = Vec::new();
+    for &condition in &conditions {
+        for unit in &header.units {
+            for &(slew, load) in &unit.centres {
+                for instance in &unit.instances {
+                    jobs.push(Job { instance: *instance, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
                 }
-                jobs.extend(capacitance_jobs(plan, &kit_grid, condition));
             }
-            let mut seen = BTreeSet::new();
-            jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
-            Ok((SharedCell { plan, jobs, load_scale, output_capacitance }, record))
-        })
-        .collect();
-    crate::spice::check_interrupt()?;
-
-    let (ready, mut found) = split_prepared(prepared);
-    let shared: Vec<SharedCell> = ready.iter().map(|(_, (cell, _))| SharedCell { plan: cell.plan, jobs: cell.jobs.clone(), load_scale: cell.load_scale, output_capacitance: cell.output_capacitance.clone() }).collect();
-    let mut records: Vec<CellCorner> = ready.iter().map(|(_, (_, record))| record.clone()).collect();
-    let known = run_shared(context, &place, &format!("{}__{}", context.config.library.name, place.name), &shared, &mut records)?;
-    for (((position, (cell, _)), known), record) in ready.into_iter().zip(known).zip(records) {
-        let (plan, header) = cells[position];
-        found[position] = Some(known.and_then(|known| {
-            let mut results = Vec::new();
-            for (target, &condition) in targets.iter().zip(&conditions) {
-                let mut values = Vec::new();
-                for unit in &header.units {
-                    let mut at_centres = Vec::new();
-                    for &(slew, load) in &unit.centres {
-                        at_centres.push(slowest_at(&unit.instances, &known, key(condition, slew, load))?);
-                    }
-                    values.push(at_centres);
-                }
-                let mut capacitance = pin_capacitance(plan, &known, condition, &header.kit_grid)?;
-                for (pin, at, value) in &cell.output_capacitance {
-                    if *at == condition {
-                        capacitance.insert(pin.clone(), (*value, *value));
-                    }
-                }
-                results.push(HeldOut { corner: target.name.clone(), values, capacitance });
-            }
-            Ok((results, record))
-        }));
+        }
+        jobs.extend(capacitance_jobs(plan, &kit_grid, condition));
     }
-    Ok(found.into_iter().map(|result| result.expect("every cell has a result")).collect())
+    let mut seen = BTreeSet::new();
+    jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
+    let input = cell_input(context, plan, &place, load_scale, &output_capacitance);
+    let known = run_pass(context, &input, sessions, &stem, &jobs, LOAD_COST, &mut record)?;
+
+    let mut found = Vec::new();
+    for (target, &condition) in targets.iter().zip(&conditions) {
+        let mut values = Vec::new();
+        for unit in &header.units {
+            let mut at_centres = Vec::new();
+            for &(slew, load) in &unit.centres {
+                at_centres.push(slowest_at(&unit.instances, &known, key(condition, slew, load))?);
+            }
+            values.push(at_centres);
+        }
+        let mut capacitance = pin_capacitance(plan, &known, condition, &kit_grid)?;
+        for (pin, value) in output_capacitance_at(&output_capacitance, condition) {
+            capacitance.insert(pin, (value, value));
+        }
+        found.push(HeldOut { corner: target.name.clone(), values, capacitance });
+    }
+    Ok((found, record))
 }
 
 /// One figure of a fitted corner against its held-out run.
@@ -1621,7 +1475,7 @@ fn disabled_capacitance(context: &RunContext, plan: &CellPlan, corner: &Operatin
         let name = format!("{stem}__{output}_off");
         let input = DeckInput {
             title: name.clone(),
-            models: context.kit.models_path().display().to_string(),
+            models: context.runner.models.display().to_string(),
             section: corner.process.clone(),
             thresholds: context.thresholds,
             max_step_ps: context.config.simulation.max_step_ps,
@@ -1632,7 +1486,7 @@ fn disabled_capacitance(context: &RunContext, plan: &CellPlan, corner: &Operatin
         let worker = rayon::current_thread_index().unwrap_or(0);
         let mut simulated = Simulated::default();
         let result = run_deck(context, &name, &text, conditions.len(), states.len(), worker, &mut simulated)?;
-        add_record(record, &simulated, 1.0);
+        add_record(record, &simulated);
         if result.points.len() != conditions.len() {
             bail!("deck {name}: the result does not have one slot a condition");
         }
@@ -1955,18 +1809,13 @@ mod tests {
         assert_eq!((group.analysis_seconds, group.elapsed_seconds, group.load_seconds), (8.0, 22.0, 10.0));
 
         // two groups add up in the cell's record
-        add_record(&mut record, &group, 1.0);
+        add_record(&mut record, &group);
         let mut other = Simulated::default();
         other.count("third", &result(1.0, 2.0, 0.0), false);
-        add_record(&mut record, &other, 1.0);
+        add_record(&mut record, &other);
         assert_eq!(record.decks, ["second", "third"]);
         assert_eq!((record.cached_decks, record.processes), (1, 1));
         assert_eq!((record.analysis_seconds, record.elapsed_seconds, record.load_seconds), (9.0, 24.0, 10.0));
-
-        // a deck shared by cells gives each its share of the seconds
-        let mut share = Simulated::default();
-        share.add_cost(&group, 0.25);
-        assert_eq!((share.analysis_seconds, share.elapsed_seconds, share.load_seconds), (2.0, 5.5, 2.5));
     }
 
     #[test]

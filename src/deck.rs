@@ -308,22 +308,12 @@ fn pack(jobs: &[Job], instances: &[Instance], timings: &[Timing]) -> Vec<Vec<Opt
     slots
 }
 
-/// Transient work in device-slots: slots times the devices of every instance in the circuit, each
-/// slot holding at most one job an instance.
-pub fn work(jobs: &[Job], devices: &dyn Fn(&Instance) -> usize) -> usize {
-    let instances = distinct(jobs.iter().map(|job| job.instance));
-    let conditions = distinct(jobs.iter().map(|job| job.point.condition));
-    let slots: usize = conditions
-        .iter()
-        .map(|condition| instances.iter().map(|instance| jobs.iter().filter(|j| j.instance == *instance && j.point.condition == *condition).count()).max().unwrap_or(0))
-        .sum();
-    slots * instances.iter().map(|instance| devices(instance)).sum::<usize>()
-}
-
-/// Splits the jobs of one condition into groups, each for a circuit of its own. A group runs as
-/// many slots as its busiest instance has jobs, and every instance of its circuit runs in each, so
-/// an instance with few jobs goes to a group of its own where idling would cost more than loading
-/// the models again (`load_cost`, in device-slots).
+/// Splits jobs into groups, each for a circuit of its own. Every instance in a transient steps at
+/// the time points of all the others, so the work of a circuit grows with the square of its
+/// instances where their edges fall at different times (the ten instances of hdll a21oi_2 at five fit
+/// nodes took 115 s of transient analysis together and 47 s in decks of one instance each). An
+/// instance whose own work (its jobs times its devices, in device-slots) reaches a model load
+/// (`load_cost`) therefore gets a circuit of its own, and the rest share one.
 pub fn groups(jobs: &[Job], devices: &dyn Fn(&Instance) -> usize, load_cost: usize) -> Vec<Vec<Job>> {
     let mut counts: Vec<(Instance, usize)> = Vec::new();
     for job in jobs {
@@ -332,66 +322,20 @@ pub fn groups(jobs: &[Job], devices: &dyn Fn(&Instance) -> usize, load_cost: usi
             None => counts.push((job.instance, 1)),
         }
     }
-    counts.sort_by(|a, b| b.1.cmp(&a.1).then(a.0.cmp(&b.0)));
-
-    // each group: its members, its slots (the first member's count) and its devices
-    let mut found: Vec<(Vec<Instance>, usize, usize)> = Vec::new();
-    for &(instance, count) in &counts {
-        let size = devices(&instance);
-        let alone = load_cost + count * size;
-        let best = found.iter().enumerate().map(|(g, group)| (g, group.1 * size)).min_by_key(|&(_, added)| added);
-        match best {
-            Some((g, added)) if added <= alone => {
-                found[g].0.push(instance);
-                found[g].2 += size;
-            }
-            _ => found.push((vec![instance], count, size)),
+    counts.sort_by(|a, b| (b.1 * devices(&b.0)).cmp(&(a.1 * devices(&a.0))).then(a.0.cmp(&b.0)));
+    let mut found: Vec<Vec<Instance>> = Vec::new();
+    let mut rest = Vec::new();
+    for (instance, count) in counts {
+        if count * devices(&instance) >= load_cost {
+            found.push(vec![instance]);
+        } else {
+            rest.push(instance);
         }
     }
-    found
-        .iter()
-        .map(|(members, _, _)| jobs.iter().filter(|job| members.contains(&job.instance)).copied().collect())
-        .collect()
-}
-
-/// Splits jobs of several cells and conditions into decks of at most `most` device-slots of
-/// work each, by a rule of the jobs alone: conditions in the order they come, whole conditions
-/// together while they fit, and a condition too large for one deck split by cells in order.
-pub fn shared(jobs: &[Job], devices: &dyn Fn(&Instance) -> usize, most: usize) -> Vec<Vec<Job>> {
-    let conditions = distinct(jobs.iter().map(|job| job.point.condition));
-    let mut decks: Vec<Vec<Job>> = Vec::new();
-    let mut open: Vec<Job> = Vec::new();
-    for condition in conditions {
-        let here: Vec<Job> = jobs.iter().filter(|job| job.point.condition == condition).copied().collect();
-        let mut joined = open.clone();
-        joined.extend(&here);
-        if work(&joined, devices) <= most {
-            open = joined;
-            continue;
-        }
-        if !open.is_empty() {
-            decks.push(std::mem::take(&mut open));
-        }
-        if work(&here, devices) <= most {
-            open = here;
-            continue;
-        }
-        for cell in distinct(here.iter().map(|job| job.instance.cell)) {
-            let mine: Vec<Job> = here.iter().filter(|job| job.instance.cell == cell).copied().collect();
-            let mut joined = open.clone();
-            joined.extend(&mine);
-            if open.is_empty() || work(&joined, devices) <= most {
-                open = joined;
-            } else {
-                decks.push(std::mem::replace(&mut open, mine));
-            }
-        }
-        decks.push(std::mem::take(&mut open));
+    if !rest.is_empty() {
+        found.push(rest);
     }
-    if !open.is_empty() {
-        decks.push(open);
-    }
-    decks
+    found.iter().map(|members| jobs.iter().filter(|job| members.contains(&job.instance)).copied().collect()).collect()
 }
 
 /// The circuit of a deck: the cells' netlists and every instance, with the supply at `voltage`.
@@ -773,15 +717,14 @@ mod tests {
     }
 
     #[test]
-    fn instances_with_few_jobs_get_circuits_of_their_own() {
-        // instance 0 has 100 jobs, 1 has 90 and 2 has 10, each of 4 devices
+    fn instances_with_much_work_get_circuits_of_their_own() {
+        // instance 0 has 100 jobs of 4 devices, 1 has 90 and 2 has 10: 400, 360 and 40 device-slots
         let job = |arc: usize, k: usize| Job { instance: instance(arc, true), point: point(0.1, 0.001 * (k + 1) as f64), end: None };
         let mut jobs = Vec::new();
         for (arc, count) in [(0, 100), (1, 90), (2, 10)] {
             jobs.extend((0..count).map(|k| job(arc, k)));
         }
         let devices = |_: &Instance| 4;
-        // 2 in the deck of 0 runs 100 slots of 4 devices, 400; alone it costs a load and 40
         let members = |groups: &Vec<Vec<Job>>| -> Vec<Vec<usize>> {
             groups
                 .iter()
@@ -792,55 +735,19 @@ mod tests {
                 })
                 .collect()
         };
-        assert_eq!(members(&groups(&jobs, &devices, 300)), [vec![0, 1], vec![2]]);
-        assert_eq!(members(&groups(&jobs, &devices, 360)), [vec![0, 1, 2]]);
-        assert_eq!(members(&groups(&jobs, &devices, 359)), [vec![0, 1], vec![2]]);
-        // 1 joins 0 only while its 10 idle slots cost no more than a load: 40 against 30 is too much
-        assert_eq!(members(&groups(&jobs, &devices, 40)), [vec![0, 1], vec![2]]);
-        assert_eq!(members(&groups(&jobs, &devices, 39)), [vec![0], vec![1], vec![2]]);
-        assert_eq!(groups(&jobs, &devices, 300).iter().map(Vec::len).sum::<usize>(), jobs.len());
+        // a load of 360 device-slots: 0 and 1 reach it and run alone, 2 is the rest
+        assert_eq!(members(&groups(&jobs, &devices, 360)), [vec![0], vec![1], vec![2]]);
+        assert_eq!(members(&groups(&jobs, &devices, 361)), [vec![0], vec![1, 2]]);
+        assert_eq!(members(&groups(&jobs, &devices, 401)), [vec![0, 1, 2]]);
+        assert_eq!(members(&groups(&jobs, &devices, 40)), [vec![0], vec![1], vec![2]]);
+        assert_eq!(groups(&jobs, &devices, 361).iter().map(Vec::len).sum::<usize>(), jobs.len());
+        // the work counts the devices: 2 with 40 devices has 400 device-slots, the most of all
+        let heavy = |i: &Instance| if i.arc == 2 { 40 } else { 4 };
+        assert_eq!(members(&groups(&jobs, &heavy, 400)), [vec![0], vec![2], vec![1]]);
         // the same split whatever order the jobs come in
         let mut reversed = jobs.clone();
         reversed.reverse();
-        assert_eq!(members(&groups(&reversed, &devices, 300)), [vec![0, 1], vec![2]]);
-    }
-
-    #[test]
-    fn work_counts_the_busiest_instance() {
-        let cold = Condition { voltage: 1.2, temperature: -40.0 };
-        let mut jobs: Vec<Job> = (0..5).map(|k| Job { instance: instance(0, true), point: point(0.1, 0.001 * (k + 1) as f64), end: None }).collect();
-        jobs.extend((0..2).map(|k| Job { instance: Instance { cell: 1, arc: 0, input_rises: false }, point: point(0.1, 0.001 * (k + 1) as f64), end: None }));
-        jobs.push(Job { instance: instance(0, true), point: Point { condition: cold, ..point(0.1, 0.001) }, end: None });
-        // 5 slots at 25 C and 1 at -40 C, each running both instances, of 2 and 6 devices
-        let devices = |i: &Instance| if i.cell == 0 { 2 } else { 6 };
-        assert_eq!(work(&jobs, &devices), 6 * 8);
-    }
-
-    #[test]
-    fn shared_decks_by_a_rule_of_the_jobs() {
-        // three cells of 2, 4 and 6 devices, ten points each at four conditions: 120 device-slots a condition
-        let conditions: Vec<Condition> = [(1.2, -40.0), (1.2, 25.0), (1.95, 125.0), (1.5, 25.0)].iter().map(|&(voltage, temperature)| Condition { voltage, temperature }).collect();
-        let mut jobs = Vec::new();
-        for condition in &conditions {
-            for cell in 0..3 {
-                for k in 0..10 {
-                    jobs.push(Job { instance: Instance { cell, arc: 0, input_rises: true }, point: Point { condition: *condition, ..point(0.1, 0.001 * (k + 1) as f64) }, end: None });
-                }
-            }
-        }
-        let devices = |i: &Instance| 2 * (i.cell + 1);
-        let condition_counts = |decks: &Vec<Vec<Job>>| -> Vec<usize> { decks.iter().map(|d| distinct(d.iter().map(|j| j.point.condition)).len()).collect() };
-        assert_eq!(condition_counts(&shared(&jobs, &devices, 240)), [2, 2]);
-        assert_eq!(condition_counts(&shared(&jobs, &devices, 359)), [2, 2]);
-        assert_eq!(condition_counts(&shared(&jobs, &devices, 360)), [3, 1]);
-        assert_eq!(shared(&jobs, &devices, 10_000).len(), 1);
-        // a condition larger than a deck is split by cells: 20 and 40 device-slots fit in 60, 60 alone
-        let split = shared(&jobs, &devices, 60);
-        assert_eq!(split.len(), 8);
-        assert!(split.iter().all(|deck| work(deck, &devices) <= 60));
-        assert_eq!(split.iter().map(Vec::len).sum::<usize>(), jobs.len());
-        // the rule reads the jobs only, so the same jobs always give the same decks
-        assert_eq!(shared(&jobs, &devices, 240).iter().map(Vec::len).collect::<Vec<_>>(), [60, 60]);
+        assert_eq!(members(&groups(&reversed, &devices, 361)), [vec![0], vec![1, 2]]);
     }
 
     #[test]

@@ -220,14 +220,13 @@ struct FitOutcome {
 
 enum Task<'a> {
     Direct(&'a CellPlan, &'a config::OperatingCondition),
-    Nodes(Vec<&'a CellPlan>),
-    HeldOut(Vec<(&'a CellPlan, &'a CellCorner)>, &'a [&'a config::OperatingCondition]),
+    /// the header corner with the held-out runs and the fit nodes in its sessions
+    Anchor(&'a CellPlan, &'a config::OperatingCondition, &'a [&'a config::OperatingCondition], bool),
 }
 
 enum Done {
     Direct(CellCorner),
-    Nodes(Vec<Result<characterise::NodeSet>>),
-    HeldOut(Vec<Result<(Vec<characterise::HeldOut>, CellCorner)>>),
+    Anchor(Box<characterise::Anchor>),
 }
 
 /// Runs tasks on the configuration's workers, started in the order given, so that the longest go
@@ -249,8 +248,9 @@ fn run_tasks(flow: &Flow, context: &RunContext, tasks: Vec<Task>, what: &str) ->
                 scope.spawn_fifo(move |_| {
                     let result = match task {
                         Task::Direct(plan, corner) => characterise::direct(context, plan, corner).map(Done::Direct).with_context(|| format!("{} at {}", plan.config.name, corner.name)),
-                        Task::Nodes(plans) => characterise::nodes(context, plans).map(Done::Nodes).context("at the fit nodes"),
-                        Task::HeldOut(cells, corners) => characterise::held_out(context, cells, corners).map(Done::HeldOut).context("held out"),
+                        Task::Anchor(plan, corner, targets, fitting) => characterise::anchor(context, plan, corner, targets, *fitting)
+                            .map(|anchor| Done::Anchor(Box::new(anchor)))
+                            .with_context(|| format!("{} at {}", plan.config.name, corner.name)),
                     };
                     *slot.lock().unwrap_or_else(std::sync::PoisonError::into_inner) = Some(result);
                     progress.inc(1);
@@ -294,95 +294,83 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
     let fitted: Vec<&config::OperatingCondition> = flow.config.operating_conditions.iter().filter(|c| c.method == Method::Fit).collect();
     let plans: Vec<&CellPlan> = flow.plans.iter().filter(|plan| cell.is_none_or(|c| c == plan.config.name)).collect();
     let header = &flow.config.library.header_corner;
+    if let Some(name) = corner
+        && fitted.iter().any(|c| c.name == name)
+    {
+        bail!("corner {name} is fitted: run its cells with no corner named, which simulates the fit nodes");
+    }
 
-    // the header corner of the largest cells first, then the fit nodes, then the other corners
+    // fitted corners need the header corner and the nodes, so they come only with no corner named
+    let fitting = !fitted.is_empty() && corner.is_none();
+    let targets: Vec<&config::OperatingCondition> = if fitting { fitted.iter().copied().filter(|c| c.held_out).collect() } else { Vec::new() };
+
+    // the header corner of the largest cells first, with its held-out runs and fit nodes, then the other corners
     let mut order: Vec<&CellPlan> = plans.clone();
     order.sort_by_key(|plan| std::cmp::Reverse(size_of(plan)));
     let direct: Vec<&config::OperatingCondition> = flow.config.operating_conditions.iter().filter(|c| c.method == Method::Direct && corner.is_none_or(|name| name == c.name)).collect();
     let mut tasks = Vec::new();
     for plan in &order {
-        tasks.extend(direct.iter().filter(|c| &c.name == header).map(|c| Task::Direct(plan, c)));
-    }
-    // fitted corners need the header corner and the nodes, so they come only with no corner named
-    let fitting = !fitted.is_empty() && corner.is_none();
-    if fitting {
-        tasks.push(Task::Nodes(plans.clone()));
+        tasks.extend(direct.iter().filter(|c| &c.name == header).map(|c| Task::Anchor(plan, c, &targets, fitting)));
     }
     for plan in &order {
         tasks.extend(direct.iter().filter(|c| &c.name != header).map(|c| Task::Direct(plan, c)));
-    }
-    if let Some(name) = corner
-        && fitted.iter().any(|c| c.name == name)
-    {
-        bail!("corner {name} is fitted: run its cells with no corner named, which simulates the fit nodes");
     }
     if tasks.is_empty() {
         bail!("nothing to characterise: no cell and corner match");
     }
 
     let mut corners = Vec::new();
-    let mut node_sets = BTreeMap::new();
+    let mut anchors = BTreeMap::new();
     let mut outcomes = Vec::new();
-    for done in run_tasks(flow, &context, tasks, "cell corners and fit nodes") {
+    for done in run_tasks(flow, &context, tasks, "cell corners") {
         match done {
-            Ok(Done::Direct(record)) => outcomes.push(Ok(Some(record))),
-            Ok(Done::Nodes(sets)) => {
-                for (plan, set) in plans.iter().zip(sets) {
-                    match set.with_context(|| format!("{} at the fit nodes", plan.config.name)) {
-                        Ok(set) => {
-                            node_sets.insert(plan.config.name.clone(), set);
-                        }
-                        Err(error) => outcomes.push(Err(error)),
-                    }
-                }
+            Ok(Done::Direct(record)) => outcomes.push(Ok(record)),
+            Ok(Done::Anchor(anchor)) => {
+                outcomes.push(Ok(anchor.header.clone()));
+                anchors.insert(anchor.header.cell.clone(), anchor);
             }
-            Ok(Done::HeldOut(_)) => bail!("a held-out run before the fit"),
             Err(error) => outcomes.push(Err(error)),
         }
     }
-    corners.extend(all_or_fail(outcomes)?.into_iter().flatten());
-    let mut costs: Vec<CellCorner> = plans.iter().filter_map(|plan| node_sets.get(&plan.config.name)).map(|set| set.cost.clone()).collect();
+    corners.extend(all_or_fail(outcomes)?);
+    if fitting && anchors.len() != plans.len() {
+        bail!("the header corner of a cell was not characterised");
+    }
+    let node_set = |name: &str| anchors.get(name).and_then(|anchor| anchor.nodes.as_ref()).context("the fit nodes of a cell were not characterised");
+    let mut costs: Vec<CellCorner> = Vec::new();
     let mut fits = Vec::new();
     if fitting {
         let started = std::time::Instant::now();
         let mut records = Vec::new();
         for plan in &plans {
-            let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).context("the header corner was not characterised")?;
-            let nodes = &node_sets[&plan.config.name];
+            let anchor = &anchors[&plan.config.name].header;
+            let nodes = node_set(&plan.config.name)?;
             for target in &fitted {
                 let (record, summary) = characterise::fitted(plan, anchor, nodes, target, fit::Supply::Spline).with_context(|| format!("{} fitted at {}", plan.config.name, target.name))?;
                 records.push(record);
                 fits.push(FitOutcome { cell: plan.config.name.clone(), corner: target.name.clone(), summary, held_out: None, alpha_power: None });
             }
         }
-
         println!("fitted {} corners of {} cells in {:.2} s, with no simulation", fitted.len(), plans.len(), started.elapsed().as_secs_f64());
+        for plan in &plans {
+            costs.push(node_set(&plan.config.name)?.cost.clone());
+        }
 
         // direct runs at the held-out corners, at points the fit never used
-        let targets: Vec<&config::OperatingCondition> = fitted.iter().copied().filter(|c| c.held_out).collect();
-        if !targets.is_empty() {
-            let mut cells = Vec::new();
-            for plan in &plans {
-                let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).context("the header corner was not characterised")?;
-                cells.push((*plan, anchor));
+        for plan in &plans {
+            let anchor = &anchors[&plan.config.name];
+            let Some((results, cost)) = &anchor.held_out else { continue };
+            for result in results {
+                let record = records.iter_mut().find(|r| r.cell == plan.config.name && r.corner.name == result.corner).context("a held-out corner was not fitted")?;
+                let points = characterise::compare_held_out(record, result)?;
+                characterise::apply_held_out(record, &points);
+                let target = targets.iter().find(|t| t.name == result.corner).context("a held-out corner is not a target")?;
+                let (alternative, _) = characterise::fitted(plan, &anchor.header, node_set(&plan.config.name)?, target, fit::Supply::AlphaPower)?;
+                let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == result.corner).context("a held-out corner has no fit")?;
+                outcome.alpha_power = Some(characterise::compare_held_out(&alternative, result)?);
+                outcome.held_out = Some(points);
             }
-            let done = run_tasks(flow, &context, vec![Task::HeldOut(cells, &targets)], "held-out runs").remove(0)?;
-            let Done::HeldOut(held) = done else { bail!("the held-out runs are missing") };
-            let held = all_or_fail(plans.iter().zip(held).map(|(plan, result)| result.with_context(|| format!("{} held out", plan.config.name))).collect())?;
-            for (plan, (results, cost)) in plans.iter().zip(held) {
-                for result in &results {
-                    let record = records.iter_mut().find(|r| r.cell == plan.config.name && r.corner.name == result.corner).context("a held-out corner was not fitted")?;
-                    let points = characterise::compare_held_out(record, result)?;
-                    characterise::apply_held_out(record, &points);
-                    let target = targets.iter().find(|t| t.name == result.corner).context("a held-out corner is not a target")?;
-                    let anchor = corners.iter().find(|r| r.cell == plan.config.name && &r.corner.name == header).context("the header corner was not characterised")?;
-                    let (alternative, _) = characterise::fitted(plan, anchor, &node_sets[&plan.config.name], target, fit::Supply::AlphaPower)?;
-                    let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == result.corner).context("a held-out corner has no fit")?;
-                    outcome.alpha_power = Some(characterise::compare_held_out(&alternative, result)?);
-                    outcome.held_out = Some(points);
-                }
-                costs.push(cost);
-            }
+            costs.push(cost.clone());
         }
         corners.extend(records);
     }

@@ -240,3 +240,139 @@ fn a21oi_2_input_capacitance_against_ac_sweep() {
 
     let _ = std::fs::remove_dir_all(&folder);
 }
+
+/// A made-up cell of one input and one output, with no transistors.
+fn made_up_plan(name: &str, body: &str) -> crate::characterise::CellPlan {
+    let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: crate::logic::Kind::Combinational };
+    crate::characterise::CellPlan {
+        config: crate::config::CellConfig { name: name.into(), inputs: vec!["A".into()], outputs: vec!["Y".into()], delay: "delay".into(), netlist: crate::config::Netlist::Schematic, unconditioned: false },
+        netlist: CellNetlist { name: name.into(), ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(), text: format!(".subckt {name} A VGND VNB VPB VPWR Y\n{body}\n.ends {name}\n") },
+        function: std::collections::BTreeMap::new(),
+        three_state: std::collections::BTreeMap::new(),
+        arcs: vec![arc],
+        area: 1.0,
+        notes: Vec::new(),
+        kit_unconditioned: Vec::new(),
+    }
+}
+
+#[test]
+fn a_failing_instance_runs_again_alone_and_stops_its_cell_only() {
+    let folder = scratch("alone");
+    let models = empty_models(&folder);
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let config = crate::config::Config::load(&root.join("tests/cases/sessions/made_up.toml")).unwrap();
+    let kit = crate::kit::Kit::new(&config.library.kit).unwrap();
+    let thresholds = Thresholds::common(1.0);
+    let runner = Runner::new(&folder.join("build"), "alone", models);
+    let context = crate::characterise::RunContext { config: &config, kit: &kit, thresholds: &thresholds, runner: &runner, cache_only: false };
+    let corner = config.operating_conditions[0].clone();
+
+    // a buffer behind 1 kohm, and a cell whose second arc (B to Y) never moves its output, so that its
+    // jobs fail; the two cells run side by side, each in its own sessions, as two tasks do
+    let good = made_up_plan("good_buffer", "E1 YI 0 A 0 1\nR1 YI Y 1k");
+    let mut stuck = made_up_plan("stuck_buffer", "E1 YI 0 A 0 1\nR1 YI Y 1k\nR2 B 0 1meg");
+    stuck.config.inputs.push("B".into());
+    stuck.netlist.ports.insert(1, "B".into());
+    stuck.netlist.text = stuck.netlist.text.replacen(" A VGND", " A B VGND", 1);
+    let mut stuck_arc = stuck.arcs[0].clone();
+    stuck_arc.related_pin = "B".into();
+    stuck.arcs.push(stuck_arc);
+    let condition = Condition { voltage: 1.8, temperature: 25.0 };
+    let jobs_of = |arcs: usize| -> Vec<Job> {
+        (0..arcs)
+            .flat_map(|arc| {
+                [0.1, 0.3].into_iter().flat_map(move |slew| [true, false].map(|input_rises| Job { instance: Instance { cell: 0, arc, input_rises }, point: Point { condition, slew, load: 1.0, stretch: 1.0 }, end: None }))
+            })
+            .collect()
+    };
+    let run = |plan: &crate::characterise::CellPlan, jobs: Vec<Job>| {
+        let input = crate::characterise::cell_input(&context, plan, &corner, 1.0, &[]);
+        let mut record = crate::characterise::CellCorner::empty(plan, &corner, (vec![0.1, 0.3], vec![1.0]));
+        let mut sessions = crate::characterise::Sessions::new(plan, &corner);
+        let known = crate::characterise::run_pass(&context, &input, &mut sessions, &format!("{}_pass0", plan.config.name), &jobs, 1_000_000, &mut record);
+        sessions.close().unwrap();
+        (known, record)
+    };
+    let ((good_known, good_record), (stuck_known, _)) = rayon::join(|| run(&good, jobs_of(1)), || run(&stuck, jobs_of(2)));
+
+    // every job of the good cell has its figures, its delay the RC's 0.69 ns at 1 kohm and 1 pF
+    let known = good_known.expect("the good cell's table stands");
+    assert_eq!(known.len(), 4);
+    for value in known.values() {
+        assert!(close(value.delay, 0.693, 0.03), "delay {} ns", value.delay);
+    }
+    assert_eq!(good_record.decks, ["good_buffer_pass0_0"]);
+
+    // the stuck arc's jobs ran again in batches of their own, the A to Y instances idle there, and
+    // its cell's table stopped after the last retry
+    let error = format!("{:#}", stuck_known.expect_err("the stuck cell's table stops"));
+    assert!(error.contains("stuck_buffer_pass0_0_retry2") && error.contains("B->Y"), "{error}");
+    let retry = std::fs::read_to_string(folder.join("build/runs/alone/worker0/stuck_buffer_pass0_0_retry1.sp"))
+        .or_else(|_| std::fs::read_to_string(folder.join("build/runs/alone/worker1/stuck_buffer_pass0_0_retry1.sp")))
+        .expect("the retry deck is in a run folder");
+    assert!(retry.contains("meas tran d_0_1r") && !retry.contains("meas tran d_0_0r"), "{retry}");
+    let _ = std::fs::remove_dir_all(&folder);
+}
+
+#[test]
+fn a_session_gives_what_a_deck_of_its_own_gives() {
+    let folder = scratch("session");
+    let models = empty_models(&folder);
+
+    // a buffer behind a resistor that doubles between 25 and 125 C, so that the temperature of each
+    // batch shows in its delay
+    let plan = made_up_plan("warm_buffer", "E1 YI 0 A 0 1\nR1 YI Y 1k tc1=0.01");
+    let thresholds = Thresholds::common(1.0);
+    let input = DeckInput {
+        title: "warm_session".into(),
+        models: models.display().to_string(),
+        section: "tt".into(),
+        thresholds: &thresholds,
+        max_step_ps: 10.0,
+        corner: "tt_025C_1v80".into(),
+        cells: vec![DeckCell { name: "warm_buffer".into(), netlist: &plan.netlist, arcs: &plan.arcs, load_scale: 1.0, output_capacitance: &[] }],
+    };
+    let instances = [Instance { cell: 0, arc: 0, input_rises: false }, Instance { cell: 0, arc: 0, input_rises: true }];
+    let batch = |temperature: f64, slews: &[f64]| -> Vec<Job> {
+        slews
+            .iter()
+            .flat_map(|&slew| instances.map(|instance| Job { instance, point: Point { condition: Condition { voltage: 1.8, temperature }, slew, load: 1.0, stretch: 1.0 }, end: None }))
+            .collect()
+    };
+    let batches = [batch(125.0, &[0.1, 0.3]), batch(25.0, &[0.2])];
+    let circuit = deck::circuit(&input, &instances, 1.8).unwrap();
+    let mut session = crate::spice::Session::new("warm_session", circuit.clone(), 1.8);
+
+    let runner = Runner::new(&folder.join("build"), "session", models.clone());
+    let alone = Runner::new(&folder.join("alone"), "alone", models.clone());
+    let mut delays = Vec::new();
+    for (number, jobs) in batches.iter().enumerate() {
+        let deck = deck::render(&input, &instances, 1.8, jobs).unwrap();
+        assert_eq!(deck.circuit, circuit);
+        let (ran, cached) = runner.run_batch(&mut session, &format!("warm_{number}"), &deck.control, deck.slots.len(), 2, 0).unwrap();
+        assert!(!cached);
+        let (own, _) = alone.run(&format!("warm_alone_{number}"), &deck.text(), deck.slots.len(), 2, 0).unwrap();
+        for (slot, (a, b)) in ran.points.iter().zip(&own.points).enumerate() {
+            for (instance, (a, b)) in a.iter().zip(b).enumerate() {
+                for name in ["d", "t"] {
+                    assert!(close(a[name], b[name], 0.001), "batch {number} slot {slot} instance {instance} {name}: {} in the session, {} alone", a[name], b[name]);
+                }
+                if instance == 1 {
+                    delays.push(a["d"]);
+                }
+            }
+        }
+    }
+    session.close().unwrap();
+
+    // RC delays: 0.693 ns at 25 C and twice that at 125 C, so the session set each batch's temperature
+    assert!(close(delays[0], 2.0 * 0.693e-9, 0.03) && close(delays[2], 0.693e-9, 0.03), "{delays:?}");
+
+    // the same batch again comes from the cache, with no process
+    let deck = deck::render(&input, &instances, 1.8, &batches[1]).unwrap();
+    let mut again = crate::spice::Session::new("warm_session", circuit, 1.8);
+    let (_, cached) = runner.run_batch(&mut again, "warm_1", &deck.control, deck.slots.len(), 2, 0).unwrap();
+    assert!(cached);
+    let _ = std::fs::remove_dir_all(&folder);
+}

@@ -293,7 +293,7 @@ pub fn kit_report(
     }
 
     let _ = writeln!(out, "## ngspice seconds\n");
-    let _ = writeln!(out, "Seconds of ngspice of each cell and corner as recorded when each deck ran, with the fit node where the configuration checks it, read from the run's `build/times`. The fit nodes and held-out runs of a library share their decks, whose seconds are split among the cells by the work of each cell's jobs.\n");
+    let _ = writeln!(out, "Seconds of ngspice of each cell and corner as recorded when each deck ran, with the fit node where the configuration checks it, read from the run's `build/times`. The held-out runs and fit nodes of a cell run in the sessions of its header corner, so their model loads are those of the sessions they started.\n");
     let _ = writeln!(out, "| cell | corner | decks | jobs | ngspice | transient analysis | model loading |");
     let _ = writeln!(out, "|---|---|---|---|---|---|---|");
     let share = |part: f64, whole: f64| if whole > 0.0 { 100.0 * part / whole } else { 0.0 };

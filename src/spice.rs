@@ -348,13 +348,15 @@ fn failure<'a>(lines: impl IntoIterator<Item = &'a str>) -> Option<&'a str> {
 /// on it. The process starts at the first batch that the cache does not hold.
 pub struct Session {
     pub name: String,
+    /// the supply at which the circuit is loaded; every batch sets its own
+    pub voltage: f64,
     circuit: String,
     process: Option<Process>,
 }
 
 impl Session {
-    pub fn new(name: &str, circuit: String) -> Session {
-        Session { name: name.to_string(), circuit, process: None }
+    pub fn new(name: &str, circuit: String, voltage: f64) -> Session {
+        Session { name: name.to_string(), voltage, circuit, process: None }
     }
 
     pub fn circuit(&self) -> &str {

@@ -24,7 +24,9 @@ fn kiln(build: &Path) -> Command {
     command
 }
 
-/// ngspice processes whose working folder lies under `folder`, with the deck each was given.
+/// ngspice processes whose working folder lies under `folder`, with the deck each runs: the deck it
+/// was given, or for a session, which loads a circuit and is then sent its batches, the newest batch
+/// deck written beside it.
 fn ngspice_under(folder: &Path) -> Vec<(i32, String)> {
     let mut found = Vec::new();
     for entry in std::fs::read_dir("/proc").unwrap().flatten() {
@@ -36,11 +38,24 @@ fn ngspice_under(folder: &Path) -> Vec<(i32, String)> {
         let Ok(cwd) = std::fs::read_link(entry.path().join("cwd")) else { continue };
         if cwd.starts_with(folder) {
             let arguments = std::fs::read(entry.path().join("cmdline")).unwrap_or_default();
-            let deck = arguments.split(|&byte| byte == 0).filter(|word| !word.is_empty()).next_back().unwrap_or_default();
-            found.push((pid, String::from_utf8_lossy(deck).trim_end_matches(".sp").to_string()));
+            let deck = String::from_utf8_lossy(arguments.split(|&byte| byte == 0).filter(|word| !word.is_empty()).next_back().unwrap_or_default()).to_string();
+            let deck = if deck.ends_with(".cir") { newest_deck(&cwd).unwrap_or(deck) } else { deck };
+            found.push((pid, deck.trim_end_matches(".sp").to_string()));
         }
     }
     found
+}
+
+/// The batch deck last written in a run folder.
+fn newest_deck(folder: &Path) -> Option<String> {
+    let mut decks: Vec<(std::time::SystemTime, String)> = std::fs::read_dir(folder)
+        .ok()?
+        .flatten()
+        .filter(|entry| entry.path().extension().is_some_and(|extension| extension == "sp"))
+        .filter_map(|entry| Some((entry.metadata().ok()?.modified().ok()?, entry.file_name().to_string_lossy().to_string())))
+        .collect();
+    decks.sort();
+    decks.pop().map(|(_, name)| name)
 }
 
 /// The deck names of the cache entries.
@@ -147,8 +162,11 @@ fn sigterm_keeps_finished_decks() {
     let build = folder.join("build");
     let mut run = Run::start(&folder);
 
-    // one deck in the cache and the next one running
-    run.wait_for("cache entry with a later deck running", |build| !cached_decks(build).is_empty() && !ngspice_under(build).is_empty());
+    // one deck in the cache and a later one running
+    run.wait_for("cache entry with a later deck running", |build| {
+        let cached = cached_decks(build);
+        !cached.is_empty() && ngspice_under(build).iter().any(|(_, deck)| !cached.contains(deck))
+    });
     let finished = cached_decks(&build);
     let running = ngspice_under(&build);
     println!("at the signal: cached {finished:?}, running {running:?}");
