@@ -3,12 +3,11 @@
 use crate::logic::{self, Expr};
 use anyhow::{Context, Result, bail};
 use liberty_db::timing::{ArcCombinational, TimingType};
+use liberty_reader::Library;
 use std::cmp::Ordering;
 use std::collections::{BTreeMap, BTreeSet};
 use std::io::Read;
 use std::path::PathBuf;
-
-type Library = liberty_db::Library<liberty_db::DefaultCtx>;
 
 #[derive(Debug, Clone, PartialEq)]
 pub struct Thresholds {
@@ -178,8 +177,8 @@ pub fn read_text(path: &std::path::Path) -> Result<String> {
     Ok(text)
 }
 
-fn parse(text: &str) -> Result<Library> {
-    Library::parse_lib(text, None).map_err(|error| anyhow::anyhow!("Liberty does not parse: {error:?}"))
+pub fn parse(text: &str) -> Result<Library> {
+    liberty_reader::parse(text).map_err(|error| anyhow::anyhow!("Liberty does not parse: {error}"))
 }
 
 pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorner> {
@@ -415,6 +414,13 @@ mod tests {
         let text = TWO_AXES.replace("slew_derate_from_library : 0.75;", "");
         assert_ne!(text, TWO_AXES);
         assert!(two_axes(&text).is_err(), "a missing slew_derate_from_library was read as its default");
+    }
+
+    #[test]
+    fn truncated_or_empty_library_is_an_error() {
+        let message = parse(&TWO_AXES[..TWO_AXES.len() / 2]).err().expect("half a library was read").to_string();
+        assert!(message.contains("does not parse"), "{message}");
+        assert!(parse("").is_err(), "an empty text was read");
     }
 
     #[test]

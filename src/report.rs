@@ -377,7 +377,7 @@ fn liberty_table(table: Option<&liberty_db::timing::TimingTableLookUp<liberty_db
 /// The disable tables of one output of a cell in a Liberty text, none where it has no disable group.
 /// Both the kit's forms are read: one group with both edges, or one group an edge.
 pub fn disable_tables(text: &str, cell: &str, pin: &str) -> Result<Option<DisableTables>> {
-    let library = liberty_db::Library::<liberty_db::DefaultCtx>::parse_lib(text, None).map_err(|error| anyhow::anyhow!("Liberty does not parse: {error:?}"))?;
+    let library = crate::kit::parse(text)?;
     let time = library.time_unit.to_string();
     if !time.contains("1ns") {
         bail!("time_unit is {time}, where 1ns is expected");
