@@ -35,7 +35,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - R5
      - high
      - The first CI sample costs 49 to 67 minutes on 2 cores once model loading, signoff, the faults and the Rust build are counted.
-     - The CI sample is a21oi_2 at six corners in both libraries plus three extracted hdll cells. Decks are grouped per cell, the hd-netlist fault rebuilds one corner, and ``CARGO_TARGET_DIR`` lives under ``build/`` so that fault copies rebuild incrementally.
+     - The CI sample is a21oi_2 at six corners in both libraries plus three extracted hdll cells. Decks are grouped per cell, the hd-netlist fault rebuilds one corner, and ``CARGO_TARGET_DIR`` lives under ``build/``, so that a fault copy takes every dependency from the copied target folder. The copy still compiles the whole Kiln crate, because rustc drops its incremental cache in another working folder, so liberty-db's parser is called from a crate of its own and compiled once.
      - The time of ``.ci/run`` under ``taskset -c 0,1``, recorded in the README with its date. The CI sample is now a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2 of hdll and inv_1, nand2_1 and buf_1 of hd, at the two direct corners and the four fitted ones (D2, D4, V4). The extracted corners are not built yet (``hdll_rc:*``).
    * - R6
      - medium

@@ -1,4 +1,5 @@
-# The CI sample of sky130_fd_sc_hdll at tt_025C_1v80 alone, which the hd-netlist fault rebuilds
+# The CI sample of sky130_fd_sc_hdll at tt_025C_1v80 alone, which the hd-netlist fault rebuilds. Every
+# cell of the sample is listed, so that the file it writes holds them all.
 
 [library]
 name = "kiln_sky130_fd_sc_hdll"
@@ -53,6 +54,11 @@ name = "delay_buf_8"
 index_1 = "kit"
 index_2 = "kit"
 
+[[template]]
+name = "delay_ebufn_2"
+index_1 = "kit"
+index_2 = "kit"
+
 [[cell]]
 name = "sky130_fd_sc_hdll__a21oi_2"
 inputs = ["A1", "A2", "B1"]
@@ -79,4 +85,11 @@ name = "sky130_fd_sc_hdll__buf_8"
 inputs = ["A"]
 outputs = ["X"]
 delay = "delay_buf_8"
+netlist = "schematic"
+
+[[cell]]
+name = "sky130_fd_sc_hdll__ebufn_2"
+inputs = ["A", "TE_B"]
+outputs = ["Z"]
+delay = "delay_ebufn_2"
 netlist = "schematic"

@@ -78,6 +78,8 @@ make full    # the release set of both libraries, judged by signoff with -D set=
 
 Everything generated goes under `build/`, which git ignores. Kiln runs one ngspice a core, counting the cores as `nproc` does, so a run under `taskset -c 0,1` uses two. A `workers` entry under `[simulation]` in the configuration fixes the number instead.
 
+Kiln is built in release for its runs and its tests alike, so `make test` compiles every dependency once. liberty-db's Liberty parser is generic, and a release build compiles generic code again in every crate that calls it, so Kiln calls the parser from one small crate of its own (`crates/liberty-reader`). The binary, its unit tests and every fault copy then share one compiled parser, and the Kiln crate alone compiles in about 40 s on two cores. Kiln's own code is built at opt-level 1 and the parser at 2. Neither level changed the Liberty that `kiln write` wrote or the time that it and `kiln plan` took, and each cut the compile time.
+
 ## Tools
 
 | tool | used for |
@@ -106,6 +108,8 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `tempco_sign_flipped` | fit: the temperature coefficient q enters the quadratic with its sign flipped, written again from the cache | `arcs`, at the fitted corners |
 | `tempco_sign_flipped_held_out` | the same patch | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
 | `correction_sign_flipped` | fit: the header corner's interpolation error enters the correction with its sign flipped, which changes no entry on the node grid | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
+
+signoff copies the project, `build/` included, to a folder under `/var/tmp` for each fault. A fault's `make build` there takes every dependency from the copied target folder and compiles only the patched Kiln crate. Incremental compilation would not shorten that, because rustc drops its incremental cache when the working folder differs from the one that wrote it, so the release profile stays non-incremental. The two tempco faults apply the same patch and build it twice, because signoff refuses a fault that has both `fails` and `command`.
 
 ## Commands
 
@@ -139,6 +143,7 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | path | contents |
 |---|---|
 | `src/` | the Kiln crate |
+| `crates/liberty-reader/` | the call of liberty-db's Liberty parser, in a crate of its own so that it is compiled once |
 | `templates/` | SPICE deck templates |
 | `configs/` | Kiln configurations, one a library: the CI sample, and the release set in `configs/full/` |
 | `signoff/` | signoff configurations, locked limits, cell lists and `pending` |
@@ -152,3 +157,5 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 ## CI time
 
 On 2026-12-20, `.ci/run` on a clean clone of commit b19e517 beside the shared folder, with an empty HOME and under `taskset -c 0,1`, took 38 min 21 s and passed, lock check included, with the machine's other cores idle. Within it, the two Kiln runs printed 2,188 s (hdll) and 1,147 s (hd) of ngspice time while sharing the two cores (fit nodes and held-out runs included), `kiln three-state` ran 1,743 jobs in 11 decks, and signoff's seven fault copies took 857 s, most of it the hd-netlist fault, which simulates hdll a21oi_2 again at tt_025C_1v80 with its refinement at the slowest node. The same run of commit 9fb31de, while other runs used cores 2 to 7 during its first half, took 44 min 13 s (Kiln 2,557 s and 1,368 s, fault copies 913 s). The budget is 45 minutes on two cores, and CI must end within 60. Before the fit, the run took 26 min 33 s at commit 20637d0 with hd a21oi_2, buf_8 and ebufn_2 in the sample.
+
+The Rust stage alone was timed on 2026-12-20 on the shared machine, from an empty target folder under `taskset -c 2,3`, as `cargo build --release` followed by `cargo test --release --no-run`. Commit 3c20910 took 610 s of wall time and 915 s of CPU. With the parser in its own crate it took 325 s and 616 s, and 281 s and 537 s when run again with an empty HOME and the crate cache under `build/`. A copy of the project in another folder, after a change to one source file, compiled Kiln in 39 s (68 s of CPU) with the two cores to itself, where 3c20910 took 184 s, and 149 s (274 s of CPU) with incremental compilation from the copied target folder. In signoff's run, with two copies building side by side, each fault compiled Kiln in 58 to 76 s. In the same tree, `signoff run signoff/hdll.toml --only faults` took 1,004 s, of which the hd-netlist fault took 915 s to simulate 11,896 jobs of hdll a21oi_2 in 9 decks, and each other fault 83 to 154 s.
