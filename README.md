@@ -158,4 +158,4 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 
 On 2026-12-20, `.ci/run` on a clean clone of commit b19e517 beside the shared folder, with an empty HOME and under `taskset -c 0,1`, took 38 min 21 s and passed, lock check included, with the machine's other cores idle. Within it, the two Kiln runs printed 2,188 s (hdll) and 1,147 s (hd) of ngspice time while sharing the two cores (fit nodes and held-out runs included), `kiln three-state` ran 1,743 jobs in 11 decks, and signoff's seven fault copies took 857 s, most of it the hd-netlist fault, which simulates hdll a21oi_2 again at tt_025C_1v80 with its refinement at the slowest node. The same run of commit 9fb31de, while other runs used cores 2 to 7 during its first half, took 44 min 13 s (Kiln 2,557 s and 1,368 s, fault copies 913 s). The budget is 45 minutes on two cores, and CI must end within 60. Before the fit, the run took 26 min 33 s at commit 20637d0 with hd a21oi_2, buf_8 and ebufn_2 in the sample.
 
-The Rust stage alone was timed on 2026-12-20 and the fault runs on 2026-12-20 and 21, on the shared machine, from an empty target folder under `taskset -c 2,3`, as `cargo build --release` followed by `cargo test --release --no-run`. Commit 3c20910 took 610 s of wall time and 915 s of CPU. With the parser in its own crate it took 325 s and 616 s, and 281 s and 537 s when run again with an empty HOME and the crate cache under `build/`. A copy of the project in another folder, after a change to one source file, compiled Kiln in 39 s (68 s of CPU) as the only copy building, where 3c20910 took 184 s, and 149 s (274 s of CPU) with incremental compilation from the copied target folder. In signoff's run, with two copies building side by side, each fault compiled Kiln in 58 to 76 s, and in 67 to 108 s on a busier machine. A signoff configuration that held only the two Liberty writer faults took 592 s at 3c20910 (Kiln compiled in 8 min 4 s and 8 min 58 s) and 269 s with this build (3 min 9 s and 3 min 14 s), run back to back while other ngspice runs shared the same two cores. `signoff run signoff/hdll.toml --only faults` took 1,004 s and, on a busier machine, 1,260 s. The hd-netlist fault took 915 s and 1,150 s of that to simulate 11,896 jobs of hdll a21oi_2 in 9 decks, and each other fault 83 to 191 s. On 2026-12-21, `.ci/run` passed in this work tree with an empty HOME under `taskset -c 2,3`, with the cache filled so that Kiln simulated nothing, in 39 min 35 s while the machine's load stood at 7 to 10. Its Rust build took 11 min 4 s, and signoff's faults 1,377 s.
+The Rust stage alone was timed on the shared machine on 2026-12-20, from an empty target folder under `taskset -c 2,3`, as `cargo build --release` followed by `cargo test --release --no-run`, and the fault runs below on 2026-12-20 and 21. Commit 3c20910 took 610 s of wall time and 915 s of CPU. With the parser in its own crate it took 325 s and 616 s, and 281 s and 537 s when run again with an empty HOME and the crate cache under `build/`. A copy of the project in another folder, after a change to one source file, compiled Kiln in 39 s (68 s of CPU) as the only copy building, where 3c20910 took 184 s, and 149 s (274 s of CPU) with incremental compilation from the copied target folder. In signoff's run, with two copies building side by side, each fault compiled Kiln in 58 to 76 s, and in 67 to 108 s on a busier machine. A signoff configuration that held only the two Liberty writer faults took 592 s at 3c20910 (Kiln compiled in 8 min 4 s and 8 min 58 s) and 269 s with this build (3 min 9 s and 3 min 14 s), run back to back while other ngspice runs shared the same two cores. `signoff run signoff/hdll.toml --only faults` took 1,004 s and, on a busier machine, 1,260 s. The hd-netlist fault took 915 s and 1,150 s of that to simulate 11,896 jobs of hdll a21oi_2 in 9 decks, and each other fault 83 to 191 s. On 2026-12-21, `.ci/run` passed in this work tree with an empty HOME under `taskset -c 2,3`, with the cache filled so that Kiln simulated nothing, in 39 min 35 s while the machine's load stood at 7 to 10. Its Rust build took 11 min 4 s, and signoff's faults 1,377 s.
