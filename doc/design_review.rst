@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. Y rows come from a review of the sessions (an ngspice process that loads a circuit once for every pass of a cell and corner), the packing of several points in a slot and the grouping of instances into circuits, made by one reviewer with no part in that work, who built Kiln, ran hd inv_1 and hdll ebufn_2 at single corners, ran their batch decks alone with ``ngspice -b`` and compared every measure, interrupted a run, and ran the measured decks of the grouping again. X2 comes from the review of the third revision of the plan, and its row here says what was built. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -227,3 +227,33 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - ``spline_lookup`` fell back to bilinear lookup for the disable tables, whose load index has two points.
      - A spline along an index of three points or more, straight along the other.
      - ``spline_lookup_off_the_grid`` in ``src/table.rs``.
+   * - X2
+     - high
+     - One deck for a condition across cells would make a changed netlist change every cell's decks, let one failed instance stop every cell, and split by core count would leave a two-core and a six-core run no shared cache entry.
+     - Cells never share a deck. Measured on the five hdll cells of the CI sample at five fit nodes, one deck of all took 479 s of transient analysis and one deck a cell 241 s, because every instance of a transient steps at the time points of all the others. Each cell's fit nodes and held-out runs run in the sessions of its header corner instead, which saves their model loads. Instances are split into circuits by their own work, a rule of the jobs alone. A job that fails runs again with its window doubled in a batch of its own in its session, and a cell whose jobs still fail stops with an error while every other task runs to its end.
+     - ``a_failing_instance_runs_again_alone_and_stops_its_cell_only`` in ``src/ngspice_tests.rs``, ``instances_with_much_work_get_circuits_of_their_own`` in ``src/deck.rs``, and the fault copy of ``hd_netlist_for_hdll``, which takes every cell but a21oi_2 from the cache.
+   * - Y1
+     - high
+     - hdll ebufn_2 at tt_025C_1v80: the first pass split its six instances into five circuits, but the second judged the split again and started a circuit of all six, closing the five, and the third started a sixth for an instance whose circuit had been closed. The six-instance batch took 27.9 M device evaluations where circuits of one instance took 7.5 M, about 80 s of CPU and two model loads more.
+     - A group runs in the live sessions that hold its instances, whole or one instance each, wherever the idling costs no more than a model load, and starts a session only for what no live session holds. Sessions are kept until the cell's step ends.
+     - ``a_pass_runs_in_the_live_sessions_that_hold_its_instances`` in ``src/characterise.rs``, and the ngspice processes of each cell and corner that ``kiln run`` prints.
+   * - Y2
+     - low
+     - The figures depend on the grouping at the level of solver noise: between one circuit of six ebufn_2 instances and five smaller ones, transitions differed by up to 0.40% and delays by up to 1.1% (0.12 ps), and the refined grids of two tables gained or lost a point.
+     - None in the method. The README says so, and the committed samples are built again with the grouping that CI uses.
+     - signoff's ``rebuilt`` check of the committed samples, within 1% or 0.5 ps.
+   * - Y3
+     - low
+     - The kit report still said that the fit nodes and held-out runs of a library share their decks and split their seconds among the cells.
+     - The sentence says that they run in the sessions of the cell's header corner, whose model loads they share.
+     - ``reports/kit_hdll.md`` and ``reports/kit_hd.md``, read after the CI run.
+   * - Y4
+     - low
+     - The interrupt test took the name of the circuit file of a session as the deck it ran, which is never a cache entry, so its check that a stopped deck is not cached could not fail, and it could signal while a session waited between batches.
+     - The deck a session runs is the newest batch deck in its folder, and the test signals only while a batch that is not in the cache runs.
+     - ``sigterm_keeps_finished_decks`` in ``tests/interrupt.rs``.
+   * - Y5
+     - low
+     - The model load behind the grouping rule was taken as 11 s, where the sixteen one-instance decks that set the rule loaded in 7.1 to 10.0 s (7.8 s on average).
+     - The load is 3,200 device-slots (7.8 s at 2.5 ms a device and slot).
+     - ``LOAD_COST`` in ``src/characterise.rs``.

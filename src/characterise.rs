@@ -266,10 +266,10 @@ fn key(condition: Condition, slew: f64, load: f64) -> PointKey {
 /// at five fit nodes run one after another on one core.
 const LOAD_COST: usize = 3200;
 
-/// The first pass of a direct corner splits its instances at a fifth of a model load, because the
-/// passes after it run about four times as many jobs again in the same sessions (hdll a21oi_2 at
-/// tt_025C_1v80 ran 2,220 of its 11,054 jobs in the first pass).
-const FIRST_PASS_COST: usize = LOAD_COST / 5;
+/// The first pass of a direct corner splits its instances at a third of a model load, because the
+/// passes after it run more jobs again in the same sessions (hdll a21oi_2 at tt_025C_1v80 ran 2,220
+/// of its 11,054 jobs in the first pass, and ebufn_2 at ss_n40C_1v44 about 500 of its 660).
+const FIRST_PASS_COST: usize = LOAD_COST / 3;
 
 /// A point of one condition, as exact bits: supply, temperature, slew and load.
 pub(crate) type PointKey = (u64, u64, u64, u64);
@@ -716,50 +716,73 @@ fn add_record(record: &mut CellCorner, simulated: &Simulated) {
     record.load_seconds += simulated.load_seconds;
 }
 
-/// Runs the jobs of one pass of one cell. The jobs are split into groups (see `deck::groups`, with
-/// `split` as the model load). A group runs in a live session whose circuit holds all its instances
-/// where idling the rest costs no more than a model load, or else, where every instance of the group
-/// has a live session, each instance in the smallest of those, or else in a new session of its
-/// instances alone, which may start at any of the pass's conditions. Sessions run side by side, one
-/// batch each, and are all kept for the next pass of the cell.
+/// Where each group of a pass runs: the jobs given to each live session (by the instances of its
+/// circuit, in order), and the groups that need a new session. A group runs in the live session
+/// whose circuit holds all its instances and idles least, where that idling costs no more than a
+/// model load; or else each of its instances runs in the smallest live session that holds it within
+/// the same bound; and the instances left go to a new session of their own.
+fn assign(groups: Vec<Vec<Job>>, live: &[Vec<Instance>], size: &dyn Fn(&Instance) -> usize) -> (Vec<Vec<Job>>, Vec<Vec<Job>>) {
+    let weight = |held: &[Instance]| held.iter().map(size).sum::<usize>();
+    let slots = |jobs: &[Job], members: &[Instance]| -> usize {
+        crate::deck::distinct(jobs.iter().map(|job| job.point.condition))
+            .iter()
+            .map(|condition| members.iter().map(|m| jobs.iter().filter(|job| job.instance == *m && job.point.condition == *condition).count()).max().unwrap_or(0))
+            .sum()
+    };
+    let mut given: Vec<Vec<Job>> = vec![Vec::new(); live.len()];
+    let mut new = Vec::new();
+    for group in groups {
+        let members = crate::deck::distinct(group.iter().map(|job| job.instance));
+        let idle = |held: &[Instance], members: &[Instance]| slots(&group, members) * (weight(held) - weight(members));
+        let whole = live
+            .iter()
+            .enumerate()
+            .filter(|(_, held)| members.iter().all(|m| held.contains(m)))
+            .map(|(index, held)| (index, idle(held, &members)))
+            .min_by_key(|&(_, idle)| idle);
+        if let Some((index, cost)) = whole
+            && cost <= LOAD_COST
+        {
+            given[index].extend(&group);
+            continue;
+        }
+        let mut left = Vec::new();
+        for member in &members {
+            let place = live
+                .iter()
+                .enumerate()
+                .filter(|(_, held)| held.contains(member) && idle(held, std::slice::from_ref(member)) <= LOAD_COST)
+                .min_by_key(|(_, held)| weight(held))
+                .map(|(index, _)| index);
+            match place {
+                Some(index) => given[index].extend(group.iter().filter(|job| job.instance == *member)),
+                None => left.extend(group.iter().filter(|job| job.instance == *member)),
+            }
+        }
+        if !left.is_empty() {
+            new.push(left);
+        }
+    }
+    (given, new)
+}
+
+/// Runs the jobs of one pass of one cell: split into groups by `deck::groups`, with `split` as the
+/// model load, and placed by `assign`. Sessions run side by side, one batch each, and are all kept
+/// for the next pass of the cell.
 pub(crate) fn run_pass(context: &RunContext, input: &DeckInput, sessions: &mut Sessions, name: &str, jobs: &[Job], split: usize, record: &mut CellCorner) -> Result<Known> {
     let sizes: Vec<usize> = input.cells.iter().map(|cell| devices(cell.netlist)).collect();
     let size = |instance: &Instance| sizes[instance.cell];
-    let weight = |held: &[Instance]| held.iter().map(|i| size(i)).sum::<usize>();
-    let mut pool: Vec<(Vec<Instance>, Session, Vec<Job>)> = std::mem::take(&mut sessions.live).into_iter().map(|(held, session)| (held, session, Vec::new())).collect();
-    for group in crate::deck::groups(jobs, &size, split) {
+    let live: Vec<Vec<Instance>> = sessions.live.iter().map(|(held, _)| held.clone()).collect();
+    let (given, new) = assign(crate::deck::groups(jobs, &size, split), &live, &size);
+    let mut pool: Vec<(Vec<Instance>, Session, Vec<Job>)> = std::mem::take(&mut sessions.live).into_iter().zip(given).map(|((held, session), jobs)| (held, session, jobs)).collect();
+    for group in new {
         let mut members = crate::deck::distinct(group.iter().map(|job| job.instance));
         members.sort();
-        let slots: usize = crate::deck::distinct(group.iter().map(|job| job.point.condition))
-            .iter()
-            .map(|condition| members.iter().map(|m| group.iter().filter(|job| job.instance == *m && job.point.condition == *condition).count()).max().unwrap_or(0))
-            .sum();
-        let whole = pool
-            .iter()
-            .enumerate()
-            .filter(|(_, (held, _, _))| members.iter().all(|m| held.contains(m)))
-            .map(|(index, (held, _, _))| (index, slots * (weight(held) - weight(&members))))
-            .min_by_key(|&(_, idle)| idle);
-        if let Some((index, idle)) = whole
-            && idle <= LOAD_COST
-        {
-            pool[index].2.extend(&group);
-            continue;
-        }
-        let smallest = |member: &Instance| pool.iter().enumerate().filter(|(_, (held, _, _))| held.contains(member)).min_by_key(|(_, (held, _, _))| weight(held)).map(|(index, _)| index);
-        let places: Vec<Option<usize>> = members.iter().map(smallest).collect();
-        if places.iter().all(Option::is_some) {
-            for (member, place) in members.iter().zip(places) {
-                let index = place.expect("every member has a place");
-                pool[index].2.extend(group.iter().filter(|job| job.instance == *member));
-            }
-            continue;
-        }
         let title = format!("{}_s{}", sessions.stem, sessions.started);
         sessions.started += 1;
         let voltage = group[0].point.condition.voltage;
         let circuit = crate::deck::circuit(&DeckInput { title: title.clone(), ..input.clone() }, &members, voltage)?;
-        pool.push((members.clone(), Session::new(&title, circuit, voltage), group));
+        pool.push((members, Session::new(&title, circuit, voltage), group));
     }
 
     let names: Vec<String> = (0..pool.len()).map(|index| format!("{name}_{}", pool[..index].iter().filter(|(_, _, jobs)| !jobs.is_empty()).count())).collect();
@@ -885,7 +908,9 @@ fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition,
     let mut conditions = vec![own];
     let grid = match fit_header(context.config) {
         Some((header, fit)) if header.name == corner.name => {
-            conditions.push(slowest_node(fit)?);
+            if plan.config.fit_anchor {
+                conditions.push(slowest_node(fit)?);
+            }
             node_grid(context.config, context.kit, &plan.config)?
         }
         _ => kit_grid.clone(),
@@ -1521,6 +1546,7 @@ mod tests {
                 delay: "delay".into(),
                 netlist: Netlist::Schematic,
                 unconditioned,
+                fit_anchor: true,
             },
             netlist: CellNetlist { name: "cell".into(), ports: Vec::new(), text: String::new() },
             function: BTreeMap::new(),
@@ -1816,6 +1842,47 @@ mod tests {
         assert_eq!(record.decks, ["second", "third"]);
         assert_eq!((record.cached_decks, record.processes), (1, 1));
         assert_eq!((record.analysis_seconds, record.elapsed_seconds, record.load_seconds), (9.0, 24.0, 10.0));
+    }
+
+    #[test]
+    fn a_pass_runs_in_the_live_sessions_that_hold_its_instances() {
+        let condition = Condition { voltage: 1.8, temperature: 25.0 };
+        let instance = |arc: usize| Instance { cell: 0, arc, input_rises: true };
+        let jobs = |arc: usize, count: usize| -> Vec<Job> {
+            (0..count).map(|k| Job { instance: instance(arc), point: Point { condition, slew: 0.1, load: 0.001 * (k + 1) as f64, stretch: 1.0 }, end: None }).collect()
+        };
+        let size = |_: &Instance| 8;
+        let counts = |given: &Vec<Vec<Job>>| -> Vec<usize> { given.iter().map(Vec::len).collect() };
+
+        // one session an instance: a group of all three runs each instance in its own, with no new load
+        let singles = vec![vec![instance(0)], vec![instance(1)], vec![instance(2)]];
+        let group: Vec<Job> = [jobs(0, 30), jobs(1, 20), jobs(2, 10)].concat();
+        let (given, new) = assign(vec![group.clone()], &singles, &size);
+        assert_eq!((counts(&given), new.len()), (vec![30, 20, 10], 0));
+
+        // a session holding all three takes the group whole, whichever order the sessions come in
+        for live in [vec![vec![instance(0), instance(1), instance(2)], vec![instance(0)]], vec![vec![instance(0)], vec![instance(0), instance(1), instance(2)]]] {
+            let (given, new) = assign(vec![group.clone()], &live, &size);
+            assert_eq!(given.iter().map(Vec::len).sum::<usize>(), 60);
+            assert!(given.iter().zip(&live).any(|(jobs, held)| jobs.len() == 60 && held.len() == 3) && new.is_empty());
+        }
+
+        // in a three-instance circuit, 200 jobs of one instance idle the other two 200 slots of 16
+        // devices, a model load exactly, so they run there; 201 jobs go to a new circuit of their own
+        let wide = vec![vec![instance(0), instance(1), instance(2)]];
+        let (given, new) = assign(vec![jobs(0, 200)], &wide, &size);
+        assert_eq!((counts(&given), new.len()), (vec![200], 0));
+        let (given, new) = assign(vec![jobs(0, 201)], &wide, &size);
+        assert_eq!((counts(&given), new.len(), new[0].len()), (vec![0], 1, 201));
+        // where a circuit of that instance alone is live, it takes them
+        let (given, new) = assign(vec![jobs(0, 201)], &[wide[0].clone(), vec![instance(0)]], &size);
+        assert_eq!((counts(&given), new.len()), (vec![0, 201], 0));
+
+        // an instance that no live session holds needs a new one, and the others keep their sessions
+        let (given, new) = assign(vec![[jobs(0, 5), jobs(3, 7)].concat()], &singles, &size);
+        assert_eq!((counts(&given), new.len(), new[0].len()), (vec![5, 0, 0], 1, 7));
+        let (given, new) = assign(vec![jobs(1, 5)], &[], &size);
+        assert!(given.is_empty() && new.len() == 1);
     }
 
     #[test]

@@ -130,6 +130,13 @@ pub struct CellConfig {
     /// write one arc a related pin, the slowest of its side states, in place of one arc a `when`
     #[serde(default)]
     pub unconditioned: bool,
+    /// refine the header corner at the slowest fit node as well, which the fit needs as its anchor
+    #[serde(default = "refined_at_the_slowest_node")]
+    pub fit_anchor: bool,
+}
+
+fn refined_at_the_slowest_node() -> bool {
+    true
 }
 
 #[derive(Debug, Deserialize, Clone)]
@@ -228,6 +235,9 @@ impl Config {
             }
         }
         for cell in &self.cell {
+            if !cell.fit_anchor && self.operating_conditions.iter().any(|corner| corner.method == Method::Fit) {
+                bail!("cell {}: fit_anchor = false leaves the fit with no anchor at the slowest node, so the configuration may have no fitted corner", cell.name);
+            }
             if !self.template.iter().any(|template| template.name == cell.delay) {
                 bail!("cell {}: delay template \"{}\" is not defined", cell.name, cell.delay);
             }
@@ -370,6 +380,13 @@ delay = "delay"
         assert!(parse(&with(&format!("{}{fit}", fitted.replace("method = \"fit\"", "method = \"direct\"")))).is_err());
         assert!(parse(&with(&format!("{fitted}{}", fit.replace("1.70, ", "")))).is_ok());
         assert!(parse(&with(&format!("{fitted}{}", fit.replace("1.50, 1.70, ", "")))).is_err());
+
+        // a cell without its anchor at the slowest node is refused where a corner is fitted
+        let no_anchor = |text: String| text.replace("delay = \"delay\"", "delay = \"delay\"\nfit_anchor = false");
+        assert!(parse(&no_anchor(with(fit))).is_ok_and(|config| !config.cell[0].fit_anchor));
+        let message = format!("{:#}", parse(&no_anchor(with(&format!("{fitted}{fit}")))).unwrap_err());
+        assert!(message.contains("fit_anchor"), "{message}");
+        assert!(parse(&with(fit)).unwrap().cell[0].fit_anchor);
     }
 
     #[test]

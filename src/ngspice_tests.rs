@@ -245,7 +245,7 @@ fn a21oi_2_input_capacitance_against_ac_sweep() {
 fn made_up_plan(name: &str, body: &str) -> crate::characterise::CellPlan {
     let arc = Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: true, when: None, user: false, kind: crate::logic::Kind::Combinational };
     crate::characterise::CellPlan {
-        config: crate::config::CellConfig { name: name.into(), inputs: vec!["A".into()], outputs: vec!["Y".into()], delay: "delay".into(), netlist: crate::config::Netlist::Schematic, unconditioned: false },
+        config: crate::config::CellConfig { name: name.into(), inputs: vec!["A".into()], outputs: vec!["Y".into()], delay: "delay".into(), netlist: crate::config::Netlist::Schematic, unconditioned: false, fit_anchor: true },
         netlist: CellNetlist { name: name.into(), ports: ["A", "VGND", "VNB", "VPB", "VPWR", "Y"].map(String::from).to_vec(), text: format!(".subckt {name} A VGND VNB VPB VPWR Y\n{body}\n.ends {name}\n") },
         function: std::collections::BTreeMap::new(),
         three_state: std::collections::BTreeMap::new(),

@@ -459,7 +459,7 @@ impl Process {
         if !done {
             check_interrupt()?;
             let reason = text.lines().rev().find(|line| line.to_lowercase().contains("error")).unwrap_or("no error line");
-            bail!("ngspice stopped on deck {}: \"{}\"; see the session's log beside it", deck.display(), reason.trim());
+            bail!("ngspice failed on deck {} and stopped: \"{}\"; see the session's log beside it", deck.display(), reason.trim());
         }
         sent.with_context(|| format!("cannot send deck {} to ngspice", deck.display()))?;
         Ok(text)

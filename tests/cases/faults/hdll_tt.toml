@@ -59,12 +59,15 @@ name = "delay_ebufn_2"
 index_1 = "kit"
 index_2 = "kit"
 
+# a21oi_2, the cell whose netlist the fault swaps, is refined at tt_025C_1v80 alone: signoff's arcs
+# check judges that corner's tables, and the slowest node only anchors a fit that this file has not
 [[cell]]
 name = "sky130_fd_sc_hdll__a21oi_2"
 inputs = ["A1", "A2", "B1"]
 outputs = ["Y"]
 delay = "delay_a21oi_2"
 netlist = "schematic"
+fit_anchor = false
 
 [[cell]]
 name = "sky130_fd_sc_hdll__inv_1"

@@ -14,7 +14,9 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Characterise.** Arcs are found from each output's Liberty function, with a `when` condition for every side state in which the input changes the output. Where the kit ships a timing group with no `when` for a pin pair that has several side states (hd a21oi_2 B1 to Y, hd mux2_1 and xor2_1 for every input), Kiln writes the unconditioned arc of that pair beside the conditioned ones, so that the kit comparison has a like table. Its entries are those of the slowest side state, with that state's transition. A cell marked `unconditioned` gets only those. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair and no other, as mux2_1 S to X in `configs/full`. A cell that the kit lacks is replaced by the kit cell of the same family and the nearest drive strength, judged by the ratio (hd has no nand2_6, so nand2_8 stands in), and the written library and the report say so.
 
-Every arc edge is its own cell instance with its own driver and load, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state. A deck is rendered from `templates/cell.sp` for one cell, corner and refinement pass. Its transient runs are slots of one grid point each, and an instance that does not need a slot's point holds its input at its starting rail. Because an idle instance costs as much as a busy one, the instances whose points differ most go to decks of their own where that saves more than loading the models again (about 300 instance-slots at tt_025C_1v80), and each condition (the corner, and the fit node where it is checked) gets its own decks unless it has only a few points. ngspice's own truncation-error control sets the time step (gear integration, `trtol=0.15`, `chgtol=1e-17`), with the largest step a twentieth of the window. The plan's fixed step (a tenth of the input ramp, at most 10 ps) put hdll buf_8 `rise_transition` 19% off signoff's ngspice run at 0.1225 ns and 1.1 fF, and 126 of 850 transitions of hdll a21oi_2 at ss_n40C_1v44 more than 0.5% off a run with a tenth of that step. A point added by refinement takes its settle window from the four simulated corners of its grid cell: the latest output crossing plus five of the slowest 20 to 80% times and 50 ps. Results are cached in `build/cache/` under the SHA-256 of the deck, the ngspice version and the model folder. An entry is written only after its run has finished and every measure has been read. A run interrupted by SIGINT or SIGTERM kills the ngspice runs in progress (each has a process group of its own), starts no new deck and exits with a one-line message, keeping the finished decks in the cache and writing no Liberty, miss list or times file, so the next run takes those decks from the cache. A signal that comes once the files are being written lets them finish. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in. `kiln run` prints the decks, jobs and ngspice seconds of each cell and corner, and keeps them in `build/times/` for the report.
+Every arc edge is its own cell instance with its own driver and load, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state. The circuit of a group of instances is rendered from `templates/cell.sp`, and its transient slots from `templates/slots.sp`. A slot is one transient in which each instance runs at most one job, at its own grid point. The instance with the most jobs sets the slots, and each other instance takes, in order of window, the first slot whose window already holds its own, so that a slot's window and largest step follow its longest job. An instance without a job in a slot holds its input at its starting rail. ngspice's own truncation-error control sets the time step (gear integration, `trtol=0.15`, `chgtol=1e-17`), with the largest step a twentieth of the window. The plan's fixed step (a tenth of the input ramp, at most 10 ps) put hdll buf_8 `rise_transition` 19% off signoff's ngspice run at 0.1225 ns and 1.1 fF, and 126 of 850 transitions of hdll a21oi_2 at ss_n40C_1v44 more than 0.5% off a run with a tenth of that step. A point added by refinement takes its settle window from the four simulated corners of its grid cell: the latest output crossing plus five of the slowest 20 to 80% times and 50 ps. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in.
+
+An ngspice process (a session, in `src/spice.rs`) loads one circuit and then runs batch after batch of slots on it, because loading the models costs 8 to 11 s of CPU, more than the transient work of a small cell at a corner. The sessions of a cell's header corner run every refinement pass of both its conditions, the retries, the held-out runs and the fit nodes, and those of its ss corner every pass there. Every instance in a transient steps at the time points of all the others, so the work of a circuit grows with the square of its instances where their edges fall at different times: the ten instances of hdll a21oi_2 at five fit nodes took 115 s of transient analysis in one circuit and 47 s in ten circuits of one instance each. An instance whose own work (its jobs times its device lines) reaches a model load (3,200 device-slots, or a third of that in the first pass of a corner, which runs about a fifth of the corner's jobs) therefore gets a circuit of its own, and the smaller ones share one. For the same reason cells never share a circuit: the five hdll cells of the CI sample at five fit nodes took 479 s of transient analysis in one circuit and 241 s in one a cell. A later pass runs in the live sessions that hold its instances where idling the rest costs no more than a model load, and starts a session only for an instance that none holds. Each batch is cached in `build/cache/` as the batch deck that its circuit and commands make, under the SHA-256 of that deck, the ngspice version and the model folder, so a pass that is in the cache starts no process, and the deck written beside each batch in `build/runs/` runs alone with `ngspice -b`. An entry is written only after its batch has finished and every measure has been read. ngspice buffers what it prints to a pipe until it ends, so a session prints to a pseudo-terminal, and it reads each batch as a command file (`source` of a file whose name holds `.spiceinit`), because commands typed at its input pass through readline, which made a batch take half as long again. Such a file does not set the circuit's temperature, so each `option temp` line of a batch is typed instead. The grouping moves figures by solver noise, because an instance's time points depend on the others in its circuit: between a circuit of six ebufn_2 instances and five smaller ones, transitions differed by up to 0.40% and delays by up to 1.1% (0.12 ps), and a refined grid can gain or lose a point. A run interrupted by SIGINT or SIGTERM kills the ngspice processes in progress (each has a process group of its own), starts no new one and exits with a one-line message, keeping the finished batches in the cache and writing no Liberty, miss list or times file, so the next run takes those batches from the cache. A signal that comes once the files are being written lets them finish. `kiln run` prints the batches, ngspice processes, jobs and ngspice seconds of each cell and corner, with the shares of transient analysis and of model loading, and keeps them in `build/times/` for the report.
 
 The figures are measured as follows.
 
@@ -32,7 +34,7 @@ The figures are measured as follows.
 
 The three-state ebufn_2 takes its arcs from the kit's `function` and `three_state` of Z: A to Z when the driver is on (`!TE_B`), and from TE_B one `three_state_enable` group (cell_rise from A high, cell_fall from A low), a `three_state_disable_rise` group (0 to off, when `!A`) and a `three_state_disable_fall` group (1 to off, when `A`). The disabled capacitance of Z is measured first at each condition, written as the pin's `capacitance` and taken off every load index of Z, so the first index of the kit grid (0.5 fF plus the kit's pin capacitance) leaves 0.43 fF (hd) and 0.47 fF (hdll) outside the cell at tt_025C_1v80. The disable delay from 1 to off steps with slew wherever the driver's current hovers near 10% as the TE_B ramp ends, so that group misses its between-point check and is left out of every library (design review E1).
 
-**Fit.** Supply and temperature corners that the kit does not ship are fitted from fifteen direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25 and 125 C. Each node is simulated on the node grid, the header corner's kit grid with the ss slews added above its last (9 slews by 7 loads for a21oi_2), with no refinement and all nodes of a cell in one set of decks. For each table entry, a quadratic in ln y against temperature is fitted at every supply node and evaluated at the target temperature, and a natural cubic spline in ln y through the five supply nodes gives the target supply. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way. The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error. On hdll inv_1, whose fitted node-grid tables were compared with direct runs at the four fitted corners on the same points, the alpha-power form left 14, 23, 6 and 7 of 252 entries outside 5% or 2 ps at tt_n20C_1v30, tt_085C_1v60, tt_100C_1v80 and tt_150C_1v80, and the spline 0, 2, 3 and 7, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
+**Fit.** Supply and temperature corners that the kit does not ship are fitted from fifteen direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25 and 125 C. Each node is simulated on the node grid, the header corner's kit grid with the ss slews added above its last (9 slews by 7 loads for a21oi_2), with no refinement, in the sessions of the cell's header corner. For each table entry, a quadratic in ln y against temperature is fitted at every supply node and evaluated at the target temperature, and a natural cubic spline in ln y through the five supply nodes gives the target supply. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way. The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error. On hdll inv_1, whose fitted node-grid tables were compared with direct runs at the four fitted corners on the same points, the alpha-power form left 14, 23, 6 and 7 of 252 entries outside 5% or 2 ps at tt_n20C_1v30, tt_085C_1v60, tt_100C_1v80 and tt_150C_1v80, and the spline 0, 2, 3 and 7, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
 
 A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along each index, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner.
 
