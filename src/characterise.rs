@@ -719,8 +719,10 @@ fn add_record(record: &mut CellCorner, simulated: &Simulated) {
 /// Where each group of a pass runs: the jobs given to each live session (by the instances of its
 /// circuit, in order), and the groups that need a new session. A group runs in the live session
 /// whose circuit holds all its instances and idles least, where that idling costs no more than a
-/// model load; or else each of its instances runs in the smallest live session that holds it within
-/// the same bound; and the instances left go to a new session of their own.
+/// model load, or else each of its instances runs in the smallest live session that holds it, and
+/// the instances that no live session holds go to a new session of their own. Splitting an instance
+/// off into a new session where its old one idles more than a load did not pay: hd buf_1's fit
+/// nodes took 111 s of ngspice in two new sessions against 42 s in the one of its header corner.
 fn assign(groups: Vec<Vec<Job>>, live: &[Vec<Instance>], size: &dyn Fn(&Instance) -> usize) -> (Vec<Vec<Job>>, Vec<Vec<Job>>) {
     let weight = |held: &[Instance]| held.iter().map(size).sum::<usize>();
     let slots = |jobs: &[Job], members: &[Instance]| -> usize {
@@ -748,12 +750,7 @@ fn assign(groups: Vec<Vec<Job>>, live: &[Vec<Instance>], size: &dyn Fn(&Instance
         }
         let mut left = Vec::new();
         for member in &members {
-            let place = live
-                .iter()
-                .enumerate()
-                .filter(|(_, held)| held.contains(member) && idle(held, std::slice::from_ref(member)) <= LOAD_COST)
-                .min_by_key(|(_, held)| weight(held))
-                .map(|(index, _)| index);
+            let place = live.iter().enumerate().filter(|(_, held)| held.contains(member)).min_by_key(|(_, held)| weight(held)).map(|(index, _)| index);
             match place {
                 Some(index) => given[index].extend(group.iter().filter(|job| job.instance == *member)),
                 None => left.extend(group.iter().filter(|job| job.instance == *member)),
@@ -1867,16 +1864,16 @@ mod tests {
             assert!(given.iter().zip(&live).any(|(jobs, held)| jobs.len() == 60 && held.len() == 3) && new.is_empty());
         }
 
-        // in a three-instance circuit, 200 jobs of one instance idle the other two 200 slots of 16
-        // devices, a model load exactly, so they run there; 201 jobs go to a new circuit of their own
-        let wide = vec![vec![instance(0), instance(1), instance(2)]];
-        let (given, new) = assign(vec![jobs(0, 200)], &wide, &size);
-        assert_eq!((counts(&given), new.len()), (vec![200], 0));
-        let (given, new) = assign(vec![jobs(0, 201)], &wide, &size);
-        assert_eq!((counts(&given), new.len(), new[0].len()), (vec![0], 1, 201));
-        // where a circuit of that instance alone is live, it takes them
-        let (given, new) = assign(vec![jobs(0, 201)], &[wide[0].clone(), vec![instance(0)]], &size);
-        assert_eq!((counts(&given), new.len()), (vec![0, 201], 0));
+        // a group of two in a three-instance circuit idles the third: 400 slots of 8 devices is a
+        // model load exactly, so it runs there; at 401 slots each instance runs in its own circuit
+        let live = vec![vec![instance(0), instance(1), instance(2)], vec![instance(0)], vec![instance(1)]];
+        let (given, new) = assign(vec![[jobs(0, 400), jobs(1, 300)].concat()], &live, &size);
+        assert_eq!((counts(&given), new.len()), (vec![700, 0, 0], 0));
+        let (given, new) = assign(vec![[jobs(0, 401), jobs(1, 300)].concat()], &live, &size);
+        assert_eq!((counts(&given), new.len()), (vec![0, 401, 300], 0));
+        // where no smaller circuit is live, the three-instance one takes them all the same
+        let (given, new) = assign(vec![[jobs(0, 401), jobs(1, 300)].concat()], &live[..1], &size);
+        assert_eq!((counts(&given), new.len()), (vec![701], 0));
 
         // an instance that no live session holds needs a new one, and the others keep their sessions
         let (given, new) = assign(vec![[jobs(0, 5), jobs(3, 7)].concat()], &singles, &size);
