@@ -308,8 +308,11 @@ fn a_failing_instance_runs_again_alone_and_stops_its_cell_only() {
     // its cell's table stopped after the last retry
     let error = format!("{:#}", stuck_known.expect_err("the stuck cell's table stops"));
     assert!(error.contains("stuck_buffer_pass0_0_retry2") && error.contains("B->Y"), "{error}");
-    let retry = std::fs::read_to_string(folder.join("build/runs/alone/worker0/stuck_buffer_pass0_0_retry1.sp"))
-        .or_else(|_| std::fs::read_to_string(folder.join("build/runs/alone/worker1/stuck_buffer_pass0_0_retry1.sp")))
+    // the worker's number is the rayon thread that ran the cell, any of the pool's
+    let retry = std::fs::read_dir(folder.join("build/runs/alone"))
+        .expect("the run folders are there")
+        .filter_map(|entry| std::fs::read_to_string(entry.ok()?.path().join("stuck_buffer_pass0_0_retry1.sp")).ok())
+        .next()
         .expect("the retry deck is in a run folder");
     assert!(retry.contains("meas tran d_0_1r") && !retry.contains("meas tran d_0_0r"), "{retry}");
     let _ = std::fs::remove_dir_all(&folder);

@@ -46,18 +46,18 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, 
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit 9fb31de on 2026-12-20 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the steps of `make full` on the same day (`reports/full/`), whose Kiln runs were made at commit 3cf167d and whose libraries, signoff runs and reports at commit 9fb31de with the change that followed it. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it (the hd CI sample; in the release set signoff compared no table there and said so in its notes). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit 70b739e on 2026-12-21 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the steps of `make full` on 2026-12-20 (`reports/full/`), whose Kiln runs were made at commit 3cf167d and whose libraries, signoff runs and reports at commit 9fb31de with the change that followed it. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it (the hd CI sample; in the release set signoff compared no table there and said so in its notes). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
 | library | cells | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 (fitted) |
 |---|---|---|---|---|
-| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 11.1% | 15.0% | not shipped |
-| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 6.3% | 18.3% | 6.5% |
+| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 11.1% (9.9%) | 15.2% (14.3%) | not shipped |
+| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 6.3% | 18.4% | 6.5% |
 | sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 14.0% (13.4%) | 19.6% (19.0%) | not shipped |
 | sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.6% (10.4%) | 19.1% (19.0%) | not compared |
 
 Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, and so at every fitted corner. Their rise transition misses between grid points after two passes, now at six centres from 1.29 to 4.60 ns of slew (5.4% to 8.4%) since the header grid reaches 5 ns. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
-The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, commit 9fb31de on 2026-12-20), compare with direct runs as follows. At tt_n20C_1v30, 9 of 14,688 hdll figures and 78 of 4,924 hd figures lie outside 5% or 2 ps, the worst hdll one 6.6% and 2.6 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8, and their arcs are left out of that corner and listed: in hdll a21oi_2 B1 to Y when A1&!A2, inv_1, buf_8 and ebufn_2 A to Z, in hd both arcs of nand2_1. At tt_150C_1v80, which is model extrapolation, 352 hdll and 231 hd figures lie outside, nearly all delays at input ramps of 3 to 4.6 ns, where the delay is a few ps against a ramp of several ns and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Every arc of hdll a21oi_2, inv_1 and nand2_1 is left out there, so those cells stand in that file with their function and no timing groups, and the library still maps. hd inv_1 misses between grid points at tt_025C_1v80 (`cell_fall` at 2.18 ns, 6.0% and 2.21 ps after two passes), so its arc is left out there and at every fitted corner. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover and one, hdll nand2_1 B to Y when A `cell_fall` at tt_100C_1v80 (-9.6%), which is left out through a `[[miss]]` entry. The kit ships hd tt_100C_1v80, against which the fitted corner of the hd CI sample has a median error of 6.5% (signoff's reference check). In the CI run of that commit the fit nodes cost 415 s (hdll) and 251 s (hd) of ngspice and the held-out runs 315 s and 243 s, as the runs recorded them while sharing two cores.
+The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, commit 70b739e on 2026-12-21), compare with direct runs as follows. At tt_n20C_1v30, 8 of 14,782 hdll figures and 84 of 4,740 hd figures lie outside 5% or 2 ps, the worst hdll one 6.6% and 2.6 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8, and their arcs are left out of that corner and listed: in hdll a21oi_2 B1 to Y when A1&!A2, inv_1, buf_8 and ebufn_2 A to Z, in hd both arcs of nand2_1. At tt_150C_1v80, which is model extrapolation, 337 hdll and 220 hd figures lie outside, nearly all delays at input ramps of 3 to 4.6 ns, where the delay is a few ps against a ramp of several ns and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Every arc of hdll a21oi_2, inv_1 and nand2_1 is left out there, so those cells stand in that file with their function and no timing groups, and the library still maps. hd inv_1 misses between grid points at tt_025C_1v80 (`cell_fall` at 2.18 ns, 6.2% and 2.31 ps after two passes), so its arc is left out there and at every fitted corner. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover and one, hdll nand2_1 B to Y when A `cell_fall` at tt_100C_1v80 (-9.6%), which is left out through a `[[miss]]` entry. The kit ships hd tt_100C_1v80, against which the fitted corner of the hd CI sample has a median error of 6.5% (signoff's reference check). In the run of that commit the fit nodes cost 418 s (hdll) and 204 s (hd) of ngspice and the held-out runs 298 s and 214 s, as the runs recorded them while sharing two cores.
 
 The release run held out all four fitted corners for the whole release set (`reports/full/fit_hdll.md` and `reports/full/fit_hd.md`; Kiln runs with the binary of commit 3cf167d on six cores, fits and reports at commit 9fb31de with the change that followed it). Figures outside 5% or 2 ps, of 26,184 in hdll and 36,676 in hd at each corner:
 
