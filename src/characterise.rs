@@ -261,10 +261,12 @@ fn key(condition: Condition, slew: f64, load: f64) -> PointKey {
 }
 
 /// Loading the models costs as much transient analysis as this many device-slots (one device line
-/// of an instance in one transient slot of a circuit of that instance alone): 7.8 s of loading
-/// against 2.5 ms a device and slot, from sixteen decks of one instance of hdll a21oi_2 and ebufn_2
-/// at five fit nodes run one after another on one core.
-const LOAD_COST: usize = 3200;
+/// of an instance in one transient slot of a circuit of that instance alone): 0.3 s of loading
+/// against 2.5 ms a device and slot. The load is that of a deck of hdll a21oi_2 from the section
+/// file of the kit's tt section (0.25 and 0.31 s, where the kit's whole library took 6.0 and 8.4 s);
+/// the time a device and slot is from sixteen decks of one instance of hdll a21oi_2 and ebufn_2 at
+/// five fit nodes run one after another on one core.
+const LOAD_COST: usize = 120;
 
 /// The first pass of a direct corner splits its instances at a third of a model load, because the
 /// passes after it run more jobs again in the same sessions (hdll a21oi_2 at tt_025C_1v80 ran 2,220
@@ -697,7 +699,7 @@ impl Sessions {
 pub(crate) fn cell_input<'a>(context: &'a RunContext, plan: &'a CellPlan, corner: &OperatingCondition, load_scale: f64, output_capacitance: &'a [(String, Condition, f64)]) -> DeckInput<'a> {
     DeckInput {
         title: String::new(),
-        models: context.runner.models.display().to_string(),
+        models: crate::spice::section_file(&corner.process),
         section: corner.process.clone(),
         thresholds: context.thresholds,
         max_step_ps: context.config.simulation.max_step_ps,
@@ -1497,7 +1499,7 @@ fn disabled_capacitance(context: &RunContext, plan: &CellPlan, corner: &Operatin
         let name = format!("{stem}__{output}_off");
         let input = DeckInput {
             title: name.clone(),
-            models: context.runner.models.display().to_string(),
+            models: crate::spice::section_file(&corner.process),
             section: corner.process.clone(),
             thresholds: context.thresholds,
             max_step_ps: context.config.simulation.max_step_ps,
@@ -1864,16 +1866,18 @@ mod tests {
             assert!(given.iter().zip(&live).any(|(jobs, held)| jobs.len() == 60 && held.len() == 3) && new.is_empty());
         }
 
-        // a group of two in a three-instance circuit idles the third: 400 slots of 8 devices is a
-        // model load exactly, so it runs there; at 401 slots each instance runs in its own circuit
+        // a group of two in a three-instance circuit idles the third: n slots of 8 devices is a model
+        // load exactly, so it runs there; at n + 1 slots each instance runs in its own circuit
+        let n = LOAD_COST / 8;
+        assert_eq!(n * 8, LOAD_COST, "the case wants a load of whole slots");
         let live = vec![vec![instance(0), instance(1), instance(2)], vec![instance(0)], vec![instance(1)]];
-        let (given, new) = assign(vec![[jobs(0, 400), jobs(1, 300)].concat()], &live, &size);
-        assert_eq!((counts(&given), new.len()), (vec![700, 0, 0], 0));
-        let (given, new) = assign(vec![[jobs(0, 401), jobs(1, 300)].concat()], &live, &size);
-        assert_eq!((counts(&given), new.len()), (vec![0, 401, 300], 0));
+        let (given, new) = assign(vec![[jobs(0, n), jobs(1, n - 5)].concat()], &live, &size);
+        assert_eq!((counts(&given), new.len()), (vec![2 * n - 5, 0, 0], 0));
+        let (given, new) = assign(vec![[jobs(0, n + 1), jobs(1, n - 5)].concat()], &live, &size);
+        assert_eq!((counts(&given), new.len()), (vec![0, n + 1, n - 5], 0));
         // where no smaller circuit is live, the three-instance one takes them all the same
-        let (given, new) = assign(vec![[jobs(0, 401), jobs(1, 300)].concat()], &live[..1], &size);
-        assert_eq!((counts(&given), new.len()), (vec![701], 0));
+        let (given, new) = assign(vec![[jobs(0, n + 1), jobs(1, n - 5)].concat()], &live[..1], &size);
+        assert_eq!((counts(&given), new.len()), (vec![2 * n - 4], 0));
 
         // an instance that no live session holds needs a new one, and the others keep their sessions
         let (given, new) = assign(vec![[jobs(0, 5), jobs(3, 7)].concat()], &singles, &size);

@@ -379,3 +379,32 @@ fn a_session_gives_what_a_deck_of_its_own_gives() {
     assert!(cached);
     let _ = std::fs::remove_dir_all(&folder);
 }
+
+#[test]
+fn a_section_alone_gives_what_the_whole_library_gives() {
+    // hd inv_1 at ss driving 5 fF, once through the kit's whole library and once through the file of
+    // its ss section that the runner writes into a run folder; the two runs must agree to the last
+    // printed digit, in the delay and in the output's transition
+    let kit = crate::kit::Kit::new("sky130_fd_sc_hd").unwrap();
+    let folder = scratch("section");
+    let runner = Runner::new(&folder.join("build"), "section", kit.models_path());
+    let run = |models: &str| -> (f64, f64) {
+        let cdl_path = kit.netlist_path();
+        let cdl = std::fs::read_to_string(&cdl_path).unwrap();
+        let cell = netlist::extract(&cdl, "sky130_fd_sc_hd__inv_1", false, &cdl_path.display().to_string()).unwrap();
+        let deck = format!(
+            "* inv_1 at ss\n.lib \"{models}\" ss\n{}\nX1 A 0 0 VPWR VPWR Y sky130_fd_sc_hd__inv_1\nVP VPWR 0 1.6\nVA A 0 pwl(0 0 100p 0 300p 1.6)\nC1 Y 0 5f\n.tran 1p 1.5n\n.control\nrun\nmeas tran delay trig v(A) val=0.8 rise=1 targ v(Y) val=0.8 fall=1\nmeas tran slew trig v(Y) val=1.28 fall=1 targ v(Y) val=0.32 fall=1\necho kiln 0 0 d $&delay\necho kiln 0 0 t $&slew\necho kiln done\n.endc\n.end\n",
+            cell.text.trim_end()
+        );
+        let key = format!("inv_1_{}", models.len());
+        let (result, cached) = runner.run(&key, &deck, 1, 1, 0).unwrap();
+        assert!(!cached);
+        let measures = &result.points[0][0];
+        (measures["d"], measures["t"])
+    };
+    let whole = run(&kit.models_path().display().to_string());
+    let alone = run(&crate::spice::section_file("ss"));
+    assert!(whole.0 > 10e-12 && whole.1 > 10e-12, "{whole:?}");
+    assert_eq!(whole, alone);
+    let _ = std::fs::remove_dir_all(&folder);
+}

@@ -32,13 +32,14 @@ pub struct DeckResult {
 pub const BATCH_END: &str = "rusage all\necho kiln done\n";
 
 /// The version of the cache entries, part of every key, so that an entry of another form is never read.
-const CACHE_FORM: &str = "kiln cache 2";
+const CACHE_FORM: &str = "kiln cache 3";
 
 pub struct Runner {
     pub cache: PathBuf,
     pub runs: PathBuf,
     pub models: PathBuf,
     models_hash: OnceLock<String>,
+    sections: OnceLock<Vec<(String, String)>>,
 }
 
 fn ngspice_version() -> Result<String> {
@@ -74,6 +75,58 @@ fn models_hash(models: &Path) -> Result<String> {
     let folder = models.parent().context("model file has no folder")?;
     hash_tree(&mut hasher, folder)?;
     Ok(hex::encode(hasher.finalize()))
+}
+
+/// The models file that a deck names for a section of the models library: that section alone, which
+/// the runner writes into each run folder. ngspice reads the files of every section of a library
+/// that a `.lib` line names, and the kit's library has nineteen: a deck of hd inv_1 loaded in 7.5 s
+/// from it and in 0.3 s from its tt section alone, with the same delay to seven digits.
+pub fn section_file(section: &str) -> String {
+    format!("models_{section}.spice")
+}
+
+/// Each section of a models library as a library of that section alone, with the relative paths of
+/// its `.include` and `.lib` lines made absolute against the library's folder. A section left open,
+/// an `.endl` outside a section or a library with no section is an error.
+pub fn library_sections(library: &Path) -> Result<Vec<(String, String)>> {
+    let text = std::fs::read_to_string(library).with_context(|| format!("cannot read {}", library.display()))?;
+    let folder = library.parent().context("model file has no folder")?;
+    let mut sections = Vec::new();
+    let mut open: Option<(String, Vec<String>)> = None;
+    for (number, line) in text.lines().enumerate() {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        let keyword = words.first().map(|word| word.to_lowercase()).unwrap_or_default();
+        let at = || format!("{} line {}", library.display(), number + 1);
+        match (keyword.as_str(), words.len(), &mut open) {
+            (".lib", 2, None) => open = Some((words[1].to_string(), vec![format!(".lib {}", words[1])])),
+            (".lib", 2, Some(_)) => bail!("{}: section {} starts inside another", at(), words[1]),
+            (".endl", _, None) => bail!("{}: .endl outside a section", at()),
+            (".endl", _, Some(_)) => {
+                let (name, mut lines) = open.take().expect("matched as open");
+                lines.push(format!(".endl {name}"));
+                let head = format!(
+                    "* the {name} section of {}, written by kiln with its paths made absolute, so that ngspice\n* reads the files of this section only\n",
+                    library.display()
+                );
+                sections.push((name, format!("{head}{}\n", lines.join("\n"))));
+            }
+            (".include" | ".inc" | ".lib", 2.., Some((_, lines))) => {
+                let path = words[1].trim_matches(|c| c == '"' || c == '\'');
+                let absolute = if Path::new(path).is_absolute() { PathBuf::from(path) } else { folder.join(path) };
+                let rest = words[2..].join(" ");
+                lines.push(format!("{} \"{}\" {rest}", words[0], absolute.display()).trim_end().to_string());
+            }
+            (_, _, Some((_, lines))) => lines.push(line.to_string()),
+            (_, _, None) => {}
+        }
+    }
+    if let Some((name, _)) = open {
+        bail!("{}: section {name} has no .endl", library.display());
+    }
+    if sections.is_empty() {
+        bail!("{} holds no .lib section", library.display());
+    }
+    Ok(sections)
 }
 
 pub fn cache_key(deck: &str, version: &str, models: &str) -> String {
@@ -201,7 +254,7 @@ fn seconds(text: &str, label: &str) -> f64 {
 impl Runner {
     /// `name` keeps the run folders of two Kiln processes apart, as for two configurations run side by side.
     pub fn new(build: &Path, name: &str, models: PathBuf) -> Runner {
-        Runner { cache: build.join("cache"), runs: build.join("runs").join(name), models, models_hash: OnceLock::new() }
+        Runner { cache: build.join("cache"), runs: build.join("runs").join(name), models, models_hash: OnceLock::new(), sections: OnceLock::new() }
     }
 
     pub fn key(&self, deck: &str) -> Result<String> {
@@ -253,6 +306,12 @@ impl Runner {
         let spinit = self.models.parent().context("model file has no folder")?.join("spinit");
         let text = std::fs::read_to_string(&spinit).with_context(|| format!("cannot read {}", spinit.display()))?;
         std::fs::write(folder.join(".spiceinit"), format!("{text}\nset num_threads=1\n"))?;
+        if self.sections.get().is_none() {
+            let _ = self.sections.set(library_sections(&self.models)?);
+        }
+        for (section, text) in self.sections.get().expect("set above") {
+            std::fs::write(folder.join(section_file(section)), text)?;
+        }
         Ok(folder)
     }
 
@@ -537,6 +596,42 @@ impl Drop for Process {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    fn library(name: &str, text: &str) -> PathBuf {
+        let folder = std::env::temp_dir().join(format!("kiln-sections-{name}-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let path = folder.join("made_up.lib.spice");
+        std::fs::write(&path, text).unwrap();
+        path
+    }
+
+    #[test]
+    fn each_section_alone_with_absolute_paths() {
+        let path = library("two", "* a made-up library\n.param outside=1\n.lib tt\n.param corner_factor=1\n.include continuous/fet_tt.spice\n.endl tt\n\n.LIB ss\n.inc '/abs/fet_ss.spice'\n.lib \"other.lib\" mc\n.ENDL ss\n");
+        let folder = path.parent().unwrap().display().to_string();
+        let sections = library_sections(&path).unwrap();
+        assert_eq!(sections.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["tt", "ss"]);
+        let (_, tt) = &sections[0];
+        assert!(tt.starts_with("* the tt section of "), "{tt}");
+        assert!(tt.ends_with(&format!(".lib tt\n.param corner_factor=1\n.include \"{folder}/continuous/fet_tt.spice\"\n.endl tt\n")), "{tt}");
+        assert!(!tt.contains("outside") && !tt.contains("fet_ss"), "{tt}");
+        let (_, ss) = &sections[1];
+        assert!(ss.ends_with(&format!(".lib ss\n.inc \"/abs/fet_ss.spice\"\n.lib \"{folder}/other.lib\" mc\n.endl ss\n")), "{ss}");
+        assert_eq!(section_file("ss"), "models_ss.spice");
+    }
+
+    #[test]
+    fn a_garbled_library_fails() {
+        for (name, text) in [
+            ("open", ".lib tt\n.include a.spice\n"),
+            ("stray", ".endl tt\n"),
+            ("nested", ".lib tt\n.lib ss\n.endl ss\n.endl tt\n"),
+            ("none", "* no section\n.include a.spice\n"),
+        ] {
+            assert!(library_sections(&library(name, text)).is_err(), "{name}");
+        }
+        assert!(library_sections(Path::new("/nonexistent/kiln/models.lib")).is_err());
+    }
 
     #[test]
     fn key_changes_with_one_character() {

@@ -111,15 +111,22 @@ fn ngspice_run_fails() {
     let folder = scratch("ngspice");
     let real = pdk_root();
 
-    // fake PDK_ROOT: the real hdll kit and start-up file, and a model library that ngspice cannot read
+    // fake PDK_ROOT: the real hdll kit and start-up file, and a model library whose tt section
+    // includes a file that is not there, so that ngspice fails on the first deck
     let fake = folder.join("pdk");
     link(&real.join("sky130_fd_sc_hdll"), &fake.join("sky130_fd_sc_hdll"));
     let combined = Path::new("sky130A/libs.tech/combined");
     link(&real.join(combined).join("spinit"), &fake.join(combined).join("spinit"));
-    std::fs::write(fake.join(combined).join("sky130.lib.spice"), "this is not a SPICE model library\n").unwrap();
+    let library = fake.join(combined).join("sky130.lib.spice");
+    std::fs::write(&library, ".lib tt\n.include no_such_models.spice\n.endl tt\n").unwrap();
 
     let message = failure(&kiln_run(&folder, &case("a21oi_2.toml"), &fake), &folder);
     assert!(message.contains("ngspice failed on deck"), "{message}");
     assert!(message.contains("sky130_fd_sc_hdll__a21oi_2__tt_025C_1v80"), "{message}");
+
+    // a file that is no model library at all fails before any deck, naming the file
+    std::fs::write(&library, "this is not a SPICE model library\n").unwrap();
+    let message = failure(&kiln_run(&folder, &case("a21oi_2.toml"), &fake), &folder);
+    assert!(message.contains("sky130.lib.spice holds no .lib section"), "{message}");
     let _ = std::fs::remove_dir_all(&folder);
 }
