@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. Y rows come from a review of the sessions (an ngspice process that loads a circuit once for every pass of a cell and corner), the packing of several points in a slot and the grouping of instances into circuits, made by one reviewer with no part in that work, who built Kiln, ran hd inv_1 and hdll ebufn_2 at single corners, ran their batch decks alone with ``ngspice -b`` and compared every measure, interrupted a run, and ran the measured decks of the grouping again. X2 comes from the review of the third revision of the plan, and its row here says what was built. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. Y rows come from a review of the sessions (an ngspice process that loads a circuit once for every pass of a cell and corner), the packing of several points in a slot and the grouping of instances into circuits, made by one reviewer with no part in that work, who built Kiln, ran hd inv_1 and hdll ebufn_2 at single corners, ran their batch decks alone with ``ngspice -b`` and compared every measure, interrupted a run, and ran the measured decks of the grouping again. Z rows come from a review of the section files of the models (each run folder gets the kit's model library one section a file, and the grouping rule's model load falls with it), made by one reviewer with no part in that work, who read the parser and the cache key, ran hd and hdll a21oi_2 at tt, ss and ff through the whole library and through section files and compared the measures, and ran a small configuration again from a copy of the project in another folder. X2 comes from the review of the third revision of the plan, and its row here says what was built. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -255,5 +255,35 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - Y5
      - low
      - The model load behind the grouping rule was taken as 11 s, where the sixteen one-instance decks that set the rule loaded in 7.1 to 10.0 s (7.8 s on average).
-     - The load is 3,200 device-slots (7.8 s at 2.5 ms a device and slot).
+     - The load was set to 3,200 device-slots (7.8 s at 2.5 ms a device and slot). Since the section files (Z rows) it is 120.
      - ``LOAD_COST`` in ``src/characterise.rs``.
+   * - Z1
+     - low
+     - A quoted include path with a space in it was split at the space, and ngspice would then fail on the broken line.
+     - The quoted path is kept whole, and a quote left open is an error.
+     - ``each_section_alone_with_absolute_paths`` and ``a_garbled_library_fails`` in ``src/spice.rs``.
+   * - Z2
+     - low
+     - A section named in upper case got a file that no deck names, and a section given twice was written twice, the last one winning.
+     - The file name is in lower case, and a section given twice is an error.
+     - The same two tests.
+   * - Z3
+     - medium
+     - The cache key hashes the folder of the model library, but ``corners/*.spice`` include models from ``libs.ref/sky130_fd_pr``, so an edit there (the reviewer changed ``special_nfet_01v8__tt.pm3.spice``) still hit the cache. This predates the section files.
+     - None yet. No cell of the CI sample or the release set uses those devices (the special nFET is in hd flip-flops, latches and mux4). Hashing every file that the section's includes reach is the fix.
+     - None.
+   * - Z4
+     - low
+     - Two Kiln processes of one configuration share run folders, and each rewrote the section files for every deck and session that it started, so the other's ngspice could read a truncated file.
+     - A section file is written only where it differs, through a temporary file and a rename.
+     - None. Found by reading.
+   * - Z5
+     - low
+     - ``LOAD_COST`` takes the netlist loading time (0.3 s), while Kiln records a session's load as the elapsed time until ngspice is ready (0.43 s in the reviewer's run), which would give about 170 device-slots.
+     - None. Either figure gives nearly every instance of the CI sample a circuit of its own.
+     - The ngspice processes and the share of model loading that ``kiln run`` prints.
+   * - Z6
+     - low
+     - The three-state gate keeps the whole library, but its runner writes the section files too, so a library that ngspice reads and the parser rejects would stop the gate.
+     - None. It stops with an error naming the library, never with a pass.
+     - ``ngspice_run_fails`` in ``tests/cli.rs`` (the parser's error on a file with no section).

@@ -82,7 +82,7 @@ fn models_hash(models: &Path) -> Result<String> {
 /// that a `.lib` line names, and the kit's library has nineteen: a deck of hd inv_1 loaded in 7.5 s
 /// from it and in 0.3 s from its tt section alone, with the same delay to seven digits.
 pub fn section_file(section: &str) -> String {
-    format!("models_{section}.spice")
+    format!("models_{}.spice", section.to_lowercase())
 }
 
 /// Each section of a models library as a library of that section alone, with the relative paths of
@@ -98,6 +98,9 @@ pub fn library_sections(library: &Path) -> Result<Vec<(String, String)>> {
         let keyword = words.first().map(|word| word.to_lowercase()).unwrap_or_default();
         let at = || format!("{} line {}", library.display(), number + 1);
         match (keyword.as_str(), words.len(), &mut open) {
+            (".lib", 2, None) if sections.iter().any(|(name, _): &(String, String)| name.eq_ignore_ascii_case(words[1])) => {
+                bail!("{}: section {} is there twice", at(), words[1])
+            }
             (".lib", 2, None) => open = Some((words[1].to_string(), vec![format!(".lib {}", words[1])])),
             (".lib", 2, Some(_)) => bail!("{}: section {} starts inside another", at(), words[1]),
             (".endl", _, None) => bail!("{}: .endl outside a section", at()),
@@ -111,10 +114,13 @@ pub fn library_sections(library: &Path) -> Result<Vec<(String, String)>> {
                 sections.push((name, format!("{head}{}\n", lines.join("\n"))));
             }
             (".include" | ".inc" | ".lib", 2.., Some((_, lines))) => {
-                let path = words[1].trim_matches(|c| c == '"' || c == '\'');
+                let after = line.trim_start()[words[0].len()..].trim_start();
+                let (path, rest) = match after.chars().next() {
+                    Some(quote @ ('"' | '\'')) => after[1..].split_once(quote).with_context(|| format!("{}: the path has no closing quote", at()))?,
+                    _ => after.split_once(char::is_whitespace).unwrap_or((after, "")),
+                };
                 let absolute = if Path::new(path).is_absolute() { PathBuf::from(path) } else { folder.join(path) };
-                let rest = words[2..].join(" ");
-                lines.push(format!("{} \"{}\" {rest}", words[0], absolute.display()).trim_end().to_string());
+                lines.push(format!("{} \"{}\" {}", words[0], absolute.display(), rest.trim()).trim_end().to_string());
             }
             (_, _, Some((_, lines))) => lines.push(line.to_string()),
             (_, _, None) => {}
@@ -309,8 +315,15 @@ impl Runner {
         if self.sections.get().is_none() {
             let _ = self.sections.set(library_sections(&self.models)?);
         }
+        // two Kiln processes of one configuration share run folders, so a file is replaced whole
+        // and only where it differs, never truncated under a starting ngspice
         for (section, text) in self.sections.get().expect("set above") {
-            std::fs::write(folder.join(section_file(section)), text)?;
+            let path = folder.join(section_file(section));
+            if std::fs::read_to_string(&path).ok().as_deref() != Some(text.as_str()) {
+                let temporary = folder.join(format!("{}.tmp{}", section_file(section), std::process::id()));
+                std::fs::write(&temporary, text)?;
+                std::fs::rename(&temporary, &path)?;
+            }
         }
         Ok(folder)
     }
@@ -607,7 +620,7 @@ mod tests {
 
     #[test]
     fn each_section_alone_with_absolute_paths() {
-        let path = library("two", "* a made-up library\n.param outside=1\n.lib tt\n.param corner_factor=1\n.include continuous/fet_tt.spice\n.endl tt\n\n.LIB ss\n.inc '/abs/fet_ss.spice'\n.lib \"other.lib\" mc\n.ENDL ss\n");
+        let path = library("two", "* a made-up library\n.param outside=1\n.lib tt\n.param corner_factor=1\n.include continuous/fet_tt.spice\n.endl tt\n\n.LIB ss\n.inc '/abs/fet_ss.spice'\n.lib \"other.lib\" mc\n.include \"my models/a b.spice\"\n.ENDL ss\n");
         let folder = path.parent().unwrap().display().to_string();
         let sections = library_sections(&path).unwrap();
         assert_eq!(sections.iter().map(|(name, _)| name.as_str()).collect::<Vec<_>>(), ["tt", "ss"]);
@@ -616,8 +629,9 @@ mod tests {
         assert!(tt.ends_with(&format!(".lib tt\n.param corner_factor=1\n.include \"{folder}/continuous/fet_tt.spice\"\n.endl tt\n")), "{tt}");
         assert!(!tt.contains("outside") && !tt.contains("fet_ss"), "{tt}");
         let (_, ss) = &sections[1];
-        assert!(ss.ends_with(&format!(".lib ss\n.inc \"/abs/fet_ss.spice\"\n.lib \"{folder}/other.lib\" mc\n.endl ss\n")), "{ss}");
+        assert!(ss.ends_with(&format!(".lib ss\n.inc \"/abs/fet_ss.spice\"\n.lib \"{folder}/other.lib\" mc\n.include \"{folder}/my models/a b.spice\"\n.endl ss\n")), "{ss}");
         assert_eq!(section_file("ss"), "models_ss.spice");
+        assert_eq!(section_file("SS"), "models_ss.spice");
     }
 
     #[test]
@@ -627,6 +641,8 @@ mod tests {
             ("stray", ".endl tt\n"),
             ("nested", ".lib tt\n.lib ss\n.endl ss\n.endl tt\n"),
             ("none", "* no section\n.include a.spice\n"),
+            ("twice", ".lib tt\n.endl tt\n.lib TT\n.endl TT\n"),
+            ("quote", ".lib tt\n.include \"a.spice\n.endl tt\n"),
         ] {
             assert!(library_sections(&library(name, text)).is_err(), "{name}");
         }

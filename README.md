@@ -10,13 +10,13 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, every table starts on the kit's own grid of that cell at that corner. Each output edge of each arc is a table pair (`cell_rise` with `rise_transition`, `cell_fall` with `fall_transition`) that is refined on its own grid. Kiln simulates the centre of every grid cell of a pair and compares it with bilinear interpolation of the pair's tables, as OpenSTA looks them up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to that pair's index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike, and only that pair's instances are simulated at the new points. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. The check runs at every direct corner on that corner's own grid. The header corner (tt_025C_1v80) anchors the fit, so its grid is the kit's tt grid extended in slew by the ss_n40C_1v44 kit slews above 1.5 ns (up to 5 ns), and it is refined at the slowest fit node (1.20 V, -40 C) as well, so that both anchors of the fit keep the same margin on one grid. The written grids are what each pair needed: hdll a21oi_2 at tt_025C_1v80 ends with pairs from 10 by 10 to 18 by 18 where one grid for the cell grew to 19 by 19, and inv_1 at 19 by 18 for its falling output (the refinement lines that `kiln run` prints).
 
-**Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names, keeping `m`, `w`, `l`, `mult`, `sa`, `sb` and `sd` and dropping the CDL-only `topography`, `area` and `perim`. The device models are loaded once per ngspice process through `libs.tech/combined/sky130.lib.spice`, because loading them costs several seconds. Every run folder gets the kit's start-up file (`libs.tech/combined/spinit`) as `.spiceinit`, which sets `ngbehavior=hsa`, with `set num_threads=1` added. Without the start-up file the same decks gave hdll rising arcs at ss_n40C_1v44 about 9% faster than signoff's ngspice runs. ngspice ignores `OMP_NUM_THREADS`, and without `num_threads` two runs sharing two cores each took eight times as long as one alone.
+**Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names, keeping `m`, `w`, `l`, `mult`, `sa`, `sb` and `sd` and dropping the CDL-only `topography`, `area` and `perim`. The device models are those of `libs.tech/combined/sky130.lib.spice`. ngspice reads the files of every section of a library that a `.lib` line names, and that library has nineteen, so each run folder gets a file of each section alone (`models_tt.spice` and so on) with its include paths made absolute, and decks name that file. A deck of hdll a21oi_2 loaded its models in 0.25 to 0.31 s from the tt file and in 6.0 to 8.4 s from the whole library, and printed the same measures to the last digit. The three-state gate still loads the whole library, so that it does not share the section files with the decks that it checks. Every run folder gets the kit's start-up file (`libs.tech/combined/spinit`) as `.spiceinit`, which sets `ngbehavior=hsa`, with `set num_threads=1` added. Without the start-up file the same decks gave hdll rising arcs at ss_n40C_1v44 about 9% faster than signoff's ngspice runs. ngspice ignores `OMP_NUM_THREADS`, and without `num_threads` two runs sharing two cores each took eight times as long as one alone.
 
 **Characterise.** Arcs are found from each output's Liberty function, with a `when` condition for every side state in which the input changes the output. Where the kit ships a timing group with no `when` for a pin pair that has several side states (hd a21oi_2 B1 to Y, hd mux2_1 and xor2_1 for every input), Kiln writes the unconditioned arc of that pair beside the conditioned ones, so that the kit comparison has a like table. Its entries are those of the slowest side state, with that state's transition. A cell marked `unconditioned` gets only those. A user `[[arc]]` (stimulus vector, `when` and `related_pin`) replaces the arcs found for its pin pair and no other, as mux2_1 S to X in `configs/full`. A cell that the kit lacks is replaced by the kit cell of the same family and the nearest drive strength, judged by the ratio (hd has no nand2_6, so nand2_8 stands in), and the written library and the report say so.
 
 Every arc edge is its own cell instance with its own driver and load, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state. The circuit of a group of instances is rendered from `templates/cell.sp`, and its transient slots from `templates/slots.sp`. A slot is one transient in which each instance runs at most one job, at its own grid point. The instance with the most jobs sets the slots, and each other instance takes, in order of window, the first slot whose window already holds its own, so that a slot's window and largest step follow its longest job. An instance without a job in a slot holds its input at its starting rail. ngspice's own truncation-error control sets the time step (gear integration, `trtol=0.15`, `chgtol=1e-17`), with the largest step a twentieth of the window. The plan's fixed step (a tenth of the input ramp, at most 10 ps) put hdll buf_8 `rise_transition` 19% off signoff's ngspice run at 0.1225 ns and 1.1 fF, and 126 of 850 transitions of hdll a21oi_2 at ss_n40C_1v44 more than 0.5% off a run with a tenth of that step. A point added by refinement takes its settle window from the four simulated corners of its grid cell: the latest output crossing plus five of the slowest 20 to 80% times and 50 ps. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in.
 
-An ngspice process (a session, in `src/spice.rs`) loads one circuit and then runs batch after batch of slots on it, because loading the models costs 8 to 11 s of CPU, more than the transient work of a small cell at a corner. The sessions of a cell's header corner run every refinement pass of both its conditions, the retries, the held-out runs and the fit nodes, and those of its ss corner every pass there. Every instance in a transient steps at the time points of all the others, so the work of a circuit grows with the square of its instances where their edges fall at different times: the ten instances of hdll a21oi_2 at five fit nodes took 115 s of transient analysis in one circuit and 47 s in ten circuits of one instance each. An instance whose own work (its jobs times its device lines) reaches a model load (3,200 device-slots, or a third of that in the first pass of a corner, which runs about a fifth of the corner's jobs) therefore gets a circuit of its own, and the smaller ones share one. For the same reason cells never share a circuit: the five hdll cells of the CI sample at five fit nodes took 479 s of transient analysis in one circuit and 241 s in one a cell. A later pass runs in the live sessions that hold its instances where idling the rest costs no more than a model load, and starts a session only for an instance that none holds. Each batch is cached in `build/cache/` as the batch deck that its circuit and commands make, under the SHA-256 of that deck, the ngspice version and the model folder, so a pass that is in the cache starts no process, and the deck written beside each batch in `build/runs/` runs alone with `ngspice -b`. An entry is written only after its batch has finished and every measure has been read. ngspice buffers what it prints to a pipe until it ends, so a session prints to a pseudo-terminal, and it reads each batch as a command file (`source` of a file whose name holds `.spiceinit`), because commands typed at its input pass through readline, which made a batch take half as long again. Such a file does not set the circuit's temperature, so each `option temp` line of a batch is typed instead. The grouping moves figures by solver noise, because an instance's time points depend on the others in its circuit: between a circuit of six ebufn_2 instances and five smaller ones, transitions differed by up to 0.40% and delays by up to 1.1% (0.12 ps), and a refined grid can gain or lose a point. A run interrupted by SIGINT or SIGTERM kills the ngspice processes in progress (each has a process group of its own), starts no new one and exits with a one-line message, keeping the finished batches in the cache and writing no Liberty, miss list or times file, so the next run takes those batches from the cache. A signal that comes once the files are being written lets them finish. `kiln run` prints the batches, ngspice processes, jobs and ngspice seconds of each cell and corner, with the shares of transient analysis and of model loading, and keeps them in `build/times/` for the report.
+An ngspice process (a session, in `src/spice.rs`) loads one circuit and then runs batch after batch of slots on it, so that the models and the circuit are read once for every pass. The sessions of a cell's header corner run every refinement pass of both its conditions, the retries, the held-out runs and the fit nodes, and those of its ss corner every pass there. Every instance in a transient steps at the time points of all the others, so the work of a circuit grows with the square of its instances where their edges fall at different times: the ten instances of hdll a21oi_2 at five fit nodes took 115 s of transient analysis in one circuit and 47 s in ten circuits of one instance each. An instance whose own work (its jobs times its device lines) reaches a model load (120 device-slots, 0.3 s at 2.5 ms a device and slot, or a third of that in the first pass of a corner, which runs about a fifth of the corner's jobs) therefore gets a circuit of its own, and the smaller ones share one. For the same reason cells never share a circuit: the five hdll cells of the CI sample at five fit nodes took 479 s of transient analysis in one circuit and 241 s in one a cell. A later pass runs in the live sessions that hold its instances where idling the rest costs no more than a model load, and starts a session only for an instance that none holds. Each batch is cached in `build/cache/` as the batch deck that its circuit and commands make, under the SHA-256 of that deck, the ngspice version and the model folder, so a pass that is in the cache starts no process, and the deck written beside each batch in `build/runs/` runs alone with `ngspice -b`. An entry is written only after its batch has finished and every measure has been read. ngspice buffers what it prints to a pipe until it ends, so a session prints to a pseudo-terminal, and it reads each batch as a command file (`source` of a file whose name holds `.spiceinit`), because commands typed at its input pass through readline, which made a batch take half as long again. Such a file does not set the circuit's temperature, so each `option temp` line of a batch is typed instead. The grouping moves figures by solver noise, because an instance's time points depend on the others in its circuit: between a circuit of six ebufn_2 instances and five smaller ones, transitions differed by up to 0.40% and delays by up to 1.1% (0.12 ps), and a refined grid can gain or lose a point. A run interrupted by SIGINT or SIGTERM kills the ngspice processes in progress (each has a process group of its own), starts no new one and exits with a one-line message, keeping the finished batches in the cache and writing no Liberty, miss list or times file, so the next run takes those batches from the cache. A signal that comes once the files are being written lets them finish. `kiln run` prints the batches, ngspice processes, jobs and ngspice seconds of each cell and corner, with the shares of transient analysis and of model loading, and keeps them in `build/times/` for the report.
 
 The figures are measured as follows.
 
