@@ -632,6 +632,7 @@ mod tests {
         assert!(ss.ends_with(&format!(".lib ss\n.inc \"/abs/fet_ss.spice\"\n.lib \"{folder}/other.lib\" mc\n.include \"{folder}/my models/a b.spice\"\n.endl ss\n")), "{ss}");
         assert_eq!(section_file("ss"), "models_ss.spice");
         assert_eq!(section_file("SS"), "models_ss.spice");
+        let _ = std::fs::remove_dir_all(path.parent().unwrap());
     }
 
     #[test]
@@ -644,7 +645,9 @@ mod tests {
             ("twice", ".lib tt\n.endl tt\n.lib TT\n.endl TT\n"),
             ("quote", ".lib tt\n.include \"a.spice\n.endl tt\n"),
         ] {
-            assert!(library_sections(&library(name, text)).is_err(), "{name}");
+            let path = library(name, text);
+            assert!(library_sections(&path).is_err(), "{name}");
+            let _ = std::fs::remove_dir_all(path.parent().unwrap());
         }
         assert!(library_sections(Path::new("/nonexistent/kiln/models.lib")).is_err());
     }
