@@ -46,18 +46,18 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, 
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit 70b739e on 2026-12-21 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the steps of `make full` on 2026-12-20 (`reports/full/`), whose Kiln runs were made at commit 3cf167d and whose libraries, signoff runs and reports at commit 9fb31de with the change that followed it. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it (the hd CI sample; in the release set signoff compared no table there and said so in its notes). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit 088b486 on 2026-12-21 (run D of the CI time below) (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the steps of `make full` on 2026-12-20 (`reports/full/`), whose Kiln runs were made at commit 3cf167d and whose libraries, signoff runs and reports at commit 9fb31de with the change that followed it. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it (the hd CI sample; in the release set signoff compared no table there and said so in its notes). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
 | library | cells | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 (fitted) |
 |---|---|---|---|---|
-| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 11.1% (9.9%) | 15.2% (14.3%) | not shipped |
-| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 6.3% | 18.4% | 6.5% |
+| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 11.1% (10.0%) | 15.1% (14.3%) | not shipped |
+| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 6.4% | 18.5% | 6.6% |
 | sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 14.0% (13.4%) | 19.6% (19.0%) | not shipped |
 | sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.6% (10.4%) | 19.1% (19.0%) | not compared |
 
 Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, and so at every fitted corner. Their rise transition misses between grid points after two passes, now at six centres from 1.29 to 4.60 ns of slew (5.4% to 8.4%) since the header grid reaches 5 ns. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
-The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, commit 70b739e on 2026-12-21), compare with direct runs as follows. At tt_n20C_1v30, 8 of 14,782 hdll figures and 84 of 4,740 hd figures lie outside 5% or 2 ps, the worst hdll one 6.6% and 2.6 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8, and their arcs are left out of that corner and listed: in hdll a21oi_2 B1 to Y when A1&!A2, inv_1, buf_8 and ebufn_2 A to Z, in hd both arcs of nand2_1. At tt_150C_1v80, which is model extrapolation, 337 hdll and 220 hd figures lie outside, nearly all delays at input ramps of 3 to 4.6 ns, where the delay is a few ps against a ramp of several ns and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Every arc of hdll a21oi_2, inv_1 and nand2_1 is left out there, so those cells stand in that file with their function and no timing groups, and the library still maps. hd inv_1 misses between grid points at tt_025C_1v80 (`cell_fall` at 2.18 ns, 6.2% and 2.31 ps after two passes), so its arc is left out there and at every fitted corner. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover and one, hdll nand2_1 B to Y when A `cell_fall` at tt_100C_1v80 (-9.6%), which is left out through a `[[miss]]` entry. The kit ships hd tt_100C_1v80, against which the fitted corner of the hd CI sample has a median error of 6.5% (signoff's reference check). In the run of that commit the fit nodes cost 418 s (hdll) and 204 s (hd) of ngspice and the held-out runs 298 s and 214 s, as the runs recorded them while sharing two cores.
+The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, commit 088b486 on 2026-12-21), compare with direct runs as follows. At tt_n20C_1v30, 10 of 14,988 hdll figures and 74 of 4,852 hd figures lie outside 5% or 2 ps, the worst hdll one 6.5% and 2.6 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8, and their arcs are left out of that corner and listed: in hdll inv_1, nand2_1 A to Y when B, buf_8 and ebufn_2 A to Z, in hd both arcs of nand2_1. hdll a21oi_2 B1 to Y when A1&!A2, left out there in earlier runs, came to 4.97% and 6.86 ps and is written. At tt_150C_1v80, which is model extrapolation, 349 hdll and 227 hd figures lie outside, nearly all delays at input ramps of 3 to 4.6 ns, where the delay is a few ps against a ramp of several ns and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Every arc of hdll a21oi_2, inv_1 and nand2_1 is left out there, so those cells stand in that file with their function and no timing groups, and the library still maps. hd inv_1 misses between grid points at tt_025C_1v80 (`cell_fall` at 2.18 ns, 6.0% and 2.22 ps after two passes), so its arc is left out there and at every fitted corner. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover and one, hdll nand2_1 B to Y when A `cell_fall` at tt_100C_1v80 (-9.6%), which is left out through a `[[miss]]` entry. The kit ships hd tt_100C_1v80, against which the fitted corner of the hd CI sample has a median error of 6.6% (signoff's reference check). In that run the fit nodes cost 512 s (hdll) and 168 s (hd) of ngspice and the held-out runs 323 s and 165 s, as the runs recorded them while sharing two cores.
 
 The release run held out all four fitted corners for the whole release set (`reports/full/fit_hdll.md` and `reports/full/fit_hd.md`; Kiln runs with the binary of commit 3cf167d on six cores, fits and reports at commit 9fb31de with the change that followed it). Figures outside 5% or 2 ps, of 26,184 in hdll and 36,676 in hd at each corner:
 
@@ -158,6 +158,35 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 
 ## CI time
 
-On 2026-12-20, `.ci/run` on a clean clone of commit b19e517 beside the shared folder, with an empty HOME and under `taskset -c 0,1`, took 38 min 21 s and passed, lock check included, with the machine's other cores idle. Within it, the two Kiln runs printed 2,188 s (hdll) and 1,147 s (hd) of ngspice time while sharing the two cores (fit nodes and held-out runs included), `kiln three-state` ran 1,743 jobs in 11 decks, and signoff's seven fault copies took 857 s, most of it the hd-netlist fault, which simulates hdll a21oi_2 again at tt_025C_1v80 with its refinement at the slowest node. The same run of commit 9fb31de, while other runs used cores 2 to 7 during its first half, took 44 min 13 s (Kiln 2,557 s and 1,368 s, fault copies 913 s). The budget is 45 minutes on two cores, and CI must end within 60. Before the fit, the run took 26 min 33 s at commit 20637d0 with hd a21oi_2, buf_8 and ebufn_2 in the sample.
+`.ci/run` was timed on clean clones of main beside the shared folder, with an empty HOME, under `taskset -c 0,1` and with the machine's other cores idle, on 2026-12-21. The stages are timed between the lines that each printed, in seconds.
 
-The Rust stage alone was timed on the shared machine on 2026-12-20, from an empty target folder under `taskset -c 2,3`, as `cargo build --release` followed by `cargo test --release --no-run`, and the fault runs below on 2026-12-20 and 21. Commit 3c20910 took 610 s of wall time and 915 s of CPU. With the parser in its own crate it took 325 s and 616 s, and 281 s and 537 s when run again with an empty HOME and the crate cache under `build/`. A copy of the project in another folder, after a change to one source file, compiled Kiln in 39 s (68 s of CPU) as the only copy building, where 3c20910 took 184 s, and 149 s (274 s of CPU) with incremental compilation from the copied target folder. In signoff's run, with two copies building side by side, each fault compiled Kiln in 58 to 76 s, and in 67 to 108 s on a busier machine. A signoff configuration that held only the two Liberty writer faults took 592 s at 3c20910 (Kiln compiled in 8 min 4 s and 8 min 58 s) and 269 s with this build (3 min 9 s and 3 min 14 s), run back to back while other ngspice runs shared the same two cores. `signoff run signoff/hdll.toml --only faults` took 1,004 s and, on a busier machine, 1,260 s. The hd-netlist fault took 915 s and 1,150 s of that to simulate 11,896 jobs of hdll a21oi_2 in 9 decks, and each other fault 83 to 191 s. On 2026-12-21, `.ci/run` passed in this work tree with an empty HOME under `taskset -c 2,3`, with the cache filled so that Kiln simulated nothing, in 39 min 35 s while the machine's load stood at 7 to 10. Its Rust build took 11 min 4 s, and signoff's faults 1,377 s.
+| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D |
+|---|---|---|---|---|
+| `cargo build --release` | 278 | 272 | 261 | 240 |
+| `cargo test --release` | 97 | 94 | 73 | 73 |
+| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 |
+| misses and mapping | 7 | 9 | 6 | 12 |
+| three-state gate | 68 | 76 | 59 | 99 |
+| fit-check | 16 | 20 | 16 | 23 |
+| signoff of hdll with its seven faults | 548 | 519 | 469 | 600 |
+| signoff of hd | 16 | 17 | 12 | 16 |
+| reports and pending | 10 | 10 | 7 | 12 |
+| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s |
+
+Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. All four runs passed, the lock check included. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage.
+
+Kiln's ngspice seconds as each run recorded them, while the two libraries shared the two cores:
+
+| run | hdll | hd |
+|---|---|---|
+| 3c20910 (the issue's run, other runs on the other cores) | 3,872 s, 70% transient analysis | 1,883 s, 43% transient analysis |
+| A | 2,200 s in 27 processes, 76% transient analysis, 19% model loading | 995 s in 6 processes, 85% and 10% |
+| C | 1,330 s in 52 processes, 92% transient analysis, 2% model loading | 580 s in 16 processes, 91% and 2% |
+
+With a load of 0.3 s, nearly every instance of the CI sample has a circuit of its own, which is why the number of processes rose. signoff's seven fault copies took 448 s in run C by its own count, against 28 min 45 s in the issue's run of 3c20910 and 985 s in the last clean run of 3c20910.
+
+Timed as whole processes on 2026-12-21, in one sitting on cores 4 and 5 with the others idle, two runs of each in turn and a fresh build folder for every run, `kiln run tests/cases/bench/hdll_ebufn_2_tt.toml` (hdll ebufn_2 at tt_025C_1v80 alone, refined at the slowest fit node as in CI) took a median of 100 s of CPU and 67 s of wall time with the binary of 088b486, against 427 s and 315 s with that of 3c20910, a CPU ratio of 0.235 (0.226 to 0.244). Before the section files, at 70b739e, the same comparison gave a ratio of 0.41 (152 s against 371 s), and hdll a21oi_2 at tt_025C_1v80 0.55 (302 s against 553 s, one run each).
+
+hdll ebufn_2 at tt_025C_1v80 recorded 813 s for 2,884 jobs at 3c20910 (0.28 s a job, against 0.09 s for a21oi_2). Its six instances (A to Z and the enable edge, each way, and the two disable edges) then shared one circuit, and the disable instances have jobs at only two of the seven loads, so about two thirds of the instance-slots idled while still being stepped. Every instance of a transient steps at the time points of all the others, and each slot's window was set by its slowest job. Packing one job per instance per slot, a session of its own for an instance whose work pays for a load, and the section files brought the same corner to 171 s for 2,892 jobs in run C (0.06 s a job), 95% of it transient analysis.
+
+Kiln is built and tested in the release profile only, so the dependencies are compiled once. Its crate is still compiled twice, as the binary and as the harness of its unit tests, which live in the binary crate. Each fault copy compiles only the patched Kiln crate, in 55 to 82 s in run C and 65 to 96 s in run D (the build.log of each fault, with two copies building side by side), where a copy of 3c20910 took 3 min 8 s to 5 min 24 s in the issue's run. Timed alone from an empty target folder under `taskset -c 2,3` on 2026-12-20, `cargo build --release` followed by `cargo test --release --no-run` took 325 s of wall time and 616 s of CPU, against 610 s and 915 s at 3c20910.
