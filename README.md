@@ -16,7 +16,7 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 Every arc edge is its own cell instance with its own driver and load, one whose input rises from 0 V and one whose input falls from the supply, so that each edge starts from its own DC state. The circuit of a group of instances is rendered from `templates/cell.sp`, and its transient slots from `templates/slots.sp`. A slot is one transient in which each instance runs at most one job, at its own grid point. The instance with the most jobs sets the slots, and each other instance takes, in order of window, the first slot whose window already holds its own, so that a slot's window and largest step follow its longest job. An instance without a job in a slot holds its input at its starting rail. ngspice's own truncation-error control sets the time step (gear integration, `trtol=0.15`, `chgtol=1e-17`), with the largest step a twentieth of the window. The plan's fixed step (a tenth of the input ramp, at most 10 ps) put hdll buf_8 `rise_transition` 19% off signoff's ngspice run at 0.1225 ns and 1.1 fF, and 126 of 850 transitions of hdll a21oi_2 at ss_n40C_1v44 more than 0.5% off a run with a tenth of that step. A point added by refinement takes its settle window from the four simulated corners of its grid cell: the latest output crossing plus five of the slowest 20 to 80% times and 50 ps. A point whose output has not settled to within 1% of its rail by the end of the window is run again with a window twice as long, at most twice. A run or a measure that still fails stops the cell with an error naming the deck, and no value is ever filled in.
 
-An ngspice process (a session, in `src/spice.rs`) loads one circuit and then runs batch after batch of slots on it, so that the models and the circuit are read once for every pass. The sessions of a cell's header corner run every refinement pass of both its conditions, the retries, the held-out runs and the fit nodes, and those of its ss corner every pass there. Every instance in a transient steps at the time points of all the others, so the work of a circuit grows with the square of its instances where their edges fall at different times: the ten instances of hdll a21oi_2 at five fit nodes took 115 s of transient analysis in one circuit and 47 s in ten circuits of one instance each. An instance whose own work (its jobs times its device lines) reaches a model load (120 device-slots, 0.3 s at 2.5 ms a device and slot, or a third of that in the first pass of a corner, which runs about a fifth of the corner's jobs) therefore gets a circuit of its own, and the smaller ones share one. For the same reason cells never share a circuit: the five hdll cells of the CI sample at five fit nodes took 479 s of transient analysis in one circuit and 241 s in one a cell. A later pass runs in the live sessions that hold its instances where idling the rest costs no more than a model load, and starts a session only for an instance that none holds. Each batch is cached in `build/cache/` as the batch deck that its circuit and commands make, under the SHA-256 of that deck, the ngspice version and the model folder, so a pass that is in the cache starts no process, and the deck written beside each batch in `build/runs/` runs alone with `ngspice -b`. An entry is written only after its batch has finished and every measure has been read. ngspice buffers what it prints to a pipe until it ends, so a session prints to a pseudo-terminal, and it reads each batch as a command file (`source` of a file whose name holds `.spiceinit`), because commands typed at its input pass through readline, which made a batch take half as long again. Such a file does not set the circuit's temperature, so each `option temp` line of a batch is typed instead. The grouping moves figures by solver noise, because an instance's time points depend on the others in its circuit: between a circuit of six ebufn_2 instances and five smaller ones, transitions differed by up to 0.40% and delays by up to 1.1% (0.12 ps), and a refined grid can gain or lose a point. A run interrupted by SIGINT or SIGTERM kills the ngspice processes in progress (each has a process group of its own), starts no new one and exits with a one-line message, keeping the finished batches in the cache and writing no Liberty, miss list or times file, so the next run takes those batches from the cache. A signal that comes once the files are being written lets them finish. `kiln run` prints the batches, ngspice processes, jobs and ngspice seconds of each cell and corner, with the shares of transient analysis and of model loading, and keeps them in `build/times/` for the report.
+An ngspice process (a session, in `src/spice.rs`) loads one circuit and then runs batch after batch of slots on it, so that the models and the circuit are read once for all of its passes. The sessions of a cell's header corner run every refinement pass of both its conditions, the retries, the held-out runs and the fit nodes, and those of its ss corner every pass there. Every instance in a transient steps at the time points of all the others, so the work of a circuit grows with the square of its instances where their edges fall at different times: the ten instances of hdll a21oi_2 at five fit nodes took 115 s of transient analysis in one circuit and 47 s in ten circuits of one instance each. An instance whose own work (its jobs times its device lines) reaches a model load (120 device-slots, 0.3 s at 2.5 ms a device and slot, or a third of that in the first pass of a corner, which runs about a fifth of the corner's jobs) therefore gets a circuit of its own, and the smaller ones share one. For the same reason cells never share a circuit: the five hdll cells of the CI sample at five fit nodes took 479 s of transient analysis in one circuit and 241 s in one a cell. A later pass runs in the live sessions that hold its instances where idling the rest costs no more than a model load, and starts a session only for an instance that none holds. Each batch is cached in `build/cache/` as the batch deck that its circuit and commands make, under the SHA-256 of that deck, the ngspice version and the model folder, so a pass that is in the cache starts no process, and the deck written beside each batch in `build/runs/` runs alone with `ngspice -b`. An entry is written only after its batch has finished and every measure has been read. ngspice buffers what it prints to a pipe until it ends, so a session prints to a pseudo-terminal, and it reads each batch as a command file (`source` of a file whose name holds `.spiceinit`), because commands typed at its input pass through readline, which made a batch take half as long again. Such a file does not set the circuit's temperature, so each `option temp` line of a batch is typed instead. The grouping moves figures by solver noise, because an instance's time points depend on the others in its circuit: between a circuit of six ebufn_2 instances and five smaller ones, transitions differed by up to 0.40% and delays by up to 1.1% (0.12 ps), and a refined grid can gain or lose a point. A run interrupted by SIGINT or SIGTERM kills the ngspice processes in progress (each has a process group of its own), starts no new one and exits with a one-line message, keeping the finished batches in the cache and writing no Liberty, miss list or times file, so the next run takes those batches from the cache. A signal that comes once the files are being written lets them finish. `kiln run` prints the batches, ngspice processes, jobs and ngspice seconds of each cell and corner, with the shares of transient analysis and of model loading, and keeps them in `build/times/` for the report.
 
 The figures are measured as follows.
 
@@ -46,7 +46,7 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, 
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit 088b486 on 2026-12-21 (run D of the CI time below) (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the steps of `make full` on 2026-12-20 (`reports/full/`), whose Kiln runs were made at commit 3cf167d and whose libraries, signoff runs and reports at commit 9fb31de with the change that followed it. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it (the hd CI sample; in the release set signoff compared no table there and said so in its notes). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit 088b486 on 2026-12-21, in run D of the CI time below (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the steps of `make full` on 2026-12-20 (`reports/full/`), whose Kiln runs were made at commit 3cf167d and whose libraries, signoff runs and reports at commit 9fb31de with the change that followed it. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it (the hd CI sample; in the release set signoff compared no table there and said so in its notes). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
 | library | cells | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 (fitted) |
 |---|---|---|---|---|
