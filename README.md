@@ -160,20 +160,20 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 
 `.ci/run` was timed on clean clones of main beside the shared folder, with an empty HOME, under `taskset -c 0,1` and with the machine's other cores idle, on 2026-12-21. The stages are timed between the lines that each printed, in seconds.
 
-| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D |
-|---|---|---|---|---|
-| `cargo build --release` | 278 | 272 | 261 | 240 |
-| `cargo test --release` | 97 | 94 | 73 | 73 |
-| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 |
-| misses and mapping | 7 | 9 | 6 | 12 |
-| three-state gate | 68 | 76 | 59 | 99 |
-| fit-check | 16 | 20 | 16 | 23 |
-| signoff of hdll with its seven faults | 548 | 519 | 469 | 600 |
-| signoff of hd | 16 | 17 | 12 | 16 |
-| reports and pending | 10 | 10 | 7 | 12 |
-| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s |
+| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E |
+|---|---|---|---|---|---|
+| `cargo build --release` | 278 | 272 | 261 | 240 | 353 |
+| `cargo test --release` | 97 | 94 | 73 | 73 | 92 |
+| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 |
+| misses and mapping | 7 | 9 | 6 | 12 | 10 |
+| three-state gate | 68 | 76 | 59 | 99 | 72 |
+| fit-check | 16 | 20 | 16 | 23 | 18 |
+| signoff of hdll with its seven faults | 548 | 519 | 469 | 600 | 617 |
+| signoff of hd | 16 | 17 | 12 | 16 | 22 |
+| reports and pending | 10 | 10 | 7 | 12 | 12 |
+| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s |
 
-Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. All four runs passed, the lock check included. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage.
+Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage.
 
 Kiln's ngspice seconds as each run recorded them, while the two libraries shared the two cores:
 
