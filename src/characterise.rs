@@ -8,6 +8,7 @@ use crate::logic::{self, Arc, Expr, Kind};
 use crate::measure::{EdgePoint, disable_point, edge_point};
 use crate::netlist::CellNetlist;
 use crate::spice::{Runner, Session};
+use crate::range;
 use crate::refine;
 use crate::table::{self, Table};
 use anyhow::{Context, Result, bail};
@@ -131,6 +132,11 @@ pub struct CellCorner {
     pub units: Vec<UnitRecord>,
     /// a fitted corner whose pin capacitance misses leaves the cell out of its file
     pub left_out: bool,
+    /// the last slew of the written tables, the input pins' max_transition
+    pub range: f64,
+    /// every centre that missed after the last pass, at the corner and at the slowest node, with
+    /// its slew, so that a fitted corner leaves the arc out only where its range holds the point
+    pub anchor_misses: Vec<(Miss, f64)>,
 }
 
 pub struct RunContext<'a> {
@@ -610,22 +616,23 @@ pub fn fit_header<'a>(config: &'a Config) -> Option<(&'a OperatingCondition, &'a
 }
 
 /// The node grid of a cell: the kit's grid at the header corner, extended in slew by the slews of
-/// the kit's grid at the fit's slew corner above its last, which the low-supply nodes need.
+/// the kit's grid at the fit's slew corner above its last and by 2.5 and 3.5 ns, which the
+/// low-supply nodes and the slower fitted corners need.
 pub fn node_grid(config: &Config, kit: &Kit, cell: &CellConfig) -> Result<(Vec<f64>, Vec<f64>)> {
     let (header, fit) = fit_header(config).context("the header corner is not a direct corner with a fit of its process")?;
-    let (mut slews, loads) = direct_grid(config, kit, cell, header)?;
-    let last = *slews.last().context("empty slew index")?;
+    let (slews, loads) = direct_grid(config, kit, cell, header)?;
+    if slews.is_empty() {
+        bail!("empty slew index");
+    }
     let corner = kit.corner(&fit.slew_corner, std::slice::from_ref(&cell.name)).with_context(|| format!("fit.{}.slew_corner", header.process))?;
     let output = &cell.outputs[0];
     let (other, _) = corner.cells[&cell.name].grids.get(output).with_context(|| format!("kit has no delay table on {} {output} at {}", cell.name, fit.slew_corner))?;
-    for &slew in other.iter().filter(|&&slew| slew > last * (1.0 + 1e-9)) {
-        table::insert_sorted(&mut slews, slew);
-    }
-    Ok((slews, loads))
+    Ok((range::extended_slews(&slews, other), loads))
 }
 
 impl CellCorner {
     pub(crate) fn empty(plan: &CellPlan, corner: &OperatingCondition, kit_grid: (Vec<f64>, Vec<f64>)) -> CellCorner {
+        let range = kit_grid.0.last().copied().unwrap_or(f64::NAN);
         CellCorner {
             cell: plan.config.name.clone(),
             corner: corner.clone(),
@@ -641,8 +648,10 @@ impl CellCorner {
             kit_grid,
             refinement: Vec::new(),
             simulated_points: 0,
+            range,
             units: Vec::new(),
             left_out: false,
+            anchor_misses: Vec::new(),
         }
     }
 }
@@ -892,13 +901,15 @@ fn pin_capacitance(plan: &CellPlan, known: &Known, condition: Condition, kit_gri
 /// header corner of a fit starts from the node grid, and is refined at the slowest node as well.
 pub fn direct(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition) -> Result<CellCorner> {
     let mut sessions = Sessions::new(plan, corner);
-    let record = direct_in(context, plan, corner, &mut sessions);
+    let record = direct_in(context, plan, corner, None, &mut sessions);
     sessions.close()?;
     record
 }
 
-/// `direct`, with the sessions kept for the next step of the same cell.
-fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition, sessions: &mut Sessions) -> Result<CellCorner> {
+/// `direct`, with the sessions kept for the next step of the same cell. `refine_to` stops the
+/// refinement of the header corner's extended grid at the longest range that a fitted corner of
+/// the cell reaches: grid cells beyond it get no centre.
+fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition, refine_to: Option<f64>, sessions: &mut Sessions) -> Result<CellCorner> {
     if corner.method != Method::Direct {
         bail!("corner {} is fitted, not simulated", corner.name);
     }
@@ -938,6 +949,9 @@ fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition,
                     }
                 }
                 for row in 0..unit.slews.len() - 1 {
+                    if refine_to.is_some_and(|end| !range::holds(end, unit.slews[row + 1])) {
+                        continue;
+                    }
                     for column in 0..unit.loads.len() - 1 {
                         let (slew, load) = (table::midpoint(&unit.slews, row), table::midpoint(&unit.loads, column));
                         if unit.checked.insert(key(*condition, slew, load)) {
@@ -996,9 +1010,10 @@ fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition,
                         let centre = &list[outside.centre];
                         let (slew, load) = (table::midpoint(&unit.slews, centre.row), table::midpoint(&unit.loads, centre.column));
                         let (relative, absolute) = table::error(outside.simulated, outside.interpolated);
-                        // a miss at the fit node belongs to the fitted corners, not to this file
+                        // a miss at the fit node belongs to the fitted corners, not to this file, and
+                        // one past this corner's own range only to the fitted corners whose range holds it
                         let place = if *condition == own { corner.name.clone() } else { node_name(&corner.process, *condition) };
-                        record.misses.push(Miss {
+                        let miss = Miss {
                             cell: plan.config.name.clone(),
                             arc: written[unit.written].label(),
                             corner: place,
@@ -1010,7 +1025,13 @@ fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition,
                                 relative * 100.0,
                                 absolute
                             ),
-                        });
+                        };
+                        record.anchor_misses.push((miss.clone(), slew));
+                        if *condition != own || range::holds(record.range, slew) {
+                            record.misses.push(miss);
+                        } else {
+                            record.refinement.push(format!("{} {}, past the written range of {} ns", miss.arc, miss.what, record.range));
+                        }
                     }
                 } else {
                     added.0.extend(split.slews);
@@ -1060,7 +1081,7 @@ fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition,
         });
     }
     let left_out: Vec<String> = record.misses.iter().filter(|miss| miss.corner == corner.name).map(|miss| miss.arc.clone()).collect();
-    let tables: Vec<(usize, bool, [Table; 2])> = record.units.iter().map(|u| (u.written, u.output_rises, u.own.clone())).collect();
+    let tables = written_tables(&record.units, record.range)?;
     record.arcs = arc_tables(plan, &written, &tables, &left_out)?;
 
     record.capacitance = pin_capacitance(plan, &known, own, &kit_grid)?;
@@ -1068,6 +1089,18 @@ fn direct_in(context: &RunContext, plan: &CellPlan, corner: &OperatingCondition,
         record.capacitance.insert(pin, (capacitance, capacitance));
     }
     Ok(record)
+}
+
+/// The tables of every unit cut at the written range, which is a slew of each unit's grid.
+fn written_tables(units: &[UnitRecord], range: f64) -> Result<Vec<(usize, bool, [Table; 2])>> {
+    units
+        .iter()
+        .map(|unit| {
+            let cut = [unit.own[0].cut(range)?, unit.own[1].cut(range)?];
+            Ok((unit.written, unit.output_rises, cut))
+        })
+        .collect::<Result<Vec<_>>>()
+        .with_context(|| format!("the written range ends at {range} ns"))
 }
 
 /// The new centres of one pass that lie at one condition, as (condition, row, column).
@@ -1100,11 +1133,33 @@ pub struct NodeSet {
     pub tables: Vec<Vec<[Table; 2]>>,
     /// pin, rise and fall capacitance, at each condition
     pub capacitance: Vec<BTreeMap<String, (f64, f64)>>,
+    /// the transition of each unit at the middle of the node grid at the header corner itself,
+    /// which sets the slowdown of every fitted corner; none for a disable unit
+    pub middle: Vec<Option<Middle>>,
     pub cost: CellCorner,
 }
 
-/// The fit nodes of one cell, run in the sessions of its header corner where they hold the node
-/// jobs' instances.
+/// One unit's point at the middle of the node grid.
+#[derive(Debug, Clone)]
+pub struct Middle {
+    pub label: String,
+    pub row: usize,
+    pub column: usize,
+    /// the header corner's transition there, ns
+    pub header: f64,
+}
+
+/// The fit nodes of one cell in sessions of their own, with the middle of the node grid at the
+/// header corner. They run ahead of the header corner, because its refinement stops at the
+/// ranges that their slowdown gives.
+pub fn nodes(context: &RunContext, plan: &CellPlan) -> Result<NodeSet> {
+    let (header, _) = fit_header(context.config).context("the configuration has no fit of its header corner's process")?;
+    let mut sessions = Sessions::new(plan, header);
+    let found = nodes_in(context, plan, &mut sessions);
+    sessions.close()?;
+    found
+}
+
 fn nodes_in(context: &RunContext, plan: &CellPlan, sessions: &mut Sessions) -> Result<NodeSet> {
     let (header, fit) = fit_header(context.config).context("the configuration has no fit of its header corner's process")?;
     let mut conditions = Vec::new();
@@ -1119,9 +1174,20 @@ fn nodes_in(context: &RunContext, plan: &CellPlan, sessions: &mut Sessions) -> R
     let load_scale = *grid.1.last().context("empty load index")?;
     let mut record = CellCorner::empty(plan, &place, kit_grid.clone());
     let stem = format!("{}__{}", plan.config.name, place.name);
-    let output_capacitance = disabled_capacitance(context, plan, header, &stem, &conditions, &kit_grid, &mut record)?;
-    let units = build_units(plan, &written_arcs(plan), &grid)?;
+    let own = condition_of(header);
+    let mut measured = conditions.clone();
+    measured.push(own);
+    let output_capacitance = disabled_capacitance(context, plan, header, &stem, &measured, &kit_grid, &mut record)?;
+    let written = written_arcs(plan);
+    let units = build_units(plan, &written, &grid)?;
     let mut jobs = Vec::new();
+    let middle_of = |unit: &Unit| (unit.slews.len() / 2, unit.loads.len() / 2);
+    for unit in units.iter().filter(|unit| !written[unit.written].timing.disable()) {
+        let (row, column) = middle_of(unit);
+        for instance in &unit.instances {
+            jobs.push(Job { instance: *instance, point: Point { condition: own, slew: unit.slews[row], load: unit.loads[column], stretch: 1.0 }, end: None });
+        }
+    }
     for condition in &conditions {
         for unit in &units {
             for &slew in &unit.slews {
@@ -1151,26 +1217,51 @@ fn nodes_in(context: &RunContext, plan: &CellPlan, sessions: &mut Sessions) -> R
         }
         capacitance.push(pins);
     }
-    Ok(NodeSet { fit: fit.clone(), conditions, tables, capacitance, cost: record })
+    let mut middle = Vec::new();
+    for unit in &units {
+        if written[unit.written].timing.disable() {
+            middle.push(None);
+            continue;
+        }
+        let (row, column) = middle_of(unit);
+        let [_, transition] = slowest_at(&unit.instances, &known, key(own, unit.slews[row], unit.loads[column]))?;
+        let label = format!("{} {} {}", plan.config.name, written[unit.written].label(), if unit.output_rises { "rise" } else { "fall" });
+        middle.push(Some(Middle { label, row, column, header: transition }));
+    }
+    Ok(NodeSet { fit: fit.clone(), conditions, tables, capacitance, middle, cost: record })
 }
 
-/// What the header corner of one cell gave with the steps that run in its sessions: the fit nodes,
-/// and the held-out runs where the configuration holds corners out.
+/// The fitted transition at the middle of the node grid at a target against the header corner's,
+/// for every unit of a cell but the disable ones: (label, fitted, header).
+pub fn middle_ratios(nodes: &NodeSet, target: &OperatingCondition) -> Result<Vec<(String, f64, f64)>> {
+    let grid = fit::Nodes { voltages: nodes.fit.voltage.clone(), temperatures: nodes.fit.temperature.clone() };
+    let count = grid.temperatures.len();
+    let mut ratios = Vec::new();
+    for (unit, middle) in nodes.middle.iter().enumerate() {
+        let Some(middle) = middle else { continue };
+        let series: Vec<Vec<f64>> = (0..grid.voltages.len())
+            .map(|v| (0..count).map(|t| nodes.tables[unit][v * count + t][1].at(middle.row, middle.column)).collect())
+            .collect();
+        let fitted = fit::entry(&grid, &series, target.voltage, target.temperature, fit::Supply::Spline).with_context(|| format!("{} at {}", middle.label, target.name))?;
+        ratios.push((middle.label.clone(), fitted.value, middle.header));
+    }
+    Ok(ratios)
+}
+
+/// What the header corner of one cell gave with the held-out runs, which run in its sessions.
 pub struct Anchor {
     pub header: CellCorner,
-    pub nodes: Option<NodeSet>,
     pub held_out: Option<(Vec<HeldOut>, CellCorner)>,
 }
 
-/// The header corner of one cell, then its held-out runs at the corners given and its fit nodes, all
-/// in one set of sessions, so that each circuit of the cell loads the models once for all three.
-pub fn anchor(context: &RunContext, plan: &CellPlan, header: &OperatingCondition, targets: &[&OperatingCondition], fitting: bool) -> Result<Anchor> {
+/// The header corner of one cell, refined up to `refine_to`, then its held-out runs at the corners
+/// given, each inside its own range, in one set of sessions.
+pub fn anchor(context: &RunContext, plan: &CellPlan, header: &OperatingCondition, targets: &[(&OperatingCondition, f64)], refine_to: f64) -> Result<Anchor> {
     let mut sessions = Sessions::new(plan, header);
     let outcome = (|| {
-        let record = direct_in(context, plan, header, &mut sessions)?;
+        let record = direct_in(context, plan, header, Some(refine_to), &mut sessions)?;
         let held_out = if targets.is_empty() { None } else { Some(held_out_in(context, plan, &record, targets, &mut sessions).context("held out")?) };
-        let nodes = if fitting { Some(nodes_in(context, plan, &mut sessions).context("at the fit nodes")?) } else { None };
-        Ok(Anchor { header: record, nodes, held_out })
+        Ok(Anchor { header: record, held_out })
     })();
     sessions.close()?;
     outcome
@@ -1219,13 +1310,15 @@ pub fn refined_table(fitted: &Table, header: &Table, node: &Table, weight: f64) 
     Table::new(header.index_1.clone(), header.index_2.clone(), values)
 }
 
-/// A fitted corner of one cell from its header corner and its fit nodes, with no simulation.
-pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &OperatingCondition, supply: fit::Supply) -> Result<(CellCorner, FitSummary)> {
+/// A fitted corner of one cell from its header corner and its fit nodes, with no simulation, written
+/// up to `range`.
+pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &OperatingCondition, supply: fit::Supply, range: f64) -> Result<(CellCorner, FitSummary)> {
     let grid = fit::Nodes { voltages: nodes.fit.voltage.clone(), temperatures: nodes.fit.temperature.clone() };
     let count = grid.temperatures.len();
     let series = |at: &dyn Fn(usize) -> f64| -> Vec<Vec<f64>> { (0..grid.voltages.len()).map(|v| (0..count).map(|t| at(v * count + t)).collect()).collect() };
     let mut summary = FitSummary::default();
     let mut record = CellCorner::empty(plan, target, header.kit_grid.clone());
+    record.range = range;
     if nodes.conditions.len() != grid.voltages.len() * count || nodes.capacitance.len() != nodes.conditions.len() {
         bail!("cell {}: {} node conditions for {} supplies and {count} temperatures", plan.config.name, nodes.conditions.len(), grid.voltages.len());
     }
@@ -1262,10 +1355,10 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
         record.units.push(UnitRecord { own, node: None, ..unit.clone() });
     }
 
-    // an arc that misses at either anchor is left out here too
+    // an arc that misses at either anchor is left out here too, where this range holds the point
     let node_place = node_name(&target.process, slowest_node(&nodes.fit)?);
     let mut left_out: Vec<String> = Vec::new();
-    for miss in header.misses.iter().filter(|miss| miss.corner == header.corner.name || miss.corner == node_place) {
+    for (miss, slew) in header.anchor_misses.iter().filter(|(miss, slew)| (miss.corner == header.corner.name || miss.corner == node_place) && range::holds(range, *slew)) {
         if left_out.contains(&miss.arc) {
             continue;
         }
@@ -1274,11 +1367,11 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
             cell: plan.config.name.clone(),
             arc: miss.arc.clone(),
             corner: target.name.clone(),
-            what: format!("left out of the fitted corner, because the arc misses at {}, which anchors the fit", miss.corner),
+            what: format!("left out of the fitted corner, because the arc misses at {} at slew {slew:.4} ns, inside this corner's range of {range} ns, and that condition anchors the fit", miss.corner),
         });
     }
     let written = written_arcs(plan);
-    let tables: Vec<(usize, bool, [Table; 2])> = record.units.iter().map(|u| (u.written, u.output_rises, u.own.clone())).collect();
+    let tables = written_tables(&record.units, range)?;
     record.arcs = arc_tables(plan, &written, &tables, &left_out)?;
 
     // pin capacitance, fitted in y
@@ -1296,21 +1389,34 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
     Ok((record, summary))
 }
 
-/// Direct runs at a fitted corner at the refinement centres of the header corner, and at the
-/// capacitance point.
+/// Direct runs at a fitted corner at the refinement centres of the header corner inside the
+/// corner's range, and at the capacitance point; beside them, runs at the node grid's points past
+/// the range, which are reported and never judged.
 #[derive(Debug, Clone)]
 pub struct HeldOut {
     pub corner: String,
-    /// delay and transition of the slowest state, for each unit at each of its centres
+    pub range: f64,
+    /// slew and load of each unit's centres inside the range
+    pub points: Vec<Vec<(f64, f64)>>,
+    /// delay and transition of the slowest state, for each unit at each of those points
     pub values: Vec<Vec<[f64; 2]>>,
+    /// each unit's node-grid points past the range, with their delay and transition
+    pub beyond: Vec<Vec<((f64, f64), [f64; 2])>>,
     pub capacitance: BTreeMap<String, (f64, f64)>,
 }
 
-/// The held-out runs of one cell at every corner given, at the refinement centres of its header
-/// corner, in that corner's sessions, and their cost.
-fn held_out_in(context: &RunContext, plan: &CellPlan, header: &CellCorner, targets: &[&OperatingCondition], sessions: &mut Sessions) -> Result<(Vec<HeldOut>, CellCorner)> {
-    let first = targets.first().context("no corner to hold out")?;
-    let conditions: Vec<Condition> = targets.iter().map(|target| condition_of(target)).collect();
+/// The held-out runs of one cell at every corner given with its range, in the header corner's
+/// sessions, and their cost.
+fn held_out_in(context: &RunContext, plan: &CellPlan, header: &CellCorner, targets: &[(&OperatingCondition, f64)], sessions: &mut Sessions) -> Result<(Vec<HeldOut>, CellCorner)> {
+    let first = targets.first().context("no corner to hold out")?.0;
+    let conditions: Vec<Condition> = targets.iter().map(|(target, _)| condition_of(target)).collect();
+    let node_slews = node_grid(context.config, context.kit, &plan.config)?.0;
+    let inside = |unit: &UnitRecord, range: f64| -> Vec<(f64, f64)> { unit.centres.iter().copied().filter(|&(slew, _)| range::holds(range, slew)).collect() };
+    let beyond = |unit: &UnitRecord, range: f64| -> Vec<(f64, f64)> {
+        let all = &header.kit_grid.1;
+        let loads = if unit.disable && all.len() > 1 { vec![all[0], all[all.len() - 1]] } else { all.clone() };
+        node_slews.iter().filter(|&&slew| !range::holds(range, slew)).flat_map(|&slew| loads.iter().map(move |&load| (slew, load))).collect()
+    };
     let place = OperatingCondition { name: format!("{}_held_out", first.process), ..(*first).clone() };
     let kit_grid = header.kit_grid.clone();
     let load_scale = *kit_grid.1.last().context("empty load index")?;
@@ -1318,9 +1424,9 @@ fn held_out_in(context: &RunContext, plan: &CellPlan, header: &CellCorner, targe
     let stem = format!("{}__{}", plan.config.name, place.name);
     let output_capacitance = disabled_capacitance(context, plan, &place, &stem, &conditions, &kit_grid, &mut record)?;
     let mut jobs = Vec::new();
-    for &condition in &conditions {
+    for (&condition, &(_, range)) in conditions.iter().zip(targets) {
         for unit in &header.units {
-            for &(slew, load) in &unit.centres {
+            for (slew, load) in inside(unit, range).into_iter().chain(beyond(unit, range)) {
                 for instance in &unit.instances {
                     jobs.push(Job { instance: *instance, point: Point { condition, slew, load, stretch: 1.0 }, end: None });
                 }
@@ -1334,20 +1440,19 @@ fn held_out_in(context: &RunContext, plan: &CellPlan, header: &CellCorner, targe
     let known = run_pass(context, &input, sessions, &stem, &jobs, LOAD_COST, &mut record)?;
 
     let mut found = Vec::new();
-    for (target, &condition) in targets.iter().zip(&conditions) {
-        let mut values = Vec::new();
+    for (&(target, range), &condition) in targets.iter().zip(&conditions) {
+        let (mut points, mut values, mut past) = (Vec::new(), Vec::new(), Vec::new());
         for unit in &header.units {
-            let mut at_centres = Vec::new();
-            for &(slew, load) in &unit.centres {
-                at_centres.push(slowest_at(&unit.instances, &known, key(condition, slew, load))?);
-            }
-            values.push(at_centres);
+            let here = inside(unit, range);
+            values.push(here.iter().map(|&(slew, load)| slowest_at(&unit.instances, &known, key(condition, slew, load))).collect::<Result<Vec<_>>>()?);
+            points.push(here);
+            past.push(beyond(unit, range).into_iter().map(|point| Ok((point, slowest_at(&unit.instances, &known, key(condition, point.0, point.1))?))).collect::<Result<Vec<_>>>()?);
         }
         let mut capacitance = pin_capacitance(plan, &known, condition, &kit_grid)?;
         for (pin, value) in output_capacitance_at(&output_capacitance, condition) {
             capacitance.insert(pin, (value, value));
         }
-        found.push(HeldOut { corner: target.name.clone(), values, capacitance });
+        found.push(HeldOut { corner: target.name.clone(), range, points, values, beyond: past, capacitance });
     }
     Ok((found, record))
 }
@@ -1396,17 +1501,20 @@ pub const HELD_OUT_CAPACITANCE: f64 = 0.2e-3;
 /// not compared.
 pub fn compare_held_out(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldOutPoint>> {
     let left_out: Vec<&str> = fitted.misses.iter().map(|miss| miss.arc.as_str()).collect();
-    if fitted.units.len() != held.values.len() {
+    if fitted.units.len() != held.values.len() || held.points.len() != held.values.len() {
         bail!("cell {}: {} fitted units and {} held out", fitted.cell, fitted.units.len(), held.values.len());
     }
     let mut points = Vec::new();
-    for (unit, values) in fitted.units.iter().zip(&held.values) {
+    for ((unit, values), at) in fitted.units.iter().zip(&held.values).zip(&held.points) {
         if left_out.contains(&unit.label.as_str()) {
             continue;
         }
         let figures = if unit.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
         let judged = if unit.disable { 1 } else { 2 };
-        for (&(slew, load), simulated) in unit.centres.iter().zip(values) {
+        if at.len() != values.len() {
+            bail!("cell {}: {} held-out points and {} values", fitted.cell, at.len(), values.len());
+        }
+        for (&(slew, load), simulated) in at.iter().zip(values) {
             for figure in 0..judged {
                 let written = unit.own[figure].lookup(slew, load);
                 let outside = table::outside(simulated[figure], written, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS);
@@ -1422,6 +1530,102 @@ pub fn compare_held_out(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldO
         }
     }
     Ok(points)
+}
+
+/// Every figure of a fitted corner against the runs past its range, whatever arcs were left out;
+/// they are reported apart and never judged.
+pub fn compare_beyond(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldOutPoint>> {
+    if fitted.units.len() != held.beyond.len() {
+        bail!("cell {}: {} fitted units and {} past the range", fitted.cell, fitted.units.len(), held.beyond.len());
+    }
+    let mut points = Vec::new();
+    for (unit, past) in fitted.units.iter().zip(&held.beyond) {
+        let figures = if unit.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+        let judged = if unit.disable { 1 } else { 2 };
+        for &((slew, load), simulated) in past {
+            for figure in 0..judged {
+                let written = unit.own[figure].lookup(slew, load);
+                let outside = table::outside(simulated[figure], written, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS);
+                points.push(HeldOutPoint { label: unit.label.clone(), figure: figures[figure], slew, load, simulated: simulated[figure], written, outside });
+            }
+        }
+    }
+    Ok(points)
+}
+
+/// A fitted corner's miss split into its two parts, each by a direct run where one axis of the fit
+/// sits on a node: at the nearest supply node and the target temperature only the temperature fit
+/// errs, and at the target supply and the nearest temperature node only the supply fit does.
+#[derive(Debug, Clone)]
+pub struct Split {
+    pub label: String,
+    pub figure: &'static str,
+    pub slew: f64,
+    pub load: f64,
+    /// (condition, fitted, direct) at the nearest supply node and the target temperature
+    pub temperature: (Condition, f64, f64),
+    /// (condition, fitted, direct) at the target supply and the nearest temperature node
+    pub supply: (Condition, f64, f64),
+}
+
+/// The node nearest a value; the lower of two equally near.
+pub fn nearest(nodes: &[f64], value: f64) -> Result<f64> {
+    let mut found: Option<f64> = None;
+    for &node in nodes {
+        if !node.is_finite() {
+            bail!("node {node} is not finite");
+        }
+        if found.is_none_or(|best| (node - value).abs() < (best - value).abs() || ((node - value).abs() == (best - value).abs() && node < best)) {
+            found = Some(node);
+        }
+    }
+    found.context("no node to choose from")
+}
+
+/// The two direct runs of every missed point given, and the fit at both of their conditions.
+pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &OperatingCondition, range: f64, misses: &[HeldOutPoint]) -> Result<(Vec<Split>, CellCorner)> {
+    let at_temperature = Condition { voltage: nearest(&nodes.fit.voltage, target.voltage)?, temperature: target.temperature };
+    let at_supply = Condition { voltage: target.voltage, temperature: nearest(&nodes.fit.temperature, target.temperature)? };
+    let place = OperatingCondition { name: format!("{}_split", target.process), ..header.corner.clone() };
+    let mut record = CellCorner::empty(plan, &place, header.kit_grid.clone());
+    let unit_of = |miss: &HeldOutPoint| {
+        let rises = miss.figure.contains("rise");
+        header.units.iter().position(|unit| unit.label == miss.label && unit.output_rises == rises).with_context(|| format!("{} {} is no unit of {}", miss.label, miss.figure, plan.config.name))
+    };
+    let mut jobs = Vec::new();
+    for miss in misses {
+        let unit = &header.units[unit_of(miss)?];
+        for condition in [at_temperature, at_supply] {
+            for instance in &unit.instances {
+                jobs.push(Job { instance: *instance, point: Point { condition, slew: miss.slew, load: miss.load, stretch: 1.0 }, end: None });
+            }
+        }
+    }
+    let mut seen = BTreeSet::new();
+    jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
+    let load_scale = *header.kit_grid.1.last().context("empty load index")?;
+    let output_capacitance = disabled_capacitance(context, plan, &place, &format!("{}__{}", plan.config.name, place.name), &[at_temperature, at_supply], &header.kit_grid, &mut record)?;
+    let input = cell_input(context, plan, &place, load_scale, &output_capacitance);
+    let mut sessions = Sessions::new(plan, &place);
+    let known = run_pass(context, &input, &mut sessions, &format!("{}__{}", plan.config.name, place.name), &jobs, LOAD_COST, &mut record);
+    sessions.close()?;
+    let known = known?;
+
+    let corner_at = |condition: Condition, name: &str| OperatingCondition { name: name.to_string(), voltage: condition.voltage, temperature: condition.temperature, ..target.clone() };
+    let (by_temperature, _) = fitted(plan, header, nodes, &corner_at(at_temperature, "split_temperature"), fit::Supply::Spline, range)?;
+    let (by_supply, _) = fitted(plan, header, nodes, &corner_at(at_supply, "split_supply"), fit::Supply::Spline, range)?;
+    let mut splits = Vec::new();
+    for miss in misses {
+        let index = unit_of(miss)?;
+        let figure = if miss.figure.ends_with("transition") { 1 } else { 0 };
+        let unit = &header.units[index];
+        let part = |condition: Condition, fitted: &CellCorner| -> Result<(Condition, f64, f64)> {
+            let direct = slowest_at(&unit.instances, &known, key(condition, miss.slew, miss.load))?[figure];
+            Ok((condition, fitted.units[index].own[figure].lookup(miss.slew, miss.load), direct))
+        };
+        splits.push(Split { label: miss.label.clone(), figure: miss.figure, slew: miss.slew, load: miss.load, temperature: part(at_temperature, &by_temperature)?, supply: part(at_supply, &by_supply)? });
+    }
+    Ok((splits, record))
 }
 
 /// Leaves out of a fitted corner every arc with a held-out figure outside its bound, and the whole
@@ -1461,6 +1665,24 @@ pub fn apply_listed(record: &mut CellCorner, listed: &crate::config::MissConfig)
     }
     record.misses.push(Miss { cell: listed.cell.clone(), arc: listed.arc.clone(), corner: listed.corner.clone(), what: format!("signoff: {}", listed.what) });
     Ok(())
+}
+
+/// Leaves out every arc that the list of unmet figures names at this cell and corner, whichever
+/// configuration found the miss. An arc that this run left out keeps its own miss. Where this run
+/// measured the corner and nothing failed under the row, the miss says so, so that the row can go.
+pub fn apply_pending(record: &mut CellCorner, listed: &[crate::pending::ListedMiss], source: &str, measured: bool) {
+    for row in listed.iter().filter(|row| row.cell == record.cell && row.corner == record.corner.name) {
+        if record.misses.iter().any(|miss| miss.corner == row.corner && miss.arc == row.arc) {
+            continue;
+        }
+        let before = record.arcs.len();
+        record.arcs.retain(|arc| written_label(arc) != row.arc);
+        if record.arcs.len() == before {
+            continue;
+        }
+        let note = if measured { ", and nothing in this run fails under it here" } else { "" };
+        record.misses.push(Miss { cell: row.cell.clone(), arc: row.arc.clone(), corner: row.corner.clone(), what: format!("listed in {source}{note}: {}", row.reason) });
+    }
 }
 
 /// The label of a written arc from its tables, as `WrittenArc::label` gives it.
@@ -1755,6 +1977,9 @@ mod tests {
         fitted.capacitance.insert("A".into(), (0.0020, 0.0021));
         let held = |delay: f64, transition: f64, rise: f64| HeldOut {
             corner: "tt_n20C_1v30".into(),
+            range: 0.3,
+            points: vec![vec![(0.2, 0.002)]],
+            beyond: vec![Vec::new()],
             values: vec![vec![[delay, transition]]],
             capacitance: BTreeMap::from([("A".to_string(), (rise, 0.0021))]),
         };
@@ -1963,10 +2188,11 @@ mod tests {
             tables: vec![conditions.iter().map(|&c| figures(c)).collect()],
             capacitance: conditions.iter().map(|&c| capacitance(c)).collect(),
             conditions,
+            middle: vec![None],
             cost: header.clone(),
         };
         let target = OperatingCondition { name: "tt_025C_1v50".into(), process: "tt".into(), voltage: 1.5, temperature: 25.0, method: Method::Fit, held_out: false };
-        let (record, _) = fitted(&cell, &header, &nodes, &target, fit::Supply::Spline).unwrap();
+        let (record, _) = fitted(&cell, &header, &nodes, &target, fit::Supply::Spline, *slews.last().unwrap()).unwrap();
 
         // the target is a node, so the fit gives its tables; between their points the weight 0.5
         // blends +3 and -4 ps to -0.5 ps (the first point's weight 0.25 would give +1.25 ps)
@@ -1981,5 +2207,68 @@ mod tests {
         }
         let (rise, fall) = record.capacitance["A"];
         assert!((rise - 0.0020).abs() < 1e-12 && (fall - 0.0017).abs() < 1e-12, "rise {rise}, fall {fall}");
+
+        // the written tables end at the range and keep its row exactly
+        let (short, _) = fitted(&cell, &header, &nodes, &target, fit::Supply::Spline, 0.2).unwrap();
+        let cut = short.arcs[0].cell_rise.as_ref().unwrap();
+        assert_eq!(cut.index_1, [0.1, 0.15, 0.2]);
+        let whole = &record.units[0].own[0];
+        for column in 0..fine_loads.len() {
+            assert_eq!(cut.at(2, column).to_bits(), whole.at(2, column).to_bits());
+        }
+        assert!(fitted(&cell, &header, &nodes, &target, fit::Supply::Spline, 0.3).is_err(), "a range off the grid");
+
+        // an anchor miss past a corner's range leaves the arc in; one inside it leaves the arc out,
+        // at either anchor, and a miss of another corner does not count
+        let arc = written_arcs(&cell)[0].label();
+        for place in ["tt_025C_1v80", "tt_n40C_1v20"] {
+            let mut missed = header.clone();
+            missed.anchor_misses.push((Miss { cell: cell.config.name.clone(), arc: arc.clone(), corner: place.into(), what: "cell_rise between grid points".into() }, 0.3));
+            let (kept, _) = fitted(&cell, &missed, &nodes, &target, fit::Supply::Spline, 0.2).unwrap();
+            assert_eq!((kept.arcs.len(), kept.misses.len()), (1, 0), "{place}");
+            let (dropped, _) = fitted(&cell, &missed, &nodes, &target, fit::Supply::Spline, 0.4).unwrap();
+            assert_eq!((dropped.arcs.len(), dropped.misses.len()), (0, 1), "{place}");
+            assert!(dropped.misses[0].what.contains("slew 0.3000 ns"), "{}", dropped.misses[0].what);
+        }
+        let mut elsewhere = header.clone();
+        elsewhere.anchor_misses.push((Miss { cell: cell.config.name.clone(), arc: arc.clone(), corner: "ss_n40C_1v44".into(), what: String::new() }, 0.1));
+        assert_eq!(fitted(&cell, &elsewhere, &nodes, &target, fit::Supply::Spline, 0.4).unwrap().0.arcs.len(), 1);
+
+        // a row of the list of unmet figures leaves the arc out, whichever configuration wrote it
+        let listed = crate::pending::listed_misses(&format!("kiln:miss:{}/tt_025C_1v50/{}  found by the release set\n", cell.config.name, arc.replace(" when ", "@")), "pending").unwrap();
+        let mut other = record.clone();
+        apply_pending(&mut other, &listed, "pending", false);
+        assert!(other.arcs.is_empty());
+        assert_eq!(other.misses[0].what, "listed in pending: found by the release set");
+        let mut measured = record.clone();
+        apply_pending(&mut measured, &listed, "pending", true);
+        assert!(measured.misses[0].what.contains("nothing in this run fails under it"));
+        // an arc this run left out keeps its own miss, and a row of another corner leaves the arc in
+        let mut own = dropped_at_anchor(&cell, &header, &nodes, &target, &arc);
+        apply_pending(&mut own, &listed, "pending", true);
+        assert_eq!(own.misses.len(), 1);
+        assert!(own.misses[0].what.contains("anchors the fit"));
+        let mut elsewhere = short.clone();
+        elsewhere.corner.name = "tt_100C_1v80".into();
+        apply_pending(&mut elsewhere, &listed, "pending", false);
+        assert_eq!(elsewhere.arcs.len(), 1);
+    }
+
+    fn dropped_at_anchor(cell: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &OperatingCondition, arc: &str) -> CellCorner {
+        let mut missed = header.clone();
+        missed.anchor_misses.push((Miss { cell: cell.config.name.clone(), arc: arc.to_string(), corner: "tt_025C_1v80".into(), what: String::new() }, 0.15));
+        fitted(cell, &missed, nodes, target, fit::Supply::Spline, 0.4).unwrap().0
+    }
+
+    #[test]
+    fn nearest_node_in_both_orders() {
+        assert_eq!(nearest(&[1.20, 1.35, 1.50], 1.30).unwrap(), 1.35);
+        assert_eq!(nearest(&[1.50, 1.35, 1.20], 1.30).unwrap(), 1.35);
+        assert_eq!(nearest(&[-40.0, 25.0, 125.0], -20.0).unwrap(), -40.0);
+        assert_eq!(nearest(&[125.0, 25.0, -40.0], 90.0).unwrap(), 125.0);
+        // halfway takes the lower node, in both orders
+        assert_eq!(nearest(&[1.2, 1.4], 1.3).unwrap(), nearest(&[1.4, 1.2], 1.3).unwrap());
+        assert!(nearest(&[], 1.3).is_err());
+        assert!(nearest(&[1.2, f64::NAN], 1.3).is_err());
     }
 }

@@ -40,6 +40,8 @@ pub struct LibraryConfig {
     /// folder for the written Liberty; the build folder's liberty/ when not given
     #[serde(default)]
     pub output: Option<PathBuf>,
+    #[serde(default)]
+    pub pending: Option<PathBuf>,
 }
 
 #[derive(Debug, Deserialize, Clone, Copy, PartialEq, Eq)]

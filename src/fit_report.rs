@@ -1,6 +1,6 @@
 // The fit report: each fitted corner against its held-out runs, the supply-fit residual and the cost
 
-use crate::characterise::{FitSummary, HeldOutPoint, HELD_OUT_CAPACITANCE, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS};
+use crate::characterise::{FitSummary, HeldOutPoint, Split, HELD_OUT_CAPACITANCE, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS};
 use crate::fit;
 use crate::table;
 use anyhow::{Result, bail};
@@ -14,11 +14,18 @@ pub struct FitCell<'a> {
     pub alpha_power: Option<&'a [HeldOutPoint]>,
     /// delay at the middle of the first written delay table, ns
     pub middle_delay: Option<f64>,
+    /// the last written slew, ns
+    pub range: f64,
+    /// figures at the direct runs past the range, which are not judged
+    pub beyond: Option<&'a [HeldOutPoint]>,
+    pub splits: &'a [Split],
 }
 
 pub struct FitCorner<'a> {
     pub corner: &'a str,
     pub extrapolation: Option<String>,
+    /// the largest ratio over the library's arcs of the fitted transition to the header corner's
+    pub slowdown: f64,
     pub cells: Vec<FitCell<'a>>,
 }
 
@@ -57,7 +64,7 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
     }
     let mut out = String::new();
     let _ = writeln!(out, "# {library} at its fitted corners\n");
-    let _ = writeln!(out, "Made by `kiln fit-check` ({run}). Each fitted corner is written from the fit nodes and the header corner with no simulation. A held-out corner is simulated directly at the refinement centres of the header corner's grid, which are off the node grid, and at the capacitance point; every delay and transition is held to {HELD_OUT_PERCENT}% or {HELD_OUT_PICOSECONDS} ps, whichever is larger, and pin capacitance to {:.1} fF.\n", HELD_OUT_CAPACITANCE * 1e3);
+    let _ = writeln!(out, "Made by `kiln fit-check` ({run}). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to {HELD_OUT_PERCENT}% or {HELD_OUT_PICOSECONDS} ps, whichever is larger, and pin capacitance to {:.1} fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.\n", HELD_OUT_CAPACITANCE * 1e3);
     let _ = writeln!(out, "Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.\n");
 
     for corner in corners {
@@ -65,8 +72,9 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
         if let Some(line) = &corner.extrapolation {
             let _ = writeln!(out, "{line}.\n");
         }
-        let _ = writeln!(out, "| cell | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|");
+        let _ = writeln!(out, "Slowdown {:.3}.\n", corner.slowdown);
+        let _ = writeln!(out, "| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
         let mut all = Vec::new();
         for cell in &corner.cells {
             let residual = format!("{:.2}%", 100.0 * (cell.summary.residual.exp() - 1.0));
@@ -98,7 +106,7 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
                     format!("{} | {outside} | {figure} | {capacitance}", timing.len())
                 }
             };
-            let _ = writeln!(out, "| {} | {} | {} | {residual} | {held} | {alternative} |", cell.cell, cell.summary.entries, cell.summary.linear);
+            let _ = writeln!(out, "| {} | {} | {} | {} | {residual} | {held} | {alternative} |", cell.cell, cell.range, cell.summary.entries, cell.summary.linear);
         }
         if !all.is_empty() {
             let _ = writeln!(out, "\nHistogram of the error of every held-out delay and transition (fitted less direct, over direct):\n");
@@ -106,6 +114,36 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
             let _ = writeln!(out, "|---|---|");
             for (bin, count) in histogram(&all) {
                 let _ = writeln!(out, "| {bin} | {count} |");
+            }
+        }
+        let past: Vec<&FitCell> = corner.cells.iter().filter(|cell| cell.beyond.is_some()).collect();
+        if !past.is_empty() {
+            let _ = writeln!(out, "\nPast the range, as information (direct runs at the node grid's slews above each cell's range, every arc):\n");
+            let _ = writeln!(out, "| cell | figures | outside {HELD_OUT_PERCENT}% or {HELD_OUT_PICOSECONDS} ps | worst figure | its error |");
+            let _ = writeln!(out, "|---|---|---|---|---|");
+            for cell in past {
+                let points: Vec<&HeldOutPoint> = cell.beyond.unwrap_or_default().iter().collect();
+                let figure = match worst(&points) {
+                    Some(p) => {
+                        let (relative, absolute) = table::error(p.simulated, p.written);
+                        format!("{} {} at {:.4} ns, {:.5} pF | {:+.1}% and {:.2} ps", p.label, p.figure, p.slew, p.load, 100.0 * relative * (p.written - p.simulated).signum(), absolute)
+                    }
+                    None => "none (the range ends at the last slew) | ".to_string(),
+                };
+                let _ = writeln!(out, "| {} | {} | {} | {figure} |", cell.cell, points.len(), points.iter().filter(|p| p.outside).count());
+            }
+        }
+        let splits: Vec<(&str, &Split)> = corner.cells.iter().flat_map(|cell| cell.splits.iter().map(move |split| (cell.cell, split))).collect();
+        if !splits.is_empty() {
+            let _ = writeln!(out, "\nEach arc's worst miss inside the range, split by two direct runs: at the nearest supply node and this temperature the supply fit sits on a node, so only the temperature fit errs, and at this supply and the nearest temperature node only the supply fit does (fitted less direct, over direct):\n");
+            let _ = writeln!(out, "| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at |");
+            let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+            for (cell, split) in splits {
+                let part = |(condition, fitted, direct): (crate::deck::Condition, f64, f64)| {
+                    let (_, absolute) = table::error(direct, fitted);
+                    format!("{:+.1}% and {absolute:.2} ps | {} V, {} C", 100.0 * (fitted - direct) / direct.abs(), condition.voltage, condition.temperature)
+                };
+                let _ = writeln!(out, "| {cell} | {} | {} | {:.4} | {:.5} | {} | {} |", split.label, split.figure, split.slew, split.load, part(split.temperature), part(split.supply));
             }
         }
         let _ = writeln!(out);

@@ -60,6 +60,7 @@ pub struct KitCell {
 #[derive(Debug, Clone)]
 pub struct KitCorner {
     pub thresholds: Thresholds,
+    pub default_max_transition: f64,
     pub voltage: f64,
     pub temperature: f64,
     pub cells: BTreeMap<String, KitCell>,
@@ -279,6 +280,7 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
     }
     Ok(KitCorner {
         thresholds,
+        default_max_transition: header_number(text, "default_max_transition")?,
         voltage: condition.voltage,
         temperature: condition.temperature,
         cells: found,

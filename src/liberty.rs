@@ -12,6 +12,8 @@ pub struct Library<'a> {
     pub thresholds: &'a Thresholds,
     pub cells: Vec<(&'a CellPlan, &'a CellCorner)>,
     pub header_comment: Vec<String>,
+    /// the kit's value at a direct corner, and the largest cell range at a fitted one
+    pub default_max_transition: f64,
 }
 
 pub fn file_name(kit: &str, corner: &str) -> String {
@@ -117,7 +119,7 @@ pub fn write(library: &Library) -> String {
     let _ = writeln!(out, "    slew_upper_threshold_pct_fall : {};", t.slew_upper_fall);
     let _ = writeln!(out, "    slew_derate_from_library : {};", t.slew_derate);
     let _ = writeln!(out, "    default_fanout_load : 1.0;");
-    let _ = writeln!(out, "    default_max_transition : 1.5;");
+    let _ = writeln!(out, "    default_max_transition : {};", library.default_max_transition);
 
     // one template a distinct grid, over every table in the file
     let mut templates: Vec<(String, &Table)> = Vec::new();
@@ -173,16 +175,12 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
         let _ = writeln!(out, "        }}");
     }
 
-    // pin limits at the far ends of the cell's tables, or of the kit grid when no arc is written
+    // the input slew limit at the cell's written range, and the load limit at the far end of its
+    // tables, or of the kit grid when no arc is written
     let cell_tables: Vec<&Table> = tables.arcs.iter().flat_map(|arc| kinds(arc).map(|(_, table)| table)).collect();
-    let (slews, loads): (Vec<&Vec<f64>>, Vec<&Vec<f64>>) = if cell_tables.is_empty() {
-        (vec![&tables.kit_grid.0], vec![&tables.kit_grid.1])
-    } else {
-        cell_tables.iter().map(|table| (&table.index_1, &table.index_2)).unzip()
-    };
-    let greatest = |axes: &[&Vec<f64>]| axes.iter().flat_map(|axis| axis.iter()).copied().fold(f64::NEG_INFINITY, f64::max);
-    let last_slew = greatest(&slews);
-    let last_load = greatest(&loads);
+    let loads: Vec<&Vec<f64>> = if cell_tables.is_empty() { vec![&tables.kit_grid.1] } else { cell_tables.iter().map(|table| &table.index_2).collect() };
+    let last_load = loads.iter().flat_map(|axis| axis.iter()).copied().fold(f64::NEG_INFINITY, f64::max);
+    let last_slew = tables.range;
     for input in &plan.config.inputs {
         let (power, ground) = config.supplies_of(cell, input);
         let (rise, fall) = tables.capacitance[input];
@@ -336,9 +334,12 @@ delay = "delay"
             notes: Vec::new(),
             kit_unconditioned: Vec::new(),
         };
+        let range = arcs.iter().flat_map(|arc| kinds(arc).flat_map(|(_, table)| table.index_1.clone())).fold(f64::NEG_INFINITY, f64::max);
         let cell = CellCorner {
             units: Vec::new(),
             left_out: false,
+            range,
+            anchor_misses: Vec::new(),
             cell: "test_nand2".into(),
             corner: corner.clone(),
             arcs,
@@ -354,7 +355,7 @@ delay = "delay"
             refinement: Vec::new(),
             simulated_points: 0,
         };
-        write(&Library { config: &config, corner: &corner, thresholds, cells: vec![(&plan, &cell)], header_comment: Vec::new() })
+        write(&Library { config: &config, corner: &corner, thresholds, cells: vec![(&plan, &cell)], header_comment: Vec::new(), default_max_transition: 1.5 })
     }
 
     struct Group {

@@ -11,6 +11,8 @@ mod liberty;
 mod logic;
 mod measure;
 mod netlist;
+mod pending;
+mod range;
 mod refine;
 mod report;
 #[cfg(test)] mod ngspice_tests;
@@ -213,19 +215,28 @@ struct FitOutcome {
     cell: String,
     corner: String,
     summary: characterise::FitSummary,
+    /// the slowdown of the corner and the cell's range there, ns
+    slowdown: f64,
+    range: f64,
     held_out: Option<Vec<characterise::HeldOutPoint>>,
+    /// the figures at the runs past the range, reported and never judged
+    beyond: Option<Vec<characterise::HeldOutPoint>>,
     /// the same figures from the alpha-power form across supply, which is not written
     alpha_power: Option<Vec<characterise::HeldOutPoint>>,
+    /// each miss inside the range split into its temperature and supply parts
+    splits: Vec<characterise::Split>,
 }
 
 enum Task<'a> {
     Direct(&'a CellPlan, &'a config::OperatingCondition),
-    /// the header corner with the held-out runs and the fit nodes in its sessions
-    Anchor(&'a CellPlan, &'a config::OperatingCondition, &'a [&'a config::OperatingCondition], bool),
+    Nodes(&'a CellPlan),
+    /// the header corner refined up to a slew, with the held-out runs in its sessions
+    Anchor(&'a CellPlan, &'a config::OperatingCondition, &'a [(&'a config::OperatingCondition, f64)], f64),
 }
 
 enum Done {
     Direct(CellCorner),
+    Nodes(Box<characterise::NodeSet>),
     Anchor(Box<characterise::Anchor>),
 }
 
@@ -248,7 +259,8 @@ fn run_tasks(flow: &Flow, context: &RunContext, tasks: Vec<Task>, what: &str) ->
                 scope.spawn_fifo(move |_| {
                     let result = match task {
                         Task::Direct(plan, corner) => characterise::direct(context, plan, corner).map(Done::Direct).with_context(|| format!("{} at {}", plan.config.name, corner.name)),
-                        Task::Anchor(plan, corner, targets, fitting) => characterise::anchor(context, plan, corner, targets, *fitting)
+                        Task::Nodes(plan) => characterise::nodes(context, plan).map(|nodes| Done::Nodes(Box::new(nodes))).with_context(|| format!("{} at the fit nodes", plan.config.name)),
+                        Task::Anchor(plan, corner, targets, refine_to) => characterise::anchor(context, plan, corner, targets, *refine_to)
                             .map(|anchor| Done::Anchor(Box::new(anchor)))
                             .with_context(|| format!("{} at {}", plan.config.name, corner.name)),
                     };
@@ -300,35 +312,100 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
         bail!("corner {name} is fitted: run its cells with no corner named, which simulates the fit nodes");
     }
 
-    // fitted corners need the header corner and the nodes, so they come only with no corner named
+    // fitted corners need the header corner and the nodes, so they come only with no corner named;
+    // the header corner needs the nodes wherever there are fitted corners, to know how far to refine
     let fitting = !fitted.is_empty() && corner.is_none();
-    let targets: Vec<&config::OperatingCondition> = if fitting { fitted.iter().copied().filter(|c| c.held_out).collect() } else { Vec::new() };
-
-    // the header corner of the largest cells first, with its held-out runs and fit nodes, then the other corners
+    let direct: Vec<&config::OperatingCondition> = flow.config.operating_conditions.iter().filter(|c| c.method == Method::Direct && corner.is_none_or(|name| name == c.name)).collect();
+    let with_header = direct.iter().any(|c| &c.name == header);
+    let needs_nodes = !fitted.is_empty() && with_header;
     let mut order: Vec<&CellPlan> = plans.clone();
     order.sort_by_key(|plan| std::cmp::Reverse(size_of(plan)));
-    let direct: Vec<&config::OperatingCondition> = flow.config.operating_conditions.iter().filter(|c| c.method == Method::Direct && corner.is_none_or(|name| name == c.name)).collect();
+
+    // the fit nodes and every direct corner but the header, largest cells first
     let mut tasks = Vec::new();
-    for plan in &order {
-        tasks.extend(direct.iter().filter(|c| &c.name == header).map(|c| Task::Anchor(plan, c, &targets, fitting)));
+    if needs_nodes {
+        tasks.extend(order.iter().map(|plan| Task::Nodes(plan)));
     }
     for plan in &order {
         tasks.extend(direct.iter().filter(|c| &c.name != header).map(|c| Task::Direct(plan, c)));
     }
-    if tasks.is_empty() {
+    if tasks.is_empty() && !with_header {
         bail!("nothing to characterise: no cell and corner match");
     }
-
     let mut corners = Vec::new();
-    let mut anchors = BTreeMap::new();
+    let mut node_sets: BTreeMap<String, characterise::NodeSet> = BTreeMap::new();
     let mut outcomes = Vec::new();
-    for done in run_tasks(flow, &context, tasks, "cell corners") {
+    for done in run_tasks(flow, &context, tasks, "fit nodes and corners") {
         match done {
             Ok(Done::Direct(record)) => outcomes.push(Ok(record)),
+            Ok(Done::Nodes(nodes)) => {
+                node_sets.insert(nodes.cost.cell.clone(), *nodes);
+            }
+            Ok(Done::Anchor(_)) => outcomes.push(Err(anyhow::anyhow!("a header corner ran before its fit nodes"))),
+            Err(error) => outcomes.push(Err(error)),
+        }
+    }
+    corners.extend(all_or_fail(outcomes)?);
+    let node_set = |name: &str| node_sets.get(name).context("the fit nodes of a cell were not characterised");
+
+    // each fitted corner's slowdown over the library's arcs, and each cell's range there
+    let mut ranges: BTreeMap<(String, String), f64> = BTreeMap::new();
+    let mut slowdowns: BTreeMap<String, f64> = BTreeMap::new();
+    let mut refine_to: BTreeMap<String, f64> = BTreeMap::new();
+    for plan in &plans {
+        let end = header_range(flow, plan)?;
+        refine_to.insert(plan.config.name.clone(), end);
+    }
+    if needs_nodes {
+        for target in &fitted {
+            let mut ratios = Vec::new();
+            for plan in &plans {
+                ratios.extend(characterise::middle_ratios(node_set(&plan.config.name)?, target)?);
+            }
+            let slowdown = range::slowdown(&ratios).with_context(|| format!("the slowdown of {}", target.name))?;
+            let largest = ratios.iter().max_by(|a, b| (a.1 / a.2).total_cmp(&(b.1 / b.2))).map(|r| r.0.as_str()).unwrap_or_default();
+            let mut line = format!("{}: slowdown {slowdown:.3} ({largest}), range", target.name);
+            for plan in &plans {
+                let extended = characterise::node_grid(&flow.config, &flow.kit, &plan.config)?.0;
+                let end = range::fitted_range(header_range(flow, plan)?, slowdown, &extended).with_context(|| format!("the range of {} at {}", plan.config.name, target.name))?;
+                let _ = write!(line, " {} {end} ns,", short_name(&plan.config.name));
+                ranges.insert((plan.config.name.clone(), target.name.clone()), end);
+                let longest = refine_to.entry(plan.config.name.clone()).or_insert(end);
+                *longest = longest.max(end);
+            }
+            println!("{}", line.trim_end_matches(','));
+            slowdowns.insert(target.name.clone(), slowdown);
+        }
+    }
+    let range_of = |plan: &str, target: &str| ranges.get(&(plan.to_string(), target.to_string())).copied().context("a fitted corner has no range");
+
+    // the header corner of the largest cells first, refined up to the longest range of its fitted
+    // corners, with its held-out runs
+    let mut targets: BTreeMap<String, Vec<(&config::OperatingCondition, f64)>> = BTreeMap::new();
+    for plan in &plans {
+        let mut list = Vec::new();
+        if fitting {
+            for target in fitted.iter().filter(|c| c.held_out) {
+                list.push((*target, range_of(&plan.config.name, &target.name)?));
+            }
+        }
+        targets.insert(plan.config.name.clone(), list);
+    }
+    let mut tasks = Vec::new();
+    for plan in &order {
+        for corner in direct.iter().filter(|c| &c.name == header) {
+            tasks.push(Task::Anchor(plan, corner, &targets[&plan.config.name], refine_to[&plan.config.name]));
+        }
+    }
+    let mut anchors = BTreeMap::new();
+    let mut outcomes = Vec::new();
+    for done in run_tasks(flow, &context, tasks, "header corners") {
+        match done {
             Ok(Done::Anchor(anchor)) => {
                 outcomes.push(Ok(anchor.header.clone()));
                 anchors.insert(anchor.header.cell.clone(), anchor);
             }
+            Ok(_) => outcomes.push(Err(anyhow::anyhow!("a header corner task gave something else"))),
             Err(error) => outcomes.push(Err(error)),
         }
     }
@@ -336,7 +413,7 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
     if fitting && anchors.len() != plans.len() {
         bail!("the header corner of a cell was not characterised");
     }
-    let node_set = |name: &str| anchors.get(name).and_then(|anchor| anchor.nodes.as_ref()).context("the fit nodes of a cell were not characterised");
+
     let mut costs: Vec<CellCorner> = Vec::new();
     let mut fits = Vec::new();
     if fitting {
@@ -346,9 +423,20 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
             let anchor = &anchors[&plan.config.name].header;
             let nodes = node_set(&plan.config.name)?;
             for target in &fitted {
-                let (record, summary) = characterise::fitted(plan, anchor, nodes, target, fit::Supply::Spline).with_context(|| format!("{} fitted at {}", plan.config.name, target.name))?;
+                let range = range_of(&plan.config.name, &target.name)?;
+                let (record, summary) = characterise::fitted(plan, anchor, nodes, target, fit::Supply::Spline, range).with_context(|| format!("{} fitted at {}", plan.config.name, target.name))?;
                 records.push(record);
-                fits.push(FitOutcome { cell: plan.config.name.clone(), corner: target.name.clone(), summary, held_out: None, alpha_power: None });
+                fits.push(FitOutcome {
+                    cell: plan.config.name.clone(),
+                    corner: target.name.clone(),
+                    summary,
+                    slowdown: slowdowns[&target.name],
+                    range,
+                    held_out: None,
+                    beyond: None,
+                    alpha_power: None,
+                    splits: Vec::new(),
+                });
             }
         }
         println!("fitted {} corners of {} cells in {:.2} s, with no simulation", fitted.len(), plans.len(), started.elapsed().as_secs_f64());
@@ -363,14 +451,54 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
             for result in results {
                 let record = records.iter_mut().find(|r| r.cell == plan.config.name && r.corner.name == result.corner).context("a held-out corner was not fitted")?;
                 let points = characterise::compare_held_out(record, result)?;
+                let beyond = characterise::compare_beyond(record, result)?;
                 characterise::apply_held_out(record, &points);
-                let target = targets.iter().find(|t| t.name == result.corner).context("a held-out corner is not a target")?;
-                let (alternative, _) = characterise::fitted(plan, &anchor.header, node_set(&plan.config.name)?, target, fit::Supply::AlphaPower)?;
+                let target = fitted.iter().find(|t| t.name == result.corner).context("a held-out corner is not a target")?;
+                let (alternative, _) = characterise::fitted(plan, &anchor.header, node_set(&plan.config.name)?, target, fit::Supply::AlphaPower, result.range)?;
                 let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == result.corner).context("a held-out corner has no fit")?;
                 outcome.alpha_power = Some(characterise::compare_held_out(&alternative, result)?);
                 outcome.held_out = Some(points);
+                outcome.beyond = Some(beyond);
             }
             costs.push(cost.clone());
+        }
+
+        // each miss inside the range at an interior corner, split into its temperature and supply parts
+        let mut wanted = Vec::new();
+        for outcome in fits.iter().filter(|f| f.held_out.is_some()) {
+            let target = fitted.iter().find(|t| t.name == outcome.corner).context("a held-out corner is not a target")?;
+            if extrapolation(&flow.config, target).is_some() {
+                continue;
+            }
+            let points = outcome.held_out.as_deref().unwrap_or_default();
+            let mut labels: Vec<&str> = points.iter().filter(|p| p.outside && !p.figure.ends_with("capacitance")).map(|p| p.label.as_str()).collect();
+            labels.sort();
+            labels.dedup();
+            let worst: Vec<characterise::HeldOutPoint> = labels
+                .iter()
+                .filter_map(|label| characterise::worst_point(points.iter().filter(|p| p.outside && p.label == *label)).cloned())
+                .collect();
+            if !worst.is_empty() {
+                let plan = plans.iter().find(|p| p.config.name == outcome.cell).context("a fitted cell has no plan")?;
+                wanted.push((*plan, *target, outcome.range, worst));
+            }
+        }
+        let pool = rayon::ThreadPoolBuilder::new().num_threads(flow.config.workers()).build()?;
+        let split: Vec<Result<(Vec<characterise::Split>, CellCorner)>> = pool.install(|| {
+            use rayon::prelude::*;
+            wanted
+                .par_iter()
+                .map(|(plan, target, range, worst)| {
+                    characterise::split_misses(&context, plan, &anchors[&plan.config.name].header, node_set(&plan.config.name)?, target, *range, worst)
+                        .with_context(|| format!("{} split at {}", plan.config.name, target.name))
+                })
+                .collect()
+        });
+        for ((plan, target, _, _), found) in wanted.iter().zip(all_or_fail(split)?) {
+            let (splits, cost) = found;
+            let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == target.name).context("a split has no fit")?;
+            outcome.splits = splits;
+            costs.push(cost);
         }
         corners.extend(records);
     }
@@ -379,7 +507,28 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
             characterise::apply_listed(record, listed).with_context(|| format!("{}: miss", flow.config.path.display()))?;
         }
     }
+    if let Some(path) = &flow.config.library.pending {
+        let text = std::fs::read_to_string(path).with_context(|| format!("cannot read the list of unmet figures {}", path.display()))?;
+        let listed = pending::listed_misses(&text, &path.display().to_string())?;
+        let held: Vec<&str> = if fitting { fitted.iter().filter(|c| c.held_out).map(|c| c.name.as_str()).collect() } else { Vec::new() };
+        for record in corners.iter_mut() {
+            let measured = record.corner.method == Method::Direct || held.contains(&record.corner.name.as_str());
+            characterise::apply_pending(record, &listed, &path.display().to_string(), measured);
+        }
+    }
     Ok(Characterised { corners, costs, fits })
+}
+
+/// The last slew of a cell's kit grid at the header corner, where its written range ends there.
+fn header_range(flow: &Flow, plan: &CellPlan) -> Result<f64> {
+    let header = flow.config.operating_conditions.iter().find(|c| c.name == flow.config.library.header_corner).context("the header corner is not a corner of the configuration")?;
+    let (slews, _) = characterise::direct_grid(&flow.config, &flow.kit, &plan.config, header)?;
+    slews.last().copied().context("empty slew index")
+}
+
+/// A cell's name without its library's prefix.
+fn short_name(cell: &str) -> &str {
+    cell.rsplit("__").next().unwrap_or(cell)
 }
 
 fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
@@ -420,7 +569,12 @@ fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, S
             eprintln!("{line}");
             header_comment.push(line);
         }
-        let library = liberty::Library { config: &flow.config, corner, thresholds: &flow.thresholds, cells, header_comment };
+        let default_max_transition = if corner.method == Method::Direct && flow.kit.ships(&corner.name) {
+            flow.kit.corner(&corner.name, &[])?.default_max_transition
+        } else {
+            cells.iter().map(|(_, result)| result.range).fold(f64::NEG_INFINITY, f64::max)
+        };
+        let library = liberty::Library { config: &flow.config, corner, thresholds: &flow.thresholds, cells, header_comment, default_max_transition };
         files.push((output.join(liberty::file_name(&flow.config.library.kit, &corner.name)), liberty::write(&library)));
     }
     files.push(misses_file(flow, &misses));
@@ -649,9 +803,19 @@ fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path
                 let table = &unit.own[0];
                 table.at(table.index_1.len() / 2, table.index_2.len() / 2)
             });
-            cells.push(fit_report::FitCell { cell: &outcome.cell, summary: &outcome.summary, held_out: outcome.held_out.as_deref(), alpha_power: outcome.alpha_power.as_deref(), middle_delay });
+            cells.push(fit_report::FitCell {
+                cell: &outcome.cell,
+                summary: &outcome.summary,
+                held_out: outcome.held_out.as_deref(),
+                alpha_power: outcome.alpha_power.as_deref(),
+                middle_delay,
+                range: outcome.range,
+                beyond: outcome.beyond.as_deref(),
+                splits: &outcome.splits,
+            });
         }
-        corners.push(fit_report::FitCorner { corner: &corner.name, extrapolation: extrapolation(&flow.config, corner), cells });
+        let slowdown = results.fits.iter().find(|f| f.corner == corner.name).map(|f| f.slowdown).context("a fitted corner has no fit")?;
+        corners.push(fit_report::FitCorner { corner: &corner.name, extrapolation: extrapolation(&flow.config, corner), slowdown, cells });
     }
     let costs: Vec<fit_report::Cost> = results
         .costs

@@ -50,6 +50,16 @@ impl Table {
 }
 
 impl Table {
+    pub fn cut(&self, last_slew: f64) -> Result<Table> {
+        let Some(end) = self.index_1.iter().position(|x| (x - last_slew).abs() <= 1e-9 * last_slew.abs().max(1e-12)) else {
+            bail!("slew {last_slew} is not on the grid");
+        };
+        let columns = self.index_2.len();
+        Table::new(self.index_1[..=end].to_vec(), self.index_2.clone(), self.values[..(end + 1) * columns].to_vec())
+    }
+}
+
+impl Table {
     /// A natural cubic spline along each index in turn, carried on linearly past the last point.
     /// The fit uses it to carry a node-grid table to the refined grid, where bilinear lookup of the
     /// coarse grid errs by several percent.

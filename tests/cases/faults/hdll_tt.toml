@@ -5,6 +5,7 @@
 name = "kiln_sky130_fd_sc_hdll"
 kit = "sky130_fd_sc_hdll"
 header_corner = "tt_025C_1v80"
+pending = "signoff/pending"
 
 [[operating_conditions]]
 name = "tt_025C_1v80"
