@@ -5,6 +5,11 @@ use serde::Deserialize;
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
+/// Highest supply of the core devices, V
+pub const SUPPLY_RATING: f64 = 1.95;
+
+const SUPPLY_TOLERANCE: f64 = 1e-9;
+
 #[derive(Debug, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Config {
@@ -40,6 +45,9 @@ pub struct LibraryConfig {
     /// folder for the written Liberty; the build folder's liberty/ when not given
     #[serde(default)]
     pub output: Option<PathBuf>,
+    /// list of unmet figures whose `kiln:miss:` rows are applied
+    #[serde(default)]
+    pub pending: Option<PathBuf>,
 }
 
 #[derive(Debug, Deserialize, Clone, Copy, PartialEq, Eq)]
@@ -234,6 +242,9 @@ impl Config {
                 bail!("fit.{process}: at least four supplies and three temperatures are needed");
             }
         }
+        for corner in self.operating_conditions.iter().filter(|corner| corner.method == Method::Fit) {
+            supply_margin(corner, &corner.process, &self.fit[&corner.process].voltage)?;
+        }
         for cell in &self.cell {
             if !cell.fit_anchor && self.operating_conditions.iter().any(|corner| corner.method == Method::Fit) {
                 bail!("cell {}: fit_anchor = false leaves the fit with no anchor at the slowest node, so the configuration may have no fitted corner", cell.name);
@@ -285,6 +296,27 @@ impl Config {
             std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1)
         }
     }
+}
+
+/// Refuses a fitted corner whose supply lies more than one node step below the fit's lowest supply
+/// node, or above the rating of the core devices.
+fn supply_margin(corner: &OperatingCondition, process: &str, nodes: &[f64]) -> Result<()> {
+    let mut nodes = nodes.to_vec();
+    nodes.sort_by(f64::total_cmp);
+    let step = nodes[1] - nodes[0];
+    let nearest = nodes.iter().copied().min_by(|a, b| (a - corner.voltage).abs().total_cmp(&(b - corner.voltage).abs())).expect("four nodes at least");
+    let limit = if corner.voltage < nodes[0] - step - SUPPLY_TOLERANCE {
+        format!("more than one node step ({step:.2} V) below the lowest supply node")
+    } else if corner.voltage > SUPPLY_RATING + SUPPLY_TOLERANCE {
+        format!("above the core devices' rating of {SUPPLY_RATING} V")
+    } else {
+        return Ok(());
+    };
+    bail!(
+        "operating_conditions {}: supply {} V is {limit}, so the fit would extrapolate from {nearest} V, the nearest supply node of [fit.{process}]; add a supply node nearer to the corner",
+        corner.name,
+        corner.voltage
+    )
 }
 
 pub fn glob(pattern: &str, text: &str) -> bool {
@@ -387,6 +419,47 @@ delay = "delay"
         let message = format!("{:#}", parse(&no_anchor(with(&format!("{fitted}{fit}")))).unwrap_err());
         assert!(message.contains("fit_anchor"), "{message}");
         assert!(parse(&with(fit)).unwrap().cell[0].fit_anchor);
+    }
+
+    #[test]
+    fn pending_list_is_kept_as_written() {
+        let with = |line: &str| GOOD.replace("header_corner = \"tt_025C_1v80\"\n", &format!("header_corner = \"tt_025C_1v80\"\n{line}\n"));
+        let config = parse(&with("pending = \"signoff/pending\"")).unwrap();
+        assert_eq!(config.library.pending, Some(PathBuf::from("signoff/pending")));
+        assert_eq!(parse(GOOD).unwrap().library.pending, None);
+        let message = format!("{:#}", parse(&with("pendng = \"signoff/pending\"")).unwrap_err());
+        assert!(message.contains("pendng"), "{message}");
+    }
+
+    /// GOOD with one fitted tt corner at `voltage` and the given supply nodes.
+    fn fitted_at(voltage: &str, nodes: &str) -> String {
+        let extra = format!(
+            "\n[[operating_conditions]]\nname = \"tt_025C_fitted\"\nprocess = \"tt\"\nvoltage = {voltage}\ntemperature = 25\nmethod = \"fit\"\n\n[fit.tt]\nvoltage = [{nodes}]\ntemperature = [-40, 25, 125]\nslew_corner = \"ss_n40C_1v44\"\n"
+        );
+        GOOD.replace("\n[[template]]", &format!("{extra}\n[[template]]"))
+    }
+
+    #[test]
+    fn fitted_supply_within_the_margin() {
+        let nodes = "1.20, 1.35, 1.50, 1.70, 1.95";
+        for voltage in ["1.05", "1.20", "1.95"] {
+            assert!(parse(&fitted_at(voltage, nodes)).is_ok(), "{voltage} V");
+        }
+        for (voltage, nearest) in [("1.049", "1.2 V"), ("1.951", "1.95 V"), ("0.90", "1.2 V")] {
+            let message = format!("{:#}", parse(&fitted_at(voltage, nodes)).unwrap_err());
+            assert!(message.contains("tt_025C_fitted"), "{message}");
+            assert!(message.contains(&format!("from {nearest}, the nearest supply node")), "{message}");
+            assert!(message.contains("add a supply node"), "{message}");
+        }
+
+        // the step is that of the two lowest nodes, in whatever order they are written
+        let wide = "1.95, 1.70, 1.40, 1.10";
+        assert!(parse(&fitted_at("0.80", wide)).is_ok());
+        assert!(format!("{:#}", parse(&fitted_at("0.799", wide)).unwrap_err()).contains("from 1.1 V"));
+
+        // the rating holds even where a node lies above it
+        let high = "1.20, 1.35, 1.50, 1.95, 2.00";
+        assert!(format!("{:#}", parse(&fitted_at("1.98", high)).unwrap_err()).contains("from 2 V"));
     }
 
     #[test]

@@ -60,6 +60,8 @@ pub struct KitCell {
 #[derive(Debug, Clone)]
 pub struct KitCorner {
     pub thresholds: Thresholds,
+    /// the header's default_max_transition, ns
+    pub default_max_transition: f64,
     pub voltage: f64,
     pub temperature: f64,
     pub cells: BTreeMap<String, KitCell>,
@@ -220,6 +222,7 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
             bail!("{name} is {written} in the text and {value} as parsed");
         }
     }
+    let default_max_transition = header_number(text, "default_max_transition")?;
     let condition = library
         .operating_conditions
         .iter()
@@ -279,6 +282,7 @@ pub fn read_corner(text: &str, corner: &str, cells: &[String]) -> Result<KitCorn
     }
     Ok(KitCorner {
         thresholds,
+        default_max_transition,
         voltage: condition.voltage,
         temperature: condition.temperature,
         cells: found,
@@ -417,6 +421,26 @@ mod tests {
     }
 
     #[test]
+    fn default_max_transition_of_the_header() {
+        // the case gives 1.25 ns, short of the 1.5 ns where its grid ends, so the header is what is read
+        assert_eq!(two_axes(TWO_AXES).unwrap().default_max_transition, 1.25);
+        for (replacement, what) in [("", "missing"), ("default_max_transition : 1.2.5;", "garbled")] {
+            let text = TWO_AXES.replace("default_max_transition : 1.25;", replacement);
+            assert_ne!(text, TWO_AXES);
+            let message = format!("{:#}", two_axes(&text).unwrap_err());
+            assert!(message.contains("default_max_transition"), "{what}: {message}");
+        }
+    }
+
+    #[test]
+    fn default_max_transition_of_the_hd_kit() {
+        let kit = Kit::new("sky130_fd_sc_hd").unwrap();
+        let cells = ["sky130_fd_sc_hd__inv_1".to_string()];
+        assert_eq!(kit.corner("tt_025C_1v80", &cells).unwrap().default_max_transition, 1.5);
+        assert_eq!(kit.corner("ss_n40C_1v44", &cells).unwrap().default_max_transition, 5.0);
+    }
+
+    #[test]
     fn truncated_or_empty_library_is_an_error() {
         let message = parse(&TWO_AXES[..TWO_AXES.len() / 2]).err().expect("half a library was read").to_string();
         assert!(message.contains("does not parse"), "{message}");
@@ -517,6 +541,7 @@ mod tests {
     slew_lower_threshold_pct_fall : 20.0;
     slew_upper_threshold_pct_fall : 80.0;
     slew_derate_from_library : 1.0;
+    default_max_transition : 1.5;
     operating_conditions ("tt") { voltage : 1.8; temperature : 25; process : 1; }
     cell ("test__a21oi_1") {
         pin ("A1") { direction : "input"; }

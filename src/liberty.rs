@@ -417,6 +417,71 @@ delay = "delay"
         assert!(!plain.contains("three_state"));
     }
 
+    /// The delay after the line `edge` of a report_dcalc report, such as `A ^ -> Y v`.
+    fn reported_delay(report: &str, edge: &str) -> Option<f64> {
+        let start = report.lines().position(|line| line.trim() == edge)?;
+        let line = report.lines().skip(start).find(|line| line.starts_with("Delay = "))?;
+        line["Delay = ".len()..].trim().parse().ok()
+    }
+
+    #[test]
+    fn opensta_looks_up_a_cut_table_as_written() {
+        // A surface that is not bilinear, rounded to the 7 decimals that the writer keeps, so that
+        // the written entries are exactly the ones in the hand calculation. Fall is about half of rise.
+        let (slews, loads) = (vec![0.01, 0.05, 0.2, 0.6, 1.5, 2.5, 3.5], vec![0.0005, 0.002, 0.008, 0.03, 0.09]);
+        let surface = |scale: f64, offset: f64| {
+            let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| {
+                let value = offset + scale * (0.31 * f64::powf(s, 0.9) + 2.7 * l + 1.3 * s * l + 0.04 * f64::sqrt(l));
+                (value * 1e7).round() / 1e7
+            }));
+            Table::new(slews.clone(), loads.clone(), values.collect()).unwrap()
+        };
+
+        // the range of this cell ends at 1.5 ns, so the rows at 2.5 and 3.5 ns are cut
+        let range = 1.5;
+        let cut = |table: Table| table.cut(range).unwrap();
+        let (cell_rise, cell_fall) = (cut(surface(1.0, 0.021)), cut(surface(0.5, 0.013)));
+        assert_eq!(cell_rise.index_1, [0.01, 0.05, 0.2, 0.6, 1.5]);
+        let a = arc("A", [cell_rise.clone(), cut(surface(0.8, 0.005))], [cell_fall.clone(), cut(surface(0.4, 0.003))]);
+        let library = write_nand2(vec![a], &Thresholds::common(1.0));
+
+        let folder = std::env::temp_dir().join(format!("kiln-liberty-sta-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&folder);
+        std::fs::create_dir_all(&folder).unwrap();
+        std::fs::write(folder.join("test.lib"), &library).unwrap();
+        std::fs::write(folder.join("top.v"), "module top (a, b, y);\n  input a, b;\n  output y;\n  test_nand2 u1 (.A(a), .B(b), .Y(y));\nendmodule\n").unwrap();
+
+        // slew 1.45 ns lies in the last interval, 0.6 to 1.5 ns, and 12.3 fF between 8 and 30 fF
+        let (slew, load) = (1.45, 0.0123);
+        let script = format!(
+            "read_liberty test.lib\nread_verilog top.v\nlink_design top\nset_input_transition {slew} [get_ports a]\nset_load {load} [get_ports y]\nreport_dcalc -from u1/A -to u1/Y -digits 6\n"
+        );
+        std::fs::write(folder.join("lookup.tcl"), script).unwrap();
+        let run = std::process::Command::new("sta")
+            .args(["-no_init", "-no_splash", "-exit", "lookup.tcl"])
+            .current_dir(&folder)
+            .output()
+            .expect("sta cannot be started");
+        let report = format!("{}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+        let _ = std::fs::remove_dir_all(&folder);
+        assert!(run.status.success(), "sta failed:\n{report}");
+        assert!(report.contains("input_net_transition = 1.450000"), "{report}");
+
+        // bilinear on the four entries around the point, rows 0.6 and 1.5 ns, columns 8 and 30 fF
+        let x = (slew - 0.6) / (1.5 - 0.6);
+        let y = (load - 0.008) / (0.03 - 0.008);
+        let by_hand = |table: &Table| {
+            let low = table.at(3, 2) * (1.0 - y) + table.at(3, 3) * y;
+            let high = table.at(4, 2) * (1.0 - y) + table.at(4, 3) * y;
+            low * (1.0 - x) + high * x
+        };
+        for (edge, table) in [("A ^ -> Y v", &cell_fall), ("A v -> Y ^", &cell_rise)] {
+            let delay = reported_delay(&report, edge).unwrap_or_else(|| panic!("no delay after {edge} in the report:\n{report}"));
+            let expected = by_hand(table);
+            assert!((delay - expected).abs() < 1e-4, "{edge}: OpenSTA {delay} ns, by hand {expected} ns\n{report}");
+        }
+    }
+
     #[test]
     fn sdf_conditions() {
         assert_eq!(sdf_condition("A2&!B1"), "A2 == 1'b1 && B1 == 1'b0");

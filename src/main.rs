@@ -11,6 +11,8 @@ mod liberty;
 mod logic;
 mod measure;
 mod netlist;
+mod pending;
+mod range;
 mod refine;
 mod report;
 #[cfg(test)] mod ngspice_tests;

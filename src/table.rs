@@ -47,6 +47,23 @@ impl Table {
         let high = self.at(next_row, column) * (1.0 - y) + self.at(next_row, next_column) * y;
         low * (1.0 - x) + high * x
     }
+
+    /// The rows up to the slew `last_slew`, which must be a slew of the grid.
+    pub fn cut(&self, last_slew: f64) -> Result<Table> {
+        let on_grid = |slew: f64| (slew - last_slew).abs() <= 1e-9 * last_slew.abs();
+        if !self.index_1.iter().any(|&slew| on_grid(slew)) {
+            bail!("slew {last_slew} ns is not on the grid {:?}", self.index_1);
+        }
+        let mut index_1 = Vec::new();
+        let mut values = Vec::new();
+        for (row, &slew) in self.index_1.iter().enumerate() {
+            if slew <= last_slew || on_grid(slew) {
+                index_1.push(slew);
+                values.extend_from_slice(&self.values[row * self.index_2.len()..(row + 1) * self.index_2.len()]);
+            }
+        }
+        Table::new(index_1, self.index_2.clone(), values)
+    }
 }
 
 impl Table {
@@ -195,6 +212,35 @@ mod tests {
         let beyond = t.lookup(1.9, 0.05);
         let slope = (t.at(2, 2) - t.at(1, 2)) / 0.9;
         assert!((beyond - (t.at(2, 2) + slope * 0.9)).abs() < 1e-12);
+    }
+
+    #[test]
+    fn cut_keeps_the_rows_up_to_its_slew() {
+        // every entry differs and none is a round number
+        let (slews, loads) = (vec![0.01, 0.05, 0.2, 1.5, 2.5, 3.5], vec![0.0005, 0.002, 0.008, 0.03]);
+        let values: Vec<f64> = (0..slews.len() * loads.len()).map(|entry| 0.013 + 0.0371 * entry as f64 + 1e-7 * (entry * entry) as f64).collect();
+        let table = Table::new(slews, loads.clone(), values.clone()).unwrap();
+
+        let cut = table.cut(1.5 * (1.0 + 5e-10)).unwrap();
+        assert_eq!(cut.index_1, [0.01, 0.05, 0.2, 1.5]);
+        assert_eq!(cut.index_2, loads);
+        assert_eq!(cut.values.len(), 16);
+        for (entry, value) in cut.values.iter().enumerate() {
+            assert_eq!(value.to_bits(), values[entry].to_bits(), "entry {entry}");
+        }
+        assert_eq!(cut.at(3, 3).to_bits(), table.at(3, 3).to_bits());
+
+        assert_eq!(table.cut(3.5).unwrap(), table);
+        assert_eq!(table.cut(0.01).unwrap().values, values[..4]);
+    }
+
+    #[test]
+    fn cut_off_the_grid_fails() {
+        let table = Table::new(vec![0.01, 0.2, 1.5], vec![0.001, 0.01], vec![1.0, 2.0, 3.0, 4.0, 5.0, 6.0]).unwrap();
+        for slew in [1.4, 1.5 * (1.0 + 2e-9), 1.6, 0.0, -1.5, f64::NAN] {
+            let message = table.cut(slew).unwrap_err().to_string();
+            assert!(message.contains("not on the grid"), "{slew}: {message}");
+        }
     }
 
     #[test]

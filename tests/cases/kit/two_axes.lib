@@ -26,6 +26,7 @@ library ("kiln_two_axes__tt_025C_1v80") {
     slew_lower_threshold_pct_fall : 20.0;
     slew_upper_threshold_pct_fall : 80.0;
     slew_derate_from_library : 0.75;
+    default_max_transition : 1.25;
     lu_table_template ("delay_3x4") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
