@@ -104,6 +104,8 @@ kiln:miss:sky130_fd_sc_hdll__a21oi_2/ss_n40C_1v44/B1->Y@!A1&A2 one space
         let path = std::path::Path::new(env!("CARGO_MANIFEST_DIR")).join("signoff/pending");
         let text = std::fs::read_to_string(&path).unwrap();
         let misses = listed_misses(&text, "signoff/pending").unwrap();
-        assert!(misses.iter().any(|miss| miss.cell == "sky130_fd_sc_hdll__nand2_1" && miss.corner == "tt_n20C_1v30" && miss.arc == "A->Y when B"));
+        let rows = text.lines().filter(|line| line.starts_with("kiln:miss:")).count();
+        assert_eq!(misses.len(), rows);
+        assert!(misses.iter().all(|miss| !miss.arc.contains('@') && miss.cell.starts_with("sky130_fd_sc_")));
     }
 }

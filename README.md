@@ -8,7 +8,7 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Set parameters.** A configuration such as `configs/hdll.toml` is TOML whose tables come in the order of the slides. Operating conditions (process, voltage, temperature) come first, then the named supplies and the association of pins with supplies, then templates, cells and user arcs. Thresholds, slew derate, units and index grids are not written in the configuration. They are read from the header of the kit's shipped Liberty, so hdll keeps its `slew_derate_from_library` of 0.75 and hd its 1.0.
 
-**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, every table starts on the kit's own grid of that cell at that corner. Each output edge of each arc is a table pair (`cell_rise` with `rise_transition`, `cell_fall` with `fall_transition`) that is refined on its own grid. Kiln simulates the centre of every grid cell of a pair and compares it with bilinear interpolation of the pair's tables, as OpenSTA looks them up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to that pair's index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike, and only that pair's instances are simulated at the new points. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. The check runs at every direct corner on that corner's own grid. The header corner (tt_025C_1v80) anchors the fit, so its grid is the kit's tt grid extended in slew by the ss_n40C_1v44 kit slews above 1.5 ns (up to 5 ns), and it is refined at the slowest fit node (1.20 V, -40 C) as well, so that both anchors of the fit keep the same margin on one grid. The written grids are what each pair needed: hdll a21oi_2 at tt_025C_1v80 ends with pairs from 10 by 10 to 18 by 18 where one grid for the cell grew to 19 by 19, and inv_1 at 19 by 18 for its falling output (the refinement lines that `kiln run` prints).
+**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, every table starts on the kit's own grid of that cell at that corner. Each output edge of each arc is a table pair (`cell_rise` with `rise_transition`, `cell_fall` with `fall_transition`) that is refined on its own grid. Kiln simulates the centre of every grid cell of a pair and compares it with bilinear interpolation of the pair's tables, as OpenSTA looks them up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to that pair's index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike, and only that pair's instances are simulated at the new points. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. The check runs at every direct corner on that corner's own grid. The header corner (tt_025C_1v80) anchors the fit, so its grid is the kit's tt grid extended in slew by the ss_n40C_1v44 kit slews above 1.5 ns and by 2.5 and 3.5 ns (up to 5 ns), and it is refined at the slowest fit node (1.20 V, -40 C) as well, so that both anchors of the fit keep the same margin on one grid. Its refinement stops at the longest range that a fitted corner of the cell reaches (below): grid cells past it get no centre. The written grids are what each pair needed: hdll a21oi_2 at tt_025C_1v80 ends with pairs from 10 by 10 to 18 by 18 where one grid for the cell grew to 19 by 19, and inv_1 at 19 by 18 for its falling output (the refinement lines that `kiln run` prints).
 
 **Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names, keeping `m`, `w`, `l`, `mult`, `sa`, `sb` and `sd` and dropping the CDL-only `topography`, `area` and `perim`. The device models are those of `libs.tech/combined/sky130.lib.spice`. ngspice reads the files of every section of a library that a `.lib` line names, and that library has nineteen, so each run folder gets a file of each section alone (`models_tt.spice` and so on) with its include paths made absolute, and decks name that file. A deck of hdll a21oi_2 loaded its models in 0.25 to 0.31 s from the tt file and in 6.0 to 8.4 s from the whole library, and printed the same measures to the last digit. The three-state gate still loads the whole library, so that it does not share the section files with the decks that it checks. Every run folder gets the kit's start-up file (`libs.tech/combined/spinit`) as `.spiceinit`, which sets `ngbehavior=hsa`, with `set num_threads=1` added. Without the start-up file the same decks gave hdll rising arcs at ss_n40C_1v44 about 9% faster than signoff's ngspice runs. ngspice ignores `OMP_NUM_THREADS`, and without `num_threads` two runs sharing two cores each took eight times as long as one alone.
 
@@ -34,11 +34,24 @@ The figures are measured as follows.
 
 The three-state ebufn_2 takes its arcs from the kit's `function` and `three_state` of Z: A to Z when the driver is on (`!TE_B`), and from TE_B one `three_state_enable` group (cell_rise from A high, cell_fall from A low), a `three_state_disable_rise` group (0 to off, when `!A`) and a `three_state_disable_fall` group (1 to off, when `A`). The disabled capacitance of Z is measured first at each condition, written as the pin's `capacitance` and taken off every load index of Z, so the first index of the kit grid (0.5 fF plus the kit's pin capacitance) leaves 0.43 fF (hd) and 0.47 fF (hdll) outside the cell at tt_025C_1v80. The disable delay from 1 to off steps with slew wherever the driver's current hovers near 10% as the TE_B ramp ends, so that group misses its between-point check and is left out of every library (design review E1).
 
-**Fit.** Supply and temperature corners that the kit does not ship are fitted from fifteen direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25 and 125 C. Each node is simulated on the node grid, the header corner's kit grid with the ss slews added above its last (9 slews by 7 loads for a21oi_2), with no refinement, in the sessions of the cell's header corner. For each table entry, a quadratic in ln y against temperature is fitted at every supply node and evaluated at the target temperature, and a natural cubic spline in ln y through the five supply nodes gives the target supply. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way. The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error. On hdll inv_1, whose fitted node-grid tables were compared with direct runs at the four fitted corners on the same points, the alpha-power form left 14, 23, 6 and 7 of 252 entries outside 5% or 2 ps at tt_n20C_1v30, tt_085C_1v60, tt_100C_1v80 and tt_150C_1v80, and the spline 0, 2, 3 and 7, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
+**Slew ranges.** Each cell's tables at a corner end at its range, the `max_transition` written on its input pins, so that OpenSTA reports a slew past the table instead of extrapolating it. At a direct corner the range ends where the kit's grid of that cell ends (1.5 ns for most tt cells, 5 ns for hd buf_8 at tt and for every cell at ss_n40C_1v44), and the header's `default_max_transition` is the kit's (5 ns at ss_n40C_1v44). The header corner writes only its range, although its extended grid runs further for the fit, and a centre that misses past that range leaves the arc in the header's file. At a fitted corner the range is the header range times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns, and `default_max_transition` is the largest cell range in the file. The slowdown is the largest ratio, over the configuration's arcs (disable arcs aside), of the fitted transition at the middle of the node grid to the header corner's transition there. It needs the fit nodes, so they run first, with one job a unit at the header corner at that middle point, and the header corners run once every cell's nodes are done. `kiln run` prints each fitted corner's slowdown, the arc that sets it and every cell's range:
 
-A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along each index, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner.
+| fitted corner | hdll CI sample | hd CI sample |
+|---|---|---|
+| tt_100C_1v80 | 1.124 (ebufn_2 A to Z fall), 1.77 ns | 1.101 (buf_1 fall), 1.77 ns |
+| tt_085C_1v60 | 1.273 (ebufn_2 enable fall), 2.5 ns | 1.226 (buf_1 fall), 2.5 ns |
+| tt_n20C_1v30 | 2.854 (ebufn_2 A to Z rise), 5 ns | 2.959 (buf_1 rise), 5 ns |
+| tt_150C_1v80 | 1.187 (ebufn_2 A to Z fall), 2.5 ns | 1.163 (buf_1 fall), 1.77 ns |
 
-A corner with `held_out = true` is simulated directly at the refinement centres of the header corner's grid, every pass of them, which lie off the node grid, with every state of each arc, and at the capacitance point. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of every fitted corner. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, and the ngspice seconds of the nodes and held-out runs) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
+These come from `make liberty` on 2026-12-21 (commit 77b5bf7 for hd, c23f2ce for hdll). The slowdown is taken over the cells of the configuration, so the release set can give a cell another range than the CI sample does at the same corner. At tt_150C_1v80, 1.5 ns times 1.187 lands just past the 1.775 ns slew of the hdll grid, so that corner ends at 2.5 ns there and at 1.77 ns for hd.
+
+**Fit.** Supply and temperature corners that the kit does not ship are fitted from fifteen direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25 and 125 C. Each node is simulated on the node grid, the header corner's extended grid before refinement (11 slews by 7 loads for a21oi_2), with no refinement, in sessions of its own ahead of the header corner. For each table entry, a quadratic in ln y against temperature is fitted at every supply node and evaluated at the target temperature, and a natural cubic spline in ln y through the five supply nodes gives the target supply. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way. The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error. On hdll inv_1, whose fitted node-grid tables were compared with direct runs at the four fitted corners on the same points, the alpha-power form left 14, 23, 6 and 7 of 252 entries outside 5% or 2 ps at tt_n20C_1v30, tt_085C_1v60, tt_100C_1v80 and tt_150C_1v80, and the spline 0, 2, 3 and 7, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
+
+A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along each index, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner. A fitted corner whose supply lies more than one node step (the gap between the two lowest supply nodes, 0.15 V) below the lowest supply node, or above 1.95 V, the core devices' rating, is refused when the configuration is read, with an error that names the nearest node and asks for a node nearer the corner.
+
+A corner with `held_out = true` is simulated directly at the refinement centres of the header corner's grid that lie inside the cell's range there, every pass of them, which lie off the node grid, with every state of each arc, and at the capacitance point. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of the fitted corners whose range holds the slew where it missed. The corner is also simulated at the node grid's slews past the range, and the fit report gives those figures apart, as information, never judged. At a held-out corner that is not model extrapolation, each arc's worst miss is split by two more direct runs at its point: at the nearest supply node and the corner's temperature, where only the temperature fit can err, and at the corner's supply and the nearest temperature node, where only the supply fit can. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the slowdown and each cell's range, the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, the figures past the range, the split of each miss, and the ngspice seconds of the nodes, held-out runs and splits) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
+
+Every `kiln:miss:CELL/CORNER/ARC` row of `signoff/pending`, which each configuration names as `pending`, leaves that arc out of every library that Kiln writes at that corner, whichever configuration found the miss, so that a miss of the release run at tt_100C_1v80 also keeps the arc out of the CI sample's file there, which CI does not hold out. The miss list gives such an arc as listed. Where the run measured the corner (a direct corner, or a held-out one) and nothing failed under the row, it says so, and the row is taken out of the list by hand.
 
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
