@@ -19,6 +19,7 @@ pub struct FitCell<'a> {
     /// figures at the direct runs past the range, which are not judged
     pub beyond: Option<&'a [HeldOutPoint]>,
     pub splits: &'a [Split],
+    pub split_error: Option<&'a str>,
 }
 
 pub struct FitCorner<'a> {
@@ -144,6 +145,11 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
                     format!("{:+.1}% and {absolute:.2} ps | {} V, {} C", 100.0 * (fitted - direct) / direct.abs(), condition.voltage, condition.temperature)
                 };
                 let _ = writeln!(out, "| {cell} | {} | {} | {:.4} | {:.5} | {} | {} |", split.label, split.figure, split.slew, split.load, part(split.temperature), part(split.supply));
+            }
+        }
+        for cell in &corner.cells {
+            if let Some(error) = cell.split_error {
+                let _ = writeln!(out, "\nThe split of the misses of {} did not run: {error}", cell.cell);
             }
         }
         let _ = writeln!(out);

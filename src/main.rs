@@ -225,6 +225,8 @@ struct FitOutcome {
     alpha_power: Option<Vec<characterise::HeldOutPoint>>,
     /// each miss inside the range split into its temperature and supply parts
     splits: Vec<characterise::Split>,
+    /// why the split did not run, where it was read from a cache that does not hold it
+    split_error: Option<String>,
 }
 
 enum Task<'a> {
@@ -436,6 +438,7 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
                     beyond: None,
                     alpha_power: None,
                     splits: Vec::new(),
+                    split_error: None,
                 });
             }
         }
@@ -494,11 +497,18 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
                 })
                 .collect()
         });
-        for ((plan, target, _, _), found) in wanted.iter().zip(all_or_fail(split)?) {
-            let (splits, cost) = found;
+        // a run stops on a split that fails; a command that reads the cache keeps the error for
+        // its report, because a fit changed by a fault misses at points that were never split
+        let split = if cache_only { split } else { all_or_fail(split)?.into_iter().map(Ok).collect() };
+        for ((plan, target, _, _), found) in wanted.iter().zip(split) {
             let outcome = fits.iter_mut().find(|f| f.cell == plan.config.name && f.corner == target.name).context("a split has no fit")?;
-            outcome.splits = splits;
-            costs.push(cost);
+            match found {
+                Ok((splits, cost)) => {
+                    outcome.splits = splits;
+                    costs.push(cost);
+                }
+                Err(error) => outcome.split_error = Some(format!("{error:#}")),
+            }
         }
         corners.extend(records);
     }
@@ -812,6 +822,7 @@ fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path
                 range: outcome.range,
                 beyond: outcome.beyond.as_deref(),
                 splits: &outcome.splits,
+                split_error: outcome.split_error.as_deref(),
             });
         }
         let slowdown = results.fits.iter().find(|f| f.corner == corner.name).map(|f| f.slowdown).context("a fitted corner has no fit")?;
@@ -865,6 +876,10 @@ fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path
         bail!("held-out check: {} figures outside 5% or 2 ps (capacitance 0.2 fF) on arcs that are not listed", outside.len());
     }
     println!("held-out check passed");
+    let unsplit: Vec<String> = results.fits.iter().filter_map(|f| f.split_error.as_ref().map(|error| format!("{} at {}: {error}", f.cell, f.corner))).collect();
+    if !unsplit.is_empty() {
+        bail!("the split of a miss did not run: {}", unsplit.join("; "));
+    }
     Ok(())
 }
 

@@ -1,32 +1,38 @@
 # kiln_sky130_fd_sc_hd at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hd.toml, commit 088b486, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. A held-out corner is simulated directly at the refinement centres of the header corner's grid, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF.
+Made by `kiln fit-check` (configuration configs/hd.toml, commit fca2363, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
 Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
 ## tt_100C_1v80
 
-| cell | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 252 | 137 | 22.55% | not held out | | | |  |  |
-| sky130_fd_sc_hd__nand2_1 | 504 | 245 | 22.26% | not held out | | | |  |  |
-| sky130_fd_sc_hd__buf_1 | 252 | 83 | 27.95% | not held out | | | |  |  |
+Slowdown 1.101.
+
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 173 | 23.87% | not held out | | | |  |  |
+| sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 308 | 24.26% | not held out | | | |  |  |
+| sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 108 | 27.95% | not held out | | | |  |  |
 
 ## tt_085C_1v60
 
-| cell | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 252 | 140 | 17.13% | not held out | | | |  |  |
-| sky130_fd_sc_hd__nand2_1 | 504 | 250 | 26.98% | not held out | | | |  |  |
-| sky130_fd_sc_hd__buf_1 | 252 | 99 | 27.83% | not held out | | | |  |  |
+Slowdown 1.226.
+
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 176 | 17.13% | not held out | | | |  |  |
+| sky130_fd_sc_hd__nand2_1 | 2.5 | 616 | 311 | 29.43% | not held out | | | |  |  |
+| sky130_fd_sc_hd__buf_1 | 2.5 | 308 | 125 | 27.94% | not held out | | | |  |  |
 
 ## tt_n20C_1v30
 
-| cell | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 252 | 39 | 18.03% | 0 | 0 | none |  | A -0.000 fF | 0, 0% |
-| sky130_fd_sc_hd__nand2_1 | 504 | 53 | 21.81% | 3840 | 74 | B->Y when A rise_transition at 0.3744 ns, 0.00091 pF | +7.44% and 5.76 ps | B +0.000 fF | 288, 448% |
-| sky130_fd_sc_hd__buf_1 | 252 | 14 | 36.65% | 1012 | 0 | A->X:positive_unate rise_transition at 4.5968 ns, 0.00271 pF | +4.44% and 6.92 ps | A -0.006 fF | 66, 668% |
+Slowdown 2.959.
+
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 5 | 308 | 53 | 18.03% | 2472 | 55 | A->Y:negative_unate rise_transition at 0.2424 ns, 0.00092 pF | +7.98% and 4.36 ps | A -0.000 fF | 231, 431% |
+| sky130_fd_sc_hd__nand2_1 | 5 | 616 | 83 | 26.61% | 3972 | 88 | B->Y when A rise_transition at 0.3744 ns, 0.00091 pF | +7.51% and 5.81 ps | B +0.000 fF | 250, 229% |
+| sky130_fd_sc_hd__buf_1 | 5 | 308 | 25 | 74.84% | 1344 | 0 | A->X:positive_unate rise_transition at 4.0625 ns, 0.00199 pF | +4.51% and 5.75 ps | A -0.006 fF | 113, 436% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
@@ -36,41 +42,67 @@ Histogram of the error of every held-out delay and transition (fitted less direc
 | -5% to -4% | 0 |
 | -4% to -3% | 0 |
 | -3% to -2% | 0 |
-| -2% to -1% | 11 |
-| -1% to 0% | 737 |
-| 0% to 1% | 2019 |
-| 1% to 2% | 805 |
-| 2% to 3% | 1090 |
-| 3% to 4% | 66 |
-| 4% to 5% | 48 |
-| above +5% | 76 |
+| -2% to -1% | 34 |
+| -1% to 0% | 1381 |
+| 0% to 1% | 3288 |
+| 1% to 2% | 1170 |
+| 2% to 3% | 1566 |
+| 3% to 4% | 127 |
+| 4% to 5% | 77 |
+| above +5% | 145 |
+
+Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
+
+| cell | figures | outside 5% or 2 ps | worst figure | its error |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 0 | 0 | none (the range ends at the last slew) |  |
+| sky130_fd_sc_hd__nand2_1 | 0 | 0 | none (the range ends at the last slew) |  |
+| sky130_fd_sc_hd__buf_1 | 0 | 0 | none (the range ends at the last slew) |  |
+
+Each arc's worst miss inside the range, split by two direct runs: at the nearest supply node and this temperature the supply fit sits on a node, so only the temperature fit errs, and at this supply and the nearest temperature node only the supply fit does (fitted less direct, over direct):
+
+| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | rise_transition | 0.2424 | 0.00092 | +2.4% and 1.25 ps | 1.35 V, -20 C | +6.4% and 3.71 ps | 1.3 V, -40 C |
+| sky130_fd_sc_hd__nand2_1 | A->Y when B | rise_transition | 0.2424 | 0.00091 | +2.6% and 1.49 ps | 1.35 V, -20 C | +5.4% and 3.54 ps | 1.3 V, -40 C |
+| sky130_fd_sc_hd__nand2_1 | B->Y when A | rise_transition | 0.3744 | 0.00091 | +2.4% and 1.79 ps | 1.35 V, -20 C | +5.7% and 4.64 ps | 1.3 V, -40 C |
 
 ## tt_150C_1v80
 
 corner tt_150C_1v80 (1.8 V, 150 C): model extrapolation: temperature 150 C is outside -40 to 125 C.
 
-| cell | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 252 | 56 | 8.63% | 0 | 0 | none |  | A +0.002 fF | 0, 1% |
-| sky130_fd_sc_hd__nand2_1 | 504 | 89 | 6.19% | 3840 | 169 | B->Y when A cell_fall at 4.5968 ns, 0.00266 pF | +84.33% and 24.89 ps | B +0.001 fF | 144, 1249% |
-| sky130_fd_sc_hd__buf_1 | 252 | 22 | 8.45% | 1012 | 58 | A->X:positive_unate cell_rise at 4.1937 ns, 0.00175 pF | +97.04% and 29.53 ps | A +0.003 fF | 56, 1735% |
+Slowdown 1.163.
+
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 85 | 8.63% | 1900 | 46 | A->Y:negative_unate cell_fall at 1.6374 ns, 0.00092 pF | +114.76% and 9.02 ps | A +0.002 fF | 59, 451% |
+| sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 142 | 6.46% | 2948 | 53 | B->Y when A cell_fall at 1.6374 ns, 0.00070 pF | +30.70% and 9.21 ps | B +0.001 fF | 56, 461% |
+| sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 39 | 8.45% | 876 | 12 | A->X:positive_unate cell_rise at 1.6374 ns, 0.00088 pF | +10.53% and 8.79 ps | A +0.003 fF | 8, 199% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
-| below -5% | 0 |
-| -5% to -4% | 3 |
-| -4% to -3% | 14 |
-| -3% to -2% | 119 |
-| -2% to -1% | 472 |
-| -1% to 0% | 1387 |
-| 0% to 1% | 2161 |
-| 1% to 2% | 260 |
-| 2% to 3% | 105 |
-| 3% to 4% | 57 |
-| 4% to 5% | 47 |
-| above +5% | 227 |
+| below -5% | 1 |
+| -5% to -4% | 6 |
+| -4% to -3% | 25 |
+| -3% to -2% | 127 |
+| -2% to -1% | 544 |
+| -1% to 0% | 1729 |
+| 0% to 1% | 2692 |
+| 1% to 2% | 297 |
+| 2% to 3% | 99 |
+| 3% to 4% | 46 |
+| 4% to 5% | 38 |
+| above +5% | 120 |
+
+Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
+
+| cell | figures | outside 5% or 2 ps | worst figure | its error |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 84 | 18 | A->Y:negative_unate cell_fall at 5.0000 ns, 0.00357 pF | +52.2% and 22.37 ps |
+| sky130_fd_sc_hd__nand2_1 | 168 | 35 | A->Y when B cell_fall at 5.0000 ns, 0.00132 pF | +257.7% and 21.29 ps |
+| sky130_fd_sc_hd__buf_1 | 84 | 18 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00050 pF | +78.8% and 21.72 ps |
 
 ## Slowest and fastest fitted corner
 
@@ -88,10 +120,12 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt fit nodes | 1890 | 25 |
-| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 3780 | 86 |
-| sky130_fd_sc_hd__buf_1 | tt fit nodes | 1890 | 57 |
-| sky130_fd_sc_hd__inv_1 | tt held out | 2384 | 35 |
-| sky130_fd_sc_hd__nand2_1 | tt held out | 3848 | 101 |
-| sky130_fd_sc_hd__buf_1 | tt held out | 1016 | 29 |
-| all | | 14808 | 333 |
+| sky130_fd_sc_hd__inv_1 | tt fit nodes | 2312 | 32 |
+| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 4624 | 125 |
+| sky130_fd_sc_hd__buf_1 | tt fit nodes | 2312 | 77 |
+| sky130_fd_sc_hd__inv_1 | tt held out | 2232 | 38 |
+| sky130_fd_sc_hd__nand2_1 | tt held out | 3552 | 90 |
+| sky130_fd_sc_hd__buf_1 | tt held out | 1156 | 37 |
+| sky130_fd_sc_hd__inv_1 | tt split | 2 | 1 |
+| sky130_fd_sc_hd__nand2_1 | tt split | 4 | 1 |
+| all | | 16194 | 401 |
