@@ -1553,9 +1553,10 @@ pub fn compare_beyond(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldOut
     Ok(points)
 }
 
-/// A fitted corner's miss split into its two parts, each by a direct run where one axis of the fit
-/// sits on a node: at the nearest supply node and the target temperature only the temperature fit
-/// errs, and at the target supply and the nearest temperature node only the supply fit does.
+/// A fitted corner's miss split into its parts, each by a direct run where an axis of the fit sits
+/// on a node: at the nearest supply node and the target temperature only the temperature fit errs
+/// besides the refined grid's own error, at the target supply and the nearest temperature node only
+/// the supply fit does, and at the nearest node itself only the refined grid's error is left.
 #[derive(Debug, Clone)]
 pub struct Split {
     pub label: String,
@@ -1566,6 +1567,8 @@ pub struct Split {
     pub temperature: (Condition, f64, f64),
     /// (condition, fitted, direct) at the target supply and the nearest temperature node
     pub supply: (Condition, f64, f64),
+    /// (condition, fitted, direct) at the nearest node
+    pub grid: (Condition, f64, f64),
 }
 
 /// The node nearest a value; the lower of two equally near.
@@ -1586,6 +1589,7 @@ pub fn nearest(nodes: &[f64], value: f64) -> Result<f64> {
 pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &OperatingCondition, range: f64, misses: &[HeldOutPoint]) -> Result<(Vec<Split>, CellCorner)> {
     let at_temperature = Condition { voltage: nearest(&nodes.fit.voltage, target.voltage)?, temperature: target.temperature };
     let at_supply = Condition { voltage: target.voltage, temperature: nearest(&nodes.fit.temperature, target.temperature)? };
+    let at_node = Condition { voltage: at_temperature.voltage, temperature: at_supply.temperature };
     let place = OperatingCondition { name: format!("{}_split", target.process), ..header.corner.clone() };
     let mut record = CellCorner::empty(plan, &place, header.kit_grid.clone());
     let unit_of = |miss: &HeldOutPoint| {
@@ -1595,7 +1599,7 @@ pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, 
     let mut jobs = Vec::new();
     for miss in misses {
         let unit = &header.units[unit_of(miss)?];
-        for condition in [at_temperature, at_supply] {
+        for condition in [at_temperature, at_supply, at_node] {
             for instance in &unit.instances {
                 jobs.push(Job { instance: *instance, point: Point { condition, slew: miss.slew, load: miss.load, stretch: 1.0 }, end: None });
             }
@@ -1604,7 +1608,7 @@ pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, 
     let mut seen = BTreeSet::new();
     jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
     let load_scale = *header.kit_grid.1.last().context("empty load index")?;
-    let output_capacitance = disabled_capacitance(context, plan, &place, &format!("{}__{}", plan.config.name, place.name), &[at_temperature, at_supply], &header.kit_grid, &mut record)?;
+    let output_capacitance = disabled_capacitance(context, plan, &place, &format!("{}__{}", plan.config.name, place.name), &[at_temperature, at_supply, at_node], &header.kit_grid, &mut record)?;
     let input = cell_input(context, plan, &place, load_scale, &output_capacitance);
     let mut sessions = Sessions::new(plan, &place);
     let known = run_pass(context, &input, &mut sessions, &format!("{}__{}", plan.config.name, place.name), &jobs, LOAD_COST, &mut record);
@@ -1614,6 +1618,7 @@ pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, 
     let corner_at = |condition: Condition, name: &str| OperatingCondition { name: name.to_string(), voltage: condition.voltage, temperature: condition.temperature, ..target.clone() };
     let (by_temperature, _) = fitted(plan, header, nodes, &corner_at(at_temperature, "split_temperature"), fit::Supply::Spline, range)?;
     let (by_supply, _) = fitted(plan, header, nodes, &corner_at(at_supply, "split_supply"), fit::Supply::Spline, range)?;
+    let (by_node, _) = fitted(plan, header, nodes, &corner_at(at_node, "split_node"), fit::Supply::Spline, range)?;
     let mut splits = Vec::new();
     for miss in misses {
         let index = unit_of(miss)?;
@@ -1623,7 +1628,7 @@ pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, 
             let direct = slowest_at(&unit.instances, &known, key(condition, miss.slew, miss.load))?[figure];
             Ok((condition, fitted.units[index].own[figure].lookup(miss.slew, miss.load), direct))
         };
-        splits.push(Split { label: miss.label.clone(), figure: miss.figure, slew: miss.slew, load: miss.load, temperature: part(at_temperature, &by_temperature)?, supply: part(at_supply, &by_supply)? });
+        splits.push(Split { label: miss.label.clone(), figure: miss.figure, slew: miss.slew, load: miss.load, temperature: part(at_temperature, &by_temperature)?, supply: part(at_supply, &by_supply)?, grid: part(at_node, &by_node)? });
     }
     Ok((splits, record))
 }

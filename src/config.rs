@@ -304,6 +304,9 @@ fn supply_margin(corner: &OperatingCondition, process: &str, nodes: &[f64]) -> R
     let mut nodes = nodes.to_vec();
     nodes.sort_by(f64::total_cmp);
     let step = nodes[1] - nodes[0];
+    if nodes.windows(2).any(|pair| pair[1] - pair[0] <= SUPPLY_TOLERANCE) {
+        bail!("fit.{process}: a supply node is given twice");
+    }
     let nearest = nodes.iter().copied().min_by(|a, b| (a - corner.voltage).abs().total_cmp(&(b - corner.voltage).abs())).expect("four nodes at least");
     let limit = if corner.voltage < nodes[0] - step - SUPPLY_TOLERANCE {
         format!("more than one node step ({step:.2} V) below the lowest supply node")
@@ -460,6 +463,9 @@ delay = "delay"
         // the rating holds even where a node lies above it
         let high = "1.20, 1.35, 1.50, 1.95, 2.00";
         assert!(format!("{:#}", parse(&fitted_at("1.98", high)).unwrap_err()).contains("from 2 V"));
+
+        // a repeated node would make the step zero
+        assert!(format!("{:#}", parse(&fitted_at("1.20", "1.20, 1.20, 1.50, 1.70, 1.95")).unwrap_err()).contains("given twice"));
     }
 
     #[test]

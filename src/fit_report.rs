@@ -136,15 +136,15 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
         }
         let splits: Vec<(&str, &Split)> = corner.cells.iter().flat_map(|cell| cell.splits.iter().map(move |split| (cell.cell, split))).collect();
         if !splits.is_empty() {
-            let _ = writeln!(out, "\nEach arc's worst miss inside the range, split by two direct runs: at the nearest supply node and this temperature the supply fit sits on a node, so only the temperature fit errs, and at this supply and the nearest temperature node only the supply fit does (fitted less direct, over direct):\n");
-            let _ = writeln!(out, "| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at |");
-            let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+            let _ = writeln!(out, "\nEach arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.\n");
+            let _ = writeln!(out, "| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |");
+            let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
             for (cell, split) in splits {
                 let part = |(condition, fitted, direct): (crate::deck::Condition, f64, f64)| {
                     let (_, absolute) = table::error(direct, fitted);
                     format!("{:+.1}% and {absolute:.2} ps | {} V, {} C", 100.0 * (fitted - direct) / direct.abs(), condition.voltage, condition.temperature)
                 };
-                let _ = writeln!(out, "| {cell} | {} | {} | {:.4} | {:.5} | {} | {} |", split.label, split.figure, split.slew, split.load, part(split.temperature), part(split.supply));
+                let _ = writeln!(out, "| {cell} | {} | {} | {:.4} | {:.5} | {} | {} | {} |", split.label, split.figure, split.slew, split.load, part(split.temperature), part(split.supply), part(split.grid));
             }
         }
         for cell in &corner.cells {

@@ -323,10 +323,13 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
     let mut order: Vec<&CellPlan> = plans.clone();
     order.sort_by_key(|plan| std::cmp::Reverse(size_of(plan)));
 
-    // the fit nodes and every direct corner but the header, largest cells first
+    // the fit nodes of every cell, because the slowdown is taken over all of them whatever cell is
+    // named, and every direct corner but the header, largest cells first
+    let mut every: Vec<&CellPlan> = flow.plans.iter().collect();
+    every.sort_by_key(|plan| std::cmp::Reverse(size_of(plan)));
     let mut tasks = Vec::new();
     if needs_nodes {
-        tasks.extend(order.iter().map(|plan| Task::Nodes(plan)));
+        tasks.extend(every.iter().map(|plan| Task::Nodes(plan)));
     }
     for plan in &order {
         tasks.extend(direct.iter().filter(|c| &c.name != header).map(|c| Task::Direct(plan, c)));
@@ -354,22 +357,28 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
     let mut ranges: BTreeMap<(String, String), f64> = BTreeMap::new();
     let mut slowdowns: BTreeMap<String, f64> = BTreeMap::new();
     let mut refine_to: BTreeMap<String, f64> = BTreeMap::new();
-    for plan in &plans {
+    let mut grids: BTreeMap<String, (f64, Vec<f64>)> = BTreeMap::new();
+    let with_fit = characterise::fit_header(&flow.config).is_some();
+    for plan in &every {
         let end = header_range(flow, plan)?;
-        refine_to.insert(plan.config.name.clone(), end);
+        let extended = if with_fit { characterise::node_grid(&flow.config, &flow.kit, &plan.config)?.0 } else { Vec::new() };
+        // with a fit but no fitted corner to set it, the header is refined on its whole extended grid
+        let limit = if fitted.is_empty() { extended.last().copied().unwrap_or(end) } else { end };
+        refine_to.insert(plan.config.name.clone(), limit);
+        grids.insert(plan.config.name.clone(), (end, extended));
     }
     if needs_nodes {
         for target in &fitted {
             let mut ratios = Vec::new();
-            for plan in &plans {
+            for plan in &every {
                 ratios.extend(characterise::middle_ratios(node_set(&plan.config.name)?, target)?);
             }
             let slowdown = range::slowdown(&ratios).with_context(|| format!("the slowdown of {}", target.name))?;
             let largest = ratios.iter().max_by(|a, b| (a.1 / a.2).total_cmp(&(b.1 / b.2))).map(|r| r.0.as_str()).unwrap_or_default();
             let mut line = format!("{}: slowdown {slowdown:.3} ({largest}), range", target.name);
-            for plan in &plans {
-                let extended = characterise::node_grid(&flow.config, &flow.kit, &plan.config)?.0;
-                let end = range::fitted_range(header_range(flow, plan)?, slowdown, &extended).with_context(|| format!("the range of {} at {}", plan.config.name, target.name))?;
+            for plan in &every {
+                let (header_end, extended) = &grids[&plan.config.name];
+                let end = range::fitted_range(*header_end, slowdown, extended).with_context(|| format!("the range of {} at {}", plan.config.name, target.name))?;
                 let _ = write!(line, " {} {end} ns,", short_name(&plan.config.name));
                 ranges.insert((plan.config.name.clone(), target.name.clone()), end);
                 let longest = refine_to.entry(plan.config.name.clone()).or_insert(end);
@@ -443,7 +452,7 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
             }
         }
         println!("fitted {} corners of {} cells in {:.2} s, with no simulation", fitted.len(), plans.len(), started.elapsed().as_secs_f64());
-        for plan in &plans {
+        for plan in &every {
             costs.push(node_set(&plan.config.name)?.cost.clone());
         }
 
@@ -511,6 +520,10 @@ fn characterise_all(flow: &Flow, cell: Option<&str>, corner: Option<&str>, cache
             }
         }
         corners.extend(records);
+    } else if needs_nodes {
+        for plan in &every {
+            costs.push(node_set(&plan.config.name)?.cost.clone());
+        }
     }
     for listed in &flow.config.miss {
         if let Some(record) = corners.iter_mut().find(|r| r.cell == listed.cell && r.corner.name == listed.corner) {

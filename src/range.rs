@@ -59,7 +59,7 @@ pub fn fitted_range(header_end: f64, slowdown: f64, extended: &[f64]) -> Result<
         bail!("the extended grid holds the slew {bad}, which is not a positive number");
     }
 
-    // The hdll ss grid ends at 4.9999998 ns, so the cap is the last slew at or below 5 ns and not 5 itself.
+    // A grid can end a hair under 5 ns (some hdll tables end at 4.9999998), so the cap is the last slew at or below 5 ns and not 5 itself.
     let Some(cap) = extended.iter().copied().filter(|&slew| slew <= RANGE_CAP + CAP_TOLERANCE).reduce(f64::max) else {
         bail!("the extended grid has no slew at or below {RANGE_CAP} ns");
     };
