@@ -15,7 +15,9 @@ temperature = 25
 method = "direct"
 
 # the fit of configs/hdll.toml, so that tt_025C_1v80 is refined on the same grid and at the same
-# slowest node, and every cell but a21oi_2 comes from the cache
+# slowest node, and every cell but a21oi_2 comes from the cache; with no fitted corner to set a
+# range, the header is refined on its whole extended grid, which is as far as configs/hdll.toml
+# refines it while one of its fitted corners reaches 5 ns
 [fit.tt]
 voltage = [1.20, 1.35, 1.50, 1.70, 1.95]
 temperature = [-40, 25, 125]
