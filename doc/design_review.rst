@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. Y rows come from a review of the sessions (an ngspice process that loads a circuit once for every pass of a cell and corner), the packing of several points in a slot and the grouping of instances into circuits, made by one reviewer with no part in that work, who built Kiln, ran hd inv_1 and hdll ebufn_2 at single corners, ran their batch decks alone with ``ngspice -b`` and compared every measure, interrupted a run, and ran the measured decks of the grouping again. Z rows come from a review of the section files of the models (each run folder gets the kit's model library one section a file, and the grouping rule's model load falls with it), made by one reviewer with no part in that work, who read the parser and the cache key, ran hd and hdll a21oi_2 at tt, ss and ff through the whole library and through section files and compared the measures, and ran a small configuration again from a copy of the project in another folder. X2 comes from the review of the third revision of the plan, and its row here says what was built. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. Y rows come from a review of the sessions (an ngspice process that loads a circuit once for every pass of a cell and corner), the packing of several points in a slot and the grouping of instances into circuits, made by one reviewer with no part in that work, who built Kiln, ran hd inv_1 and hdll ebufn_2 at single corners, ran their batch decks alone with ``ngspice -b`` and compared every measure, interrupted a run, and ran the measured decks of the grouping again. Z rows come from a review of the section files of the models (each run folder gets the kit's model library one section a file, and the grouping rule's model load falls with it), made by one reviewer with no part in that work, who read the parser and the cache key, ran hd and hdll a21oi_2 at tt, ss and ff through the whole library and through section files and compared the measures, and ran a small configuration again from a copy of the project in another folder. X1, X2 and X4 come from the review of the third revision of the plan, and their rows here say what was built. Q rows come from a review of the slew ranges as built (the range of each cell at each corner, the slowdown, the fit nodes run ahead of the header corner, the held-out runs inside the range and the runs past it, misses at an anchor by their slew, rows of the list of unmet figures applied to every configuration, the split of a miss, the refusal past the supply margin), made by one reviewer with no part in that work, who read the change, ran the unit tests and one- and two-cell configurations of hdll inv_1, buf_8 and ebufn_2, and ran ``kiln char`` by cell and by corner followed by ``kiln write``. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -227,11 +227,21 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - ``spline_lookup`` fell back to bilinear lookup for the disable tables, whose load index has two points.
      - A spline along an index of three points or more, straight along the other.
      - ``spline_lookup_off_the_grid`` in ``src/table.rs``.
+   * - X1
+     - high
+     - CI took 38 to 47 min on two cores, and the extracted cells, the inversion study and two more node slews add at least about 7 min.
+     - Built here: the held-out runs are taken only inside each written range, and the node grid gains 2.5 and 3.5 ns. The extracted cells and the inversion study are not built yet (``hdll_rc:*`` and ``kiln:inversion`` in ``signoff/pending``).
+     - The two-core CI time in the README.
    * - X2
      - high
      - One deck for a condition across cells would make a changed netlist change every cell's decks, let one failed instance stop every cell, and split by core count would leave a two-core and a six-core run no shared cache entry.
      - Cells never share a deck. Measured on the five hdll cells of the CI sample at five fit nodes, one deck of all took 479 s of transient analysis and one deck a cell 241 s, because every instance of a transient steps at the time points of all the others. Each cell's fit nodes and held-out runs run in the sessions of its header corner instead, which saves their model loads. Instances are split into circuits by their own work, a rule of the jobs alone. A job that fails runs again with its window doubled in a batch of its own in its session, and a cell whose jobs still fail stops with an error while every other task runs to its end.
      - ``a_failing_instance_runs_again_alone_and_stops_its_cell_only`` in ``src/ngspice_tests.rs``, ``instances_with_much_work_get_circuits_of_their_own`` in ``src/deck.rs``, and the fault copy of ``hd_netlist_for_hdll``, which takes every cell but a21oi_2 from the cache.
+   * - X4
+     - medium
+     - hd buf_8's kit grid runs to 5 ns at tt (its input pin has ``max_transition`` 5.0), so one range a corner would cut it at 1.5 ns, and ``default_max_transition`` was written 1.5 at every corner, ss_n40C_1v44 included, where the kit has 5.
+     - Each cell's range ends where the kit's grid of that cell at that corner ends; at a fitted corner it is the header range times the slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. ``default_max_transition`` is the kit's at a direct corner and the largest cell range at a fitted one.
+     - ``hd_buf_8_at_tt_and_a_fitted_corner`` and ``hd_inv_1_at_tt_and_a_fitted_corner`` in ``src/range.rs``, ``opensta_looks_up_a_cut_table_as_written`` in ``src/liberty.rs``, and signoff's reference check of hd at tt_025C_1v80.
    * - Y1
      - high
      - hdll ebufn_2 at tt_025C_1v80: the first pass split its six instances into five circuits, but the second judged the split again and started a circuit of all six, closing the five, and the third started a sixth for an instance whose circuit had been closed. The six-instance batch took 27.9 M device evaluations where circuits of one instance took 7.5 M, about 80 s of CPU and two model loads more.
@@ -287,3 +297,83 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - The three-state gate keeps the whole library, but its runner writes the section files too, so a library that ngspice reads and the parser rejects would stop the gate.
      - None. It stops with an error naming the library, never with a pass.
      - ``ngspice_run_fails`` in ``tests/cli.rs`` (the parser's error on a file with no section).
+   * - Q1
+     - high
+     - Rows of ``signoff/pending`` found on the old 5 ns ranges left arcs out where their point lies past the new range: hdll inv_1 lost tt_100C_1v80 and tt_085C_1v60 to rows at 4.6 ns, and hd inv_1, nand2_1 and buf_1 kept no timing group at tt_100C_1v80.
+     - A row applies by cell, arc and corner, as the rows are keyed. Every ``kiln:miss`` row was measured again by the release run under the new ranges, with every fitted corner held out, and the rows under which nothing failed were taken out.
+     - The release run (``make full``) and the table of arcs written in the README.
+   * - Q2
+     - high
+     - ``pending::tests::project_list_reads`` wanted one row of the live list, which the next measurement removed, so ``cargo test`` failed.
+     - The test reads every ``kiln:miss`` row of the live list and checks only its shape.
+     - ``project_list_reads`` in ``src/pending.rs``.
+   * - Q3
+     - medium
+     - A cell's range depends on the other cells of the configuration, because the slowdown is the largest ratio over all of them: hdll inv_1 at tt_n20C_1v30 ends at 2.5 ns alone, 3.5 ns beside buf_8 and 5 ns in the CI sample.
+     - None: the slowdown is taken over the library's arcs, so that one corner has one slowdown. The README says that the release set can give a cell another range than the CI sample.
+     - The slowdown and ranges that ``kiln run`` prints.
+   * - Q4
+     - medium
+     - ``kiln char --cell`` took the slowdown over the named cell alone, so ``kiln write`` after it found no header decks in the cache.
+     - The fit nodes of every cell run whatever cell is named, and the slowdown is taken over all of them.
+     - ``characterise_all`` in ``src/main.rs``; no test runs ``char --cell`` followed by ``write``.
+   * - Q5
+     - medium
+     - The fault configuration of ``hd_netlist_for_hdll`` has no fitted corner, so its header was refined only to 1.5 ns where ``configs/hdll.toml`` refines to 5 ns, and no deck came from the cache.
+     - With a fit but no fitted corner to set a range, the header is refined on its whole extended grid, which is as far as ``configs/hdll.toml`` refines it while a fitted corner reaches 5 ns (tt_n20C_1v30 does, in both libraries).
+     - The fault stage's time in signoff's report of ``make test``.
+   * - Q6
+     - medium
+     - The note that nothing failed under a row is written even where the row's point lies past the run's range, and two hdll a21oi_2 rows at tt_150C_1v80 (4.19 and 4.60 ns) went on that evidence.
+     - None: a row stands for a miss of the arc inside the written range, and a point past it is no longer judged, so the row can go.
+     - The release run, which held out tt_150C_1v80 for every cell.
+   * - Q7
+     - medium
+     - A listed row takes the arc out before any check runs, and ``kiln misses --pending`` matches the key alone, so a fresh miss with another figure passes under an old row.
+     - Rows are measured again by the release run and their figures replaced. The miss list gives a listed arc as listed, so that it can be told from a fresh miss.
+     - ``apply_pending`` and its test in ``fitted_corner_weight_from_the_middle_of_the_node_grid``.
+   * - Q8
+     - low
+     - The runs past the range sit on node-grid points, where the written value is the fit itself, so they see the fit's error and no interpolation error.
+     - None: they are there to keep the long-ramp behaviour of the fit in view at 4 percent of the held-out jobs. The report says what they are.
+     - The fit report's section past the range.
+   * - Q9
+     - low
+     - Each part of a split also holds the refined grid's error off the node grid, so the parts did not add up to the miss (+0.4% and +5.7% against +5.16%).
+     - A third run at the nearest node gives the refined grid's error alone, and the report says that the parts do not add up.
+     - The split table of the fit report.
+   * - Q10
+     - low
+     - At the barrier between the fit nodes and the header corners the kit's Liberty was read three times a cell and fitted corner on one thread.
+     - Each cell's header range and extended grid are read once.
+     - ``characterise_all`` in ``src/main.rs``.
+   * - Q11
+     - low
+     - ``kiln char --corner tt_025C_1v80`` ran the fit nodes but left their cost out of its totals.
+     - Node costs are counted whenever the nodes run.
+     - The times that ``kiln char`` prints.
+   * - Q12
+     - low
+     - The comment in ``fitted_range`` said that the hdll ss grid ends at 4.9999998 ns; its timing tables end at 5.0.
+     - The comment says that a grid can end a hair under 5 ns.
+     - ``cap_is_the_last_slew_at_or_below_5_ns`` in ``src/range.rs`` (made-up grid).
+   * - Q13
+     - low
+     - Refining the header only to the longest range saves nothing in the shipped configurations, because tt_n20C_1v30 reaches the 5 ns cap for every cell, while the two new slews cost every node (hdll a21oi_2 from 9,450 to 11,560 jobs).
+     - None: the rule follows the ranges, and the node slews let a fitted range end between 1.77 and 5 ns.
+     - The ngspice seconds of the nodes in the fit report.
+   * - Q14
+     - low
+     - Nothing limits a fitted supply above the highest node where the nodes stop short of 1.95 V, and a repeated supply node gives a node step of zero.
+     - A repeated supply node is refused. Above the highest node and up to 1.95 V the corner is model extrapolation, as the request has it.
+     - ``fitted_supply_within_the_margin`` in ``src/config.rs``.
+   * - Q15
+     - low
+     - The three-state gate times the disable edges at the last slew of the written table, now 1.5 ns at tt_025C_1v80 in place of 5 ns, where its bound was set.
+     - Not measured again at 1.5 ns: the 0 to off edge passed there at -1.7% of the pulled run.
+     - ``kiln three-state`` in ``make test``.
+   * - Q16
+     - low
+     - Rows at the slowest node (tt_n40C_1v20) match no written library, so a run never notes that nothing failed under them.
+     - None: they go by hand when the header's miss list at that node no longer holds them.
+     - ``kiln misses``.

@@ -70,7 +70,7 @@ Median error of every delay and slew entry against the kit's own tables, as sign
 
 Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, and so at every fitted corner. Their rise transition misses between grid points after two passes, now at six centres from 1.29 to 4.60 ns of slew (5.4% to 8.4%) since the header grid reaches 5 ns. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
-The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, commit 088b486 on 2026-12-21), compare with direct runs as follows. At tt_n20C_1v30, 10 of 14,988 hdll figures and 74 of 4,852 hd figures lie outside 5% or 2 ps, the worst hdll one 6.5% and 2.6 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8, and their arcs are left out of that corner and listed: in hdll inv_1, nand2_1 A to Y when B, buf_8 and ebufn_2 A to Z, in hd both arcs of nand2_1. hdll a21oi_2 B1 to Y when A1&!A2, left out there in earlier runs, came to 4.97% and 6.86 ps and is written. At tt_150C_1v80, which is model extrapolation, 349 hdll and 227 hd figures lie outside, nearly all delays at input ramps of 3 to 4.6 ns, where the delay is a few ps against a ramp of several ns and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Every arc of hdll a21oi_2, inv_1 and nand2_1 is left out there, so those cells stand in that file with their function and no timing groups, and the library still maps. hd inv_1 misses between grid points at tt_025C_1v80 (`cell_fall` at 2.18 ns, 6.0% and 2.22 ps after two passes), so its arc is left out there and at every fitted corner. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover and one, hdll nand2_1 B to Y when A `cell_fall` at tt_100C_1v80 (-9.6%), which is left out through a `[[miss]]` entry. The kit ships hd tt_100C_1v80, against which the fitted corner of the hd CI sample has a median error of 6.6% (signoff's reference check). In that run the fit nodes cost 512 s (hdll) and 168 s (hd) of ngspice and the held-out runs 323 s and 165 s, as the runs recorded them while sharing two cores.
+The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, `make test` at commit bd41f27 on 2026-12-21), compare with direct runs inside their ranges as follows. At tt_n20C_1v30 every cell's range is 5 ns, and 8 of 13,714 hdll figures and 143 of 7,788 hd figures lie outside 5% or 2 ps, the worst hdll one 6.45% and 2.55 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8 and ebufn_2 A to Z, and their arcs are left out of that corner and listed: hdll inv_1, buf_8 and ebufn_2 A to Z, hd inv_1 and both arcs of nand2_1. The split of each of these misses puts nearly all of it in the supply fit: hdll inv_1 rise_transition at 0.24 ns is +5.7% at 1.30 V and -40 C, +0.4% at 1.35 V and -20 C, and +1.4% at the node itself (1.35 V, -40 C), so the next node belongs between 1.20 and 1.35 V rather than at another temperature. At tt_150C_1v80, which is model extrapolation, the range is 2.5 ns in hdll (1.5 ns times 1.187 lands just past the 1.775 ns slew) and 1.77 ns in hd, and 144 of 11,230 hdll figures and 111 of 5,724 hd figures lie outside, nearly all delays at ramps of 1.6 to 2.3 ns, the centres of the last slew interval, where the delay is a few ps and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Past the range the same corner's runs at the node grid's slews give the fit's error at 5 ns: 78 of 624 hdll figures and 71 of 336 hd figures outside, up to 22 ps. hd inv_1 no longer misses between grid points inside its range at tt_025C_1v80, so its arc is written there again. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover. The `[[miss]]` entry of hdll nand2_1 B to Y when A at tt_100C_1v80, whose point (2.58 ns) now lies past that corner's range of 1.77 ns, was taken out, and signoff passes the arc. In that run the fit nodes cost 877 s (hdll) and 234 s (hd) of ngspice and the held-out runs 339 s and 165 s, as the runs recorded them while sharing two cores, and the split runs about 1 s a cell, most of it loading the models.
 
 The release run held out all four fitted corners for the whole release set (`reports/full/fit_hdll.md` and `reports/full/fit_hd.md`; Kiln runs with the binary of commit 3cf167d on six cores, fits and reports at commit 9fb31de with the change that followed it). Figures outside 5% or 2 ps, of 26,184 in hdll and 36,676 in hd at each corner:
 

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hd at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hd.toml, commit fca2363, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/hd.toml, commit bd41f27, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
 Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -59,13 +59,13 @@ Past the range, as information (direct runs at the node grid's slews above each 
 | sky130_fd_sc_hd__nand2_1 | 0 | 0 | none (the range ends at the last slew) |  |
 | sky130_fd_sc_hd__buf_1 | 0 | 0 | none (the range ends at the last slew) |  |
 
-Each arc's worst miss inside the range, split by two direct runs: at the nearest supply node and this temperature the supply fit sits on a node, so only the temperature fit errs, and at this supply and the nearest temperature node only the supply fit does (fitted less direct, over direct):
+Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
 
-| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | rise_transition | 0.2424 | 0.00092 | +2.4% and 1.25 ps | 1.35 V, -20 C | +6.4% and 3.71 ps | 1.3 V, -40 C |
-| sky130_fd_sc_hd__nand2_1 | A->Y when B | rise_transition | 0.2424 | 0.00091 | +2.6% and 1.49 ps | 1.35 V, -20 C | +5.4% and 3.54 ps | 1.3 V, -40 C |
-| sky130_fd_sc_hd__nand2_1 | B->Y when A | rise_transition | 0.3744 | 0.00091 | +2.4% and 1.79 ps | 1.35 V, -20 C | +5.7% and 4.64 ps | 1.3 V, -40 C |
+| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | rise_transition | 0.2424 | 0.00092 | +2.4% and 1.25 ps | 1.35 V, -20 C | +6.4% and 3.71 ps | 1.3 V, -40 C | +1.9% and 1.00 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand2_1 | A->Y when B | rise_transition | 0.2424 | 0.00091 | +2.6% and 1.49 ps | 1.35 V, -20 C | +5.4% and 3.54 ps | 1.3 V, -40 C | +1.5% and 0.85 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand2_1 | B->Y when A | rise_transition | 0.3744 | 0.00091 | +2.4% and 1.79 ps | 1.35 V, -20 C | +5.7% and 4.64 ps | 1.3 V, -40 C | +1.5% and 1.12 ps | 1.35 V, -40 C |
 
 ## tt_150C_1v80
 
@@ -120,12 +120,12 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | tt fit nodes | 2312 | 32 |
 | sky130_fd_sc_hd__nand2_1 | tt fit nodes | 4624 | 125 |
 | sky130_fd_sc_hd__buf_1 | tt fit nodes | 2312 | 77 |
+| sky130_fd_sc_hd__inv_1 | tt fit nodes | 2312 | 32 |
 | sky130_fd_sc_hd__inv_1 | tt held out | 2232 | 38 |
 | sky130_fd_sc_hd__nand2_1 | tt held out | 3552 | 90 |
 | sky130_fd_sc_hd__buf_1 | tt held out | 1156 | 37 |
-| sky130_fd_sc_hd__inv_1 | tt split | 2 | 1 |
-| sky130_fd_sc_hd__nand2_1 | tt split | 4 | 1 |
-| all | | 16194 | 401 |
+| sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
+| sky130_fd_sc_hd__nand2_1 | tt split | 6 | 1 |
+| all | | 16197 | 400 |

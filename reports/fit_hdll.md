@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hdll.toml, commit fca2363, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/hdll.toml, commit bd41f27, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
 Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -67,13 +67,13 @@ Past the range, as information (direct runs at the node grid's slews above each 
 | sky130_fd_sc_hdll__buf_8 | 0 | 0 | none (the range ends at the last slew) |  |
 | sky130_fd_sc_hdll__ebufn_2 | 0 | 0 | none (the range ends at the last slew) |  |
 
-Each arc's worst miss inside the range, split by two direct runs: at the nearest supply node and this temperature the supply fit sits on a node, so only the temperature fit errs, and at this supply and the nearest temperature node only the supply fit does (fitted less direct, over direct):
+Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
 
-| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__inv_1 | A->Y:negative_unate | rise_transition | 0.2424 | 0.00069 | +0.4% and 0.19 ps | 1.35 V, -20 C | +5.7% and 2.93 ps | 1.3 V, -40 C |
-| sky130_fd_sc_hdll__buf_8 | A->X:positive_unate | fall_transition | 1.0754 | 0.00108 | -0.5% and 0.20 ps | 1.35 V, -20 C | +6.0% and 2.45 ps | 1.3 V, -40 C |
-| sky130_fd_sc_hdll__ebufn_2 | A->Z when !TE_B | fall_transition | 1.6374 | 0.00380 | -0.1% and 0.04 ps | 1.35 V, -20 C | +4.7% and 3.09 ps | 1.3 V, -40 C |
+| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
+|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__inv_1 | A->Y:negative_unate | rise_transition | 0.2424 | 0.00069 | +0.4% and 0.19 ps | 1.35 V, -20 C | +5.7% and 2.93 ps | 1.3 V, -40 C | +1.4% and 0.66 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hdll__buf_8 | A->X:positive_unate | fall_transition | 1.0754 | 0.00108 | -0.5% and 0.20 ps | 1.35 V, -20 C | +6.0% and 2.45 ps | 1.3 V, -40 C | +2.8% and 1.04 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hdll__ebufn_2 | A->Z when !TE_B | fall_transition | 1.6374 | 0.00380 | -0.1% and 0.04 ps | 1.35 V, -20 C | +4.7% and 3.09 ps | 1.3 V, -40 C | -0.0% and 0.01 ps | 1.35 V, -40 C |
 
 ## tt_150C_1v80
 
@@ -135,16 +135,16 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
 | sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 11560 | 458 |
-| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 2312 | 37 |
+| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 5284 | 190 |
 | sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 4624 | 112 |
 | sky130_fd_sc_hdll__buf_8 | tt fit nodes | 2312 | 80 |
-| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 5284 | 190 |
+| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 2312 | 37 |
 | sky130_fd_sc_hdll__a21oi_2 | tt held out | 6120 | 184 |
 | sky130_fd_sc_hdll__inv_1 | tt held out | 2050 | 16 |
 | sky130_fd_sc_hdll__nand2_1 | tt held out | 2934 | 82 |
 | sky130_fd_sc_hdll__buf_8 | tt held out | 680 | 24 |
 | sky130_fd_sc_hdll__ebufn_2 | tt held out | 1114 | 33 |
-| sky130_fd_sc_hdll__inv_1 | tt split | 2 | 0 |
-| sky130_fd_sc_hdll__buf_8 | tt split | 2 | 0 |
-| sky130_fd_sc_hdll__ebufn_2 | tt split | 2 | 1 |
-| all | | 38996 | 1217 |
+| sky130_fd_sc_hdll__inv_1 | tt split | 3 | 0 |
+| sky130_fd_sc_hdll__buf_8 | tt split | 3 | 1 |
+| sky130_fd_sc_hdll__ebufn_2 | tt split | 3 | 1 |
+| all | | 38999 | 1218 |

@@ -1,77 +1,77 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/hdll.toml` from signoff's reference tables in `build/signoff/hdll-ci` (configuration configs/hdll.toml, commit 088b486, 2026-12-21).
+Made by `kiln compare configs/hdll.toml` from signoff's reference tables in `build/signoff/hdll-ci` (configuration configs/hdll.toml, commit bd41f27, 2026-12-21).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## tt_025C_1v80
 
 | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|
-| cell_fall | 2394 | 10.1% | +5.7% | +8609.6% | -128.8 ps |
-| cell_rise | 1900 | 16.8% | -16.8% | -44.2% | -234.9 ps |
-| fall_transition | 2394 | 6.3% | -2.7% | -43.9% | +146.4 ps |
-| rise_transition | 1900 | 17.2% | -17.2% | -48.5% | -422.4 ps |
-| all | 8588 | 11.1% | -5.6% | +8609.6% | -422.4 ps |
+| cell_fall | 2189 | 10.1% | +5.4% | +8609.6% | -128.8 ps |
+| cell_rise | 1610 | 16.7% | -16.7% | -44.2% | -234.9 ps |
+| fall_transition | 2189 | 6.3% | -3.5% | -43.9% | +146.4 ps |
+| rise_transition | 1610 | 16.8% | -16.8% | -48.5% | -422.4 ps |
+| all | 7598 | 10.8% | -5.5% | +8609.6% | -422.4 ps |
 
 Median of the error's size with and without the three-state cells:
 
 | cells | entries | median of the error's size |
 |---|---|---|
-| every cell | 8588 | 11.1% |
-| without sky130_fd_sc_hdll__ebufn_2 | 7684 | 10.0% |
+| every cell | 7598 | 10.8% |
+| without sky130_fd_sc_hdll__ebufn_2 | 6910 | 9.9% |
 
 Histogram of the error, all tables:
 
 | error | entries |
 |---|---|
 | below -50% | 3 |
-| -50% to -40% | 64 |
-| -40% to -30% | 340 |
-| -30% to -20% | 1387 |
-| -20% to -10% | 1778 |
-| -10% to 0% | 2040 |
-| 0% to 10% | 1945 |
-| 10% to 20% | 750 |
-| 20% to 30% | 127 |
-| 30% to 40% | 46 |
-| 40% to 50% | 23 |
-| above +50% | 85 |
+| -50% to -40% | 62 |
+| -40% to -30% | 309 |
+| -30% to -20% | 1165 |
+| -20% to -10% | 1551 |
+| -10% to 0% | 1878 |
+| 0% to 10% | 1714 |
+| 10% to 20% | 638 |
+| 20% to 30% | 126 |
+| 30% to 40% | 38 |
+| 40% to 50% | 21 |
+| above +50% | 93 |
 
 By cell, each timing type apart:
 
 | cell | timing type | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 1231 | 11.4% | +10.4% | +8609.6% | +95.9 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 750 | 20.6% | -20.6% | -42.2% | -226.3 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 1231 | 4.8% | -1.5% | -33.5% | +62.9 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 750 | 21.0% | -21.0% | -45.0% | -320.7 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3962 | 13.5% | -5.0% | +8609.6% | -320.7 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 120 | 17.2% | -17.2% | -29.7% | -128.8 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 130 | 18.2% | -18.2% | -29.6% | -234.9 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 120 | 22.0% | -22.0% | -41.4% | -75.9 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 130 | 29.7% | -29.7% | -48.5% | -422.4 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | all | 500 | 22.4% | -22.4% | -48.5% | -422.4 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 90 | 8.4% | -8.4% | -20.3% | -41.6 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 90 | 21.3% | -21.3% | -34.6% | -207.3 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 90 | 18.2% | -18.2% | -33.9% | -18.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 90 | 27.1% | -27.1% | -43.6% | -289.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 360 | 20.2% | -20.2% | -43.6% | -289.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 80 | 19.0% | -19.0% | -38.2% | -83.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 192 | 22.9% | -22.9% | -44.2% | -195.8 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 80 | 15.1% | -15.1% | -39.8% | -17.2 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 192 | 20.0% | -20.0% | -44.8% | -293.7 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 544 | 20.7% | -20.7% | -44.8% | -293.7 ps |
-| sky130_fd_sc_hdll__ebufn_2 | every | all | 904 | 20.4% | -20.4% | -44.8% | -293.7 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 336 | 4.8% | -1.4% | -76.8% | +37.7 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 288 | 6.4% | +3.3% | -26.8% | +93.3 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 336 | 4.9% | -4.9% | -43.9% | -29.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 288 | 7.3% | +0.6% | -36.8% | +154.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | all | 1248 | 5.9% | -1.6% | -76.8% | +154.1 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 537 | 9.2% | +7.8% | -19.7% | +98.7 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 450 | 3.4% | -3.4% | -30.6% | -64.3 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 537 | 7.9% | +1.4% | -29.8% | +146.4 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 450 | 3.3% | -3.3% | -37.7% | -33.7 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1974 | 6.4% | -0.8% | -37.7% | +146.4 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 1170 | 11.4% | +10.2% | +8609.6% | +95.9 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 642 | 21.0% | -21.0% | -42.2% | -226.3 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 1170 | 5.1% | -2.0% | -33.5% | +62.9 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 642 | 21.0% | -21.0% | -45.0% | -320.7 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3624 | 13.1% | -4.5% | +8609.6% | -320.7 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 110 | 17.2% | -17.2% | -29.7% | -128.8 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 100 | 18.2% | -18.2% | -29.6% | -234.9 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 110 | 21.4% | -21.4% | -41.4% | -75.9 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 100 | 29.4% | -29.4% | -48.5% | -422.4 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | all | 420 | 21.6% | -21.6% | -48.5% | -422.4 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 72 | 8.4% | -8.4% | -20.3% | -41.6 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 70 | 21.3% | -21.3% | -34.6% | -207.3 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 72 | 18.9% | -18.9% | -33.9% | -18.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 70 | 27.3% | -27.3% | -43.6% | -289.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 284 | 20.1% | -20.1% | -43.6% | -289.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 70 | 19.2% | -19.2% | -38.2% | -83.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 132 | 23.9% | -23.9% | -44.2% | -195.8 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 70 | 16.4% | -16.4% | -39.8% | -17.2 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 132 | 20.5% | -20.5% | -44.8% | -293.7 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 404 | 21.2% | -21.2% | -44.8% | -293.7 ps |
+| sky130_fd_sc_hdll__ebufn_2 | every | all | 688 | 20.6% | -20.6% | -44.8% | -293.7 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 320 | 4.9% | -1.7% | -76.8% | +37.7 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 272 | 6.3% | +2.7% | -26.8% | +93.3 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 320 | 5.1% | -5.1% | -43.9% | -29.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 272 | 6.9% | -0.2% | -36.8% | +154.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | all | 1184 | 5.9% | -1.8% | -76.8% | +154.1 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 447 | 8.9% | +6.8% | -19.7% | +98.7 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 394 | 4.6% | -4.6% | -30.6% | -64.3 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 447 | 8.0% | +0.4% | -29.8% | +146.4 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 394 | 4.5% | -4.5% | -37.7% | -33.7 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1682 | 6.8% | -1.5% | -37.7% | +146.4 ps |
 
 Arcs compared with the kit's tables:
 
@@ -178,24 +178,27 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 30 | 11326 | 325 s | 92% | 2% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 20 | 2892 | 172 s | 93% | 4% |
-| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5740 | 85 s | 88% | 2% |
-| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 6 | 1568 | 31 s | 88% | 4% |
-| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3494 | 32 s | 83% | 3% |
-| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 82 s | 87% | 6% |
-| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 26 s | 83% | 12% |
-| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 32 s | 84% | 6% |
-| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 8 s | 78% | 16% |
-| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 12 s | 76% | 9% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 9450 | 221 s | 93% | 0% |
-| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 1890 | 20 s | 87% | 0% |
-| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 3780 | 63 s | 90% | 0% |
-| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 1890 | 40 s | 93% | 0% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 4320 | 169 s | 96% | 0% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 6840 | 134 s | 93% | 0% |
-| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 2172 | 22 s | 86% | 0% |
-| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 3532 | 58 s | 90% | 0% |
-| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 916 | 18 s | 93% | 0% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 1640 | 91 s | 95% | 1% |
-| all | | 191 | 68805 | 1639 s | 91% | 2% |
+| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 139 s | 88% | 7% |
+| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 32 s | 80% | 16% |
+| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 25 s | 83% | 8% |
+| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 7 s | 79% | 13% |
+| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 11 s | 75% | 9% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 244 s | 92% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 68 s | 91% | 4% |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 75 s | 88% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 43 s | 89% | 4% |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 45 s | 84% | 4% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 11560 | 458 s | 93% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 5284 | 190 s | 94% | 2% |
+| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 4624 | 112 s | 89% | 3% |
+| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 2312 | 80 s | 91% | 2% |
+| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 2312 | 37 s | 83% | 5% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 6120 | 184 s | 96% | 0% |
+| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 2050 | 16 s | 86% | 0% |
+| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 2934 | 82 s | 94% | 0% |
+| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 680 | 24 s | 95% | 0% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 1114 | 33 s | 95% | 1% |
+| sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 0 s | 20% | 80% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 23% | 69% |
+| all | | 185 | 69724 | 1906 s | 91% | 3% |
