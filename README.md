@@ -72,14 +72,27 @@ Against signoff's own ngspice runs every delay and slew item that it simulates p
 
 The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, `make test` at commit bd41f27 on 2026-12-21), compare with direct runs inside their ranges as follows. At tt_n20C_1v30 every cell's range is 5 ns, and 8 of 13,714 hdll figures and 143 of 7,788 hd figures lie outside 5% or 2 ps, the worst hdll one 6.45% and 2.55 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8 and ebufn_2 A to Z, and their arcs are left out of that corner and listed: hdll inv_1, buf_8 and ebufn_2 A to Z, hd inv_1 and both arcs of nand2_1. The split of each of these misses puts nearly all of it in the supply fit: hdll inv_1 rise_transition at 0.24 ns is +5.7% at 1.30 V and -40 C, +0.4% at 1.35 V and -20 C, and +1.4% at the node itself (1.35 V, -40 C), so the next node belongs between 1.20 and 1.35 V rather than at another temperature. At tt_150C_1v80, which is model extrapolation, the range is 2.5 ns in hdll (1.5 ns times 1.187 lands just past the 1.775 ns slew) and 1.77 ns in hd, and 144 of 11,230 hdll figures and 111 of 5,724 hd figures lie outside, nearly all delays at ramps of 1.6 to 2.3 ns, the centres of the last slew interval, where the delay is a few ps and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Past the range the same corner's runs at the node grid's slews give the fit's error at 5 ns: 78 of 624 hdll figures and 71 of 336 hd figures outside, up to 22 ps. hd inv_1 no longer misses between grid points inside its range at tt_025C_1v80, so its arc is written there again. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover. The `[[miss]]` entry of hdll nand2_1 B to Y when A at tt_100C_1v80, whose point (2.58 ns) now lies past that corner's range of 1.77 ns, was taken out, and signoff passes the arc. In that run the fit nodes cost 877 s (hdll) and 234 s (hd) of ngspice and the held-out runs 339 s and 165 s, as the runs recorded them while sharing two cores, and the split runs about 1 s a cell, most of it loading the models.
 
-The release run held out all four fitted corners for the whole release set (`reports/full/fit_hdll.md` and `reports/full/fit_hd.md`; Kiln runs with the binary of commit 3cf167d on six cores, fits and reports at commit 9fb31de with the change that followed it). Figures outside 5% or 2 ps, of 26,184 in hdll and 36,676 in hd at each corner:
+The release run held out all four fitted corners for the whole release set under the ranges (`make full` at commit 7211efb on 2026-12-21, `reports/full/fit_hdll.md` and `reports/full/fit_hd.md`). Figures outside 5% or 2 ps inside each range, against those of the release run of 2026-12-20 (binary of commit 3cf167d), whose tables all ran to 5 ns:
 
 | library | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 (extrapolation) |
 |---|---|---|---|---|
-| sky130_fd_sc_hdll | 158 | 49 | 7 | 469 |
-| sky130_fd_sc_hd | 989 | 292 | 469 | 1,751 |
+| sky130_fd_sc_hdll, range | 1.77 ns | 2.5 ns | 5 ns | 2.5 ns |
+| sky130_fd_sc_hdll, now | 3 of 17,801 | 3 of 19,834 | 15 of 24,294 | 167 of 19,834 |
+| sky130_fd_sc_hdll, 2026-12-20 | 158 of 26,184 | 49 of 26,184 | 7 of 26,184 | 469 of 26,184 |
+| sky130_fd_sc_hd, range | 1.77 ns (buf_8 5 ns) | 2.5 ns (buf_8 5 ns) | 5 ns | 2.5 ns (buf_8 5 ns) |
+| sky130_fd_sc_hd, now | 200 of 30,617 | 108 of 34,544 | 626 of 44,192 | 1,068 of 34,544 |
+| sky130_fd_sc_hd, 2026-12-20 | 989 of 36,676 | 292 of 36,676 | 469 of 36,676 | 1,751 of 36,676 |
 
-Every arc with a figure outside is left out of that corner and stands in `signoff/pending`, 170 rows for both sets. The release run's fit nodes and held-out runs cost 6,718 s (hdll) and 10,713 s (hd) of ngspice as the runs recorded them, with the two libraries sharing six cores; the node decks of mux2_1 and xor2_1 ran 1,300 to 2,300 s each as one deck, which set the length of the run.
+The release set's slowdowns are 1.138, 1.291, 2.878 and 1.228 (hdll, set by mux2_1 and xor2_1) and 1.113, 1.249, 3.550 and 1.185 (hd). Past the ranges, the runs at the node grid's slews put 55 of 2,028 hdll and 253 of 2,784 hd figures outside at tt_100C_1v80, and 153 of 1,352 and 377 of 1,856 at tt_150C_1v80, so the long ramps still do not fit, as expected. Arcs written against arcs characterised, counted from the Liberty that each run wrote, before the ranges (`kiln run` of `configs/full` at commit 003cef8 on 2026-12-21, each fitted corner held out) and after (the run above):
+
+| library | arcs characterised | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll, before | 26 | 25 | 25 | 10 | 19 | 20 | 6 |
+| sky130_fd_sc_hdll, after | 26 | 25 | 25 | 24 | 23 | 17 | 14 |
+| sky130_fd_sc_hd, before | 36 | 28 | 35 | 0 | 13 | 8 | 0 |
+| sky130_fd_sc_hd, after | 36 | 33 | 35 | 21 | 26 | 6 | 7 |
+
+At tt_n20C_1v30 every range is still 5 ns, and the centres that the 2.5 ns slew brings miss there: hdll mux2_1 A0 and A1 `fall_transition` at 2.14 ns and a light load (5.7%) and nand3_4 A and C `rise_transition` at 3.0 ns and the heaviest load (5.2%), while hdll nand2_1 and nand3_4 lost their light-load misses at 0.24 ns. hd has 30 arcs left out there against 28 before. signoff found one more there, hdll mux2_1 A0 to X when A1&!S `fall_transition` at 2.5 ns and 0.5 fF (+5.5%, 4.56 ps), which a `[[miss]]` entry of `configs/full/hdll.toml` leaves out. Every arc left out stands in `signoff/pending` with its figure, 118 `kiln:miss` rows for both sets (173 before, of which 63 no longer held anything that failed). The release run's fit nodes cost 3,311 s (hdll) and 5,168 s (hd) of ngspice, its held-out runs 1,344 s and 2,582 s and its splits 6 s and 16 s, as the runs recorded them. The whole run took 36 min 45 s and 11,118 s of user time for both libraries side by side, on four cores for about its first 20 minutes and eight after.
 
 Before the fit, the release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920. Timed as whole processes in one sitting on two cores, with a fresh cache for each of two runs, hdll a21oi_2 at ss_n40C_1v44 alone took a median of 95 s of CPU against 193 s for commit 1fd3d45, a ratio of 0.50 (0.43 to 0.57), and 83 s of wall time against 192 s.
 
@@ -145,7 +158,7 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 | `make clean` | removes `build/` |
 | `kiln run CONFIG` | every step in order, for every corner of the configuration |
 | `kiln plan CONFIG` | prints every cell as set up, with its notes, its arcs and the pin pairs that the kit leaves unconditioned, and runs no simulation |
-| `kiln char CONFIG` | characterisation only, filling the cache |
+| `kiln char CONFIG [--cell CELL] [--corner CORNER]` | characterisation only, filling the cache; where the configuration has fitted corners, the fit nodes of every cell run whatever cell is named, because each corner's slowdown is taken over all of them |
 | `kiln write CONFIG` | writes Liberty from the cache with no simulation |
 | `kiln misses CONFIG [--pending FILE]` | prints the cells, arcs and corners that miss, with their measured error, and checks that each stands in FILE as `kiln:miss:CELL/CORNER/ARC` |
 | `kiln compare CONFIG --signoff DIR [--reports DIR]` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables, by table kind and by cell (each timing type of a three-state cell apart, and the median with and without it), with the arcs compared, Kiln's disable tables against the kit's, and the ngspice seconds of each cell and corner |

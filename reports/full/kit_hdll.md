@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 9fb31de, 2026-12-20).
+Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 7211efb, 2026-12-21).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## Notes
@@ -11,86 +11,86 @@ The error is Kiln's entry less the kit's, over the kit's, at the grid points tha
 
 | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|
-| cell_fall | 4022 | 12.0% | -2.1% | +8614.0% | -203.0 ps |
-| cell_rise | 3434 | 17.1% | -17.1% | -46.1% | -235.0 ps |
-| fall_transition | 4022 | 11.1% | -9.1% | -51.0% | -188.2 ps |
-| rise_transition | 3434 | 18.0% | -18.0% | -54.4% | -423.5 ps |
-| all | 14912 | 14.0% | -12.4% | +8614.0% | -423.5 ps |
+| cell_fall | 3743 | 12.1% | -2.3% | +8609.6% | -203.0 ps |
+| cell_rise | 3103 | 17.0% | -17.0% | -46.1% | -234.9 ps |
+| fall_transition | 3743 | 10.8% | -9.0% | -51.0% | -187.5 ps |
+| rise_transition | 3103 | 17.4% | -17.4% | -54.4% | -422.4 ps |
+| all | 13692 | 13.8% | -12.1% | +8609.6% | -422.4 ps |
 
 Median of the error's size with and without the three-state cells:
 
 | cells | entries | median of the error's size |
 |---|---|---|
-| every cell | 14912 | 14.0% |
-| without sky130_fd_sc_hdll__ebufn_2 | 14008 | 13.4% |
+| every cell | 13692 | 13.8% |
+| without sky130_fd_sc_hdll__ebufn_2 | 13004 | 13.4% |
 
 Histogram of the error, all tables:
 
 | error | entries |
 |---|---|
 | below -50% | 36 |
-| -50% to -40% | 219 |
-| -40% to -30% | 970 |
-| -30% to -20% | 3148 |
-| -20% to -10% | 3960 |
-| -10% to 0% | 3029 |
-| 0% to 10% | 2397 |
-| 10% to 20% | 882 |
-| 20% to 30% | 117 |
-| 30% to 40% | 45 |
-| 40% to 50% | 23 |
-| above +50% | 86 |
+| -50% to -40% | 216 |
+| -40% to -30% | 931 |
+| -30% to -20% | 2751 |
+| -20% to -10% | 3599 |
+| -10% to 0% | 2883 |
+| 0% to 10% | 2200 |
+| 10% to 20% | 790 |
+| 20% to 30% | 134 |
+| 30% to 40% | 38 |
+| 40% to 50% | 21 |
+| above +50% | 93 |
 
 By cell, each timing type apart:
 
 | cell | timing type | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 1180 | 10.8% | +9.8% | +8614.0% | +96.0 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 752 | 20.6% | -20.6% | -42.2% | -227.0 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 1180 | 4.9% | -1.6% | -33.5% | +62.5 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 752 | 21.1% | -21.1% | -45.0% | -321.9 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3864 | 13.6% | -5.8% | +8614.0% | -321.9 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 120 | 17.2% | -17.2% | -29.7% | -128.8 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 130 | 18.2% | -18.2% | -29.6% | -235.0 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 120 | 22.0% | -22.0% | -41.4% | -75.7 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 130 | 29.8% | -29.8% | -48.5% | -423.5 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | all | 500 | 22.4% | -22.4% | -48.5% | -423.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 90 | 8.4% | -8.4% | -20.3% | -41.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 90 | 21.4% | -21.4% | -34.6% | -207.4 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 90 | 18.2% | -18.2% | -33.9% | -18.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 90 | 27.2% | -27.2% | -43.6% | -291.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 360 | 20.3% | -20.3% | -43.6% | -291.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 80 | 19.0% | -19.0% | -38.2% | -83.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 192 | 22.9% | -22.9% | -44.2% | -196.2 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 80 | 15.2% | -15.2% | -39.9% | -17.3 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 192 | 20.0% | -20.0% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 544 | 20.7% | -20.7% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__ebufn_2 | every | all | 904 | 20.5% | -20.5% | -44.8% | -295.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 357 | 4.8% | -1.2% | -76.7% | +37.7 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 272 | 6.5% | +3.7% | -26.8% | +93.3 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 357 | 4.7% | -4.7% | -44.0% | -29.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 272 | 7.1% | +1.0% | -36.9% | +153.4 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | all | 1258 | 5.8% | -1.5% | -76.7% | +153.4 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | cell_fall | 542 | 23.9% | -23.9% | -38.2% | -203.0 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | cell_rise | 566 | 12.7% | -12.7% | -32.8% | -131.6 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | fall_transition | 542 | 19.5% | -19.5% | -42.9% | -32.6 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | rise_transition | 566 | 7.4% | -7.4% | -37.2% | +60.8 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | all | 2216 | 17.2% | -17.2% | -42.9% | -203.0 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 518 | 9.2% | +8.0% | -19.7% | +98.8 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 420 | 3.2% | -3.2% | -30.6% | -64.2 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 518 | 7.9% | +1.3% | -29.9% | +145.4 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 420 | 3.0% | -3.0% | -37.8% | -34.0 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1876 | 6.3% | -0.7% | -37.8% | +145.4 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | cell_fall | 651 | 9.6% | -9.4% | -37.4% | -79.3 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | cell_rise | 632 | 21.4% | -21.4% | -46.1% | -207.7 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | fall_transition | 651 | 16.5% | -16.5% | -51.0% | -188.2 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | rise_transition | 632 | 24.0% | -24.0% | -54.4% | -374.8 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | all | 2566 | 18.1% | -18.1% | -54.4% | -374.8 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | cell_fall | 484 | 13.1% | -2.5% | -33.6% | -136.2 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | cell_rise | 380 | 17.5% | -17.5% | -42.5% | -155.3 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | fall_transition | 484 | 12.8% | -8.8% | -45.0% | +71.5 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | rise_transition | 380 | 18.2% | -18.2% | -51.4% | -114.5 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | all | 1728 | 15.0% | -13.1% | -51.4% | -155.3 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 1170 | 11.4% | +10.2% | +8609.6% | +95.9 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 642 | 21.0% | -21.0% | -42.2% | -226.3 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 1170 | 5.1% | -2.0% | -33.5% | +62.9 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 642 | 21.0% | -21.0% | -45.0% | -320.7 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3624 | 13.1% | -4.5% | +8609.6% | -320.7 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 110 | 17.2% | -17.2% | -29.7% | -128.8 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 100 | 18.2% | -18.2% | -29.6% | -234.9 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 110 | 21.4% | -21.4% | -41.4% | -75.9 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 100 | 29.4% | -29.4% | -48.5% | -422.4 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | all | 420 | 21.6% | -21.6% | -48.5% | -422.4 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 72 | 8.4% | -8.4% | -20.3% | -41.6 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 70 | 21.3% | -21.3% | -34.6% | -207.3 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 72 | 18.9% | -18.9% | -33.9% | -18.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 70 | 27.3% | -27.3% | -43.6% | -289.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 284 | 20.1% | -20.1% | -43.6% | -289.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 70 | 19.2% | -19.2% | -38.2% | -83.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 132 | 23.9% | -23.9% | -44.2% | -195.8 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 70 | 16.4% | -16.4% | -39.8% | -17.2 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 132 | 20.5% | -20.5% | -44.8% | -293.7 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 404 | 21.2% | -21.2% | -44.8% | -293.7 ps |
+| sky130_fd_sc_hdll__ebufn_2 | every | all | 688 | 20.6% | -20.6% | -44.8% | -293.7 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 320 | 4.9% | -1.7% | -76.8% | +37.7 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 272 | 6.3% | +2.7% | -26.8% | +93.3 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 320 | 5.1% | -5.1% | -43.9% | -29.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 272 | 6.9% | -0.2% | -36.8% | +154.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | all | 1184 | 5.9% | -1.8% | -76.8% | +154.1 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | cell_fall | 499 | 23.7% | -23.7% | -38.2% | -203.0 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | cell_rise | 557 | 12.6% | -12.6% | -32.8% | -131.7 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | fall_transition | 499 | 19.2% | -19.2% | -42.8% | -32.4 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | rise_transition | 557 | 7.0% | -7.0% | -37.2% | +61.6 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | all | 2112 | 16.7% | -16.7% | -42.8% | -203.0 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 447 | 8.9% | +6.8% | -19.7% | +98.7 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 394 | 4.6% | -4.6% | -30.6% | -64.3 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 447 | 8.0% | +0.4% | -29.8% | +146.4 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 394 | 4.5% | -4.5% | -37.7% | -33.7 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1682 | 6.8% | -1.5% | -37.7% | +146.4 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | cell_fall | 624 | 9.7% | -9.7% | -37.3% | -79.2 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | cell_rise | 576 | 21.4% | -21.4% | -46.1% | -207.9 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | fall_transition | 624 | 17.0% | -17.0% | -51.0% | -187.5 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | rise_transition | 576 | 23.6% | -23.6% | -54.4% | -374.9 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | all | 2400 | 18.2% | -18.2% | -54.4% | -374.9 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | cell_fall | 431 | 12.5% | -1.5% | -33.6% | -136.3 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | cell_rise | 360 | 17.8% | -17.8% | -42.5% | -155.4 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | fall_transition | 431 | 12.3% | -8.7% | -45.0% | +71.8 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | rise_transition | 360 | 18.4% | -18.4% | -51.4% | -114.2 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | all | 1582 | 14.7% | -12.9% | -51.4% | -155.4 ps |
 
 Arcs compared with the kit's tables:
 
@@ -107,30 +107,30 @@ Arcs compared with the kit's tables:
 
 | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|
-| cell_fall | 3323 | 16.8% | -16.8% | -61.8% | -1202.8 ps |
-| cell_rise | 2739 | 20.2% | -20.2% | -55.1% | -1349.6 ps |
-| fall_transition | 3323 | 18.1% | -18.1% | -60.5% | -878.5 ps |
-| rise_transition | 2739 | 27.9% | -27.9% | -62.0% | -1934.0 ps |
-| all | 12124 | 19.6% | -19.6% | -62.0% | -1934.0 ps |
+| cell_fall | 3318 | 16.6% | -16.6% | -61.8% | -1202.6 ps |
+| cell_rise | 2806 | 20.2% | -20.2% | -55.1% | -1349.6 ps |
+| fall_transition | 3318 | 18.0% | -18.0% | -60.4% | -878.5 ps |
+| rise_transition | 2806 | 27.6% | -27.6% | -61.9% | -1933.6 ps |
+| all | 12248 | 19.5% | -19.5% | -61.9% | -1933.6 ps |
 
 Median of the error's size with and without the three-state cells:
 
 | cells | entries | median of the error's size |
 |---|---|---|
-| every cell | 12124 | 19.6% |
-| without sky130_fd_sc_hdll__ebufn_2 | 11534 | 19.0% |
+| every cell | 12248 | 19.5% |
+| without sky130_fd_sc_hdll__ebufn_2 | 11658 | 18.9% |
 
 Histogram of the error, all tables:
 
 | error | entries |
 |---|---|
-| below -50% | 549 |
-| -50% to -40% | 883 |
-| -40% to -30% | 1949 |
-| -30% to -20% | 2545 |
-| -20% to -10% | 3577 |
-| -10% to 0% | 2396 |
-| 0% to 10% | 225 |
+| below -50% | 546 |
+| -50% to -40% | 901 |
+| -40% to -30% | 1947 |
+| -30% to -20% | 2564 |
+| -20% to -10% | 3639 |
+| -10% to 0% | 2416 |
+| 0% to 10% | 235 |
 | 10% to 20% | 0 |
 | 20% to 30% | 0 |
 | 30% to 40% | 0 |
@@ -141,52 +141,52 @@ By cell, each timing type apart:
 
 | cell | timing type | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 984 | 9.1% | -9.1% | -31.1% | -227.5 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 631 | 26.5% | -26.5% | -53.0% | -1275.1 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 984 | 7.9% | -7.9% | -42.5% | -79.1 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 631 | 34.3% | -34.3% | -57.3% | -1732.2 ps |
-| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3230 | 14.5% | -14.5% | -57.3% | -1732.2 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 90 | 22.3% | -22.3% | -46.3% | -591.0 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 80 | 30.6% | -30.6% | -45.6% | -1349.6 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 90 | 29.1% | -29.1% | -51.1% | -226.8 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 80 | 42.6% | -42.6% | -61.7% | -1934.0 ps |
-| sky130_fd_sc_hdll__buf_8 | combinational | all | 340 | 33.9% | -33.9% | -61.7% | -1934.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 70 | 17.4% | -17.4% | -34.4% | -346.3 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 63 | 27.6% | -27.6% | -44.5% | -1183.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 70 | 26.7% | -26.7% | -38.9% | -208.0 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 63 | 35.3% | -35.3% | -50.3% | -1468.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 266 | 29.2% | -29.2% | -50.3% | -1468.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 63 | 22.0% | -22.0% | -47.0% | -430.5 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 99 | 25.3% | -25.3% | -48.8% | -1001.8 ps |
-| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 63 | 25.2% | -25.2% | -42.3% | -210.2 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_fall | 984 | 9.3% | -9.3% | -31.1% | -227.6 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | cell_rise | 665 | 26.5% | -26.5% | -53.0% | -1274.9 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | fall_transition | 984 | 7.7% | -7.7% | -42.4% | -78.0 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | rise_transition | 665 | 34.3% | -34.3% | -57.2% | -1732.2 ps |
+| sky130_fd_sc_hdll__a21oi_2 | combinational | all | 3298 | 14.8% | -14.8% | -57.2% | -1732.2 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_fall | 90 | 22.3% | -22.3% | -46.3% | -591.3 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | cell_rise | 80 | 30.6% | -30.6% | -45.7% | -1349.6 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | fall_transition | 90 | 29.1% | -29.1% | -51.1% | -227.1 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | rise_transition | 80 | 42.5% | -42.5% | -61.7% | -1933.6 ps |
+| sky130_fd_sc_hdll__buf_8 | combinational | all | 340 | 33.9% | -33.9% | -61.7% | -1933.6 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_fall | 70 | 17.4% | -17.4% | -34.4% | -346.9 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | cell_rise | 63 | 27.6% | -27.6% | -44.5% | -1183.1 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | fall_transition | 70 | 26.7% | -26.7% | -38.8% | -207.7 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | rise_transition | 63 | 35.2% | -35.2% | -50.2% | -1468.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | combinational | all | 266 | 29.2% | -29.2% | -50.2% | -1468.5 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_fall | 63 | 22.0% | -22.0% | -47.0% | -430.6 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | cell_rise | 99 | 25.3% | -25.3% | -48.8% | -1001.7 ps |
+| sky130_fd_sc_hdll__ebufn_2 | three_state_enable | fall_transition | 63 | 25.2% | -25.2% | -42.3% | -210.4 ps |
 | sky130_fd_sc_hdll__ebufn_2 | three_state_enable | rise_transition | 99 | 30.4% | -30.4% | -49.3% | -1461.2 ps |
 | sky130_fd_sc_hdll__ebufn_2 | three_state_enable | all | 324 | 28.0% | -28.0% | -49.3% | -1461.2 ps |
-| sky130_fd_sc_hdll__ebufn_2 | every | all | 590 | 28.8% | -28.8% | -50.3% | -1468.5 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 306 | 16.6% | -16.6% | -40.6% | -408.2 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 238 | 2.9% | -0.6% | -33.3% | -153.3 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 306 | 16.9% | -16.9% | -55.9% | -319.1 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 238 | 4.2% | -4.0% | -43.9% | +232.8 ps |
-| sky130_fd_sc_hdll__inv_1 | combinational | all | 1088 | 11.3% | -11.3% | -55.9% | -408.2 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | cell_fall | 422 | 47.2% | -47.2% | -61.8% | -1202.8 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | cell_rise | 396 | 17.2% | -17.2% | -48.9% | -668.0 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | fall_transition | 422 | 40.4% | -40.4% | -60.5% | -311.2 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | rise_transition | 396 | 14.3% | -14.3% | -45.9% | -323.3 ps |
-| sky130_fd_sc_hdll__mux2_1 | combinational | all | 1636 | 29.1% | -29.1% | -61.8% | -1202.8 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 372 | 14.5% | -14.5% | -39.5% | -339.3 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 403 | 9.9% | -9.9% | -40.0% | -336.6 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 372 | 15.1% | -15.1% | -48.9% | -414.8 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 403 | 12.5% | -12.5% | -46.9% | -530.5 ps |
-| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1550 | 13.3% | -13.3% | -48.9% | -530.5 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | cell_fall | 541 | 23.7% | -23.7% | -50.3% | -550.0 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | cell_rise | 560 | 24.4% | -24.4% | -55.1% | -1114.0 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | fall_transition | 541 | 27.0% | -27.0% | -58.7% | -878.5 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | rise_transition | 560 | 34.3% | -34.3% | -61.8% | -1754.5 ps |
-| sky130_fd_sc_hdll__nand3_4 | combinational | all | 2202 | 26.7% | -26.7% | -61.8% | -1754.5 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | cell_fall | 475 | 17.5% | -17.5% | -50.8% | -607.3 ps |
+| sky130_fd_sc_hdll__ebufn_2 | every | all | 590 | 28.7% | -28.7% | -50.2% | -1468.5 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_fall | 272 | 16.2% | -16.2% | -40.6% | -408.2 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | cell_rise | 238 | 2.9% | -0.5% | -33.3% | -153.8 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | fall_transition | 272 | 17.0% | -17.0% | -55.9% | -319.1 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | rise_transition | 238 | 4.1% | -3.9% | -43.9% | +232.8 ps |
+| sky130_fd_sc_hdll__inv_1 | combinational | all | 1020 | 11.0% | -11.0% | -55.9% | -408.2 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | cell_fall | 422 | 47.2% | -47.2% | -61.8% | -1202.6 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | cell_rise | 398 | 17.2% | -17.2% | -48.9% | -668.3 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | fall_transition | 422 | 40.3% | -40.3% | -60.4% | -311.1 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | rise_transition | 398 | 14.3% | -14.3% | -45.8% | -323.2 ps |
+| sky130_fd_sc_hdll__mux2_1 | combinational | all | 1640 | 29.0% | -29.0% | -61.8% | -1202.6 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_fall | 388 | 14.4% | -14.4% | -39.5% | -339.5 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | cell_rise | 434 | 9.9% | -9.9% | -39.9% | -336.6 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | fall_transition | 388 | 15.1% | -15.1% | -48.8% | -415.0 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | rise_transition | 434 | 12.5% | -12.5% | -46.8% | -530.6 ps |
+| sky130_fd_sc_hdll__nand2_1 | combinational | all | 1644 | 13.2% | -13.2% | -48.8% | -530.6 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | cell_fall | 541 | 23.7% | -23.7% | -50.3% | -550.2 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | cell_rise | 560 | 24.4% | -24.4% | -55.1% | -1114.1 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | fall_transition | 541 | 26.9% | -26.9% | -58.7% | -878.5 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | rise_transition | 560 | 34.3% | -34.3% | -61.8% | -1754.3 ps |
+| sky130_fd_sc_hdll__nand3_4 | combinational | all | 2202 | 26.7% | -26.7% | -61.8% | -1754.3 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | cell_fall | 488 | 17.1% | -17.1% | -50.8% | -607.6 ps |
 | sky130_fd_sc_hdll__xor2_1 | combinational | cell_rise | 269 | 23.8% | -23.8% | -51.0% | -921.8 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | fall_transition | 475 | 20.0% | -20.0% | -56.7% | -107.0 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | rise_transition | 269 | 28.2% | -28.2% | -62.0% | -972.5 ps |
-| sky130_fd_sc_hdll__xor2_1 | combinational | all | 1488 | 21.9% | -21.9% | -62.0% | -972.5 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | fall_transition | 488 | 19.9% | -19.9% | -56.6% | -106.1 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | rise_transition | 269 | 27.9% | -27.9% | -61.9% | -972.4 ps |
+| sky130_fd_sc_hdll__xor2_1 | combinational | all | 1514 | 21.5% | -21.5% | -61.9% | -972.4 ps |
 
 Arcs compared with the kit's tables:
 
@@ -205,37 +205,57 @@ signoff does not compare `three_state_disable` tables, so Kiln compares its own 
 
 | cell | corner | arc | edge | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | TE_B-Z | cell_rise | 7 | 31.1% | -31.1% | -36.3% | -53.9 ps |
-| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | TE_B-Z | cell_rise | 7 | 25.9% | -25.9% | -37.3% | -264.0 ps |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | TE_B-Z | cell_rise | 7 | 31.1% | -31.1% | -36.2% | -53.8 ps |
+| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | TE_B-Z | cell_rise | 7 | 26.0% | -26.0% | -37.3% | -263.8 ps |
 
-Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its tt_025C_1v80 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0494 ns, load 0.04579 pF (1.8 V, 25 C): interpolation off by 5.5% and 2.13 ps.
+Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its tt_025C_1v80 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0494 ns, load 0.04579 pF (1.8 V, 25 C): interpolation off by 5.5% and 2.12 ps.
 
-Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its ss_n40C_1v44 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0974 ns, load 0.04878 pF (1.44 V, -40 C): interpolation off by 13.8% and 7.70 ps.
+Kiln left the disable cell_fall of sky130_fd_sc_hdll__ebufn_2 out of its ss_n40C_1v44 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0974 ns, load 0.04878 pF (1.44 V, -40 C): interpolation off by 13.9% and 7.72 ps.
 
 ## ngspice seconds
 
-Seconds of ngspice of each cell and corner as recorded when each deck ran, with the fit node where the configuration checks it, read from the run's `build/times`.
+Seconds of ngspice of each cell and corner as recorded when each deck ran, with the fit node where the configuration checks it, read from the run's `build/times`. The held-out runs and fit nodes of a cell run in the sessions of its header corner, so their model loads are those of the sessions they started.
 
-| cell | corner | decks | jobs | ngspice | transient analysis |
-|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 8 | 11114 | 730 s | 78% |
-| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 4 | 3429 | 225 s | 68% |
-| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 7 | 3482 | 70 s | 27% |
-| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 4 | 1156 | 90 s | 16% |
-| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 8 | 5524 | 201 s | 49% |
-| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 3 | 1655 | 95 s | 44% |
-| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 5 | 1568 | 62 s | 38% |
-| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 3 | 347 | 54 s | 17% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 8 | 2884 | 512 s | 76% |
-| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 4 | 660 | 68 s | 55% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 1 | 9450 | 398 s | 90% |
-| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 1 | 1890 | 133 s | 84% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 3 | 4320 | 398 s | 83% |
-| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 1 | 1890 | 44 s | 59% |
-| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 1 | 3780 | 161 s | 83% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 4 | 6696 | 169 s | 67% |
-| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 2164 | 50 s | 34% |
-| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 3384 | 79 s | 35% |
-| sky130_fd_sc_hdll__buf_8 | tt_held_out | 1 | 916 | 34 s | 47% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 4 | 1636 | 109 s | 53% |
-| all | | 76 | 67945 | 3682 s | |
+| cell | corner | decks | jobs | ngspice | transient analysis | model loading |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__mux2_1 | ss_n40C_1v44 | 24 | 1606 | 168 s | 91% | 7% |
+| sky130_fd_sc_hdll__xor2_1 | ss_n40C_1v44 | 19 | 1540 | 120 s | 91% | 6% |
+| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 139 s | 88% | 7% |
+| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 32 s | 80% | 16% |
+| sky130_fd_sc_hdll__nand3_4 | ss_n40C_1v44 | 17 | 2355 | 103 s | 90% | 5% |
+| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 25 s | 83% | 8% |
+| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 7 s | 79% | 13% |
+| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 11 s | 75% | 9% |
+| sky130_fd_sc_hdll__mux2_1 | tt_025C_1v80 | 23 | 6426 | 508 s | 95% | 2% |
+| sky130_fd_sc_hdll__xor2_1 | tt_025C_1v80 | 18 | 4688 | 381 s | 94% | 2% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 244 s | 92% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 68 s | 91% | 4% |
+| sky130_fd_sc_hdll__nand3_4 | tt_025C_1v80 | 18 | 7596 | 271 s | 92% | 2% |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 75 s | 88% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 43 s | 89% | 4% |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 45 s | 84% | 4% |
+| sky130_fd_sc_hdll__mux2_1 | tt_fit_nodes | 12 | 13872 | 1398 s | 97% | 1% |
+| sky130_fd_sc_hdll__xor2_1 | tt_fit_nodes | 8 | 9248 | 714 s | 97% | 1% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 11560 | 458 s | 93% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 5284 | 190 s | 94% | 2% |
+| sky130_fd_sc_hdll__nand3_4 | tt_fit_nodes | 6 | 6936 | 322 s | 94% | 2% |
+| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 4624 | 112 s | 89% | 3% |
+| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 2312 | 80 s | 91% | 2% |
+| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 2312 | 37 s | 83% | 5% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 11566 | 429 s | 92% | 2% |
+| sky130_fd_sc_hdll__mux2_1 | tt_held_out | 12 | 6342 | 287 s | 97% | 0% |
+| sky130_fd_sc_hdll__nand3_4 | tt_held_out | 6 | 8046 | 159 s | 93% | 0% |
+| sky130_fd_sc_hdll__xor2_1 | tt_held_out | 8 | 4742 | 184 s | 96% | 0% |
+| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 1300 | 23 s | 89% | 4% |
+| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 3868 | 28 s | 83% | 3% |
+| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 5532 | 80 s | 88% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 2184 | 154 s | 92% | 4% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_split | 1 | 3 | 0 s | 0% | 80% |
+| sky130_fd_sc_hdll__mux2_1 | tt_split | 1 | 6 | 1 s | 30% | 70% |
+| sky130_fd_sc_hdll__nand3_4 | tt_split | 1 | 6 | 1 s | 17% | 67% |
+| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 25% | 75% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 23% | 69% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 25% | 62% |
+| all | | 363 | 154694 | 6901 s | 94% | 2% |
