@@ -59,16 +59,16 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, 
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit 088b486 on 2026-12-21, in run D of the CI time below (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the steps of `make full` on 2026-12-20 (`reports/full/`), whose Kiln runs were made at commit 3cf167d and whose libraries, signoff runs and reports at commit 9fb31de with the change that followed it. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it (the hd CI sample; in the release set signoff compared no table there and said so in its notes). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit bd41f27 on 2026-12-21 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from `make full` at commit 7211efb on 2026-12-21 (`reports/full/`). Each table is compared inside the written range, so tt_025C_1v80 now ends at the kit's 1.5 ns for most cells. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it: in the release set, and not in the hd CI sample, whose three cells the release run's misses at 1.39 to 1.64 ns leave out of that corner, so signoff compared no table there and said so in its notes. Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
 | library | cells | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 (fitted) |
 |---|---|---|---|---|
-| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 11.1% (10.0%) | 15.1% (14.3%) | not shipped |
-| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 6.4% | 18.5% | 6.6% |
-| sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 14.0% (13.4%) | 19.6% (19.0%) | not shipped |
-| sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.6% (10.4%) | 19.1% (19.0%) | not compared |
+| sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 10.8% (9.9%) | 15.1% (14.3%) | not shipped |
+| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 7.3% | 18.5% | not compared |
+| sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 13.8% (13.4%) | 19.5% (18.9%) | not shipped |
+| sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.9% (10.7%) | 19.1% (19.0%) | 12.5% (12.0%) |
 
-Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, and so at every fitted corner. Their rise transition misses between grid points after two passes, now at six centres from 1.29 to 4.60 ns of slew (5.4% to 8.4%) since the header grid reaches 5 ns. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
+Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, and so at every fitted corner. Their rise transition misses between grid points after two passes at 1.29 ns of slew (5.4% and 5.5%), inside the written range. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
 The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, `make test` at commit bd41f27 on 2026-12-21), compare with direct runs inside their ranges as follows. At tt_n20C_1v30 every cell's range is 5 ns, and 8 of 13,714 hdll figures and 143 of 7,788 hd figures lie outside 5% or 2 ps, the worst hdll one 6.45% and 2.55 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8 and ebufn_2 A to Z, and their arcs are left out of that corner and listed: hdll inv_1, buf_8 and ebufn_2 A to Z, hd inv_1 and both arcs of nand2_1. The split of each of these misses puts nearly all of it in the supply fit: hdll inv_1 rise_transition at 0.24 ns is +5.7% at 1.30 V and -40 C, +0.4% at 1.35 V and -20 C, and +1.4% at the node itself (1.35 V, -40 C), so the next node belongs between 1.20 and 1.35 V rather than at another temperature. At tt_150C_1v80, which is model extrapolation, the range is 2.5 ns in hdll (1.5 ns times 1.187 lands just past the 1.775 ns slew) and 1.77 ns in hd, and 144 of 11,230 hdll figures and 111 of 5,724 hd figures lie outside, nearly all delays at ramps of 1.6 to 2.3 ns, the centres of the last slew interval, where the delay is a few ps and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Past the range the same corner's runs at the node grid's slews give the fit's error at 5 ns: 78 of 624 hdll figures and 71 of 336 hd figures outside, up to 22 ps. hd inv_1 no longer misses between grid points inside its range at tt_025C_1v80, so its arc is written there again. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover. The `[[miss]]` entry of hdll nand2_1 B to Y when A at tt_100C_1v80, whose point (2.58 ns) now lies past that corner's range of 1.77 ns, was taken out, and signoff passes the arc. In that run the fit nodes cost 877 s (hdll) and 234 s (hd) of ngspice and the held-out runs 339 s and 165 s, as the runs recorded them while sharing two cores, and the split runs about 1 s a cell, most of it loading the models.
 
