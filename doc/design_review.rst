@@ -375,5 +375,5 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - Q16
      - low
      - Rows at the slowest node (tt_n40C_1v20) match no written library, so a run never notes that nothing failed under them.
-     - None: they go by hand when the header's miss list at that node no longer holds them.
+     - None: such a row is taken out of the list once the header corner's misses at that node no longer hold it.
      - ``kiln misses``.

@@ -8,7 +8,7 @@ Kiln follows the characterisation flow of Library Characterization (Divya Akella
 
 **Set parameters.** A configuration such as `configs/hdll.toml` is TOML whose tables come in the order of the slides. Operating conditions (process, voltage, temperature) come first, then the named supplies and the association of pins with supplies, then templates, cells and user arcs. Thresholds, slew derate, units and index grids are not written in the configuration. They are read from the header of the kit's shipped Liberty, so hdll keeps its `slew_derate_from_library` of 0.75 and hd its 1.0.
 
-**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, every table starts on the kit's own grid of that cell at that corner. Each output edge of each arc is a table pair (`cell_rise` with `rise_transition`, `cell_fall` with `fall_transition`) that is refined on its own grid. Kiln simulates the centre of every grid cell of a pair and compares it with bilinear interpolation of the pair's tables, as OpenSTA looks them up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to that pair's index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike, and only that pair's instances are simulated at the new points. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. The check runs at every direct corner on that corner's own grid. The header corner (tt_025C_1v80) anchors the fit, so its grid is the kit's tt grid extended in slew by the ss_n40C_1v44 kit slews above 1.5 ns and by 2.5 and 3.5 ns (up to 5 ns), and it is refined at the slowest fit node (1.20 V, -40 C) as well, so that both anchors of the fit keep the same margin on one grid. Its refinement stops at the longest range that a fitted corner of the cell reaches (below): grid cells past it get no centre. The written grids are what each pair needed: hdll a21oi_2 at tt_025C_1v80 ends with pairs from 10 by 10 to 18 by 18 where one grid for the cell grew to 19 by 19, and inv_1 at 19 by 18 for its falling output (the refinement lines that `kiln run` prints).
+**Load templates.** A template names its index_1 (input transition) and index_2 (load). At a corner that the kit ships, every table starts on the kit's own grid of that cell at that corner. Each output edge of each arc is a table pair (`cell_rise` with `rise_transition`, `cell_fall` with `fall_transition`) that is refined on its own grid. Kiln simulates the centre of every grid cell of a pair and compares it with bilinear interpolation of the pair's tables, as OpenSTA looks them up. Where a centre misses by more than 1.5% and 0.7 ps, the midpoint is added to that pair's index that bends most there (judged from the second differences of the neighbouring entries), or to both where they bend alike, and only that pair's instances are simulated at the new points. After two passes the new centres are held to 5% or 2 ps, and an arc with a centre outside that is a miss. The check runs at every direct corner on that corner's own grid. The header corner (tt_025C_1v80) anchors the fit, so its grid is the kit's tt grid extended in slew by the ss_n40C_1v44 kit slews above 1.5 ns and by 2.5 and 3.5 ns (up to 5 ns), and it is refined at the slowest fit node (1.20 V, -40 C) as well, so that both anchors of the fit keep the same margin on one grid. Its refinement stops at the longest range that a fitted corner of the cell reaches (below): grid cells past it get no centre. The refined grids are what each pair needed: on its extended grid hdll a21oi_2 at tt_025C_1v80 ends with pairs from 14 by 10 to 25 by 17, and inv_1 at 23 by 20 for its falling output (the refinement lines that `kiln run` printed in `make liberty` on 2026-12-21), before the tables are cut at the written range.
 
 **Load netlists and models.** hd cells are simulated from the kit's SPICE as it is. The hdll CDL is converted to `X` instances of the full sky130_fd_pr model names, keeping `m`, `w`, `l`, `mult`, `sa`, `sb` and `sd` and dropping the CDL-only `topography`, `area` and `perim`. The device models are those of `libs.tech/combined/sky130.lib.spice`. ngspice reads the files of every section of a library that a `.lib` line names, and that library has nineteen, so each run folder gets a file of each section alone (`models_tt.spice` and so on) with its include paths made absolute, and decks name that file. A deck of hdll a21oi_2 loaded its models in 0.25 to 0.31 s from the tt file and in 6.0 to 8.4 s from the whole library, and printed the same measures to the last digit. The three-state gate still loads the whole library, so that it does not share the section files with the decks that it checks. Every run folder gets the kit's start-up file (`libs.tech/combined/spinit`) as `.spiceinit`, which sets `ngbehavior=hsa`, with `set num_threads=1` added. Without the start-up file the same decks gave hdll rising arcs at ss_n40C_1v44 about 9% faster than signoff's ngspice runs. ngspice ignores `OMP_NUM_THREADS`, and without `num_threads` two runs sharing two cores each took eight times as long as one alone.
 
@@ -51,7 +51,7 @@ A fitted corner's tables lie on the refined grid of the header corner. The fitte
 
 A corner with `held_out = true` is simulated directly at the refinement centres of the header corner's grid that lie inside the cell's range there, every pass of them, which lie off the node grid, with every state of each arc, and at the capacitance point. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of the fitted corners whose range holds the slew where it missed. The corner is also simulated at the node grid's slews past the range, and the fit report gives those figures apart, as information, never judged. At a held-out corner that is not model extrapolation, each arc's worst miss is split by two more direct runs at its point: at the nearest supply node and the corner's temperature, where only the temperature fit can err, and at the corner's supply and the nearest temperature node, where only the supply fit can. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the slowdown and each cell's range, the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, the figures past the range, the split of each miss, and the ngspice seconds of the nodes, held-out runs and splits) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
 
-Every `kiln:miss:CELL/CORNER/ARC` row of `signoff/pending`, which each configuration names as `pending`, leaves that arc out of every library that Kiln writes at that corner, whichever configuration found the miss, so that a miss of the release run at tt_100C_1v80 also keeps the arc out of the CI sample's file there, which CI does not hold out. The miss list gives such an arc as listed. Where the run measured the corner (a direct corner, or a held-out one) and nothing failed under the row, it says so, and the row is taken out of the list by hand.
+Every `kiln:miss:CELL/CORNER/ARC` row of `signoff/pending`, which each configuration names as `pending`, leaves that arc out of every library that Kiln writes at that corner, whichever configuration found the miss, so that a miss of the release run at tt_100C_1v80 also keeps the arc out of the CI sample's file there, which CI does not hold out. The miss list gives such an arc as listed. Where the run measured the corner (a direct corner, or a held-out one) and nothing failed under the row, it says so, and the row is then taken out of the list.
 
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
@@ -186,20 +186,20 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 
 `.ci/run` was timed on clean clones of main beside the shared folder, with an empty HOME, under `taskset -c 0,1` and with the machine's other cores idle, on 2026-12-21. The stages are timed between the lines that each printed, in seconds.
 
-| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E |
-|---|---|---|---|---|---|
-| `cargo build --release` | 278 | 272 | 261 | 240 | 353 |
-| `cargo test --release` | 97 | 94 | 73 | 73 | 92 |
-| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 |
-| misses and mapping | 7 | 9 | 6 | 12 | 10 |
-| three-state gate | 68 | 76 | 59 | 99 | 72 |
-| fit-check | 16 | 20 | 16 | 23 | 18 |
-| signoff of hdll with its seven faults | 548 | 519 | 469 | 600 | 617 |
-| signoff of hd | 16 | 17 | 12 | 16 | 22 |
-| reports and pending | 10 | 10 | 7 | 12 | 12 |
-| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s |
+| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E | ec89fec, run G |
+|---|---|---|---|---|---|---|
+| `cargo build --release` | 278 | 272 | 261 | 240 | 353 | 280 |
+| `cargo test --release` | 97 | 94 | 73 | 73 | 92 | 71 |
+| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 | 908 |
+| misses and mapping | 7 | 9 | 6 | 12 | 10 | 9 |
+| three-state gate | 68 | 76 | 59 | 99 | 72 | 64 |
+| fit-check | 16 | 20 | 16 | 23 | 18 | 38 |
+| signoff of hdll with its seven faults | 548 | 519 | 469 | 600 | 617 | 726 |
+| signoff of hd | 16 | 17 | 12 | 16 | 22 | 18 |
+| reports and pending | 10 | 10 | 7 | 12 | 12 | 10 |
+| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s | 35 min 31 s |
 
-Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage.
+Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage. Run G, on 2026-12-21, is of ec89fec, which adds the slew ranges: the two node slews at 2.5 and 3.5 ns, the fit nodes run ahead of the header corners, the held-out runs inside each range with the runs past it, and the split runs. Its Kiln stage recorded 1,733 s of ngspice for hdll in 80 processes and 905 s for hd in 26 (91% and 90% of it transient analysis, 2% model loading), against 1,330 s and 580 s in run C, and its fit-check now reads the cache for the split runs as well. signoff's faults took 696 s by its own count.
 
 Kiln's ngspice seconds as each run recorded them, while the two libraries shared the two cores:
 
