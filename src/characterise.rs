@@ -1509,18 +1509,10 @@ pub fn compare_held_out(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldO
         if left_out.contains(&unit.label.as_str()) {
             continue;
         }
-        let figures = if unit.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
-        let judged = if unit.disable { 1 } else { 2 };
         if at.len() != values.len() {
             bail!("cell {}: {} held-out points and {} values", fitted.cell, at.len(), values.len());
         }
-        for (&(slew, load), simulated) in at.iter().zip(values) {
-            for figure in 0..judged {
-                let written = unit.own[figure].lookup(slew, load);
-                let outside = table::outside(simulated[figure], written, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS);
-                points.push(HeldOutPoint { label: unit.label.clone(), figure: figures[figure], slew, load, simulated: simulated[figure], written, outside });
-            }
-        }
+        points.extend(unit_figures(unit, at.iter().copied().zip(values.iter().copied())));
     }
     for (pin, &(rise, fall)) in &held.capacitance {
         let &(fitted_rise, fitted_fall) = fitted.capacitance.get(pin).with_context(|| format!("cell {}: pin {pin} has no fitted capacitance", fitted.cell))?;
@@ -1538,19 +1530,23 @@ pub fn compare_beyond(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldOut
     if fitted.units.len() != held.beyond.len() {
         bail!("cell {}: {} fitted units and {} past the range", fitted.cell, fitted.units.len(), held.beyond.len());
     }
+    Ok(fitted.units.iter().zip(&held.beyond).flat_map(|(unit, past)| unit_figures(unit, past.iter().copied())).collect())
+}
+
+/// The delay and transition of one fitted unit against direct runs at its points; a disable unit
+/// is judged on its delay only.
+fn unit_figures(unit: &UnitRecord, runs: impl Iterator<Item = ((f64, f64), [f64; 2])>) -> Vec<HeldOutPoint> {
+    let figures = if unit.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
+    let judged = if unit.disable { 1 } else { 2 };
     let mut points = Vec::new();
-    for (unit, past) in fitted.units.iter().zip(&held.beyond) {
-        let figures = if unit.output_rises { ["cell_rise", "rise_transition"] } else { ["cell_fall", "fall_transition"] };
-        let judged = if unit.disable { 1 } else { 2 };
-        for &((slew, load), simulated) in past {
-            for figure in 0..judged {
-                let written = unit.own[figure].lookup(slew, load);
-                let outside = table::outside(simulated[figure], written, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS);
-                points.push(HeldOutPoint { label: unit.label.clone(), figure: figures[figure], slew, load, simulated: simulated[figure], written, outside });
-            }
+    for ((slew, load), simulated) in runs {
+        for figure in 0..judged {
+            let written = unit.own[figure].lookup(slew, load);
+            let outside = table::outside(simulated[figure], written, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS);
+            points.push(HeldOutPoint { label: unit.label.clone(), figure: figures[figure], slew, load, simulated: simulated[figure], written, outside });
         }
     }
-    Ok(points)
+    points
 }
 
 /// A fitted corner's miss split into its parts, each by a direct run where an axis of the fit sits
@@ -1585,12 +1581,13 @@ pub fn nearest(nodes: &[f64], value: f64) -> Result<f64> {
     found.context("no node to choose from")
 }
 
-/// The two direct runs of every missed point given, and the fit at both of their conditions.
+/// The three direct runs of every missed point given, and the fit at each of their conditions.
 pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &OperatingCondition, range: f64, misses: &[HeldOutPoint]) -> Result<(Vec<Split>, CellCorner)> {
     let at_temperature = Condition { voltage: nearest(&nodes.fit.voltage, target.voltage)?, temperature: target.temperature };
     let at_supply = Condition { voltage: target.voltage, temperature: nearest(&nodes.fit.temperature, target.temperature)? };
     let at_node = Condition { voltage: at_temperature.voltage, temperature: at_supply.temperature };
     let place = OperatingCondition { name: format!("{}_split", target.process), ..header.corner.clone() };
+    let stem = format!("{}__{}", plan.config.name, place.name);
     let mut record = CellCorner::empty(plan, &place, header.kit_grid.clone());
     let unit_of = |miss: &HeldOutPoint| {
         let rises = miss.figure.contains("rise");
@@ -1608,10 +1605,10 @@ pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, 
     let mut seen = BTreeSet::new();
     jobs.retain(|job| seen.insert((job.instance, key(job.point.condition, job.point.slew, job.point.load))));
     let load_scale = *header.kit_grid.1.last().context("empty load index")?;
-    let output_capacitance = disabled_capacitance(context, plan, &place, &format!("{}__{}", plan.config.name, place.name), &[at_temperature, at_supply, at_node], &header.kit_grid, &mut record)?;
+    let output_capacitance = disabled_capacitance(context, plan, &place, &stem, &[at_temperature, at_supply, at_node], &header.kit_grid, &mut record)?;
     let input = cell_input(context, plan, &place, load_scale, &output_capacitance);
     let mut sessions = Sessions::new(plan, &place);
-    let known = run_pass(context, &input, &mut sessions, &format!("{}__{}", plan.config.name, place.name), &jobs, LOAD_COST, &mut record);
+    let known = run_pass(context, &input, &mut sessions, &stem, &jobs, LOAD_COST, &mut record);
     sessions.close()?;
     let known = known?;
 
@@ -1663,9 +1660,7 @@ pub fn apply_held_out(fitted: &mut CellCorner, points: &[HeldOutPoint]) {
 /// Leaves out an arc that signoff found outside its bound, with a miss that gives signoff's figure.
 /// An entry that names no written arc is an error, so that a stale one cannot linger.
 pub fn apply_listed(record: &mut CellCorner, listed: &crate::config::MissConfig) -> Result<()> {
-    let before = record.arcs.len();
-    record.arcs.retain(|arc| written_label(arc) != listed.arc);
-    if record.arcs.len() == before {
+    if !leave_out(record, &listed.arc) {
         bail!("miss entry for {} {} at {}: no such written arc", listed.cell, listed.arc, listed.corner);
     }
     record.misses.push(Miss { cell: listed.cell.clone(), arc: listed.arc.clone(), corner: listed.corner.clone(), what: format!("signoff: {}", listed.what) });
@@ -1676,18 +1671,24 @@ pub fn apply_listed(record: &mut CellCorner, listed: &crate::config::MissConfig)
 /// configuration found the miss. An arc that this run left out keeps its own miss. Where this run
 /// measured the corner and nothing failed under the row, the miss says so, so that the row can go.
 pub fn apply_pending(record: &mut CellCorner, listed: &[crate::pending::ListedMiss], source: &str, measured: bool) {
-    for row in listed.iter().filter(|row| row.cell == record.cell && row.corner == record.corner.name) {
+    let (cell, corner) = (record.cell.clone(), record.corner.name.clone());
+    for row in listed.iter().filter(|row| row.cell == cell && row.corner == corner) {
         if record.misses.iter().any(|miss| miss.corner == row.corner && miss.arc == row.arc) {
             continue;
         }
-        let before = record.arcs.len();
-        record.arcs.retain(|arc| written_label(arc) != row.arc);
-        if record.arcs.len() == before {
+        if !leave_out(record, &row.arc) {
             continue;
         }
         let note = if measured { ", and nothing in this run fails under it here" } else { "" };
         record.misses.push(Miss { cell: row.cell.clone(), arc: row.arc.clone(), corner: row.corner.clone(), what: format!("listed in {source}{note}: {}", row.reason) });
     }
+}
+
+/// Takes a written arc out of a record by its label; false where no written arc has it.
+fn leave_out(record: &mut CellCorner, label: &str) -> bool {
+    let before = record.arcs.len();
+    record.arcs.retain(|arc| written_label(arc) != label);
+    record.arcs.len() != before
 }
 
 /// The label of a written arc from its tables, as `WrittenArc::label` gives it.
