@@ -28,7 +28,9 @@ miss_percent = 5.0
 miss_picoseconds = 2.0
 
 [simulation]
-max_step_ps = 50.0
+# a step of at most 0.5 ps keeps each deck running for seconds, so that a test polling 100 ms apart
+# finds the second deck running; at 50 ps it ran for a quarter of a second and a poll could miss it
+max_step_ps = 0.5
 retries = 2
 workers = 1
 
