@@ -660,6 +660,17 @@ impl CellCorner {
 /// and last load only, because its output is held by an ideal source and the load cannot enter.
 fn build_units(plan: &CellPlan, written: &[WrittenArc], grid: &(Vec<f64>, Vec<f64>)) -> Result<Vec<Unit>> {
     let mut units = Vec::new();
+    for (index, output_rises, instances) in unit_instances(plan, written)? {
+        let loads = if written[index].timing.disable() { vec![grid.1[0], grid.1[grid.1.len() - 1]] } else { grid.1.clone() };
+        units.push(Unit { written: index, output_rises, instances, slews: grid.0.clone(), loads, checked: BTreeSet::new(), previous: None });
+    }
+    Ok(units)
+}
+
+/// The instances of every output edge of the written arcs, in the order of the units: (written
+/// arc, output rises, instances). A disable arc has its one edge only.
+pub(crate) fn unit_instances(plan: &CellPlan, written: &[WrittenArc]) -> Result<Vec<(usize, bool, Vec<Instance>)>> {
+    let mut units = Vec::new();
     for (index, arc) in written.iter().enumerate() {
         for output_rises in [true, false] {
             let mut instances = Vec::new();
@@ -676,8 +687,7 @@ fn build_units(plan: &CellPlan, written: &[WrittenArc], grid: &(Vec<f64>, Vec<f6
                 }
                 bail!("cell {}: {} has no state that gives a {} output", plan.config.name, arc.label(), if output_rises { "rising" } else { "falling" });
             }
-            let loads = if arc.timing.disable() { vec![grid.1[0], grid.1[grid.1.len() - 1]] } else { grid.1.clone() };
-            units.push(Unit { written: index, output_rises, instances, slews: grid.0.clone(), loads, checked: BTreeSet::new(), previous: None });
+            units.push((index, output_rises, instances));
         }
     }
     Ok(units)

@@ -124,6 +124,8 @@ pub fn standalone(circuit: &str, control: &str) -> String {
 #[derive(Serialize)]
 struct InstanceContext {
     tag: String,
+    /// the instance's own supply source, where each instance has one
+    own_supply: bool,
     label: String,
     cell: String,
     ports: String,
@@ -235,18 +237,18 @@ pub fn retry(job: &Job) -> Job {
     Job { point: Point { stretch: job.point.stretch * 2.0, ..job.point }, end: job.end.map(|end| FIRST + 2.0 * (end - FIRST)), ..*job }
 }
 
-/// Node of each cell port for one instance; held pins go to the rails.
-fn ports(netlist: &crate::netlist::CellNetlist, arc: &Arc, tag: &str) -> (String, Vec<String>) {
+/// Node of each cell port for one instance; held pins go to the rails, the upper one `supply`.
+fn ports(netlist: &crate::netlist::CellNetlist, arc: &Arc, tag: &str, supply: &str) -> (String, Vec<String>) {
     let mut nodes = Vec::new();
     let mut floating = Vec::new();
     for port in &netlist.ports {
         let node = match port.as_str() {
-            "VPWR" | "VPB" => "vpwr".to_string(),
+            "VPWR" | "VPB" => supply.to_string(),
             "VGND" | "VNB" => "vgnd".to_string(),
             name if name == arc.related_pin => format!("in{tag}"),
             name if name == arc.pin => format!("out{tag}"),
             name => match arc.side.iter().find(|(pin, _)| pin == name) {
-                Some((_, true)) => "vpwr".to_string(),
+                Some((_, true)) => supply.to_string(),
                 Some((_, false)) => "vgnd".to_string(),
                 None => {
                     let node = format!("float{tag}_{}", name.to_lowercase());
@@ -340,6 +342,16 @@ pub fn groups(jobs: &[Job], devices: &dyn Fn(&Instance) -> usize, load_cost: usi
 
 /// The circuit of a deck: the cells' netlists and every instance, with the supply at `voltage`.
 pub fn circuit(input: &DeckInput, instances: &[Instance], voltage: f64) -> Result<String> {
+    circuit_of(input, instances, voltage, false)
+}
+
+/// A circuit whose instances each have a supply source of their own (vvpwrTAG on node vpwrTAG),
+/// so that one transient can run every instance at its own supply.
+pub fn own_supplies(input: &DeckInput, instances: &[Instance], voltage: f64) -> Result<String> {
+    circuit_of(input, instances, voltage, true)
+}
+
+fn circuit_of(input: &DeckInput, instances: &[Instance], voltage: f64, own_supply: bool) -> Result<String> {
     if instances.is_empty() {
         bail!("deck {} has no instance", input.title);
     }
@@ -349,7 +361,8 @@ pub fn circuit(input: &DeckInput, instances: &[Instance], voltage: f64) -> Resul
         let cell = input.cell(instance)?;
         let arc = input.arc(instance)?;
         let tag = instance.tag();
-        let (ports, floating) = ports(cell.netlist, arc, &tag);
+        let supply = if own_supply { format!("vpwr{tag}") } else { "vpwr".to_string() };
+        let (ports, floating) = ports(cell.netlist, arc, &tag, &supply);
         let Some(output_rises) = arc.output_rises(instance.input_rises) else {
             bail!("deck {}: the {} input does not exercise {} to {}", input.title, if instance.input_rises { "rising" } else { "falling" }, arc.related_pin, arc.pin);
         };
@@ -370,9 +383,9 @@ pub fn circuit(input: &DeckInput, instances: &[Instance], voltage: f64) -> Resul
             }
             Kind::Disable { .. } => "disable",
         };
-        let hold = if output_rises { "vgnd" } else { "vpwr" }.to_string();
+        let hold = if output_rises { "vgnd".to_string() } else { supply };
         let half = format!("{}", 0.5 * voltage);
-        contexts.push(InstanceContext { tag, label, cell: cell.name.clone(), ports, floating, rest, kind, hold, half });
+        contexts.push(InstanceContext { tag, own_supply, label, cell: cell.name.clone(), ports, floating, rest, kind, hold, half });
     }
     let cells = distinct(instances.iter().map(|instance| instance.cell));
     let netlists: Vec<String> = cells.iter().map(|&c| input.cells[c].netlist.text.clone()).collect();
@@ -386,6 +399,7 @@ pub fn circuit(input: &DeckInput, instances: &[Instance], voltage: f64) -> Resul
             voltage => format!("{voltage}"),
             instances => minijinja::Value::from(minijinja::value::Serde(&contexts)),
             release => release,
+            own_supplies => own_supply,
         },
     )
     .with_context(|| format!("deck {} does not render", input.title))
@@ -519,9 +533,9 @@ pub fn render_disabled(input: &DeckInput, states: &[Arc], conditions: &[Conditio
     let mut instance_contexts = Vec::new();
     for (index, state) in states.iter().enumerate() {
         let tag = format!("{index}z");
-        let (ports, floating) = ports(cell.netlist, state, &tag);
+        let (ports, floating) = ports(cell.netlist, state, &tag, "vpwr");
         let label = format!("{} off when {}", state.pin, state.when.as_deref().unwrap_or("always"));
-        instance_contexts.push(InstanceContext { tag, label, cell: cell.name.clone(), ports, floating, rest: String::new(), kind: "disabled", hold: String::new(), half: String::new() });
+        instance_contexts.push(InstanceContext { tag, own_supply: false, label, cell: cell.name.clone(), ports, floating, rest: String::new(), kind: "disabled", hold: String::new(), half: String::new() });
     }
     let ramp = full_ramp(slew, input.thresholds);
     let turn = FIRST + ramp + DISABLED_SETTLE;
@@ -570,7 +584,7 @@ pub fn render_disabled(input: &DeckInput, states: &[Arc], conditions: &[Conditio
 }
 
 /// A deck template filled in, with block tags trimmed as the templates are written.
-fn fill(template: &str, context: minijinja::Value) -> Result<String> {
+pub(crate) fn fill(template: &str, context: minijinja::Value) -> Result<String> {
     let mut environment = minijinja::Environment::new();
     environment.set_syntax(minijinja::syntax::SyntaxConfig::builder().trim_blocks(true).build()?);
     environment.add_template("deck", template).context("deck template does not parse")?;

@@ -81,6 +81,12 @@ enum Command {
         #[arg(long)]
         pending: PathBuf,
     },
+    /// the temperature inversion study: the supply at which each arc edge's delay-temperature slope flips
+    Inversion {
+        config: PathBuf,
+        #[arg(long, default_value = "reports")]
+        reports: PathBuf,
+    },
     /// check ebufn_2 in the written Liberty against direct runs: its tables, its disable arcs and the capacitance of Z
     ThreeState {
         #[arg(required = true)]
@@ -809,11 +815,103 @@ fn run(cli: Cli) -> Result<()> {
             let listed = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
             fit_check(&flow, config, &results, reports, &listed)?;
         }
+        Command::Inversion { config, reports } => {
+            let flow = set_up(config, &cli.build)?;
+            spice::stop_on_interrupt()?;
+            inversion_all(&flow, config, reports)?;
+        }
         Command::ThreeState { configs, reports } => {
             let reports = reports.clone().unwrap_or_else(|| cli.build.join("three_state"));
             spice::stop_on_interrupt()?;
             gate::run(configs, &cli.build, &reports)?;
         }
+    }
+    Ok(())
+}
+
+/// The inversion study of every cell, a cell a worker, with its report. It fails where a
+/// confirmation fails on an arc edge that the list of unmet figures does not name, and where a
+/// row of the list names an edge of these cells that does not fail.
+fn inversion_all(flow: &Flow, config: &Path, reports: &Path) -> Result<()> {
+    let (_, fit) = characterise::fit_header(&flow.config).context("the inversion study needs a fit of the header corner's process")?;
+    let pending = flow.config.library.pending.as_ref().context("the configuration names no list of unmet figures ([library] pending)")?;
+    let text = std::fs::read_to_string(pending).with_context(|| format!("cannot read {}", pending.display()))?;
+    let listed = pending::listed_inversions(&text, &pending.display().to_string())?;
+
+    let runner = spice::Runner::new(&flow.build, &flow.stem(), flow.kit.models_path());
+    let context = RunContext { config: &flow.config, kit: &flow.kit, thresholds: &flow.thresholds, runner: &runner, cache_only: false };
+    let mut order: Vec<&CellPlan> = flow.plans.iter().collect();
+    order.sort_by_key(|plan| std::cmp::Reverse(size_of(plan)));
+    let slots: Vec<std::sync::Mutex<Option<Result<inversion::CellStudy>>>> = order.iter().map(|_| std::sync::Mutex::new(None)).collect();
+    let done = std::sync::atomic::AtomicUsize::new(0);
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(flow.config.workers()).build()?;
+    pool.install(|| {
+        rayon::scope_fifo(|scope| {
+            for (plan, slot) in order.iter().zip(&slots) {
+                let (context, listed, done, total) = (&context, &listed, &done, order.len());
+                scope.spawn_fifo(move |_| {
+                    let result = characterise::nodes(context, plan)
+                        .and_then(|nodes| inversion::study_cell(context, plan, &nodes, listed))
+                        .with_context(|| format!("{} in the inversion study", plan.config.name));
+                    let count = done.fetch_add(1, std::sync::atomic::Ordering::SeqCst) + 1;
+                    match &result {
+                        Ok(study) => {
+                            let flips = study.edges.iter().filter(|edge| edge.bracket.is_some()).count();
+                            println!(
+                                "inversion {count}/{total} {}: {} of {} arc edges flip, {} transients, {:.1} s of ngspice",
+                                study.cell,
+                                flips,
+                                study.edges.len(),
+                                study.transients,
+                                study.elapsed_seconds
+                            );
+                        }
+                        Err(_) => println!("inversion {count}/{total} {}: failed", plan.config.name),
+                    }
+                    *slot.lock().unwrap_or_else(std::sync::PoisonError::into_inner) = Some(result);
+                });
+            }
+        })
+    });
+    let results: Vec<Result<inversion::CellStudy>> =
+        slots.into_iter().map(|slot| slot.into_inner().unwrap_or_else(std::sync::PoisonError::into_inner).unwrap_or_else(|| Err(anyhow::anyhow!("a cell gave no study")))).collect();
+    let mut cells = all_or_fail(results)?;
+    cells.sort_by_key(|cell| flow.plans.iter().position(|plan| plan.config.name == cell.cell));
+
+    let study = inversion::Study { library: flow.config.library.kit.clone(), run: run_name(config), fit_supplies: fit.voltage.clone(), cells };
+    for cell in &study.cells {
+        for edge in &cell.edges {
+            println!("{}", inversion::summary_line(&cell.cell, edge));
+        }
+    }
+    for path in inversion_report::write(&study, reports)? {
+        println!("wrote {}", path.display());
+    }
+
+    // confirmations against the list
+    let mut unlisted = Vec::new();
+    for cell in &study.cells {
+        for edge in &cell.edges {
+            if edge.confirmed() == Some(false) && edge.listed.is_none() {
+                unlisted.push(pending::inversion_key(&cell.cell, &edge.arc, edge.edge));
+            }
+        }
+    }
+    let mut idle = Vec::new();
+    for row in &listed {
+        let Some(cell) = study.cells.iter().find(|cell| cell.cell == row.cell) else { continue };
+        if !cell.edges.iter().any(|edge| edge.arc == row.arc && edge.edge == row.edge && edge.confirmed() == Some(false)) {
+            idle.push(pending::inversion_key(&row.cell, &row.arc, &row.edge));
+        }
+    }
+    if !unlisted.is_empty() || !idle.is_empty() {
+        for key in &unlisted {
+            eprintln!("kiln: confirmation failed with no row in {}: {key}", pending.display());
+        }
+        for key in &idle {
+            eprintln!("kiln: nothing fails under the row {key} of {}", pending.display());
+        }
+        bail!("{} confirmations failed with no row, and {} rows have nothing failing under them", unlisted.len(), idle.len());
     }
     Ok(())
 }

@@ -3,11 +3,16 @@
 {% for netlist in netlists %}
 {{ netlist }}
 {% endfor %}
+{% if not own_supplies %}
 vvpwr vpwr 0 {{ voltage }}
+{% endif %}
 vvgnd vgnd 0 0
 .option method=gear trtol=0.15 chgtol=1e-17 noinit
 {% for instance in instances %}
 * {{ instance.label }}
+{% if instance.own_supply %}
+vvpwr{{ instance.tag }} vpwr{{ instance.tag }} 0 {{ voltage }}
+{% endif %}
 v{{ instance.tag }} in{{ instance.tag }} 0 pwl(0 {{ instance.rest }} 1 {{ instance.rest }})
 x{{ instance.tag }} {{ instance.ports }} {{ instance.cell }}
 c{{ instance.tag }} out{{ instance.tag }} 0 1f
