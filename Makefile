@@ -7,7 +7,7 @@ KILN := $(CARGO_TARGET_DIR)/release/kiln
 LIBRARIES := hdll hd
 SIGNOFF_RUNS := $(LIBRARIES:%=signoff-%)
 
-.PHONY: all build run liberty liberty-hdll liberty-hd test mapping misses signoff $(SIGNOFF_RUNS) reports pending full full-hdll full-hd clean
+.PHONY: all build run liberty liberty-hdll liberty-hd inversion inversion-hdll inversion-hd test mapping misses signoff $(SIGNOFF_RUNS) reports pending full full-hdll full-hd clean
 
 all: build
 
@@ -27,6 +27,7 @@ liberty-hdll liberty-hd: liberty-%:
 test: build
 	cargo test --release
 	$(MAKE) --no-print-directory liberty
+	$(MAKE) --no-print-directory inversion
 	$(MAKE) --no-print-directory misses
 	$(MAKE) --no-print-directory mapping
 	$(MAKE) --no-print-directory three-state
@@ -34,6 +35,14 @@ test: build
 	$(MAKE) --no-print-directory signoff
 	$(MAKE) --no-print-directory reports
 	$(MAKE) --no-print-directory pending
+
+# the temperature inversion study of both CI samples, with its reports; it takes the fit nodes
+# from the cache that make liberty filled
+inversion: build
+	$(MAKE) --no-print-directory -j2 inversion-hdll inversion-hd
+
+inversion-hdll inversion-hd: inversion-%:
+	$(KILN) inversion configs/$*.toml
 
 # every miss of the written libraries must stand in signoff/pending
 misses: build
@@ -57,8 +66,8 @@ $(SIGNOFF_RUNS): signoff-%:
 	tail -n 1 build/logs/signoff-$*.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'
 
 # The release set outside CI: every cell of configs/full at both direct corners and the four fitted
-# ones, each fitted corner held out, judged by signoff with -D set=full, with its kit and fit reports
-# in reports/full.
+# ones, each fitted corner held out, judged by signoff with -D set=full, with its kit, fit and
+# inversion reports in reports/full.
 full: build
 	$(MAKE) --no-print-directory -j2 full-hdll full-hd
 	$(MAKE) --no-print-directory mapping
@@ -68,6 +77,7 @@ full: build
 	    tail -n 1 build/logs/signoff-$$library-full.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)'; \
 	    $(KILN) compare configs/full/$$library.toml --signoff build/signoff/$$library-full --reports reports/full; \
 	    $(KILN) fit-check configs/full/$$library.toml --pending signoff/pending --reports reports/full; \
+	    $(KILN) inversion configs/full/$$library.toml --reports reports/full; \
 	done
 
 full-hdll full-hd: full-%:
