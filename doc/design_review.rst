@@ -230,8 +230,8 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - X1
      - high
      - CI took 38 to 47 min on two cores, and the extracted cells, the inversion study and two more node slews add at least about 7 min.
-     - Built here: the held-out runs are taken only inside each written range, and the node grid gains 2.5 and 3.5 ns. The extracted cells and the inversion study are not built yet (``hdll_rc:*`` and ``kiln:inversion`` in ``signoff/pending``).
-     - The two-core CI time in the README.
+     - Built here: the held-out runs are taken only inside each written range, and the node grid gains 2.5 and 3.5 ns. The inversion study runs each cell's sweep and bisection in one ngspice session, every arc edge of the cell on its own supply source, so that all of them bisect in the same transients (24 sweep transients and 8 for the bisection, about 40 a cell with the retries at 0.90 V and the confirmation deck). The extracted cells are not built yet (``hdll_rc:*`` in ``signoff/pending``).
+     - The two-core CI time in the README, with the study's ngspice seconds, and ``the_sweep_session_against_a_fresh_deck_and_the_confirmation_deck`` in ``src/inversion.rs``.
    * - X2
      - high
      - One deck for a condition across cells would make a changed netlist change every cell's decks, let one failed instance stop every cell, and split by core count would leave a two-core and a six-core run no shared cache entry.
