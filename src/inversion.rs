@@ -420,11 +420,31 @@ fn fit_estimate(grid: &fit::Nodes, series: &[Vec<f64>], inversion: f64) -> Resul
     })
 }
 
-/// One unit's delay at one entry of the node grid at every node.
-fn node_delays(nodes: &NodeSet, unit: usize, row: usize, column: usize) -> Result<Vec<Vec<f64>>> {
+/// One unit's delay at the study's point at every node (supply, then temperature). The node tables
+/// of a three-state output take each node's own capacitance of the pin off the load index, so there
+/// the entry is looked up at the study's external load plus that node's capacitance, which is the
+/// load that the direct runs see. Looked up at the fixed index instead, the fit put hdll ebufn_2 A to
+/// Z rise 65 mV above the direct runs, because the pin's capacitance moves by 0.38 fF from -40 to 125 C.
+fn node_delays(nodes: &NodeSet, unit: usize, slew: f64, load: f64, three_state: Option<(&str, f64)>) -> Result<Vec<Vec<f64>>> {
     let count = nodes.fit.temperature.len();
     let tables = nodes.tables.get(unit).context("the fit nodes lack an arc edge of the study")?;
-    Ok((0..nodes.fit.voltage.len()).map(|v| (0..count).map(|t| tables[v * count + t][0].at(row, column)).collect()).collect())
+    let mut series = Vec::new();
+    for v in 0..nodes.fit.voltage.len() {
+        let mut row = Vec::new();
+        for t in 0..count {
+            let index = v * count + t;
+            let at = match three_state {
+                Some((pin, external)) => {
+                    let (capacitance, _) = nodes.capacitance.get(index).and_then(|pins| pins.get(pin)).with_context(|| format!("the fit nodes have no capacitance of {pin}"))?;
+                    external + capacitance
+                }
+                None => load,
+            };
+            row.push(tables.get(index).context("the fit nodes lack a node of the study")?[0].lookup(slew, at));
+        }
+        series.push(row);
+    }
+    Ok(series)
 }
 
 /// A pin's capacitance at a supply and temperature, fitted in y over the nodes, pF.
@@ -529,18 +549,17 @@ pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed
         }
     }
 
-    // the fit's own estimate at the same entry of the node grid
-    let node_slews = nodes.tables.first().and_then(|unit| unit.first()).map(|tables| tables[0].index_1.clone()).context("the fit nodes have no table")?;
-    let node_loads = nodes.tables[0][0][0].index_2.clone();
-    let row = node_slews.iter().position(|&s| (s - slew).abs() <= 1e-9 * slew.abs()).context("the kit's middle slew is not on the node grid")?;
-    let column = node_loads.iter().position(|&l| (l - load).abs() <= 1e-9 * load.abs()).context("the kit's middle load is not on the node grid")?;
-
     let grid = fit::Nodes { voltages: nodes.fit.voltage.clone(), temperatures: nodes.fit.temperature.clone() };
     let mut studies = Vec::new();
     for (e, edge) in edges.iter().enumerate() {
         let label = if edge.output_rises { "cell_rise" } else { "cell_fall" };
         let fit = match &brackets[e] {
-            Some(bracket) => Some(fit_estimate(&grid, &node_delays(nodes, edge.node_unit, row, column)?, bracket.estimate())?),
+            Some(bracket) => {
+                let instance = bench.instances[edge.instances[0]];
+                let pin = &plan.arcs[instance.arc].pin;
+                let three_state = plan.three_state.contains_key(pin).then(|| (pin.as_str(), bench.loads[edge.instances[0]]));
+                Some(fit_estimate(&grid, &node_delays(nodes, edge.node_unit, slew, load, three_state)?, bracket.estimate())?)
+            }
             None => None,
         };
         let listed = listed.iter().find(|row| row.cell == plan.config.name && row.arc == edge.arc && row.edge == label).map(|row| row.reason.clone());
@@ -600,6 +619,42 @@ fn sweep_and_bisect(context: &RunContext, bench: &Bench, session: &mut Session, 
         bisections[flipping[index]].push(run);
     }
     Ok((sweeps, founds, brackets, bisections))
+}
+
+/// Fails where a confirmation fails on an edge that has no row in the list, where a row names an
+/// edge of a studied cell under which nothing fails, and where a row names a cell of this kit
+/// library that the kit lacks. Rows of the library's other cells (the release set's, in a run of
+/// the CI sample) and of the other library are passed over.
+pub fn check_listed(study: &Study, listed: &[ListedInversion], kit_cells: &[String]) -> Result<()> {
+    let mut problems = Vec::new();
+    for cell in &study.cells {
+        for edge in &cell.edges {
+            let is_listed = listed.iter().any(|row| row.cell == cell.cell && row.arc == edge.arc && row.edge == edge.edge);
+            if edge.confirmed() == Some(false) && !is_listed {
+                problems.push(format!("confirmation failed with no row: {}", crate::pending::inversion_key(&cell.cell, &edge.arc, edge.edge)));
+            }
+        }
+    }
+    let prefix = format!("{}__", study.library);
+    for row in listed {
+        let key = crate::pending::inversion_key(&row.cell, &row.arc, &row.edge);
+        match study.cells.iter().find(|cell| cell.cell == row.cell) {
+            Some(cell) => {
+                if !cell.edges.iter().any(|edge| edge.arc == row.arc && edge.edge == row.edge && edge.confirmed() == Some(false)) {
+                    problems.push(format!("nothing fails under the row {key}"));
+                }
+            }
+            None if row.cell.starts_with(&prefix) && !kit_cells.contains(&row.cell) => problems.push(format!("the row {key} names a cell that {} lacks", study.library)),
+            None => {}
+        }
+    }
+    if !problems.is_empty() {
+        for problem in &problems {
+            eprintln!("kiln: {problem}");
+        }
+        bail!("{} rows of the list or confirmations do not agree, each named above; the first: {}", problems.len(), problems[0]);
+    }
+    Ok(())
 }
 
 /// One line of an edge's outcome for the terminal.
@@ -823,5 +878,54 @@ mod tests {
             }
         }
         let _ = std::fs::remove_dir_all(&folder);
+    }
+
+    fn edge_of(arc: &str, edge: &'static str, upper_hot: f64) -> EdgeStudy {
+        let run = |voltage: f64, cold: f64, hot: f64| Run { voltage, cold, hot };
+        let bracket = Bracket { low: run(1.10, 0.30, 0.29), high: run(1.11, 0.29, 0.30), below: -1, above: 1 };
+        EdgeStudy {
+            arc: arc.into(),
+            edge,
+            slew: 0.1,
+            load: 0.005,
+            sweep: Vec::new(),
+            found: Sweep { first: Some(bracket), second: None, touches: Vec::new() },
+            bracket: Some(bracket),
+            bisection: Vec::new(),
+            confirmation: Some([run(1.085, 0.31, 0.30), run(1.125, 0.28, upper_hot)]),
+            fit: None,
+            listed: None,
+        }
+    }
+
+    #[test]
+    fn confirmations_against_the_list() {
+        // inv_1 cell_fall confirms (its upper run is slower hot), cell_rise does not (faster hot)
+        let study = Study {
+            library: "sky130_fd_sc_hd".into(),
+            run: "made up".into(),
+            fit_supplies: Vec::new(),
+            cells: vec![CellStudy {
+                cell: "sky130_fd_sc_hd__inv_1".into(),
+                edges: vec![edge_of("A->Y:negative_unate", "cell_fall", 0.29), edge_of("A->Y:negative_unate", "cell_rise", 0.27)],
+                analysis_seconds: 0.0,
+                elapsed_seconds: 0.0,
+                load_seconds: 0.0,
+                processes: 0,
+                transients: 0,
+            }],
+        };
+        assert_eq!(study.cells[0].edges[0].confirmed(), Some(true));
+        assert_eq!(study.cells[0].edges[1].confirmed(), Some(false));
+        let kit_cells: Vec<String> = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__mux2_1"].map(String::from).to_vec();
+        let row = |cell: &str, edge: &str| ListedInversion { cell: cell.into(), arc: "A->Y:negative_unate".into(), edge: edge.into(), reason: "made up".into() };
+        let failed = row("sky130_fd_sc_hd__inv_1", "cell_rise");
+
+        let message = |rows: &[ListedInversion]| check_listed(&study, rows, &kit_cells).map(|()| String::new()).unwrap_or_else(|error| error.to_string());
+        assert!(message(&[]).contains("confirmation failed with no row: kiln:inversion:sky130_fd_sc_hd__inv_1/A->Y:negative_unate/cell_rise"));
+        assert_eq!(message(std::slice::from_ref(&failed)), "");
+        assert!(message(&[failed.clone(), row("sky130_fd_sc_hd__inv_1", "cell_fall")]).contains("nothing fails under the row"));
+        assert!(message(&[failed.clone(), row("sky130_fd_sc_hd__inv_l", "cell_fall")]).contains("names a cell that sky130_fd_sc_hd lacks"));
+        assert_eq!(message(&[failed.clone(), row("sky130_fd_sc_hd__mux2_1", "cell_fall"), row("sky130_fd_sc_hdll__inv_1", "cell_fall")]), "");
     }
 }

@@ -889,31 +889,8 @@ fn inversion_all(flow: &Flow, config: &Path, reports: &Path) -> Result<()> {
     }
 
     // confirmations against the list
-    let mut unlisted = Vec::new();
-    for cell in &study.cells {
-        for edge in &cell.edges {
-            if edge.confirmed() == Some(false) && edge.listed.is_none() {
-                unlisted.push(pending::inversion_key(&cell.cell, &edge.arc, edge.edge));
-            }
-        }
-    }
-    let mut idle = Vec::new();
-    for row in &listed {
-        let Some(cell) = study.cells.iter().find(|cell| cell.cell == row.cell) else { continue };
-        if !cell.edges.iter().any(|edge| edge.arc == row.arc && edge.edge == row.edge && edge.confirmed() == Some(false)) {
-            idle.push(pending::inversion_key(&row.cell, &row.arc, &row.edge));
-        }
-    }
-    if !unlisted.is_empty() || !idle.is_empty() {
-        for key in &unlisted {
-            eprintln!("kiln: confirmation failed with no row in {}: {key}", pending.display());
-        }
-        for key in &idle {
-            eprintln!("kiln: nothing fails under the row {key} of {}", pending.display());
-        }
-        bail!("{} confirmations failed with no row, and {} rows have nothing failing under them", unlisted.len(), idle.len());
-    }
-    Ok(())
+    let kit_cells = flow.kit.cell_names(&flow.config.library.header_corner)?;
+    inversion::check_listed(&study, &listed, &kit_cells).with_context(|| format!("against {}", pending.display()))
 }
 
 /// Writes the fit report and fails on a held-out figure outside its bound, or where no corner is held out.
