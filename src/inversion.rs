@@ -3,7 +3,8 @@
 use crate::characterise::{self, CellPlan, NodeSet, RunContext};
 use crate::deck::{Condition, DeckInput, Instance, Point};
 use crate::fit;
-use crate::measure::edge_point;
+use crate::logic::Kind;
+use crate::measure::{disable_point, edge_point};
 use crate::pending::ListedInversion;
 use crate::slope::{self, Bracket, COLD, HOT, OFFSET, Run, Sweep};
 use crate::spice::{DeckResult, Session};
@@ -100,7 +101,11 @@ const TEMPLATE: &str = include_str!("../templates/inversion.sp");
 /// Supply of an instance that idles in a transient, V.
 const IDLE_SUPPLY: f64 = 1.8;
 
-/// The confirmation decks' time steps against the sweep's at the same supply.
+/// The confirmation decks' largest time step against the sweep's at the same supply, and against
+/// the least mean step that the bracket's runs took while their outputs crossed between the slew
+/// thresholds. ngspice's truncation-error control, not the largest step, sets the step across an
+/// edge, so a quarter of the sweep's largest step alone left hdll a21oi_2 with 38 to 47 time points
+/// across each output edge in its confirmation deck, as many as in its bisection.
 const CONFIRMATION_STEP: f64 = 0.25;
 
 /// Times the settle window of a job may double. Near the threshold the delay grows far faster
@@ -115,6 +120,8 @@ struct Job {
     voltage: f64,
     temperature: f64,
     stretch: f64,
+    /// largest time step, s
+    cap: f64,
 }
 
 /// One arc edge: its label, its instances (the written arc's states) and its unit in the fit nodes.
@@ -154,6 +161,12 @@ struct JobContext {
     first: String,
     swung: String,
     end: String,
+    /// a disable arc, whose output an ideal source holds at half the supply
+    disable: bool,
+    half: String,
+    /// the slew thresholds, lower first, between which the output's time points are counted
+    band_low: String,
+    band_high: String,
 }
 
 #[derive(Serialize)]
@@ -200,13 +213,15 @@ impl Bench<'_> {
         let mut contexts = Vec::new();
         for (id, (temperature, members)) in slots.iter().enumerate() {
             let timings: Vec<crate::deck::Timing> = members.iter().flatten().map(|&j| self.timing(&jobs[j])).collect();
-            let step = timings.iter().map(|timing| timing.max_step).fold(f64::INFINITY, f64::min) * step_scale;
+            let cap = members.iter().flatten().map(|&j| jobs[j].cap).fold(f64::INFINITY, f64::min);
+            let step = (timings.iter().map(|timing| timing.max_step).fold(f64::INFINITY, f64::min) * step_scale).min(cap);
             let stop = timings.iter().map(|timing| timing.stop).fold(0.0, f64::max);
             let mut job_contexts = Vec::new();
             for (position, instance) in self.instances.iter().enumerate() {
                 let tag = format!("{}_{}{}", instance.cell, instance.arc, if instance.input_rises { "r" } else { "f" });
                 let arc = &self.input.cells[instance.cell].arcs[instance.arc];
                 let output_rises = arc.output_rises(instance.input_rises).context("an input edge that does not exercise its arc")?;
+                let disable = matches!(arc.kind, Kind::Disable { .. });
                 let Some(index) = members.get(position).copied().flatten() else {
                     let rest = if instance.input_rises { 0.0 } else { IDLE_SUPPLY };
                     job_contexts.push(JobContext {
@@ -225,6 +240,10 @@ impl Bench<'_> {
                         first: String::new(),
                         swung: String::new(),
                         end: String::new(),
+                        disable,
+                        half: format!("{}", 0.5 * IDLE_SUPPLY),
+                        band_low: String::new(),
+                        band_high: String::new(),
                     });
                     continue;
                 };
@@ -255,6 +274,10 @@ impl Bench<'_> {
                     first: number(timing.first),
                     swung: number(swung),
                     end: number(timing.end),
+                    disable,
+                    half: format!("{}", 0.5 * voltage),
+                    band_low: if output_rises { v(t.slew_lower_rise) } else { v(t.slew_lower_fall) },
+                    band_high: if output_rises { v(t.slew_upper_rise) } else { v(t.slew_upper_fall) },
                 });
             }
             contexts.push(SlotContext {
@@ -270,12 +293,22 @@ impl Bench<'_> {
             .with_context(|| format!("deck {} does not render", self.input.title))
     }
 
-    /// One job's delay from its measures, ns.
-    fn delay(&self, job: &Job, measures: &crate::spice::Measures) -> Result<f64> {
+    /// One job's delay from its measures, ns, with the mean time step that ngspice took while the
+    /// output crossed from one slew threshold to the other, s (infinite for a disable arc, whose
+    /// output is held).
+    fn delay(&self, job: &Job, measures: &crate::spice::Measures) -> Result<(f64, f64)> {
         let instance = self.instances[job.instance];
         let arc = &self.input.cells[instance.cell].arcs[instance.arc];
         let output_rises = arc.output_rises(instance.input_rises).context("an input edge that does not exercise its arc")?;
-        Ok(edge_point(measures, output_rises, job.voltage, self.input.thresholds)?.delay)
+        if let Kind::Disable { .. } = arc.kind {
+            return Ok((disable_point(measures, job.voltage)?.delay, f64::INFINITY));
+        }
+        let point = edge_point(measures, output_rises, job.voltage, self.input.thresholds)?;
+        let points = *measures.get("w").context("measure w is missing")?;
+        if points < 1.0 {
+            bail!("no time point lies between the slew thresholds of the output");
+        }
+        Ok((point.delay, measures["t"] / points))
     }
 
     fn describe(&self, job: &Job) -> String {
@@ -320,12 +353,12 @@ impl Cost {
     }
 }
 
-/// Runs jobs and returns each one's delay in ns, in the order given. A job whose measure is missing
+/// Runs jobs and returns each one's delay in ns and its time step across the output edge, in the order given. A job whose measure is missing
 /// or whose output has not settled runs again with its window doubled, up to RETRIES times; after
 /// that the study fails with the deck's name.
-fn simulate(context: &RunContext, bench: &Bench, place: &mut Place, name: &str, jobs: &[Job], step_scale: f64, cost: &mut Cost) -> Result<Vec<f64>> {
+fn simulate(context: &RunContext, bench: &Bench, place: &mut Place, name: &str, jobs: &[Job], step_scale: f64, cost: &mut Cost) -> Result<Vec<(f64, f64)>> {
     let worker = rayon::current_thread_index().unwrap_or(0);
-    let mut delays = vec![f64::NAN; jobs.len()];
+    let mut delays = vec![(f64::NAN, f64::NAN); jobs.len()];
     let mut pending: Vec<(usize, Job)> = jobs.iter().copied().enumerate().collect();
     let mut attempt = 0;
     while !pending.is_empty() {
@@ -362,7 +395,7 @@ fn simulate(context: &RunContext, bench: &Bench, place: &mut Place, name: &str, 
                 let Some(index) = member else { continue };
                 let (position, job) = pending[*index];
                 match bench.delay(&job, measures) {
-                    Ok(delay) => delays[position] = delay,
+                    Ok(found) => delays[position] = found,
                     Err(_) if attempt < RETRIES => {
                         failed.push((position, Job { stretch: job.stretch * 2.0, ..job }));
                     }
@@ -376,29 +409,33 @@ fn simulate(context: &RunContext, bench: &Bench, place: &mut Place, name: &str, 
     Ok(delays)
 }
 
-/// The Run of every (edge, supply) asked, from one set of transients at both temperatures, the
-/// slowest of an edge's instances at each.
-fn runs_at(context: &RunContext, bench: &Bench, place: &mut Place, name: &str, edges: &[Edge], asked: &[(usize, f64)], step_scale: f64, cost: &mut Cost) -> Result<Vec<Run>> {
+/// The Run of every (edge, supply, largest step) asked, from one set of transients at both
+/// temperatures, the slowest of an edge's instances at each, with the least time step that any of
+/// them took across its output edge.
+fn runs_at(context: &RunContext, bench: &Bench, place: &mut Place, name: &str, edges: &[Edge], asked: &[(usize, f64, f64)], step_scale: f64, cost: &mut Cost) -> Result<Vec<(Run, f64)>> {
     let mut jobs = Vec::new();
     for temperature in [COLD, HOT] {
-        for &(edge, voltage) in asked {
+        for &(edge, voltage, cap) in asked {
             for &instance in &edges[edge].instances {
-                let job = Job { instance, voltage, temperature, stretch: 1.0 };
+                let job = Job { instance, voltage, temperature, stretch: 1.0, cap };
                 if !jobs.contains(&job) {
                     jobs.push(job);
                 }
             }
         }
     }
-    let delays = simulate(context, bench, place, name, &jobs, step_scale, cost)?;
-    let slowest = |edge: usize, voltage: f64, temperature: f64| {
-        jobs.iter()
-            .zip(&delays)
-            .filter(|(job, _)| edges[edge].instances.contains(&job.instance) && job.voltage == voltage && job.temperature == temperature)
-            .map(|(_, delay)| *delay)
-            .fold(f64::NEG_INFINITY, f64::max)
+    let found = simulate(context, bench, place, name, &jobs, step_scale, cost)?;
+    let of = |edge: usize, voltage: f64, temperature: Option<f64>| {
+        jobs.iter().zip(&found).filter(move |(job, _)| edges[edge].instances.contains(&job.instance) && job.voltage == voltage && temperature.is_none_or(|t| job.temperature == t)).map(|(_, found)| *found)
     };
-    Ok(asked.iter().map(|&(edge, voltage)| Run { voltage, cold: slowest(edge, voltage, COLD), hot: slowest(edge, voltage, HOT) }).collect())
+    let slowest = |edge: usize, voltage: f64, temperature: f64| of(edge, voltage, Some(temperature)).map(|(delay, _)| delay).fold(f64::NEG_INFINITY, f64::max);
+    Ok(asked
+        .iter()
+        .map(|&(edge, voltage, _)| {
+            let step = of(edge, voltage, None).map(|(_, step)| step).fold(f64::INFINITY, f64::min);
+            (Run { voltage, cold: slowest(edge, voltage, COLD), hot: slowest(edge, voltage, HOT) }, step)
+        })
+        .collect())
 }
 
 /// The fit's inversion voltage of one entry, from its delays at every node (supply, then
@@ -472,9 +509,6 @@ pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed
     let mut instances: Vec<Instance> = Vec::new();
     let mut edges = Vec::new();
     for (node_unit, (index, output_rises, members)) in characterise::unit_instances(plan, &written)?.into_iter().enumerate() {
-        if written[index].timing.disable() {
-            continue;
-        }
         let mut positions = Vec::new();
         for member in members {
             let position = instances.iter().position(|instance| *instance == member).unwrap_or_else(|| {
@@ -486,7 +520,7 @@ pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed
         edges.push(Edge { arc: written[index].label(), output_rises, instances: positions, node_unit });
     }
     if edges.is_empty() {
-        bail!("cell {} has no arc edge with a delay", plan.config.name);
+        bail!("cell {} has no arc edge", plan.config.name);
     }
 
     // external loads: a three-state output's own capacitance is part of the index
@@ -510,7 +544,7 @@ pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed
     let mut cost = Cost::default();
     let swept = sweep_and_bisect(context, &bench, &mut session, &stem, &edges, &mut cost);
     session.close()?;
-    let (sweeps, founds, brackets, bisections) = swept?;
+    let Swept { sweeps, founds, brackets, bisections, steps } = swept?;
 
     // confirmation, in a deck of only the edges that flip
     let flipping: Vec<usize> = (0..edges.len()).filter(|&e| brackets[e].is_some()).collect();
@@ -540,12 +574,13 @@ pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed
         let mut asked = Vec::new();
         for (position, &e) in flipping.iter().enumerate() {
             let estimate = brackets[e].as_ref().map(Bracket::estimate).context("a flipping edge with no bracket")?;
-            asked.push((position, estimate - OFFSET));
-            asked.push((position, estimate + OFFSET));
+            let cap = CONFIRMATION_STEP * steps[e];
+            asked.push((position, estimate - OFFSET, cap));
+            asked.push((position, estimate + OFFSET, cap));
         }
         let runs = runs_at(context, &apart, &mut Place::Decks { circuit: &circuit }, &name, &subset, &asked, CONFIRMATION_STEP, &mut cost)?;
         for (position, &e) in flipping.iter().enumerate() {
-            confirmations[e] = Some([runs[2 * position], runs[2 * position + 1]]);
+            confirmations[e] = Some([runs[2 * position].0, runs[2 * position + 1].0]);
         }
     }
 
@@ -588,14 +623,27 @@ pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed
     })
 }
 
-type Swept = (Vec<Vec<Run>>, Vec<Sweep>, Vec<Option<Bracket>>, Vec<Vec<Run>>);
+/// What the sweep and the bisection give each edge.
+struct Swept {
+    sweeps: Vec<Vec<Run>>,
+    founds: Vec<Sweep>,
+    brackets: Vec<Option<Bracket>>,
+    bisections: Vec<Vec<Run>>,
+    /// the least time step across the output edge at the final bracket's two runs, s
+    steps: Vec<f64>,
+}
 
 /// Every edge at every sweep supply, then every first flip bisected, all in one session.
 fn sweep_and_bisect(context: &RunContext, bench: &Bench, session: &mut Session, stem: &str, edges: &[Edge], cost: &mut Cost) -> Result<Swept> {
     let supplies = slope::sweep_supplies();
-    let asked: Vec<(usize, f64)> = (0..edges.len()).flat_map(|e| supplies.iter().map(move |&voltage| (e, voltage))).collect();
+    let asked: Vec<(usize, f64, f64)> = (0..edges.len()).flat_map(|e| supplies.iter().map(move |&voltage| (e, voltage, f64::INFINITY))).collect();
     let mut place = Place::Session(session);
-    let runs = runs_at(context, bench, &mut place, &format!("{stem}_sweep"), edges, &asked, 1.0, cost)?;
+    let found = runs_at(context, bench, &mut place, &format!("{stem}_sweep"), edges, &asked, 1.0, cost)?;
+    let mut steps: Vec<Vec<(f64, f64)>> = vec![Vec::new(); edges.len()];
+    for (&(edge, voltage, _), (_, step)) in asked.iter().zip(&found) {
+        steps[edge].push((voltage, *step));
+    }
+    let runs: Vec<Run> = found.iter().map(|(run, _)| *run).collect();
     let sweeps: Vec<Vec<Run>> = runs.chunks(supplies.len()).map(<[Run]>::to_vec).collect();
     let mut founds = Vec::new();
     for (edge, sweep) in edges.iter().zip(&sweeps) {
@@ -607,8 +655,12 @@ fn sweep_and_bisect(context: &RunContext, bench: &Bench, session: &mut Session, 
     let mut round = 0;
     let (narrowed, made) = slope::bisect_all(&first, |pairs| {
         round += 1;
-        let asked: Vec<(usize, f64)> = pairs.iter().map(|&(index, voltage)| (flipping[index], voltage)).collect();
-        runs_at(context, bench, &mut place, &format!("{stem}_bisect{round}"), edges, &asked, 1.0, cost)
+        let asked: Vec<(usize, f64, f64)> = pairs.iter().map(|&(index, voltage)| (flipping[index], voltage, f64::INFINITY)).collect();
+        let found = runs_at(context, bench, &mut place, &format!("{stem}_bisect{round}"), edges, &asked, 1.0, cost)?;
+        for (&(edge, voltage, _), (_, step)) in asked.iter().zip(&found) {
+            steps[edge].push((voltage, *step));
+        }
+        Ok(found.into_iter().map(|(run, _)| run).collect())
     })?;
     let mut brackets = vec![None; edges.len()];
     for (index, bracket) in narrowed.into_iter().enumerate() {
@@ -618,7 +670,13 @@ fn sweep_and_bisect(context: &RunContext, bench: &Bench, session: &mut Session, 
     for (index, run) in made {
         bisections[flipping[index]].push(run);
     }
-    Ok((sweeps, founds, brackets, bisections))
+    let least = (0..edges.len())
+        .map(|e| match &brackets[e] {
+            Some(bracket) => steps[e].iter().filter(|(voltage, _)| *voltage == bracket.low.voltage || *voltage == bracket.high.voltage).map(|(_, step)| *step).fold(f64::INFINITY, f64::min),
+            None => f64::INFINITY,
+        })
+        .collect();
+    Ok(Swept { sweeps, founds, brackets, bisections, steps: least })
 }
 
 /// Fails where a confirmation fails on an edge that has no row in the list, where a row names an
@@ -750,9 +808,9 @@ mod tests {
         // the rising input at 1.2 V and the falling one at 1.5 V share the cold transient; the
         // falling one idles in the hot one
         let jobs = [
-            Job { instance: 0, voltage: 1.2, temperature: COLD, stretch: 1.0 },
-            Job { instance: 1, voltage: 1.5, temperature: COLD, stretch: 1.0 },
-            Job { instance: 0, voltage: 1.2, temperature: HOT, stretch: 1.0 },
+            Job { instance: 0, voltage: 1.2, temperature: COLD, stretch: 1.0, cap: f64::INFINITY },
+            Job { instance: 1, voltage: 1.5, temperature: COLD, stretch: 1.0, cap: f64::INFINITY },
+            Job { instance: 0, voltage: 1.2, temperature: HOT, stretch: 1.0, cap: f64::INFINITY },
         ];
         let slots = pack(&jobs);
         assert_eq!(slots, [(COLD, vec![Some(0), Some(1)]), (HOT, vec![Some(2), None])]);
@@ -813,7 +871,7 @@ mod tests {
         let stuck = bench(&netlist, &arcs, &thresholds, crate::spice::section_file("tt"));
         let mut session = Session::new("stuck_study", crate::deck::own_supplies(&stuck.input, &stuck.instances, IDLE_SUPPLY).unwrap(), IDLE_SUPPLY);
         let mut cost = Cost::default();
-        let error = runs_at(&context, &stuck, &mut Place::Session(&mut session), "stuck_sweep", &edges, &[(0, 1.2)], 1.0, &mut cost).unwrap_err();
+        let error = runs_at(&context, &stuck, &mut Place::Session(&mut session), "stuck_sweep", &edges, &[(0, 1.2, f64::INFINITY)], 1.0, &mut cost).unwrap_err();
         session.close().unwrap();
         let message = format!("{error:#}");
         assert!(message.contains(&format!("deck stuck_sweep_retry{RETRIES}")) && message.contains("measure d is missing"), "{message}");
@@ -822,7 +880,7 @@ mod tests {
         let netlist = made_up("broken_inverter", "X1 A Y nosuchcell");
         let broken = bench(&netlist, &arcs, &thresholds, crate::spice::section_file("tt"));
         let mut session = Session::new("broken_study", crate::deck::own_supplies(&broken.input, &broken.instances, IDLE_SUPPLY).unwrap(), IDLE_SUPPLY);
-        let error = runs_at(&context, &broken, &mut Place::Session(&mut session), "broken_sweep", &edges, &[(0, 1.2)], 1.0, &mut cost).unwrap_err();
+        let error = runs_at(&context, &broken, &mut Place::Session(&mut session), "broken_sweep", &edges, &[(0, 1.2, f64::INFINITY)], 1.0, &mut cost).unwrap_err();
         drop(session);
         let message = format!("{error:#}");
         assert!(message.contains("broken_study"), "{message}");
@@ -849,28 +907,36 @@ mod tests {
             Edge { arc: "A->Y".into(), output_rises: false, instances: vec![0], node_unit: 0 },
             Edge { arc: "A->Y".into(), output_rises: true, instances: vec![1], node_unit: 1 },
         ];
-        let asked = [(0, 0.9), (0, 1.0), (1, 0.9), (1, 1.0)];
+        let asked = [(0, 0.9, f64::INFINITY), (0, 1.0, f64::INFINITY), (1, 0.9, f64::INFINITY), (1, 1.0, f64::INFINITY)];
         let circuit = crate::deck::own_supplies(&bench.input, &bench.instances, IDLE_SUPPLY).unwrap();
         let mut session = Session::new("agree_sweep", circuit.clone(), IDLE_SUPPLY);
         let mut cost = Cost::default();
         let swept = runs_at(&context, &bench, &mut Place::Session(&mut session), "agree_sweep", &edges, &asked, 1.0, &mut cost);
         session.close().unwrap();
-        let swept = swept.unwrap();
+        let (swept, sweep_steps): (Vec<Run>, Vec<f64>) = swept.unwrap().into_iter().unzip();
 
         // a fresh deck at 1.0 V and 125 C
-        let jobs = [Job { instance: 0, voltage: 1.0, temperature: HOT, stretch: 1.0 }, Job { instance: 1, voltage: 1.0, temperature: HOT, stretch: 1.0 }];
+        let jobs = [Job { instance: 0, voltage: 1.0, temperature: HOT, stretch: 1.0, cap: f64::INFINITY }, Job { instance: 1, voltage: 1.0, temperature: HOT, stretch: 1.0, cap: f64::INFINITY }];
         let slots = pack(&jobs);
         let control: String = bench.control(&jobs, &slots, 1.0).unwrap().lines().filter(|line| !line.starts_with("option temp")).map(|line| format!("{line}\n")).collect();
         let fresh_circuit = format!("{}.temp 125\n", crate::deck::own_supplies(&bench.input, &bench.instances, 1.0).unwrap());
         let (result, _) = runner.run("agree_fresh", &crate::deck::standalone(&fresh_circuit, &control), 1, 2, 0).unwrap();
         for (job, (edge, run)) in jobs.iter().zip([(0, swept[1]), (1, swept[3])]) {
-            let fresh = bench.delay(job, &result.points[0][job.instance]).unwrap();
+            let (fresh, _) = bench.delay(job, &result.points[0][job.instance]).unwrap();
             println!("edge {edge} at 1.0 V and 125 C: {} ns in the session, {fresh} ns fresh", run.hot);
             assert!((run.hot - fresh).abs() <= 0.001 * fresh, "edge {edge}: {} ns in the session, {fresh} ns fresh", run.hot);
         }
 
         // the confirmation deck at the same points
-        let confirmed = runs_at(&context, &bench, &mut Place::Decks { circuit: &circuit }, "agree_confirm", &edges, &[(0, 1.0), (1, 1.0)], CONFIRMATION_STEP, &mut cost).unwrap();
+        let caps = [CONFIRMATION_STEP * sweep_steps[1], CONFIRMATION_STEP * sweep_steps[3]];
+        let confirmed = runs_at(&context, &bench, &mut Place::Decks { circuit: &circuit }, "agree_confirm", &edges, &[(0, 1.0, caps[0]), (1, 1.0, caps[1])], CONFIRMATION_STEP, &mut cost).unwrap();
+        let (confirmed, confirmed_steps): (Vec<Run>, Vec<f64>) = confirmed.into_iter().unzip();
+
+        // the time points across each output edge: a quarter of the sweep's step or less
+        for (edge, (sweep, confirmation)) in [(sweep_steps[1], confirmed_steps[0]), (sweep_steps[3], confirmed_steps[1])].iter().enumerate() {
+            println!("edge {edge} at 1.0 V: {:.3} ps a step across the output edge swept, {:.3} ps confirmed", sweep * 1e12, confirmation * 1e12);
+            assert!(*confirmation <= 0.25 * sweep, "edge {edge}: {confirmation:e} s a step confirmed, {sweep:e} s swept");
+        }
         for (edge, (sweep, confirmation)) in [(swept[1], confirmed[0]), (swept[3], confirmed[1])].iter().enumerate() {
             for (which, a, b) in [("cold", sweep.cold, confirmation.cold), ("hot", sweep.hot, confirmation.hot)] {
                 println!("edge {edge} {which} at 1.0 V: {a} ns swept, {b} ns confirmed");

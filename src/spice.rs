@@ -10,7 +10,7 @@ use std::process::{Child, Command, Output, Stdio};
 use std::sync::atomic::{AtomicBool, Ordering};
 use std::sync::{Mutex, MutexGuard, OnceLock, PoisonError};
 
-pub const MEASURES: [&str; 7] = ["d", "t", "s", "q", "e", "r", "f"];
+pub const MEASURES: [&str; 8] = ["d", "t", "s", "q", "e", "r", "f", "w"];
 
 /// Measures of one instance in one transient slot, by name; a measure that ngspice could not make is absent.
 pub type Measures = BTreeMap<String, f64>;
