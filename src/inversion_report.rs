@@ -287,11 +287,12 @@ pub fn markdown(study: &Study, findings: &[Vec<Finding>]) -> Result<String> {
     }
     let analysis: f64 = study.cells.iter().map(|cell| cell.analysis_seconds).sum();
     let elapsed: f64 = study.cells.iter().map(|cell| cell.elapsed_seconds).sum();
+    let load: f64 = study.cells.iter().map(|cell| cell.load_seconds).sum();
     let processes: usize = study.cells.iter().map(|cell| cell.processes).sum();
     let transients: usize = study.cells.iter().map(|cell| cell.transients).sum();
     let _ = writeln!(
         out,
-        "The study's ngspice runs took {analysis:.0} s of analysis and {elapsed:.0} s elapsed, in {processes} processes (each a model load) and {transients} transients.\n"
+        "The study's ngspice runs took {analysis:.0} s of analysis and {elapsed:.0} s elapsed, {load:.0} s of it loading models, in {processes} processes (each a model load) and {transients} transients, as the runs recorded them.\n"
     );
 
     // summary
