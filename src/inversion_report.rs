@@ -483,14 +483,25 @@ fn load_font(path: &Path) -> Result<()> {
     plotters::style::register_font("sans-serif", FontStyle::Normal, bytes).map_err(|_| anyhow!("{} is not a font that ab_glyph can read", path.display()))
 }
 
-/// Decimals that tell apart the tick labels of a span.
-fn decimals(span: f64) -> usize {
-    match span {
-        span if span >= 1.0 => 1,
-        span if span >= 0.1 => 2,
-        span if span >= 0.01 => 3,
-        _ => 4,
+/// Slope within which the plot's scale is linear, ps/C. The slopes run from about -250 ps/C at
+/// 0.90 V to a few hundredths near a flip, so a linear scale shows no flip at all.
+const LINEAR_SLOPE: f64 = 0.01;
+
+fn squash(slope: f64) -> f64 {
+    (slope / LINEAR_SLOPE).asinh()
+}
+
+fn unsquash(squashed: f64) -> f64 {
+    LINEAR_SLOPE * squashed.sinh()
+}
+
+/// A tick label of two significant digits.
+fn slope_text(slope: f64) -> String {
+    if slope.abs() < 0.1 * LINEAR_SLOPE {
+        return "0".to_string();
     }
+    let digits = (1 - slope.abs().log10().floor() as i32).max(0) as usize;
+    format!("{slope:.digits$}")
 }
 
 fn drawing<T, E: std::fmt::Display>(result: std::result::Result<T, E>) -> Result<T> {
@@ -507,8 +518,8 @@ fn draw_panel(area: &DrawingArea<BitMapBackend, Shift>, panel: &Panel, supplies:
     let legend_width = (widest + 36).min(width / 2);
     let (chart_area, legend_area) = area.split_horizontally(width - legend_width);
 
-    // axes
-    let slopes = panel.lines.iter().flat_map(|line| line.points.iter().map(|point| point.1));
+    // axes, the slope on an asinh scale
+    let slopes = panel.lines.iter().flat_map(|line| line.points.iter().map(|point| squash(point.1)));
     let (low, high) = slopes.fold((0.0_f64, 0.0_f64), |(low, high), slope| (low.min(slope), high.max(slope)));
     let pad = if high > low { 0.05 * (high - low) } else { 1e-3 };
     let mut builder = ChartBuilder::on(&chart_area);
@@ -517,22 +528,18 @@ fn draw_panel(area: &DrawingArea<BitMapBackend, Shift>, panel: &Panel, supplies:
         builder.caption(&panel.title, ("sans-serif", 15));
     }
     let mut chart = drawing(builder.build_cartesian_2d(supplies.0 - 0.05..supplies.1 + 0.05, low - pad..high + pad))?;
-    let decimals = decimals(high - low);
-    let slope_label = |slope: &f64| {
-        let text = format!("{slope:.decimals$}");
-        if text.trim_start_matches(['-', '0', '.']).is_empty() { format!("{:.decimals$}", 0.0) } else { text }
-    };
+    let slope_label = |squashed: &f64| slope_text(unsquash(*squashed));
     let supply_label = |supply: &f64| format!("{supply:.1}");
     let supply_labels = (chart_area.dim_in_pixel().0 as usize / 55).clamp(2, 8);
     drawing(
         chart
             .configure_mesh()
             .x_desc("supply, V")
-            .y_desc("slope, ps/C")
+            .y_desc("slope, ps/C (asinh scale)")
             .label_style(("sans-serif", 11))
             .axis_desc_style(("sans-serif", 12))
             .x_labels(supply_labels)
-            .y_labels(6)
+            .y_labels(9)
             .x_label_formatter(&supply_label)
             .y_label_formatter(&slope_label)
             .light_line_style(TRANSPARENT)
@@ -543,9 +550,10 @@ fn draw_panel(area: &DrawingArea<BitMapBackend, Shift>, panel: &Panel, supplies:
     // lines and confirmed inversions
     for line in &panel.lines {
         let style = PALETTE[line.colour % PALETTE.len()].stroke_width(2);
+        let points: Vec<(f64, f64)> = line.points.iter().map(|&(supply, slope)| (supply, squash(slope))).collect();
         match line.dashed {
-            true => drawing(chart.draw_series(std::iter::once(plotters::element::DashedPathElement::new(line.points.clone(), 6, 4, style))))?,
-            false => drawing(chart.draw_series(std::iter::once(PathElement::new(line.points.clone(), style))))?,
+            true => drawing(chart.draw_series(std::iter::once(plotters::element::DashedPathElement::new(points, 6, 4, style))))?,
+            false => drawing(chart.draw_series(std::iter::once(PathElement::new(points, style))))?,
         };
     }
     for line in &panel.lines {
@@ -740,6 +748,8 @@ mod tests {
 
     #[test]
     fn summary_of_two_cells() {
+        assert_eq!([slope_text(-12.3), slope_text(0.0374), slope_text(0.0004), slope_text(-0.27)], ["-12", "0.037", "0", "-0.27"]);
+        assert!((unsquash(squash(-0.2)) + 0.2).abs() < 1e-12 && squash(0.0) == 0.0 && squash(1.0) > squash(0.01));
         for high_first in [true, false] {
             let (study, findings) = two_cells(high_first);
             let summary = summarise(&study, &findings).unwrap();
@@ -754,7 +764,7 @@ mod tests {
             let text = markdown(&study, &findings).unwrap();
             assert!(text.contains("| least inversion voltage | 1.234 V (a21oi_2 B1->Y cell_fall) |\n"), "{text}");
             assert!(text.contains("| greatest inversion voltage | 1.452 V (a21oi_2 A1->Y cell_rise) |\n"), "{text}");
-            assert!(text.contains("took 200 s of analysis and 300 s elapsed, in 8 processes (each a model load) and 80 transients"), "{text}");
+            assert!(text.contains("took 200 s of analysis and 300 s elapsed, 20 s of it loading models, in 8 processes (each a model load) and 80 transients"), "{text}");
             assert!(text.contains("It stands in the pending list (the confirmation runs disagree)."), "{text}");
         }
 
