@@ -1,7 +1,7 @@
 Design review
 =============
 
-The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. Y rows come from a review of the sessions (an ngspice process that loads a circuit once for every pass of a cell and corner), the packing of several points in a slot and the grouping of instances into circuits, made by one reviewer with no part in that work, who built Kiln, ran hd inv_1 and hdll ebufn_2 at single corners, ran their batch decks alone with ``ngspice -b`` and compared every measure, interrupted a run, and ran the measured decks of the grouping again. Z rows come from a review of the section files of the models (each run folder gets the kit's model library one section a file, and the grouping rule's model load falls with it), made by one reviewer with no part in that work, who read the parser and the cache key, ran hd and hdll a21oi_2 at tt, ss and ff through the whole library and through section files and compared the measures, and ran a small configuration again from a copy of the project in another folder. X1, X2 and X4 come from the review of the third revision of the plan, and their rows here say what was built. Q rows come from a review of the slew ranges as built (the range of each cell at each corner, the slowdown, the fit nodes run ahead of the header corner, the held-out runs inside the range and the runs past it, misses at an anchor by their slew, rows of the list of unmet figures applied to every configuration, the split of a miss, the refusal past the supply margin), made by one reviewer with no part in that work, who read the change, ran the unit tests and one- and two-cell configurations of hdll inv_1, buf_8 and ebufn_2, and ran ``kiln char`` by cell and by corner followed by ``kiln write``. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
+The table below keeps the faults that were found in Kiln's plan before design work, each with the case that shows it, its severity, the fix and the test or run that covers it. R1 to R10 come from the first review of the plan and S1 to S3 from a second one. Both worked from the plan and the kit's files, and nothing was simulated for either. T1 to T4 come from a review of the places where the built flow departs from the plan (time step, settle window, start-up file, deck grouping, refinement rule and pin capacitance), made by one reviewer with no part in that work, who ran short ngspice decks and one small Kiln configuration. D1 to D5 are the faults that led to the departures of the second build (refinement by table pair, decks packed by point, the time step, the CI sample), each found by a run, and U rows come from a review of those departures by one reviewer with no part in them. E rows come from a review of the three-state cell ebufn_2 (enable start, disable measure, disabled capacitance of Z, written groups) by one reviewer with no part in that work, who ran short ngspice decks on the kit netlists and read the written Liberty with OpenSTA and Yosys. V1 to V5 come from the review of the revised fit, and W rows from a review of the fit as built (the spline across supply in place of the alpha-power form, the spline that carries the node grid to the refined grid, the extended node grid, the capacitance point, the blend weight, the held-out points and what is left out), each made by one reviewer with no part in it. Y rows come from a review of the sessions (an ngspice process that loads a circuit once for every pass of a cell and corner), the packing of several points in a slot and the grouping of instances into circuits, made by one reviewer with no part in that work, who built Kiln, ran hd inv_1 and hdll ebufn_2 at single corners, ran their batch decks alone with ``ngspice -b`` and compared every measure, interrupted a run, and ran the measured decks of the grouping again. Z rows come from a review of the section files of the models (each run folder gets the kit's model library one section a file, and the grouping rule's model load falls with it), made by one reviewer with no part in that work, who read the parser and the cache key, ran hd and hdll a21oi_2 at tt, ss and ff through the whole library and through section files and compared the measures, and ran a small configuration again from a copy of the project in another folder. X1, X2 and X4 come from the review of the third revision of the plan, and their rows here say what was built. Q rows come from a review of the slew ranges as built (the range of each cell at each corner, the slowdown, the fit nodes run ahead of the header corner, the held-out runs inside the range and the runs past it, misses at an anchor by their slew, rows of the list of unmet figures applied to every configuration, the split of a miss, the refusal past the supply margin), made by one reviewer with no part in that work, who read the change, ran the unit tests and one- and two-cell configurations of hdll inv_1, buf_8 and ebufn_2, and ran ``kiln char`` by cell and by corner followed by ``kiln write``. The second of them ran held-out decks of a21oi_2 and inv_1 at tt_100C_1v80 and tt_085C_1v60 and probes in its own copy. N rows come from a review of the temperature inversion study as built (the sweep and bisection in one session with a supply source an instance, the confirmation deck, the fit's estimate, the rows of the list), made by one reviewer with no part in that work, who read the change, ran its unit tests and the study of both CI samples, ran its sweep, bisection and confirmation decks alone with ``ngspice -b``, with extra measures for a second crossing and for the time points across each edge, and ran decks of its own of hdll ebufn_2 with the load matched to each node and with the disable measure. The review of the revised fit was made by a reviewer who tested the scaling on Kiln's own hd a21oi_2 decks with no ngspice run of its own. Where a part is not built yet, the row names the line of ``signoff/pending`` that stands for it.
 
 .. list-table::
    :header-rows: 1
@@ -242,6 +242,26 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - hd buf_8's kit grid runs to 5 ns at tt (its input pin has ``max_transition`` 5.0), so one range a corner would cut it at 1.5 ns, and ``default_max_transition`` was written 1.5 at every corner, ss_n40C_1v44 included, where the kit has 5.
      - Each cell's range ends where the kit's grid of that cell at that corner ends; at a fitted corner it is the header range times the slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. ``default_max_transition`` is the kit's at a direct corner and the largest cell range at a fitted one.
      - ``hd_buf_8_at_tt_and_a_fitted_corner`` and ``hd_inv_1_at_tt_and_a_fitted_corner`` in ``src/range.rs``, ``opensta_looks_up_a_cut_table_as_written`` in ``src/liberty.rs``, and signoff's reference check of hd at tt_025C_1v80.
+   * - N1
+     - high
+     - The fit put hdll ebufn_2 A to Z ``cell_rise`` at 1.816 V and the direct runs at 1.751 V. The direct runs load Z with one external capacitor (6.498 fF, the index less Z's capacitance at 1.80 V and 25 C), while the node tables take off each node's own capacitance, which moves by 0.38 fF from -40 to 125 C.
+     - The fit's series of a three-state output is looked up on each node's table at the study's external load plus that node's capacitance of the pin. The fit then gives 1.750 V, 0 mV from the direct runs.
+     - The CI study of hdll, whose report gives the difference for ebufn_2 A to Z rise. No unit test builds a node set with a capacitance that moves with temperature.
+   * - N2
+     - medium
+     - A quarter of the sweep's largest step changed nothing in the confirmation deck, because ngspice's truncation-error control sets the step across an edge: hdll ebufn_2 took 24 steps from 10 to 90% of its output in both decks, and a21oi_2 26 and 27.
+     - Each sweep and bisection transient counts the time points between the output's slew thresholds (a ``let`` over the waveform), and the confirmation deck's largest step is a quarter of the least mean step that the bracket's runs took there. hdll inv_1 at 1.00 V now takes 1.41 ps a step across the edge against 5.7 and 11.4 ps in the sweep.
+     - ``the_sweep_session_against_a_fresh_deck_and_the_confirmation_deck`` in ``src/inversion.rs`` holds the confirmation's step across each edge to a quarter of the sweep's.
+   * - N3
+     - medium
+     - The study passed over every disable arc and said nothing, while the written libraries carry ``three_state_disable_rise`` with a ``cell_rise`` table. A deck with Kiln's disable measure found hdll ebufn_2's flipping between 1.1 and 1.2 V.
+     - Disable arcs are studied with the disable measure, the output held at half of the instance's own supply. hdll ebufn_2 ``three_state_disable_rise`` flips at 1.155 V. Its ``three_state_disable_fall``, which no library carries (E1), is studied as well.
+     - The CI study of hdll, whose ebufn_2 table has both disable edges.
+   * - N4
+     - low
+     - A ``kiln:inversion`` row naming a cell of no configuration (``sky130_fd_sc_hd__inv_l``) passed, because rows for cells that the run did not study were passed over.
+     - A row whose cell belongs to the run's kit library but is not a cell of the kit fails. Rows of the library's other cells (the release set's, in a CI run) and of the other library are still passed over.
+     - ``confirmations_against_the_list`` in ``src/inversion.rs``, which also fails an unlisted failed confirmation and a row with nothing failing under it.
    * - Y1
      - high
      - hdll ebufn_2 at tt_025C_1v80: the first pass split its six instances into five circuits, but the second judged the split again and started a circuit of all six, closing the five, and the third started a sixth for an instance whose circuit had been closed. The six-instance batch took 27.9 M device evaluations where circuits of one instance took 7.5 M, about 80 s of CPU and two model loads more.

@@ -53,9 +53,13 @@ A corner with `held_out = true` is simulated directly at the refinement centres 
 
 Every `kiln:miss:CELL/CORNER/ARC` row of `signoff/pending`, which each configuration names as `pending`, leaves that arc out of every library that Kiln writes at that corner, whichever configuration found the miss, so that a miss of the release run at tt_100C_1v80 also keeps the arc out of the CI sample's file there, which CI does not hold out. The miss list gives such an arc as listed. Where the run measured the corner (a direct corner, or a held-out one) and nothing failed under the row, it says so, and the row is then taken out of the list.
 
+**Temperature inversion.** `kiln inversion CONFIG` finds, for every arc and output edge of every cell, the supply at which the sign of the delay's temperature slope flips, at the middle entry of the header corner's kit grid (index 3 of 7 in slew and load for the tt grids, 0.1225 ns and 0.0079 pF for hdll inv_1). The slope is delay(125 C) less delay(-40 C) over 165 C, in ps per C. The supply is swept from 0.90 to 1.90 V in steps of 0.10 V and then 1.95 V, both temperatures at each, and the first step where the sign changes is bisected until the bracket is 10 mV wide or less (6.25 mV from a step of 0.10 V). The inversion voltage is the zero of the slope interpolated linearly between the bracket's two runs. A slope of exactly zero at a sweep point is the flip itself where the signs on either side of it differ, and a touch otherwise. A second flip is reported with its sweep bracket and is not bisected. Two runs 20 mV below and above the inversion voltage must then give slopes of the bracket's signs on their own sides. An edge whose confirmation fails is reported as a miss with both slopes, and `kiln inversion` fails unless it stands in `signoff/pending` as `kiln:inversion:CELL/ARC/EDGE` (it also fails on such a row with nothing failing under it, or one that names a cell the kit lacks). Where the inversion voltage lies inside the fit's supply nodes (1.20 to 1.95 V), the report gives beside it the supply at which the fitted slope first changes sign, scanned in 1 mV steps, and the difference. The fitted slope is that of the spline across supply of the node delays at -40 and 125 C, looked up on the node grid at the study's point. For a three-state output that point is the study's external load plus each node's own capacitance of the pin, which moves by 0.38 fF from -40 to 125 C in hdll ebufn_2. Looked up at the fixed load index, the fit put its A to Z rise 65 mV above the direct runs, and at the matched load 0 mV.
+
+Every arc edge of a cell is its own instance with its own supply source (`vvpwr` of the instance, feeding VPWR, VPB, the side inputs held high and the enable arc's hold switch), so one transient runs each edge at its own supply. The sweep and every bisection step of a cell therefore share one ngspice session, with `option temp` typed between analyses: 12 cold and 12 hot transients for the sweep, and 2 a bisection step for every edge at once. A disable arc is timed by the disable measure, its output held at half of its own supply. The window is the characterisation's (the settle time times the cube of 1.8 V over the supply), doubled up to six times where an output has not settled, because near threshold the delay grows much faster than that (hd inv_1 rising into 10 fF took 29 ns at 0.90 V and -40 C and 0.63 ns at 125 C, and hd inv_1 and nand2_1 took five doublings there). A measure still missing then stops the study with the deck's name. An edge whose arc has several side states and is written with no `when` takes the slowest state at each run, as its table does. The load of a three-state output is the index less the pin's capacitance fitted at 1.80 V and 25 C from the nodes. The confirmation runs of a cell share one deck of their own, loaded in a process of its own, whose largest time step is a quarter of the least mean step that the bracket's runs took while their outputs crossed between the slew thresholds (ngspice counts the time points there). A quarter of the sweep's largest step alone would change nothing, because ngspice's truncation-error control sets the step across an edge: hdll a21oi_2 had 38 to 47 time points across each output edge in both decks. The delay of hdll inv_1 at 1.00 V and 125 C from the session equals that of a fresh deck with the supply and `.temp` in its netlist to the printed digit, and the confirmation deck, at 1.41 ps a step across the edge against 5.7 and 11.4 ps in the sweep, gives the sweep's delays within 0.1% (`the_sweep_session_against_a_fresh_deck_and_the_confirmation_deck` in `src/inversion.rs`). The study takes the fit nodes from the cache where `kiln run` put them, and simulates them otherwise. It prints a line a cell as each finishes, then a line an edge, and writes `reports/inversion_<kit library>.md`, a table a cell, with `reports/inversion_<kit library>.png`, the slope against supply of every arc edge.
+
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
-At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, inv_1 and nand2_1 in both libraries (and buf_1 in hd) at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44, and writes the four fitted corners tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30 and tt_150C_1v80 from the fit. CI builds a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2 of hdll and inv_1, nand2_1 and buf_1 of hd, with held-out runs at tt_n20C_1v30 and tt_150C_1v80, and `make full` builds the release set with held-out runs at all four fitted corners. hd a21oi_2, buf_8 and ebufn_2 were cut from the CI sample, because with the fit the sample of both libraries came to about 12,700 s of ngspice as each run recorded it while sharing the cores, past the 45-minute budget on two cores. The temperature inversion study, the twin report and the Magic-extracted cells are not built yet. `signoff/pending` lists each part that is not built, with its reason.
+At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, inv_1 and nand2_1 in both libraries (and buf_1 in hd) at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44, and writes the four fitted corners tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30 and tt_150C_1v80 from the fit. CI builds a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2 of hdll and inv_1, nand2_1 and buf_1 of hd, with held-out runs at tt_n20C_1v30 and tt_150C_1v80, and `make full` builds the release set with held-out runs at all four fitted corners. hd a21oi_2, buf_8 and ebufn_2 were cut from the CI sample, because with the fit the sample of both libraries came to about 12,700 s of ngspice as each run recorded it while sharing the cores, past the 45-minute budget on two cores. CI runs the temperature inversion study on the CI sample of both libraries, and `make full` on the release set. The twin report and the Magic-extracted cells are not built yet. `signoff/pending` lists each part that is not built, with its reason.
 
 ## Results
 
@@ -93,6 +97,17 @@ The release set's slowdowns are 1.138, 1.291, 2.878 and 1.228 (hdll, set by mux2
 | sky130_fd_sc_hd, after | 36 | 33 | 35 | 21 | 26 | 6 | 7 |
 
 At tt_n20C_1v30 every range is still 5 ns, and the centres that the 2.5 ns slew brings miss there: hdll mux2_1 A0 and A1 `fall_transition` at 2.14 ns and a light load (5.7%) and nand3_4 A and C `rise_transition` at 3.0 ns and the heaviest load (5.2%), while hdll nand2_1 and nand3_4 lost their light-load misses at 0.24 ns. hd has 30 arcs left out there against 28 before. signoff found one more there, hdll mux2_1 A0 to X when A1&!S `fall_transition` at 2.5 ns and 0.5 fF (+5.5%, 4.56 ps), which a `[[miss]]` entry of `configs/full/hdll.toml` leaves out. Every arc left out stands in `signoff/pending` with its figure, 118 `kiln:miss` rows for both sets (173 before, of which 63 no longer held anything that failed). The release run's fit nodes cost 3,311 s (hdll) and 5,168 s (hd) of ngspice, its held-out runs 1,344 s and 2,582 s and its splits 6 s and 16 s, as the runs recorded them. The whole run took 36 min 45 s and 11,118 s of user time for both libraries side by side, on four cores for about its first 20 minutes and eight after.
+
+The temperature inversion study, run by `kiln inversion` at commit fbcbc28 on 2026-12-21 (`reports/inversion_*.md` for the CI sample, `reports/full/inversion_*.md` for the release set, each with its plot), found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study.
+
+| library | set | cells | arc edges | flip (rising, falling) | inversion voltages | ngspice seconds |
+|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll | CI sample | 5 | 24 | 13 (3, 10) | 1.044 to 1.863 V | 60 s in 10 processes, 52 s of it transient analysis |
+| sky130_fd_sc_hd | CI sample | 3 | 8 | 3 (0, 3) | 1.105 to 1.160 V | 8 s in 5 processes |
+| sky130_fd_sc_hdll | release set | 8 | 50 | 34 (11, 23) | 1.044 to 1.863 V | 317 s in 16 processes |
+| sky130_fd_sc_hd | release set | 9 | 70 | 20 (1, 19) | 1.017 to 1.916 V | 410 s in 16 processes |
+
+Falling outputs flip between 1.02 and 1.35 V, faster hot below and slower hot above. The rising outputs of the single-stage cells, which pull up through hvt pfets, and every rising output of hd but the disable edge of ebufn_2 are still faster hot at 1.95 V (-0.003 to -0.22 ps/C there) and do not flip, which agrees with the kit's tt_100C_1v80 rise transitions at 0.97 to 1.00 times those of tt_025C_1v80. In hdll the rising outputs of the two-stage cells (buf_8, mux2_1, xor2_1 and ebufn_2 A to Z) flip at 1.53 to 1.80 V, and the rising disable edge of ebufn_2 flips at 1.155 V in hdll and 1.218 V in hd. Where the fit's nodes hold the flip (31 edges of the release set), the fit's estimate lies within 3 mV for 24 of them and within 15 mV for all but one: hdll ebufn_2 `three_state_disable_fall` at 1.329 V against the fit's 1.250 V. That edge is the 1 to off disable that steps with slew and is left out of every library (design review E1), and its slope jumps at 1.33 V in the plot rather than crossing zero smoothly.
 
 Before the fit, the release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920. Timed as whole processes in one sitting on two cores, with a fresh cache for each of two runs, hdll a21oi_2 at ss_n40C_1v44 alone took a median of 95 s of CPU against 193 s for commit 1fd3d45, a ratio of 0.50 (0.43 to 0.57), and 83 s of wall time against 192 s.
 
@@ -146,14 +161,15 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 | `make` | builds `build/target/release/kiln` |
 | `make run` | builds Kiln and runs `kiln run configs/hdll.toml` |
 | `make liberty` | runs Kiln on `configs/hdll.toml` and `configs/hd.toml` |
-| `make test` | `cargo test --release`, `make liberty`, `make misses`, `make mapping`, `make three-state`, `make fit-check`, `make signoff`, `make reports`, then prints `signoff/pending` |
+| `make test` | `cargo test --release`, `make liberty`, `make inversion`, `make misses`, `make mapping`, `make three-state`, `make fit-check`, `make signoff`, `make reports`, then prints `signoff/pending` |
+| `make inversion` | `kiln inversion` on both libraries side by side, which takes the fit nodes from the cache that `make liberty` filled |
 | `make three-state` | `kiln three-state` on hdll, whose CI sample holds ebufn_2 |
 | `make fit-check` | `kiln fit-check` on both libraries |
 | `make misses` | `kiln misses` on both libraries, which fails when a miss has no row in `signoff/pending` |
 | `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`) |
 | `make reports` | `kiln compare` on both libraries |
 | `make signoff` | `signoff run` on hdll and hd, each of which must end SIGNOFF PASS or SIGNOFF OPEN |
-| `make full` | runs Kiln on `configs/full/hdll.toml` and `configs/full/hd.toml`, maps the test design onto every written library, runs signoff with `-D set=full` and writes the kit reports to `reports/full/` |
+| `make full` | runs Kiln on `configs/full/hdll.toml` and `configs/full/hd.toml`, maps the test design onto every written library, runs signoff with `-D set=full` and writes the kit, fit and inversion reports to `reports/full/` |
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/` |
 | `kiln run CONFIG` | every step in order, for every corner of the configuration |
@@ -164,7 +180,7 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 | `kiln compare CONFIG --signoff DIR [--reports DIR]` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables, by table kind and by cell (each timing type of a three-state cell apart, and the median with and without it), with the arcs compared, Kiln's disable tables against the kit's, and the ngspice seconds of each cell and corner |
 | `kiln fit-check CONFIG --pending FILE [--reports DIR]` | the held-out check of every fitted corner with `held_out = true`, from the cache, and the fit report `reports/fit_<configuration>.md`; fails on a figure outside its bound whose arc is not listed in FILE, and where no corner is held out |
 | `kiln three-state CONFIG...` | the gating check of ebufn_2 in the written libraries of each configuration, its disable check and its capacitance check, against direct runs; fails on any miss and on anything that cannot run |
-| `kiln inversion CONFIG` | the temperature inversion study (not built yet) |
+| `kiln inversion CONFIG [--reports DIR]` | the temperature inversion study of every cell, `reports/inversion_<kit library>.md` and its PNG; fails where a confirmation fails on an edge with no `kiln:inversion` row in the configuration's `pending` list, and on a row with nothing failing under it |
 
 ## Layout
 
