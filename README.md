@@ -98,7 +98,7 @@ The release set's slowdowns are 1.138, 1.291, 2.878 and 1.228 (hdll, set by mux2
 
 At tt_n20C_1v30 every range is still 5 ns, and the centres that the 2.5 ns slew brings miss there: hdll mux2_1 A0 and A1 `fall_transition` at 2.14 ns and a light load (5.7%) and nand3_4 A and C `rise_transition` at 3.0 ns and the heaviest load (5.2%), while hdll nand2_1 and nand3_4 lost their light-load misses at 0.24 ns. hd has 30 arcs left out there against 28 before. signoff found one more there, hdll mux2_1 A0 to X when A1&!S `fall_transition` at 2.5 ns and 0.5 fF (+5.5%, 4.56 ps), which a `[[miss]]` entry of `configs/full/hdll.toml` leaves out. Every arc left out stands in `signoff/pending` with its figure, 118 `kiln:miss` rows for both sets (173 before, of which 63 no longer held anything that failed). The release run's fit nodes cost 3,311 s (hdll) and 5,168 s (hd) of ngspice, its held-out runs 1,344 s and 2,582 s and its splits 6 s and 16 s, as the runs recorded them. The whole run took 36 min 45 s and 11,118 s of user time for both libraries side by side, on four cores for about its first 20 minutes and eight after.
 
-The temperature inversion study, run by `kiln inversion` at commit fbcbc28 on 2026-12-21 (`reports/inversion_*.md` for the CI sample, `reports/full/inversion_*.md` for the release set, each with its plot), found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study.
+The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 2026-12-21 (`reports/inversion_*.md` for the CI sample, `reports/full/inversion_*.md` for the release set, each with its plot), found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study.
 
 | library | set | cells | arc edges | flip (rising, falling) | inversion voltages | ngspice seconds |
 |---|---|---|---|---|---|---|
