@@ -37,7 +37,7 @@ pub struct Instance {
 }
 
 impl Instance {
-    fn tag(&self) -> String {
+    pub(crate) fn tag(&self) -> String {
         format!("{}_{}{}", self.cell, self.arc, if self.input_rises { "r" } else { "f" })
     }
 }
@@ -136,11 +136,13 @@ struct InstanceContext {
     half: String,
 }
 
+/// One instance's settings in one transient slot, as the slot templates read them.
 #[derive(Serialize)]
-struct JobContext {
+pub(crate) struct JobContext {
     instance: usize,
     tag: String,
     active: bool,
+    voltage: String,
     load: String,
     pwl: String,
     input: String,
@@ -153,6 +155,72 @@ struct JobContext {
     swung: String,
     end: String,
     disable: bool,
+    half: String,
+    /// the slew thresholds, lower first
+    band_low: String,
+    band_high: String,
+}
+
+impl JobContext {
+    /// An instance that idles in a slot at `voltage`, its input held at its starting rail.
+    pub(crate) fn idle(position: usize, instance: &Instance, voltage: f64, disable: bool) -> JobContext {
+        let rest = if instance.input_rises { 0.0 } else { voltage };
+        JobContext {
+            instance: position,
+            tag: instance.tag(),
+            active: false,
+            voltage: format!("{voltage}"),
+            load: number(1e-15),
+            pwl: format!("0 {} 1 {}", number(rest), number(rest)),
+            input: String::new(),
+            input_edge: "rise",
+            output: String::new(),
+            output_edge: "rise",
+            from: String::new(),
+            to: String::new(),
+            first: String::new(),
+            swung: String::new(),
+            end: String::new(),
+            disable,
+            half: format!("{}", 0.5 * voltage),
+            band_low: String::new(),
+            band_high: String::new(),
+        }
+    }
+
+    /// An instance that runs one job at `voltage` into an external load of `load` pF.
+    pub(crate) fn active(position: usize, instance: &Instance, arc: &Arc, voltage: f64, load: f64, timing: &Timing, t: &Thresholds) -> Result<JobContext> {
+        let output_rises = arc.output_rises(instance.input_rises).context("an input edge that does not exercise its arc")?;
+        let v = |pct: f64| number(voltage * pct / 100.0);
+        let rest = if instance.input_rises { 0.0 } else { voltage };
+        let swung = timing.first + timing.ramp;
+        let (output, from, to) = if output_rises {
+            (v(t.output_rise), v(t.slew_lower_rise), v(t.slew_upper_rise))
+        } else {
+            (v(t.output_fall), v(t.slew_upper_fall), v(t.slew_lower_fall))
+        };
+        Ok(JobContext {
+            instance: position,
+            tag: instance.tag(),
+            active: true,
+            voltage: format!("{voltage}"),
+            load: number(load * 1e-12),
+            pwl: format!("0 {} {} {} {} {}", number(rest), number(timing.first), number(rest), number(swung), number(voltage - rest)),
+            input: if instance.input_rises { v(t.input_rise) } else { v(t.input_fall) },
+            input_edge: if instance.input_rises { "rise" } else { "fall" },
+            output,
+            output_edge: if output_rises { "rise" } else { "fall" },
+            from,
+            to,
+            first: number(timing.first),
+            swung: number(swung),
+            end: number(timing.end),
+            disable: matches!(arc.kind, Kind::Disable { .. }),
+            half: format!("{}", 0.5 * voltage),
+            band_low: if output_rises { v(t.slew_lower_rise) } else { v(t.slew_lower_fall) },
+            band_high: if output_rises { v(t.slew_upper_rise) } else { v(t.slew_upper_fall) },
+        })
+    }
 }
 
 #[derive(Serialize)]
@@ -425,69 +493,24 @@ pub fn render(input: &DeckInput, instances: &[Instance], voltage: f64, jobs: &[J
     for (id, slot) in slots.iter().enumerate() {
         let condition = slot.iter().flatten().map(|&j| jobs[j].point.condition).next().context("a slot with no job")?;
         let voltage = condition.voltage;
-        let v = |pct: f64| number(voltage * pct / 100.0);
         let step = slot.iter().flatten().map(|&j| timings[j].max_step).fold(f64::INFINITY, f64::min);
         let stop = slot.iter().flatten().map(|&j| timings[j].stop).fold(0.0, f64::max);
         let mut contexts = Vec::new();
         for (position, (instance, job)) in instances.iter().zip(slot).enumerate() {
-            let tag = instance.tag();
-            let rest = if instance.input_rises { 0.0 } else { voltage };
             let Some(&index) = job.as_ref() else {
-                // an idle instance holds its input at its starting rail
-                contexts.push(JobContext {
-                    instance: position,
-                    tag,
-                    active: false,
-                    load: number(1e-15),
-                    pwl: format!("0 {} 1 {}", number(rest), number(rest)),
-                    input: String::new(),
-                    input_edge: "rise",
-                    output: String::new(),
-                    output_edge: "rise",
-                    from: String::new(),
-                    to: String::new(),
-                    first: String::new(),
-                    swung: String::new(),
-                    end: String::new(),
-                    disable: false,
-                });
+                contexts.push(JobContext::idle(position, instance, voltage, false));
                 continue;
             };
             let point = &jobs[index].point;
-            let timing = timings[index];
-            let swung = timing.first + timing.ramp;
-            let other = voltage - rest;
             let cell = input.cell(instance)?;
             let arc = input.arc(instance)?;
-            let output_rises = arc.output_rises(instance.input_rises).context("an input edge that does not exercise its arc")?;
             let mut load = point.load;
             if let Some((_, _, capacitance)) = cell.output_capacitance.iter().find(|(pin, at, _)| *pin == arc.pin && *at == condition) {
                 load = external_load(point.load, *capacitance, &cell.name, &arc.pin, &input.corner)?;
             } else if cell.output_capacitance.iter().any(|(pin, _, _)| *pin == arc.pin) {
                 bail!("deck {}: {} of {} has no written capacitance at {} V and {} C", input.title, arc.pin, cell.name, condition.voltage, condition.temperature);
             }
-            let (output, from, to) = if output_rises {
-                (v(t.output_rise), v(t.slew_lower_rise), v(t.slew_upper_rise))
-            } else {
-                (v(t.output_fall), v(t.slew_upper_fall), v(t.slew_lower_fall))
-            };
-            contexts.push(JobContext {
-                instance: position,
-                tag,
-                active: true,
-                load: number(load * 1e-12),
-                pwl: format!("0 {} {} {} {} {}", number(rest), number(timing.first), number(rest), number(swung), number(other)),
-                input: if instance.input_rises { v(t.input_rise) } else { v(t.input_fall) },
-                input_edge: if instance.input_rises { "rise" } else { "fall" },
-                output,
-                output_edge: if output_rises { "rise" } else { "fall" },
-                from,
-                to,
-                first: number(timing.first),
-                swung: number(swung),
-                end: number(timing.end),
-                disable: matches!(arc.kind, Kind::Disable { .. }),
-            });
+            contexts.push(JobContext::active(position, instance, arc, voltage, load, &timings[index], t)?);
         }
         slot_contexts.push(SlotContext {
             id,

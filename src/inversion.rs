@@ -1,7 +1,7 @@
 // Temperature inversion study: the supply at which each arc edge's delay-temperature slope flips
 
 use crate::characterise::{self, CellPlan, NodeSet, RunContext};
-use crate::deck::{Condition, DeckInput, Instance, Point};
+use crate::deck::{Condition, DeckInput, Instance, JobContext, Point};
 use crate::fit;
 use crate::logic::Kind;
 use crate::measure::{disable_point, edge_point};
@@ -145,31 +145,6 @@ struct Bench<'a> {
 }
 
 #[derive(Serialize)]
-struct JobContext {
-    instance: usize,
-    tag: String,
-    active: bool,
-    voltage: String,
-    load: String,
-    pwl: String,
-    input: String,
-    input_edge: &'static str,
-    output: String,
-    output_edge: &'static str,
-    from: String,
-    to: String,
-    first: String,
-    swung: String,
-    end: String,
-    /// a disable arc, whose output an ideal source holds at half the supply
-    disable: bool,
-    half: String,
-    /// the slew thresholds, lower first, between which the output's time points are counted
-    band_low: String,
-    band_high: String,
-}
-
-#[derive(Serialize)]
 struct SlotContext {
     id: usize,
     temperature: String,
@@ -209,7 +184,6 @@ impl Bench<'_> {
 
     /// The control commands of jobs packed in slots, every instance of the circuit set in each.
     fn control(&self, jobs: &[Job], slots: &[(f64, Vec<Option<usize>>)], step_scale: f64) -> Result<String> {
-        let t = self.input.thresholds;
         let mut contexts = Vec::new();
         for (id, (temperature, members)) in slots.iter().enumerate() {
             let timings: Vec<crate::deck::Timing> = members.iter().flatten().map(|&j| self.timing(&jobs[j])).collect();
@@ -218,66 +192,10 @@ impl Bench<'_> {
             let stop = timings.iter().map(|timing| timing.stop).fold(0.0, f64::max);
             let mut job_contexts = Vec::new();
             for (position, instance) in self.instances.iter().enumerate() {
-                let tag = format!("{}_{}{}", instance.cell, instance.arc, if instance.input_rises { "r" } else { "f" });
                 let arc = &self.input.cells[instance.cell].arcs[instance.arc];
-                let output_rises = arc.output_rises(instance.input_rises).context("an input edge that does not exercise its arc")?;
-                let disable = matches!(arc.kind, Kind::Disable { .. });
-                let Some(index) = members.get(position).copied().flatten() else {
-                    let rest = if instance.input_rises { 0.0 } else { IDLE_SUPPLY };
-                    job_contexts.push(JobContext {
-                        instance: position,
-                        tag,
-                        active: false,
-                        voltage: format!("{IDLE_SUPPLY}"),
-                        load: number(1e-15),
-                        pwl: format!("0 {} 1 {}", number(rest), number(rest)),
-                        input: String::new(),
-                        input_edge: "rise",
-                        output: String::new(),
-                        output_edge: "rise",
-                        from: String::new(),
-                        to: String::new(),
-                        first: String::new(),
-                        swung: String::new(),
-                        end: String::new(),
-                        disable,
-                        half: format!("{}", 0.5 * IDLE_SUPPLY),
-                        band_low: String::new(),
-                        band_high: String::new(),
-                    });
-                    continue;
-                };
-                let job = &jobs[index];
-                let timing = self.timing(job);
-                let voltage = job.voltage;
-                let v = |pct: f64| number(voltage * pct / 100.0);
-                let rest = if instance.input_rises { 0.0 } else { voltage };
-                let swung = timing.first + timing.ramp;
-                let (output, from, to) = if output_rises {
-                    (v(t.output_rise), v(t.slew_lower_rise), v(t.slew_upper_rise))
-                } else {
-                    (v(t.output_fall), v(t.slew_upper_fall), v(t.slew_lower_fall))
-                };
-                job_contexts.push(JobContext {
-                    instance: position,
-                    tag,
-                    active: true,
-                    voltage: format!("{voltage}"),
-                    load: number(self.loads[position] * 1e-12),
-                    pwl: format!("0 {} {} {} {} {}", number(rest), number(timing.first), number(rest), number(swung), number(voltage - rest)),
-                    input: if instance.input_rises { v(t.input_rise) } else { v(t.input_fall) },
-                    input_edge: if instance.input_rises { "rise" } else { "fall" },
-                    output,
-                    output_edge: if output_rises { "rise" } else { "fall" },
-                    from,
-                    to,
-                    first: number(timing.first),
-                    swung: number(swung),
-                    end: number(timing.end),
-                    disable,
-                    half: format!("{}", 0.5 * voltage),
-                    band_low: if output_rises { v(t.slew_lower_rise) } else { v(t.slew_lower_fall) },
-                    band_high: if output_rises { v(t.slew_upper_rise) } else { v(t.slew_upper_fall) },
+                job_contexts.push(match members.get(position).copied().flatten() {
+                    Some(index) => JobContext::active(position, instance, arc, jobs[index].voltage, self.loads[position], &self.timing(&jobs[index]), self.input.thresholds)?,
+                    None => JobContext::idle(position, instance, IDLE_SUPPLY, matches!(arc.kind, Kind::Disable { .. })),
                 });
             }
             contexts.push(SlotContext {
@@ -745,15 +663,9 @@ mod tests {
     use crate::kit::Thresholds;
     use crate::logic::{Arc, Kind};
     use crate::netlist::CellNetlist;
+    use crate::ngspice_tests::{empty_models, scratch};
     use crate::spice::Runner;
-    use std::path::{Path, PathBuf};
-
-    fn scratch(name: &str) -> PathBuf {
-        let folder = std::env::temp_dir().join(format!("kiln-inversion-{name}-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&folder);
-        std::fs::create_dir_all(&folder).unwrap();
-        folder
-    }
+    use std::path::Path;
 
     fn inverter() -> Arc {
         Arc { related_pin: "A".into(), pin: "Y".into(), side: Vec::new(), positive: false, when: None, user: false, kind: Kind::Combinational }
@@ -783,15 +695,6 @@ mod tests {
 
     fn made_up_config() -> crate::config::Config {
         crate::config::Config::load(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/sessions/made_up.toml")).unwrap()
-    }
-
-    /// A models file with an empty tt section and the start-up file that the runner wants beside it.
-    fn empty_models(folder: &Path) -> PathBuf {
-        let models = folder.join("models").join("empty.lib");
-        std::fs::create_dir_all(models.parent().unwrap()).unwrap();
-        std::fs::write(&models, ".lib tt\n.endl tt\n").unwrap();
-        std::fs::write(folder.join("models/spinit"), "* empty\n").unwrap();
-        models
     }
 
     #[test]

@@ -10,7 +10,7 @@ use crate::spice::Runner;
 use std::path::{Path, PathBuf};
 use std::process::{Command, Stdio};
 
-fn scratch(name: &str) -> PathBuf {
+pub(crate) fn scratch(name: &str) -> PathBuf {
     let folder = std::env::temp_dir().join(format!("kiln-{name}-{}", std::process::id()));
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
@@ -20,7 +20,7 @@ fn scratch(name: &str) -> PathBuf {
 /// A models file with an empty tt section, for test cells that have no transistors, so that the
 /// deck's .lib line does not load the sky130 models, which would take seconds. The runner also
 /// wants a start-up file beside the models.
-fn empty_models(folder: &Path) -> PathBuf {
+pub(crate) fn empty_models(folder: &Path) -> PathBuf {
     let models = folder.join("models").join("empty.lib");
     std::fs::create_dir_all(models.parent().unwrap()).unwrap();
     std::fs::write(&models, ".lib tt\n.endl tt\n").unwrap();
