@@ -90,7 +90,7 @@ The release run held out all four fitted corners for the whole release set under
 The release set's slowdowns are 1.138, 1.291, 2.878 and 1.228 (hdll, set by mux2_1 and xor2_1) and 1.113, 1.249, 3.550 and 1.185 (hd). Past the ranges, the runs at the node grid's slews put 55 of 2,028 hdll and 253 of 2,784 hd figures outside at tt_100C_1v80, and 153 of 1,352 and 377 of 1,856 at tt_150C_1v80, so the long ramps still do not fit, as expected. Arcs written against arcs characterised, counted from the Liberty that each run wrote, before the ranges (`kiln run` of `configs/full` at commit 003cef8 on 2026-12-21, each fitted corner held out) and after (the run above):
 
 | library | arcs characterised | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 |
-|---|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hdll, before | 26 | 25 | 25 | 10 | 19 | 20 | 6 |
 | sky130_fd_sc_hdll, after | 26 | 25 | 25 | 24 | 23 | 17 | 14 |
 | sky130_fd_sc_hd, before | 36 | 28 | 35 | 0 | 13 | 8 | 0 |
@@ -101,7 +101,7 @@ At tt_n20C_1v30 every range is still 5 ns, and the centres that the 2.5 ns slew 
 The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 2026-12-21 (`reports/inversion_*.md` for the CI sample, `reports/full/inversion_*.md` for the release set, each with its plot), found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study.
 
 | library | set | cells | arc edges | flip (rising, falling) | inversion voltages | ngspice seconds |
-|---|---|---|---|---|---|---|
+|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hdll | CI sample | 5 | 24 | 13 (3, 10) | 1.044 to 1.863 V | 60 s in 10 processes, 52 s of it transient analysis |
 | sky130_fd_sc_hd | CI sample | 3 | 8 | 3 (0, 3) | 1.105 to 1.160 V | 8 s in 5 processes |
 | sky130_fd_sc_hdll | release set | 8 | 50 | 34 (11, 23) | 1.044 to 1.863 V | 317 s in 16 processes |
@@ -202,20 +202,21 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 
 `.ci/run` was timed on clean clones of main beside the shared folder, with an empty HOME, under `taskset -c 0,1` and with the machine's other cores idle, on 2026-12-21. The stages are timed between the lines that each printed, in seconds.
 
-| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E | ec89fec, run G |
-|---|---|---|---|---|---|---|
-| `cargo build --release` | 278 | 272 | 261 | 240 | 353 | 280 |
-| `cargo test --release` | 97 | 94 | 73 | 73 | 92 | 71 |
-| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 | 908 |
-| misses and mapping | 7 | 9 | 6 | 12 | 10 | 9 |
-| three-state gate | 68 | 76 | 59 | 99 | 72 | 64 |
-| fit-check | 16 | 20 | 16 | 23 | 18 | 38 |
-| signoff of hdll with its seven faults | 548 | 519 | 469 | 600 | 617 | 726 |
-| signoff of hd | 16 | 17 | 12 | 16 | 22 | 18 |
-| reports and pending | 10 | 10 | 7 | 12 | 12 | 10 |
-| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s | 35 min 31 s |
+| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E | ec89fec, run G | 03c22a6, run M |
+|---|---|---|---|---|---|---|---|
+| `cargo build --release` | 278 | 272 | 261 | 240 | 353 | 280 | 214 |
+| `cargo test --release` | 97 | 94 | 73 | 73 | 92 | 71 | 74 |
+| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 | 908 | 611 |
+| `make inversion`, both libraries side by side | | | | | | | 29 |
+| misses and mapping | 7 | 9 | 6 | 12 | 10 | 9 | 7 |
+| three-state gate | 68 | 76 | 59 | 99 | 72 | 64 | 42 |
+| fit-check | 16 | 20 | 16 | 23 | 18 | 38 | 26 |
+| signoff of hdll with its seven faults | 548 | 519 | 469 | 600 | 617 | 726 | 488 |
+| signoff of hd | 16 | 17 | 12 | 16 | 22 | 18 | 11 |
+| reports and pending | 10 | 10 | 7 | 12 | 12 | 10 | 6 |
+| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s | 35 min 31 s | 25 min 9 s |
 
-Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage. Run G, on 2026-12-21, is of ec89fec, which adds the slew ranges: the two node slews at 2.5 and 3.5 ns, the fit nodes run ahead of the header corners, the held-out runs inside each range with the runs past it, and the split runs. Its Kiln stage recorded 1,733 s of ngspice for hdll in 80 processes and 905 s for hd in 26 (91% and 90% of it transient analysis, 2% model loading), against 1,330 s and 580 s in run C, and its fit-check now reads the cache for the split runs as well. signoff's faults took 696 s by its own count.
+Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage. Run G, on 2026-12-21, is of ec89fec, which adds the slew ranges: the two node slews at 2.5 and 3.5 ns, the fit nodes run ahead of the header corners, the held-out runs inside each range with the runs past it, and the split runs. Its Kiln stage recorded 1,733 s of ngspice for hdll in 80 processes and 905 s for hd in 26 (91% and 90% of it transient analysis, 2% model loading), against 1,330 s and 580 s in run C, and its fit-check now reads the cache for the split runs as well. signoff's faults took 696 s by its own count. Run M, also on 2026-12-21, is of 03c22a6, which adds the temperature inversion study. Its `make inversion` stage took 29 s, in which the study recorded 37 s of ngspice for the five hdll cells in 10 processes and 10 s for the three hd cells in 5, and it wrote the same reports as the committed ones but for the commit and the seconds. Its Kiln stage recorded 1,159 s of ngspice for hdll in 80 processes and 604 s for hd in 26, against 1,733 s and 905 s in run G with the same decks, so the host was faster during run M in every stage that simulates, and its Rust build too. signoff's faults took 468 s by its own count.
 
 Kiln's ngspice seconds as each run recorded them, while the two libraries shared the two cores:
 
