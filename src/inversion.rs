@@ -411,6 +411,17 @@ fn capacitance_at(nodes: &NodeSet, pin: &str, condition: Condition) -> Result<f6
     Ok(fit::entry_in_y(&grid, &series, condition.voltage, condition.temperature)?.value)
 }
 
+/// The position of an item in a list, added at the end where it is not there yet.
+fn place_in<T: PartialEq>(list: &mut Vec<T>, item: T) -> usize {
+    match list.iter().position(|found| *found == item) {
+        Some(position) => position,
+        None => {
+            list.push(item);
+            list.len() - 1
+        }
+    }
+}
+
 /// The study of one cell: the sweep and its bisection in one ngspice session, then the
 /// confirmation runs in a deck of their own.
 pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed: &[ListedInversion]) -> Result<CellStudy> {
@@ -427,14 +438,7 @@ pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed
     let mut instances: Vec<Instance> = Vec::new();
     let mut edges = Vec::new();
     for (node_unit, (index, output_rises, members)) in characterise::unit_instances(plan, &written)?.into_iter().enumerate() {
-        let mut positions = Vec::new();
-        for member in members {
-            let position = instances.iter().position(|instance| *instance == member).unwrap_or_else(|| {
-                instances.push(member);
-                instances.len() - 1
-            });
-            positions.push(position);
-        }
+        let positions = members.into_iter().map(|member| place_in(&mut instances, member)).collect();
         edges.push(Edge { arc: written[index].label(), output_rises, instances: positions, node_unit });
     }
     if edges.is_empty() {
@@ -471,14 +475,7 @@ pub fn study_cell(context: &RunContext, plan: &CellPlan, nodes: &NodeSet, listed
         let mut kept: Vec<usize> = Vec::new();
         let mut subset = Vec::new();
         for &e in &flipping {
-            let mut positions = Vec::new();
-            for &member in &edges[e].instances {
-                let position = kept.iter().position(|&k| k == member).unwrap_or_else(|| {
-                    kept.push(member);
-                    kept.len() - 1
-                });
-                positions.push(position);
-            }
+            let positions = edges[e].instances.iter().map(|&member| place_in(&mut kept, member)).collect();
             subset.push(Edge { arc: edges[e].arc.clone(), output_rises: edges[e].output_rises, instances: positions, node_unit: edges[e].node_unit });
         }
         let name = format!("{stem}_confirm");
