@@ -10,7 +10,7 @@ use crate::netlist::CellNetlist;
 use crate::spice::{Runner, Session};
 use crate::range;
 use crate::refine;
-use crate::table::{self, Table};
+use crate::table::{self, SlewAxis, Table};
 use anyhow::{Context, Result, bail};
 use rayon::prelude::*;
 use std::collections::{BTreeMap, BTreeSet};
@@ -1303,7 +1303,7 @@ fn on_grid(table: &Table, slews: &[f64], loads: &[f64]) -> Result<Table> {
 /// The table written at a fitted corner on the refined grid: the fitted node-grid table carried
 /// there by a cubic spline along each index, plus the spline's own error, known exactly at both
 /// anchors and blended between them. No entry is ever divided by another.
-pub fn refined_table(fitted: &Table, header: &Table, node: &Table, weight: f64) -> Result<Table> {
+pub fn refined_table(fitted: &Table, header: &Table, node: &Table, weight: f64, axis: SlewAxis) -> Result<Table> {
     let header_coarse = on_grid(header, &fitted.index_1, &fitted.index_2)?;
     let node_coarse = on_grid(node, &fitted.index_1, &fitted.index_2)?;
     if header.index_1 != node.index_1 || header.index_2 != node.index_2 {
@@ -1312,9 +1312,9 @@ pub fn refined_table(fitted: &Table, header: &Table, node: &Table, weight: f64) 
     let mut values = Vec::with_capacity(header.values.len());
     for (row, &slew) in header.index_1.iter().enumerate() {
         for (column, &load) in header.index_2.iter().enumerate() {
-            let header_error = header.at(row, column) - header_coarse.spline_lookup(slew, load);
-            let node_error = node.at(row, column) - node_coarse.spline_lookup(slew, load);
-            values.push(fit::blend(fitted.spline_lookup(slew, load), header_error, node_error, weight));
+            let header_error = header.at(row, column) - header_coarse.spline_lookup(slew, load, axis)?;
+            let node_error = node.at(row, column) - node_coarse.spline_lookup(slew, load, axis)?;
+            values.push(fit::blend(fitted.spline_lookup(slew, load, axis)?, header_error, node_error, weight));
         }
     }
     Table::new(header.index_1.clone(), header.index_2.clone(), values)
@@ -1361,7 +1361,7 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
         let (slew, load) = (coarse[1].index_1[row], coarse[1].index_2[column]);
         let weight = fit::weight(coarse[1].at(row, column), unit.own[1].lookup(slew, load), node[1].lookup(slew, load))
             .with_context(|| format!("{} at {}", unit.label, target.name))?;
-        let own = [refined_table(&coarse[0], &unit.own[0], &node[0], weight)?, refined_table(&coarse[1], &unit.own[1], &node[1], weight)?];
+        let own = [refined_table(&coarse[0], &unit.own[0], &node[0], weight, SlewAxis::Linear)?, refined_table(&coarse[1], &unit.own[1], &node[1], weight, SlewAxis::Log)?];
         record.units.push(UnitRecord { own, node: None, ..unit.clone() });
     }
 
@@ -1400,13 +1400,13 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
 }
 
 /// Direct runs at a fitted corner at the refinement centres of the header corner inside the
-/// corner's range, and at the capacitance point; beside them, runs at the node grid's points past
+/// corner's range, at the edge points of the written tables, and at the capacitance point; beside them, runs at the node grid's points past
 /// the range, which are reported and never judged.
 #[derive(Debug, Clone)]
 pub struct HeldOut {
     pub corner: String,
     pub range: f64,
-    /// slew and load of each unit's centres inside the range
+    /// slew and load of each unit's centres and edge points inside the range
     pub points: Vec<Vec<(f64, f64)>>,
     /// delay and transition of the slowest state, for each unit at each of those points
     pub values: Vec<Vec<[f64; 2]>>,
@@ -1421,7 +1421,16 @@ fn held_out_in(context: &RunContext, plan: &CellPlan, header: &CellCorner, targe
     let first = targets.first().context("no corner to hold out")?.0;
     let conditions: Vec<Condition> = targets.iter().map(|(target, _)| condition_of(target)).collect();
     let node_slews = node_grid(context.config, context.kit, &plan.config)?.0;
-    let inside = |unit: &UnitRecord, range: f64| -> Vec<(f64, f64)> { unit.centres.iter().copied().filter(|&(slew, _)| range::holds(range, slew)).collect() };
+    let light = *header.kit_grid.1.get(1).or(header.kit_grid.1.first()).context("empty load index")?;
+    let inside = |unit: &UnitRecord, range: f64| -> Vec<(f64, f64)> {
+        let mut points: Vec<(f64, f64)> = unit.centres.iter().copied().filter(|&(slew, _)| range::holds(range, slew)).collect();
+        for point in edge_points(&unit.own[0], range, light) {
+            if !points.contains(&point) {
+                points.push(point);
+            }
+        }
+        points
+    };
     let beyond = |unit: &UnitRecord, range: f64| -> Vec<(f64, f64)> {
         let all = &header.kit_grid.1;
         let loads = if unit.disable && all.len() > 1 { vec![all[0], all[all.len() - 1]] } else { all.clone() };
@@ -1467,6 +1476,20 @@ fn held_out_in(context: &RunContext, plan: &CellPlan, header: &CellCorner, targe
     Ok((found, record))
 }
 
+/// The grid points of a written table where the fit errs most and the centres reach least: every
+/// load at the last slew inside the range, and every slew inside the range at the loads up to `light`.
+pub fn edge_points(table: &Table, range: f64, light: f64) -> Vec<(f64, f64)> {
+    let slews: Vec<f64> = table.index_1.iter().copied().filter(|&slew| range::holds(range, slew)).collect();
+    let Some(&last) = slews.last() else { return Vec::new() };
+    let mut points: Vec<(f64, f64)> = table.index_2.iter().map(|&load| (last, load)).collect();
+    for &slew in &slews[..slews.len() - 1] {
+        for &load in table.index_2.iter().filter(|&&load| load <= light * (1.0 + 1e-9)) {
+            points.push((slew, load));
+        }
+    }
+    points
+}
+
 /// One figure of a fitted corner against its held-out run.
 #[derive(Debug, Clone)]
 pub struct HeldOutPoint {
@@ -1478,6 +1501,8 @@ pub struct HeldOutPoint {
     pub simulated: f64,
     pub written: f64,
     pub outside: bool,
+    /// whether the point is a grid point of the written table, where the entry is written as it is
+    pub on_grid: bool,
 }
 
 impl HeldOutPoint {
@@ -1528,7 +1553,7 @@ pub fn compare_held_out(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldO
         let &(fitted_rise, fitted_fall) = fitted.capacitance.get(pin).with_context(|| format!("cell {}: pin {pin} has no fitted capacitance", fitted.cell))?;
         for (figure, simulated, written) in [("rise_capacitance", rise, fitted_rise), ("fall_capacitance", fall, fitted_fall)] {
             let outside = !((written - simulated).abs() <= HELD_OUT_CAPACITANCE);
-            points.push(HeldOutPoint { label: pin.clone(), figure, slew: 0.0, load: 0.0, simulated, written, outside });
+            points.push(HeldOutPoint { label: pin.clone(), figure, slew: 0.0, load: 0.0, simulated, written, outside, on_grid: false });
         }
     }
     Ok(points)
@@ -1543,6 +1568,10 @@ pub fn compare_beyond(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldOut
     Ok(fitted.units.iter().zip(&held.beyond).flat_map(|(unit, past)| unit_figures(unit, past.iter().copied())).collect())
 }
 
+fn same(grid: f64, value: f64) -> bool {
+    (grid - value).abs() <= 1e-9 * grid.abs().max(1e-12)
+}
+
 /// The delay and transition of one fitted unit against direct runs at its points; a disable unit
 /// is judged on its delay only.
 fn unit_figures(unit: &UnitRecord, runs: impl Iterator<Item = ((f64, f64), [f64; 2])>) -> Vec<HeldOutPoint> {
@@ -1551,9 +1580,11 @@ fn unit_figures(unit: &UnitRecord, runs: impl Iterator<Item = ((f64, f64), [f64;
     let mut points = Vec::new();
     for ((slew, load), simulated) in runs {
         for figure in 0..judged {
-            let written = unit.own[figure].lookup(slew, load);
+            let table = &unit.own[figure];
+            let written = table.lookup(slew, load);
             let outside = table::outside(simulated[figure], written, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS);
-            points.push(HeldOutPoint { label: unit.label.clone(), figure: figures[figure], slew, load, simulated: simulated[figure], written, outside });
+            let on_grid = table.index_1.iter().any(|&x| same(x, slew)) && table.index_2.iter().any(|&x| same(x, load));
+            points.push(HeldOutPoint { label: unit.label.clone(), figure: figures[figure], slew, load, simulated: simulated[figure], written, outside, on_grid });
         }
     }
     points
@@ -1937,33 +1968,36 @@ mod tests {
     fn refined_table_blends_the_anchor_errors() {
         // node grid 0.1, 0.3 by 1, 3 fF; the refined grid adds 0.2 ns and 2 fF, where the header
         // corner's entry lies 3 ps above its node-grid lookup and the slowest node's 4 ps below
-        let refined = |corners: [f64; 4], error: f64| {
-            let coarse = Table::new(vec![0.1, 0.3], vec![0.001, 0.003], corners.to_vec()).unwrap();
-            let mut values = Vec::new();
-            for slew in [0.1, 0.2, 0.3] {
-                for load in [0.001, 0.002, 0.003] {
-                    let on_node = (slew == 0.1 || slew == 0.3) && (load == 0.001 || load == 0.003);
-                    values.push(coarse.lookup(slew, load) + if on_node { 0.0 } else { error });
+        for axis in [SlewAxis::Linear, SlewAxis::Log] {
+            let refined = |corners: [f64; 4], error: f64| {
+                let coarse = Table::new(vec![0.1, 0.3], vec![0.001, 0.003], corners.to_vec()).unwrap();
+                let mut values = Vec::new();
+                for slew in [0.1, 0.2, 0.3] {
+                    for load in [0.001, 0.002, 0.003] {
+                        let on_node = (slew == 0.1 || slew == 0.3) && (load == 0.001 || load == 0.003);
+                        values.push(coarse.spline_lookup(slew, load, axis).unwrap() + if on_node { 0.0 } else { error });
+                    }
                 }
-            }
-            Table::new(vec![0.1, 0.2, 0.3], vec![0.001, 0.002, 0.003], values).unwrap()
-        };
-        let header = refined([0.02, 0.05, 0.04, 0.09], 0.003);
-        let node = refined([0.06, 0.15, 0.11, 0.26], -0.004);
-        let fitted = Table::new(vec![0.1, 0.3], vec![0.001, 0.003], vec![0.03, 0.07, 0.05, 0.12]).unwrap();
-        let written = refined_table(&fitted, &header, &node, 0.25).unwrap();
-        // on the node grid the written entry is the fitted one
-        assert!((written.at(0, 0) - 0.03).abs() < 1e-15);
-        assert!((written.at(2, 2) - 0.12).abs() < 1e-15);
-        // between, the fitted lookup plus 0.75 of +3 ps and 0.25 of -4 ps
-        let expected = fitted.lookup(0.2, 0.002) + 0.75 * 0.003 - 0.25 * 0.004;
-        assert!((written.at(1, 1) - expected).abs() < 1e-15, "{} against {expected}", written.at(1, 1));
-        // a weight past either end is clamped to that anchor's error
-        assert!((refined_table(&fitted, &header, &node, 1.7).unwrap().at(1, 1) - (fitted.lookup(0.2, 0.002) - 0.004)).abs() < 1e-15);
-        assert!((refined_table(&fitted, &header, &node, -0.3).unwrap().at(1, 1) - (fitted.lookup(0.2, 0.002) + 0.003)).abs() < 1e-15);
-        // a node-grid point missing from the refined grid is an error
-        let other = Table::new(vec![0.1, 0.35], vec![0.001, 0.003], vec![0.03, 0.07, 0.05, 0.12]).unwrap();
-        assert!(refined_table(&other, &header, &node, 0.5).is_err());
+                Table::new(vec![0.1, 0.2, 0.3], vec![0.001, 0.002, 0.003], values).unwrap()
+            };
+            let header = refined([0.02, 0.05, 0.04, 0.09], 0.003);
+            let node = refined([0.06, 0.15, 0.11, 0.26], -0.004);
+            let fitted = Table::new(vec![0.1, 0.3], vec![0.001, 0.003], vec![0.03, 0.07, 0.05, 0.12]).unwrap();
+            let written = refined_table(&fitted, &header, &node, 0.25, axis).unwrap();
+            // on the node grid the written entry is the fitted one
+            assert!((written.at(0, 0) - 0.03).abs() < 1e-15);
+            assert!((written.at(2, 2) - 0.12).abs() < 1e-15);
+            // between, the fitted lookup plus 0.75 of +3 ps and 0.25 of -4 ps
+            let carried = fitted.spline_lookup(0.2, 0.002, axis).unwrap();
+            let expected = carried + 0.75 * 0.003 - 0.25 * 0.004;
+            assert!((written.at(1, 1) - expected).abs() < 1e-15, "{} against {expected}", written.at(1, 1));
+            // a weight past either end is clamped to that anchor's error
+            assert!((refined_table(&fitted, &header, &node, 1.7, axis).unwrap().at(1, 1) - (carried - 0.004)).abs() < 1e-15);
+            assert!((refined_table(&fitted, &header, &node, -0.3, axis).unwrap().at(1, 1) - (carried + 0.003)).abs() < 1e-15);
+            // a node-grid point missing from the refined grid is an error
+            let other = Table::new(vec![0.1, 0.35], vec![0.001, 0.003], vec![0.03, 0.07, 0.05, 0.12]).unwrap();
+            assert!(refined_table(&other, &header, &node, 0.5, axis).is_err());
+        }
     }
 
     #[test]
@@ -1975,7 +2009,7 @@ mod tests {
         let header = Table::new(slews.clone(), loads.clone(), vec![0.004, 0.003, 0.006, 0.002, 0.00001, 0.004, 0.001, 0.002, 0.003]).unwrap();
         let node = Table::new(slews.clone(), loads.clone(), vec![0.30, 0.35, 0.40, 0.40, 0.46, 0.50, 0.50, 0.55, 0.60]).unwrap();
         let fitted = Table::new(vec![0.5, 1.5], vec![0.0005, 0.0015], vec![0.12, 0.16, 0.20, 0.24]).unwrap();
-        let written = refined_table(&fitted, &header, &node, 0.6).unwrap();
+        let written = refined_table(&fitted, &header, &node, 0.6, SlewAxis::Linear).unwrap();
         let header_error = 0.00001 - 0.0035;
         let node_error = 0.46 - 0.45;
         let expected = 0.18 + 0.4 * header_error + 0.6 * node_error;
@@ -2022,8 +2056,35 @@ mod tests {
     }
 
     #[test]
+    fn edge_points_of_a_written_table() {
+        // slews 0.1 to 2.5 ns, loads up to 4 fF, of which the first two are light
+        let table = Table::new(vec![0.1, 0.5, 1.5, 2.5], vec![0.0005, 0.0012, 0.002, 0.004], vec![0.0; 16]).unwrap();
+        let sorted = |mut points: Vec<(f64, f64)>| {
+            points.sort_by(|a, b| a.partial_cmp(b).unwrap());
+            points
+        };
+        let expected = sorted(vec![(1.5, 0.0005), (1.5, 0.0012), (1.5, 0.002), (1.5, 0.004), (0.1, 0.0005), (0.1, 0.0012), (0.5, 0.0005), (0.5, 0.0012)]);
+        assert_eq!(sorted(edge_points(&table, 1.5, 0.0012)), expected);
+
+        // a range between grid slews ends at the slew below it, one a hair short of a grid slew
+        // still holds it, and one past the last slew ends there
+        assert_eq!(sorted(edge_points(&table, 2.0, 0.0012)), expected);
+        assert_eq!(sorted(edge_points(&table, 1.5 * (1.0 - 1e-12), 0.0012)), expected);
+        assert!(edge_points(&table, 5.0, 0.0012).contains(&(2.5, 0.004)));
+        assert!(edge_points(&table, 0.05, 0.0012).is_empty());
+
+        // a load just above the light limit is left out below the last slew
+        assert!(!edge_points(&table, 1.5, 0.0012 * 0.999).contains(&(0.5, 0.0012)));
+        assert!(edge_points(&table, 1.5, 0.0012 * 1.001).contains(&(0.5, 0.0012)));
+
+        // a table of two loads, as a disable arc has: the lighter one at every slew
+        let disable = Table::new(vec![0.1, 0.5, 1.5], vec![0.0035, 0.088], vec![0.0; 6]).unwrap();
+        assert_eq!(sorted(edge_points(&disable, 1.5, 0.0041)), sorted(vec![(0.1, 0.0035), (0.5, 0.0035), (1.5, 0.0035), (1.5, 0.088)]));
+    }
+
+    #[test]
     fn held_out_miss_names_the_worst_figure_in_both_orders() {
-        let point = |written: f64| HeldOutPoint { label: "A->Y when !S".into(), figure: "cell_fall", slew: 0.2, load: 0.002, simulated: 0.1, written, outside: true };
+        let point = |written: f64| HeldOutPoint { label: "A->Y when !S".into(), figure: "cell_fall", slew: 0.2, load: 0.002, simulated: 0.1, written, outside: true, on_grid: false };
         for points in [vec![point(0.107), point(0.112)], vec![point(0.112), point(0.107)]] {
             let mut fitted = CellCorner::empty(&plan(false, false), &OperatingCondition {
                 name: "tt_150C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 150.0, method: Method::Fit, held_out: true,
@@ -2037,7 +2098,7 @@ mod tests {
         let mut fitted = CellCorner::empty(&plan(false, false), &OperatingCondition {
             name: "tt_150C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 150.0, method: Method::Fit, held_out: true,
         }, (vec![0.1], vec![0.001]));
-        apply_held_out(&mut fitted, &[HeldOutPoint { label: "A".into(), figure: "fall_capacitance", slew: 0.0, load: 0.0, simulated: 0.002, written: 0.0023, outside: true }]);
+        apply_held_out(&mut fitted, &[HeldOutPoint { label: "A".into(), figure: "fall_capacitance", slew: 0.0, load: 0.0, simulated: 0.002, written: 0.0023, outside: true, on_grid: false }]);
         assert!(fitted.left_out);
     }
 
@@ -2180,9 +2241,12 @@ mod tests {
         let figures = |c: Condition| [table(&slews, &loads, &|s, l| 2.0 * law(c, s, l)), table(&slews, &loads, &|s, l| law(c, s, l))];
         // the anchors on the refined grid: the law on the node grid, and between its points the node-grid
         // spline off by +3 ps at the header corner and -4 ps at the slowest node
+        let axes = [SlewAxis::Linear, SlewAxis::Log];
         let anchor = |c: Condition, error: f64| {
-            figures(c).map(|coarse| {
-                table(&fine_slews, &fine_loads, &|s, l| if slews.contains(&s) && loads.contains(&l) { coarse.spline_lookup(s, l) } else { coarse.spline_lookup(s, l) + error })
+            let coarse = figures(c);
+            [0, 1].map(|figure| {
+                let carried = |s: f64, l: f64| coarse[figure].spline_lookup(s, l, axes[figure]).unwrap();
+                table(&fine_slews, &fine_loads, &|s, l| if slews.contains(&s) && loads.contains(&l) { carried(s, l) } else { carried(s, l) + error })
             })
         };
         let (voltages, temperatures) = (vec![1.2, 1.35, 1.5, 1.7, 1.95], vec![-40.0, 25.0, 125.0]);
@@ -2218,7 +2282,7 @@ mod tests {
             assert_eq!((written.index_1.clone(), written.index_2.clone()), (fine_slews.clone(), fine_loads.clone()));
             let on_node = written.at(2, 3);
             assert!((on_node - at_target[figure].at(1, 2)).abs() < 1e-12, "{figure}: {on_node} on the node grid");
-            let expected = at_target[figure].spline_lookup(0.15, 0.003) + 0.5 * 0.003 - 0.5 * 0.004;
+            let expected = at_target[figure].spline_lookup(0.15, 0.003, axes[figure]).unwrap() + 0.5 * 0.003 - 0.5 * 0.004;
             assert!((written.at(1, 2) - expected).abs() < 1e-9, "{figure}: {} against {expected}", written.at(1, 2));
         }
         let (rise, fall) = record.capacitance["A"];

@@ -4,7 +4,6 @@ use anyhow::{Result, bail};
 
 const TEMPERATURE_LOW: f64 = -40.0;
 const TEMPERATURE_HIGH: f64 = 125.0;
-const REFERENCE_TEMPERATURE: f64 = 25.0;
 const THRESHOLD_MARGIN: f64 = 0.02;
 const SCAN_STEPS: usize = 100;
 const GOLDEN_STEPS: usize = 200;
@@ -26,7 +25,7 @@ pub enum Form {
 pub enum Supply {
     /// ln y = a + ln V - alpha ln(V - Vt), by least squares
     AlphaPower,
-    /// a natural cubic spline in ln y through the supply nodes
+    /// a cubic spline in ln y through the supply nodes, not-a-knot at the lowest
     Spline,
 }
 
@@ -37,65 +36,6 @@ pub struct Fitted {
     /// largest |residual| of the alpha-power fit at the supply nodes, in ln y, whichever form is
     /// written (Log); 0 for Linear
     pub residual: f64,
-}
-
-/// One supply node against temperature, p + q (T - 25) + r (T - 25)^2.
-#[derive(Debug, Clone, Copy, PartialEq)]
-struct Quadratic {
-    p: f64,
-    q: f64,
-    r: f64,
-}
-
-impl Quadratic {
-    fn fit(temperatures: &[f64], values: &[f64]) -> Result<Quadratic> {
-        // The normal equations are built in hundreds of degrees, because (T - 25)^2 in degrees
-        // reaches 1e4 and would square that into the condition number.
-        let mut matrix = [[0.0; 3]; 3];
-        let mut right = [0.0; 3];
-        for (&temperature, &value) in temperatures.iter().zip(values) {
-            let scaled = (temperature - REFERENCE_TEMPERATURE) / 100.0;
-            let basis = [1.0, scaled, scaled * scaled];
-            for i in 0..3 {
-                for j in 0..3 {
-                    matrix[i][j] += basis[i] * basis[j];
-                }
-                right[i] += basis[i] * value;
-            }
-        }
-        let [constant, linear, square] = solve(matrix, right)?;
-        Ok(Quadratic { p: constant, q: linear / 100.0, r: square / 1e4 })
-    }
-
-    fn at(&self, temperature: f64) -> f64 {
-        let offset = temperature - REFERENCE_TEMPERATURE;
-        self.p + self.q * offset + self.r * offset * offset
-    }
-}
-
-/// Gaussian elimination with partial pivoting.
-fn solve(mut matrix: [[f64; 3]; 3], mut right: [f64; 3]) -> Result<[f64; 3]> {
-    for column in 0..3 {
-        let pivot = (column..3).max_by(|&a, &b| matrix[a][column].abs().total_cmp(&matrix[b][column].abs())).unwrap();
-        if matrix[pivot][column].abs() < 1e-12 {
-            bail!("the temperature fit is singular");
-        }
-        matrix.swap(column, pivot);
-        right.swap(column, pivot);
-        for row in column + 1..3 {
-            let factor = matrix[row][column] / matrix[column][column];
-            for k in column..3 {
-                matrix[row][k] -= factor * matrix[column][k];
-            }
-            right[row] -= factor * right[column];
-        }
-    }
-    let mut result = [0.0; 3];
-    for row in (0..3).rev() {
-        let known: f64 = (row + 1..3).map(|k| matrix[row][k] * result[k]).sum();
-        result[row] = (right[row] - known) / matrix[row][row];
-    }
-    Ok(result)
 }
 
 /// ln y = a + ln V - alpha ln(V - Vt)
@@ -223,6 +163,68 @@ pub fn spline(x: &[f64], y: &[f64], at: f64) -> f64 {
     left * y[i] + right * y[i + 1] + h[i] * h[i] / 6.0 * ((left.powi(3) - left) * second[i] + (right.powi(3) - right) * second[i + 1])
 }
 
+/// Cubic spline through (x, y), x ascending, not-a-knot at the first node and natural at the last,
+/// carried on linearly past the end nodes. Near the lowest supply the delay bends most, and a natural
+/// end there flattens the first interval (hdll inv_1 rise_transition at 1.30 V).
+pub fn supply_spline(x: &[f64], y: &[f64], at: f64) -> f64 {
+    let n = x.len() - 1;
+    if n < 2 {
+        return spline(x, y, at);
+    }
+    let h: Vec<f64> = x.windows(2).map(|pair| pair[1] - pair[0]).collect();
+
+    // second derivatives: the third derivative continuous at x[1], zero curvature at x[n]
+    let mut matrix = vec![vec![0.0; n + 1]; n + 1];
+    let mut right = vec![0.0; n + 1];
+    matrix[0][0] = -1.0 / h[0];
+    matrix[0][1] = 1.0 / h[0] + 1.0 / h[1];
+    matrix[0][2] = -1.0 / h[1];
+    for i in 1..n {
+        matrix[i][i - 1] = h[i - 1];
+        matrix[i][i] = 2.0 * (h[i - 1] + h[i]);
+        matrix[i][i + 1] = h[i];
+        right[i] = 6.0 * ((y[i + 1] - y[i]) / h[i] - (y[i] - y[i - 1]) / h[i - 1]);
+    }
+    matrix[n][n] = 1.0;
+    let second = eliminate(matrix, right);
+
+    if at < x[0] {
+        let slope = (y[1] - y[0]) / h[0] - h[0] * (2.0 * second[0] + second[1]) / 6.0;
+        return y[0] + slope * (at - x[0]);
+    }
+    if at > x[n] {
+        let slope = (y[n] - y[n - 1]) / h[n - 1] + h[n - 1] * (second[n - 1] + 2.0 * second[n]) / 6.0;
+        return y[n] + slope * (at - x[n]);
+    }
+    let i = (0..n).find(|&i| at <= x[i + 1]).unwrap_or(n - 1);
+    let (left, right) = ((x[i + 1] - at) / h[i], (at - x[i]) / h[i]);
+    left * y[i] + right * y[i + 1] + h[i] * h[i] / 6.0 * ((left.powi(3) - left) * second[i] + (right.powi(3) - right) * second[i + 1])
+}
+
+/// Gaussian elimination with partial pivoting of a small system. The spline's system is not
+/// singular for nodes in ascending order, which every caller sorts them into.
+fn eliminate(mut matrix: Vec<Vec<f64>>, mut right: Vec<f64>) -> Vec<f64> {
+    let size = right.len();
+    for column in 0..size {
+        let pivot = (column..size).max_by(|&a, &b| matrix[a][column].abs().total_cmp(&matrix[b][column].abs())).unwrap_or(column);
+        matrix.swap(column, pivot);
+        right.swap(column, pivot);
+        for row in column + 1..size {
+            let factor = matrix[row][column] / matrix[column][column];
+            for k in column..size {
+                matrix[row][k] -= factor * matrix[column][k];
+            }
+            right[row] -= factor * right[column];
+        }
+    }
+    let mut result = vec![0.0; size];
+    for row in (0..size).rev() {
+        let known: f64 = (row + 1..size).map(|k| matrix[row][k] * result[k]).sum();
+        result[row] = (right[row] - known) / matrix[row][row];
+    }
+    result
+}
+
 fn check_axis(name: &str, unit: &str, axis: &[f64], least: usize) -> Result<()> {
     if axis.len() < least {
         bail!("{} {name} nodes given, the fit needs at least {least}", axis.len());
@@ -260,15 +262,18 @@ fn check(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64) -> 
     Ok(())
 }
 
-/// Each supply node's temperature quadratic evaluated at the target temperature.
+/// Each supply node's natural cubic spline across temperature evaluated at the target temperature.
 fn at_temperature(nodes: &Nodes, values: &[Vec<f64>], temperature: f64, transform: fn(f64) -> f64) -> Result<Vec<f64>> {
-    values
+    let mut order: Vec<usize> = (0..nodes.temperatures.len()).collect();
+    order.sort_by(|&a, &b| nodes.temperatures[a].total_cmp(&nodes.temperatures[b]));
+    let x: Vec<f64> = order.iter().map(|&i| nodes.temperatures[i]).collect();
+    Ok(values
         .iter()
         .map(|row| {
-            let row: Vec<f64> = row.iter().map(|&y| transform(y)).collect();
-            Ok(Quadratic::fit(&nodes.temperatures, &row)?.at(temperature))
+            let y: Vec<f64> = order.iter().map(|&i| transform(row[i])).collect();
+            spline(&x, &y, temperature)
         })
-        .collect()
+        .collect())
 }
 
 fn fit_log(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64, supply: Supply) -> Result<Fitted> {
@@ -290,13 +295,13 @@ fn fit_log(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64, s
     Ok(Fitted { value, form: Form::Log, residual })
 }
 
-/// The natural cubic spline through values at supply nodes given in any order.
+/// The supply spline through values at supply nodes given in any order.
 fn spline_across(voltages: &[f64], at_nodes: &[f64], voltage: f64) -> f64 {
     let mut order: Vec<usize> = (0..at_nodes.len()).collect();
     order.sort_by(|&a, &b| voltages[a].total_cmp(&voltages[b]));
     let x: Vec<f64> = order.iter().map(|&i| voltages[i]).collect();
     let y: Vec<f64> = order.iter().map(|&i| at_nodes[i]).collect();
-    spline(&x, &y, voltage)
+    supply_spline(&x, &y, voltage)
 }
 
 fn fit_linear(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64) -> Result<Fitted> {
@@ -321,7 +326,7 @@ pub fn entry(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64,
     fit_log(nodes, values, voltage, temperature, supply)
 }
 
-/// Whether a spline in y predicts each inner supply node from the other nodes better than a spline
+/// Whether a supply spline in y predicts each inner supply node from the other nodes better than one
 /// in ln y does, summed over the inner nodes, at the target temperature.
 fn linear_predicts_better(nodes: &Nodes, values: &[Vec<f64>], temperature: f64) -> Result<bool> {
     let logs = at_temperature(nodes, values, temperature, f64::ln)?;
@@ -334,8 +339,8 @@ fn linear_predicts_better(nodes: &Nodes, values: &[Vec<f64>], temperature: f64) 
         let supplies: Vec<f64> = kept.iter().map(|&i| nodes.voltages[i]).collect();
         let at = nodes.voltages[left_out];
         let truth = linear[left_out];
-        log_error += (spline(&supplies, &kept.iter().map(|&i| logs[i]).collect::<Vec<_>>(), at).exp() - truth).abs();
-        linear_error += (spline(&supplies, &kept.iter().map(|&i| linear[i]).collect::<Vec<_>>(), at) - truth).abs();
+        log_error += (supply_spline(&supplies, &kept.iter().map(|&i| logs[i]).collect::<Vec<_>>(), at).exp() - truth).abs();
+        linear_error += (supply_spline(&supplies, &kept.iter().map(|&i| linear[i]).collect::<Vec<_>>(), at) - truth).abs();
     }
     Ok(linear_error < log_error)
 }
@@ -414,7 +419,7 @@ mod tests {
         [("tt_100C_1v80", 1.80, 100.0), ("tt_085C_1v60", 1.60, 85.0), ("tt_n20C_1v30", 1.30, -20.0), ("tt_150C_1v80", 1.80, 150.0)];
 
     fn nodes() -> Nodes {
-        Nodes { voltages: vec![1.20, 1.35, 1.50, 1.70, 1.95], temperatures: vec![-40.0, 25.0, 125.0] }
+        Nodes { voltages: vec![1.20, 1.35, 1.50, 1.70, 1.95], temperatures: vec![-40.0, 25.0, 75.0, 125.0] }
     }
 
     fn table(nodes: &Nodes, entry: impl Fn(f64, f64) -> f64) -> Vec<Vec<f64>> {
@@ -438,7 +443,8 @@ mod tests {
             let fitted = entry(&n, &values, v, t, Supply::AlphaPower).unwrap();
             let expected = alpha_power(v, t);
             assert_eq!(fitted.form, Form::Log);
-            assert!((fitted.value / expected - 1.0).abs() < 1e-3, "{} against {expected}", fitted.value);
+            // the spline across temperature leaves part of the entry's (T - 25)^2 term
+            assert!((fitted.value / expected - 1.0).abs() < 2e-3, "{} against {expected}", fitted.value);
             assert!(fitted.residual < 1e-6, "residual {}", fitted.residual);
         }
     }
@@ -446,14 +452,59 @@ mod tests {
     #[test]
     fn spline_across_supply_off_node() {
         // the written form passes through every node, and between them stays within 0.5% of an
-        // alpha-power entry, whose residual it still reports
+        // alpha-power entry, whose residual it still reports; past 125 C it goes on straight, where
+        // the entry's (T - 25)^2 term bends, so 1% there
         let n = nodes();
         let values = table(&n, alpha_power);
-        for (v, t) in [(1.35, 25.0), (1.30, -20.0), (1.60, 85.0), (1.80, 150.0)] {
+        for (v, t) in [(1.35, 25.0), (1.30, -20.0), (1.60, 85.0), (1.80, 100.0), (1.80, 150.0)] {
             let fitted = entry(&n, &values, v, t, Supply::Spline).unwrap();
-            let tolerance = if n.voltages.contains(&v) && n.temperatures.contains(&t) { 1e-9 } else { 5e-3 };
+            let tolerance = if n.voltages.contains(&v) && n.temperatures.contains(&t) { 1e-9 } else if t > 125.0 { 1e-2 } else { 5e-3 };
             assert!((fitted.value / alpha_power(v, t) - 1.0).abs() < tolerance, "{v} V {t} C: {} against {}", fitted.value, alpha_power(v, t));
             assert!(fitted.residual < 1e-6);
+        }
+    }
+
+    #[test]
+    fn temperature_spline_against_direct_runs() {
+        // hdll inv_1 cell_fall at 2.5 ns and 0.5 fF, 1.70 V, from ngspice runs of the kit netlist at
+        // -40, 25, 75 and 125 C; the run at 85 C gave 18.75 ps, where a quadratic through -40, 25
+        // and 125 C alone gives 14.67 ps
+        let n = Nodes { voltages: vec![1.20, 1.35, 1.50, 1.70, 1.95], temperatures: vec![-40.0, 25.0, 75.0, 125.0] };
+        let row = [0.044455, 0.0146722, 0.0168928, 0.0293258];
+        let values: Vec<Vec<f64>> = n.voltages.iter().map(|&v| row.iter().map(|y| y * (1.0 + (1.70 - v))).collect()).collect();
+        let at_85 = entry_in_y(&n, &values, 1.70, 85.0).unwrap().value;
+        assert!((at_85 - 0.0187533).abs() < 0.5e-3, "{at_85}");
+        // between the two lowest nodes and past the highest one
+        assert!((entry_in_y(&n, &values, 1.70, -40.0).unwrap().value - 0.044455).abs() < 1e-12);
+        let cold = entry_in_y(&n, &values, 1.70, -20.0).unwrap().value;
+        assert!(cold < 0.044455 && cold > 0.0146722, "{cold}");
+        let hot = entry_in_y(&n, &values, 1.70, 150.0).unwrap().value;
+        let slope = (entry_in_y(&n, &values, 1.70, 140.0).unwrap().value - entry_in_y(&n, &values, 1.70, 130.0).unwrap().value) / 10.0;
+        assert!((hot - (entry_in_y(&n, &values, 1.70, 140.0).unwrap().value + 10.0 * slope)).abs() < 1e-12, "linear past 125 C");
+    }
+
+    #[test]
+    fn supply_spline_by_hand() {
+        // y = x^2 at 0, 1, 2: not-a-knot at 0 and natural at 2 give second derivatives 4, 2 and 0
+        let (x, y) = ([0.0, 1.0, 2.0], [0.0, 1.0, 4.0]);
+        for (at, expected) in [(0.0, 0.0), (0.5, 0.125), (1.0, 1.0), (2.0, 4.0), (-1.0, 2.0 / 3.0), (3.0, 22.0 / 3.0)] {
+            assert!((supply_spline(&x, &y, at) - expected).abs() < 1e-12, "{at}: {}", supply_spline(&x, &y, at));
+        }
+        // the natural spline gives 0.3125 at 0.5
+        assert!((spline(&x, &y, 0.5) - 0.3125).abs() < 1e-12);
+    }
+
+    #[test]
+    fn supply_spline_bends_at_the_lowest_node() {
+        // an alpha-power entry bends most near the lowest supply, where the natural end flattens it
+        let n = nodes();
+        let logs: Vec<f64> = n.voltages.iter().map(|&v| alpha_power(v, 25.0).ln()).collect();
+        let truth = alpha_power(1.27, 25.0).ln();
+        let ours = (supply_spline(&n.voltages, &logs, 1.27) - truth).abs();
+        let natural = (spline(&n.voltages, &logs, 1.27) - truth).abs();
+        assert!(ours < 0.5 * natural, "{ours} against {natural}");
+        for (&v, &y) in n.voltages.iter().zip(&logs) {
+            assert!((supply_spline(&n.voltages, &logs, v) - y).abs() < 1e-12);
         }
     }
 
@@ -638,7 +689,7 @@ mod tests {
         let n = nodes();
         for bad in [f64::NAN, f64::INFINITY] {
             let mut values = table(&n, alpha_power);
-            values[3][2] = bad;
+            values[3][3] = bad;
             assert!(message(entry(&n, &values, 1.6, 85.0, Supply::AlphaPower)).contains("at 1.7 V and 125 C"));
             assert!(message(entry_in_y(&n, &values, 1.6, 85.0)).contains("not finite"));
         }

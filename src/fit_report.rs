@@ -65,8 +65,8 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
     }
     let mut out = String::new();
     let _ = writeln!(out, "# {library} at its fitted corners\n");
-    let _ = writeln!(out, "Made by `kiln fit-check` ({run}). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to {HELD_OUT_PERCENT}% or {HELD_OUT_PICOSECONDS} ps, whichever is larger, and pin capacitance to {:.1} fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.\n", HELD_OUT_CAPACITANCE * 1e3);
-    let _ = writeln!(out, "Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.\n");
+    let _ = writeln!(out, "Made by `kiln fit-check` ({run}). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the written grid points that no centre lies beyond (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to {HELD_OUT_PERCENT}% or {HELD_OUT_PICOSECONDS} ps, whichever is larger, and pin capacitance to {:.1} fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.\n", HELD_OUT_CAPACITANCE * 1e3);
+    let _ = writeln!(out, "Every entry is fitted in ln y (in y where it is not positive at every node, or where y predicts the inner supply nodes better) by a natural cubic spline across the temperature nodes at each supply node, then a cubic spline through the supply nodes, not-a-knot at the lowest and natural at the highest. The alpha-power form across supply is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.\n");
 
     for corner in corners {
         let _ = writeln!(out, "## {}\n", corner.corner);
@@ -74,8 +74,8 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
             let _ = writeln!(out, "{line}.\n");
         }
         let _ = writeln!(out, "Slowdown {:.3}.\n", corner.slowdown);
-        let _ = writeln!(out, "| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |");
-        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|");
+        let _ = writeln!(out, "| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |");
+        let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|---|---|---|");
         let mut all = Vec::new();
         for cell in &corner.cells {
             let residual = format!("{:.2}%", 100.0 * (cell.summary.residual.exp() - 1.0));
@@ -87,7 +87,7 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
                 }
             };
             let held = match cell.held_out {
-                None => "not held out | | | | ".to_string(),
+                None => "not held out | | | | | ".to_string(),
                 Some(points) => {
                     let timing: Vec<&HeldOutPoint> = points.iter().filter(|p| !p.figure.ends_with("capacitance")).collect();
                     let capacitance: Vec<&HeldOutPoint> = points.iter().filter(|p| p.figure.ends_with("capacitance")).collect();
@@ -104,7 +104,8 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
                         Some(p) => format!("{} {:+.3} fF", p.label, (p.written - p.simulated) * 1e3),
                         None => "none".to_string(),
                     };
-                    format!("{} | {outside} | {figure} | {capacitance}", timing.len())
+                    let grid: Vec<&HeldOutPoint> = timing.iter().copied().filter(|p| p.on_grid).collect();
+                    format!("{} | {outside} | {}, {} | {figure} | {capacitance}", timing.len(), grid.len(), grid.iter().filter(|p| p.outside).count())
                 }
             };
             let _ = writeln!(out, "| {} | {} | {} | {} | {residual} | {held} | {alternative} |", cell.cell, cell.range, cell.summary.entries, cell.summary.linear);
@@ -189,7 +190,7 @@ mod tests {
     use super::*;
 
     fn point(figure: &'static str, simulated: f64, written: f64) -> HeldOutPoint {
-        HeldOutPoint { label: "A->Y".into(), figure, slew: 0.1, load: 0.002, simulated, written, outside: false }
+        HeldOutPoint { label: "A->Y".into(), figure, slew: 0.1, load: 0.002, simulated, written, outside: false, on_grid: false }
     }
 
     #[test]
@@ -219,6 +220,22 @@ mod tests {
         assert_eq!(bins[10].1, 1);
         assert_eq!(bins[11].1, 1);
         assert_eq!(bins[6].1, 1);
+    }
+
+    #[test]
+    fn grid_points_counted_apart() {
+        let summary = FitSummary::default();
+        let mut on_grid = point("cell_fall", 0.060, 0.0565);
+        on_grid.on_grid = true;
+        on_grid.outside = true;
+        let centre = point("cell_fall", 0.060, 0.0595);
+        let held = [on_grid, centre];
+        let cell = FitCell { cell: "inv_1", summary: &summary, held_out: Some(&held), alpha_power: None, middle_delay: None, range: 2.5, beyond: None, splits: &[], split_error: None };
+        let corner = FitCorner { corner: "tt_085C_1v60", extrapolation: None, slowdown: 1.27, cells: vec![cell] };
+        let text = fit_report("run", "library", &[corner], &[]).unwrap();
+        let row = text.lines().find(|line| line.starts_with("| inv_1 |")).unwrap();
+        assert!(row.contains("| 2 | 1 | 1, 1 |"), "{row}");
+        assert!(row.contains("-5.83% and 3.50 ps"), "{row}");
     }
 
     #[test]

@@ -67,10 +67,16 @@ impl Table {
 }
 
 impl Table {
-    /// A natural cubic spline along each index in turn, carried on linearly past the last point.
-    /// The fit uses it to carry a node-grid table to the refined grid, where bilinear lookup of the
-    /// coarse grid errs by several percent.
-    pub fn spline_lookup(&self, slew: f64, load: f64) -> f64 {
+    /// A natural cubic spline along load and then along slew, or along ln(slew), carried on straight
+    /// past the end points. The fit uses it to carry a node-grid table to the refined grid, where
+    /// bilinear lookup of the coarse grid errs by several percent.
+    pub fn spline_lookup(&self, slew: f64, load: f64, axis: SlewAxis) -> Result<f64> {
+        if axis == SlewAxis::Log
+            && let Some(bad) = self.index_1.iter().chain([&slew]).find(|&&x| !(x > 0.0))
+        {
+            bail!("slew {bad} ns cannot be carried along ln(slew)");
+        }
+
         // an index of one or two points (the loads of a disable table) is interpolated linearly
         let along = |axis: &[f64], values: &[f64], x: f64| -> f64 {
             if axis.len() >= 3 {
@@ -81,8 +87,22 @@ impl Table {
             values[low] * (1.0 - t) + values[high] * t
         };
         let column: Vec<f64> = (0..self.index_1.len()).map(|row| along(&self.index_2, &self.values[row * self.index_2.len()..(row + 1) * self.index_2.len()], load)).collect();
-        along(&self.index_1, &column, slew)
+        Ok(match axis {
+            SlewAxis::Linear => along(&self.index_1, &column, slew),
+            SlewAxis::Log => along(&self.index_1.iter().map(|x| x.ln()).collect::<Vec<_>>(), &column, slew.ln()),
+        })
     }
+}
+
+/// The variable that a spline runs in along slew. A delay at a long ramp grows in step with the
+/// slew, while a light-load transition turns up where the input ramp overtakes the output's own
+/// edge, at a slew that moves with supply and temperature and that the kit's geometric slews
+/// follow in ln(slew) (hdll a21oi_2 A1 fall_transition at 0.2 ns and 0.5 fF was 1.5 ps low at
+/// tt_n20C_1v30 carried in slew).
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum SlewAxis {
+    Linear,
+    Log,
 }
 
 /// The error of an interpolated value against a simulated one, as a share and in ps.
@@ -245,29 +265,45 @@ mod tests {
 
     #[test]
     fn spline_lookup_off_the_grid() {
-        // a bilinear surface whose four corners all differ is reproduced exactly, off the grid in
-        // both axes, in the last interval and past it
-        let surface = |s: f64, l: f64| 0.02 + 0.3 * s + 4.0 * l + 25.0 * s * l;
+        // a surface bilinear in its axis and load, whose four corners all differ, is reproduced
+        // exactly, off the grid in both axes, in the last interval and past it
         let (slews, loads) = (vec![0.01, 0.05, 0.2, 0.8], vec![0.0005, 0.002, 0.008, 0.03]);
-        let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| surface(s, l))).collect();
-        let table = Table::new(slews, loads, values).unwrap();
-        for (s, l) in [(0.03, 0.001), (0.5, 0.02), (0.9, 0.04), (0.005, 0.0004)] {
-            assert!((table.spline_lookup(s, l) - surface(s, l)).abs() < 1e-12, "{s} {l}");
+        let surfaces: [(SlewAxis, &dyn Fn(f64, f64) -> f64); 2] = [
+            (SlewAxis::Linear, &|s: f64, l: f64| 0.02 + 0.3 * s + 4.0 * l + 25.0 * s * l),
+            (SlewAxis::Log, &|s: f64, l: f64| 0.2 + 0.03 * s.ln() + 4.0 * l + 2.5 * s.ln() * l),
+        ];
+        for (axis, surface) in surfaces {
+            let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| surface(s, l))).collect();
+            let table = Table::new(slews.clone(), loads.clone(), values).unwrap();
+            for (s, l) in [(0.03, 0.001), (0.5, 0.02), (0.9, 0.04), (0.005, 0.0004)] {
+                assert!((table.spline_lookup(s, l, axis).unwrap() - surface(s, l)).abs() < 1e-12, "{axis:?} {s} {l}");
+            }
         }
+
+        // a slew that is not positive cannot be carried in ln(slew)
+        let table = Table::new(vec![-0.01, 0.05, 0.2], vec![0.001], vec![0.1, 0.2, 0.3]).unwrap();
+        assert!(table.spline_lookup(0.1, 0.001, SlewAxis::Log).is_err());
+        assert!(table.spline_lookup(0.1, 0.001, SlewAxis::Linear).is_ok());
+        let table = Table::new(vec![0.01, 0.05, 0.2], vec![0.001], vec![0.1, 0.2, 0.3]).unwrap();
+        assert!(table.spline_lookup(0.0, 0.001, SlewAxis::Log).is_err());
+
         // where the surface bends, the spline lies nearer than bilinear lookup
         let bend = |s: f64, l: f64| (1.0 + 10.0 * s).sqrt() * (0.01 + l);
         let (slews, loads) = (vec![0.01, 0.05, 0.2, 0.5, 1.0], vec![0.0005, 0.002, 0.008, 0.03]);
         let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| bend(s, l))).collect();
         let table = Table::new(slews, loads, values).unwrap();
         let (s, l) = (0.12, 0.004);
-        assert!((table.spline_lookup(s, l) - bend(s, l)).abs() < 0.5 * (table.lookup(s, l) - bend(s, l)).abs());
+        for axis in [SlewAxis::Linear, SlewAxis::Log] {
+            assert!((table.spline_lookup(s, l, axis).unwrap() - bend(s, l)).abs() < 0.5 * (table.lookup(s, l) - bend(s, l)).abs());
+        }
 
         // two loads, as a disable table has: a spline along slew, straight along load
         let values: Vec<f64> = [0.01, 0.05, 0.2, 0.5, 1.0].iter().flat_map(|&s| [0.0005, 0.03].map(move |l| bend(s, l))).collect();
         let table = Table::new(vec![0.01, 0.05, 0.2, 0.5, 1.0], vec![0.0005, 0.03], values).unwrap();
-        let straight = |s: f64| table.spline_lookup(s, 0.0005) + (table.spline_lookup(s, 0.03) - table.spline_lookup(s, 0.0005)) * 0.5;
-        assert!((table.spline_lookup(0.12, 0.01525) - straight(0.12)).abs() < 1e-12);
-        assert!((table.spline_lookup(0.12, 0.0005) - bend(0.12, 0.0005)).abs() < 0.5 * (table.lookup(0.12, 0.0005) - bend(0.12, 0.0005)).abs());
+        let at = |s: f64, l: f64| table.spline_lookup(s, l, SlewAxis::Linear).unwrap();
+        let straight = |s: f64| at(s, 0.0005) + (at(s, 0.03) - at(s, 0.0005)) * 0.5;
+        assert!((at(0.12, 0.01525) - straight(0.12)).abs() < 1e-12);
+        assert!((at(0.12, 0.0005) - bend(0.12, 0.0005)).abs() < 0.5 * (table.lookup(0.12, 0.0005) - bend(0.12, 0.0005)).abs());
     }
 
     #[test]

@@ -20,7 +20,7 @@ method = "direct"
 # refines it while one of its fitted corners reaches 5 ns
 [fit.tt]
 voltage = [1.20, 1.35, 1.50, 1.70, 1.95]
-temperature = [-40, 25, 125]
+temperature = [-40, 25, 75, 125]
 slew_corner = "ss_n40C_1v44"
 
 [[supply]]
