@@ -55,7 +55,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - R9
      - medium
      - At tt_150C_1v80 the quadratic in temperature is extrapolated, no direct run was planned there, and a miss that only signoff sees had no way onto the miss list.
-     - Every fitted corner is compared with direct runs (tt_n20C_1v30 and tt_150C_1v80 in CI), and a miss found by signoff is listed by name with signoff's figure.
+     - Every fitted corner is compared with direct runs, and a miss found by signoff is listed by name with signoff's figure.
      - The held-out check at tt_150C_1v80 in CI, which writes the corner as model extrapolation in the Liberty header, the report and on the terminal, and the ``[[miss]]`` entries of a configuration, through which an arc that only signoff finds is left out and listed with signoff's figure.
    * - R10
      - medium
@@ -176,7 +176,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - high
      - The node grid's interpolation error changes sign between the anchors (hd B1 ``fall_transition`` at 0.97 ns and 79.9 fF: +3.6% at the reference, -4.9% at the node), so carrying one anchor's error over doubles it.
      - The correction blends the two anchors' known errors with a weight per arc and edge from ln of the middle transition, clamped to 0 to 1. The node-grid table is carried to the refined grid by a cubic spline along each index rather than bilinear lookup, which leaves smaller errors to blend (W rows).
-     - ``weight`` and ``blend`` tests in ``src/fit.rs``, ``refined_table_blends_the_anchor_errors``, and the held-out check at tt_n20C_1v30 and tt_150C_1v80 in CI and at all four fitted corners in the release run.
+     - ``weight`` and ``blend`` tests in ``src/fit.rs``, ``refined_table_blends_the_anchor_errors``, and the held-out check at all four fitted corners in CI and in the release run.
    * - V3
      - high
      - At every node-grid point the written entry equals the fitted node value whatever the correction does, so a held-out check on the node grid cannot see V1 or V2.
@@ -397,3 +397,8 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - Rows at the slowest node (tt_n40C_1v20) match no written library, so a run never notes that nothing failed under them.
      - None: such a row is taken out of the list once the header corner's misses at that node no longer hold it.
      - ``kiln misses``.
+   * - H1
+     - high
+     - Fitted node-grid entries went unjudged: hdll inv_1 ``cell_fall`` at 2.5 ns, 0.5 fF and tt_085C_1v60 was 5.6% low.
+     - Held-out runs at edge grid points, all corners in CI; a 75 C node, a spline across temperature.
+     - ``kiln fit-check``; ``temperature_spline_against_direct_runs``.

@@ -45,13 +45,13 @@ The three-state ebufn_2 takes its arcs from the kit's `function` and `three_stat
 
 These come from `make liberty` on 2026-12-21 (commit 77b5bf7 for hd, c23f2ce for hdll). The slowdown is taken over the cells of the configuration, so the release set can give a cell another range than the CI sample does at the same corner. At tt_150C_1v80, 1.5 ns times 1.187 lands just past the 1.775 ns slew of the hdll grid, so that corner ends at 2.5 ns there and at 1.77 ns for hd.
 
-**Fit.** Supply and temperature corners that the kit does not ship are fitted from fifteen direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25 and 125 C. Each node is simulated on the node grid, the header corner's extended grid before refinement (11 slews by 7 loads for a21oi_2), with no refinement, in sessions of its own ahead of the header corner. For each table entry, a quadratic in ln y against temperature is fitted at every supply node and evaluated at the target temperature, and a natural cubic spline in ln y through the five supply nodes gives the target supply. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way. The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error. On hdll inv_1, whose fitted node-grid tables were compared with direct runs at the four fitted corners on the same points, the alpha-power form left 14, 23, 6 and 7 of 252 entries outside 5% or 2 ps at tt_n20C_1v30, tt_085C_1v60, tt_100C_1v80 and tt_150C_1v80, and the spline 0, 2, 3 and 7, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
+**Fit.** Supply and temperature corners that the kit does not ship are fitted from twenty direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25, 75 and 125 C. Each node is simulated on the node grid, the header corner's extended grid before refinement (11 slews by 7 loads for a21oi_2), with no refinement, in sessions of its own ahead of the header corner. For each table entry, a natural cubic spline in ln y across the four temperature nodes is evaluated at the target temperature at every supply node, carried on straight past 125 C, and a cubic spline in ln y through the five supply nodes gives the target supply. The supply spline is not-a-knot at 1.20 V and natural at 1.95 V, because the entries bend most near the lowest supply, where a natural end flattens the first interval. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way, and so is a positive one where a supply spline in y predicts each inner supply node from the others better than one in ln y. The 75 C node is there because a long-ramp delay at a light load is not quadratic in temperature: hdll inv_1 `cell_fall` at 2.5 ns, 0.5 fF and 1.70 V is 44.5, 14.7, 16.9 and 29.3 ps at -40, 25, 75 and 125 C and 18.8 ps at 85 C, where a quadratic through -40, 25 and 125 C gives 14.7 ps and the spline through all four 19.0 ps (ngspice runs of the kit netlist, `temperature_spline_against_direct_runs` in `src/fit.rs`). The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error, which the CI sample's table below sets beside the spline's, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
 
-A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along each index, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner. A fitted corner whose supply lies more than one node step (the gap between the two lowest supply nodes, 0.15 V) below the lowest supply node, or above 1.95 V, the core devices' rating, is refused when the configuration is read, with an error that names the nearest node and asks for a node nearer the corner.
+A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along load and then along slew for a delay table or along ln(slew) for a transition table, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. At a long ramp the delay grows in step with the slew, while a light-load transition turns up where the input ramp overtakes the output's own edge, at a slew that moves with supply and temperature and that the kit's geometric slews follow in ln(slew). Carried in slew, hdll a21oi_2 A1 `fall_transition` at 0.2 ns and 0.5 fF was 1.5 ps low at tt_n20C_1v30, and carried in ln(slew), the disable delay of hd ebufn_2 at 0.2 ns was 4.5 ps high at tt_100C_1v80. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner. A fitted corner whose supply lies more than one node step (the gap between the two lowest supply nodes, 0.15 V) below the lowest supply node, or above 1.95 V, the core devices' rating, is refused when the configuration is read, with an error that names the nearest node and asks for a node nearer the corner.
 
-A corner with `held_out = true` is simulated directly at the refinement centres of the header corner's grid that lie inside the cell's range there, every pass of them, which lie off the node grid, with every state of each arc, and at the capacitance point. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of the fitted corners whose range holds the slew where it missed. The corner is also simulated at the node grid's slews past the range, and the fit report gives those figures apart, as information, never judged. At a held-out corner that is not model extrapolation, each arc's worst miss is split by two more direct runs at its point: at the nearest supply node and the corner's temperature, where only the temperature fit can err, and at the corner's supply and the nearest temperature node, where only the supply fit can. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the slowdown and each cell's range, the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, the figures past the range, the split of each miss, and the ngspice seconds of the nodes, held-out runs and splits) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
+A corner with `held_out = true` is simulated directly, with every state of each arc, at the refinement centres of the header corner's grid that lie inside the cell's range there, every pass of them, which lie off the node grid, at the written grid points that no centre lies beyond, and at the capacitance point. Those edge points are every load at the last slew inside the range and every slew at the loads up to the kit grid's second (0.5 and 1.18 fF for hdll a21oi_2), where the written entry on the node grid is the fit itself with its whole supply and temperature error. A probe build of commit 14d8887 that held out every written grid point of both CI samples at all four fitted corners (2026-12-21) found no arc outside at an interior grid point that was not also outside at an edge point or a centre. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of the fitted corners whose range holds the slew where it missed. The corner is also simulated at the node grid's slews past the range, and the fit report gives those figures apart, as information, never judged. At a held-out corner that is not model extrapolation, each arc's worst miss is split by two more direct runs at its point: at the nearest supply node and the corner's temperature, where only the temperature fit can err, and at the corner's supply and the nearest temperature node, where only the supply fit can. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the slowdown and each cell's range, the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, the figures past the range, the split of each miss, and the ngspice seconds of the nodes, held-out runs and splits) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
 
-Every `kiln:miss:CELL/CORNER/ARC` row of `signoff/pending`, which each configuration names as `pending`, leaves that arc out of every library that Kiln writes at that corner, whichever configuration found the miss, so that a miss of the release run at tt_100C_1v80 also keeps the arc out of the CI sample's file there, which CI does not hold out. The miss list gives such an arc as listed. Where the run measured the corner (a direct corner, or a held-out one) and nothing failed under the row, it says so, and the row is then taken out of the list.
+Every `kiln:miss:CELL/CORNER/ARC` row of `signoff/pending`, which each configuration names as `pending`, leaves that arc out of every library that Kiln writes at that corner, whichever configuration found the miss, so that a miss of the release run at tt_100C_1v80 also keeps the arc out of the CI sample's file there, where the CI sample's own runs may not reach the release set's range. The miss list gives such an arc as listed. Where the run measured the corner (a direct corner, or a held-out one) and nothing failed under the row, it says so, and the row is then taken out of the list.
 
 **Temperature inversion.** `kiln inversion CONFIG` finds, for every arc and output edge of every cell, the supply at which the sign of the delay's temperature slope flips, at the middle entry of the header corner's kit grid (index 3 of 7 in slew and load for the tt grids, 0.1225 ns and 0.0079 pF for hdll inv_1). The slope is delay(125 C) less delay(-40 C) over 165 C, in ps per C. The supply is swept from 0.90 to 1.90 V in steps of 0.10 V and then 1.95 V, both temperatures at each, and the first step where the sign changes is bisected until the bracket is 10 mV wide or less (6.25 mV from a step of 0.10 V). The inversion voltage is the zero of the slope interpolated linearly between the bracket's two runs. A slope of exactly zero at a sweep point is the flip itself where the signs on either side of it differ, and a touch otherwise. A second flip is reported with its sweep bracket and is not bisected. Two runs 20 mV below and above the inversion voltage must then give slopes of the bracket's signs on their own sides. An edge whose confirmation fails is reported as a miss with both slopes, and `kiln inversion` fails unless it stands in `signoff/pending` as `kiln:inversion:CELL/ARC/EDGE` (it also fails on such a row with nothing failing under it, or one that names a cell the kit lacks). Where the inversion voltage lies inside the fit's supply nodes (1.20 to 1.95 V), the report gives beside it the supply at which the fitted slope first changes sign, scanned in 1 mV steps, and the difference. The fitted slope is that of the spline across supply of the node delays at -40 and 125 C, looked up on the node grid at the study's point. For a three-state output that point is the study's external load plus each node's own capacitance of the pin, which moves by 0.38 fF from -40 to 125 C in hdll ebufn_2. Looked up at the fixed load index, the fit put its A to Z rise 65 mV above the direct runs, and at the matched load 0 mV.
 
@@ -59,46 +59,59 @@ Every arc edge of a cell is its own instance with its own supply source (`vvpwr`
 
 **Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
 
-At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, inv_1 and nand2_1 in both libraries (and buf_1 in hd) at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44, and writes the four fitted corners tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30 and tt_150C_1v80 from the fit. CI builds a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2 of hdll and inv_1, nand2_1 and buf_1 of hd, with held-out runs at tt_n20C_1v30 and tt_150C_1v80, and `make full` builds the release set with held-out runs at all four fitted corners. hd a21oi_2, buf_8 and ebufn_2 were cut from the CI sample, because with the fit the sample of both libraries came to about 12,700 s of ngspice as each run recorded it while sharing the cores, past the 45-minute budget on two cores. CI runs the temperature inversion study on the CI sample of both libraries, and `make full` on the release set. The twin report and the Magic-extracted cells are not built yet. `signoff/pending` lists each part that is not built, with its reason.
+At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, inv_1 and nand2_1 in both libraries (and buf_1 in hd) at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44, and writes the four fitted corners tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30 and tt_150C_1v80 from the fit. CI builds a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2 of hdll and inv_1, nand2_1 and buf_1 of hd, and `make full` builds the release set, each with held-out runs at all four fitted corners. hd a21oi_2, buf_8 and ebufn_2 were cut from the CI sample, because with the fit the sample of both libraries came to about 12,700 s of ngspice as each run recorded it while sharing the cores, past the 45-minute budget on two cores. CI runs the temperature inversion study on the CI sample of both libraries, and `make full` on the release set. The twin report and the Magic-extracted cells are not built yet. `signoff/pending` lists each part that is not built, with its reason.
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` at commit bd41f27 on 2026-12-21 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from `make full` at commit 7211efb on 2026-12-21 (`reports/full/`). Each table is compared inside the written range, so tt_025C_1v80 now ends at the kit's 1.5 ns for most cells. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well where signoff compares it: in the release set, and not in the hd CI sample, whose three cells the release run's misses at 1.39 to 1.64 ns leave out of that corner, so signoff compared no table there and said so in its notes. Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `kiln compare` at commit 47d8219 on 2026-12-21 after `make signoff` (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the same commit's release run and `signoff run -D set=full` (`reports/full/`). Each table is compared inside the written range, so tt_025C_1v80 ends at the kit's 1.5 ns for most cells. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well, in the hd CI sample on nand2_1 and buf_1 (inv_1 is left out there). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
 | library | cells | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 (fitted) |
 |---|---|---|---|---|
 | sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 10.8% (9.9%) | 15.1% (14.3%) | not shipped |
-| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 7.3% | 18.5% | not compared |
+| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 7.3% | 18.5% | 6.5% |
 | sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 13.8% (13.4%) | 19.5% (18.9%) | not shipped |
-| sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.9% (10.7%) | 19.1% (19.0%) | 12.5% (12.0%) |
+| sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.9% (10.7%) | 19.1% (19.0%) | 10.9% (10.6%) |
 
 Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, and so at every fitted corner. Their rise transition misses between grid points after two passes at 1.29 ns of slew (5.4% and 5.5%), inside the written range. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
-The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` (`reports/fit_hdll.md` and `reports/fit_hd.md`, `make test` at commit bd41f27 on 2026-12-21), compare with direct runs inside their ranges as follows. At tt_n20C_1v30 every cell's range is 5 ns, and 8 of 13,714 hdll figures and 143 of 7,788 hd figures lie outside 5% or 2 ps, the worst hdll one 6.45% and 2.55 ps (buf_8 fall_transition at 1.08 ns). They are transitions of rising outputs at light loads and of hdll buf_8 and ebufn_2 A to Z, and their arcs are left out of that corner and listed: hdll inv_1, buf_8 and ebufn_2 A to Z, hd inv_1 and both arcs of nand2_1. The split of each of these misses puts nearly all of it in the supply fit: hdll inv_1 rise_transition at 0.24 ns is +5.7% at 1.30 V and -40 C, +0.4% at 1.35 V and -20 C, and +1.4% at the node itself (1.35 V, -40 C), so the next node belongs between 1.20 and 1.35 V rather than at another temperature. At tt_150C_1v80, which is model extrapolation, the range is 2.5 ns in hdll (1.5 ns times 1.187 lands just past the 1.775 ns slew) and 1.77 ns in hd, and 144 of 11,230 hdll figures and 111 of 5,724 hd figures lie outside, nearly all delays at ramps of 1.6 to 2.3 ns, the centres of the last slew interval, where the delay is a few ps and its temperature dependence is not monotonic (hdll inv_1 `cell_fall` at 5 ns, 1.70 V and a light load is -36.8, -69.8 and -16.7 ps at -40, 25 and 125 C, unchanged with a step of 2 ps). Past the range the same corner's runs at the node grid's slews give the fit's error at 5 ns: 78 of 624 hdll figures and 71 of 336 hd figures outside, up to 22 ps. hd inv_1 no longer misses between grid points inside its range at tt_025C_1v80, so its arc is written there again. Pin capacitance lies within 0.006 fF of the direct runs at both corners. signoff's own runs at the four fitted corners pass every delay and slew item except those of ebufn_2 that the 'tool:' rows cover. The `[[miss]]` entry of hdll nand2_1 B to Y when A at tt_100C_1v80, whose point (2.58 ns) now lies past that corner's range of 1.77 ns, was taken out, and signoff passes the arc. In that run the fit nodes cost 877 s (hdll) and 234 s (hd) of ngspice and the held-out runs 339 s and 165 s, as the runs recorded them while sharing two cores, and the split runs about 1 s a cell, most of it loading the models.
+The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` at all four corners (`reports/fit_hdll.md` and `reports/fit_hd.md`, `kiln fit-check` at commit 47d8219 on 2026-12-21 from the cache of `make liberty`), compare with direct runs inside their ranges as follows. Figures on the written grid points, most of them edge points, are also counted apart.
 
-The release run held out all four fitted corners for the whole release set under the ranges (`make full` at commit 7211efb on 2026-12-21, `reports/full/fit_hdll.md` and `reports/full/fit_hd.md`). Figures outside 5% or 2 ps inside each range, against those of the release run of 2026-12-20 (binary of commit 3cf167d), whose tables all ran to 5 ns:
+| library | | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 (extrapolation) |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hdll | range | 1.77 ns | 2.5 ns | 5 ns | 2.5 ns |
+| | outside 5% or 2 ps | 7 of 11,899 | 2 of 13,187 | 5 of 15,978 | 5 of 13,187 |
+| | of them on grid points | 4 of 2,908 | 1 of 3,151 | 3 of 3,720 | 1 of 3,151 |
+| | alpha-power form, outside | 289 | 1,064 | 763 | 360 |
+| sky130_fd_sc_hd | range | 1.77 ns | 2.5 ns | 5 ns | 1.77 ns |
+| | outside 5% or 2 ps | 10 of 6,594 | 1 of 7,428 | 23 of 8,860 | 9 of 6,594 |
+| | of them on grid points | 6 of 1,598 | 1 of 1,764 | 6 of 2,072 | 3 of 1,598 |
+| | alpha-power form, outside | 95 | 554 | 661 | 64 |
+
+Every figure outside belongs to an arc that is left out of that corner and listed. In hdll these are inv_1 at tt_100C_1v80 (`cell_fall` at 1.77 ns and 0.88 fF, +9.5% and 2.19 ps) and tt_n20C_1v30 (`rise_transition` at 0.20 ns and 0.5 fF, +5.6%), buf_8 at tt_n20C_1v30, and ebufn_2's enable at tt_150C_1v80 and its 0 to off disable at tt_100C_1v80, tt_085C_1v60 and tt_150C_1v80. The disable delay is 7% to 9% low at 0.47 ns, and its split puts all of that in the refined grid itself (-8.1% at the node 1.70 V, 75 C). In hd they are inv_1 at all four corners, off by 2.2 to 3.4 ps on long-ramp delays of a few ps and on a light-load rise transition at tt_n20C_1v30, and both arcs of nand2_1 at tt_n20C_1v30, on light-load rise transitions. The B1 arcs of hdll a21oi_2, nand2_1 and inv_1, which the quadratic in temperature lost at tt_150C_1v80 to delays at ramps of 1.6 to 2.3 ns, are written there again, and so are hd nand2_1 at tt_100C_1v80, tt_085C_1v60 and tt_150C_1v80 and buf_1 at tt_100C_1v80 and tt_150C_1v80. Pin capacitance lies within 0.008 fF of the direct runs at every corner.In `make liberty` of commit 47d8219 on eight cores the fit nodes cost 853 s (hdll) and 214 s (hd) of ngspice, the held-out runs at the four corners 299 s and 276 s, and the split runs about 1 s a cell, most of it loading the models, as the runs recorded them.
+
+The release run held out all four fitted corners for the whole release set (`kiln run` of `configs/full` at commit 47d8219 on 2026-12-21, with `kiln fit-check` writing `reports/full/fit_hdll.md` and `reports/full/fit_hd.md`). Figures outside 5% or 2 ps inside each range, against those of the release run at commit 7211efb, whose held-out runs took the centres alone and whose fit had three temperature nodes:
 
 | library | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 (extrapolation) |
 |---|---|---|---|---|
 | sky130_fd_sc_hdll, range | 1.77 ns | 2.5 ns | 5 ns | 2.5 ns |
-| sky130_fd_sc_hdll, now | 3 of 17,801 | 3 of 19,834 | 15 of 24,294 | 167 of 19,834 |
-| sky130_fd_sc_hdll, 2026-12-20 | 158 of 26,184 | 49 of 26,184 | 7 of 26,184 | 469 of 26,184 |
+| sky130_fd_sc_hdll, now | 7 of 21,263 | 2 of 23,563 | 5 of 28,614 | 5 of 23,563 |
+| sky130_fd_sc_hdll, at 7211efb | 3 of 17,801 | 3 of 19,834 | 15 of 24,294 | 167 of 19,834 |
 | sky130_fd_sc_hd, range | 1.77 ns (buf_8 5 ns) | 2.5 ns (buf_8 5 ns) | 5 ns | 2.5 ns (buf_8 5 ns) |
-| sky130_fd_sc_hd, now | 200 of 30,617 | 108 of 34,544 | 626 of 44,192 | 1,068 of 34,544 |
-| sky130_fd_sc_hd, 2026-12-20 | 989 of 36,676 | 292 of 36,676 | 469 of 36,676 | 1,751 of 36,676 |
+| sky130_fd_sc_hd, now | 25 of 35,873 | 1 of 40,236 | 123 of 50,963 | 82 of 40,236 |
+| sky130_fd_sc_hd, at 7211efb | 200 of 30,617 | 108 of 34,544 | 626 of 44,192 | 1,068 of 34,544 |
 
-The release set's slowdowns are 1.138, 1.291, 2.878 and 1.228 (hdll, set by mux2_1 and xor2_1) and 1.113, 1.249, 3.550 and 1.185 (hd). Past the ranges, the runs at the node grid's slews put 55 of 2,028 hdll and 253 of 2,784 hd figures outside at tt_100C_1v80, and 153 of 1,352 and 377 of 1,856 at tt_150C_1v80, so the long ramps still do not fit, as expected. Arcs written against arcs characterised, counted from the Liberty that each run wrote, before the ranges (`kiln run` of `configs/full` at commit 003cef8 on 2026-12-21, each fitted corner held out) and after (the run above):
+Of the figures now outside, 4, 1, 3 and 1 (hdll) and 15, 1, 33 and 20 (hd) lie on written grid points. The release set's slowdowns are 1.139, 1.292, 2.859 and 1.230 (hdll, set by mux2_1 and xor2_1) and 1.116, 1.250, 3.519 and 1.183 (hd), and every range is the same as at 7211efb. Past the ranges, the runs at the node grid's slews put 21 of 2,028 hdll and 118 of 2,784 hd figures outside at tt_100C_1v80, and 0 of 1,352 and 15 of 1,856 at tt_150C_1v80, against 55, 253, 153 and 377 at 7211efb. Arcs written against arcs characterised, counted from the Liberty that each run wrote, at 7211efb and now:
 
 | library | arcs characterised | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 |
-|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll, before | 26 | 25 | 25 | 10 | 19 | 20 | 6 |
-| sky130_fd_sc_hdll, after | 26 | 25 | 25 | 24 | 23 | 17 | 14 |
-| sky130_fd_sc_hd, before | 36 | 28 | 35 | 0 | 13 | 8 | 0 |
-| sky130_fd_sc_hd, after | 36 | 33 | 35 | 21 | 26 | 6 | 7 |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll, at 7211efb | 26 | 25 | 25 | 24 | 23 | 17 | 14 |
+| sky130_fd_sc_hdll, now | 26 | 25 | 25 | 23 | 24 | 23 | 23 |
+| sky130_fd_sc_hd, at 7211efb | 36 | 33 | 35 | 21 | 26 | 6 | 7 |
+| sky130_fd_sc_hd, now | 36 | 33 | 35 | 31 | 32 | 17 | 30 |
 
-At tt_n20C_1v30 every range is still 5 ns, and the centres that the 2.5 ns slew brings miss there: hdll mux2_1 A0 and A1 `fall_transition` at 2.14 ns and a light load (5.7%) and nand3_4 A and C `rise_transition` at 3.0 ns and the heaviest load (5.2%), while hdll nand2_1 and nand3_4 lost their light-load misses at 0.24 ns. hd has 30 arcs left out there against 28 before. signoff found one more there, hdll mux2_1 A0 to X when A1&!S `fall_transition` at 2.5 ns and 0.5 fF (+5.5%, 4.56 ps), which a `[[miss]]` entry of `configs/full/hdll.toml` leaves out. Every arc left out stands in `signoff/pending` with its figure, 118 `kiln:miss` rows for both sets (173 before, of which 63 no longer held anything that failed). The release run's fit nodes cost 3,311 s (hdll) and 5,168 s (hd) of ngspice, its held-out runs 1,344 s and 2,582 s and its splits 6 s and 16 s, as the runs recorded them. The whole run took 36 min 45 s and 11,118 s of user time for both libraries side by side, on four cores for about its first 20 minutes and eight after.
+The one arc written at 7211efb and left out now is hdll inv_1 at tt_100C_1v80, whose `cell_fall` at 2.21 fF on the last slew of the range was 5.3% low and is now +9.5% at 0.88 fF. In hdll the arcs left out at the fitted corners are those of the CI sample above, and mux2_1, nand3_4 and xor2_1 are written at every corner. The `[[miss]]` entry that signoff's runs had put on hdll mux2_1 A0 to X when A1&!S at tt_n20C_1v30 was taken out, and `signoff run -D set=full` passes the arc. In hd the output transitions at tt_n20C_1v30 still miss by 5.5% to 8.6%, most of them at light loads (a21oi_2 B1, nand3_4, xor2_1, buf_8, nand2_1, inv_1 and ebufn_2 A to Z). Their splits put 1.3% to 5.6% in the supply fit and 1.6% to 5.1% in the refined grid at the node itself (1.35 V, -40 C), so neither part alone explains them. Every arc left out stands in `signoff/pending` with its figure, 53 `kiln:miss` rows for both sets (119 before, of which 66 no longer held anything that failed).The release run's fit nodes cost 3,206 s (hdll) and 5,063 s (hd) of ngspice, its held-out runs 1,660 s and 2,286 s and its splits 5 s and 6 s, as the runs recorded them. `kiln run` took 21 min 5 s for hdll and 32 min 22 s for hd side by side on cores 2 to 7, while a CI run used cores 0 and 1.
 
-The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 2026-12-21 (`reports/inversion_*.md` for the CI sample, `reports/full/inversion_*.md` for the release set, each with its plot), found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study.
+The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 2026-12-21, found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study. The study at commit 47d8219 (`reports/inversion_*.md` for the CI sample, `reports/full/inversion_*.md` for the release set, each with its plot) found the same flips, brackets and confirmations, and only the fit's estimates moved with the fit.
 
 | library | set | cells | arc edges | flip (rising, falling) | inversion voltages | ngspice seconds |
 |---|---|---|---|---|---|---|---|
@@ -107,7 +120,7 @@ The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 20
 | sky130_fd_sc_hdll | release set | 8 | 50 | 34 (11, 23) | 1.044 to 1.863 V | 317 s in 16 processes |
 | sky130_fd_sc_hd | release set | 9 | 70 | 20 (1, 19) | 1.017 to 1.916 V | 410 s in 16 processes |
 
-Falling outputs flip between 1.02 and 1.35 V, faster hot below and slower hot above. The rising outputs of the single-stage cells, which pull up through hvt pfets, and every rising output of hd but the disable edge of ebufn_2 are still faster hot at 1.95 V (-0.003 to -0.22 ps/C there) and do not flip, which agrees with the kit's tt_100C_1v80 rise transitions at 0.97 to 1.00 times those of tt_025C_1v80. In hdll the rising outputs of the two-stage cells (buf_8, mux2_1, xor2_1 and ebufn_2 A to Z) flip at 1.53 to 1.80 V, and the rising disable edge of ebufn_2 flips at 1.155 V in hdll and 1.218 V in hd. Where the fit's nodes hold the flip (31 edges of the release set), the fit's estimate lies within 3 mV for 24 of them and within 15 mV for all but one: hdll ebufn_2 `three_state_disable_fall` at 1.329 V against the fit's 1.250 V. That edge is the 1 to off disable that steps with slew and is left out of every library (design review E1), and its slope jumps at 1.33 V in the plot rather than crossing zero smoothly.
+Falling outputs flip between 1.02 and 1.35 V, faster hot below and slower hot above. The rising outputs of the single-stage cells, which pull up through hvt pfets, and every rising output of hd but the disable edge of ebufn_2 are still faster hot at 1.95 V (-0.003 to -0.22 ps/C there) and do not flip, which agrees with the kit's tt_100C_1v80 rise transitions at 0.97 to 1.00 times those of tt_025C_1v80. In hdll the rising outputs of the two-stage cells (buf_8, mux2_1, xor2_1 and ebufn_2 A to Z) flip at 1.53 to 1.80 V, and the rising disable edge of ebufn_2 flips at 1.155 V in hdll and 1.218 V in hd. Where the fit's nodes hold the flip (31 edges of the release set), the fit's estimate at commit 47d8219 lies within 3 mV for 25 of them and within 15 mV for all but one: hdll ebufn_2 `three_state_disable_fall` at 1.329 V against the fit's 1.250 V. That edge is the 1 to off disable that steps with slew and is left out of every library (design review E1), and its slope jumps at 1.33 V in the plot rather than crossing zero smoothly.
 
 Before the fit, the release set took 18 min 27 s on six cores for both libraries, 84 core-minutes of user time, with the fit node checked at tt_025C_1v80. Refinement by table pair ran hdll a21oi_2 at tt_025C_1v80 with its fit node in 7,440 arc-edge points, where one grid for the cell had needed 14,920. Timed as whole processes in one sitting on two cores, with a fresh cache for each of two runs, hdll a21oi_2 at ss_n40C_1v44 alone took a median of 95 s of CPU against 193 s for commit 1fd3d45, a ratio of 0.50 (0.43 to 0.57), and 83 s of wall time against 192 s.
 
@@ -148,11 +161,10 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `kelvin_temperature` | Liberty writer | `liberty:tt_025C_1v80/conditions` (298.15 written for 25) |
 | `hd_netlist_for_hdll` | netlist loading: hd a21oi_2 simulated for hdll a21oi_2, rebuilt at tt_025C_1v80 alone (`tests/cases/faults/hdll_tt.toml`, where a21oi_2 is refined at its own condition only, with `fit_anchor = false`, and every other cell comes from the cache) | `arcs`, on the tables of hdll a21oi_2 against signoff's runs of the hdll netlist |
 | `ebufn2_table_off` | Liberty writer: the four entries around one interior grid cell of the A to Z `cell_rise` of ebufn_2 written 8% high | `kiln three-state configs/hdll.toml`, which must print `A->Z cell_rise misses` |
-| `tempco_sign_flipped` | fit: the written tables take the fit at the temperature mirrored about 25 C, which enters the temperature coefficient q with its sign flipped; the slowdown, and with it the ranges and the header corner's refinement, is taken from the fit apart from the tables, so the copy is written again from the cache | `arcs`, at the fitted corners |
-| `tempco_sign_flipped_held_out` | the same patch | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
+| `tempco_sign_flipped_held_out` | fit: the written tables take the fit at the temperature mirrored about 25 C, which enters the temperature coefficient with its sign flipped; the slowdown, and with it the ranges and the header corner's refinement, is taken from the fit apart from the tables, so the copy is fitted again from the cache | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
 | `correction_sign_flipped` | fit: the header corner's interpolation error enters the correction with its sign flipped, which changes no entry on the node grid | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
 
-signoff copies the project, `build/` included, to a folder under `/var/tmp` for each fault. A fault's `make build` there takes every dependency from the copied target folder and compiles only the patched Kiln crate. Incremental compilation would not shorten that, because rustc drops its incremental cache when the working folder differs from the one that wrote it, so the release profile stays non-incremental. The two tempco faults apply the same patch and build it twice, because signoff refuses a fault that has both `fails` and `command`.
+signoff copies the project, `build/` included, to a folder under `/var/tmp` for each fault. A fault's `make build` there takes every dependency from the copied target folder and compiles only the patched Kiln crate. Incremental compilation would not shorten that, because rustc drops its incremental cache when the working folder differs from the one that wrote it, so the release profile stays non-incremental. signoff's arcs check no longer sees the flipped temperature coefficient, because every fitted corner of the CI sample is held out and the copy leaves every arc that misses out of its files.
 
 ## Commands
 

@@ -1,38 +1,100 @@
 # kiln_sky130_fd_sc_hd at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hd.toml, commit 7211efb, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/hd.toml, commit 47d8219, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the written grid points that no centre lies beyond (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
-Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
+Every entry is fitted in ln y (in y where it is not positive at every node, or where y predicts the inner supply nodes better) by a natural cubic spline across the temperature nodes at each supply node, then a cubic spline through the supply nodes, not-a-knot at the lowest and natural at the highest. The alpha-power form across supply is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
 ## tt_100C_1v80
 
-Slowdown 1.101.
+Slowdown 1.099.
 
-| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 94 | 11.63% | 2184 | 10 | 570, 6 | A->Y:negative_unate cell_fall at 1.7748 ns, 0.00092 pF | +7.57% and 2.87 ps | A -0.001 fF | 43, 417% |
+| sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 159 | 14.47% | 3372 | 0 | 792, 0 | A->Y when B cell_fall at 1.7748 ns, 0.00091 pF | +12.64% and 1.89 ps | A -0.001 fF | 22, 200% |
+| sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 84 | 6.90% | 1038 | 0 | 236, 0 | A->X:positive_unate cell_rise at 1.7748 ns, 0.00050 pF | +2.51% and 1.45 ps | A -0.000 fF | 30, 389% |
+
+Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
+
+| error | figures |
+|---|---|
+| below -5% | 6 |
+| -5% to -4% | 0 |
+| -4% to -3% | 5 |
+| -3% to -2% | 16 |
+| -2% to -1% | 176 |
+| -1% to 0% | 1835 |
+| 0% to 1% | 4151 |
+| 1% to 2% | 282 |
+| 2% to 3% | 53 |
+| 3% to 4% | 10 |
+| 4% to 5% | 11 |
+| above +5% | 49 |
+
+Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
+
+| cell | figures | outside 5% or 2 ps | worst figure | its error |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 84 | 1 | A->Y:negative_unate cell_fall at 3.5000 ns, 0.00357 pF | +7.6% and 2.29 ps |
+| sky130_fd_sc_hd__nand2_1 | 168 | 5 | B->Y when A cell_fall at 5.0000 ns, 0.00347 pF | +26.9% and 3.89 ps |
+| sky130_fd_sc_hd__buf_1 | 84 | 6 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00319 pF | +14.2% and 3.70 ps |
+
+Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
+
+| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 173 | 23.87% | not held out | | | |  |  |
-| sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 308 | 24.26% | not held out | | | |  |  |
-| sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 108 | 27.95% | not held out | | | |  |  |
+| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | cell_fall | 1.7748 | 0.00092 | +29.2% and 2.07 ps | 1.7 V, 100 C | +4.1% and 2.00 ps | 1.8 V, 75 C | +8.9% and 1.37 ps | 1.7 V, 75 C |
 
 ## tt_085C_1v60
 
-Slowdown 1.226.
+Slowdown 1.227.
 
-| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 89 | 13.32% | 2436 | 1 | 626, 1 | A->Y:negative_unate cell_fall at 2.5000 ns, 0.00092 pF | +561.64% and 2.24 ps | A -0.000 fF | 204, 668% |
+| sky130_fd_sc_hd__nand2_1 | 2.5 | 616 | 155 | 16.97% | 3780 | 0 | 864, 0 | A->Y when B fall_transition at 2.5000 ns, 0.11496 pF | +2.87% and 39.09 ps | A +0.000 fF | 226, 503% |
+| sky130_fd_sc_hd__buf_1 | 2.5 | 308 | 77 | 7.83% | 1212 | 0 | 274, 0 | A->X:positive_unate fall_transition at 0.8631 ns, 0.00088 pF | -1.74% and 0.58 ps | A -0.000 fF | 124, 691% |
+
+Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
+
+| error | figures |
+|---|---|
+| below -5% | 0 |
+| -5% to -4% | 5 |
+| -4% to -3% | 4 |
+| -3% to -2% | 15 |
+| -2% to -1% | 202 |
+| -1% to 0% | 4522 |
+| 0% to 1% | 2424 |
+| 1% to 2% | 176 |
+| 2% to 3% | 45 |
+| 3% to 4% | 17 |
+| 4% to 5% | 5 |
+| above +5% | 13 |
+
+Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
+
+| cell | figures | outside 5% or 2 ps | worst figure | its error |
+|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 56 | 0 | A->Y:negative_unate cell_fall at 5.0000 ns, 0.00134 pF | -0.8% and 0.68 ps |
+| sky130_fd_sc_hd__nand2_1 | 112 | 2 | B->Y when A cell_fall at 5.0000 ns, 0.00050 pF | -6.2% and 2.90 ps |
+| sky130_fd_sc_hd__buf_1 | 56 | 0 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00050 pF | -0.7% and 0.58 ps |
+
+Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
+
+| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 176 | 17.13% | not held out | | | |  |  |
-| sky130_fd_sc_hd__nand2_1 | 2.5 | 616 | 311 | 29.43% | not held out | | | |  |  |
-| sky130_fd_sc_hd__buf_1 | 2.5 | 308 | 125 | 27.94% | not held out | | | |  |  |
+| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | cell_fall | 2.5000 | 0.00092 | +5.9% and 3.06 ps | 1.7 V, 85 C | +51.8% and 1.82 ps | 1.6 V, 75 C | +4.8% and 2.75 ps | 1.7 V, 75 C |
 
 ## tt_n20C_1v30
 
-Slowdown 2.959.
+Slowdown 2.935.
 
-| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 5 | 308 | 53 | 18.03% | 2472 | 55 | A->Y:negative_unate rise_transition at 0.2424 ns, 0.00092 pF | +7.98% and 4.36 ps | A -0.000 fF | 231, 431% |
-| sky130_fd_sc_hd__nand2_1 | 5 | 616 | 83 | 26.61% | 3972 | 88 | B->Y when A rise_transition at 0.3744 ns, 0.00091 pF | +7.51% and 5.81 ps | B +0.000 fF | 250, 229% |
-| sky130_fd_sc_hd__buf_1 | 5 | 308 | 25 | 74.84% | 1344 | 0 | A->X:positive_unate rise_transition at 4.0625 ns, 0.00199 pF | +4.51% and 5.75 ps | A -0.006 fF | 113, 436% |
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 5 | 308 | 81 | 9.61% | 2816 | 14 | 722, 5 | A->Y:negative_unate rise_transition at 0.2024 ns, 0.00050 pF | +6.55% and 2.65 ps | A +0.000 fF | 245, 445% |
+| sky130_fd_sc_hd__nand2_1 | 5 | 616 | 131 | 12.42% | 4484 | 9 | 1000, 1 | B->Y when A rise_transition at 0.3744 ns, 0.00091 pF | +5.92% and 4.58 ps | A +0.000 fF | 268, 240% |
+| sky130_fd_sc_hd__buf_1 | 5 | 308 | 56 | 25.38% | 1560 | 0 | 350, 0 | A->X:positive_unate fall_transition at 0.4665 ns, 0.00050 pF | +6.18% and 1.28 ps | A -0.003 fF | 148, 452% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
@@ -41,15 +103,15 @@ Histogram of the error of every held-out delay and transition (fitted less direc
 | below -5% | 0 |
 | -5% to -4% | 0 |
 | -4% to -3% | 0 |
-| -3% to -2% | 0 |
-| -2% to -1% | 34 |
-| -1% to 0% | 1381 |
-| 0% to 1% | 3288 |
-| 1% to 2% | 1170 |
-| 2% to 3% | 1566 |
-| 3% to 4% | 127 |
-| 4% to 5% | 77 |
-| above +5% | 145 |
+| -3% to -2% | 5 |
+| -2% to -1% | 74 |
+| -1% to 0% | 3517 |
+| 0% to 1% | 2816 |
+| 1% to 2% | 2100 |
+| 2% to 3% | 173 |
+| 3% to 4% | 75 |
+| 4% to 5% | 76 |
+| above +5% | 24 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -63,46 +125,46 @@ Each arc's worst miss inside the range, split by three direct runs at its point 
 
 | cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | rise_transition | 0.2424 | 0.00092 | +2.4% and 1.25 ps | 1.35 V, -20 C | +6.4% and 3.71 ps | 1.3 V, -40 C | +1.9% and 1.00 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__nand2_1 | A->Y when B | rise_transition | 0.2424 | 0.00091 | +2.6% and 1.49 ps | 1.35 V, -20 C | +5.4% and 3.54 ps | 1.3 V, -40 C | +1.5% and 0.85 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__nand2_1 | B->Y when A | rise_transition | 0.3744 | 0.00091 | +2.4% and 1.79 ps | 1.35 V, -20 C | +5.7% and 4.64 ps | 1.3 V, -40 C | +1.5% and 1.12 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | rise_transition | 0.2024 | 0.00050 | +1.9% and 0.75 ps | 1.35 V, -20 C | +5.0% and 2.08 ps | 1.3 V, -40 C | +3.0% and 1.17 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand2_1 | A->Y when B | rise_transition | 0.3744 | 0.00159 | +2.9% and 2.51 ps | 1.35 V, -20 C | +3.0% and 2.83 ps | 1.3 V, -40 C | +2.3% and 1.96 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand2_1 | B->Y when A | rise_transition | 0.3744 | 0.00091 | +2.9% and 2.13 ps | 1.35 V, -20 C | +3.5% and 2.86 ps | 1.3 V, -40 C | +2.8% and 2.03 ps | 1.35 V, -40 C |
 
 ## tt_150C_1v80
 
 corner tt_150C_1v80 (1.8 V, 150 C): model extrapolation: temperature 150 C is outside -40 to 125 C.
 
-Slowdown 1.163.
+Slowdown 1.167.
 
-| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 85 | 8.63% | 1900 | 46 | A->Y:negative_unate cell_fall at 1.6374 ns, 0.00092 pF | +114.76% and 9.02 ps | A +0.002 fF | 59, 451% |
-| sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 142 | 6.46% | 2948 | 53 | B->Y when A cell_fall at 1.6374 ns, 0.00070 pF | +30.70% and 9.21 ps | B +0.001 fF | 56, 461% |
-| sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 39 | 8.45% | 876 | 12 | A->X:positive_unate cell_rise at 1.6374 ns, 0.00088 pF | +10.53% and 8.79 ps | A +0.003 fF | 8, 199% |
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 154 | 5.07% | 2184 | 9 | 570, 3 | A->Y:negative_unate cell_fall at 1.7748 ns, 0.00245 pF | -9.16% and 3.41 ps | A +0.001 fF | 37, 276% |
+| sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 303 | 7.60% | 3372 | 0 | 792, 0 | A->Y when B cell_fall at 1.7748 ns, 0.00185 pF | -2.55% and 2.27 ps | B +0.000 fF | 4, 111% |
+| sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 93 | 6.48% | 1038 | 0 | 236, 0 | A->X:positive_unate cell_fall at 0.0878 ns, 0.00088 pF | -1.90% and 1.39 ps | A +0.001 fF | 23, 215% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
-| below -5% | 1 |
-| -5% to -4% | 6 |
-| -4% to -3% | 25 |
-| -3% to -2% | 127 |
-| -2% to -1% | 544 |
-| -1% to 0% | 1729 |
-| 0% to 1% | 2692 |
-| 1% to 2% | 297 |
-| 2% to 3% | 99 |
-| 3% to 4% | 46 |
-| 4% to 5% | 38 |
-| above +5% | 120 |
+| below -5% | 14 |
+| -5% to -4% | 5 |
+| -4% to -3% | 12 |
+| -3% to -2% | 30 |
+| -2% to -1% | 453 |
+| -1% to 0% | 3524 |
+| 0% to 1% | 2229 |
+| 1% to 2% | 251 |
+| 2% to 3% | 44 |
+| 3% to 4% | 10 |
+| 4% to 5% | 2 |
+| above +5% | 20 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
 | cell | figures | outside 5% or 2 ps | worst figure | its error |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 84 | 18 | A->Y:negative_unate cell_fall at 5.0000 ns, 0.00357 pF | +52.2% and 22.37 ps |
-| sky130_fd_sc_hd__nand2_1 | 168 | 35 | A->Y when B cell_fall at 5.0000 ns, 0.00132 pF | +257.7% and 21.29 ps |
-| sky130_fd_sc_hd__buf_1 | 84 | 18 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00050 pF | +78.8% and 21.72 ps |
+| sky130_fd_sc_hd__inv_1 | 84 | 0 | A->Y:negative_unate cell_fall at 3.5000 ns, 0.00357 pF | -4.8% and 0.71 ps |
+| sky130_fd_sc_hd__nand2_1 | 168 | 2 | A->Y when B cell_fall at 5.0000 ns, 0.00132 pF | -30.6% and 2.53 ps |
+| sky130_fd_sc_hd__buf_1 | 84 | 0 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00126 pF | -13.0% and 1.01 ps |
 
 ## Slowest and fastest fitted corner
 
@@ -120,12 +182,14 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 4624 | 125 |
-| sky130_fd_sc_hd__buf_1 | tt fit nodes | 2312 | 77 |
-| sky130_fd_sc_hd__inv_1 | tt fit nodes | 2312 | 32 |
-| sky130_fd_sc_hd__inv_1 | tt held out | 2232 | 38 |
-| sky130_fd_sc_hd__nand2_1 | tt held out | 3552 | 90 |
-| sky130_fd_sc_hd__buf_1 | tt held out | 1156 | 37 |
+| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 6164 | 118 |
+| sky130_fd_sc_hd__buf_1 | tt fit nodes | 3082 | 68 |
+| sky130_fd_sc_hd__inv_1 | tt fit nodes | 3082 | 28 |
+| sky130_fd_sc_hd__inv_1 | tt held out | 4930 | 57 |
+| sky130_fd_sc_hd__nand2_1 | tt held out | 7744 | 157 |
+| sky130_fd_sc_hd__buf_1 | tt held out | 2544 | 62 |
 | sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
-| sky130_fd_sc_hd__nand2_1 | tt split | 6 | 1 |
-| all | | 16197 | 400 |
+| sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
+| sky130_fd_sc_hd__inv_1 | tt split | 3 | 0 |
+| sky130_fd_sc_hd__nand2_1 | tt split | 6 | 0 |
+| all | | 27561 | 492 |

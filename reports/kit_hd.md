@@ -1,11 +1,7 @@
 # kiln_sky130_fd_sc_hd against the kit's tables
 
-Made by `kiln compare configs/hd.toml` from signoff's reference tables in `build/signoff/hd-ci` (configuration configs/hd.toml, commit bd41f27, 2026-12-21).
+Made by `kiln compare configs/hd.toml` from signoff's reference tables in `build/signoff/hd-ci` (configuration configs/hd.toml, commit 47d8219, 2026-12-21).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
-
-## Notes
-
-- signoff compared no table at the fitted corner tt_100C_1v80, so it has no section here; signoff's log gives its reason
 
 ## tt_025C_1v80
 
@@ -113,24 +109,73 @@ Arcs compared with the kit's tables:
 - sky130_fd_sc_hd__inv_1: A-Y
 - sky130_fd_sc_hd__nand2_1: A-Y@B, B-Y@A
 
+## tt_100C_1v80
+
+| table | entries | median of the error's size | median error | worst error | worst difference |
+|---|---|---|---|---|---|
+| cell_fall | 782 | 5.4% | -5.2% | -90.6% | +65.5 ps |
+| cell_rise | 600 | 12.6% | +6.8% | -46.6% | +196.4 ps |
+| fall_transition | 782 | 3.4% | -1.3% | -38.2% | +65.2 ps |
+| rise_transition | 600 | 8.2% | +2.9% | -35.3% | +252.7 ps |
+| all | 2764 | 6.5% | -0.8% | -90.6% | +252.7 ps |
+
+Histogram of the error, all tables:
+
+| error | entries |
+|---|---|
+| below -50% | 17 |
+| -50% to -40% | 16 |
+| -40% to -30% | 54 |
+| -30% to -20% | 179 |
+| -20% to -10% | 393 |
+| -10% to 0% | 808 |
+| 0% to 10% | 919 |
+| 10% to 20% | 378 |
+| 20% to 30% | 0 |
+| 30% to 40% | 0 |
+| 40% to 50% | 0 |
+| above +50% | 0 |
+
+By cell, each timing type apart:
+
+| cell | timing type | table | entries | median of the error's size | median error | worst error | worst difference |
+|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__buf_1 | combinational | cell_fall | 110 | 9.5% | -9.5% | -27.2% | -30.2 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | cell_rise | 208 | 18.0% | -18.0% | -46.6% | +105.6 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | fall_transition | 110 | 9.6% | -9.6% | -38.2% | -18.9 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | rise_transition | 208 | 8.4% | -4.4% | -35.3% | +137.9 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | all | 636 | 10.6% | -10.6% | -46.6% | +137.9 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | cell_fall | 672 | 4.2% | -3.2% | -90.6% | +65.5 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | cell_rise | 392 | 11.5% | +11.5% | -18.6% | +196.4 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | fall_transition | 672 | 3.2% | -0.2% | -28.8% | +65.2 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | rise_transition | 392 | 7.6% | +5.1% | -22.0% | +252.7 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | all | 2128 | 5.1% | +0.8% | -90.6% | +252.7 ps |
+
+Arcs compared with the kit's tables:
+
+- sky130_fd_sc_hd__buf_1: A-X
+- sky130_fd_sc_hd__nand2_1: A-Y@B, B-Y@A
+
 ## ngspice seconds
 
 Seconds of ngspice of each cell and corner as recorded when each deck ran, with the fit node where the configuration checks it, read from the run's `build/times`. The held-out runs and fit nodes of a cell run in the sessions of its header corner, so their model loads are those of the sessions they started.
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 46 s | 87% | 6% |
-| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 10 s | 81% | 15% |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 16 s | 79% | 8% |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 199 s | 91% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 70 s | 90% | 3% |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 78 s | 86% | 3% |
-| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 4624 | 125 s | 90% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 2312 | 77 s | 92% | 2% |
-| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 2312 | 32 s | 83% | 5% |
-| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 2232 | 38 s | 87% | 0% |
-| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 3552 | 90 s | 91% | 0% |
-| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 1156 | 37 s | 95% | 0% |
+| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 28 s | 86% | 7% |
+| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 10 s | 87% | 10% |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 15 s | 78% | 11% |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 112 s | 91% | 3% |
+| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 51 s | 93% | 2% |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 46 s | 87% | 2% |
+| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 6164 | 118 s | 93% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 3082 | 68 s | 95% | 1% |
+| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 3082 | 28 s | 87% | 3% |
+| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 4930 | 57 s | 86% | 3% |
+| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 7744 | 157 s | 92% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2544 | 62 s | 93% | 2% |
 | sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 1 s | 17% | 83% |
-| all | | 72 | 32121 | 820 s | 89% | 2% |
+| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 0 s | 0% | 67% |
+| all | | 74 | 43485 | 755 s | 91% | 3% |

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/hdll.toml` from signoff's reference tables in `build/signoff/hdll-ci` (configuration configs/hdll.toml, commit bd41f27, 2026-12-21).
+Made by `kiln compare configs/hdll.toml` from signoff's reference tables in `build/signoff/hdll-ci` (configuration configs/hdll.toml, commit 47d8219, 2026-12-21).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## tt_025C_1v80
@@ -178,27 +178,29 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 139 s | 88% | 7% |
-| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 32 s | 80% | 16% |
-| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 25 s | 83% | 8% |
-| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 7 s | 79% | 13% |
-| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 11 s | 75% | 9% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 244 s | 92% | 2% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 68 s | 91% | 4% |
-| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 75 s | 88% | 2% |
-| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 43 s | 89% | 4% |
-| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 45 s | 84% | 4% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 11560 | 458 s | 93% | 2% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 5284 | 190 s | 94% | 2% |
-| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 4624 | 112 s | 89% | 3% |
-| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 2312 | 80 s | 91% | 2% |
-| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 2312 | 37 s | 83% | 5% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 6120 | 184 s | 96% | 0% |
-| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 2050 | 16 s | 86% | 0% |
-| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 2934 | 82 s | 94% | 0% |
-| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 680 | 24 s | 95% | 0% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 1114 | 33 s | 95% | 1% |
+| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 70 s | 87% | 8% |
+| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 32 s | 82% | 15% |
+| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 29 s | 86% | 9% |
+| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 7 s | 82% | 12% |
+| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 14 s | 80% | 10% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 138 s | 92% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 48 s | 92% | 4% |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 49 s | 89% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 17 s | 89% | 4% |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 21 s | 84% | 3% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 15410 | 361 s | 95% | 1% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 7044 | 297 s | 97% | 1% |
+| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 6164 | 108 s | 92% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 3082 | 61 s | 94% | 1% |
+| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 3082 | 26 s | 84% | 4% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 13320 | 156 s | 93% | 2% |
+| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 4444 | 22 s | 84% | 2% |
+| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 6399 | 52 s | 89% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 1572 | 16 s | 90% | 3% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 2799 | 53 s | 92% | 3% |
+| sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 67% |
 | sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 0 s | 20% | 80% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 23% | 69% |
-| all | | 185 | 69724 | 1906 s | 91% | 3% |
+| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 0 s | 0% | 67% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 29% | 71% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 29% | 71% |
+| all | | 188 | 94056 | 1582 s | 92% | 3% |

@@ -1,164 +1,148 @@
 # kiln_sky130_fd_sc_hd at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/full/hd.toml, commit 7211efb, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, and at the capacitance point; every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/full/hd.toml, commit 47d8219, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the written grid points that no centre lies beyond (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
-Across supply every entry is written from a natural cubic spline in ln y (in y where it is not positive at every node) through the five supply nodes. The alpha-power form is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
+Every entry is fitted in ln y (in y where it is not positive at every node, or where y predicts the inner supply nodes better) by a natural cubic spline across the temperature nodes at each supply node, then a cubic spline through the supply nodes, not-a-knot at the lowest and natural at the highest. The alpha-power form across supply is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
 ## tt_100C_1v80
 
-Slowdown 1.113.
+Slowdown 1.116.
 
-| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | 1.77477 | 1848 | 1079 | 19.77% | 7524 | 50 | B1->Y when !A1&!A2 cell_fall at 1.6374 ns, 0.00198 pF | -12.00% and 3.27 ps | A2 -0.005 fF | 419, 1131% |
-| sky130_fd_sc_hd__mux2_1 | 1.77477 | 3080 | 1012 | 23.59% | 4408 | 0 | A1->X when A0&S rise_transition at 1.6374 ns, 0.00071 pF | +3.11% and 1.71 ps | S -0.003 fF | 44, 173% |
-| sky130_fd_sc_hd__nand3_4 | 1.77477 | 924 | 441 | 25.94% | 3996 | 14 | B->Y when A&C cell_fall at 1.6374 ns, 0.00103 pF | -11.74% and 4.39 ps | A -0.005 fF | 24, 220% |
-| sky130_fd_sc_hd__xor2_1 | 1.77477 | 2464 | 1314 | 23.66% | 6672 | 0 | A->X when !B cell_rise at 1.6374 ns, 0.00154 pF | -3.82% and 5.02 ps | A -0.003 fF | 142, 685% |
-| sky130_fd_sc_hd__buf_8 | 5 | 252 | 100 | 27.61% | 1304 | 79 | A->X:positive_unate cell_rise at 4.8125 ns, 0.00141 pF | -25.77% and 10.40 ps | A -0.019 fF | 107, 423% |
-| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 173 | 23.87% | 1900 | 21 | A->Y:negative_unate cell_fall at 1.6374 ns, 0.00217 pF | -36.26% and 5.18 ps | A -0.001 fF | 71, 695% |
-| sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 308 | 24.26% | 2948 | 20 | B->Y when A cell_fall at 1.6374 ns, 0.00070 pF | -43.80% and 3.90 ps | B -0.001 fF | 52, 289% |
-| sky130_fd_sc_hd__ebufn_2 | 1.77477 | 704 | 308 | 22.26% | 989 | 0 | TE_B->Z:three_state_disable_rise cell_rise at 0.2024 ns, 0.06572 pF | +4.75% and 3.12 ps | TE_B -0.006 fF | 35, 605% |
-| sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 108 | 27.95% | 876 | 16 | A->X:positive_unate cell_rise at 1.3938 ns, 0.00150 pF | -7.11% and 6.25 ps | A -0.002 fF | 21, 421% |
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | 1.77477 | 1848 | 605 | 12.99% | 8600 | 0 | 2064, 0 | B1->Y when !A1&A2 rise_transition at 0.0878 ns, 0.00050 pF | -4.14% and 1.63 ps | A2 -0.003 fF | 301, 864% |
+| sky130_fd_sc_hd__mux2_1 | 1.77477 | 3080 | 631 | 10.85% | 5474 | 0 | 1326, 0 | A0->X when A1&!S rise_transition at 1.7748 ns, 0.00050 pF | +2.18% and 1.16 ps | S -0.003 fF | 90, 223% |
+| sky130_fd_sc_hd__nand3_4 | 1.77477 | 924 | 277 | 23.81% | 4540 | 0 | 972, 0 | A->Y when B&C cell_fall at 1.7748 ns, 0.00050 pF | +5.89% and 1.32 ps | B +0.007 fF | 4, 131% |
+| sky130_fd_sc_hd__xor2_1 | 1.77477 | 2464 | 618 | 11.60% | 7916 | 0 | 1864, 0 | B->X when A cell_fall at 1.7748 ns, 0.00083 pF | +2.49% and 1.81 ps | A -0.001 fF | 188, 873% |
+| sky130_fd_sc_hd__buf_8 | 5 | 252 | 65 | 10.63% | 1490 | 15 | 316, 9 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00050 pF | +11.47% and 3.34 ps | A -0.012 fF | 83, 279% |
+| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 94 | 11.63% | 2184 | 10 | 570, 6 | A->Y:negative_unate cell_fall at 1.7748 ns, 0.00092 pF | +7.57% and 2.87 ps | A -0.001 fF | 43, 417% |
+| sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 159 | 14.47% | 3372 | 0 | 792, 0 | A->Y when B cell_fall at 1.7748 ns, 0.00091 pF | +12.64% and 1.89 ps | A -0.001 fF | 22, 200% |
+| sky130_fd_sc_hd__ebufn_2 | 1.77477 | 704 | 215 | 9.96% | 1259 | 0 | 348, 0 | TE_B->Z:three_state_disable_rise cell_rise at 0.2024 ns, 0.00325 pF | +4.83% and 3.17 ps | TE_B -0.003 fF | 42, 538% |
+| sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 84 | 6.90% | 1038 | 0 | 236, 0 | A->X:positive_unate cell_rise at 1.7748 ns, 0.00050 pF | +2.51% and 1.45 ps | A -0.000 fF | 30, 389% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
-| below -5% | 309 |
-| -5% to -4% | 93 |
-| -4% to -3% | 161 |
-| -3% to -2% | 346 |
-| -2% to -1% | 1194 |
-| -1% to 0% | 9283 |
-| 0% to 1% | 17283 |
-| 1% to 2% | 1650 |
-| 2% to 3% | 255 |
-| 3% to 4% | 24 |
-| 4% to 5% | 6 |
-| above +5% | 13 |
+| below -5% | 6 |
+| -5% to -4% | 1 |
+| -4% to -3% | 7 |
+| -3% to -2% | 38 |
+| -2% to -1% | 587 |
+| -1% to 0% | 10627 |
+| 0% to 1% | 22659 |
+| 1% to 2% | 1425 |
+| 2% to 3% | 229 |
+| 3% to 4% | 79 |
+| 4% to 5% | 52 |
+| above +5% | 163 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
 | cell | figures | outside 5% or 2 ps | worst figure | its error |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | 504 | 44 | A2->Y when A1&!B1 cell_fall at 5.0000 ns, 0.00318 pF | -27.8% and 11.01 ps |
-| sky130_fd_sc_hd__mux2_1 | 840 | 60 | S->X when !A0&A1 cell_rise at 5.0000 ns, 0.00050 pF | -26.2% and 6.69 ps |
-| sky130_fd_sc_hd__nand3_4 | 252 | 31 | B->Y when A&C cell_fall at 5.0000 ns, 0.00490 pF | -67.6% and 13.46 ps |
-| sky130_fd_sc_hd__xor2_1 | 672 | 70 | A->X when B cell_fall at 5.0000 ns, 0.00268 pF | -105.4% and 10.05 ps |
+| sky130_fd_sc_hd__a21oi_2 | 504 | 14 | A2->Y when A1&!B1 cell_fall at 5.0000 ns, 0.00318 pF | +8.8% and 3.49 ps |
+| sky130_fd_sc_hd__mux2_1 | 840 | 44 | S->X when A0&!A1 cell_fall at 5.0000 ns, 0.00351 pF | +13.4% and 3.93 ps |
+| sky130_fd_sc_hd__nand3_4 | 252 | 13 | B->Y when A&C cell_fall at 5.0000 ns, 0.00490 pF | +23.2% and 4.62 ps |
+| sky130_fd_sc_hd__xor2_1 | 672 | 32 | A->X when !B cell_rise at 5.0000 ns, 0.00116 pF | +17.4% and 3.44 ps |
 | sky130_fd_sc_hd__buf_8 | 0 | 0 | none (the range ends at the last slew) |  |
-| sky130_fd_sc_hd__inv_1 | 84 | 6 | A->Y:negative_unate cell_fall at 3.5000 ns, 0.00357 pF | -20.9% and 6.24 ps |
-| sky130_fd_sc_hd__nand2_1 | 168 | 15 | B->Y when A cell_fall at 5.0000 ns, 0.00347 pF | -80.5% and 11.67 ps |
-| sky130_fd_sc_hd__ebufn_2 | 180 | 13 | TE_B->Z:three_state_disable_rise cell_rise at 3.5000 ns, 0.00325 pF | -25.0% and 4.95 ps |
-| sky130_fd_sc_hd__buf_1 | 84 | 14 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00319 pF | -34.4% and 8.94 ps |
+| sky130_fd_sc_hd__inv_1 | 84 | 1 | A->Y:negative_unate cell_fall at 3.5000 ns, 0.00357 pF | +7.6% and 2.29 ps |
+| sky130_fd_sc_hd__nand2_1 | 168 | 5 | B->Y when A cell_fall at 5.0000 ns, 0.00347 pF | +26.9% and 3.89 ps |
+| sky130_fd_sc_hd__ebufn_2 | 180 | 3 | TE_B->Z:three_state_enable cell_rise at 3.5000 ns, 0.00591 pF | +8.4% and 3.23 ps |
+| sky130_fd_sc_hd__buf_1 | 84 | 6 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00319 pF | +14.2% and 3.70 ps |
 
 Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
 
 | cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when !A1&!A2 | cell_fall | 1.6374 | 0.00198 | -56.1% and 4.20 ps | 1.7 V, 100 C | -0.0% and 0.00 ps | 1.8 V, 125 C | -5.4% and 0.74 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when !A1&A2 | cell_fall | 1.6374 | 0.00198 | -154.4% and 4.02 ps | 1.7 V, 100 C | -0.3% and 0.09 ps | 1.8 V, 125 C | -10.0% and 0.71 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when A1&!A2 | cell_fall | 1.6374 | 0.00198 | -36.0% and 3.55 ps | 1.7 V, 100 C | +3.7% and 0.65 ps | 1.8 V, 125 C | -1.9% and 0.29 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y:negative_unate | cell_fall | 1.6374 | 0.00198 | -36.0% and 3.55 ps | 1.7 V, 100 C | +3.7% and 0.64 ps | 1.8 V, 125 C | -1.9% and 0.29 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__nand3_4 | A->Y when B&C | cell_fall | 1.6374 | 0.00103 | -8.5% and 4.61 ps | 1.7 V, 100 C | +0.5% and 0.29 ps | 1.8 V, 125 C | -0.4% and 0.32 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__nand3_4 | B->Y when A&C | cell_fall | 1.6374 | 0.00103 | -5.9% and 3.87 ps | 1.7 V, 100 C | +1.0% and 0.52 ps | 1.8 V, 125 C | -0.4% and 0.32 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__nand3_4 | C->Y when A&B | cell_fall | 1.6374 | 0.00103 | -1.6% and 0.87 ps | 1.7 V, 100 C | -0.2% and 0.04 ps | 1.8 V, 125 C | -0.3% and 0.16 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__buf_8 | A->X:positive_unate | cell_rise | 4.8125 | 0.00141 | -9.0% and 11.89 ps | 1.7 V, 100 C | +3.2% and 2.22 ps | 1.8 V, 125 C | -0.1% and 0.09 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | cell_fall | 1.6374 | 0.00217 | -10.8% and 5.32 ps | 1.7 V, 100 C | -8.1% and 1.86 ps | 1.8 V, 125 C | -4.4% and 2.50 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__nand2_1 | A->Y when B | cell_fall | 1.6374 | 0.00070 | -11.7% and 4.18 ps | 1.7 V, 100 C | +2.2% and 0.62 ps | 1.8 V, 125 C | -0.2% and 0.09 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__nand2_1 | B->Y when A | cell_fall | 1.6374 | 0.00070 | -8.7% and 3.69 ps | 1.7 V, 100 C | +3.1% and 0.59 ps | 1.8 V, 125 C | -0.6% and 0.30 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__buf_1 | A->X:positive_unate | cell_rise | 1.3938 | 0.00150 | -0.4% and 0.44 ps | 1.7 V, 100 C | -3.3% and 3.03 ps | 1.8 V, 125 C | -0.2% and 0.30 ps | 1.7 V, 125 C |
+| sky130_fd_sc_hd__buf_8 | A->X:positive_unate | cell_rise | 5.0000 | 0.00050 | +1.0% and 1.26 ps | 1.7 V, 100 C | +60.5% and 1.90 ps | 1.8 V, 75 C | +0.0% and 0.00 ps | 1.7 V, 75 C |
+| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | cell_fall | 1.7748 | 0.00092 | +29.2% and 2.07 ps | 1.7 V, 100 C | +4.1% and 2.00 ps | 1.8 V, 75 C | +8.9% and 1.37 ps | 1.7 V, 75 C |
 
 ## tt_085C_1v60
 
-Slowdown 1.249.
+Slowdown 1.250.
 
-| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | 2.5 | 1848 | 1089 | 22.39% | 8360 | 83 | B1->Y when !A1&A2 cell_fall at 2.3187 ns, 0.00088 pF | -37.58% and 6.90 ps | A2 -0.004 fF | 1019, 1435% |
-| sky130_fd_sc_hd__mux2_1 | 2.5 | 3080 | 1058 | 24.91% | 5076 | 0 | A0->X when A1&!S fall_transition at 0.8631 ns, 0.00091 pF | -2.93% and 1.42 ps | A1 +0.001 fF | 502, 741% |
-| sky130_fd_sc_hd__nand3_4 | 2.5 | 924 | 461 | 30.37% | 4476 | 5 | A->Y when B&C cell_fall at 2.3187 ns, 0.00103 pF | -9.76% and 5.75 ps | B -0.010 fF | 221, 701% |
-| sky130_fd_sc_hd__xor2_1 | 2.5 | 2464 | 1382 | 27.24% | 7736 | 0 | B->X when A fall_transition at 0.2024 ns, 0.00083 pF | +4.58% and 2.29 ps | A -0.002 fF | 740, 1017% |
-| sky130_fd_sc_hd__buf_8 | 5 | 252 | 105 | 30.64% | 1304 | 0 | A->X:positive_unate rise_transition at 4.8125 ns, 0.00141 pF | +3.09% and 2.71 ps | A +0.007 fF | 142, 727% |
-| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 176 | 17.13% | 2128 | 17 | A->Y:negative_unate cell_fall at 2.3187 ns, 0.00060 pF | -38.37% and 5.79 ps | A -0.001 fF | 225, 850% |
-| sky130_fd_sc_hd__nand2_1 | 2.5 | 616 | 311 | 29.43% | 3324 | 3 | A->Y when B cell_fall at 2.3187 ns, 0.00070 pF | -11.66% and 5.16 ps | B -0.002 fF | 238, 509% |
-| sky130_fd_sc_hd__ebufn_2 | 2.5 | 704 | 335 | 25.60% | 1108 | 0 | TE_B->Z:three_state_disable_rise cell_rise at 0.2024 ns, 0.06572 pF | +4.33% and 3.63 ps | Z -0.003 fF | 73, 639% |
-| sky130_fd_sc_hd__buf_1 | 2.5 | 308 | 125 | 27.94% | 1032 | 0 | A->X:positive_unate fall_transition at 0.8631 ns, 0.00088 pF | -2.48% and 0.82 ps | A -0.001 fF | 105, 895% |
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | 2.5 | 1848 | 578 | 14.44% | 9510 | 0 | 2232, 0 | B1->Y when !A1&!A2 fall_transition at 0.5126 ns, 0.07986 pF | +3.62% and 9.66 ps | B1 -0.003 fF | 1037, 1204% |
+| sky130_fd_sc_hd__mux2_1 | 2.5 | 3080 | 608 | 13.39% | 6246 | 0 | 1478, 0 | A0->X when !A1&!S fall_transition at 0.3744 ns, 0.00091 pF | +2.64% and 1.03 ps | S +0.002 fF | 680, 877% |
+| sky130_fd_sc_hd__nand3_4 | 2.5 | 924 | 272 | 21.56% | 5060 | 0 | 1050, 0 | A->Y when B&C fall_transition at 2.1374 ns, 0.30988 pF | +3.71% and 47.59 ps | B -0.003 fF | 220, 604% |
+| sky130_fd_sc_hd__xor2_1 | 2.5 | 2464 | 608 | 13.92% | 9100 | 0 | 2092, 0 | B->X when A fall_transition at 0.0878 ns, 0.00192 pF | +2.68% and 1.11 ps | A +0.000 fF | 896, 889% |
+| sky130_fd_sc_hd__buf_8 | 5 | 252 | 65 | 14.95% | 1490 | 0 | 316, 0 | A->X:positive_unate cell_rise at 0.1154 ns, 0.00141 pF | -1.63% and 1.57 ps | A +0.010 fF | 155, 629% |
+| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 89 | 13.32% | 2436 | 1 | 626, 1 | A->Y:negative_unate cell_fall at 2.5000 ns, 0.00092 pF | +561.64% and 2.24 ps | A -0.000 fF | 204, 668% |
+| sky130_fd_sc_hd__nand2_1 | 2.5 | 616 | 155 | 16.97% | 3780 | 0 | 864, 0 | A->Y when B fall_transition at 2.5000 ns, 0.11496 pF | +2.87% and 39.09 ps | A +0.000 fF | 226, 503% |
+| sky130_fd_sc_hd__ebufn_2 | 2.5 | 704 | 197 | 11.50% | 1402 | 0 | 376, 0 | TE_B->Z:three_state_disable_rise cell_rise at 0.2024 ns, 0.00325 pF | +4.16% and 3.48 ps | TE_B +0.003 fF | 95, 541% |
+| sky130_fd_sc_hd__buf_1 | 2.5 | 308 | 77 | 7.83% | 1212 | 0 | 274, 0 | A->X:positive_unate fall_transition at 0.8631 ns, 0.00088 pF | -1.74% and 0.58 ps | A -0.000 fF | 124, 691% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
-| below -5% | 117 |
-| -5% to -4% | 36 |
-| -4% to -3% | 58 |
-| -3% to -2% | 226 |
-| -2% to -1% | 1635 |
-| -1% to 0% | 18740 |
-| 0% to 1% | 11714 |
-| 1% to 2% | 1620 |
-| 2% to 3% | 293 |
-| 3% to 4% | 78 |
-| 4% to 5% | 20 |
-| above +5% | 7 |
+| below -5% | 20 |
+| -5% to -4% | 14 |
+| -4% to -3% | 9 |
+| -3% to -2% | 61 |
+| -2% to -1% | 1055 |
+| -1% to 0% | 25884 |
+| 0% to 1% | 12214 |
+| 1% to 2% | 749 |
+| 2% to 3% | 156 |
+| 3% to 4% | 48 |
+| 4% to 5% | 8 |
+| above +5% | 18 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
 | cell | figures | outside 5% or 2 ps | worst figure | its error |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | 336 | 34 | A1->Y when A2&!B1 cell_fall at 5.0000 ns, 0.00050 pF | -38.1% and 12.15 ps |
-| sky130_fd_sc_hd__mux2_1 | 560 | 8 | A1->X:positive_unate rise_transition at 5.0000 ns, 0.00930 pF | -7.6% and 16.02 ps |
-| sky130_fd_sc_hd__nand3_4 | 168 | 14 | B->Y when A&C cell_fall at 5.0000 ns, 0.00050 pF | -208.6% and 20.41 ps |
-| sky130_fd_sc_hd__xor2_1 | 448 | 16 | B->X when A cell_fall at 5.0000 ns, 0.00050 pF | -21.2% and 11.39 ps |
+| sky130_fd_sc_hd__a21oi_2 | 336 | 1 | B1->Y:negative_unate fall_transition at 5.0000 ns, 0.00801 pF | -6.5% and 37.46 ps |
+| sky130_fd_sc_hd__mux2_1 | 560 | 0 | A0->X:positive_unate rise_transition at 3.5000 ns, 0.00351 pF | -3.5% and 3.89 ps |
+| sky130_fd_sc_hd__nand3_4 | 168 | 4 | C->Y when A&B cell_fall at 5.0000 ns, 0.00050 pF | -13.6% and 3.44 ps |
+| sky130_fd_sc_hd__xor2_1 | 448 | 0 | B->X when A rise_transition at 5.0000 ns, 0.00050 pF | +1.5% and 6.72 ps |
 | sky130_fd_sc_hd__buf_8 | 0 | 0 | none (the range ends at the last slew) |  |
-| sky130_fd_sc_hd__inv_1 | 56 | 5 | A->Y:negative_unate cell_fall at 3.5000 ns, 0.00134 pF | -63.2% and 9.53 ps |
-| sky130_fd_sc_hd__nand2_1 | 112 | 9 | B->Y when A cell_fall at 5.0000 ns, 0.00050 pF | -42.9% and 20.02 ps |
-| sky130_fd_sc_hd__ebufn_2 | 120 | 5 | TE_B->Z:three_state_disable_rise cell_rise at 5.0000 ns, 0.00325 pF | -20.8% and 12.74 ps |
-| sky130_fd_sc_hd__buf_1 | 56 | 5 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00050 pF | -17.5% and 14.44 ps |
+| sky130_fd_sc_hd__inv_1 | 56 | 0 | A->Y:negative_unate cell_fall at 5.0000 ns, 0.00134 pF | -0.8% and 0.68 ps |
+| sky130_fd_sc_hd__nand2_1 | 112 | 2 | B->Y when A cell_fall at 5.0000 ns, 0.00050 pF | -6.2% and 2.90 ps |
+| sky130_fd_sc_hd__ebufn_2 | 120 | 0 | TE_B->Z:three_state_enable cell_rise at 5.0000 ns, 0.00325 pF | -2.2% and 0.50 ps |
+| sky130_fd_sc_hd__buf_1 | 56 | 0 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00050 pF | -0.7% and 0.58 ps |
 
 Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
 
 | cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when !A1&!A2 | cell_fall | 2.3187 | 0.00069 | -9.8% and 6.98 ps | 1.7 V, 85 C | +4.2% and 0.23 ps | 1.6 V, 125 C | +0.3% and 0.14 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when !A1&A2 | cell_fall | 2.3187 | 0.00088 | -9.9% and 7.18 ps | 1.7 V, 85 C | -7.1% and 0.52 ps | 1.6 V, 125 C | -0.9% and 0.54 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when A1&!A2 | cell_fall | 2.3187 | 0.00088 | -11.5% and 6.93 ps | 1.7 V, 85 C | -4.4% and 0.18 ps | 1.6 V, 125 C | -0.5% and 0.22 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y:negative_unate | cell_fall | 2.3187 | 0.00088 | -11.5% and 6.93 ps | 1.7 V, 85 C | -4.4% and 0.18 ps | 1.6 V, 125 C | -0.5% and 0.22 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__nand3_4 | A->Y when B&C | cell_fall | 2.3187 | 0.00103 | -39.8% and 8.29 ps | 1.7 V, 85 C | -0.3% and 0.28 ps | 1.6 V, 125 C | -0.5% and 0.32 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | cell_fall | 2.3187 | 0.00060 | -11.1% and 6.69 ps | 1.7 V, 85 C | +17.2% and 0.98 ps | 1.6 V, 125 C | +2.9% and 1.01 ps | 1.7 V, 125 C |
-| sky130_fd_sc_hd__nand2_1 | A->Y when B | cell_fall | 2.3187 | 0.00070 | -22517.7% and 7.58 ps | 1.7 V, 85 C | +0.1% and 0.06 ps | 1.6 V, 125 C | +0.1% and 0.05 ps | 1.7 V, 125 C |
+| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | cell_fall | 2.5000 | 0.00092 | +5.9% and 3.06 ps | 1.7 V, 85 C | +51.8% and 1.82 ps | 1.6 V, 75 C | +4.8% and 2.75 ps | 1.7 V, 75 C |
 
 ## tt_n20C_1v30
 
-Slowdown 3.550.
+Slowdown 3.519.
 
-| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | 5 | 1848 | 322 | 22.73% | 10276 | 173 | B1->Y when !A1&A2 rise_transition at 0.3744 ns, 0.00088 pF | +8.48% and 8.70 ps | B1 -0.003 fF | 907, 577% |
-| sky130_fd_sc_hd__mux2_1 | 5 | 3080 | 100 | 63.64% | 7084 | 19 | A1->X when A0&S fall_transition at 2.1374 ns, 0.00091 pF | +7.03% and 5.29 ps | S -0.003 fF | 436, 198% |
-| sky130_fd_sc_hd__nand3_4 | 5 | 924 | 138 | 31.40% | 5484 | 139 | A->Y when B&C rise_transition at 3.8750 ns, 0.08625 pF | +7.74% and 75.37 ps | A +0.001 fF | 574, 762% |
-| sky130_fd_sc_hd__xor2_1 | 5 | 2464 | 224 | 82.66% | 10832 | 104 | B->X when !A fall_transition at 0.8631 ns, 0.00083 pF | +8.50% and 3.64 ps | B -0.006 fF | 798, 558% |
-| sky130_fd_sc_hd__buf_8 | 5 | 252 | 22 | 45.76% | 1304 | 12 | A->X:positive_unate fall_transition at 0.9162 ns, 0.00141 pF | +7.95% and 2.82 ps | A -0.021 fF | 159, 317% |
-| sky130_fd_sc_hd__inv_1 | 5 | 308 | 53 | 18.03% | 2472 | 55 | A->Y:negative_unate rise_transition at 0.2424 ns, 0.00092 pF | +7.98% and 4.36 ps | A -0.000 fF | 231, 431% |
-| sky130_fd_sc_hd__nand2_1 | 5 | 616 | 83 | 26.61% | 3972 | 88 | B->Y when A rise_transition at 0.3744 ns, 0.00091 pF | +7.51% and 5.81 ps | B +0.000 fF | 250, 229% |
-| sky130_fd_sc_hd__ebufn_2 | 5 | 704 | 60 | 52.32% | 1424 | 36 | A->Z when !TE_B fall_transition at 0.8631 ns, 0.00363 pF | +6.67% and 3.00 ps | TE_B +0.003 fF | 86, 322% |
-| sky130_fd_sc_hd__buf_1 | 5 | 308 | 25 | 74.84% | 1344 | 0 | A->X:positive_unate rise_transition at 4.0625 ns, 0.00199 pF | +4.51% and 5.75 ps | A -0.006 fF | 113, 436% |
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | 5 | 1848 | 483 | 11.42% | 11602 | 20 | 2698, 5 | B1->Y when !A1&A2 rise_transition at 0.3744 ns, 0.00088 pF | +6.31% and 6.47 ps | B1 -0.006 fF | 976, 593% |
+| sky130_fd_sc_hd__mux2_1 | 5 | 3080 | 284 | 27.13% | 8542 | 0 | 2000, 0 | A0->X when A1&!S fall_transition at 2.1374 ns, 0.00091 pF | +4.63% and 3.48 ps | A1 +0.001 fF | 609, 227% |
+| sky130_fd_sc_hd__nand3_4 | 5 | 924 | 206 | 19.15% | 6152 | 42 | 1230, 7 | C->Y when A&B rise_transition at 0.4665 ns, 0.00050 pF | +6.20% and 4.65 ps | A +0.002 fF | 613, 790% |
+| sky130_fd_sc_hd__xor2_1 | 5 | 2464 | 374 | 35.26% | 12540 | 16 | 2924, 6 | B->X when !A fall_transition at 0.8631 ns, 0.00083 pF | +6.67% and 2.86 ps | B -0.002 fF | 950, 633% |
+| sky130_fd_sc_hd__buf_8 | 5 | 252 | 38 | 16.88% | 1490 | 17 | 316, 7 | A->X:positive_unate fall_transition at 0.9162 ns, 0.00232 pF | +8.64% and 3.15 ps | A -0.007 fF | 187, 334% |
+| sky130_fd_sc_hd__inv_1 | 5 | 308 | 81 | 9.61% | 2816 | 14 | 722, 5 | A->Y:negative_unate rise_transition at 0.2024 ns, 0.00050 pF | +6.55% and 2.65 ps | A +0.000 fF | 245, 445% |
+| sky130_fd_sc_hd__nand2_1 | 5 | 616 | 131 | 12.42% | 4484 | 9 | 1000, 1 | B->Y when A rise_transition at 0.3744 ns, 0.00091 pF | +5.92% and 4.58 ps | A +0.000 fF | 268, 240% |
+| sky130_fd_sc_hd__ebufn_2 | 5 | 704 | 133 | 53.29% | 1777 | 5 | 475, 2 | A->Z when !TE_B fall_transition at 1.0754 ns, 0.00325 pF | +6.06% and 2.75 ps | TE_B +0.005 fF | 114, 444% |
+| sky130_fd_sc_hd__buf_1 | 5 | 308 | 56 | 25.38% | 1560 | 0 | 350, 0 | A->X:positive_unate fall_transition at 0.4665 ns, 0.00050 pF | +6.18% and 1.28 ps | A -0.003 fF | 148, 452% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
 | below -5% | 0 |
-| -5% to -4% | 2 |
-| -4% to -3% | 8 |
-| -3% to -2% | 7 |
-| -2% to -1% | 155 |
-| -1% to 0% | 6233 |
-| 0% to 1% | 16975 |
-| 1% to 2% | 7516 |
-| 2% to 3% | 11032 |
-| 3% to 4% | 1094 |
-| 4% to 5% | 532 |
-| above +5% | 638 |
+| -5% to -4% | 0 |
+| -4% to -3% | 0 |
+| -3% to -2% | 32 |
+| -2% to -1% | 309 |
+| -1% to 0% | 16077 |
+| 0% to 1% | 17983 |
+| 1% to 2% | 14154 |
+| 2% to 3% | 1490 |
+| 3% to 4% | 499 |
+| 4% to 5% | 293 |
+| above +5% | 126 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -178,82 +162,71 @@ Each arc's worst miss inside the range, split by three direct runs at its point 
 
 | cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
 |---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | A1->Y when A2&!B1 | rise_transition | 0.5586 | 0.00088 | +1.3% and 1.13 ps | 1.35 V, -20 C | +4.7% and 5.28 ps | 1.3 V, -40 C | +1.2% and 1.13 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__a21oi_2 | A2->Y when A1&!B1 | rise_transition | 0.8631 | 0.00088 | +1.2% and 1.55 ps | 1.35 V, -20 C | +4.8% and 7.02 ps | 1.3 V, -40 C | +0.6% and 0.76 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when !A1&!A2 | rise_transition | 0.3744 | 0.00174 | +3.3% and 3.07 ps | 1.35 V, -20 C | +5.1% and 5.49 ps | 1.3 V, -40 C | +1.4% and 1.28 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when !A1&A2 | rise_transition | 0.3744 | 0.00088 | +3.9% and 3.65 ps | 1.35 V, -20 C | +5.1% and 5.77 ps | 1.3 V, -40 C | +1.8% and 1.75 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y when A1&!A2 | rise_transition | 0.8631 | 0.00222 | +1.9% and 3.55 ps | 1.35 V, -20 C | +5.8% and 12.50 ps | 1.3 V, -40 C | +1.3% and 2.48 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__a21oi_2 | B1->Y:negative_unate | rise_transition | 0.8631 | 0.00222 | +1.9% and 3.55 ps | 1.35 V, -20 C | +5.8% and 12.50 ps | 1.3 V, -40 C | +1.3% and 2.48 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__mux2_1 | A0->X when !A1&!S | fall_transition | 1.6374 | 0.00091 | +0.3% and 0.18 ps | 1.35 V, -20 C | +2.3% and 1.81 ps | 1.3 V, -40 C | +0.3% and 0.18 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__mux2_1 | A0->X when A1&!S | fall_transition | 2.1374 | 0.00091 | +0.3% and 0.24 ps | 1.35 V, -20 C | +5.1% and 3.95 ps | 1.3 V, -40 C | +0.3% and 0.21 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__mux2_1 | A1->X when !A0&S | fall_transition | 1.6374 | 0.00091 | +0.2% and 0.16 ps | 1.35 V, -20 C | +2.3% and 1.77 ps | 1.3 V, -40 C | +0.2% and 0.15 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__mux2_1 | A1->X when A0&S | fall_transition | 2.1374 | 0.00091 | +0.3% and 0.23 ps | 1.35 V, -20 C | +5.1% and 3.95 ps | 1.3 V, -40 C | +0.3% and 0.21 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__nand3_4 | A->Y when B&C | rise_transition | 3.8750 | 0.08625 | +2.4% and 22.97 ps | 1.35 V, -20 C | +7.6% and 75.44 ps | 1.3 V, -40 C | +3.0% and 27.70 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__nand3_4 | B->Y when A&C | rise_transition | 0.3284 | 0.00103 | +2.1% and 1.31 ps | 1.35 V, -20 C | +4.5% and 3.00 ps | 1.3 V, -40 C | +0.2% and 0.12 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__nand3_4 | C->Y when A&B | rise_transition | 4.2500 | 0.09902 | +2.4% and 25.00 ps | 1.35 V, -20 C | +6.8% and 76.44 ps | 1.3 V, -40 C | +2.4% and 25.00 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__xor2_1 | A->X when !B | fall_transition | 1.0754 | 0.00083 | +0.9% and 0.35 ps | 1.35 V, -20 C | +3.8% and 1.75 ps | 1.3 V, -40 C | +2.5% and 0.97 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__xor2_1 | A->X when B | rise_transition | 0.8631 | 0.00083 | +2.0% and 2.97 ps | 1.35 V, -20 C | +4.2% and 7.50 ps | 1.3 V, -40 C | +1.1% and 1.72 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__xor2_1 | A->X:negative_unate | rise_transition | 0.8631 | 0.00083 | +2.0% and 2.97 ps | 1.35 V, -20 C | +4.2% and 7.50 ps | 1.3 V, -40 C | +1.1% and 1.72 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__xor2_1 | A->X:positive_unate | fall_transition | 1.0754 | 0.00083 | +0.9% and 0.35 ps | 1.35 V, -20 C | +3.8% and 1.75 ps | 1.3 V, -40 C | +2.5% and 0.97 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__xor2_1 | B->X when !A | fall_transition | 0.8631 | 0.00083 | +3.1% and 1.22 ps | 1.35 V, -20 C | +3.9% and 1.82 ps | 1.3 V, -40 C | +4.1% and 1.62 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__xor2_1 | B->X when A | rise_transition | 0.8631 | 0.00083 | +0.9% and 1.16 ps | 1.35 V, -20 C | +5.3% and 8.08 ps | 1.3 V, -40 C | +0.2% and 0.26 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__xor2_1 | B->X:negative_unate | rise_transition | 0.8631 | 0.00083 | +0.9% and 1.16 ps | 1.35 V, -20 C | +5.3% and 8.08 ps | 1.3 V, -40 C | +0.2% and 0.26 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__xor2_1 | B->X:positive_unate | fall_transition | 0.8631 | 0.00083 | +3.1% and 1.22 ps | 1.35 V, -20 C | +3.9% and 1.82 ps | 1.3 V, -40 C | +4.1% and 1.62 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__buf_8 | A->X:positive_unate | fall_transition | 0.9162 | 0.00141 | -1.5% and 0.50 ps | 1.35 V, -20 C | +4.1% and 1.61 ps | 1.3 V, -40 C | +1.4% and 0.46 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | rise_transition | 0.2424 | 0.00092 | +2.4% and 1.25 ps | 1.35 V, -20 C | +6.4% and 3.71 ps | 1.3 V, -40 C | +1.9% and 1.00 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__nand2_1 | A->Y when B | rise_transition | 0.2424 | 0.00091 | +2.6% and 1.49 ps | 1.35 V, -20 C | +5.4% and 3.54 ps | 1.3 V, -40 C | +1.5% and 0.85 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__nand2_1 | B->Y when A | rise_transition | 0.3744 | 0.00091 | +2.4% and 1.79 ps | 1.35 V, -20 C | +5.7% and 4.64 ps | 1.3 V, -40 C | +1.5% and 1.12 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__ebufn_2 | A->Z when !TE_B | fall_transition | 0.8631 | 0.00363 | +3.6% and 1.50 ps | 1.35 V, -20 C | +3.8% and 1.85 ps | 1.3 V, -40 C | +4.5% and 1.84 ps | 1.35 V, -40 C |
-| sky130_fd_sc_hd__ebufn_2 | TE_B->Z:three_state_enable | rise_transition | 0.8631 | 0.00543 | +1.3% and 2.16 ps | 1.35 V, -20 C | +4.7% and 9.48 ps | 1.3 V, -40 C | +0.7% and 1.14 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__a21oi_2 | B1->Y when !A1&!A2 | rise_transition | 0.3744 | 0.00174 | +3.6% and 3.34 ps | 1.35 V, -20 C | +2.8% and 3.03 ps | 1.3 V, -40 C | +2.5% and 2.31 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__a21oi_2 | B1->Y when !A1&A2 | rise_transition | 0.3744 | 0.00088 | +3.8% and 3.57 ps | 1.35 V, -20 C | +2.7% and 3.07 ps | 1.3 V, -40 C | +2.7% and 2.65 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__a21oi_2 | B1->Y when A1&!A2 | rise_transition | 0.8631 | 0.00222 | +1.8% and 3.51 ps | 1.35 V, -20 C | +3.4% and 7.19 ps | 1.3 V, -40 C | +2.2% and 4.22 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__a21oi_2 | B1->Y:negative_unate | rise_transition | 0.8631 | 0.00222 | +1.8% and 3.51 ps | 1.35 V, -20 C | +3.4% and 7.19 ps | 1.3 V, -40 C | +2.2% and 4.22 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand3_4 | A->Y when B&C | rise_transition | 3.8750 | 0.08625 | +2.2% and 20.55 ps | 1.35 V, -20 C | +5.0% and 49.47 ps | 1.3 V, -40 C | +3.0% and 27.72 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand3_4 | B->Y when A&C | rise_transition | 0.3744 | 0.00156 | +1.7% and 1.21 ps | 1.35 V, -20 C | +3.0% and 2.18 ps | 1.3 V, -40 C | +1.6% and 1.12 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand3_4 | C->Y when A&B | rise_transition | 0.4665 | 0.00050 | +1.1% and 0.84 ps | 1.35 V, -20 C | +5.6% and 4.25 ps | 1.3 V, -40 C | +2.5% and 1.80 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__xor2_1 | A->X when !B | fall_transition | 1.0754 | 0.00050 | +1.4% and 0.52 ps | 1.35 V, -20 C | +1.3% and 0.56 ps | 1.3 V, -40 C | +2.5% and 0.91 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__xor2_1 | A->X:positive_unate | fall_transition | 1.0754 | 0.00050 | +1.4% and 0.52 ps | 1.35 V, -20 C | +1.3% and 0.56 ps | 1.3 V, -40 C | +2.5% and 0.91 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__xor2_1 | B->X when !A | fall_transition | 0.8631 | 0.00083 | +3.5% and 1.38 ps | 1.35 V, -20 C | +1.3% and 0.59 ps | 1.3 V, -40 C | +4.7% and 1.83 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__xor2_1 | B->X:positive_unate | fall_transition | 0.8631 | 0.00083 | +3.5% and 1.38 ps | 1.35 V, -20 C | +1.3% and 0.59 ps | 1.3 V, -40 C | +4.7% and 1.83 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__buf_8 | A->X:positive_unate | fall_transition | 0.9162 | 0.00232 | +2.0% and 0.70 ps | 1.35 V, -20 C | +3.6% and 1.43 ps | 1.3 V, -40 C | +5.1% and 1.74 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | rise_transition | 0.2024 | 0.00050 | +1.9% and 0.75 ps | 1.35 V, -20 C | +5.0% and 2.08 ps | 1.3 V, -40 C | +3.0% and 1.17 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand2_1 | A->Y when B | rise_transition | 0.3744 | 0.00159 | +2.9% and 2.51 ps | 1.35 V, -20 C | +3.0% and 2.83 ps | 1.3 V, -40 C | +2.3% and 1.96 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__nand2_1 | B->Y when A | rise_transition | 0.3744 | 0.00091 | +2.9% and 2.13 ps | 1.35 V, -20 C | +3.5% and 2.86 ps | 1.3 V, -40 C | +2.8% and 2.03 ps | 1.35 V, -40 C |
+| sky130_fd_sc_hd__ebufn_2 | A->Z when !TE_B | fall_transition | 1.0754 | 0.00325 | +1.0% and 0.43 ps | 1.35 V, -20 C | +5.4% and 2.52 ps | 1.3 V, -40 C | +2.5% and 1.09 ps | 1.35 V, -40 C |
 
 ## tt_150C_1v80
 
 corner tt_150C_1v80 (1.8 V, 150 C): model extrapolation: temperature 150 C is outside -40 to 125 C.
 
-Slowdown 1.185.
+Slowdown 1.183.
 
-| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | 2.5 | 1848 | 477 | 18.21% | 8360 | 403 | B1->Y when !A1&!A2 cell_fall at 2.3187 ns, 0.00378 pF | +76.46% and 9.07 ps | A1 +0.006 fF | 393, 456% |
-| sky130_fd_sc_hd__mux2_1 | 2.5 | 3080 | 240 | 33.29% | 5076 | 8 | A1->X when A0&S cell_rise at 2.3187 ns, 0.00071 pF | +6.75% and 7.48 ps | A1 -0.003 fF | 190, 743% |
-| sky130_fd_sc_hd__nand3_4 | 2.5 | 924 | 232 | 10.04% | 4476 | 133 | C->Y when A&B cell_fall at 2.3187 ns, 0.00103 pF | +61.44% and 13.88 ps | B +0.013 fF | 148, 694% |
-| sky130_fd_sc_hd__xor2_1 | 2.5 | 2464 | 342 | 32.61% | 7736 | 178 | B->X when !A cell_rise at 2.3187 ns, 0.00066 pF | +17.67% and 8.79 ps | A +0.003 fF | 294, 1008% |
-| sky130_fd_sc_hd__buf_8 | 5 | 252 | 29 | 6.38% | 1304 | 94 | A->X:positive_unate cell_rise at 4.8125 ns, 0.00141 pF | +24.51% and 24.37 ps | A +0.017 fF | 77, 488% |
-| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 85 | 8.63% | 2128 | 82 | A->Y:negative_unate cell_fall at 2.3187 ns, 0.00081 pF | +30.53% and 12.55 ps | A +0.002 fF | 88, 612% |
-| sky130_fd_sc_hd__nand2_1 | 2.5 | 616 | 142 | 6.46% | 3324 | 102 | B->Y when A cell_fall at 2.3187 ns, 0.00070 pF | +141.57% and 14.90 ps | B +0.001 fF | 92, 746% |
-| sky130_fd_sc_hd__ebufn_2 | 2.5 | 704 | 114 | 29.62% | 1108 | 16 | TE_B->Z:three_state_enable cell_rise at 2.1374 ns, 0.00710 pF | -16.57% and 6.49 ps | TE_B +0.008 fF | 27, 502% |
-| sky130_fd_sc_hd__buf_1 | 2.5 | 308 | 39 | 8.45% | 1032 | 52 | A->X:positive_unate cell_rise at 2.0467 ns, 0.00150 pF | +17.90% and 15.51 ps | A +0.003 fF | 36, 399% |
+| cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hd__a21oi_2 | 2.5 | 1848 | 1091 | 11.24% | 9510 | 51 | 2232, 14 | B1->Y:negative_unate fall_transition at 1.9561 ns, 0.00378 pF | +20.82% and 44.62 ps | B1 +0.001 fF | 406, 575% |
+| sky130_fd_sc_hd__mux2_1 | 2.5 | 3080 | 1002 | 12.39% | 6246 | 0 | 1478, 0 | A1->X when A0&S fall_transition at 0.3744 ns, 0.00091 pF | -3.78% and 1.32 ps | A1 -0.002 fF | 352, 1021% |
+| sky130_fd_sc_hd__nand3_4 | 2.5 | 924 | 484 | 12.06% | 5060 | 0 | 1050, 0 | C->Y when A&B cell_fall at 2.5000 ns, 0.00050 pF | +16.69% and 1.79 ps | B +0.007 fF | 9, 145% |
+| sky130_fd_sc_hd__xor2_1 | 2.5 | 2464 | 1300 | 8.24% | 9100 | 0 | 2092, 0 | B->X when A cell_rise at 0.6507 ns, 0.00050 pF | -2.52% and 2.98 ps | B -0.001 fF | 308, 558% |
+| sky130_fd_sc_hd__buf_8 | 5 | 252 | 90 | 4.54% | 1490 | 0 | 316, 0 | A->X:positive_unate rise_transition at 3.2500 ns, 0.11828 pF | +3.02% and 5.73 ps | A +0.006 fF | 9, 134% |
+| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 154 | 5.07% | 2436 | 22 | 626, 6 | A->Y:negative_unate cell_fall at 2.5000 ns, 0.00245 pF | -34.51% and 4.67 ps | A +0.001 fF | 53, 276% |
+| sky130_fd_sc_hd__nand2_1 | 2.5 | 616 | 303 | 7.60% | 3780 | 0 | 864, 0 | A->Y when B cell_fall at 2.3187 ns, 0.00185 pF | -3.38% and 2.85 ps | B +0.000 fF | 3, 111% |
+| sky130_fd_sc_hd__ebufn_2 | 2.5 | 704 | 373 | 14.26% | 1402 | 9 | 376, 0 | TE_B->Z:three_state_enable cell_rise at 2.1374 ns, 0.00710 pF | -15.24% and 5.97 ps | TE_B +0.003 fF | 31, 973% |
+| sky130_fd_sc_hd__buf_1 | 2.5 | 308 | 93 | 6.48% | 1212 | 0 | 274, 0 | A->X:positive_unate cell_fall at 0.0878 ns, 0.00088 pF | -1.90% and 1.39 ps | A +0.001 fF | 37, 225% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
-| below -5% | 25 |
-| -5% to -4% | 68 |
-| -4% to -3% | 232 |
-| -3% to -2% | 792 |
-| -2% to -1% | 3369 |
-| -1% to 0% | 11405 |
-| 0% to 1% | 14871 |
-| 1% to 2% | 1556 |
-| 2% to 3% | 555 |
-| 3% to 4% | 330 |
-| 4% to 5% | 253 |
-| above +5% | 1088 |
+| below -5% | 124 |
+| -5% to -4% | 34 |
+| -4% to -3% | 88 |
+| -3% to -2% | 200 |
+| -2% to -1% | 2382 |
+| -1% to 0% | 22791 |
+| 0% to 1% | 13128 |
+| 1% to 2% | 1145 |
+| 2% to 3% | 202 |
+| 3% to 4% | 48 |
+| 4% to 5% | 24 |
+| above +5% | 70 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
 | cell | figures | outside 5% or 2 ps | worst figure | its error |
 |---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | 336 | 73 | A2->Y when A1&!B1 cell_fall at 5.0000 ns, 0.00126 pF | +94.7% and 25.48 ps |
-| sky130_fd_sc_hd__mux2_1 | 560 | 98 | S->X when !A0&A1 cell_rise at 5.0000 ns, 0.00050 pF | +52.3% and 19.39 ps |
-| sky130_fd_sc_hd__nand3_4 | 168 | 46 | C->Y when A&B cell_fall at 5.0000 ns, 0.00490 pF | +476.9% and 33.90 ps |
-| sky130_fd_sc_hd__xor2_1 | 448 | 94 | A->X when B cell_fall at 5.0000 ns, 0.00050 pF | +75.7% and 25.51 ps |
+| sky130_fd_sc_hd__a21oi_2 | 336 | 4 | B1->Y:negative_unate fall_transition at 5.0000 ns, 0.00318 pF | -18.0% and 77.77 ps |
+| sky130_fd_sc_hd__mux2_1 | 560 | 4 | A0->X:positive_unate rise_transition at 3.5000 ns, 0.00930 pF | -6.9% and 10.17 ps |
+| sky130_fd_sc_hd__nand3_4 | 168 | 5 | B->Y when A&C cell_fall at 5.0000 ns, 0.00156 pF | -11.8% and 4.46 ps |
+| sky130_fd_sc_hd__xor2_1 | 448 | 0 | B->X when A cell_fall at 5.0000 ns, 0.00050 pF | -7.5% and 1.85 ps |
 | sky130_fd_sc_hd__buf_8 | 0 | 0 | none (the range ends at the last slew) |  |
-| sky130_fd_sc_hd__inv_1 | 56 | 13 | A->Y:negative_unate cell_fall at 5.0000 ns, 0.00357 pF | +52.2% and 22.37 ps |
-| sky130_fd_sc_hd__nand2_1 | 112 | 26 | A->Y when B cell_fall at 5.0000 ns, 0.00132 pF | +257.7% and 21.29 ps |
-| sky130_fd_sc_hd__ebufn_2 | 120 | 13 | TE_B->Z:three_state_disable_rise cell_rise at 5.0000 ns, 0.00325 pF | +46.5% and 18.32 ps |
-| sky130_fd_sc_hd__buf_1 | 56 | 14 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00050 pF | +78.8% and 21.72 ps |
+| sky130_fd_sc_hd__inv_1 | 56 | 0 | A->Y:negative_unate cell_fall at 3.5000 ns, 0.00357 pF | -4.8% and 0.71 ps |
+| sky130_fd_sc_hd__nand2_1 | 112 | 2 | A->Y when B cell_fall at 5.0000 ns, 0.00132 pF | -30.6% and 2.53 ps |
+| sky130_fd_sc_hd__ebufn_2 | 120 | 0 | TE_B->Z:three_state_disable_rise cell_rise at 5.0000 ns, 0.00325 pF | -3.2% and 1.27 ps |
+| sky130_fd_sc_hd__buf_1 | 56 | 0 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00126 pF | -13.0% and 1.01 ps |
 
 ## Slowest and fastest fitted corner
 
@@ -277,40 +250,32 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hd__mux2_1 | tt fit nodes | 13872 | 1320 |
-| sky130_fd_sc_hd__nand3_4 | tt fit nodes | 6936 | 1069 |
-| sky130_fd_sc_hd__a21oi_2 | tt fit nodes | 11560 | 865 |
-| sky130_fd_sc_hd__xor2_1 | tt fit nodes | 9248 | 749 |
-| sky130_fd_sc_hd__ebufn_2 | tt fit nodes | 5284 | 540 |
-| sky130_fd_sc_hd__buf_8 | tt fit nodes | 1892 | 391 |
-| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 4624 | 125 |
-| sky130_fd_sc_hd__buf_1 | tt fit nodes | 2312 | 77 |
-| sky130_fd_sc_hd__inv_1 | tt fit nodes | 2312 | 32 |
-| sky130_fd_sc_hd__a21oi_2 | tt held out | 15280 | 586 |
-| sky130_fd_sc_hd__mux2_1 | tt held out | 10944 | 480 |
-| sky130_fd_sc_hd__nand3_4 | tt held out | 9534 | 659 |
-| sky130_fd_sc_hd__xor2_1 | tt held out | 8668 | 308 |
-| sky130_fd_sc_hd__buf_8 | tt held out | 2616 | 230 |
-| sky130_fd_sc_hd__inv_1 | tt held out | 4420 | 36 |
-| sky130_fd_sc_hd__nand2_1 | tt held out | 6996 | 106 |
-| sky130_fd_sc_hd__ebufn_2 | tt held out | 2676 | 130 |
-| sky130_fd_sc_hd__buf_1 | tt held out | 2248 | 47 |
-| sky130_fd_sc_hd__a21oi_2 | tt split | 9 | 1 |
-| sky130_fd_sc_hd__a21oi_2 | tt split | 12 | 1 |
-| sky130_fd_sc_hd__a21oi_2 | tt split | 21 | 2 |
-| sky130_fd_sc_hd__mux2_1 | tt split | 12 | 1 |
+| sky130_fd_sc_hd__mux2_1 | tt fit nodes | 18492 | 1263 |
+| sky130_fd_sc_hd__nand3_4 | tt fit nodes | 9246 | 1012 |
+| sky130_fd_sc_hd__a21oi_2 | tt fit nodes | 15410 | 942 |
+| sky130_fd_sc_hd__xor2_1 | tt fit nodes | 12328 | 730 |
+| sky130_fd_sc_hd__ebufn_2 | tt fit nodes | 7044 | 513 |
+| sky130_fd_sc_hd__buf_8 | tt fit nodes | 2522 | 410 |
+| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 6164 | 104 |
+| sky130_fd_sc_hd__buf_1 | tt fit nodes | 3082 | 54 |
+| sky130_fd_sc_hd__inv_1 | tt fit nodes | 3082 | 35 |
+| sky130_fd_sc_hd__a21oi_2 | tt held out | 17255 | 521 |
+| sky130_fd_sc_hd__mux2_1 | tt held out | 12920 | 421 |
+| sky130_fd_sc_hd__nand3_4 | tt held out | 10724 | 548 |
+| sky130_fd_sc_hd__xor2_1 | tt held out | 10088 | 300 |
+| sky130_fd_sc_hd__buf_8 | tt held out | 2988 | 226 |
+| sky130_fd_sc_hd__inv_1 | tt held out | 5042 | 26 |
+| sky130_fd_sc_hd__nand2_1 | tt held out | 7920 | 76 |
+| sky130_fd_sc_hd__ebufn_2 | tt held out | 3367 | 127 |
+| sky130_fd_sc_hd__buf_1 | tt held out | 2617 | 41 |
+| sky130_fd_sc_hd__a21oi_2 | tt split | 15 | 1 |
 | sky130_fd_sc_hd__nand3_4 | tt split | 9 | 2 |
-| sky130_fd_sc_hd__nand3_4 | tt split | 3 | 1 |
-| sky130_fd_sc_hd__nand3_4 | tt split | 9 | 2 |
-| sky130_fd_sc_hd__xor2_1 | tt split | 12 | 1 |
-| sky130_fd_sc_hd__buf_8 | tt split | 3 | 1 |
-| sky130_fd_sc_hd__buf_8 | tt split | 3 | 1 |
+| sky130_fd_sc_hd__xor2_1 | tt split | 6 | 1 |
+| sky130_fd_sc_hd__buf_8 | tt split | 3 | 0 |
+| sky130_fd_sc_hd__buf_8 | tt split | 3 | 0 |
 | sky130_fd_sc_hd__inv_1 | tt split | 3 | 0 |
 | sky130_fd_sc_hd__inv_1 | tt split | 3 | 0 |
-| sky130_fd_sc_hd__inv_1 | tt split | 3 | 0 |
-| sky130_fd_sc_hd__nand2_1 | tt split | 6 | 1 |
-| sky130_fd_sc_hd__nand2_1 | tt split | 3 | 0 |
-| sky130_fd_sc_hd__nand2_1 | tt split | 6 | 1 |
-| sky130_fd_sc_hd__ebufn_2 | tt split | 6 | 1 |
-| sky130_fd_sc_hd__buf_1 | tt split | 3 | 0 |
-| all | | 121548 | 7769 |
+| sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
+| sky130_fd_sc_hd__nand2_1 | tt split | 6 | 0 |
+| sky130_fd_sc_hd__ebufn_2 | tt split | 3 | 1 |
+| all | | 150345 | 7356 |

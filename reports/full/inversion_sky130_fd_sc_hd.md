@@ -1,11 +1,11 @@
 # Temperature inversion of sky130_fd_sc_hd
 
-Made by `kiln inversion` (configuration configs/full/hd.toml, commit 99ddfc2, 2026-12-21).
+Made by `kiln inversion` (configuration configs/full/hd.toml, commit 47d8219, 2026-12-21).
 
 We look for the supply at which the delay of each arc edge (cell_rise and cell_fall) stops growing with temperature and starts to shrink, or the other way round. The edge is taken at the middle entry of the header corner's kit grid, and its supply is swept from 0.90 to 1.95 V with direct runs at -40 and 125 C. The slope is the delay at 125 C less the delay at -40 C over 165 C. Where its sign flips between two sweep supplies, the bracket is bisected to 10 mV and the inversion voltage is interpolated inside it. Two runs from a deck of their own, 20 mV below and above that voltage, must show the bracket's signs, else the confirmation fails.
 The fit's own estimate, where the slope of the fitted delays flips, is given beside it where the fit's supply nodes (1.20 to 1.95 V) hold the inversion.
 
-The study's ngspice runs took 385 s of analysis and 410 s elapsed, 15 s of it loading models, in 16 processes (each a model load) and 378 transients, as the runs recorded them.
+The study's ngspice runs took 142 s of analysis and 151 s elapsed, 5 s of it loading models, in 16 processes (each a model load) and 378 transients, as the runs recorded them.
 
 ## Summary
 
@@ -33,9 +33,9 @@ Solid lines are cell_rise and dashed lines cell_fall, and a dot marks each confi
 | A2->Y when A1&!B1 | cell_rise | 0.1225 | 0.00801 | no flip | 0.900 | 53421.300 | 865.874 | -318.51773 | 1.950 | 159.355 | 128.223 | -0.18868 |  |  | not estimated |  |
 | A2->Y when A1&!B1 | cell_fall | 0.1225 | 0.00801 | 1.017 | 1.012 | 263.225 | 261.715 | -0.00915 | 1.019 | 256.110 | 256.683 | +0.00347 | -0.04685 | +0.03295 | outside the fit's nodes |  |
 | B1->Y when !A1&!A2 | cell_rise | 0.1225 | 0.00801 | no flip | 0.900 | 28305.200 | 508.741 | -168.46339 | 1.950 | 111.922 | 91.931 | -0.12115 |  |  | not estimated |  |
-| B1->Y when !A1&!A2 | cell_fall | 0.1225 | 0.00801 | 1.469 | 1.462 | 78.673 | 78.624 | -0.00029 | 1.469 | 78.111 | 78.112 | +0.00001 | -0.00091 | +0.00093 | 1.458 | -10.6 |
+| B1->Y when !A1&!A2 | cell_fall | 0.1225 | 0.00801 | 1.469 | 1.462 | 78.673 | 78.624 | -0.00029 | 1.469 | 78.111 | 78.112 | +0.00001 | -0.00091 | +0.00093 | 1.458 | -10.9 |
 | B1->Y when !A1&A2 | cell_rise | 0.1225 | 0.00801 | no flip | 0.900 | 44616.900 | 678.950 | -266.29061 | 1.950 | 128.872 | 105.961 | -0.13885 |  |  | not estimated |  |
-| B1->Y when !A1&A2 | cell_fall | 0.1225 | 0.00801 | 1.437 | 1.431 | 81.751 | 81.712 | -0.00024 | 1.438 | 81.171 | 81.176 | +0.00003 | -0.00089 | +0.00090 | 1.435 | -1.3 |
+| B1->Y when !A1&A2 | cell_fall | 0.1225 | 0.00801 | 1.437 | 1.431 | 81.751 | 81.712 | -0.00024 | 1.438 | 81.171 | 81.176 | +0.00003 | -0.00089 | +0.00090 | 1.437 | -0.3 |
 | B1->Y when A1&!A2 | cell_rise | 0.1225 | 0.00801 | no flip | 0.900 | 50537.800 | 769.040 | -301.62885 | 1.950 | 146.659 | 120.374 | -0.15930 |  |  | not estimated |  |
 | B1->Y when A1&!A2 | cell_fall | 0.1225 | 0.00801 | 1.403 | 1.400 | 84.799 | 84.776 | -0.00014 | 1.406 | 84.194 | 84.224 | +0.00018 | -0.00092 | +0.00091 | 1.402 | -0.6 |
 | B1->Y:negative_unate | cell_rise | 0.1225 | 0.00801 | no flip | 0.900 | 50537.800 | 769.040 | -301.62885 | 1.950 | 146.659 | 120.374 | -0.15930 |  |  | not estimated |  |
@@ -58,7 +58,7 @@ An edge with no flip gives its runs at 0.90 and 1.95 V in place of a bracket.
 | S->X when !A0&A1 | cell_rise | 0.1225 | 0.00930 | no flip | 0.900 | 28317.400 | 958.168 | -165.81353 | 1.950 | 149.880 | 146.643 | -0.01962 |  |  | not estimated |  |
 | S->X when !A0&A1 | cell_fall | 0.1225 | 0.00930 | no flip | 0.900 | 37817.000 | 1845.020 | -218.01200 | 1.950 | 250.119 | 238.662 | -0.06944 |  |  | not estimated |  |
 | S->X when A0&!A1 | cell_rise | 0.1225 | 0.00930 | no flip | 0.900 | 37329.600 | 1294.160 | -218.39661 | 1.950 | 210.368 | 199.305 | -0.06705 |  |  | not estimated |  |
-| S->X when A0&!A1 | cell_fall | 0.1225 | 0.00930 | 1.916 | 1.912 | 246.569 | 246.390 | -0.00108 | 1.919 | 244.928 | 245.119 | +0.00116 | -0.00692 | +0.00679 | 1.917 | +1.9 |
+| S->X when A0&!A1 | cell_fall | 0.1225 | 0.00930 | 1.916 | 1.912 | 246.569 | 246.390 | -0.00108 | 1.919 | 244.928 | 245.119 | +0.00116 | -0.00692 | +0.00679 | 1.918 | +2.7 |
 | A0->X:positive_unate | cell_rise | 0.1225 | 0.00930 | no flip | 0.900 | 28378.400 | 954.677 | -166.20438 | 1.950 | 153.127 | 152.292 | -0.00506 |  |  | not estimated |  |
 | A0->X:positive_unate | cell_fall | 0.1225 | 0.00930 | no flip | 0.900 | 37141.300 | 1778.760 | -214.31842 | 1.950 | 243.502 | 235.660 | -0.04753 |  |  | not estimated |  |
 | A1->X:positive_unate | cell_rise | 0.1225 | 0.00930 | no flip | 0.900 | 28390.100 | 956.014 | -166.26719 | 1.950 | 153.150 | 152.310 | -0.00509 |  |  | not estimated |  |
@@ -66,7 +66,7 @@ An edge with no flip gives its runs at 0.90 and 1.95 V in place of a bracket.
 | S->X:positive_unate | cell_rise | 0.1225 | 0.00930 | no flip | 0.900 | 28317.400 | 958.168 | -165.81353 | 1.950 | 149.880 | 146.643 | -0.01962 |  |  | not estimated |  |
 | S->X:positive_unate | cell_fall | 0.1225 | 0.00930 | no flip | 0.900 | 37817.000 | 1845.020 | -218.01200 | 1.950 | 250.119 | 238.662 | -0.06944 |  |  | not estimated |  |
 | S->X:negative_unate | cell_rise | 0.1225 | 0.00930 | no flip | 0.900 | 37329.600 | 1294.160 | -218.39661 | 1.950 | 210.368 | 199.305 | -0.06705 |  |  | not estimated |  |
-| S->X:negative_unate | cell_fall | 0.1225 | 0.00930 | 1.916 | 1.912 | 246.569 | 246.390 | -0.00108 | 1.919 | 244.928 | 245.119 | +0.00116 | -0.00692 | +0.00679 | 1.917 | +1.9 |
+| S->X:negative_unate | cell_fall | 0.1225 | 0.00930 | 1.916 | 1.912 | 246.569 | 246.390 | -0.00108 | 1.919 | 244.928 | 245.119 | +0.00116 | -0.00692 | +0.00679 | 1.918 | +2.7 |
 
 An edge with no flip gives its runs at 0.90 and 1.95 V in place of a bracket.
 
@@ -139,12 +139,12 @@ An edge with no flip gives its runs at 0.90 and 1.95 V in place of a bracket.
 
 | arc | edge | slew, ns | load, pF | inversion, V | low run, V | at -40 C, ps | at 125 C, ps | slope, ps/C | high run, V | at -40 C, ps | at 125 C, ps | slope, ps/C | slope 20 mV below, ps/C | slope 20 mV above, ps/C | fit, V | fit less direct, mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| A->Z when !TE_B | cell_rise | 0.1225 | 0.01067 | no flip | 0.900 | 41325.100 | 883.587 | -245.10008 | 1.950 | 143.211 | 134.869 | -0.05056 |  |  | not estimated |  |
-| A->Z when !TE_B | cell_fall | 0.1225 | 0.01067 | no flip | 0.900 | 16315.100 | 825.555 | -93.87603 | 1.950 | 151.771 | 145.297 | -0.03924 |  |  | not estimated |  |
-| TE_B->Z:three_state_enable | cell_rise | 0.1225 | 0.01067 | no flip | 0.900 | 38888.700 | 702.407 | -231.43208 | 1.950 | 134.042 | 107.138 | -0.16305 |  |  | not estimated |  |
-| TE_B->Z:three_state_enable | cell_fall | 0.1225 | 0.01067 | no flip | 0.900 | 11383.600 | 670.900 | -64.92545 | 1.950 | 117.656 | 109.190 | -0.05131 |  |  | not estimated |  |
-| TE_B->Z:three_state_disable_rise | cell_rise | 0.1225 | 0.01067 | 1.218 | 1.212 | 116.350 | 116.256 | -0.00057 | 1.219 | 115.279 | 115.295 | +0.00010 | -0.00207 | +0.00179 | 1.215 | -3.2 |
-| TE_B->Z:three_state_disable_fall | cell_fall | 0.1225 | 0.01067 | 1.318 | 1.312 | 105.572 | 50.972 | -0.33091 | 1.319 | 44.880 | 50.333 | +0.03305 | -0.35035 | +0.06690 | 1.304 | -13.9 |
+| A->Z when !TE_B | cell_rise | 0.1225 | 0.01067 | no flip | 0.900 | 41325.400 | 883.596 | -245.10184 | 1.950 | 143.213 | 134.865 | -0.05059 |  |  | not estimated |  |
+| A->Z when !TE_B | cell_fall | 0.1225 | 0.01067 | no flip | 0.900 | 16315.100 | 825.561 | -93.87599 | 1.950 | 151.773 | 145.297 | -0.03925 |  |  | not estimated |  |
+| TE_B->Z:three_state_enable | cell_rise | 0.1225 | 0.01067 | no flip | 0.900 | 38889.100 | 702.402 | -231.43453 | 1.950 | 134.043 | 107.139 | -0.16305 |  |  | not estimated |  |
+| TE_B->Z:three_state_enable | cell_fall | 0.1225 | 0.01067 | no flip | 0.900 | 11383.600 | 670.904 | -64.92543 | 1.950 | 117.656 | 109.190 | -0.05131 |  |  | not estimated |  |
+| TE_B->Z:three_state_disable_rise | cell_rise | 0.1225 | 0.01067 | 1.218 | 1.212 | 116.350 | 116.256 | -0.00057 | 1.219 | 115.279 | 115.295 | +0.00010 | -0.00207 | +0.00179 | 1.217 | -1.2 |
+| TE_B->Z:three_state_disable_fall | cell_fall | 0.1225 | 0.01067 | 1.318 | 1.312 | 105.572 | 50.972 | -0.33091 | 1.319 | 44.880 | 50.333 | +0.03305 | -0.35035 | +0.06690 | 1.305 | -13.2 |
 
 An edge with no flip gives its runs at 0.90 and 1.95 V in place of a bracket.
 

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hd against the kit's tables
 
-Made by `kiln compare configs/full/hd.toml` from signoff's reference tables in `build/signoff/hd-full` (configuration configs/full/hd.toml, commit 7211efb, 2026-12-21).
+Made by `kiln compare configs/full/hd.toml` from signoff's reference tables in `build/signoff/hd-full` (configuration configs/full/hd.toml, commit 47d8219, 2026-12-21).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## Notes
@@ -215,32 +215,32 @@ Arcs compared with the kit's tables:
 
 | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|
-| cell_fall | 2853 | 11.8% | -11.6% | -48.4% | -203.4 ps |
-| cell_rise | 2443 | 15.8% | -15.6% | -88.2% | -200.2 ps |
-| fall_transition | 2853 | 9.7% | -9.4% | -43.5% | +58.8 ps |
-| rise_transition | 2443 | 12.4% | -8.4% | -45.7% | +285.2 ps |
-| all | 10592 | 12.5% | -11.3% | -88.2% | +285.2 ps |
+| cell_fall | 5858 | 9.8% | -9.1% | -539.9% | -201.2 ps |
+| cell_rise | 4219 | 13.8% | -12.4% | -88.4% | -282.9 ps |
+| fall_transition | 5858 | 8.5% | -8.3% | -55.6% | -183.6 ps |
+| rise_transition | 4219 | 12.3% | -9.0% | -67.0% | -381.6 ps |
+| all | 20154 | 10.9% | -9.6% | -539.9% | -381.6 ps |
 
 Median of the error's size with and without the three-state cells:
 
 | cells | entries | median of the error's size |
 |---|---|---|
-| every cell | 10592 | 12.5% |
-| without sky130_fd_sc_hd__ebufn_2 | 9786 | 12.0% |
+| every cell | 20154 | 10.9% |
+| without sky130_fd_sc_hd__ebufn_2 | 19348 | 10.6% |
 
 Histogram of the error, all tables:
 
 | error | entries |
 |---|---|
-| below -50% | 6 |
-| -50% to -40% | 102 |
-| -40% to -30% | 602 |
-| -30% to -20% | 2031 |
-| -20% to -10% | 2927 |
-| -10% to 0% | 2458 |
-| 0% to 10% | 2018 |
-| 10% to 20% | 444 |
-| 20% to 30% | 4 |
+| below -50% | 111 |
+| -50% to -40% | 259 |
+| -40% to -30% | 1084 |
+| -30% to -20% | 3067 |
+| -20% to -10% | 5323 |
+| -10% to 0% | 5684 |
+| 0% to 10% | 3766 |
+| 10% to 20% | 828 |
+| 20% to 30% | 32 |
 | 30% to 40% | 0 |
 | 40% to 50% | 0 |
 | above +50% | 0 |
@@ -249,38 +249,56 @@ By cell, each timing type apart:
 
 | cell | timing type | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | combinational | cell_fall | 493 | 5.7% | +1.1% | -30.3% | +76.0 ps |
-| sky130_fd_sc_hd__a21oi_2 | combinational | cell_rise | 242 | 12.4% | -12.4% | -35.7% | -115.4 ps |
-| sky130_fd_sc_hd__a21oi_2 | combinational | fall_transition | 493 | 5.1% | -2.1% | -28.0% | +44.7 ps |
-| sky130_fd_sc_hd__a21oi_2 | combinational | rise_transition | 242 | 10.3% | -10.3% | -36.8% | -150.3 ps |
-| sky130_fd_sc_hd__a21oi_2 | combinational | all | 1470 | 6.9% | -4.9% | -36.8% | -150.3 ps |
-| sky130_fd_sc_hd__ebufn_2 | combinational | cell_fall | 90 | 9.5% | -9.5% | -23.9% | -48.2 ps |
-| sky130_fd_sc_hd__ebufn_2 | combinational | cell_rise | 100 | 24.3% | -24.3% | -41.1% | -200.2 ps |
-| sky130_fd_sc_hd__ebufn_2 | combinational | fall_transition | 90 | 16.7% | -16.7% | -37.2% | -37.4 ps |
-| sky130_fd_sc_hd__ebufn_2 | combinational | rise_transition | 100 | 22.1% | -22.1% | -44.8% | -165.2 ps |
-| sky130_fd_sc_hd__ebufn_2 | combinational | all | 380 | 18.2% | -18.2% | -44.8% | -200.2 ps |
-| sky130_fd_sc_hd__ebufn_2 | three_state_enable | cell_fall | 70 | 16.5% | -16.5% | -37.6% | -60.3 ps |
-| sky130_fd_sc_hd__ebufn_2 | three_state_enable | cell_rise | 143 | 18.7% | -18.7% | -88.2% | -129.6 ps |
-| sky130_fd_sc_hd__ebufn_2 | three_state_enable | fall_transition | 70 | 17.9% | -17.9% | -43.5% | -38.3 ps |
-| sky130_fd_sc_hd__ebufn_2 | three_state_enable | rise_transition | 143 | 13.5% | -13.5% | -45.7% | -166.4 ps |
-| sky130_fd_sc_hd__ebufn_2 | three_state_enable | all | 426 | 15.9% | -15.9% | -88.2% | -166.4 ps |
-| sky130_fd_sc_hd__ebufn_2 | every | all | 806 | 17.5% | -17.5% | -88.2% | -200.2 ps |
-| sky130_fd_sc_hd__mux2_1 | combinational | cell_fall | 742 | 23.3% | -23.3% | -48.4% | -203.4 ps |
-| sky130_fd_sc_hd__mux2_1 | combinational | cell_rise | 956 | 16.8% | -16.8% | -38.1% | +176.5 ps |
-| sky130_fd_sc_hd__mux2_1 | combinational | fall_transition | 742 | 16.8% | -16.8% | -35.2% | -46.9 ps |
-| sky130_fd_sc_hd__mux2_1 | combinational | rise_transition | 956 | 13.2% | +1.7% | -32.2% | +285.2 ps |
-| sky130_fd_sc_hd__mux2_1 | combinational | all | 3396 | 17.3% | -16.0% | -48.4% | +285.2 ps |
-| sky130_fd_sc_hd__xor2_1 | combinational | cell_fall | 1458 | 9.1% | -8.6% | -38.2% | -76.1 ps |
-| sky130_fd_sc_hd__xor2_1 | combinational | cell_rise | 1002 | 13.6% | -13.6% | -51.7% | +87.8 ps |
-| sky130_fd_sc_hd__xor2_1 | combinational | fall_transition | 1458 | 9.4% | -8.9% | -41.6% | +58.8 ps |
-| sky130_fd_sc_hd__xor2_1 | combinational | rise_transition | 1002 | 10.1% | -10.1% | -42.2% | +114.9 ps |
-| sky130_fd_sc_hd__xor2_1 | combinational | all | 4920 | 9.9% | -9.8% | -51.7% | +114.9 ps |
+| sky130_fd_sc_hd__a21oi_2 | combinational | cell_fall | 1951 | 5.8% | -0.7% | -539.9% | +73.9 ps |
+| sky130_fd_sc_hd__a21oi_2 | combinational | cell_rise | 844 | 12.5% | -12.5% | -62.3% | -282.9 ps |
+| sky130_fd_sc_hd__a21oi_2 | combinational | fall_transition | 1951 | 5.3% | -4.7% | -55.6% | -65.6 ps |
+| sky130_fd_sc_hd__a21oi_2 | combinational | rise_transition | 844 | 12.4% | -12.4% | -67.0% | -381.6 ps |
+| sky130_fd_sc_hd__a21oi_2 | combinational | all | 5590 | 7.0% | -5.7% | -539.9% | -381.6 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | cell_fall | 110 | 9.5% | -9.5% | -27.2% | -30.2 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | cell_rise | 208 | 18.0% | -18.0% | -46.6% | +105.6 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | fall_transition | 110 | 9.6% | -9.6% | -38.2% | -18.9 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | rise_transition | 208 | 8.4% | -4.4% | -35.3% | +137.9 ps |
+| sky130_fd_sc_hd__buf_1 | combinational | all | 636 | 10.6% | -10.6% | -46.6% | +137.9 ps |
+| sky130_fd_sc_hd__ebufn_2 | combinational | cell_fall | 90 | 9.6% | -9.6% | -23.9% | -48.1 ps |
+| sky130_fd_sc_hd__ebufn_2 | combinational | cell_rise | 100 | 24.3% | -24.3% | -41.0% | -198.1 ps |
+| sky130_fd_sc_hd__ebufn_2 | combinational | fall_transition | 90 | 16.9% | -16.9% | -37.3% | -37.6 ps |
+| sky130_fd_sc_hd__ebufn_2 | combinational | rise_transition | 100 | 22.0% | -22.0% | -44.7% | -163.0 ps |
+| sky130_fd_sc_hd__ebufn_2 | combinational | all | 380 | 18.1% | -18.1% | -44.7% | -198.1 ps |
+| sky130_fd_sc_hd__ebufn_2 | three_state_enable | cell_fall | 70 | 16.6% | -16.6% | -37.6% | -59.9 ps |
+| sky130_fd_sc_hd__ebufn_2 | three_state_enable | cell_rise | 143 | 18.6% | -18.6% | -88.4% | -128.2 ps |
+| sky130_fd_sc_hd__ebufn_2 | three_state_enable | fall_transition | 70 | 18.1% | -18.1% | -43.6% | -38.8 ps |
+| sky130_fd_sc_hd__ebufn_2 | three_state_enable | rise_transition | 143 | 13.4% | -13.4% | -45.6% | -164.1 ps |
+| sky130_fd_sc_hd__ebufn_2 | three_state_enable | all | 426 | 16.0% | -16.0% | -88.4% | -164.1 ps |
+| sky130_fd_sc_hd__ebufn_2 | every | all | 806 | 17.4% | -17.4% | -88.4% | -198.1 ps |
+| sky130_fd_sc_hd__mux2_1 | combinational | cell_fall | 742 | 23.4% | -23.4% | -47.0% | -201.2 ps |
+| sky130_fd_sc_hd__mux2_1 | combinational | cell_rise | 956 | 16.7% | -16.6% | -36.4% | +178.6 ps |
+| sky130_fd_sc_hd__mux2_1 | combinational | fall_transition | 742 | 17.1% | -17.1% | -35.6% | -46.9 ps |
+| sky130_fd_sc_hd__mux2_1 | combinational | rise_transition | 956 | 13.1% | +1.9% | -32.2% | +288.2 ps |
+| sky130_fd_sc_hd__mux2_1 | combinational | all | 3396 | 17.4% | -16.1% | -47.0% | +288.2 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | cell_fall | 672 | 4.2% | -3.2% | -90.6% | +65.5 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | cell_rise | 392 | 11.5% | +11.5% | -18.6% | +196.4 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | fall_transition | 672 | 3.2% | -0.2% | -28.8% | +65.2 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | rise_transition | 392 | 7.6% | +5.1% | -22.0% | +252.7 ps |
+| sky130_fd_sc_hd__nand2_1 | combinational | all | 2128 | 5.1% | +0.8% | -90.6% | +252.7 ps |
+| sky130_fd_sc_hd__nand3_4 | combinational | cell_fall | 765 | 14.9% | -14.9% | -67.2% | -106.0 ps |
+| sky130_fd_sc_hd__nand3_4 | combinational | cell_rise | 574 | 10.0% | -10.0% | -34.2% | -73.3 ps |
+| sky130_fd_sc_hd__nand3_4 | combinational | fall_transition | 765 | 15.6% | -15.6% | -46.0% | -183.6 ps |
+| sky130_fd_sc_hd__nand3_4 | combinational | rise_transition | 574 | 13.5% | -13.5% | -42.7% | -135.3 ps |
+| sky130_fd_sc_hd__nand3_4 | combinational | all | 2678 | 14.1% | -14.1% | -67.2% | -183.6 ps |
+| sky130_fd_sc_hd__xor2_1 | combinational | cell_fall | 1458 | 9.1% | -8.5% | -35.7% | -74.2 ps |
+| sky130_fd_sc_hd__xor2_1 | combinational | cell_rise | 1002 | 13.5% | -13.5% | -50.0% | +88.5 ps |
+| sky130_fd_sc_hd__xor2_1 | combinational | fall_transition | 1458 | 9.6% | -9.3% | -41.5% | +58.2 ps |
+| sky130_fd_sc_hd__xor2_1 | combinational | rise_transition | 1002 | 9.9% | -9.9% | -42.0% | +117.5 ps |
+| sky130_fd_sc_hd__xor2_1 | combinational | all | 4920 | 9.9% | -9.8% | -50.0% | +117.5 ps |
 
 Arcs compared with the kit's tables:
 
-- sky130_fd_sc_hd__a21oi_2: A1-Y@A2&!B1, A2-Y@A1&!B1
+- sky130_fd_sc_hd__a21oi_2: A1-Y@A2&!B1, A2-Y@A1&!B1, B1-Y@!A1&!A2, B1-Y@!A1&A2, B1-Y@A1&!A2, B1-Y (no when: the slowest state of each sense)
+- sky130_fd_sc_hd__buf_1: A-X
 - sky130_fd_sc_hd__ebufn_2: A-Z@!TE_B, TE_B-Z (three_state_enable)
 - sky130_fd_sc_hd__mux2_1: A0-X@!A1&!S, A0-X@A1&!S, A1-X@!A0&S, A1-X@A0&S, S-X@!A0&A1, S-X@A0&!A1, S-X (no when: the slowest state of each sense)
+- sky130_fd_sc_hd__nand2_1: A-Y@B, B-Y@A
+- sky130_fd_sc_hd__nand3_4: A-Y@B&C, B-Y@A&C, C-Y@A&B
 - sky130_fd_sc_hd__xor2_1: A-X@!B, A-X@B, B-X@!A, B-X@A, A-X (no when: the slowest state of each sense), B-X (no when: the slowest state of each sense)
 
 ## Three-state disable against the kit
@@ -291,7 +309,7 @@ signoff does not compare `three_state_disable` tables, so Kiln compares its own 
 |---|---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hd__ebufn_2 | tt_025C_1v80 | TE_B-Z | cell_rise | 7 | 36.1% | -36.1% | -64.3% | -101.0 ps |
 | sky130_fd_sc_hd__ebufn_2 | ss_n40C_1v44 | TE_B-Z | cell_rise | 7 | 31.1% | -31.1% | -39.7% | -481.5 ps |
-| sky130_fd_sc_hd__ebufn_2 | tt_100C_1v80 | TE_B-Z | cell_rise | 7 | 37.1% | -37.1% | -62.8% | -103.6 ps |
+| sky130_fd_sc_hd__ebufn_2 | tt_100C_1v80 | TE_B-Z | cell_rise | 7 | 37.1% | -37.1% | -61.3% | -101.1 ps |
 
 Kiln left the disable cell_fall of sky130_fd_sc_hd__ebufn_2 out of its tt_025C_1v80 file, so it is not compared. It stands on the miss list: cell_fall between grid points at slew 0.0343 ns, load 0.06572 pF (1.8 V, 25 C): interpolation off by 7.3% and 2.23 ps.
 
@@ -305,58 +323,50 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__mux2_1 | ss_n40C_1v44 | 34 | 1824 | 181 s | 92% | 6% |
-| sky130_fd_sc_hd__nand3_4 | ss_n40C_1v44 | 18 | 2510 | 208 s | 96% | 2% |
-| sky130_fd_sc_hd__a21oi_2 | ss_n40C_1v44 | 30 | 4089 | 152 s | 93% | 3% |
-| sky130_fd_sc_hd__xor2_1 | ss_n40C_1v44 | 21 | 1774 | 70 s | 91% | 5% |
-| sky130_fd_sc_hd__ebufn_2 | ss_n40C_1v44 | 17 | 688 | 38 s | 89% | 8% |
-| sky130_fd_sc_hd__buf_8 | ss_n40C_1v44 | 7 | 419 | 44 s | 96% | 2% |
-| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 46 s | 87% | 6% |
-| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 10 s | 81% | 15% |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 16 s | 79% | 8% |
-| sky130_fd_sc_hd__mux2_1 | tt_025C_1v80 | 43 | 11090 | 561 s | 96% | 1% |
-| sky130_fd_sc_hd__nand3_4 | tt_025C_1v80 | 18 | 9002 | 691 s | 98% | 0% |
-| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 28 | 14402 | 573 s | 96% | 1% |
-| sky130_fd_sc_hd__xor2_1 | tt_025C_1v80 | 24 | 9044 | 370 s | 95% | 1% |
-| sky130_fd_sc_hd__ebufn_2 | tt_025C_1v80 | 16 | 2748 | 161 s | 95% | 3% |
-| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 9 | 2166 | 245 s | 98% | 1% |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 199 s | 91% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 70 s | 90% | 3% |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 78 s | 86% | 3% |
-| sky130_fd_sc_hd__mux2_1 | tt_fit_nodes | 22 | 13872 | 1320 s | 97% | 1% |
-| sky130_fd_sc_hd__nand3_4 | tt_fit_nodes | 6 | 6936 | 1069 s | 98% | 1% |
-| sky130_fd_sc_hd__a21oi_2 | tt_fit_nodes | 10 | 11560 | 865 s | 96% | 1% |
-| sky130_fd_sc_hd__xor2_1 | tt_fit_nodes | 12 | 9248 | 749 s | 96% | 1% |
-| sky130_fd_sc_hd__ebufn_2 | tt_fit_nodes | 7 | 5284 | 540 s | 96% | 1% |
-| sky130_fd_sc_hd__buf_8 | tt_fit_nodes | 5 | 1892 | 392 s | 98% | 1% |
-| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 4624 | 125 s | 90% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 2312 | 77 s | 92% | 2% |
-| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 2312 | 32 s | 83% | 5% |
-| sky130_fd_sc_hd__a21oi_2 | tt_held_out | 10 | 15280 | 586 s | 96% | 0% |
-| sky130_fd_sc_hd__mux2_1 | tt_held_out | 12 | 10944 | 480 s | 97% | 0% |
-| sky130_fd_sc_hd__nand3_4 | tt_held_out | 6 | 9534 | 659 s | 98% | 0% |
-| sky130_fd_sc_hd__xor2_1 | tt_held_out | 8 | 8668 | 308 s | 96% | 0% |
-| sky130_fd_sc_hd__buf_8 | tt_held_out | 5 | 2616 | 230 s | 98% | 0% |
-| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 4420 | 36 s | 83% | 2% |
-| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 6996 | 106 s | 89% | 2% |
-| sky130_fd_sc_hd__ebufn_2 | tt_held_out | 7 | 2676 | 130 s | 96% | 0% |
-| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2248 | 47 s | 90% | 3% |
-| sky130_fd_sc_hd__a21oi_2 | tt_split | 1 | 9 | 1 s | 40% | 60% |
-| sky130_fd_sc_hd__a21oi_2 | tt_split | 1 | 12 | 2 s | 53% | 40% |
-| sky130_fd_sc_hd__a21oi_2 | tt_split | 1 | 21 | 2 s | 62% | 38% |
-| sky130_fd_sc_hd__mux2_1 | tt_split | 1 | 12 | 1 s | 57% | 43% |
-| sky130_fd_sc_hd__nand3_4 | tt_split | 1 | 9 | 2 s | 47% | 47% |
-| sky130_fd_sc_hd__nand3_4 | tt_split | 1 | 3 | 1 s | 38% | 62% |
-| sky130_fd_sc_hd__nand3_4 | tt_split | 1 | 9 | 2 s | 73% | 32% |
-| sky130_fd_sc_hd__xor2_1 | tt_split | 1 | 12 | 1 s | 58% | 42% |
-| sky130_fd_sc_hd__buf_8 | tt_split | 1 | 3 | 1 s | 29% | 71% |
-| sky130_fd_sc_hd__buf_8 | tt_split | 1 | 3 | 1 s | 30% | 70% |
-| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 80% |
+| sky130_fd_sc_hd__mux2_1 | ss_n40C_1v44 | 34 | 1824 | 131 s | 92% | 6% |
+| sky130_fd_sc_hd__nand3_4 | ss_n40C_1v44 | 18 | 2510 | 280 s | 97% | 2% |
+| sky130_fd_sc_hd__a21oi_2 | ss_n40C_1v44 | 30 | 4089 | 230 s | 94% | 3% |
+| sky130_fd_sc_hd__xor2_1 | ss_n40C_1v44 | 21 | 1774 | 109 s | 93% | 5% |
+| sky130_fd_sc_hd__ebufn_2 | ss_n40C_1v44 | 17 | 688 | 50 s | 90% | 8% |
+| sky130_fd_sc_hd__buf_8 | ss_n40C_1v44 | 7 | 419 | 72 s | 97% | 2% |
+| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 30 s | 87% | 7% |
+| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 8 s | 82% | 13% |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 13 s | 83% | 7% |
+| sky130_fd_sc_hd__mux2_1 | tt_025C_1v80 | 43 | 11090 | 541 s | 96% | 1% |
+| sky130_fd_sc_hd__nand3_4 | tt_025C_1v80 | 18 | 9002 | 617 s | 98% | 1% |
+| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 28 | 14402 | 553 s | 95% | 1% |
+| sky130_fd_sc_hd__xor2_1 | tt_025C_1v80 | 24 | 9044 | 372 s | 96% | 2% |
+| sky130_fd_sc_hd__ebufn_2 | tt_025C_1v80 | 16 | 2748 | 197 s | 96% | 2% |
+| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 9 | 2166 | 264 s | 98% | 1% |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 81 s | 89% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 34 s | 90% | 3% |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 31 s | 83% | 4% |
+| sky130_fd_sc_hd__mux2_1 | tt_fit_nodes | 22 | 18492 | 1263 s | 97% | 1% |
+| sky130_fd_sc_hd__nand3_4 | tt_fit_nodes | 6 | 9246 | 1012 s | 98% | 0% |
+| sky130_fd_sc_hd__a21oi_2 | tt_fit_nodes | 10 | 15410 | 942 s | 97% | 1% |
+| sky130_fd_sc_hd__xor2_1 | tt_fit_nodes | 12 | 12328 | 730 s | 97% | 1% |
+| sky130_fd_sc_hd__ebufn_2 | tt_fit_nodes | 7 | 7044 | 513 s | 97% | 1% |
+| sky130_fd_sc_hd__buf_8 | tt_fit_nodes | 5 | 2522 | 410 s | 99% | 0% |
+| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 6164 | 104 s | 91% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 3082 | 54 s | 91% | 3% |
+| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 3082 | 35 s | 86% | 3% |
+| sky130_fd_sc_hd__a21oi_2 | tt_held_out | 10 | 17255 | 521 s | 96% | 0% |
+| sky130_fd_sc_hd__mux2_1 | tt_held_out | 12 | 12920 | 421 s | 97% | 0% |
+| sky130_fd_sc_hd__nand3_4 | tt_held_out | 6 | 10724 | 548 s | 98% | 0% |
+| sky130_fd_sc_hd__xor2_1 | tt_held_out | 8 | 10088 | 300 s | 96% | 0% |
+| sky130_fd_sc_hd__buf_8 | tt_held_out | 5 | 2988 | 226 s | 98% | 0% |
+| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 5042 | 26 s | 85% | 0% |
+| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 7920 | 76 s | 90% | 0% |
+| sky130_fd_sc_hd__ebufn_2 | tt_held_out | 7 | 3367 | 128 s | 96% | 1% |
+| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2617 | 41 s | 92% | 0% |
+| sky130_fd_sc_hd__a21oi_2 | tt_split | 1 | 15 | 1 s | 50% | 62% |
+| sky130_fd_sc_hd__nand3_4 | tt_split | 1 | 9 | 2 s | 43% | 52% |
+| sky130_fd_sc_hd__xor2_1 | tt_split | 1 | 6 | 1 s | 33% | 50% |
+| sky130_fd_sc_hd__buf_8 | tt_split | 1 | 3 | 0 s | 40% | 60% |
+| sky130_fd_sc_hd__buf_8 | tt_split | 1 | 3 | 0 s | 20% | 60% |
+| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 67% |
 | sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
 | sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
 | sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 0 s | 20% | 80% |
-| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 3 | 0 s | 0% | 80% |
-| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 0 s | 20% | 80% |
-| sky130_fd_sc_hd__ebufn_2 | tt_split | 2 | 6 | 1 s | 38% | 54% |
-| sky130_fd_sc_hd__buf_1 | tt_split | 1 | 3 | 0 s | 0% | 80% |
-| all | | 464 | 197228 | 11484 s | 96% | 1% |
+| sky130_fd_sc_hd__ebufn_2 | tt_split | 2 | 3 | 1 s | 38% | 62% |
+| all | | 456 | 226025 | 10970 s | 96% | 1% |

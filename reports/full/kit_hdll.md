@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 7211efb, 2026-12-21).
+Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 47d8219, 2026-12-21).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## Notes
@@ -218,44 +218,41 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__mux2_1 | ss_n40C_1v44 | 24 | 1606 | 168 s | 91% | 7% |
-| sky130_fd_sc_hdll__xor2_1 | ss_n40C_1v44 | 19 | 1540 | 120 s | 91% | 6% |
-| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 139 s | 88% | 7% |
-| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 32 s | 80% | 16% |
-| sky130_fd_sc_hdll__nand3_4 | ss_n40C_1v44 | 17 | 2355 | 103 s | 90% | 5% |
-| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 25 s | 83% | 8% |
-| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 7 s | 79% | 13% |
-| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 11 s | 75% | 9% |
-| sky130_fd_sc_hdll__mux2_1 | tt_025C_1v80 | 23 | 6426 | 508 s | 95% | 2% |
-| sky130_fd_sc_hdll__xor2_1 | tt_025C_1v80 | 18 | 4688 | 381 s | 94% | 2% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 244 s | 92% | 2% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 68 s | 91% | 4% |
-| sky130_fd_sc_hdll__nand3_4 | tt_025C_1v80 | 18 | 7596 | 271 s | 92% | 2% |
-| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 75 s | 88% | 2% |
-| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 43 s | 89% | 4% |
-| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 45 s | 84% | 4% |
-| sky130_fd_sc_hdll__mux2_1 | tt_fit_nodes | 12 | 13872 | 1398 s | 97% | 1% |
-| sky130_fd_sc_hdll__xor2_1 | tt_fit_nodes | 8 | 9248 | 714 s | 97% | 1% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 11560 | 458 s | 93% | 2% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 5284 | 190 s | 94% | 2% |
-| sky130_fd_sc_hdll__nand3_4 | tt_fit_nodes | 6 | 6936 | 322 s | 94% | 2% |
-| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 4624 | 112 s | 89% | 3% |
-| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 2312 | 80 s | 91% | 2% |
-| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 2312 | 37 s | 83% | 5% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 11566 | 429 s | 92% | 2% |
-| sky130_fd_sc_hdll__mux2_1 | tt_held_out | 12 | 6342 | 287 s | 97% | 0% |
-| sky130_fd_sc_hdll__nand3_4 | tt_held_out | 6 | 8046 | 159 s | 93% | 0% |
-| sky130_fd_sc_hdll__xor2_1 | tt_held_out | 8 | 4742 | 184 s | 96% | 0% |
-| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 1300 | 23 s | 89% | 4% |
-| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 3868 | 28 s | 83% | 3% |
-| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 5532 | 80 s | 88% | 2% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 2184 | 154 s | 92% | 4% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_split | 1 | 3 | 0 s | 0% | 80% |
-| sky130_fd_sc_hdll__mux2_1 | tt_split | 1 | 6 | 1 s | 30% | 70% |
-| sky130_fd_sc_hdll__nand3_4 | tt_split | 1 | 6 | 1 s | 17% | 67% |
-| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| sky130_fd_sc_hdll__mux2_1 | ss_n40C_1v44 | 24 | 1606 | 108 s | 91% | 7% |
+| sky130_fd_sc_hdll__xor2_1 | ss_n40C_1v44 | 19 | 1540 | 101 s | 92% | 6% |
+| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 98 s | 89% | 5% |
+| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 38 s | 83% | 13% |
+| sky130_fd_sc_hdll__nand3_4 | ss_n40C_1v44 | 17 | 2355 | 66 s | 89% | 6% |
+| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 38 s | 85% | 8% |
+| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 10 s | 77% | 16% |
+| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 12 s | 74% | 15% |
+| sky130_fd_sc_hdll__mux2_1 | tt_025C_1v80 | 23 | 6426 | 413 s | 96% | 2% |
+| sky130_fd_sc_hdll__xor2_1 | tt_025C_1v80 | 18 | 4688 | 277 s | 96% | 2% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 301 s | 93% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 95 s | 93% | 4% |
+| sky130_fd_sc_hdll__nand3_4 | tt_025C_1v80 | 18 | 7596 | 202 s | 92% | 2% |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 117 s | 89% | 3% |
+| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 31 s | 92% | 3% |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 35 s | 85% | 3% |
+| sky130_fd_sc_hdll__mux2_1 | tt_fit_nodes | 12 | 18492 | 1273 s | 97% | 1% |
+| sky130_fd_sc_hdll__xor2_1 | tt_fit_nodes | 8 | 12328 | 662 s | 97% | 1% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 15410 | 451 s | 94% | 1% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 7044 | 327 s | 96% | 1% |
+| sky130_fd_sc_hdll__nand3_4 | tt_fit_nodes | 6 | 9246 | 253 s | 93% | 1% |
+| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 6164 | 133 s | 90% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 3082 | 77 s | 92% | 2% |
+| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 3082 | 30 s | 85% | 3% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 13320 | 311 s | 94% | 0% |
+| sky130_fd_sc_hdll__mux2_1 | tt_held_out | 12 | 7808 | 488 s | 98% | 0% |
+| sky130_fd_sc_hdll__nand3_4 | tt_held_out | 6 | 9144 | 221 s | 94% | 0% |
+| sky130_fd_sc_hdll__xor2_1 | tt_held_out | 8 | 5802 | 300 s | 97% | 0% |
+| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 1572 | 33 s | 93% | 0% |
+| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 4444 | 65 s | 87% | 0% |
+| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 6399 | 125 s | 93% | 0% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 2799 | 117 s | 96% | 1% |
+| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 1 s | 17% | 83% |
 | sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 25% | 75% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 23% | 69% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 25% | 62% |
-| all | | 363 | 154694 | 6901 s | 94% | 2% |
+| sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 29% | 71% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 29% | 71% |
+| all | | 359 | 181087 | 6812 s | 95% | 1% |
