@@ -1301,8 +1301,8 @@ fn on_grid(table: &Table, slews: &[f64], loads: &[f64]) -> Result<Table> {
 }
 
 /// The table written at a fitted corner on the refined grid: the fitted node-grid table carried
-/// there by a cubic spline along each index, plus the spline's own error, known exactly at both
-/// anchors and blended between them. No entry is ever divided by another.
+/// there by a cubic spline along load and along slew in `axis`, plus the spline's own error, known
+/// exactly at both anchors and blended between them. No entry is ever divided by another.
 pub fn refined_table(fitted: &Table, header: &Table, node: &Table, weight: f64, axis: SlewAxis) -> Result<Table> {
     let header_coarse = on_grid(header, &fitted.index_1, &fitted.index_2)?;
     let node_coarse = on_grid(node, &fitted.index_1, &fitted.index_2)?;
@@ -1400,8 +1400,8 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
 }
 
 /// Direct runs at a fitted corner at the refinement centres of the header corner inside the
-/// corner's range, at the edge points of the written tables, and at the capacitance point; beside them, runs at the node grid's points past
-/// the range, which are reported and never judged.
+/// corner's range, at the edge points of the written tables, and at the capacitance point; beside
+/// them, runs at the node grid's points past the range, which are reported and never judged.
 #[derive(Debug, Clone)]
 pub struct HeldOut {
     pub corner: String,

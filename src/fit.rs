@@ -166,10 +166,10 @@ pub fn spline(x: &[f64], y: &[f64], at: f64) -> f64 {
 /// Cubic spline through (x, y), x ascending, not-a-knot at the first node and natural at the last,
 /// carried on linearly past the end nodes. Near the lowest supply the delay bends most, and a natural
 /// end there flattens the first interval (hdll inv_1 rise_transition at 1.30 V).
-pub fn supply_spline(x: &[f64], y: &[f64], at: f64) -> f64 {
+pub fn supply_spline(x: &[f64], y: &[f64], at: f64) -> Result<f64> {
     let n = x.len() - 1;
     if n < 2 {
-        return spline(x, y, at);
+        return Ok(spline(x, y, at));
     }
     let h: Vec<f64> = x.windows(2).map(|pair| pair[1] - pair[0]).collect();
 
@@ -186,27 +186,30 @@ pub fn supply_spline(x: &[f64], y: &[f64], at: f64) -> f64 {
         right[i] = 6.0 * ((y[i + 1] - y[i]) / h[i] - (y[i] - y[i - 1]) / h[i - 1]);
     }
     matrix[n][n] = 1.0;
-    let second = eliminate(matrix, right);
+    let second = eliminate(matrix, right)?;
 
     if at < x[0] {
         let slope = (y[1] - y[0]) / h[0] - h[0] * (2.0 * second[0] + second[1]) / 6.0;
-        return y[0] + slope * (at - x[0]);
+        return Ok(y[0] + slope * (at - x[0]));
     }
     if at > x[n] {
         let slope = (y[n] - y[n - 1]) / h[n - 1] + h[n - 1] * (second[n - 1] + 2.0 * second[n]) / 6.0;
-        return y[n] + slope * (at - x[n]);
+        return Ok(y[n] + slope * (at - x[n]));
     }
     let i = (0..n).find(|&i| at <= x[i + 1]).unwrap_or(n - 1);
     let (left, right) = ((x[i + 1] - at) / h[i], (at - x[i]) / h[i]);
-    left * y[i] + right * y[i + 1] + h[i] * h[i] / 6.0 * ((left.powi(3) - left) * second[i] + (right.powi(3) - right) * second[i + 1])
+    Ok(left * y[i] + right * y[i + 1] + h[i] * h[i] / 6.0 * ((left.powi(3) - left) * second[i] + (right.powi(3) - right) * second[i + 1]))
 }
 
-/// Gaussian elimination with partial pivoting of a small system. The spline's system is not
-/// singular for nodes in ascending order, which every caller sorts them into.
-fn eliminate(mut matrix: Vec<Vec<f64>>, mut right: Vec<f64>) -> Vec<f64> {
+/// Gaussian elimination with partial pivoting of a small system; error where it is singular, as the
+/// spline's system is for nodes out of order.
+fn eliminate(mut matrix: Vec<Vec<f64>>, mut right: Vec<f64>) -> Result<Vec<f64>> {
     let size = right.len();
     for column in 0..size {
         let pivot = (column..size).max_by(|&a, &b| matrix[a][column].abs().total_cmp(&matrix[b][column].abs())).unwrap_or(column);
+        if !(matrix[pivot][column].abs() > 1e-12) {
+            bail!("the supply spline's system is singular");
+        }
         matrix.swap(column, pivot);
         right.swap(column, pivot);
         for row in column + 1..size {
@@ -222,7 +225,7 @@ fn eliminate(mut matrix: Vec<Vec<f64>>, mut right: Vec<f64>) -> Vec<f64> {
         let known: f64 = (row + 1..size).map(|k| matrix[row][k] * result[k]).sum();
         result[row] = (right[row] - known) / matrix[row][row];
     }
-    result
+    Ok(result)
 }
 
 fn check_axis(name: &str, unit: &str, axis: &[f64], least: usize) -> Result<()> {
@@ -286,7 +289,7 @@ fn fit_log(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64, s
             }
             alpha_power.at(voltage)
         }
-        Supply::Spline => spline_across(&nodes.voltages, &logs, voltage),
+        Supply::Spline => spline_across(&nodes.voltages, &logs, voltage)?,
     };
     let value = log.exp();
     if !value.is_finite() {
@@ -296,7 +299,7 @@ fn fit_log(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64, s
 }
 
 /// The supply spline through values at supply nodes given in any order.
-fn spline_across(voltages: &[f64], at_nodes: &[f64], voltage: f64) -> f64 {
+fn spline_across(voltages: &[f64], at_nodes: &[f64], voltage: f64) -> Result<f64> {
     let mut order: Vec<usize> = (0..at_nodes.len()).collect();
     order.sort_by(|&a, &b| voltages[a].total_cmp(&voltages[b]));
     let x: Vec<f64> = order.iter().map(|&i| voltages[i]).collect();
@@ -306,7 +309,7 @@ fn spline_across(voltages: &[f64], at_nodes: &[f64], voltage: f64) -> f64 {
 
 fn fit_linear(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature: f64) -> Result<Fitted> {
     let at_nodes = at_temperature(nodes, values, temperature, |y| y)?;
-    Ok(Fitted { value: spline_across(&nodes.voltages, &at_nodes, voltage), form: Form::Linear, residual: 0.0 })
+    Ok(Fitted { value: spline_across(&nodes.voltages, &at_nodes, voltage)?, form: Form::Linear, residual: 0.0 })
 }
 
 /// Fits one entry. An entry that is not positive at every node is Linear. With the spline across
@@ -339,8 +342,8 @@ fn linear_predicts_better(nodes: &Nodes, values: &[Vec<f64>], temperature: f64) 
         let supplies: Vec<f64> = kept.iter().map(|&i| nodes.voltages[i]).collect();
         let at = nodes.voltages[left_out];
         let truth = linear[left_out];
-        log_error += (supply_spline(&supplies, &kept.iter().map(|&i| logs[i]).collect::<Vec<_>>(), at).exp() - truth).abs();
-        linear_error += (supply_spline(&supplies, &kept.iter().map(|&i| linear[i]).collect::<Vec<_>>(), at) - truth).abs();
+        log_error += (supply_spline(&supplies, &kept.iter().map(|&i| logs[i]).collect::<Vec<_>>(), at)?.exp() - truth).abs();
+        linear_error += (supply_spline(&supplies, &kept.iter().map(|&i| linear[i]).collect::<Vec<_>>(), at)? - truth).abs();
     }
     Ok(linear_error < log_error)
 }
@@ -488,10 +491,13 @@ mod tests {
         // y = x^2 at 0, 1, 2: not-a-knot at 0 and natural at 2 give second derivatives 4, 2 and 0
         let (x, y) = ([0.0, 1.0, 2.0], [0.0, 1.0, 4.0]);
         for (at, expected) in [(0.0, 0.0), (0.5, 0.125), (1.0, 1.0), (2.0, 4.0), (-1.0, 2.0 / 3.0), (3.0, 22.0 / 3.0)] {
-            assert!((supply_spline(&x, &y, at) - expected).abs() < 1e-12, "{at}: {}", supply_spline(&x, &y, at));
+            let found = supply_spline(&x, &y, at).unwrap();
+            assert!((found - expected).abs() < 1e-12, "{at}: {found}");
         }
         // the natural spline gives 0.3125 at 0.5
         assert!((spline(&x, &y, 0.5) - 0.3125).abs() < 1e-12);
+        // nodes out of order make the system singular, which fails
+        assert!(supply_spline(&[0.0, 1.0, 0.5], &[0.0, 1.0, 0.25], 0.3).is_err());
     }
 
     #[test]
@@ -500,11 +506,11 @@ mod tests {
         let n = nodes();
         let logs: Vec<f64> = n.voltages.iter().map(|&v| alpha_power(v, 25.0).ln()).collect();
         let truth = alpha_power(1.27, 25.0).ln();
-        let ours = (supply_spline(&n.voltages, &logs, 1.27) - truth).abs();
+        let ours = (supply_spline(&n.voltages, &logs, 1.27).unwrap() - truth).abs();
         let natural = (spline(&n.voltages, &logs, 1.27) - truth).abs();
         assert!(ours < 0.5 * natural, "{ours} against {natural}");
         for (&v, &y) in n.voltages.iter().zip(&logs) {
-            assert!((supply_spline(&n.voltages, &logs, v) - y).abs() < 1e-12);
+            assert!((supply_spline(&n.voltages, &logs, v).unwrap() - y).abs() < 1e-12);
         }
     }
 

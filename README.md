@@ -63,7 +63,7 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, 
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `kiln compare` at commit 47d8219 on 2026-12-21 after `make signoff` (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the same commit's release run and `signoff run -D set=full` (`reports/full/`). Each table is compared inside the written range, so tt_025C_1v80 ends at the kit's 1.5 ns for most cells. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well, in the hd CI sample on nand2_1 and buf_1 (inv_1 is left out there). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` of commit 6b6fbcc in run P (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the release run of commit 47d8219 and `signoff run -D set=full` (`reports/full/`). Each table is compared inside the written range, so tt_025C_1v80 ends at the kit's 1.5 ns for most cells. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well, in the hd CI sample on nand2_1 and buf_1 (inv_1 is left out there). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
 | library | cells | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 (fitted) |
 |---|---|---|---|---|
@@ -74,7 +74,7 @@ Median error of every delay and slew entry against the kit's own tables, as sign
 
 Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, and so at every fitted corner. Their rise transition misses between grid points after two passes at 1.29 ns of slew (5.4% and 5.5%), inside the written range. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
-The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` at all four corners (`reports/fit_hdll.md` and `reports/fit_hd.md`, `kiln fit-check` at commit 47d8219 on 2026-12-21 from the cache of `make liberty`), compare with direct runs inside their ranges as follows. Figures on the written grid points, most of them edge points, are also counted apart.
+The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` at all four corners (`reports/fit_hdll.md` and `reports/fit_hd.md`, `make test` of commit 6b6fbcc in run P below, whose code is that of 47d8219), compare with direct runs inside their ranges as follows. Figures on the written grid points, most of them edge points, are also counted apart.
 
 | library | | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 (extrapolation) |
 |---|---|---|---|---|---|
@@ -87,7 +87,7 @@ The fitted corners of the CI sample, written by `kiln run` and held out by `kiln
 | | of them on grid points | 6 of 1,598 | 1 of 1,764 | 6 of 2,072 | 3 of 1,598 |
 | | alpha-power form, outside | 95 | 554 | 661 | 64 |
 
-Every figure outside belongs to an arc that is left out of that corner and listed. In hdll these are inv_1 at tt_100C_1v80 (`cell_fall` at 1.77 ns and 0.88 fF, +9.5% and 2.19 ps) and tt_n20C_1v30 (`rise_transition` at 0.20 ns and 0.5 fF, +5.6%), buf_8 at tt_n20C_1v30, and ebufn_2's enable at tt_150C_1v80 and its 0 to off disable at tt_100C_1v80, tt_085C_1v60 and tt_150C_1v80. The disable delay is 7% to 9% low at 0.47 ns, and its split puts all of that in the refined grid itself (-8.1% at the node 1.70 V, 75 C). In hd they are inv_1 at all four corners, off by 2.2 to 3.4 ps on long-ramp delays of a few ps and on a light-load rise transition at tt_n20C_1v30, and both arcs of nand2_1 at tt_n20C_1v30, on light-load rise transitions. The B1 arcs of hdll a21oi_2, nand2_1 and inv_1, which the quadratic in temperature lost at tt_150C_1v80 to delays at ramps of 1.6 to 2.3 ns, are written there again, and so are hd nand2_1 at tt_100C_1v80, tt_085C_1v60 and tt_150C_1v80 and buf_1 at tt_100C_1v80 and tt_150C_1v80. Pin capacitance lies within 0.008 fF of the direct runs at every corner.In `make liberty` of commit 47d8219 on eight cores the fit nodes cost 853 s (hdll) and 214 s (hd) of ngspice, the held-out runs at the four corners 299 s and 276 s, and the split runs about 1 s a cell, most of it loading the models, as the runs recorded them.
+Every figure outside belongs to an arc that is left out of that corner and listed. In hdll these are inv_1 at tt_100C_1v80 (`cell_fall` at 1.77 ns and 0.88 fF, +9.5% and 2.19 ps) and tt_n20C_1v30 (`rise_transition` at 0.20 ns and 0.5 fF, +5.6%), buf_8 at tt_n20C_1v30, and ebufn_2's enable at tt_150C_1v80 and its 0 to off disable at tt_100C_1v80, tt_085C_1v60 and tt_150C_1v80. The disable delay is 7% to 9% low at 0.47 ns, and its split puts all of that in the refined grid itself (-8.1% at the node 1.70 V, 75 C). In hd they are inv_1 at all four corners, off by 2.2 to 3.4 ps on long-ramp delays of a few ps and on a light-load rise transition at tt_n20C_1v30, and both arcs of nand2_1 at tt_n20C_1v30, on light-load rise transitions. The B1 arcs of hdll a21oi_2, nand2_1 and inv_1, which the quadratic in temperature lost at tt_150C_1v80 to delays at ramps of 1.6 to 2.3 ns, are written there again, and so are hd nand2_1 at tt_100C_1v80, tt_085C_1v60 and tt_150C_1v80 and buf_1 at tt_100C_1v80 and tt_150C_1v80. Pin capacitance lies within 0.008 fF of the direct runs at every corner.In run P the fit nodes cost 840 s (hdll) and 219 s (hd) of ngspice, the held-out runs at the four corners 322 s and 223 s, and the split runs 2 s and 4 s, most of it loading the models, as the runs recorded them while sharing two cores.
 
 The release run held out all four fitted corners for the whole release set (`kiln run` of `configs/full` at commit 47d8219 on 2026-12-21, with `kiln fit-check` writing `reports/full/fit_hdll.md` and `reports/full/fit_hd.md`). Figures outside 5% or 2 ps inside each range, against those of the release run at commit 7211efb, whose held-out runs took the centres alone and whose fit had three temperature nodes:
 
@@ -111,7 +111,7 @@ Of the figures now outside, 4, 1, 3 and 1 (hdll) and 15, 1, 33 and 20 (hd) lie o
 
 The one arc written at 7211efb and left out now is hdll inv_1 at tt_100C_1v80, whose `cell_fall` at 2.21 fF on the last slew of the range was 5.3% low and is now +9.5% at 0.88 fF. In hdll the arcs left out at the fitted corners are those of the CI sample above, and mux2_1, nand3_4 and xor2_1 are written at every corner. The `[[miss]]` entry that signoff's runs had put on hdll mux2_1 A0 to X when A1&!S at tt_n20C_1v30 was taken out, and `signoff run -D set=full` passes the arc. In hd the output transitions at tt_n20C_1v30 still miss by 5.5% to 8.6%, most of them at light loads (a21oi_2 B1, nand3_4, xor2_1, buf_8, nand2_1, inv_1 and ebufn_2 A to Z). Their splits put 1.3% to 5.6% in the supply fit and 1.6% to 5.1% in the refined grid at the node itself (1.35 V, -40 C), so neither part alone explains them. Every arc left out stands in `signoff/pending` with its figure, 53 `kiln:miss` rows for both sets (119 before, of which 66 no longer held anything that failed).The release run's fit nodes cost 3,206 s (hdll) and 5,063 s (hd) of ngspice, its held-out runs 1,660 s and 2,286 s and its splits 5 s and 6 s, as the runs recorded them. `kiln run` took 21 min 5 s for hdll and 32 min 22 s for hd side by side on cores 2 to 7, while a CI run used cores 0 and 1.
 
-The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 2026-12-21, found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study. The study at commit 47d8219 (`reports/inversion_*.md` for the CI sample, `reports/full/inversion_*.md` for the release set, each with its plot) found the same flips, brackets and confirmations, and only the fit's estimates moved with the fit.
+The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 2026-12-21, found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study. The study of the release set at commit 47d8219 (`reports/full/inversion_*.md`) and of the CI sample in run P of commit 6b6fbcc (`reports/inversion_*.md`), each with its plot, found the same flips, brackets and confirmations, and only the fit's estimates moved with the fit.
 
 | library | set | cells | arc edges | flip (rising, falling) | inversion voltages | ngspice seconds |
 |---|---|---|---|---|---|---|---|
@@ -214,21 +214,21 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 
 `.ci/run` was timed on clean clones of main beside the shared folder, with an empty HOME, under `taskset -c 0,1` and with the machine's other cores idle, on 2026-12-21. The stages are timed between the lines that each printed, in seconds.
 
-| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E | ec89fec, run G | 03c22a6, run M |
-|---|---|---|---|---|---|---|---|
-| `cargo build --release` | 278 | 272 | 261 | 240 | 353 | 280 | 214 |
-| `cargo test --release` | 97 | 94 | 73 | 73 | 92 | 71 | 74 |
-| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 | 908 | 611 |
-| `make inversion`, both libraries side by side | | | | | | | 29 |
-| misses and mapping | 7 | 9 | 6 | 12 | 10 | 9 | 7 |
-| three-state gate | 68 | 76 | 59 | 99 | 72 | 64 | 42 |
-| fit-check | 16 | 20 | 16 | 23 | 18 | 38 | 26 |
-| signoff of hdll with its seven faults | 548 | 519 | 469 | 600 | 617 | 726 | 488 |
-| signoff of hd | 16 | 17 | 12 | 16 | 22 | 18 | 11 |
-| reports and pending | 10 | 10 | 7 | 12 | 12 | 10 | 6 |
-| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s | 35 min 31 s | 25 min 9 s |
+| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E | ec89fec, run G | 03c22a6, run M | 6b6fbcc, run P |
+|---|---|---|---|---|---|---|---|---|
+| `cargo build --release` | 278 | 272 | 261 | 240 | 353 | 280 | 214 | 189 |
+| `cargo test --release` | 97 | 94 | 73 | 73 | 92 | 71 | 74 | 65 |
+| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 | 908 | 611 | 784 |
+| `make inversion`, both libraries side by side | | | | | | | 29 | 27 |
+| misses and mapping | 7 | 9 | 6 | 12 | 10 | 9 | 7 | 5 |
+| three-state gate | 68 | 76 | 59 | 99 | 72 | 64 | 42 | 44 |
+| fit-check | 16 | 20 | 16 | 23 | 18 | 38 | 26 | 25 |
+| signoff of hdll with its faults (seven, six in run P) | 548 | 519 | 469 | 600 | 617 | 726 | 488 | 402 |
+| signoff of hd | 16 | 17 | 12 | 16 | 22 | 18 | 11 | 11 |
+| reports and pending | 10 | 10 | 7 | 12 | 12 | 10 | 6 | 6 |
+| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s | 35 min 31 s | 25 min 9 s | 25 min 58 s |
 
-Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage. Run G, on 2026-12-21, is of ec89fec, which adds the slew ranges: the two node slews at 2.5 and 3.5 ns, the fit nodes run ahead of the header corners, the held-out runs inside each range with the runs past it, and the split runs. Its Kiln stage recorded 1,733 s of ngspice for hdll in 80 processes and 905 s for hd in 26 (91% and 90% of it transient analysis, 2% model loading), against 1,330 s and 580 s in run C, and its fit-check now reads the cache for the split runs as well. signoff's faults took 696 s by its own count. Run M, also on 2026-12-21, is of 03c22a6, which adds the temperature inversion study. Its `make inversion` stage took 29 s, in which the study recorded 37 s of ngspice for the five hdll cells in 10 processes and 10 s for the three hd cells in 5, and it wrote the same reports as the committed ones but for the commit and the seconds. Its Kiln stage recorded 1,159 s of ngspice for hdll in 80 processes and 604 s for hd in 26, against 1,733 s and 905 s in run G with the same decks, so the host was faster during run M in every stage that simulates, and its Rust build too. signoff's faults took 468 s by its own count.
+Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage. Run G, on 2026-12-21, is of ec89fec, which adds the slew ranges: the two node slews at 2.5 and 3.5 ns, the fit nodes run ahead of the header corners, the held-out runs inside each range with the runs past it, and the split runs. Its Kiln stage recorded 1,733 s of ngspice for hdll in 80 processes and 905 s for hd in 26 (91% and 90% of it transient analysis, 2% model loading), against 1,330 s and 580 s in run C, and its fit-check now reads the cache for the split runs as well. signoff's faults took 696 s by its own count. Run M, also on 2026-12-21, is of 03c22a6, which adds the temperature inversion study. Its `make inversion` stage took 29 s, in which the study recorded 37 s of ngspice for the five hdll cells in 10 processes and 10 s for the three hd cells in 5, and it wrote the same reports as the committed ones but for the commit and the seconds. Its Kiln stage recorded 1,159 s of ngspice for hdll in 80 processes and 604 s for hd in 26, against 1,733 s and 905 s in run G with the same decks, so the host was faster during run M in every stage that simulates, and its Rust build too. signoff's faults took 468 s by its own count. Run P, also on 2026-12-21, is of 6b6fbcc, which holds out all four fitted corners, at the edge points of the written tables as well as the centres, with twenty fit nodes. Its Kiln stage recorded 1,501 s of ngspice for hdll in 83 processes and 703 s for hd in 28 (92% and 89% of it transient analysis), and signoff's six faults took 384 s by its own count.
 
 Kiln's ngspice seconds as each run recorded them, while the two libraries shared the two cores:
 

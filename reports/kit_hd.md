@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hd against the kit's tables
 
-Made by `kiln compare configs/hd.toml` from signoff's reference tables in `build/signoff/hd-ci` (configuration configs/hd.toml, commit 47d8219, 2026-12-21).
+Made by `kiln compare configs/hd.toml` from signoff's reference tables in `build/signoff/hd-ci` (configuration configs/hd.toml, commit 6b6fbcc, 2026-12-21).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## tt_025C_1v80
@@ -162,20 +162,20 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 28 s | 86% | 7% |
-| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 10 s | 87% | 10% |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 15 s | 78% | 11% |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 112 s | 91% | 3% |
-| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 51 s | 93% | 2% |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 46 s | 87% | 2% |
-| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 6164 | 118 s | 93% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 3082 | 68 s | 95% | 1% |
-| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 3082 | 28 s | 87% | 3% |
-| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 4930 | 57 s | 86% | 3% |
-| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 7744 | 157 s | 92% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2544 | 62 s | 93% | 2% |
+| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 33 s | 87% | 6% |
+| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 8 s | 85% | 12% |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 12 s | 79% | 8% |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 128 s | 91% | 1% |
+| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 50 s | 89% | 2% |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 26 s | 82% | 4% |
+| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 6164 | 116 s | 91% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 3082 | 68 s | 92% | 1% |
+| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 3082 | 36 s | 85% | 3% |
+| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 4930 | 50 s | 85% | 0% |
+| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 7744 | 119 s | 92% | 0% |
+| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2544 | 54 s | 92% | 0% |
 | sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
 | sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 0 s | 0% | 67% |
-| all | | 74 | 43485 | 755 s | 91% | 3% |
+| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 1 s | 0% | 83% |
+| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 1 s | 17% | 83% |
+| all | | 74 | 43485 | 702 s | 89% | 2% |
