@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hd at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hd.toml, commit 6b6fbcc, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the written grid points that no centre lies beyond (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/hd.toml, commit 6fb3f53, 2026-12-22). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
 Every entry is fitted in ln y (in y where it is not positive at every node, or where y predicts the inner supply nodes better) by a natural cubic spline across the temperature nodes at each supply node, then a cubic spline through the supply nodes, not-a-knot at the lowest and natural at the highest. The alpha-power form across supply is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -182,14 +182,14 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 6164 | 116 |
-| sky130_fd_sc_hd__buf_1 | tt fit nodes | 3082 | 67 |
-| sky130_fd_sc_hd__inv_1 | tt fit nodes | 3082 | 36 |
-| sky130_fd_sc_hd__inv_1 | tt held out | 4930 | 50 |
-| sky130_fd_sc_hd__nand2_1 | tt held out | 7744 | 119 |
-| sky130_fd_sc_hd__buf_1 | tt held out | 2544 | 54 |
+| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 6164 | 118 |
+| sky130_fd_sc_hd__buf_1 | tt fit nodes | 3082 | 68 |
+| sky130_fd_sc_hd__inv_1 | tt fit nodes | 3082 | 28 |
+| sky130_fd_sc_hd__inv_1 | tt held out | 4930 | 57 |
+| sky130_fd_sc_hd__nand2_1 | tt held out | 7744 | 157 |
+| sky130_fd_sc_hd__buf_1 | tt held out | 2544 | 62 |
 | sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
 | sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
-| sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
-| sky130_fd_sc_hd__nand2_1 | tt split | 6 | 1 |
-| all | | 27561 | 445 |
+| sky130_fd_sc_hd__inv_1 | tt split | 3 | 0 |
+| sky130_fd_sc_hd__nand2_1 | tt split | 6 | 0 |
+| all | | 27561 | 492 |

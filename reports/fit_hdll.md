@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hdll.toml, commit 6b6fbcc, 2026-12-21). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the written grid points that no centre lies beyond (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/hdll.toml, commit 6fb3f53, 2026-12-22). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
 Every entry is fitted in ln y (in y where it is not positive at every node, or where y predicts the inner supply nodes better) by a natural cubic spline across the temperature nodes at each supply node, then a cubic spline through the supply nodes, not-a-knot at the lowest and natural at the highest. The alpha-power form across supply is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -200,19 +200,19 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 15410 | 395 |
-| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 7044 | 300 |
-| sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 6164 | 94 |
-| sky130_fd_sc_hdll__buf_8 | tt fit nodes | 3082 | 34 |
-| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 3082 | 17 |
-| sky130_fd_sc_hdll__a21oi_2 | tt held out | 13320 | 171 |
+| sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 15410 | 361 |
+| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 7044 | 297 |
+| sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 6164 | 108 |
+| sky130_fd_sc_hdll__buf_8 | tt fit nodes | 3082 | 61 |
+| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 3082 | 26 |
+| sky130_fd_sc_hdll__a21oi_2 | tt held out | 13320 | 156 |
 | sky130_fd_sc_hdll__inv_1 | tt held out | 4444 | 22 |
-| sky130_fd_sc_hdll__nand2_1 | tt held out | 6399 | 58 |
-| sky130_fd_sc_hdll__buf_8 | tt held out | 1572 | 18 |
+| sky130_fd_sc_hdll__nand2_1 | tt held out | 6399 | 52 |
+| sky130_fd_sc_hdll__buf_8 | tt held out | 1572 | 16 |
 | sky130_fd_sc_hdll__ebufn_2 | tt held out | 2799 | 53 |
 | sky130_fd_sc_hdll__inv_1 | tt split | 3 | 0 |
 | sky130_fd_sc_hdll__inv_1 | tt split | 3 | 0 |
 | sky130_fd_sc_hdll__buf_8 | tt split | 3 | 0 |
 | sky130_fd_sc_hdll__ebufn_2 | tt split | 3 | 1 |
 | sky130_fd_sc_hdll__ebufn_2 | tt split | 3 | 1 |
-| all | | 63331 | 1163 |
+| all | | 63331 | 1155 |
