@@ -1287,9 +1287,14 @@ pub struct FitSummary {
     pub linear: usize,
 }
 
+/// The index of a value on an axis, to a part in 1e9.
+fn position_on(axis: &[f64], value: f64) -> Option<usize> {
+    axis.iter().position(|&x| (x - value).abs() <= 1e-9 * value.abs().max(1e-12))
+}
+
 /// The values of a table that lie on a coarser grid, whose every point is one of its own.
 fn on_grid(table: &Table, slews: &[f64], loads: &[f64]) -> Result<Table> {
-    let find = |axis: &[f64], value: f64| axis.iter().position(|&x| (x - value).abs() <= 1e-9 * value.abs().max(1e-12)).context("a node-grid point is not on the refined grid");
+    let find = |axis: &[f64], value: f64| position_on(axis, value).context("a node-grid point is not on the refined grid");
     let mut values = Vec::with_capacity(slews.len() * loads.len());
     for &slew in slews {
         let row = find(&table.index_1, slew)?;
@@ -1568,10 +1573,6 @@ pub fn compare_beyond(fitted: &CellCorner, held: &HeldOut) -> Result<Vec<HeldOut
     Ok(fitted.units.iter().zip(&held.beyond).flat_map(|(unit, past)| unit_figures(unit, past.iter().copied())).collect())
 }
 
-fn same(grid: f64, value: f64) -> bool {
-    (grid - value).abs() <= 1e-9 * grid.abs().max(1e-12)
-}
-
 /// The delay and transition of one fitted unit against direct runs at its points; a disable unit
 /// is judged on its delay only.
 fn unit_figures(unit: &UnitRecord, runs: impl Iterator<Item = ((f64, f64), [f64; 2])>) -> Vec<HeldOutPoint> {
@@ -1583,7 +1584,7 @@ fn unit_figures(unit: &UnitRecord, runs: impl Iterator<Item = ((f64, f64), [f64;
             let table = &unit.own[figure];
             let written = table.lookup(slew, load);
             let outside = table::outside(simulated[figure], written, HELD_OUT_PERCENT, HELD_OUT_PICOSECONDS);
-            let on_grid = table.index_1.iter().any(|&x| same(x, slew)) && table.index_2.iter().any(|&x| same(x, load));
+            let on_grid = position_on(&table.index_1, slew).is_some() && position_on(&table.index_2, load).is_some();
             points.push(HeldOutPoint { label: unit.label.clone(), figure: figures[figure], slew, load, simulated: simulated[figure], written, outside, on_grid });
         }
     }

@@ -149,13 +149,18 @@ pub fn spline(x: &[f64], y: &[f64], at: f64) -> f64 {
     for i in (1..n).rev() {
         second[i] = (right[i] - h[i] * second[i + 1]) / diagonal[i];
     }
+    evaluate(x, y, &h, &second, at)
+}
 
+/// A cubic spline from its second derivatives at the nodes, carried on straight past the end nodes.
+fn evaluate(x: &[f64], y: &[f64], h: &[f64], second: &[f64], at: f64) -> f64 {
+    let n = x.len() - 1;
     if at < x[0] {
-        let slope = (y[1] - y[0]) / h[0] - h[0] * second[1] / 6.0;
+        let slope = (y[1] - y[0]) / h[0] - h[0] * (2.0 * second[0] + second[1]) / 6.0;
         return y[0] + slope * (at - x[0]);
     }
     if at > x[n] {
-        let slope = (y[n] - y[n - 1]) / h[n - 1] + h[n - 1] * second[n - 1] / 6.0;
+        let slope = (y[n] - y[n - 1]) / h[n - 1] + h[n - 1] * (second[n - 1] + 2.0 * second[n]) / 6.0;
         return y[n] + slope * (at - x[n]);
     }
     let i = (0..n).find(|&i| at <= x[i + 1]).unwrap_or(n - 1);
@@ -187,18 +192,7 @@ pub fn supply_spline(x: &[f64], y: &[f64], at: f64) -> Result<f64> {
     }
     matrix[n][n] = 1.0;
     let second = eliminate(matrix, right)?;
-
-    if at < x[0] {
-        let slope = (y[1] - y[0]) / h[0] - h[0] * (2.0 * second[0] + second[1]) / 6.0;
-        return Ok(y[0] + slope * (at - x[0]));
-    }
-    if at > x[n] {
-        let slope = (y[n] - y[n - 1]) / h[n - 1] + h[n - 1] * (second[n - 1] + 2.0 * second[n]) / 6.0;
-        return Ok(y[n] + slope * (at - x[n]));
-    }
-    let i = (0..n).find(|&i| at <= x[i + 1]).unwrap_or(n - 1);
-    let (left, right) = ((x[i + 1] - at) / h[i], (at - x[i]) / h[i]);
-    Ok(left * y[i] + right * y[i + 1] + h[i] * h[i] / 6.0 * ((left.powi(3) - left) * second[i] + (right.powi(3) - right) * second[i + 1]))
+    Ok(evaluate(x, y, &h, &second, at))
 }
 
 /// Gaussian elimination with partial pivoting of a small system; error where it is singular, as the
