@@ -7,7 +7,7 @@ KILN := $(CARGO_TARGET_DIR)/release/kiln
 LIBRARIES := hdll hd
 SIGNOFF_RUNS := $(LIBRARIES:%=signoff-%)
 
-.PHONY: all build run liberty liberty-hdll liberty-hd inversion inversion-hdll inversion-hd test mapping misses signoff $(SIGNOFF_RUNS) reports pending full full-hdll full-hd clean
+.PHONY: all build run liberty liberty-hdll liberty-hd inversion inversion-hdll inversion-hd test untimed mapping misses signoff $(SIGNOFF_RUNS) reports pending full full-hdll full-hd clean
 
 all: build
 
@@ -29,6 +29,7 @@ test: build
 	$(MAKE) --no-print-directory liberty
 	$(MAKE) --no-print-directory inversion
 	$(MAKE) --no-print-directory misses
+	$(MAKE) --no-print-directory untimed
 	$(MAKE) --no-print-directory mapping
 	$(MAKE) --no-print-directory three-state
 	$(MAKE) --no-print-directory fit-check
@@ -48,6 +49,11 @@ inversion-hdll inversion-hd: inversion-%:
 misses: build
 	$(KILN) misses configs/hdll.toml --pending signoff/pending
 	$(KILN) misses configs/hd.toml --pending signoff/pending
+
+# every cell of every written library must hold a timing group, because STA finds no path through
+# a cell without one and says nothing
+untimed: build
+	$(KILN) untimed build/liberty/*.lib
 
 # every written library must map with abc
 mapping:
@@ -70,6 +76,7 @@ $(SIGNOFF_RUNS): signoff-%:
 # inversion reports in reports/full.
 full: build
 	$(MAKE) --no-print-directory -j2 full-hdll full-hd
+	$(MAKE) --no-print-directory untimed
 	$(MAKE) --no-print-directory mapping
 	for library in $(LIBRARIES); do \
 	    mkdir -p build/logs; \

@@ -4,6 +4,7 @@ use crate::characterise::{ArcTables, CellCorner, CellPlan};
 use crate::config::{Config, OperatingCondition, SupplyType};
 use crate::kit::Thresholds;
 use crate::table::Table;
+use anyhow::{Result, bail};
 use std::fmt::Write;
 
 pub struct Library<'a> {
@@ -235,6 +236,17 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
         let _ = writeln!(out, "        }}");
     }
     let _ = writeln!(out, "    }}");
+}
+
+/// The cells of a Liberty text that hold no timing group on any pin. STA finds no path through
+/// such a cell and says nothing, so a written file must have none. A text that does not parse, or
+/// holds no cell, is an error.
+pub fn untimed_cells(text: &str) -> Result<Vec<String>> {
+    let library = crate::kit::parse(text)?;
+    if library.cell.is_empty() {
+        bail!("the library holds no cell");
+    }
+    Ok(library.cell.iter().filter(|cell| cell.pin.iter().all(|pin| pin.timing.is_empty())).map(|cell| cell.name.clone()).collect())
 }
 
 /// The when condition in SDF form, as `A1 == 1'b1 && B1 == 1'b0`.
@@ -570,4 +582,61 @@ delay = "delay"
             assert_eq!(lines[0].trim(), format!("{attribute} : {value};"));
         }
     }
+
+    /// The text with every timing group taken out of the cell `cell`, which is renamed `name`.
+    fn without_timing(text: &str, name: &str) -> String {
+        let mut out = String::new();
+        let mut skipping = false;
+        for line in text.lines() {
+            if line == "            timing () {" {
+                skipping = true;
+            } else if skipping && line == "            }" {
+                skipping = false;
+            } else if !skipping {
+                out.push_str(&line.replace("cell (\"test_nand2\")", &format!("cell (\"{name}\")")));
+                out.push('\n');
+            }
+        }
+        out
+    }
+
+    /// The cell groups of a text, from the first to the library's closing brace.
+    fn cells_of(text: &str) -> &str {
+        let start = text.find("    cell (").unwrap();
+        &text[start..text.rfind('}').unwrap()]
+    }
+
+    #[test]
+    fn a_cell_with_no_timing_group_is_named() {
+        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
+        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
+        let timed = write_nand2(arcs, &Thresholds::common(1.0));
+        assert!(untimed_cells(&timed).unwrap().is_empty());
+
+        let untimed = without_timing(&timed, "test_nand2");
+        assert!(!untimed.contains("timing ()"));
+        assert_eq!(untimed_cells(&untimed).unwrap(), ["test_nand2"]);
+
+        // a second cell with no timing group, after the timed one and before it
+        let second = without_timing(&timed, "test_other");
+        let end = timed.rfind('}').unwrap();
+        let after = format!("{}{}}}\n", &timed[..end], cells_of(&second));
+        assert_eq!(untimed_cells(&after).unwrap(), ["test_other"]);
+        let start = timed.find("    cell (").unwrap();
+        let before = format!("{}{}{}", &timed[..start], cells_of(&second), &timed[start..]);
+        assert_eq!(untimed_cells(&before).unwrap(), ["test_other"]);
+    }
+
+    #[test]
+    fn garbled_or_cell_less_library_is_an_error() {
+        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
+        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
+        let text = write_nand2(arcs, &Thresholds::common(1.0));
+        assert!(untimed_cells(&text[..text.len() / 2]).is_err());
+        assert!(untimed_cells("").is_err());
+        let start = text.find("    cell (").unwrap();
+        let empty = format!("{}}}\n", &text[..start]);
+        assert!(untimed_cells(&empty).unwrap_err().to_string().contains("no cell"));
+    }
+
 }

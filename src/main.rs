@@ -87,6 +87,11 @@ enum Command {
         #[arg(long, default_value = "reports")]
         reports: PathBuf,
     },
+    /// fail on any cell of these Liberty files that holds no timing group
+    Untimed {
+        #[arg(required = true)]
+        libraries: Vec<PathBuf>,
+    },
     /// check ebufn_2 in the written Liberty against direct runs: its tables, its disable arcs and the capacitance of Z
     ThreeState {
         #[arg(required = true)]
@@ -819,6 +824,26 @@ fn run(cli: Cli) -> Result<()> {
             let flow = set_up(config, &cli.build)?;
             spice::stop_on_interrupt()?;
             inversion_all(&flow, config, reports)?;
+        }
+        Command::Untimed { libraries } => {
+            let mut failed = 0;
+            for path in libraries {
+                let found = kit::read_text(path).and_then(|text| liberty::untimed_cells(&text)).with_context(|| format!("{}", path.display()));
+                match found {
+                    Ok(cells) if cells.is_empty() => println!("untimed: PASS {}", path.display()),
+                    Ok(cells) => {
+                        println!("untimed: FAIL {}: no timing group in {}", path.display(), cells.join(", "));
+                        failed += 1;
+                    }
+                    Err(error) => {
+                        println!("untimed: FAIL {error:#}");
+                        failed += 1;
+                    }
+                }
+            }
+            if failed > 0 {
+                bail!("{failed} of {} Liberty files hold a cell with no timing group or cannot be read", libraries.len());
+            }
         }
         Command::ThreeState { configs, reports } => {
             let reports = reports.clone().unwrap_or_else(|| cli.build.join("three_state"));

@@ -38,6 +38,31 @@ fn map(test: &str, liberty: &Path, design: Option<&Path>) -> Run {
     Run { passed: output.status.success(), messages, out }
 }
 
+/// `kiln untimed` on one Liberty file: whether it passed, and what it printed.
+fn untimed(liberty: &Path) -> (bool, String) {
+    let output = Command::new(env!("CARGO_BIN_EXE_kiln")).arg("untimed").arg(liberty).output().expect("kiln did not start");
+    let mut messages = String::from_utf8_lossy(&output.stdout).into_owned();
+    messages.push_str(&String::from_utf8_lossy(&output.stderr));
+    (output.status.success(), messages)
+}
+
+#[test]
+fn untimed_cell_is_named() {
+    let (passed, messages) = untimed(&case("test_cells.lib"));
+    assert!(passed, "{messages}");
+    let (passed, messages) = untimed(&case("untimed_inv.lib"));
+    assert!(!passed);
+    assert!(messages.contains("no timing group in test__inv_1"), "{messages}");
+    assert!(!messages.contains("test__nand2_1"), "{messages}");
+}
+
+#[test]
+fn untimed_check_of_a_missing_library_fails() {
+    let (passed, messages) = untimed(&case("no_such_library.lib"));
+    assert!(!passed);
+    assert!(messages.contains("cannot open"), "{messages}");
+}
+
 #[test]
 fn test_library_maps() {
     let run = map("test_library_maps", &case("test_cells.lib"), None);

@@ -173,11 +173,12 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 | `make` | builds `build/target/release/kiln` |
 | `make run` | builds Kiln and runs `kiln run configs/hdll.toml` |
 | `make liberty` | runs Kiln on `configs/hdll.toml` and `configs/hd.toml` |
-| `make test` | `cargo test --release`, `make liberty`, `make inversion`, `make misses`, `make mapping`, `make three-state`, `make fit-check`, `make signoff`, `make reports`, then prints `signoff/pending` |
+| `make test` | `cargo test --release`, `make liberty`, `make inversion`, `make misses`, `make untimed`, `make mapping`, `make three-state`, `make fit-check`, `make signoff`, `make reports`, then prints `signoff/pending` |
 | `make inversion` | `kiln inversion` on both libraries side by side, which takes the fit nodes from the cache that `make liberty` filled |
 | `make three-state` | `kiln three-state` on hdll, whose CI sample holds ebufn_2 |
 | `make fit-check` | `kiln fit-check` on both libraries |
 | `make misses` | `kiln misses` on both libraries, which fails when a miss has no row in `signoff/pending` |
+| `make untimed` | `kiln untimed` on every written library, which fails on any cell with no timing group |
 | `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`) |
 | `make reports` | `kiln compare` on both libraries |
 | `make signoff` | `signoff run` on hdll and hd, each of which must end SIGNOFF PASS or SIGNOFF OPEN |
@@ -191,6 +192,7 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 | `kiln misses CONFIG [--pending FILE]` | prints the cells, arcs and corners that miss, with their measured error, and checks that each stands in FILE as `kiln:miss:CELL/CORNER/ARC` |
 | `kiln compare CONFIG --signoff DIR [--reports DIR]` | the report against the kit's tables, `reports/kit_<configuration>.md`, from signoff's reference tables, by table kind and by cell (each timing type of a three-state cell apart, and the median with and without it), with the arcs compared, Kiln's disable tables against the kit's, and the ngspice seconds of each cell and corner |
 | `kiln fit-check CONFIG --pending FILE [--reports DIR]` | the held-out check of every fitted corner with `held_out = true`, from the cache, and the fit report `reports/fit_<configuration>.md`; fails on a figure outside its bound whose arc is not listed in FILE, and where no corner is held out |
+| `kiln untimed LIBERTY...` | fails on any cell of the files that holds no timing group, and on a file that cannot be read or holds no cell |
 | `kiln three-state CONFIG...` | the gating check of ebufn_2 in the written libraries of each configuration, its disable check and its capacitance check, against direct runs; fails on any miss and on anything that cannot run |
 | `kiln inversion CONFIG [--reports DIR]` | the temperature inversion study of every cell, `reports/inversion_<kit library>.md` and its PNG; fails where a confirmation fails on an edge with no `kiln:inversion` row in the configuration's `pending` list, and on a row with nothing failing under it |
 
