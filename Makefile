@@ -55,9 +55,10 @@ misses: build
 untimed: build
 	$(KILN) untimed build/liberty/*.lib
 
-# every written library must map with abc
-mapping:
-	status=0; for lib in build/liberty/*.lib; do yosys/map.sh "$$lib" || status=1; done; exit $$status
+# every written library must map with abc, or stand in signoff/pending as kiln:mapping:FILE; a
+# library with a cell that has no timing group fails either way
+mapping: build
+	status=0; for lib in build/liberty/*.lib; do yosys/map.sh --pending signoff/pending "$$lib" || status=1; done; exit $$status
 
 reports: build
 	$(KILN) compare configs/hdll.toml --signoff build/signoff/hdll-ci

@@ -204,9 +204,9 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - The two-core CI time in the README and ``kiln:ci-sample`` in ``signoff/pending``.
    * - W3
      - medium
-     - At tt_150C_1v80, a21oi_2, inv_1 and nand2_1 of hdll have every arc left out by held-out misses and stay in the file with their function only, so abc maps onto them and STA finds no arc through them.
-     - None. Leaving the cells out would leave that library with no inverter or NAND, and the mapping of every written library would fail. Every left-out arc stands in ``signoff/pending`` by name with its measured error.
-     - The miss list of ``kiln run`` and ``make misses``.
+     - A cell with every arc left out stayed untimed in its file, and OpenSTA silently timed nothing through it.
+     - The cell is left out and listed, as are empty corners and libraries abc cannot map.
+     - ``make untimed``, ``make mapping``, ``arcless_cell_written``.
    * - W4
      - medium
      - The node slews end at 1.5, 1.77 and 5.0 ns, so fit errors of -7.0 and +3.6 ps at 1.5 and 1.77 ns become +30.8 ps at 2.98 ns at tt_150C_1v80.

@@ -1672,6 +1672,12 @@ pub fn split_misses(context: &RunContext, plan: &CellPlan, header: &CellCorner, 
     Ok((splits, record))
 }
 
+/// Whether a cell goes into its corner's file: only with an arc left, because STA finds no path
+/// through a cell with no timing group, and with no pin capacitance left out.
+pub fn written(record: &CellCorner) -> bool {
+    !record.left_out && !record.arcs.is_empty()
+}
+
 /// Leaves out of a fitted corner every arc with a held-out figure outside its bound, and the whole
 /// cell where a pin capacitance is, each with a miss that gives the worst figure.
 pub fn apply_held_out(fitted: &mut CellCorner, points: &[HeldOutPoint]) {
@@ -2120,6 +2126,27 @@ mod tests {
         assert_eq!(record.misses[0].what, "signoff: cell_fall 38.1% off");
         // the same entry again names no written arc, and fails
         assert!(apply_listed(&mut record, &listed).is_err());
+    }
+
+    #[test]
+    fn cell_with_no_arc_left_is_not_written() {
+        let plan = plan(false, false);
+        let corner = OperatingCondition { name: "tt_100C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 100.0, method: Method::Fit, held_out: true };
+        let mut record = CellCorner::empty(&plan, &corner, (vec![0.1], vec![0.001]));
+        let table = Table::new(vec![0.1], vec![0.001], vec![0.05]).unwrap();
+        let written_arcs = written_arcs(&plan);
+        let units: Vec<(usize, bool, [Table; 2])> = (0..written_arcs.len()).flat_map(|w| [true, false].map(|rises| (w, rises, [table.clone(), table.clone()]))).collect();
+        record.arcs = arc_tables(&plan, &written_arcs, &units, &[]).unwrap();
+        assert!(written(&record));
+
+        // the first arc out leaves one, and the second none
+        let point = |label: &str| HeldOutPoint { label: label.into(), figure: "cell_fall", slew: 0.1, load: 0.001, simulated: 0.05, written: 0.06, outside: true, on_grid: true };
+        apply_held_out(&mut record, &[point("A->Y when S")]);
+        assert!(written(&record));
+        apply_held_out(&mut record, &[point("A->Y when !S")]);
+        assert!(record.arcs.is_empty() && !record.left_out);
+        assert!(!written(&record));
+        assert_eq!(record.misses.len(), 2);
     }
 
     #[test]

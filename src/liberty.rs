@@ -176,11 +176,8 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
         let _ = writeln!(out, "        }}");
     }
 
-    // the input slew limit at the cell's written range, and the load limit at the far end of its
-    // tables, or of the kit grid when no arc is written
-    let cell_tables: Vec<&Table> = tables.arcs.iter().flat_map(|arc| kinds(arc).map(|(_, table)| table)).collect();
-    let loads: Vec<&Vec<f64>> = if cell_tables.is_empty() { vec![&tables.kit_grid.1] } else { cell_tables.iter().map(|table| &table.index_2).collect() };
-    let last_load = loads.iter().flat_map(|axis| axis.iter()).copied().fold(f64::NEG_INFINITY, f64::max);
+    // the input slew limit at the cell's written range, and the load limit at the far end of its tables
+    let last_load = tables.arcs.iter().flat_map(|arc| kinds(arc).flat_map(|(_, table)| table.index_2.iter().copied())).fold(f64::NEG_INFINITY, f64::max);
     let last_slew = tables.range;
     for input in &plan.config.inputs {
         let (power, ground) = config.supplies_of(cell, input);

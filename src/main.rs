@@ -569,15 +569,18 @@ fn short_name(cell: &str) -> &str {
 }
 
 fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
-    let (files, misses) = library_files(flow, results)?;
+    let (files, unwritten, misses) = library_files(flow, results)?;
     write_files(&files)?;
+    remove_unwritten(&unwritten)?;
     Ok(misses)
 }
 
-/// The Liberty file of every corner and the miss list, as written text, and the misses.
-fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, String)>, Vec<Miss>)> {
+/// The Liberty file of every corner and the miss list, as written text, the files of the corners
+/// left with no cell, and the misses. A cell with no arc left is left out of its corner's file.
+fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, String)>, Vec<PathBuf>, Vec<Miss>)> {
     let output = &flow.config.library.output.clone().unwrap_or_else(|| flow.build.join("liberty"));
     let mut files = Vec::new();
+    let mut unwritten = Vec::new();
     let mut misses = Vec::new();
     for corner in &flow.config.operating_conditions {
         let found: Vec<(&CellPlan, &CellCorner)> = flow
@@ -588,8 +591,15 @@ fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, S
         for (_, result) in &found {
             misses.extend(result.misses.iter().cloned());
         }
-        let cells: Vec<(&CellPlan, &CellCorner)> = found.into_iter().filter(|(_, result)| !result.left_out).collect();
+        let arcless: Vec<&str> = found.iter().filter(|(_, result)| !result.left_out && result.arcs.is_empty()).map(|(_, result)| short_name(&result.cell)).collect();
+        if !arcless.is_empty() {
+            println!("left out of {}, with no arc left: {}", corner.name, arcless.join(", "));
+        }
+        let cells: Vec<(&CellPlan, &CellCorner)> = found.into_iter().filter(|(_, result)| characterise::written(result)).collect();
+        let path = output.join(liberty::file_name(&flow.config.library.kit, &corner.name));
         if cells.is_empty() {
+            println!("{} is not written: no cell is left in it", path.display());
+            unwritten.push(path);
             continue;
         }
         let mut header_comment = vec![format!(
@@ -599,6 +609,9 @@ fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, S
             corner.name,
             if corner.method == Method::Fit { ", fitted from the fit nodes and the header corner with no simulation" } else { "" }
         )];
+        if !arcless.is_empty() {
+            header_comment.push(format!("cells left out, with no arc left after their misses (see the miss list): {}", arcless.join(", ")));
+        }
         for (plan, _) in &cells {
             header_comment.extend(plan.notes.iter().cloned());
         }
@@ -612,10 +625,20 @@ fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, S
             cells.iter().map(|(_, result)| result.range).fold(f64::NEG_INFINITY, f64::max)
         };
         let library = liberty::Library { config: &flow.config, corner, thresholds: &flow.thresholds, cells, header_comment, default_max_transition };
-        files.push((output.join(liberty::file_name(&flow.config.library.kit, &corner.name)), liberty::write(&library)));
+        files.push((path, liberty::write(&library)));
     }
     files.push(misses_file(flow, &misses));
-    Ok((files, misses))
+    Ok((files, unwritten, misses))
+}
+
+/// Removes the file that an earlier run wrote for a corner that is not written now, so that no
+/// check reads it.
+fn remove_unwritten(paths: &[PathBuf]) -> Result<()> {
+    for path in paths.iter().filter(|path| path.exists()) {
+        std::fs::remove_file(path).with_context(|| format!("cannot remove {}", path.display()))?;
+        println!("removed {}, written by an earlier run", path.display());
+    }
+    Ok(())
 }
 
 /// Writes the files of a command unless an interrupt has come, so that an interrupted run leaves
@@ -728,9 +751,10 @@ fn run(cli: Cli) -> Result<()> {
             spice::stop_on_interrupt()?;
             let results = characterise_all(&flow, None, None, false)?;
             let times = report_time(&flow, &results);
-            let (mut files, misses) = library_files(&flow, &results.corners)?;
+            let (mut files, unwritten, misses) = library_files(&flow, &results.corners)?;
             files.push(times);
             write_files(&files)?;
+            remove_unwritten(&unwritten)?;
             print_misses(&misses);
         }
         Command::Plan { config } => {

@@ -26,9 +26,19 @@ fn scratch(test: &str) -> PathBuf {
 }
 
 fn map(test: &str, liberty: &Path, design: Option<&Path>) -> Run {
+    map_listed(test, liberty, design, None)
+}
+
+/// The same with a list of unmet figures, given as text.
+fn map_listed(test: &str, liberty: &Path, design: Option<&Path>, pending: Option<&str>) -> Run {
     let out = scratch(test);
     let mut command = Command::new(root().join("yosys/map.sh"));
-    command.arg(liberty).env("MAPPING_OUT", &out);
+    if let Some(text) = pending {
+        let list = out.join("pending");
+        fs::write(&list, text).unwrap();
+        command.arg("--pending").arg(list);
+    }
+    command.arg(liberty).env("MAPPING_OUT", &out).env("KILN", env!("CARGO_BIN_EXE_kiln"));
     if let Some(design) = design {
         command.arg(design);
     }
@@ -89,7 +99,7 @@ fn garbled_library_fails() {
 
     let run = map("garbled_library_fails", &garbled, None);
     assert!(!run.passed);
-    assert!(run.messages.contains("Syntax error in liberty file"), "{}", run.messages);
+    assert!(run.messages.contains("Liberty does not parse"), "{}", run.messages);
 }
 
 #[test]
@@ -106,9 +116,60 @@ fn leftover_latch_fails() {
     assert!(run.messages.contains("Assertion failed"), "{}", run.messages);
 }
 
+#[test]
+fn mapping_onto_an_untimed_cell_fails() {
+    let run = map("mapping_onto_an_untimed_cell_fails", &case("untimed_inv.lib"), None);
+    assert!(!run.passed);
+    assert!(run.messages.contains("no timing group in test__inv_1"), "{}", run.messages);
+
+    // a row of the library does not excuse it
+    let run = map_listed("mapping_onto_an_untimed_cell_fails_listed", &case("untimed_inv.lib"), None, Some("kiln:mapping:untimed_inv  no inverter\n"));
+    assert!(!run.passed);
+    assert!(run.messages.contains("no timing group"), "{}", run.messages);
+}
+
+#[test]
+fn listed_library_that_does_not_map_is_open() {
+    let list = "kiln:paths  not built yet\nkiln:mapping:buffer_only  unmet: the library holds a buffer alone\n";
+    let run = map_listed("listed_library_that_does_not_map_is_open", &case("buffer_only.lib"), None, Some(list));
+    assert!(run.passed, "{}", run.messages);
+    assert!(run.messages.contains("map: OPEN") && run.messages.contains("unmet: the library holds a buffer alone"), "{}", run.messages);
+
+    // the row of another library does not stand for it
+    let run = map_listed("unlisted_library_that_does_not_map_fails", &case("buffer_only.lib"), None, Some("kiln:mapping:buffer_only_1  unmet\n"));
+    assert!(!run.passed);
+    assert!(run.messages.contains("map: FAIL"), "{}", run.messages);
+}
+
+#[test]
+fn listed_library_that_maps_fails() {
+    let run = map_listed("listed_library_that_maps_fails", &case("test_cells.lib"), None, Some("kiln:mapping:test_cells  unmet: no inverter\n"));
+    assert!(!run.passed);
+    assert!(run.messages.contains("remove the row of kiln:mapping:test_cells"), "{}", run.messages);
+}
+
+#[test]
+fn mapping_row_without_reason_or_list_fails() {
+    let run = map_listed("mapping_row_without_reason_fails", &case("buffer_only.lib"), None, Some("kiln:mapping:buffer_only   \n"));
+    assert!(!run.passed);
+    assert!(run.messages.contains("gives no reason"), "{}", run.messages);
+
+    let out = scratch("mapping_without_list_fails");
+    let output = Command::new(root().join("yosys/map.sh"))
+        .arg("--pending")
+        .arg(out.join("no_such_list"))
+        .arg(case("buffer_only.lib"))
+        .env("MAPPING_OUT", &out)
+        .env("KILN", env!("CARGO_BIN_EXE_kiln"))
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert!(String::from_utf8_lossy(&output.stderr).contains("no such file"));
+}
+
 // abc maps onto no library without an inverter and a two-input NAND, AND, OR or NOR, so a
-// library of a21oi_2 alone cannot be mapped. Every library that Kiln writes now holds inv_1
-// and nand2_1; the case stays in as a listed miss (kiln:mapping-one-cell).
+// library of a21oi_2 alone cannot be mapped. The case stays in as a listed miss
+// (kiln:mapping-one-cell).
 #[test]
 #[ignore = "listed miss: abc refuses a one-cell library"]
 fn one_cell_library_maps() {

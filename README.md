@@ -57,7 +57,7 @@ Every `kiln:miss:CELL/CORNER/ARC` row of `signoff/pending`, which each configura
 
 Every arc edge of a cell is its own instance with its own supply source (`vvpwr` of the instance, feeding VPWR, VPB, the side inputs held high and the enable arc's hold switch), so one transient runs each edge at its own supply. The sweep and every bisection step of a cell therefore share one ngspice session, with `option temp` typed between analyses: 12 cold and 12 hot transients for the sweep, and 2 a bisection step for every edge at once. A disable arc is timed by the disable measure, its output held at half of its own supply. The window is the characterisation's (the settle time times the cube of 1.8 V over the supply), doubled up to six times where an output has not settled, because near threshold the delay grows much faster than that (hd inv_1 rising into 10 fF took 29 ns at 0.90 V and -40 C and 0.63 ns at 125 C, and hd inv_1 and nand2_1 took five doublings there). A measure still missing then stops the study with the deck's name. An edge whose arc has several side states and is written with no `when` takes the slowest state at each run, as its table does. The load of a three-state output is the index less the pin's capacitance fitted at 1.80 V and 25 C from the nodes. The confirmation runs of a cell share one deck of their own, loaded in a process of its own, whose largest time step is a quarter of the least mean step that the bracket's runs took while their outputs crossed between the slew thresholds (ngspice counts the time points there). A quarter of the sweep's largest step alone would change nothing, because ngspice's truncation-error control sets the step across an edge: hdll a21oi_2 had 38 to 47 time points across each output edge in both decks. The delay of hdll inv_1 at 1.00 V and 125 C from the session equals that of a fresh deck with the supply and `.temp` in its netlist to the printed digit, and the confirmation deck, at 1.41 ps a step across the edge against 5.7 and 11.4 ps in the sweep, gives the sweep's delays within 0.1% (`the_sweep_session_against_a_fresh_deck_and_the_confirmation_deck` in `src/inversion.rs`). The study takes the fit nodes from the cache where `kiln run` put them, and simulates them otherwise. It prints a line a cell as each finishes, then a line an edge, and writes `reports/inversion_<kit library>.md`, a table a cell, with `reports/inversion_<kit library>.png`, the slope against supply of every arc edge.
 
-**Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. A cell, arc or corner that misses its bound is left out of the file and printed by `kiln misses` with its measured error.
+**Write library.** Each corner gets one file per library, named `kiln_<kit library>__<corner>.lib` (for example `build/liberty/kiln_sky130_fd_sc_hdll__tt_025C_1v80.lib`). Cell names stay the kit's. An arc that misses its bound is left out of the file and printed by `kiln misses` with its measured error. A cell with no arc left at a corner is left out of that corner's file as well, because OpenSTA finds no path through a cell with no timing group and says nothing about it, while abc would still map onto it. `kiln run` prints such a cell, the file's header names it, and it stands in `signoff/pending` under the key that signoff's liberty check gives it (`hd:liberty:sky130_fd_sc_hd__inv_1/tt_100C_1v80/present`). A corner with no cell left is not written, and a file that an earlier run wrote for it is removed. signoff then stops on the missing file until that corner's `lib` is taken out of its configuration and the corner stands in `signoff/pending` as `NAME:liberty:CORNER/present`. No corner of either set is empty now. `kiln untimed` fails on any written cell with no timing group. A library left with no inverter or no two-input NAND cannot be mapped by abc, and its mapping stands in `signoff/pending` as `kiln:mapping:FILE`.
 
 At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, inv_1 and nand2_1 in both libraries (and buf_1 in hd) at the two corners that both kits ship, tt_025C_1v80 and ss_n40C_1v44, and writes the four fitted corners tt_100C_1v80, tt_085C_1v60, tt_n20C_1v30 and tt_150C_1v80 from the fit. CI builds a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2 of hdll and inv_1, nand2_1 and buf_1 of hd, and `make full` builds the release set, each with held-out runs at all four fitted corners. hd a21oi_2, buf_8 and ebufn_2 were cut from the CI sample, because with the fit the sample of both libraries came to about 12,700 s of ngspice as each run recorded it while sharing the cores, past the 45-minute budget on two cores. CI runs the temperature inversion study on the CI sample of both libraries, and `make full` on the release set. The twin report and the Magic-extracted cells are not built yet. `signoff/pending` lists each part that is not built, with its reason.
 
@@ -149,7 +149,7 @@ Kiln is built in release for its runs and its tests alike, so `make test` compil
 
 `signoff` judges what Kiln has just written. It reads every Liberty file with OpenSTA and Yosys, simulates delays and slews again in ngspice on and between grid points, and compares the tables with the kit's own. It is configured in `signoff/hdll.toml` and `signoff/hd.toml`, and `make test` runs each of them whole. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN exits 0 and lets CI pass, but it only says that everything that failed stands in `signoff/pending`.
 
-Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2, run under the name `hdll-ci`; hd's is inv_1, nand2_1 and buf_1), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1) under the name `hdll-full`, so that a pending row can name either. The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, and all six corners have one. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
+Each signoff configuration includes the specification's locked limits (`signoff/hdll.limits.toml`) and a cell list chosen by the variable `set`. CI uses `signoff/hdll.ci.toml` (a21oi_2, inv_1, nand2_1, buf_8 and ebufn_2, run under the name `hdll-ci`; hd's is inv_1, nand2_1 and buf_1), which also holds the committed-sample comparison and the deliberate bugs, and `signoff run signoff/hdll.toml -D set=full` takes the release set from `signoff/hdll.full.toml` (the six cells, inv_1 and nand2_1) under the name `hdll-full`, so that a pending row can name either. The locked files are never edited here, and signoff's lock check compares them with the specification's copies. A corner is judged only where the configuration gives it a `lib`, and all six corners have one. Every cell of the list is judged at every corner, so a cell that Kiln leaves out of a corner's file fails its item `CELL/CORNER/present`, which stands in `signoff/pending`. The committed samples in `liberty/` (the CI sample at tt_025C_1v80, both libraries) must match the fresh build within 1% or 0.5 ps.
 
 signoff loads an output with the full load index. For the three-state Z of ebufn_2, whose index counts the pin's own capacitance as OpenSTA does (design review R2), its delay and slew items therefore run on a load 2.4 to 3.0 fF heavier than Kiln's, and many fail, with Kiln's entries 5% to 55% below. They stand in `signoff/pending` under a row whose reason starts with 'tool:'. For each failing item, Kiln's table looked up at signoff's load plus Z's capacitance lies within 3.5% (hd) and 5.5% (hdll) of signoff's figure. The same items fail alike at the fitted corners. In their place, `kiln three-state` (`make three-state`, run by `make test` before signoff) holds, at the direct corners of hdll, every delay and transition table of ebufn_2 to 5% or 2 ps against direct runs from its own template (`templates/gate.sp`) at every grid point and every grid-cell centre, with the external load equal to the index less Z's written capacitance. It also times each written disable edge again with Z pulled to the other rail through 1 kohm, at the last slew and first load of its table, within 25%, and compares Z's capacitance with the small-signal admittance of Z with TE_B high, averaged over 37 biases and both levels of A, within 25%. Both bounds catch a factor of 2. A group that Kiln did not write passes the gate only where Kiln's own miss list names it. Its report goes to `build/three_state/`.
 
@@ -163,6 +163,7 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `ebufn2_table_off` | Liberty writer: the four entries around one interior grid cell of the A to Z `cell_rise` of ebufn_2 written 8% high | `kiln three-state configs/hdll.toml`, which must print `A->Z cell_rise misses` |
 | `tempco_sign_flipped_held_out` | fit: the written tables take the fit at the temperature mirrored about 25 C, which enters the temperature coefficient with its sign flipped; the slowdown, and with it the ranges and the header corner's refinement, is taken from the fit apart from the tables, so the copy is fitted again from the cache | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
 | `correction_sign_flipped` | fit: the header corner's interpolation error enters the correction with its sign flipped, which changes no entry on the node grid | `kiln fit-check configs/hdll.toml`, which must print `held-out check` |
+| `arcless_cell_written` | Liberty writer: a cell with no arc left at a corner is written all the same, with no timing group | `make untimed`, which must print `no timing group in sky130_fd_sc_hdll__inv_1` |
 
 signoff copies the project, `build/` included, to a folder under `/var/tmp` for each fault. A fault's `make build` there takes every dependency from the copied target folder and compiles only the patched Kiln crate. Incremental compilation would not shorten that, because rustc drops its incremental cache when the working folder differs from the one that wrote it, so the release profile stays non-incremental. signoff's arcs check no longer sees the flipped temperature coefficient, because every fitted corner of the CI sample is held out and the copy leaves every arc that misses out of its files.
 
@@ -179,10 +180,10 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 | `make fit-check` | `kiln fit-check` on both libraries |
 | `make misses` | `kiln misses` on both libraries, which fails when a miss has no row in `signoff/pending` |
 | `make untimed` | `kiln untimed` on every written library, which fails on any cell with no timing group |
-| `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`) |
+| `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`); a library that holds a cell with no timing group fails, and one that abc cannot map is OPEN only where `signoff/pending` lists it as `kiln:mapping:FILE`, and fails otherwise |
 | `make reports` | `kiln compare` on both libraries |
 | `make signoff` | `signoff run` on hdll and hd, each of which must end SIGNOFF PASS or SIGNOFF OPEN |
-| `make full` | runs Kiln on `configs/full/hdll.toml` and `configs/full/hd.toml`, maps the test design onto every written library, runs signoff with `-D set=full` and writes the kit, fit and inversion reports to `reports/full/` |
+| `make full` | runs Kiln on `configs/full/hdll.toml` and `configs/full/hd.toml`, runs `make untimed` and `make mapping`, runs signoff with `-D set=full` and writes the kit, fit and inversion reports to `reports/full/` |
 | `make pending` | prints `signoff/pending` |
 | `make clean` | removes `build/` |
 | `kiln run CONFIG` | every step in order, for every corner of the configuration |
