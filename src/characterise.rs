@@ -2109,15 +2109,21 @@ mod tests {
         assert!(fitted.left_out);
     }
 
-    #[test]
-    fn arc_listed_from_signoff_is_left_out() {
+    /// A fitted record at tt_100C_1v80 with both arcs of the test cell written.
+    fn two_arc_record(held_out: bool) -> CellCorner {
         let plan = plan(false, false);
-        let corner = OperatingCondition { name: "tt_100C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 100.0, method: Method::Fit, held_out: false };
+        let corner = OperatingCondition { name: "tt_100C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 100.0, method: Method::Fit, held_out };
         let mut record = CellCorner::empty(&plan, &corner, (vec![0.1], vec![0.001]));
         let table = Table::new(vec![0.1], vec![0.001], vec![0.05]).unwrap();
         let written = written_arcs(&plan);
         let units: Vec<(usize, bool, [Table; 2])> = (0..written.len()).flat_map(|w| [true, false].map(|rises| (w, rises, [table.clone(), table.clone()]))).collect();
         record.arcs = arc_tables(&plan, &written, &units, &[]).unwrap();
+        record
+    }
+
+    #[test]
+    fn arc_listed_from_signoff_is_left_out() {
+        let mut record = two_arc_record(false);
         assert_eq!(record.arcs.len(), 2);
         let listed = crate::config::MissConfig { cell: "cell".into(), corner: "tt_100C_1v80".into(), arc: "A->Y when S".into(), what: "cell_fall 38.1% off".into() };
         apply_listed(&mut record, &listed).unwrap();
@@ -2130,13 +2136,7 @@ mod tests {
 
     #[test]
     fn cell_with_no_arc_left_is_not_written() {
-        let plan = plan(false, false);
-        let corner = OperatingCondition { name: "tt_100C_1v80".into(), process: "tt".into(), voltage: 1.8, temperature: 100.0, method: Method::Fit, held_out: true };
-        let mut record = CellCorner::empty(&plan, &corner, (vec![0.1], vec![0.001]));
-        let table = Table::new(vec![0.1], vec![0.001], vec![0.05]).unwrap();
-        let written_arcs = written_arcs(&plan);
-        let units: Vec<(usize, bool, [Table; 2])> = (0..written_arcs.len()).flat_map(|w| [true, false].map(|rises| (w, rises, [table.clone(), table.clone()]))).collect();
-        record.arcs = arc_tables(&plan, &written_arcs, &units, &[]).unwrap();
+        let mut record = two_arc_record(true);
         assert!(written(&record));
 
         // the first arc out leaves one, and the second none
