@@ -55,10 +55,11 @@ misses: build
 untimed: build
 	$(KILN) untimed build/liberty/*.lib
 
-# every written library must map with abc, or stand in signoff/pending as kiln:mapping:FILE; a
-# library with a cell that has no timing group fails either way
+# every written library must map with abc, or stand in signoff/pending as kiln:mapping:FILE, and
+# every such row must name a written library; a library with a cell that has no timing group fails
+# either way
 mapping: build
-	status=0; for lib in build/liberty/*.lib; do yosys/map.sh --pending signoff/pending "$$lib" || status=1; done; exit $$status
+	yosys/map.sh --pending signoff/pending build/liberty/*.lib
 
 reports: build
 	$(KILN) compare configs/hdll.toml --signoff build/signoff/hdll-ci

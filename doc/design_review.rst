@@ -106,7 +106,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - medium
      - abc maps onto no library of a21oi_2, inv_1 and buf_8 alone. Its ``&nf`` mapper stops on an assertion (``giaNf.c:1330``) and its ``map`` command reports that it could not match both phases of an AIG node and needs the equivalent of AND2 or NAND2. The specified six cells have no such gate either.
      - nand2_1 joins inv_1 in the CI sample and the release set of both libraries.
-     - ``make mapping`` in CI on every written library, and ``make full``.
+     - ``make mapping`` in CI on every written library, and ``make full``. A library left without inv_1 or nand2_1 stands under a ``kiln:mapping`` row (W3).
    * - D3
      - medium
      - With one grid a cell, a centre that missed for one figure of one arc added a whole row or column to every arc (T2). hdll a21oi_2 at tt_025C_1v80 ran 14,920 arc-edge points for its two conditions.
@@ -204,8 +204,8 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - The two-core CI time in the README and ``kiln:ci-sample`` in ``signoff/pending``.
    * - W3
      - medium
-     - A cell with every arc left out stayed untimed in its file, and OpenSTA silently timed nothing through it.
-     - The cell is left out and listed, as are empty corners and libraries abc cannot map.
+     - Cells with every arc left out stayed untimed, and OpenSTA silently timed nothing through them.
+     - They are left out and listed. Six of twelve CI libraries then lack an inverter and are listed as unmappable.
      - ``make untimed``, ``make mapping``, ``arcless_cell_written``.
    * - W4
      - medium

@@ -1678,6 +1678,17 @@ pub fn written(record: &CellCorner) -> bool {
     !record.left_out && !record.arcs.is_empty()
 }
 
+/// The cells of one corner that go into its file, and the short names of those left out with no
+/// arc left. A corner with no cell to write is not written.
+pub fn corner_cells<'a>(found: Vec<(&'a CellPlan, &'a CellCorner)>) -> (Vec<(&'a CellPlan, &'a CellCorner)>, Vec<String>) {
+    let arcless = found
+        .iter()
+        .filter(|(_, record)| !record.left_out && record.arcs.is_empty())
+        .map(|(_, record)| record.cell.rsplit("__").next().unwrap_or(&record.cell).to_string())
+        .collect();
+    (found.into_iter().filter(|(_, record)| written(record)).collect(), arcless)
+}
+
 /// Leaves out of a fitted corner every arc with a held-out figure outside its bound, and the whole
 /// cell where a pin capacitance is, each with a miss that gives the worst figure.
 pub fn apply_held_out(fitted: &mut CellCorner, points: &[HeldOutPoint]) {
@@ -2147,6 +2158,33 @@ mod tests {
         assert!(record.arcs.is_empty() && !record.left_out);
         assert!(!written(&record));
         assert_eq!(record.misses.len(), 2);
+    }
+
+    #[test]
+    fn corner_keeps_the_cells_with_an_arc_left() {
+        let plan = plan(false, false);
+        let named = |name: &str, arcs: bool, left_out: bool| {
+            let mut record = two_arc_record(true);
+            record.cell = name.to_string();
+            if !arcs {
+                record.arcs.clear();
+            }
+            record.left_out = left_out;
+            record
+        };
+        let (timed, arcless, capacitance) = (named("lib__timed", true, false), named("lib__arcless", false, false), named("lib__capacitance", true, true));
+
+        // in both orders, only the timed cell is kept and only the arcless one is named
+        for found in [vec![(&plan, &timed), (&plan, &arcless), (&plan, &capacitance)], vec![(&plan, &capacitance), (&plan, &arcless), (&plan, &timed)]] {
+            let (cells, names) = corner_cells(found);
+            assert_eq!(cells.iter().map(|(_, record)| record.cell.as_str()).collect::<Vec<_>>(), ["lib__timed"]);
+            assert_eq!(names, ["arcless"]);
+        }
+
+        // a corner with no cell left keeps none
+        let (cells, names) = corner_cells(vec![(&plan, &arcless), (&plan, &capacitance)]);
+        assert!(cells.is_empty());
+        assert_eq!(names, ["arcless"]);
     }
 
     #[test]

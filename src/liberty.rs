@@ -205,7 +205,10 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
         }
         let _ = writeln!(out, "            related_power_pin : \"{power}\";");
         let _ = writeln!(out, "            related_ground_pin : \"{ground}\";");
-        let _ = writeln!(out, "            max_capacitance : {last_load};");
+        // a cell with no table has no load limit, and is never written by Kiln's own flow
+        if last_load.is_finite() {
+            let _ = writeln!(out, "            max_capacitance : {last_load};");
+        }
         for arc in tables.arcs.iter().filter(|a| &a.arc.pin == output) {
             let _ = writeln!(out, "            timing () {{");
             let _ = writeln!(out, "                related_pin : \"{}\";", arc.arc.related_pin);
@@ -235,15 +238,24 @@ fn write_cell(out: &mut String, library: &Library, plan: &CellPlan, tables: &Cel
     let _ = writeln!(out, "    }}");
 }
 
-/// The cells of a Liberty text that hold no timing group on any pin. STA finds no path through
-/// such a cell and says nothing, so a written file must have none. A text that does not parse, or
-/// holds no cell, is an error.
+/// The cells of a Liberty text that hold no timing group on any pin, counting only a group with a
+/// related pin and a delay table. STA finds no path through such a cell and says nothing, so a
+/// written file must have none. A text that does not parse, holds no cell, or holds a cell group
+/// that the parser did not read (a name written twice, a cell past the library's end) is an error.
 pub fn untimed_cells(text: &str) -> Result<Vec<String>> {
     let library = crate::kit::parse(text)?;
     if library.cell.is_empty() {
         bail!("the library holds no cell");
     }
-    Ok(library.cell.iter().filter(|cell| cell.pin.iter().all(|pin| pin.timing.is_empty())).map(|cell| cell.name.clone()).collect())
+
+    // liberty-db keeps one cell of a name and passes over text after the library group, so every
+    // cell group of the text must be one that it read
+    let groups = text.lines().filter(|line| line.trim_start().strip_prefix("cell").is_some_and(|rest| rest.trim_start().starts_with('('))).count();
+    if groups != library.cell.len() {
+        bail!("the text holds {groups} cell groups, of which the parser read {}", library.cell.len());
+    }
+    let timed = |timing: &liberty_db::timing::Timing<liberty_db::DefaultCtx>| !timing.related_pin.inner.is_empty() && (timing.cell_rise.is_some() || timing.cell_fall.is_some());
+    Ok(library.cell.iter().filter(|cell| !cell.pin.iter().any(|pin| pin.timing.iter().any(timed))).map(|cell| cell.name.clone()).collect())
 }
 
 /// The when condition in SDF form, as `A1 == 1'b1 && B1 == 1'b0`.
@@ -622,6 +634,37 @@ delay = "delay"
         let start = timed.find("    cell (").unwrap();
         let before = format!("{}{}{}", &timed[..start], cells_of(&second), &timed[start..]);
         assert_eq!(untimed_cells(&before).unwrap(), ["test_other"]);
+    }
+
+    #[test]
+    fn timing_group_without_related_pin_or_delay_table_is_not_counted() {
+        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
+        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
+        let timed = write_nand2(arcs, &Thresholds::common(1.0));
+        let start = timed.find("            timing () {").unwrap();
+        let end = start + timed[start..].find("\n            }\n").unwrap();
+        let group = &timed[start..end];
+
+        // the group with its related pin alone, and with its tables alone
+        let related = group.lines().find(|line| line.contains("related_pin")).unwrap();
+        let bare = format!("{}            timing () {{\n{related}\n{}", &timed[..start], &timed[end..]);
+        assert_eq!(untimed_cells(&bare).unwrap(), ["test_nand2"]);
+        let unrelated = timed.replacen(related, "", 1);
+        assert_eq!(untimed_cells(&unrelated).unwrap(), ["test_nand2"]);
+    }
+
+    #[test]
+    fn cell_written_twice_is_an_error() {
+        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
+        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
+        let timed = write_nand2(arcs, &Thresholds::common(1.0));
+        let end = timed.rfind('}').unwrap();
+        let twice = format!("{}{}}}\n", &timed[..end], cells_of(&without_timing(&timed, "test_nand2")));
+        assert!(untimed_cells(&twice).unwrap_err().to_string().contains("2 cell groups, of which the parser read 1"));
+
+        // an untimed cell past the library's closing brace
+        let past = format!("{timed}{}", cells_of(&without_timing(&timed, "test_other")));
+        assert!(untimed_cells(&past).unwrap_err().to_string().contains("2 cell groups, of which the parser read 1"));
     }
 
     #[test]

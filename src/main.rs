@@ -591,11 +591,10 @@ fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, S
         for (_, result) in &found {
             misses.extend(result.misses.iter().cloned());
         }
-        let arcless: Vec<&str> = found.iter().filter(|(_, result)| !result.left_out && result.arcs.is_empty()).map(|(_, result)| short_name(&result.cell)).collect();
+        let (cells, arcless) = characterise::corner_cells(found);
         if !arcless.is_empty() {
             println!("left out of {}, with no arc left: {}", corner.name, arcless.join(", "));
         }
-        let cells: Vec<(&CellPlan, &CellCorner)> = found.into_iter().filter(|(_, result)| characterise::written(result)).collect();
         let path = output.join(liberty::file_name(&flow.config.library.kit, &corner.name));
         if cells.is_empty() {
             println!("{} is not written: no cell is left in it", path.display());
@@ -1066,6 +1065,17 @@ fn print_misses(misses: &[Miss]) {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    #[test]
+    fn file_of_an_unwritten_corner_is_removed() {
+        let folder = std::env::temp_dir().join(format!("kiln-unwritten-{}", std::process::id()));
+        std::fs::create_dir_all(&folder).unwrap();
+        let (stale, absent) = (folder.join("stale.lib"), folder.join("absent.lib"));
+        std::fs::write(&stale, "library (stale) { }\n").unwrap();
+        remove_unwritten(&[stale.clone(), absent.clone()]).unwrap();
+        assert!(!stale.exists() && !absent.exists());
+        std::fs::remove_dir_all(&folder).unwrap();
+    }
 
     #[test]
     fn miss_keys() {

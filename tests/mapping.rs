@@ -26,11 +26,11 @@ fn scratch(test: &str) -> PathBuf {
 }
 
 fn map(test: &str, liberty: &Path, design: Option<&Path>) -> Run {
-    map_listed(test, liberty, design, None)
+    map_listed(test, &[liberty], design, None)
 }
 
-/// The same with a list of unmet figures, given as text.
-fn map_listed(test: &str, liberty: &Path, design: Option<&Path>, pending: Option<&str>) -> Run {
+/// The same for several libraries, with a list of unmet figures given as text.
+fn map_listed(test: &str, libraries: &[&Path], design: Option<&Path>, pending: Option<&str>) -> Run {
     let out = scratch(test);
     let mut command = Command::new(root().join("yosys/map.sh"));
     if let Some(text) = pending {
@@ -38,10 +38,10 @@ fn map_listed(test: &str, liberty: &Path, design: Option<&Path>, pending: Option
         fs::write(&list, text).unwrap();
         command.arg("--pending").arg(list);
     }
-    command.arg(liberty).env("MAPPING_OUT", &out).env("KILN", env!("CARGO_BIN_EXE_kiln"));
     if let Some(design) = design {
-        command.arg(design);
+        command.arg("--design").arg(design);
     }
+    command.args(libraries).env("MAPPING_OUT", &out).env("KILN", env!("CARGO_BIN_EXE_kiln"));
     let output = command.output().expect("yosys/map.sh did not start");
     let mut messages = String::from_utf8_lossy(&output.stdout).into_owned();
     messages.push_str(&String::from_utf8_lossy(&output.stderr));
@@ -123,7 +123,7 @@ fn mapping_onto_an_untimed_cell_fails() {
     assert!(run.messages.contains("no timing group in test__inv_1"), "{}", run.messages);
 
     // a row of the library does not excuse it
-    let run = map_listed("mapping_onto_an_untimed_cell_fails_listed", &case("untimed_inv.lib"), None, Some("kiln:mapping:untimed_inv  no inverter\n"));
+    let run = map_listed("mapping_onto_an_untimed_cell_fails_listed", &[&case("untimed_inv.lib")], None, Some("kiln:mapping:untimed_inv  unmet: no inverter\n"));
     assert!(!run.passed);
     assert!(run.messages.contains("no timing group"), "{}", run.messages);
 }
@@ -131,28 +131,60 @@ fn mapping_onto_an_untimed_cell_fails() {
 #[test]
 fn listed_library_that_does_not_map_is_open() {
     let list = "kiln:paths  not built yet\nkiln:mapping:buffer_only  unmet: the library holds a buffer alone\n";
-    let run = map_listed("listed_library_that_does_not_map_is_open", &case("buffer_only.lib"), None, Some(list));
+    let run = map_listed("listed_library_that_does_not_map_is_open", &[&case("buffer_only.lib"), &case("test_cells.lib")], None, Some(list));
     assert!(run.passed, "{}", run.messages);
     assert!(run.messages.contains("map: OPEN") && run.messages.contains("unmet: the library holds a buffer alone"), "{}", run.messages);
+    assert!(run.messages.contains("map: PASS"), "{}", run.messages);
 
-    // the row of another library does not stand for it
-    let run = map_listed("unlisted_library_that_does_not_map_fails", &case("buffer_only.lib"), None, Some("kiln:mapping:buffer_only_1  unmet\n"));
+    // the row of another library does not stand for it, and names no library mapped here
+    let list = "kiln:mapping:buffer_only_1  unmet: the library holds a buffer alone\n";
+    let run = map_listed("unlisted_library_that_does_not_map_fails", &[&case("buffer_only.lib")], None, Some(list));
     assert!(!run.passed);
-    assert!(run.messages.contains("map: FAIL"), "{}", run.messages);
+    assert!(run.messages.contains("map: FAIL") && run.messages.contains("names no library mapped here"), "{}", run.messages);
+}
+
+#[test]
+fn row_excuses_only_the_failure_of_abc() {
+    // the leftover latch fails an assertion after abc has mapped
+    let list = "kiln:mapping:test_cells  unmet: the library holds no inverter\n";
+    let run = map_listed("row_excuses_only_the_failure_of_abc", &[&case("test_cells.lib")], Some(&case("latch.v")), Some(list));
+    assert!(!run.passed);
+    assert!(run.messages.contains("map: FAIL") && !run.messages.contains("map: OPEN"), "{}", run.messages);
+}
+
+#[test]
+fn stale_row_fails() {
+    let list = "kiln:mapping:test_cells_gone  unmet: the library holds no inverter\n";
+    let run = map_listed("stale_row_fails", &[&case("test_cells.lib")], None, Some(list));
+    assert!(!run.passed);
+    assert!(run.messages.contains("map: PASS") && run.messages.contains("kiln:mapping:test_cells_gone, which names no library"), "{}", run.messages);
 }
 
 #[test]
 fn listed_library_that_maps_fails() {
-    let run = map_listed("listed_library_that_maps_fails", &case("test_cells.lib"), None, Some("kiln:mapping:test_cells  unmet: no inverter\n"));
+    let run = map_listed("listed_library_that_maps_fails", &[&case("test_cells.lib")], None, Some("kiln:mapping:test_cells  unmet: no inverter\n"));
     assert!(!run.passed);
     assert!(run.messages.contains("remove the row of kiln:mapping:test_cells"), "{}", run.messages);
 }
 
 #[test]
 fn mapping_row_without_reason_or_list_fails() {
-    let run = map_listed("mapping_row_without_reason_fails", &case("buffer_only.lib"), None, Some("kiln:mapping:buffer_only   \n"));
+    let run = map_listed("mapping_row_without_reason_fails", &[&case("buffer_only.lib")], None, Some("kiln:mapping:buffer_only   \n"));
     assert!(!run.passed);
     assert!(run.messages.contains("gives no reason"), "{}", run.messages);
+
+    // two words are one short, and three are enough
+    let run = map_listed("mapping_row_of_two_words_fails", &[&case("buffer_only.lib")], None, Some("kiln:mapping:buffer_only  no inverter\n"));
+    assert!(!run.passed);
+    assert!(run.messages.contains("three words"), "{}", run.messages);
+    let run = map_listed("mapping_row_of_three_words_is_open", &[&case("buffer_only.lib")], None, Some("kiln:mapping:buffer_only  no inverter here\n"));
+    assert!(run.passed, "{}", run.messages);
+
+    // a library listed twice
+    let list = "kiln:mapping:buffer_only  unmet: a buffer alone\nkiln:mapping:buffer_only  unmet: a buffer alone\n";
+    let run = map_listed("mapping_row_twice_fails", &[&case("buffer_only.lib")], None, Some(list));
+    assert!(!run.passed);
+    assert!(run.messages.contains("more than once"), "{}", run.messages);
 
     let out = scratch("mapping_without_list_fails");
     let output = Command::new(root().join("yosys/map.sh"))
