@@ -111,6 +111,16 @@ Of the figures now outside, 4, 1, 3 and 1 (hdll) and 15, 1, 33 and 20 (hd) lie o
 
 The one arc written at 7211efb and left out now is hdll inv_1 at tt_100C_1v80, whose `cell_fall` at 2.21 fF on the last slew of the range was 5.3% low and is now +9.5% at 0.88 fF. In hdll the arcs left out at the fitted corners are those of the CI sample above, and mux2_1, nand3_4 and xor2_1 are written at every corner. The `[[miss]]` entry that signoff's runs had put on hdll mux2_1 A0 to X when A1&!S at tt_n20C_1v30 was taken out, and `signoff run -D set=full` passes the arc. In hd the output transitions at tt_n20C_1v30 still miss by 5.5% to 8.6%, most of them at light loads (a21oi_2 B1, nand3_4, xor2_1, buf_8, nand2_1, inv_1 and ebufn_2 A to Z). Their splits put 1.3% to 5.6% in the supply fit and 1.6% to 5.1% in the refined grid at the node itself (1.35 V, -40 C), so neither part alone explains them. Every arc left out stands in `signoff/pending` with its figure, 53 `kiln:miss` rows for both sets (119 before, of which 66 no longer held anything that failed).The release run's fit nodes cost 3,206 s (hdll) and 5,063 s (hd) of ngspice, its held-out runs 1,660 s and 2,286 s and its splits 5 s and 6 s, as the runs recorded them. `kiln run` took 21 min 5 s for hdll and 32 min 22 s for hd side by side on cores 2 to 7, while a CI run used cores 0 and 1.
 
+A cell with no arc left at a corner is left out of that corner's file. These are the cells left out in the Liberty that `make liberty` (CI sample) and `make full` (release set) wrote at commit 8ad5d19 on 2026-12-22, where both sets ended SIGNOFF OPEN with exactly these `present` items open. No cell is left out at a direct corner, and no corner is left empty.
+
+| library | set | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 |
+|---|---|---|---|---|---|
+| sky130_fd_sc_hdll | CI sample and release set | inv_1 | | inv_1, buf_8 | |
+| sky130_fd_sc_hd | CI sample | inv_1 | inv_1 | inv_1, nand2_1 | inv_1 |
+| sky130_fd_sc_hd | release set | inv_1, buf_8 | inv_1 | inv_1, nand2_1, buf_8, nand3_4 | inv_1 |
+
+A netlist that uses a left-out cell cannot be timed with that corner's file. OpenSTA 3.1.0 warns that the module is not found and makes a black box of the instance, so that `report_checks` finds no path (one hd inv_1 between two ports, linked against the tt_100C_1v80 file). abc cannot map a design onto the six libraries that hold no inverter: hd at all four fitted corners, and hdll at tt_100C_1v80 and tt_n20C_1v30. They stand in `signoff/pending` under `kiln:mapping` rows. Three written cells keep some arcs but none from one input, so OpenSTA times nothing from that input (`kiln:input-arcs`).
+
 The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 2026-12-21, found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study. The study of the release set at commit 47d8219 (`reports/full/inversion_*.md`) and of the CI sample in run P of commit 6b6fbcc (`reports/inversion_*.md`), each with its plot, found the same flips, brackets and confirmations, and only the fit's estimates moved with the fit.
 
 | library | set | cells | arc edges | flip (rising, falling) | inversion voltages | ngspice seconds |
@@ -180,7 +190,7 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 | `make fit-check` | `kiln fit-check` on both libraries |
 | `make misses` | `kiln misses` on both libraries, which fails when a miss has no row in `signoff/pending` |
 | `make untimed` | `kiln untimed` on every written library, which fails on any cell with no timing group |
-| `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`); a library that holds a cell with no timing group fails, and one that abc cannot map is OPEN only where `signoff/pending` lists it as `kiln:mapping:FILE`, and fails otherwise |
+| `make mapping` | maps `tests/cases/mapping/compare4.v` onto every written library with Yosys and abc (`yosys/map.sh`); a library that holds a cell with no timing group fails, one that abc cannot map is OPEN only where `signoff/pending` lists it as `kiln:mapping:FILE`, and a `kiln:mapping` row that names no written library fails |
 | `make reports` | `kiln compare` on both libraries |
 | `make signoff` | `signoff run` on hdll and hd, each of which must end SIGNOFF PASS or SIGNOFF OPEN |
 | `make full` | runs Kiln on `configs/full/hdll.toml` and `configs/full/hd.toml`, runs `make untimed` and `make mapping`, runs signoff with `-D set=full` and writes the kit, fit and inversion reports to `reports/full/` |
