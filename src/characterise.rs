@@ -1678,14 +1678,10 @@ pub fn written(record: &CellCorner) -> bool {
     !record.left_out && !record.arcs.is_empty()
 }
 
-/// The cells of one corner that go into its file, and the short names of those left out with no
-/// arc left. A corner with no cell to write is not written.
-pub fn corner_cells<'a>(found: Vec<(&'a CellPlan, &'a CellCorner)>) -> (Vec<(&'a CellPlan, &'a CellCorner)>, Vec<String>) {
-    let arcless = found
-        .iter()
-        .filter(|(_, record)| !record.left_out && record.arcs.is_empty())
-        .map(|(_, record)| record.cell.rsplit("__").next().unwrap_or(&record.cell).to_string())
-        .collect();
+/// The cells of one corner that go into its file, and the names of those left out with no arc
+/// left. A corner with no cell to write is not written.
+pub fn corner_cells<'a>(found: Vec<(&'a CellPlan, &'a CellCorner)>) -> (Vec<(&'a CellPlan, &'a CellCorner)>, Vec<&'a str>) {
+    let arcless = found.iter().filter(|(_, record)| !record.left_out && record.arcs.is_empty()).map(|(_, record)| record.cell.as_str()).collect();
     (found.into_iter().filter(|(_, record)| written(record)).collect(), arcless)
 }
 
@@ -2178,13 +2174,13 @@ mod tests {
         for found in [vec![(&plan, &timed), (&plan, &arcless), (&plan, &capacitance)], vec![(&plan, &capacitance), (&plan, &arcless), (&plan, &timed)]] {
             let (cells, names) = corner_cells(found);
             assert_eq!(cells.iter().map(|(_, record)| record.cell.as_str()).collect::<Vec<_>>(), ["lib__timed"]);
-            assert_eq!(names, ["arcless"]);
+            assert_eq!(names, ["lib__arcless"]);
         }
 
         // a corner with no cell left keeps none
         let (cells, names) = corner_cells(vec![(&plan, &arcless), (&plan, &capacitance)]);
         assert!(cells.is_empty());
-        assert_eq!(names, ["arcless"]);
+        assert_eq!(names, ["lib__arcless"]);
     }
 
     #[test]

@@ -592,7 +592,14 @@ delay = "delay"
         }
     }
 
-    /// The text with every timing group taken out of the cell `cell`, which is renamed `name`.
+    /// The made-up nand2 with one arc from A.
+    fn timed_nand2() -> String {
+        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
+        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
+        write_nand2(arcs, &Thresholds::common(1.0))
+    }
+
+    /// The text with every timing group taken out, and the cell test_nand2 renamed `name`.
     fn without_timing(text: &str, name: &str) -> String {
         let mut out = String::new();
         let mut skipping = false;
@@ -617,9 +624,7 @@ delay = "delay"
 
     #[test]
     fn a_cell_with_no_timing_group_is_named() {
-        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
-        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
-        let timed = write_nand2(arcs, &Thresholds::common(1.0));
+        let timed = timed_nand2();
         assert!(untimed_cells(&timed).unwrap().is_empty());
 
         let untimed = without_timing(&timed, "test_nand2");
@@ -638,9 +643,7 @@ delay = "delay"
 
     #[test]
     fn timing_group_without_related_pin_or_delay_table_is_not_counted() {
-        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
-        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
-        let timed = write_nand2(arcs, &Thresholds::common(1.0));
+        let timed = timed_nand2();
         let start = timed.find("            timing () {").unwrap();
         let end = start + timed[start..].find("\n            }\n").unwrap();
         let group = &timed[start..end];
@@ -655,9 +658,7 @@ delay = "delay"
 
     #[test]
     fn cell_written_twice_is_an_error() {
-        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
-        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
-        let timed = write_nand2(arcs, &Thresholds::common(1.0));
+        let timed = timed_nand2();
         let end = timed.rfind('}').unwrap();
         let twice = format!("{}{}}}\n", &timed[..end], cells_of(&without_timing(&timed, "test_nand2")));
         assert!(untimed_cells(&twice).unwrap_err().to_string().contains("2 cell groups, of which the parser read 1"));
@@ -669,9 +670,7 @@ delay = "delay"
 
     #[test]
     fn garbled_or_cell_less_library_is_an_error() {
-        let (slews, loads) = ([0.01, 0.2], [0.0005, 0.004]);
-        let arcs = vec![arc("A", [table(&slews, &loads, 1.0), table(&slews, &loads, 2.0)], [table(&slews, &loads, 3.0), table(&slews, &loads, 4.0)])];
-        let text = write_nand2(arcs, &Thresholds::common(1.0));
+        let text = timed_nand2();
         assert!(untimed_cells(&text[..text.len() / 2]).is_err());
         assert!(untimed_cells("").is_err());
         let start = text.find("    cell (").unwrap();

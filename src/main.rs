@@ -592,6 +592,7 @@ fn library_files(flow: &Flow, results: &[CellCorner]) -> Result<(Vec<(PathBuf, S
             misses.extend(result.misses.iter().cloned());
         }
         let (cells, arcless) = characterise::corner_cells(found);
+        let arcless: Vec<&str> = arcless.into_iter().map(short_name).collect();
         if !arcless.is_empty() {
             println!("left out of {}, with no arc left: {}", corner.name, arcless.join(", "));
         }
