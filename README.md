@@ -225,23 +225,23 @@ signoff copies the project, `build/` included, to a folder under `/var/tmp` for 
 
 ## CI time
 
-`.ci/run` was timed on clean clones of main beside the shared folder, with an empty HOME, under `taskset -c 0,1` and with the machine's other cores idle, on 2026-12-21. The stages are timed between the lines that each printed, in seconds.
+`.ci/run` was timed on clean clones of main beside the shared folder, with an empty HOME, under `taskset -c 0,1` and with the machine's other cores idle, on 2026-12-21 and 2026-12-22. The stages are timed between the lines that each printed, in seconds.
 
-| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E | ec89fec, run G | 03c22a6, run M | 6b6fbcc, run P |
-|---|---|---|---|---|---|---|---|---|
-| `cargo build --release` | 278 | 272 | 261 | 240 | 353 | 280 | 214 | 189 |
-| `cargo test --release` | 97 | 94 | 73 | 73 | 92 | 71 | 74 | 65 |
-| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 | 908 | 611 | 784 |
-| `make inversion`, both libraries side by side | | | | | | | 29 | 27 |
-| misses and mapping | 7 | 9 | 6 | 12 | 10 | 9 | 7 | 5 |
-| three-state gate | 68 | 76 | 59 | 99 | 72 | 64 | 42 | 44 |
-| fit-check | 16 | 20 | 16 | 23 | 18 | 38 | 26 | 25 |
-| signoff of hdll with its faults (seven, six in run P) | 548 | 519 | 469 | 600 | 617 | 726 | 488 | 402 |
-| signoff of hd | 16 | 17 | 12 | 16 | 22 | 18 | 11 | 11 |
-| reports and pending | 10 | 10 | 7 | 12 | 12 | 10 | 6 | 6 |
-| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s | 35 min 31 s | 25 min 9 s | 25 min 58 s |
+| stage | 26472d3, run A | 26472d3, run B | 605a15a, run C | 088b486, run D | f271664, run E | ec89fec, run G | 03c22a6, run M | 6b6fbcc, run P | 070c88f, run T |
+|---|---|---|---|---|---|---|---|---|---|
+| `cargo build --release` | 278 | 272 | 261 | 240 | 353 | 280 | 214 | 189 | 233 |
+| `cargo test --release` | 97 | 94 | 73 | 73 | 92 | 71 | 74 | 65 | 83 |
+| `make liberty`, both libraries side by side | 1,126 | 1,025 | 681 | 840 | 864 | 908 | 611 | 784 | 909 |
+| `make inversion`, both libraries side by side | | | | | | | 29 | 27 | 32 |
+| misses, untimed cells and mapping | 7 | 9 | 6 | 12 | 10 | 9 | 7 | 5 | 8 |
+| three-state gate | 68 | 76 | 59 | 99 | 72 | 64 | 42 | 44 | 53 |
+| fit-check | 16 | 20 | 16 | 23 | 18 | 38 | 26 | 25 | 29 |
+| signoff of hdll with its faults (seven, six in run P) | 548 | 519 | 469 | 600 | 617 | 726 | 488 | 402 | 512 |
+| signoff of hd | 16 | 17 | 12 | 16 | 22 | 18 | 11 | 11 | 10 |
+| reports and pending | 10 | 10 | 7 | 12 | 12 | 10 | 6 | 6 | 7 |
+| total, set-up included | 36 min 7 s | 34 min 3 s | 26 min 27 s | 31 min 57 s | 34 min 22 s | 35 min 31 s | 25 min 9 s | 25 min 58 s | 31 min 17 s |
 
-Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage. Run G, on 2026-12-21, is of ec89fec, which adds the slew ranges: the two node slews at 2.5 and 3.5 ns, the fit nodes run ahead of the header corners, the held-out runs inside each range with the runs past it, and the split runs. Its Kiln stage recorded 1,733 s of ngspice for hdll in 80 processes and 905 s for hd in 26 (91% and 90% of it transient analysis, 2% model loading), against 1,330 s and 580 s in run C, and its fit-check now reads the cache for the split runs as well. signoff's faults took 696 s by its own count. Run M, also on 2026-12-21, is of 03c22a6, which adds the temperature inversion study. Its `make inversion` stage took 29 s, in which the study recorded 37 s of ngspice for the five hdll cells in 10 processes and 10 s for the three hd cells in 5, and it wrote the same reports as the committed ones but for the commit and the seconds. Its Kiln stage recorded 1,159 s of ngspice for hdll in 80 processes and 604 s for hd in 26, against 1,733 s and 905 s in run G with the same decks, so the host was faster during run M in every stage that simulates, and its Rust build too. signoff's faults took 468 s by its own count. Run P, also on 2026-12-21, is of 6b6fbcc, which holds out all four fitted corners, at the edge points of the written tables as well as the centres, with twenty fit nodes. Its Kiln stage recorded 1,501 s of ngspice for hdll in 83 processes and 703 s for hd in 28 (92% and 89% of it transient analysis), and signoff's six faults took 384 s by its own count.
+Clean runs of 3c20910 had taken 38 min 21 s to 46 min 43 s. Runs A and B have the sessions and the parser in a crate of its own, and their median of 35 min 5 s missed the 35-minute target by 5 s. Runs C and D add the section files of the models, which cut a model load from 6 to 8 s to 0.3 s, and their median is 29 min 12 s. Run D was slower than run C in every stage that simulates, by about a fifth, with the same code and cores 0 and 1 busy for all but 0.2% of its Kiln stage, so the host was slower during it. Run E is of f271664, which after run D changed only the README, the reports, texts of the pending list and the configuration of the timing below. It was slower than run C in every stage, its Rust build, which no commit since 26472d3 changed in its dependencies, by a third, and the median of runs C, D and E is 31 min 57 s. Every run passed, the lock check included, and runs C, D and E wrote the same Liberty and reports but for the commit and the seconds. signoff's faults took 569 s in run D by its own count. Between runs C and D only the unit tests of the section-file parser changed. Run C shared core 7 with a 30 s test build of the next commit during its own Rust stage. Run G, on 2026-12-21, is of ec89fec, which adds the slew ranges: the two node slews at 2.5 and 3.5 ns, the fit nodes run ahead of the header corners, the held-out runs inside each range with the runs past it, and the split runs. Its Kiln stage recorded 1,733 s of ngspice for hdll in 80 processes and 905 s for hd in 26 (91% and 90% of it transient analysis, 2% model loading), against 1,330 s and 580 s in run C, and its fit-check now reads the cache for the split runs as well. signoff's faults took 696 s by its own count. Run M, also on 2026-12-21, is of 03c22a6, which adds the temperature inversion study. Its `make inversion` stage took 29 s, in which the study recorded 37 s of ngspice for the five hdll cells in 10 processes and 10 s for the three hd cells in 5, and it wrote the same reports as the committed ones but for the commit and the seconds. Its Kiln stage recorded 1,159 s of ngspice for hdll in 80 processes and 604 s for hd in 26, against 1,733 s and 905 s in run G with the same decks, so the host was faster during run M in every stage that simulates, and its Rust build too. signoff's faults took 468 s by its own count. Run P, also on 2026-12-21, is of 6b6fbcc, which holds out all four fitted corners, at the edge points of the written tables as well as the centres, with twenty fit nodes. Its Kiln stage recorded 1,501 s of ngspice for hdll in 83 processes and 703 s for hd in 28 (92% and 89% of it transient analysis), and signoff's six faults took 384 s by its own count. Run T, on 2026-12-22, is of 070c88f, which leaves a cell with no arc left out of its corner's file, lists the mapping of each library left without the cells that abc needs, and adds `make untimed` and a seventh fault (`arcless_cell_written`). Its Kiln stage recorded 1,748 s of ngspice for hdll in 83 processes and 896 s for hd in 28 (92% and 90% of it transient analysis), against 1,501 s and 703 s in run P with the same decks, so the host was slower during it. signoff's seven faults took 488 s by its own count.
 
 Kiln's ngspice seconds as each run recorded them, while the two libraries shared the two cores:
 
