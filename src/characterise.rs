@@ -1681,7 +1681,7 @@ pub fn written(record: &CellCorner) -> bool {
 /// The cells of one corner that go into its file, and the names of those left out with no arc
 /// left. A corner with no cell to write is not written.
 pub fn corner_cells<'a>(found: Vec<(&'a CellPlan, &'a CellCorner)>) -> (Vec<(&'a CellPlan, &'a CellCorner)>, Vec<&'a str>) {
-    let arcless = found.iter().filter(|(_, record)| !record.left_out && record.arcs.is_empty()).map(|(_, record)| record.cell.as_str()).collect();
+    let arcless = found.iter().filter(|(_, record)| !record.left_out && !written(record)).map(|(_, record)| record.cell.as_str()).collect();
     (found.into_iter().filter(|(_, record)| written(record)).collect(), arcless)
 }
 

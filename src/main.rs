@@ -568,8 +568,11 @@ fn short_name(cell: &str) -> &str {
     cell.rsplit("__").next().unwrap_or(cell)
 }
 
-fn write_all(flow: &Flow, results: &[CellCorner]) -> Result<Vec<Miss>> {
-    let (files, unwritten, misses) = library_files(flow, results)?;
+/// Writes the Liberty files and the miss list, with any other files of the command, and removes
+/// the files of corners that are not written.
+fn write_all(flow: &Flow, results: &[CellCorner], others: Vec<(PathBuf, String)>) -> Result<Vec<Miss>> {
+    let (mut files, unwritten, misses) = library_files(flow, results)?;
+    files.extend(others);
     write_files(&files)?;
     remove_unwritten(&unwritten)?;
     Ok(misses)
@@ -751,10 +754,7 @@ fn run(cli: Cli) -> Result<()> {
             spice::stop_on_interrupt()?;
             let results = characterise_all(&flow, None, None, false)?;
             let times = report_time(&flow, &results);
-            let (mut files, unwritten, misses) = library_files(&flow, &results.corners)?;
-            files.push(times);
-            write_files(&files)?;
-            remove_unwritten(&unwritten)?;
+            let misses = write_all(&flow, &results.corners, vec![times])?;
             print_misses(&misses);
         }
         Command::Plan { config } => {
@@ -771,7 +771,7 @@ fn run(cli: Cli) -> Result<()> {
             let flow = set_up(config, &cli.build)?;
             spice::stop_on_interrupt()?;
             let results = characterise_all(&flow, None, None, true)?;
-            let misses = write_all(&flow, &results.corners)?;
+            let misses = write_all(&flow, &results.corners, Vec::new())?;
             print_misses(&misses);
         }
         Command::Misses { config, pending } => {

@@ -209,7 +209,7 @@ fn a21oi_2_input_capacitance_against_ac_sweep() {
         .spawn()
         .expect("ngspice cannot be started");
     let results = crate::characterise_all(&flow, None, None, false).unwrap();
-    crate::write_all(&flow, &results.corners).unwrap();
+    crate::write_all(&flow, &results.corners, Vec::new()).unwrap();
     let liberty_path = folder.join("build/liberty").join(crate::liberty::file_name(&flow.config.library.kit, &corner.name));
     let (capacitance, rise, fall) = pin_capacitance(&std::fs::read_to_string(&liberty_path).unwrap(), "A1");
 
