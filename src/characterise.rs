@@ -1678,6 +1678,11 @@ pub fn written(record: &CellCorner) -> bool {
     !record.left_out && !record.arcs.is_empty()
 }
 
+/// Whether a corner's file holds an arc, by its label: the cell is written and the arc kept.
+pub fn arc_in_file(record: &CellCorner, label: &str) -> bool {
+    written(record) && record.arcs.iter().any(|arc| written_label(arc) == label)
+}
+
 /// The cells of one corner that go into its file, and the names of those left out with no arc
 /// left. A corner with no cell to write is not written.
 pub fn corner_cells<'a>(found: Vec<(&'a CellPlan, &'a CellCorner)>) -> (Vec<(&'a CellPlan, &'a CellCorner)>, Vec<&'a str>) {

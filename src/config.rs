@@ -29,6 +29,8 @@ pub struct Config {
     #[serde(default)]
     pub miss: Vec<MissConfig>,
     #[serde(default)]
+    pub watch: Vec<WatchConfig>,
+    #[serde(default)]
     pub refine: Refine,
     #[serde(default)]
     pub simulation: Simulation,
@@ -170,6 +172,19 @@ pub struct MissConfig {
     pub what: String,
 }
 
+/// A figure of one arc at a held-out corner that the fit report gives at the edge points of the
+/// written tables in a row of its own, whatever the cell's worst figure is.
+#[derive(Debug, Deserialize, Clone)]
+#[serde(deny_unknown_fields)]
+pub struct WatchConfig {
+    pub cell: String,
+    /// the arc's label, as the fit report writes it
+    pub arc: String,
+    /// cell_rise, cell_fall, rise_transition or fall_transition
+    pub figure: String,
+    pub corner: String,
+}
+
 #[derive(Debug, Deserialize, Clone)]
 #[serde(deny_unknown_fields)]
 pub struct Refine {
@@ -272,6 +287,17 @@ impl Config {
             };
             if !cell.inputs.contains(&arc.related_pin) || !cell.outputs.contains(&arc.pin) {
                 bail!("arc on {}: related_pin {} and pin {} must be an input and an output", arc.cell, arc.related_pin, arc.pin);
+            }
+        }
+        for watch in &self.watch {
+            if !self.cell.iter().any(|cell| cell.name == watch.cell) {
+                bail!("watch on {}: the cell is not defined", watch.cell);
+            }
+            if !["cell_rise", "cell_fall", "rise_transition", "fall_transition"].contains(&watch.figure.as_str()) {
+                bail!("watch on {}: figure \"{}\" is not one of cell_rise cell_fall rise_transition fall_transition", watch.cell, watch.figure);
+            }
+            if !self.operating_conditions.iter().any(|corner| corner.name == watch.corner && corner.held_out) {
+                bail!("watch on {}: {} is not a held-out fitted corner", watch.cell, watch.corner);
             }
         }
         if self.simulation.max_step_ps <= 0.0 {
@@ -466,6 +492,27 @@ delay = "delay"
 
         // a repeated node would make the step zero
         assert!(format!("{:#}", parse(&fitted_at("1.20", "1.20, 1.20, 1.50, 1.70, 1.95")).unwrap_err()).contains("given twice"));
+    }
+
+    #[test]
+    fn watched_figure_at_a_held_out_corner() {
+        let fitted = "\n[[operating_conditions]]\nname = \"tt_085C_1v60\"\nprocess = \"tt\"\nvoltage = 1.60\ntemperature = 85\nmethod = \"fit\"\nheld_out = true\n";
+        let fit = "\n[fit.tt]\nvoltage = [1.20, 1.35, 1.50, 1.70, 1.95]\ntemperature = [-40, 25, 125]\nslew_corner = \"ss_n40C_1v44\"\n";
+        let watch = "\n[[watch]]\ncell = \"sky130_fd_sc_hdll__a21oi_2\"\narc = \"B1->Y when A1&!A2\"\nfigure = \"cell_fall\"\ncorner = \"tt_085C_1v60\"\n";
+        let with = |watch: &str, fitted: &str| parse(&GOOD.replace("\n[[template]]", &format!("{fitted}{fit}{watch}\n[[template]]")));
+        let config = with(watch, fitted).unwrap();
+        assert_eq!((config.watch[0].figure.as_str(), config.watch[0].corner.as_str()), ("cell_fall", "tt_085C_1v60"));
+        for (bad, word) in [
+            (watch.replace("cell_fall", "cell_falls"), "cell_falls"),
+            (watch.replace("a21oi_2\"", "a21oi_4\""), "not defined"),
+            (watch.replace("tt_085C_1v60", "tt_025C_1v80"), "not a held-out fitted corner"),
+            (watch.replace("corner =", "coroner ="), "coroner"),
+        ] {
+            let message = format!("{:#}", with(&bad, fitted).unwrap_err());
+            assert!(message.contains(word), "{message}");
+        }
+        // a fitted corner that is not held out has no figure to give
+        assert!(format!("{:#}", with(watch, &fitted.replace("held_out = true\n", "")).unwrap_err()).contains("not a held-out fitted corner"));
     }
 
     #[test]

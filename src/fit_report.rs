@@ -28,6 +28,18 @@ pub struct FitCorner<'a> {
     /// the largest ratio over the library's arcs of the fitted transition to the header corner's
     pub slowdown: f64,
     pub cells: Vec<FitCell<'a>>,
+    pub watched: Vec<Watched<'a>>,
+}
+
+/// A figure of one arc that the configuration names at this corner, with its held-out figures at
+/// the edge points of the written tables.
+pub struct Watched<'a> {
+    pub cell: &'a str,
+    pub arc: &'a str,
+    pub figure: &'a str,
+    pub points: Vec<&'a HeldOutPoint>,
+    /// whether the corner's file holds the arc
+    pub in_file: bool,
 }
 
 /// ngspice seconds of one cell's fit nodes or held-out runs.
@@ -109,6 +121,31 @@ pub fn fit_report(run: &str, library: &str, corners: &[FitCorner], costs: &[Cost
                 }
             };
             let _ = writeln!(out, "| {} | {} | {} | {} | {residual} | {held} | {alternative} |", cell.cell, cell.range, cell.summary.entries, cell.summary.linear);
+        }
+        if !corner.watched.is_empty() {
+            let _ = writeln!(out, "\nFigures named in the configuration, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second):\n");
+            let _ = writeln!(out, "| cell | arc | figure | edge points | outside | worst point | its error | share of the bound | in the file |");
+            let _ = writeln!(out, "|---|---|---|---|---|---|---|---|---|");
+            for watched in &corner.watched {
+                let Some(p) = worst(&watched.points) else {
+                    bail!("{} {} {} at {}: no held-out figure at an edge point of the written tables", watched.cell, watched.arc, watched.figure, corner.corner);
+                };
+                let (relative, absolute) = table::error(p.simulated, p.written);
+                let outside = watched.points.iter().filter(|p| p.outside).count();
+                let _ = writeln!(
+                    out,
+                    "| {} | {} | {} | {} | {outside} | {:.4} ns, {:.5} pF | {:+.2}% and {absolute:.2} ps | {:.0}% | {} |",
+                    watched.cell,
+                    watched.arc,
+                    watched.figure,
+                    watched.points.len(),
+                    p.slew,
+                    p.load,
+                    100.0 * relative * (p.written - p.simulated).signum(),
+                    100.0 * p.share_of_bound(),
+                    if watched.in_file { "yes" } else { "no" }
+                );
+            }
         }
         if !all.is_empty() {
             let _ = writeln!(out, "\nHistogram of the error of every held-out delay and transition (fitted less direct, over direct):\n");
@@ -231,11 +268,34 @@ mod tests {
         let centre = point("cell_fall", 0.060, 0.0595);
         let held = [on_grid, centre];
         let cell = FitCell { cell: "inv_1", summary: &summary, held_out: Some(&held), alpha_power: None, middle_delay: None, range: 2.5, beyond: None, splits: &[], split_error: None };
-        let corner = FitCorner { corner: "tt_085C_1v60", extrapolation: None, slowdown: 1.27, cells: vec![cell] };
+        let corner = FitCorner { corner: "tt_085C_1v60", extrapolation: None, slowdown: 1.27, cells: vec![cell], watched: Vec::new() };
         let text = fit_report("run", "library", &[corner], &[]).unwrap();
         let row = text.lines().find(|line| line.starts_with("| inv_1 |")).unwrap();
         assert!(row.contains("| 2 | 1 | 1, 1 |"), "{row}");
         assert!(row.contains("-5.83% and 3.50 ps"), "{row}");
+    }
+
+    #[test]
+    fn watched_figure_row() {
+        // 25.28 ps fitted against 23.09 ps direct is +9.48% and 2.19 ps, 110% of the 2 ps floor; the
+        // worst of two points is found in either order
+        let summary = FitSummary::default();
+        let mut far = point("cell_fall", 0.02309, 0.02528);
+        (far.slew, far.load, far.outside) = (1.7748, 0.00088, true);
+        let near = point("cell_fall", 0.00690, 0.00700);
+        for points in [vec![&far, &near], vec![&near, &far]] {
+            let cell = FitCell { cell: "inv_1", summary: &summary, held_out: None, alpha_power: None, middle_delay: None, range: 1.77, beyond: None, splits: &[], split_error: None };
+            let watched = Watched { cell: "inv_1", arc: "A->Y", figure: "cell_fall", points, in_file: false };
+            let corner = FitCorner { corner: "tt_100C_1v80", extrapolation: None, slowdown: 1.12, cells: vec![cell], watched: vec![watched] };
+            let text = fit_report("run", "library", &[corner], &[]).unwrap();
+            let row = text.lines().find(|line| line.starts_with("| inv_1 | A->Y |")).unwrap();
+            assert_eq!(row, "| inv_1 | A->Y | cell_fall | 2 | 1 | 1.7748 ns, 0.00088 pF | +9.48% and 2.19 ps | 110% | no |");
+        }
+        // a watched figure with no point at an edge fails
+        let cell = FitCell { cell: "inv_1", summary: &summary, held_out: None, alpha_power: None, middle_delay: None, range: 1.77, beyond: None, splits: &[], split_error: None };
+        let watched = Watched { cell: "inv_1", arc: "A->Y", figure: "cell_fall", points: Vec::new(), in_file: true };
+        let corner = FitCorner { corner: "tt_100C_1v80", extrapolation: None, slowdown: 1.12, cells: vec![cell], watched: vec![watched] };
+        assert!(fit_report("run", "library", &[corner], &[]).unwrap_err().to_string().contains("no held-out figure at an edge point"));
     }
 
     #[test]

@@ -966,7 +966,8 @@ fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path
             });
         }
         let slowdown = results.fits.iter().find(|f| f.corner == corner.name).map(|f| f.slowdown).context("a fitted corner has no fit")?;
-        corners.push(fit_report::FitCorner { corner: &corner.name, extrapolation: extrapolation(&flow.config, corner), slowdown, cells });
+        let watched = flow.config.watch.iter().filter(|watch| watch.corner == corner.name).map(|watch| watched(results, watch)).collect::<Result<Vec<_>>>()?;
+        corners.push(fit_report::FitCorner { corner: &corner.name, extrapolation: extrapolation(&flow.config, corner), slowdown, cells, watched });
     }
     let costs: Vec<fit_report::Cost> = results
         .costs
@@ -1021,6 +1022,26 @@ fn fit_check(flow: &Flow, config: &Path, results: &Characterised, reports: &Path
         bail!("the split of a miss did not run: {}", unsplit.join("; "));
     }
     Ok(())
+}
+
+/// A figure that the configuration names, with its held-out figures at the edge points of the
+/// written tables: every load at the last slew inside the range, and every slew at the loads up to
+/// the kit grid's second, as the held-out runs take them.
+fn watched<'a>(results: &'a Characterised, watch: &'a config::WatchConfig) -> Result<fit_report::Watched<'a>> {
+    let name = || format!("{} {} {} at {}", watch.cell, watch.arc, watch.figure, watch.corner);
+    let outcome = results.fits.iter().find(|f| f.cell == watch.cell && f.corner == watch.corner).with_context(|| format!("{}: the cell has no fit there", name()))?;
+    let record = results.corners.iter().find(|r| r.cell == watch.cell && r.corner.name == watch.corner).with_context(|| format!("{}: no fitted record", name()))?;
+    let held = outcome.held_out.as_deref().with_context(|| format!("{}: the corner is not held out", name()))?;
+    let rises = matches!(watch.figure.as_str(), "cell_rise" | "rise_transition");
+    let unit = record.units.iter().find(|unit| unit.label == watch.arc && unit.output_rises == rises).with_context(|| format!("{}: the cell has no such arc and edge", name()))?;
+    let light = *record.kit_grid.1.get(1).or(record.kit_grid.1.first()).context("empty load index")?;
+    let edge = characterise::edge_points(&unit.own[0], outcome.range, light);
+    let same = |a: f64, b: f64| (a - b).abs() <= 1e-9 * a.abs().max(b.abs());
+    let points = held
+        .iter()
+        .filter(|p| p.label == watch.arc && p.figure == watch.figure && edge.iter().any(|&(slew, load)| same(slew, p.slew) && same(load, p.load)))
+        .collect();
+    Ok(fit_report::Watched { cell: &watch.cell, arc: &watch.arc, figure: &watch.figure, points, in_file: characterise::arc_in_file(record, &watch.arc) })
 }
 
 /// The key of a miss in the list of unmet figures: kiln:miss:CELL/CORNER/ARC.

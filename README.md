@@ -49,7 +49,7 @@ These come from `make liberty` on 2026-12-21 (commit 77b5bf7 for hd, c23f2ce for
 
 A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along load and then along slew for a delay table or along ln(slew) for a transition table, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. At a long ramp the delay grows in step with the slew, while a light-load transition turns up where the input ramp overtakes the output's own edge, at a slew that moves with supply and temperature and that the kit's geometric slews follow in ln(slew). Carried in slew, hdll a21oi_2 A1 `fall_transition` at 0.2 ns and 0.5 fF was 1.5 ps low at tt_n20C_1v30, and carried in ln(slew), the disable delay of hd ebufn_2 at 0.2 ns was 4.5 ps high at tt_100C_1v80. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner. A fitted corner whose supply lies more than one node step (the gap between the two lowest supply nodes, 0.15 V) below the lowest supply node, or above 1.95 V, the core devices' rating, is refused when the configuration is read, with an error that names the nearest node and asks for a node nearer the corner.
 
-A corner with `held_out = true` is simulated directly, with every state of each arc, at the refinement centres of the header corner's grid that lie inside the cell's range there, every pass of them, which lie off the node grid, at the edge points of the written tables, and at the capacitance point. The edge points are every load at the last slew inside the range and every slew at the loads up to the kit grid's second (0.5 and 1.18 fF for hdll a21oi_2). There the fit errs most, no centre lies beyond the last slew, and the written entry on the node grid is the fit itself with its whole supply and temperature error. The first slew row and the heaviest load are not held out. A probe build of commit 14d8887 that held out every written grid point of both CI samples at all four fitted corners (2026-12-21) found no arc outside at an interior grid point that was not also outside at an edge point or a centre. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of the fitted corners whose range holds the slew where it missed. The corner is also simulated at the node grid's slews past the range, and the fit report gives those figures apart, as information, never judged. At a held-out corner that is not model extrapolation, each arc's worst miss is split by two more direct runs at its point: at the nearest supply node and the corner's temperature, where only the temperature fit can err, and at the corner's supply and the nearest temperature node, where only the supply fit can. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the slowdown and each cell's range, the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, the figures past the range, the split of each miss, and the ngspice seconds of the nodes, held-out runs and splits) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
+A corner with `held_out = true` is simulated directly, with every state of each arc, at the refinement centres of the header corner's grid that lie inside the cell's range there, every pass of them, which lie off the node grid, at the edge points of the written tables, and at the capacitance point. The edge points are every load at the last slew inside the range and every slew at the loads up to the kit grid's second (0.5 and 1.18 fF for hdll a21oi_2). There the fit errs most, no centre lies beyond the last slew, and the written entry on the node grid is the fit itself with its whole supply and temperature error. The first slew row and the heaviest load are not held out. A probe build of commit 14d8887 that held out every written grid point of both CI samples at all four fitted corners (2026-12-21) found no arc outside at an interior grid point that was not also outside at an edge point or a centre. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of the fitted corners whose range holds the slew where it missed. The corner is also simulated at the node grid's slews past the range, and the fit report gives those figures apart, as information, never judged. At a held-out corner that is not model extrapolation, each arc's worst miss is split by two more direct runs at its point: at the nearest supply node and the corner's temperature, where only the temperature fit can err, and at the corner's supply and the nearest temperature node, where only the supply fit can. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the slowdown and each cell's range, the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, the figures past the range, the split of each miss, and the ngspice seconds of the nodes, held-out runs and splits) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. A `[[watch]]` entry of the configuration (cell, arc, figure and a held-out corner) gets a row of its own in the report, whatever the cell's worst figure is: its held-out figures at the edge points of the written tables, how many are outside, the worst of them with its error and share of the bound, and whether the corner's file holds the arc. An entry with no held-out figure at an edge point fails the report. `configs/hdll.toml` names hdll inv_1 `cell_fall` at tt_100C_1v80. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
 
 Every `kiln:miss:CELL/CORNER/ARC` row of `signoff/pending`, which each configuration names as `pending`, leaves that arc out of every library that Kiln writes at that corner, whichever configuration found the miss, so that a miss of the release run at tt_100C_1v80 also keeps the arc out of the CI sample's file there, where the CI sample's own runs may not reach the release set's range. The miss list gives such an arc as listed. Where the run measured the corner (a direct corner, or a held-out one) and nothing failed under the row, it says so, and the row is then taken out of the list.
 

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hdll.toml, commit 6fb3f53, 2026-12-22). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/hdll.toml, commit 4814097, 2026-12-22). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
 Every entry is fitted in ln y (in y where it is not positive at every node, or where y predicts the inner supply nodes better) by a natural cubic spline across the temperature nodes at each supply node, then a cubic spline through the supply nodes, not-a-knot at the lowest and natural at the highest. The alpha-power form across supply is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -15,6 +15,12 @@ Slowdown 1.123.
 | sky130_fd_sc_hdll__nand2_1 | 1.77477 | 616 | 138 | 11.50% | 2700 | 0 | 652, 0 | A->Y when B cell_fall at 1.7748 ns, 0.00050 pF | +2.03% and 1.04 ps | B -0.001 fF | 12, 461% |
 | sky130_fd_sc_hdll__buf_8 | 1.77477 | 308 | 59 | 8.48% | 630 | 0 | 164, 0 | A->X:positive_unate rise_transition at 0.8631 ns, 0.00358 pF | -1.42% and 0.60 ps | A -0.008 fF | 0, 59% |
 | sky130_fd_sc_hdll__ebufn_2 | 1.77477 | 704 | 170 | 8.07% | 1045 | 5 | 284, 2 | TE_B->Z:three_state_disable_rise cell_rise at 0.4665 ns, 0.04579 pF | -8.79% and 7.17 ps | Z -0.001 fF | 18, 407% |
+
+Figures named in the configuration, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second):
+
+| cell | arc | figure | edge points | outside | worst point | its error | share of the bound | in the file |
+|---|---|---|---|---|---|---|---|---|
+| sky130_fd_sc_hdll__inv_1 | A->Y:negative_unate | cell_fall | 84 | 2 | 1.7748 ns, 0.00088 pF | +9.48% and 2.19 ps | 109% | no |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
@@ -200,19 +206,19 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 15410 | 361 |
-| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 7044 | 297 |
-| sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 6164 | 108 |
-| sky130_fd_sc_hdll__buf_8 | tt fit nodes | 3082 | 61 |
-| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 3082 | 26 |
-| sky130_fd_sc_hdll__a21oi_2 | tt held out | 13320 | 156 |
-| sky130_fd_sc_hdll__inv_1 | tt held out | 4444 | 22 |
-| sky130_fd_sc_hdll__nand2_1 | tt held out | 6399 | 52 |
-| sky130_fd_sc_hdll__buf_8 | tt held out | 1572 | 16 |
-| sky130_fd_sc_hdll__ebufn_2 | tt held out | 2799 | 53 |
+| sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 15410 | 200 |
+| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 7044 | 160 |
+| sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 6164 | 65 |
+| sky130_fd_sc_hdll__buf_8 | tt fit nodes | 3082 | 44 |
+| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 3082 | 22 |
+| sky130_fd_sc_hdll__a21oi_2 | tt held out | 13320 | 111 |
+| sky130_fd_sc_hdll__inv_1 | tt held out | 4444 | 16 |
+| sky130_fd_sc_hdll__nand2_1 | tt held out | 6399 | 36 |
+| sky130_fd_sc_hdll__buf_8 | tt held out | 1572 | 11 |
+| sky130_fd_sc_hdll__ebufn_2 | tt held out | 2799 | 37 |
 | sky130_fd_sc_hdll__inv_1 | tt split | 3 | 0 |
 | sky130_fd_sc_hdll__inv_1 | tt split | 3 | 0 |
 | sky130_fd_sc_hdll__buf_8 | tt split | 3 | 0 |
 | sky130_fd_sc_hdll__ebufn_2 | tt split | 3 | 1 |
 | sky130_fd_sc_hdll__ebufn_2 | tt split | 3 | 1 |
-| all | | 63331 | 1155 |
+| all | | 63331 | 704 |
