@@ -175,7 +175,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - V2
      - high
      - The node grid's interpolation error changes sign between the anchors (hd B1 ``fall_transition`` at 0.97 ns and 79.9 fF: +3.6% at the reference, -4.9% at the node), so carrying one anchor's error over doubles it.
-     - The correction blends the two anchors' known errors with a weight per arc and edge from ln of the middle transition, clamped to 0 to 1. The node-grid table is carried to the refined grid by a cubic spline along each index rather than bilinear lookup, which leaves smaller errors to blend (W rows).
+     - The correction blends the two anchors' known errors with a weight per arc and edge from ln of the middle transition, or by least squares over the node grid where the middle hardly moves, clamped to 0 to 1. The node-grid table is carried to the refined grid by a cubic spline along each index rather than bilinear lookup, which leaves smaller errors to blend (W rows).
      - ``weight`` and ``blend`` tests in ``src/fit.rs``, ``refined_table_blends_the_anchor_errors``, and the held-out check at all four fitted corners in CI and in the release run.
    * - V3
      - high
@@ -213,10 +213,10 @@ The table below keeps the faults that were found in Kiln's plan before design wo
      - None yet. Slews in the gap would add about 22% to the cost of the nodes, which CI has no room for. The held-out check catches these points and their arcs are left out and listed.
      - The held-out check at tt_150C_1v80.
    * - W5
-     - low
-     - The blend weight is ill-conditioned where the middle transition hardly moves between the anchors (68.5 against 68.9 ps). Forcing it to 0 or 1 changed the figures outside from 335 to 327 or 376.
-     - None, for the small effect measured.
-     - The held-out check.
+     - high
+     - The middle transition alone (hdll inv_1 fall, 158.5 against 162.8 ps) gave the weight 1 at tt_100C_1v80.
+     - Least squares over the node grid where the middle span is under 0.1.
+     - ``weight`` tests, the ``[[watch]]`` row, ``make fit-check``.
    * - W6
      - low
      - ``kiln misses`` matched a key as a substring, so a row for an arc stood for a capacitance miss on its pin, and ``kiln fit-check`` wanted another key for the same miss.

@@ -1361,11 +1361,16 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
         }
         let node = unit.node.as_ref().context("the header corner was not refined at the slowest node")?;
 
-        // the weight of the slowest node's error, from the transition at the middle of the node grid
-        let (row, column) = (coarse[1].index_1.len() / 2, coarse[1].index_2.len() / 2);
-        let (slew, load) = (coarse[1].index_1[row], coarse[1].index_2[column]);
-        let weight = fit::weight(coarse[1].at(row, column), unit.own[1].lookup(slew, load), node[1].lookup(slew, load))
-            .with_context(|| format!("{} at {}", unit.label, target.name))?;
+        // the weight of the slowest node's error, from the transitions on the node grid inside the range
+        let inside = coarse[1].cut(coarse[1].index_1.iter().copied().filter(|&slew| range::holds(range, slew)).reduce(f64::max).context("no node-grid slew inside the range")?)?;
+        let (row, column) = (coarse[1].index_1.len() / 2, inside.index_2.len() / 2);
+        if row >= inside.index_1.len() {
+            bail!("{} at {}: the middle of the node grid lies past the range of {range} ns", unit.label, target.name);
+        }
+        let at_header = on_grid(&unit.own[1], &inside.index_1, &inside.index_2)?;
+        let at_node = on_grid(&node[1], &inside.index_1, &inside.index_2)?;
+        let middle = row * inside.index_2.len() + column;
+        let weight = fit::weight(&inside.values, &at_header.values, &at_node.values, middle).with_context(|| format!("{} at {}", unit.label, target.name))?;
         let own = [refined_table(&coarse[0], &unit.own[0], &node[0], weight, SlewAxis::Linear)?, refined_table(&coarse[1], &unit.own[1], &node[1], weight, SlewAxis::Log)?];
         record.units.push(UnitRecord { own, node: None, ..unit.clone() });
     }
@@ -2291,23 +2296,18 @@ mod tests {
         assert_eq!(node_name("tt", Condition { voltage: 1.8, temperature: -0.4 }), "tt_n00C_1v80");
     }
 
-    #[test]
-    fn fitted_corner_weight_from_the_middle_of_the_node_grid() {
-        // node grid 3 by 3; the header corner's refined grid adds a slew of 0.15 ns and a load of 3 fF
+    /// The node grid 3 by 3 and the header corner's refined grid, which adds a slew of 0.15 ns and
+    /// a load of 3 fF, with the transition `law` and the delay `delay` at every fit node. The
+    /// anchors lie on the law on the node grid, and between its points the node-grid spline is off
+    /// by +3 ps at the header corner and -4 ps at the slowest node. The target is the node 1.5 V, 25 C.
+    fn blend_case(law: fn(Condition, f64, f64) -> f64, delay: fn(Condition, f64, f64) -> f64) -> (CellPlan, CellCorner, NodeSet, OperatingCondition) {
         let (slews, loads) = (vec![0.1, 0.2, 0.4], vec![0.001, 0.002, 0.004]);
         let (fine_slews, fine_loads) = (vec![0.1, 0.15, 0.2, 0.4], vec![0.001, 0.002, 0.003, 0.004]);
         let table = |slews: &[f64], loads: &[f64], value: &dyn Fn(f64, f64) -> f64| {
             let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).map(|(s, l)| value(s, l)).collect();
             Table::new(slews.to_vec(), loads.to_vec(), values).unwrap()
         };
-        // transition = base exp((1.8 - V) + b (25 - T) / 65), the delay twice that; b is 0 at the
-        // middle of the node grid and 0.6 at its first point, so at the node 1.5 V, 25 C the weight
-        // ln(target/header) / ln(node/header) = 0.3 / (0.6 + b) is 0.5 at the middle and 0.25 at the first
-        let b = |s: f64, l: f64| 0.3 * ((s - 0.2) / 0.1).powi(2) + 0.3 * ((l - 0.002) / 0.001).powi(2);
-        let law = |c: Condition, s: f64, l: f64| (0.02 + 0.1 * s + 20.0 * l) * ((1.8 - c.voltage) + b(s, l) * (25.0 - c.temperature) / 65.0).exp();
-        let figures = |c: Condition| [table(&slews, &loads, &|s, l| 2.0 * law(c, s, l)), table(&slews, &loads, &|s, l| law(c, s, l))];
-        // the anchors on the refined grid: the law on the node grid, and between its points the node-grid
-        // spline off by +3 ps at the header corner and -4 ps at the slowest node
+        let figures = |c: Condition| [table(&slews, &loads, &|s, l| delay(c, s, l)), table(&slews, &loads, &|s, l| law(c, s, l))];
         let axes = [SlewAxis::Linear, SlewAxis::Log];
         let anchor = |c: Condition, error: f64| {
             let coarse = figures(c);
@@ -2339,17 +2339,88 @@ mod tests {
             cost: header.clone(),
         };
         let target = OperatingCondition { name: "tt_025C_1v50".into(), process: "tt".into(), voltage: 1.5, temperature: 25.0, method: Method::Fit, held_out: false };
+        (cell, header, nodes, target)
+    }
+
+    /// The node-grid spline of a law of `blend_case` at the target, between its points.
+    fn blend_expected(law: fn(Condition, f64, f64) -> f64, figure: usize, slew: f64, load: f64) -> f64 {
+        let (slews, loads) = (vec![0.1, 0.2, 0.4], vec![0.001, 0.002, 0.004]);
+        let at = Condition { voltage: 1.5, temperature: 25.0 };
+        let values = slews.iter().flat_map(|&s| loads.iter().map(move |&l| (s, l))).map(|(s, l)| law(at, s, l)).collect();
+        let axis = if figure == 0 { SlewAxis::Linear } else { SlewAxis::Log };
+        Table::new(slews, loads, values).unwrap().spline_lookup(slew, load, axis).unwrap()
+    }
+
+    #[test]
+    fn fitted_corner_weight_by_least_squares_where_the_middle_hardly_moves() {
+        // transition = base exp(g (1.8 - V) + h (1.8 - V)^2), with g 0 at the middle of the node grid,
+        // so that the middle point does not move, and h 1 on the 0.4 ns row and 0 below it; at the
+        // target ln(target/header) = 0.3 g + 0.09 h and at the slowest node ln(node/header) =
+        // 0.6 g + 0.36 h, so the least squares give 0.5 without the 0.4 ns row and less with it
+        fn law(c: Condition, s: f64, l: f64) -> f64 {
+            let g = ((s - 0.2) / 0.1).powi(2) + ((l - 0.002) / 0.001).powi(2);
+            let h = if s > 0.3 { 1.0 } else { 0.0 };
+            (0.02 + 0.1 * s + 20.0 * l) * (g * (1.8 - c.voltage) + h * (1.8 - c.voltage).powi(2)).exp()
+        }
+        // the delay moves with temperature as well, so a weight taken from it would differ
+        fn delay(c: Condition, s: f64, l: f64) -> f64 {
+            2.0 * law(c, s, l) * ((25.0 - c.temperature) / 65.0).exp()
+        }
+        let (cell, header, nodes, target) = blend_case(law, delay);
+        let blended = |weight: f64| 0.003 * (1.0 - weight) - 0.004 * weight;
+
+        // every row inside a range of 0.4 ns
+        let points: Vec<(f64, f64)> = [0.1, 0.2, 0.4].iter().flat_map(|&s| [0.001, 0.002, 0.004].map(|l| (s, l))).collect();
+        let spans = |s: f64, l: f64| {
+            let (header, node) = (law(Condition { voltage: 1.8, temperature: 25.0 }, s, l), law(Condition { voltage: 1.2, temperature: -40.0 }, s, l));
+            ((law(Condition { voltage: 1.5, temperature: 25.0 }, s, l) / header).ln(), (node / header).ln())
+        };
+        let product: f64 = points.iter().map(|&(s, l)| spans(s, l).0 * spans(s, l).1).sum();
+        let square: f64 = points.iter().map(|&(s, l)| spans(s, l).1.powi(2)).sum();
+        let whole = product / square;
+        assert!(whole > 0.3 && whole < 0.49, "{whole}");
+        let (record, _) = fitted(&cell, &header, &nodes, &target, fit::Supply::Spline, 0.4).unwrap();
+        for (figure, figure_law) in [(0, delay as fn(Condition, f64, f64) -> f64), (1, law)] {
+            let written = record.units[0].own[figure].at(1, 2);
+            let expected = blend_expected(figure_law, figure, 0.15, 0.003) + blended(whole);
+            assert!((written - expected).abs() < 1e-9, "{figure}: {written} against {expected}");
+        }
+
+        // a range that ends at 0.2 ns leaves the 0.4 ns row out of the weight
+        let (short, _) = fitted(&cell, &header, &nodes, &target, fit::Supply::Spline, 0.2).unwrap();
+        let written = short.units[0].own[1].at(1, 2);
+        let expected = blend_expected(law, 1, 0.15, 0.003) + blended(0.5);
+        assert!((written - expected).abs() < 1e-9, "{written} against {expected}");
+    }
+
+    #[test]
+    fn fitted_corner_weight_from_the_middle_of_the_node_grid() {
+        // transition = base exp((1.8 - V) + b (25 - T) / 65); b is 0 at the
+        // middle of the node grid and 0.6 at its first point, so at the node 1.5 V, 25 C the weight
+        // ln(target/header) / ln(node/header) = 0.3 / (0.6 + b) is 0.5 at the middle and 0.25 at the first
+        fn law(c: Condition, s: f64, l: f64) -> f64 {
+            let b = 0.3 * ((s - 0.2) / 0.1).powi(2) + 0.3 * ((l - 0.002) / 0.001).powi(2);
+            (0.02 + 0.1 * s + 20.0 * l) * ((1.8 - c.voltage) + b * (25.0 - c.temperature) / 65.0).exp()
+        }
+        // the delay moves with temperature as well, so a weight taken from it would differ
+        fn delay(c: Condition, s: f64, l: f64) -> f64 {
+            2.0 * law(c, s, l) * ((25.0 - c.temperature) / 65.0).exp()
+        }
+        let slews = vec![0.1, 0.2, 0.4];
+        let (fine_slews, fine_loads) = (vec![0.1, 0.15, 0.2, 0.4], vec![0.001, 0.002, 0.003, 0.004]);
+        let (cell, header, nodes, target) = blend_case(law, delay);
         let (record, _) = fitted(&cell, &header, &nodes, &target, fit::Supply::Spline, *slews.last().unwrap()).unwrap();
 
         // the target is a node, so the fit gives its tables; between their points the weight 0.5
         // blends +3 and -4 ps to -0.5 ps (the first point's weight 0.25 would give +1.25 ps)
-        let at_target = figures(condition_of(&target));
         for figure in 0..2 {
             let written = &record.units[0].own[figure];
             assert_eq!((written.index_1.clone(), written.index_2.clone()), (fine_slews.clone(), fine_loads.clone()));
             let on_node = written.at(2, 3);
-            assert!((on_node - at_target[figure].at(1, 2)).abs() < 1e-12, "{figure}: {on_node} on the node grid");
-            let expected = at_target[figure].spline_lookup(0.15, 0.003, axes[figure]).unwrap() + 0.5 * 0.003 - 0.5 * 0.004;
+            let figure_law = if figure == 0 { delay } else { law };
+            let law_there = figure_law(condition_of(&target), 0.2, 0.004);
+            assert!((on_node - law_there).abs() < 1e-12, "{figure}: {on_node} on the node grid");
+            let expected = blend_expected(figure_law, figure, 0.15, 0.003) + 0.5 * 0.003 - 0.5 * 0.004;
             assert!((written.at(1, 2) - expected).abs() < 1e-9, "{figure}: {} against {expected}", written.at(1, 2));
         }
         let (rise, fall) = record.capacitance["A"];

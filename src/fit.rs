@@ -348,21 +348,49 @@ pub fn entry_in_y(nodes: &Nodes, values: &[Vec<f64>], voltage: f64, temperature:
     fit_linear(nodes, values, voltage, temperature)
 }
 
+/// Under this span of ln(node/header) at the middle point, a 1% error of the fitted transition
+/// there would move the weight by more than a tenth.
+const WEIGHT_SPAN: f64 = 0.1;
+
 /// Weight of the slowest node's interpolation error at a target, from an always-positive quantity
-/// (the arc's transition at the middle point of the node grid): ln(target/header) / ln(node/header),
-/// clamped to 0..1. 0 where node and header agree to 1e-9 in ln. Error where any value is not
-/// positive or not finite.
-pub fn weight(target: f64, header: f64, node: f64) -> Result<f64> {
-    for (name, value) in [("target", target), ("header", header), ("node", node)] {
-        if !value.is_finite() || value <= 0.0 {
-            bail!("{name} {value} for the error weight is not a positive finite number");
-        }
+/// given at the same points at the target, the header corner and the slowest node (the arc's
+/// transition at every point of the node grid). It is ln(target/header) / ln(node/header) at the
+/// middle point, and where that span is under 0.1 the least-squares w of ln(target/header) =
+/// w ln(node/header) over every point, clamped to 0..1 either way. The middle point alone can hardly
+/// move between the anchors (hdll inv_1 fall_transition at 0.65 ns and 7.9 fF is 158.5 ps at the
+/// header corner and 162.8 ps at the slowest node). 0 where node and header agree to 1e-9 in ln at
+/// every point. Error where the lists are empty or differ in length, where the middle is not one of
+/// the points, or where any value is not positive or not finite.
+pub fn weight(target: &[f64], header: &[f64], node: &[f64], middle: usize) -> Result<f64> {
+    if target.is_empty() || target.len() != header.len() || target.len() != node.len() {
+        bail!("{} target, {} header and {} node values for the error weight", target.len(), header.len(), node.len());
     }
-    let span = (node / header).ln();
-    if span.abs() < 1e-9 {
+    if middle >= target.len() {
+        bail!("middle point {middle} of {} for the error weight", target.len());
+    }
+    let mut logs = Vec::with_capacity(target.len());
+    for ((&target, &header), &node) in target.iter().zip(header).zip(node) {
+        for (name, value) in [("target", target), ("header", header), ("node", node)] {
+            if !value.is_finite() || value <= 0.0 {
+                bail!("{name} {value} for the error weight is not a positive finite number");
+            }
+        }
+        logs.push(((target / header).ln(), (node / header).ln()));
+    }
+
+    // the middle point, where it is well conditioned
+    let (moved, span) = logs[middle];
+    if span.abs() >= WEIGHT_SPAN {
+        return Ok((moved / span).clamp(0.0, 1.0));
+    }
+
+    // least squares over every point
+    if logs.iter().all(|(_, span)| span.abs() < 1e-9) {
         return Ok(0.0);
     }
-    Ok(((target / header).ln() / span).clamp(0.0, 1.0))
+    let product: f64 = logs.iter().map(|(moved, span)| moved * span).sum();
+    let square: f64 = logs.iter().map(|(_, span)| span * span).sum();
+    Ok((product / square).clamp(0.0, 1.0))
 }
 
 /// The written entry: the fitted value plus the blend of the two anchors' known interpolation
@@ -643,21 +671,52 @@ mod tests {
     #[test]
     fn weight_between_and_past_the_anchors() {
         let e = std::f64::consts::E;
-        assert!((weight(e, 1.0, e * e).unwrap() - 0.5).abs() < 1e-12);
-        assert!((weight(1.5, 2.0, 1.0).unwrap() - (0.75f64).ln() / (0.5f64).ln()).abs() < 1e-12);
-        assert_eq!(weight(0.5, 1.0, e).unwrap(), 0.0);
-        assert_eq!(weight(3.0, 1.0, e).unwrap(), 1.0);
-        assert_eq!(weight(3.0, 2.0, 1.0).unwrap(), 0.0);
-        assert_eq!(weight(0.5, 2.0, 1.0).unwrap(), 1.0);
-        assert_eq!(weight(1.5, 1.0, 1.0).unwrap(), 0.0);
-        assert_eq!(weight(1.5, 1.0, 1.0 + 1e-10).unwrap(), 0.0);
+        assert!((weight(&[e], &[1.0], &[e * e], 0).unwrap() - 0.5).abs() < 1e-12);
+        assert!((weight(&[1.5], &[2.0], &[1.0], 0).unwrap() - (0.75f64).ln() / (0.5f64).ln()).abs() < 1e-12);
+        // just past each end of 0..1, and a node that agrees with the header at every point
+        assert_eq!(weight(&[0.999], &[1.0], &[e], 0).unwrap(), 0.0);
+        assert_eq!(weight(&[e * 1.001], &[1.0], &[e], 0).unwrap(), 1.0);
+        assert_eq!(weight(&[3.0], &[2.0], &[1.0], 0).unwrap(), 0.0);
+        assert_eq!(weight(&[0.5], &[2.0], &[1.0], 0).unwrap(), 1.0);
+        assert_eq!(weight(&[1.5, 2.0], &[1.0, 1.0], &[1.0, 1.0 + 1e-10], 1).unwrap(), 0.0);
+        assert_eq!(weight(&[1.5, 2.0], &[1.0, 1.0], &[1.0, 1.0 + 2e-9], 1).unwrap(), 1.0);
+    }
+
+    #[test]
+    fn weight_by_least_squares_where_the_middle_hardly_moves() {
+        // ln(node/header) is 1 at the first point and s at the middle, ln(target/header) 0.3 and
+        // 0.05: the middle alone gives 0.05 / s, and the least squares (0.3 + 0.05 s) / (1 + s^2)
+        let at = |span: f64| {
+            let (header, node, target) = ([1.0, 1.0], [1f64.exp(), span.exp()], [0.3f64.exp(), 0.05f64.exp()]);
+            (weight(&target, &header, &node, 1).unwrap(), weight(&[target[1], target[0]], &header, &[node[1], node[0]], 0).unwrap())
+        };
+        for span in [0.1 * (1.0 + 1e-6), 0.2, 0.5] {
+            let (first, swapped) = at(span);
+            assert!((first - 0.05 / span).abs() < 1e-9, "{span}: {first}");
+            assert_eq!(first, swapped);
+        }
+        for span in [0.1 * (1.0 - 1e-6), 0.02, -0.05] {
+            let (first, swapped) = at(span);
+            let expected = (0.3 + 0.05 * span) / (1.0 + span * span);
+            assert!((first - expected).abs() < 1e-9, "{span}: {first} against {expected}");
+            assert!((first - swapped).abs() < 1e-15);
+        }
+        // hdll inv_1 fall_transition at tt_100C_1v80 at the middle of the node grid, ns: alone it
+        // gives ln(166.3/158.5) / ln(162.8/158.5) > 1, clamped to 1, and falls to the least squares
+        assert_eq!(weight(&[0.16630], &[0.15850], &[0.16276], 0).unwrap(), 1.0);
+        let steep = weight(&[0.16630, 0.1200], &[0.15850, 0.1100], &[0.16276, 0.5000], 0).unwrap();
+        assert!(steep > 0.0 && steep < 0.1, "{steep}");
     }
 
     #[test]
     fn weight_rejects_bad_inputs() {
         for (target, header, node) in [(0.0, 1.0, 2.0), (1.0, -1.0, 2.0), (1.0, 1.0, f64::NAN), (f64::INFINITY, 1.0, 2.0)] {
-            assert!(weight(target, header, node).is_err(), "{target} {header} {node}");
+            assert!(weight(&[1.0, target], &[1.0, header], &[2.0, node], 0).is_err(), "{target} {header} {node}");
         }
+        assert!(weight(&[], &[], &[], 0).unwrap_err().to_string().contains("0 target"));
+        assert!(weight(&[1.0, 1.0], &[1.0], &[2.0, 2.0], 0).is_err());
+        assert!(weight(&[1.0, 1.0], &[1.0, 1.0], &[2.0], 0).is_err());
+        assert!(weight(&[1.0, 1.0], &[1.0, 1.0], &[2.0, 2.0], 2).unwrap_err().to_string().contains("middle point 2"));
     }
 
     #[test]

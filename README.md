@@ -47,7 +47,7 @@ These come from `make liberty` on 2026-12-21 (commit 77b5bf7 for hd, c23f2ce for
 
 **Fit.** Supply and temperature corners that the kit does not ship are fitted from twenty direct runs of tt, the fit nodes at 1.20, 1.35, 1.50, 1.70 and 1.95 V and -40, 25, 75 and 125 C. Each node is simulated on the node grid, the header corner's extended grid before refinement (11 slews by 7 loads for a21oi_2), with no refinement, in sessions of its own ahead of the header corner. For each table entry, a natural cubic spline in ln y across the four temperature nodes is evaluated at the target temperature at every supply node, carried on straight past 125 C, and a cubic spline in ln y through the five supply nodes gives the target supply. The supply spline is not-a-knot at 1.20 V and natural at 1.95 V, because the entries bend most near the lowest supply, where a natural end flattens the first interval. An entry that is not positive at every node (a delay at a long ramp and a light load) is fitted in y the same way, and so is a positive one where a supply spline in y predicts each inner supply node from the others better than one in ln y. The 75 C node is there because a long-ramp delay at a light load is not quadratic in temperature: hdll inv_1 `cell_fall` at 2.5 ns, 0.5 fF and 1.70 V is 44.5, 14.7, 16.9 and 29.3 ps at -40, 25, 75 and 125 C and 18.8 ps at 85 C, where a quadratic through -40, 25 and 125 C gives 14.7 ps and the spline through all four 19.0 ps (ngspice runs of the kit netlist, `temperature_spline_against_direct_runs` in `src/fit.rs`). The alpha-power form (ln y = a + ln V - alpha ln(V - Vt)) is fitted beside the spline for every entry, and the fit report gives its largest residual and its own held-out error, which the CI sample's table below sets beside the spline's, so the spline is written. Pin capacitance is fitted in y, from charge over swing measured at the header corner's kit-grid middle slew and load at every node, so that a fitted capacitance and a direct one are the same quantity.
 
-A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along load and then along slew for a delay table or along ln(slew) for a transition table, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two: the weight goes from 0 at the header corner to 1 at the slowest node, taken from ln of the arc's transition at the middle of the node grid and clamped to 0 to 1. No entry is ever divided by another, because entries pass through zero at long ramps. At a long ramp the delay grows in step with the slew, while a light-load transition turns up where the input ramp overtakes the output's own edge, at a slew that moves with supply and temperature and that the kit's geometric slews follow in ln(slew). Carried in slew, hdll a21oi_2 A1 `fall_transition` at 0.2 ns and 0.5 fF was 1.5 ps low at tt_n20C_1v30, and carried in ln(slew), the disable delay of hd ebufn_2 at 0.2 ns was 4.5 ps high at tt_100C_1v80. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner. A fitted corner whose supply lies more than one node step (the gap between the two lowest supply nodes, 0.15 V) below the lowest supply node, or above 1.95 V, the core devices' rating, is refused when the configuration is read, with an error that names the nearest node and asks for a node nearer the corner.
+A fitted corner's tables lie on the refined grid of the header corner. The fitted node-grid table is carried to each refined point by a natural cubic spline along load and then along slew for a delay table or along ln(slew) for a transition table, and the spline's own error there, known exactly at both anchors (the header corner and the slowest node, both simulated on the whole refined grid), is added as a blend of the two. The weight goes from 0 at the header corner to 1 at the slowest node, and is clamped to 0 to 1. It is ln(target/header) / ln(node/header) of the arc's transition at the middle of the node grid. Where that span is under 0.1, a 1% error of the fitted transition would move the weight by more than a tenth, so the weight is fitted instead by least squares to ln(target/header) = w ln(node/header) over every node-grid point inside the range. hdll inv_1 `fall_transition` at 0.65 ns and 7.9 fF is such a case (158.5 ps at the header corner and 162.8 ps at the slowest node), and so are the falling outputs of hdll a21oi_2 and the rising disable edge of hdll ebufn_2. Least squares for every arc would raise the weight of the rising outputs at tt_n20C_1v30 from about 0.4 to 0.6 and put two written arcs of hdll nand3_4 there outside, which the middle point does not. No entry is ever divided by another, because entries pass through zero at long ramps. At a long ramp the delay grows in step with the slew, while a light-load transition turns up where the input ramp overtakes the output's own edge, at a slew that moves with supply and temperature and that the kit's geometric slews follow in ln(slew). Carried in slew, hdll a21oi_2 A1 `fall_transition` at 0.2 ns and 0.5 fF was 1.5 ps low at tt_n20C_1v30, and carried in ln(slew), the disable delay of hd ebufn_2 at 0.2 ns was 4.5 ps high at tt_100C_1v80. Bilinear lookup of the node grid in place of the spline left 765 held-out figures of the hdll CI sample outside 5% or 2 ps, and the spline 335. A fitted corner is an operating condition with `method = "fit"` rather than a command of its own: `kiln write` (or `kiln run`) fits it from the cache with no simulation, and prints the time taken (1.01 s for the four corners of the five hdll CI cells on a shared machine). A target outside -40 to 125 C or outside 1.20 to 1.95 V is model extrapolation, which Kiln writes in the Liberty header comment and the fit report and prints when it writes the file. tt_150C_1v80 is such a corner. A fitted corner whose supply lies more than one node step (the gap between the two lowest supply nodes, 0.15 V) below the lowest supply node, or above 1.95 V, the core devices' rating, is refused when the configuration is read, with an error that names the nearest node and asks for a node nearer the corner.
 
 A corner with `held_out = true` is simulated directly, with every state of each arc, at the refinement centres of the header corner's grid that lie inside the cell's range there, every pass of them, which lie off the node grid, at the edge points of the written tables, and at the capacitance point. The edge points are every load at the last slew inside the range and every slew at the loads up to the kit grid's second (0.5 and 1.18 fF for hdll a21oi_2). There the fit errs most, no centre lies beyond the last slew, and the written entry on the node grid is the fit itself with its whole supply and temperature error. The first slew row and the heaviest load are not held out. A probe build of commit 14d8887 that held out every written grid point of both CI samples at all four fitted corners (2026-12-21) found no arc outside at an interior grid point that was not also outside at an edge point or a centre. Every delay and transition there is held to 5% or 2 ps, whichever is larger, and every pin capacitance to 0.2 fF. An arc with a figure outside is left out of that fitted corner and listed with its worst figure, a capacitance outside leaves the cell out, and an arc that misses at either anchor is left out of the fitted corners whose range holds the slew where it missed. The corner is also simulated at the node grid's slews past the range, and the fit report gives those figures apart, as information, never judged. At a held-out corner that is not model extrapolation, each arc's worst miss is split by two more direct runs at its point: at the nearest supply node and the corner's temperature, where only the temperature fit can err, and at the corner's supply and the nearest temperature node, where only the supply fit can. `kiln fit-check` writes `reports/fit_<configuration>.md` (per corner the slowdown and each cell's range, the worst figure, a histogram of the error, the alpha-power residual and the alpha-power form's own held-out error, the figures past the range, the split of each miss, and the ngspice seconds of the nodes, held-out runs and splits) and fails on any held-out figure outside its bound whose arc is not listed by name in `signoff/pending`. A `[[watch]]` entry of the configuration (cell, arc, figure and a held-out corner) gets a row of its own in the report, whatever the cell's worst figure is: its held-out figures at the edge points of the written tables, how many are outside, the worst of them with its error and share of the bound, and whether the corner's file holds the arc. An entry with no held-out figure at an edge point fails the report. `configs/hdll.toml` names hdll inv_1 `cell_fall` at tt_100C_1v80. An arc that only signoff finds outside its bound at a corner is named in a `[[miss]]` entry of the configuration with signoff's figure, and is left out of that corner's file and listed in the same way.
 
