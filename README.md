@@ -173,7 +173,7 @@ The deliberate bugs are patches in `tests/faults/`, each applied by signoff to a
 | `ebufn2_table_off` | Liberty writer: the four entries around one interior grid cell of the A to Z `cell_rise` of ebufn_2 written 8% high | `kiln three-state configs/hdll.toml`, which must print `A->Z cell_rise misses` |
 | `tempco_sign_flipped_held_out` | fit: the written tables take the fit at the temperature mirrored about 25 C, which enters the temperature coefficient with its sign flipped; the slowdown, and with it the ranges and the header corner's refinement, is taken from the fit apart from the tables, so the copy is fitted again from the cache | `kiln fit-check configs/hdll.toml`, which must print `on arcs that are not listed` |
 | `correction_sign_flipped` | fit: the header corner's interpolation error enters the correction with its sign flipped, which changes no entry on the node grid | `kiln fit-check configs/hdll.toml`, which must print `on arcs that are not listed` |
-| `arcless_cell_written` | Liberty writer: a cell with no arc left at a corner is written all the same, with no timing group | `make untimed`, which must print `no timing group in sky130_fd_sc_hdll__inv_1` |
+| `arcless_cell_written` | Liberty writer: a cell with no arc left at a corner is written all the same, with no timing group | `make untimed`, which must print `no timing group in sky130_fd_sc_hdll__buf_8, sky130_fd_sc_hdll__inv_1` (both have no arc left at tt_n20C_1v30) |
 
 signoff copies the project, `build/` included, to a folder under `/var/tmp` for each fault. A fault's `make build` there takes every dependency from the copied target folder and compiles only the patched Kiln crate. Incremental compilation would not shorten that, because rustc drops its incremental cache when the working folder differs from the one that wrote it, so the release profile stays non-incremental. signoff's arcs check no longer sees the flipped temperature coefficient, because every fitted corner of the CI sample is held out and the copy leaves every arc that misses out of its files.
 
