@@ -205,7 +205,7 @@ The table below keeps the faults that were found in Kiln's plan before design wo
    * - W3
      - medium
      - Cells with every arc left out stayed untimed, and OpenSTA silently timed nothing through them.
-     - They are left out and listed. Six of twelve CI libraries then lack an inverter and are listed as unmappable.
+     - They are left out and listed. Three of twelve CI libraries then lack an inverter and are listed as unmappable.
      - ``make untimed``, ``make mapping``, ``arcless_cell_written``.
    * - W4
      - medium

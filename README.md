@@ -63,63 +63,63 @@ At present Kiln characterises a21oi_2, mux2_1, nand3_4, xor2_1, buf_8, ebufn_2, 
 
 ## Results
 
-Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make test` of commit 6b6fbcc in run P (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from the release run of commit 47d8219 and `signoff run -D set=full` (`reports/full/`). Each table is compared inside the written range, so tt_025C_1v80 ends at the kit's 1.5 ns for most cells. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well, in the hd CI sample on nand2_1 and buf_1 (inv_1 is left out there). Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
+Median error of every delay and slew entry against the kit's own tables, as signoff's reference check computes it (bar: 25% for plain netlists), with the figure without ebufn_2 in brackets. The CI sample figures come from `make signoff` and `make reports` of commit 6c840fa on 2026-12-22 (`reports/kit_hdll.md`, `reports/kit_hd.md`), and the release set figures from `make full` of commit 512b6da on the same day, with `signoff run -D set=full` (`reports/full/`). Each table is compared inside the written range, so tt_025C_1v80 ends at the kit's 1.5 ns for most cells. The kit ships hd tt_100C_1v80, so that fitted corner is compared as well, in the hd CI sample on all three cells. Each report gives every table kind of every cell, each timing type of ebufn_2 apart, the arcs that were compared, Kiln's disable tables against the kit's, histograms and the ngspice seconds of each cell and corner.
 
 | library | cells | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 (fitted) |
 |---|---|---|---|---|
 | sky130_fd_sc_hdll | CI sample: a21oi_2, inv_1, nand2_1, buf_8, ebufn_2 | 10.8% (9.9%) | 15.1% (14.3%) | not shipped |
-| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 7.3% | 18.5% | 6.5% |
+| sky130_fd_sc_hd | CI sample: inv_1, nand2_1, buf_1 | 7.3% | 18.5% | 7.8% |
 | sky130_fd_sc_hdll | release set: the CI sample, mux2_1, nand3_4, xor2_1 | 13.8% (13.4%) | 19.5% (18.9%) | not shipped |
-| sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.9% (10.7%) | 19.1% (19.0%) | 10.9% (10.6%) |
+| sky130_fd_sc_hd | release set: the same cells and buf_1 | 10.9% (10.7%) | 19.1% (19.0%) | 10.9% (10.5%) |
 
 Against signoff's own ngspice runs every delay and slew item that it simulates passes at 5% or 2 ps, except the items of ebufn_2 whose load differs by Z's own capacitance (the 'tool:' rows above): one grid point and one point between points for every table. ebufn_2 is slower in the kit at light loads than in Kiln (hd A to Z `cell_rise` 87.8 ps in the kit against Kiln's 57.8 ps at the first index, tt_025C_1v80), because only 0.43 fF lies outside the cell there and the plain netlist has no wiring. Kiln's 0 to off disable delays lie a median of 31% (tt) and 26% (ss) below the kit's in hdll, as `reports/kit_hdll.md` gives them; the 1 to off edge is not written (design review E1). Kiln's entries are mostly faster than the kit's, rising outputs most (hdll a21oi_2 `cell_rise` by a median of 21% at tt_025C_1v80 and 26% at ss_n40C_1v44), because the plain netlists carry no wiring capacitance and their devices no junction area (no `ad`, `as`, `pd` or `ps`). The release library of hd leaves out the two arcs with no `when` of mux2_1 from A0 and A1 at tt_025C_1v80, and so at every fitted corner. Their rise transition misses between grid points after two passes at 1.29 ns of slew (5.4% and 5.5%), inside the written range. They stand in `signoff/pending`, and the conditioned arcs of the same pins are written.
 
-The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` at all four corners (`reports/fit_hdll.md` and `reports/fit_hd.md`, written by `kiln fit-check` from the cache of the runs of 47d8219, whose figures run P below gave again), compare with direct runs inside their ranges as follows. Figures on the written grid points, most of them edge points, are also counted apart.
+The fitted corners of the CI sample, written by `kiln run` and held out by `kiln fit-check` at all four corners (`reports/fit_hdll.md` and `reports/fit_hd.md`, written by `kiln fit-check` at commit 512b6da on 2026-12-22 from the cache of `make liberty`), compare with direct runs inside their ranges as follows. Figures on the written grid points, most of them edge points, are also counted apart.
 
 | library | | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 (extrapolation) |
 |---|---|---|---|---|---|
 | sky130_fd_sc_hdll | range | 1.77 ns | 2.5 ns | 5 ns | 2.5 ns |
-| | outside 5% or 2 ps | 7 of 11,899 | 2 of 13,187 | 5 of 15,978 | 5 of 13,187 |
-| | of them on grid points | 4 of 2,908 | 1 of 3,151 | 3 of 3,720 | 1 of 3,151 |
-| | alpha-power form, outside | 289 | 1,064 | 763 | 360 |
+| | outside 5% or 2 ps | 0 of 11,899 | 0 of 13,187 | 5 of 15,978 | 2 of 13,187 |
+| | of them on grid points | 0 of 2,908 | 0 of 3,151 | 3 of 3,720 | 0 of 3,151 |
+| | alpha-power form, outside | 282 | 1,062 | 763 | 351 |
 | sky130_fd_sc_hd | range | 1.77 ns | 2.5 ns | 5 ns | 1.77 ns |
-| | outside 5% or 2 ps | 10 of 6,594 | 1 of 7,428 | 23 of 8,860 | 9 of 6,594 |
-| | of them on grid points | 6 of 1,598 | 1 of 1,764 | 6 of 2,072 | 3 of 1,598 |
-| | alpha-power form, outside | 95 | 554 | 661 | 64 |
+| | outside 5% or 2 ps | 0 of 6,594 | 0 of 7,428 | 23 of 8,860 | 0 of 6,594 |
+| | of them on grid points | 0 of 1,598 | 0 of 1,764 | 6 of 2,072 | 0 of 1,598 |
+| | alpha-power form, outside | 88 | 547 | 661 | 57 |
 
-Every figure outside belongs to an arc that is left out of that corner and listed. In hdll these are inv_1 at tt_100C_1v80 (`cell_fall` at 1.77 ns and 0.88 fF, +9.5% and 2.19 ps) and tt_n20C_1v30 (`rise_transition` at 0.20 ns and 0.5 fF, +5.6%), buf_8 at tt_n20C_1v30, and ebufn_2's enable at tt_150C_1v80 and its 0 to off disable at tt_100C_1v80, tt_085C_1v60 and tt_150C_1v80. The disable delay is 7% to 9% low at 0.47 ns, and its split puts all of that in the refined grid itself (-8.1% at the node 1.70 V, 75 C). In hd they are inv_1 at all four corners, off by 2.2 to 3.4 ps on long-ramp delays of a few ps and on a light-load rise transition at tt_n20C_1v30, and both arcs of nand2_1 at tt_n20C_1v30, on light-load rise transitions. The B1 arcs of hdll a21oi_2, nand2_1 and inv_1, which the quadratic in temperature lost at tt_150C_1v80 to delays at ramps of 1.6 to 2.3 ns, are written there again, and so are hd nand2_1 at tt_100C_1v80, tt_085C_1v60 and tt_150C_1v80 and buf_1 at tt_100C_1v80 and tt_150C_1v80. Pin capacitance lies within 0.008 fF of the direct runs at every corner.In run P the fit nodes cost 840 s (hdll) and 219 s (hd) of ngspice, the held-out runs at the four corners 322 s and 223 s, and the split runs 2 s and 4 s, most of it loading the models, as the runs recorded them while sharing two cores.
+Every figure outside belongs to an arc that is left out of that corner and listed. In hdll these are inv_1 at tt_n20C_1v30 (`rise_transition` at 0.20 ns and 0.5 fF, +5.6% and 2.37 ps), buf_8 at tt_n20C_1v30, and ebufn_2's enable at tt_150C_1v80. In hd they are inv_1 and both arcs of nand2_1 at tt_n20C_1v30, on light-load rise transitions. hd inv_1 holds at tt_150C_1v80 in the CI sample (-5.3% and 1.76 ps), but is left out there because the release set, whose range there is 2.5 ns, misses it and its row applies to both sets. hdll inv_1 `cell_fall` at tt_100C_1v80, which the configuration names in a `[[watch]]` entry, is +5.51% and 1.27 ps at its worst edge point (1.77 ns and 0.88 fF), 64% of the bound. Direct runs of hdll inv_1 at tt_100C_1v80 at every written grid point and every centre between grid points of its four tables (1,189 points, a deck of the kit netlist run apart from Kiln on 2026-12-22) found none outside, the worst that same point. Pin capacitance lies within 0.008 fF of the direct runs at every corner.In run P the fit nodes cost 840 s (hdll) and 219 s (hd) of ngspice, the held-out runs at the four corners 322 s and 223 s, and the split runs 2 s and 4 s, most of it loading the models, as the runs recorded them while sharing two cores.
 
-The release run held out all four fitted corners for the whole release set (`kiln run` of `configs/full` at commit 47d8219 on 2026-12-21, and `kiln fit-check` from its cache writing `reports/full/fit_hdll.md` and `reports/full/fit_hd.md`). Figures outside 5% or 2 ps inside each range, against those of the release run at commit 7211efb, whose held-out runs took the centres alone and whose fit had three temperature nodes:
+The release run held out all four fitted corners for the whole release set (`make full` at commit 512b6da on 2026-12-22, from the cache of the release set's runs at the fit nodes, the header corners and the held-out corners, writing `reports/full/fit_hdll.md` and `reports/full/fit_hd.md`). Figures outside 5% or 2 ps inside each range, against those of the release run at commit 7211efb, whose held-out runs took the centres alone and whose fit had three temperature nodes:
 
 | library | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 (extrapolation) |
 |---|---|---|---|---|
 | sky130_fd_sc_hdll, range | 1.77 ns | 2.5 ns | 5 ns | 2.5 ns |
-| sky130_fd_sc_hdll, now | 7 of 21,263 | 2 of 23,563 | 5 of 28,614 | 5 of 23,563 |
+| sky130_fd_sc_hdll, now | 0 of 21,263 | 0 of 23,563 | 5 of 28,614 | 2 of 23,563 |
 | sky130_fd_sc_hdll, at 7211efb | 3 of 17,801 | 3 of 19,834 | 15 of 24,294 | 167 of 19,834 |
 | sky130_fd_sc_hd, range | 1.77 ns (buf_8 5 ns) | 2.5 ns (buf_8 5 ns) | 5 ns | 2.5 ns (buf_8 5 ns) |
-| sky130_fd_sc_hd, now | 25 of 35,873 | 1 of 40,236 | 123 of 50,963 | 82 of 40,236 |
+| sky130_fd_sc_hd, now | 15 of 35,873 | 0 of 40,236 | 123 of 50,963 | 63 of 40,236 |
 | sky130_fd_sc_hd, at 7211efb | 200 of 30,617 | 108 of 34,544 | 626 of 44,192 | 1,068 of 34,544 |
 
-Of the figures now outside, 4, 1, 3 and 1 (hdll) and 15, 1, 33 and 20 (hd) lie on written grid points. The release set's slowdowns are 1.139, 1.292, 2.859 and 1.230 (hdll, set by mux2_1 and xor2_1) and 1.116, 1.250, 3.519 and 1.183 (hd), and every range is the same as at 7211efb. Past the ranges, the runs at the node grid's slews put 21 of 2,028 hdll and 118 of 2,784 hd figures outside at tt_100C_1v80, and 0 of 1,352 and 15 of 1,856 at tt_150C_1v80, against 55, 253, 153 and 377 at 7211efb. Arcs written against arcs characterised, counted from the Liberty that each run wrote, at 7211efb and now:
+Of the figures now outside, 0, 0, 3 and 0 (hdll) and 9, 0, 33 and 14 (hd) lie on written grid points. The release set's slowdowns are 1.139, 1.292, 2.859 and 1.230 (hdll, set by mux2_1 and xor2_1) and 1.116, 1.250, 3.519 and 1.183 (hd), and every range is the same as at 7211efb. Past the ranges, the runs at the node grid's slews put 21 of 2,028 hdll and 118 of 2,784 hd figures outside at tt_100C_1v80, and 0 of 1,352 and 15 of 1,856 at tt_150C_1v80, against 55, 253, 153 and 377 at 7211efb. Arcs written against arcs characterised, counted from the Liberty that each run wrote, at 7211efb and now:
 
 | library | arcs characterised | tt_025C_1v80 | ss_n40C_1v44 | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 |
 |---|---|---|---|---|---|---|---|
 | sky130_fd_sc_hdll, at 7211efb | 26 | 25 | 25 | 24 | 23 | 17 | 14 |
-| sky130_fd_sc_hdll, now | 26 | 25 | 25 | 23 | 24 | 23 | 23 |
+| sky130_fd_sc_hdll, now | 26 | 25 | 25 | 25 | 25 | 23 | 24 |
 | sky130_fd_sc_hd, at 7211efb | 36 | 33 | 35 | 21 | 26 | 6 | 7 |
-| sky130_fd_sc_hd, now | 36 | 33 | 35 | 31 | 32 | 17 | 30 |
+| sky130_fd_sc_hd, now | 36 | 33 | 35 | 32 | 33 | 17 | 30 |
 
-The one arc written at 7211efb and left out now is hdll inv_1 at tt_100C_1v80, whose `cell_fall` at 2.21 fF on the last slew of the range was 5.3% low and is now +9.5% at 0.88 fF. In hdll the arcs left out at the fitted corners are those of the CI sample above, and mux2_1, nand3_4 and xor2_1 are written at every corner. The `[[miss]]` entry that signoff's runs had put on hdll mux2_1 A0 to X when A1&!S at tt_n20C_1v30 was taken out, and `signoff run -D set=full` passes the arc. In hd the output transitions at tt_n20C_1v30 still miss by 5.5% to 8.6%, most of them at light loads (a21oi_2 B1, nand3_4, xor2_1, buf_8, nand2_1, inv_1 and ebufn_2 A to Z). Their splits put 1.3% to 5.6% in the supply fit and 1.6% to 5.1% in the refined grid at the node itself (1.35 V, -40 C), so neither part alone explains them. Every arc left out stands in `signoff/pending` with its figure, 53 `kiln:miss` rows for both sets (119 before, of which 66 no longer held anything that failed).The release run's fit nodes cost 3,206 s (hdll) and 5,063 s (hd) of ngspice, its held-out runs 1,660 s and 2,286 s and its splits 5 s and 6 s, as the runs recorded them. `kiln run` took 21 min 5 s for hdll and 32 min 22 s for hd side by side on cores 2 to 7, while a CI run used cores 0 and 1.
+Every arc written at 7211efb is written now. In hdll the arcs left out at the fitted corners are those of the CI sample above, and mux2_1, nand3_4 and xor2_1 are written at every corner. The `[[miss]]` entry that signoff's runs had put on hdll mux2_1 A0 to X when A1&!S at tt_n20C_1v30 was taken out, and `signoff run -D set=full` passes the arc. In hd the output transitions at tt_n20C_1v30 still miss by 5.5% to 8.6%, most of them at light loads (a21oi_2 B1, nand3_4, xor2_1, buf_8, nand2_1, inv_1 and ebufn_2 A to Z). Their splits put 1.3% to 5.6% in the supply fit and 1.6% to 5.1% in the refined grid at the node itself (1.35 V, -40 C), so neither part alone explains them. hd inv_1 at tt_150C_1v80 misses on `cell_fall` at 2.5 ns and 2.45 fF (+16.9% and 2.30 ps), a long-ramp delay of 14 ps. Every arc left out stands in `signoff/pending` with its figure, 47 `kiln:miss` rows for both sets. In the release run of 47d8219, which simulated every point, the fit nodes cost 3,206 s (hdll) and 5,063 s (hd) of ngspice, its held-out runs 1,660 s and 2,286 s and its splits 5 s and 6 s, as the runs recorded them. `kiln run` took 21 min 5 s for hdll and 32 min 22 s for hd side by side on cores 2 to 7, while a CI run used cores 0 and 1.
 
-A cell with no arc left at a corner is left out of that corner's file. These are the cells left out in the Liberty that `make liberty` (CI sample) and `make full` (release set) wrote at commit 8ad5d19 on 2026-12-22, where both sets ended SIGNOFF OPEN with exactly these `present` items open. No cell is left out at a direct corner, and no corner is left empty.
+A cell with no arc left at a corner is left out of that corner's file. These are the cells left out in the Liberty that `make liberty` (CI sample) and `make full` (release set) wrote at commit 512b6da on 2026-12-22, where the release set ended SIGNOFF OPEN with exactly these `present` items open. No cell is left out at a direct corner, and no corner is left empty.
 
 | library | set | tt_100C_1v80 | tt_085C_1v60 | tt_n20C_1v30 | tt_150C_1v80 |
 |---|---|---|---|---|---|
-| sky130_fd_sc_hdll | CI sample and release set | inv_1 | | inv_1, buf_8 | |
-| sky130_fd_sc_hd | CI sample | inv_1 | inv_1 | inv_1, nand2_1 | inv_1 |
-| sky130_fd_sc_hd | release set | inv_1, buf_8 | inv_1 | inv_1, nand2_1, buf_8, nand3_4 | inv_1 |
+| sky130_fd_sc_hdll | CI sample and release set | | | inv_1, buf_8 | |
+| sky130_fd_sc_hd | CI sample | | | inv_1, nand2_1 | inv_1 |
+| sky130_fd_sc_hd | release set | buf_8 | | inv_1, nand2_1, buf_8, nand3_4 | inv_1 |
 
-A netlist that uses a left-out cell cannot be timed with that corner's file. OpenSTA 3.1.0 warns that the module is not found and makes a black box of the instance, so that `report_checks` finds no path (one hd inv_1 between two ports, linked against the tt_100C_1v80 file). abc cannot map a design onto the six libraries that hold no inverter: hd at all four fitted corners, and hdll at tt_100C_1v80 and tt_n20C_1v30. They stand in `signoff/pending` under `kiln:mapping` rows. Three written cells keep some arcs but none from one input, so OpenSTA times nothing from that input (`kiln:input-arcs`).
+A netlist that uses a left-out cell cannot be timed with that corner's file. OpenSTA 3.1.0 warns that the module is not found and makes a black box of the instance, so that `report_checks` finds no path (one hd inv_1 between two ports, linked against the tt_100C_1v80 file that commit 8ad5d19 wrote without it). abc cannot map a design onto the three libraries that hold no inverter: hd at tt_n20C_1v30 and tt_150C_1v80, and hdll at tt_n20C_1v30. They stand in `signoff/pending` under `kiln:mapping` rows. Two written cells of the release set keep some arcs but none from one input, so OpenSTA times nothing from that input (`kiln:input-arcs`).
 
 The temperature inversion study, run by `kiln inversion` at commit 99ddfc2 on 2026-12-21, found these flips between 0.90 and 1.95 V. Every one was confirmed by its runs 20 mV on either side, so no `kiln:inversion` row stands in the list. The seconds are ngspice's as the runs recorded them, on six cores shared with the other library's study. The study of the release set at commit 47d8219 (`reports/full/inversion_*.md`) and of the CI sample in run P of commit 6b6fbcc (`reports/inversion_*.md`), each with its plot, found the same flips, brackets and confirmations, and only the fit's estimates moved with the fit.
 

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hd at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/hd.toml, commit 6fb3f53, 2026-12-22). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/hd.toml, commit 512b6da, 2026-12-22). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
 Every entry is fitted in ln y (in y where it is not positive at every node, or where y predicts the inner supply nodes better) by a natural cubic spline across the temperature nodes at each supply node, then a cubic spline through the supply nodes, not-a-knot at the lowest and natural at the highest. The alpha-power form across supply is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -10,7 +10,7 @@ Slowdown 1.099.
 
 | cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 94 | 11.63% | 2184 | 10 | 570, 6 | A->Y:negative_unate cell_fall at 1.7748 ns, 0.00092 pF | +7.57% and 2.87 ps | A -0.001 fF | 43, 417% |
+| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 94 | 11.63% | 2184 | 0 | 570, 0 | A->Y:negative_unate cell_fall at 1.7748 ns, 0.00092 pF | +4.47% and 1.69 ps | A -0.001 fF | 36, 377% |
 | sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 159 | 14.47% | 3372 | 0 | 792, 0 | A->Y when B cell_fall at 1.7748 ns, 0.00091 pF | +12.64% and 1.89 ps | A -0.001 fF | 22, 200% |
 | sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 84 | 6.90% | 1038 | 0 | 236, 0 | A->X:positive_unate cell_rise at 1.7748 ns, 0.00050 pF | +2.51% and 1.45 ps | A -0.000 fF | 30, 389% |
 
@@ -18,18 +18,18 @@ Histogram of the error of every held-out delay and transition (fitted less direc
 
 | error | figures |
 |---|---|
-| below -5% | 6 |
+| below -5% | 0 |
 | -5% to -4% | 0 |
-| -4% to -3% | 5 |
-| -3% to -2% | 16 |
-| -2% to -1% | 176 |
-| -1% to 0% | 1835 |
-| 0% to 1% | 4151 |
-| 1% to 2% | 282 |
-| 2% to 3% | 53 |
-| 3% to 4% | 10 |
-| 4% to 5% | 11 |
-| above +5% | 49 |
+| -4% to -3% | 0 |
+| -3% to -2% | 4 |
+| -2% to -1% | 71 |
+| -1% to 0% | 1890 |
+| 0% to 1% | 4301 |
+| 1% to 2% | 227 |
+| 2% to 3% | 33 |
+| 3% to 4% | 14 |
+| 4% to 5% | 13 |
+| above +5% | 41 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -39,19 +39,13 @@ Past the range, as information (direct runs at the node grid's slews above each 
 | sky130_fd_sc_hd__nand2_1 | 168 | 5 | B->Y when A cell_fall at 5.0000 ns, 0.00347 pF | +26.9% and 3.89 ps |
 | sky130_fd_sc_hd__buf_1 | 84 | 6 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00319 pF | +14.2% and 3.70 ps |
 
-Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
-
-| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | cell_fall | 1.7748 | 0.00092 | +29.2% and 2.07 ps | 1.7 V, 100 C | +4.1% and 2.00 ps | 1.8 V, 75 C | +8.9% and 1.37 ps | 1.7 V, 75 C |
-
 ## tt_085C_1v60
 
 Slowdown 1.227.
 
 | cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 89 | 13.32% | 2436 | 1 | 626, 1 | A->Y:negative_unate cell_fall at 2.5000 ns, 0.00092 pF | +561.64% and 2.24 ps | A -0.000 fF | 204, 668% |
+| sky130_fd_sc_hd__inv_1 | 2.5 | 308 | 89 | 13.32% | 2436 | 0 | 626, 0 | A->Y:negative_unate cell_fall at 2.3187 ns, 0.00161 pF | -2.58% and 1.30 ps | A -0.000 fF | 197, 655% |
 | sky130_fd_sc_hd__nand2_1 | 2.5 | 616 | 155 | 16.97% | 3780 | 0 | 864, 0 | A->Y when B fall_transition at 2.5000 ns, 0.11496 pF | +2.87% and 39.09 ps | A +0.000 fF | 226, 503% |
 | sky130_fd_sc_hd__buf_1 | 2.5 | 308 | 77 | 7.83% | 1212 | 0 | 274, 0 | A->X:positive_unate fall_transition at 0.8631 ns, 0.00088 pF | -1.74% and 0.58 ps | A -0.000 fF | 124, 691% |
 
@@ -59,18 +53,18 @@ Histogram of the error of every held-out delay and transition (fitted less direc
 
 | error | figures |
 |---|---|
-| below -5% | 0 |
-| -5% to -4% | 5 |
-| -4% to -3% | 4 |
-| -3% to -2% | 15 |
-| -2% to -1% | 202 |
-| -1% to 0% | 4522 |
-| 0% to 1% | 2424 |
-| 1% to 2% | 176 |
-| 2% to 3% | 45 |
-| 3% to 4% | 17 |
-| 4% to 5% | 5 |
-| above +5% | 13 |
+| below -5% | 1 |
+| -5% to -4% | 1 |
+| -4% to -3% | 0 |
+| -3% to -2% | 5 |
+| -2% to -1% | 138 |
+| -1% to 0% | 4678 |
+| 0% to 1% | 2396 |
+| 1% to 2% | 171 |
+| 2% to 3% | 28 |
+| 3% to 4% | 1 |
+| 4% to 5% | 2 |
+| above +5% | 7 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -80,19 +74,13 @@ Past the range, as information (direct runs at the node grid's slews above each 
 | sky130_fd_sc_hd__nand2_1 | 112 | 2 | B->Y when A cell_fall at 5.0000 ns, 0.00050 pF | -6.2% and 2.90 ps |
 | sky130_fd_sc_hd__buf_1 | 56 | 0 | A->X:positive_unate cell_rise at 5.0000 ns, 0.00050 pF | -0.7% and 0.58 ps |
 
-Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
-
-| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | A->Y:negative_unate | cell_fall | 2.5000 | 0.00092 | +5.9% and 3.06 ps | 1.7 V, 85 C | +51.8% and 1.82 ps | 1.6 V, 75 C | +4.8% and 2.75 ps | 1.7 V, 75 C |
-
 ## tt_n20C_1v30
 
 Slowdown 2.935.
 
 | cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 5 | 308 | 81 | 9.61% | 2816 | 14 | 722, 5 | A->Y:negative_unate rise_transition at 0.2024 ns, 0.00050 pF | +6.55% and 2.65 ps | A +0.000 fF | 245, 445% |
+| sky130_fd_sc_hd__inv_1 | 5 | 308 | 81 | 9.61% | 2816 | 14 | 722, 5 | A->Y:negative_unate rise_transition at 0.2024 ns, 0.00050 pF | +6.55% and 2.65 ps | A +0.000 fF | 245, 447% |
 | sky130_fd_sc_hd__nand2_1 | 5 | 616 | 131 | 12.42% | 4484 | 9 | 1000, 1 | B->Y when A rise_transition at 0.3744 ns, 0.00091 pF | +5.92% and 4.58 ps | A +0.000 fF | 268, 240% |
 | sky130_fd_sc_hd__buf_1 | 5 | 308 | 56 | 25.38% | 1560 | 0 | 350, 0 | A->X:positive_unate fall_transition at 0.4665 ns, 0.00050 pF | +6.18% and 1.28 ps | A -0.003 fF | 148, 452% |
 
@@ -103,13 +91,13 @@ Histogram of the error of every held-out delay and transition (fitted less direc
 | below -5% | 0 |
 | -5% to -4% | 0 |
 | -4% to -3% | 0 |
-| -3% to -2% | 5 |
-| -2% to -1% | 74 |
-| -1% to 0% | 3517 |
-| 0% to 1% | 2816 |
-| 1% to 2% | 2100 |
-| 2% to 3% | 173 |
-| 3% to 4% | 75 |
+| -3% to -2% | 2 |
+| -2% to -1% | 55 |
+| -1% to 0% | 3561 |
+| 0% to 1% | 2803 |
+| 1% to 2% | 2095 |
+| 2% to 3% | 167 |
+| 3% to 4% | 77 |
 | 4% to 5% | 76 |
 | above +5% | 24 |
 
@@ -137,7 +125,7 @@ Slowdown 1.167.
 
 | cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 154 | 5.07% | 2184 | 9 | 570, 3 | A->Y:negative_unate cell_fall at 1.7748 ns, 0.00245 pF | -9.16% and 3.41 ps | A +0.001 fF | 37, 276% |
+| sky130_fd_sc_hd__inv_1 | 1.77477 | 308 | 154 | 5.07% | 2184 | 0 | 570, 0 | A->Y:negative_unate cell_fall at 1.6374 ns, 0.00217 pF | -5.30% and 1.76 ps | A +0.001 fF | 30, 245% |
 | sky130_fd_sc_hd__nand2_1 | 1.77477 | 616 | 303 | 7.60% | 3372 | 0 | 792, 0 | A->Y when B cell_fall at 1.7748 ns, 0.00185 pF | -2.55% and 2.27 ps | B +0.000 fF | 4, 111% |
 | sky130_fd_sc_hd__buf_1 | 1.77477 | 308 | 93 | 6.48% | 1038 | 0 | 236, 0 | A->X:positive_unate cell_fall at 0.0878 ns, 0.00088 pF | -1.90% and 1.39 ps | A +0.001 fF | 23, 215% |
 
@@ -145,18 +133,18 @@ Histogram of the error of every held-out delay and transition (fitted less direc
 
 | error | figures |
 |---|---|
-| below -5% | 14 |
-| -5% to -4% | 5 |
-| -4% to -3% | 12 |
-| -3% to -2% | 30 |
-| -2% to -1% | 453 |
-| -1% to 0% | 3524 |
-| 0% to 1% | 2229 |
-| 1% to 2% | 251 |
-| 2% to 3% | 44 |
-| 3% to 4% | 10 |
-| 4% to 5% | 2 |
-| above +5% | 20 |
+| below -5% | 9 |
+| -5% to -4% | 6 |
+| -4% to -3% | 6 |
+| -3% to -2% | 24 |
+| -2% to -1% | 420 |
+| -1% to 0% | 3587 |
+| 0% to 1% | 2293 |
+| 1% to 2% | 213 |
+| 2% to 3% | 20 |
+| 3% to 4% | 7 |
+| 4% to 5% | 1 |
+| above +5% | 8 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -182,14 +170,12 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 6164 | 118 |
-| sky130_fd_sc_hd__buf_1 | tt fit nodes | 3082 | 68 |
-| sky130_fd_sc_hd__inv_1 | tt fit nodes | 3082 | 28 |
-| sky130_fd_sc_hd__inv_1 | tt held out | 4930 | 57 |
-| sky130_fd_sc_hd__nand2_1 | tt held out | 7744 | 157 |
-| sky130_fd_sc_hd__buf_1 | tt held out | 2544 | 62 |
-| sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
-| sky130_fd_sc_hd__inv_1 | tt split | 3 | 1 |
+| sky130_fd_sc_hd__nand2_1 | tt fit nodes | 6164 | 77 |
+| sky130_fd_sc_hd__buf_1 | tt fit nodes | 3082 | 44 |
+| sky130_fd_sc_hd__inv_1 | tt fit nodes | 3082 | 24 |
+| sky130_fd_sc_hd__inv_1 | tt held out | 4930 | 21 |
+| sky130_fd_sc_hd__nand2_1 | tt held out | 7744 | 45 |
+| sky130_fd_sc_hd__buf_1 | tt held out | 2544 | 25 |
 | sky130_fd_sc_hd__inv_1 | tt split | 3 | 0 |
 | sky130_fd_sc_hd__nand2_1 | tt split | 6 | 0 |
-| all | | 27561 | 492 |
+| all | | 27555 | 236 |

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hd against the kit's tables
 
-Made by `kiln compare configs/hd.toml` from signoff's reference tables in `build/signoff/hd-ci` (configuration configs/hd.toml, commit 6b6fbcc, 2026-12-21).
+Made by `kiln compare configs/hd.toml` from signoff's reference tables in `build/signoff/hd-ci` (configuration configs/hd.toml, commit 6c840fa, 2026-12-22).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## tt_025C_1v80
@@ -113,27 +113,27 @@ Arcs compared with the kit's tables:
 
 | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|
-| cell_fall | 782 | 5.4% | -5.2% | -90.6% | +65.5 ps |
-| cell_rise | 600 | 12.6% | +6.8% | -46.6% | +196.4 ps |
-| fall_transition | 782 | 3.4% | -1.3% | -38.2% | +65.2 ps |
-| rise_transition | 600 | 8.2% | +2.9% | -35.3% | +252.7 ps |
-| all | 2764 | 6.5% | -0.8% | -90.6% | +252.7 ps |
+| cell_fall | 1200 | 7.1% | -7.1% | -168.7% | -96.1 ps |
+| cell_rise | 872 | 14.5% | +11.0% | +47.8% | +304.4 ps |
+| fall_transition | 1200 | 4.4% | -3.9% | -43.2% | +65.2 ps |
+| rise_transition | 872 | 8.8% | +3.9% | -35.3% | +376.4 ps |
+| all | 4144 | 7.8% | -2.2% | -168.7% | +376.4 ps |
 
 Histogram of the error, all tables:
 
 | error | entries |
 |---|---|
-| below -50% | 17 |
-| -50% to -40% | 16 |
-| -40% to -30% | 54 |
-| -30% to -20% | 179 |
-| -20% to -10% | 393 |
-| -10% to 0% | 808 |
-| 0% to 10% | 919 |
-| 10% to 20% | 378 |
-| 20% to 30% | 0 |
-| 30% to 40% | 0 |
-| 40% to 50% | 0 |
+| below -50% | 58 |
+| -50% to -40% | 35 |
+| -40% to -30% | 85 |
+| -30% to -20% | 247 |
+| -20% to -10% | 592 |
+| -10% to 0% | 1365 |
+| 0% to 10% | 1046 |
+| 10% to 20% | 494 |
+| 20% to 30% | 195 |
+| 30% to 40% | 22 |
+| 40% to 50% | 5 |
 | above +50% | 0 |
 
 By cell, each timing type apart:
@@ -145,6 +145,11 @@ By cell, each timing type apart:
 | sky130_fd_sc_hd__buf_1 | combinational | fall_transition | 110 | 9.6% | -9.6% | -38.2% | -18.9 ps |
 | sky130_fd_sc_hd__buf_1 | combinational | rise_transition | 208 | 8.4% | -4.4% | -35.3% | +137.9 ps |
 | sky130_fd_sc_hd__buf_1 | combinational | all | 636 | 10.6% | -10.6% | -46.6% | +137.9 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | cell_fall | 418 | 10.5% | -10.5% | -168.7% | -96.1 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | cell_rise | 272 | 20.6% | +20.6% | +47.8% | +304.4 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | fall_transition | 418 | 6.8% | -6.8% | -43.2% | -64.7 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | rise_transition | 272 | 10.2% | +6.7% | +26.8% | +376.4 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | all | 1380 | 10.1% | -4.9% | -168.7% | +376.4 ps |
 | sky130_fd_sc_hd__nand2_1 | combinational | cell_fall | 672 | 4.2% | -3.2% | -90.6% | +65.5 ps |
 | sky130_fd_sc_hd__nand2_1 | combinational | cell_rise | 392 | 11.5% | +11.5% | -18.6% | +196.4 ps |
 | sky130_fd_sc_hd__nand2_1 | combinational | fall_transition | 672 | 3.2% | -0.2% | -28.8% | +65.2 ps |
@@ -154,6 +159,7 @@ By cell, each timing type apart:
 Arcs compared with the kit's tables:
 
 - sky130_fd_sc_hd__buf_1: A-X
+- sky130_fd_sc_hd__inv_1: A-Y
 - sky130_fd_sc_hd__nand2_1: A-Y@B, B-Y@A
 
 ## ngspice seconds
@@ -162,20 +168,18 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 33 s | 87% | 6% |
-| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 8 s | 85% | 12% |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 12 s | 79% | 8% |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 128 s | 91% | 1% |
-| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 50 s | 89% | 2% |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 26 s | 82% | 4% |
-| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 6164 | 116 s | 91% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 3082 | 68 s | 92% | 1% |
-| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 3082 | 36 s | 85% | 3% |
-| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 4930 | 50 s | 85% | 0% |
-| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 7744 | 119 s | 92% | 0% |
-| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2544 | 54 s | 92% | 0% |
+| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 25 s | 89% | 5% |
+| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 6 s | 79% | 14% |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 10 s | 78% | 8% |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 71 s | 90% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 32 s | 91% | 3% |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 27 s | 83% | 2% |
+| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 6164 | 77 s | 91% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 3082 | 44 s | 93% | 2% |
+| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 3082 | 24 s | 84% | 3% |
+| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 4930 | 21 s | 82% | 0% |
+| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 7744 | 45 s | 90% | 0% |
+| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2544 | 25 s | 92% | 0% |
 | sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 1 s | 0% | 83% |
-| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 1 s | 17% | 83% |
-| all | | 74 | 43485 | 702 s | 89% | 2% |
+| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 0 s | 33% | 67% |
+| all | | 72 | 43479 | 406 s | 89% | 2% |

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/hdll.toml` from signoff's reference tables in `build/signoff/hdll-ci` (configuration configs/hdll.toml, commit 6b6fbcc, 2026-12-21).
+Made by `kiln compare configs/hdll.toml` from signoff's reference tables in `build/signoff/hdll-ci` (configuration configs/hdll.toml, commit 6c840fa, 2026-12-22).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## tt_025C_1v80
@@ -178,29 +178,26 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 42 s | 87% | 6% |
-| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 14 s | 83% | 12% |
-| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 15 s | 84% | 7% |
-| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 4 s | 80% | 12% |
-| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 6 s | 78% | 9% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 133 s | 90% | 2% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 46 s | 91% | 4% |
-| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 44 s | 88% | 2% |
-| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 15 s | 87% | 3% |
-| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 18 s | 84% | 3% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 15410 | 395 s | 93% | 1% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 7044 | 300 s | 95% | 1% |
-| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 6164 | 94 s | 92% | 2% |
-| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 3082 | 34 s | 92% | 1% |
-| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 3082 | 17 s | 84% | 3% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 13320 | 171 s | 93% | 0% |
-| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 4444 | 22 s | 86% | 0% |
-| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 6399 | 58 s | 88% | 0% |
-| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 1572 | 18 s | 90% | 0% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 2799 | 53 s | 94% | 0% |
-| sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 67% |
-| sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 67% |
-| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 0 s | 0% | 67% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 25% | 62% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 29% | 71% |
-| all | | 188 | 94056 | 1500 s | 92% | 2% |
+| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 50 s | 87% | 7% |
+| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 23 s | 85% | 12% |
+| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 22 s | 84% | 9% |
+| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 5 s | 85% | 11% |
+| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 5 s | 72% | 11% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 92 s | 90% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 31 s | 91% | 4% |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 32 s | 87% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 10 s | 87% | 3% |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 14 s | 80% | 3% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 15410 | 200 s | 93% | 1% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 7044 | 160 s | 95% | 1% |
+| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 6164 | 64 s | 91% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 3082 | 44 s | 93% | 1% |
+| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 3082 | 22 s | 84% | 3% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 13320 | 111 s | 92% | 0% |
+| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 4444 | 16 s | 85% | 0% |
+| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 6399 | 36 s | 89% | 0% |
+| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 1572 | 11 s | 92% | 0% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 2799 | 37 s | 94% | 1% |
+| sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 0 s | 0% | 100% |
+| all | | 183 | 94047 | 987 s | 91% | 2% |

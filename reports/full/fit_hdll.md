@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll at its fitted corners
 
-Made by `kiln fit-check` (configuration configs/full/hdll.toml, commit 6fb3f53, 2026-12-22). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
+Made by `kiln fit-check` (configuration configs/full/hdll.toml, commit 512b6da, 2026-12-22). Each fitted corner is written from the fit nodes and the header corner with no simulation. Each cell's tables end at its range, the header corner's last kit slew times the corner's slowdown, rounded up to the next slew of the extended grid and capped at 5 ns. A held-out corner is simulated directly at the refinement centres of the header corner's grid inside that range, which are off the node grid, at the edge points of the written tables (every load at the last slew inside the range, and every slew at the loads up to the kit grid's second), and at the capacitance point. Every delay and transition is held to 5% or 2 ps, whichever is larger, and pin capacitance to 0.2 fF. Runs at the node grid's slews past the range are compared too and given apart, as information: they are never judged.
 
 Every entry is fitted in ln y (in y where it is not positive at every node, or where y predicts the inner supply nodes better) by a natural cubic spline across the temperature nodes at each supply node, then a cubic spline through the supply nodes, not-a-knot at the lowest and natural at the highest. The alpha-power form across supply is fitted beside it: its largest residual at the nodes is given, and at held-out corners its own held-out error, which is not written.
 
@@ -10,31 +10,31 @@ Slowdown 1.139.
 
 | cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | 1.77477 | 1540 | 443 | 10.47% | 5602 | 0 | 1330, 0 | B1->Y when A1&!A2 cell_fall at 1.7748 ns, 0.00050 pF | +172.57% and 1.40 ps | B1 -0.005 fF | 232, 1174% |
+| sky130_fd_sc_hdll__a21oi_2 | 1.77477 | 1540 | 443 | 10.47% | 5602 | 0 | 1330, 0 | B1->Y when A1&!A2 cell_fall at 1.7748 ns, 0.00050 pF | +172.57% and 1.40 ps | B1 -0.005 fF | 233, 1173% |
 | sky130_fd_sc_hdll__mux2_1 | 1.77477 | 1848 | 260 | 10.93% | 3142 | 0 | 818, 0 | A0->X when !A1&!S fall_transition at 0.3744 ns, 0.00087 pF | +2.11% and 0.98 ps | S +0.001 fF | 0, 70% |
 | sky130_fd_sc_hdll__nand3_4 | 1.77477 | 924 | 253 | 22.86% | 3844 | 0 | 826, 0 | C->Y when A&B cell_fall at 1.2877 ns, 0.00221 pF | -2.43% and 2.13 ps | C -0.004 fF | 8, 263% |
-| sky130_fd_sc_hdll__xor2_1 | 1.77477 | 1232 | 251 | 11.39% | 2378 | 0 | 616, 0 | B->X when A fall_transition at 0.0878 ns, 0.00050 pF | +2.92% and 1.09 ps | A -0.001 fF | 5, 131% |
+| sky130_fd_sc_hdll__xor2_1 | 1.77477 | 1232 | 251 | 11.39% | 2378 | 0 | 616, 0 | B->X when A fall_transition at 0.0878 ns, 0.00050 pF | +2.57% and 0.96 ps | A -0.001 fF | 5, 131% |
 | sky130_fd_sc_hdll__buf_8 | 1.77477 | 308 | 59 | 8.48% | 630 | 0 | 164, 0 | A->X:positive_unate rise_transition at 0.8631 ns, 0.00358 pF | -1.42% and 0.60 ps | A -0.008 fF | 0, 59% |
-| sky130_fd_sc_hdll__inv_1 | 1.77477 | 308 | 87 | 8.54% | 1922 | 2 | 478, 2 | A->Y:negative_unate cell_fall at 1.7748 ns, 0.00088 pF | +9.48% and 2.19 ps | A -0.001 fF | 27, 183% |
+| sky130_fd_sc_hdll__inv_1 | 1.77477 | 308 | 87 | 8.54% | 1922 | 0 | 478, 0 | A->Y:negative_unate cell_fall at 1.7748 ns, 0.00088 pF | +5.51% and 1.27 ps | A -0.001 fF | 24, 175% |
 | sky130_fd_sc_hdll__nand2_1 | 1.77477 | 616 | 138 | 11.50% | 2700 | 0 | 652, 0 | A->Y when B cell_fall at 1.7748 ns, 0.00050 pF | +2.03% and 1.04 ps | B -0.001 fF | 12, 461% |
-| sky130_fd_sc_hdll__ebufn_2 | 1.77477 | 704 | 170 | 8.07% | 1045 | 5 | 284, 2 | TE_B->Z:three_state_disable_rise cell_rise at 0.4665 ns, 0.04579 pF | -8.79% and 7.17 ps | Z -0.001 fF | 18, 407% |
+| sky130_fd_sc_hdll__ebufn_2 | 1.77477 | 704 | 170 | 8.07% | 1045 | 0 | 284, 0 | TE_B->Z:three_state_enable cell_rise at 1.7748 ns, 0.00346 pF | +2.48% and 1.28 ps | Z -0.001 fF | 13, 407% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
-| below -5% | 3 |
-| -5% to -4% | 1 |
+| below -5% | 0 |
+| -5% to -4% | 0 |
 | -4% to -3% | 1 |
-| -3% to -2% | 15 |
-| -2% to -1% | 346 |
-| -1% to 0% | 6710 |
-| 0% to 1% | 13534 |
-| 1% to 2% | 512 |
-| 2% to 3% | 83 |
-| 3% to 4% | 23 |
-| 4% to 5% | 6 |
-| above +5% | 29 |
+| -3% to -2% | 10 |
+| -2% to -1% | 236 |
+| -1% to 0% | 6862 |
+| 0% to 1% | 13611 |
+| 1% to 2% | 430 |
+| 2% to 3% | 65 |
+| 3% to 4% | 21 |
+| 4% to 5% | 8 |
+| above +5% | 19 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -49,44 +49,37 @@ Past the range, as information (direct runs at the node grid's slews above each 
 | sky130_fd_sc_hdll__nand2_1 | 168 | 5 | B->Y when A cell_fall at 5.0000 ns, 0.00050 pF | +50.5% and 3.55 ps |
 | sky130_fd_sc_hdll__ebufn_2 | 180 | 2 | TE_B->Z:three_state_disable_rise cell_rise at 5.0000 ns, 0.00346 pF | +9.4% and 2.96 ps |
 
-Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
-
-| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__inv_1 | A->Y:negative_unate | cell_fall | 1.7748 | 0.00088 | +2.6% and 1.36 ps | 1.7 V, 100 C | +9.3% and 1.82 ps | 1.8 V, 75 C | +2.0% and 1.04 ps | 1.7 V, 75 C |
-| sky130_fd_sc_hdll__ebufn_2 | TE_B->Z:three_state_disable_rise | cell_rise | 0.4665 | 0.04579 | -7.9% and 7.44 ps | 1.7 V, 100 C | -6.9% and 5.57 ps | 1.8 V, 75 C | -8.1% and 7.64 ps | 1.7 V, 75 C |
-
 ## tt_085C_1v60
 
 Slowdown 1.292.
 
 | cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | 2.5 | 1540 | 429 | 14.24% | 6206 | 0 | 1436, 0 | B1->Y when !A1&A2 rise_transition at 0.1624 ns, 0.00050 pF | -4.26% and 2.83 ps | B1 +0.001 fF | 626, 1482% |
+| sky130_fd_sc_hdll__a21oi_2 | 2.5 | 1540 | 429 | 14.24% | 6206 | 0 | 1436, 0 | B1->Y when !A1&A2 rise_transition at 0.1624 ns, 0.00050 pF | -4.26% and 2.83 ps | B1 +0.001 fF | 623, 1481% |
 | sky130_fd_sc_hdll__mux2_1 | 2.5 | 1848 | 249 | 11.16% | 3458 | 0 | 866, 0 | A1->X when A0&S fall_transition at 0.4665 ns, 0.00087 pF | -2.98% and 1.52 ps | S -0.000 fF | 137, 282% |
 | sky130_fd_sc_hdll__nand3_4 | 2.5 | 924 | 235 | 26.31% | 4308 | 0 | 910, 0 | A->Y when B&C fall_transition at 2.5000 ns, 0.22550 pF | +3.12% and 42.94 ps | B -0.001 fF | 151, 601% |
-| sky130_fd_sc_hdll__xor2_1 | 2.5 | 1232 | 233 | 14.78% | 2610 | 0 | 662, 0 | B->X when A fall_transition at 0.0878 ns, 0.00050 pF | +3.64% and 1.35 ps | A -0.002 fF | 138, 471% |
+| sky130_fd_sc_hdll__xor2_1 | 2.5 | 1232 | 233 | 14.78% | 2610 | 0 | 662, 0 | B->X when A fall_transition at 0.0878 ns, 0.00050 pF | +3.33% and 1.24 ps | A -0.002 fF | 138, 471% |
 | sky130_fd_sc_hdll__buf_8 | 2.5 | 308 | 54 | 9.65% | 718 | 0 | 184, 0 | A->X:positive_unate fall_transition at 0.2024 ns, 0.00358 pF | -3.19% and 0.78 ps | A +0.003 fF | 32, 160% |
-| sky130_fd_sc_hdll__inv_1 | 2.5 | 308 | 86 | 11.57% | 2110 | 0 | 510, 0 | A->Y:negative_unate fall_transition at 1.6374 ns, 0.08784 pF | +2.97% and 24.70 ps | A +0.000 fF | 192, 631% |
+| sky130_fd_sc_hdll__inv_1 | 2.5 | 308 | 86 | 11.57% | 2110 | 0 | 510, 0 | A->Y:negative_unate rise_transition at 0.0878 ns, 0.00088 pF | +3.04% and 0.99 ps | A +0.000 fF | 193, 637% |
 | sky130_fd_sc_hdll__nand2_1 | 2.5 | 616 | 136 | 12.78% | 3018 | 0 | 720, 0 | A->Y when B fall_transition at 0.0705 ns, 0.00169 pF | +2.69% and 1.03 ps | A +0.000 fF | 161, 709% |
-| sky130_fd_sc_hdll__ebufn_2 | 2.5 | 704 | 154 | 9.50% | 1135 | 2 | 301, 1 | TE_B->Z:three_state_disable_rise cell_rise at 0.4665 ns, 0.04579 pF | -6.88% and 7.56 ps | TE_B -0.001 fF | 53, 483% |
+| sky130_fd_sc_hdll__ebufn_2 | 2.5 | 704 | 154 | 9.50% | 1135 | 0 | 301, 0 | TE_B->Z:three_state_disable_rise cell_rise at 0.2024 ns, 0.04579 pF | -2.86% and 2.39 ps | TE_B -0.001 fF | 53, 483% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
-| below -5% | 2 |
-| -5% to -4% | 3 |
-| -4% to -3% | 11 |
-| -3% to -2% | 51 |
-| -2% to -1% | 565 |
-| -1% to 0% | 16395 |
-| 0% to 1% | 5981 |
-| 1% to 2% | 421 |
-| 2% to 3% | 103 |
-| 3% to 4% | 18 |
-| 4% to 5% | 11 |
-| above +5% | 2 |
+| below -5% | 0 |
+| -5% to -4% | 2 |
+| -4% to -3% | 10 |
+| -3% to -2% | 27 |
+| -2% to -1% | 466 |
+| -1% to 0% | 16676 |
+| 0% to 1% | 5912 |
+| 1% to 2% | 372 |
+| 2% to 3% | 72 |
+| 3% to 4% | 16 |
+| 4% to 5% | 9 |
+| above +5% | 1 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -101,12 +94,6 @@ Past the range, as information (direct runs at the node grid's slews above each 
 | sky130_fd_sc_hdll__nand2_1 | 112 | 0 | B->Y when A cell_fall at 5.0000 ns, 0.00050 pF | -1.4% and 1.93 ps |
 | sky130_fd_sc_hdll__ebufn_2 | 120 | 0 | TE_B->Z:three_state_enable cell_rise at 5.0000 ns, 0.00346 pF | -0.5% and 0.61 ps |
 
-Each arc's worst miss inside the range, split by three direct runs at its point (fitted less direct, over direct). At the nearest supply node and this temperature the supply fit sits on a node, so the temperature fit errs, and at this supply and the nearest temperature node the supply fit does. Both also hold the refined grid's own error off the node grid, which the run at the nearest node gives alone, so the parts do not add up to the miss.
-
-| cell | arc | figure | slew, ns | load, pF | temperature part | at | supply part | at | refined grid alone | at |
-|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__ebufn_2 | TE_B->Z:three_state_disable_rise | cell_rise | 0.4665 | 0.04579 | -8.0% and 7.54 ps | 1.7 V, 85 C | -7.0% and 7.68 ps | 1.6 V, 75 C | -8.1% and 7.64 ps | 1.7 V, 75 C |
-
 ## tt_n20C_1v30
 
 Slowdown 2.859.
@@ -118,7 +105,7 @@ Slowdown 2.859.
 | sky130_fd_sc_hdll__nand3_4 | 5 | 924 | 190 | 29.87% | 5192 | 0 | 1058, 0 | C->Y when A&B rise_transition at 0.4665 ns, 0.00050 pF | +4.71% and 3.63 ps | C -0.002 fF | 370, 423% |
 | sky130_fd_sc_hdll__xor2_1 | 5 | 1232 | 153 | 25.39% | 3158 | 0 | 790, 0 | B->X when !A fall_transition at 1.0754 ns, 0.00050 pF | +3.31% and 1.60 ps | B +0.002 fF | 84, 305% |
 | sky130_fd_sc_hdll__buf_8 | 5 | 308 | 30 | 18.58% | 866 | 4 | 210, 2 | A->X:positive_unate fall_transition at 1.0754 ns, 0.00050 pF | +6.39% and 2.46 ps | A +0.005 fF | 33, 198% |
-| sky130_fd_sc_hdll__inv_1 | 5 | 308 | 77 | 13.57% | 2534 | 1 | 598, 1 | A->Y:negative_unate rise_transition at 0.2024 ns, 0.00050 pF | +5.61% and 2.37 ps | A +0.000 fF | 134, 207% |
+| sky130_fd_sc_hdll__inv_1 | 5 | 308 | 77 | 13.57% | 2534 | 1 | 598, 1 | A->Y:negative_unate rise_transition at 0.2024 ns, 0.00050 pF | +5.61% and 2.37 ps | A +0.000 fF | 134, 206% |
 | sky130_fd_sc_hdll__nand2_1 | 5 | 616 | 118 | 20.44% | 3638 | 0 | 848, 0 | B->Y when A rise_transition at 0.4665 ns, 0.00124 pF | +4.17% and 4.12 ps | A +0.000 fF | 212, 396% |
 | sky130_fd_sc_hdll__ebufn_2 | 5 | 704 | 98 | 20.72% | 1374 | 0 | 364, 0 | TE_B->Z:three_state_disable_rise cell_rise at 0.2024 ns, 0.04579 pF | -3.53% and 4.35 ps | TE_B -0.003 fF | 36, 159% |
 
@@ -128,16 +115,16 @@ Histogram of the error of every held-out delay and transition (fitted less direc
 |---|---|
 | below -5% | 0 |
 | -5% to -4% | 0 |
-| -4% to -3% | 8 |
-| -3% to -2% | 19 |
-| -2% to -1% | 259 |
-| -1% to 0% | 10915 |
-| 0% to 1% | 15736 |
-| 1% to 2% | 1108 |
-| 2% to 3% | 427 |
-| 3% to 4% | 119 |
-| 4% to 5% | 17 |
-| above +5% | 6 |
+| -4% to -3% | 4 |
+| -3% to -2% | 24 |
+| -2% to -1% | 242 |
+| -1% to 0% | 10924 |
+| 0% to 1% | 15750 |
+| 1% to 2% | 1102 |
+| 2% to 3% | 430 |
+| 3% to 4% | 115 |
+| 4% to 5% | 18 |
+| above +5% | 5 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -167,31 +154,31 @@ Slowdown 1.230.
 
 | cell | range, ns | entries fitted | fitted in y | largest alpha-power residual | held-out figures | outside | of them on grid points: figures, outside | worst figure | its error | capacitance, worst | alpha-power form: outside, worst share of the bound |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__a21oi_2 | 2.5 | 1540 | 553 | 9.03% | 6206 | 0 | 1436, 0 | A1->Y when A2&!B1 fall_transition at 0.0878 ns, 0.00084 pF | +3.66% and 1.46 ps | B1 -0.004 fF | 271, 919% |
+| sky130_fd_sc_hdll__a21oi_2 | 2.5 | 1540 | 553 | 9.03% | 6206 | 0 | 1436, 0 | B1->Y when !A1&!A2 rise_transition at 0.1051 ns, 0.00084 pF | -3.54% and 1.70 ps | B1 -0.004 fF | 267, 918% |
 | sky130_fd_sc_hdll__mux2_1 | 2.5 | 1848 | 358 | 8.05% | 3458 | 0 | 866, 0 | A0->X when !A1&!S fall_transition at 0.3744 ns, 0.00263 pF | +1.95% and 1.43 ps | S +0.001 fF | 7, 142% |
 | sky130_fd_sc_hdll__nand3_4 | 2.5 | 924 | 308 | 14.73% | 4308 | 0 | 910, 0 | A->Y when B&C fall_transition at 0.0878 ns, 0.00050 pF | -3.54% and 1.29 ps | C +0.002 fF | 12, 152% |
-| sky130_fd_sc_hdll__xor2_1 | 2.5 | 1232 | 323 | 8.09% | 2610 | 0 | 662, 0 | B->X when A fall_transition at 0.0878 ns, 0.00050 pF | +3.99% and 1.66 ps | A +0.001 fF | 22, 308% |
+| sky130_fd_sc_hdll__xor2_1 | 2.5 | 1232 | 323 | 8.09% | 2610 | 0 | 662, 0 | B->X when A fall_transition at 0.0878 ns, 0.00050 pF | +3.70% and 1.54 ps | A +0.001 fF | 22, 308% |
 | sky130_fd_sc_hdll__buf_8 | 2.5 | 308 | 74 | 4.48% | 718 | 0 | 184, 0 | A->X:positive_unate cell_rise at 2.1374 ns, 0.02882 pF | -1.62% and 4.16 ps | A -0.004 fF | 0, 54% |
-| sky130_fd_sc_hdll__inv_1 | 2.5 | 308 | 102 | 5.81% | 2110 | 0 | 510, 0 | A->Y:negative_unate cell_fall at 2.5000 ns, 0.00173 pF | -3.72% and 2.06 ps | A -0.000 fF | 37, 228% |
+| sky130_fd_sc_hdll__inv_1 | 2.5 | 308 | 102 | 5.81% | 2110 | 0 | 510, 0 | A->Y:negative_unate rise_transition at 0.0705 ns, 0.00069 pF | -3.53% and 1.03 ps | A -0.000 fF | 34, 228% |
 | sky130_fd_sc_hdll__nand2_1 | 2.5 | 616 | 175 | 7.68% | 3018 | 0 | 720, 0 | A->Y when B fall_transition at 0.0705 ns, 0.00192 pF | +2.52% and 1.02 ps | B +0.001 fF | 29, 279% |
-| sky130_fd_sc_hdll__ebufn_2 | 2.5 | 704 | 221 | 6.74% | 1135 | 5 | 301, 1 | TE_B->Z:three_state_disable_rise cell_rise at 0.4665 ns, 0.00346 pF | -8.75% and 7.28 ps | TE_B -0.002 fF | 23, 393% |
+| sky130_fd_sc_hdll__ebufn_2 | 2.5 | 704 | 221 | 6.74% | 1135 | 2 | 301, 0 | TE_B->Z:three_state_enable cell_rise at 2.1374 ns, 0.00667 pF | -5.71% and 3.20 ps | TE_B -0.002 fF | 21, 393% |
 
 Histogram of the error of every held-out delay and transition (fitted less direct, over direct):
 
 | error | figures |
 |---|---|
-| below -5% | 23 |
-| -5% to -4% | 2 |
-| -4% to -3% | 13 |
-| -3% to -2% | 74 |
-| -2% to -1% | 696 |
-| -1% to 0% | 9640 |
-| 0% to 1% | 12235 |
-| 1% to 2% | 750 |
-| 2% to 3% | 81 |
-| 3% to 4% | 32 |
-| 4% to 5% | 7 |
-| above +5% | 10 |
+| below -5% | 17 |
+| -5% to -4% | 3 |
+| -4% to -3% | 10 |
+| -3% to -2% | 50 |
+| -2% to -1% | 550 |
+| -1% to 0% | 10008 |
+| 0% to 1% | 12194 |
+| 1% to 2% | 641 |
+| 2% to 3% | 59 |
+| 3% to 4% | 22 |
+| 4% to 5% | 3 |
+| above +5% | 6 |
 
 Past the range, as information (direct runs at the node grid's slews above each cell's range, every arc):
 
@@ -227,25 +214,22 @@ ngspice seconds as recorded when each deck ran (a deck taken from the cache coun
 
 | cell | runs | jobs | ngspice seconds |
 |---|---|---|---|
-| sky130_fd_sc_hdll__mux2_1 | tt fit nodes | 18492 | 1273 |
-| sky130_fd_sc_hdll__xor2_1 | tt fit nodes | 12328 | 662 |
-| sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 15410 | 451 |
-| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 7044 | 327 |
-| sky130_fd_sc_hdll__nand3_4 | tt fit nodes | 9246 | 253 |
-| sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 6164 | 133 |
-| sky130_fd_sc_hdll__buf_8 | tt fit nodes | 3082 | 77 |
-| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 3082 | 30 |
-| sky130_fd_sc_hdll__a21oi_2 | tt held out | 13320 | 311 |
-| sky130_fd_sc_hdll__mux2_1 | tt held out | 7808 | 488 |
-| sky130_fd_sc_hdll__nand3_4 | tt held out | 9144 | 221 |
-| sky130_fd_sc_hdll__xor2_1 | tt held out | 5802 | 300 |
-| sky130_fd_sc_hdll__buf_8 | tt held out | 1572 | 33 |
-| sky130_fd_sc_hdll__inv_1 | tt held out | 4444 | 65 |
-| sky130_fd_sc_hdll__nand2_1 | tt held out | 6399 | 125 |
-| sky130_fd_sc_hdll__ebufn_2 | tt held out | 2799 | 117 |
-| sky130_fd_sc_hdll__buf_8 | tt split | 3 | 1 |
-| sky130_fd_sc_hdll__inv_1 | tt split | 3 | 1 |
-| sky130_fd_sc_hdll__inv_1 | tt split | 3 | 1 |
-| sky130_fd_sc_hdll__ebufn_2 | tt split | 3 | 1 |
-| sky130_fd_sc_hdll__ebufn_2 | tt split | 3 | 1 |
-| all | | 126151 | 4869 |
+| sky130_fd_sc_hdll__mux2_1 | tt fit nodes | 18492 | 805 |
+| sky130_fd_sc_hdll__xor2_1 | tt fit nodes | 12328 | 500 |
+| sky130_fd_sc_hdll__a21oi_2 | tt fit nodes | 15410 | 358 |
+| sky130_fd_sc_hdll__ebufn_2 | tt fit nodes | 7044 | 246 |
+| sky130_fd_sc_hdll__nand3_4 | tt fit nodes | 9246 | 193 |
+| sky130_fd_sc_hdll__nand2_1 | tt fit nodes | 6164 | 100 |
+| sky130_fd_sc_hdll__buf_8 | tt fit nodes | 3082 | 67 |
+| sky130_fd_sc_hdll__inv_1 | tt fit nodes | 3082 | 31 |
+| sky130_fd_sc_hdll__a21oi_2 | tt held out | 13320 | 254 |
+| sky130_fd_sc_hdll__mux2_1 | tt held out | 7808 | 316 |
+| sky130_fd_sc_hdll__nand3_4 | tt held out | 9144 | 175 |
+| sky130_fd_sc_hdll__xor2_1 | tt held out | 5802 | 208 |
+| sky130_fd_sc_hdll__buf_8 | tt held out | 1572 | 26 |
+| sky130_fd_sc_hdll__inv_1 | tt held out | 4444 | 33 |
+| sky130_fd_sc_hdll__nand2_1 | tt held out | 6399 | 83 |
+| sky130_fd_sc_hdll__ebufn_2 | tt held out | 2799 | 85 |
+| sky130_fd_sc_hdll__buf_8 | tt split | 3 | 0 |
+| sky130_fd_sc_hdll__inv_1 | tt split | 3 | 0 |
+| all | | 126142 | 3480 |

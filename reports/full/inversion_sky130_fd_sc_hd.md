@@ -1,11 +1,11 @@
 # Temperature inversion of sky130_fd_sc_hd
 
-Made by `kiln inversion` (configuration configs/full/hd.toml, commit 47d8219, 2026-12-21).
+Made by `kiln inversion` (configuration configs/full/hd.toml, commit 512b6da, 2026-12-22).
 
 We look for the supply at which the delay of each arc edge (cell_rise and cell_fall) stops growing with temperature and starts to shrink, or the other way round. The edge is taken at the middle entry of the header corner's kit grid, and its supply is swept from 0.90 to 1.95 V with direct runs at -40 and 125 C. The slope is the delay at 125 C less the delay at -40 C over 165 C. Where its sign flips between two sweep supplies, the bracket is bisected to 10 mV and the inversion voltage is interpolated inside it. Two runs from a deck of their own, 20 mV below and above that voltage, must show the bracket's signs, else the confirmation fails.
 The fit's own estimate, where the slope of the fitted delays flips, is given beside it where the fit's supply nodes (1.20 to 1.95 V) hold the inversion.
 
-The study's ngspice runs took 142 s of analysis and 151 s elapsed, 5 s of it loading models, in 16 processes (each a model load) and 378 transients, as the runs recorded them.
+The study's ngspice runs took 131 s of analysis and 140 s elapsed, 5 s of it loading models, in 16 processes (each a model load) and 378 transients, as the runs recorded them.
 
 ## Summary
 

@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hd against the kit's tables
 
-Made by `kiln compare configs/full/hd.toml` from signoff's reference tables in `build/signoff/hd-full` (configuration configs/full/hd.toml, commit 47d8219, 2026-12-21).
+Made by `kiln compare configs/full/hd.toml` from signoff's reference tables in `build/signoff/hd-full` (configuration configs/full/hd.toml, commit 512b6da, 2026-12-22).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## Notes
@@ -215,45 +215,45 @@ Arcs compared with the kit's tables:
 
 | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|
-| cell_fall | 5858 | 9.8% | -9.1% | -539.9% | -201.2 ps |
-| cell_rise | 4219 | 13.8% | -12.4% | -88.4% | -282.9 ps |
-| fall_transition | 5858 | 8.5% | -8.3% | -55.6% | -183.6 ps |
-| rise_transition | 4219 | 12.3% | -9.0% | -67.0% | -381.6 ps |
-| all | 20154 | 10.9% | -9.6% | -539.9% | -381.6 ps |
+| cell_fall | 6276 | 9.8% | -9.2% | -536.9% | -201.2 ps |
+| cell_rise | 4491 | 14.3% | -11.2% | -88.4% | +304.4 ps |
+| fall_transition | 6276 | 8.3% | -8.1% | -55.6% | -183.6 ps |
+| rise_transition | 4491 | 12.3% | -8.2% | -67.0% | -381.6 ps |
+| all | 21534 | 10.9% | -9.0% | -536.9% | -381.6 ps |
 
 Median of the error's size with and without the three-state cells:
 
 | cells | entries | median of the error's size |
 |---|---|---|
-| every cell | 20154 | 10.9% |
-| without sky130_fd_sc_hd__ebufn_2 | 19348 | 10.6% |
+| every cell | 21534 | 10.9% |
+| without sky130_fd_sc_hd__ebufn_2 | 20728 | 10.5% |
 
 Histogram of the error, all tables:
 
 | error | entries |
 |---|---|
-| below -50% | 111 |
-| -50% to -40% | 259 |
-| -40% to -30% | 1084 |
-| -30% to -20% | 3067 |
-| -20% to -10% | 5323 |
-| -10% to 0% | 5684 |
-| 0% to 10% | 3766 |
-| 10% to 20% | 828 |
-| 20% to 30% | 32 |
-| 30% to 40% | 0 |
-| 40% to 50% | 0 |
+| below -50% | 152 |
+| -50% to -40% | 277 |
+| -40% to -30% | 1120 |
+| -30% to -20% | 3129 |
+| -20% to -10% | 5532 |
+| -10% to 0% | 6227 |
+| 0% to 10% | 3898 |
+| 10% to 20% | 945 |
+| 20% to 30% | 227 |
+| 30% to 40% | 22 |
+| 40% to 50% | 5 |
 | above +50% | 0 |
 
 By cell, each timing type apart:
 
 | cell | timing type | table | entries | median of the error's size | median error | worst error | worst difference |
 |---|---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__a21oi_2 | combinational | cell_fall | 1951 | 5.8% | -0.7% | -539.9% | +73.9 ps |
+| sky130_fd_sc_hd__a21oi_2 | combinational | cell_fall | 1951 | 5.8% | -0.7% | -536.9% | +75.0 ps |
 | sky130_fd_sc_hd__a21oi_2 | combinational | cell_rise | 844 | 12.5% | -12.5% | -62.3% | -282.9 ps |
-| sky130_fd_sc_hd__a21oi_2 | combinational | fall_transition | 1951 | 5.3% | -4.7% | -55.6% | -65.6 ps |
+| sky130_fd_sc_hd__a21oi_2 | combinational | fall_transition | 1951 | 5.2% | -4.7% | -55.6% | -65.6 ps |
 | sky130_fd_sc_hd__a21oi_2 | combinational | rise_transition | 844 | 12.4% | -12.4% | -67.0% | -381.6 ps |
-| sky130_fd_sc_hd__a21oi_2 | combinational | all | 5590 | 7.0% | -5.7% | -539.9% | -381.6 ps |
+| sky130_fd_sc_hd__a21oi_2 | combinational | all | 5590 | 7.0% | -5.7% | -536.9% | -381.6 ps |
 | sky130_fd_sc_hd__buf_1 | combinational | cell_fall | 110 | 9.5% | -9.5% | -27.2% | -30.2 ps |
 | sky130_fd_sc_hd__buf_1 | combinational | cell_rise | 208 | 18.0% | -18.0% | -46.6% | +105.6 ps |
 | sky130_fd_sc_hd__buf_1 | combinational | fall_transition | 110 | 9.6% | -9.6% | -38.2% | -18.9 ps |
@@ -270,6 +270,11 @@ By cell, each timing type apart:
 | sky130_fd_sc_hd__ebufn_2 | three_state_enable | rise_transition | 143 | 13.4% | -13.4% | -45.6% | -164.1 ps |
 | sky130_fd_sc_hd__ebufn_2 | three_state_enable | all | 426 | 16.0% | -16.0% | -88.4% | -164.1 ps |
 | sky130_fd_sc_hd__ebufn_2 | every | all | 806 | 17.4% | -17.4% | -88.4% | -198.1 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | cell_fall | 418 | 10.5% | -10.5% | -168.7% | -96.1 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | cell_rise | 272 | 20.6% | +20.6% | +47.8% | +304.4 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | fall_transition | 418 | 6.8% | -6.8% | -43.2% | -64.7 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | rise_transition | 272 | 10.2% | +6.7% | +26.8% | +376.4 ps |
+| sky130_fd_sc_hd__inv_1 | combinational | all | 1380 | 10.1% | -4.9% | -168.7% | +376.4 ps |
 | sky130_fd_sc_hd__mux2_1 | combinational | cell_fall | 742 | 23.4% | -23.4% | -47.0% | -201.2 ps |
 | sky130_fd_sc_hd__mux2_1 | combinational | cell_rise | 956 | 16.7% | -16.6% | -36.4% | +178.6 ps |
 | sky130_fd_sc_hd__mux2_1 | combinational | fall_transition | 742 | 17.1% | -17.1% | -35.6% | -46.9 ps |
@@ -285,17 +290,18 @@ By cell, each timing type apart:
 | sky130_fd_sc_hd__nand3_4 | combinational | fall_transition | 765 | 15.6% | -15.6% | -46.0% | -183.6 ps |
 | sky130_fd_sc_hd__nand3_4 | combinational | rise_transition | 574 | 13.5% | -13.5% | -42.7% | -135.3 ps |
 | sky130_fd_sc_hd__nand3_4 | combinational | all | 2678 | 14.1% | -14.1% | -67.2% | -183.6 ps |
-| sky130_fd_sc_hd__xor2_1 | combinational | cell_fall | 1458 | 9.1% | -8.5% | -35.7% | -74.2 ps |
+| sky130_fd_sc_hd__xor2_1 | combinational | cell_fall | 1458 | 9.1% | -8.5% | -35.7% | +75.4 ps |
 | sky130_fd_sc_hd__xor2_1 | combinational | cell_rise | 1002 | 13.5% | -13.5% | -50.0% | +88.5 ps |
-| sky130_fd_sc_hd__xor2_1 | combinational | fall_transition | 1458 | 9.6% | -9.3% | -41.5% | +58.2 ps |
+| sky130_fd_sc_hd__xor2_1 | combinational | fall_transition | 1458 | 9.6% | -9.2% | -41.5% | +58.2 ps |
 | sky130_fd_sc_hd__xor2_1 | combinational | rise_transition | 1002 | 9.9% | -9.9% | -42.0% | +117.5 ps |
-| sky130_fd_sc_hd__xor2_1 | combinational | all | 4920 | 9.9% | -9.8% | -50.0% | +117.5 ps |
+| sky130_fd_sc_hd__xor2_1 | combinational | all | 4920 | 9.9% | -9.9% | -50.0% | +117.5 ps |
 
 Arcs compared with the kit's tables:
 
 - sky130_fd_sc_hd__a21oi_2: A1-Y@A2&!B1, A2-Y@A1&!B1, B1-Y@!A1&!A2, B1-Y@!A1&A2, B1-Y@A1&!A2, B1-Y (no when: the slowest state of each sense)
 - sky130_fd_sc_hd__buf_1: A-X
 - sky130_fd_sc_hd__ebufn_2: A-Z@!TE_B, TE_B-Z (three_state_enable)
+- sky130_fd_sc_hd__inv_1: A-Y
 - sky130_fd_sc_hd__mux2_1: A0-X@!A1&!S, A0-X@A1&!S, A1-X@!A0&S, A1-X@A0&S, S-X@!A0&A1, S-X@A0&!A1, S-X (no when: the slowest state of each sense)
 - sky130_fd_sc_hd__nand2_1: A-Y@B, B-Y@A
 - sky130_fd_sc_hd__nand3_4: A-Y@B&C, B-Y@A&C, C-Y@A&B
@@ -323,50 +329,48 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hd__mux2_1 | ss_n40C_1v44 | 34 | 1824 | 131 s | 92% | 6% |
-| sky130_fd_sc_hd__nand3_4 | ss_n40C_1v44 | 18 | 2510 | 280 s | 97% | 2% |
-| sky130_fd_sc_hd__a21oi_2 | ss_n40C_1v44 | 30 | 4089 | 230 s | 94% | 3% |
-| sky130_fd_sc_hd__xor2_1 | ss_n40C_1v44 | 21 | 1774 | 109 s | 93% | 5% |
-| sky130_fd_sc_hd__ebufn_2 | ss_n40C_1v44 | 17 | 688 | 50 s | 90% | 8% |
-| sky130_fd_sc_hd__buf_8 | ss_n40C_1v44 | 7 | 419 | 72 s | 97% | 2% |
-| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 30 s | 87% | 7% |
-| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 8 s | 82% | 13% |
-| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 13 s | 83% | 7% |
-| sky130_fd_sc_hd__mux2_1 | tt_025C_1v80 | 43 | 11090 | 541 s | 96% | 1% |
-| sky130_fd_sc_hd__nand3_4 | tt_025C_1v80 | 18 | 9002 | 617 s | 98% | 1% |
-| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 28 | 14402 | 553 s | 95% | 1% |
-| sky130_fd_sc_hd__xor2_1 | tt_025C_1v80 | 24 | 9044 | 372 s | 96% | 2% |
-| sky130_fd_sc_hd__ebufn_2 | tt_025C_1v80 | 16 | 2748 | 197 s | 96% | 2% |
-| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 9 | 2166 | 264 s | 98% | 1% |
-| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 81 s | 89% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 34 s | 90% | 3% |
-| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 31 s | 83% | 4% |
-| sky130_fd_sc_hd__mux2_1 | tt_fit_nodes | 22 | 18492 | 1263 s | 97% | 1% |
-| sky130_fd_sc_hd__nand3_4 | tt_fit_nodes | 6 | 9246 | 1012 s | 98% | 0% |
-| sky130_fd_sc_hd__a21oi_2 | tt_fit_nodes | 10 | 15410 | 942 s | 97% | 1% |
-| sky130_fd_sc_hd__xor2_1 | tt_fit_nodes | 12 | 12328 | 730 s | 97% | 1% |
-| sky130_fd_sc_hd__ebufn_2 | tt_fit_nodes | 7 | 7044 | 513 s | 97% | 1% |
-| sky130_fd_sc_hd__buf_8 | tt_fit_nodes | 5 | 2522 | 410 s | 99% | 0% |
-| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 6164 | 104 s | 91% | 2% |
-| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 3082 | 54 s | 91% | 3% |
-| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 3082 | 35 s | 86% | 3% |
-| sky130_fd_sc_hd__a21oi_2 | tt_held_out | 10 | 17255 | 521 s | 96% | 0% |
-| sky130_fd_sc_hd__mux2_1 | tt_held_out | 12 | 12920 | 421 s | 97% | 0% |
-| sky130_fd_sc_hd__nand3_4 | tt_held_out | 6 | 10724 | 548 s | 98% | 0% |
-| sky130_fd_sc_hd__xor2_1 | tt_held_out | 8 | 10088 | 300 s | 96% | 0% |
-| sky130_fd_sc_hd__buf_8 | tt_held_out | 5 | 2988 | 226 s | 98% | 0% |
-| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 5042 | 26 s | 85% | 0% |
-| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 7920 | 76 s | 90% | 0% |
-| sky130_fd_sc_hd__ebufn_2 | tt_held_out | 7 | 3367 | 128 s | 96% | 1% |
-| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2617 | 41 s | 92% | 0% |
-| sky130_fd_sc_hd__a21oi_2 | tt_split | 1 | 15 | 1 s | 50% | 62% |
-| sky130_fd_sc_hd__nand3_4 | tt_split | 1 | 9 | 2 s | 43% | 52% |
-| sky130_fd_sc_hd__xor2_1 | tt_split | 1 | 6 | 1 s | 33% | 50% |
-| sky130_fd_sc_hd__buf_8 | tt_split | 1 | 3 | 0 s | 40% | 60% |
-| sky130_fd_sc_hd__buf_8 | tt_split | 1 | 3 | 0 s | 20% | 60% |
-| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 67% |
+| sky130_fd_sc_hd__mux2_1 | ss_n40C_1v44 | 34 | 1824 | 117 s | 92% | 6% |
+| sky130_fd_sc_hd__nand3_4 | ss_n40C_1v44 | 18 | 2510 | 206 s | 97% | 2% |
+| sky130_fd_sc_hd__a21oi_2 | ss_n40C_1v44 | 30 | 4089 | 149 s | 94% | 3% |
+| sky130_fd_sc_hd__xor2_1 | ss_n40C_1v44 | 21 | 1774 | 72 s | 92% | 5% |
+| sky130_fd_sc_hd__ebufn_2 | ss_n40C_1v44 | 17 | 688 | 40 s | 88% | 9% |
+| sky130_fd_sc_hd__buf_8 | ss_n40C_1v44 | 7 | 419 | 46 s | 96% | 3% |
+| sky130_fd_sc_hd__nand2_1 | ss_n40C_1v44 | 12 | 1789 | 30 s | 86% | 7% |
+| sky130_fd_sc_hd__buf_1 | ss_n40C_1v44 | 5 | 347 | 7 s | 80% | 14% |
+| sky130_fd_sc_hd__inv_1 | ss_n40C_1v44 | 7 | 1128 | 11 s | 79% | 9% |
+| sky130_fd_sc_hd__mux2_1 | tt_025C_1v80 | 43 | 11090 | 322 s | 95% | 2% |
+| sky130_fd_sc_hd__nand3_4 | tt_025C_1v80 | 18 | 9002 | 397 s | 97% | 1% |
+| sky130_fd_sc_hd__a21oi_2 | tt_025C_1v80 | 28 | 14402 | 336 s | 95% | 1% |
+| sky130_fd_sc_hd__xor2_1 | tt_025C_1v80 | 24 | 9044 | 238 s | 95% | 2% |
+| sky130_fd_sc_hd__ebufn_2 | tt_025C_1v80 | 16 | 2748 | 137 s | 95% | 2% |
+| sky130_fd_sc_hd__buf_8 | tt_025C_1v80 | 9 | 2166 | 181 s | 98% | 1% |
+| sky130_fd_sc_hd__nand2_1 | tt_025C_1v80 | 14 | 6462 | 46 s | 89% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_025C_1v80 | 6 | 2246 | 20 s | 89% | 2% |
+| sky130_fd_sc_hd__inv_1 | tt_025C_1v80 | 7 | 3952 | 21 s | 83% | 2% |
+| sky130_fd_sc_hd__mux2_1 | tt_fit_nodes | 22 | 18492 | 899 s | 97% | 1% |
+| sky130_fd_sc_hd__nand3_4 | tt_fit_nodes | 6 | 9246 | 702 s | 98% | 0% |
+| sky130_fd_sc_hd__a21oi_2 | tt_fit_nodes | 10 | 15410 | 605 s | 96% | 1% |
+| sky130_fd_sc_hd__xor2_1 | tt_fit_nodes | 12 | 12328 | 492 s | 97% | 1% |
+| sky130_fd_sc_hd__ebufn_2 | tt_fit_nodes | 7 | 7044 | 372 s | 97% | 1% |
+| sky130_fd_sc_hd__buf_8 | tt_fit_nodes | 5 | 2522 | 289 s | 98% | 0% |
+| sky130_fd_sc_hd__nand2_1 | tt_fit_nodes | 6 | 6164 | 77 s | 90% | 2% |
+| sky130_fd_sc_hd__buf_1 | tt_fit_nodes | 2 | 3082 | 31 s | 91% | 2% |
+| sky130_fd_sc_hd__inv_1 | tt_fit_nodes | 3 | 3082 | 22 s | 86% | 3% |
+| sky130_fd_sc_hd__a21oi_2 | tt_held_out | 10 | 17255 | 326 s | 95% | 0% |
+| sky130_fd_sc_hd__mux2_1 | tt_held_out | 12 | 12920 | 291 s | 96% | 0% |
+| sky130_fd_sc_hd__nand3_4 | tt_held_out | 6 | 10724 | 358 s | 97% | 0% |
+| sky130_fd_sc_hd__xor2_1 | tt_held_out | 8 | 10088 | 193 s | 95% | 0% |
+| sky130_fd_sc_hd__buf_8 | tt_held_out | 5 | 2988 | 118 s | 98% | 0% |
+| sky130_fd_sc_hd__inv_1 | tt_held_out | 2 | 5042 | 26 s | 84% | 0% |
+| sky130_fd_sc_hd__nand2_1 | tt_held_out | 4 | 7920 | 56 s | 90% | 0% |
+| sky130_fd_sc_hd__ebufn_2 | tt_held_out | 7 | 3367 | 77 s | 96% | 1% |
+| sky130_fd_sc_hd__buf_1 | tt_held_out | 2 | 2617 | 22 s | 91% | 0% |
+| sky130_fd_sc_hd__a21oi_2 | tt_split | 1 | 15 | 0 s | 40% | 60% |
+| sky130_fd_sc_hd__nand3_4 | tt_split | 1 | 9 | 1 s | 60% | 40% |
+| sky130_fd_sc_hd__xor2_1 | tt_split | 1 | 6 | 0 s | 25% | 50% |
+| sky130_fd_sc_hd__buf_8 | tt_split | 1 | 3 | 0 s | 50% | 50% |
+| sky130_fd_sc_hd__buf_8 | tt_split | 1 | 3 | 0 s | 25% | 75% |
 | sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hd__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 0 s | 20% | 80% |
-| sky130_fd_sc_hd__ebufn_2 | tt_split | 2 | 3 | 1 s | 38% | 62% |
-| all | | 456 | 226025 | 10970 s | 96% | 1% |
+| sky130_fd_sc_hd__nand2_1 | tt_split | 1 | 6 | 0 s | 0% | 100% |
+| sky130_fd_sc_hd__ebufn_2 | tt_split | 2 | 3 | 1 s | 29% | 57% |
+| all | | 454 | 226019 | 7339 s | 96% | 1% |

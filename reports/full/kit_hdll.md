@@ -1,6 +1,6 @@
 # kiln_sky130_fd_sc_hdll against the kit's tables
 
-Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 47d8219, 2026-12-21).
+Made by `kiln compare configs/full/hdll.toml` from signoff's reference tables in `build/signoff/hdll-full` (configuration configs/full/hdll.toml, commit 512b6da, 2026-12-22).
 The error is Kiln's entry less the kit's, over the kit's, at the grid points that signoff compares. Where the kit's entry is near 0 ps (a delay at a long ramp and a light load), the relative error is large and the worst difference in ps is the better measure.
 
 ## Notes
@@ -218,41 +218,38 @@ Seconds of ngspice of each cell and corner as recorded when each deck ran, with 
 
 | cell | corner | decks | jobs | ngspice | transient analysis | model loading |
 |---|---|---|---|---|---|---|
-| sky130_fd_sc_hdll__mux2_1 | ss_n40C_1v44 | 24 | 1606 | 108 s | 91% | 7% |
-| sky130_fd_sc_hdll__xor2_1 | ss_n40C_1v44 | 19 | 1540 | 101 s | 92% | 6% |
-| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 98 s | 89% | 5% |
-| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 38 s | 83% | 13% |
-| sky130_fd_sc_hdll__nand3_4 | ss_n40C_1v44 | 17 | 2355 | 66 s | 89% | 6% |
-| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 38 s | 85% | 8% |
-| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 10 s | 77% | 16% |
-| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 12 s | 74% | 15% |
-| sky130_fd_sc_hdll__mux2_1 | tt_025C_1v80 | 23 | 6426 | 413 s | 96% | 2% |
-| sky130_fd_sc_hdll__xor2_1 | tt_025C_1v80 | 18 | 4688 | 277 s | 96% | 2% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 301 s | 93% | 2% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 95 s | 93% | 4% |
-| sky130_fd_sc_hdll__nand3_4 | tt_025C_1v80 | 18 | 7596 | 202 s | 92% | 2% |
-| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 117 s | 89% | 3% |
-| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 31 s | 92% | 3% |
-| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 35 s | 85% | 3% |
-| sky130_fd_sc_hdll__mux2_1 | tt_fit_nodes | 12 | 18492 | 1273 s | 97% | 1% |
-| sky130_fd_sc_hdll__xor2_1 | tt_fit_nodes | 8 | 12328 | 662 s | 97% | 1% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 15410 | 451 s | 94% | 1% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 7044 | 327 s | 96% | 1% |
-| sky130_fd_sc_hdll__nand3_4 | tt_fit_nodes | 6 | 9246 | 253 s | 93% | 1% |
-| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 6164 | 133 s | 90% | 2% |
-| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 3082 | 77 s | 92% | 2% |
-| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 3082 | 30 s | 85% | 3% |
-| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 13320 | 311 s | 94% | 0% |
-| sky130_fd_sc_hdll__mux2_1 | tt_held_out | 12 | 7808 | 488 s | 98% | 0% |
-| sky130_fd_sc_hdll__nand3_4 | tt_held_out | 6 | 9144 | 221 s | 94% | 0% |
-| sky130_fd_sc_hdll__xor2_1 | tt_held_out | 8 | 5802 | 300 s | 97% | 0% |
-| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 1572 | 33 s | 93% | 0% |
-| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 4444 | 65 s | 87% | 0% |
-| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 6399 | 125 s | 93% | 0% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 2799 | 117 s | 96% | 1% |
-| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 1 s | 17% | 83% |
+| sky130_fd_sc_hdll__mux2_1 | ss_n40C_1v44 | 24 | 1606 | 104 s | 90% | 8% |
+| sky130_fd_sc_hdll__xor2_1 | ss_n40C_1v44 | 19 | 1540 | 68 s | 88% | 9% |
+| sky130_fd_sc_hdll__a21oi_2 | ss_n40C_1v44 | 29 | 3504 | 75 s | 86% | 8% |
+| sky130_fd_sc_hdll__ebufn_2 | ss_n40C_1v44 | 16 | 660 | 32 s | 85% | 12% |
+| sky130_fd_sc_hdll__nand3_4 | ss_n40C_1v44 | 17 | 2355 | 50 s | 87% | 7% |
+| sky130_fd_sc_hdll__nand2_1 | ss_n40C_1v44 | 11 | 1751 | 31 s | 85% | 8% |
+| sky130_fd_sc_hdll__buf_8 | ss_n40C_1v44 | 5 | 347 | 7 s | 83% | 13% |
+| sky130_fd_sc_hdll__inv_1 | ss_n40C_1v44 | 6 | 1093 | 9 s | 76% | 11% |
+| sky130_fd_sc_hdll__mux2_1 | tt_025C_1v80 | 23 | 6426 | 300 s | 95% | 2% |
+| sky130_fd_sc_hdll__xor2_1 | tt_025C_1v80 | 18 | 4688 | 186 s | 95% | 2% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_025C_1v80 | 26 | 11084 | 223 s | 92% | 2% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_025C_1v80 | 16 | 2216 | 90 s | 93% | 3% |
+| sky130_fd_sc_hdll__nand3_4 | tt_025C_1v80 | 18 | 7596 | 160 s | 93% | 2% |
+| sky130_fd_sc_hdll__nand2_1 | tt_025C_1v80 | 12 | 5214 | 85 s | 90% | 3% |
+| sky130_fd_sc_hdll__buf_8 | tt_025C_1v80 | 4 | 1286 | 21 s | 90% | 4% |
+| sky130_fd_sc_hdll__inv_1 | tt_025C_1v80 | 6 | 3570 | 29 s | 83% | 3% |
+| sky130_fd_sc_hdll__mux2_1 | tt_fit_nodes | 12 | 18492 | 805 s | 97% | 1% |
+| sky130_fd_sc_hdll__xor2_1 | tt_fit_nodes | 8 | 12328 | 500 s | 97% | 1% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_fit_nodes | 10 | 15410 | 358 s | 93% | 1% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_fit_nodes | 7 | 7044 | 246 s | 95% | 1% |
+| sky130_fd_sc_hdll__nand3_4 | tt_fit_nodes | 6 | 9246 | 192 s | 93% | 1% |
+| sky130_fd_sc_hdll__nand2_1 | tt_fit_nodes | 4 | 6164 | 100 s | 91% | 2% |
+| sky130_fd_sc_hdll__buf_8 | tt_fit_nodes | 2 | 3082 | 67 s | 93% | 1% |
+| sky130_fd_sc_hdll__inv_1 | tt_fit_nodes | 2 | 3082 | 31 s | 87% | 3% |
+| sky130_fd_sc_hdll__a21oi_2 | tt_held_out | 10 | 13320 | 254 s | 95% | 0% |
+| sky130_fd_sc_hdll__mux2_1 | tt_held_out | 12 | 7808 | 316 s | 97% | 0% |
+| sky130_fd_sc_hdll__nand3_4 | tt_held_out | 6 | 9144 | 175 s | 93% | 0% |
+| sky130_fd_sc_hdll__xor2_1 | tt_held_out | 8 | 5802 | 208 s | 97% | 0% |
+| sky130_fd_sc_hdll__buf_8 | tt_held_out | 2 | 1572 | 26 s | 93% | 0% |
+| sky130_fd_sc_hdll__inv_1 | tt_held_out | 2 | 4444 | 33 s | 86% | 0% |
+| sky130_fd_sc_hdll__nand2_1 | tt_held_out | 4 | 6399 | 83 s | 90% | 0% |
+| sky130_fd_sc_hdll__ebufn_2 | tt_held_out | 7 | 2799 | 85 s | 95% | 0% |
+| sky130_fd_sc_hdll__buf_8 | tt_split | 1 | 3 | 0 s | 0% | 100% |
 | sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hdll__inv_1 | tt_split | 1 | 3 | 0 s | 0% | 100% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 29% | 71% |
-| sky130_fd_sc_hdll__ebufn_2 | tt_split | 2 | 3 | 1 s | 29% | 71% |
-| all | | 359 | 181087 | 6812 s | 95% | 1% |
+| all | | 354 | 181078 | 4950 s | 94% | 2% |
