@@ -1362,7 +1362,7 @@ pub fn fitted(plan: &CellPlan, header: &CellCorner, nodes: &NodeSet, target: &Op
         let node = unit.node.as_ref().context("the header corner was not refined at the slowest node")?;
 
         // the weight of the slowest node's error, from the transitions on the node grid inside the range
-        let inside = coarse[1].cut(coarse[1].index_1.iter().copied().filter(|&slew| range::holds(range, slew)).reduce(f64::max).context("no node-grid slew inside the range")?)?;
+        let inside = coarse[1].cut(range)?;
         let (row, column) = (coarse[1].index_1.len() / 2, inside.index_2.len() / 2);
         if row >= inside.index_1.len() {
             bail!("{} at {}: the middle of the node grid lies past the range of {range} ns", unit.label, target.name);
